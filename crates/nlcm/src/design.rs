@@ -1,0 +1,133 @@
+//! The circuit of one variant: devices with nets and sizes, from the parameters and the sizing.
+//! Both netlists, the layout and the views are drawn from this one list, so they cannot disagree.
+//!
+//! Nets (NMOS input pair, PMOS NL-CM load, NMOS output mirror; see docs/milestone1.md for why):
+//!   inp, inn   inputs (M1 gate = inp is the non-inverting input)
+//!   out        output
+//!   ibias      bias current input (current sunk into diode MB)
+//!   vdd, vss   supplies
+//!   a, b       drains of the input pair = diode nodes of the NL-CM (node A / B of the paper)
+//!   c, d       drains of M3 / M4 (sources of the cascodes M3C / M4C)
+//!   e          M6 drain = M7 diode (output mirror input)
+//!   tail       common source of the input pair
+//!   (ibias is also the gate line of MT / MB)
+
+use crate::params::{Params, ParamError, Topology, GRID_NM};
+use crate::sizing::Sizing;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub pol: Polarity,
+    pub d: String,
+    pub g: String,
+    pub s: String,
+    pub b: String,
+    pub wf_nm: i64,
+    pub l_nm: i64,
+    pub ng: i64,
+    pub m: i64,
+}
+
+impl Device {
+    pub fn w_total_nm(&self) -> i64 {
+        self.wf_nm * self.ng
+    }
+    pub fn model<'a>(&self, p: &'a Params) -> &'a str {
+        match self.pol {
+            Polarity::N => &p.flavour.nmos,
+            Polarity::P => &p.flavour.pmos,
+        }
+    }
+}
+
+pub const PINS: [&str; 6] = ["inp", "inn", "out", "ibias", "vdd", "vss"];
+
+#[derive(Debug, Clone)]
+pub struct Design {
+    pub params: Params,
+    pub x: f64,
+    pub devices: Vec<Device>,
+}
+
+impl Design {
+    pub fn cell_name(&self) -> String {
+        format!("nlcm_ota_{}", self.params.name)
+    }
+
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.devices.iter().find(|d| d.name == name)
+    }
+
+    pub fn build(params: &Params, sizing: &Sizing) -> Result<Design, ParamError> {
+        if sizing.variant != params.name {
+            return Err(ParamError {
+                field: "sizing.variant".into(),
+                message: format!("{:?} does not match the variant name {:?}; re-run sizing", sizing.variant, params.name),
+            });
+        }
+        let size = |name: &str| {
+            sizing.devices.get(name).ok_or_else(|| ParamError {
+                field: format!("sizing.devices.{name}"),
+                message: "missing from the sizing file".into(),
+            })
+        };
+        let mut devices = Vec::new();
+        let mut add = |name: &str, pol: Polarity, d: &str, g: &str, s: &str, b: &str| -> Result<(), ParamError> {
+            let z = size(name)?;
+            devices.push(Device {
+                name: name.into(),
+                pol,
+                d: d.into(),
+                g: g.into(),
+                s: s.into(),
+                b: b.into(),
+                wf_nm: z.wf_nm,
+                l_nm: z.l_nm,
+                ng: z.ng,
+                m: z.m,
+            });
+            Ok(())
+        };
+        use Polarity::*;
+        add("M1", N, "a", "inp", "tail", "vss")?;
+        add("M2", N, "b", "inn", "tail", "vss")?;
+        match params.topology {
+            Topology::ClassAb => {
+                // NL-CM: cascode gates cross-coupled to the opposite diode node (paper Fig. 2/3).
+                let (g3c, g4c) = if params.faults.cascode_uncrossed { ("a", "b") } else { ("b", "a") };
+                add("M3", P, "c", "a", "vdd", "vdd")?;
+                add("M4", P, "d", "b", "vdd", "vdd")?;
+                add("M3C", P, "a", g3c, "c", "vdd")?;
+                add("M4C", P, "b", g4c, "d", "vdd")?;
+            }
+            Topology::ClassA => {
+                add("M3", P, "a", "a", "vdd", "vdd")?;
+                add("M4", P, "b", "b", "vdd", "vdd")?;
+            }
+        }
+        add("M5", P, "out", "a", "vdd", "vdd")?;
+        add("M6", P, "e", "b", "vdd", "vdd")?;
+        add("M7", N, "e", "e", "vss", "vss")?;
+        add("M8", N, "out", "e", "vss", "vss")?;
+        add("MT", N, "tail", "ibias", "vss", "vss")?;
+        add("MB", N, "ibias", "ibias", "vss", "vss")?;
+        if sizing.devices.contains_key("MD") {
+            // Input-pair dummies: off (gate at vss), both diffusions on the tail they abut.
+            add("MD", N, "tail", "vss", "tail", "vss")?;
+        }
+        if let Some(s) = params.faults.m5_width_scale {
+            let m5 = devices.iter_mut().find(|d| d.name == "M5").expect("M5 exists");
+            let wf = ((m5.wf_nm as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
+            crate::params::check_finger_width("faults.m5_width_scale", wf)?;
+            m5.wf_nm = wf;
+        }
+        Ok(Design { params: params.clone(), x: sizing.x, devices })
+    }
+}

@@ -1,0 +1,6 @@
+//! uplift-mirror: generator of the single-stage class-AB NL-CM OTA on IHP SG13G2.
+pub mod design;
+pub mod netlist;
+pub mod output;
+pub mod params;
+pub mod sizing;

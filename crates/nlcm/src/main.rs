@@ -1,0 +1,78 @@
+//! `nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>`
+//!
+//! Writes every view of one variant into <dir>. All inputs are validated before anything is
+//! written; every file is written atomically.
+
+use nlcm::design::Design;
+use nlcm::params::Params;
+use nlcm::sizing::Sizing;
+use nlcm::{netlist, output::write_atomic};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>\n       nlcm check <variant.toml>";
+
+fn read(path: &PathBuf) -> Result<String, String> {
+    std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
+}
+
+fn run(args: &[String]) -> Result<(), String> {
+    let mut pos = Vec::new();
+    let mut sizing = None;
+    let mut out = None;
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "--sizing" => {
+                sizing = Some(PathBuf::from(args.get(i + 1).ok_or("--sizing needs a file")?));
+                i += 1;
+            }
+            "--out" => {
+                out = Some(PathBuf::from(args.get(i + 1).ok_or("--out needs a folder")?));
+                i += 1;
+            }
+            a if a.starts_with("--") => return Err(format!("unknown option {a}\n{USAGE}")),
+            a => pos.push(a.to_string()),
+        }
+        i += 1;
+    }
+    match pos.first().map(String::as_str) {
+        Some("check") => {
+            let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
+            let p = Params::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
+            println!("{}: ok ({} {})", file.display(), p.name, p.topology.as_str());
+            Ok(())
+        }
+        Some("generate") => {
+            let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
+            let sizing_file = sizing.ok_or(format!("--sizing is required\n{USAGE}"))?;
+            let out = out.ok_or(format!("--out is required\n{USAGE}"))?;
+            let p = Params::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
+            let s = Sizing::from_toml(&read(&sizing_file)?).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
+            let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
+            let cell = d.cell_name();
+            // Build everything in memory first: nothing is written if any view fails.
+            let files: Vec<(String, Vec<u8>)> = vec![
+                (format!("{cell}.spice"), netlist::spice(&d).into_bytes()),
+                (format!("{cell}.cdl"), netlist::cdl(&d, &[]).into_bytes()),
+            ];
+            for (name, bytes) in files {
+                write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;
+            }
+            println!("{cell}: written to {}", out.display());
+            Ok(())
+        }
+        _ => Err(USAGE.into()),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("nlcm: error: {e}");
+            ExitCode::from(2)
+        }
+    }
+}

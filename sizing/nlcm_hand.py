@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Weak-inversion hand analysis of the NL-CM OTA (paper sections II-III) and sizing for the generator.
+
+Two uses:
+  python3 sizing/nlcm_hand.py --vds3 50m --n 1.5 --json        eq. (6) and friends for one VDS3
+  python3 sizing/nlcm_hand.py --variant variants/default.toml \
+        --char build/char.json --out build/default/sizing.toml  size a variant, predict its figures
+
+The device constants (slope factor n, Early voltages, specific currents) come from our own
+characterisation bench (sizing/characterise.py -> build/char.json), never from guesses.
+"""
+import argparse
+import json
+import math
+import os
+import sys
+import tomllib
+
+import numpy as np
+
+VT_27C = 0.025852  # kT/q at 300.15 K
+
+
+# ---------------------------------------------------------------- paper equations
+def x_eq6(vds3, n, vt=VT_27C):
+    """Eq. (6): x = e^(VDS3/nVt) (1 - e^(-VDS3/Vt)); assumes V_TH3 = V_TH3C (cascode in its own well)."""
+    return np.exp(vds3 / (n * vt)) * (1.0 - np.exp(-vds3 / vt))
+
+
+def x_shared_well(vds3, vt=VT_27C):
+    """x when M3C shares the n-well (bulk at VDD) with M3, as in our layout.
+
+    Bulk-referenced weak-inversion law I = S e^((V_GB - V_T0)/nVt) (e^(-V_SB/Vt) - e^(-V_DB/Vt)):
+    M3 (source at the well):   I = S3  e^(..) (1 - e^(-VDS3/Vt))
+    M3C (source VDS3 below):   I = x S3 e^(..) e^(-VDS3/Vt)     with the same gate-bulk voltage
+    so x = e^(VDS3/Vt) - 1, independent of n: the body effect of M3C is what eq. 6's n accounts for.
+    """
+    return np.exp(vds3 / vt) - 1.0
+
+
+def invert(fn, x, lo=1e-4, hi=0.3):
+    """VDS3 for a given x (both x-laws are monotonic in VDS3): bisection."""
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if fn(mid) < x:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def k1eff(k, vds3, vt=VT_27C):
+    """Effective mirror ratio K1eff = K / (1 - e^(-VDS3/Vt)) (eq. 2, 4)."""
+    return k / (1.0 - np.exp(-vds3 / vt))
+
+
+def eq7_factor(gm3c_ro3, gm3c_over_gm3=1.0):
+    """Current-gain factor of eq. (7): (1 + gm3C ro3) / (gm3C ro3 - gm3C/gm3)."""
+    return (1.0 + gm3c_ro3) / (gm3c_ro3 - gm3c_over_gm3)
+
+
+def gm3_ro3_triode_edge(vds3, n, vt=VT_27C):
+    """Intrinsic gain of M3 at the triode edge in weak inversion: gm/gds = (e^(VDS/Vt) - 1)/n."""
+    return (np.exp(vds3 / vt) - 1.0) / n
+
+
+# ---------------------------------------------------------------- sizing
+GRID = 5  # nm
+
+
+def snap(nm):
+    return int(round(nm / GRID)) * GRID
+
+
+def fingers(w_total_nm, wf_max_nm, even=False):
+    """Split a total width into ng equal fingers of at most wf_max, each on the grid."""
+    ng = max(1, math.ceil(w_total_nm / wf_max_nm))
+    if even and ng % 2:
+        ng += 1
+    return snap(w_total_nm / ng), ng
+
+
+def size_variant(v, char):
+    """Widths from current densities chosen for the inversion level each device needs (see docs/milestone1.md)."""
+    L = v["lengths_nm"]
+    ib = v["tail_current_pa"] * 1e-12 / 2  # per side
+    k = float(v["mirror_ratio_k"])
+    topo = v["topology"]
+    if v.get("cascode_ratio_x") is not None:
+        x = float(v["cascode_ratio_x"])
+        vds3 = invert(x_shared_well, x)
+    else:
+        vds3 = v["vds3_mv"] * 1e-3
+        x = float(x_shared_well(vds3))
+    d = char["design_densities"]
+    dev = {}
+
+    def put(name, w_nm, l_nm, wf_max, even=False, ng=None):
+        if ng is None:
+            wf, ng_ = fingers(w_nm, wf_max, even)
+        else:
+            wf, ng_ = snap(w_nm / ng), ng
+        dev[name] = {"wf_nm": wf, "l_nm": l_nm, "ng": ng_, "m": 1}
+
+    # Input pair: deep weak inversion (max gm/Id) -> W/L = Ib / J_input.
+    w_in = ib / d["input_a_per_sq"] * L["input"]
+    put("M1", w_in, L["input"], 5000, even=True)
+    put("M2", w_in, L["input"], 5000, even=True)
+    # Load M3/M4: weak inversion so that eq. 1/2 hold; M3C/M4C = x times M3; M5/M6 = K times M3.
+    w3 = ib / d["load_a_per_sq"] * L["load"]
+    put("M3", w3, L["load"], 2500)
+    put("M4", w3, L["load"], 2500)
+    ng3 = dev["M3"]["ng"]
+    if topo == "class_ab":
+        put("M3C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=max(ng3, math.ceil(x * ng3 * dev["M3"]["wf_nm"] / 6000)))
+        put("M4C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=dev["M3C"]["ng"])
+    # M5/M6: same finger as M3, K times the fingers when K is an integer (interdigitation), else scaled width.
+    if abs(k - round(k)) < 1e-9:
+        dev["M5"] = dict(dev["M3"], ng=int(round(k)) * ng3)
+    else:
+        put("M5", k * ng3 * dev["M3"]["wf_nm"], L["output"], 2500)
+    dev["M6"] = dict(dev["M5"])
+    # Output mirror M7/M8: moderate inversion, long L, for Early voltage (the NMOS weak point).
+    iq_out = k * ib * (float(k1eff(1.0, vds3)) if topo == "class_ab" else 1.0)
+    w7 = iq_out / d["out_mirror_a_per_sq"] * L["out_mirror"]
+    put("M7", w7, L["out_mirror"], 5000)
+    dev["M8"] = dict(dev["M7"])
+    # Bias diode MB carries 2Ib/bias_ratio; tail MT is bias_ratio fingers of MB's finger.
+    ibias = 2 * ib / v["bias_ratio"]
+    wb = ibias / d["tail_a_per_sq"] * L["tail"]
+    put("MB", wb, L["tail"], 5000, ng=1)
+    dev["MT"] = dict(dev["MB"], ng=v["bias_ratio"])
+    # One dummy finger at each end of the input-pair row (layout), same finger as the pair.
+    dev["MD"] = dict(dev["M1"], ng=2)
+    return x, vds3, dev
+
+
+def predict(v, char, x, vds3, dev):
+    """Predicted figures of the spec rows from the hand model (weak-inversion equations + measured gds)."""
+    vt = VT_27C
+    ib = v["tail_current_pa"] * 1e-12 / 2
+    k = float(v["mirror_ratio_k"])
+    cl = v["load_class_pf"] * 1e-12
+    n_n, n_p = char["nmos"]["n"], char["pmos"]["n"]
+    ab = v["topology"] == "class_ab"
+    gm1 = char["input_gm_over_id"] * ib
+    if ab:
+        ke = float(k1eff(k, vds3))
+        g3ro3 = float(gm3_ro3_triode_edge(vds3, n_p))
+        fac = float(eq7_factor(g3ro3))
+    else:
+        ke, g3ro3, fac = k, float("inf"), 1.0
+    gm = gm1 * ke * fac
+    gbw = gm / (2 * math.pi * cl)
+    iq_out = k * ib * (ke / k if ab else 1.0)
+    # Output conductance: M5 (PMOS, VA_p) || M8 (NMOS, VA of the output-mirror density).
+    gout = iq_out / char["va_out_pmos"] + iq_out / char["va_out_nmos"]
+    a0 = gm / gout
+    ibias = 2 * ib / v["bias_ratio"]
+    iq = 2 * ib + 2 * iq_out + ibias
+    # Slew: class-A limited to K 2Ib / CL; class-AB eq. (11) at full drive (tanh -> 1) in strong inversion.
+    sr_a = k * 2 * ib / cl
+    beta3 = char["pmos"]["kp_a_per_v2"] * dev["M3"]["wf_nm"] * dev["M3"]["ng"] / dev["M3"]["l_nm"]
+    sr_ab_eq11 = 2 * ib**2 * k / (beta3 * vds3**2 * cl)
+    # Offset sigma (Pelgrom, kit's mismatch coefficients): input pair + load pair referred to the input.
+    avt_n, avt_p = char["avt_n_mv_um"], char["avt_p_mv_um"]
+
+    def sig(avt, d_):
+        return avt / math.sqrt(d_["wf_nm"] * d_["ng"] * d_["l_nm"] * 1e-6)
+
+    gm3_over_gm1 = char["load_gm_over_id"] / char["input_gm_over_id"]
+    s_in = math.sqrt(2) * sig(avt_n, dev["M1"])
+    s_load = math.sqrt(2) * sig(avt_p, dev["M3"]) * gm3_over_gm1
+    s_out = math.sqrt(2) * sig(avt_n, dev["M7"]) * (char["outmirror_gm_over_id"] * iq_out) / gm  # M7/M8 referred
+    sigma = math.sqrt(s_in**2 + s_load**2 + s_out**2)
+    # Phase margin from eq. (9): pole at node A, C_A from the gate/junction caps (char per um^2 gate).
+    ca = char["cgate_f_per_um2"] * sum(
+        dev[n]["wf_nm"] * dev[n]["ng"] * dev[n]["l_nm"] * 1e-6 for n in (["M3", "M5"] + (["M4C"] if ab else []))
+    ) + char["cjunction_f"]
+    gm3c = ib / (n_p * vt)
+    if ab:
+        wpa = gm3c * (g3ro3 - 1) / ((1 + g3ro3) * ca)
+    else:
+        wpa = ib / (n_p * vt) / ca
+    pm = 90.0 - math.degrees(math.atan(2 * math.pi * gbw / wpa)) if wpa > 0 else -90.0
+    gate_area = sum(d_["wf_nm"] * d_["ng"] * d_["l_nm"] * 1e-6 for d_ in dev.values())
+    return {
+        "x": x, "vds3_mv": vds3 * 1e3, "k1eff": ke, "gm3_ro3": g3ro3, "eq7_factor": fac,
+        "gm1_us": gm1 * 1e6, "gm_us": gm * 1e6, "gbw_khz": gbw / 1e3,
+        "dc_gain_db": 20 * math.log10(a0), "iq_ua": iq * 1e6, "iq_out_ua": iq_out * 1e6,
+        "sr_class_a_v_per_ms": sr_a * 1e-3, "sr_eq11_v_per_ms": sr_ab_eq11 * 1e-3,
+        "offset_sigma_mv": sigma, "offset_3sigma_mv": 3 * sigma,
+        "pole_a_khz": wpa / (2 * math.pi) / 1e3, "phase_margin_deg": pm,
+        "c_a_ff": ca * 1e15, "gate_area_um2": gate_area,
+    }
+
+
+def to_toml(v, x, dev, pred):
+    out = [f'# Sizing of variant "{v["name"]}" by sizing/nlcm_hand.py -- computed, do not edit',
+           f'variant = "{v["name"]}"', f"x = {x:.6f}", "", "[predicted]"]
+    out += [f"{k} = {val:.6g}" for k, val in pred.items()]
+    for name in sorted(dev):
+        d_ = dev[name]
+        out += ["", f"[devices.{name}]", f"wf_nm = {d_['wf_nm']}", f"l_nm = {d_['l_nm']}", f"ng = {d_['ng']}", f"m = {d_['m']}"]
+    return "\n".join(out) + "\n"
+
+
+def si(s):
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    s = s.strip()
+    return float(s[:-1]) * mult[s[-1]] if s[-1] in mult else float(s)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--vds3", help="M3 drain-source voltage (SI suffix allowed, e.g. 50m)")
+    ap.add_argument("--x", type=float, help="cascode ratio (inverse use: gives VDS3)")
+    ap.add_argument("--n", type=float, default=1.5, help="slope factor for eq. 6")
+    ap.add_argument("--k", type=float, default=1.0, help="mirror ratio K")
+    ap.add_argument("--json", action="store_true", help="print one JSON object")
+    ap.add_argument("--variant", help="variant TOML to size")
+    ap.add_argument("--char", help="characterisation JSON (sizing/characterise.py)")
+    ap.add_argument("--out", help="sizing TOML to write")
+    a = ap.parse_args(argv)
+    if a.variant:
+        if not (a.char and a.out):
+            ap.error("--variant needs --char and --out")
+        with open(a.variant, "rb") as f:
+            v = tomllib.load(f)
+        with open(a.char) as f:
+            char = json.load(f)
+        x, vds3, dev = size_variant(v, char)
+        pred = predict(v, char, x, vds3, dev)
+        text = to_toml(v, x, dev, pred)
+        os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+        tmp = a.out + ".tmp"
+        with open(tmp, "w") as f:
+            f.write(text)
+        os.replace(tmp, a.out)
+        if a.json:
+            print(json.dumps(pred, indent=1))
+        return 0
+    if a.vds3 is None and a.x is None:
+        ap.error("give --vds3 or --x (or --variant)")
+    if a.vds3 is not None:
+        vds3 = si(a.vds3)
+        if not (0 < vds3 < 0.5):
+            ap.error(f"--vds3 = {vds3} V is outside (0, 0.5) V")
+    else:
+        vds3 = invert(lambda v_: x_eq6(v_, a.n), a.x)
+    res = {
+        "vds3": vds3, "n": a.n, "vt": VT_27C,
+        "x": float(x_eq6(vds3, a.n)),
+        "x_shared_well": float(x_shared_well(vds3)),
+        "k1eff": float(k1eff(a.k, vds3)),
+        "gm3_ro3": float(gm3_ro3_triode_edge(vds3, a.n)),
+        "eq7_factor": float(eq7_factor(gm3_ro3_triode_edge(vds3, a.n))),
+    }
+    if a.json:
+        print(json.dumps(res))
+    else:
+        for k_, v_ in res.items():
+            print(f"{k_:16s} {v_:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
