@@ -187,7 +187,7 @@ def predict(v, char, x, vds3, dev):
     return {
         "x": x, "vds3_mv": vds3 * 1e3, "k1eff": ke, "gm3_ro3": g3ro3, "eq7_factor": fac,
         "gm1_us": gm1 * 1e6, "gm_us": gm * 1e6, "gbw_khz": gbw / 1e3,
-        "dc_gain_db": 20 * math.log10(a0), "iq_ua": iq * 1e6, "iq_out_ua": iq_out * 1e6,
+        "dc_gain_db": 20 * math.log10(abs(a0)), "iq_ua": iq * 1e6, "iq_out_ua": iq_out * 1e6,
         "sr_class_a_v_per_ms": sr_a * 1e-3, "sr_eq11_v_per_ms": sr_ab_eq11 * 1e-3,
         "offset_sigma_mv": sigma, "offset_3sigma_mv": 3 * sigma,
         "pole_a_khz": wpa / (2 * math.pi) / 1e3, "phase_margin_deg": pm,

@@ -1,0 +1,81 @@
+# uplift-mirror: `make` signs off the default variant, `make test` runs every test.
+# EDA tools and $PDK_ROOT come with the machine; the Python venv and crates are installed here.
+
+SHELL       := /bin/bash
+VARIANT     ?= default
+VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml tests/cases/variants/$(VARIANT).toml))
+B           := build/$(VARIANT)
+PY          := .venv/bin/python
+NLCM        := target/release/nlcm
+CELL        := nlcm_ota_$(VARIANT)
+NPROC       := $(shell nproc)
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+# The machine's default PDK is sky130A; every ngspice run here needs the IHP kit.
+export PDK  := ihp-sg13g2
+IHP         := $(PDK_ROOT)/ihp-sg13g2
+
+.PHONY: all signoff test venv generate sizing clean tools-check
+.DELETE_ON_ERROR:
+
+all: signoff
+
+# ---------------------------------------------------------------- set-up
+tools-check:
+	@for t in ngspice klayout magic netgen xschem openvaf cargo python3; do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t (this flow needs it on PATH)"; exit 1; }; done
+	@test -f $(IHP)/libs.tech/ngspice/models/cornerMOSlv.lib || { echo "PDK_ROOT=$(PDK_ROOT): no ihp-sg13g2 models"; exit 1; }
+
+venv: .venv/stamp
+.venv/stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(NLCM): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+	cargo build --release --locked -q
+	@touch $@
+
+# ngspice init with absolute kit paths (the kit's own .spiceinit depends on $$PDK).
+build/spiceinit: | tools-check
+	@mkdir -p build
+	sed 's#\$$PDK_ROOT/\$$PDK#$(IHP)#g' $(IHP)/libs.tech/ngspice/.spiceinit > $@.tmp && mv $@.tmp $@
+
+# ---------------------------------------------------------------- hand analysis and netlists
+build/char.json: sizing/characterise.py build/spiceinit .venv/stamp
+	$(PY) sizing/characterise.py --spiceinit build/spiceinit --out $@
+
+sizing: $(B)/sizing.toml
+$(B)/sizing.toml: $(VARIANT_FILE) sizing/nlcm_hand.py build/char.json .venv/stamp
+	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
+	$(NLCM) check $(VARIANT_FILE) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE)
+	$(PY) sizing/nlcm_hand.py --variant $(VARIANT_FILE) --char build/char.json --out $@
+
+generate: $(B)/$(CELL).spice
+$(B)/$(CELL).spice: $(VARIANT_FILE) $(B)/sizing.toml $(NLCM)
+	$(NLCM) generate $(VARIANT_FILE) --sizing $(B)/sizing.toml --out $(B)
+
+$(B)/.spiceinit: build/spiceinit
+	@mkdir -p $(B); cp $< $@
+
+# ---------------------------------------------------------------- parts owned by their folders
+-include benches/benches.mk
+-include flow/layout.mk
+-include flow/pex.mk
+-include tools/views.mk
+
+signoff: generate $(SIGNOFF_DEPS)
+
+# ---------------------------------------------------------------- tests
+test: .venv/stamp $(NLCM) build/spiceinit
+	cargo test --release --locked -q
+	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
+	$(MAKE) --no-print-directory test-parts
+
+# Each folder's .mk adds its CI checks to TEST_DEPS (short benches, DRC/LVS, planted faults).
+.PHONY: test-parts
+test-parts: $(TEST_DEPS)
+	@echo "all test parts passed: $(TEST_DEPS)"
+
+clean:
+	rm -rf build
