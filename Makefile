@@ -67,7 +67,7 @@ $(B)/.spiceinit: build/spiceinit
 signoff: generate $(SIGNOFF_DEPS)
 
 # ---------------------------------------------------------------- tests
-test: .venv/stamp $(NLCM) build/spiceinit
+test: .venv/stamp $(NLCM) build/spiceinit build/char.json generate
 	cargo test --release --locked -q
 	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) --no-print-directory test-parts

@@ -145,11 +145,14 @@ def predict(v, char, x, vds3, dev):
     ab = v["topology"] == "class_ab"
     gm1 = char["input_gm_over_id"] * ib
     if ab:
-        ke = float(k1eff(k, vds3))
+        # K1eff as measured on the model (triode factor and DIBL), eq. (2)'s form otherwise.
+        tr = char["load_triode_ratio"]
+        ke = k * float(np.interp(vds3, tr["vds_v"], tr["ratio"]))
+        ke_eq2 = float(k1eff(k, vds3))
         g3ro3 = float(gm3_ro3_triode_edge(vds3, n_p))
         fac = float(eq7_factor(g3ro3))
     else:
-        ke, g3ro3, fac = k, float("inf"), 1.0
+        ke, ke_eq2, g3ro3, fac = k, k, float("inf"), 1.0
     gm = gm1 * ke * fac
     gbw = gm / (2 * math.pi * cl)
     iq_out = k * ib * (ke / k if ab else 1.0)
@@ -162,6 +165,15 @@ def predict(v, char, x, vds3, dev):
     sr_a = k * 2 * ib / cl
     beta3 = char["pmos"]["kp_a_per_v2"] * dev["M3"]["wf_nm"] * dev["M3"]["ng"] / dev["M3"]["l_nm"]
     sr_ab_eq11 = 2 * ib**2 * k / (beta3 * vds3**2 * cl)
+    # Eq. (11) at the quiescent VDS3 understates the boost: during slewing VDS3 collapses (M3C's gate
+    # rises with node B) and node A is pulled down to the tail. The current is then bounded by M5's gate
+    # drive with A at the tail node: Iout_max = beta5/2 (VDD - V_tail - |Vtp|)^2 (strong inversion).
+    vdd = v["supply_mv"] * 1e-3
+    v_tail = 0.6 - char["input_vgs_v"]
+    beta5 = char["pmos"]["kp_a_per_v2"] * dev["M5"]["wf_nm"] * dev["M5"]["ng"] / dev["M5"]["l_nm"]
+    vov5 = max(vdd - v_tail - char["pmos"]["vth_v"], 0.0)
+    iout_max = beta5 / 2 * vov5**2 if ab else k * 2 * ib
+    sr_ab_drive = iout_max / cl
     # Offset sigma (Pelgrom, kit's mismatch coefficients): input pair + load pair referred to the input.
     avt_n, avt_p = char["avt_n_mv_um"], char["avt_p_mv_um"]
 
@@ -185,10 +197,12 @@ def predict(v, char, x, vds3, dev):
     pm = 90.0 - math.degrees(math.atan(2 * math.pi * gbw / wpa)) if wpa > 0 else -90.0
     gate_area = sum(d_["wf_nm"] * d_["ng"] * d_["l_nm"] * 1e-6 for d_ in dev.values())
     return {
-        "x": x, "vds3_mv": vds3 * 1e3, "k1eff": ke, "gm3_ro3": g3ro3, "eq7_factor": fac,
+        "x": x, "vds3_mv": vds3 * 1e3, "k1eff": ke, "k1eff_eq2": ke_eq2, "gm3_ro3": g3ro3, "eq7_factor": fac,
         "gm1_us": gm1 * 1e6, "gm_us": gm * 1e6, "gbw_khz": gbw / 1e3,
         "dc_gain_db": 20 * math.log10(abs(a0)), "iq_ua": iq * 1e6, "iq_out_ua": iq_out * 1e6,
         "sr_class_a_v_per_ms": sr_a * 1e-3, "sr_eq11_v_per_ms": sr_ab_eq11 * 1e-3,
+        "iout_max_ua": iout_max * 1e6, "boost_cb": iout_max / (2 * ib), "sr_drive_v_per_ms": sr_ab_drive * 1e-3,
+        "sr_ratio": sr_ab_drive / sr_a,
         "offset_sigma_mv": sigma, "offset_3sigma_mv": 3 * sigma,
         "pole_a_khz": wpa / (2 * math.pi) / 1e3, "phase_margin_deg": pm,
         "c_a_ff": ca * 1e15, "gate_area_um2": gate_area,

@@ -164,15 +164,22 @@ pub fn check_finger_width(field: &str, w_nm: i64) -> Result<(), ParamError> {
     check_grid(field, w_nm)
 }
 
+/// Name of the TOML key (or table) on the line where a parse error starts, for the error message.
+fn key_at(text: &str, pos: usize) -> String {
+    let start = text[..pos].rfind('\n').map(|i| i + 1).unwrap_or(0);
+    let line = text[start..].lines().next().unwrap_or("").trim();
+    if let Some(table) = line.strip_prefix('[') {
+        return table.trim_end_matches(']').to_string();
+    }
+    line.split('=').next().unwrap_or(line).trim().to_string()
+}
+
 impl Params {
     pub fn from_toml(text: &str) -> Result<Params, ParamError> {
         let p: Params = toml::from_str(text).map_err(|e| {
             // serde names the offending key in its message; keep it, prefixed with our format.
             let msg = e.message().to_string();
-            let field = e
-                .span()
-                .map(|s| text[s].trim().trim_matches('"').to_string())
-                .unwrap_or_else(|| "<toml>".into());
+            let field = e.span().map(|s| key_at(text, s.start)).unwrap_or_else(|| "<toml>".into());
             err(&field, msg)
         })?;
         p.validate()?;

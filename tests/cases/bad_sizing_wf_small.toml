@@ -1,0 +1,7 @@
+# expect: width per finger 100 nm is outside
+variant = "default"
+x = 9.0
+[devices.M1]
+wf_nm = 100
+l_nm = 2000
+ng = 4

@@ -1,0 +1,95 @@
+# Sizing of variant "golden_a" by sizing/nlcm_hand.py -- computed, do not edit
+variant = "golden_a"
+x = 9.184873
+
+[predicted]
+x = 9.18487
+vds3_mv = 60
+k1eff = 1
+k1eff_eq2 = 1
+gm3_ro3 = inf
+eq7_factor = 1
+gm1_us = 14.9721
+gm_us = 14.9721
+gbw_khz = 14.893
+dc_gain_db = 37.4946
+iq_ua = 2.125
+iq_out_ua = 0.5
+sr_class_a_v_per_ms = 6.25
+sr_eq11_v_per_ms = 1.70936
+iout_max_ua = 1
+boost_cb = 1
+sr_drive_v_per_ms = 6.25
+sr_ratio = 1
+offset_sigma_mv = 1.72284
+offset_3sigma_mv = 5.16851
+pole_a_khz = 17517.8
+phase_margin_deg = 89.9513
+c_a_ff = 143.412
+gate_area_um2 = 184
+
+[devices.M1]
+wf_nm = 5000
+l_nm = 2000
+ng = 4
+m = 1
+
+[devices.M2]
+wf_nm = 5000
+l_nm = 2000
+ng = 4
+m = 1
+
+[devices.M3]
+wf_nm = 2000
+l_nm = 1000
+ng = 4
+m = 1
+
+[devices.M4]
+wf_nm = 2000
+l_nm = 1000
+ng = 4
+m = 1
+
+[devices.M5]
+wf_nm = 2000
+l_nm = 1000
+ng = 4
+m = 1
+
+[devices.M6]
+wf_nm = 2000
+l_nm = 1000
+ng = 4
+m = 1
+
+[devices.M7]
+wf_nm = 2000
+l_nm = 4000
+ng = 1
+m = 1
+
+[devices.M8]
+wf_nm = 2000
+l_nm = 4000
+ng = 1
+m = 1
+
+[devices.MB]
+wf_nm = 500
+l_nm = 8000
+ng = 1
+m = 1
+
+[devices.MD]
+wf_nm = 5000
+l_nm = 2000
+ng = 2
+m = 1
+
+[devices.MT]
+wf_nm = 500
+l_nm = 8000
+ng = 8
+m = 1
