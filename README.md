@@ -1,0 +1,67 @@
+# uplift-mirror
+
+A generator of the single-stage class-AB OTA whose active load is a non-linear current mirror (NL-CM),
+for IHP SG13G2 (sg13_lv devices, 1.2 V). A typed parameter set goes in; out come a SPICE netlist, an LVS
+netlist, GDS, LEF, xschem symbol and schematic, a Verilog-A model compiled with OpenVAF, and a datasheet
+whose every figure is measured by our ngspice benches over corners and Monte Carlo.
+
+## Two commands
+
+```sh
+make -j$(nproc)          # generate the default variant and sign it off (sizing, netlists, benches, layout, checks)
+make -j$(nproc) test     # every test (CI runs exactly this, through .ci/run)
+```
+
+Set-up is part of both: the Makefile creates `.venv` from the pinned `requirements.txt` and cargo fetches
+the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netgen, xschem, OpenVAF) and
+`$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` says which one is missing. The Makefile sets
+`PDK=ihp-sg13g2` itself (the machine's default kit is sky130A).
+
+Other targets: `make signoff VARIANT=<name>` (a file in `variants/` or `tests/cases/variants/`),
+`make sizing`, `make generate`. Everything built goes to the git-ignored `build/<variant>/`.
+
+## A variant
+
+```toml
+name = "default"
+topology = "class_ab"      # or "class_a": the paper's Fig. 1 reference, same 2Ib and K
+supply_mv = 1200
+tail_current_pa = 1_000_000   # 2Ib
+bias_ratio = 8                # Ibias = 2Ib / 8 into pin ibias
+mirror_ratio_k = 1.0
+vds3_mv = 60                  # or cascode_ratio_x = ...
+load_class_pf = 160           # 10, 47 or 160
+[lengths_nm]                  # input, load, cascode, output, out_mirror, tail
+```
+Widths are never typed: `sizing/nlcm_hand.py` computes them from the device constants that
+`sizing/characterise.py` measures on the kit's models. Bad input stops with the parameter, the value and
+the limit named, and nothing written (outputs are written to a temporary name and renamed).
+
+The subcircuit is `nlcm_ota_<name> inp inn out ibias vdd vss` (inp non-inverting; ibias sinks 2Ib/bias_ratio).
+
+## Layout of the repository
+
+```
+Cargo.toml             workspace
+crates/nlcm/           the generator: params (serde TOML, validated) -> netlists, GDS, LEF, xschem, Verilog-A
+  src/params.rs          typed parameter set, units as integers in nm / pA / mV
+  src/sizing.rs          the sizing TOML written by the hand analysis
+  src/design.rs          the circuit: one device list every view is drawn from
+  src/netlist.rs         SPICE (X-cards) and LVS CDL (M-cards)
+  src/tech.rs            SG13G2 layers and design rules (one table)
+  src/layout/            finger MOS, arrays (common centroid, interdigitation, dummies), guard ring, routing, the OTA cell
+  src/lef.rs, src/xschem.rs, src/veriloga.rs
+  tests/                 CLI, bad input, golden netlists
+sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
+spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md
+benches/               ngspice benches, corners and Monte Carlo
+flow/                  DRC, LVS, PEX (KLayout Python, Magic Tcl, Netgen)
+variants/              parameter sets users run
+tools/                 spec checker, model and view tools, datasheet writer
+docs/                  milestone notes and committed datasheets
+tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
+tests/fixtures/        files taken from elsewhere
+```
+
+Package notes: gds21 and lef21 are used at 3.0.0-pre.2 (the version crates.io serves); the LEF writer's
+stray `;` after the MACRO name is worked around (see `src/lef.rs`).

@@ -1,0 +1,102 @@
+# Milestone 1: the specification table from hand analysis
+
+Default variant (`variants/default.toml`): K = 1, 2Ib = 1 µA, Ibias = 125 nA (bias ratio 8), VDS3 = 60 mV,
+CL = 160 pF, VDD = 1.2 V, sg13_lv devices. Every number below is reproduced by
+`make build/char.json sizing` (characterisation bench `sizing/characterise.py`, hand analysis
+`sizing/nlcm_hand.py`; the `[predicted]` table of `build/default/sizing.toml`).
+
+## 1. Device constants measured here (ngspice, mos_tt, 27 °C; `build/char.json`)
+
+| quantity | sg13_lv_nmos | sg13_lv_pmos | how |
+|---|---|---|---|
+| slope factor n | 1.230 | 1.225 | 1/(Vt·max gm/Id), W/L = 2/1, \|Vds\| = 0.6 V |
+| max gm/Id | 31.4 /V | 31.6 /V | same sweep |
+| gm/Id at the input-pair density (50 nA/□, L = 2 µm) | 29.9 /V | – | diode-replica bias |
+| gm/Id, VA at the load density (62.5 nA/□, L = 1 µm) | – | 25.8 /V, 19.1 V | |
+| gm/Id, VA at the output-mirror density (1 µA/□, L = 4 µm) | 17.6 /V, 2.9 V | – | |
+| gm/Id, VA at the tail density (2 µA/□, L = 8 µm) | 14.3 /V, 4.3 V | – | |
+| VA at the input-pair density | 1.8 V | – | (the flow-notes' ≈ 1.4 V finding) |
+| A_VT (kit mismatch library, delvto_mm) | 3.9 mV·µm | 2.2 mV·µm | parsed from `sg13g2_moslv_mismatch.lib` |
+| gate capacitance | 7.6 fF/µm² | 7.7 fF/µm² | cgg at \|Vgs\| = 0.6 V |
+
+## 2. Topology and polarity: NMOS input pair, PMOS NL-CM, NMOS output mirror
+
+The DC gain is Gm·(ro5 ∥ ro8). Whatever the polarity, one PMOS and one NMOS drain meet at the output.
+The lv NMOS has an Early voltage of only 1.4–1.8 V in weak inversion (table above), while the PMOS has
+≈ 19 V. The NMOS at the output must therefore be a device we can move out of weak inversion:
+
+* **NMOS input pair** → the NL-CM (M3, M4, M3C, M4C, M5, M6) is PMOS and the NMOS at the output is M8 of the
+  plain output mirror M7/M8, which we bias in moderate inversion with L = 4 µm (VA = 2.9 V, twice the
+  weak-inversion figure) while keeping enough β for the class-AB current on the falling edge.
+* PMOS input pair → the NMOS at the output would be M5, the NL-CM output device. It must stay in weak
+  inversion for eq. (1)–(4) to hold (M3 at the triode edge, K1eff), so its 1.4 V Early voltage would set
+  ro_out ≈ 2.4 MΩ and A0 ≈ 31 dB: no margin on the 30 dB row.
+
+Hence NMOS input pair; out = drain of M5 (PMOS, VA 19 V) and M8 (NMOS, VA 2.9 V).
+
+## 3. The cascode ratio x in a shared n-well
+
+Eq. (6) assumes V_TH3 = V_TH3C, i.e. M3C in its own well tied to its source. Our M3C shares the n-well
+(bulk at VDD) with M3, to save the well spacing in a tiny cell. With the bulk-referenced weak-inversion law
+I = S·e^((V_GB − V_T0)/nVt)·(e^(−V_SB/Vt) − e^(−V_DB/Vt)) and equal gate-bulk voltages of M3 and M3C
+(node B drives both M4 and M3C), the ratio becomes
+
+  x = e^(VDS3/Vt) − 1   (independent of n),
+
+larger than eq. (6) because M3C's body effect lowers its current. Eq. (6) itself is implemented and tested
+(x(50 mV) = 3.11 with n = 1.5, Vt = 26 mV, the paper's ≈ 3). For VDS3 = 60 mV: x = 9.18, and the smoke bench
+measures VDS3 = 62 mV (target ± 20 mV) — the shared-well law holds. With this law gm3·ro3 = x/n at the
+triode edge, so the stability condition of eq. (8), gm3·ro3 > 1, is x > n: **x = 1 puts the pole at node A
+in the right half-plane** (gm3·ro3 = 0.81), which is the brief's first planted fault.
+
+Why 60 mV and not the paper's 50 mV: the NL-CM raises the output branches' quiescent current by K1eff.
+Measured on the model (the PMOS at the load density, Id(0.6 V)/Id(VDS3), which adds DIBL to eq. 2's
+1/(1 − e^(−VDS3/Vt))), K1eff = 1.33 at 50 mV and 1.19 at 60 mV. At 50 mV the supply current is 2.44 µA
+(2.4 % under the 2.5 µA row before any corner); at 60 mV it is 2.32 µA predicted, 2.36 µA simulated,
+and the GBW is still 2.3× the brief's 10 kHz.
+
+## 4. The table
+
+Iq counts every branch that draws from VDD in the block: the tail (2Ib), the two output branches
+(M5/M8 and M6/M7, each K·Ib·K1eff) and the bias diode MB (2Ib/8). The bias current is counted because a
+user's chip must generate it; with a shared bias in the later eight-channel tile this row only gets easier.
+It is held over the common-mode input of the benches (Vcm = 0.6 V, unity-gain follower).
+
+| row | brief | hand prediction (tt, 27 °C) | limit in force | reason |
+|---|---|---|---|---|
+| quiescent supply current | ≤ 2.5 µA | 2.32 µA (1 + 2·0.597 + 0.125) | ≤ 2.5 µA | unchanged |
+| GBW into 160 pF | ≥ 10 kHz | 23.2 kHz (gm1 15.0 µS · K1eff 1.19 · eq. 7 factor 1.31 = Gm 23.4 µS) | **≥ 21.4 kHz at 27 °C, scaled by 300.15 K/T** | see below |
+| DC gain | ≥ 30 dB | 39.8 dB (Gm / (I5/VA,p + I8/VA,n)) | **≥ 36 dB** | see below |
+| phase margin | ≥ 60° | 89.5° (pole at A 2.7 MHz from eq. 8 with C_A = 0.71 pF) | ≥ 60° | unchanged |
+| slew rate ratio to class A | ≥ 10 | 38 (Iout,max = β5/2·(VDD − V_tail − \|Vtp\|)² = 38 µA vs K·2Ib = 1 µA) | ≥ 10 | unchanged |
+| offset, 3σ | ≤ 10 mV | 4.6 mV (Pelgrom: pair 0.87 mV, load 0.39 mV·gm3/gm1, output mirror) | ≤ 10 mV | unchanged |
+| core area | ≤ 1500 µm² | gate area 333 µm²; layout ≈ 3× | ≤ 1500 µm² | unchanged |
+
+**GBW.** The hand prediction is 2.3× the brief's 10 kHz, so a 10 kHz limit would let a mis-sized device
+through: halving M5 removes only the left half's share of Gm (the right half still reaches the output via
+M6→M7→M8), so the GBW falls by about 20 %, to ≈ 18–20 kHz, far above 10 kHz. The limit in force is the
+prediction less an allowance for what legitimately moves the figure at fixed temperature:
+process corners (a first op+AC run over ss/ff/sf/fs at 27 °C gave −3.7 %/+5.2 % around tt), mismatch of K1eff (VDS3 mismatch from
+M3/M3C/M4/M4C, ≈ 3 % at 3σ) and drawing-grid rounding (1 %): 8 %, so 0.92 × 23.25 = **21.4 kHz**.
+Temperature is not an allowance but physics: in weak inversion gm = Id/(n·kT/q) with a bias current that
+does not depend on temperature, so the GBW goes as 1/T; the limit is held as 21.4 kHz × 300.15 K / T
+(18.0 kHz at 85 °C, 27.6 kHz at −40 °C). The hand model is conservative: the first simulation gave
+25.2 kHz at tt (the model's M5 current gain exceeds the measured triode ratio slightly).
+
+**DC gain.** Predicted 39.8 dB. What legitimately moves it: the NMOS Early voltage at the output-mirror
+density, measured by `sizing/characterise.py`'s density point over the five corners and −40/27/85 °C, spans
+2.53–3.23 V (±12 %, ±1.1 dB, since M8 carries ≈ 87 % of the output conductance); Gm falls as 1/T, −1.5 dB at
+85 °C (only partly offset by VA rising with T); and the hand model takes ro5 and ro8 from density points
+rather than at the actual drain voltages (allow 1.5 dB). Sum ≈ 4 dB: the limit in force is
+39.8 − 4 = **36 dB**. It catches an output mirror drawn short or back in weak inversion (A0 ≈ 31 dB), which
+the brief's 30 dB would pass.
+
+**Phase margin, slew, offset, Iq, area** stay as the brief wrote them: the planted faults that aim at them
+(x → 1 for the phase margin) move them by far more than any allowance, and the predictions are within a
+factor 2 of the limits, not far above them.
+
+## 5. Planted faults designed into the table
+
+* x = 1: gm3·ro3 = x/n = 0.81 < 1, eq. (8) gives a right-half-plane pole at node A (hand: −2.6 MHz), the
+  phase-margin row fails.
+* M5 halved: Gm falls to ≈ 0.8×, below 21.4 kHz at 27 °C (and at every temperature, since both scale as 1/T).
