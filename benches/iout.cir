@@ -1,0 +1,23 @@
+* iout bench: output held at Vcm by a voltage source, differential input swept with the
+* input common mode at Vcm; the current into the holding source is the OTA output current.
+.include "@NETLIST@"
+.lib cornerMOSlv.lib @SECTION@
+.temp @TEMP@
+.param pvdd=@VDD@ pvcm=@VCM@ pib=@IBIAS@ pcl=@CL@
+
+Vdd vdd 0 {pvdd}
+Vss vss 0 0
+Ib vdd ibias {pib}
+Vid d 0 0
+Binp inp 0 V={pvcm}+v(d)/2
+Binn inn 0 V={pvcm}-v(d)/2
+X1 inp inn out ibias vdd vss @CELL@
+Vout out 0 {pvcm}
+
+.control
+dc Vid -@VIDMAX@ @VIDMAX@ @VIDSTEP@
+* i(vout) > 0: current flows from the OTA output into the source (OTA sources current)
+wrdata iout.dat i(vout) i(vdd) i(vss)
+echo RESULT done 1
+.endc
+.end

@@ -1,0 +1,25 @@
+* noise bench: open loop (DC feedback through a huge, noiseless L), input-referred noise
+* density from the noise analysis, integrated from FLO to FHI.
+.include "@NETLIST@"
+.lib cornerMOSlv.lib @SECTION@
+.temp @TEMP@
+.param pvdd=@VDD@ pvcm=@VCM@ pib=@IBIAS@ pcl=@CL@
+
+Vdd vdd 0 {pvdd}
+Vss vss 0 0
+Ib vdd ibias {pib}
+Vinp inp 0 dc {pvcm} ac 1
+X1 inp inn out ibias vdd vss @CELL@
+CL out 0 {pcl}
+Lfb out inn 1T
+Cfb inn 0 1
+
+.control
+noise v(out) vinp dec @PPD@ @FLO@ @FHI@
+setplot noise1
+wrdata noise.dat inoise_spectrum
+setplot noise2
+echo RESULT inoise_total_v $&inoise_total
+echo RESULT done 1
+.endc
+.end

@@ -1,0 +1,24 @@
+* op bench: unity-gain follower at Vcm: quiescent supply current (every branch, the bias
+* current source included: it is fed from vdd) and input offset v(out) - v(inp).
+.include "@NETLIST@"
+.lib cornerMOSlv.lib @SECTION@
+.temp @TEMP@
+.param pvdd=@VDD@ pvcm=@VCM@ pib=@IBIAS@ pcl=@CL@
+
+Vdd vdd 0 {pvdd}
+Vss vss 0 0
+Ib vdd ibias {pib}
+Vinp inp 0 {pvcm}
+X1 inp out out ibias vdd vss @CELL@
+CL out 0 {pcl}
+
+.control
+op
+let iq = -i(vdd)
+let vos = v(out) - v(inp)
+echo RESULT iq_a $&iq
+echo RESULT vos_v $&vos
+echo RESULT isink_a $&i(vss)
+echo RESULT done 1
+.endc
+.end

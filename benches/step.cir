@@ -1,0 +1,22 @@
+* step bench: unity-gain follower, input steps of @STEP@ V around Vcm (rising at T0, falling
+* at T0+HALF), into the load CL. Fine fixed maximum step. Slew, settling and overshoot are
+* computed from step.dat by tools/run_benches.py.
+.include "@NETLIST@"
+.lib cornerMOSlv.lib @SECTION@
+.temp @TEMP@
+.param pvdd=@VDD@ pvcm=@VCM@ pib=@IBIAS@ pcl=@CL@ pstep=@STEP@
+
+Vdd vdd 0 {pvdd}
+Vss vss 0 0
+Ib vdd ibias {pib}
+Vinp inp 0 pulse({pvcm-pstep/2} {pvcm+pstep/2} @T0@ 1n 1n @HALF@ @PERIOD@)
+X1 inp out out ibias vdd vss @CELL@
+CL out 0 {pcl}
+
+.control
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+linearize v(out) v(inp)
+wrdata step.dat v(out) v(inp)
+echo RESULT done 1
+.endc
+.end
