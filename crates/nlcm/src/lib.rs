@@ -4,3 +4,4 @@ pub mod netlist;
 pub mod output;
 pub mod params;
 pub mod sizing;
+pub mod xschem;

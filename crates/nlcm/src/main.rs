@@ -6,7 +6,7 @@
 use nlcm::design::Design;
 use nlcm::params::Params;
 use nlcm::sizing::Sizing;
-use nlcm::{netlist, output::write_atomic};
+use nlcm::{netlist, output::write_atomic, xschem};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -55,6 +55,8 @@ fn run(args: &[String]) -> Result<(), String> {
             let files: Vec<(String, Vec<u8>)> = vec![
                 (format!("{cell}.spice"), netlist::spice(&d).into_bytes()),
                 (format!("{cell}.cdl"), netlist::cdl(&d, &[]).into_bytes()),
+                (format!("{cell}.sym"), xschem::symbol(&d).into_bytes()),
+                (format!("{cell}.sch"), xschem::schematic(&d).into_bytes()),
             ];
             for (name, bytes) in files {
                 write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;
