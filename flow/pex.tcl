@@ -1,0 +1,63 @@
+# Magic parasitic extraction of one OTA layout (flow/pex.mk runs it; see flow/pex.mk for the recipe).
+# Environment: PEX_GDS (input GDS), PEX_CELL (top cell), PEX_DIR (work folder, gets the .ext files),
+#              PEX_RC (1: also try resistance extraction into <cell>_rc.spice; default 0).
+# Output in PEX_DIR: <cell>_raw.spice (devices with AS/AD/PS/PD + every parasitic capacitance,
+# coupling included, cthresh 0), <cell>_lvs.spice (devices only), [<cell>_rc.spice].
+# Recipe and gotchas: shared flow-notes section 5 (port makeall, ext2spice subcircuit top on,
+# no gds flatglob).
+set gds  $env(PEX_GDS)
+set cell $env(PEX_CELL)
+set dir  $env(PEX_DIR)
+set rc   [expr {[info exists env(PEX_RC)] ? $env(PEX_RC) : 0}]
+file mkdir $dir
+cd $dir
+
+gds readonly true
+gds read $gds
+if {[lsearch [cellname list allcells] $cell] < 0} {
+    puts stderr "PEX-ERROR: top cell $cell not in $gds"
+    quit -noprompt
+}
+load $cell
+select top cell
+expand
+port makeall
+
+extract style ngspice
+extract do local
+extract do capacitance
+extract do coupling
+extract do adjust
+extract all
+
+# devices only (for the device cross-check in flow/pex_wrap.py)
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice format ngspice
+ext2spice -o ${cell}_lvs.spice
+
+# devices + parasitic capacitance, coupling included
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice format ngspice
+ext2spice scale off
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice merge none
+ext2spice extresist off
+ext2spice -o ${cell}_raw.spice
+
+if {$rc} {
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice extresist on
+    ext2spice cthresh 0
+    ext2spice -o ${cell}_rc.spice
+}
+puts "PEX-DONE $cell"
+quit -noprompt

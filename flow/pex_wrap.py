@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Wrap Magic's extracted netlist into the schematic's subckt, after checking its devices.
+
+  pex_wrap.py --raw build/<v>/pex/<cell>_raw.spice --schematic build/<v>/<cell>.spice \
+      --cell <cell> --out build/<v>/<cell>_pex.spice --caps build/<v>/pex_caps.json
+
+1. Parse Magic's flat subckt (devices X... sg13_lv_*, capacitors C...).
+2. Device check, a small LVS by propagation: the ports are known by name; a schematic device is
+   bound to the extracted fingers of the same model, L and finger width whose known nets agree;
+   when exactly ng*m fingers fit, they are taken and their other nets are named from the
+   schematic. Every schematic device must get exactly ng*m fingers, every finger a device, every
+   extracted net (bar substrate nodes) a schematic net, one to one. Anything else exits 1 with
+   the list of what is wrong: a broken extraction fails loudly before any simulation.
+3. Write `.subckt <cell> inp inn out ibias vdd vss` (the schematic's pin order) with the extracted
+   body, nets renamed to the schematic names (internal Magic nets kept as x_<name>). A node that
+   only capacitors touch is allowed only if it is the substrate (Magic's `sub!`/`sub`, the global
+   SUB of the kit magicrc): it is tied to vss; any other floating node is an error.
+4. Write the capacitance on each schematic net (total, to each other net) to --caps (JSON).
+"""
+import argparse
+import json
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+PINS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+SUB_RE = re.compile(r"(^|/)(sub!?|SUB!?|VSUB|vsub)$")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def spice_num(s):
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-zA-Z]*", s.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {s!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    out = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def parse_subckt(text, cell=None):
+    """{name, ports, devices: [dict], caps: [(n1, n2, farad)], other: [line]} of one subckt."""
+    lines = logical_lines(text)
+    sub = None
+    for ln in lines:
+        tok = ln.split()
+        low = tok[0].lower()
+        if low == ".subckt":
+            if sub is None and (cell is None or tok[1] == cell):
+                sub = {"name": tok[1], "ports": tok[2:], "devices": [], "caps": [], "other": []}
+            continue
+        if low == ".ends":
+            if sub is not None:
+                break
+            continue
+        if sub is None:
+            continue
+        if low[0] == "x":
+            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
+            pos = [t for t in tok[1:] if "=" not in t]
+            if len(pos) != 5:
+                sub["other"].append(ln)
+                continue
+            d, g, s, b, model = pos
+            sub["devices"].append({"name": tok[0], "model": model, "d": d, "g": g, "s": s, "b": b,
+                                   "params": params})
+        elif low[0] == "c":
+            sub["caps"].append((tok[1], tok[2], spice_num(tok[3])))
+        else:
+            sub["other"].append(ln)
+    if sub is None:
+        raise SystemExit(f"PEX-ERROR: no subckt {cell or ''} found")
+    return sub
+
+
+def schematic_devices(sch):
+    out = []
+    for d in sch["devices"]:
+        p = d["params"]
+        ng = int(spice_num(p.get("ng", "1")))
+        m = int(spice_num(p.get("m", "1")))
+        out.append({"name": d["name"], "model": d["model"], "d": d["d"], "g": d["g"], "s": d["s"],
+                    "b": d["b"], "l": spice_num(p["l"]), "wf": spice_num(p["w"]) / ng, "count": ng * m})
+    return out
+
+
+def close(a, b, rel=1e-3):
+    return abs(a - b) <= rel * max(abs(a), abs(b))
+
+
+def match(sch_devs, ext_devs, ports, sub_nodes):
+    """Bind extracted fingers to schematic devices. Returns (netmap ext->sch, binding, errors)."""
+    netmap = {p: p for p in ports if p in PINS}
+    for n in sub_nodes:
+        netmap[n] = "vss"
+    rev = defaultdict(set)
+    for e, s in netmap.items():
+        rev[s].add(e)
+    for e in ext_devs:
+        e["l_v"] = spice_num(e["params"]["l"])
+        e["w_v"] = spice_num(e["params"]["w"])
+    free = set(range(len(ext_devs)))
+    binding = {}
+    errors = []
+
+    def fits(net_e, net_s, tmp):
+        m = tmp.get(net_e, netmap.get(net_e))
+        if m is not None:
+            return m == net_s
+        # unknown ext net: the schematic net must not already belong to another ext net
+        # (a single schematic net may legitimately be split only if both halves are named)
+        return not rev.get(net_s) and not any(v == net_s for v in tmp.values())
+
+    def try_finger(e, sd):
+        for order in ((e["d"], e["s"]), (e["s"], e["d"])):
+            tmp = {}
+            ok = True
+            for ne, ns in ((e["g"], sd["g"]), (e["b"], sd["b"]), (order[0], sd["d"]), (order[1], sd["s"])):
+                if not fits(ne, ns, tmp):
+                    ok = False
+                    break
+                if ne not in netmap:
+                    if tmp.get(ne, ns) != ns:
+                        ok = False
+                        break
+                    tmp[ne] = ns
+            if ok:
+                yield tmp
+
+    pending = list(sch_devs)
+    progress = True
+    while pending and progress:
+        progress = False
+        for sd in list(pending):
+            cands = []
+            for i in sorted(free):
+                e = ext_devs[i]
+                if e["model"] != sd["model"] or not close(e["l_v"], sd["l"]) or not close(e["w_v"], sd["wf"]):
+                    continue
+                opts = list(try_finger(e, sd))
+                if opts:
+                    cands.append((i, opts))
+            if len(cands) < sd["count"]:
+                continue
+            # nets this device would name: they must be forced (one option per finger, all agreeing)
+            forced = {}
+            ambiguous = False
+            for i, opts in cands:
+                uniq = {tuple(sorted(o.items())) for o in opts}
+                if len(uniq) > 1:
+                    ambiguous = True
+                    break
+                for k, v in opts[0].items():
+                    if forced.get(k, v) != v:
+                        ambiguous = True
+                    forced[k] = v
+            if ambiguous or len(cands) != sd["count"]:
+                continue
+            for k, v in forced.items():
+                netmap[k] = v
+                rev[v].add(k)
+            binding[sd["name"]] = [ext_devs[i]["name"] for i, _ in cands]
+            for i, _ in cands:
+                free.discard(i)
+            pending.remove(sd)
+            progress = True
+    for sd in pending:
+        n = sum(1 for i in free if ext_devs[i]["model"] == sd["model"] and close(ext_devs[i]["l_v"], sd["l"])
+                and close(ext_devs[i]["w_v"], sd["wf"]))
+        errors.append(f"schematic device {sd['name']} ({sd['model']} d={sd['d']} g={sd['g']} s={sd['s']} "
+                      f"b={sd['b']} L={sd['l']*1e6:g}u Wf={sd['wf']*1e6:g}u x{sd['count']}): not matched "
+                      f"({n} unbound fingers of that model/L/Wf)")
+    for i in sorted(free):
+        e = ext_devs[i]
+        errors.append(f"extracted device {e['name']} {e['model']} d={e['d']} g={e['g']} s={e['s']} b={e['b']} "
+                      f"w={e['params'].get('w')} l={e['params'].get('l')}: no schematic device")
+    for s, es in rev.items():
+        if len(es) > 1 and s != "vss":
+            errors.append(f"schematic net {s} is split over extracted nets {sorted(es)} (open in the layout?)")
+    return netmap, binding, errors
+
+
+def node_caps(caps, netmap):
+    tot = defaultdict(float)
+    pair = defaultdict(lambda: defaultdict(float))
+    for a, b, c in caps:
+        na, nb = netmap.get(a, "x_" + a), netmap.get(b, "x_" + b)
+        if na == nb:
+            continue
+        tot[na] += c
+        tot[nb] += c
+        pair[na][nb] += c
+        pair[nb][na] += c
+    return {n: {"total_ff": tot[n] * 1e15,
+                "to": {k: v * 1e15 for k, v in sorted(pair[n].items(), key=lambda kv: -kv[1])}}
+            for n in sorted(tot)}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--raw", required=True)
+    ap.add_argument("--schematic", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--caps")
+    a = ap.parse_args(argv)
+
+    ext = parse_subckt(Path(a.raw).read_text())
+    sch = parse_subckt(Path(a.schematic).read_text(), a.cell)
+    if sch["ports"] != PINS:
+        raise SystemExit(f"PEX-ERROR: schematic pins {sch['ports']} != {PINS}")
+    errors = []
+    for o in ext["other"]:
+        errors.append(f"unexpected extracted element: {o}")
+    # nodes touched by a device terminal
+    dev_nodes = {n for d in ext["devices"] for n in (d["d"], d["g"], d["s"], d["b"])}
+    cap_nodes = {n for c in ext["caps"] for n in c[:2]} - {"0"}
+    sub_nodes = {n for n in cap_nodes | dev_nodes | set(ext["ports"]) if SUB_RE.search(n)}
+    for n in sorted((cap_nodes | set(ext["ports"])) - dev_nodes - sub_nodes):
+        if True:
+            errors.append(f"floating node {n}: only capacitors touch it")
+    missing = [p for p in PINS if p not in ext["ports"]]
+    if missing:
+        errors.append(f"pins missing in the extracted subckt (no label?): {missing}")
+    extra = [p for p in ext["ports"] if p not in PINS and p not in sub_nodes]
+    for p in extra:
+        if SUB_RE.search(p):
+            sub_nodes.add(p)
+        else:
+            errors.append(f"extracted port {p} is not a schematic pin")
+    netmap, binding, merr = match(schematic_devices(sch), ext["devices"], ext["ports"], sub_nodes)
+    errors += merr
+    # every device-touched node must be named
+    for n in sorted(dev_nodes):
+        if n not in netmap:
+            errors.append(f"extracted net {n} has no schematic net")
+    if errors:
+        print(f"PEX-ERROR: extracted netlist {a.raw} does not match the schematic {a.cell}:", file=sys.stderr)
+        for e in errors:
+            print("  " + e, file=sys.stderr)
+        return 1
+
+    def nm(n):
+        return "0" if n == "0" else netmap.get(n, "x_" + re.sub(r"[^A-Za-z0-9_]", "_", n))
+
+    body = []
+    for d in ext["devices"]:
+        ps = " ".join(f"{k}={v}" for k, v in d["params"].items())
+        body.append(f"{d['name']} {nm(d['d'])} {nm(d['g'])} {nm(d['s'])} {nm(d['b'])} {d['model']} {ps}")
+    ncap = 0
+    ctot = 0.0
+    for i, (n1, n2, c) in enumerate(ext["caps"]):
+        if nm(n1) == nm(n2) or c == 0.0:
+            continue
+        body.append(f"C{i} {nm(n1)} {nm(n2)} {c:.6g}")
+        ncap += 1
+        ctot += c
+    nfing = len(ext["devices"])
+    hdr = [f"* post-layout netlist of {a.cell}: Magic extraction ({Path(a.raw).name}) wrapped by flow/pex_wrap.py",
+           f"* {nfing} device fingers bound to {len(binding)} schematic devices; {ncap} capacitors, "
+           f"{ctot*1e15:.2f} fF in all; substrate nodes tied to vss: {sorted(sub_nodes) or 'none'}",
+           f"* binding: " + "; ".join(f"{k}={len(v)}" for k, v in binding.items()),
+           f".subckt {a.cell} {' '.join(PINS)}"]
+    Path(a.out).write_text("\n".join(hdr + body + [f".ends {a.cell}", ""]))
+    caps = node_caps(ext["caps"], netmap)
+    if a.caps:
+        Path(a.caps).write_text(json.dumps({"cell": a.cell, "nodes": caps, "fingers": nfing,
+                                            "binding": binding, "capacitors": ncap,
+                                            "c_total_ff": ctot * 1e15}, indent=1))
+    print(f"{a.out}: {nfing} fingers = {len(binding)} schematic devices (all sizes match), {ncap} caps "
+          f"({ctot*1e15:.1f} fF)")
+    for n in ["a", "b", "c", "d", "e", "tail", "out"]:
+        if n in caps:
+            top = ", ".join(f"{k} {v:.2f}" for k, v in list(caps[n]["to"].items())[:3])
+            print(f"  C({n}) = {caps[n]['total_ff']:.2f} fF  ({top})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
