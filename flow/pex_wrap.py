@@ -275,6 +275,13 @@ def main(argv=None):
            f".subckt {a.cell} {' '.join(PINS)}"]
     Path(a.out).write_text("\n".join(hdr + body + [f".ends {a.cell}", ""]))
     caps = node_caps(ext["caps"], netmap)
+    # drain/source junction area and perimeter per net (the schematic netlist has none: as=ad=0)
+    for d in ext["devices"]:
+        for term, ka, kp in (("d", "ad", "pd"), ("s", "as", "ps")):
+            n = nm(d[term])
+            e = caps.setdefault(n, {"total_ff": 0.0, "to": {}})
+            e["junction_area_um2"] = e.get("junction_area_um2", 0.0) + spice_num(d["params"].get(ka, "0")) * 1e12
+            e["junction_perim_um"] = e.get("junction_perim_um", 0.0) + spice_num(d["params"].get(kp, "0")) * 1e6
     if a.caps:
         Path(a.caps).write_text(json.dumps({"cell": a.cell, "nodes": caps, "fingers": nfing,
                                             "binding": binding, "capacitors": ncap,
@@ -284,7 +291,8 @@ def main(argv=None):
     for n in ["a", "b", "c", "d", "e", "tail", "out"]:
         if n in caps:
             top = ", ".join(f"{k} {v:.2f}" for k, v in list(caps[n]["to"].items())[:3])
-            print(f"  C({n}) = {caps[n]['total_ff']:.2f} fF  ({top})")
+            print(f"  C({n}) = {caps[n]['total_ff']:.2f} fF  ({top}); junction "
+                  f"{caps[n].get('junction_area_um2', 0):.2f} um2 / {caps[n].get('junction_perim_um', 0):.1f} um")
     return 0
 
 

@@ -1,0 +1,87 @@
+# Parasitic extraction and post-layout benches (included by the top Makefile after benches/benches.mk
+# and flow/layout.mk; uses B, CELL, PY, IHP, VARIANT, VARIANT_FILE and the bench variables).
+#
+#   make pex VARIANT=v                         Magic extraction of build/v/nlcm_ota_v.gds, device check,
+#                                              wrapped netlist build/v/nlcm_ota_v_pex.spice
+#   make pex-check VARIANT=v [BENCH_MODE=short] benches on the extracted netlist (tt, corners, MC), spec
+#                                              check with the "post-layout" column (build/v/report.json);
+#                                              fails if either column fails
+#   make pex-compare VARIANT=v [BENCH_MODE=...] schematic vs post-layout table, build/v/pex_compare.md
+#   make pex-ci                                CI short form: default passes post-layout at tt and two
+#                                              extreme corners + MC; the planted fault
+#                                              tests/cases/variants/pex_cap_node_a.toml fails its row
+# PEX_RC=1 also runs Magic's resistance extraction (extresist) into build/v/pex/<cell>_rc.spice, kept
+# for inspection only: the benches use the C-only netlist (see docs in flow/pex.tcl).
+
+MAGICRC     := $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc
+PEX_DIR     := $(B)/pex
+PEX_GDS     := $(B)/$(CELL).gds
+PEX_RAW     := $(PEX_DIR)/$(CELL)_raw.spice
+PEX_NET     := $(B)/$(CELL)_pex.spice
+PEX_CAPS    := $(B)/pex_caps.json
+PEX_RC      ?= 0
+BENCH_MODE  ?= full
+BENCH_SFX   ?= $(if $(filter short,$(BENCH_MODE)),_short,)
+PEX_RES     := $(B)/results_post$(BENCH_SFX).json
+PEX_FAULTS  := $(basename $(notdir $(wildcard tests/cases/variants/pex_*.toml)))
+
+.PHONY: pex pex-check pex-compare pex-ci pex-ci-default pex-expect-fail
+
+$(PEX_RAW): $(PEX_GDS) flow/pex.tcl
+	@mkdir -p $(PEX_DIR)
+	PEX_GDS=$(abspath $<) PEX_CELL=$(CELL) PEX_DIR=$(abspath $(PEX_DIR)) PEX_RC=$(PEX_RC) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath flow/pex.tcl) > $(PEX_DIR)/magic.log 2>&1 \
+	  || { tail -20 $(PEX_DIR)/magic.log; exit 1; }
+	@grep -q "^PEX-DONE $(CELL)" $(PEX_DIR)/magic.log || { grep -i "error" $(PEX_DIR)/magic.log | head; \
+	  echo "magic extraction of $(CELL) did not finish (log $(PEX_DIR)/magic.log)"; exit 1; }
+	@test -s $@
+
+# The wrapper checks the extracted devices against the schematic before anything is simulated.
+$(PEX_NET): $(PEX_RAW) $(B)/$(CELL).spice flow/pex_wrap.py
+	$(PY) flow/pex_wrap.py --raw $(PEX_RAW) --schematic $(B)/$(CELL).spice --cell $(CELL) \
+	  --out $@ --caps $(PEX_CAPS)
+$(PEX_CAPS): $(PEX_NET)
+
+pex: $(PEX_NET)
+
+$(PEX_RES): $(PEX_NET) $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
+	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL) --variant $(VARIANT_FILE) \
+	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --label post-layout --out $@
+
+# Same check as bench-check, with the post-layout results as a second column; writes report<sfx>.json.
+.SECONDEXPANSION:
+pex-check: $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json $(PEX_RES) $$(LAYOUT_JSON)
+	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --post-layout $(PEX_RES)
+
+$(B)/pex_compare$(BENCH_SFX).md: $(B)/results$(BENCH_SFX).json $(PEX_RES) $(PEX_CAPS) tools/pex_compare.py
+	$(PY) tools/pex_compare.py --schematic $(B)/results$(BENCH_SFX).json --post $(PEX_RES) \
+	  --caps $(PEX_CAPS) --sizing $(B)/sizing.toml --out $@
+
+pex-compare: $(B)/pex_compare$(BENCH_SFX).md
+
+SIGNOFF_DEPS += pex-check pex-compare
+
+# ---------------------------------------------------------------- CI short form
+# A planted layout fault only changes the GDS, so its schematic results are those of the default
+# variant (checked: the two schematic netlists are identical but for the cell name). Only the
+# extracted netlist is simulated; the check must FAIL post-layout on the row named by the
+# variant's "# expect-fail-post-layout: <row>" line.
+pex-expect-fail: $(PEX_RES) $(PEX_NET)
+	@diff <(sed 's/$(CELL)/CELL/g' $(B)/$(CELL).spice | grep -v '^\*') \
+	      <(sed 's/nlcm_ota_default/CELL/g' build/default/nlcm_ota_default.spice | grep -v '^\*') \
+	  || { echo "$(VARIANT): schematic netlist differs from the default's: not a layout-only fault"; exit 1; }
+	$(PY) flow/pex_expect.py --variant-file $(VARIANT_FILE) --variant $(VARIANT) \
+	  --results build/default/results$(BENCH_SFX).json \
+	  --class-a build/default/class_a/results$(BENCH_SFX).json --post-layout $(PEX_RES) \
+	  --report $(B)/report_post$(BENCH_SFX).json
+
+pex-ci-default: build/char.json
+	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate pex-check pex-compare
+
+pex-fault-%: build/char.json pex-ci-default
+	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate pex-expect-fail
+
+pex-ci: pex-ci-default $(addprefix pex-fault-,$(PEX_FAULTS))
+	@echo "pex CI passed: default within spec post-layout (short form), layout faults caught: $(PEX_FAULTS)"
+
+TEST_DEPS += pex-ci

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Schematic vs post-layout: one table row per figure, the shift in %, and its cause.
+
+  pex_compare.py --schematic build/v/results.json --post build/v/results_post.json \
+      --caps build/v/pex_caps.json [--sizing build/v/sizing.toml] --out build/v/pex_compare.md
+
+Both results files come from tools/run_benches.py (same benches, same conditions); the caps file
+from flow/pex_wrap.py (extracted capacitance per schematic net, drain/source junction area).
+The table is printed and written as markdown. Figures at tt 27 C, plus the largest shift of the
+row over all conditions; MC rows from the Monte Carlo block. The cause column names the measured
+node capacitances that move the figure: node A/B set the second pole (p2 = gm/C_A, hand C_A from
+the sizing file), out adds to CL, e/tail are the output-mirror and tail poles.
+"""
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+NODES = ["a", "b", "c", "d", "e", "tail", "out"]
+
+# (key, label, unit, cause template); {X} placeholders are filled from the caps
+ROWS = [
+    ("iq", "quiescent supply current", "uA", "DC: no capacitance acts; drawn AS/AD/PS/PD only change junction leakage"),
+    ("dc_gain", "DC gain", "dB", "DC: extracted devices are the schematic's (checked); shift = split fingers / drawn junctions"),
+    ("gbw", "GBW (loop)", "kHz", "Gm/(CL + C_out): C_out {out} fF is {out_pct} of CL"),
+    ("pm", "phase margin", "deg", "p2 at node A/B: C_A +{a} fF, C_B +{b} fF on hand C_A {ca_hand} fF"),
+    ("p2_khz", "second pole (loop, -135 deg)", "kHz", "p2 ~ gm3/C_A: predicted x{p2_pred} from C_A +{a} fF; C_e +{e} fF"),
+    ("sr_pos", "slew rate rising", "V/us", "Iout,max/(CL + C_out); C_out {out} fF"),
+    ("sr_neg", "slew rate falling", "V/us", "Iout,max/(CL + C_out); C_out {out} fF, C_e +{e} fF (M7/M8 mirror)"),
+    ("settle_pos", "1 % settling rising", "us", "slew + linear tail (GBW, p2): see gbw/pm rows"),
+    ("settle_neg", "1 % settling falling", "us", "slew + linear tail (GBW, p2): see gbw/pm rows"),
+    ("boost", "current boost CB", "x", "DC sweep: no capacitance acts"),
+    ("psrr_p", "PSRR+ at DC", "dB", "DC: no capacitance acts"),
+    ("psrr_n", "PSRR- at DC", "dB", "DC: no capacitance acts"),
+    ("cmrr", "CMRR at DC", "dB", "DC: no capacitance acts; C_tail +{tail} fF acts at high f only"),
+    ("noise_1k", "input noise at 1 kHz", "nV/rtHz", "no resistance extracted: device noise only"),
+    ("noise_int", "integrated noise 1 Hz-100 kHz", "uVrms", "bandwidth set by GBW (see gbw row)"),
+    ("thd", "THD 1 kHz", "dB", "loop gain at 1 kHz (GBW) and slewing"),
+    ("offset_mv", "nominal offset", "mV", "DC: systematic offset, layout does not enter"),
+]
+MC_ROWS = [("offset_3sigma", "offset abs(mean)+3 sigma (MC)", "mV", "mismatch per finger (agauss per extracted finger)"),
+           ("pm_worst", "PM worst MC run", "deg", "see pm row")]
+
+
+def shift_pct(s, p):
+    if s is None or p is None:
+        return None
+    if s == 0:
+        return None
+    return (p - s) / abs(s) * 100.0
+
+
+def f(v, nd=4):
+    if v is None:
+        return "-"
+    return f"{v:.{nd}g}"
+
+
+def build_table(sch, post, caps, sizing=None):
+    nodes = caps.get("nodes", {})
+    cl_ff = sch.get("meta", {}).get("bias", {}).get("cl", 160e-12) * 1e15
+    ctx = {n: f(nodes.get(n, {}).get("total_ff"), 3) for n in NODES}
+    cout = nodes.get("out", {}).get("total_ff", 0.0)
+    ctx["out_pct"] = f"{cout / cl_ff * 100:.2g} %"
+    ca_hand = (sizing or {}).get("predicted", {}).get("c_a_ff")
+    ctx["ca_hand"] = f(ca_hand, 3)
+    ca = nodes.get("a", {}).get("total_ff", 0.0)
+    ctx["p2_pred"] = f(ca_hand / (ca_hand + ca), 3) if ca_hand else "-"
+    conds = [c for c in sch.get("conditions", {}) if c in post.get("conditions", {})]
+    ref = "tt_27" if "tt_27" in conds else (conds[0] if conds else None)
+    lines = []
+    hdr = (f"| figure | unit | schematic ({ref}) | post-layout ({ref}) | shift % | largest shift % (condition) "
+           f"| cause |")
+    lines.append(hdr)
+    lines.append("|---|---|---|---|---|---|---|")
+    out_rows = []
+    for key, label, unit, cause in ROWS:
+        s = sch["conditions"][ref].get(key) if ref else None
+        p = post["conditions"][ref].get(key) if ref else None
+        worst, wc = None, "-"
+        for c in conds:
+            d = shift_pct(sch["conditions"][c].get(key), post["conditions"][c].get(key))
+            if d is not None and (worst is None or abs(d) > abs(worst)):
+                worst, wc = d, c
+        cz = cause.format(**ctx)
+        out_rows.append({"key": key, "schematic": s, "post": p, "shift_pct": shift_pct(s, p),
+                         "worst_shift_pct": worst, "worst_condition": wc, "cause": cz})
+        lines.append(f"| {label} | {unit} | {f(s)} | {f(p)} | {f(shift_pct(s, p), 3)} | {f(worst, 3)} ({wc}) | {cz} |")
+    for key, label, unit, cause in MC_ROWS:
+        s = (sch.get("mc") or {}).get(key)
+        p = (post.get("mc") or {}).get(key)
+        out_rows.append({"key": key, "schematic": s, "post": p, "shift_pct": shift_pct(s, p), "cause": cause})
+        lines.append(f"| {label} | {unit} | {f(s)} | {f(p)} | {f(shift_pct(s, p), 3)} | - | {cause} |")
+    lines.append("")
+    lines.append("Extracted capacitance per node (Magic, cthresh 0: wiring to every other net, coupling included; "
+                 "drain/source junctions are in the devices' AS/AD/PS/PD, not in these figures):")
+    lines.append("")
+    lines.append("| node | C total fF | largest parts fF | junction area um2 | junction perimeter um |")
+    lines.append("|---|---|---|---|---|")
+    for n in NODES:
+        e = nodes.get(n)
+        if e is None:
+            lines.append(f"| {n} | - | not in the extracted netlist | - | - |")
+            continue
+        parts = ", ".join(f"{k} {v:.3g}" for k, v in list(e.get("to", {}).items())[:4])
+        lines.append(f"| {n} | {e['total_ff']:.3g} | {parts} | {f(e.get('junction_area_um2'), 3)} "
+                     f"| {f(e.get('junction_perim_um'), 3)} |")
+    lines.append("")
+    lines.append(f"Extracted: {caps.get('fingers')} device fingers, {caps.get('capacitors')} capacitors, "
+                 f"{f(caps.get('c_total_ff'), 4)} fF in all. Post-layout netlist: {post.get('meta', {}).get('netlist')}.")
+    return "\n".join(lines) + "\n", out_rows
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--schematic", required=True)
+    ap.add_argument("--post", required=True)
+    ap.add_argument("--caps", required=True)
+    ap.add_argument("--sizing")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    sch = json.loads(Path(a.schematic).read_text())
+    post = json.loads(Path(a.post).read_text())
+    caps = json.loads(Path(a.caps).read_text())
+    sizing = None
+    if a.sizing and Path(a.sizing).exists():
+        with open(a.sizing, "rb") as fh:
+            sizing = tomllib.load(fh)
+    md, rows = build_table(sch, post, caps, sizing)
+    title = (f"# Schematic vs post-layout: {caps.get('cell')} ({sch.get('meta', {}).get('mode')} form)\n\n")
+    Path(a.out).write_text(title + md)
+    Path(a.out).with_suffix(".json").write_text(json.dumps(rows, indent=1))
+    print(title + md)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
