@@ -59,7 +59,10 @@ $(B)/pex_compare$(BENCH_SFX).md: $(B)/results$(BENCH_SFX).json $(PEX_RES) $(PEX_
 
 pex-compare: $(B)/pex_compare$(BENCH_SFX).md
 
+# Until the layout flow (flow/layout.mk, the GDS rule) has landed there is nothing to extract.
+ifneq ($(wildcard flow/layout.mk),)
 SIGNOFF_DEPS += pex-check pex-compare
+endif
 
 # ---------------------------------------------------------------- CI short form
 # A planted layout fault only changes the GDS, so its schematic results are those of the default
@@ -84,4 +87,6 @@ pex-fault-%: build/char.json pex-ci-default
 pex-ci: pex-ci-default $(addprefix pex-fault-,$(PEX_FAULTS))
 	@echo "pex CI passed: default within spec post-layout (short form), layout faults caught: $(PEX_FAULTS)"
 
+ifneq ($(wildcard flow/layout.mk),)
 TEST_DEPS += pex-ci
+endif
