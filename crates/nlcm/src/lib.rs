@@ -1,7 +1,10 @@
 //! uplift-mirror: generator of the single-stage class-AB NL-CM OTA on IHP SG13G2.
 pub mod design;
+pub mod layout;
+pub mod lef;
 pub mod netlist;
 pub mod output;
 pub mod params;
 pub mod sizing;
+pub mod tech;
 pub mod xschem;

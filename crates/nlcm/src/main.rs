@@ -52,9 +52,13 @@ fn run(args: &[String]) -> Result<(), String> {
             let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
             let cell = d.cell_name();
             // Build everything in memory first: nothing is written if any view fails.
+            let lay = nlcm::layout::build(&d);
+            let lef = nlcm::lef::lef_text(&lay)?;
             let files: Vec<(String, Vec<u8>)> = vec![
                 (format!("{cell}.spice"), netlist::spice(&d).into_bytes()),
-                (format!("{cell}.cdl"), netlist::cdl(&d, &[]).into_bytes()),
+                (format!("{cell}.cdl"), netlist::cdl(&d, &lay.cdl_extra()).into_bytes()),
+                (format!("{cell}.gds"), lay.to_gds()),
+                (format!("{cell}.lef"), lef.into_bytes()),
                 (format!("{cell}.sym"), xschem::symbol(&d).into_bytes()),
                 (format!("{cell}.sch"), xschem::schematic(&d).into_bytes()),
             ];

@@ -1,0 +1,154 @@
+//! Routing: per row, one horizontal Metal2 track per net above the gates (gate nets) and one per
+//! net below the Activ (S/D and tap nets); Metal1 strips and gate stubs drop a Via1 on their net's
+//! track. Tracks reach left into a channel of vertical Metal3 trunks (one per net that spans more
+//! than one track, or is a pin), joined with Via2. Different nets never share a track or a trunk
+//! column, so no two nets can touch by construction.
+
+use super::mos::{GateConn, Strip};
+use super::{Geom, Label, Rect};
+use crate::tech::*;
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Track {
+    pub net: String,
+    /// Centre line.
+    pub y: i64,
+    /// x centres of the Via1s on the track.
+    pub vias: Vec<i64>,
+}
+
+impl Track {
+    pub fn shift(&mut self, dx: i64, dy: i64) {
+        self.y += dy;
+        for v in &mut self.vias {
+            *v += dx;
+        }
+    }
+}
+
+fn first_seen<'a>(nets: impl Iterator<Item = (i64, &'a str)>) -> Vec<String> {
+    let mut v: Vec<(i64, &str)> = nets.collect();
+    v.sort();
+    let mut out: Vec<String> = Vec::new();
+    for (_, n) in v {
+        if !out.iter().any(|o| o == n) {
+            out.push(n.to_string());
+        }
+    }
+    out
+}
+
+fn via(g: &mut Geom, layer: crate::tech::Layer, cx: i64, cy: i64) {
+    g.add(layer, Rect::centred(cx, cy, VIA_W, VIA_W));
+}
+
+/// Route one row. Gate tracks start at `gate_y0` going up, S/D tracks at `sd_y1` going down.
+/// Returns the tracks (Metal2 still to be drawn by [`draw_tracks`]).
+pub fn route_row(g: &mut Geom, strips: &[Strip], gates: &[GateConn], gate_y0: i64, sd_y1: i64) -> Vec<Track> {
+    let gnets = first_seen(gates.iter().map(|c| (c.cx, c.net.as_str())));
+    let snets = first_seen(strips.iter().map(|s| (s.cx, s.net.as_str())));
+    let mut tracks = Vec::new();
+    for (k, n) in gnets.iter().enumerate() {
+        let y = gate_y0 + TRACK_W / 2 + k as i64 * TRACK_PITCH;
+        let mut t = Track { net: n.clone(), y, vias: vec![] };
+        for c in gates.iter().filter(|c| &c.net == n) {
+            g.add(METAL1, Rect::new(c.cx - STRIP_W / 2, c.y, c.cx + STRIP_W / 2, y + VIA_W / 2 + V1_M1_ENDCAP));
+            via(g, VIA1, c.cx, y);
+            t.vias.push(c.cx);
+        }
+        tracks.push(t);
+    }
+    for (k, n) in snets.iter().enumerate() {
+        let y = sd_y1 - TRACK_W / 2 - k as i64 * TRACK_PITCH;
+        let mut t = Track { net: n.clone(), y, vias: vec![] };
+        for s in strips.iter().filter(|s| &s.net == n) {
+            g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, y - VIA_W / 2 - V1_M1_ENDCAP, s.cx + STRIP_W / 2, s.y_top));
+            via(g, VIA1, s.cx, y);
+            t.vias.push(s.cx);
+        }
+        tracks.push(t);
+    }
+    tracks
+}
+
+/// Minimum length of a track or trunk (keeps M2.d / M3.d area with margin).
+pub const MIN_LINE: i64 = 1_000;
+
+/// x of trunk column `k` (channel starts at x = 0).
+pub fn trunk_x(k: usize) -> i64 {
+    TRACK_PITCH / 2 + k as i64 * TRACK_PITCH
+}
+
+/// Number of trunk columns the tracks need (nets with more than one track, and pins).
+pub fn trunk_count<'a>(tracks: impl Iterator<Item = &'a Track>, pins: &[&str]) -> usize {
+    let mut n: BTreeMap<&str, usize> = BTreeMap::new();
+    for t in tracks {
+        *n.entry(t.net.as_str()).or_default() += 1;
+    }
+    n.iter().filter(|(k, v)| **v > 1 || pins.contains(k)).count()
+}
+
+/// Draw all tracks and the trunks. `order` fixes the trunk columns (nets not in it follow,
+/// sorted); `pins` get Metal3 pin shapes and labels. `skip_via2` drops the Via2 of one
+/// (net, track index) pair (planted open). Returns the trunk rectangles by net.
+pub fn draw_tracks(
+    g: &mut Geom,
+    tracks: &[Track],
+    order: &[&str],
+    pins: &[&str],
+    skip_via2: Option<(&str, usize)>,
+) -> BTreeMap<String, Rect> {
+    let mut by_net: BTreeMap<&str, Vec<&Track>> = BTreeMap::new();
+    for t in tracks {
+        by_net.entry(t.net.as_str()).or_default().push(t);
+    }
+    let mut trunk_nets: Vec<&str> = Vec::new();
+    let needs = |n: &str| by_net.get(n).map_or(false, |v| v.len() > 1) || pins.contains(&n);
+    for n in order {
+        if needs(n) && by_net.contains_key(n) {
+            trunk_nets.push(n);
+        }
+    }
+    for n in by_net.keys() {
+        if needs(n) && !trunk_nets.contains(n) {
+            trunk_nets.push(n);
+        }
+    }
+    let mut trunks = BTreeMap::new();
+    for (col, n) in trunk_nets.iter().enumerate() {
+        let x = trunk_x(col);
+        let ts = &by_net[n];
+        let ymin = ts.iter().map(|t| t.y).min().unwrap();
+        let ymax = ts.iter().map(|t| t.y).max().unwrap();
+        let mut r = Rect::new(x - TRACK_W / 2, ymin - VIA_W / 2 - VN_ENDCAP, x + TRACK_W / 2, ymax + VIA_W / 2 + VN_ENDCAP);
+        if r.h() < MIN_LINE {
+            let c = (r.y0 + r.y1) / 2;
+            r = Rect::new(r.x0, snap_down(c - MIN_LINE / 2), r.x1, snap_down(c - MIN_LINE / 2) + MIN_LINE);
+        }
+        g.add(METAL3, r);
+        if pins.contains(n) {
+            g.add(METAL3_PIN, r);
+            g.labels.push(Label { layer: METAL3_TEXT, text: n.to_string(), x, y: snap_down((r.y0 + r.y1) / 2) });
+        }
+        for (i, t) in ts.iter().enumerate() {
+            if skip_via2 == Some((n, i)) {
+                continue;
+            }
+            via(g, VIA2, x, t.y);
+        }
+        trunks.insert(n.to_string(), r);
+    }
+    for t in tracks {
+        let mut x0 = t.vias.iter().copied().min().unwrap_or(0) - VIA_W / 2 - VN_ENDCAP;
+        let mut x1 = t.vias.iter().copied().max().unwrap_or(0) + VIA_W / 2 + VN_ENDCAP;
+        if let Some(r) = trunks.get(&t.net) {
+            x0 = x0.min((r.x0 + r.x1) / 2 - VIA_W / 2 - VN_ENDCAP);
+        }
+        if x1 - x0 < MIN_LINE {
+            x1 = x0 + MIN_LINE;
+        }
+        g.add(METAL2, Rect::new(x0, t.y - TRACK_W / 2, x1, t.y + TRACK_W / 2));
+    }
+    trunks
+}

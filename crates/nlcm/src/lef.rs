@@ -1,0 +1,85 @@
+//! LEF abstract of the OTA cell, built with lef21 3.0.0-pre.2.
+//!
+//! SIZE comes from the prBoundary; pins are the Metal3 trunk shapes of the six pins with
+//! direction and use; OBS: Metal1 and Metal2 over the whole cell (the cell routes on them
+//! everywhere), Metal3 as the drawn non-pin trunks.
+//! Writer bugs of pre.2 worked around (see peer-notes 3.2): only RECT shapes (no PATH/ITERATE),
+//! VERSION 5.8 with DATABASE MICRONS 1000, and the stray `;` the writer puts after
+//! `MACRO <name>` is removed from the text.
+
+use crate::layout::{Layout, Rect};
+use crate::tech::{METAL3, METAL3_PIN};
+use lef21::*;
+use rust_decimal::Decimal;
+
+fn um(nm: i64) -> Decimal {
+    Decimal::new(nm, 3)
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: name.to_string(),
+        geometries: rects.iter().map(rect).collect(),
+        vias: vec![],
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    }
+}
+
+/// Direction and use of each pin.
+pub fn pin_kind(name: &str) -> (LefPinDirection, LefPinUse) {
+    match name {
+        "out" => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+        "vdd" => (LefPinDirection::Inout, LefPinUse::Power),
+        "vss" => (LefPinDirection::Inout, LefPinUse::Ground),
+        "ibias" => (LefPinDirection::Input, LefPinUse::Analog),
+        _ => (LefPinDirection::Input, LefPinUse::Signal),
+    }
+}
+
+pub fn library(l: &Layout) -> LefLibrary {
+    let mut m = LefMacro::new(l.cell.clone());
+    m.class = Some(LefMacroClass::Block { tp: None });
+    m.origin = Some(LefPoint::new(um(l.boundary.x0), um(l.boundary.y0)));
+    m.size = Some((um(l.boundary.w()), um(l.boundary.h())));
+    m.foreign = Some(LefForeign { cell_name: l.cell.clone(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+    for p in crate::design::PINS {
+        let shapes: Vec<Rect> = l.geom.rects.iter().filter(|(ly, _)| *ly == METAL3_PIN).map(|(_, r)| *r).filter(|r| l.pins.get(p) == Some(r)).collect();
+        let (dir, use_) = pin_kind(p);
+        m.pins.push(LefPin {
+            name: p.to_string(),
+            direction: Some(dir),
+            use_: Some(use_),
+            ports: vec![LefPort { class: None, layers: vec![layer("Metal3", &shapes)] }],
+            ..Default::default()
+        });
+    }
+    m.obs.push(layer("Metal1", &[l.boundary]));
+    m.obs.push(layer("Metal2", &[l.boundary]));
+    let pins: Vec<&Rect> = l.pins.values().collect();
+    let m3: Vec<Rect> = l.geom.rects.iter().filter(|(ly, r)| *ly == METAL3 && !pins.contains(&r)).map(|(_, r)| *r).collect();
+    if !m3.is_empty() {
+        m.obs.push(layer("Metal3", &m3));
+    }
+    LefLibrary {
+        macros: vec![m],
+        version: Some(Decimal::new(58, 1)),
+        units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(1000)), ..Default::default() }),
+        bus_bit_chars: Some(('[', ']')),
+        divider_char: Some('/'),
+        ..LefLibrary::new()
+    }
+}
+
+/// LEF text with the pre.2 writer's `MACRO <name> ;` fixed.
+pub fn lef_text(l: &Layout) -> Result<String, String> {
+    let txt = library(l).to_string().map_err(|e| format!("lef21 write: {e:?}"))?;
+    let bad = format!("MACRO {} ;", l.cell);
+    let good = format!("MACRO {}", l.cell);
+    Ok(txt.lines().map(|s| if s.trim_end() == bad || s.trim() == bad { s.replace(&bad, &good) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+}
