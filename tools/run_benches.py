@@ -171,11 +171,18 @@ def run_ngspice(deck_text, workdir, spiceinit, timeout=600):
     shutil.copy(spiceinit, workdir / ".spiceinit")
     (workdir / "bench.cir").write_text(deck_text)
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=workdir, capture_output=True, text=True,
-                       timeout=timeout)
+    # one thread per ngspice: the parallelism is across benches (make -j / --jobs)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=workdir, capture_output=True, text=True,
+                           timeout=timeout, env=env)
+        text = p.stdout + "\n--- stderr ---\n" + p.stderr
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout.decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+        text = out + f"\nERROR: bench timed out after {timeout} s (killed)\n"
     dt = time.time() - t0
-    (workdir / "ngspice.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    return p.stdout + "\n" + p.stderr, dt
+    (workdir / "ngspice.log").write_text(text)
+    return text, dt
 
 
 # ------------------------------------------------------------------ measurement helpers
@@ -395,6 +402,17 @@ def bench_settings(mode, bias):
 
 
 BENCHES = ["op", "ac_loop", "step", "iout", "psrr", "noise", "thd"]
+# Figures per condition (keys of results["conditions"][cond]; units as in spec/spec.toml).
+FIGURES = {
+    "op": ["iq", "offset_mv"],
+    "ac_loop": ["dc_gain", "gbw", "pm", "p2_khz", "dc_gain_ol", "gbw_ol", "pm_ol", "p2_ol_khz"],
+    "step": ["sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos", "overshoot_neg", "step_error_mv"],
+    "iout": ["iout_src_max_ua", "iout_snk_max_ua", "iout_max_ua", "boost", "boost_src", "boost_snk", "ce"],
+    "psrr": ["psrr_p", "psrr_n", "cmrr", "psrr_p_1k", "psrr_n_1k", "cmrr_1k"],
+    "noise": ["noise_1k", "noise_int"],
+    "thd": ["thd"],
+}
+FIGURES = {k: b for b, ks in FIGURES.items() for k in ks}
 
 
 def analyse(bench, wd, res, settings, bias):
@@ -438,14 +456,14 @@ def analyse(bench, wd, res, settings, bias):
     raise ValueError(bench)
 
 
-def job_bench(bench, corner, temp, netlist, cell, bias, settings, workroot, spiceinit):
+def job_bench(bench, corner, temp, netlist, cell, bias, settings, workroot, spiceinit, timeout=600):
     subs = {"NETLIST": str(Path(netlist).resolve()), "CELL": cell, "SECTION": f"mos_{corner}",
             "TEMP": temp, "VDD": bias["vdd"], "VCM": bias["vcm"], "IBIAS": f"{bias['ibias']:.6g}",
             "CL": f"{bias['cl']:.6g}"}
     subs.update(settings)
     deck = render((BENCH_DIR / f"{bench}.cir").read_text(), subs)
     wd = Path(workroot) / f"{bench}_{cond_name(corner, temp)}"
-    text, dt = run_ngspice(deck, wd, spiceinit)
+    text, dt = run_ngspice(deck, wd, spiceinit, timeout)
     res = parse_results(text)
     out = {"_time_s": dt}
     if "done" not in res:
@@ -490,6 +508,8 @@ def run_all(args):
     if not spiceinit.exists():
         sys.exit(f"no ngspice init {spiceinit} (make build/spiceinit)")
     conds = conditions(args.mode)
+    if args.timeout is None:
+        args.timeout = 30.0 if args.mode == "short" else 300.0
     seeds = MC_SEEDS_SHORT if args.mode == "short" else MC_SEEDS_FULL
     t_start = time.time()
     futs = {}
@@ -500,7 +520,7 @@ def run_all(args):
         for bench in ["thd", "step"] + [b for b in BENCHES if b not in ("thd", "step")]:
             for c, t in conds:
                 futs[ex.submit(job_bench, bench, c, t, args.netlist, args.cell, bias, settings[bench],
-                               workroot, spiceinit)] = (bench, cond_name(c, t))
+                               workroot, spiceinit, args.timeout)] = (bench, cond_name(c, t))
         done = {k: f.result() for f, k in ((f, futs[f]) for f in cf.as_completed(futs))}
     results = {"meta": {"variant": variant["name"], "topology": variant["topology"], "label": args.label,
                         "mode": args.mode, "netlist": str(args.netlist), "cell": args.cell,
@@ -584,6 +604,8 @@ def main(argv=None):
     r.add_argument("--workdir")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
     r.add_argument("--jobs", type=int, default=os.cpu_count())
+    r.add_argument("--timeout", type=float, help="per-bench wall limit in s (default 30 short, 300 full);"
+                   " a bench that runs out (e.g. an oscillating fault in a transient) is reported as an error")
     d = sub.add_parser("derive-class-a")
     d.add_argument("--variant", required=True)
     d.add_argument("--out", required=True, help="folder")
@@ -603,8 +625,7 @@ def main(argv=None):
         p = Path(a.out) / f"{v['name']}.toml"
         text = ("# Class-A reference of variant %r, derived by tools/run_benches.py -- do not edit\n"
                 % read_toml(a.variant)["name"]) + dump_toml(v)
-        if not p.exists() or p.read_text() != text:
-            p.write_text(text)
+        p.write_text(text)
         print(p)
         return 0
     if a.cmd == "mc-repeat":

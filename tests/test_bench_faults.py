@@ -1,0 +1,44 @@
+"""The planted-fault variants of the bench CI (tests/cases/variants/bench_*.toml) must stay copies of
+variants/default.toml with only their fault changed, and name the spec row they must fail."""
+import re
+import sys
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import spec_check as sc  # noqa: E402
+
+FAULT_KEYS = {"name", "faults", "vds3_mv", "cascode_ratio_x"}
+EXPECTED = {
+    "bench_x1": ("pm", lambda v: v.get("cascode_ratio_x") == 1.0 and "vds3_mv" not in v and not v.get("faults")),
+    "bench_m5_half": ("gbw", lambda v: v.get("faults") == {"m5_width_scale": 0.5}),
+    "bench_uncrossed": ("sr_ratio", lambda v: v.get("faults") == {"cascode_uncrossed": True}),
+}
+
+
+class FaultVariants(unittest.TestCase):
+    def test_faults_are_default_plus_one_change(self):
+        default = tomllib.loads((ROOT / "variants" / "default.toml").read_text())
+        rows = {r["id"] for r in sc.load_spec(ROOT / "spec" / "spec.toml")}
+        files = sorted((ROOT / "tests" / "cases" / "variants").glob("bench_*.toml"))
+        self.assertEqual({f.stem for f in files}, set(EXPECTED))
+        for f in files:
+            text = f.read_text()
+            v = tomllib.loads(text)
+            self.assertEqual(v["name"], f.stem, f"{f.name}: name must match the file (Makefile VARIANT)")
+            strip = lambda d: {k: x for k, x in d.items() if k not in FAULT_KEYS}
+            self.assertEqual(strip(v), strip(default), f"{f.name} drifted from variants/default.toml")
+            row, check = EXPECTED[f.stem]
+            self.assertTrue(check(v), f"{f.name}: the planted fault is not the expected one")
+            m = re.search(r"^# expect-fail: *(\S+)", text, re.M)
+            self.assertIsNotNone(m, f"{f.name}: no '# expect-fail: <row>' line")
+            self.assertEqual(m.group(1), row)
+            self.assertIn(row, rows)
+            if f.stem != "bench_x1":
+                self.assertEqual(v.get("vds3_mv"), default.get("vds3_mv"))
+
+
+if __name__ == "__main__":
+    unittest.main()

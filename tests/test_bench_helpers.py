@@ -1,0 +1,211 @@
+"""Unit tests of the measurement helpers of tools/run_benches.py, on synthetic data with known answers."""
+import math
+import sys
+import tomllib
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import run_benches as rb  # noqa: E402
+
+
+def two_pole(f, a0, p1, p2, rhp2=False, sign=1.0):
+    s = 2j * np.pi * np.asarray(f)
+    return sign * a0 / ((1 + s / (2 * np.pi * p1)) * ((1 - s / (2 * np.pi * p2)) if rhp2 else (1 + s / (2 * np.pi * p2))))
+
+
+F = np.logspace(-2, 8, 1001)
+
+
+class TianProbe(unittest.TestCase):
+    def test_matches_exact_loop_gain_with_loading_on_both_sides(self):
+        # OTA: current -gm*v_b into node a with output impedance Za; input side loads with Zb.
+        gm = 2e-5
+        s = 2j * np.pi * F
+        za = 1 / (1 / 5e6 + s * 160e-12)
+        zb = 1 / (1 / 2e6 + s * 3e-12)
+        # run 1: V(b) - V(a) = 1
+        vb = 1 / (1 + za * (gm + 1 / zb))
+        va = vb - 1
+        # run 2: 1 A into b, source shorted
+        v = 1 / (gm + 1 / za + 1 / zb)
+        i_probe = v / za + gm * v
+        t = rb.tian_loop_gain(va, vb, i_probe)
+        exact = gm * za * zb / (za + zb)
+        np.testing.assert_allclose(t, exact, rtol=1e-9)
+
+    def test_voltage_injection_alone_would_be_wrong_here(self):
+        # the loading makes Tv differ from T: the test above really exercises the current run
+        gm, za, zb = 2e-5, 5e6, 2e6
+        vb = 1 / (1 + za * (gm + 1 / zb))
+        tv = -(vb - 1) / vb
+        self.assertGreater(abs(tv - gm * za * zb / (za + zb)) / (gm * za * zb / (za + zb)), 0.1)
+
+
+class LoopMetrics(unittest.TestCase):
+    def test_two_pole_stable(self):
+        a0, p1, p2 = 100.0, 250.0, 4e6
+        m = rb.loop_metrics(F, two_pole(F, a0, p1, p2))
+        self.assertAlmostEqual(m["dc_gain_db"], 40.0, places=3)
+        # exact unity crossing and margin of the two-pole function
+        fc = [x for x in np.logspace(3, 6, 200001) if abs(two_pole(x, a0, p1, p2)) < 1][0]
+        self.assertAlmostEqual(m["ugf_hz"] / fc, 1.0, places=3)
+        pm_exact = 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+        self.assertAlmostEqual(m["pm_deg"], pm_exact, places=1)
+        self.assertAlmostEqual(m["p2_hz"] / 4e6, 1.0, delta=0.05)  # -135 deg ~ at p2 when p2 >> p1
+        self.assertEqual(m["flags"], [])
+
+    def test_low_margin_two_pole(self):
+        m = rb.loop_metrics(F, two_pole(F, 1000.0, 100.0, 1e5))
+        self.assertLess(m["pm_deg"], 60.0)
+        self.assertGreater(m["pm_deg"], 0.0)
+
+    def test_rhp_pole_gives_negative_margin_not_276(self):
+        # RHP pole below the crossover: wrapped phase reading would be ~ +270 deg
+        t = two_pole(F, 100.0, 250.0, 2e3, rhp2=True)
+        m = rb.loop_metrics(F, t)
+        self.assertIn("rhp_pole_or_phase_rise", m["flags"])
+        self.assertLess(m["pm_deg"], 0.0)
+
+    def test_positive_feedback_at_dc(self):
+        m = rb.loop_metrics(F, two_pole(F, 100.0, 250.0, 4e6, sign=-1.0))
+        self.assertIn("positive_feedback_at_dc", m["flags"])
+        self.assertLess(m["pm_deg"], -90.0)
+
+    def test_unwrap_starts_in_principal_range(self):
+        h = np.exp(1j * np.radians(np.array([-190.0, -200.0, -210.0])))
+        ph = rb.unwrapped_phase_deg(h)
+        np.testing.assert_allclose(ph, [170.0, 160.0, 150.0], atol=1e-9)
+        ph = rb.unwrapped_phase_deg(np.exp(1j * np.radians(np.linspace(0, -400, 50))))
+        self.assertAlmostEqual(ph[-1], -400.0, places=6)
+
+
+class StepMetrics(unittest.TestCase):
+    def make(self, slope, tau, t0=5e-6, half=200e-6, step=0.4, v0=0.4, ring=False):
+        t = np.linspace(0, t0 + 2 * half, 200001)
+        v = np.full_like(t, v0)
+        for te, sgn in ((t0, 1), (t0 + half, -1)):
+            m = t >= te
+            x = t[m] - te
+            start = v0 if sgn > 0 else v0 + step
+            if ring:  # damped ringing toward the final value
+                y = sgn * step * (1 - np.exp(-x / tau) * np.cos(2 * np.pi * x / (4 * tau)))
+            else:  # pure linear slewing
+                y = np.where(x < step / slope, sgn * slope * x, sgn * step)
+            v[m] = start + y
+        return t, v
+
+    def test_linear_slew(self):
+        t, v = self.make(slope=0.5e6, tau=None)  # 0.5 V/us
+        r = rb.step_metrics(t, v, 5e-6, 200e-6, 0.4)
+        self.assertAlmostEqual(r["sr_pos"], 0.5, places=3)
+        self.assertAlmostEqual(r["sr_neg"], 0.5, places=3)
+        self.assertAlmostEqual(r["settle_pos"], 0.4 / 0.5e6 * 1e6 * (1 - 0.01), delta=0.01)
+        self.assertAlmostEqual(r["overshoot_pos"], 0.0, places=6)
+        self.assertAlmostEqual(r["step_error_mv"], 0.0, places=6)
+
+    def test_ringing_overshoot_and_settling(self):
+        tau = 5e-6
+        t, v = self.make(slope=None, tau=tau, ring=True)
+        r = rb.step_metrics(t, v, 5e-6, 200e-6, 0.4)
+        x = np.linspace(0, 200e-6, 2000001)
+        y = 1 - np.exp(-x / tau) * np.cos(2 * np.pi * x / (4 * tau))
+        self.assertAlmostEqual(r["overshoot_pos"], (y.max() - 1) * 100, places=2)
+        last_out = x[np.nonzero(np.abs(y - 1) > 0.01)[0][-1]] * 1e6
+        self.assertAlmostEqual(r["settle_pos"], last_out, delta=0.01)
+
+    def test_output_not_following(self):
+        t = np.linspace(0, 405e-6, 4001)
+        r = rb.step_metrics(t, np.zeros_like(t), 5e-6, 200e-6, 0.4)
+        self.assertEqual(r["sr_pos"], 0.0)
+        self.assertIsNone(r["settle_pos"])
+
+
+class OtherHelpers(unittest.TestCase):
+    def test_thd_of_known_harmonics(self):
+        f0, fs = 1e3, 2e6
+        t = np.arange(0, 6e-3 + 0.5 / fs, 1 / fs)
+        v = 0.6 + 0.1 * np.sin(2 * np.pi * f0 * t) + 1e-4 * np.sin(2 * np.pi * 2 * f0 * t) \
+            + 1e-4 * np.cos(2 * np.pi * 3 * f0 * t)
+        thd, a1 = rb.thd_db(t, v, f0, 4)
+        self.assertAlmostEqual(thd, 20 * math.log10(math.sqrt(2) * 1e-4 / 0.1), places=6)
+        self.assertAlmostEqual(a1, 0.1, places=9)
+
+    def test_iout(self):
+        vid = np.linspace(-1, 1, 5)
+        iout = np.array([-50e-6, -1e-6, 0, 2e-6, 100e-6])
+        ivdd = np.array([-55e-6, -3e-6, -2e-6, -4e-6, -101e-6])
+        r = rb.iout_metrics(vid, iout, ivdd, 1e-6)
+        self.assertAlmostEqual(r["boost"], 100.0)
+        self.assertAlmostEqual(r["iout_snk_max_ua"], 50.0)
+        self.assertAlmostEqual(r["ce"], 100 / 101)
+
+    def test_rejection_and_noise(self):
+        f = np.logspace(-2, 4, 61)
+        self.assertAlmostEqual(rb.rejection_db(f, 100 * np.ones(61), 0.1 * np.ones(61)), 60.0)
+        self.assertAlmostEqual(rb.rejection_db(f, 100 / (1 + 1j * f / 250), 0.1 * np.ones(61), 1e3),
+                               20 * math.log10(100 / abs(1 + 4j) / 0.1), places=6)
+        fn = np.linspace(1, 1e5, 100001)
+        n = rb.noise_metrics(fn, 100e-9 * np.ones_like(fn))
+        self.assertAlmostEqual(n["noise_1k"], 100.0, places=6)
+        self.assertAlmostEqual(n["noise_int"], 100e-9 * math.sqrt(1e5 - 1) * 1e6, places=6)
+
+    def test_wrdata_parsing(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "x.dat"
+            p.write_text(" 1 2 3 1 4 5\n 2 6 7 2 8 9\n 1 1 1 1 1 1\n 2 2 2 2 2 2\n")
+            a = rb.read_wrdata(p)
+            self.assertEqual(a.shape, (4, 6))
+            np.testing.assert_array_equal(rb.complex_cols(a[:2], 1), [4 + 5j, 8 + 9j])
+            runs = rb.split_runs(a)
+            self.assertEqual([len(r) for r in runs], [2, 2])
+
+    def test_parse_results(self):
+        r = rb.parse_results("x\nRESULT iq_a 2.3e-06\nRESULT mc_vos_v 0 -0.003\nRESULT mc_vos_v 1 0.001\nRESULT bad x\n")
+        self.assertEqual(r["iq_a"], [2.3e-06])
+        self.assertEqual(r["mc_vos_v"], [[0.0, -0.003], [1.0, 0.001]])
+        self.assertNotIn("bad", r)
+
+    def test_render(self):
+        self.assertEqual(rb.render("a @X@ b @Y_1@", {"X": 1, "Y_1": "z"}), "a 1 b z")
+        with self.assertRaises(KeyError):
+            rb.render("@MISSING@", {})
+
+    def test_every_template_token_is_filled(self):
+        variant = rb.read_toml(ROOT / "variants" / "default.toml")
+        bias = rb.bias_of(variant)
+        for mode in ("full", "short"):
+            st = rb.bench_settings(mode, bias)
+            common = {k: 1 for k in ("NETLIST", "CELL", "SECTION", "TEMP", "VDD", "VCM", "IBIAS", "CL", "SEED", "NRUNS")}
+            for bench in rb.BENCHES + ["mc"]:
+                rb.render((ROOT / "benches" / f"{bench}.cir").read_text(), dict(common, **st[bench]))
+
+    def test_bias_and_class_a(self):
+        v = rb.read_toml(ROOT / "variants" / "default.toml")
+        b = rb.bias_of(v)
+        self.assertAlmostEqual(b["ibias"], v["tail_current_pa"] * 1e-12 / v["bias_ratio"])
+        self.assertAlmostEqual(b["vcm"], v["supply_mv"] / 2000)
+        vf = dict(v, faults={"m5_width_scale": 0.5})
+        a = rb.class_a_of(vf)
+        self.assertEqual(a["topology"], "class_a")
+        self.assertNotIn("faults", a)
+        self.assertEqual(a["tail_current_pa"], v["tail_current_pa"])
+        self.assertEqual(a["mirror_ratio_k"], v["mirror_ratio_k"])
+        self.assertEqual(tomllib.loads(rb.dump_toml(a)), a)
+
+    def test_conditions(self):
+        full = rb.conditions("full")
+        self.assertEqual(len(full), 11)
+        self.assertIn(("ss", -40), full)
+        self.assertEqual(rb.cond_name("ff", -40), "ff_m40")
+        short = rb.conditions("short")
+        self.assertIn(("tt", 27), short)
+        self.assertGreaterEqual(len(short), 3)
+
+
+if __name__ == "__main__":
+    unittest.main()
