@@ -13,11 +13,11 @@ use crate::tech::*;
 use std::collections::BTreeMap;
 
 /// Widest group before it is split (keeps every finger within LU.a/LU.b of the end taps).
-pub const MAX_GROUP_W: i64 = 30_000;
+pub const MAX_GROUP_W: i64 = 36_000;
 /// Minimum tap column length: its pSD (0.36 um wide) keeps pSD.k (0.25 um^2).
 pub const MIN_TAP_H: i64 = 700;
 /// Vertical gap between the metal outlines of two rows.
-pub const ROW_GAP: i64 = 500;
+pub const ROW_GAP: i64 = 400;
 /// Clearance from the input pair's shapes to the inner edge of its guard ring.
 pub const RING_CLEAR: i64 = 400;
 /// Gap between the trunk channel and the rows.
@@ -183,8 +183,12 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
         let th = h(arrays.len() - 1);
         strips.push(tap_column(&mut g, x, 0, th, tie, &bulk));
     }
-    let gate_y0 = m1_top + 300;
-    let sd_y1 = -(GAT_ENDCAP + 300);
+    // Gate tracks start right at the top of the highest gate bar; S/D tracks start over the
+    // Activ, as high as the lowest finger allows (a Via1 there keeps M1.b to that finger's gate
+    // bar: via top + V1.c1 <= wf + GATE_CNT_Y - M1_S).
+    let gate_y0 = m1_top;
+    let min_wf = groups.iter().flat_map(|g| g.iter().map(|f| f.wf)).min().unwrap();
+    let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
     let mut tracks = route_row(&mut g, &strips, &gates, gate_y0, sd_y1);
     let mut ring_outer = None;
     if let Some((ix0, ix1)) = ring_x {
@@ -216,6 +220,9 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
         }
     }
     let mut bbox = g.bbox(&[]).unwrap();
+    if pol == Polarity::P {
+        bbox = bbox.union(&g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC));
+    }
     for t in &tracks {
         bbox = bbox.union(&Rect::new(bbox.x0, t.y - TRACK_W / 2, bbox.x1, t.y + TRACK_W / 2));
     }
@@ -262,40 +269,42 @@ fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec
     rows.into_iter().map(|r| r.1).collect()
 }
 
-/// Build the cell: the row width is chosen among candidates from the widest fixed row up to
-/// twice that (0.5 um steps) for the smallest prBoundary area (ties: the narrower).
+/// Build the cell: the PMOS and NMOS row widths are chosen among candidates from the widest
+/// fixed row up to twice that for the smallest prBoundary area (ties: the first found).
 pub fn build(d: &Design) -> Layout {
     let (gs, input) = groups(d);
     let input_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
-    let wmin = input_w.max(gs.iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
+    let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
-    let mut t = wmin;
-    while t <= 2 * wmin {
-        for strategy in [0u8, 1] {
-            let l = build_target(d, gs.clone(), input.clone(), t, strategy);
-            if best.as_ref().map_or(true, |b| l.boundary.area() < b.boundary.area()) {
-                best = Some(l);
+    // PMOS and NMOS rows are packed to their own widths; both searched.
+    let steps: Vec<i64> = (0..=24).map(|k| wmin + k * wmin / 24).map(snap_down).collect();
+    for &tp in &steps {
+        for &tn in &steps {
+            for strategy in [0u8, 1] {
+                let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy);
+                if best.as_ref().map_or(true, |b| l.boundary.area() < b.boundary.area()) {
+                    best = Some(l);
+                }
             }
         }
-        t += 500;
     }
     best.expect("at least one candidate")
 }
 
-fn build_target(d: &Design, gs: Vec<Group>, input: Group, target: i64, strategy: u8) -> Layout {
+fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8) -> Layout {
     let fault = d.params.faults.layout;
     let mut gate_area = BTreeMap::new();
-    let gs = split(gs, MAX_GROUP_W.min(target));
+    let gs: Vec<Group> = gs.into_iter().flat_map(|g| { let t = if g.pol == Polarity::P { tp } else { tn }; split(vec![g], MAX_GROUP_W.min(t)) }).collect();
     let (pg, ng): (Vec<Group>, Vec<Group>) = gs.into_iter().partition(|g| g.pol == Polarity::P);
     let mut rows: Vec<Row> = Vec::new();
-    for r in pack(pg, target, 0, strategy) {
+    for r in pack(pg, tp, 0, strategy) {
         if !r.is_empty() {
             rows.push(build_row(Polarity::P, &r, false, &mut gate_area, d));
         }
     }
     let ring = fault != Some(LayoutFault::NoGuardRing);
     let ring_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
-    let mut nrows = pack(ng, target, ring_w, strategy);
+    let mut nrows = pack(ng, tn, ring_w, strategy);
     let mut first = vec![input.fingers.clone()];
     first.append(&mut nrows[0]);
     nrows[0] = first;

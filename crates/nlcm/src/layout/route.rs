@@ -43,6 +43,9 @@ fn via(g: &mut Geom, layer: crate::tech::Layer, cx: i64, cy: i64) {
     g.add(layer, Rect::centred(cx, cy, VIA_W, VIA_W));
 }
 
+/// Minimum length of a strip or stub of width STRIP_W: keeps M1.d (0.09 um^2) with margin.
+pub const M1_MIN_LEN: i64 = 400;
+
 /// Route one row. Gate tracks start at `gate_y0` going up, S/D tracks at `sd_y1` going down.
 /// Returns the tracks (Metal2 still to be drawn by [`draw_tracks`]).
 pub fn route_row(g: &mut Geom, strips: &[Strip], gates: &[GateConn], gate_y0: i64, sd_y1: i64) -> Vec<Track> {
@@ -53,7 +56,8 @@ pub fn route_row(g: &mut Geom, strips: &[Strip], gates: &[GateConn], gate_y0: i6
         let y = gate_y0 + TRACK_W / 2 + k as i64 * TRACK_PITCH;
         let mut t = Track { net: n.clone(), y, vias: vec![] };
         for c in gates.iter().filter(|c| &c.net == n) {
-            g.add(METAL1, Rect::new(c.cx - STRIP_W / 2, c.y, c.cx + STRIP_W / 2, y + VIA_W / 2 + V1_M1_ENDCAP));
+            let top = (y + VIA_W / 2 + V1_M1_ENDCAP).max(c.y + M1_MIN_LEN);
+            g.add(METAL1, Rect::new(c.cx - STRIP_W / 2, c.y, c.cx + STRIP_W / 2, top));
             via(g, VIA1, c.cx, y);
             t.vias.push(c.cx);
         }
@@ -63,7 +67,10 @@ pub fn route_row(g: &mut Geom, strips: &[Strip], gates: &[GateConn], gate_y0: i6
         let y = sd_y1 - TRACK_W / 2 - k as i64 * TRACK_PITCH;
         let mut t = Track { net: n.clone(), y, vias: vec![] };
         for s in strips.iter().filter(|s| &s.net == n) {
-            g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, y - VIA_W / 2 - V1_M1_ENDCAP, s.cx + STRIP_W / 2, s.y_top));
+            let (y0, y1) = (y - VIA_W / 2 - V1_M1_ENDCAP, y + VIA_W / 2 + V1_M1_ENDCAP);
+            let top = y1.max(s.y_top);
+            let bot = y0.min(s.y_bot).min(top - M1_MIN_LEN);
+            g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, bot, s.cx + STRIP_W / 2, top));
             via(g, VIA1, s.cx, y);
             t.vias.push(s.cx);
         }
