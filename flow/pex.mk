@@ -27,9 +27,11 @@ PEX_FAULTS  := $(basename $(notdir $(wildcard tests/cases/variants/pex_*.toml)))
 
 .PHONY: pex pex-check pex-compare pex-ci pex-ci-default pex-expect-fail
 
-$(PEX_RAW): $(PEX_GDS) flow/pex.tcl
+# `nlcm generate` writes the GDS together with the netlists (rule of $(B)/$(CELL).spice).
+$(PEX_RAW): $(B)/$(CELL).spice flow/pex.tcl
+	@test -s $(PEX_GDS) || { echo "no layout $(PEX_GDS)"; exit 1; }
 	@mkdir -p $(PEX_DIR)
-	PEX_GDS=$(abspath $<) PEX_CELL=$(CELL) PEX_DIR=$(abspath $(PEX_DIR)) PEX_RC=$(PEX_RC) \
+	PEX_GDS=$(abspath $(PEX_GDS)) PEX_CELL=$(CELL) PEX_DIR=$(abspath $(PEX_DIR)) PEX_RC=$(PEX_RC) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath flow/pex.tcl) > $(PEX_DIR)/magic.log 2>&1 \
 	  || { tail -20 $(PEX_DIR)/magic.log; exit 1; }
 	@grep -q "^PEX-DONE $(CELL)" $(PEX_DIR)/magic.log || { grep -i "error" $(PEX_DIR)/magic.log | head; \

@@ -192,6 +192,30 @@ def match(sch_devs, ext_devs, ports, sub_nodes):
     return netmap, binding, errors
 
 
+def merged_devices(sch_devs, ext_devs, binding, nm):
+    """One instance per schematic device: its extracted fingers in parallel as the kit's multi-finger
+    form (w = sum of finger widths, ng = number of fingers, AS/AD/PS/PD = sums over the fingers,
+    each finger's drain/source oriented to the schematic's d/s). The kit subckt passes given AS/AD
+    straight to PSP with nf = ng ("if as is given externally, no adjustment for ng is done -> must be
+    done in the extractor"), so this is the same circuit as the fingers, with ~5x fewer instances."""
+    by_name = {e["name"]: e for e in ext_devs}
+    out = []
+    for sd in sch_devs:
+        fs = [by_name[n] for n in binding[sd["name"]]]
+        tot = {"w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+        for e in fs:
+            p = {k: spice_num(e["params"].get(k, "0")) for k in ("w", "as", "ad", "ps", "pd")}
+            if nm(e["d"]) != sd["d"]:  # finger drawn the other way round
+                p["as"], p["ad"], p["ps"], p["pd"] = p["ad"], p["as"], p["pd"], p["ps"]
+            for k in tot:
+                tot[k] += p[k]
+        l = spice_num(fs[0]["params"]["l"])
+        out.append(f"{sd['name']} {sd['d']} {sd['g']} {sd['s']} {sd['b']} {sd['model']} w={tot['w']*1e6:.6g}u "
+                   f"l={l*1e6:.6g}u ng={len(fs)} m=1 as={tot['as']*1e12:.6g}p ad={tot['ad']*1e12:.6g}p "
+                   f"ps={tot['ps']*1e6:.6g}u pd={tot['pd']*1e6:.6g}u")
+    return out
+
+
 def node_caps(caps, netmap):
     tot = defaultdict(float)
     pair = defaultdict(lambda: defaultdict(float))
@@ -215,6 +239,8 @@ def main(argv=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--caps")
+    ap.add_argument("--fingers", action="store_true",
+                    help="keep one instance per extracted finger (default: parallel fingers merged per device)")
     a = ap.parse_args(argv)
 
     ext = parse_subckt(Path(a.raw).read_text())
@@ -256,9 +282,12 @@ def main(argv=None):
         return "0" if n == "0" else netmap.get(n, "x_" + re.sub(r"[^A-Za-z0-9_]", "_", n))
 
     body = []
-    for d in ext["devices"]:
-        ps = " ".join(f"{k}={v}" for k, v in d["params"].items())
-        body.append(f"{d['name']} {nm(d['d'])} {nm(d['g'])} {nm(d['s'])} {nm(d['b'])} {d['model']} {ps}")
+    if a.fingers:
+        for d in ext["devices"]:
+            ps = " ".join(f"{k}={v}" for k, v in d["params"].items())
+            body.append(f"{d['name']} {nm(d['d'])} {nm(d['g'])} {nm(d['s'])} {nm(d['b'])} {d['model']} {ps}")
+    else:
+        body += merged_devices(schematic_devices(sch), ext["devices"], binding, nm)
     ncap = 0
     ctot = 0.0
     for i, (n1, n2, c) in enumerate(ext["caps"]):
@@ -271,6 +300,8 @@ def main(argv=None):
     hdr = [f"* post-layout netlist of {a.cell}: Magic extraction ({Path(a.raw).name}) wrapped by flow/pex_wrap.py",
            f"* {nfing} device fingers bound to {len(binding)} schematic devices; {ncap} capacitors, "
            f"{ctot*1e15:.2f} fF in all; substrate nodes tied to vss: {sorted(sub_nodes) or 'none'}",
+"* devices: " + ("one instance per extracted finger" if a.fingers else
+                             "extracted fingers merged per schematic device (w, AS/AD/PS/PD summed, ng = fingers)"),
            f"* binding: " + "; ".join(f"{k}={len(v)}" for k, v in binding.items()),
            f".subckt {a.cell} {' '.join(PINS)}"]
     Path(a.out).write_text("\n".join(hdr + body + [f".ends {a.cell}", ""]))

@@ -56,7 +56,7 @@ def magic_like(drop=None, wf_scale=None, short=None, extra_caps=(), ports=None, 
 
 
 class WrapTest(unittest.TestCase):
-    def run_wrap(self, text):
+    def run_wrap(self, text, *extra):
         with tempfile.TemporaryDirectory() as t:
             raw = os.path.join(t, "raw.spice")
             out = os.path.join(t, "pex.spice")
@@ -64,7 +64,7 @@ class WrapTest(unittest.TestCase):
             with open(raw, "w") as f:
                 f.write(text)
             p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "pex_wrap.py"), "--raw", raw,
-                                "--schematic", SCH, "--cell", CELL, "--out", out, "--caps", caps],
+                                "--schematic", SCH, "--cell", CELL, "--out", out, "--caps", caps, *extra],
                                capture_output=True, text=True)
             res = {"rc": p.returncode, "stdout": p.stdout, "stderr": p.stderr}
             if p.returncode == 0:
@@ -82,7 +82,19 @@ class WrapTest(unittest.TestCase):
         nets = {x for d in sub["devices"] for x in (d["d"], d["g"], d["s"], d["b"])}
         # internal nets carry the schematic names, the substrate is vss, no Magic names remain
         self.assertEqual(nets, set(PINS) | {"a", "b", "c", "d", "e", "tail"})
-        self.assertEqual(len(sub["devices"]), 4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 1 + 2)
+        # parallel fingers merged back into the schematic's devices (kit multi-finger form)
+        sch = {d["name"]: d for d in pex_wrap.parse_subckt(open(SCH).read(), CELL)["devices"]}
+        self.assertEqual(len(sub["devices"]), len(sch))
+        for d in sub["devices"]:
+            s = sch[d["name"]]
+            self.assertEqual((d["d"], d["g"], d["s"], d["b"], d["model"]), (s["d"], s["g"], s["s"], s["b"], s["model"]))
+            for k in ("w", "l", "ng"):
+                self.assertAlmostEqual(pex_wrap.spice_num(d["params"][k]), pex_wrap.spice_num(s["params"][k]),
+                                       msg=f"{d['name']} {k}")
+        m1 = {d["name"]: d for d in sub["devices"]}["XM1"]["params"]
+        # 4 alternating fingers: 2 drains on a with ad=0.5p, 2 (flipped) with as=0.25p on a
+        self.assertAlmostEqual(pex_wrap.spice_num(m1["ad"]), 1.5e-12)
+        self.assertAlmostEqual(pex_wrap.spice_num(m1["pd"]), 9e-6)
         self.assertNotIn("sub!", r["net"].split(".subckt")[1])
         c = r["caps"]["nodes"]
         self.assertAlmostEqual(c["a"]["total_ff"], 12.5 + 3.25 + 0.75)
@@ -106,6 +118,12 @@ class WrapTest(unittest.TestCase):
             p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=t, capture_output=True, text=True, timeout=60)
             self.assertIn("OKDONE", p.stdout, p.stdout + p.stderr)
             self.assertNotIn("singular", (p.stdout + p.stderr).lower())
+
+    def test_fingers_option_keeps_every_finger(self):
+        r = self.run_wrap(magic_like(), "--fingers")
+        self.assertEqual(r["rc"], 0, r["stderr"])
+        self.assertEqual(len(pex_wrap.parse_subckt(r["net"], CELL)["devices"]),
+                         4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 1 + 2)
 
     def test_missing_finger_fails(self):
         r = self.run_wrap(magic_like(drop="XM3C"))
