@@ -39,7 +39,7 @@ ROWS = [
     ("thd", "THD 1 kHz", "dB", "loop gain at 1 kHz (GBW) and slewing"),
     ("offset_mv", "nominal offset", "mV", "DC: systematic offset, layout does not enter"),
 ]
-MC_ROWS = [("offset_3sigma", "offset abs(mean)+3 sigma (MC)", "mV", "mismatch per finger (agauss per extracted finger)"),
+MC_ROWS = [("offset_3sigma", "offset abs(mean)+3 sigma (MC)", "mV", "not run-by-run: the kit mismatch subckt draws differently once AS/AD are given; 20-run sigma has ~16 % sampling error"),
            ("pm_worst", "PM worst MC run", "deg", "see pm row")]
 
 
