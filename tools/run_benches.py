@@ -509,19 +509,35 @@ def run_all(args):
         sys.exit(f"no ngspice init {spiceinit} (make build/spiceinit)")
     conds = conditions(args.mode)
     if args.timeout is None:
-        args.timeout = 30.0 if args.mode == "short" else 300.0
+        args.timeout = 300.0 if args.mode == "short" else 900.0
     seeds = MC_SEEDS_SHORT if args.mode == "short" else MC_SEEDS_FULL
     t_start = time.time()
-    futs = {}
+    futs, done = {}, {}
+
+    def submit(ex, bench, c, t):
+        futs[ex.submit(job_bench, bench, c, t, args.netlist, args.cell, bias, settings[bench],
+                       workroot, spiceinit, args.timeout)] = (bench, cond_name(c, t))
+
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as ex:
-        for s in seeds:  # longest first
+        for s in seeds:
             futs[ex.submit(job_mc, s, MC_RUNS_PER_SEED, args.netlist, args.cell, bias, settings["mc"],
                            workroot, spiceinit)] = ("mc", s)
-        for bench in ["thd", "step"] + [b for b in BENCHES if b not in ("thd", "step")]:
+        for bench in ["ac_loop", "step"] + [b for b in BENCHES if b not in ("ac_loop", "step", "thd")]:
             for c, t in conds:
-                futs[ex.submit(job_bench, bench, c, t, args.netlist, args.cell, bias, settings[bench],
-                               workroot, spiceinit, args.timeout)] = (bench, cond_name(c, t))
-        done = {k: f.result() for f, k in ((f, futs[f]) for f in cf.as_completed(futs))}
+                submit(ex, bench, c, t)
+        by_name = {cond_name(c, t): (c, t) for c, t in conds}
+        while futs:
+            f = next(cf.as_completed(futs))
+            key = futs.pop(f)
+            done[key] = f.result()
+            if key[0] == "ac_loop":
+                # THD of a follower whose loop is unstable is undefined (and the oscillating
+                # transient is slow): run it only on a loop with a positive phase margin.
+                pm = done[key].get("pm")
+                if pm is not None and pm > 0:
+                    submit(ex, "thd", *by_name[key[1]])
+                else:
+                    done[("thd", key[1])] = {"_time_s": 0.0, "_error": f"not run: unity-gain loop unstable (PM {pm})"}
     results = {"meta": {"variant": variant["name"], "topology": variant["topology"], "label": args.label,
                         "mode": args.mode, "netlist": str(args.netlist), "cell": args.cell,
                         "bias": bias, "mc_section": MC_SECTION, "mc_seeds": seeds,
@@ -604,7 +620,7 @@ def main(argv=None):
     r.add_argument("--workdir")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
     r.add_argument("--jobs", type=int, default=os.cpu_count())
-    r.add_argument("--timeout", type=float, help="per-bench wall limit in s (default 30 short, 300 full);"
+    r.add_argument("--timeout", type=float, help="per-bench wall limit in s (default 300 short, 900 full);"
                    " a bench that runs out (e.g. an oscillating fault in a transient) is reported as an error")
     d = sub.add_parser("derive-class-a")
     d.add_argument("--variant", required=True)
