@@ -64,7 +64,21 @@ $(B)/.spiceinit: build/spiceinit
 -include flow/pex.mk
 -include tools/views.mk
 
-signoff: generate $(SIGNOFF_DEPS)
+# Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).
+.PHONY: signoff-parts datasheet datasheet-build
+signoff:
+	@rc=0; $(MAKE) --no-print-directory signoff-parts || rc=$$?; \
+	$(MAKE) --no-print-directory datasheet-build || rc=1; \
+	if [ $$rc -ne 0 ]; then echo "signoff of $(VARIANT): FAILED (see build/$(VARIANT)/report.json)"; fi; exit $$rc
+
+signoff-parts: generate $(SIGNOFF_DEPS)
+
+datasheet-build:
+	$(PY) tools/datasheet.py --variant $(VARIANT) --out $(B)/datasheet
+
+# The committed datasheet (docs/datasheets/<variant>.md + small PNGs), after a sign-off.
+datasheet:
+	$(PY) tools/datasheet.py --variant $(VARIANT) --out docs/datasheets
 
 # ---------------------------------------------------------------- tests
 test: .venv/stamp $(NLCM) build/spiceinit build/char.json generate

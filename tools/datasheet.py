@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""One-page datasheet of a variant: docs/datasheets/<variant>.md and small PNG plots beside it.
+
+Everything printed is read from files the flow measured: build/<v>/report.json (spec check, schematic and
+post-layout), build/<v>/results.json (corner and Monte Carlo figures, bench data folders for the plots),
+build/<v>/class_a/ (the class-A reference), build/<v>/layout.json (area, DRC/LVS/PEX status). A row that
+fails is printed FAIL; a figure that was not measured is printed as such, never filled in.
+
+  datasheet.py --variant default [--out docs/datasheets]
+"""
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import run_benches as rb  # noqa: E402  (bench data readers: one implementation for checker and datasheet)
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+PIN_TABLE = [
+    ("inp", "in", "non-inverting input", "0.4 - 0.8 V common mode (benches at VDD/2)"),
+    ("inn", "in", "inverting input", ""),
+    ("out", "out", "output", "drives the load class capacitance"),
+    ("ibias", "in", "bias current input, sinks 2Ib/bias_ratio into the diode MB", "from a current source at VDD"),
+    ("vdd", "supply", "positive supply", "1.2 V nominal"),
+    ("vss", "supply", "ground, substrate", "0 V"),
+]
+
+
+def load_json(p):
+    p = Path(p)
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def tool_versions():
+    cmds = {"ngspice": ["ngspice", "-v"], "klayout": ["klayout", "-v"], "magic": ["magic", "--version"],
+            "netgen": ["netgen", "-batch", "quit"], "openvaf": ["openvaf", "--version"],
+            "xschem": ["xschem", "-v"], "rustc": ["rustc", "--version"]}
+    out = {}
+    for k, c in cmds.items():
+        if shutil.which(c[0]) is None:
+            out[k] = "not found"
+            continue
+        try:
+            r = subprocess.run(c, capture_output=True, text=True, timeout=20, stdin=subprocess.DEVNULL)
+            text = (r.stdout + r.stderr).strip().splitlines()
+            line = next((l for l in text if any(ch.isdigit() for ch in l)), text[0] if text else "?")
+            out[k] = line.strip("* ").strip()[:60]
+        except Exception as e:  # a tool that hangs or fails is reported, not hidden
+            out[k] = f"error: {type(e).__name__}"
+    return out
+
+
+def fmt(v, nd=3):
+    if v is None:
+        return "n/m"
+    if isinstance(v, str):
+        return v
+    a = abs(v)
+    if a != 0 and (a >= 1e4 or a < 1e-2):
+        return f"{v:.2e}"
+    return f"{v:.{nd}g}"
+
+
+def summarise(entries, row):
+    """min/typ/max over the corner entries of one row, worst margin, and PASS/FAIL."""
+    es = [e for e in entries if e["row"] == row]
+    if not es:
+        return None
+    vals = [e["measured"] for e in es if isinstance(e.get("measured"), (int, float))]
+    typ = next((e["measured"] for e in es if e["condition"] == "tt_27"), None)
+    margins = [e["margin"] for e in es if isinstance(e.get("margin"), (int, float))]
+    status = "FAIL" if any(e["status"] == "FAIL" for e in es) else (
+        "PASS" if all(e["status"] == "PASS" for e in es) else es[0]["status"])
+    worst = min(margins) if margins else None
+    worst_cond = None
+    if margins:
+        worst_cond = min((e for e in es if isinstance(e.get("margin"), (int, float))), key=lambda e: e["margin"])["condition"]
+    lim = es[0].get("limit")
+    if len(es) == 1:
+        typ = es[0].get("measured")
+    return {"min": min(vals) if vals else None, "typ": typ, "max": max(vals) if vals else None,
+            "status": status, "margin": worst, "worst": worst_cond, "limit": lim, "n": len(es),
+            "note": es[0].get("note", "")}
+
+
+def plot_bode(b, out, label_a=None):
+    fig, ax = plt.subplots(2, 1, figsize=(4.2, 3.2), sharex=True)
+    for d, lab in ((b / "runs_schematic_full" / "ac_loop_tt_27", "class AB"),):
+        a = rb.read_wrdata(d / "loop_v.dat")
+        i = rb.read_wrdata(d / "loop_i.dat")
+        f = a[:, 0]
+        t = rb.tian_loop_gain(rb.complex_cols(a, 0), rb.complex_cols(a, 1), rb.complex_cols(i, 0))
+        ax[0].semilogx(f, 20 * np.log10(np.abs(t)), label=f"loop gain ({lab})")
+        ax[1].semilogx(f, rb.unwrapped_phase_deg(t))
+    ax[0].axhline(0, color="k", lw=0.5)
+    ax[0].set_ylabel("|T| [dB]")
+    ax[1].set_ylabel("phase [deg]")
+    ax[1].set_xlabel("f [Hz]")
+    ax[0].legend(fontsize=7)
+    for a_ in ax:
+        a_.grid(alpha=0.3)
+        a_.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def plot_step(b, out):
+    fig, ax = plt.subplots(figsize=(4.2, 2.4))
+    for d, lab in ((b / "runs_schematic_full" / "step_tt_27", "class AB"),
+                   (b / "class_a" / "runs_schematic_full" / "step_tt_27", "class A")):
+        p = d / "step.dat"
+        if p.exists():
+            s = rb.read_wrdata(p)
+            ax.plot(s[:, 0] * 1e6, s[:, 1], label=lab)
+            ax.plot(s[:, 2] * 1e6, s[:, 3], color="gray", lw=0.5)
+    ax.set_xlabel("t [us]")
+    ax.set_ylabel("v(out) [V]")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    ax.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def plot_iout(b, out):
+    fig, ax = plt.subplots(figsize=(4.2, 2.4))
+    for d, lab in ((b / "runs_schematic_full" / "iout_tt_27", "class AB"),
+                   (b / "class_a" / "runs_schematic_full" / "iout_tt_27", "class A")):
+        p = d / "iout.dat"
+        if p.exists():
+            s = rb.read_wrdata(p)
+            ax.plot(s[:, 0] * 1e3, s[:, 1] * 1e6, label=lab)
+    ax.set_xlabel("Vid [mV]")
+    ax.set_ylabel("Iout [uA]")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    ax.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def plot_offset(mc, out):
+    fig, ax = plt.subplots(figsize=(4.2, 2.4))
+    v = [r["offset_mv"] for r in mc["runs"]]
+    ax.hist(v, bins=15)
+    ax.set_xlabel("input offset [mV]")
+    ax.set_ylabel("runs")
+    ax.set_title(f"{len(v)} Monte Carlo runs, mos_tt_mismatch", fontsize=8)
+    ax.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--variant-file")
+    ap.add_argument("--out", default=str(ROOT / "docs" / "datasheets"))
+    a = ap.parse_args(argv)
+    v = a.variant
+    b = ROOT / "build" / v
+    rep = load_json(b / "report.json")
+    res = load_json(b / "results.json")
+    if rep is None or res is None:
+        sys.exit(f"datasheet: build/{v}/report.json or results.json missing: run `make signoff VARIANT={v}` first")
+    vf = Path(a.variant_file) if a.variant_file else next(
+        (p for p in (ROOT / "variants" / f"{v}.toml", ROOT / "tests/cases/variants" / f"{v}.toml") if p.exists()), None)
+    var = tomllib.loads(vf.read_text()) if vf else {}
+    with open(ROOT / "spec" / "spec.toml", "rb") as f:
+        spec = tomllib.load(f)["row"]
+    layout = load_json(b / "layout.json") or {}
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    plots = {}
+    for name, fn in (("bode", lambda p: plot_bode(b, p)), ("step", lambda p: plot_step(b, p)),
+                     ("iout", lambda p: plot_iout(b, p)), ("offset", lambda p: plot_offset(res["mc"], p))):
+        p = out / f"{v}_{name}.png"
+        try:
+            fn(p)
+            plots[name] = p.name
+        except Exception as e:  # a missing bench folder is said on the page
+            plots[name] = None
+            print(f"datasheet: plot {name} not drawn: {e}", file=sys.stderr)
+    lay_png = next(iter(sorted(b.glob("*.png"))), None)
+    if lay_png:
+        shutil.copy(lay_png, out / f"{v}_layout.png")
+        plots["layout"] = f"{v}_layout.png"
+
+    tt = res["conditions"].get("tt_27", {})
+    cl_pf = var.get("load_class_pf", 160)
+    vdd = var.get("supply_mv", 1200) / 1000
+    p_uw = tt.get("iq", float("nan")) * vdd
+    sr_avg = (tt.get("sr_pos", float("nan")) + tt.get("sr_neg", float("nan"))) / 2
+    fom_l = sr_avg * cl_pf / p_uw
+    fom_s = tt.get("gbw", float("nan")) / 1e3 * cl_pf / p_uw
+
+    L = []
+    L.append(f"# nlcm_ota_{v}: single-stage class-AB NL-CM OTA, IHP SG13G2")
+    L.append("")
+    L.append(f"Generated by `make datasheet VARIANT={v}` from measured files; status: **{rep.get('status', '?')}**. "
+             f"Topology {var.get('topology', '?')}, K = {var.get('mirror_ratio_k', '?')}, "
+             f"2Ib = {var.get('tail_current_pa', 0) / 1e6:g} uA, Ibias = 2Ib/{var.get('bias_ratio', '?')}, "
+             f"VDS3 = {var.get('vds3_mv', '-')} mV, CL = {cl_pf} pF, VDD = {vdd:g} V, 27 C typical; corners mos_tt/ss/ff/sf/fs "
+             f"at 27 C and tt/ss/ff at -40/85 C; Monte Carlo {res['mc']['n']} runs of {res['mc']['section']}.")
+    L.append("")
+    L.append("| pin | dir | function | conditions |")
+    L.append("|---|---|---|---|")
+    for p in PIN_TABLE:
+        L.append("| " + " | ".join(p) + " |")
+    L.append("")
+    L.append("| row | unit | brief | limit | min | typ | max | worst margin (at) | schematic | post-layout typ | post-layout | paper |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    post = rep.get("post_layout_entries") or []
+    for r in spec:
+        s = summarise(rep["entries"], r["id"])
+        if s is None:
+            continue
+        ps = summarise(post, r["id"]) if post else None
+        lim = r.get("limit")
+        lim_s = "-" if lim is None else (("≥ " if r["kind"] == "min" else "≤ ") + fmt(lim) + (" ×300K/T" if r.get("temp_scale") else ""))
+        L.append(f"| {r['name']} | {r['unit']} | {fmt(r.get('brief'))} | {lim_s} | {fmt(s['min'])} | {fmt(s['typ'])} | "
+                 f"{fmt(s['max'])} | {fmt(s['margin'])} ({s['worst'] or '-'}) | {s['status']} | "
+                 f"{fmt(ps['typ']) if ps else 'n/m'} | {ps['status'] if ps else 'not run'} | {r.get('paper', '')} |")
+    mc = res["mc"]
+    L.append("")
+    L.append(f"Monte Carlo: offset mean {mc['offset_mean_mv']:.2f} mV, σ {mc['offset_sigma_mv']:.2f} mV "
+             f"(|mean| + 3σ = {mc['offset_3sigma']:.2f} mV); PM worst {mc['pm_worst']:.1f}°; "
+             f"GBW {mc['gbw_mc']['min']:.1f}–{mc['gbw_mc']['max']:.1f} kHz. "
+             f"FOM_L = SR·CL/P = {fom_l:.1f} (V/µs)·pF/µW, FOM_S = GBW·CL/P = {fom_s:.2f} MHz·pF/µW "
+             f"(SR = mean of both edges, P = VDD·Iq = {p_uw:.2f} µW, tt 27 C; paper: 60.16 and 1.41).")
+    L.append("")
+    area = layout.get("area_um2")
+    drc = layout.get("drc_errors")
+    L.append(f"Layout: area {fmt(area)} µm² (prBoundary); kit DRC violations: {fmt(drc) if drc is not None else 'not run'}; "
+             f"KLayout LVS: {layout.get('lvs_klayout_match', 'not run')}; Netgen LVS on Magic extraction: "
+             f"{layout.get('lvs_netgen_match', 'not run')}; post-layout check: {rep.get('post_layout_status', 'see column')}.")
+    L.append("")
+    imgs = [f"![{k}]({plots[k]})" for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)]
+    L.append(" ".join(imgs))
+    L.append("")
+    tv = tool_versions()
+    L.append("Tools: " + "; ".join(f"{k} {tv[k]}" for k in sorted(tv)) + ".")
+    text = "\n".join(L) + "\n"
+    dst = out / f"{v}.md"
+    tmp = dst.with_suffix(".md.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, dst)
+    print(f"datasheet: {dst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
