@@ -1,0 +1,58 @@
+# Layout sign-off (included by the top Makefile; uses its B, CELL, NLCM, VARIANT, VARIANT_FILE, IHP).
+#
+#   make layout VARIANT=v           build/v/layout.json: kit DRC (full deck, density off; violations
+#                                   counted from the .lyrdb), kit KLayout LVS judged from the .lvsdb,
+#                                   Magic + Netgen LVS (property errors count), own guard-ring rule
+#                                   GR.1, area from the prBoundary, run times; PNG build/v/layout.png
+#   make layout-signoff VARIANT=v   fails unless all of the above pass and area <= LAYOUT_AREA_MAX
+#   make layout-expect-fail VARIANT=layout_<fault>
+#                                   planted fault (tests/cases/variants/layout_*.toml): runs the checks
+#                                   named on its "# layout-checks:" line; those on "# layout-expect-fail:"
+#                                   must FAIL, the others pass (build/<fault>/layout.json)
+#   make layout-peer                our MOS vs the kit's SG13_dev PCells (gate/Activ area, layers, DRC)
+#   make layout-ci                  CI: default and k2 signed off, every planted fault caught, peer check
+# GDS and LEF come from `nlcm generate` (rule of $(B)/$(CELL).spice).
+
+LAYOUT_PY       := python3.13
+LAYOUT_AREA_MAX ?= 1500
+LAYOUT_JSON     := $(B)/layout.json
+LAYOUT_SRC      := flow/layout_check.py flow/drc_count.py flow/lvs_check.py flow/netgen_check.py \
+                   flow/guard_ring_check.py flow/magic_lvs.tcl flow/layout_png.py
+LAYOUT_FAULTS   := $(basename $(notdir $(wildcard tests/cases/variants/layout_*.toml)))
+LAYOUT_PEER_DIR := build/layout_peer
+
+.PHONY: layout layout-signoff layout-expect-fail layout-peer layout-ci layout-lef-check
+
+$(LAYOUT_JSON): $(B)/$(CELL).spice $(LAYOUT_SRC)
+	$(LAYOUT_PY) flow/layout_check.py --dir $(B) --cell $(CELL) --ihp $(IHP) \
+	  --area-max $(LAYOUT_AREA_MAX) --record-only
+
+layout: $(LAYOUT_JSON)
+
+layout-signoff: $(LAYOUT_JSON) layout-lef-check
+	@$(LAYOUT_PY) -c 'import json,sys; r=json.load(open("$<")); print("layout sign-off $(CELL):", r["verdict"], r["passed"], "area", r["area_um2"], "um2"); sys.exit(r["verdict"] != "clean")'
+
+# The LEF must load in KLayout (lef21 parse-back is a cargo test) with the six pins and the boundary size.
+layout-lef-check: $(B)/$(CELL).spice
+	$(LAYOUT_PY) flow/lef_check.py $(B)/$(CELL).lef $(B)/$(CELL).gds $(CELL)
+
+layout-expect-fail: $(B)/$(CELL).spice $(LAYOUT_SRC)
+	$(LAYOUT_PY) flow/layout_check.py --dir $(B) --cell $(CELL) --ihp $(IHP) \
+	  --checks "$$(sed -n 's/^# layout-checks: *//p' $(VARIANT_FILE))" \
+	  --expect-fail "$$(sed -n 's/^# layout-expect-fail: *//p' $(VARIANT_FILE))"
+
+layout-peer: $(NLCM)
+	@rm -rf $(LAYOUT_PEER_DIR); mkdir -p $(LAYOUT_PEER_DIR)
+	NLCM_PEER_DIR=$(abspath $(LAYOUT_PEER_DIR)) cargo test --release --locked -q --test layout_peer -- --ignored
+	$(LAYOUT_PY) flow/peer_check.py --dir $(LAYOUT_PEER_DIR) --ihp $(IHP)
+
+layout-ci: build/char.json
+	$(MAKE) --no-print-directory VARIANT=default generate layout-signoff
+	$(MAKE) --no-print-directory VARIANT=k2 generate layout-signoff
+	@for f in $(LAYOUT_FAULTS); do \
+	  $(MAKE) --no-print-directory VARIANT=$$f generate layout-expect-fail || exit 1; done
+	$(MAKE) --no-print-directory layout-peer
+	@echo "layout-ci: default and k2 clean, faults caught: $(LAYOUT_FAULTS)"
+
+TEST_DEPS    += layout-ci
+SIGNOFF_DEPS += layout-signoff

@@ -1,0 +1,174 @@
+#!/usr/bin/env python3.13
+"""Layout sign-off of one variant: kit DRC, kit (KLayout) LVS, Magic + Netgen LVS, our guard-ring
+rule GR.1 and a PNG; results into <dir>/layout.json for the spec checker.
+
+  python3.13 flow/layout_check.py --dir build/<v> --cell nlcm_ota_<v> --ihp $IHP
+        [--checks drc,lvs,netgen,ring,png] [--expect-fail lvs,netgen] [--area-max 1500]
+        [--json out.json] [--record-only]
+
+Inputs in --dir: <cell>.gds, <cell>.cdl (KLayout LVS reference), <cell>.spice (Netgen reference).
+Verdicts: DRC = number of violations counted from the .lyrdb (full deck, only density off), never
+the exit code; KLayout LVS = flow/lvs_check.py on the .lvsdb (match and every device pair Match);
+Netgen = flow/netgen_check.py (unique match and no property errors); GR.1 = flow/guard_ring_check.py.
+Exit status: without --expect-fail, 0 iff every requested check passes (and the area is within
+--area-max if given); with --expect-fail, 0 iff every listed check FAILS and every other requested
+check passes (a planted fault must be caught by its check and by nothing else).
+"""
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import drc_count  # noqa: E402
+import guard_ring_check  # noqa: E402
+import lvs_check  # noqa: E402
+import netgen_check  # noqa: E402
+
+
+def run(cmd, log, env=None, cwd=None):
+    t = time.time()
+    with open(log, "w") as f:
+        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+    return r.returncode, round(time.time() - t, 2)
+
+
+def boundary(gds, cell):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(gds)
+    c = ly.cell(cell)
+    r = kdb.Region(c.begin_shapes_rec(ly.layer(189, 0)))
+    b = r.bbox()
+    return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--dir", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
+    ap.add_argument("--checks", default="drc,lvs,netgen,ring,png")
+    ap.add_argument("--expect-fail", default="")
+    ap.add_argument("--area-max", type=float)
+    ap.add_argument("--json", help="output (default <dir>/layout.json)")
+    ap.add_argument("--record-only", action="store_true", help="exit 0 once the JSON is written (the verdict is in it)")
+    a = ap.parse_args()
+    d = Path(a.dir).resolve()
+    cell = a.cell
+    gds, cdl, spice = d / f"{cell}.gds", d / f"{cell}.cdl", d / f"{cell}.spice"
+    for f in (gds, cdl, spice):
+        if not f.exists():
+            sys.exit(f"layout_check: missing {f}")
+    checks = [c for c in a.checks.split(",") if c]
+    expect = [c for c in a.expect_fail.split(",") if c]
+    ihp = Path(a.ihp)
+    res = {"cell": cell, "gds": str(gds), "checks": checks, "expect_fail": expect, "times_s": {}}
+    w, h = boundary(str(gds), cell)
+    res.update(width_um=round(w, 3), height_um=round(h, 3), area_um2=round(w * h, 2))
+    passed = {}
+
+    if "drc" in checks:
+        rd = d / "drc"
+        shutil.rmtree(rd, ignore_errors=True)
+        rd.mkdir(parents=True)
+        _, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
+                    f"--topcell={cell}", f"--run_dir={rd}", "--no_density"], rd / "run.log")
+        dbs = sorted(str(p) for p in rd.glob("*.lyrdb"))
+        per = drc_count.count(dbs) if dbs else {"no_report": 1}
+        res["drc_errors"] = sum(per.values())
+        res["drc_rules"] = per
+        res["times_s"]["drc"] = t
+        passed["drc"] = res["drc_errors"] == 0 and bool(dbs)
+
+    if "lvs" in checks:
+        rd = d / "lvs_klayout"
+        shutil.rmtree(rd, ignore_errors=True)
+        rd.mkdir(parents=True)
+        _, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
+                    f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={rd}"], rd / "run.log")
+        db = rd / f"{cell}.lvsdb"
+        probs = lvs_check.judge(str(db)) if db.exists() else ["no lvsdb written"]
+        res["lvs_klayout_match"] = not probs
+        res["lvs_klayout_problems"] = probs[:50]
+        res["times_s"]["lvs_klayout"] = t
+        passed["lvs"] = not probs
+
+    if "netgen" in checks:
+        rd = d / "lvs_netgen"
+        shutil.rmtree(rd, ignore_errors=True)
+        rd.mkdir(parents=True)
+        env = dict(os.environ, LVS_GDS=str(gds), LVS_CELL=cell, LVS_DIR=str(rd))
+        rc, t1 = run(["magic", "-dnull", "-noconsole", "-rcfile", str(ihp / "libs.tech/magic/ihp-sg13g2.magicrc"),
+                      str(HERE / "magic_lvs.tcl")], rd / "magic.log", env=env)
+        ext = rd / f"{cell}_magic.spice"
+        shutil.copy(ihp / "libs.tech/netgen/ihp-sg13g2_setup.tcl", rd / "setup.tcl")
+        probs = []
+        t2 = 0.0
+        if not ext.exists() or f"MAGIC-LVS-DONE {cell}" not in (rd / "magic.log").read_text():
+            probs = ["magic extraction failed (see magic.log)"]
+        else:
+            _, t2 = run(["netgen", "-batch", "lvs", f"{ext} {cell}", f"{spice} {cell}", "setup.tcl",
+                         "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
+            if not (rd / "netgen.out").exists() or not (rd / "netgen.json").exists():
+                probs = ["netgen wrote no report"]
+            else:
+                probs = netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json"))
+        res["lvs_netgen_match"] = not probs
+        res["lvs_netgen_problems"] = probs[:50]
+        res["times_s"]["magic_extract"] = t1
+        res["times_s"]["netgen"] = t2
+        passed["netgen"] = not probs
+
+    if "ring" in checks:
+        t = time.time()
+        probs, info = guard_ring_check.check(str(gds), cell)
+        res["guard_ring_pass"] = not probs
+        res["guard_ring_problems"] = probs
+        res["guard_ring"] = info
+        res["times_s"]["guard_ring"] = round(time.time() - t, 2)
+        passed["ring"] = not probs
+
+    if "png" in checks:
+        png = d / "layout.png"
+        _, t = run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}", "-rd",
+                    f"lyp={ihp / 'libs.tech/klayout/tech/sg13g2.lyp'}", "-r", str(HERE / "layout_png.py")],
+                   d / "layout_png.log")
+        res["png"] = str(png) if png.exists() else None
+        res["times_s"]["png"] = t
+        passed["png"] = png.exists()
+
+    if a.area_max is not None:
+        res["area_max_um2"] = a.area_max
+        passed["area"] = res["area_um2"] <= a.area_max
+
+    res["passed"] = passed
+    if expect:
+        missing = [c for c in expect if c not in passed]
+        caught = [c for c in expect if passed.get(c) is False]
+        others_bad = [c for c, ok in passed.items() if c not in expect and not ok]
+        ok = not missing and len(caught) == len(expect) and not others_bad
+        res["verdict"] = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
+    else:
+        ok = all(passed.values())
+        res["verdict"] = "clean" if ok else "FAIL"
+    out = Path(a.json) if a.json else d / "layout.json"
+    out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())
+    print(f"{cell}: {summary}; area {res['area_um2']} um2; drc_errors={res.get('drc_errors')}; "
+          f"expect-fail={expect or '-'} -> {res['verdict']} ({out})")
+    for k in ("lvs_klayout_problems", "lvs_netgen_problems", "guard_ring_problems"):
+        for p in res.get(k, [])[:8]:
+            print(f"  {k}: {p}")
+    if res.get("drc_errors"):
+        print("  drc:", res["drc_rules"])
+    return 0 if ok or a.record_only else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

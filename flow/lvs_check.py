@@ -1,0 +1,75 @@
+#!/usr/bin/env python3.13
+"""Judge a KLayout LVS database (.lvsdb from the kit's run_lvs.py): the netlists must match AND
+every circuit, net, pin and device pair must have status Match (a device whose W/L differs from
+the schematic is a 'Mismatch' device pair even when the topology matches, and MatchWithWarning
+is not accepted either). Prints the offending pairs; exit 0 if clean, 1 otherwise.
+Usage: python3.13 flow/lvs_check.py [--json out.json] run_dir/<cell>.lvsdb"""
+import json
+import sys
+
+import klayout.db as kdb
+
+
+def name(o):
+    if o is None:
+        return "-"
+    for attr in ("expanded_name", "name"):
+        f = getattr(o, attr, None)
+        if f:
+            v = f() if callable(f) else f
+            if v:
+                return str(v)
+    return "?"
+
+
+def judge(path):
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(path)
+    x = lvs.xref()
+    ok_status = {kdb.NetlistCrossReference.Match}
+    problems = []
+    ncirc = 0
+    for c in x.each_circuit_pair():
+        ncirc += 1
+        cn = name(c.first()) if c.first() else name(c.second())
+        if c.status() not in ok_status:
+            problems.append(f"circuit {cn}: {c.status()}")
+        for kind, it in (("net", x.each_net_pair), ("device", x.each_device_pair),
+                         ("pin", x.each_pin_pair), ("subcircuit", x.each_subcircuit_pair)):
+            for p in it(c):
+                if p.status() not in ok_status:
+                    a, b = p.first(), p.second()
+                    extra = ""
+                    if kind == "device":
+                        def params(d):
+                            if d is None:
+                                return {}
+                            cls = d.device_class()
+                            return {pd.name: round(d.parameter(pd.name), 6) for pd in cls.parameter_definitions()
+                                    if pd.name in ("W", "L", "AS", "AD")[:2]}
+                        extra = f" layout {params(a)} schematic {params(b)}"
+                    problems.append(f"{kind} {name(a)} <-> {name(b)}: {p.status()}{extra}")
+    if ncirc == 0:
+        problems.append("no circuit pairs in the cross-reference (comparison did not run)")
+    return problems
+
+
+def main(argv):
+    out = None
+    if len(argv) > 1 and argv[0] == "--json":
+        out, argv = argv[1], argv[2:]
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    probs = judge(argv[0])
+    for p in probs:
+        print(p)
+    print("LVS (KLayout):", "MATCH" if not probs else f"MISMATCH ({len(probs)} problems)")
+    if out:
+        with open(out, "w") as f:
+            json.dump({"match": not probs, "problems": probs}, f, indent=1)
+    return 0 if not probs else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Judge a Netgen LVS run: 'Circuits match uniquely' in the report is not enough (Netgen says so
+even with property errors, flow-notes sec. 6), so also require no 'Property errors were found'
+and, in the JSON, empty badnets / badelements / properties in every circuit entry.
+Usage: netgen_check.py [--json out.json] netgen.out netgen.json ; exit 0 if clean."""
+import json
+import sys
+
+
+def judge(report, js):
+    probs = []
+    txt = open(report).read()
+    if "Circuits match uniquely" not in txt and "Netlists match uniquely" not in txt:
+        probs.append("report: circuits do not match uniquely")
+    if "Property errors were found" in txt:
+        probs.append("report: property errors were found")
+    if "Netlists do not match" in txt:
+        probs.append("report: netlists do not match")
+    data = json.load(open(js))
+    entries = data if isinstance(data, list) else [data]
+    for e in entries:
+        if not isinstance(e, dict):
+            continue
+        for k in ("badnets", "badelements", "properties"):
+            v = e.get(k)
+            if v:
+                probs.append(f"json {e.get('name', '?')}: {k} = {json.dumps(v)[:300]}")
+    return probs
+
+
+def main(argv):
+    out = None
+    if len(argv) > 1 and argv[0] == "--json":
+        out, argv = argv[1], argv[2:]
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    probs = judge(*argv)
+    for p in probs:
+        print(p)
+    print("LVS (Netgen):", "MATCH" if not probs else f"MISMATCH ({len(probs)} problems)")
+    if out:
+        with open(out, "w") as f:
+            json.dump({"match": not probs, "problems": probs}, f, indent=1)
+    return 0 if not probs else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
