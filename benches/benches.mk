@@ -56,8 +56,8 @@ bench-expect-fail: benches
 bench-ci-default: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate bench-check
 
-bench-mc-repeat: build/char.json
-	$(MAKE) --no-print-directory VARIANT=default generate
+# after bench-ci-default, which generates the default netlist (no two makes writing it at once)
+bench-mc-repeat: bench-ci-default
 	$(PY) tools/run_benches.py mc-repeat --netlist build/default/nlcm_ota_default.spice \
 	  --cell nlcm_ota_default --variant $(firstword $(wildcard variants/default.toml)) \
 	  --workdir build/default/mc_repeat --nruns 5

@@ -15,6 +15,7 @@ load_class_pf. The measurement helpers below are pure functions (unit-tested in 
 """
 import argparse
 import concurrent.futures as cf
+import fcntl
 import json
 import math
 import os
@@ -499,7 +500,24 @@ def job_mc(seed, nruns, netlist, cell, bias, settings, workroot, spiceinit, tag=
     return {"runs": runs, "_time_s": dt}
 
 
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
 def run_all(args):
+    """Run every bench; an exclusive lock on <out>.lock serialises two runners that target the same
+    results (e.g. two recursive makes of one variant under make -j), so they never share run folders."""
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    with open(f"{args.out}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_all(args)
+
+
+def _run_all(args):
     variant = read_toml(args.variant)
     bias = bias_of(variant)
     settings = bench_settings(args.mode, bias)
@@ -576,8 +594,7 @@ def run_all(args):
             "runs": runs,
         }
     results["meta"]["wall_s"] = round(time.time() - t_start, 2)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(results, indent=1))
+    write_atomic(args.out, json.dumps(results, indent=1))
     print(f"{args.out}: {len(conds)} conditions x {len(BENCHES)} benches + {len(runs)} MC runs "
           f"in {results['meta']['wall_s']} s ({args.jobs} jobs); {len(results['errors'])} errors")
     for k, v in results["errors"].items():
@@ -641,7 +658,7 @@ def main(argv=None):
         p = Path(a.out) / f"{v['name']}.toml"
         text = ("# Class-A reference of variant %r, derived by tools/run_benches.py -- do not edit\n"
                 % read_toml(a.variant)["name"]) + dump_toml(v)
-        p.write_text(text)
+        write_atomic(p, text)
         print(p)
         return 0
     if a.cmd == "mc-repeat":

@@ -257,7 +257,9 @@ def main(argv=None):
               "post_layout_failed_rows": sorted({e["row"] for e in pfails}),
               "status": "FAIL" if (fails or pfails) else "PASS"}
     p_rep.parent.mkdir(parents=True, exist_ok=True)
-    p_rep.write_text(json.dumps(report, indent=1))
+    tmp = p_rep.with_name(f".{p_rep.name}.tmp{id(report)}")
+    tmp.write_text(json.dumps(report, indent=1))
+    tmp.replace(p_rep)
     n_pass = sum(e["status"] == "PASS" for e in entries)
     print(f"\n{report['status']}: {n_pass} pass, {len(fails)} fail"
           + (f" (rows {', '.join(report['failed_rows'])})" if fails else "")
