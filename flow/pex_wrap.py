@@ -12,7 +12,7 @@
    extracted net (bar substrate nodes) a schematic net, one to one. Anything else exits 1 with
    the list of what is wrong: a broken extraction fails loudly before any simulation.
 3. Write `.subckt <cell> inp inn out ibias vdd vss` (the schematic's pin order) with the extracted
-   body, nets renamed to the schematic names (internal Magic nets kept as x_<name>). A node that
+   body (one instance per extracted finger, with Magic's AS/AD/PS/PD; --merge folds them per device), nets renamed to the schematic names (internal Magic nets kept as x_<name>). A node that
    only capacitors touch is allowed only if it is the substrate (Magic's `sub!`/`sub`, the global
    SUB of the kit magicrc): it is tied to vss; any other floating node is an error.
 4. Write the capacitance on each schematic net (total, to each other net) to --caps (JSON).
@@ -197,7 +197,9 @@ def merged_devices(sch_devs, ext_devs, binding, nm):
     form (w = sum of finger widths, ng = number of fingers, AS/AD/PS/PD = sums over the fingers,
     each finger's drain/source oriented to the schematic's d/s). The kit subckt passes given AS/AD
     straight to PSP with nf = ng ("if as is given externally, no adjustment for ng is done -> must be
-    done in the extractor"), so this is the same circuit as the fingers, with ~5x fewer instances."""
+    done in the extractor"). A one-device check gives the same cgg/cgd/cjd/ids/gm for 13 fingers and
+    their merged form; in the OTA's loop gain the two differ only above ~1 MHz (second pole +7.5 %, cause
+    not found), so the default stays one instance per finger."""
     by_name = {e["name"]: e for e in ext_devs}
     out = []
     for sd in sch_devs:
@@ -239,8 +241,10 @@ def main(argv=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--caps")
-    ap.add_argument("--fingers", action="store_true",
-                    help="keep one instance per extracted finger (default: parallel fingers merged per device)")
+    ap.add_argument("--merge", action="store_true",
+                    help="merge the parallel fingers of each schematic device into one multi-finger instance "
+                         "(~5x faster transients; measured: limited rows within 0.03 %%, the -135 deg second "
+                         "pole +7.5 %%, so sign-off keeps Magic's one instance per finger, the default)")
     a = ap.parse_args(argv)
 
     ext = parse_subckt(Path(a.raw).read_text())
@@ -282,7 +286,7 @@ def main(argv=None):
         return "0" if n == "0" else netmap.get(n, "x_" + re.sub(r"[^A-Za-z0-9_]", "_", n))
 
     body = []
-    if a.fingers:
+    if not a.merge:
         for d in ext["devices"]:
             ps = " ".join(f"{k}={v}" for k, v in d["params"].items())
             body.append(f"{d['name']} {nm(d['d'])} {nm(d['g'])} {nm(d['s'])} {nm(d['b'])} {d['model']} {ps}")
@@ -300,7 +304,7 @@ def main(argv=None):
     hdr = [f"* post-layout netlist of {a.cell}: Magic extraction ({Path(a.raw).name}) wrapped by flow/pex_wrap.py",
            f"* {nfing} device fingers bound to {len(binding)} schematic devices; {ncap} capacitors, "
            f"{ctot*1e15:.2f} fF in all; substrate nodes tied to vss: {sorted(sub_nodes) or 'none'}",
-"* devices: " + ("one instance per extracted finger" if a.fingers else
+"* devices: " + ("one instance per extracted finger" if not a.merge else
                              "extracted fingers merged per schematic device (w, AS/AD/PS/PD summed, ng = fingers)"),
            f"* binding: " + "; ".join(f"{k}={len(v)}" for k, v in binding.items()),
            f".subckt {a.cell} {' '.join(PINS)}"]

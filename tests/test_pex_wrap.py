@@ -75,7 +75,7 @@ class WrapTest(unittest.TestCase):
             return res
 
     def test_good_extraction_wraps_in_schematic_pin_order(self):
-        r = self.run_wrap(magic_like())
+        r = self.run_wrap(magic_like(), "--merge")
         self.assertEqual(r["rc"], 0, r["stderr"])
         sub = pex_wrap.parse_subckt(r["net"], CELL)
         self.assertEqual(sub["ports"], PINS)
@@ -119,8 +119,8 @@ class WrapTest(unittest.TestCase):
             self.assertIn("OKDONE", p.stdout, p.stdout + p.stderr)
             self.assertNotIn("singular", (p.stdout + p.stderr).lower())
 
-    def test_fingers_option_keeps_every_finger(self):
-        r = self.run_wrap(magic_like(), "--fingers")
+    def test_default_keeps_every_finger(self):
+        r = self.run_wrap(magic_like())
         self.assertEqual(r["rc"], 0, r["stderr"])
         self.assertEqual(len(pex_wrap.parse_subckt(r["net"], CELL)["devices"]),
                          4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 1 + 2)
