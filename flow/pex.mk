@@ -67,10 +67,19 @@ SIGNOFF_DEPS += pex-check pex-compare
 endif
 
 # ---------------------------------------------------------------- CI short form
-# A planted layout fault only changes the GDS, so its schematic results are those of the default
-# variant (checked: the two schematic netlists are identical but for the cell name). Only the
-# extracted netlist is simulated; the check must FAIL post-layout on the row named by the
-# variant's "# expect-fail-post-layout: <row>" line.
+# Planted layout faults (tests/cases/variants/pex_*.toml) only change the GDS, so their schematic
+# results are those of the default variant (checked: the two schematic netlists are identical but
+# for the cell name).
+#  * pex-fault-visible-<f> (in CI): the extraction must see the planted capacitance: C(a) of the
+#    faulty layout exceeds the default's by >= PEX_FAULT_MIN_FF. The cap_node_a plate is 240 um2 of
+#    Metal3 over Metal2 (67 aF/um2 in the kit's Magic tech: ~16 fF).
+#  * pex-fault-rows-<f>: only the extracted netlist is simulated; the spec check must FAIL
+#    post-layout on the row of the variant's "# expect-fail-post-layout: <row>" line. NOT in CI
+#    yet: measured, ~16 fF on node A (C_A ~ 0.7 pF) leaves the phase margin at 90.2 deg; a swept
+#    extra capacitance on A gives PM 78.6 / 72.3 / 68.9 deg at +30 / +60 / +100 pF, so no
+#    layout-sized capacitance on A can fail the 60 deg row (see the issue-5 report).
+PEX_FAULT_MIN_FF ?= 10
+
 pex-expect-fail: $(PEX_RES) $(PEX_NET)
 	@diff <(sed 's/$(CELL)/CELL/g' $(B)/$(CELL).spice | grep -v '^\*') \
 	      <(sed 's/nlcm_ota_default/CELL/g' build/default/nlcm_ota_default.spice | grep -v '^\*') \
@@ -83,11 +92,17 @@ pex-expect-fail: $(PEX_RES) $(PEX_NET)
 pex-ci-default: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate pex-check pex-compare
 
-pex-fault-%: build/char.json pex-ci-default
+pex-fault-visible-%: build/char.json
+	$(MAKE) --no-print-directory VARIANT=default generate pex
+	$(MAKE) --no-print-directory VARIANT=$* generate pex
+	$(PY) flow/pex_expect.py visible --ref build/default/pex_caps.json --fault build/$*/pex_caps.json \
+	  --node a --min-ff $(PEX_FAULT_MIN_FF)
+
+pex-fault-rows-%: build/char.json pex-ci-default
 	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate pex-expect-fail
 
-pex-ci: pex-ci-default $(addprefix pex-fault-,$(PEX_FAULTS))
-	@echo "pex CI passed: default within spec post-layout (short form), layout faults caught: $(PEX_FAULTS)"
+pex-ci: pex-ci-default $(addprefix pex-fault-visible-,$(PEX_FAULTS))
+	@echo "pex CI passed: default within spec post-layout (short form), planted layout capacitance seen: $(PEX_FAULTS)"
 
 ifneq ($(wildcard flow/layout.mk),)
 TEST_DEPS += pex-ci

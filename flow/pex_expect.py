@@ -43,7 +43,35 @@ def verdict(report, row):
                    f"{report.get('post_layout_failed_rows') or 'none'}")
 
 
+def cap_delta(caps_ref, caps_fault, node):
+    """Extracted capacitance on node (fF) in the reference and the faulty layout, and its increase."""
+    r = caps_ref["nodes"].get(node, {}).get("total_ff", 0.0)
+    f = caps_fault["nodes"].get(node, {}).get("total_ff", 0.0)
+    return r, f, f - r
+
+
+def main_visible(argv):
+    """pex_expect.py visible --ref build/default/pex_caps.json --fault build/F/pex_caps.json --node a
+    --min-ff 10: the planted capacitance must show up on the node in the extracted netlist."""
+    ap = argparse.ArgumentParser(prog="pex_expect.py visible")
+    ap.add_argument("--ref", required=True)
+    ap.add_argument("--fault", required=True)
+    ap.add_argument("--node", default="a")
+    ap.add_argument("--min-ff", type=float, required=True)
+    a = ap.parse_args(argv)
+    r, f, d = cap_delta(json.loads(Path(a.ref).read_text()), json.loads(Path(a.fault).read_text()), a.node)
+    msg = f"extracted C({a.node}): reference {r:.2f} fF, faulty layout {f:.2f} fF, increase {d:.2f} fF (needs >= {a.min_ff:g})"
+    if d >= a.min_ff:
+        print("PLANTED CAPACITANCE SEEN BY THE EXTRACTION: " + msg)
+        return 0
+    print("PLANTED CAPACITANCE NOT SEEN BY THE EXTRACTION: " + msg)
+    return 1
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "visible":
+        return main_visible(argv[1:])
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant-file", required=True)
     ap.add_argument("--variant", required=True)
