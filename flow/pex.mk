@@ -61,10 +61,7 @@ $(B)/pex_compare$(BENCH_SFX).md: $(B)/results$(BENCH_SFX).json $(PEX_RES) $(PEX_
 
 pex-compare: $(B)/pex_compare$(BENCH_SFX).md
 
-# Until the layout flow (flow/layout.mk, the GDS rule) has landed there is nothing to extract.
-ifneq ($(wildcard flow/layout.mk),)
 SIGNOFF_DEPS += pex-check pex-compare
-endif
 
 # ---------------------------------------------------------------- CI short form
 # Planted layout faults (tests/cases/variants/pex_*.toml) only change the GDS, so their schematic
@@ -104,6 +101,4 @@ pex-fault-rows-%: build/char.json pex-ci-default
 pex-ci: pex-ci-default $(addprefix pex-fault-visible-,$(PEX_FAULTS))
 	@echo "pex CI passed: default within spec post-layout (short form), planted layout capacitance seen: $(PEX_FAULTS)"
 
-ifneq ($(wildcard flow/layout.mk),)
 TEST_DEPS += pex-ci
-endif

@@ -174,6 +174,17 @@ class VerdictTest(unittest.TestCase):
     def test_schematic_failing_is_not_a_layout_fault(self):
         self.assertFalse(pex_expect.verdict(self.report(["pm"], ["pm"]), "pm")[0])
 
+    def test_cap_visible(self):
+        ref = {"nodes": {"a": {"total_ff": 58.6}}}
+        self.assertAlmostEqual(pex_expect.cap_delta(ref, {"nodes": {"a": {"total_ff": 73.1}}}, "a")[2], 14.5)
+        with tempfile.TemporaryDirectory() as t:
+            pr, pf = os.path.join(t, "r.json"), os.path.join(t, "f.json")
+            json.dump(ref, open(pr, "w"))
+            json.dump({"nodes": {"a": {"total_ff": 60.0}}}, open(pf, "w"))
+            self.assertEqual(pex_expect.main(["visible", "--ref", pr, "--fault", pf, "--min-ff", "10"]), 1)
+            json.dump({"nodes": {"a": {"total_ff": 75.0}}}, open(pf, "w"))
+            self.assertEqual(pex_expect.main(["visible", "--ref", pr, "--fault", pf, "--min-ff", "10"]), 0)
+
     def test_fault_file_names_its_row(self):
         f = os.path.join(ROOT, "tests", "cases", "variants", "pex_cap_node_a.toml")
         self.assertEqual(pex_expect.expected_row(f), "pm")
