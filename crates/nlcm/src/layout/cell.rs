@@ -405,29 +405,7 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
 impl Layout {
     /// GDS bytes: one structure, shapes sorted, fixed dates (byte-reproducible).
     pub fn to_gds(&self) -> Vec<u8> {
-        use gds21::*;
-        let mut lib = GdsLibrary::new("nlcm");
-        let mut s = GdsStruct::new(&self.cell);
-        for (l, r) in &self.geom.rects {
-            let pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
-            let xy: Vec<GdsPoint> = pts.iter().map(|(x, y)| GdsPoint::new(*x as i32, *y as i32)).collect();
-            s.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: l.0, datatype: l.1, xy, ..Default::default() }));
-        }
-        for Label { layer, text, x, y } in &self.geom.labels {
-            s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: text.clone(),
-                layer: layer.0,
-                texttype: layer.1,
-                xy: GdsPoint::new(*x as i32, *y as i32),
-                ..Default::default()
-            }));
-        }
-        lib.structs.push(s);
-        let t = chrono::NaiveDate::from_ymd_opt(2024, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
-        lib.set_all_dates(t);
-        let mut buf = Vec::new();
-        lib.write(&mut buf).expect("GDS write to memory");
-        buf
+        gds_of(&[(self.cell.clone(), self.geom.clone())])
     }
 
     /// Extra CDL lines the layout adds for the kit LVS. Our taps carry no `sub!`/`well` marker
@@ -436,4 +414,66 @@ impl Layout {
     pub fn cdl_extra(&self) -> Vec<String> {
         vec![]
     }
+}
+
+/// One device drawn exactly as in the cell (same finger array), standing alone for the peer
+/// comparison with the kit PCell: a tie column on its left (LU.a/LU.b), NWell for PMOS, and the
+/// minimum Metal1 stubs the router would add on the gate bars and single-contact strips.
+pub fn peer_device(pol: Polarity, wf: i64, l: i64, ng: i64) -> (Geom, mos::ArrayOut) {
+    let (s, dn, gn) = ("s".to_string(), "d".to_string(), "g".to_string());
+    let fingers: Vec<Finger> = (0..ng).map(|_| Finger { dev: 0, gate: gn.clone(), s: s.clone(), d: dn.clone(), wf, l }).collect();
+    let a = mos::draw(pol, &fingers);
+    let mut g = a.geom.clone();
+    let th = wf.max(MIN_TAP_H);
+    let _ = tap_column(&mut g, -(TAP_W + TAP_GAP), 0, th, tap_polarity_for(pol), "b");
+    for c in &a.gates {
+        g.add(METAL1, Rect::new(c.cx - STRIP_W / 2, c.y, c.cx + STRIP_W / 2, c.y + route::M1_MIN_LEN));
+    }
+    for st in &a.strips {
+        if st.y_top - st.y_bot < route::M1_MIN_LEN {
+            g.add(METAL1, Rect::new(st.cx - STRIP_W / 2, st.y_top - route::M1_MIN_LEN, st.cx + STRIP_W / 2, st.y_top));
+        }
+    }
+    if pol == Polarity::P {
+        g.add(NWELL, g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC));
+    }
+    g.normalise();
+    (g, a)
+}
+
+fn gds_struct(name: &str, g: &Geom) -> gds21::GdsStruct {
+    use gds21::*;
+    let mut g = g.clone();
+    g.normalise();
+    let mut s = GdsStruct::new(name);
+    for (l, r) in &g.rects {
+        let pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
+        let xy: Vec<GdsPoint> = pts.iter().map(|(x, y)| GdsPoint::new(*x as i32, *y as i32)).collect();
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: l.0, datatype: l.1, xy, ..Default::default() }));
+    }
+    for Label { layer, text, x, y } in &g.labels {
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: text.clone(),
+            layer: layer.0,
+            texttype: layer.1,
+            xy: GdsPoint::new(*x as i32, *y as i32),
+            ..Default::default()
+        }));
+    }
+    s
+}
+
+/// GDS of several geometries, one structure each (sorted by name), shapes sorted, fixed dates.
+pub fn gds_of(cells: &[(String, Geom)]) -> Vec<u8> {
+    let mut cells: Vec<&(String, Geom)> = cells.iter().collect();
+    cells.sort_by(|a, b| a.0.cmp(&b.0));
+    let mut lib = gds21::GdsLibrary::new("nlcm");
+    for (name, g) in cells {
+        lib.structs.push(gds_struct(name, g));
+    }
+    let t = chrono::NaiveDate::from_ymd_opt(2024, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
+    lib.set_all_dates(t);
+    let mut buf = Vec::new();
+    lib.write(&mut buf).expect("GDS write to memory");
+    buf
 }
