@@ -277,7 +277,7 @@ pub fn build(d: &Design) -> Layout {
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
     // PMOS and NMOS rows are packed to their own widths; both searched.
-    let steps: Vec<i64> = (0..=24).map(|k| wmin + k * wmin / 24).map(snap_down).collect();
+    let steps: Vec<i64> = (0..=16).map(|k| wmin + k * wmin / 16).map(snap_down).collect();
     for &tp in &steps {
         for &tn in &steps {
             for strategy in [0u8, 1] {
