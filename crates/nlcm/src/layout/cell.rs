@@ -375,7 +375,7 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
             let bb = geom.bbox(&[]).unwrap();
             let (a, v) = (trunks["a"], trunks["vss"]);
             let top = bb.y0 - 1_000;
-            let (w, h) = (20_000, 12_000);
+            let (w, h) = (30_000, 20_000);
             let x0 = a.x0;
             // Metal3 plate on node A under its trunk, Metal2 plate on vss below it
             geom.add(METAL3, Rect::new(a.x0, top, a.x1, a.y0 + 1));
