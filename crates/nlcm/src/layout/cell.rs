@@ -244,7 +244,7 @@ fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec
         .collect();
     let mut rows: Vec<(i64, Vec<Vec<Finger>>)> = vec![(used, vec![])];
     if strategy == 0 {
-        items.sort_by(|a, b| b.0.cmp(&a.0));
+        items.sort_by_key(|it| std::cmp::Reverse(it.0));
         for (w, _, f) in items {
             match rows.iter_mut().find(|r| r.0 + w <= target) {
                 Some(r) => {
@@ -255,7 +255,7 @@ fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec
             }
         }
     } else {
-        items.sort_by(|a, b| b.1.cmp(&a.1));
+        items.sort_by_key(|it| std::cmp::Reverse(it.1));
         for (w, _, f) in items {
             let r = rows.last_mut().unwrap();
             if r.0 + w <= target || (r.1.is_empty() && r.0 == 0) {
@@ -336,7 +336,7 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
         }
         y = r.bbox.y0 + dy - ROW_GAP;
         geom.extend(std::mem::take(&mut r.geom));
-        tracks.extend(r.tracks.drain(..));
+        tracks.append(&mut r.tracks);
     }
     if let Some(p) = pact {
         // NW.c (0.31 around P+Activ) covers NW.e (0.24 around the ties).
