@@ -169,11 +169,15 @@ def run_ngspice(deck_text, workdir, spiceinit, timeout=600):
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    shutil.copy(spiceinit, workdir / ".spiceinit")
+    # ngspice runs its device evaluation on 2 OpenMP threads by default; with several benches
+    # per core (make -j, --jobs, other users) the spinning threads slow a 3 s transient to
+    # minutes (measured), so each bench gets one thread and the parallelism is across benches.
+    init = Path(spiceinit).read_text()
+    (workdir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     (workdir / "bench.cir").write_text(deck_text)
     t0 = time.time()
     # one thread per ngspice: the parallelism is across benches (make -j / --jobs)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     try:
         p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=workdir, capture_output=True, text=True,
                            timeout=timeout, env=env)
