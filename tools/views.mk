@@ -12,3 +12,28 @@ test-views-xschem: $(B)/$(CELL).sch $(B)/$(CELL).spice
 	$(PY) tools/xschem_compare.py $(B)/$(CELL).sch $(B)/$(CELL).spice --ihp $(IHP) --workdir $(B)/xschem_net
 
 TEST_DEPS += test-views-xschem
+
+# ---------------------------------------------------------------- Verilog-A behavioural model
+# Parameters measured on the transistor netlist (tools/model_extract.py), written into Verilog-A
+# (tools/veriloga_write.py), compiled with OpenVAF. CI compares model and transistors.
+MODEL_PY := tools/model_benches.py tools/model_extract.py
+
+$(B)/model_params.json: $(B)/$(CELL).spice $(VARIANT_FILE) build/spiceinit $(MODEL_PY) | .venv/stamp
+	$(PY) tools/model_extract.py --variant $(VARIANT_FILE) --spice $(B)/$(CELL).spice --cell $(CELL) \
+	  --out $@ --work $(B)/model_extract
+
+$(B)/$(CELL).va: $(B)/model_params.json tools/veriloga_write.py $(MODEL_PY)
+	$(PY) tools/veriloga_write.py $< -o $@
+
+$(B)/$(CELL).osdi: $(B)/$(CELL).va
+	openvaf $< -o $@.tmp.osdi >/dev/null && mv $@.tmp.osdi $@
+
+.PHONY: model test-model
+model: $(B)/$(CELL).osdi
+
+test-model: $(B)/$(CELL).osdi $(B)/$(CELL).spice build/spiceinit
+	$(PY) tools/model_compare.py --variant $(VARIANT_FILE) --spice $(B)/$(CELL).spice --osdi $(B)/$(CELL).osdi \
+	  --cell $(CELL) --planted --json $(B)/model_compare.json --work $(B)/model_compare
+
+SIGNOFF_DEPS += $(B)/$(CELL).osdi
+TEST_DEPS += test-model

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Verilog-A model against the transistor netlist: the same benches on both, then the agreement rows.
+
+    model_compare.py --variant variants/default.toml --spice build/default/nlcm_ota_default.spice \
+                     --osdi build/default/nlcm_ota_default.osdi --cell nlcm_ota_default \
+                     [--json out.json] [--work DIR] [--planted]
+
+Benches (tools/model_benches.py, mos_tt 27 C for the transistors): open-loop AC into CL (DC gain,
+GBW, phase margin), unity-gain follower step of 400 mV into CL (10-90 % slew rate, both edges),
+Iout-Vid with the output held at Vcm (peak sourcing and sinking current), quiescent supply current.
+Limits: DC gain within 1 dB, GBW within 10 %, phase margin within 5 deg, each slew rate within 20 %,
+each peak current within 20 %. Exit 1 if any row fails.
+
+--planted also runs the model with planted faults (instance parameters of the same .osdi: gm x0.8,
+boost growth 3x slower, pole table /30) and exits 1 unless every one of them fails at least one row:
+the comparison must be able to fail.
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import sys
+import tempfile
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_benches as mb  # noqa: E402
+
+# (key, label, unit, kind, limit): kind "db" = absolute difference, "deg" = absolute, "rel" = relative
+ROWS = [
+    ("dc_gain_db", "DC gain", "dB", "abs", 1.0),
+    ("gbw_khz", "GBW", "kHz", "rel", 0.10),
+    ("pm_deg", "phase margin", "deg", "abs", 5.0),
+    ("sr_pos_v_per_ms", "slew rate, rising", "V/ms", "rel", 0.20),
+    ("sr_neg_v_per_ms", "slew rate, falling", "V/ms", "rel", 0.20),
+    ("iout_src_max_ua", "peak Iout, sourcing", "uA", "rel", 0.20),
+    ("iout_snk_max_ua", "peak Iout, sinking", "uA", "rel", 0.20),
+]
+INFO = [("iq_ua", "quiescent supply current", "uA"), ("vos_mv", "offset (Iout = 0, Vout = Vcm)", "mV")]
+
+
+def measure(dut, c, work):
+    t0 = time.time()
+    ac = mb.ac(dut, c, os.path.join(work, "ac"))
+    io = mb.iout(dut, c, os.path.join(work, "iout"), vmax=0.6, step=0.001)
+    st = mb.step(dut, c, os.path.join(work, "step"))
+    m = mb.ac_metrics(ac)
+    s = mb.step_metrics(st)
+    i = mb.iout_metrics(io)
+    vid, iout, idd = io["vid"], io["iout"], io["idd"]
+    k = [j for j in range(len(iout) - 1) if iout[j] < 0 <= iout[j + 1]]
+    vos = float(vid[k[0]] + (vid[k[0] + 1] - vid[k[0]]) * (-iout[k[0]]) / (iout[k[0] + 1] - iout[k[0]])) if k else math.nan
+    iq = float(idd[k[0]]) if k else math.nan
+    return {"dc_gain_db": m["dc_gain_db"], "gbw_khz": m["gbw_hz"] / 1e3, "pm_deg": m["pm_deg"],
+            "sr_pos_v_per_ms": s["sr_pos_v_per_us"] * 1e3, "sr_neg_v_per_ms": s["sr_neg_v_per_us"] * 1e3,
+            "iout_src_max_ua": i["iout_src_max_ua"], "iout_snk_max_ua": i["iout_snk_max_ua"],
+            "iq_ua": iq * 1e6, "vos_mv": vos * 1e3, "wall_s": round(time.time() - t0, 2)}
+
+
+def compare(tr, mo):
+    rows, ok = [], True
+    for key, label, unit, kind, lim in ROWS:
+        a, b = float(tr[key]), float(mo[key])
+        if kind == "rel":
+            err = (b - a) / abs(a) if a else math.inf
+            good = bool(math.isfinite(err) and abs(err) <= lim)
+            txt = f"{100 * err:+.1f} % (limit {100 * lim:.0f} %)"
+        else:
+            err = b - a
+            good = bool(math.isfinite(err) and abs(err) <= lim)
+            txt = f"{err:+.2f} {unit} (limit {lim:g} {unit})"
+        ok &= good
+        rows.append({"key": key, "label": label, "unit": unit, "transistor": a, "model": b, "error": err,
+                     "limit": lim, "kind": kind, "pass": bool(good), "text": txt})
+    return ok, rows
+
+
+def table(rows, tr, mo):
+    out = [f"{'row':28s} {'transistor':>12s} {'model':>12s}  error", "-" * 78]
+    for r in rows:
+        out.append(f"{r['label'] + ' [' + r['unit'] + ']':28s} {r['transistor']:12.4g} {r['model']:12.4g}  "
+                   f"{r['text']}  {'ok' if r['pass'] else 'FAIL'}")
+    for key, label, unit in INFO:
+        out.append(f"{label + ' [' + unit + ']':28s} {tr[key]:12.4g} {mo[key]:12.4g}  (not a row)")
+    out.append(f"{'bench wall time [s]':28s} {tr['wall_s']:12.4g} {mo['wall_s']:12.4g}")
+    return "\n".join(out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--spice", required=True)
+    ap.add_argument("--osdi", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--json")
+    ap.add_argument("--work")
+    ap.add_argument("--planted", action="store_true")
+    a = ap.parse_args()
+    work = a.work or tempfile.mkdtemp(prefix="model_compare_")
+    c = mb.Conditions.from_variant(a.variant)
+    tr_dut = mb.Dut.transistor(a.spice, a.cell)
+    with open(os.path.join(os.path.dirname(os.path.abspath(a.osdi)), "model_params.json")) as f:
+        p = json.load(f)
+    duts = {"model": mb.Dut.model(a.osdi, a.cell)}
+    if a.planted:
+        duts["plant_gm"] = mb.Dut.model(a.osdi, a.cell, gm=0.8 * p["gm"])
+        duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, tau_grow_src=3 * p["tau_grow_src"],
+                                                tau_grow_snk=3 * p["tau_grow_snk"])
+        duts["plant_pole"] = mb.Dut.model(a.osdi, a.cell, pole_scale=1 / 30)
+    with cf.ThreadPoolExecutor(max_workers=len(duts) + 1) as ex:
+        f_tr = ex.submit(measure, tr_dut, c, os.path.join(work, "transistor"))
+        f_m = {k: ex.submit(measure, d, c, os.path.join(work, k)) for k, d in duts.items()}
+        tr = f_tr.result()
+        res = {k: f.result() for k, f in f_m.items()}
+    ok, rows = compare(tr, res["model"])
+    print(f"model_compare: {a.cell} (mos_tt, 27 C; CL {c.cl * 1e12:g} pF, Ibias {c.ibias * 1e9:g} nA)")
+    print(table(rows, tr, res["model"]))
+    report = {"cell": a.cell, "pass": ok, "rows": rows, "transistor": tr, "model": res["model"]}
+    planted_ok = True
+    if a.planted:
+        report["planted"] = {}
+        for k in duts:
+            if k == "model":
+                continue
+            pok, prow = compare(tr, res[k])
+            failed = [r["label"] for r in prow if not r["pass"]]
+            caught = not pok
+            planted_ok &= caught
+            report["planted"][k] = {"caught": caught, "failed_rows": failed}
+            print(f"planted {k}: {'caught by ' + ', '.join(failed) if caught else 'NOT CAUGHT (all rows pass)'}")
+    if a.json:
+        with open(a.json + ".tmp", "w") as f:
+            json.dump(report, f, indent=1)
+        os.replace(a.json + ".tmp", a.json)
+    if not ok:
+        print("model_compare: FAIL: the model does not reproduce the transistor netlist")
+        return 1
+    if not planted_ok:
+        print("model_compare: FAIL: a planted model fault was not caught")
+        return 1
+    print("model_compare: pass" + (" (and every planted fault caught)" if a.planted else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Write the Verilog-A behavioural model of one variant from its measured parameters.
+
+    veriloga_write.py build/<v>/model_params.json -o build/<v>/<cell>.va
+
+Why a Python writer and not a Rust template: every number in the model is a *measurement* of the
+transistor netlist (tools/model_extract.py runs ngspice and fits with numpy), not a function of
+the variant's typed parameters. The Rust generator stays simulation-free and deterministic; the
+model is a downstream view of the simulated netlist, written next to the measurements that
+define it, in one language, so the fit and the model cannot drift apart (the fit's simulator,
+model_extract.StateSim, and the equations below are kept side by side).
+
+Model (module `<cell>_va`, ports inp inn out ibias vdd vss as the subcircuit; vo = V(out,vss)):
+  vd = V(inp,inn) - vos
+  state u:  du/dt = T(vd; vo) - T(u; vo), T' = measured transconductance pole w(u; vo) (rows at
+            output levels rows_v, linear between rows): the small-signal pole is the measured one
+            at every operating point; at u = 0, vo = 0.6 V it is the non-dominant pole at node A.
+  law:      F(u) = measured Iout-Vid curve (Hermite, monotone, slope at 0 = measured gm)
+  linear:   Fl(u) = itail*tanh(gm*u/itail);  boost target Fb(u) = F(u) - Fl(u)
+  state z:  first-order lag of Fb with fitted time constants (growing / releasing x source / sink)
+  iout  = (gm/gm_meas) * (Fl(u) + z * R(u; vo)),  R = measured boost at vo / boost at 0.6 V
+  I(out) = iout - (vo - vref*V(vdd,vss))/rout - cout*dvo/dt; sourced from vdd, sunk into vss
+  supply: Isup(u) (measured) - max(iout, 0) from vdd to vss; ibias pin: a resistor that sits at
+  the measured bias voltage at the nominal bias current.
+"""
+import argparse
+import json
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_extract as me  # noqa: E402
+
+IZ = 1e-4  # A per volt of the internal node z
+
+
+def monotone_slopes(x, y, pin_zero=None):
+    """Fritsch-Carlson slopes; the knot at x = 0 takes `pin_zero` if given."""
+    n = len(x)
+    h = np.diff(x)
+    s = np.diff(y) / h
+    d = np.zeros(n)
+    d[0], d[-1] = s[0], s[-1]
+    for i in range(1, n - 1):
+        if s[i - 1] * s[i] > 0:
+            w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
+            d[i] = (w1 + w2) / (w1 / s[i - 1] + w2 / s[i])
+    if pin_zero is not None:
+        d[np.argmin(np.abs(x))] = pin_zero
+    return d
+
+
+def hermite_function(name, x, y, d, comment):
+    """Verilog-A analog function: cubic Hermite through (x, y) with slopes d, linear outside."""
+    L = [f"    // {comment}", f"    analog function real {name};", "        input xx;", "        real xx, dx;",
+         "        begin",
+         f"            if (xx <= {x[0]:.10g}) {name} = {y[0]:.10g} + {d[0]:.10g}*(xx - ({x[0]:.10g}));"]
+    for i in range(len(x) - 1):
+        h = x[i + 1] - x[i]
+        s = (y[i + 1] - y[i]) / h
+        c2 = (3 * s - 2 * d[i] - d[i + 1]) / h
+        c3 = (d[i] + d[i + 1] - 2 * s) / (h * h)
+        L.append(f"            else if (xx <= {x[i + 1]:.10g}) begin dx = xx - ({x[i]:.10g}); "
+                 f"{name} = {y[i]:.10g} + dx*({d[i]:.10g} + dx*({c2:.10g} + dx*({c3:.10g}))); end")
+    L.append(f"            else {name} = {y[-1]:.10g} + {d[-1]:.10g}*(xx - ({x[-1]:.10g}));")
+    L += ["        end", "    endfunction", ""]
+    return "\n".join(L)
+
+
+def linear_function(name, x, y, comment):
+    """Verilog-A analog function: piecewise linear through (x, y), constant outside."""
+    L = [f"    // {comment}", f"    analog function real {name};", "        input xx;", "        real xx;",
+         "        begin", f"            if (xx <= {x[0]:.10g}) {name} = {y[0]:.10g};"]
+    for i in range(len(x) - 1):
+        s = (y[i + 1] - y[i]) / (x[i + 1] - x[i])
+        L.append(f"            else if (xx <= {x[i + 1]:.10g}) {name} = {y[i]:.10g} + {s:.10g}*(xx - ({x[i]:.10g}));")
+    L.append(f"            else {name} = {y[-1]:.10g};")
+    L += ["        end", "    endfunction", ""]
+    return "\n".join(L)
+
+
+def blend(fn, arg, rows_v, wvar="wr"):
+    return " + ".join(f"{wvar}{j}*{fn}{j}({arg})" for j in range(len(rows_v)))
+
+
+def write(p, source="model_params.json"):
+    cell = p["cell"]
+    rv = p["rows_v"]
+    lu = np.array(p["law_u"])
+    funcs = []
+    funcs.append(hermite_function("law", lu, np.array(p["law_iout"]),
+                                  monotone_slopes(lu, np.array(p["law_iout"]), p["gm"]),
+                                  "class-AB output-current law F(u) (A), Iout-Vid bench at Vout = Vcm"))
+    funcs.append(hermite_function("isup", lu, np.array(p["law_isup"]), monotone_slopes(lu, np.array(p["law_isup"])),
+                                  "core supply current (A), same sweep"))
+    pu = np.array(p["pole_u"])
+    for j, v in enumerate(rv):
+        w = np.array(p["pole_w"][j])
+        funcs.append(hermite_function(f"tpole{j}", pu, me.pole_integral(pu, w), w,
+                                      f"T(u) at Vout = {v} V: integral of the measured transconductance pole (rad/s)"))
+    ru = np.array(p["ratio_u"])
+    for j, v in enumerate(rv):
+        funcs.append(linear_function(f"ratio{j}", ru, np.array(p["ratio"][j]),
+                                     f"boost at Vout = {v} V relative to 0.6 V"))
+    weights = []
+    dv = rv[1] - rv[0]
+    for j, v in enumerate(rv):
+        weights.append(f"        wr{j} = max(0.0, 1.0 - abs(voc - {v}) / {dv:.6g});")
+    vref = p["vcm"] / p["vdd"]
+    decl_w = ", ".join(f"wr{j}" for j in range(len(rv)))
+    return f"""// Behavioural model of {cell} ({p['topology']}), written by tools/veriloga_write.py from
+// {os.path.basename(source)}: every number below was measured on the transistor netlist by
+// tools/model_extract.py (mos_tt 27 C, VDD {p['vdd']} V, Ibias {p['ibias']:.4g} A, CL {p['cl']:.4g} F). Do not edit.
+// Measured there: A0 {p['a0_db']:.4g} dB, GBW {p['gbw_hz']:.6g} Hz, PM {p['pm_deg']:.4g} deg, Iq {p['iq']:.5g} A,
+// Iout +{p['iout_src_max_ua']:.4g}/-{p['iout_snk_max_ua']:.4g} uA, node-A pole from V(a) {p['fa_node_hz']:.4g} Hz.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module {cell}_va(inp, inn, out, ibias, vdd, vss);
+    inout inp, inn, out, ibias, vdd, vss;
+    electrical inp, inn, out, ibias, vdd, vss;
+    electrical u, z;
+
+    parameter real gm = {p['gm']:.10g} from (0:inf);      // small-signal transconductance (S)
+    parameter real rout = {p['rout']:.10g} from (0:inf);  // output resistance (Ohm)
+    parameter real cout = {p['cout']:.10g} from [0:inf);  // output capacitance without the load (F)
+    parameter real vos = {p['vos']:.10g};                  // input offset at Vout = Vcm (V)
+    parameter real pole_scale = 1.0 from (0:inf);         // scales the measured pole table (1 = as measured)
+    parameter real tau_grow_src = {p['tau_grow_src']:.10g} from (0:inf); // boost lag (s)
+    parameter real tau_grow_snk = {p['tau_grow_snk']:.10g} from (0:inf);
+    parameter real tau_rel_src = {p['tau_rel_src']:.10g} from (0:inf);
+    parameter real tau_rel_snk = {p['tau_rel_snk']:.10g} from (0:inf);
+    parameter real itail = {p['itail']:.10g} from (0:inf); // class-A current limit of Fl (A)
+    parameter real vref = {vref:.10g};                     // rout reference, fraction of V(vdd,vss)
+    parameter real ib0 = {p['ibias']:.10g} from (0:inf);  // nominal bias current (A)
+    parameter real vb0 = {p['vbias_op']:.10g} from (0:inf); // bias pin voltage at ib0 (V)
+    // measured non-dominant pole at node A (u = 0, Vout = 0.6 V): {p['fpa']:.6g} Hz
+
+{chr(10).join(funcs)}
+    real vo, voc, vd, uu, tvd, tu, fl, tg, zz, tau, iout, isrc, rr, cs, {decl_w};
+
+    analog begin
+        cs = 1e-9;
+        vo = V(out, vss);
+        voc = min(max(vo, {rv[0]}), {rv[-1]});
+{chr(10).join(weights)}
+        vd = V(inp, inn) - vos;
+        uu = V(u);
+        tvd = {blend('tpole', 'vd', rv)};
+        tu = {blend('tpole', 'uu', rv)};
+        I(u) <+ cs * ddt(V(u)) - cs * pole_scale * (tvd - tu);
+
+        fl = itail * tanh({p['gm']:.10g} * uu / itail);
+        tg = law(uu) - fl;
+        zz = {IZ} * V(z);
+        if (tg * (tg - zz) > 0.0) tau = (tg > 0.0) ? tau_grow_src : tau_grow_snk;
+        else tau = (zz > 0.0) ? tau_rel_src : tau_rel_snk;
+        I(z) <+ cs * ddt(V(z)) - cs * (tg / {IZ} - V(z)) / tau;
+
+        rr = {blend('ratio', 'uu', rv)};
+        iout = (gm / {p['gm']:.10g}) * (fl + zz * rr);
+        isrc = max(iout, 0.0);
+        I(vdd, out) <+ isrc;
+        I(out, vss) <+ isrc - iout;
+        I(out, vss) <+ (vo - vref * V(vdd, vss)) / rout;
+        I(out, vss) <+ cout * ddt(vo);
+        I(vdd, vss) <+ max(isup(uu) - isrc, 0.0);
+        I(ibias, vss) <+ ib0 * V(ibias, vss) / vb0;
+    end
+endmodule
+"""
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("params")
+    ap.add_argument("-o", "--out", required=True)
+    a = ap.parse_args()
+    with open(a.params) as f:
+        p = json.load(f)
+    text = write(p, a.params)
+    tmp = a.out + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, a.out)
+    print(f"veriloga_write: {a.out}")
+
+
+if __name__ == "__main__":
+    main()
