@@ -26,7 +26,7 @@ VT = 0.025852
 DENSITIES = {
     "input_a_per_sq": ("n", 50e-9, 2.0),        # input pair: deep weak inversion (gm/Id near its maximum)
     "load_a_per_sq": ("p", 62.5e-9, 1.0),        # NL-CM load: weak inversion, where eq. 1-2 hold
-    "out_mirror_a_per_sq": ("n", 1.0e-6, 4.0),   # output mirror: moderate inversion for Early voltage
+    "out_mirror_a_per_sq": ("n", 2.0e-6, 4.0),   # output mirror: moderate inversion for Early voltage and Vds match
     "tail_a_per_sq": ("n", 2.0e-6, 8.0),         # tail/bias mirror: moderate inversion, long L
 }
 DEVICE_CURRENT = {"input_a_per_sq": 0.5e-6, "load_a_per_sq": 0.5e-6, "out_mirror_a_per_sq": 0.6e-6,

@@ -100,3 +100,15 @@ factor 2 of the limits, not far above them.
 * x = 1: gm3·ro3 = x/n = 0.81 < 1, eq. (8) gives a right-half-plane pole at node A (hand: −2.6 MHz), the
   phase-margin row fails.
 * M5 halved: Gm falls to ≈ 0.8×, below 21.4 kHz at 27 °C (and at every temperature, since both scale as 1/T).
+
+## 6. Design change after the first full corner run (limits unchanged)
+
+The first full sweep (benches issue) measured a systematic offset of −3.8 mV at tt (|mean| + 3σ = 8.55 mV,
+margin 1.45 mV on the 10 mV row). Its cause is the drain-voltage difference of the output mirror: the M7
+diode sat at 0.27 V and M8 at the 0.6 V output, with an NMOS Early voltage of 2.9 V (≈ 11 % current error),
+plus the matching VSD difference of M5/M6. Raising the output-mirror density from 1 to 2 µA/□ (L = 4 µm,
+M7/M8 W = 1.2 µm) lifts node e towards the output voltage and the Early voltage to 3.6 V (`build/char.json`
+density point: gm/Id 14.1 /V). Measured over the full sweep before and after: offset |mean| + 3σ
+8.55 → 7.53 mV, DC gain at tt 39.8 → 41.7 dB, GBW at tt 25.1 → 24.6 kHz, worst sinking current at ss/85 °C
+44 → 24 µA (the rising edge remains the worse slew edge, so the slew-ratio row does not move). The hand
+prediction of the DC gain becomes 41.6 dB; the table's limits stay as fixed above.
