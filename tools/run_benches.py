@@ -16,6 +16,7 @@ load_class_pf. The measurement helpers below are pure functions (unit-tested in 
 import argparse
 import concurrent.futures as cf
 import fcntl
+import hashlib
 import json
 import math
 import os
@@ -529,6 +530,13 @@ def _run_all(args):
     spiceinit = Path(args.spiceinit)
     if not spiceinit.exists():
         sys.exit(f"no ngspice init {spiceinit} (make build/spiceinit)")
+    # Snapshot the netlist: every bench of this run simulates the same file even if the checkout's
+    # netlist is regenerated meanwhile (several makes share build/).
+    workroot.mkdir(parents=True, exist_ok=True)
+    net_text = Path(args.netlist).read_bytes()
+    snap = workroot / "dut.spice"
+    snap.write_bytes(net_text)
+    netlist_src, args.netlist = args.netlist, str(snap)
     conds = conditions(args.mode)
     if args.timeout is None:
         args.timeout = 300.0 if args.mode == "short" else 900.0
@@ -561,7 +569,8 @@ def _run_all(args):
                 else:
                     done[("thd", key[1])] = {"_time_s": 0.0, "_error": f"not run: unity-gain loop unstable (PM {pm})"}
     results = {"meta": {"variant": variant["name"], "topology": variant["topology"], "label": args.label,
-                        "mode": args.mode, "netlist": str(args.netlist), "cell": args.cell,
+                        "mode": args.mode, "netlist": str(netlist_src), "cell": args.cell,
+                        "netlist_sha256": hashlib.sha256(net_text).hexdigest(),
                         "bias": bias, "mc_section": MC_SECTION, "mc_seeds": seeds,
                         "mc_runs_per_seed": MC_RUNS_PER_SEED,
                         "conditions": [cond_name(c, t) for c, t in conds]},
