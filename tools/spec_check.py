@@ -223,7 +223,8 @@ def main(argv=None):
     meta = results.get("meta", {})
     print(f"spec check of variant {a.variant}: {p_res} ({meta.get('mode', '?')} form, {meta.get('label', '?')})"
           f"; class-A reference: {p_ca if class_a else 'MISSING'}; layout: {p_lay if layout else 'not yet'}"
-          + (f"; post-layout: {a.post_layout}" if post else ""))
+          + (f"; post-layout: {a.post_layout}" if post else "")
+          + (f"; netlist {meta.get('netlist')} sha256 {meta['netlist_sha256'][:12]}" if meta.get("netlist_sha256") else ""))
     print_table(entries, post_entries)
     errors = results.get("errors", {})
     if errors:
