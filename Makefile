@@ -39,7 +39,9 @@ $(NLCM): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.t
 # ngspice init with absolute kit paths (the kit's own .spiceinit depends on $$PDK).
 build/spiceinit: | tools-check
 	@mkdir -p build
-	sed 's#\$$PDK_ROOT/\$$PDK#$(IHP)#g' $(IHP)/libs.tech/ngspice/.spiceinit > $@.tmp && mv $@.tmp $@
+	sed 's#\$$PDK_ROOT/\$$PDK#$(IHP)#g' $(IHP)/libs.tech/ngspice/.spiceinit > $@.tmp
+	@# one thread per ngspice: parallelism is across runs (make -j, --jobs); idle OpenMP threads spin
+	echo 'set num_threads=1' >> $@.tmp && mv $@.tmp $@
 
 # ---------------------------------------------------------------- hand analysis and netlists
 build/char.json: sizing/characterise.py build/spiceinit .venv/stamp
