@@ -50,9 +50,10 @@ $(PEX_RES): $(PEX_NET) $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL) --variant $(VARIANT_FILE) \
 	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --label post-layout --out $@
 
-# Same check as bench-check, with the post-layout results as a second column; writes report<sfx>.json.
+# Same check as bench-check (run first, so the final report<sfx>.json is this one), with the
+# post-layout results as a second column; fails if either column fails.
 .SECONDEXPANSION:
-pex-check: $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json $(PEX_RES) $$(LAYOUT_JSON)
+pex-check: bench-check $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json $(PEX_RES) $$(LAYOUT_JSON)
 	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --post-layout $(PEX_RES)
 
 $(B)/pex_compare$(BENCH_SFX).md: $(B)/results$(BENCH_SFX).json $(PEX_RES) $(PEX_CAPS) tools/pex_compare.py
@@ -68,11 +69,11 @@ SIGNOFF_DEPS += pex-check pex-compare
 # results are those of the default variant (checked: the two schematic netlists are identical but
 # for the cell name).
 #  * pex-fault-visible-<f> (in CI): the extraction must see the planted capacitance: C(a) of the
-#    faulty layout exceeds the default's by >= PEX_FAULT_MIN_FF. The cap_node_a plate is 240 um2 of
-#    Metal3 over Metal2 (67 aF/um2 in the kit's Magic tech: ~16 fF).
+#    faulty layout exceeds the default's by >= PEX_FAULT_MIN_FF. The cap_node_a plate is 30 x 20 um
+#    of Metal3 (a) over Metal2 (vss): 67 aF/um2 in the kit's Magic tech, ~40 fF plus fringe.
 #  * pex-fault-rows-<f>: only the extracted netlist is simulated; the spec check must FAIL
 #    post-layout on the row of the variant's "# expect-fail-post-layout: <row>" line. NOT in CI
-#    yet: measured, ~16 fF on node A (C_A ~ 0.7 pF) leaves the phase margin at 90.2 deg; a swept
+#    yet: measured, +16 fF (first plate) on node A (C_A ~ 0.7 pF) left the PM at 90.2 deg; a swept
 #    extra capacitance on A gives PM 78.6 / 72.3 / 68.9 deg at +30 / +60 / +100 pF, so no
 #    layout-sized capacitance on A can fail the 60 deg row (see the issue-5 report).
 PEX_FAULT_MIN_FF ?= 10
