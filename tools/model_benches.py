@@ -9,7 +9,6 @@ a copy of build/spiceinit as .spiceinit.
 import math
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
@@ -71,10 +70,15 @@ def run(deck, folder, timeout=300, allow=None):
     """Run `deck` in `folder` (with the kit .spiceinit); return stdout. Raises on ngspice errors
     (except lines matching the regex `allow`)."""
     os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(ROOT, "build", "spiceinit"), os.path.join(folder, ".spiceinit"))
+    with open(os.path.join(ROOT, "build", "spiceinit")) as f:
+        init = f.read()
+    # one ngspice thread per bench: the benches run side by side, and spinning OpenMP threads
+    # under load turn second-long runs into minutes
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(init.rstrip("\n") + "\nset num_threads=1\n")
     with open(os.path.join(folder, "deck.cir"), "w") as f:
         f.write(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")  # benches run side by side; ngspice's OpenMP would oversubscribe
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=timeout,
                        env=env)
     out = r.stdout + r.stderr
@@ -164,8 +168,8 @@ def ac_metrics(res):
 
 # ---------------------------------------------------------------- Iout vs Vid
 def iout(dut, c, folder, vmax=0.6, step=0.002, vcm=VCM):
-    """Output held at `vcm` (default Vcm); differential input swept with the input common mode at
-    the same voltage.
+    """Output held at Vcm; differential input swept with the input common mode at `vcm` (default
+    Vcm).
     Returns vid, iout (positive = OTA sources current), idd (total from the supply, minus the bias
     source)."""
     d = dut
@@ -174,7 +178,7 @@ def iout(dut, c, folder, vmax=0.6, step=0.002, vcm=VCM):
 Vid vd 0 0
 Binp inp 0 V={vcm}+v(vd)/2
 Binn inn 0 V={vcm}-v(vd)/2
-{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {vcm}
+{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {VCM}
 .control
 {d.pre_control()}dc Vid {-vmax} {vmax} {step}
 set wr_singlescale
@@ -241,8 +245,9 @@ def step_metrics(res):
 
 
 # ---------------------------------------------------------------- output-current step (held output)
-def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9):
-    """Output held at Vcm; the differential input steps 0 -> +vstep -> 0 -> -vstep -> 0, each level
+def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9, vcm=VCM):
+    """Output held at Vcm, input common mode at `vcm` (default Vcm); the differential input steps
+    0 -> +vstep -> 0 -> -vstep -> 0, each level
     held for `hold`. Returns t, vid and iout (positive = sourcing): the speed of the class-AB boost."""
     d = dut
     pts = [(0, 0), (t0, 0)]
@@ -254,8 +259,8 @@ def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9):
     deck = f"""* output-current step ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
 Vid vd 0 pwl({pwl})
-Binp inp 0 V={VCM}+v(vd)/2
-Binn inn 0 V={VCM}-v(vd)/2
+Binp inp 0 V={vcm}+v(vd)/2
+Binn inn 0 V={vcm}-v(vd)/2
 {d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {VCM}
 .control
 {d.pre_control()}tran {tstep} {tstop} 0 {tstep}
@@ -274,7 +279,7 @@ echo RESULT done 1
 
 # ---------------------------------------------------------------- transconductance pole vs Vid
 def gm_poles(dut, c, folder, vcm=VCM, vmax=0.6, step=0.01):
-    """Output held at `vcm`, input common mode at `vcm`; for each DC differential input on a grid,
+    """Output held at Vcm, input common mode at `vcm`; for each DC differential input on a grid,
     an AC run of the output current: returns vid, the low-frequency transconductance g0 and its
     -3 dB frequency f3 (NaN where it could not be measured). At Vid = 0 this is the
     non-dominant pole of the OTA (node A); in the boosted states it is the pole of the NL-CM."""
@@ -285,7 +290,7 @@ def gm_poles(dut, c, folder, vcm=VCM, vmax=0.6, step=0.01):
 Vid vd 0 dc 0 ac 1
 Binp inp 0 V={vcm}+v(vd)/2
 Binn inn 0 V={vcm}-v(vd)/2
-{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {vcm}
+{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {VCM}
 .control
 {d.pre_control()}let k = 0
 while k < {n}

@@ -12,7 +12,7 @@ Limits: DC gain within 1 dB, GBW within 10 %, phase margin within 5 deg, each sl
 each peak current within 20 %. Exit 1 if any row fails.
 
 --planted also runs the model with planted faults (instance parameters of the same .osdi: gm x0.8,
-boost growth 3x slower, pole table /30) and exits 1 unless every one of them fails at least one row:
+boost growth rate /3, pole table /30) and exits 1 unless every one of them fails at least one row:
 the comparison must be able to fail.
 """
 import argparse
@@ -105,8 +105,7 @@ def main():
     duts = {"model": mb.Dut.model(a.osdi, a.cell)}
     if a.planted:
         duts["plant_gm"] = mb.Dut.model(a.osdi, a.cell, gm=0.8 * p["gm"])
-        duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, tau_grow_src=3 * p["tau_grow_src"],
-                                                tau_grow_snk=3 * p["tau_grow_snk"])
+        duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, slew_scale=1 / 3)
         duts["plant_pole"] = mb.Dut.model(a.osdi, a.cell, pole_scale=1 / 30)
     with cf.ThreadPoolExecutor(max_workers=len(duts) + 1) as ex:
         f_tr = ex.submit(measure, tr_dut, c, os.path.join(work, "transistor"))

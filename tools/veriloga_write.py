@@ -12,13 +12,17 @@ model_extract.StateSim, and the equations below are kept side by side).
 
 Model (module `<cell>_va`, ports inp inn out ibias vdd vss as the subcircuit; vo = V(out,vss)):
   vd = V(inp,inn) - vos
-  state u:  du/dt = T(vd; vo) - T(u; vo), T' = measured transconductance pole w(u; vo) (rows at
-            output levels rows_v, linear between rows): the small-signal pole is the measured one
-            at every operating point; at u = 0, vo = 0.6 V it is the non-dominant pole at node A.
-  law:      F(u) = measured Iout-Vid curve (Hermite, monotone, slope at 0 = measured gm)
-  linear:   Fl(u) = itail*tanh(gm*u/itail);  boost target Fb(u) = F(u) - Fl(u)
-  state z:  first-order lag of Fb with fitted time constants (growing / releasing x source / sink)
-  iout  = (gm/gm_meas) * (Fl(u) + z * R(u; vo)),  R = measured boost at vo / boost at 0.6 V
+  vc = input common mode (the 2-D tables' second axis: rows at rows_v, linear between rows)
+  state u:  du/dt = T(vd; vc) - T(u; vc), T' = measured transconductance pole w(u; vc): the
+            small-signal pole is the measured one at every operating point; at u = 0, vc = 0.6 V
+            it is the non-dominant pole at node A.
+  law:      F(u; vc) = measured Iout-Vid curves at the common modes rows_v = Fl(u) + Fb(u; vc),
+            Fl(u) = itail*tanh(gm*u/itail) the linear part, Fb the boost (Hermite, zero slope at 0)
+  state z:  the boost current, approaching Fb(u; vc) with a soft slew limit
+            dz/dt = S(|z|)*tanh((Fb-z)/(S*tau_grow)) while |z| grows, (Fb-z)/tau_rel while it
+            releases; S = growth rate measured on output-current steps; the time constants are
+            fitted (sourcing and sinking apart) to those steps at three output levels
+  iout  = (gm/gm_meas) * (Fl(u) + z)
   I(out) = iout - (vo - vref*V(vdd,vss))/rout - cout*dvo/dt; sourced from vdd, sunk into vss
   supply: Isup(u) (measured) - max(iout, 0) from vdd to vss; ibias pin: a resistor that sits at
   the measured bias voltage at the nominal bias current.
@@ -34,22 +38,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_extract as me  # noqa: E402
 
 IZ = 1e-4  # A per volt of the internal node z
-
-
-def monotone_slopes(x, y, pin_zero=None):
-    """Fritsch-Carlson slopes; the knot at x = 0 takes `pin_zero` if given."""
-    n = len(x)
-    h = np.diff(x)
-    s = np.diff(y) / h
-    d = np.zeros(n)
-    d[0], d[-1] = s[0], s[-1]
-    for i in range(1, n - 1):
-        if s[i - 1] * s[i] > 0:
-            w1, w2 = 2 * h[i] + h[i - 1], h[i] + 2 * h[i - 1]
-            d[i] = (w1 + w2) / (w1 / s[i - 1] + w2 / s[i])
-    if pin_zero is not None:
-        d[np.argmin(np.abs(x))] = pin_zero
-    return d
 
 
 def hermite_function(name, x, y, d, comment):
@@ -90,20 +78,20 @@ def write(p, source="model_params.json"):
     rv = p["rows_v"]
     lu = np.array(p["law_u"])
     funcs = []
-    funcs.append(hermite_function("law", lu, np.array(p["law_iout"]),
-                                  monotone_slopes(lu, np.array(p["law_iout"]), p["gm"]),
-                                  "class-AB output-current law F(u) (A), Iout-Vid bench at Vout = Vcm"))
-    funcs.append(hermite_function("isup", lu, np.array(p["law_isup"]), monotone_slopes(lu, np.array(p["law_isup"])),
+    funcs.append(hermite_function("isup", lu, np.array(p["law_isup"]), me.monotone_slopes(lu, np.array(p["law_isup"])),
                                   "core supply current (A), same sweep"))
     pu = np.array(p["pole_u"])
     for j, v in enumerate(rv):
         w = np.array(p["pole_w"][j])
         funcs.append(hermite_function(f"tpole{j}", pu, me.pole_integral(pu, w), w,
-                                      f"T(u) at Vout = {v} V: integral of the measured transconductance pole (rad/s)"))
-    ru = np.array(p["ratio_u"])
+                                      f"T(u) at Vcm = {v} V: integral of the measured transconductance pole (rad/s)"))
     for j, v in enumerate(rv):
-        funcs.append(linear_function(f"ratio{j}", ru, np.array(p["ratio"][j]),
-                                     f"boost at Vout = {v} V relative to 0.6 V"))
+        fb = np.array(p["boost"][j])
+        funcs.append(hermite_function(f"boost{j}", lu, fb, me.monotone_slopes(lu, fb, 0.0),
+                                      f"boost Fb(u) = Iout - Fl(u) (A) at input common mode {v} V, Iout-Vid bench"))
+    for name in ("src", "snk"):
+        funcs.append(linear_function(f"slew{name}", p[f"slew_{name}_i"], p[f"slew_{name}_r"],
+                                     f"boost growth rate (A/s) vs boost current (A), {name}, current steps"))
     weights = []
     dv = rv[1] - rv[0]
     for j, v in enumerate(rv):
@@ -128,7 +116,8 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real cout = {p['cout']:.10g} from [0:inf);  // output capacitance without the load (F)
     parameter real vos = {p['vos']:.10g};                  // input offset at Vout = Vcm (V)
     parameter real pole_scale = 1.0 from (0:inf);         // scales the measured pole table (1 = as measured)
-    parameter real tau_grow_src = {p['tau_grow_src']:.10g} from (0:inf); // boost lag (s)
+    parameter real slew_scale = 1.0 from (0:inf);         // scales the measured growth rates (1 = as measured)
+    parameter real tau_grow_src = {p['tau_grow_src']:.10g} from (0:inf); // boost growth lag (s)
     parameter real tau_grow_snk = {p['tau_grow_snk']:.10g} from (0:inf);
     parameter real tau_rel_src = {p['tau_rel_src']:.10g} from (0:inf);
     parameter real tau_rel_snk = {p['tau_rel_snk']:.10g} from (0:inf);
@@ -139,12 +128,13 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     // measured non-dominant pole at node A (u = 0, Vout = 0.6 V): {p['fpa']:.6g} Hz
 
 {chr(10).join(funcs)}
-    real vo, voc, vd, uu, tvd, tu, fl, tg, zz, tau, iout, isrc, rr, cs, {decl_w};
+    real vo, vc, voc, vd, uu, tvd, tu, fl, tg, zz, ee, sl, tau, rate, iout, isrc, cs, {decl_w};
 
     analog begin
         cs = 1e-9;
         vo = V(out, vss);
-        voc = min(max(vo, {rv[0]}), {rv[-1]});
+        vc = 0.5 * (V(inp, vss) + V(inn, vss));
+        voc = min(max(vc, {rv[0]}), {rv[-1]});
 {chr(10).join(weights)}
         vd = V(inp, inn) - vos;
         uu = V(u);
@@ -153,14 +143,18 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
         I(u) <+ cs * ddt(V(u)) - cs * pole_scale * (tvd - tu);
 
         fl = itail * tanh({p['gm']:.10g} * uu / itail);
-        tg = law(uu) - fl;
+        tg = {blend('boost', 'uu', rv)};
         zz = {IZ} * V(z);
-        if (tg * (tg - zz) > 0.0) tau = (tg > 0.0) ? tau_grow_src : tau_grow_snk;
-        else tau = (zz > 0.0) ? tau_rel_src : tau_rel_snk;
-        I(z) <+ cs * ddt(V(z)) - cs * (tg / {IZ} - V(z)) / tau;
-
-        rr = {blend('ratio', 'uu', rv)};
-        iout = (gm / {p['gm']:.10g}) * (fl + zz * rr);
+        ee = tg - zz;
+        if (tg * ee > 0.0) begin
+            sl = slew_scale * ((tg > 0.0) ? slewsrc(abs(zz)) : slewsnk(abs(zz)));
+            tau = (tg > 0.0) ? tau_grow_src : tau_grow_snk;
+            rate = sl * tanh(ee / (sl * tau));
+        end else begin
+            rate = ee / ((zz > 0.0) ? tau_rel_src : tau_rel_snk);
+        end
+        I(z) <+ cs * ddt(V(z)) - cs * rate / {IZ};
+        iout = (gm / {p['gm']:.10g}) * (fl + zz);
         isrc = max(iout, 0.0);
         I(vdd, out) <+ isrc;
         I(out, vss) <+ isrc - iout;
