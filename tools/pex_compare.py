@@ -26,10 +26,11 @@ ROWS = [
     ("gbw", "GBW (loop)", "kHz", "Gm/(CL + C_out): C_out {out} fF is {out_pct} of CL"),
     ("pm", "phase margin", "deg", "p2 at node A/B: C_A +{a} fF, C_B +{b} fF on hand C_A {ca_hand} fF"),
     ("p2_khz", "second pole (loop, -135 deg)", "kHz", "p2 ~ gm3/C_A: predicted x{p2_pred} from C_A +{a} fF; C_e +{e} fF"),
-    ("sr_pos", "slew rate rising", "V/us", "Iout,max/(CL + C_out); C_out {out} fF"),
-    ("sr_neg", "slew rate falling", "V/us", "Iout,max/(CL + C_out); C_out {out} fF, C_e +{e} fF (M7/M8 mirror)"),
-    ("settle_pos", "1 % settling rising", "us", "slew + linear tail (GBW, p2): see gbw/pm rows"),
-    ("settle_neg", "1 % settling falling", "us", "slew + linear tail (GBW, p2): see gbw/pm rows"),
+    ("sr_pos", "slew rate rising", "V/us", "not C_out ({out} fF = {out_pct} of CL): SR is {sr_frac} of Iout,max/CL, "
+     "so the edge is set by the boost at nodes A/B (+{a}/+{b} fF wiring, plus drawn junctions)"),
+    ("sr_neg", "slew rate falling", "V/us", "as rising, through M6/M7/M8: C_e +{e} fF, C_b +{b} fF"),
+    ("settle_pos", "1 % settling rising", "us", "slew part (see slew rows) + linear tail (GBW, p2)"),
+    ("settle_neg", "1 % settling falling", "us", "slew part (see slew rows) + linear tail (GBW, p2)"),
     ("boost", "current boost CB", "x", "DC sweep: no capacitance acts"),
     ("psrr_p", "PSRR+ at DC", "dB", "DC: no capacitance acts"),
     ("psrr_n", "PSRR- at DC", "dB", "DC: no capacitance acts"),
@@ -39,7 +40,7 @@ ROWS = [
     ("thd", "THD 1 kHz", "dB", "loop gain at 1 kHz (GBW) and slewing"),
     ("offset_mv", "nominal offset", "mV", "DC: systematic offset, layout does not enter"),
 ]
-MC_ROWS = [("offset_3sigma", "offset abs(mean)+3 sigma (MC)", "mV", "not run-by-run: the kit mismatch subckt draws differently once AS/AD are given; 20-run sigma has ~16 % sampling error"),
+MC_ROWS = [("offset_3sigma", "offset abs(mean)+3 sigma (MC)", "mV", "not run-by-run: the kit mismatch subckt draws differently once AS/AD are given; sigma of n runs has ~1/sqrt(2(n-1)) sampling error (16 % at n = 20, 9 % at 60)"),
            ("pm_worst", "PM worst MC run", "deg", "see pm row")]
 
 
@@ -69,6 +70,11 @@ def build_table(sch, post, caps, sizing=None):
     ctx["p2_pred"] = f(ca_hand / (ca_hand + ca), 3) if ca_hand else "-"
     conds = [c for c in sch.get("conditions", {}) if c in post.get("conditions", {})]
     ref = "tt_27" if "tt_27" in conds else (conds[0] if conds else None)
+    try:
+        c0 = sch["conditions"][ref]
+        ctx["sr_frac"] = f"{c0['sr_pos'] * 1e6 / (c0['iout_max_ua'] * 1e-6 / (cl_ff * 1e-15)) * 100:.2g} %"
+    except (KeyError, TypeError, ZeroDivisionError):
+        ctx["sr_frac"] = "-"
     lines = []
     hdr = (f"| figure | unit | schematic ({ref}) | post-layout ({ref}) | shift % | largest shift % (condition) "
            f"| cause |")
