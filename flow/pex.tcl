@@ -6,8 +6,8 @@
 # Resistance (PEX_RC=1, measured on the default layout): extresist gives 231 resistors (signal nets
 # <= 0.3 kOhm in all, vss up to 1.8 kOhm through tap diffusion), but its netlist lumps every coupling
 # capacitance to vss (a-b coupling 17-23 fF gone, C to vss 378 fF vs 98 fF) and drops C(tail) from
-# 28 to 10 fF, so it is kept for inspection only; the benches use the C-only netlist (R*C < 1 ns,
-# far above every pole of interest, so the missing R does not matter here).
+# 28 to 10 fF, so it is kept for inspection only; the benches use the C-only netlist (R*C < 1 ns, i.e.
+# poles beyond 100 MHz, far above p2 ~ 3 MHz, so leaving R out does not matter here).
 # Recipe and gotchas: shared flow-notes section 5 (port makeall, ext2spice subcircuit top on,
 # no gds flatglob).
 set gds  $env(PEX_GDS)
