@@ -147,9 +147,13 @@ class StateSim:
 
 
 def fill_nan(x, y):
+    """Pole row with the unmeasurable points filled from their neighbours (held at the ends).
+    Far out in a class-A law the transconductance is ~0 and has no -3 dB point; there the pole
+    does not matter. The points around Vid = 0 must all have been measured."""
     ok = np.isfinite(y)
-    if ok.sum() < len(y) // 2:
-        raise RuntimeError("transconductance pole could not be measured at most points")
+    core = np.abs(x) <= 0.05
+    if not ok[core].all():
+        raise RuntimeError("transconductance pole not measurable near Vid = 0")
     return np.interp(x, x[ok], y[ok])
 
 
