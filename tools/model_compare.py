@@ -12,7 +12,7 @@ Limits: DC gain within 1 dB, GBW within 10 %, phase margin within 5 deg, each sl
 each peak current within 20 %. Exit 1 if any row fails.
 
 --planted also runs the model with planted faults (instance parameters of the same .osdi: gm x0.8;
-class AB: boost growth rate /3; the pole table scaled so that the node-A pole sits at twice the GBW)
+class AB: boost growth rate /3; the node-A pole moved to twice the GBW)
 and exits 1 unless every one of them fails at least one row: the comparison must be able to fail.
 """
 import argparse
@@ -108,7 +108,7 @@ def main():
         if p["topology"] == "class_ab":  # a class-A OTA has no boost to slow down
             duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, slew_scale=1 / 3)
         # the non-dominant pole moved down to twice the measured GBW
-        duts["plant_pole"] = mb.Dut.model(a.osdi, a.cell, pole_scale=2 * p["gbw_hz"] / p["fpa"])
+        duts["plant_pole"] = mb.Dut.model(a.osdi, a.cell, fpa=2 * p["gbw_hz"])
     with cf.ThreadPoolExecutor(max_workers=len(duts) + 1) as ex:
         f_tr = ex.submit(measure, tr_dut, c, os.path.join(work, "transistor"))
         f_m = {k: ex.submit(measure, d, c, os.path.join(work, k)) for k, d in duts.items()}

@@ -115,7 +115,7 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real rout = {p['rout']:.10g} from (0:inf);  // output resistance (Ohm)
     parameter real cout = {p['cout']:.10g} from [0:inf);  // output capacitance without the load (F)
     parameter real vos = {p['vos']:.10g};                  // input offset at Vout = Vcm (V)
-    parameter real pole_scale = 1.0 from (0:inf);         // scales the measured pole table (1 = as measured)
+    parameter real fpa = {p['fpa']:.10g} from (0:inf);    // non-dominant pole at node A (Hz); scales the pole table
     parameter real slew_scale = 1.0 from (0:inf);         // scales the measured growth rates (1 = as measured)
     parameter real tau_grow_src = {p['tau_grow_src']:.10g} from (0:inf); // boost growth lag (s)
     parameter real tau_grow_snk = {p['tau_grow_snk']:.10g} from (0:inf);
@@ -125,7 +125,6 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real vref = {vref:.10g};                     // rout reference, fraction of V(vdd,vss)
     parameter real ib0 = {p['ibias']:.10g} from (0:inf);  // nominal bias current (A)
     parameter real vb0 = {p['vbias_op']:.10g} from (0:inf); // bias pin voltage at ib0 (V)
-    // measured non-dominant pole at node A (u = 0, Vout = 0.6 V): {p['fpa']:.6g} Hz
 
 {chr(10).join(funcs)}
     real vo, vc, voc, vd, uu, tvd, tu, fl, tg, zz, ee, sl, tau, rate, iout, isrc, cs, {decl_w};
@@ -140,7 +139,7 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
         uu = V(u);
         tvd = {blend('tpole', 'vd', rv)};
         tu = {blend('tpole', 'uu', rv)};
-        I(u) <+ cs * ddt(V(u)) - cs * pole_scale * (tvd - tu);
+        I(u) <+ cs * ddt(V(u)) - cs * (fpa / {p['fpa']:.10g}) * (tvd - tu);
 
         fl = itail * tanh({p['gm']:.10g} * uu / itail);
         tg = {blend('boost', 'uu', rv)};

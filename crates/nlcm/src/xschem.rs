@@ -84,7 +84,7 @@ fn label(s: &mut String, n: &mut Names, x: i64, y: i64, rot: u8, flip: u8, net: 
     n.lab += 1;
     let _ = writeln!(
         s,
-        "C {{lab_pin.sym}} {x} {y} {rot} {flip} {{name=l{} sig_type=std_logic lab={net}}}",
+        "C {{lab_pin.sym}} {x} {y} {rot} {flip} {{name=l{} lab={net}}}",
         n.lab
     );
 }
