@@ -48,7 +48,7 @@ build/char.json: sizing/characterise.py build/spiceinit .venv/stamp
 	$(PY) sizing/characterise.py --spiceinit build/spiceinit --out $@
 
 sizing: $(B)/sizing.toml
-$(B)/sizing.toml: $(VARIANT_FILE) sizing/nlcm_hand.py build/char.json .venv/stamp
+$(B)/sizing.toml: $(VARIANT_FILE) sizing/nlcm_hand.py build/char.json .venv/stamp $(NLCM)
 	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
 	$(NLCM) check $(VARIANT_FILE) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE)
 	$(PY) sizing/nlcm_hand.py --variant $(VARIANT_FILE) --char build/char.json --out $@

@@ -20,10 +20,10 @@ BENCH_FAULTS := $(basename $(notdir $(wildcard tests/cases/variants/bench_*.toml
 
 .PHONY: benches bench-check bench-ci bench-ci-default bench-mc-repeat bench-expect-fail
 
-$(CA_TOML): $(VARIANT_FILE) tools/run_benches.py
+$(CA_TOML): $(VARIANT_FILE) tools/run_benches.py .venv/stamp
 	$(PY) tools/run_benches.py derive-class-a --variant $(VARIANT_FILE) --out $(CA_DIR)
 
-$(CA_DIR)/sizing.toml: $(CA_TOML) sizing/nlcm_hand.py build/char.json .venv/stamp
+$(CA_DIR)/sizing.toml: $(CA_TOML) sizing/nlcm_hand.py build/char.json .venv/stamp $(NLCM)
 	$(NLCM) check $(CA_TOML) >/dev/null 2>&1 || $(NLCM) check $(CA_TOML)
 	$(PY) sizing/nlcm_hand.py --variant $(CA_TOML) --char build/char.json --out $@
 
