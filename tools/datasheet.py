@@ -117,41 +117,31 @@ def plot_bode(b, out, label_a=None):
     plt.close(fig)
 
 
-def plot_step(b, out):
+def plot_ab_vs_a(b, out, bench, datafile, cols, scale, xlabel, ylabel):
+    """Class AB and its class-A reference at tt 27 C on one small plot (step and Iout-Vid)."""
     fig, ax = plt.subplots(figsize=(4.2, 2.4))
-    for d, lab in ((b / "runs_schematic_full" / "step_tt_27", "class AB"),
-                   (b / "class_a" / "runs_schematic_full" / "step_tt_27", "class A")):
-        p = d / "step.dat"
+    for d, lab in ((b / "runs_schematic_full" / f"{bench}_tt_27", "class AB"),
+                   (b / "class_a" / "runs_schematic_full" / f"{bench}_tt_27", "class A")):
+        p = d / datafile
         if p.exists():
             s = rb.read_wrdata(p)
-            ax.plot(s[:, 0] * 1e6, s[:, 1], label=lab)
-            ax.plot(s[:, 2] * 1e6, s[:, 3], color="gray", lw=0.5)
-    ax.set_xlabel("t [us]")
-    ax.set_ylabel("v(out) [V]")
+            ax.plot(s[:, cols[0]] * scale[0], s[:, cols[1]] * scale[1], label=lab)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     ax.tick_params(labelsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     plt.close(fig)
+
+
+def plot_step(b, out):
+    plot_ab_vs_a(b, out, "step", "step.dat", (0, 1), (1e6, 1.0), "t [us]", "v(out) [V]")
 
 
 def plot_iout(b, out):
-    fig, ax = plt.subplots(figsize=(4.2, 2.4))
-    for d, lab in ((b / "runs_schematic_full" / "iout_tt_27", "class AB"),
-                   (b / "class_a" / "runs_schematic_full" / "iout_tt_27", "class A")):
-        p = d / "iout.dat"
-        if p.exists():
-            s = rb.read_wrdata(p)
-            ax.plot(s[:, 0] * 1e3, s[:, 1] * 1e6, label=lab)
-    ax.set_xlabel("Vid [mV]")
-    ax.set_ylabel("Iout [uA]")
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    ax.tick_params(labelsize=7)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    plot_ab_vs_a(b, out, "iout", "iout.dat", (0, 1), (1e3, 1e6), "Vid [mV]", "Iout [uA]")
 
 
 def plot_offset(mc, out):

@@ -35,24 +35,29 @@ fn header(d: &Design, kind: &str) -> String {
     )
 }
 
+/// One device card: `<prefix><name> d g s b model w= l= ng= m=` (w/l keys in the case each tool reads).
+fn device_card(d: &Design, dev: &crate::design::Device, prefix: char, wkey: &str, lkey: &str) -> String {
+    format!(
+        "{prefix}{} {} {} {} {} {} {wkey}={} {lkey}={} ng={} m={}\n",
+        dev.name,
+        dev.d,
+        dev.g,
+        dev.s,
+        dev.b,
+        dev.model(&d.params),
+        um(dev.w_total_nm()),
+        um(dev.l_nm),
+        dev.ng,
+        dev.m
+    )
+}
+
 /// Simulation subcircuit: `.subckt nlcm_ota_<name> inp inn out ibias vdd vss`.
 pub fn spice(d: &Design) -> String {
     let mut s = header(d, "simulation netlist");
     s += &format!(".subckt {} {}\n", d.cell_name(), PINS.join(" "));
     for dev in &d.devices {
-        s += &format!(
-            "X{} {} {} {} {} {} w={} l={} ng={} m={}\n",
-            dev.name,
-            dev.d,
-            dev.g,
-            dev.s,
-            dev.b,
-            dev.model(&d.params),
-            um(dev.w_total_nm()),
-            um(dev.l_nm),
-            dev.ng,
-            dev.m
-        );
+        s += &device_card(d, dev, 'X', "w", "l");
     }
     s += &format!(".ends {}\n", d.cell_name());
     s
@@ -65,19 +70,7 @@ pub fn cdl(d: &Design, extra: &[String]) -> String {
     s += &format!(".SUBCKT {} {}\n", d.cell_name(), PINS.join(" "));
     s += &format!("*.PININFO inp:I inn:I out:O ibias:I vdd:B vss:B\n");
     for dev in &d.devices {
-        s += &format!(
-            "M{} {} {} {} {} {} W={} L={} ng={} m={}\n",
-            dev.name,
-            dev.d,
-            dev.g,
-            dev.s,
-            dev.b,
-            dev.model(&d.params),
-            um(dev.w_total_nm()),
-            um(dev.l_nm),
-            dev.ng,
-            dev.m
-        );
+        s += &device_card(d, dev, 'M', "W", "L");
     }
     for line in extra {
         s += line;
