@@ -68,7 +68,9 @@ def fmt(v, nd=3):
     if isinstance(v, str):
         return v
     a = abs(v)
-    if a != 0 and (a >= 1e4 or a < 1e-2):
+    if 1e3 <= a < 1e5:
+        return f"{v:.0f}"
+    if a != 0 and (a >= 1e5 or a < 1e-2):
         return f"{v:.2e}"
     return f"{v:.{nd}g}"
 
@@ -189,7 +191,11 @@ def main(argv=None):
             print(f"datasheet: plot {name} not drawn: {e}", file=sys.stderr)
     lay_png = next(iter(sorted(b.glob("*.png"))), None)
     if lay_png:
-        shutil.copy(lay_png, out / f"{v}_layout.png")
+        # a small picture for the page (the full-size one stays in build/)
+        from PIL import Image
+        im = Image.open(lay_png)
+        im.thumbnail((420, 420))
+        im.convert("P", palette=Image.ADAPTIVE, colors=64).save(out / f"{v}_layout.png", optimize=True)
         plots["layout"] = f"{v}_layout.png"
 
     tt = res["conditions"].get("tt_27", {})
