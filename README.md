@@ -18,7 +18,30 @@ the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netg
 `PDK=ihp-sg13g2` itself (the machine's default kit is sky130A).
 
 Other targets: `make signoff VARIANT=<name>` (a file in `variants/` or `tests/cases/variants/`),
-`make sizing`, `make generate`. Everything built goes to the git-ignored `build/<variant>/`.
+`make sizing`, `make generate`, `make layout`, `make pex-check`, `make datasheet` (rewrites the committed
+`docs/datasheets/<variant>.md` after a sign-off). Everything built goes to the git-ignored `build/<variant>/`.
+
+What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `build/default/`:
+1. `sizing/characterise.py` measures the kit's devices (`build/char.json`); `sizing/nlcm_hand.py` sizes the
+   variant and predicts every row (`sizing.toml`).
+2. `nlcm generate` writes `<cell>.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.sch`.
+3. Benches at 5 corners × 27 °C and tt/ss/ff × −40/85 °C, 60-run mismatch Monte Carlo, on the variant and
+   on its derived class-A reference (`results.json`, `class_a/`).
+4. Layout: kit DRC (full deck, density/fill off), kit KLayout LVS, Magic + Netgen LVS, the own guard-ring
+   rule, area (`layout.json`, `layout.png`).
+5. Magic extraction, the same benches on the extracted netlist (`<cell>_pex.spice`, `results_post.json`,
+   `pex_compare.md`).
+6. The spec check, schematic and post-layout columns (`report.json`; exit ≠ 0 on any FAIL).
+7. Verilog-A model from measured parameters, compiled with OpenVAF (`<cell>.va`, `.osdi`).
+8. The datasheet (`datasheet/<variant>.md`), written even when a row fails.
+
+`make test` (about 4.5 min on 2 cores from a clean clone): cargo tests (bad input, golden netlists,
+layout determinism/golden statistics/LEF parse-back), Python unit tests, the smoke operating-point bench,
+short benches at tt 27 °C, ss −40 °C, ff 85 °C with a 20-run Monte Carlo, the planted circuit faults
+(x = 1 → phase margin, M5 halved → GBW, cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
+variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
+mis-sized), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
+and the Verilog-A model against the transistors.
 
 ## A variant
 
@@ -55,9 +78,9 @@ crates/nlcm/           the generator: params (serde TOML, validated) -> netlists
 sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
 spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md
 benches/               ngspice benches, corners and Monte Carlo
-flow/                  DRC, LVS, PEX (KLayout Python, Magic Tcl, Netgen)
+flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper)
 variants/              parameter sets users run
-tools/                 spec checker, model and view tools, datasheet writer
+tools/                 run_benches.py, spec_check.py, datasheet.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes and committed datasheets
 tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
 tests/fixtures/        files taken from elsewhere
