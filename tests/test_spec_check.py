@@ -205,3 +205,14 @@ class RealSpec(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LoadScale(unittest.TestCase):
+    def test_gbw_limit_scales_with_load_class(self):
+        import spec_check as sc
+        row = {"id": "gbw", "limit": 21.4, "temp_scale": "inv_T", "load_scale": "inv_CL", "load_ref_pf": 160}
+        self.assertAlmostEqual(sc.scaled_limit(row, 27, 160.0), 21.4 * 300.15 / 300.15)
+        self.assertAlmostEqual(sc.scaled_limit(row, 27, 10.0), 21.4 * 16)
+        self.assertAlmostEqual(sc.scaled_limit(row, 85, 47.0), 21.4 * 160 / 47 * 300.15 / 358.15)
+        with self.assertRaises(ValueError):
+            sc.scaled_limit(dict(row, load_scale="cl"), 27, 10.0)

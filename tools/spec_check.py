@@ -42,11 +42,18 @@ def load_spec(path):
     return rows
 
 
-def scaled_limit(row, temp_c):
-    """The row's limit at temperature temp_c (deg C), scaled as temp_scale says."""
+def scaled_limit(row, temp_c, cl_pf=None):
+    """The row's limit at temperature temp_c (deg C), scaled as temp_scale says, and for a load class
+    other than the row's reference load as load_scale says ("inv_CL": GBW = Gm/CL, so the limit goes as
+    load_ref_pf / CL; docs/milestone1.md)."""
     lim = row.get("limit")
     if lim is None:
         return None
+    ls = row.get("load_scale")
+    if ls is not None and cl_pf is not None:
+        if ls != "inv_CL":
+            raise ValueError(f"row {row['id']}: unknown load_scale {ls!r}")
+        lim = float(lim) * float(row["load_ref_pf"]) / cl_pf
     ts = row.get("temp_scale")
     if ts is None or temp_c is None:
         return float(lim)
@@ -98,6 +105,8 @@ def evaluate(rows, results, class_a, layout):
     """List of entries {row, condition, measured, limit, status, margin, ...} for one results set."""
     out = []
     conds = results.get("conditions", {}) if results else {}
+    cl_pf = (results or {}).get("meta", {}).get("bias", {}).get("cl")
+    cl_pf = cl_pf * 1e12 if cl_pf else None
     ca_conds = class_a.get("conditions") if class_a else None
     for row in rows:
         base = {"row": row["id"], "unit": row.get("unit", ""), "kind": row["kind"],
@@ -111,7 +120,7 @@ def evaluate(rows, results, class_a, layout):
             for name, c in conds.items():
                 c = dict(c, _name=name)
                 m, note = measured_corner(row["id"], c, ca_conds)
-                lim = scaled_limit(row, c.get("temp"))
+                lim = scaled_limit(row, c.get("temp"), cl_pf)
                 e = dict(base, condition=name, measured=m, limit=lim, note=note)
                 e["status"], e["margin"] = judge(row["kind"], m, lim)
                 out.append(e)
