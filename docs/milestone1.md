@@ -112,3 +112,14 @@ density point: gm/Id 14.1 /V). Measured over the full sweep before and after: of
 8.55 → 7.53 mV, DC gain at tt 39.8 → 41.7 dB, GBW at tt 25.1 → 24.6 kHz, worst sinking current at ss/85 °C
 44 → 24 µA (the rising edge remains the worse slew edge, so the slew-ratio row does not move). The hand
 prediction of the DC gain becomes 41.6 dB; the table's limits stay as fixed above.
+
+## 7. Other load classes (10 and 47 pF)
+
+The table is written for the 160 pF class. For a variant of another load class the GBW row's limit is held
+as 21.4 kHz × 160 pF / CL (and × 300.15 K / T): in a single-stage OTA the GBW is Gm/CL with Gm set by the
+bias and the devices, not by the load. No other limit moves with the load. Measured (`make signoff
+VARIANT=cl47`, `VARIANT=cl10`): cl47 passes every row schematic and post-layout; cl10 passes every row on
+the schematic, but post-layout the slew-rate ratio falls to 9.44 at ff, 85 °C (limit 10): with 10 pF the
+edge lasts about a microsecond, and the boost needs node A (≈ 0.75 pF, slewed by the 1 µA tail) to swing
+first, so the internal capacitances the extraction adds cost a visible share of the boost. The row is shown
+FAIL in docs/datasheets/cl10.md and the limit is not moved.
