@@ -10,6 +10,8 @@ Usage: python3.13 flow/guard_ring_check.py [--json out.json] layout.gds topcell 
 import json
 import sys
 
+import check_cli  # noqa: E402  (same folder)
+
 import klayout.db as kdb
 
 
@@ -91,20 +93,7 @@ def check(gds, cell):
 
 
 def main(argv):
-    out = None
-    if len(argv) > 1 and argv[0] == "--json":
-        out, argv = argv[1], argv[2:]
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    probs, info = check(*argv)
-    for p in probs:
-        print("GR.1:", p)
-    print("guard ring rule GR.1:", "PASS" if not probs else "FAIL", json.dumps(info))
-    if out:
-        with open(out, "w") as f:
-            json.dump({"pass": not probs, "problems": probs, **info}, f, indent=1)
-    return 0 if not probs else 1
+    return check_cli.run(argv, 2, __doc__, check, "guard ring rule GR.1", key="pass", word=("PASS", "FAIL"), prefix="GR.1: ")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ Usage: python3.13 flow/lvs_check.py [--json out.json] run_dir/<cell>.lvsdb"""
 import json
 import sys
 
+import check_cli  # noqa: E402  (same folder)
+
 import klayout.db as kdb
 
 
@@ -55,20 +57,7 @@ def judge(path):
 
 
 def main(argv):
-    out = None
-    if len(argv) > 1 and argv[0] == "--json":
-        out, argv = argv[1], argv[2:]
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
-    probs = judge(argv[0])
-    for p in probs:
-        print(p)
-    print("LVS (KLayout):", "MATCH" if not probs else f"MISMATCH ({len(probs)} problems)")
-    if out:
-        with open(out, "w") as f:
-            json.dump({"match": not probs, "problems": probs}, f, indent=1)
-    return 0 if not probs else 1
+    return check_cli.run(argv, 1, __doc__, judge, "LVS (KLayout)")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ Usage: netgen_check.py [--json out.json] netgen.out netgen.json ; exit 0 if clea
 import json
 import sys
 
+import check_cli  # noqa: E402  (same folder)
+
 
 def judge(report, js):
     probs = []
@@ -29,20 +31,7 @@ def judge(report, js):
 
 
 def main(argv):
-    out = None
-    if len(argv) > 1 and argv[0] == "--json":
-        out, argv = argv[1], argv[2:]
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    probs = judge(*argv)
-    for p in probs:
-        print(p)
-    print("LVS (Netgen):", "MATCH" if not probs else f"MISMATCH ({len(probs)} problems)")
-    if out:
-        with open(out, "w") as f:
-            json.dump({"match": not probs, "problems": probs}, f, indent=1)
-    return 0 if not probs else 1
+    return check_cli.run(argv, 2, __doc__, judge, "LVS (Netgen)")
 
 
 if __name__ == "__main__":
