@@ -53,7 +53,7 @@ layout-ci: build/char.json
 	@for f in $(LAYOUT_FAULTS); do \
 	  $(MAKE) --no-print-directory VARIANT=$$f generate layout-expect-fail || exit 1; done
 	$(MAKE) --no-print-directory layout-peer
-	@echo "layout-ci: default and k2 clean, faults caught: $(LAYOUT_FAULTS)"
+	@echo "layout-ci: default and k2 clean; each fault variant failed exactly the checks its layout-expect-fail line names (cap_node_a names none: it is the post-layout team's): $(LAYOUT_FAULTS)"
 
 TEST_DEPS    += layout-ci
 SIGNOFF_DEPS += layout-signoff
