@@ -165,6 +165,17 @@ class Cli(unittest.TestCase):
         self.assertEqual(rc, 1)
         self.assertEqual(rep["failed_rows"], ["iq", "offset_3sigma"])
 
+    def test_layout_verification_rides_along_and_fails_when_unclean(self):
+        clean = {"area_um2": 1000.0, "drc_errors": 0, "lvs_klayout_match": True, "lvs_netgen_match": True,
+                 "guard_ring_pass": True}
+        rc, rep, _ = self.run_cli(results(), layout=clean)
+        self.assertEqual(rc, 0)
+        self.assertEqual(rep["layout_verification"]["drc_errors"], 0)
+        rc, rep, out = self.run_cli(results(), layout=dict(clean, drc_errors=2, lvs_netgen_match=False))
+        self.assertEqual(rc, 1)
+        self.assertIn("layout_verification", rep["failed_rows"])
+        self.assertIn("drc_errors", out)
+
     def test_expect_fail(self):
         rc, _, out = self.run_cli(results(iq=3.0), ["--expect-fail", "iq"])
         self.assertEqual(rc, 0)

@@ -260,7 +260,19 @@ def main(argv=None):
     if errors and not fails:
         # a bench that did not run must not pass silently
         fails.append({"row": "bench_errors", "condition": ",".join(errors), "status": "FAIL"})
-    report = {"variant": a.variant, "spec": a.spec, "results": str(p_res),
+    # Layout verification (kit DRC, KLayout LVS, Netgen LVS, own guard-ring rule) rides along in the
+    # report: a layout that is not clean fails the sign-off like a failing row.
+    verification = None
+    if layout is not None:
+        verification = {k: layout.get(k) for k in
+                        ("drc_errors", "lvs_klayout_match", "lvs_netgen_match", "guard_ring_pass", "area_um2")}
+        bad = [k for k, v in verification.items()
+               if (k == "drc_errors" and v != 0) or (k.endswith(("_match", "_pass")) and v is not True)]
+        print("\nlayout verification: " + ", ".join(f"{k}={v}" for k, v in verification.items())
+              + (f"  FAIL ({', '.join(bad)})" if bad else "  clean"))
+        if bad:
+            fails.append({"row": "layout_verification", "condition": ",".join(bad), "status": "FAIL"})
+    report = {"variant": a.variant, "spec": a.spec, "results": str(p_res), "layout_verification": verification,
               "class_a": str(p_ca) if class_a else None, "layout": str(p_lay) if layout else None,
               "post_layout": a.post_layout, "entries": entries, "post_layout_entries": post_entries,
               "failed_rows": sorted({e["row"] for e in fails}),
