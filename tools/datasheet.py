@@ -159,6 +159,52 @@ def plot_offset(mc, out):
     plt.close(fig)
 
 
+TABLE_HEAD = ["row", "unit", "brief", "limit", "min", "typ", "max", "worst margin (at)", "schem.",
+              "post typ", "post", "paper"]
+
+
+def a4_page(path, title, conditions, table, images, notes):
+    """The datasheet on one A4 page (PDF): title, conditions, the table, the plots. Raises if the
+    table or the text does not fit the page, so 'one page' is checked, not assumed."""
+    import textwrap
+    from matplotlib.backends.backend_pdf import PdfPages
+    fig = plt.figure(figsize=(8.27, 11.69))
+    fig.text(0.04, 0.975, title, fontsize=11, weight="bold", va="top")
+    fig.text(0.04, 0.955, "\n".join(textwrap.wrap(conditions, 160)), fontsize=5.5, va="top")
+    ax = fig.add_axes([0.02, 0.50, 0.96, 0.40])
+    ax.axis("off")
+    short = [[textwrap.shorten(c, 44, placeholder="…") if i in (0, 11) else c for i, c in enumerate(r)] for r in table]
+    t = ax.table(cellText=short, colLabels=TABLE_HEAD, loc="upper center", cellLoc="left")
+    t.auto_set_font_size(False)
+    t.set_fontsize(4.8)
+    t.auto_set_column_width(list(range(len(TABLE_HEAD))))
+    for (i, j), cell in t.get_celld().items():
+        cell.set_height(0.045)
+        if i > 0 and j in (8, 10) and cell.get_text().get_text() == "FAIL":
+            cell.set_facecolor("#f4b6b6")
+    note_txt = "\n".join(textwrap.fill(n, 190) for n in notes if n.strip())
+    fig.text(0.04, 0.49, note_txt, fontsize=5.2, va="top")
+    for k, img in enumerate(images[:5]):
+        col, row = k % 3, k // 3
+        a = fig.add_axes([0.03 + col * 0.32, 0.22 - row * 0.2, 0.30, 0.19])
+        a.imshow(plt.imread(str(img)))
+        a.axis("off")
+    fig.canvas.draw()
+    page_box = fig.bbox
+    for artist in [t] + list(fig.texts):
+        bb = artist.get_window_extent(fig.canvas.get_renderer())
+        if bb.x0 < page_box.x0 - 1 or bb.x1 > page_box.x1 + 1 or bb.y0 < page_box.y0 - 1 or bb.y1 > page_box.y1 + 1:
+            plt.close(fig)
+            raise SystemExit(f"datasheet: {path.name} does not fit one A4 page ({type(artist).__name__} overflows)")
+    tmp = path.with_name(path.name + ".tmp")
+    with PdfPages(tmp) as pdf:
+        pdf.savefig(fig)
+    os.replace(tmp, path)
+    if os.environ.get("DATASHEET_PREVIEW"):  # a PNG of the page, for looking at it without a PDF viewer
+        fig.savefig(path.with_suffix(".preview.png"), dpi=int(os.environ["DATASHEET_PREVIEW"]))
+    plt.close(fig)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant", required=True)
@@ -223,16 +269,21 @@ def main(argv=None):
     L.append("| row | unit | brief | limit | min | typ | max | worst margin (at) | schematic | post-layout typ | post-layout | paper |")
     L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
     post = rep.get("post_layout_entries") or []
+    table = []  # one list of cells per row: the markdown table and the A4 page draw the same cells
     for r in spec:
-        s = summarise(rep["entries"], r["id"])
-        if s is None:
+        s_ = summarise(rep["entries"], r["id"])
+        if s_ is None:
             continue
         ps = summarise(post, r["id"]) if post else None
         lim = r.get("limit")
         lim_s = "-" if lim is None else (("≥ " if r["kind"] == "min" else "≤ ") + fmt(lim) + (" ×300K/T" if r.get("temp_scale") else ""))
-        L.append(f"| {r['name']} | {r['unit']} | {fmt(r.get('brief'))} | {lim_s} | {fmt(s['min'])} | {fmt(s['typ'])} | "
-                 f"{fmt(s['max'])} | {fmt(s['margin'])} ({s['worst'] or '-'}) | {s['status']} | "
-                 f"{fmt(ps['typ']) if ps else 'n/m'} | {ps['status'] if ps else 'not run'} | {r.get('paper', '')} |")
+        table.append([r["name"], r["unit"], fmt(r["brief"]) if r.get("brief") is not None else "-", lim_s,
+                      fmt(s_["min"]), fmt(s_["typ"]), fmt(s_["max"]),
+                      f"{fmt(s_['margin'])} ({s_['worst'] or '-'})" if s_["margin"] is not None else "-",
+                      s_["status"], fmt(ps["typ"]) if ps else "n/m", ps["status"] if ps else "not run",
+                      r.get("paper", "")])
+    for row in table:
+        L.append("| " + " | ".join(row) + " |")
     mc = res["mc"]
     L.append("")
     L.append(f"Monte Carlo: offset mean {mc['offset_mean_mv']:.2f} mV, σ {mc['offset_sigma_mv']:.2f} mV "
@@ -258,6 +309,11 @@ def main(argv=None):
     tmp.write_text(text)
     os.replace(tmp, dst)
     print(f"datasheet: {dst}")
+    page = out / f"{v}.pdf"
+    notes = [l for l in L if l.startswith(("Monte Carlo", "Layout:", "Tools:"))]
+    a4_page(page, L[0].lstrip("# "), L[2].replace("**", "").replace("`", ""), table,
+            [out / plots[k] for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)], notes)
+    print(f"datasheet: {page} (one A4 page)")
     return 0
 
 
