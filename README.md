@@ -33,7 +33,14 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
    `pex_compare.md`).
 6. The spec check, schematic and post-layout columns (`report.json`; exit ≠ 0 on any FAIL).
 7. Verilog-A model from measured parameters, compiled with OpenVAF (`<cell>.va`, `.osdi`).
-8. The datasheet (`datasheet/<variant>.md`), written even when a row fails.
+8. The datasheet (`datasheet/<variant>.md` and the same on one A4 page, `<variant>.pdf`), written even
+   when a row fails; `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
+
+Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF), `cl47` and `cl10` (same circuit, 47 and
+10 pF classes; the GBW limit scales as 160 pF/CL), `k2` (K = 2, the layout check's second variant; the
+specification table is written for K = 1, so its Iq row is expected to fail). Status on this machine:
+default and cl47 pass every row schematic and post-layout; cl10 fails the slew-ratio row post-layout at
+ff 85 °C (9.44 vs 10), shown FAIL in its datasheet.
 
 `make test` (about 4.5 min on 2 cores from a clean clone): cargo tests (bad input, golden netlists,
 layout determinism/golden statistics/LEF parse-back), Python unit tests, the smoke operating-point bench,
