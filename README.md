@@ -38,7 +38,8 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF), `cl47` and `cl10` (same circuit, 47 and
 10 pF classes; the GBW limit scales as 160 pF/CL), `k2` (K = 2, the layout check's second variant; the
-specification table is written for K = 1, so its Iq row is expected to fail). Status on this machine:
+specification table is written for K = 1: measured, k2 fails only the Iq row, 3.57 µA at tt, since both
+output branches carry K·Ib·K1eff; GBW 49 kHz). Status on this machine:
 default and cl47 pass every row schematic and post-layout; cl10 fails the slew-ratio row post-layout at
 ff 85 °C (9.44 vs 10), shown FAIL in its datasheet.
 
