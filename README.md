@@ -36,11 +36,12 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 8. The datasheet (`datasheet/<variant>.md` and the same on one A4 page, `<variant>.pdf`), written even
    when a row fails; `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
 
-Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF), `cl47` and `cl10` (same circuit, 47 and
+Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF), `default_min` (the same with the smallest
+channel lengths that still hold the table, chosen by `tools/shrink_lengths.py`: 922 µm² instead of 1173 µm²), `cl47` and `cl10` (same circuit, 47 and
 10 pF classes; the GBW limit scales as 160 pF/CL), `k2` (K = 2, the layout check's second variant; the
 specification table is written for K = 1: measured, k2 fails only the Iq row, 3.57 µA at tt, since both
 output branches carry K·Ib·K1eff; GBW 49 kHz). Status on this machine:
-default and cl47 pass every row schematic and post-layout; cl10 fails the slew-ratio row post-layout at
+default, default_min and cl47 pass every row schematic and post-layout; cl10 fails the slew-ratio row post-layout at
 ff 85 °C (9.44 vs 10), shown FAIL in its datasheet.
 
 `make test` (about 4.5 min on 2 cores from a clean clone): cargo tests (bad input, golden netlists,
@@ -88,7 +89,7 @@ spec/spec.toml         the specification table (brief figure, limit in force); r
 benches/               ngspice benches, corners and Monte Carlo
 flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper)
 variants/              parameter sets users run
-tools/                 run_benches.py, spec_check.py, datasheet.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
+tools/                 run_benches.py, spec_check.py, datasheet.py, shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes and committed datasheets
 tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
 tests/fixtures/        files taken from elsewhere

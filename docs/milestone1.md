@@ -123,3 +123,16 @@ the schematic, but post-layout the slew-rate ratio falls to 9.44 at ff, 85 °C (
 edge lasts about a microsecond, and the boost needs node A (≈ 0.75 pF, slewed by the 1 µA tail) to swing
 first, so the internal capacitances the extraction adds cost a visible share of the boost. The row is shown
 FAIL in docs/datasheets/cl10.md and the limit is not moved.
+
+## 8. Smallest lengths that hold the table (`tools/shrink_lengths.py`, variant `default_min`)
+
+A greedy descent over the length groups (tail/bias, output mirror, input pair, NL-CM), each step judged by
+the full sign-off, schematic and post-layout, with a 10 % guard band on the Monte Carlo rows (a 3σ estimate
+from 60 runs has a relative standard error of about 9 %). Measured search (10 min on 8 cores): tail 8 → 3 µm
+(2 µm: MB's finger would be 125 nm, below the 150 nm model minimum), output mirror 4 → 3 µm (2 µm: offset
+9.96 mV post-layout, inside the guard band), input pair stays 2 µm (1.5 µm: offset 9.39 mV post-layout),
+NL-CM 1 → 0.7 µm (0.5 µm: offset fails). The offset row binds, as the Pelgrom and Early-voltage analysis
+above expects. Result: 922 µm² instead of 1173 µm², every row passing schematic and post-layout, the tightest
+margins Iq 0.042 µA (ff, 85 °C; the 3 µm tail mirror is less accurate) and offset 1.16 mV post-layout.
+A first search without the post-layout check and the guard band had accepted a variant whose post-layout
+Monte Carlo offset failed (11.35 vs 9.74 mV): that is why both are in the criterion.
