@@ -2,6 +2,9 @@
 * voltage injection, then current injection at the same point), and the plain open-loop
 * gain with DC feedback through a huge inductor, for comparison.
 * Template filled by tools/run_benches.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @PPD@
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib1,Ib2 X1,X2
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -26,6 +29,7 @@ Cfb inn2 0 1
 
 .control
 op
+@OPCHECK@
 echo RESULT vout_op $&v(out1)
 ac dec @PPD@ 0.01 100meg
 wrdata loop_v.dat v(out1) v(fb) v(out2)

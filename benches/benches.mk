@@ -11,7 +11,7 @@
 BENCH_MODE  ?= full
 BENCH_SFX   := $(if $(filter short,$(BENCH_MODE)),_short,)
 BENCH_JOBS  ?= $(NPROC)
-BENCH_SRC   := $(wildcard benches/*.cir) tools/run_benches.py
+BENCH_SRC   := $(wildcard benches/*.cir) tools/run_benches.py tools/benchplan.py
 CA_NAME     := $(VARIANT)_class_a
 CA_DIR      := $(B)/class_a
 CA_TOML     := $(CA_DIR)/$(CA_NAME).toml
@@ -32,11 +32,11 @@ $(CA_NET): $(CA_TOML) $(CA_DIR)/sizing.toml $(NLCM)
 
 $(B)/results$(BENCH_SFX).json: $(B)/$(CELL).spice $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL) --variant $(VARIANT_FILE) \
-	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
+	  --sizing $(B)/sizing.toml --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
 
 $(CA_DIR)/results$(BENCH_SFX).json: $(CA_NET) $(CA_TOML) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell nlcm_ota_$(CA_NAME) --variant $(CA_TOML) \
-	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
+	  --role class_a --sizing $(CA_DIR)/sizing.toml --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
 
 benches: $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json
 

@@ -1,5 +1,8 @@
 * iout bench: output held at Vcm by a voltage source, differential input swept with the
 * input common mode at Vcm; the current into the holding source is the OTA output current.
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -15,6 +18,8 @@ X1 inp inn out ibias vdd vss @CELL@
 Vout out 0 {pvcm}
 
 .control
+op
+@OPCHECK@
 dc Vid -@VIDMAX@ @VIDMAX@ @VIDSTEP@
 * i(vout) > 0: current flows from the OTA output into the source (OTA sources current)
 wrdata iout.dat i(vout) i(vdd) i(vss)

@@ -1,6 +1,9 @@
 * mc bench: Monte Carlo mismatch (section @SECTION@, a *_mismatch one), fixed seed.
 * Each run: reset (redraws every agauss), op (offset of the follower), then Tian's two AC
 * runs for the loop gain; the data of all runs are appended to mc_v.dat / mc_i.dat.
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -26,6 +29,9 @@ repeat @NRUNS@
   op
   let vos = v(out) - v(inp)
   echo RESULT mc_vos_v $&run $&vos
+  let iq = -i(vdd)
+  echo RESULT mc_iq_a $&run $&iq
+@OPCHECK@
   ac dec @PPD@ 0.01 100meg
   wrdata mc_v.dat v(out) v(fb)
   alter vprobe acmag=0

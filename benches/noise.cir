@@ -1,5 +1,8 @@
 * noise bench: open loop (DC feedback through a huge, noiseless L), input-referred noise
 * density from the noise analysis, integrated from FLO to FHI.
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -15,6 +18,8 @@ Lfb out inn 1T
 Cfb inn 0 1
 
 .control
+op
+@OPCHECK@
 noise v(out) vinp dec @PPD@ @FLO@ @FHI@
 setplot noise1
 wrdata noise.dat inoise_spectrum

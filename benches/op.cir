@@ -1,5 +1,8 @@
 * op bench: unity-gain follower at Vcm: quiescent supply current (every branch, the bias
 * current source included: it is fed from vdd) and input offset v(out) - v(inp).
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -14,6 +17,7 @@ CL out 0 {pcl}
 
 .control
 op
+@OPCHECK@
 let iq = -i(vdd)
 let vos = v(out) - v(inp)
 echo RESULT iq_a $&iq

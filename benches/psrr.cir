@@ -2,6 +2,12 @@
 * through a huge C): differential, common-mode, vdd and vss excitation. PSRR and CMRR are
 * the differential gain over the gain from the disturbance, at the lowest frequency ("DC")
 * and at 1 kHz.
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd1 Ib1 X1
+* opcheck: Vdd2 Ib2 X2
+* opcheck: Vdd3 Ib3 X3
+* opcheck: Vdd4 Ib4 X4
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -46,6 +52,8 @@ L4 out4 inn4 1T
 C4 inn4 0 1
 
 .control
+op
+@OPCHECK@
 ac dec @PPD@ 0.01 10k
 wrdata psrr.dat v(out1) v(out2) v(out3) v(out4)
 echo RESULT done 1

@@ -1,6 +1,9 @@
 * step bench: unity-gain follower, input steps of @STEP@ V around Vcm (rising at T0, falling
 * at T0+HALF), into the load CL. Fine fixed maximum step. Slew, settling and overshoot are
 * computed from step.dat by tools/run_benches.py.
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -14,6 +17,8 @@ X1 inp out out ibias vdd vss @CELL@
 CL out 0 {pcl}
 
 .control
+op
+@OPCHECK@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 linearize v(out) v(inp)
 wrdata step.dat v(out) v(inp)

@@ -1,6 +1,9 @@
 * thd bench: unity-gain follower, sine of @AMP@ V amplitude at @FSIG@ Hz around Vcm, into
 * the load; noise-free ideal sources, fine fixed step; the harmonics are taken over the last
 * whole periods of the linearised output by tools/run_benches.py.
+* opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
+* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -15,6 +18,8 @@ X1 inp out out ibias vdd vss @CELL@
 CL out 0 {pcl}
 
 .control
+op
+@OPCHECK@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 linearize v(out)
 wrdata thd.dat v(out)

@@ -1,5 +1,7 @@
 """Unit tests of the measurement helpers of tools/run_benches.py, on synthetic data with known answers."""
 import math
+import shutil
+import tempfile
 import sys
 import tomllib
 import unittest
@@ -180,7 +182,8 @@ class OtherHelpers(unittest.TestCase):
         bias = rb.bias_of(variant)
         for mode in ("full", "short"):
             st = rb.bench_settings(mode, bias)
-            common = {k: 1 for k in ("NETLIST", "CELL", "SECTION", "TEMP", "VDD", "VCM", "IBIAS", "CL", "SEED", "NRUNS")}
+            common = {k: 1 for k in ("NETLIST", "CELL", "SECTION", "TEMP", "VDD", "VCM", "IBIAS", "CL", "SEED", "NRUNS",
+                                     "OPCHECK")}
             for bench in rb.BENCHES + ["mc"]:
                 rb.render((ROOT / "benches" / f"{bench}.cir").read_text(), dict(common, **st[bench]))
 
@@ -197,6 +200,16 @@ class OtherHelpers(unittest.TestCase):
         self.assertEqual(a["mirror_ratio_k"], v["mirror_ratio_k"])
         self.assertEqual(tomllib.loads(rb.dump_toml(a)), a)
 
+    def test_every_deck_declares_its_opcheck(self):
+        for bench in rb.BENCHES + ["mc"]:
+            text = (ROOT / "benches" / f"{bench}.cir").read_text()
+            groups = rb.opcheck_groups(text)
+            self.assertIn("@OPCHECK@", text)
+            for g in groups:
+                self.assertRegex(text, rf"(?m)^{g['supply']} ")
+                for i in g["insts"] + g["bias"]:
+                    self.assertRegex(text, rf"(?m)^{i} ")
+
     def test_conditions(self):
         full = rb.conditions("full")
         self.assertEqual(len(full), 11)
@@ -209,3 +222,90 @@ class OtherHelpers(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+NETLIST = """.subckt ota inp inn out ibias vdd vss
+XM3 c a vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
+XM5 out a vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
+XM1 a inp tail vss sg13_lv_nmos w=20u l=2u ng=4 m=1
+XMT tail ibias vss vss sg13_lv_nmos w=4u l=8u ng=8 m=1
+Rleak vdd vss 200k
+.ends ota
+"""
+
+
+SPICEINIT = ROOT / "build" / "spiceinit"
+
+
+class RunProvesItself(unittest.TestCase):
+    def test_failure_signatures(self):
+        ok = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nRESULT done 1\n"
+        self.assertEqual(rb.ngspice_failures(ok), [])
+        for line, what in (("tran simulation(s) aborted", "simulation aborted"),
+                           ("doAnalyses: TRAN:  Timestep too small; initial timepoint", "timestep too small"),
+                           ("Warning: gmin stepping failed", "gmin stepping failed"),
+                           ("Warning: source stepping failed", "source stepping failed"),
+                           ("Error: no such vector v(x)", "ngspice error"),
+                           ("singular matrix:  check node a", "singular matrix"),
+                           ("doAnalyses: iteration limit reached", "no convergence")):
+            self.assertEqual(rb.ngspice_failures(ok + line + "\n")[0][0], what, line)
+
+    @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
+    def test_real_aborted_transient_is_caught(self):
+        """A real deck that aborts but still prints RESULT done (tests/cases/ngspice/aborted_tran.cir)."""
+        with tempfile.TemporaryDirectory() as d:
+            text, _ = rb.run_ngspice((ROOT / "tests/cases/ngspice/aborted_tran.cir").read_text(), Path(d) / "w",
+                                     SPICEINIT, timeout=60)
+        self.assertIn("done", rb.parse_results(text))
+        whats = {w for w, _ in rb.ngspice_failures(text)}
+        self.assertIn("simulation aborted", whats)
+        self.assertIn("timestep too small", whats)
+
+    def test_devices_and_opcheck_snippet(self):
+        devs = rb.dut_devices(NETLIST, "ota")
+        self.assertEqual([d["name"] for d in devs], ["XM3", "XM5", "XM1", "XMT"])
+        snip = rb.opcheck_snippet([{"supply": "Vdd", "bias": ["Ib"], "insts": ["X1"]}], devs)
+        self.assertIn("echo RESULT opk_sup_0 $&i(vdd)", snip)
+        self.assertIn("@n.x1.xm3.nsg13_lv_pmos[ids]", snip)
+        self.assertNotIn("xm1", snip)  # only devices with drain or source on vdd
+
+    def test_kirchhoff_identity(self):
+        g = [{"supply": "Vdd", "bias": ["Ib"], "insts": ["X1"]}]
+        good = {"opk_sup_0": [-2.36e-6], "opk_dev_0": [0.534e-6, 0.496e-6, 0.630e-6, 0.575e-6]}
+        rec, err = rb.opcheck_eval(good, g, 0.125e-6)
+        self.assertIsNone(err)
+        self.assertLess(rec[0]["rel"], 0.01)
+        # a 200 kOhm leak from vdd to vss draws 6 uA the devices do not explain
+        leak = dict(good, opk_sup_0=[-2.36e-6 - 1.2 / 200e3])
+        _, err = rb.opcheck_eval(leak, g, 0.125e-6)
+        self.assertIn("Kirchhoff", err)
+        _, err = rb.opcheck_eval({"opk_sup_0": [-1e-6]}, g, 0.125e-6)
+        self.assertIn("missing", err)
+        # Monte Carlo: one value per run; run 1 leaks
+        mc = {"opk_sup_0": [-2.36e-6, -8.36e-6], "opk_dev_0": good["opk_dev_0"] * 2}
+        self.assertIsNone(rb.opcheck_eval(mc, g, 0.125e-6, run=0)[1])
+        self.assertIsNotNone(rb.opcheck_eval(mc, g, 0.125e-6, run=1)[1])
+
+    def test_region_check_and_binding(self):
+        sch = rb.dut_devices(NETLIST, "ota")
+        ext = [dict(sch[0], name="X7", d="vdd", s="c"), dict(sch[1], name="X9")]  # a flipped finger binds too
+        b = rb.bind_devices(ext, sch)
+        self.assertEqual(b, {"X7": "XM3", "X9": "XM5"})
+        res = {"opdev_X7": [[0.5e-6, 0.0635, 0.111, 0.34, 0.35]], "opdev_X9": [[0.6e-6, 0.60, 0.111, 0.34, 0.35]]}
+        table, err = rb.region_check(res, ext, b, "class_ab", 60)
+        self.assertIsNone(err, err)
+        self.assertEqual(table["X7"]["region"], "triode_edge")
+        # M3 pushed into saturation (e.g. narrowed): the hand analysis' region is lost
+        res["opdev_X7"] = [[0.5e-6, 0.150, 0.111, 0.34, 0.35]]
+        _, err = rb.region_check(res, ext, b, "class_ab", 60)
+        self.assertIn("X7 (XM3): sat", err)
+
+    def test_chi2_and_sigma_interval(self):
+        # chi-square quantiles (tables): k = 19: 8.907 / 32.852; k = 59: 39.662 / 82.117
+        self.assertAlmostEqual(rb.chi2_ppf(0.025, 19), 8.907, places=2)
+        self.assertAlmostEqual(rb.chi2_ppf(0.975, 19), 32.852, places=2)
+        self.assertAlmostEqual(rb.chi2_ppf(0.025, 59), 39.662, places=2)
+        self.assertAlmostEqual(rb.chi2_ppf(0.975, 59), 82.117, places=2)
+        lo, hi = rb.ci95_sigma(1.0, 60)
+        self.assertAlmostEqual(lo, 0.848, places=2)
+        self.assertAlmostEqual(hi, 1.220, places=2)

@@ -3,15 +3,23 @@
 
   run_benches.py run --netlist build/default/nlcm_ota_default.spice --cell nlcm_ota_default \
       --variant variants/default.toml --out build/default/results.json [--mode full|short]
-      [--label schematic] [--spiceinit build/spiceinit] [--jobs N]
+      [--label schematic|post-layout] [--role ota|class_a] [--sizing S] [--schematic N]
+      [--spiceinit build/spiceinit] [--jobs N]
   run_benches.py derive-class-a --variant variants/default.toml --out build/default/class_a/
       (writes <out>/<name>_class_a.toml: same 2Ib, K, lengths, load; topology = class_a; no faults)
   run_benches.py mc-repeat --netlist ... --cell ... --variant ...   (bit-identical repeat check)
 
 Every bench is a template (tokens @NAME@) that .includes the netlist given here, so an
 extracted netlist with the same subckt pins (inp inn out ibias vdd vss) runs through the
-same benches. Bias: ideal current 2Ib/bias_ratio from vdd into ibias; Vcm = VDD/2; load =
-load_class_pf. The measurement helpers below are pure functions (unit-tested in tests/).
+same benches. Bias: ideal current 2Ib/bias_ratio from vdd into ibias; supply and Vcm per condition
+of the plan (tools/benchplan.py); load = load_class_pf. The measurement helpers below are pure
+functions (unit-tested in tests/).
+
+A bench result is a figure only if its run proved itself: no ngspice failure signature in the log
+(ngspice_failures), the deck's RESULT done, Kirchhoff at the operating point (opcheck_eval: the
+supply current equals the bias sources plus every device current on vdd within 1 %, in every bench
+and every Monte Carlo run), and at tt 27 C every device in the region of the hand analysis
+(region_check). Anything else is recorded in results["errors"] and fails its rows at the gate.
 """
 import argparse
 import concurrent.futures as cf
@@ -34,27 +42,19 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "benches"
 
 # ------------------------------------------------------------------ conditions
-CORNERS_27 = ["tt", "ss", "ff", "sf", "fs"]
-TEMP_CORNERS = ["tt", "ss", "ff"]
-# Short form for CI: typical plus the two extreme process/temperature corners.
-SHORT_CONDITIONS = [("tt", 27), ("ss", -40), ("ff", 85)]
-MC_SECTION = "mos_tt_mismatch"
-MC_TEMP = 27
-MC_SEEDS_FULL = [101, 102, 103]  # 3 x 20 = 60 runs
-MC_SEEDS_SHORT = [101]           # 20 runs (the first chunk of the full set: identical runs)
-MC_RUNS_PER_SEED = 20
+# The condition grid and the Monte Carlo sets live in tools/benchplan.py (the gate reads the same plan).
+import benchplan  # noqa: E402  (tools/ is this script's folder)
+
+BENCHES = list(benchplan.ALL_BENCHES)
 
 
 def cond_name(corner, temp):
-    return f"{corner}_{'m' if temp < 0 else ''}{abs(int(temp))}"
+    return benchplan.Condition(corner, temp).name
 
 
 def conditions(mode):
-    if mode == "short":
-        return list(SHORT_CONDITIONS)
-    out = [(c, 27) for c in CORNERS_27]
-    out += [(c, t) for c in TEMP_CORNERS for t in (-40, 85)]
-    return out
+    """(corner, temp) of the process/temperature conditions of a mode (nominal supply and Vcm)."""
+    return [(c.corner, c.temp) for c in benchplan.plan(mode).conditions if c.kind == "pvt"]
 
 
 # ------------------------------------------------------------------ variant / bias
@@ -407,13 +407,12 @@ def bench_settings(mode, bias):
     }
 
 
-BENCHES = ["op", "ac_loop", "step", "iout", "psrr", "noise", "thd"]
 # Figures per condition (keys of results["conditions"][cond]; units as in spec/spec.toml).
 FIGURES = {
     "op": ["iq", "offset_mv"],
     "ac_loop": ["dc_gain", "gbw", "pm", "p2_khz", "dc_gain_ol", "gbw_ol", "pm_ol", "p2_ol_khz"],
     "step": ["sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos", "overshoot_neg", "step_error_mv"],
-    "iout": ["iout_src_max_ua", "iout_snk_max_ua", "iout_max_ua", "boost", "boost_src", "boost_snk", "ce"],
+    "iout": ["iout_src_max_ua", "iout_snk_max_ua", "iout_max_ua", "boost", "boost_src", "boost_snk", "ce", "ce_src", "ce_snk"],
     "psrr": ["psrr_p", "psrr_n", "cmrr", "psrr_p_1k", "psrr_n_1k", "cmrr_1k"],
     "noise": ["noise_1k", "noise_int"],
     "thd": ["thd"],
@@ -462,47 +461,337 @@ def analyse(bench, wd, res, settings, bias):
     raise ValueError(bench)
 
 
-def job_bench(bench, corner, temp, netlist, cell, bias, settings, workroot, spiceinit, timeout=600):
-    subs = {"NETLIST": str(Path(netlist).resolve()), "CELL": cell, "SECTION": f"mos_{corner}",
-            "TEMP": temp, "VDD": bias["vdd"], "VCM": bias["vcm"], "IBIAS": f"{bias['ibias']:.6g}",
-            "CL": f"{bias['cl']:.6g}"}
-    subs.update(settings)
-    deck = render((BENCH_DIR / f"{bench}.cir").read_text(), subs)
-    wd = Path(workroot) / f"{bench}_{cond_name(corner, temp)}"
-    text, dt = run_ngspice(deck, wd, spiceinit, timeout)
-    res = parse_results(text)
-    out = {"_time_s": dt}
-    if "done" not in res:
-        err = [l for l in text.splitlines() if "rror" in l][:5]
-        out["_error"] = "ngspice did not finish: " + " | ".join(err)
-        return out
-    try:
-        out.update(analyse(bench, wd, res, settings, bias))
-    except Exception as e:  # a figure that cannot be measured is reported as missing
-        out["_error"] = f"{type(e).__name__}: {e}"
+# ------------------------------------------------------------------ a run proves itself
+# ngspice prints the deck's "RESULT done" even after an analysis failed (a transient that aborted,
+# an op that did not converge): the log is searched for these signatures, and any hit makes the
+# whole bench an error, never a figure. "Note: Starting dynamic gmin stepping" is the normal path
+# of the PSP op and is not a failure; its failure message is.
+NGSPICE_FAILURES = [
+    (re.compile(r"simulation\(s\) aborted", re.I), "simulation aborted"),
+    (re.compile(r"timestep too small", re.I), "timestep too small"),
+    (re.compile(r"gmin stepping failed", re.I), "gmin stepping failed"),
+    (re.compile(r"source stepping failed", re.I), "source stepping failed"),
+    (re.compile(r"no convergence|did not converge|failed to converge|iteration limit reached", re.I),
+     "no convergence"),
+    (re.compile(r"singular matrix", re.I), "singular matrix"),
+    (re.compile(r"^\s*error\b|\berror:", re.I | re.M), "ngspice error"),
+    (re.compile(r"is not available or has zero length", re.I), "missing vector"),
+    (re.compile(r"bench timed out", re.I), "timed out"),
+]
+
+
+def ngspice_failures(text):
+    """Failure signatures found in an ngspice log: [(what, the line), ...] (empty: the run worked)."""
+    hits = []
+    for line in text.splitlines():
+        if line.startswith("RESULT "):
+            continue
+        for rx, what in NGSPICE_FAILURES:
+            if rx.search(line):
+                hits.append((what, line.strip()[:160]))
+                break
+    return hits
+
+
+SUBCKT_DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KCL_TOL = 0.01  # the identity holds to solver tolerance; 1 % catches any path the devices do not explain
+
+
+def dut_devices(netlist_text, cell):
+    """Transistors of the DUT subcircuit: [{name, d, g, s, b, model}] (X-cards of the kit's MOS subckts)."""
+    devs, inside = [], False
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == cell.lower()
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if inside and low.startswith("x"):
+            f = line.split()
+            model = next((x for x in f[5:] if x.lower() in SUBCKT_DEVICE_MODELS), None)
+            if model is not None and len(f) >= 6:
+                devs.append({"name": f[0], "d": f[1], "g": f[2], "s": f[3], "b": f[4], "model": model.lower()})
+    return devs
+
+
+def opcheck_groups(template):
+    """'* opcheck: <supply> <bias sources,> <instances,>' lines of a bench deck."""
+    out = []
+    for line in template.splitlines():
+        if line.startswith("* opcheck:"):
+            sup, ibs, insts = line.split(":", 1)[1].split()
+            out.append({"supply": sup, "bias": ibs.split(","), "insts": insts.split(",")})
+    if not out:
+        raise ValueError("bench deck has no '* opcheck:' line")
     return out
 
 
-def job_mc(seed, nruns, netlist, cell, bias, settings, workroot, spiceinit, tag="mc"):
-    subs = {"NETLIST": str(Path(netlist).resolve()), "CELL": cell, "SECTION": MC_SECTION, "TEMP": MC_TEMP,
-            "VDD": bias["vdd"], "VCM": bias["vcm"], "IBIAS": f"{bias['ibias']:.6g}",
-            "CL": f"{bias['cl']:.6g}", "SEED": seed, "NRUNS": nruns}
+def _dev_vec(inst, dev, q):
+    return f"@n.{inst.lower()}.{dev['name'].lower()}.n{dev['model']}[{q}]"
+
+
+OP_QUANTITIES = ("ids", "vds", "vdss", "vgs", "vth")
+
+
+def opcheck_snippet(groups, devices, with_devices=False):
+    """ngspice lines printing, after an op, each supply current and the drain current of every DUT
+    device with drain or source on the DUT's vdd pin (PSP reports ids >= 0 in either polarity);
+    with_devices also prints each device's operating point for the region check."""
+    lines = []
+    for k, g in enumerate(groups):
+        lines.append(f"echo RESULT opk_sup_{k} $&i({g['supply'].lower()})")
+        for inst in g["insts"]:
+            for d in devices:
+                if (d["d"] == "vdd") != (d["s"] == "vdd"):
+                    lines.append(f"echo RESULT opk_dev_{k} $&{_dev_vec(inst, d, 'ids')}")
+    if with_devices:
+        inst = groups[0]["insts"][0]
+        for d in devices:
+            vals = " ".join(f"$&{_dev_vec(inst, d, q)}" for q in OP_QUANTITIES)
+            lines.append(f"echo RESULT opdev_{d['name']} {vals}")
+    return "\n".join(lines)
+
+
+def opcheck_eval(res, groups, ibias, run=None):
+    """Kirchhoff at vdd: I(supply) = sum of the bias sources + sum of the device currents on vdd.
+    run selects one Monte Carlo run (the keys then hold one value per run). Returns (record, error)."""
+    recs, errs = [], []
+    for k, g in enumerate(groups):
+        sup = res.get(f"opk_sup_{k}")
+        dev = res.get(f"opk_dev_{k}")
+        if not sup or not dev:
+            errs.append(f"opcheck {g['supply']}: supply or device currents missing from the log")
+            continue
+        if run is None:
+            i_sup, i_dev = -sup[0], sum(dev)
+        else:
+            per = len(dev) // len(sup)
+            i_sup, i_dev = -sup[run], sum(dev[run * per:(run + 1) * per])
+        i_sum = i_dev + ibias * len(g["bias"])
+        rel = abs(i_sup - i_sum) / max(abs(i_sup), 1e-15)
+        recs.append({"supply": g["supply"], "i_supply_ua": i_sup * 1e6, "i_branches_ua": i_sum * 1e6, "rel": rel})
+        if not (math.isfinite(rel) and rel <= KCL_TOL):
+            errs.append(f"Kirchhoff at {g['supply']}: I(supply) {i_sup * 1e6:.4g} uA but bias + devices on vdd "
+                        f"{i_sum * 1e6:.4g} uA ({rel * 100:.2f} % > {KCL_TOL * 100:.0f} %): a current path the "
+                        "devices do not explain")
+    return recs, ("; ".join(errs) if errs else None)
+
+
+# Where the hand analysis (docs/milestone1.md) puts each device at tt, nominal supply and Vcm:
+# "sat": vds >= vdss (PSP's saturation voltage); "triode_edge": vds below vdss and within a factor
+# 2 of the chosen VDS3 (the NL-CM's M3/M4, eq. 6); "triode": vds below vdss (the lower device of a
+# series-stacked mirror, whose vds is the source end of one long channel); "off": the tail's
+# gate-grounded dummy.
+EXPECTED_REGION = {
+    "class_ab": {"XM1": "sat", "XM2": "sat", "XM3": "triode_edge", "XM4": "triode_edge", "XM3C": "sat",
+                 "XM4C": "sat", "XM5": "sat", "XM6": "sat", "XM7": "sat", "XM8": "sat", "XMT": "sat",
+                 "XMTS": "triode", "XMB": "sat", "XMBS": "triode", "XMD": "off"},
+    "class_a": {"XM1": "sat", "XM2": "sat", "XM3": "sat", "XM4": "sat", "XM5": "sat", "XM6": "sat",
+                "XM7": "sat", "XM8": "sat", "XMT": "sat", "XMTS": "triode", "XMB": "sat", "XMBS": "triode",
+                "XMD": "off"},
+}
+
+
+def bind_devices(devices, schematic):
+    """Schematic device of each (possibly extracted) device, by its gate net and its source/drain
+    net pair (each schematic device of the OTA has its own signature)."""
+    sig = {}
+    for d in schematic:
+        sig.setdefault((d["g"].lower(), frozenset((d["d"].lower(), d["s"].lower()))), []).append(d["name"])
+    out = {}
+    for d in devices:
+        names = sig.get((d["g"].lower(), frozenset((d["d"].lower(), d["s"].lower()))), [])
+        out[d["name"]] = names[0] if len(names) == 1 else None
+    return out
+
+
+def region_check(res, devices, binding, topology, vds3_mv):
+    """(table, error): measured region of every device against EXPECTED_REGION."""
+    expect = EXPECTED_REGION.get(topology, {})
+    table, bad = {}, []
+    for d in devices:
+        v = res.get(f"opdev_{d['name']}")
+        sch = binding.get(d["name"])
+        want = expect.get(sch)
+        if v is None or not isinstance(v[0], list):
+            bad.append(f"{d['name']}: operating point missing")
+            continue
+        ids, vds, vdss, vgs, vth = v[0]
+        if want == "off":
+            got = "off" if abs(ids) < 1e-12 else "on"
+        elif vds >= vdss:
+            got = "sat"
+        elif want == "triode_edge" and vds3_mv and 0.5 * vds3_mv <= vds * 1e3 <= 2.0 * vds3_mv:
+            got = "triode_edge"
+        else:
+            got = "triode"
+        table[d["name"]] = {"schematic": sch, "expected": want, "region": got, "ids_ua": ids * 1e6,
+                            "vds_mv": vds * 1e3, "vdss_mv": vdss * 1e3, "vov_mv": (vgs - vth) * 1e3}
+        if want is None:
+            bad.append(f"{d['name']}: not bound to a schematic device with a hand-analysis region")
+        elif got != want:
+            bad.append(f"{d['name']} ({sch}): {got} (vds {vds * 1e3:.1f} mV, vdss {vdss * 1e3:.1f} mV), "
+                       f"hand analysis: {want}")
+    return table, ("region check: " + "; ".join(bad) if bad else None)
+
+
+def _bench_subs(netlist, cell, cond, bias, settings):
+    subs = {"NETLIST": str(Path(netlist).resolve()), "CELL": cell, "SECTION": f"mos_{cond.corner}",
+            "TEMP": cond.temp, "VDD": cond.vdd, "VCM": cond.vcm, "IBIAS": f"{bias['ibias']:.6g}",
+            "CL": f"{bias['cl']:.6g}"}
     subs.update(settings)
-    deck = render((BENCH_DIR / "mc.cir").read_text(), subs)
-    wd = Path(workroot) / f"{tag}_seed{seed}"
-    text, dt = run_ngspice(deck, wd, spiceinit)
+    return subs
+
+
+def job_bench(bench, cond, ctx):
+    """One bench at one condition. ctx: netlist, cell, bias, settings, workroot, spiceinit, timeout,
+    devices, (region check:) topology, vds3_mv, schematic_devices."""
+    template = (BENCH_DIR / f"{bench}.cir").read_text()
+    groups = opcheck_groups(template)
+    regions = bench == "op" and ctx.get("region_cond") == cond.name
+    subs = _bench_subs(ctx["netlist"], ctx["cell"], cond, ctx["bias"], ctx["settings"][bench])
+    subs["OPCHECK"] = opcheck_snippet(groups, ctx["devices"], with_devices=regions)
+    deck = render(template, subs)
+    wd = Path(ctx["workroot"]) / f"{bench}_{cond.name}"
+    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx["timeout"])
     res = parse_results(text)
+    out = {"_time_s": dt}
+    fails = ngspice_failures(text)
+    if fails:
+        out["_error"] = "ngspice run failed: " + " | ".join(f"{w}: {l}" for w, l in fails[:4])
+        return out
     if "done" not in res:
-        return {"_error": "ngspice did not finish", "_time_s": dt}
-    vos = [v[1] for v in res["mc_vos_v"]]
+        out["_error"] = "ngspice did not finish (no RESULT done)"
+        return out
+    out["_opcheck"], err = opcheck_eval(res, groups, ctx["bias"]["ibias"])
+    if err:
+        out["_error"] = err
+        return out
+    if regions:
+        out["_regions"], err = region_check(res, ctx["devices"], ctx["binding"], ctx["topology"], ctx["vds3_mv"])
+        if err:
+            out["_error"] = err
+            return out
+    try:
+        figs = analyse(bench, wd, res, ctx["settings"][bench], ctx["bias"])
+    except Exception as e:  # a figure that cannot be measured is reported as missing
+        out["_error"] = f"{type(e).__name__}: {e}"
+        return out
+    out.update(figs)
+    return out
+
+
+def job_mc(mcset, seed, ctx, cond=None, nruns=None, tag="mc"):
+    """One seed of a Monte Carlo set: per run offset, Iq, PM, GBW, DC gain; every run's Kirchhoff identity."""
+    cond = cond or benchplan.Condition("tt", mcset.temp)
+    nruns = nruns or mcset.runs_per_seed
+    template = (BENCH_DIR / "mc.cir").read_text()
+    groups = opcheck_groups(template)
+    subs = _bench_subs(ctx["netlist"], ctx["cell"], cond, ctx["bias"], ctx["settings"]["mc"])
+    subs.update({"SECTION": mcset.section, "TEMP": mcset.temp, "SEED": seed, "NRUNS": nruns,
+                 "OPCHECK": opcheck_snippet(groups, ctx["devices"])})
+    deck = render(template, subs)
+    wd = Path(ctx["workroot"]) / f"{tag}_{mcset.name}_seed{seed}"
+    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx["timeout"])
+    res = parse_results(text)
+    fails = ngspice_failures(text)
+    if fails:
+        return {"_error": "ngspice run failed: " + " | ".join(f"{w}: {l}" for w, l in fails[:4]), "_time_s": dt}
+    if "done" not in res:
+        return {"_error": "ngspice did not finish (no RESULT done)", "_time_s": dt}
+    vos = [v[1] for v in res.get("mc_vos_v", [])]
+    iq = [v[1] for v in res.get("mc_iq_a", [])]
     rv = split_runs(read_wrdata(wd / "mc_v.dat"))
     ri = split_runs(read_wrdata(wd / "mc_i.dat"))
-    runs = []
+    if not (len(vos) == len(iq) == len(rv) == len(ri) == nruns):
+        return {"_error": f"Monte Carlo seed {seed}: {len(vos)} offsets, {len(iq)} Iq, {len(rv)}/{len(ri)} AC runs "
+                          f"of {nruns} planned", "_time_s": dt}
+    runs, errs = [], []
     for k, (a, b) in enumerate(zip(rv, ri)):
         m = loop_metrics(a[:, 0], tian_loop_gain(complex_cols(a, 0), complex_cols(a, 1), complex_cols(b, 0)))
-        runs.append({"seed": seed, "run": k, "offset_mv": vos[k] * 1e3, "pm": m["pm_deg"],
+        _, err = opcheck_eval(res, groups, ctx["bias"]["ibias"], run=k)
+        if err:
+            errs.append(f"run {k}: {err}")
+        runs.append({"seed": seed, "run": k, "offset_mv": vos[k] * 1e3, "iq": iq[k] * 1e6, "pm": m["pm_deg"],
                      "gbw": m["ugf_hz"] / 1e3, "dc_gain": m["dc_gain_db"]})
-    return {"runs": runs, "_time_s": dt}
+    out = {"runs": runs, "_time_s": dt}
+    if errs:
+        out["_error"] = "; ".join(errs[:3])
+    return out
+
+
+def ci95_sigma(sigma, n):
+    """95 % confidence interval of a standard deviation estimated from n samples (chi-square with
+    n - 1 degrees of freedom): (sigma sqrt((n-1)/chi2_0.975), sigma sqrt((n-1)/chi2_0.025))."""
+    if n < 2:
+        return (float("nan"), float("nan"))
+    k = n - 1
+    return (sigma * math.sqrt(k / chi2_ppf(0.975, k)), sigma * math.sqrt(k / chi2_ppf(0.025, k)))
+
+
+def _gammainc_lower(a, x):
+    """Regularised lower incomplete gamma P(a, x) (series / continued fraction, Numerical Recipes)."""
+    if x <= 0:
+        return 0.0
+    if x < a + 1:
+        s, term, ap = 1.0 / a, 1.0 / a, a
+        for _ in range(10000):
+            ap += 1
+            term *= x / ap
+            s += term
+            if abs(term) < abs(s) * 1e-15:
+                break
+        return s * math.exp(-x + a * math.log(x) - math.lgamma(a))
+    b, c, d = x + 1 - a, 1e300, 1.0 / (x + 1 - a)
+    h = d
+    for i in range(1, 10000):
+        an = -i * (i - a)
+        b += 2
+        d = an * d + b
+        d = 1e-300 if abs(d) < 1e-300 else d
+        c = b + an / c
+        c = 1e-300 if abs(c) < 1e-300 else c
+        d = 1.0 / d
+        h *= d * c
+        if abs(d * c - 1) < 1e-15:
+            break
+    return 1.0 - h * math.exp(-x + a * math.log(x) - math.lgamma(a))
+
+
+def chi2_ppf(p, k):
+    """Quantile of the chi-square distribution with k degrees of freedom (bisection on the CDF)."""
+    lo, hi = 0.0, max(10.0, 10.0 * k)
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if _gammainc_lower(k / 2.0, mid / 2.0) < p:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def mc_summary(mcset, runs):
+    """Statistics of one Monte Carlo set (units of spec/spec.toml)."""
+    off = mc_stats([r["offset_mv"] for r in runs])
+    lo, hi = ci95_sigma(off["sigma"], off["n"])
+    pms = [r["pm"] for r in runs]
+    return {
+        "section": mcset.section, "temp": mcset.temp, "judged": mcset.judged, "n": len(runs),
+        "n_planned": mcset.n, "seeds": list(mcset.seeds),
+        "offset_mean_mv": off["mean"], "offset_sigma_mv": off["sigma"],
+        "offset_3sigma": abs(off["mean"]) + 3 * off["sigma"],
+        "offset_3sigma_ci95": [abs(off["mean"]) + 3 * lo, abs(off["mean"]) + 3 * hi],
+        "pm_worst": None if any(p is None for p in pms) else min(pms),
+        "pm_mean": mc_stats(pms)["mean"], "pm_sigma": mc_stats(pms)["sigma"],
+        "iq_max": max(r["iq"] for r in runs), "iq_mc": mc_stats([r["iq"] for r in runs]),
+        "gbw_mc": mc_stats([r["gbw"] for r in runs]),
+        "dc_gain_mc": mc_stats([r["dc_gain"] for r in runs]),
+        "offset_distinct": len({round(r["offset_mv"], 9) for r in runs}),
+        "runs": runs,
+    }
 
 
 def write_atomic(path, text):
@@ -522,94 +811,107 @@ def run_all(args):
         return _run_all(args)
 
 
+def _sizing_vds3(path):
+    if not path or not Path(path).exists():
+        return None
+    return read_toml(path).get("predicted", {}).get("vds3_mv")
+
+
 def _run_all(args):
     variant = read_toml(args.variant)
     bias = bias_of(variant)
     settings = bench_settings(args.mode, bias)
+    the_plan = benchplan.plan(args.mode, args.role, bias["vdd"])
     workroot = Path(args.workdir or (Path(args.out).parent / f"runs_{args.label}_{args.mode}"))
     spiceinit = Path(args.spiceinit)
     if not spiceinit.exists():
         sys.exit(f"no ngspice init {spiceinit} (make build/spiceinit)")
+    # A results file is only ever the complete record of this run: the old one goes first.
+    Path(args.out).unlink(missing_ok=True)
     # Snapshot the netlist: every bench of this run simulates the same file even if the checkout's
     # netlist is regenerated meanwhile (several makes share build/).
     workroot.mkdir(parents=True, exist_ok=True)
     net_text = Path(args.netlist).read_bytes()
     snap = workroot / "dut.spice"
     snap.write_bytes(net_text)
-    netlist_src, args.netlist = args.netlist, str(snap)
-    conds = conditions(args.mode)
+    netlist_src = args.netlist
+    devices = dut_devices(net_text.decode(), args.cell)
+    if not devices:
+        sys.exit(f"{netlist_src}: no sg13_lv transistor in subckt {args.cell}")
+    schematic = dut_devices(Path(args.schematic).read_text(), args.cell) if args.schematic else devices
     if args.timeout is None:
         args.timeout = 300.0 if args.mode == "short" else 900.0
-    seeds = MC_SEEDS_SHORT if args.mode == "short" else MC_SEEDS_FULL
+    # Regions are held where the hand analysis puts them: tt, 27 C, nominal supply and Vcm.
+    region_cond = "tt_27" if any(c.name == "tt_27" for c in the_plan.conditions) else None
+    ctx = {"netlist": str(snap), "cell": args.cell, "bias": bias, "settings": settings, "workroot": workroot,
+           "spiceinit": spiceinit, "timeout": args.timeout, "devices": devices,
+           "binding": bind_devices(devices, schematic), "topology": variant["topology"],
+           "vds3_mv": _sizing_vds3(args.sizing), "region_cond": region_cond}
     t_start = time.time()
     futs, done = {}, {}
 
-    def submit(ex, bench, c, t):
-        futs[ex.submit(job_bench, bench, c, t, args.netlist, args.cell, bias, settings[bench],
-                       workroot, spiceinit, args.timeout)] = (bench, cond_name(c, t))
+    def submit(ex, bench, cond):
+        futs[ex.submit(job_bench, bench, cond, ctx)] = (bench, cond.name)
 
+    order = ["ac_loop", "step", "iout", "psrr", "noise", "op"]
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as ex:
-        for s in seeds:
-            futs[ex.submit(job_mc, s, MC_RUNS_PER_SEED, args.netlist, args.cell, bias, settings["mc"],
-                           workroot, spiceinit)] = ("mc", s)
-        for bench in ["ac_loop", "step"] + [b for b in BENCHES if b not in ("ac_loop", "step", "thd")]:
-            for c, t in conds:
-                submit(ex, bench, c, t)
-        by_name = {cond_name(c, t): (c, t) for c, t in conds}
+        for m in the_plan.mc:
+            for s in m.seeds:
+                futs[ex.submit(job_mc, m, s, ctx)] = ("mc", m.name, s)
+        for bench in order:
+            for c in the_plan.conditions:
+                if bench in c.benches:
+                    submit(ex, bench, c)
         while futs:
             f = next(cf.as_completed(futs))
             key = futs.pop(f)
             done[key] = f.result()
-            if key[0] == "ac_loop":
+            if key[0] == "ac_loop" and "thd" in the_plan.cond(key[1]).benches:
                 # THD of a follower whose loop is unstable is undefined (and the oscillating
                 # transient is slow): run it only on a loop with a positive phase margin.
                 pm = done[key].get("pm")
                 if pm is not None and pm > 0:
-                    submit(ex, "thd", *by_name[key[1]])
+                    submit(ex, "thd", the_plan.cond(key[1]))
                 else:
                     done[("thd", key[1])] = {"_time_s": 0.0, "_error": f"not run: unity-gain loop unstable (PM {pm})"}
     results = {"meta": {"variant": variant["name"], "topology": variant["topology"], "label": args.label,
-                        "mode": args.mode, "netlist": str(netlist_src), "cell": args.cell,
+                        "mode": args.mode, "role": args.role, "netlist": str(netlist_src), "cell": args.cell,
                         "netlist_sha256": hashlib.sha256(net_text).hexdigest(),
-                        "bias": bias, "mc_section": MC_SECTION, "mc_seeds": seeds,
-                        "mc_runs_per_seed": MC_RUNS_PER_SEED,
-                        "conditions": [cond_name(c, t) for c, t in conds]},
-               "conditions": {}, "errors": {}, "times_s": {}}
-    for c, t in conds:
-        cn = cond_name(c, t)
-        row = {"corner": c, "temp": t}
-        for bench in BENCHES:
-            r = done[(bench, cn)]
-            results["times_s"][f"{bench}_{cn}"] = round(r.pop("_time_s"), 3)
+                        "bias": bias, "plan": the_plan.to_json(),
+                        "conditions": [c.name for c in the_plan.conditions]},
+               "conditions": {}, "errors": {}, "times_s": {}, "opcheck": {}, "regions": {}}
+    for c in the_plan.conditions:
+        row = {"corner": c.corner, "temp": c.temp, "vdd": c.vdd, "vcm": c.vcm, "kind": c.kind}
+        for bench in c.benches:
+            r = dict(done[(bench, c.name)])
+            key = f"{bench}_{c.name}"
+            results["times_s"][key] = round(r.pop("_time_s"), 3)
+            if "_opcheck" in r:
+                results["opcheck"][key] = r.pop("_opcheck")
+            if "_regions" in r:
+                results["regions"][c.name] = r.pop("_regions")
             if "_error" in r:
-                results["errors"][f"{bench}_{cn}"] = r.pop("_error")
+                results["errors"][key] = r.pop("_error")
             row.update(r)
-        results["conditions"][cn] = row
-    runs = []
-    for s in seeds:
-        r = done[("mc", s)]
-        results["times_s"][f"mc_seed{s}"] = round(r["_time_s"], 3)
-        if "_error" in r:
-            results["errors"][f"mc_seed{s}"] = r["_error"]
-        runs += r.get("runs", [])
-    if runs:
-        off = mc_stats([r["offset_mv"] for r in runs])
-        pm = mc_stats([r["pm"] for r in runs])
-        results["mc"] = {
-            "n": len(runs), "section": MC_SECTION, "temp": MC_TEMP,
-            "offset_mean_mv": off["mean"], "offset_sigma_mv": off["sigma"],
-            "offset_3sigma": abs(off["mean"]) + 3 * off["sigma"],
-            "pm_worst": min((r["pm"] for r in runs), key=lambda x: -1e9 if x is None else x),
-            "pm_mean": pm["mean"], "pm_sigma": pm["sigma"],
-            "gbw_mc": mc_stats([r["gbw"] for r in runs]),
-            "dc_gain_mc": mc_stats([r["dc_gain"] for r in runs]),
-            "offset_distinct": len({round(r["offset_mv"], 9) for r in runs}),
-            "runs": runs,
-        }
+        results["conditions"][c.name] = row
+    results["mc"] = {}
+    nmc = 0
+    for m in the_plan.mc:
+        runs = []
+        for s in m.seeds:
+            r = done[("mc", m.name, s)]
+            results["times_s"][f"mc_{m.name}_seed{s}"] = round(r["_time_s"], 3)
+            if "_error" in r:
+                results["errors"][f"mc_{m.name}_seed{s}"] = r["_error"]
+            runs += r.get("runs", [])
+        nmc += len(runs)
+        if runs:
+            results["mc"][m.name] = mc_summary(m, runs)
     results["meta"]["wall_s"] = round(time.time() - t_start, 2)
     write_atomic(args.out, json.dumps(results, indent=1))
-    print(f"{args.out}: {len(conds)} conditions x {len(BENCHES)} benches + {len(runs)} MC runs "
-          f"in {results['meta']['wall_s']} s ({args.jobs} jobs); {len(results['errors'])} errors")
+    print(f"{args.out}: {len(the_plan.conditions)} conditions, {sum(len(c.benches) for c in the_plan.conditions)} "
+          f"bench runs + {nmc} MC runs in {results['meta']['wall_s']} s ({args.jobs} jobs); "
+          f"{len(results['errors'])} errors")
     for k, v in results["errors"].items():
         print(f"  error {k}: {v}")
     return 0
@@ -620,12 +922,20 @@ def mc_repeat(args):
     differ from run to run (mismatch is really drawn)."""
     variant = read_toml(args.variant)
     bias = bias_of(variant)
-    settings = bench_settings("short", bias)["mc"]
     root = Path(args.workdir)
-    a = job_mc(MC_SEEDS_SHORT[0], args.nruns, args.netlist, args.cell, bias, settings, root, args.spiceinit, "rep1")
-    b = job_mc(MC_SEEDS_SHORT[0], args.nruns, args.netlist, args.cell, bias, settings, root, args.spiceinit, "rep2")
-    fa = [(root / f"rep1_seed{MC_SEEDS_SHORT[0]}" / n).read_bytes() for n in ("mc_v.dat", "mc_i.dat")]
-    fb = [(root / f"rep2_seed{MC_SEEDS_SHORT[0]}" / n).read_bytes() for n in ("mc_v.dat", "mc_i.dat")]
+    net = Path(args.netlist).read_text()
+    ctx = {"netlist": args.netlist, "cell": args.cell, "bias": bias, "settings": bench_settings("short", bias),
+           "workroot": root, "spiceinit": args.spiceinit, "timeout": 600, "devices": dut_devices(net, args.cell)}
+    mset = benchplan.plan("short").mc[0]
+    seed = mset.seeds[0]
+    a = job_mc(mset, seed, ctx, nruns=args.nruns, tag="rep1")
+    b = job_mc(mset, seed, ctx, nruns=args.nruns, tag="rep2")
+    for r in (a, b):
+        if "_error" in r:
+            print(f"FAIL: {r['_error']}")
+            return 1
+    fa = [(root / f"rep1_{mset.name}_seed{seed}" / n).read_bytes() for n in ("mc_v.dat", "mc_i.dat")]
+    fb = [(root / f"rep2_{mset.name}_seed{seed}" / n).read_bytes() for n in ("mc_v.dat", "mc_i.dat")]
     offs = [r["offset_mv"] for r in a["runs"]]
     ok = True
     if fa != fb or offs != [r["offset_mv"] for r in b["runs"]]:
@@ -647,6 +957,10 @@ def main(argv=None):
     r.add_argument("--out", required=True)
     r.add_argument("--mode", choices=["full", "short"], default="full")
     r.add_argument("--label", default="schematic")
+    r.add_argument("--role", choices=["ota", "class_a"], default="ota",
+                   help="which bench plan (tools/benchplan.py): the OTA, or its class-A reference (op + step)")
+    r.add_argument("--sizing", help="sizing.toml of the variant (the hand analysis' VDS3 for the region check)")
+    r.add_argument("--schematic", help="schematic netlist: extracted devices are bound to its devices by nets")
     r.add_argument("--workdir")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
     r.add_argument("--jobs", type=int, default=os.cpu_count())

@@ -1,21 +1,29 @@
 #!/usr/bin/env python3
-"""Hold the measured figures of one variant against the specification table (spec/spec.toml).
+"""The sign-off gate: hold one variant's measured figures against the specification table
+(spec/spec.toml) over the bench plan (tools/benchplan.py), and demand that the plan was run whole.
 
-  spec_check.py --variant default
-      reads build/default/results.json (benches, tools/run_benches.py),
-            build/default/class_a/results.json (class-A reference: slew-rate ratio row),
-            build/default/layout.json if present (key area_um2 -> row "area"),
-      prints one line per row and condition, writes build/default/report.json,
-      exits 1 if any row FAILs (2 on unusable input).
-  Options: --results/--class-a/--layout/--report override the paths; --suffix _short reads
-  results_short.json and writes report_short.json; --post-layout PATH adds a second results set
-  (e.g. benches run on the extracted netlist) as a "post-layout" column, held against the same
-  limits (its slew-rate ratio uses the same class-A reference).
+  spec_check.py --variant default [--suffix _short] [--post-layout build/default/results_post.json]
+      reads build/default/results<suffix>.json (tools/run_benches.py), the class-A reference's
+      build/default/class_a/results<suffix>.json (slew-rate ratio row) and build/default/layout.json
+      (area row and the layout verification), prints one line per row and condition, writes
+      build/default/report<suffix>.json, exits 1 on any FAIL (2 on unusable arguments).
 
-Limits: kind "min" passes when measured >= limit, "max" when measured <= limit, "report" rows
-have no limit. temp_scale = "inv_T" scales the limit to limit * 300.15 K / T. A figure that is
-missing or could not be measured FAILs, except the area row while no layout.json exists yet
-("not measured", labelled, not counted as a failure).
+The plan is recomputed here from the mode (full, or short with --suffix _short), never read from
+the results, so the gate FAILs, naming the cause, when
+  * a planned condition, a planned bench or a planned Monte Carlo set is missing, or a Monte Carlo
+    set holds fewer runs than planned;
+  * a bench reported an error (ngspice failure signature, Kirchhoff identity, region check, ...):
+    every row that bench measures fails at that condition;
+  * a figure of any row, limit or report, is missing or not finite;
+  * the results are of the other form (short vs full), or of another cell;
+  * the class-A reference misses a condition of its plan, or layout.json is missing (every mode),
+    or the layout is not clean (DRC, both LVS, own rules).
+The report is deleted before anything is read and written last, so a crash leaves no report.
+With --expect-fail ROW (planted faults) the exit is 0 only if ROW fails on a measured, finite number.
+
+Limits: kind "min" passes when measured >= limit, "max" when measured <= limit; "report" rows have
+no limit but must be measured. temp_scale "inv_T" scales the limit as 300.15 K / T, load_scale
+"inv_CL" as load_ref_pf / CL (docs/milestone1.md).
 """
 import argparse
 import json
@@ -24,7 +32,23 @@ import sys
 import tomllib
 from pathlib import Path
 
+import benchplan
+
 T_REF_K = 300.15
+ROOT = Path(__file__).resolve().parent.parent
+# Bench that measures each per-condition figure (a derived row names the bench of its inputs).
+ROW_BENCH = {
+    "iq": "op", "offset_mv": "op",
+    "gbw": "ac_loop", "dc_gain": "ac_loop", "pm": "ac_loop",
+    "sr_ratio": "step", "sr_pos": "step", "sr_neg": "step", "settle_pos": "step", "settle_neg": "step",
+    "boost_src": "iout", "boost_snk": "iout", "ce_src": "iout", "ce_snk": "iout",
+    "iout_src_max_ua": "iout", "iout_snk_max_ua": "iout",
+    "psrr_p": "psrr", "psrr_n": "psrr", "cmrr": "psrr",
+    "noise_1k": "noise", "noise_int": "noise", "thd": "thd",
+}
+# Monte Carlo rows: statistic of each set (tools/run_benches.py mc_summary).
+MC_KEYS = {"pm_mc": "pm_worst", "offset_3sigma": "offset_3sigma", "iq_mc": "iq_max"}
+LAYOUT_CLEAN = ("drc_errors", "lvs_klayout_match", "lvs_netgen_match", "guard_ring_pass")
 
 
 def load_spec(path):
@@ -39,13 +63,15 @@ def load_spec(path):
             raise ValueError(f"spec row {r['id']}: unknown kind {r['kind']!r}")
         if r["kind"] != "report" and "limit" not in r:
             raise ValueError(f"spec row {r['id']}: kind {r['kind']} needs a limit")
+        if r["where"] == "corners" and r["id"] not in ROW_BENCH:
+            raise ValueError(f"spec row {r['id']}: no bench measures it (ROW_BENCH)")
+        if r["where"] == "mc" and r["id"] not in MC_KEYS:
+            raise ValueError(f"spec row {r['id']}: no Monte Carlo statistic (MC_KEYS)")
     return rows
 
 
 def scaled_limit(row, temp_c, cl_pf=None):
-    """The row's limit at temperature temp_c (deg C), scaled as temp_scale says, and for a load class
-    other than the row's reference load as load_scale says ("inv_CL": GBW = Gm/CL, so the limit goes as
-    load_ref_pf / CL; docs/milestone1.md)."""
+    """The row's limit at temperature temp_c (deg C) and load cl_pf, scaled as the row says."""
     lim = row.get("limit")
     if lim is None:
         return None
@@ -62,105 +88,175 @@ def scaled_limit(row, temp_c, cl_pf=None):
     raise ValueError(f"row {row['id']}: unknown temp_scale {ts!r}")
 
 
+def finite(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
 def judge(kind, measured, limit):
-    """(status, margin): margin > 0 means inside the limit."""
-    if kind == "report":
-        return ("REPORT", None) if measured is not None else ("NOT MEASURED", None)
-    if measured is None or (isinstance(measured, float) and math.isnan(measured)):
+    """(status, margin): margin > 0 means inside the limit. Missing or non-finite is a FAIL, for
+    report rows too (a row that could not be measured is not a figure)."""
+    if not finite(measured):
         return "FAIL", None
+    if kind == "report":
+        return "REPORT", None
     margin = measured - limit if kind == "min" else limit - measured
     return ("PASS" if margin >= 0 else "FAIL"), margin
 
 
 def worse_edge(c):
     vals = [c.get("sr_pos"), c.get("sr_neg")]
-    if any(v is None for v in vals):
+    if not all(finite(v) for v in vals):
         return None
     return min(vals)
 
 
-def measured_corner(row_id, cond, class_a_conds):
-    """Measured figure of a per-condition row (sr_ratio is derived from the class-A set)."""
-    if row_id == "sr_ratio":
-        if class_a_conds is None:
-            return None, "no class-A results"
-        ca = class_a_conds.get(cond["_name"])
-        if ca is None:
-            return None, "class-A condition missing"
-        ab, a = worse_edge(cond), worse_edge(ca)
-        if ab is None or not a:
-            return None, "slew rate not measured"
-        return ab / a, f"AB {ab:.4g} / A {a:.4g} V/us"
-    v = cond.get(row_id)
-    note = ""
-    if row_id == "pm" and cond.get("loop_flags"):
-        note = ",".join(cond["loop_flags"])
-    return v, note
+class Gate:
+    """Evaluates one results set (schematic or post-layout) against the rows and the plan."""
 
+    def __init__(self, rows, mode, vdd=benchplan.VDD_NOM):
+        self.rows = rows
+        self.mode = mode
+        self.plan = benchplan.plan(mode, "ota", vdd)
+        self.plan_a = benchplan.plan(mode, "class_a", vdd)
 
-MC_KEYS = {"pm_mc": "pm_worst", "offset_3sigma": "offset_3sigma"}
+    def completeness(self, results, label):
+        """Causes (strings) that make this results set incomplete, whatever its values."""
+        causes = []
+        if results is None:
+            return [f"{label}: no results file"]
+        meta = results.get("meta", {})
+        if meta.get("mode") != self.mode:
+            causes.append(f"{label}: results of the {meta.get('mode')!r} form, the check is of the {self.mode!r} form")
+        conds = results.get("conditions", {})
+        for c in self.plan.conditions:
+            if c.name not in conds:
+                causes.append(f"{label}: planned condition {c.name} missing")
+        for m in self.plan.mc:
+            s = results.get("mc", {}).get(m.name)
+            if s is None:
+                causes.append(f"{label}: planned Monte Carlo set {m.name} missing")
+            elif s.get("n") != m.n or len(s.get("runs", [])) != m.n:
+                causes.append(f"{label}: Monte Carlo set {m.name} has {s.get('n')} runs, {m.n} planned")
+        for k, v in results.get("errors", {}).items():
+            causes.append(f"{label}: bench {k} failed: {v}")
+        return causes
 
+    def completeness_class_a(self, class_a):
+        if class_a is None:
+            return ["class-A reference: no results file"]
+        causes = []
+        if class_a.get("meta", {}).get("mode") != self.mode:
+            causes.append(f"class-A reference: results of the {class_a.get('meta', {}).get('mode')!r} form")
+        for c in self.plan_a.conditions:
+            if c.name not in class_a.get("conditions", {}):
+                causes.append(f"class-A reference: planned condition {c.name} missing")
+        for k, v in class_a.get("errors", {}).items():
+            causes.append(f"class-A reference: bench {k} failed: {v}")
+        return causes
 
-def evaluate(rows, results, class_a, layout):
-    """List of entries {row, condition, measured, limit, status, margin, ...} for one results set."""
-    out = []
-    conds = results.get("conditions", {}) if results else {}
-    cl_pf = (results or {}).get("meta", {}).get("bias", {}).get("cl")
-    cl_pf = cl_pf * 1e12 if cl_pf else None
-    ca_conds = class_a.get("conditions") if class_a else None
-    for row in rows:
-        base = {"row": row["id"], "unit": row.get("unit", ""), "kind": row["kind"],
-                "brief": row.get("brief"), "paper": row.get("paper")}
-        where = row["where"]
-        if where == "corners":
-            if not conds:
-                e = dict(base, condition="-", measured=None, limit=row.get("limit"), note="no results")
-                e["status"], e["margin"] = judge(row["kind"], None, row.get("limit"))
-                out.append(e)
-            for name, c in conds.items():
-                c = dict(c, _name=name)
-                m, note = measured_corner(row["id"], c, ca_conds)
-                lim = scaled_limit(row, c.get("temp"), cl_pf)
-                e = dict(base, condition=name, measured=m, limit=lim, note=note)
+    def evaluate(self, results, class_a, layout):
+        """Entries {row, condition, measured, limit, status, margin, note} over the whole plan."""
+        out = []
+        results = results or {}
+        conds = results.get("conditions", {})
+        errors = results.get("errors", {})
+        cl = results.get("meta", {}).get("bias", {}).get("cl")
+        cl_pf = cl * 1e12 if finite(cl) else None
+        ca_conds = (class_a or {}).get("conditions", {})
+        ca_errors = (class_a or {}).get("errors", {})
+        for row in self.rows:
+            base = {"row": row["id"], "unit": row.get("unit", ""), "kind": row["kind"],
+                    "brief": row.get("brief"), "paper": row.get("paper")}
+            where = row["where"]
+            if where == "corners":
+                bench = ROW_BENCH[row["id"]]
+                for c in self.plan.conditions:
+                    if bench not in c.benches:
+                        continue
+                    lim = scaled_limit(row, c.temp, cl_pf)
+                    m, note = self._measure(row["id"], c.name, bench, conds, errors, ca_conds, ca_errors)
+                    e = dict(base, condition=c.name, measured=m, limit=lim, note=note)
+                    e["status"], e["margin"] = judge(row["kind"], m, lim)
+                    out.append(e)
+            elif where == "mc":
+                key = MC_KEYS[row["id"]]
+                lim = scaled_limit(row, None)
+                for ms in self.plan.mc:
+                    s = results.get("mc", {}).get(ms.name)
+                    m, note = None, ""
+                    if s is None:
+                        note = "Monte Carlo set missing"
+                    elif s.get("n") != ms.n:
+                        note = f"{s.get('n')} runs of {ms.n} planned"
+                    else:
+                        m = s.get(key)
+                        note = self._mc_note(row["id"], s)
+                        if any(k.startswith(f"mc_{ms.name}_") for k in errors):
+                            m, note = None, "a run of this set failed: " + "; ".join(
+                                v for k, v in errors.items() if k.startswith(f"mc_{ms.name}_"))[:200]
+                    cond = f"mc {ms.name} n={ms.n}"
+                    kind = row["kind"] if ms.judged else "report"
+                    e = dict(base, kind=kind, condition=cond, measured=m, limit=lim if ms.judged else None, note=note)
+                    e["status"], e["margin"] = judge(kind, m, lim)
+                    out.append(e)
+            elif where == "layout":
+                lim = scaled_limit(row, None)
+                m = (layout or {}).get("area_um2")
+                e = dict(base, condition="layout", measured=m, limit=lim,
+                         note="" if layout is not None else "layout.json missing")
                 e["status"], e["margin"] = judge(row["kind"], m, lim)
                 out.append(e)
-        elif where == "mc":
-            mc = (results or {}).get("mc")
-            key = MC_KEYS.get(row["id"], row["id"])
-            m = mc.get(key) if mc else None
-            cond = f"mc {mc['section']} {mc['temp']}C n={mc['n']}" if mc else "mc"
-            lim = scaled_limit(row, None)
-            note = ""
-            if mc and row["id"] == "offset_3sigma":
-                note = f"mean {mc['offset_mean_mv']:.3f} mV, sigma {mc['offset_sigma_mv']:.3f} mV"
-            if mc and row["id"] == "pm_mc":
-                note = f"mean {mc['pm_mean']:.2f}, sigma {mc['pm_sigma']:.3f} deg"
-            e = dict(base, condition=cond, measured=m, limit=lim, note=note)
-            e["status"], e["margin"] = judge(row["kind"], m, lim)
-            out.append(e)
-        elif where == "layout":
-            lim = scaled_limit(row, None)
-            if layout is None:
-                e = dict(base, condition="layout", measured=None, limit=lim,
-                         status="NOT MEASURED", margin=None,
-                         note="no layout.json yet: not counted as a failure while absent")
             else:
-                m = layout.get("area_um2")
-                e = dict(base, condition="layout", measured=m, limit=lim, note="")
-                e["status"], e["margin"] = judge(row["kind"], m, lim)
-            out.append(e)
-        else:
-            raise ValueError(f"row {row['id']}: unknown where {where!r}")
-    return out
+                raise ValueError(f"row {row['id']}: unknown where {where!r}")
+        return out
+
+    @staticmethod
+    def _measure(row_id, cname, bench, conds, errors, ca_conds, ca_errors):
+        if cname not in conds:
+            return None, "condition missing"
+        if f"{bench}_{cname}" in errors:
+            return None, f"bench {bench} failed: {errors[f'{bench}_{cname}']}"[:200]
+        c = conds[cname]
+        if row_id == "sr_ratio":
+            if cname not in ca_conds:
+                return None, "class-A condition missing"
+            if f"step_{cname}" in ca_errors:
+                return None, f"class-A step failed: {ca_errors[f'step_{cname}']}"[:200]
+            ab, a = worse_edge(c), worse_edge(ca_conds[cname])
+            if ab is None or not a:
+                return None, "slew rate not measured"
+            return ab / a, f"AB {ab:.4g} / A {a:.4g} V/us"
+        v = c.get(row_id)
+        if v is None:
+            return None, "figure missing"
+        if not finite(v):
+            return v, "figure not finite"
+        note = ",".join(c.get("loop_flags") or []) if row_id == "pm" else ""
+        return v, note
+
+    @staticmethod
+    def _mc_note(row_id, s):
+        if row_id == "offset_3sigma":
+            lo, hi = s.get("offset_3sigma_ci95", [None, None])
+            return (f"mean {s['offset_mean_mv']:.3f} mV, sigma {s['offset_sigma_mv']:.3f} mV; "
+                    f"95 % CI of |mean|+3 sigma {lo:.3g}..{hi:.3g} mV") if finite(lo) and finite(hi) else ""
+        if row_id == "pm_mc":
+            return f"mean {s['pm_mean']:.2f}, sigma {s['pm_sigma']:.3f} deg"
+        if row_id == "iq_mc":
+            q = s.get("iq_mc", {})
+            return f"mean {q.get('mean', float('nan')):.4g}, sigma {q.get('sigma', float('nan')):.3g} uA"
+        return ""
 
 
-EXTRA = [("offset_mv", "mV", "nominal input offset (follower)"), ("p2_khz", "kHz", "second pole (loop phase -135)"),
-         ("dc_gain_ol", "dB", "open-loop gain (huge-L)"), ("gbw_ol", "kHz", "open-loop unity-gain freq (huge-L)"),
-         ("pm_ol", "deg", "open-loop PM (huge-L)"), ("psrr_p_1k", "dB", "PSRR+ at 1 kHz"),
-         ("psrr_n_1k", "dB", "PSRR- at 1 kHz"), ("cmrr_1k", "dB", "CMRR at 1 kHz"),
-         ("iout_src_max_ua", "uA", "peak sourcing current"), ("iout_snk_max_ua", "uA", "peak sinking current"),
-         ("ce", "", "current efficiency at the peak"), ("overshoot_pos", "%", "overshoot rising"),
-         ("overshoot_neg", "%", "overshoot falling"), ("step_error_mv", "mV", "follower static error")]
+def layout_causes(layout):
+    if layout is None:
+        return ["layout.json missing: the layout was not verified"]
+    bad = []
+    for k in LAYOUT_CLEAN:
+        v = layout.get(k)
+        if (k == "drc_errors" and v != 0) or (k != "drc_errors" and v is not True):
+            bad.append(f"layout: {k} = {v}")
+    return bad
 
 
 def fmt(v, nd=4):
@@ -172,7 +268,7 @@ def fmt(v, nd=4):
 
 
 def print_table(entries, post=None):
-    hdr = f"{'row':<14} {'condition':<26} {'measured':>10}"
+    hdr = f"{'row':<14} {'condition':<22} {'measured':>10}"
     if post is not None:
         hdr += f" {'post-layout':>11}"
     hdr += f" {'limit':>9} {'brief':>7} {'margin':>10} {'unit':<8} {'status':<13} note / paper"
@@ -180,7 +276,7 @@ def print_table(entries, post=None):
     print("-" * len(hdr))
     pidx = {(e["row"], e["condition"]): e for e in (post or [])}
     for e in entries:
-        line = f"{e['row']:<14} {e['condition']:<26} {fmt(e['measured']):>10}"
+        line = f"{e['row']:<14} {e['condition']:<22} {fmt(e['measured']):>10}"
         st = e["status"]
         if post is not None:
             p = pidx.get((e["row"], e["condition"]))
@@ -195,108 +291,130 @@ def print_table(entries, post=None):
         print(line)
 
 
+def _load(path, what, causes):
+    """JSON file or None; a file that exists but cannot be read is a cause, not a crash."""
+    p = Path(path)
+    if not p.exists():
+        return None
+    try:
+        return json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        causes.append(f"{what}: {p} unreadable ({e})")
+        return None
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant", required=True)
     ap.add_argument("--spec", default="spec/spec.toml")
     ap.add_argument("--build", default="build")
-    ap.add_argument("--suffix", default="", help="results<suffix>.json / report<suffix>.json (e.g. _short)")
+    ap.add_argument("--suffix", default="", help="results<suffix>.json / report<suffix>.json: '' (full) or _short")
+    ap.add_argument("--variant-file", help="variant TOML (default: variants/<v>.toml or tests/cases/variants/<v>.toml);"
+                    " its supply sets the plan's supply and common-mode points")
     ap.add_argument("--results")
     ap.add_argument("--class-a")
     ap.add_argument("--layout")
-    ap.add_argument("--post-layout", help="second results set (e.g. extracted netlist), shown as a column")
+    ap.add_argument("--post-layout", help="second results set (the extracted netlist), held to the same plan")
     ap.add_argument("--report")
     ap.add_argument("--expect-fail", metavar="ROW",
-                    help="planted-fault mode: exit 0 only if the check FAILS on this row (report still written)")
+                    help="planted-fault mode: exit 0 only if the check FAILS on this row on a measured number")
     a = ap.parse_args(argv)
     if a.expect_fail is not None and not a.expect_fail.strip():
         print("spec_check: --expect-fail needs a row id", file=sys.stderr)
         return 2
+    if a.suffix not in ("", "_short"):
+        print(f"spec_check: --suffix {a.suffix!r}: '' (full form) or '_short'", file=sys.stderr)
+        return 2
+    mode = "short" if a.suffix == "_short" else "full"
     b = Path(a.build) / a.variant
     p_res = Path(a.results or b / f"results{a.suffix}.json")
     p_ca = Path(a.class_a or b / "class_a" / f"results{a.suffix}.json")
     p_lay = Path(a.layout or b / "layout.json")
     p_rep = Path(a.report or b / f"report{a.suffix}.json")
+    # No stale verdict survives this run, whatever happens below.
+    p_rep.unlink(missing_ok=True)
     try:
         rows = load_spec(a.spec)
-        results = json.loads(p_res.read_text())
     except (OSError, ValueError) as e:
         print(f"spec_check: {e}", file=sys.stderr)
         return 2
-    class_a = json.loads(p_ca.read_text()) if p_ca.exists() else None
-    layout = json.loads(p_lay.read_text()) if p_lay.exists() else None
-    post = json.loads(Path(a.post_layout).read_text()) if a.post_layout else None
+    causes = []
+    results = _load(p_res, "results", causes)
+    class_a = _load(p_ca, "class-A results", causes)
+    layout = _load(p_lay, "layout", causes)
+    post = _load(a.post_layout, "post-layout results", causes) if a.post_layout else None
+    vfile = a.variant_file or next((str(p) for p in (ROOT / "variants" / f"{a.variant}.toml",
+                                                      ROOT / "tests" / "cases" / "variants" / f"{a.variant}.toml")
+                                     if p.exists()), None)
+    if vfile is None:
+        print(f"spec_check: no variant file for {a.variant!r} (give --variant-file)", file=sys.stderr)
+        return 2
+    with open(vfile, "rb") as f:
+        vdd = tomllib.load(f).get("supply_mv", 1200) / 1000.0
+    gate = Gate(rows, mode, vdd)
 
-    entries = evaluate(rows, results, class_a, layout)
-    post_entries = evaluate(rows, post, class_a, layout) if post is not None else None
-    meta = results.get("meta", {})
-    print(f"spec check of variant {a.variant}: {p_res} ({meta.get('mode', '?')} form, {meta.get('label', '?')})"
-          f"; class-A reference: {p_ca if class_a else 'MISSING'}; layout: {p_lay if layout else 'not yet'}"
-          + (f"; post-layout: {a.post_layout}" if post else "")
-          + (f"; netlist {meta.get('netlist')} sha256 {meta['netlist_sha256'][:12]}" if meta.get("netlist_sha256") else ""))
+    causes += gate.completeness(results, "schematic")
+    causes += gate.completeness_class_a(class_a)
+    causes += layout_causes(layout)
+    if a.post_layout:
+        causes += gate.completeness(post, "post-layout")
+        if post is not None and results is not None and post.get("meta", {}).get("cell") != results.get("meta", {}).get("cell"):
+            causes.append("post-layout: results of another cell")
+    entries = gate.evaluate(results, class_a, layout)
+    post_entries = gate.evaluate(post, class_a, layout) if a.post_layout else None
+
+    meta = (results or {}).get("meta", {})
+    print(f"spec check of variant {a.variant} ({mode} form): {p_res} ({meta.get('label', '?')}); class-A "
+          f"reference: {p_ca if class_a else 'MISSING'}; layout: {p_lay if layout else 'MISSING'}"
+          + (f"; post-layout: {a.post_layout}" if a.post_layout else "")
+          + (f"; netlist sha256 {meta['netlist_sha256'][:12]}" if meta.get("netlist_sha256") else ""))
+    print(f"plan: {len(gate.plan.conditions)} conditions, {len(gate.plan.mc)} Monte Carlo sets "
+          f"({', '.join(f'{m.name} n={m.n}' for m in gate.plan.mc)})")
     print_table(entries, post_entries)
-    errors = results.get("errors", {})
-    if errors:
-        print(f"\nbench errors ({len(errors)}):")
-        for k, v in errors.items():
-            print(f"  {k}: {v}")
-
-    print("\nadditional figures (no limit):")
-    for key, unit, label in EXTRA:
-        vals = [fmt(c.get(key)) for c in results.get("conditions", {}).values()]
-        print(f"  {label:<36} [{unit}] " + " ".join(f"{n}={v}" for n, v in zip(results.get("conditions", {}), vals)))
-    mc = results.get("mc")
-    if mc:
-        print(f"  MC {mc['n']} runs: offset mean {mc['offset_mean_mv']:.3f} mV sigma {mc['offset_sigma_mv']:.3f} mV;"
-              f" PM worst {mc['pm_worst']:.2f} mean {mc['pm_mean']:.2f} sigma {mc['pm_sigma']:.3f} deg;"
-              f" GBW sigma {mc['gbw_mc']['sigma']:.3f} kHz; {mc['offset_distinct']} distinct offsets")
-    if class_a:
-        print("  class-A reference (same 2Ib, K): " + " ".join(
-            f"{n}: SR+ {fmt(c.get('sr_pos'))} SR- {fmt(c.get('sr_neg'))} V/us GBW {fmt(c.get('gbw'))} kHz"
-            f" PM {fmt(c.get('pm'))} CB {fmt(c.get('boost'))};" for n, c in class_a.get("conditions", {}).items()))
+    for s_name, s in ((results or {}).get("mc") or {}).items():
+        print(f"  MC {s_name}: n={s.get('n')} offset mean {fmt(s.get('offset_mean_mv'))} sigma "
+              f"{fmt(s.get('offset_sigma_mv'))} mV, 3 sigma CI95 {fmt((s.get('offset_3sigma_ci95') or [None])[0])}.."
+              f"{fmt((s.get('offset_3sigma_ci95') or [None, None])[1])} mV; PM worst {fmt(s.get('pm_worst'))}; "
+              f"Iq max {fmt(s.get('iq_max'))} uA")
+    if causes:
+        print(f"\nincomplete or unclean ({len(causes)}):")
+        for c in causes[:60]:
+            print(f"  {c}")
+        if len(causes) > 60:
+            print(f"  ... and {len(causes) - 60} more")
 
     fails = [e for e in entries if e["status"] == "FAIL"]
     pfails = [e for e in (post_entries or []) if e["status"] == "FAIL"]
-    if errors and not fails:
-        # a bench that did not run must not pass silently
-        fails.append({"row": "bench_errors", "condition": ",".join(errors), "status": "FAIL"})
-    # Layout verification (kit DRC, KLayout LVS, Netgen LVS, own guard-ring rule) rides along in the
-    # report: a layout that is not clean fails the sign-off like a failing row.
-    verification = None
-    if layout is not None:
-        verification = {k: layout.get(k) for k in
-                        ("drc_errors", "lvs_klayout_match", "lvs_netgen_match", "guard_ring_pass", "area_um2")}
-        bad = [k for k, v in verification.items()
-               if (k == "drc_errors" and v != 0) or (k.endswith(("_match", "_pass")) and v is not True)]
-        print("\nlayout verification: " + ", ".join(f"{k}={v}" for k, v in verification.items())
-              + (f"  FAIL ({', '.join(bad)})" if bad else "  clean"))
-        if bad:
-            fails.append({"row": "layout_verification", "condition": ",".join(bad), "status": "FAIL"})
-    report = {"variant": a.variant, "spec": a.spec, "results": str(p_res), "layout_verification": verification,
+    report = {"variant": a.variant, "mode": mode, "spec": a.spec, "results": str(p_res),
               "class_a": str(p_ca) if class_a else None, "layout": str(p_lay) if layout else None,
-              "post_layout": a.post_layout, "entries": entries, "post_layout_entries": post_entries,
+              "post_layout": a.post_layout,
+              "layout_verification": {k: layout.get(k) for k in LAYOUT_CLEAN + ("area_um2",)} if layout else None,
+              "plan": gate.plan.to_json(), "entries": entries, "post_layout_entries": post_entries,
+              "causes": causes,
               "failed_rows": sorted({e["row"] for e in fails}),
               "post_layout_failed_rows": sorted({e["row"] for e in pfails}),
-              "status": "FAIL" if (fails or pfails) else "PASS"}
+              "status": "FAIL" if (fails or pfails or causes) else "PASS"}
     p_rep.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p_rep.with_name(f".{p_rep.name}.tmp{id(report)}")
-    tmp.write_text(json.dumps(report, indent=1))
+    tmp = p_rep.with_name(f".{p_rep.name}.tmp")
+    tmp.write_text(json.dumps(report, indent=1, allow_nan=True))
     tmp.replace(p_rep)
     n_pass = sum(e["status"] == "PASS" for e in entries)
     print(f"\n{report['status']}: {n_pass} pass, {len(fails)} fail"
           + (f" (rows {', '.join(report['failed_rows'])})" if fails else "")
           + (f"; post-layout fails: {', '.join(report['post_layout_failed_rows'])}" if pfails else "")
+          + (f"; {len(causes)} completeness/layout causes" if causes else "")
           + f"; report {p_rep}")
     if a.expect_fail is not None:
         row = a.expect_fail.strip()
-        hit = [e for e in fails if e["row"] == row]
+        hit = [e for e in fails + pfails if e["row"] == row and finite(e.get("measured"))]
         if hit:
-            print(f"EXPECTED FAULT CAUGHT: row {row} fails at " + ", ".join(
-                f"{e['condition']} (measured {fmt(e.get('measured'))} vs limit {fmt(e.get('limit'))})" for e in hit))
+            print(f"EXPECTED FAULT CAUGHT: row {row} fails on a measured number at " + ", ".join(
+                f"{e['condition']} ({fmt(e.get('measured'))} vs limit {fmt(e.get('limit'))})" for e in hit[:6]))
             return 0
-        print(f"FAULT NOT CAUGHT: row {row} does not fail (failed rows: {report['failed_rows'] or 'none'})")
+        print(f"FAULT NOT CAUGHT: row {row} does not fail on a measured number "
+              f"(failed rows: {report['failed_rows'] or 'none'})")
         return 1
-    return 1 if (fails or pfails) else 0
+    return 1 if report["status"] == "FAIL" else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""The condition grid a variant is signed off against: which bench runs at which condition, and which
+Monte Carlo sets run with how many runs.
+
+The plan is a function of the run mode (full / short) and of the role of the netlist (the OTA itself,
+or the class-A reference whose only job is the slew-rate ratio), never of the results: the runner
+(tools/run_benches.py) executes it and records it, and the gate (tools/spec_check.py) recomputes it
+independently and demands every planned figure, so a condition that silently went missing fails.
+
+Grid (full form; docs/milestone2.md gives the reasons):
+  * process/temperature: tt ss ff sf fs at 27 C, tt ss ff at -40 and 85 C, nominal supply and Vcm;
+    every bench (THD only where the unity-gain loop is stable).
+  * supply +-10 % (1.08 / 1.32 V of 1.2 V) at tt ss ff x -40 27 85 C, Vcm at its nominal VDD/2 of
+    the nominal supply (0.6 V): op, loop, step, i.e. the rows Iq, offset, DC gain, GBW, PM and slew
+    ratio. The input common mode is a property of the input pin, so it stays put when the supply moves.
+  * input common mode at both ends of the datasheet's pin range (VDD/2 +-0.2 V: 0.4 / 0.8 V) at
+    tt ss ff x -40 27 85 C, nominal supply: op and loop. The slew bench is not repeated there: its
+    0.4 V follower step around 0.6 V already sweeps the input over the whole 0.4-0.8 V range.
+  * Monte Carlo, 60 fixed-seed runs (3 seeds x 20) in each corner's own mismatch section
+    mos_<c>_mismatch, c in tt ss ff sf fs, at 27 C: offset, PM and Iq per run; plus one set in
+    mos_tt_stat (global process with mismatch) reported beside them.
+Short form (CI): tt 27, ss -40, ff 85 with every bench; one supply end and one CM end at each extreme;
+Monte Carlo 20 runs (the first seed of the full set) at tt, ss and ff, and 20 runs of mos_tt_stat.
+"""
+from dataclasses import dataclass, field
+
+VDD_NOM = 1.2
+VCM_NOM = 0.6
+SUPPLY_TOL = 0.10   # supply +-10 %
+CM_SPAN = 0.2       # input common mode VDD/2 +-0.2 V: the datasheet's pin range 0.4-0.8 V at 1.2 V
+ALL_BENCHES = ("op", "ac_loop", "step", "iout", "psrr", "noise", "thd")
+NO_THD = tuple(b for b in ALL_BENCHES if b != "thd")
+# THD (a 12-period transient, the slowest bench) runs at typical and at the two extreme
+# process/temperature corners; the other report rows run at every process/temperature condition.
+THD_CONDITIONS = (("tt", 27), ("ss", -40), ("ff", 85))
+CORE_BENCHES = ("op", "ac_loop", "step")
+CM_BENCHES = ("op", "ac_loop")
+# The class-A reference is only measured for the slew-rate ratio (and its op proves the run).
+CLASS_A_BENCHES = ("op", "step")
+MC_RUNS_PER_SEED = 20
+MC_SEEDS_FULL = (101, 102, 103)
+MC_SEEDS_SHORT = (101,)
+MC_TEMP = 27
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str
+    temp: int
+    vdd: float = VDD_NOM
+    vcm: float = VCM_NOM
+    benches: tuple = ALL_BENCHES
+    vdd_nom: float = VDD_NOM
+
+    @property
+    def name(self):
+        n = f"{self.corner}_{'m' if self.temp < 0 else ''}{abs(int(self.temp))}"
+        if abs(self.vdd - self.vdd_nom) > 1e-9:
+            n += "_vdd" + f"{self.vdd:.2f}".replace(".", "p")
+        if abs(self.vcm - self.vdd_nom / 2) > 1e-9:
+            n += "_cm" + f"{self.vcm:.2f}".rstrip("0").replace(".", "p")
+        return n
+
+    @property
+    def kind(self):
+        if abs(self.vdd - self.vdd_nom) > 1e-9:
+            return "supply"
+        if abs(self.vcm - self.vdd_nom / 2) > 1e-9:
+            return "cm"
+        return "pvt"
+
+
+@dataclass(frozen=True)
+class McSet:
+    section: str
+    seeds: tuple
+    runs_per_seed: int = MC_RUNS_PER_SEED
+    temp: int = MC_TEMP
+    judged: bool = True  # mismatch sets hold the rows; the global-process set is reported beside them
+
+    @property
+    def name(self):
+        return self.section.removeprefix("mos_")
+
+    @property
+    def n(self):
+        return len(self.seeds) * self.runs_per_seed
+
+
+@dataclass
+class Plan:
+    mode: str
+    role: str
+    conditions: list = field(default_factory=list)
+    mc: list = field(default_factory=list)
+
+    def cond(self, name):
+        return next(c for c in self.conditions if c.name == name)
+
+    def to_json(self):
+        return {"mode": self.mode, "role": self.role,
+                "conditions": {c.name: {"corner": c.corner, "temp": c.temp, "vdd": c.vdd, "vcm": c.vcm,
+                                        "kind": c.kind, "benches": list(c.benches)} for c in self.conditions},
+                "mc": {m.name: {"section": m.section, "seeds": list(m.seeds), "runs_per_seed": m.runs_per_seed,
+                                "n": m.n, "temp": m.temp, "judged": m.judged} for m in self.mc}}
+
+
+def _grid(mode, vdd):
+    vcm = vdd / 2
+    supply_ends = (round(vdd * (1 - SUPPLY_TOL), 4), round(vdd * (1 + SUPPLY_TOL), 4))
+    cm_ends = (round(vcm - CM_SPAN, 4), round(vcm + CM_SPAN, 4))
+
+    def C(c, t, benches, v=vdd, cm=vcm):
+        return Condition(c, t, v, cm, benches, vdd)
+
+    if mode == "short":
+        pvt = [("tt", 27), ("ss", -40), ("ff", 85)]
+        supply = [C("ss", -40, CORE_BENCHES, v=supply_ends[0]), C("ff", 85, CORE_BENCHES, v=supply_ends[1])]
+        cm = [C("ss", -40, CM_BENCHES, cm=cm_ends[1]), C("ff", 85, CM_BENCHES, cm=cm_ends[0])]
+    elif mode == "full":
+        pvt = [(c, 27) for c in ("tt", "ss", "ff", "sf", "fs")]
+        pvt += [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 85)]
+        three = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 85)]
+        supply = [C(c, t, CORE_BENCHES, v=v) for c, t in three for v in supply_ends]
+        cm = [C(c, t, CM_BENCHES, cm=v) for c, t in three for v in cm_ends]
+    else:
+        raise ValueError(f"unknown bench mode {mode!r} (full or short)")
+    pvt = [C(c, t, ALL_BENCHES if (c, t) in THD_CONDITIONS else NO_THD) for c, t in pvt]
+    return pvt + supply + cm
+
+
+def plan(mode, role="ota", vdd=VDD_NOM):
+    """The bench plan of one netlist. role: "ota" (the variant under sign-off, schematic or
+    post-layout) or "class_a" (its class-A reference: op and step only, no Monte Carlo);
+    vdd: the variant's nominal supply (supply_mv / 1000)."""
+    if role not in ("ota", "class_a"):
+        raise ValueError(f"unknown plan role {role!r}")
+    conds = _grid(mode, vdd)
+    if role == "class_a":
+        conds = [Condition(c.corner, c.temp, c.vdd, c.vcm, CLASS_A_BENCHES, vdd) for c in conds if "step" in c.benches]
+        return Plan(mode, role, conds, [])
+    if mode == "short":
+        seeds, corners = MC_SEEDS_SHORT, ("tt", "ss", "ff")
+    else:
+        seeds, corners = MC_SEEDS_FULL, ("tt", "ss", "ff", "sf", "fs")
+    mc = [McSet(f"mos_{c}_mismatch", seeds) for c in corners]
+    mc.append(McSet("mos_tt_stat", seeds, judged=False))
+    return Plan(mode, role, conds, mc)
+
+
+if __name__ == "__main__":
+    import json
+    import sys
+    print(json.dumps(plan(*(sys.argv[1:3] or ["full"])).to_json(), indent=1))
