@@ -1,5 +1,6 @@
 # Snapshot of a hand sizing of the default variant for the layout golden test -- fixed, do not re-run
 variant = "default"
+params_hash = "fnv1a64:103c4052d8628132"
 x = 9.184873
 
 [predicted]

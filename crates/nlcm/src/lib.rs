@@ -1,5 +1,6 @@
 //! uplift-mirror: generator of the single-stage class-AB NL-CM OTA on IHP SG13G2.
 pub mod design;
+pub mod hand;
 pub mod layout;
 pub mod lef;
 pub mod netlist;

@@ -1,5 +1,9 @@
 //! `nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>`
+//! `nlcm check <variant.toml> [--hash]`
 //!
+//! `check` refuses every parameter set that the hand sizing or the design rules cannot build (see
+//! params.rs); with `--hash` it prints only the parameter hash that the sizing records and `generate`
+//! compares.
 //! Writes every view of one variant into <dir>. All inputs are validated before anything is
 //! written; every file is written atomically.
 
@@ -10,7 +14,7 @@ use nlcm::{netlist, output::write_atomic, xschem};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>\n       nlcm check <variant.toml>";
+const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>\n       nlcm check <variant.toml> [--hash]";
 
 fn read(path: &PathBuf) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
@@ -20,6 +24,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut pos = Vec::new();
     let mut sizing = None;
     let mut out = None;
+    let mut hash = false;
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
@@ -31,6 +36,7 @@ fn run(args: &[String]) -> Result<(), String> {
                 out = Some(PathBuf::from(args.get(i + 1).ok_or("--out needs a folder")?));
                 i += 1;
             }
+            "--hash" => hash = true,
             a if a.starts_with("--") => return Err(format!("unknown option {a}\n{USAGE}")),
             a => pos.push(a.to_string()),
         }
@@ -40,7 +46,11 @@ fn run(args: &[String]) -> Result<(), String> {
         Some("check") => {
             let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
             let p = Params::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
-            println!("{}: ok ({} {})", file.display(), p.name, p.topology.as_str());
+            if hash {
+                println!("{}", p.params_hash());
+            } else {
+                println!("{}: ok ({} {}, {})", file.display(), p.name, p.topology.as_str(), p.params_hash());
+            }
             Ok(())
         }
         Some("generate") => {
@@ -50,6 +60,7 @@ fn run(args: &[String]) -> Result<(), String> {
             let p = Params::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
             let s = Sizing::from_toml(&read(&sizing_file)?).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
             let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
+            s.check_made_from(&p).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
             let cell = d.cell_name();
             // Build everything in memory first: nothing is written if any view fails.
             let lay = nlcm::layout::build(&d);

@@ -4,6 +4,7 @@
 //! voltages in mV. Ratios (K, x) are plain numbers. Every check names the field, the value and the
 //! limit, so that a user sees at once what to change.
 
+use crate::hand;
 use serde::Deserialize;
 use std::fmt;
 
@@ -18,6 +19,20 @@ pub const W_FINGER_MIN_NM: i64 = 150;
 pub const W_FINGER_MAX_NM: i64 = 10_000;
 /// Load classes the users run (pF).
 pub const LOAD_CLASSES_PF: [u32; 3] = [10, 47, 160];
+/// Tail current 2Ib range (pA): 10 nA .. 100 uA (weak inversion of the input pair and load).
+pub const TAIL_MIN_PA: i64 = 10_000;
+pub const TAIL_MAX_PA: i64 = 100_000_000;
+pub const K_MAX: f64 = 16.0;
+/// Cascode ratio range; see `validate` for the reasons.
+pub const X_MIN: f64 = 1.0;
+pub const X_MAX: f64 = 32.0;
+/// VDS3 range (mV) derived from the hand analysis; see `validate`.
+pub const VDS3_MIN_MV: i64 = 25;
+pub const VDS3_MAX_MV: i64 = 90;
+/// Why x stops at 32: VDS3 = Vt ln 33 = 90 mV = 3.5 Vt saturates M3 (1 - e^(-VDS3/Vt) = 0.97), so the
+/// triode-edge boost K1eff that the class-AB action relies on is gone, while M3C grows to 32 M3.
+const X_MAX_REASON: &str = "x = 32 already means VDS3 = Vt ln 33 = 90 mV = 3.5 Vt, where M3 is saturated \
+     (K1eff = K/(1 - e^(-VDS3/Vt)) is within 3 % of K: no class-AB boost left) and M3C is 32 times M3";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
@@ -99,7 +114,8 @@ pub struct Params {
     /// Tail device : bias diode size ratio (the bias branch carries 2Ib / bias_ratio).
     pub bias_ratio: i64,
     pub mirror_ratio_k: f64,
-    /// Chosen M3/M4 drain-source voltage (sets x through eq. 6); ignored when `cascode_ratio_x` is given.
+    /// Chosen M3/M4 drain-source voltage (sets x through eq. 6). Class-AB needs exactly one of
+    /// `vds3_mv` and `cascode_ratio_x`; class-A ignores them (at most one may be given).
     #[serde(default)]
     pub vds3_mv: Option<i64>,
     /// Cascode ratio x = (W/L)3C / (W/L)3, when the user fixes it instead of VDS3.
@@ -164,14 +180,34 @@ pub fn check_finger_width(field: &str, w_nm: i64) -> Result<(), ParamError> {
     check_grid(field, w_nm)
 }
 
-/// Name of the TOML key (or table) on the line where a parse error starts, for the error message.
-fn key_at(text: &str, pos: usize) -> String {
+/// Dotted name of the TOML key (or table) where a parse error starts, for the error message:
+/// `lengths_nm.tail` for a key inside `[lengths_nm]`; for "missing field `x`" the missing key itself,
+/// inside the table the error points at.
+fn key_at(text: &str, pos: usize, message: &str) -> String {
     let start = text[..pos].rfind('\n').map(|i| i + 1).unwrap_or(0);
     let line = text[start..].lines().next().unwrap_or("").trim();
-    if let Some(table) = line.strip_prefix('[') {
-        return table.trim_end_matches(']').to_string();
+    // the table the position is in: the last header at or before the line
+    let table = text[..start]
+        .lines()
+        .chain(std::iter::once(line))
+        .map(str::trim)
+        .filter(|l| l.starts_with('[') && !l.starts_with("[["))
+        .last()
+        .map(|l| l.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string());
+    let join = |t: Option<String>, k: &str| match t {
+        Some(t) if !t.is_empty() => format!("{t}.{k}"),
+        _ => k.to_string(),
+    };
+    if let Some(missing) = message.strip_prefix("missing field `").and_then(|m| m.split('`').next()) {
+        // serde points at the table that lacks the key (the whole document for a top-level key)
+        let t = if pos == 0 && !line.starts_with('[') { None } else { table };
+        return join(t, missing);
     }
-    line.split('=').next().unwrap_or(line).trim().to_string()
+    if line.starts_with('[') {
+        return table.unwrap_or_default();
+    }
+    let key = line.split('=').next().unwrap_or(line).trim().trim_matches('"').to_string();
+    join(table, &key)
 }
 
 impl Params {
@@ -179,7 +215,7 @@ impl Params {
         let p: Params = toml::from_str(text).map_err(|e| {
             // serde names the offending key in its message; keep it, prefixed with our format.
             let msg = e.message().to_string();
-            let field = e.span().map(|s| key_at(text, s.start)).unwrap_or_else(|| "<toml>".into());
+            let field = e.span().map(|s| key_at(text, s.start, &msg)).unwrap_or_else(|| "<toml>".into());
             err(&field, msg)
         })?;
         p.validate()?;
@@ -187,42 +223,87 @@ impl Params {
     }
 
     pub fn validate(&self) -> Result<(), ParamError> {
-        if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
-            return Err(err("name", format!("{:?} must be non-empty and use only [A-Za-z0-9_-]", self.name)));
+        // The name becomes the SPICE subcircuit, GDS/LEF cell and Verilog-A module `nlcm_ota_<name>`, and
+        // is written into TOML and file names: it must be an identifier in all of them. A hyphen is not a
+        // Verilog-A identifier character, and quotes, backslashes or spaces would need escaping in every
+        // format, so only [A-Za-z0-9_] is accepted.
+        if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(err(
+                "name",
+                format!("{:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name nlcm_ota_<name>)", self.name),
+            ));
         }
         if !(900..=1500).contains(&self.supply_mv) {
             return Err(err("supply_mv", format!("{} mV is outside 900..1500 mV (sg13_lv devices, 1.2 V nominal)", self.supply_mv)));
         }
         // Weak-inversion design: a tail above 100 uA leaves the regime the hand analysis holds in.
-        if !(10_000..=100_000_000).contains(&self.tail_current_pa) {
-            return Err(err("tail_current_pa", format!("{} pA is outside 10 nA..100 uA", self.tail_current_pa)));
+        if !(TAIL_MIN_PA..=TAIL_MAX_PA).contains(&self.tail_current_pa) {
+            return Err(err("tail_current_pa", format!("{} pA is outside 10 nA..100 uA ({TAIL_MIN_PA}..{TAIL_MAX_PA} pA)", self.tail_current_pa)));
         }
+        // MT is bias_ratio fingers of MB's finger, and a device has at most 64 fingers.
         if !(1..=64).contains(&self.bias_ratio) {
-            return Err(err("bias_ratio", format!("{} is outside 1..64", self.bias_ratio)));
+            return Err(err("bias_ratio", format!("{} is outside 1..64 (MT is bias_ratio fingers of MB, at most 64)", self.bias_ratio)));
         }
         if !(self.mirror_ratio_k > 0.0) || !self.mirror_ratio_k.is_finite() {
             return Err(err("mirror_ratio_k", format!("K = {} must be > 0", self.mirror_ratio_k)));
         }
-        if self.mirror_ratio_k > 16.0 {
-            return Err(err("mirror_ratio_k", format!("K = {} is above 16", self.mirror_ratio_k)));
+        // M5 is K times M3's fingers: K = 16 already needs 64 fingers with the smallest M3 (4 fingers).
+        if self.mirror_ratio_k > K_MAX {
+            return Err(err("mirror_ratio_k", format!("K = {} is above {K_MAX}", self.mirror_ratio_k)));
         }
         if let Some(x) = self.cascode_ratio_x {
-            if !(x > 0.0) || !x.is_finite() {
+            if !x.is_finite() || x <= 0.0 {
                 return Err(err("cascode_ratio_x", format!("x = {x} must be > 0")));
             }
-            if x > 32.0 {
-                return Err(err("cascode_ratio_x", format!("x = {x} is above 32")));
+            // Below x = 1 (VDS3 < Vt ln 2 = 17.9 mV) the cascode is narrower than M3, M3 is deep in triode
+            // and eq. 6's triode-edge model no longer holds. x = 1 itself stays reachable: it is the brief's
+            // planted fault (tests/cases/variants/bench_x1.toml), where the hand analysis predicts the
+            // right-half-plane pole at node A that the phase-margin row must catch.
+            if x < X_MIN {
+                return Err(err("cascode_ratio_x", format!("x = {x} is below {X_MIN}: M3C narrower than M3 puts M3 deep in triode, outside eq. 6")));
+            }
+            if x > X_MAX {
+                return Err(err("cascode_ratio_x", format!("x = {x} is above {X_MAX}: {}", X_MAX_REASON)));
             }
         }
-        match (self.vds3_mv, self.cascode_ratio_x) {
-            (None, None) if self.topology == Topology::ClassAb => {
-                return Err(err("vds3_mv", "class_ab needs vds3_mv or cascode_ratio_x".into()))
+        match (self.topology, self.vds3_mv, self.cascode_ratio_x) {
+            (_, Some(_), Some(_)) => {
+                return Err(err(
+                    "cascode_ratio_x",
+                    "both vds3_mv and cascode_ratio_x are given; give exactly one (x sets VDS3 and VDS3 sets x, eq. 6)".into(),
+                ))
+            }
+            (Topology::ClassAb, None, None) => {
+                return Err(err("vds3_mv", "class_ab needs exactly one of vds3_mv or cascode_ratio_x".into()))
             }
             _ => {}
         }
         if let Some(v) = self.vds3_mv {
-            if !(10..=150).contains(&v) {
-                return Err(err("vds3_mv", format!("{v} mV is outside 10..150 mV (triode edge region of eq. 6)")));
+            // Lower limit: the hand analysis's Gm = gm1 K1eff (1 + gm3 ro3)/(gm3 ro3 - 1) (eq. 7) with
+            // gm3 ro3 = (e^(VDS3/Vt) - 1)/n at the triode edge changes sign at VDS3 = Vt ln(1 + n), where
+            // the pole at node A (eq. 9) crosses into the right half-plane. With n at most 1.6 for
+            // sg13_lv_pmos in weak inversion (characterised: 1.23 at tt) that is 24.7 mV -> 25 mV.
+            // nlcm_hand.py checks again with the measured n.
+            if v < VDS3_MIN_MV {
+                return Err(err(
+                    "vds3_mv",
+                    format!(
+                        "{v} mV is below {VDS3_MIN_MV} mV: the hand analysis predicts a negative Gm below Vt ln(1 + n) \
+                         (eq. 7: gm3 ro3 = (e^(VDS3/Vt) - 1)/n falls to 1, K1eff boost cancelled, pole at node A in the right half-plane; \
+                         25 mV holds for n up to 1.6)"
+                    ),
+                ));
+            }
+            // Upper limit: x = e^(VDS3/Vt) - 1 reaches 32 at Vt ln 33 = 90.4 mV.
+            if v > VDS3_MAX_MV {
+                return Err(err(
+                    "vds3_mv",
+                    format!(
+                        "{v} mV is above {VDS3_MAX_MV} mV: it gives x = e^(VDS3/Vt) - 1 = {:.1} > {X_MAX}; {}",
+                        crate::hand::x_shared_well(v as f64 * 1e-3),
+                        X_MAX_REASON
+                    ),
+                ));
             }
         }
         if !LOAD_CLASSES_PF.contains(&self.load_class_pf) {
@@ -258,6 +339,225 @@ impl Params {
                 return Err(err("faults.m5_width_scale", format!("{s} is outside (0, 4]")));
             }
         }
+        self.check_geometry()
+    }
+
+    /// The devices the hand sizing will draw (crate::hand) must fit the model's finger range and the
+    /// generator's finger count. A violation is reported on the user's field that sets that device
+    /// (M1, M3: tail_current_pa; M3C: vds3_mv / cascode_ratio_x; M5, M7: mirror_ratio_k; MB: bias_ratio),
+    /// with the limit of that field found for the other parameters as they are.
+    fn check_geometry(&self) -> Result<(), ParamError> {
+        for g in hand::geometry(self) {
+            if !(g.too_narrow() || g.too_large()) {
+                continue;
+            }
+            let f = FieldAxis::for_device(self, g.name);
+            return Err(f.error(self, g));
+        }
+        if let Some(s) = self.faults.m5_width_scale {
+            let m5 = hand::geometry(self).into_iter().find(|g| g.name == "M5").expect("M5 is always sized");
+            // Same rounding as design.rs applies to the planted fault.
+            let wf = ((m5.wf_nm as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
+            if !(W_FINGER_MIN_NM..=W_FINGER_MAX_NM).contains(&wf) {
+                return Err(err(
+                    "faults.m5_width_scale",
+                    format!(
+                        "{s} scales M5's {} nm finger to {wf} nm, outside the model's {W_FINGER_MIN_NM}..{W_FINGER_MAX_NM} nm",
+                        m5.wf_nm
+                    ),
+                ));
+            }
+        }
         Ok(())
+    }
+
+    /// Canonical text of every parameter the hand sizing reads (all but `faults`, which the generator
+    /// applies on top of a sizing), one `key=value` line each in a fixed order; floats in Rust's
+    /// shortest round-trip form (`{:?}`: 1.0, 0.1, 1e-5), absent options as `none`. Comments, spacing,
+    /// key order and number spelling (1_000_000) of the TOML do not change it.
+    pub fn canonical(&self) -> String {
+        let opt_i = |v: Option<i64>| v.map(|v| v.to_string()).unwrap_or_else(|| "none".into());
+        let opt_f = |v: Option<f64>| v.map(|v| format!("{v:?}")).unwrap_or_else(|| "none".into());
+        let l = &self.lengths_nm;
+        format!(
+            "nlcm-params-v1\nname={}\ntopology={}\nsupply_mv={}\ntail_current_pa={}\nbias_ratio={}\n\
+             mirror_ratio_k={:?}\nvds3_mv={}\ncascode_ratio_x={}\nload_class_pf={}\n\
+             lengths_nm.input={}\nlengths_nm.load={}\nlengths_nm.cascode={}\nlengths_nm.output={}\n\
+             lengths_nm.out_mirror={}\nlengths_nm.tail={}\nflavour.nmos={}\nflavour.pmos={}\n",
+            self.name,
+            self.topology.as_str(),
+            self.supply_mv,
+            self.tail_current_pa,
+            self.bias_ratio,
+            self.mirror_ratio_k,
+            opt_i(self.vds3_mv),
+            opt_f(self.cascode_ratio_x),
+            self.load_class_pf,
+            l.input,
+            l.load,
+            l.cascode,
+            l.output,
+            l.out_mirror,
+            l.tail,
+            self.flavour.nmos,
+            self.flavour.pmos,
+        )
+    }
+
+    /// Hash of [`Params::canonical`] recorded in the sizing file: `fnv1a64:<16 hex digits>`.
+    pub fn params_hash(&self) -> String {
+        format!("fnv1a64:{:016x}", fnv1a64(self.canonical().as_bytes()))
+    }
+}
+
+/// FNV-1a, 64 bit (no hashing crate in Cargo.lock; this is a fingerprint against stale files, not a
+/// security measure).
+pub fn fnv1a64(bytes: &[u8]) -> u64 {
+    let mut h: u64 = 0xcbf2_9ce4_8422_2325;
+    for b in bytes {
+        h ^= *b as u64;
+        h = h.wrapping_mul(0x0000_0100_0000_01b3);
+    }
+    h
+}
+
+/// The user field that sets a device's width, its range and how to move it.
+struct FieldAxis {
+    field: &'static str,
+    lo: f64,
+    hi: f64,
+    integer: bool,
+    /// A larger value gives a wider device.
+    widens_up: bool,
+    /// Other fields that also set this device, for the message.
+    others: &'static str,
+}
+
+impl FieldAxis {
+    fn for_device(p: &Params, dev: &str) -> FieldAxis {
+        let fa = |field, lo, hi, integer, widens_up, others| FieldAxis { field, lo, hi, integer, widens_up, others };
+        match dev {
+            "M1" => fa("tail_current_pa", TAIL_MIN_PA as f64, TAIL_MAX_PA as f64, true, true, "lengths_nm.input"),
+            "M3" => fa("tail_current_pa", TAIL_MIN_PA as f64, TAIL_MAX_PA as f64, true, true, "lengths_nm.load"),
+            "M3C" if p.cascode_ratio_x.is_some() => fa("cascode_ratio_x", X_MIN, X_MAX, false, true, "tail_current_pa or lengths_nm.load"),
+            "M3C" => fa("vds3_mv", VDS3_MIN_MV as f64, VDS3_MAX_MV as f64, true, true, "tail_current_pa or lengths_nm.load"),
+            "M5" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.load"),
+            "M7" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
+            _ => fa("bias_ratio", 1.0, 64.0, true, false, "tail_current_pa or lengths_nm.tail"),
+        }
+    }
+
+    fn get(&self, p: &Params) -> f64 {
+        match self.field {
+            "tail_current_pa" => p.tail_current_pa as f64,
+            "cascode_ratio_x" => p.cascode_ratio_x.unwrap_or(f64::NAN),
+            "vds3_mv" => p.vds3_mv.map(|v| v as f64).unwrap_or(f64::NAN),
+            "mirror_ratio_k" => p.mirror_ratio_k,
+            _ => p.bias_ratio as f64,
+        }
+    }
+
+    fn with(&self, p: &Params, v: f64) -> Params {
+        let mut q = p.clone();
+        match self.field {
+            "tail_current_pa" => q.tail_current_pa = v as i64,
+            "cascode_ratio_x" => q.cascode_ratio_x = Some(v),
+            "vds3_mv" => q.vds3_mv = Some(v as i64),
+            "mirror_ratio_k" => q.mirror_ratio_k = v,
+            _ => q.bias_ratio = v as i64,
+        }
+        q
+    }
+
+    fn show(&self, v: f64) -> String {
+        match self.field {
+            "tail_current_pa" => format!("{} pA", v as i64),
+            "vds3_mv" => format!("{} mV", v as i64),
+            "cascode_ratio_x" => format!("x = {v}"),
+            "mirror_ratio_k" => format!("K = {v}"),
+            _ => format!("{}", v as i64),
+        }
+    }
+
+    /// The value nearest to the present one at which the device no longer has the same fault
+    /// (`narrow`: finger below the minimum; else too many fingers or a finger above the maximum), or
+    /// None if no value in the field's range removes it. The fault is monotonic in the field.
+    fn limit(&self, p: &Params, dev: &str, narrow: bool) -> Option<f64> {
+        let bad = |v: f64| {
+            let g = hand::geometry(&self.with(p, v)).into_iter().find(|g| g.name == dev).expect("device sized");
+            if narrow {
+                g.too_narrow()
+            } else {
+                g.too_large()
+            }
+        };
+        let up = narrow == self.widens_up;
+        let (mut a, mut b) = (self.get(p), if up { self.hi } else { self.lo });
+        if bad(b) {
+            return None;
+        }
+        if self.integer {
+            while (b - a).abs() > 1.0 {
+                let m = ((a + b) / 2.0).floor();
+                let m = if m == a { a + (b - a).signum() } else { m };
+                if bad(m) {
+                    a = m
+                } else {
+                    b = m
+                }
+            }
+            return Some(b);
+        }
+        for _ in 0..100 {
+            let m = 0.5 * (a + b);
+            if bad(m) {
+                a = m
+            } else {
+                b = m
+            }
+        }
+        // Three significant digits, rounded away from the faulty side so that the value itself works.
+        // (K has a step where it stops being an integer, so step on until the rounded value works.)
+        let scale = 10f64.powi(2 - b.abs().log10().floor() as i32);
+        let mut r = if up { (b * scale).ceil() / scale } else { (b * scale).floor() / scale };
+        for _ in 0..10 {
+            if !bad(r) {
+                return Some(r);
+            }
+            r = if up { ((r * scale).round() + 1.0) / scale } else { ((r * scale).round() - 1.0) / scale };
+        }
+        Some(b)
+    }
+
+    fn error(&self, p: &Params, g: hand::Geom) -> ParamError {
+        let narrow = g.too_narrow();
+        let what = if narrow {
+            format!("below the {W_FINGER_MIN_NM} nm minimum finger width of the sg13_lv models")
+        } else if g.ng > hand::NG_MAX {
+            format!("more than the {} fingers a device may have", hand::NG_MAX)
+        } else {
+            format!("above the {W_FINGER_MAX_NM} nm maximum finger width of the sg13_lv models")
+        };
+        let up = narrow == self.widens_up;
+        let limit = match self.limit(p, g.name, narrow) {
+            Some(v) => format!(
+                "`{}` must be {} {} with the other parameters as they are (or change {})",
+                self.field,
+                if up { "at least" } else { "at most" },
+                self.show(v),
+                self.others
+            ),
+            None => format!("no `{}` in its range fixes it: change {}", self.field, self.others),
+        };
+        err(
+            self.field,
+            format!(
+                "{} gives {} {} finger(s) of {} nm, {what}; {limit}",
+                self.show(self.get(p)),
+                hand::describe(g.name),
+                g.ng,
+                g.wf_nm
+            ),
+        )
     }
 }

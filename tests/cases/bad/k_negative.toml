@@ -1,4 +1,5 @@
 # expect: K = -1 must be > 0
+# expect-field: mirror_ratio_k
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

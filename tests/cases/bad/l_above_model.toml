@@ -1,4 +1,5 @@
 # expect: above the model limit
+# expect-field: lengths_nm.out_mirror
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

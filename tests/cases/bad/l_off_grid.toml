@@ -1,4 +1,5 @@
 # expect: off the 5 nm grid
+# expect-field: lengths_nm.load
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

@@ -1,4 +1,5 @@
 # expect: not a load class
+# expect-field: load_class_pf
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

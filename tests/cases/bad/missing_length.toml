@@ -1,4 +1,5 @@
 # expect: missing field
+# expect-field: lengths_nm.tail
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

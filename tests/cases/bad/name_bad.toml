@@ -1,4 +1,5 @@
 # expect: parameter `name`
+# expect-field: name
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "de fault"
 topology = "class_ab"

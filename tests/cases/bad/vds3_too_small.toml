@@ -1,4 +1,5 @@
 # expect: vds3_mv
+# expect-field: vds3_mv
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

@@ -1,5 +1,6 @@
 # Sizing of variant "golden_a" by sizing/nlcm_hand.py -- computed, do not edit
 variant = "golden_a"
+params_hash = "fnv1a64:dda623fa42fb15e2"
 x = 9.184873
 
 [predicted]

@@ -1,5 +1,6 @@
 # Sizing of variant "golden_ab" by sizing/nlcm_hand.py -- computed, do not edit
 variant = "golden_ab"
+params_hash = "fnv1a64:3cd803d3ac73e1a2"
 x = 9.184873
 
 [predicted]
