@@ -13,7 +13,9 @@ import argparse
 import json
 import math
 import os
+import subprocess
 import sys
+import tempfile
 import tomllib
 
 import numpy as np
@@ -66,6 +68,9 @@ def gm3_ro3_triode_edge(vds3, n, vt=VT_27C):
 
 # ---------------------------------------------------------------- sizing
 GRID = 5  # nm
+VDS3_CLASS_A_NOMINAL = 0.060  # V, see size_variant
+# Drawing and model limits the generator enforces on every device (crates/nlcm/src/params.rs, sizing.rs).
+WF_MIN_NM, WF_MAX_NM, NG_MAX = 150, 10000, 64
 
 
 def snap(nm):
@@ -89,8 +94,13 @@ def size_variant(v, char):
     if v.get("cascode_ratio_x") is not None:
         x = float(v["cascode_ratio_x"])
         vds3 = invert(x_shared_well, x)
-    else:
+    elif v.get("vds3_mv") is not None:
         vds3 = v["vds3_mv"] * 1e-3
+        x = float(x_shared_well(vds3))
+    else:
+        # class_a given neither (nlcm check refuses that for class_ab): it has no cascode and no NL-CM, so
+        # x and VDS3 enter nothing but the informative rows; use the default variant's 60 mV for them.
+        vds3 = VDS3_CLASS_A_NOMINAL
         x = float(x_shared_well(vds3))
     d = char["design_densities"]
     dev = {}
@@ -209,14 +219,213 @@ def predict(v, char, x, vds3, dev):
     }
 
 
-def to_toml(v, x, dev, pred):
-    out = [f'# Sizing of variant "{v["name"]}" by sizing/nlcm_hand.py -- computed, do not edit',
-           f'variant = "{v["name"]}"', f"x = {x:.6f}", "", "[predicted]"]
+# ---------------------------------------------------------------- validation
+class Refused(Exception):
+    """A parameter set the hand analysis cannot build; the message names the user's field."""
+
+
+# Which user field sets each device's width, its range, whether a larger value widens the device, and
+# which other fields also set it (the same mapping as crates/nlcm/src/params.rs, FieldAxis).
+TAIL = ("tail_current_pa", 10_000, 100_000_000, True, True)
+AXES = {
+    "M1": TAIL + ("lengths_nm.input",),
+    "M3": TAIL + ("lengths_nm.load",),
+    "M3C": None,  # the x field, see axis()
+    "M5": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.load"),
+    "M7": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
+    "MB": ("bias_ratio", 1, 64, True, False, "tail_current_pa or lengths_nm.tail"),
+}
+DESCRIBE = {
+    "M1": "the input pair M1/M2 (W = Ib / 50 nA/sq x lengths_nm.input, an even number of fingers of at most 5 um)",
+    "M3": "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
+    "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
+    "M5": "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
+    "M7": "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
+    "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x lengths_nm.tail; MT is bias_ratio such fingers)",
+}
+
+
+def axis(v, dev):
+    if dev == "M3C":
+        if v.get("cascode_ratio_x") is not None:
+            return ("cascode_ratio_x", 1.0, 32.0, False, True, "tail_current_pa or lengths_nm.load")
+        return ("vds3_mv", 25, 90, True, True, "tail_current_pa or lengths_nm.load")
+    return AXES[dev]
+
+
+def show(field, val):
+    return {"tail_current_pa": f"{int(val)} pA", "vds3_mv": f"{int(val)} mV", "cascode_ratio_x": f"x = {val:g}",
+            "mirror_ratio_k": f"K = {val:g}"}.get(field, f"{int(val)}")
+
+
+def _narrow(d_):
+    return d_["wf_nm"] < WF_MIN_NM
+
+
+def _large(d_):
+    return d_["wf_nm"] > WF_MAX_NM or d_["ng"] > NG_MAX
+
+
+def _field_limit(v, char, dev, ax, narrow):
+    """Value of the field nearest to the present one at which `dev` loses this fault (monotonic), or None."""
+    field, lo, hi, integer, widens_up = ax[:5]
+    up = narrow == widens_up
+
+    def bad(val):
+        w = dict(v, **{field: int(val) if integer else float(val)})
+        d_ = size_variant(w, char)[2][dev]
+        return _narrow(d_) if narrow else _large(d_)
+
+    a, b = float(v[field]), float(hi if up else lo)
+    if bad(b):
+        return None
+    if integer:
+        while abs(b - a) > 1:
+            m = math.floor((a + b) / 2)
+            m = a + math.copysign(1, b - a) if m == a else m
+            a, b = (m, b) if bad(m) else (a, m)
+        return int(b)
+    for _ in range(100):
+        m = 0.5 * (a + b)
+        a, b = (m, b) if bad(m) else (a, m)
+    scale = 10.0 ** (2 - math.floor(math.log10(abs(b))))
+    r = (math.ceil if up else math.floor)(b * scale) / scale
+    for _ in range(10):
+        if not bad(r):
+            return r
+        r = (round(r * scale) + (1 if up else -1)) / scale
+    return b
+
+
+def check_sizing(v, char, x, vds3, dev):
+    """Refuse what the generator cannot draw (finger width outside the model range, more than 64 fingers)
+    and what the hand analysis cannot predict (Gm <= 0 on the vds3_mv path); the message names the user's
+    field, its value and its limit, worded as `nlcm check` words it."""
+    for name in ("M1", "M3", "M3C", "M5", "M7", "MB"):
+        d_ = dev.get(name)
+        if d_ is None or not (_narrow(d_) or _large(d_)):
+            continue
+        ax = axis(v, name)
+        field, others = ax[0], ax[5]
+        narrow = _narrow(d_)
+        if narrow:
+            what = f"below the {WF_MIN_NM} nm minimum finger width of the sg13_lv models"
+        elif d_["ng"] > NG_MAX:
+            what = f"more than the {NG_MAX} fingers a device may have"
+        else:
+            what = f"above the {WF_MAX_NM} nm maximum finger width of the sg13_lv models"
+        lim = _field_limit(v, char, name, ax, narrow)
+        if lim is None:
+            tail = f"no `{field}` in its range fixes it: change {others}"
+        else:
+            tail = (f"`{field}` must be {'at least' if narrow == ax[4] else 'at most'} {show(field, lim)} "
+                    f"with the other parameters as they are (or change {others})")
+        raise Refused(f"parameter `{field}`: {show(field, v[field])} gives {DESCRIBE[name]} {d_['ng']} finger(s) "
+                      f"of {d_['wf_nm']} nm, {what}; {tail}")
+    if v["topology"] == "class_ab" and v.get("vds3_mv") is not None:
+        # Same limit as nlcm check, with the measured slope factor instead of its bound n <= 1.6: eq. 7's
+        # gm3 ro3 = (e^(VDS3/Vt) - 1)/n must exceed 1, i.e. VDS3 > Vt ln(1 + n). (cascode_ratio_x is
+        # exempt: x = 1 is the brief's planted fault, whose right-half-plane pole the benches must catch.)
+        n_p = char["pmos"]["n"]
+        vmin = VT_27C * math.log(1.0 + n_p)
+        if vds3 <= vmin:
+            raise Refused(f"parameter `vds3_mv`: {v['vds3_mv']} mV is below {math.ceil(vmin * 1e3)} mV: the hand "
+                          f"analysis predicts a negative Gm below Vt ln(1 + n) (eq. 7: gm3 ro3 = (e^(VDS3/Vt) - 1)/n "
+                          f"falls to 1 with the measured n = {n_p:.3f}, pole at node A in the right half-plane)")
+
+
+def check_predicted(pred, topology):
+    # gm3 ro3 is infinite by construction in class A (no triode-edge device); every other row must be finite
+    bad = [k for k, val in pred.items() if not math.isfinite(val) and not (k == "gm3_ro3" and topology == "class_a")]
+    if bad:
+        raise Refused(f"the hand analysis gives non-finite {', '.join(bad)} for these parameters")
+
+
+def nlcm_binary():
+    return os.environ.get("NLCM", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                               "target", "release", "nlcm"))
+
+
+def nlcm_check(variant):
+    """The generator's own rules first (`nlcm check --hash`): returns the parameter hash to record, or
+    raises Refused with its message."""
+    exe = nlcm_binary()
+    try:
+        r = subprocess.run([exe, "check", variant, "--hash"], capture_output=True, text=True)
+    except OSError as e:
+        raise Refused(f"cannot run {exe} ({e.strerror}); build it with `cargo build --release`") from None
+    if r.returncode != 0:
+        msg = r.stderr.strip().removeprefix("nlcm: error: ").removeprefix(f"{variant}: ")
+        raise Refused(msg or f"nlcm check exited with {r.returncode}")
+    h = r.stdout.strip()
+    if not h.startswith("fnv1a64:"):
+        raise Refused(f"nlcm check --hash printed {h!r}, not a parameter hash")
+    return h
+
+
+def toml_str(s):
+    """A TOML basic string: quotes, backslashes and control characters escaped (valid for any name)."""
+    out = []
+    for c in s:
+        if c in '"\\':
+            out.append("\\" + c)
+        elif ord(c) < 0x20 or ord(c) == 0x7F:
+            out.append(f"\\u{ord(c):04X}")
+        else:
+            out.append(c)
+    return '"' + "".join(out) + '"'
+
+
+def to_toml(v, x, dev, pred, params_hash=None):
+    name = toml_str(v["name"])
+    out = [f"# Sizing of variant {name} by sizing/nlcm_hand.py -- computed, do not edit",
+           f"variant = {name}"]
+    if params_hash is not None:
+        out.append(f"params_hash = {toml_str(params_hash)}")
+    out += [f"x = {x:.6f}", "", "[predicted]"]
     out += [f"{k} = {val:.6g}" for k, val in pred.items()]
     for name in sorted(dev):
         d_ = dev[name]
         out += ["", f"[devices.{name}]", f"wf_nm = {d_['wf_nm']}", f"l_nm = {d_['l_nm']}", f"ng = {d_['ng']}", f"m = {d_['m']}"]
     return "\n".join(out) + "\n"
+
+
+def size_to_file(variant, char_path, out, print_json=False):
+    """Check, size and predict one variant, then write its sizing TOML atomically. Nothing is written (not
+    even the output folder) unless every step succeeded."""
+    params_hash = nlcm_check(variant)  # refuses anything the generator's rules refuse
+    try:
+        with open(variant, "rb") as f:
+            v = tomllib.load(f)
+        with open(char_path) as f:
+            char = json.load(f)
+    except (OSError, ValueError) as e:
+        raise Refused(f"cannot read input: {e}") from None
+    try:
+        x, vds3, dev = size_variant(v, char)
+        check_sizing(v, char, x, vds3, dev)
+        pred = predict(v, char, x, vds3, dev)
+    except (ArithmeticError, ValueError) as e:
+        # every case we know of is caught by the checks above; this names the failure instead of a traceback
+        raise Refused(f"the hand analysis failed on these parameters ({type(e).__name__}: {e})") from None
+    check_predicted(pred, v["topology"])
+    text = to_toml(v, x, dev, pred, params_hash)
+    d = os.path.dirname(os.path.abspath(out))
+    os.makedirs(d, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=d, prefix="." + os.path.basename(out) + ".", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(tmp, 0o666 & ~umask)  # mkstemp makes it 0600; a sizing file is an ordinary output
+        os.replace(tmp, out)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    if print_json:
+        print(json.dumps(pred, indent=1))
 
 
 def si(s):
@@ -239,20 +448,11 @@ def main(argv=None):
     if a.variant:
         if not (a.char and a.out):
             ap.error("--variant needs --char and --out")
-        with open(a.variant, "rb") as f:
-            v = tomllib.load(f)
-        with open(a.char) as f:
-            char = json.load(f)
-        x, vds3, dev = size_variant(v, char)
-        pred = predict(v, char, x, vds3, dev)
-        text = to_toml(v, x, dev, pred)
-        os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-        tmp = a.out + ".tmp"
-        with open(tmp, "w") as f:
-            f.write(text)
-        os.replace(tmp, a.out)
-        if a.json:
-            print(json.dumps(pred, indent=1))
+        try:
+            size_to_file(a.variant, a.char, a.out, a.json)
+        except Refused as e:
+            print(f"nlcm_hand: error: {a.variant}: {e}; nothing written", file=sys.stderr)
+            return 2
         return 0
     if a.vds3 is None and a.x is None:
         ap.error("give --vds3 or --x (or --variant)")

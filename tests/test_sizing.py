@@ -2,13 +2,25 @@
 import json
 import math
 import os
+import random
+import shutil
 import subprocess
 import sys
+import tempfile
+import tomllib
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import nlcm_hand as h  # noqa: E402
+import characterise  # noqa: E402
+
+BAD = os.path.join(ROOT, "tests", "cases", "bad")
+GOLD = os.path.join(ROOT, "tests", "cases", "golden")
+CHAR = os.path.join(ROOT, "build", "char.json")
+# The sizing reads only the design densities (and, for the Gm check, the PMOS slope factor): this is
+# enough to size any variant without running the characterisation bench.
+DENSITY_CHAR = {"design_densities": {k: v[1] for k, v in characterise.DENSITIES.items()}, "pmos": {"n": 1.23}}
 
 
 class Eq6(unittest.TestCase):
@@ -48,6 +60,156 @@ class Eq6(unittest.TestCase):
                            capture_output=True, text=True)
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("--vds3", r.stderr)
+
+
+def nlcm(*args):
+    exe = h.nlcm_binary()
+    if not os.path.exists(exe):
+        raise AssertionError(f"{exe} is missing: run `cargo build --release` first")
+    return subprocess.run([exe, *args], capture_output=True, text=True)
+
+
+def hand(*args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "sizing", "nlcm_hand.py"), *args],
+                          capture_output=True, text=True)
+
+
+def expect_field(path):
+    with open(path) as f:
+        for line in f:
+            if line.startswith("# expect-field: "):
+                return line.split(": ", 1)[1].strip()
+    raise AssertionError(f"{path} lacks '# expect-field:'")
+
+
+class Refusals(unittest.TestCase):
+    """nlcm_hand.py refuses what `nlcm check` refuses and what it cannot size itself; exit 2, nothing written."""
+
+    def setUp(self):
+        self.tmp = tempfile.mkdtemp(prefix="test_sizing_")
+        self.addCleanup(shutil.rmtree, self.tmp, True)
+
+    def test_bad_files_exit_2_and_write_nothing(self):
+        char = CHAR if os.path.exists(CHAR) else os.path.join(self.tmp, "no_char.json")
+        for case in ("vds3_negative_gm", "vds3_x_above_32", "k_tiny", "bias_ratio_mb_narrow", "vds3_and_x",
+                     "x_m3c_fingers", "tail_m1_narrow", "name_quote", "name_backslash", "unknown_key"):
+            path = os.path.join(BAD, case + ".toml")
+            out_dir = os.path.join(self.tmp, case)
+            r = hand("--variant", path, "--char", char, "--out", os.path.join(out_dir, "sizing.toml"))
+            self.assertEqual(r.returncode, 2, f"{case}: {r.stdout}{r.stderr}")
+            self.assertIn(f"parameter `{expect_field(path)}`", r.stderr, case)
+            self.assertNotIn("Traceback", r.stderr, case)
+            self.assertFalse(os.path.exists(out_dir), f"{case}: {out_dir} was created")
+        self.assertEqual(os.listdir(self.tmp), [])
+
+    def test_refused_into_existing_folder_leaves_it_empty(self):
+        r = hand("--variant", os.path.join(BAD, "k_tiny.toml"), "--char", CHAR, "--out", os.path.join(self.tmp, "s.toml"))
+        self.assertEqual(r.returncode, 2, r.stderr)
+        self.assertEqual(os.listdir(self.tmp), [])
+
+    def test_own_checks_name_the_field(self):
+        """Without nlcm check in front, the sizing still refuses, worded on the user's field."""
+        with open(os.path.join(GOLD, "golden_ab.toml"), "rb") as f:
+            base = tomllib.load(f)
+        for edit, field in (({"mirror_ratio_k": 1e-4}, "mirror_ratio_k"), ({"bias_ratio": 64}, "bias_ratio"),
+                            ({"tail_current_pa": 10_000}, "tail_current_pa"),
+                            ({"tail_current_pa": 10_000_000, "bias_ratio": 16}, "vds3_mv")):
+            v = dict(base, **edit)
+            x, vds3, dev = h.size_variant(v, DENSITY_CHAR)
+            with self.assertRaises(h.Refused) as cm:
+                h.check_sizing(v, DENSITY_CHAR, x, vds3, dev)
+            self.assertTrue(str(cm.exception).startswith(f"parameter `{field}`:"), str(cm.exception))
+        # Gm > 0 with the measured slope factor: n = 1.8 moves the limit Vt ln(1 + n) to 26.6 mV
+        v = dict(base, vds3_mv=26)
+        x, vds3, dev = h.size_variant(v, DENSITY_CHAR)
+        h.check_sizing(v, DENSITY_CHAR, x, vds3, dev)
+        steep = dict(DENSITY_CHAR, pmos={"n": 1.8})
+        with self.assertRaisesRegex(h.Refused, r"^parameter `vds3_mv`: 26 mV is below 27 mV: .*negative Gm"):
+            h.check_sizing(v, steep, x, vds3, dev)
+        # x = 1 (the planted phase-margin fault) is exempt: sized, not refused
+        v = dict(base, cascode_ratio_x=1.0)
+        del v["vds3_mv"]
+        h.check_sizing(v, steep, *h.size_variant(v, steep))
+
+    def test_rust_and_python_agree_on_geometry(self):
+        """crates/nlcm/src/hand.rs predicts the fingers of size_variant: over a sweep, `nlcm check` refuses a
+        device exactly when the sizing does, with the same message, and accepts what the sizing can draw."""
+        with open(os.path.join(GOLD, "golden_ab.toml"), "rb") as f:
+            base = tomllib.load(f)
+        rnd = random.Random(9)
+        lens = [130, 350, 500, 1000, 2000, 4000, 8000]
+        n_geom = n_ok = 0
+        for i in range(150):
+            v = dict(base, topology=rnd.choice(["class_ab", "class_ab", "class_a"]),
+                     tail_current_pa=int(10 ** rnd.uniform(4.5, 7.3)), bias_ratio=rnd.randint(1, 40),
+                     mirror_ratio_k=rnd.choice([float(rnd.randint(1, 8)), round(10 ** rnd.uniform(-1.3, 1.0), 3)]))
+            v.pop("vds3_mv", None)
+            if rnd.random() < 0.5:
+                v["vds3_mv"] = rnd.randint(25, 90)
+            else:
+                v["cascode_ratio_x"] = round(rnd.uniform(1, 32), 3)
+            ll = rnd.choice(lens)
+            v["lengths_nm"] = dict(input=rnd.choice(lens), load=ll, cascode=ll, output=ll,
+                                   out_mirror=rnd.choice(lens), tail=rnd.choice(lens))
+            path = os.path.join(self.tmp, "v.toml")
+            with open(path, "w") as f:
+                f.write(to_variant_toml(v))
+            r = nlcm("check", path)
+            rust = r.stderr.strip().removeprefix("nlcm: error: ").removeprefix(path + ": ")
+            try:
+                h.check_sizing(v, DENSITY_CHAR, *h.size_variant(v, DENSITY_CHAR))
+                py = ""
+            except h.Refused as e:
+                py = str(e)
+            if r.returncode == 0:
+                self.assertEqual(py, "", v)
+                n_ok += 1
+            elif "finger" in rust:
+                self.assertEqual(py, rust, v)
+                n_geom += 1
+        self.assertGreater(n_ok, 10)
+        self.assertGreater(n_geom, 30)
+
+
+def to_variant_toml(v):
+    lines = []
+    for k, val in v.items():
+        if isinstance(val, dict):
+            continue
+        lines.append(f"{k} = {val!r}" if not isinstance(val, str) else f"{k} = {h.toml_str(val)}")
+    for k, val in v.items():
+        if isinstance(val, dict):
+            lines += ["", f"[{k}]"] + [f"{kk} = {h.toml_str(vv) if isinstance(vv, str) else vv}" for kk, vv in val.items()]
+    return "\n".join(lines) + "\n"
+
+
+class SizingFile(unittest.TestCase):
+    def test_odd_names_are_escaped(self):
+        """Names are identifiers by `nlcm check`, but the writer escapes whatever it is given."""
+        dev = {"M1": {"wf_nm": 1000, "l_nm": 1000, "ng": 2, "m": 1}}
+        for name in ['de"fault', "back\\slash", "new\nline", "tab\tand \u00e9", 'x"\\"y']:
+            text = h.to_toml({"name": name}, 3.0, dev, {"x": 3.0}, "fnv1a64:0123456789abcdef")
+            d = tomllib.loads(text)
+            self.assertEqual(d["variant"], name)
+            self.assertEqual(d["params_hash"], "fnv1a64:0123456789abcdef")
+            self.assertTrue(text.splitlines()[0].startswith("# Sizing of variant"))
+
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_sizing_records_the_parameter_hash(self):
+        variant = os.path.join(GOLD, "golden_ab.toml")
+        out = tempfile.mkdtemp(prefix="test_sizing_")
+        self.addCleanup(shutil.rmtree, out, True)
+        target = os.path.join(out, "sizing.toml")
+        r = hand("--variant", variant, "--char", CHAR, "--out", target)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        self.assertEqual(os.listdir(out), ["sizing.toml"])  # no temporary left behind
+        with open(target, "rb") as f:
+            s = tomllib.load(f)
+        self.assertEqual(s["variant"], "golden_ab")
+        self.assertEqual(s["params_hash"], nlcm("check", variant, "--hash").stdout.strip())
+        # and generate accepts it
+        g = nlcm("generate", variant, "--sizing", target, "--out", os.path.join(out, "gen"))
+        self.assertEqual(g.returncode, 0, g.stderr)
 
 
 if __name__ == "__main__":
