@@ -18,7 +18,7 @@ CA_TOML     := $(CA_DIR)/$(CA_NAME).toml
 CA_NET      := $(CA_DIR)/nlcm_ota_$(CA_NAME).spice
 BENCH_FAULTS := $(basename $(notdir $(wildcard tests/cases/variants/bench_*.toml)))
 
-.PHONY: benches bench-check bench-ci bench-ci-default bench-mc-repeat bench-expect-fail
+.PHONY: benches bench-check bench-ci bench-ci-default bench-mc-repeat bench-expect-fail bench-gate-faults
 
 $(CA_TOML): $(VARIANT_FILE) tools/run_benches.py .venv/stamp
 	$(PY) tools/run_benches.py derive-class-a --variant $(VARIANT_FILE) --out $(CA_DIR)
@@ -62,10 +62,15 @@ bench-mc-repeat: bench-ci-default
 	  --cell nlcm_ota_default --variant $(firstword $(wildcard variants/default.toml)) \
 	  --workdir build/default/mc_repeat --nruns 5
 
+# The gate on real data: planted inputs (missing condition, short MC, infinite figure, bench and
+# post-layout errors, other form, missing/unclean layout, ...) must each FAIL with the cause named.
+bench-gate-faults: bench-ci-default
+	$(PY) tests/gate_faults.py --variant default
+
 bench-fault-%: build/char.json
 	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate bench-expect-fail
 
-bench-ci: bench-ci-default bench-mc-repeat $(addprefix bench-fault-,$(BENCH_FAULTS))
+bench-ci: bench-ci-default bench-mc-repeat bench-gate-faults $(addprefix bench-fault-,$(BENCH_FAULTS))
 	@echo "bench CI passed: default within spec (short form), faults caught: $(BENCH_FAULTS)"
 
 TEST_DEPS += bench-ci

@@ -246,9 +246,12 @@ class RunProvesItself(unittest.TestCase):
                            ("Warning: gmin stepping failed", "gmin stepping failed"),
                            ("Warning: source stepping failed", "source stepping failed"),
                            ("Error: no such vector v(x)", "ngspice error"),
-                           ("singular matrix:  check node a", "singular matrix"),
+                           ("Warning: singular matrix:  check node a\nRESULT x 1", "singular matrix"),
                            ("doAnalyses: iteration limit reached", "no convergence")):
             self.assertEqual(rb.ngspice_failures(ok + line + "\n")[0][0], what, line)
+        recovered = ("Warning: singular matrix:  check nodes n.x1.xmb#GP and vss#branch\n\n"
+                     "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+        self.assertEqual(rb.ngspice_failures(recovered), [])
 
     @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
     def test_real_aborted_transient_is_caught(self):

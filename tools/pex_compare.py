@@ -41,7 +41,8 @@ ROWS = [
     ("offset_mv", "nominal offset", "mV", "DC: systematic offset, layout does not enter"),
 ]
 MC_ROWS = [("offset_3sigma", "offset abs(mean)+3 sigma (MC)", "mV", "not run-by-run: the kit mismatch subckt draws differently once AS/AD are given; sigma of n runs has ~1/sqrt(2(n-1)) sampling error (16 % at n = 20, 9 % at 60)"),
-           ("pm_worst", "PM worst MC run", "deg", "see pm row")]
+           ("pm_worst", "PM worst MC run", "deg", "see pm row"),
+           ("iq_max", "Iq highest MC run", "uA", "not run-by-run (as the offset)")]
 
 
 def shift_pct(s, p):
@@ -93,11 +94,13 @@ def build_table(sch, post, caps, sizing=None):
         out_rows.append({"key": key, "schematic": s, "post": p, "shift_pct": shift_pct(s, p),
                          "worst_shift_pct": worst, "worst_condition": wc, "cause": cz})
         lines.append(f"| {label} | {unit} | {f(s)} | {f(p)} | {f(shift_pct(s, p), 3)} | {f(worst, 3)} ({wc}) | {cz} |")
-    for key, label, unit, cause in MC_ROWS:
-        s = (sch.get("mc") or {}).get(key)
-        p = (post.get("mc") or {}).get(key)
-        out_rows.append({"key": key, "schematic": s, "post": p, "shift_pct": shift_pct(s, p), "cause": cause})
-        lines.append(f"| {label} | {unit} | {f(s)} | {f(p)} | {f(shift_pct(s, p), 3)} | - | {cause} |")
+    for name in sch.get("mc") or {}:
+        for key, label, unit, cause in MC_ROWS:
+            s = ((sch.get("mc") or {}).get(name) or {}).get(key)
+            p = ((post.get("mc") or {}).get(name) or {}).get(key)
+            out_rows.append({"key": f"{name}.{key}", "schematic": s, "post": p, "shift_pct": shift_pct(s, p),
+                             "cause": cause})
+            lines.append(f"| {label}, {name} | {unit} | {f(s)} | {f(p)} | {f(shift_pct(s, p), 3)} | - | {cause} |")
     lines.append("")
     lines.append("Extracted capacitance per node (Magic, cthresh 0: wiring to every other net, coupling included; "
                  "drain/source junctions are in the devices' AS/AD/PS/PD, not in these figures):")

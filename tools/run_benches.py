@@ -480,14 +480,23 @@ NGSPICE_FAILURES = [
 ]
 
 
+RECOVERED = re.compile(r"gmin stepping completed|source stepping completed", re.I)
+
+
 def ngspice_failures(text):
-    """Failure signatures found in an ngspice log: [(what, the line), ...] (empty: the run worked)."""
+    """Failure signatures found in an ngspice log: [(what, the line), ...] (empty: the run worked).
+    A singular-matrix warning that the op solver then got past by gmin or source stepping (the
+    'completed' note within the next lines) is a recovered start, not a failure; the operating point
+    is then proven by the Kirchhoff check like every other."""
     hits = []
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
         if line.startswith("RESULT "):
             continue
         for rx, what in NGSPICE_FAILURES:
             if rx.search(line):
+                if what == "singular matrix" and any(RECOVERED.search(l) for l in lines[i + 1:i + 6]):
+                    break
                 hits.append((what, line.strip()[:160]))
                 break
     return hits
