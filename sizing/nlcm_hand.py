@@ -137,7 +137,7 @@ def size_variant(v, char):
     dev["M8"] = dict(dev["M7"])
     # Bias diode MB carries 2Ib/bias_ratio; tail MT is bias_ratio fingers of MB's finger.
     ibias = 2 * ib / v["bias_ratio"]
-    wb = ibias / d["tail_a_per_sq"] * L["tail"]
+    wb = ibias / d["tail_a_per_sq"] * 2 * L["tail"]  # MB/MT are stacks of two L["tail"] devices (design.rs): effective L = 2 L
     put("MB", wb, L["tail"], 5000, ng=1)
     dev["MT"] = dict(dev["MB"], ng=v["bias_ratio"])
     # One dummy finger at each end of the input-pair row (layout), same finger as the pair.

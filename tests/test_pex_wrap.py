@@ -22,7 +22,7 @@ SCH = os.path.join(ROOT, "tests", "cases", "golden", "nlcm_ota_golden_ab.spice")
 CELL = "nlcm_ota_golden_ab"
 PINS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 INTERNAL = {"a": "a_120_40#", "b": "a_960_40#", "c": "w_10_n5#", "d": "a_77_3#", "e": "m2_5_5#",
-            "tail": "a_n20_n8#"}
+            "tail": "a_n20_n8#", "mts": "a_300_n8#", "mbs": "a_310_n8#"}
 
 
 def magic_like(drop=None, wf_scale=None, short=None, extra_caps=(), ports=None, sub="sub!"):
@@ -81,7 +81,7 @@ class WrapTest(unittest.TestCase):
         self.assertEqual(sub["ports"], PINS)
         nets = {x for d in sub["devices"] for x in (d["d"], d["g"], d["s"], d["b"])}
         # internal nets carry the schematic names, the substrate is vss, no Magic names remain
-        self.assertEqual(nets, set(PINS) | {"a", "b", "c", "d", "e", "tail"})
+        self.assertEqual(nets, set(PINS) | {"a", "b", "c", "d", "e", "tail", "mts", "mbs"})
         # parallel fingers merged back into the schematic's devices (kit multi-finger form)
         sch = {d["name"]: d for d in pex_wrap.parse_subckt(open(SCH).read(), CELL)["devices"]}
         self.assertEqual(len(sub["devices"]), len(sch))
@@ -123,7 +123,7 @@ class WrapTest(unittest.TestCase):
         r = self.run_wrap(magic_like())
         self.assertEqual(r["rc"], 0, r["stderr"])
         self.assertEqual(len(pex_wrap.parse_subckt(r["net"], CELL)["devices"]),
-                         4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 1 + 2)
+                         4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 8 + 1 + 1 + 2)
 
     def test_missing_finger_fails(self):
         r = self.run_wrap(magic_like(drop="XM3C"))

@@ -47,6 +47,14 @@ impl Device {
     }
 }
 
+/// Lower devices of the tail-mirror stacks and their upper partners, whose size they take.
+pub const STACKS: [(&str, &str); 2] = [("MTS", "MT"), ("MBS", "MB")];
+
+/// The device whose sizing entry `name` uses: the upper partner for a stacked device, else itself.
+pub fn stack_partner(name: &str) -> &str {
+    STACKS.iter().find(|(lo, _)| *lo == name).map_or(name, |(_, up)| up)
+}
+
 pub const PINS: [&str; 6] = ["inp", "inn", "out", "ibias", "vdd", "vss"];
 
 #[derive(Debug, Clone)]
@@ -80,7 +88,8 @@ impl Design {
         };
         let mut devices = Vec::new();
         let mut add = |name: &str, pol: Polarity, d: &str, g: &str, s: &str, b: &str| -> Result<(), ParamError> {
-            let z = size(name)?;
+            // the lower device of a stack has its upper partner's size (not in the sizing file)
+            let z = size(stack_partner(name))?;
             devices.push(Device {
                 name: name.into(),
                 pol,
@@ -116,8 +125,17 @@ impl Design {
         add("M6", P, "e", "b", "vdd", "vdd")?;
         add("M7", N, "e", "e", "vss", "vss")?;
         add("M8", N, "out", "e", "vss", "vss")?;
-        add("MT", N, "tail", "ibias", "vss", "vss")?;
-        add("MB", N, "ibias", "ibias", "vss", "vss")?;
+        // Tail mirror MB -> MT as series stacks: XMT over XMTS (internal node mts), XMB over XMBS
+        // (internal node mbs), all four gates on ibias; each stacked device has its upper partner's
+        // size, so `lengths_nm.tail` is the length of each device and the effective length is twice
+        // that. Why: the mirror's mismatch dominated sigma(Iq) (88 % of its variance at ff, Iq reaching
+        // 2.51 uA > 2.5 uA over the mismatch Monte Carlo) and its Early/DIBL error sets Iq; a longer
+        // effective L at the same current density cuts both, and the PSP card is qualified only up to
+        // L = 10 um, so a longer L has to be made of devices in series.
+        add("MT", N, "tail", "ibias", "mts", "vss")?;
+        add("MTS", N, "mts", "ibias", "vss", "vss")?;
+        add("MB", N, "ibias", "ibias", "mbs", "vss")?;
+        add("MBS", N, "mbs", "ibias", "vss", "vss")?;
         if sizing.devices.contains_key("MD") {
             // Input-pair dummies: off (gate at vss), both diffusions on the tail they abut.
             add("MD", N, "tail", "vss", "tail", "vss")?;

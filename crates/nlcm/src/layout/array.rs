@@ -3,7 +3,11 @@
 //! * input pair: 1-D common centroid `D.. A.. B.. A.. D..` (A split in halves around B, dummies
 //!   split over both ends); with the usual even finger counts all inner strips are the shared tail;
 //! * mirrors (M3/M5, M4/M6, M7/M8, MT/MB): units of two fingers (one if a count is odd) of the
-//!   smaller device spread evenly and symmetrically among the units of the larger one.
+//!   smaller device spread evenly and symmetrically among the units of the larger one;
+//! * series-stacked mirrors (MT over MTS, MB over MBS): the upper devices ordered as a mirror, each
+//!   upper finger followed by a finger of its lower partner, the pairs alternately mirrored so that
+//!   one row of fingers shares every diffusion it can: `tail MT mts MTS vss MTS mts MT tail ...`
+//!   (the internal node between the two gates of each pair).
 
 use super::mos::Finger;
 use crate::design::{Design, Device};
@@ -68,6 +72,37 @@ pub fn interdigitate(d: &Design, a: &str, b: &str) -> Vec<Finger> {
     out
 }
 
+/// Interdigitated order of two series stacks (`a` over `a_lo`, `b` over `b_lo`; `a`/`b` share gate,
+/// `a_lo`/`b_lo` share gate and source): the order of [`interdigitate`] on the upper devices (units
+/// of one finger, so the smaller stack stays at the centroid), each upper finger paired with a finger
+/// of its lower partner, and every second pair reversed so that neighbouring pairs share the
+/// lower devices' source or the upper devices' drain.
+pub fn interdigitate_stacks(d: &Design, (a, a_lo): (&str, &str), (b, b_lo): (&str, &str)) -> Vec<Finger> {
+    let fa = fingers_of(d, a, None);
+    let fb = fingers_of(d, b, None);
+    let (mut la, mut lb) = (fingers_of(d, a_lo, None), fingers_of(d, b_lo, None));
+    assert_eq!((fa.len(), fb.len()), (la.len(), lb.len()), "a stack's devices have equal finger counts");
+    let (big, small) = if fa.len() >= fb.len() { ((&fa, &mut la), (&fb, &mut lb)) } else { ((&fb, &mut lb), (&fa, &mut la)) };
+    let pos = spread(big.0.len(), small.0.len());
+    let (mut ib, mut is) = (0, 0);
+    let mut out = Vec::new();
+    for slot in 0..big.0.len() + small.0.len() {
+        let (up, lo) = if pos.contains(&slot) {
+            is += 1;
+            (small.0[is - 1].clone(), small.1[is - 1].clone())
+        } else {
+            ib += 1;
+            (big.0[ib - 1].clone(), big.1[ib - 1].clone())
+        };
+        if slot % 2 == 0 {
+            out.extend([lo, up]);
+        } else {
+            out.extend([up, lo]);
+        }
+    }
+    out
+}
+
 #[cfg(test)]
 mod tests {
     use super::spread;
@@ -77,5 +112,29 @@ mod tests {
         assert_eq!(spread(1, 1), vec![1]);
         assert_eq!(spread(4, 2), vec![1, 4]);
         assert_eq!(spread(2, 2), vec![1, 3]);
+    }
+
+    #[test]
+    fn stacks_share_diffusion_with_mb_in_the_middle() {
+        use super::{interdigitate_stacks, super::mos};
+        use crate::{design::Design, params::Params, sizing::Sizing};
+        let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/golden/");
+        let p = Params::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.toml")).unwrap()).unwrap();
+        let z = Sizing::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.sizing.toml")).unwrap()).unwrap();
+        let d = Design::build(&p, &z).unwrap();
+        let f = interdigitate_stacks(&d, ("MB", "MBS"), ("MT", "MTS"));
+        let names: Vec<&str> = f.iter().map(|x| d.devices[x.dev].name.as_str()).collect();
+        assert_eq!(names.len(), 18);
+        // pairs (lower, upper) / (upper, lower) alternating, MB's pair the middle one
+        assert_eq!(&names[8..10], ["MBS", "MB"]);
+        assert_eq!(names.iter().filter(|n| **n == "MT").count(), 8);
+        assert_eq!(names.iter().filter(|n| **n == "MTS").count(), 8);
+        // one row of fingers: every internal node between its pair's gates; one island break only
+        // (ibias of MB next to tail of MT)
+        let a = mos::draw(crate::design::Polarity::N, &f);
+        let nets: Vec<&str> = a.strips.iter().map(|s| s.net.as_str()).collect();
+        assert_eq!(nets.len(), 18 + 1 + 1, "{nets:?}");
+        assert_eq!(nets.iter().filter(|n| **n == "mts").count(), 8);
+        assert_eq!(nets.iter().filter(|n| **n == "mbs").count(), 1);
     }
 }

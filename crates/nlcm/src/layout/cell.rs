@@ -2,7 +2,7 @@
 //! inside its guard ring, the other NMOS below), each row routed on its own Metal2 tracks, the
 //! tracks joined by Metal3 trunks in a channel on the left that also carries the six pins.
 
-use super::array::{common_centroid, find, fingers_of, interdigitate};
+use super::array::{common_centroid, find, fingers_of, interdigitate, interdigitate_stacks};
 use super::mos::{self, Finger, GateConn, Strip};
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
 use super::route::{self, draw_tracks, route_row, Track};
@@ -25,7 +25,7 @@ pub const CHANNEL_GAP: i64 = 600;
 /// Margin from the drawn shapes to the prBoundary.
 pub const BOUNDARY_MARGIN: i64 = 300;
 /// Trunk order: fixed so that the planted short joins neighbours, vss first (for the cap plate).
-pub const TRUNK_ORDER: [&str; 12] = ["vss", "ibias", "tail", "inp", "inn", "b", "a", "out", "e", "c", "d", "vdd"];
+pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp", "inn", "b", "a", "out", "e", "c", "d", "vdd"];
 
 #[derive(Debug, Clone)]
 pub struct Group {
@@ -79,8 +79,13 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
         panic!("design without input pair M1/M2");
     };
     let mut gs = Vec::new();
+    // Tail mirror as series stacks (MB over MBS at the centroid of MT over MTS), one array.
+    if has("MT") && has("MTS") && has("MB") && has("MBS") {
+        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")) });
+        used.extend(["MT", "MTS", "MB", "MBS"].map(String::from));
+    }
     for (a, b) in [("M3", "M5"), ("M4", "M6"), ("M7", "M8"), ("MB", "MT")] {
-        if has(a) && has(b) {
+        if has(a) && has(b) && !used.iter().any(|u| u == a || u == b) {
             let (da, db) = (find(d, a).unwrap().1, find(d, b).unwrap().1);
             if da.g == db.g && da.s == db.s && da.pol == db.pol && da.wf_nm == db.wf_nm && da.l_nm == db.l_nm {
                 gs.push(Group { pol: pol(a), fingers: interdigitate(d, a, b) });
@@ -270,7 +275,8 @@ fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec
 }
 
 /// Build the cell: the PMOS and NMOS row widths are chosen among candidates from the widest
-/// fixed row up to twice that for the smallest prBoundary area (ties: the first found).
+/// fixed row up to twice that for the smallest prBoundary area (ties: the first found, strategy 1
+/// before 0).
 pub fn build(d: &Design) -> Layout {
     let (gs, input) = groups(d);
     let input_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
@@ -280,7 +286,9 @@ pub fn build(d: &Design) -> Layout {
     let steps: Vec<i64> = (0..=16).map(|k| wmin + k * wmin / 16).map(snap_down).collect();
     for &tp in &steps {
         for &tn in &steps {
-            for strategy in [0u8, 1] {
+            // next-fit first: on equal area it keeps the groups' order, so the pieces of a split
+            // group stay in order and the middle piece (the tail stack's MB/MBS) the middle row
+            for strategy in [1u8, 0] {
                 let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy);
                 if best.as_ref().map_or(true, |b| l.boundary.area() < b.boundary.area()) {
                     best = Some(l);
