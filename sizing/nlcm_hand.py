@@ -205,7 +205,9 @@ def predict(v, char, x, vds3, dev):
     else:
         wpa = ib / (n_p * vt) / ca
     pm = 90.0 - math.degrees(math.atan(2 * math.pi * gbw / wpa)) if wpa > 0 else -90.0
-    gate_area = sum(d_["wf_nm"] * d_["ng"] * d_["l_nm"] * 1e-6 for d_ in dev.values())
+    # MT and MB are drawn twice (series stacks MT/MTS, MB/MBS; design.rs), so they count twice.
+    gate_area = sum(d_["wf_nm"] * d_["ng"] * d_["l_nm"] * 1e-6 * (2 if n in ("MT", "MB") else 1)
+                    for n, d_ in dev.items())
     return {
         "x": x, "vds3_mv": vds3 * 1e3, "k1eff": ke, "k1eff_eq2": ke_eq2, "gm3_ro3": g3ro3, "eq7_factor": fac,
         "gm1_us": gm1 * 1e6, "gm_us": gm * 1e6, "gbw_khz": gbw / 1e3,
@@ -241,7 +243,7 @@ DESCRIBE = {
     "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
     "M5": "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
     "M7": "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
-    "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x lengths_nm.tail; MT is bias_ratio such fingers)",
+    "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
 }
 
 

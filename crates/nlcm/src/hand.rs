@@ -112,7 +112,8 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
     let (wf, ng) = fingers(iq_out / J_OUT_MIRROR * l.out_mirror as f64, 5000.0, false);
     out.push(Geom { name: "M7", wf_nm: wf, ng });
     let ibias = 2.0 * ib / p.bias_ratio as f64;
-    out.push(Geom { name: "MB", wf_nm: snap(ibias / J_TAIL * l.tail as f64), ng: 1 });
+    // MB sits in a series stack of two L_tail devices (design.rs): size it for the effective 2 L_tail.
+    out.push(Geom { name: "MB", wf_nm: snap(ibias / J_TAIL * 2.0 * l.tail as f64), ng: 1 });
     out
 }
 
@@ -124,7 +125,7 @@ pub fn describe(name: &str) -> &'static str {
         "M3C" => "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
         "M5" => "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
         "M7" => "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
-        "MB" => "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x lengths_nm.tail; MT is bias_ratio such fingers)",
+        "MB" => "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
         _ => "a device",
     }
 }
