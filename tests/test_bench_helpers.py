@@ -312,3 +312,22 @@ class RunProvesItself(unittest.TestCase):
         lo, hi = rb.ci95_sigma(1.0, 60)
         self.assertAlmostEqual(lo, 0.848, places=2)
         self.assertAlmostEqual(hi, 1.220, places=2)
+
+
+class MergeParallel(unittest.TestCase):
+    def test_identical_fingers_fold_into_m(self):
+        net = (".subckt ota inp inn out ibias vdd vss\n"
+               "X0 c a vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
+               "X1 c a vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
+               "X2 c a vdd vdd sg13_lv_pmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=1u\n"
+               "X3 vdd a c vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u\n"
+               "C0 a vss 1f\n.ends ota\nXtop a b c ota\n")
+        m = rb.merge_parallel(net, "ota")
+        devs = rb.dut_devices(m, "ota")
+        # only fingers equal in every net and parameter merge: the edge finger (other AD) and the
+        # flipped finger (drain and source swapped) stay single
+        self.assertEqual(len(devs), 3)
+        self.assertIn("X0 c a vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u m=2", m)
+        self.assertIn("C0 a vss 1f", m)
+        self.assertIn("Xtop a b c ota", m)
+        self.assertEqual(m.index(".ends ota") > m.index("X3 "), True)

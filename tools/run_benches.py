@@ -526,6 +526,37 @@ def dut_devices(netlist_text, cell):
     return devs
 
 
+def merge_parallel(netlist_text, cell):
+    """The DUT netlist with identical parallel transistors (same nets, model and every parameter but
+    the instance name; e.g. the fingers of one extracted device) folded into one instance with m = count.
+    Exact for corner benches (no mismatch is drawn: m scales every current and charge of one device);
+    the Monte Carlo keeps one instance per finger, since each finger draws its own mismatch."""
+    out, groups, order, inside = [], {}, [], False
+    for raw in netlist_text.splitlines():
+        low = raw.strip().lower()
+        f = raw.split()
+        if low.startswith(".subckt"):
+            inside = low.split()[1] == cell.lower()
+        elif low.startswith(".ends"):
+            for key in order:
+                name, n = groups[key]
+                out.append(f"{name} {key}" + (f" m={n}" if n > 1 else ""))
+            order.clear()
+            groups.clear()
+            inside = False
+        model = next((x for x in f[5:] if x.lower() in SUBCKT_DEVICE_MODELS), None) if inside and low.startswith("x") else None
+        if model is None or any(x.lower().startswith("m=") for x in f[1:]):
+            out.append(raw)
+            continue
+        key = " ".join(f[1:])
+        if key in groups:
+            groups[key][1] += 1
+        else:
+            groups[key] = [f[0], 1]
+            order.append(key)
+    return "\n".join(out) + "\n"
+
+
 def opcheck_groups(template):
     """'* opcheck: <supply> <bias sources,> <instances,>' lines of a bench deck."""
     out = []
@@ -699,9 +730,9 @@ def job_mc(mcset, seed, ctx, cond=None, nruns=None, tag="mc"):
     nruns = nruns or mcset.runs_per_seed
     template = (BENCH_DIR / "mc.cir").read_text()
     groups = opcheck_groups(template)
-    subs = _bench_subs(ctx["netlist"], ctx["cell"], cond, ctx["bias"], ctx["settings"]["mc"])
+    subs = _bench_subs(ctx.get("netlist_mc", ctx["netlist"]), ctx["cell"], cond, ctx["bias"], ctx["settings"]["mc"])
     subs.update({"SECTION": mcset.section, "TEMP": mcset.temp, "SEED": seed, "NRUNS": nruns,
-                 "OPCHECK": opcheck_snippet(groups, ctx["devices"])})
+                 "OPCHECK": opcheck_snippet(groups, ctx.get("devices_mc", ctx["devices"]))})
     deck = render(template, subs)
     wd = Path(ctx["workroot"]) / f"{tag}_{mcset.name}_seed{seed}"
     text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx["timeout"])
@@ -844,7 +875,13 @@ def _run_all(args):
     snap = workroot / "dut.spice"
     snap.write_bytes(net_text)
     netlist_src = args.netlist
-    devices = dut_devices(net_text.decode(), args.cell)
+    # Corner benches simulate the netlist with identical parallel fingers folded (exact, and 2-3x faster
+    # on an extracted netlist); the Monte Carlo simulates every finger (each draws its own mismatch).
+    merged = merge_parallel(net_text.decode(), args.cell)
+    snap_merged = workroot / "dut_merged.spice"
+    snap_merged.write_text(merged)
+    devices = dut_devices(merged, args.cell)
+    devices_mc = dut_devices(net_text.decode(), args.cell)
     if not devices:
         sys.exit(f"{netlist_src}: no sg13_lv transistor in subckt {args.cell}")
     schematic = dut_devices(Path(args.schematic).read_text(), args.cell) if args.schematic else devices
@@ -852,7 +889,8 @@ def _run_all(args):
         args.timeout = 300.0 if args.mode == "short" else 900.0
     # Regions are held where the hand analysis puts them: tt, 27 C, nominal supply and Vcm.
     region_cond = "tt_27" if any(c.name == "tt_27" for c in the_plan.conditions) else None
-    ctx = {"netlist": str(snap), "cell": args.cell, "bias": bias, "settings": settings, "workroot": workroot,
+    ctx = {"netlist": str(snap_merged), "netlist_mc": str(snap), "devices_mc": devices_mc,
+           "cell": args.cell, "bias": bias, "settings": settings, "workroot": workroot,
            "spiceinit": spiceinit, "timeout": args.timeout, "devices": devices,
            "binding": bind_devices(devices, schematic), "topology": variant["topology"],
            "vds3_mv": _sizing_vds3(args.sizing), "region_cond": region_cond}
