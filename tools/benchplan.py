@@ -10,16 +10,17 @@ independently and demands every planned figure, so a condition that silently wen
 Grid (full form; docs/milestone2.md gives the reasons):
   * process/temperature: tt ss ff sf fs at 27 C, tt ss ff at -40 and 85 C, nominal supply and Vcm;
     every bench (THD only where the unity-gain loop is stable).
-  * supply +-10 % (1.08 / 1.32 V of 1.2 V) at tt ss ff x -40 27 85 C, Vcm at its nominal VDD/2 of
-    the nominal supply (0.6 V): op, loop, step, i.e. the rows Iq, offset, DC gain, GBW, PM and slew
-    ratio. The input common mode is a property of the input pin, so it stays put when the supply moves.
-  * input common mode at both ends of the datasheet's pin range (VDD/2 +-0.2 V: 0.4 / 0.8 V) at
-    tt ss ff x -40 27 85 C, nominal supply: op and loop. The slew bench is not repeated there: its
-    0.4 V follower step around 0.6 V already sweeps the input over the whole 0.4-0.8 V range.
+  * supply +-10 % (1.08 / 1.32 V of 1.2 V) at tt ss ff x -40 27 85 C, Vcm = VDD/2 of that supply:
+    op, loop, step, i.e. the rows Iq, offset, DC gain, GBW, PM and slew ratio.
+  * input common mode at both ends of the datasheet's pin range, VDD/2 +-0.2 V (0.4 / 0.8 V at
+    1.2 V; 0.34 / 0.74 V at 1.08 V; 0.46 / 0.86 V at 1.32 V), at tt ss ff x -40 27 85 C and at each
+    of the three supplies: op and loop. The slew bench is not repeated there: its 0.4 V follower
+    step around VDD/2 already sweeps the input over the whole VDD/2 +-0.2 V range.
   * Monte Carlo, 60 fixed-seed runs (3 seeds x 20) in each corner's own mismatch section
     mos_<c>_mismatch, c in tt ss ff sf fs, at 27 C: offset, PM and Iq per run; plus one set in
     mos_tt_stat (global process with mismatch) reported beside them.
-Short form (CI): tt 27, ss -40, ff 85 with every bench; one supply end and one CM end at each extreme;
+Short form (CI): tt 27, ss -40, ff 85 with every bench; one supply end at each extreme; CM ends at
+the extremes (one of them at the low supply);
 Monte Carlo 20 runs (the first seed of the full set) at tt, ss and ff, and 20 runs of mos_tt_stat.
 """
 from dataclasses import dataclass, field
@@ -57,16 +58,16 @@ class Condition:
         n = f"{self.corner}_{'m' if self.temp < 0 else ''}{abs(int(self.temp))}"
         if abs(self.vdd - self.vdd_nom) > 1e-9:
             n += "_vdd" + f"{self.vdd:.2f}".replace(".", "p")
-        if abs(self.vcm - self.vdd_nom / 2) > 1e-9:
-            n += "_cm" + f"{self.vcm:.2f}".rstrip("0").replace(".", "p")
+        if abs(self.vcm - self.vdd / 2) > 1e-9:
+            n += "_cm" + f"{self.vcm:.3f}".rstrip("0").replace(".", "p")
         return n
 
     @property
     def kind(self):
+        if abs(self.vcm - self.vdd / 2) > 1e-9:
+            return "cm"
         if abs(self.vdd - self.vdd_nom) > 1e-9:
             return "supply"
-        if abs(self.vcm - self.vdd_nom / 2) > 1e-9:
-            return "cm"
         return "pvt"
 
 
@@ -106,23 +107,26 @@ class Plan:
 
 
 def _grid(mode, vdd):
-    vcm = vdd / 2
+    """Conditions of a mode. The input common mode is specified relative to the supply (pin range
+    VDD/2 +-0.2 V, i.e. 0.4-0.8 V at 1.2 V), so every supply point runs its step around its own VDD/2
+    and holds the op and loop rows at both ends of its own common-mode range."""
     supply_ends = (round(vdd * (1 - SUPPLY_TOL), 4), round(vdd * (1 + SUPPLY_TOL), 4))
-    cm_ends = (round(vcm - CM_SPAN, 4), round(vcm + CM_SPAN, 4))
 
-    def C(c, t, benches, v=vdd, cm=vcm):
-        return Condition(c, t, v, cm, benches, vdd)
+    def C(c, t, benches, v=vdd, dcm=0.0):
+        return Condition(c, t, v, round(v / 2 + dcm, 4), benches, vdd)
 
     if mode == "short":
         pvt = [("tt", 27), ("ss", -40), ("ff", 85)]
         supply = [C("ss", -40, CORE_BENCHES, v=supply_ends[0]), C("ff", 85, CORE_BENCHES, v=supply_ends[1])]
-        cm = [C("ss", -40, CM_BENCHES, cm=cm_ends[1]), C("ff", 85, CM_BENCHES, cm=cm_ends[0])]
+        cm = [C("ss", -40, CM_BENCHES, dcm=+CM_SPAN), C("ff", 85, CM_BENCHES, dcm=-CM_SPAN),
+              C("ss", -40, CM_BENCHES, v=supply_ends[0], dcm=+CM_SPAN)]
     elif mode == "full":
-        pvt = [(c, 27) for c in ("tt", "ss", "ff", "sf", "fs")]
+        pvt = [(c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (27,)]
         pvt += [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 85)]
         three = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 85)]
         supply = [C(c, t, CORE_BENCHES, v=v) for c, t in three for v in supply_ends]
-        cm = [C(c, t, CM_BENCHES, cm=v) for c, t in three for v in cm_ends]
+        cm = [C(c, t, CM_BENCHES, v=v, dcm=d) for c, t in three for v in (vdd,) + supply_ends
+              for d in (-CM_SPAN, +CM_SPAN)]
     else:
         raise ValueError(f"unknown bench mode {mode!r} (full or short)")
     pvt = [C(c, t, ALL_BENCHES if (c, t) in THD_CONDITIONS else NO_THD) for c, t in pvt]
