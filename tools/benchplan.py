@@ -12,10 +12,10 @@ Grid (full form; docs/milestone2.md gives the reasons):
     every bench (THD only where the unity-gain loop is stable).
   * supply +-10 % (1.08 / 1.32 V of 1.2 V) at tt ss ff x -40 27 85 C, Vcm = VDD/2 of that supply:
     op, loop, step, i.e. the rows Iq, offset, DC gain, GBW, PM and slew ratio.
-  * input common mode at both ends of the datasheet's pin range, VDD/2 +-0.2 V (0.4 / 0.8 V at
-    1.2 V; 0.34 / 0.74 V at 1.08 V; 0.46 / 0.86 V at 1.32 V), at tt ss ff x -40 27 85 C and at each
-    of the three supplies: op and loop. The slew bench is not repeated there: its 0.4 V follower
-    step around VDD/2 already sweeps the input over the whole VDD/2 +-0.2 V range.
+  * input common mode at both ends of the datasheet's pin range, 0.4 V .. min(0.8 V, VDD - 0.4 V)
+    (0.4 / 0.8 V at 1.2 and 1.32 V, 0.4 / 0.68 V at 1.08 V), at tt ss ff x -40 27 85 C and at each of
+    the three supplies: op and loop. The slew bench is not repeated there; it is a large-signal test
+    whose 0.4 V step is centred on VDD/2.
   * Monte Carlo, 60 fixed-seed runs (3 seeds x 20) in each corner's own mismatch section
     mos_<c>_mismatch, c in tt ss ff sf fs, at 27 C: offset, PM and Iq per run; plus one set in
     mos_tt_stat (global process with mismatch) reported beside them.
@@ -28,7 +28,9 @@ from dataclasses import dataclass, field
 VDD_NOM = 1.2
 VCM_NOM = 0.6
 SUPPLY_TOL = 0.10   # supply +-10 %
-CM_SPAN = 0.2       # input common mode VDD/2 +-0.2 V: the datasheet's pin range 0.4-0.8 V at 1.2 V
+CM_LOW = 0.4        # input common-mode range: 0.4 V (NMOS pair over the stacked tail, referred to vss)
+CM_HEADROOM = 0.4   # ... up to min(0.8 V, VDD - 0.4 V) (PMOS load headroom, referred to vdd)
+CM_HIGH = 0.8
 ALL_BENCHES = ("op", "ac_loop", "step", "iout", "psrr", "noise", "thd")
 NO_THD = tuple(b for b in ALL_BENCHES if b != "thd")
 # THD (a 12-period transient, the slowest bench) runs at typical and at the two extreme
@@ -106,27 +108,32 @@ class Plan:
                                 "n": m.n, "temp": m.temp, "judged": m.judged} for m in self.mc}}
 
 
+def cm_range(v):
+    """The input common-mode range the datasheet promises at supply v: CM_LOW .. min(CM_HIGH, v - CM_HEADROOM)
+    (0.4-0.8 V at 1.2 and 1.32 V, narrowed to 0.4-0.68 V at 1.08 V; docs/milestone2.md section 5)."""
+    return (CM_LOW, round(min(CM_HIGH, v - CM_HEADROOM), 4))
+
+
 def _grid(mode, vdd):
-    """Conditions of a mode. The input common mode is specified relative to the supply (pin range
-    VDD/2 +-0.2 V, i.e. 0.4-0.8 V at 1.2 V), so every supply point runs its step around its own VDD/2
-    and holds the op and loop rows at both ends of its own common-mode range."""
+    """Conditions of a mode. Every supply point steps around its own VDD/2 and holds the op and loop
+    rows at both ends of its own common-mode range (cm_range)."""
     supply_ends = (round(vdd * (1 - SUPPLY_TOL), 4), round(vdd * (1 + SUPPLY_TOL), 4))
 
-    def C(c, t, benches, v=vdd, dcm=0.0):
-        return Condition(c, t, v, round(v / 2 + dcm, 4), benches, vdd)
+    def C(c, t, benches, v=vdd, cm=None):
+        return Condition(c, t, v, round(v / 2, 4) if cm is None else cm, benches, vdd)
 
+    lo, hi = supply_ends
     if mode == "short":
         pvt = [("tt", 27), ("ss", -40), ("ff", 85)]
-        supply = [C("ss", -40, CORE_BENCHES, v=supply_ends[0]), C("ff", 85, CORE_BENCHES, v=supply_ends[1])]
-        cm = [C("ss", -40, CM_BENCHES, dcm=+CM_SPAN), C("ff", 85, CM_BENCHES, dcm=-CM_SPAN),
-              C("ss", -40, CM_BENCHES, v=supply_ends[0], dcm=+CM_SPAN)]
+        supply = [C("ss", -40, CORE_BENCHES, v=lo), C("ff", 85, CORE_BENCHES, v=hi)]
+        cm = [C("ss", -40, CM_BENCHES, cm=cm_range(vdd)[1]), C("ff", 85, CM_BENCHES, cm=cm_range(vdd)[0]),
+              C("ss", -40, CM_BENCHES, v=lo, cm=cm_range(lo)[0])]
     elif mode == "full":
         pvt = [(c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (27,)]
         pvt += [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 85)]
         three = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 85)]
         supply = [C(c, t, CORE_BENCHES, v=v) for c, t in three for v in supply_ends]
-        cm = [C(c, t, CM_BENCHES, v=v, dcm=d) for c, t in three for v in (vdd,) + supply_ends
-              for d in (-CM_SPAN, +CM_SPAN)]
+        cm = [C(c, t, CM_BENCHES, v=v, cm=e) for c, t in three for v in (vdd,) + supply_ends for e in cm_range(v)]
     else:
         raise ValueError(f"unknown bench mode {mode!r} (full or short)")
     pvt = [C(c, t, ALL_BENCHES if (c, t) in THD_CONDITIONS else NO_THD) for c, t in pvt]

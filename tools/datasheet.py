@@ -29,7 +29,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 PIN_TABLE = [
-    ("inp", "in", "non-inverting input", "common mode VDD/2 ± 0.2 V (0.4 - 0.8 V at 1.2 V), held at both ends at every supply"),
+    ("inp", "in", "non-inverting input", "common mode 0.4 V to min(0.8 V, VDD − 0.4 V): 0.4 - 0.8 V at 1.2 and 1.32 V, 0.4 - 0.68 V at 1.08 V"),
     ("inn", "in", "inverting input", ""),
     ("out", "out", "output", "drives the load class capacitance"),
     ("ibias", "in", "bias current input, sinks 2Ib/bias_ratio into the diode MB", "from a current source at VDD"),
@@ -109,9 +109,9 @@ def grid_text(rep):
     cm = sorted({c["vcm"] for c in kinds.get("cm", [])})
     mc = ", ".join(f"{k} ({m['n']})" for k, m in pl.get("mc", {}).items())
     return (f"Held over {len(conds)} conditions: {pvt} (every bench); supply {' and '.join(f'{v:g}' for v in sup)} V "
-            f"at tt/ss/ff × −40/27/85 C (op, loop, step around VDD/2); input common mode VDD/2 ± 0.2 V "
-            f"({', '.join(f'{v:g}' for v in cm)} V) at tt/ss/ff × −40/27/85 C and all three supplies (op, loop; the "
-            f"0.4 V step itself spans VDD/2 ± 0.2 V); Monte Carlo sets (runs): {mc}; schematic and Magic-extracted netlist.")
+            f"at tt/ss/ff × −40/27/85 C (op, loop, 0.4 V step centred on VDD/2); both ends of the input common-mode "
+            f"range ({', '.join(f'{v:g}' for v in cm)} V) at tt/ss/ff × −40/27/85 C and all three supplies (op, loop); "
+            f"Monte Carlo sets (runs): {mc}; schematic and Magic-extracted netlist.")
 
 
 def worst_by_kind(entries, row, kind, rep):
