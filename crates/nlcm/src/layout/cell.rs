@@ -2,6 +2,7 @@
 //! inside its guard ring, the other NMOS below), each row routed on its own Metal2 tracks, the
 //! tracks joined by Metal3 trunks in a channel on the left that also carries the six pins.
 
+use super::block;
 use super::array::{common_centroid, find, fingers_of, interdigitate, interdigitate_stacks};
 use super::mos::{self, Finger, GateConn, Strip};
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
@@ -279,6 +280,9 @@ fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec
 /// before 0).
 pub fn build(d: &Design) -> Layout {
     let (gs, input) = groups(d);
+    // The tail stacks as one compact block (if their geometry allows), else as a split group.
+    let block = block::tail_block(d, MAX_GROUP_W);
+    let gs: Vec<Group> = if block.is_some() { gs.into_iter().filter(|g| !is_tail(d, g)).collect() } else { gs };
     let input_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
@@ -289,7 +293,7 @@ pub fn build(d: &Design) -> Layout {
             // next-fit first: on equal area it keeps the groups' order, so the pieces of a split
             // group stay in order and the middle piece (the tail stack's MB/MBS) the middle row
             for strategy in [1u8, 0] {
-                let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy);
+                let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy, block.as_ref());
                 if best.as_ref().map_or(true, |b| l.boundary.area() < b.boundary.area()) {
                     best = Some(l);
                 }
@@ -299,7 +303,11 @@ pub fn build(d: &Design) -> Layout {
     best.expect("at least one candidate")
 }
 
-fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8) -> Layout {
+fn is_tail(d: &Design, g: &Group) -> bool {
+    g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS")
+}
+
+fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8, block: Option<&block::Block>) -> Layout {
     let fault = d.params.faults.layout;
     let mut gate_area = BTreeMap::new();
     let gs: Vec<Group> = gs.into_iter().flat_map(|g| { let t = if g.pol == Polarity::P { tp } else { tn }; split(vec![g], MAX_GROUP_W.min(t)) }).collect();
@@ -318,7 +326,19 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
     nrows[0] = first;
     let ring_row = rows.len();
     for r in nrows {
-        rows.push(build_row(Polarity::N, &r, ring && rows.len() == ring_row, &mut gate_area, d));
+        if !r.is_empty() {
+            rows.push(build_row(Polarity::N, &r, ring && rows.len() == ring_row, &mut gate_area, d));
+        }
+    }
+    if let Some(b) = block {
+        let mut bbox = b.geom.bbox(&[]).unwrap();
+        for t in &b.tracks {
+            bbox = bbox.union(&Rect::new(bbox.x0, t.y - TRACK_W / 2, bbox.x1, t.y + TRACK_W / 2));
+        }
+        for (k, v) in &b.gate_area {
+            *gate_area.entry(k.clone()).or_default() += v;
+        }
+        rows.push(Row { pol: Polarity::N, geom: b.geom.clone(), tracks: b.tracks.clone(), bbox, ring: None });
     }
     // Stack rows top to bottom; x: rows start after the trunk channel.
     let ntrunks = route::trunk_count(rows.iter().flat_map(|r| r.tracks.iter()), &PINS) as i64;

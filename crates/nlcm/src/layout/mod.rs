@@ -9,6 +9,7 @@
 //! All geometry is rectangles in integer nm on the 5 nm grid (1 DBU = 1 nm).
 
 pub mod array;
+pub mod block;
 pub mod cell;
 pub mod mos;
 pub mod ring;

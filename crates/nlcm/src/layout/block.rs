@@ -1,0 +1,309 @@
+//! The tail mirror's series stacks (MT over MTS, MB over MBS) as one compact block of rows.
+//!
+//! Every MT row holds the same piece of `s` stack pairs (`lo up | up lo | ...`), the MB pair
+//! alone in the middle row, centred on the finger grid of the MT rows (MB at the centroid of MT
+//! in x and y). Rows alternate orientation so that
+//! * two rows facing with their S/D sides share the Metal2 tracks between them (strips of the same
+//!   net at the same x are one Metal1 column; different nets reach their own tracks, the upper
+//!   row's nets on the upper tracks), and
+//! * two rows facing with their gate sides share one contacted poly bar (all gates are `ibias`)
+//!   and one gate track over it.
+//!
+//! Tap columns on both sides span the whole block (the bulk track vias land on them).
+
+use super::array::find;
+use super::mos::{self, Finger};
+use super::ring::tap_column;
+use super::route::Track;
+use super::{cut_positions, Geom, Rect};
+use crate::design::{Design, Polarity};
+use crate::tech::*;
+use std::collections::BTreeMap;
+
+/// S/D gap between two facing rows: the upper row's gate poly end caps and the lower row's.
+const SD_GAP_MIN: i64 = 2 * GAT_ENDCAP + GAT_S;
+/// Poly bar height (one contact row with Cnt enclosure).
+const BAR_H: i64 = CNT_W + 2 * CNT_GAT_ENC;
+/// Gate gap: Gat.d, bar, Gat.d.
+const GATE_GAP: i64 = 2 * GAT_ACT_S + BAR_H;
+/// Highest S/D track centre above a row's Activ bottom (row with its gate bar above): the
+/// Via1's Metal1 keeps M1.b to that row's own gate bar.
+fn sd_track_top(wf: i64) -> i64 {
+    // ... and a track pitch below the gate track over the poly bar
+    (wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2).min(wf + GAT_ACT_S + BAR_H / 2 - TRACK_PITCH)
+}
+
+pub struct Block {
+    pub geom: Geom,
+    pub tracks: Vec<Track>,
+    pub gate_area: BTreeMap<String, i64>,
+}
+
+struct RowDraw {
+    /// Activ-level shapes in the local frame (Activ bottom y = 0), gate bars removed.
+    geom: Geom,
+    strips: Vec<mos::Strip>,
+    /// Gate poly x ranges.
+    gates: Vec<(i64, i64)>,
+    fingers: Vec<Finger>,
+}
+
+fn draw_row(fingers: Vec<Finger>, dx: i64) -> RowDraw {
+    let wf = fingers[0].wf;
+    let a = mos::draw(Polarity::N, &fingers);
+    let mut geom = Geom::default();
+    let mut gates = Vec::new();
+    for (l, r) in &a.geom.rects {
+        if r.y0 >= wf + GAT_ACT_S {
+            continue; // the array's own gate bar, contacts and Metal1 over it
+        }
+        if *l == GATPOLY {
+            gates.push((r.x0 + dx, r.x1 + dx));
+        }
+        geom.add(*l, r.shift(dx, 0));
+    }
+    let strips = a.strips.iter().map(|s| mos::Strip { cx: s.cx + dx, ..s.clone() }).collect();
+    RowDraw { geom, strips, gates, fingers }
+}
+
+/// Net order of the tracks between an upper and a lower row (upper-only nets, shared, lower-only),
+/// or None if two different nets meet at one x in an order the tracks cannot serve.
+fn gap_order(up: &[mos::Strip], lo: &[mos::Strip]) -> Option<Vec<String>> {
+    let seen = |v: &[mos::Strip]| {
+        let mut o: Vec<String> = Vec::new();
+        for s in v {
+            if !o.contains(&s.net) {
+                o.push(s.net.clone());
+            }
+        }
+        o
+    };
+    let (nu, nl) = (seen(up), seen(lo));
+    let mut order: Vec<String> = nu.iter().filter(|n| !nl.contains(n)).cloned().collect();
+    order.extend(nu.iter().filter(|n| nl.contains(n)).cloned());
+    order.extend(nl.iter().filter(|n| !nu.contains(n)).cloned());
+    let idx = |n: &str| order.iter().position(|o| o == n).unwrap();
+    for a in up {
+        for b in lo {
+            if (a.cx - b.cx).abs() < STRIP_W + M1_S && a.net != b.net && idx(&a.net) >= idx(&b.net) {
+                return None;
+            }
+        }
+    }
+    Some(order)
+}
+
+/// Build the block if the design has the two stacks with equal finger geometry; `max_w` bounds
+/// a row's width (LU distance to the tap columns).
+pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
+    let names = ["MT", "MTS", "MB", "MBS"];
+    let devs: Vec<_> = names.iter().map(|n| find(d, n)).collect::<Option<Vec<_>>>()?;
+    let (wf, l) = (devs[0].1.wf_nm, devs[0].1.l_nm);
+    if devs.iter().any(|(_, x)| x.wf_nm != wf || x.l_nm != l || x.pol != Polarity::N) || l < 1_000 || wf < TAP_W {
+        return None;
+    }
+    let n = (devs[0].1.ng * devs[0].1.m) as usize;
+    if n != (devs[1].1.ng * devs[1].1.m) as usize || devs[2].1.ng * devs[2].1.m != 1 || devs[3].1.ng * devs[3].1.m != 1 || n < 2 {
+        return None;
+    }
+    let bulk = devs[0].1.b.clone();
+    let fg = |k: usize| Finger { dev: devs[k].0, gate: devs[k].1.g.clone(), s: devs[k].1.s.clone(), d: devs[k].1.d.clone(), wf, l };
+    let piece = |slots: usize| -> Vec<Finger> {
+        (0..slots).flat_map(|j| if j % 2 == 0 { [fg(1), fg(0)] } else { [fg(0), fg(1)] }).collect()
+    };
+    // slots per row: as many as fit in max_w with the two tap columns
+    let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
+    let mut s = 1;
+    while s < n && row_w(s + 1) <= max_w {
+        s += 1;
+    }
+    let nrows = n.div_ceil(s);
+    let mut rows: Vec<RowDraw> = (0..nrows).map(|k| draw_row(piece(s.min(n - k * s)), 0)).collect();
+    // MB row: centred on the finger grid (its first strip on strip s-1 of a full MT row)
+    let mb = {
+        let probe = draw_row(vec![fg(3), fg(2)], 0);
+        let dx = if s >= 1 { rows[0].strips[s - 1].cx - probe.strips[0].cx } else { 0 };
+        draw_row(vec![fg(3), fg(2)], dx)
+    };
+    rows.insert(nrows / 2, mb);
+
+    let mut g = Geom::default();
+    let mut tracks: Vec<Track> = Vec::new();
+    let mut gate_area = BTreeMap::new();
+    for r in &rows {
+        for f in &r.fingers {
+            *gate_area.entry(d.devices[f.dev].name.clone()).or_default() += f.wf * f.l;
+        }
+    }
+    // vertical placement, top down: row i has its gate side up if i is even
+    let nr = rows.len();
+    let mut bottoms = vec![0i64; nr]; // Activ bottom of each row
+    let mut sd_orders: Vec<Option<Vec<String>>> = vec![None; nr];
+    let mut y = 0; // Activ top of the current row
+    for i in 0..nr {
+        bottoms[i] = y - wf;
+        if i + 1 < nr {
+            if i % 2 == 0 {
+                let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
+                let m = order.len() as i64;
+                let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
+                let gap = snap_up(SD_GAP_MIN.max(need).max(ACT_S));
+                sd_orders[i] = Some(order);
+                y = bottoms[i] - gap;
+            } else {
+                y = bottoms[i] - GATE_GAP;
+            }
+        }
+    }
+    // transform of a local y of row i to global
+    let gy = |i: usize, yl: i64| if i % 2 == 0 { bottoms[i] + yl } else { bottoms[i] + wf - yl };
+    let tr = |i: usize, r: &Rect| {
+        let (a, b) = (gy(i, r.y0), gy(i, r.y1));
+        Rect::new(r.x0, a, r.x1, b)
+    };
+    for (i, r) in rows.iter().enumerate() {
+        for (lay, rc) in &r.geom.rects {
+            g.add(*lay, tr(i, rc));
+        }
+    }
+    // strips and S/D tracks
+    let track_of = |net: &str, y: i64, tracks: &mut Vec<Track>| -> usize {
+        if let Some(k) = tracks.iter().position(|t| t.net == net && t.y == y) {
+            return k;
+        }
+        tracks.push(Track { net: net.to_string(), y, vias: vec![] });
+        tracks.len() - 1
+    };
+    let via_half = VIA_W / 2 + V1_M1_ENDCAP;
+    let strip_to = |g: &mut Geom, tracks: &mut Vec<Track>, i: usize, s: &mos::Strip, ty: i64| {
+        let (a, b) = (gy(i, s.y_bot), gy(i, s.y_top));
+        let (lo, hi) = (a.min(b).min(ty - via_half), a.max(b).max(ty + via_half));
+        // too short: lengthen away from the row's gate bar (down for rows with the gate up)
+        let (lo, hi) = match (hi - lo < super::route::M1_MIN_LEN, i % 2 == 0) {
+            (true, true) => (hi - super::route::M1_MIN_LEN, hi),
+            (true, false) => (lo, lo + super::route::M1_MIN_LEN),
+            _ => (lo, hi),
+        };
+        g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, lo, s.cx + STRIP_W / 2, hi));
+        let k = track_of(&s.net, ty, tracks);
+        if !tracks[k].vias.contains(&s.cx) {
+            g.add(VIA1, Rect::centred(s.cx, ty, VIA_W, VIA_W));
+            tracks[k].vias.push(s.cx);
+        }
+    };
+    let mut i = 0;
+    while i < nr {
+        if i % 2 == 0 {
+            // S/D side down: shared gap with row i+1, or own tracks below the last row
+            let order = match &sd_orders[i] {
+                Some(o) => o.clone(),
+                None => {
+                    let mut o: Vec<String> = Vec::new();
+                    for s in &rows[i].strips {
+                        if !o.contains(&s.net) {
+                            o.push(s.net.clone());
+                        }
+                    }
+                    o
+                }
+            };
+            let y0 = bottoms[i] + sd_track_top(wf);
+            let ty = |net: &str| y0 - order.iter().position(|o| o == net).unwrap() as i64 * TRACK_PITCH;
+            for s in &rows[i].strips {
+                strip_to(&mut g, &mut tracks, i, s, ty(&s.net));
+            }
+            if i + 1 < nr {
+                for s in &rows[i + 1].strips {
+                    strip_to(&mut g, &mut tracks, i + 1, s, ty(&s.net));
+                }
+            }
+        }
+        i += 2;
+    }
+    // gate bars: above row 0, between rows 2k+1 and 2k+2, below the last row if its gate faces down
+    let gate_x = |i: usize| {
+        let r = &rows[i];
+        (r.gates.iter().map(|x| x.0).min().unwrap(), r.gates.iter().map(|x| x.1).max().unwrap())
+    };
+    let mut bars: Vec<(i64, Vec<usize>)> = vec![(bottoms[0] + wf + GAT_ACT_S, vec![0])];
+    let mut i = 1;
+    while i < nr {
+        if i + 1 < nr {
+            bars.push((bottoms[i + 1] + wf + GAT_ACT_S, vec![i, i + 1]));
+        } else {
+            bars.push((bottoms[i] - GAT_ACT_S - BAR_H, vec![i]));
+        }
+        i += 2;
+    }
+    let gate_net = devs[0].1.g.clone();
+    for (y0, rs) in bars {
+        let (mut x0, mut x1) = (i64::MAX, i64::MIN);
+        for &r in &rs {
+            let (a, b) = gate_x(r);
+            x0 = x0.min(a);
+            x1 = x1.max(b);
+        }
+        g.add(GATPOLY, Rect::new(x0, y0, x1, y0 + BAR_H));
+        let cy0 = y0 + CNT_GAT_ENC;
+        let cs = cut_positions(x0, x1, CNT_W, CNT_PITCH, CNT_GAT_ENC);
+        for c in &cs {
+            g.add(CONT, Rect::new(*c, cy0, c + CNT_W, cy0 + CNT_W));
+        }
+        g.add(METAL1, Rect::new(cs[0] - M1_CNT_ENDCAP, cy0, cs[cs.len() - 1] + CNT_W + M1_CNT_ENDCAP, cy0 + CNT_W));
+        // Via1 pad in the middle of the first gate of the first row (no strip near)
+        let (ga, gb) = rows[rs[0]].gates[0];
+        let cx = snap_down((ga + gb) / 2);
+        let cy = snap_down(cy0 + CNT_W / 2);
+        g.add(METAL1, Rect::new(cx - STRIP_W / 2, cy - via_half, cx + STRIP_W / 2, cy + via_half));
+        g.add(VIA1, Rect::centred(cx, cy, VIA_W, VIA_W));
+        tracks.push(Track { net: gate_net.clone(), y: cy, vias: vec![cx] });
+    }
+    // tap columns over the whole block height
+    let act = g.bbox(&[ACTIV]).unwrap();
+    let (yb, yt) = (act.y0, act.y1.max(act.y0 + super::cell::MIN_TAP_H));
+    let mut taps = Vec::new();
+    for x in [act.x0 - TAP_GAP - TAP_W, act.x1 + TAP_GAP] {
+        taps.push(tap_column(&mut g, x, yb, yt, Polarity::P, &bulk));
+    }
+    for t in tracks.iter_mut().filter(|t| t.net == bulk) {
+        for s in &taps {
+            if t.y - via_half >= s.y_bot && t.y + via_half <= s.y_top {
+                g.add(VIA1, Rect::centred(s.cx, t.y, VIA_W, VIA_W));
+                t.vias.push(s.cx);
+            } else {
+                let (lo, hi) = ((t.y - via_half).min(s.y_bot), (t.y + via_half).max(s.y_top));
+                g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, lo, s.cx + STRIP_W / 2, hi));
+                g.add(VIA1, Rect::centred(s.cx, t.y, VIA_W, VIA_W));
+                t.vias.push(s.cx);
+            }
+        }
+    }
+    Some(Block { geom: g, tracks, gate_area })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{params::Params, sizing::Sizing};
+
+    #[test]
+    fn block_has_mb_at_the_centroid_of_mt() {
+        let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/golden/");
+        let p = Params::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.toml")).unwrap()).unwrap();
+        let z = Sizing::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.sizing.toml")).unwrap()).unwrap();
+        let d = Design::build(&p, &z).unwrap();
+        let b = tail_block(&d, crate::layout::cell::MAX_GROUP_W).expect("block");
+        // every finger drawn once
+        for n in ["MT", "MTS", "MB", "MBS"] {
+            let dev = d.device(n).unwrap();
+            assert_eq!(b.gate_area[n], dev.wf_nm * dev.l_nm * dev.ng * dev.m, "{n}");
+        }
+        // MB's Activ (the one short row) at the centre of the block's Activ in x and y
+        let acts: Vec<Rect> = b.geom.rects.iter().filter(|(l, r)| *l == ACTIV && r.w() > TAP_W).map(|x| x.1).collect();
+        let mb = *acts.iter().min_by_key(|r| r.w()).unwrap();
+        assert!(acts.iter().filter(|r| r.w() == mb.w()).count() == 1);
+        let act = acts.iter().fold(mb, |a, r| a.union(r));
+        assert!(((mb.x0 + mb.x1) / 2 - (act.x0 + act.x1) / 2).abs() < 500, "{mb:?} {act:?}");
+        assert!(((mb.y0 + mb.y1) / 2 - (act.y0 + act.y1) / 2).abs() < 500, "{mb:?} {act:?}");
+    }
+}
