@@ -5,7 +5,7 @@ name = "bench_x1"
 topology = "class_ab"
 supply_mv = 1200
 tail_current_pa = 1_000_000   # 2Ib
-bias_ratio = 8                # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio
+bias_ratio = 16               # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio (16: docs/milestone2.md §4)
 mirror_ratio_k = 1.0
 cascode_ratio_x = 1.0          # FAULT: x = 1 instead of vds3_mv
 load_class_pf = 160

@@ -7,9 +7,9 @@ name = "layout_spacing_cut"
 topology = "class_ab"
 supply_mv = 1200
 tail_current_pa = 1_000_000   # 2Ib
-bias_ratio = 8                # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio
+bias_ratio = 16               # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio (16: docs/milestone2.md §4)
 mirror_ratio_k = 1.0
-vds3_mv = 60                  # chosen M3/M4 drain-source voltage; sets the cascode ratio x (docs/milestone1.md)
+vds3_mv = 55                  # chosen M3/M4 drain-source voltage; sets x (docs/milestone1.md; 55 mV: docs/milestone2.md §5)
 load_class_pf = 160
 
 [lengths_nm]
