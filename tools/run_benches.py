@@ -391,7 +391,8 @@ def bench_settings(mode, bias):
     half = math.ceil(half * 1e6 / 10.0) * 10e-6
     t0 = 5e-6
     short = mode == "short"
-    npts_step = 6000 if short else 20000
+    # 8000 points: slew and settling within 0.3 % of 20000 points (measured, docs/milestone2.md section 2)
+    npts_step = 6000 if short else 8000
     fsig, nper_sim, nper_fft = 1e3, (6 if short else 12), (2 if short else 6)
     return {
         "ac_loop": {"PPD": 20 if short else 40},
