@@ -17,6 +17,9 @@ X1 inp out out ibias vdd vss @CELL@
 CL out 0 {pcl}
 
 .control
+* Gear integration: with trapezoidal steps the stacked bias node (ibias) once failed 'timestep too small'
+* at one step count (tt -40 C, 8000 points) and passed at 7999; gear agrees with trap at 20000 points.
+option method=gear
 op
 @OPCHECK@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@

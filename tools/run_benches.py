@@ -391,8 +391,9 @@ def bench_settings(mode, bias):
     half = math.ceil(half * 1e6 / 10.0) * 10e-6
     t0 = 5e-6
     short = mode == "short"
-    # 8000 points: slew and settling within 0.3 % of 20000 points (measured, docs/milestone2.md section 2)
-    npts_step = 6000 if short else 8000
+    # 10000 points (gear): slew within 1 % of 20000 points at the fastest (cold) edges, settling within
+    # 0.1 us; a coarser grid reads the rising slew low, i.e. on the safe side of the ratio row.
+    npts_step = 6000 if short else 10000
     fsig, nper_sim, nper_fft = 1e3, (6 if short else 12), (2 if short else 6)
     return {
         "ac_loop": {"PPD": 20 if short else 40},
