@@ -128,3 +128,13 @@ class ModelWriter(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RealLiterals(unittest.TestCase):
+    def test_every_number_is_a_real_literal(self):
+        """OpenVAF reads 2486978992 as an integer and overflows (crash seen on default_min)."""
+        import veriloga_write as vw
+        self.assertEqual(vw.num(2486978992.0), "2486978992.0")
+        self.assertEqual(vw.num(0.5), "0.5")
+        self.assertEqual(vw.num(1e-9), "1e-09")
+        self.assertEqual(vw.num(3.0), "3.0")

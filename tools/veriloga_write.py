@@ -40,19 +40,27 @@ import model_extract as me  # noqa: E402
 IZ = 1e-4  # A per volt of the internal node z
 
 
+
+def num(v):
+    """A real literal for Verilog-A: 10 significant digits, always with a '.' or an exponent. OpenVAF
+    parses a literal without one as an integer, and one above 2^31 (a steep table coefficient, seen
+    on default_min: 2486978992) crashes it."""
+    s = f"{v:.10g}"
+    return s if any(ch in s for ch in ".eEn") else s + ".0"
+
 def hermite_function(name, x, y, d, comment):
     """Verilog-A analog function: cubic Hermite through (x, y) with slopes d, linear outside."""
     L = [f"    // {comment}", f"    analog function real {name};", "        input xx;", "        real xx, dx;",
          "        begin",
-         f"            if (xx <= {x[0]:.10g}) {name} = {y[0]:.10g} + {d[0]:.10g}*(xx - ({x[0]:.10g}));"]
+         f"            if (xx <= {num(x[0])}) {name} = {num(y[0])} + {num(d[0])}*(xx - ({num(x[0])}));"]
     for i in range(len(x) - 1):
         h = x[i + 1] - x[i]
         s = (y[i + 1] - y[i]) / h
         c2 = (3 * s - 2 * d[i] - d[i + 1]) / h
         c3 = (d[i] + d[i + 1] - 2 * s) / (h * h)
-        L.append(f"            else if (xx <= {x[i + 1]:.10g}) begin dx = xx - ({x[i]:.10g}); "
-                 f"{name} = {y[i]:.10g} + dx*({d[i]:.10g} + dx*({c2:.10g} + dx*({c3:.10g}))); end")
-    L.append(f"            else {name} = {y[-1]:.10g} + {d[-1]:.10g}*(xx - ({x[-1]:.10g}));")
+        L.append(f"            else if (xx <= {num(x[i + 1])}) begin dx = xx - ({num(x[i])}); "
+                 f"{name} = {num(y[i])} + dx*({num(d[i])} + dx*({num(c2)} + dx*({num(c3)}))); end")
+    L.append(f"            else {name} = {num(y[-1])} + {num(d[-1])}*(xx - ({num(x[-1])}));")
     L += ["        end", "    endfunction", ""]
     return "\n".join(L)
 
@@ -60,11 +68,11 @@ def hermite_function(name, x, y, d, comment):
 def linear_function(name, x, y, comment):
     """Verilog-A analog function: piecewise linear through (x, y), constant outside."""
     L = [f"    // {comment}", f"    analog function real {name};", "        input xx;", "        real xx;",
-         "        begin", f"            if (xx <= {x[0]:.10g}) {name} = {y[0]:.10g};"]
+         "        begin", f"            if (xx <= {num(x[0])}) {name} = {num(y[0])};"]
     for i in range(len(x) - 1):
         s = (y[i + 1] - y[i]) / (x[i + 1] - x[i])
-        L.append(f"            else if (xx <= {x[i + 1]:.10g}) {name} = {y[i]:.10g} + {s:.10g}*(xx - ({x[i]:.10g}));")
-    L.append(f"            else {name} = {y[-1]:.10g};")
+        L.append(f"            else if (xx <= {num(x[i + 1])}) {name} = {num(y[i])} + {num(s)}*(xx - ({num(x[i])}));")
+    L.append(f"            else {name} = {num(y[-1])};")
     L += ["        end", "    endfunction", ""]
     return "\n".join(L)
 
@@ -111,20 +119,20 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     electrical inp, inn, out, ibias, vdd, vss;
     electrical u, z;
 
-    parameter real gm = {p['gm']:.10g} from (0:inf);      // small-signal transconductance (S)
-    parameter real rout = {p['rout']:.10g} from (0:inf);  // output resistance (Ohm)
-    parameter real cout = {p['cout']:.10g} from [0:inf);  // output capacitance without the load (F)
-    parameter real vos = {p['vos']:.10g};                  // input offset at Vout = Vcm (V)
-    parameter real fpa = {p['fpa']:.10g} from (0:inf);    // non-dominant pole at node A (Hz); scales the pole table
+    parameter real gm = {num(p['gm'])} from (0:inf);      // small-signal transconductance (S)
+    parameter real rout = {num(p['rout'])} from (0:inf);  // output resistance (Ohm)
+    parameter real cout = {num(p['cout'])} from [0:inf);  // output capacitance without the load (F)
+    parameter real vos = {num(p['vos'])};                  // input offset at Vout = Vcm (V)
+    parameter real fpa = {num(p['fpa'])} from (0:inf);    // non-dominant pole at node A (Hz); scales the pole table
     parameter real slew_scale = 1.0 from (0:inf);         // scales the measured growth rates (1 = as measured)
-    parameter real tau_grow_src = {p['tau_grow_src']:.10g} from (0:inf); // boost growth lag (s)
-    parameter real tau_grow_snk = {p['tau_grow_snk']:.10g} from (0:inf);
-    parameter real tau_rel_src = {p['tau_rel_src']:.10g} from (0:inf);
-    parameter real tau_rel_snk = {p['tau_rel_snk']:.10g} from (0:inf);
-    parameter real itail = {p['itail']:.10g} from (0:inf); // class-A current limit of Fl (A)
-    parameter real vref = {vref:.10g};                     // rout reference, fraction of V(vdd,vss)
-    parameter real ib0 = {p['ibias']:.10g} from (0:inf);  // nominal bias current (A)
-    parameter real vb0 = {p['vbias_op']:.10g} from (0:inf); // bias pin voltage at ib0 (V)
+    parameter real tau_grow_src = {num(p['tau_grow_src'])} from (0:inf); // boost growth lag (s)
+    parameter real tau_grow_snk = {num(p['tau_grow_snk'])} from (0:inf);
+    parameter real tau_rel_src = {num(p['tau_rel_src'])} from (0:inf);
+    parameter real tau_rel_snk = {num(p['tau_rel_snk'])} from (0:inf);
+    parameter real itail = {num(p['itail'])} from (0:inf); // class-A current limit of Fl (A)
+    parameter real vref = {num(vref)};                     // rout reference, fraction of V(vdd,vss)
+    parameter real ib0 = {num(p['ibias'])} from (0:inf);  // nominal bias current (A)
+    parameter real vb0 = {num(p['vbias_op'])} from (0:inf); // bias pin voltage at ib0 (V)
 
 {chr(10).join(funcs)}
     real vo, vc, voc, vd, uu, tvd, tu, fl, tg, zz, ee, sl, tau, rate, iout, isrc, cs, {decl_w};
@@ -139,9 +147,9 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
         uu = V(u);
         tvd = {blend('tpole', 'vd', rv)};
         tu = {blend('tpole', 'uu', rv)};
-        I(u) <+ cs * ddt(V(u)) - cs * (fpa / {p['fpa']:.10g}) * (tvd - tu);
+        I(u) <+ cs * ddt(V(u)) - cs * (fpa / {num(p['fpa'])}) * (tvd - tu);
 
-        fl = itail * tanh({p['gm']:.10g} * uu / itail);
+        fl = itail * tanh({num(p['gm'])} * uu / itail);
         tg = {blend('boost', 'uu', rv)};
         zz = {IZ} * V(z);
         ee = tg - zz;
@@ -153,7 +161,7 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
             rate = ee / ((zz > 0.0) ? tau_rel_src : tau_rel_snk);
         end
         I(z) <+ cs * ddt(V(z)) - cs * rate / {IZ};
-        iout = (gm / {p['gm']:.10g}) * (fl + zz);
+        iout = (gm / {num(p['gm'])}) * (fl + zz);
         isrc = max(iout, 0.0);
         I(vdd, out) <+ isrc;
         I(out, vss) <+ isrc - iout;

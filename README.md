@@ -25,28 +25,41 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 1. `sizing/characterise.py` measures the kit's devices (`build/char.json`); `sizing/nlcm_hand.py` sizes the
    variant and predicts every row (`sizing.toml`).
 2. `nlcm generate` writes `<cell>.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.sch`.
-3. Benches at 5 corners × 27 °C and tt/ss/ff × −40/85 °C, 60-run mismatch Monte Carlo, on the variant and
-   on its derived class-A reference (`results.json`, `class_a/`).
+3. Benches over the condition grid of `tools/benchplan.py` (47 conditions: 5 corners × 27 °C and tt/ss/ff ×
+   −40/85 °C with every bench; supply 1.08/1.32 V and input common mode 0.4/0.8 V at tt/ss/ff × −40/27/85 °C)
+   and six 60-run Monte Carlo sets (each corner's own `mos_<c>_mismatch`, plus `mos_tt_stat` reported beside),
+   on the variant and on its derived class-A reference (`results.json`, `class_a/`). Every run proves itself:
+   ngspice failure signatures in the log, Kirchhoff at every operating point (supply current = bias + device
+   currents on vdd within 1 %, also per Monte Carlo run), every device in its hand-analysis region at tt 27 °C.
 4. Layout: kit DRC (full deck, density/fill off), kit KLayout LVS, Magic + Netgen LVS, the own guard-ring
    rule, area (`layout.json`, `layout.png`).
 5. Magic extraction, the same benches on the extracted netlist (`<cell>_pex.spice`, `results_post.json`,
    `pex_compare.md`).
-6. The spec check, schematic and post-layout columns (`report.json`; exit ≠ 0 on any FAIL).
+6. The gate, `tools/spec_check.py`, schematic and post-layout columns (`report.json`; exit ≠ 0 on any FAIL).
+   It recomputes the plan and FAILs, naming the cause, on any missing condition, bench, Monte Carlo set or
+   run, non-finite figure, bench error, results of the other form, missing or unclean layout; the report is
+   deleted first and written last.
 7. Verilog-A model from measured parameters, compiled with OpenVAF (`<cell>.va`, `.osdi`).
 8. The datasheet (`datasheet/<variant>.md` and the same on one A4 page, `<variant>.pdf`), written even
-   when a row fails; `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
+   when a row fails, refused when the report is older than its results or of the short form;
+   `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
 
-Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF), `default_min` (the same with the smallest
-channel lengths that still hold the table, chosen by `tools/shrink_lengths.py`: 922 µm² instead of 1173 µm²), `cl47` and `cl10` (same circuit, 47 and
-10 pF classes; the GBW limit scales as 160 pF/CL), `k2` (K = 2, the layout check's second variant; the
-specification table is written for K = 1: measured, k2 fails only the Iq row, 3.57 µA at tt, since both
-output branches carry K·Ib·K1eff; GBW 49 kHz). Status on this machine:
-default, default_min and cl47 pass every row schematic and post-layout; cl10 fails the slew-ratio row post-layout at
-ff 85 °C (9.44 vs 10), shown FAIL in its datasheet.
+Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 55 mV, bias ratio 16, tail mirror
+stacked 8 + 8 µm; 1361 µm²), `default_min` (the same with the shorter load/cascode/output/mirror lengths
+that `tools/shrink_lengths.py` chose in milestone 1; its tail went back to 8 µm when the Monte Carlo on Iq
+came in), `cl47` and `cl10` (same circuit, 47 and 10 pF classes; the GBW limit scales as 160 pF/CL), `k2`
+(K = 2, the layout check's second variant, kept at VDS3 60 mV and bias ratio 8; the specification table is
+written for K = 1 and k2 fails its Iq row by design, since both output branches carry K·Ib·K1eff).
+docs/milestone2.md gives the grid, the gate and the two findings of the wider grid (Iq over mismatch:
+the series-stacked tail; the rising slew at 1.08 V: VDS3, bias ratio and the stated common-mode range).
+Status on this machine: see the committed datasheets in docs/datasheets/ (status line at the top).
 
-`make test` (about 4.5 min on 2 cores from a clean clone): cargo tests (bad input, golden netlists,
-layout determinism/golden statistics/LEF parse-back), Python unit tests, the smoke operating-point bench,
-short benches at tt 27 °C, ss −40 °C, ff 85 °C with a 20-run Monte Carlo, the planted circuit faults
+`make test`: cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
+synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
+the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
+and one common-mode end at each extreme, 20-run Monte Carlo at tt/ss/ff mismatch and tt_stat), the gate's
+planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
 (x = 1 → phase margin, M5 halved → GBW, cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
@@ -66,8 +79,13 @@ load_class_pf = 160           # 10, 47 or 160
 [lengths_nm]                  # input, load, cascode, output, out_mirror, tail
 ```
 Widths are never typed: `sizing/nlcm_hand.py` computes them from the device constants that
-`sizing/characterise.py` measures on the kit's models. Bad input stops with the parameter, the value and
-the limit named, and nothing written (outputs are written to a temporary name and renamed).
+`sizing/characterise.py` measures on the kit's models. `nlcm check` refuses what cannot be built, naming
+the user's field, the value and the limit that follows from the hand analysis or the rules (for example
+`vds3_mv` 25–90 mV: below, eq. 7 predicts a negative Gm; above, x > 32; every finger 150 nm–10 µm and at
+most 64 fingers, reported on the field that sets it). Exactly one of `vds3_mv` / `cascode_ratio_x`; names
+are `[A-Za-z0-9_]` (they become SPICE, GDS and Verilog-A names). The sizing file records a hash of the
+parameters it was made from and `generate` refuses a sizing made from others. Nothing is written for
+refused input (outputs are written to a temporary name and renamed).
 
 The subcircuit is `nlcm_ota_<name> inp inn out ibias vdd vss` (inp non-inverting; ibias sinks 2Ib/bias_ratio).
 
@@ -85,11 +103,11 @@ crates/nlcm/           the generator: params (serde TOML, validated) -> netlists
   src/lef.rs, src/xschem.rs, src/veriloga.rs
   tests/                 CLI, bad input, golden netlists
 sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
-spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md
+spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md, grid in docs/milestone2.md
 benches/               ngspice benches, corners and Monte Carlo
 flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper)
 variants/              parameter sets users run
-tools/                 run_benches.py, spec_check.py, datasheet.py, shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
+tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), datasheet.py, shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes and committed datasheets
 tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
 tests/fixtures/        files taken from elsewhere
