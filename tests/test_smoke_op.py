@@ -107,11 +107,22 @@ class SmokeOp(unittest.TestCase):
             self.assertGreater(gmid, 0.7 * self.c[pol]["max_gm_over_id"], f"{d}: gm/Id = {gmid:.1f} /V")
 
     def test_moderate_inversion_devices_at_design_density(self):
-        for d, key in [("M7", "out_mirror_a_per_sq"), ("M8", "out_mirror_a_per_sq"), ("MT", "tail_a_per_sq"),
-                       ("MB", "tail_a_per_sq")]:
+        for d, key in [("M7", "out_mirror_a_per_sq"), ("M8", "out_mirror_a_per_sq")]:
             gmid = self.op[f"{d}_gm"] / self.op[f"{d}_ids"]
             want = self.c["density_points"][key]["gm_over_id"]
             self.assertAlmostEqual(gmid, want, delta=0.25 * want, msg=f"{d}: gm/Id {gmid:.1f} vs design {want:.1f}")
+
+    def test_tail_stacks_at_design_density(self):
+        """MT/MTS and MB/MBS are series stacks (design.rs): each composite device of length 2 L_tail
+        carries the tail density; the upper device's own gm/Id is not the composite's, so the check is
+        the current density itself, Id / (W / 2L), against the design constant."""
+        dp = self.c["density_points"]["tail_a_per_sq"]
+        want = dp["id"] / (dp["w_um"] / dp["l_um"])
+        for d in ("MT", "MB"):
+            dev = self.s["devices"][d]
+            w_over_l = dev["wf_nm"] * dev["ng"] / (2 * dev["l_nm"])
+            got = self.op[f"{d}_ids"] / w_over_l
+            self.assertAlmostEqual(got, want, delta=0.25 * want, msg=f"{d}: {got * 1e6:.2f} uA/sq vs design {want * 1e6:.2f}")
 
     def test_saturation_except_m3_m4(self):
         for d in ("M1", "M2", "M3C", "M4C", "M5", "M6", "M7", "M8", "MT", "MB"):
