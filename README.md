@@ -52,7 +52,9 @@ came in), `cl47` and `cl10` (same circuit, 47 and 10 pF classes; the GBW limit s
 written for K = 1 and k2 fails its Iq row by design, since both output branches carry K·Ib·K1eff).
 docs/milestone2.md gives the grid, the gate and the two findings of the wider grid (Iq over mismatch:
 the series-stacked tail; the rising slew at 1.08 V: VDS3, bias ratio and the stated common-mode range).
-Status on this machine: see the committed datasheets in docs/datasheets/ (status line at the top).
+Status on this machine (full grid, schematic and post-layout): default, cl47 and cl10 pass every row
+(default in 8 min 41 s on 2 cores); default_min fails the Iq-over-mismatch row post-layout (2.503 µA at
+ff), shown FAIL in its datasheet; the k2 datasheet is still the milestone-1 one (old grid).
 
 `make test`: cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on

@@ -93,7 +93,26 @@ M7/M8, 0.0003 from M1/M2 (all together 0.081). The bias diode MB (one 0.5 × 8 �
   density; design.rs, drawn as one diffusion-sharing row per stack). Hand-edited first at 10 + 10 µm:
   σ(Iq) 0.031 µA (20 runs); as built at 8 + 8 µm: σ 0.045 µA (60 runs).
 
-STATUS-IQ
+As signed off (bias ratio 16 and VDS3 55 mV, §5; 8 + 8 µm stacks): σ(Iq) = 0.059 µA per mismatch set
+(the narrower MB of bias ratio 16 costs some of the stack's gain, the lower bias current pays for it in
+the mean), highest of 60 runs 2.4964 µA at ff (margin 3.6 nA); post-layout 2.4219 µA (the kit's
+mismatch subcircuit draws differently once AS/AD are given, so the runs do not pair up one by one).
+**This is the thinnest margin of the sign-off, and it is statistical**: mean + 3σ of the ff set is
+2.520 µA schematic and 2.484 µA post-layout, so of the order of one part in two hundred at the ff
+corner would draw more than 2.5 µA. Levers measured (ff mismatch set, 60 runs, highest run / area):
+
+| tail mirror | σ(Iq) | highest run | area |
+|---|---|---|---|
+| bias 16, 8 + 8 µm (signed off) | 0.059 µA | 2.496 µA | 1361 µm² |
+| bias 16, 10 + 10 µm | 0.050 µA | 2.474 µA | 1602 µm² |
+| bias 12, 10 + 10 µm | 0.045 µA | 2.486 µA | 1521 µm² |
+| bias 8, 10 + 10 µm | 0.040 µA | 2.517 µA | 1448 µm² |
+| bias 16, 8 + 8 µm, fingers 0.75 / 1.0 µm wide | 0.056 / 0.054 µA | 2.512 / 2.523 µA | 1425 / 1493 µm² |
+
+What is left is area beyond the table's 1500 µm² or a smaller 2Ib than the brief's 1 µA; neither was
+taken here. `default_min` (the shorter load, cascode, output and mirror lengths of milestone 1, tail
+back at 8 µm) fails this row post-layout, 2.5033 µA at ff: its lengths no longer hold the table on the
+new grid and need a new search with `tools/shrink_lengths.py` (not done in this milestone).
 
 ## 5. Finding: the rising slew at the low supply, hot
 
@@ -134,4 +153,40 @@ What the design and the grid do about it:
 
 ## 6. Sign-off figures
 
-SIGNOFF-TABLE
+Worst margin per limited row over the whole grid, schematic / post-layout (condition of the schematic
+worst). `make signoff` on each variant; kit DRC 0, KLayout and Netgen LVS clean, GR.1 pass for all four.
+
+| row | default | default_min | cl47 | cl10 |
+|---|---|---|---|---|
+| Iq ≤ 2.5 µA | 0.079 / 0.079 µA (ff −40 °C, 1.32 V, CM 0.8 V) | 0.044 / 0.044 µA (same) | 0.079 / 0.079 µA | 0.079 / 0.079 µA |
+| Iq, highest MC run | 0.0036 / 0.078 µA (ff mismatch) | 0.0043 / **−0.0033 FAIL** µA (ff mismatch) | 0.0036 / 0.078 µA | 0.0036 / 0.078 µA |
+| GBW | 2.38 / 2.38 kHz (ss 85 °C, 1.08 V, CM 0.4 V) | 2.61 / 2.60 kHz (same) | 8.01 / 7.94 kHz | 34.8 / 33.0 kHz |
+| DC gain | 3.86 / 3.86 dB (ss 85 °C, 1.08 V, CM 0.4 V) | 3.11 / 3.11 dB | 3.86 / 3.86 dB | 3.86 / 3.86 dB |
+| PM | 29.9 / 29.8° (ff −40 °C, 1.32 V, CM 0.8 V) | 30.1 / 30.0° | 29.0 / 28.6° | 24.2 / 22.5° |
+| PM, worst MC run | 30.1 / 30.0° (ff mismatch) | 30.2 / 30.1° | 29.2 / 28.9° | 24.9 / 23.4° |
+| slew ratio ≥ 10 | 3.86 / 4.20 (ss 85 °C, 1.08 V) | 3.30 / 3.58 (same) | 6.50 / 7.82 (same) | 2.73 / 1.25 (ff 85 °C, 1.08 V) |
+| offset \|mean\| + 3σ ≤ 10 mV | 2.43 / 2.59 mV (ff mismatch) | 1.75 / 0.66 mV (ff mismatch) | 2.43 / 2.59 mV | 2.43 / 2.59 mV |
+| area ≤ 1500 µm² | 139 µm² (1361) | 267 µm² (1233) | 139 µm² | 139 µm² |
+
+Where the default's margins moved from milestone 1 (old grid: 11 process/temperature conditions, one
+60-run set at tt; old design):
+
+| row | milestone 1 (at) | now (at) | why |
+|---|---|---|---|
+| Iq | 0.075 µA (ff 85 °C) | 0.079 µA (ff −40 °C, 1.32 V, CM 0.8 V) | bias ratio 16 saves 62.5 nA; the high supply and common mode add the tail's Early current |
+| Iq, MC | – (not held) | 0.0036 µA (ff mismatch) | new row, §4 |
+| GBW | 1.63 kHz (ss 85 °C) | 2.38 kHz (ss 85 °C, 1.08 V, CM 0.4 V) | VDS3 55 mV raises K1eff and Gm (+10 % at tt); the low-supply, low-CM corner takes part of it back |
+| DC gain | 4.83 dB (ss 85 °C) | 3.86 dB (ss 85 °C, 1.08 V, CM 0.4 V) | the new corner |
+| PM | 30.0° (ff −40 °C) | 29.9° (ff −40 °C, 1.32 V, CM 0.8 V) | unchanged |
+| slew ratio | 4.7 (ss 85 °C) | 3.86 (ss 85 °C, 1.08 V) | the low supply, §5 |
+| offset | 2.47 mV (tt set) | 2.43 mV (ff set) | four more mismatch sets; the ff set is the worst |
+| area | 327 µm² (1173) | 139 µm² (1361) | the stacked tail |
+
+Typical (tt 27 °C, schematic) of the default: Iq 2.30 µA, GBW 26.9 kHz, A0 42.3 dB, PM 90.1°, SR+/SR−
+0.255/0.203 V/µs, 1 % settling 13.1/12.2 µs, peak output current 140 µA sourcing / 35.0 µA sinking
+(boost 140 / 35 against the paper's 390; current efficiency 0.99 / 0.89), offset −2.39 mV, THD −71.6 dB,
+noise 363 nV/√Hz at 1 kHz, PSRR+/− 63.2/43.1 dB, CMRR 95.8 dB. The sinking boost of 35 is issue 14's subject.
+
+Run time of the full sign-off of the default on 2 cores (`taskset -c 0,1 make -j2` from an empty
+build/default, with build/char.json and the generator binary present): 8 min 41 s, of which the bench
+runners took 203 s (schematic), 80 s (class-A reference) and 309 s (post-layout), two at a time.
