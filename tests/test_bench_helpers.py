@@ -1,5 +1,6 @@
 """Unit tests of the measurement helpers of tools/run_benches.py, on synthetic data with known answers."""
 import math
+import re
 import shutil
 import tempfile
 import sys
@@ -331,3 +332,42 @@ class MergeParallel(unittest.TestCase):
         self.assertIn("C0 a vss 1f", m)
         self.assertIn("Xtop a b c ota", m)
         self.assertEqual(m.index(".ends ota") > m.index("X3 "), True)
+
+
+DEFAULT_NET = ROOT / "build" / "default" / "nlcm_ota_default.spice"
+
+
+@unittest.skipUnless(SPICEINIT.exists() and DEFAULT_NET.exists() and shutil.which("ngspice"),
+                     "needs ngspice and the generated default netlist (make generate)")
+class PlantedOnTheRealNetlist(unittest.TestCase):
+    """The run-proving checks on the generated default netlist: clean as generated; a 200 kOhm leak
+    from vdd to vss inside the cell fails Kirchhoff; M3 and M4 drawn 4x narrower leave the triode
+    edge (their VDS rises above vdss) and fail the region check."""
+
+    def run_op(self, text, tag):
+        import benchplan as bp
+        v = rb.read_toml(ROOT / "variants" / "default.toml")
+        bias = rb.bias_of(v)
+        with tempfile.TemporaryDirectory() as d:
+            net = Path(d) / "dut.spice"
+            net.write_text(text)
+            devs = rb.dut_devices(text, "nlcm_ota_default")
+            sch = rb.dut_devices(DEFAULT_NET.read_text(), "nlcm_ota_default")
+            sizing = ROOT / "build" / "default" / "sizing.toml"
+            ctx = {"netlist": str(net), "cell": "nlcm_ota_default", "bias": bias,
+                   "settings": rb.bench_settings("short", bias), "workroot": Path(d) / tag, "spiceinit": SPICEINIT,
+                   "timeout": 120, "devices": devs, "binding": rb.bind_devices(devs, sch), "topology": "class_ab",
+                   "vds3_mv": rb._sizing_vds3(sizing), "region_cond": "tt_27"}
+            return rb.job_bench("op", bp.Condition("tt", 27), ctx)
+
+    def test_clean_leak_and_narrow_load(self):
+        text = DEFAULT_NET.read_text()
+        r = self.run_op(text, "clean")
+        self.assertNotIn("_error", r, r.get("_error"))
+        r = self.run_op(text.replace(".ends", "Rleak vdd vss 200k\n.ends", 1), "leak")
+        self.assertIn("Kirchhoff", r.get("_error", ""))
+        narrow = re.sub(r"^(XM[34] .* w=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) / 4:g}u", text, flags=re.M)
+        self.assertNotEqual(narrow, text)
+        r = self.run_op(narrow, "narrow")
+        self.assertIn("region check", r.get("_error", ""))
+        self.assertIn("XM3", r["_error"])

@@ -506,6 +506,7 @@ def ngspice_failures(text):
 
 SUBCKT_DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KCL_TOL = 0.01  # the identity holds to solver tolerance; 1 % catches any path the devices do not explain
+VDS3_TOL = 0.35  # M3/M4 region band around the chosen VDS3 (EXPECTED_REGION below)
 
 
 def dut_devices(netlist_text, cell):
@@ -623,8 +624,9 @@ def opcheck_eval(res, groups, ibias, run=None):
 
 
 # Where the hand analysis (docs/milestone1.md) puts each device at tt, nominal supply and Vcm:
-# "sat": vds >= vdss (PSP's saturation voltage); "triode_edge": vds below vdss and within a factor
-# 2 of the chosen VDS3 (the NL-CM's M3/M4, eq. 6); "triode": vds below vdss (the lower device of a
+# "sat": vds >= vdss (PSP's saturation voltage); "triode_edge": vds below vdss and within +-35 % of the
+# chosen VDS3 (the NL-CM's M3/M4, eq. 6; measured 58/64 mV for 55 mV, the M4 side carrying the
+# systematic imbalance; M3/M4 drawn 4x narrower give x 4x larger and ~88 mV); "triode": vds below vdss (the lower device of a
 # series-stacked mirror, whose vds is the source end of one long channel); "off": the tail's
 # gate-grounded dummy.
 EXPECTED_REGION = {
@@ -666,7 +668,7 @@ def region_check(res, devices, binding, topology, vds3_mv):
             got = "off" if abs(ids) < 1e-12 else "on"
         elif vds >= vdss:
             got = "sat"
-        elif want == "triode_edge" and vds3_mv and 0.5 * vds3_mv <= vds * 1e3 <= 2.0 * vds3_mv:
+        elif want == "triode_edge" and vds3_mv and (1 - VDS3_TOL) * vds3_mv <= vds * 1e3 <= (1 + VDS3_TOL) * vds3_mv:
             got = "triode_edge"
         else:
             got = "triode"

@@ -46,7 +46,7 @@ Each bench run proves itself (`tools/run_benches.py`):
   checked in every bench at every condition and in every Monte Carlo run. A 200 kΩ leak from vdd to vss
   fails it (unit test).
 * **Regions at tt 27 °C.** Every transistor must sit where the hand analysis put it: M3/M4 at the edge
-  of triode (vds below PSP's vdss and within a factor 2 of the chosen VDS3), the lower halves of the tail
+  of triode (vds below PSP's vdss and within ±35 % of the chosen VDS3; measured 58/64 mV for 55 mV), the lower halves of the tail
   stacks (MTS/MBS) in triode, the dummy off, everything else saturated (vds ≥ vdss). Extracted fingers are
   bound to their schematic device by gate net and drain/source net pair.
 
