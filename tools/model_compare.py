@@ -106,7 +106,10 @@ def main():
     if a.planted:
         duts["plant_gm"] = mb.Dut.model(a.osdi, a.cell, gm=0.8 * p["gm"])
         if p["topology"] == "class_ab":  # a class-A OTA has no boost to slow down
-            duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, slew_scale=1 / 3)
+            # 10x slower boost growth: the default's boost grows in ~0.2 us against a ~1.3 us 10-90 % slew,
+            # so a 3x slower growth moved the slew by less than the 20 % row tolerance (not caught since
+            # VDS3 = 55 mV, milestone 2); 10x makes the growth as slow as the slew itself.
+            duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, slew_scale=1 / 10)
         # the non-dominant pole moved down to twice the measured GBW
         duts["plant_pole"] = mb.Dut.model(a.osdi, a.cell, fpa=2 * p["gbw_hz"])
     with cf.ThreadPoolExecutor(max_workers=len(duts) + 1) as ex:
