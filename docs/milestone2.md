@@ -112,7 +112,9 @@ corner would draw more than 2.5 µA. Levers measured (ff mismatch set, 60 runs, 
 What is left is area beyond the table's 1500 µm² or a smaller 2Ib than the brief's 1 µA; neither was
 taken here. `default_min` (the shorter load, cascode, output and mirror lengths of milestone 1, tail
 back at 8 µm) fails this row post-layout, 2.5033 µA at ff: its lengths no longer hold the table on the
-new grid and need a new search with `tools/shrink_lengths.py` (not done in this milestone).
+new grid and need a new search with `tools/shrink_lengths.py` (not done in this milestone). A trial with
+load/cascode/output at 800 nm gave 2.511 µA post-layout with the default's mean and σ (2.343 / 0.059 µA):
+the row sits at 2.5–2.7σ for every member of this circuit, and which member passes depends on the draw.
 
 ## 5. Finding: the rising slew at the low supply, hot
 
