@@ -60,13 +60,18 @@ class Condition:
         n = f"{self.corner}_{'m' if self.temp < 0 else ''}{abs(int(self.temp))}"
         if abs(self.vdd - self.vdd_nom) > 1e-9:
             n += "_vdd" + f"{self.vdd:.2f}".replace(".", "p")
-        if abs(self.vcm - self.vdd / 2) > 1e-9:
+        if self._cm_off:
             n += "_cm" + f"{self.vcm:.3f}".rstrip("0").replace(".", "p")
         return n
 
     @property
+    def _cm_off(self):
+        """Input common mode away from this supply's VDD/2 (a common-mode-range end)."""
+        return abs(self.vcm - self.vdd / 2) > 1e-9
+
+    @property
     def kind(self):
-        if abs(self.vcm - self.vdd / 2) > 1e-9:
+        if self._cm_off:
             return "cm"
         if abs(self.vdd - self.vdd_nom) > 1e-9:
             return "supply"

@@ -117,11 +117,7 @@ mod tests {
     #[test]
     fn stacks_share_diffusion_with_mb_in_the_middle() {
         use super::{interdigitate_stacks, super::mos};
-        use crate::{design::Design, params::Params, sizing::Sizing};
-        let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/golden/");
-        let p = Params::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.toml")).unwrap()).unwrap();
-        let z = Sizing::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.sizing.toml")).unwrap()).unwrap();
-        let d = Design::build(&p, &z).unwrap();
+        let d = crate::layout::golden_ab_design();
         let f = interdigitate_stacks(&d, ("MB", "MBS"), ("MT", "MTS"));
         let names: Vec<&str> = f.iter().map(|x| d.devices[x.dev].name.as_str()).collect();
         assert_eq!(names.len(), 18);

@@ -284,14 +284,10 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::{params::Params, sizing::Sizing};
 
     #[test]
     fn block_has_mb_at_the_centroid_of_mt() {
-        let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/golden/");
-        let p = Params::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.toml")).unwrap()).unwrap();
-        let z = Sizing::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.sizing.toml")).unwrap()).unwrap();
-        let d = Design::build(&p, &z).unwrap();
+        let d = crate::layout::golden_ab_design();
         let b = tail_block(&d, crate::layout::cell::MAX_GROUP_W).expect("block");
         // every finger drawn once
         for n in ["MT", "MTS", "MB", "MBS"] {

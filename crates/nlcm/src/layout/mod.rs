@@ -15,6 +15,16 @@ pub mod mos;
 pub mod ring;
 pub mod route;
 
+/// The golden class-AB design of tests/cases/golden/, for the layout unit tests.
+#[cfg(test)]
+pub(crate) fn golden_ab_design() -> crate::design::Design {
+    use crate::{design::Design, params::Params, sizing::Sizing};
+    let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/golden/");
+    let p = Params::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.toml")).unwrap()).unwrap();
+    let z = Sizing::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.sizing.toml")).unwrap()).unwrap();
+    Design::build(&p, &z).unwrap()
+}
+
 use crate::tech::{Layer, GRID};
 
 pub use cell::{build, Layout};
