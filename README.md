@@ -56,7 +56,7 @@ Status on this machine (full grid, schematic and post-layout): default, cl47 and
 (default in 8 min 41 s on 2 cores); default_min fails the Iq-over-mismatch row post-layout (2.503 µA at
 ff), shown FAIL in its datasheet; the k2 datasheet is still the milestone-1 one (old grid).
 
-`make test` (9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+`make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
