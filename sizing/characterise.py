@@ -25,12 +25,20 @@ VT = 0.025852
 # Design current densities (A per square) chosen in docs/milestone1.md; the sizing divides by them.
 DENSITIES = {
     "input_a_per_sq": ("n", 50e-9, 2.0),        # input pair: deep weak inversion (gm/Id near its maximum)
-    "load_a_per_sq": ("p", 62.5e-9, 1.0),        # NL-CM load: weak inversion, where eq. 1-2 hold
-    "out_mirror_a_per_sq": ("n", 2.0e-6, 4.0),   # output mirror: moderate inversion for Early voltage and Vds match
+    # NL-CM load: weak inversion, where eq. 1-2 hold; 40 nA/sq (not 62.5) gives M5 the beta for a
+    # sourcing peak above 150 x 2Ib and the rising slew at 1.08 V, 85 C (docs/milestone3.md)
+    "load_a_per_sq": ("p", 40e-9, 1.0),
+    "out_mirror_a_per_sq": ("n", 2.0e-6, 4.0),   # class-A output mirror: moderate inversion for Early voltage
+    # class-AB sink mirror M7/M8, lower device of the self-cascode: weak inversion, wide enough to sink
+    # 150 x 2Ib through M8 = 4 x M7 (docs/milestone3.md); its Early voltage is the self-cascode's
+    "sink_mirror_a_per_sq": ("n", 0.14e-6, 2.0),
     "tail_a_per_sq": ("n", 2.0e-6, 8.0),         # tail/bias mirror: moderate inversion, long L
 }
 DEVICE_CURRENT = {"input_a_per_sq": 0.5e-6, "load_a_per_sq": 0.5e-6, "out_mirror_a_per_sq": 0.6e-6,
-                  "tail_a_per_sq": 1.0e-6}
+                  "sink_mirror_a_per_sq": 0.15e-6, "tail_a_per_sq": 1.0e-6}
+# Upper device of the sink self-cascode: this many times the lower one's width, at half its length
+# (sizing/nlcm_hand.py SELF_CASCODE_W; a test keeps the two equal).
+SELF_CASCODE_W = 4
 
 
 def run(netlist, spiceinit):
@@ -103,6 +111,34 @@ print idm gmm gdsm
 """
     v = values(run(net, spiceinit))
     return {"w_um": w_um, "l_um": l_um, "id": v["idm"], "gm_over_id": v["gmm"] / v["idm"], "va": v["idm"] / v["gdsm"]}
+
+
+def self_cascode_va(density, l_um, current, spiceinit):
+    """VA = Id/gds at Vds = 0.6 V of the sink self-cascode (lower W/L = current/density at l_um, upper
+    SELF_CASCODE_W times as wide at l_um/2, both gates on one node), biased by a diode-connected replica."""
+    w = current / density * l_um
+    wc, lc = SELF_CASCODE_W * w, l_um / 2
+    net = f"""* self-cascode point
+.lib cornerMOSlv.lib mos_tt
+XR1 r1 g 0 0 sg13_lv_nmos w={w}u l={l_um}u ng=1 m=1
+XR2 g g r1 0 sg13_lv_nmos w={wc}u l={lc}u ng=1 m=1
+ir 0 g {current}
+XM1 m1 g 0 0 sg13_lv_nmos w={w}u l={l_um}u ng=1 m=1
+XM2 d g m1 0 sg13_lv_nmos w={wc}u l={lc}u ng=1 m=1
+vd d 0 0.6
+.control
+op
+let idm = abs(i(vd))
+print idm
+alter vd dc=0.61
+op
+let idp = abs(i(vd))
+print idp
+.endc
+.end
+"""
+    v = values(run(net, spiceinit))
+    return {"w_um": w, "l_um": l_um, "id": v["idm"], "va": v["idm"] * 0.01 / (v["idp"] - v["idm"])}
 
 
 def triode_ratio(density, l_um, current, spiceinit):
@@ -203,6 +239,11 @@ def main():
     res["outmirror_gm_over_id"] = dens["out_mirror_a_per_sq"]["gm_over_id"]
     res["va_out_nmos"] = dens["out_mirror_a_per_sq"]["va"]
     res["va_tail_nmos"] = dens["tail_a_per_sq"]["va"]
+    res["sink_gm_over_id"] = dens["sink_mirror_a_per_sq"]["gm_over_id"]
+    sc = self_cascode_va(DENSITIES["sink_mirror_a_per_sq"][1], DENSITIES["sink_mirror_a_per_sq"][2],
+                         DEVICE_CURRENT["sink_mirror_a_per_sq"], a.spiceinit)
+    res["density_points"]["sink_self_cascode"] = sc
+    res["va_sink_selfcascode"] = sc["va"]
     # M5 is the load's density at the output: its VA is the load point's.
     res["va_out_pmos"] = dens["load_a_per_sq"]["va"]
     # Input-pair Vgs at its quiescent current (tail node voltage for the slew estimate).
@@ -221,7 +262,7 @@ def main():
     with open(tmp, "w") as f:
         json.dump(res, f, indent=1, sort_keys=True)
     os.replace(tmp, a.out)
-    print(json.dumps({k: res[k] for k in ("nmos", "pmos", "input_gm_over_id", "va_out_nmos", "va_out_pmos", "va_tail_nmos")}, indent=1))
+    print(json.dumps({k: res[k] for k in ("nmos", "pmos", "input_gm_over_id", "va_out_nmos", "va_sink_selfcascode", "va_out_pmos", "va_tail_nmos")}, indent=1))
 
 
 if __name__ == "__main__":

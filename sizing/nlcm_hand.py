@@ -69,6 +69,10 @@ def gm3_ro3_triode_edge(vds3, n, vt=VT_27C):
 # ---------------------------------------------------------------- sizing
 GRID = 5  # nm
 VDS3_CLASS_A_NOMINAL = 0.060  # V, see size_variant
+# Sink path of the class-AB OTA (docs/milestone3.md): M6 = M5 / SINK_RATIO, M8 = SINK_RATIO x M7; the upper
+# device of each self-cascode M7C/M8C is SELF_CASCODE_W times as wide as the lower one, at half its length.
+SINK_RATIO = 4
+SELF_CASCODE_W = 4
 # Drawing and model limits the generator enforces on every device (crates/nlcm/src/params.rs, sizing.rs).
 WF_MIN_NM, WF_MAX_NM, NG_MAX = 150, 10000, 64
 
@@ -129,12 +133,31 @@ def size_variant(v, char):
         dev["M5"] = dict(dev["M3"], ng=int(round(k)) * ng3)
     else:
         put("M5", k * ng3 * dev["M3"]["wf_nm"], L["output"], 2500)
-    dev["M6"] = dict(dev["M5"])
-    # Output mirror M7/M8: moderate inversion, long L, for Early voltage (the NMOS weak point).
     iq_out = k * ib * (float(k1eff(1.0, vds3)) if topo == "class_ab" else 1.0)
-    w7 = iq_out / d["out_mirror_a_per_sq"] * L["out_mirror"]
-    put("M7", w7, L["out_mirror"], 5000)
-    dev["M8"] = dict(dev["M7"])
+    if topo == "class_ab":
+        # Two-way class-AB drive (docs/milestone3.md): the sink path is a 1:N mirror. M6 is M5 / N, so the
+        # boosted M6 current that the diode M7 must absorb is N times smaller and node e stays low enough
+        # for M6 to keep its drive; M8 = N x M7 gives the sink current back. M7/M8 are self-cascodes (a
+        # wide, short upper device on the same gate) so that the wide M8 the sink current needs keeps the
+        # output resistance (the sg13_lv NMOS Early voltage is 2-4 V in weak inversion at any length).
+        n_snk = SINK_RATIO
+        w5 = dev["M5"]["wf_nm"] * dev["M5"]["ng"]
+        if dev["M5"]["ng"] % n_snk == 0:
+            dev["M6"] = dict(dev["M5"], ng=dev["M5"]["ng"] // n_snk)
+        else:
+            put("M6", w5 / n_snk, L["output"], 2500)
+        w7 = iq_out / n_snk / d["sink_mirror_a_per_sq"] * L["out_mirror"]
+        put("M7", w7, L["out_mirror"], 5000)
+        put("M7C", SELF_CASCODE_W * dev["M7"]["wf_nm"] * dev["M7"]["ng"], snap(L["out_mirror"] / 2), 5000)
+        dev["M8"] = dict(dev["M7"], ng=n_snk * dev["M7"]["ng"])
+        dev["M8C"] = dict(dev["M7C"], ng=n_snk * dev["M7C"]["ng"])
+    else:
+        # class A (the paper's Fig. 1 reference): plain M6 = M5 and a simple M7/M8 mirror at the
+        # quiescent density of the NL-CM's output mirror input, moderate inversion.
+        dev["M6"] = dict(dev["M5"])
+        w7 = iq_out / d["out_mirror_a_per_sq"] * L["out_mirror"]
+        put("M7", w7, L["out_mirror"], 5000)
+        dev["M8"] = dict(dev["M7"])
     # Bias diode MB carries 2Ib/bias_ratio; tail MT is bias_ratio fingers of MB's finger.
     ibias = 2 * ib / v["bias_ratio"]
     wb = ibias / d["tail_a_per_sq"] * 2 * L["tail"]  # MB/MT are stacks of two L["tail"] devices (design.rs): effective L = 2 L
@@ -166,11 +189,14 @@ def predict(v, char, x, vds3, dev):
     gm = gm1 * ke * fac
     gbw = gm / (2 * math.pi * cl)
     iq_out = k * ib * (ke / k if ab else 1.0)
-    # Output conductance: M5 (PMOS, VA_p) || M8 (NMOS, VA of the output-mirror density).
-    gout = iq_out / char["va_out_pmos"] + iq_out / char["va_out_nmos"]
+    # Output conductance: M5 (PMOS, VA_p) || M8 (NMOS: the self-cascode's measured VA in class AB, the
+    # plain device's at the output-mirror density in class A).
+    va_n = char["va_sink_selfcascode"] if ab else char["va_out_nmos"]
+    gout = iq_out / char["va_out_pmos"] + iq_out / va_n
     a0 = gm / gout
     ibias = 2 * ib / v["bias_ratio"]
-    iq = 2 * ib + 2 * iq_out + ibias
+    # The M6/M7 branch carries 1/SINK_RATIO of the output current in class AB.
+    iq = 2 * ib + iq_out * (1 + (1 / SINK_RATIO if ab else 1)) + ibias
     # Slew: class-A limited to K 2Ib / CL; class-AB eq. (11) at full drive (tanh -> 1) in strong inversion.
     sr_a = k * 2 * ib / cl
     beta3 = char["pmos"]["kp_a_per_v2"] * dev["M3"]["wf_nm"] * dev["M3"]["ng"] / dev["M3"]["l_nm"]
@@ -193,7 +219,10 @@ def predict(v, char, x, vds3, dev):
     gm3_over_gm1 = char["load_gm_over_id"] / char["input_gm_over_id"]
     s_in = math.sqrt(2) * sig(avt_n, dev["M1"])
     s_load = math.sqrt(2) * sig(avt_p, dev["M3"]) * gm3_over_gm1
-    s_out = math.sqrt(2) * sig(avt_n, dev["M7"]) * (char["outmirror_gm_over_id"] * iq_out) / gm  # M7/M8 referred
+    # M7/M8 referred (the lower device of each self-cascode sets the mirror; M8 is N times M7's area, so
+    # the pair's relative error is sigma(M7) sqrt(1 + 1/N))
+    gm_id7 = char["sink_gm_over_id"] if ab else char["outmirror_gm_over_id"]
+    s_out = sig(avt_n, dev["M7"]) * math.sqrt(1 + (1 / SINK_RATIO if ab else 1)) * (gm_id7 * iq_out) / gm
     sigma = math.sqrt(s_in**2 + s_load**2 + s_out**2)
     # Phase margin from eq. (9): pole at node A, C_A from the gate/junction caps (char per um^2 gate).
     ca = char["cgate_f_per_um2"] * sum(
@@ -235,14 +264,18 @@ AXES = {
     "M3C": None,  # the x field, see axis()
     "M5": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.load"),
     "M7": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
+    "M7C": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
+    "M6": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.load"),
     "MB": ("bias_ratio", 1, 64, True, False, "tail_current_pa or lengths_nm.tail"),
 }
 DESCRIBE = {
     "M1": "the input pair M1/M2 (W = Ib / 50 nA/sq x lengths_nm.input, an even number of fingers of at most 5 um)",
-    "M3": "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
+    "M3": "the NL-CM load M3/M4 (W = Ib / 40 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
     "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
     "M5": "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
-    "M7": "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
+    "M7": "the output mirror M7/M8 (class AB: W = K . Ib . K1eff / 4 / 0.14 uA/sq x lengths_nm.out_mirror; class A: W = K . Ib / 2 uA/sq x lengths_nm.out_mirror; fingers of at most 5 um)",
+    "M6": "the sink-side output device M6 (M5 / 4 in class AB)",
+    "M7C": "the upper devices M7C/M8C of the sink self-cascodes (4 x W7, fingers of at most 5 um)",
     "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
 }
 
@@ -303,7 +336,7 @@ def check_sizing(v, char, x, vds3, dev):
     """Refuse what the generator cannot draw (finger width outside the model range, more than 64 fingers)
     and what the hand analysis cannot predict (Gm <= 0 on the vds3_mv path); the message names the user's
     field, its value and its limit, worded as `nlcm check` words it."""
-    for name in ("M1", "M3", "M3C", "M5", "M7", "MB"):
+    for name in ("M1", "M3", "M3C", "M5", "M6", "M7", "M7C", "MB"):
         d_ = dev.get(name)
         if d_ is None or not (_narrow(d_) or _large(d_)):
             continue

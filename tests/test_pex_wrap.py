@@ -22,7 +22,7 @@ SCH = os.path.join(ROOT, "tests", "cases", "golden", "nlcm_ota_golden_ab.spice")
 CELL = "nlcm_ota_golden_ab"
 PINS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 INTERNAL = {"a": "a_120_40#", "b": "a_960_40#", "c": "w_10_n5#", "d": "a_77_3#", "e": "m2_5_5#",
-            "tail": "a_n20_n8#", "mts": "a_300_n8#", "mbs": "a_310_n8#"}
+            "tail": "a_n20_n8#", "mts": "a_300_n8#", "mbs": "a_310_n8#", "sc7": "a_500_n20#", "sc8": "a_520_n20#"}
 
 
 def magic_like(drop=None, wf_scale=None, short=None, extra_caps=(), ports=None, sub="sub!"):
@@ -81,7 +81,7 @@ class WrapTest(unittest.TestCase):
         self.assertEqual(sub["ports"], PINS)
         nets = {x for d in sub["devices"] for x in (d["d"], d["g"], d["s"], d["b"])}
         # internal nets carry the schematic names, the substrate is vss, no Magic names remain
-        self.assertEqual(nets, set(PINS) | {"a", "b", "c", "d", "e", "tail", "mts", "mbs"})
+        self.assertEqual(nets, set(PINS) | {"a", "b", "c", "d", "e", "tail", "mts", "mbs", "sc7", "sc8"})
         # parallel fingers merged back into the schematic's devices (kit multi-finger form)
         sch = {d["name"]: d for d in pex_wrap.parse_subckt(open(SCH).read(), CELL)["devices"]}
         self.assertEqual(len(sub["devices"]), len(sch))
@@ -100,8 +100,8 @@ class WrapTest(unittest.TestCase):
         self.assertAlmostEqual(c["a"]["total_ff"], 12.5 + 3.25 + 0.75)
         self.assertAlmostEqual(c["a"]["to"]["b"], 3.25)
         self.assertAlmostEqual(c["tail"]["to"]["vss"], 8.0)
-        # diffusions on a: M1 (4 fingers: 2 drains ad=0.5p, 2 sources as=0.25p) and M3C (13: 7 + 6)
-        self.assertAlmostEqual(c["a"]["junction_area_um2"], 2 * 0.5 + 2 * 0.25 + 7 * 0.5 + 6 * 0.25)
+        # diffusions on a: M1 (4 fingers: 2 drains ad=0.5p, 2 sources as=0.25p) and M3C (20: 10 + 10)
+        self.assertAlmostEqual(c["a"]["junction_area_um2"], 2 * 0.5 + 2 * 0.25 + 10 * 0.5 + 10 * 0.25)  # M1 4 and M3C 20 fingers
 
     def test_ngspice_parses_the_wrapped_netlist(self):
         r = self.run_wrap(magic_like())
@@ -123,7 +123,8 @@ class WrapTest(unittest.TestCase):
         r = self.run_wrap(magic_like())
         self.assertEqual(r["rc"], 0, r["stderr"])
         self.assertEqual(len(pex_wrap.parse_subckt(r["net"], CELL)["devices"]),
-                         4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 8 + 1 + 1 + 2)
+                         # M1 M2 M3 M4 M3C M4C M5 M6 M7 M7C M8 M8C MT MTS MB MBS MD (golden fingers)
+                         4 + 4 + 5 + 5 + 20 + 20 + 5 + 2 + 1 + 4 + 4 + 16 + 8 + 8 + 1 + 1 + 2)
 
     def test_missing_finger_fails(self):
         r = self.run_wrap(magic_like(drop="XM3C"))

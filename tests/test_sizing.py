@@ -150,7 +150,8 @@ class Refusals(unittest.TestCase):
                 v["cascode_ratio_x"] = round(rnd.uniform(1, 32), 3)
             ll = rnd.choice(lens)
             v["lengths_nm"] = dict(input=rnd.choice(lens), load=ll, cascode=ll, output=ll,
-                                   out_mirror=rnd.choice(lens), tail=rnd.choice(lens))
+                                   # (130 nm is refused for class AB: M7C/M8C are drawn at half of it)
+                                   out_mirror=rnd.choice(lens[1:]), tail=rnd.choice(lens))
             path = os.path.join(self.tmp, "v.toml")
             with open(path, "w") as f:
                 f.write(to_variant_toml(v))

@@ -42,8 +42,8 @@ class LowerDict(dict):
 
 
 def run_op(v):
-    devs = ["M1", "M2", "M3", "M4", "M3C", "M4C", "M5", "M6", "M7", "M8", "MT", "MB"]
-    nmos = {"M1", "M2", "M7", "M8", "MT", "MB"}
+    devs = ["M1", "M2", "M3", "M4", "M3C", "M4C", "M5", "M6", "M7", "M8", "M7C", "M8C", "MT", "MB"]
+    nmos = {"M1", "M2", "M7", "M8", "M7C", "M8C", "MT", "MB"}
     lines = []
     for d in devs:
         inst = f"@n.x1.x{d.lower()}.nsg13_lv_{'n' if d in nmos else 'p'}mos"
@@ -106,11 +106,14 @@ class SmokeOp(unittest.TestCase):
             # Weak inversion: gm/Id within 30 % of its maximum 1/(n Vt) (inversion coefficient below ~0.3).
             self.assertGreater(gmid, 0.7 * self.c[pol]["max_gm_over_id"], f"{d}: gm/Id = {gmid:.1f} /V")
 
-    def test_moderate_inversion_devices_at_design_density(self):
-        for d, key in [("M7", "out_mirror_a_per_sq"), ("M8", "out_mirror_a_per_sq")]:
-            gmid = self.op[f"{d}_gm"] / self.op[f"{d}_ids"]
-            want = self.c["density_points"][key]["gm_over_id"]
-            self.assertAlmostEqual(gmid, want, delta=0.25 * want, msg=f"{d}: gm/Id {gmid:.1f} vs design {want:.1f}")
+    def test_sink_mirror_at_design_density(self):
+        """M7 and M8 are the lower devices of the sink self-cascodes (design.rs): their current density
+        Id / (W/L) is the design constant's (the lower device's own gm/Id is not the composite's)."""
+        want = self.c["design_densities"]["sink_mirror_a_per_sq"]
+        for d in ("M7", "M8"):
+            dev = self.s["devices"][d]
+            got = self.op[f"{d}_ids"] / (dev["wf_nm"] * dev["ng"] / dev["l_nm"])
+            self.assertAlmostEqual(got, want, delta=0.25 * want, msg=f"{d}: {got * 1e9:.0f} nA/sq vs design {want * 1e9:.0f}")
 
     def test_tail_stacks_at_design_density(self):
         """MT/MTS and MB/MBS are series stacks (design.rs): each composite device of length 2 L_tail
@@ -125,8 +128,13 @@ class SmokeOp(unittest.TestCase):
             self.assertAlmostEqual(got, want, delta=0.25 * want, msg=f"{d}: {got * 1e6:.2f} uA/sq vs design {want * 1e6:.2f}")
 
     def test_saturation_except_m3_m4(self):
-        for d in ("M1", "M2", "M3C", "M4C", "M5", "M6", "M7", "M8", "MT", "MB"):
+        for d in ("M1", "M2", "M3C", "M4C", "M5", "M6", "M7C", "M8C", "MT", "MB"):
             self.assertGreater(self.op[f"{d}_vds"], self.op[f"{d}_vdss"], f"{d} is not saturated")
+        # The lower devices of the self-cascodes work below saturation, as a self-cascode's must (the
+        # upper device's VGS minus its own sets their VDS), and equally in M7 and M8: that is the mirror.
+        for d in ("M7", "M8"):
+            self.assertLess(self.op[f"{d}_vds"], self.op[f"{d}_vdss"], f"{d} is saturated")
+        self.assertAlmostEqual(self.op["M7_vds"], self.op["M8_vds"], delta=0.02)
         # M3/M4 sit at the triode edge on purpose: VDS below 4 Vt (the saturation onset in weak inversion).
         for d in ("M3", "M4"):
             self.assertLess(self.op[f"{d}_vds"], 4 * 0.0259)

@@ -631,8 +631,8 @@ def opcheck_eval(res, groups, ibias, run=None):
 # gate-grounded dummy.
 EXPECTED_REGION = {
     "class_ab": {"XM1": "sat", "XM2": "sat", "XM3": "triode_edge", "XM4": "triode_edge", "XM3C": "sat",
-                 "XM4C": "sat", "XM5": "sat", "XM6": "sat", "XM7": "sat", "XM8": "sat", "XMT": "sat",
-                 "XMTS": "triode", "XMB": "sat", "XMBS": "triode", "XMD": "off"},
+                 "XM4C": "sat", "XM5": "sat", "XM6": "sat", "XM7": "triode", "XM8": "triode", "XM7C": "sat",
+                 "XM8C": "sat", "XMT": "sat", "XMTS": "triode", "XMB": "sat", "XMBS": "triode", "XMD": "off"},
     "class_a": {"XM1": "sat", "XM2": "sat", "XM3": "sat", "XM4": "sat", "XM5": "sat", "XM6": "sat",
                 "XM7": "sat", "XM8": "sat", "XMT": "sat", "XMTS": "triode", "XMB": "sat", "XMBS": "triode",
                 "XMD": "off"},

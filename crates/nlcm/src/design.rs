@@ -8,7 +8,8 @@
 //!   vdd, vss   supplies
 //!   a, b       drains of the input pair = diode nodes of the NL-CM (node A / B of the paper)
 //!   c, d       drains of M3 / M4 (sources of the cascodes M3C / M4C)
-//!   e          M6 drain = M7 diode (output mirror input)
+//!   e          M6 drain = gate of the sink mirror M7/M7C, M8/M8C (output mirror input)
+//!   sc7, sc8   class AB: middle nodes of the self-cascodes M7 under M7C and M8 under M8C
 //!   tail       common source of the input pair
 //!   (ibias is also the gate line of MT / MB)
 
@@ -123,8 +124,21 @@ impl Design {
         }
         add("M5", P, "out", "a", "vdd", "vdd")?;
         add("M6", P, "e", "b", "vdd", "vdd")?;
-        add("M7", N, "e", "e", "vss", "vss")?;
-        add("M8", N, "out", "e", "vss", "vss")?;
+        match params.topology {
+            Topology::ClassAb => {
+                // Sink path (docs/milestone3.md): M6 = M5/N into a 1:N mirror whose sides are
+                // self-cascodes, the lower device M7 (M8) under a wider, shorter M7C (M8C) on the same
+                // gate: the wide M8 the sink current needs keeps the output resistance.
+                add("M7", N, "sc7", "e", "vss", "vss")?;
+                add("M7C", N, "e", "e", "sc7", "vss")?;
+                add("M8", N, "sc8", "e", "vss", "vss")?;
+                add("M8C", N, "out", "e", "sc8", "vss")?;
+            }
+            Topology::ClassA => {
+                add("M7", N, "e", "e", "vss", "vss")?;
+                add("M8", N, "out", "e", "vss", "vss")?;
+            }
+        }
         // Tail mirror MB -> MT as series stacks: XMT over XMTS (internal node mts), XMB over XMBS
         // (internal node mbs), all four gates on ibias; each stacked device has its upper partner's
         // size, so `lengths_nm.tail` is the length of each device and the effective length is twice

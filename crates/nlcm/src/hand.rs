@@ -18,8 +18,14 @@ use crate::params::{Params, Topology, W_FINGER_MAX_NM, W_FINGER_MIN_NM};
 pub const VT_27C: f64 = 0.025852;
 /// Design current densities of sizing/characterise.py (A per square W/L).
 pub const J_INPUT: f64 = 50e-9;
-pub const J_LOAD: f64 = 62.5e-9;
+pub const J_LOAD: f64 = 40e-9;
 pub const J_OUT_MIRROR: f64 = 2.0e-6;
+/// Lower device of the class-AB sink self-cascode M7 (A per square).
+pub const J_SINK_MIRROR: f64 = 0.14e-6;
+/// Class-AB sink path: M6 = M5 / SINK_RATIO, M8 = SINK_RATIO x M7 (nlcm_hand.py SINK_RATIO).
+pub const SINK_RATIO: f64 = 4.0;
+/// Upper device of the self-cascode: this many times the lower one's width (nlcm_hand.py SELF_CASCODE_W).
+pub const SELF_CASCODE_W: f64 = 4.0;
 pub const J_TAIL: f64 = 2.0e-6;
 /// Largest finger count the sizing file may carry (crates/nlcm/src/sizing.rs).
 pub const NG_MAX: i64 = 64;
@@ -72,7 +78,7 @@ pub fn x_of(p: &Params) -> Option<f64> {
     }
 }
 
-/// Geometry of M1 (= M2, MD), M3 (= M4), M3C (= M4C, class-AB), M5 (= M6), M7 (= M8), MB (MT has
+/// Geometry of M1 (= M2, MD), M3 (= M4), M3C (= M4C, class-AB), M5 (M6 = M5 or M5/4), M7 (M8 = M7 or 4 x M7), M7C (class AB), MB (MT has
 /// bias_ratio fingers of MB's finger). Mirrors nlcm_hand.py `size_variant`.
 pub fn geometry(p: &Params) -> Vec<Geom> {
     let l = &p.lengths_nm;
@@ -98,6 +104,17 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
         let (wf, ng) = fingers(k * ng3 as f64 * wf3 as f64, 2500.0, false);
         out.push(Geom { name: "M5", wf_nm: wf, ng });
     }
+    if ab {
+        // M6 = M5 / SINK_RATIO (nlcm_hand.py: whole fingers when they divide, else the width scaled)
+        let g5 = out.last().expect("M5").clone();
+        let n = SINK_RATIO as i64;
+        if g5.ng % n == 0 {
+            out.push(Geom { name: "M6", wf_nm: g5.wf_nm, ng: g5.ng / n });
+        } else {
+            let (wf, ng) = fingers((g5.wf_nm * g5.ng) as f64 / SINK_RATIO, 2500.0, false);
+            out.push(Geom { name: "M6", wf_nm: wf, ng });
+        }
+    }
     let k1eff = if ab {
         let vds3 = match (p.cascode_ratio_x, p.vds3_mv) {
             (Some(x), _) => vds3_of_x(x),
@@ -109,8 +126,15 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
         1.0
     };
     let iq_out = k * ib * k1eff;
-    let (wf, ng) = fingers(iq_out / J_OUT_MIRROR * l.out_mirror as f64, 5000.0, false);
-    out.push(Geom { name: "M7", wf_nm: wf, ng });
+    if ab {
+        let (wf, ng) = fingers(iq_out / SINK_RATIO / J_SINK_MIRROR * l.out_mirror as f64, 5000.0, false);
+        out.push(Geom { name: "M7", wf_nm: wf, ng });
+        let (wf, ng) = fingers(SELF_CASCODE_W * (wf * ng) as f64, 5000.0, false);
+        out.push(Geom { name: "M7C", wf_nm: wf, ng });
+    } else {
+        let (wf, ng) = fingers(iq_out / J_OUT_MIRROR * l.out_mirror as f64, 5000.0, false);
+        out.push(Geom { name: "M7", wf_nm: wf, ng });
+    }
     let ibias = 2.0 * ib / p.bias_ratio as f64;
     // MB sits in a series stack of two L_tail devices (design.rs): size it for the effective 2 L_tail.
     out.push(Geom { name: "MB", wf_nm: snap(ibias / J_TAIL * 2.0 * l.tail as f64), ng: 1 });
@@ -121,10 +145,12 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
 pub fn describe(name: &str) -> &'static str {
     match name {
         "M1" => "the input pair M1/M2 (W = Ib / 50 nA/sq x lengths_nm.input, an even number of fingers of at most 5 um)",
-        "M3" => "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
+        "M3" => "the NL-CM load M3/M4 (W = Ib / 40 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
         "M3C" => "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
         "M5" => "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
-        "M7" => "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
+        "M7" => "the output mirror M7/M8 (class AB: W = K . Ib . K1eff / 4 / 0.14 uA/sq x lengths_nm.out_mirror; class A: W = K . Ib / 2 uA/sq x lengths_nm.out_mirror; fingers of at most 5 um)",
+        "M6" => "the sink-side output device M6 (M5 / 4 in class AB)",
+        "M7C" => "the upper devices M7C/M8C of the sink self-cascodes (4 x W7, fingers of at most 5 um)",
         "MB" => "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
         _ => "a device",
     }

@@ -320,6 +320,10 @@ impl Params {
         ] {
             check_length(f, v)?;
         }
+        // The sink self-cascode's upper devices M7C/M8C are drawn at half lengths_nm.out_mirror (class AB).
+        if self.topology == Topology::ClassAb && l.out_mirror < 2 * L_MIN_NM {
+            return Err(err("lengths_nm.out_mirror", format!("{} nm is below {} nm: the self-cascode's upper devices M7C/M8C are drawn at half of it, and the minimum length is {L_MIN_NM} nm", l.out_mirror, 2 * L_MIN_NM)));
+        }
         // eq. 6 assumes V_TH3 = V_TH3C: the cascode must share the load's channel length.
         if l.cascode != l.load {
             return Err(err("lengths_nm.cascode", format!("{} nm must equal lengths_nm.load = {} nm (eq. 6 assumes equal thresholds)", l.cascode, l.load)));
@@ -441,8 +445,8 @@ impl FieldAxis {
             "M3" => fa("tail_current_pa", TAIL_MIN_PA as f64, TAIL_MAX_PA as f64, true, true, "lengths_nm.load"),
             "M3C" if p.cascode_ratio_x.is_some() => fa("cascode_ratio_x", X_MIN, X_MAX, false, true, "tail_current_pa or lengths_nm.load"),
             "M3C" => fa("vds3_mv", VDS3_MIN_MV as f64, VDS3_MAX_MV as f64, true, true, "tail_current_pa or lengths_nm.load"),
-            "M5" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.load"),
-            "M7" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
+            "M5" | "M6" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.load"),
+            "M7" | "M7C" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
             _ => fa("bias_ratio", 1.0, 64.0, true, false, "tail_current_pa or lengths_nm.tail"),
         }
     }

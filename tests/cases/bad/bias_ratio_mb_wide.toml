@@ -7,7 +7,7 @@ supply_mv = 1200
 tail_current_pa = 4_000_000
 bias_ratio = 1
 mirror_ratio_k = 1.0
-vds3_mv = 60                  # chosen M3/M4 drain-source voltage; sets the cascode ratio x
+vds3_mv = 40                  # (40 mV keeps M3C/M4C within 64 fingers at 4 uA: the fault under test is MB)
 load_class_pf = 160
 
 [lengths_nm]

@@ -1,6 +1,6 @@
 # expect: M7/M8
 # expect-field: mirror_ratio_k
-# The default variant with one fault: K = 0.1: the output mirror M7 finger falls to 110 nm
+# The default variant with one fault: K = 0.1 with out_mirror 1 um: the sink mirror M7 finger falls to about 100 nm
 name = "default"
 topology = "class_ab"
 supply_mv = 1200
@@ -15,7 +15,7 @@ input = 2000        # M1/M2 (long for offset)
 load = 1000         # M3/M4
 cascode = 1000      # M3C/M4C
 output = 1000       # M5/M6
-out_mirror = 4000   # M7/M8 (NMOS: long for Early voltage)
+out_mirror = 1000   # (short: with K = 0.1 the sink mirror M7 falls below the minimum finger)
 tail = 8000        # MT/MB (moderate inversion, long: tail mirror accuracy)
 
 [flavour]

@@ -13,21 +13,21 @@ eq7_factor = 1
 gm1_us = 14.9721
 gm_us = 14.9721
 gbw_khz = 14.893
-dc_gain_db = 37.4946
+dc_gain_db = 39.464
 iq_ua = 2.125
 iq_out_ua = 0.5
 sr_class_a_v_per_ms = 6.25
-sr_eq11_v_per_ms = 1.70936
+sr_eq11_v_per_ms = 1.09399
 iout_max_ua = 1
 boost_cb = 1
 sr_drive_v_per_ms = 6.25
 sr_ratio = 1
-offset_sigma_mv = 1.72284
-offset_3sigma_mv = 5.16851
-pole_a_khz = 17517.8
-phase_margin_deg = 89.9513
-c_a_ff = 143.412
-gate_area_um2 = 184
+offset_sigma_mv = 1.7644
+offset_3sigma_mv = 5.29319
+pole_a_khz = 11804
+phase_margin_deg = 89.9277
+c_a_ff = 212.83
+gate_area_um2 = 302
 
 [devices.M1]
 wf_nm = 5000
@@ -42,43 +42,43 @@ ng = 4
 m = 1
 
 [devices.M3]
-wf_nm = 2000
+wf_nm = 2500
 l_nm = 1000
-ng = 4
+ng = 5
 m = 1
 
 [devices.M4]
-wf_nm = 2000
+wf_nm = 2500
 l_nm = 1000
-ng = 4
+ng = 5
 m = 1
 
 [devices.M5]
-wf_nm = 2000
+wf_nm = 2500
 l_nm = 1000
-ng = 4
+ng = 5
 m = 1
 
 [devices.M6]
-wf_nm = 2000
+wf_nm = 2500
 l_nm = 1000
-ng = 4
+ng = 5
 m = 1
 
 [devices.M7]
-wf_nm = 2000
+wf_nm = 1000
 l_nm = 4000
 ng = 1
 m = 1
 
 [devices.M8]
-wf_nm = 2000
+wf_nm = 1000
 l_nm = 4000
 ng = 1
 m = 1
 
 [devices.MB]
-wf_nm = 500
+wf_nm = 1000
 l_nm = 8000
 ng = 1
 m = 1
@@ -90,7 +90,7 @@ ng = 2
 m = 1
 
 [devices.MT]
-wf_nm = 500
+wf_nm = 1000
 l_nm = 8000
 ng = 8
 m = 1

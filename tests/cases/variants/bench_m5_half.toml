@@ -7,7 +7,7 @@ supply_mv = 1200
 tail_current_pa = 1_000_000   # 2Ib
 bias_ratio = 16               # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio (16: docs/milestone2.md §4)
 mirror_ratio_k = 1.0
-vds3_mv = 55                  # chosen M3/M4 drain-source voltage; sets x (docs/milestone1.md; 55 mV: docs/milestone2.md §5)
+vds3_mv = 40                  # chosen M3/M4 drain-source voltage; sets x (docs/milestone1.md; 40 mV: docs/milestone3.md)
 load_class_pf = 160
 
 [lengths_nm]
@@ -15,7 +15,7 @@ input = 2000        # M1/M2 (long for offset)
 load = 1000         # M3/M4
 cascode = 1000      # M3C/M4C
 output = 1000       # M5/M6
-out_mirror = 4000   # M7/M8 (NMOS: long for Early voltage)
+out_mirror = 2000   # M7/M8, lower devices of the sink self-cascodes (M7C/M8C at half; docs/milestone3.md)
 tail = 8000        # MT/MB (moderate inversion, long: tail mirror accuracy)
 
 [flavour]

@@ -85,7 +85,7 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
         gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")) });
         used.extend(["MT", "MTS", "MB", "MBS"].map(String::from));
     }
-    for (a, b) in [("M3", "M5"), ("M4", "M6"), ("M7", "M8"), ("MB", "MT")] {
+    for (a, b) in [("M3", "M5"), ("M4", "M6"), ("M7", "M8"), ("M7C", "M8C"), ("MB", "MT")] {
         if has(a) && has(b) && !used.iter().any(|u| u == a || u == b) {
             let (da, db) = (find(d, a).unwrap().1, find(d, b).unwrap().1);
             if da.g == db.g && da.s == db.s && da.pol == db.pol && da.wf_nm == db.wf_nm && da.l_nm == db.l_nm {
