@@ -13,7 +13,7 @@ import spec_check as sc  # noqa: E402
 FAULT_KEYS = {"name", "faults", "vds3_mv", "cascode_ratio_x"}
 EXPECTED = {
     "bench_x1": ("pm", lambda v: v.get("cascode_ratio_x") == 1.0 and "vds3_mv" not in v and not v.get("faults")),
-    "bench_m5_half": ("gbw", lambda v: v.get("faults") == {"m5_width_scale": 0.5}),
+    "bench_m5_half": ("offset_3sigma", lambda v: v.get("faults") == {"m5_width_scale": 0.5}),
     "bench_uncrossed": ("sr_ratio", lambda v: v.get("faults") == {"cascode_uncrossed": True}),
 }
 

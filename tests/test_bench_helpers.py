@@ -140,11 +140,15 @@ class OtherHelpers(unittest.TestCase):
     def test_iout(self):
         vid = np.linspace(-1, 1, 5)
         iout = np.array([-50e-6, -1e-6, 0, 2e-6, 100e-6])
-        ivdd = np.array([-55e-6, -3e-6, -2e-6, -4e-6, -101e-6])
-        r = rb.iout_metrics(vid, iout, ivdd, 1e-6)
+        ivdd = np.array([-15e-6, -3e-6, -2e-6, -4e-6, -101e-6])
+        ivss = -ivdd - iout  # Kirchhoff (ngspice signs): what enters from vdd and from the output leaves through vss
+        r = rb.iout_metrics(vid, iout, ivdd, 1e-6, ivss)
         self.assertAlmostEqual(r["boost"], 100.0)
         self.assertAlmostEqual(r["iout_snk_max_ua"], 50.0)
         self.assertAlmostEqual(r["ce"], 100 / 101)
+        self.assertAlmostEqual(r["ce_src"], 100 / 101)
+        # sinking 50 uA while drawing 15 uA from vdd: 65 uA through vss, CE = 50/65 (not 50/15 > 1)
+        self.assertAlmostEqual(r["ce_snk"], 50 / 65)
 
     def test_rejection_and_noise(self):
         f = np.logspace(-2, 4, 61)

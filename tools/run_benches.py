@@ -324,11 +324,14 @@ def step_metrics(t, v, t0, half, step):
     }
 
 
-def iout_metrics(vid, iout, ivdd, itail):
+def iout_metrics(vid, iout, ivdd, itail, ivss):
     """Peak output currents (sourcing: iout > 0, sinking: iout < 0), boost CB = max|Iout| / 2Ib,
-    current efficiency |Iout| / I(vdd) at the peak."""
+    current efficiency at each peak: |Iout| over the current through the supply rail the output
+    current flows in, I(vdd) when sourcing, I(vss) when sinking (the sunk current plus everything the
+    OTA draws from vdd). Both are <= 1 and are the paper's CE = |Iout| / (|Iout| + quiescent)."""
     iout = np.asarray(iout, float)
-    isup = np.abs(np.asarray(ivdd, float))
+    isrc = np.abs(np.asarray(ivdd, float))
+    isnk = np.abs(np.asarray(ivss, float))
     ks, kn = int(np.argmax(iout)), int(np.argmin(iout))
     src, snk = float(iout[ks]), float(-iout[kn])
     k = ks if src >= snk else kn
@@ -339,9 +342,9 @@ def iout_metrics(vid, iout, ivdd, itail):
         "boost": max(src, snk) / itail,
         "boost_src": src / itail,
         "boost_snk": snk / itail,
-        "ce": abs(float(iout[k])) / float(isup[k]),
-        "ce_src": src / float(isup[ks]),
-        "ce_snk": snk / float(isup[kn]),
+        "ce": abs(float(iout[k])) / float((isrc if k == ks else isnk)[k]),
+        "ce_src": src / float(isrc[ks]),
+        "ce_snk": snk / float(isnk[kn]),
     }
 
 
@@ -444,7 +447,7 @@ def analyse(bench, wd, res, settings, bias):
         return step_metrics(d[:, 0], d[:, 1], float(s["T0"]), float(s["HALF"]), float(s["STEP"]))
     if bench == "iout":
         d = read_wrdata(wd / "iout.dat")
-        return iout_metrics(d[:, 0], d[:, 1], d[:, 3], bias["itail"])
+        return iout_metrics(d[:, 0], d[:, 1], d[:, 3], bias["itail"], d[:, 5])
     if bench == "psrr":
         d = read_wrdata(wd / "psrr.dat")
         f = d[:, 0]

@@ -1,6 +1,9 @@
-# Planted fault for the bench/spec CI (benches/benches.mk): M5 halved (faults.m5_width_scale = 0.5): GBW must drop below its limit.
+# Planted fault for the bench/spec CI (benches/benches.mk): M5 halved (faults.m5_width_scale = 0.5). Since the
+# two-way drive (docs/milestone3.md) GBW has 2x margin and stays above its limit (35.7 kHz at tt); what halving
+# M5 breaks is the balance of the source branch (K = 0.5) against the sink branch: the loop must unbalance
+# the input pair to restore it, a systematic offset of -11.3 mV at tt, so the offset row must fail.
 # A copy of variants/default.toml with only the fault changed (tests/test_bench_faults.py checks it).
-# expect-fail: gbw
+# expect-fail: offset_3sigma
 name = "bench_m5_half"
 topology = "class_ab"
 supply_mv = 1200
