@@ -10,6 +10,7 @@ fails is printed FAIL; a figure that was not measured is printed as such, never 
 """
 import argparse
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -127,6 +128,57 @@ def worst_by_kind(entries, row, kind, rep):
         return (float("nan"), "not measured")
     w = min(ms, key=lambda e: e["margin"])
     return (w["margin"], w["condition"].replace("mc ", ""))
+
+
+def fom_l_of(c, cl_pf, vdd):
+    """FOM_L = mean slew of both edges x CL / (VDD Iq) of one condition, (V/us) pF/uW."""
+    try:
+        return (c["sr_pos"] + c["sr_neg"]) / 2 * cl_pf / (c["iq"] * vdd)
+    except (KeyError, TypeError, ZeroDivisionError):
+        return float("nan")
+
+
+def drive_targets(targets, res, post_res, entries, post_entries, cl_pf, vdd, topology):
+    """The class-AB drive targets of spec.toml [[target]] (docs/milestone3.md) against the schematic and
+    post-layout results: a table with the measured value at tt 27 C, or the worst over the grid, and
+    MET / MISSED (NaN or missing data is MISSED)."""
+    if topology != "class_ab" or not targets:
+        return []
+    out = ["Class-AB drive targets (docs/milestone3.md; not rows of the fixed table):", "",
+           "| target | limit | schematic | post-layout | at | status |", "|---|---|---|---|---|---|"]
+
+    def value(rr, ents, t):
+        if rr is None:
+            return None, "-"
+        conds = rr.get("conditions", {})
+        judged = [(e["measured"], e["condition"]) for e in ents or [] if e.get("row") == t["id"]
+                  and isinstance(e.get("measured"), (int, float))]
+        if t["at"] == "corners" and judged:
+            # a row the gate computes (the slew ratio needs the class-A reference): its entries
+            return (min if t["kind"] == "min" else max)(judged)
+        if t["at"] == "tt_27":
+            c = conds.get("tt_27", {})
+            v = fom_l_of(c, cl_pf, vdd) if t["id"] == "fom_l" else c.get(t["id"])
+            return v, "tt_27"
+        pick = min if t["kind"] == "min" else max
+        vals = [(c.get(t["id"]), k) for k, c in conds.items() if isinstance(c.get(t["id"]), (int, float))]
+        if not vals:
+            return None, "-"
+        return pick(vals)
+
+    for t in targets:
+        cells, ok = [], True
+        at = "-"
+        for rr, ents in ((res, entries), (post_res, post_entries)):
+            v, where = value(rr, ents, t)
+            good = isinstance(v, (int, float)) and math.isfinite(v) and (v >= t["limit"] if t["kind"] == "min" else v <= t["limit"])
+            ok = ok and good
+            cells.append(f"{fmt(v)} ({where})" if v is not None else "n/m")
+            at = where if at == "-" else at
+        rel = "≥" if t["kind"] == "min" else "≤"
+        out.append(f"| {t['name']} | {rel} {fmt(t['limit'])} | {cells[0]} | {cells[1]} | {t['at']} | {'MET' if ok else 'MISSED'} |")
+    out.append("")
+    return out
 
 
 def plot_bode(b, out, label_a=None):
@@ -271,7 +323,8 @@ def main(argv=None):
         (p for p in (ROOT / "variants" / f"{v}.toml", ROOT / "tests/cases/variants" / f"{v}.toml") if p.exists()), None)
     var = tomllib.loads(vf.read_text()) if vf else {}
     with open(ROOT / "spec" / "spec.toml", "rb") as f:
-        spec = tomllib.load(f)["row"]
+        spec_all = tomllib.load(f)
+    spec, spec_targets = spec_all["row"], spec_all.get("target", [])
     layout = load_json(b / "layout.json") or {}
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -366,6 +419,7 @@ def main(argv=None):
              f"FOM_L = SR·CL/P = {fom_l:.1f} (V/µs)·pF/µW, FOM_S = GBW·CL/P = {fom_s:.2f} MHz·pF/µW "
              f"(SR = mean of both edges, P = VDD·Iq = {p_uw:.2f} µW, tt 27 C; paper: 60.16 and 1.41).")
     L.append("")
+    L += drive_targets(spec_targets, res, post_res, rep["entries"], post, cl_pf, vdd, var.get("topology"))
     area = layout.get("area_um2")
     drc = layout.get("drc_errors")
     L.append(f"Layout: area {fmt(area)} µm² (prBoundary); kit DRC violations: {fmt(drc) if drc is not None else 'not run'}; "
