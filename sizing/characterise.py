@@ -171,6 +171,34 @@ wrdata tri.txt abs(i(vd))
     return {"vds_v": [round(float(v), 4) for v in vds], "ratio": [float(ids[-1] / i) for i in ids]}
 
 
+def tail_stack_vmin(density, l_um, current, spiceinit):
+    """Compliance of the tail mirror's series stack (two devices of W/L = current/density at l_um each,
+    biased by a stacked diode replica): the drain voltage at which it still carries 90 % of its current
+    at 0.6 V. It is the lowest the tail node, and with M1 closed node A, can fall during slewing."""
+    w = current / density * l_um * 2  # the stack's effective length is 2 l_um (design.rs)
+    net = f"""* tail stack compliance
+.lib cornerMOSlv.lib mos_tt
+XR1 g g r1 0 sg13_lv_nmos w={w}u l={l_um}u ng=1 m=1
+XR2 r1 g 0 0 sg13_lv_nmos w={w}u l={l_um}u ng=1 m=1
+ir 0 g {current}
+XM1 d g m1 0 sg13_lv_nmos w={w}u l={l_um}u ng=1 m=1
+XM2 m1 g 0 0 sg13_lv_nmos w={w}u l={l_um}u ng=1 m=1
+vd d 0 0.6
+.control
+dc vd 0 0.6 0.002
+wrdata vmin.txt abs(i(vd))
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as d:
+        shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
+        open(os.path.join(d, "c.cir"), "w").write(net)
+        subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True, timeout=120)
+        a = np.loadtxt(os.path.join(d, "vmin.txt"))
+    vd, i = a[:, 0], a[:, 1]
+    return float(vd[np.argmax(i >= 0.9 * i[-1])])
+
+
 def input_vgs(density, l_um, current, spiceinit):
     w_um = current / density * l_um
     net = f"""* vgs
@@ -249,6 +277,8 @@ def main():
     # Input-pair Vgs at its quiescent current (tail node voltage for the slew estimate).
     res["input_vgs_v"] = input_vgs(DENSITIES["input_a_per_sq"][1], DENSITIES["input_a_per_sq"][2],
                                    DEVICE_CURRENT["input_a_per_sq"], a.spiceinit)
+    res["tail_stack_vmin_v"] = tail_stack_vmin(DENSITIES["tail_a_per_sq"][1], DENSITIES["tail_a_per_sq"][2],
+                                               DEVICE_CURRENT["tail_a_per_sq"], a.spiceinit)
     res["load_triode_ratio"] = triode_ratio(DENSITIES["load_a_per_sq"][1], DENSITIES["load_a_per_sq"][2],
                                             DEVICE_CURRENT["load_a_per_sq"], a.spiceinit)
     avt = avt_from_kit()

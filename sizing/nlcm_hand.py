@@ -202,13 +202,18 @@ def predict(v, char, x, vds3, dev):
     beta3 = char["pmos"]["kp_a_per_v2"] * dev["M3"]["wf_nm"] * dev["M3"]["ng"] / dev["M3"]["l_nm"]
     sr_ab_eq11 = 2 * ib**2 * k / (beta3 * vds3**2 * cl)
     # Eq. (11) at the quiescent VDS3 understates the boost: during slewing VDS3 collapses (M3C's gate
-    # rises with node B) and node A is pulled down to the tail. The current is then bounded by M5's gate
-    # drive with A at the tail node: Iout_max = beta5/2 (VDD - V_tail - |Vtp|)^2 (strong inversion).
+    # rises with node B) and M1 closes like a switch, so node A falls with the tail node to the compliance
+    # of the tail stack (measured, tail_stack_vmin_v). The current is then bounded by M5's gate drive:
+    # Iout,src = beta5/2 (VDD - V_A,min - |Vtp|)^2 (strong inversion). The sink side is the same drive on
+    # M6 = M5/N times the mirror's N (docs/milestone3.md), as long as node e stays below VDD - VSD6,sat.
     vdd = v["supply_mv"] * 1e-3
-    v_tail = 0.6 - char["input_vgs_v"]
+    v_a_min = char["tail_stack_vmin_v"]
     beta5 = char["pmos"]["kp_a_per_v2"] * dev["M5"]["wf_nm"] * dev["M5"]["ng"] / dev["M5"]["l_nm"]
-    vov5 = max(vdd - v_tail - char["pmos"]["vth_v"], 0.0)
-    iout_max = beta5 / 2 * vov5**2 if ab else k * 2 * ib
+    beta6 = char["pmos"]["kp_a_per_v2"] * dev["M6"]["wf_nm"] * dev["M6"]["ng"] / dev["M6"]["l_nm"]
+    vov5 = max(vdd - v_a_min - char["pmos"]["vth_v"], 0.0)
+    iout_src = beta5 / 2 * vov5**2 if ab else k * 2 * ib
+    iout_snk = SINK_RATIO * beta6 / 2 * vov5**2 if ab else k * 2 * ib
+    iout_max = max(iout_src, iout_snk)
     sr_ab_drive = iout_max / cl
     # Offset sigma (Pelgrom, kit's mismatch coefficients): input pair + load pair referred to the input.
     avt_n, avt_p = char["avt_n_mv_um"], char["avt_p_mv_um"]
@@ -242,7 +247,8 @@ def predict(v, char, x, vds3, dev):
         "gm1_us": gm1 * 1e6, "gm_us": gm * 1e6, "gbw_khz": gbw / 1e3,
         "dc_gain_db": 20 * math.log10(abs(a0)), "iq_ua": iq * 1e6, "iq_out_ua": iq_out * 1e6,
         "sr_class_a_v_per_ms": sr_a * 1e-3, "sr_eq11_v_per_ms": sr_ab_eq11 * 1e-3,
-        "iout_max_ua": iout_max * 1e6, "boost_cb": iout_max / (2 * ib), "sr_drive_v_per_ms": sr_ab_drive * 1e-3,
+        "iout_max_ua": iout_max * 1e6, "iout_src_ua": iout_src * 1e6, "iout_snk_ua": iout_snk * 1e6,
+        "boost_cb": iout_max / (2 * ib), "sr_drive_v_per_ms": sr_ab_drive * 1e-3,
         "sr_ratio": sr_ab_drive / sr_a,
         "offset_sigma_mv": sigma, "offset_3sigma_mv": 3 * sigma,
         "pole_a_khz": wpa / (2 * math.pi) / 1e3, "phase_margin_deg": pm,

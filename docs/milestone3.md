@@ -22,9 +22,14 @@ higher: M6 is then left with VSD = 80 mV and drops out of saturation, and the si
 costs the sink boost.** Its diode is too weak for the boosted current, and making it stronger costs the
 output resistance (§3).
 
-The sourcing side has the same limit one level up. Node a falls until M1 sits on the tail node, about 0.12 V,
-so VSG5 ≤ ≈ 1.08 V. The peak current is then β5/2 · Vov² with β5 = kp_p (W/L)_5. This is why the sourcing
-boost (140) was also below 150.
+The sourcing side has the same limit one level up. With a full differential input M1 closes like a switch,
+and node a falls with the tail node to where the tail stack still carries 2Ib. That point is 0.17 V measured
+at the peak; sizing/characterise.py measures the stack's compliance as 0.14 V (`tail_stack_vmin_v`). So
+VSG5 ≤ 1.03 V, and the peak is β5/2 · (VDD − V_a,min − |V_Tp|)² with β5 = kp_p (W/L)_5. This is why the
+sourcing boost (140) was also below 150. The hand analysis now predicts both peaks this way: 210 µA
+sourcing and 210 µA sinking, against the measured 225 and 209 µA (sizing.toml `iout_src_ua`,
+`iout_snk_ua`). The sinking peak is the same drive on M6 = M5/4, times the mirror's 4, as long as node e
+stays below VDD − VSD6,sat; at the sinking peak e is at 0.79 V, well below.
 
 ## 2. Alternatives (measured, tt 27 °C, schematic)
 
