@@ -636,6 +636,16 @@ EXPECTED_REGION = {
     "class_a": {"XM1": "sat", "XM2": "sat", "XM3": "sat", "XM4": "sat", "XM5": "sat", "XM6": "sat",
                 "XM7": "sat", "XM8": "sat", "XMT": "sat", "XMTS": "triode", "XMB": "sat", "XMBS": "triode",
                 "XMD": "off"},
+    # The two-stage class-AB OTA and its class-A reference (docs/two-stage-milestone.md, hand-written netlists of
+    # designs/two_stage/ until the generator draws them): the lower halves of the self-cascode stacks (bias
+    # mirrors, pair halves, minimum-selector stack, sink mirror) in triode, the MOS capacitor XCY (gate y,
+    # source and drain s) carries no current.
+    "two_stage": {**{k: "sat" for k in ("XMB", "XMNP", "XMPB", "XMPY", "XMC", "XMCD", "XMCM", "XMTD", "XMT",
+                                        "XMR2", "XM1", "XM2", "XM3", "XM4", "XMQ", "XMPN", "XMND", "XMN", "XMP")},
+                  **{k: "triode" for k in ("XMBS", "XMNPS", "XMR1", "XM1S", "XM2S", "XMNDS", "XMNS")},
+                  "XCY": "off"},
+    "two_stage_class_a": {**{k: "sat" for k in ("XMB", "XMT", "XM1", "XM2", "XM3", "XM4", "XMN", "XMP")},
+                          **{k: "triode" for k in ("XMBS", "XMTS", "XM1S", "XM2S", "XMNS")}},
 }
 
 
