@@ -56,6 +56,11 @@ Status on this machine (full grid, schematic and post-layout): default, cl47 and
 (default in 8 min 41 s on 2 cores); default_min fails the Iq-over-mismatch row post-layout (2.503 µA at
 ff), shown FAIL in its datasheet; the k2 datasheet is still the milestone-1 one (old grid).
 
+The two-stage class-AB OTA (issue 11, phase 1: not yet drawn by the generator): docs/two-stage-milestone.md
+gives its topology at 1.2 V, hand analysis and table (spec/two_stage.toml); sizing/two_stage_hand.py writes its
+hand-written netlists and that of its class-A reference into designs/two_stage/, which run through the same benches
+and gate (`tools/spec_check.py --spec spec/two_stage.toml`).
+
 `make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),

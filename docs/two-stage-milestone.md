@@ -1,0 +1,334 @@
+# Two-stage milestone (issue 11, phase 1): the two-stage class-AB OTA at 1.2 V, its hand analysis and its table
+
+The brief's second later release: a two-stage OTA with an adaptive-biased input, a push-pull output and Miller
+compensation, compared with the NL-CM at equal power. Its seed is `../shared/seeds/two-stage-classab-ota-paper.md`
+(0.18 µm, 1.8 V, 1 pF: adaptive-biased input with flipped-voltage-follower (FVF) level shifters, triple
+cascodes, push-pull output, RC Miller compensation). This phase delivers the topology adapted to sg13_lv at
+1.2 V, the hand analysis at the NL-CM's power, the specification table (`spec/two_stage.toml`, fixed here), the
+hand sizing (`sizing/two_stage_hand.py`), the hand-written transistor netlists of the OTA and of its class-A
+reference (`designs/two_stage/`), and their schematic results over the project's benches. The generator, the
+layout and the post-layout sign-off are later phases (section 8).
+
+Reproduce (from the worktree, `build/char.json` made by `make build/char.json`):
+
+```sh
+.venv/bin/python sizing/two_stage_hand.py --variant designs/two_stage/variants/ts_cl160.toml --json
+.venv/bin/python tools/run_benches.py run --netlist designs/two_stage/ts_ota_cl160.spice --cell ts_ota_cl160 \
+    --variant designs/two_stage/variants/ts_cl160.toml --out build/two_stage/cl160/results_short.json --mode short
+.venv/bin/python tools/run_benches.py run --netlist designs/two_stage/ts_ota_cl160_class_a.spice \
+    --cell ts_ota_cl160_class_a --variant designs/two_stage/variants/ts_cl160_class_a.toml --role class_a \
+    --out build/two_stage/cl160/class_a/results_short.json --mode short
+.venv/bin/python tools/spec_check.py --variant cl160 --variant-file designs/two_stage/variants/ts_cl160.toml \
+    --spec spec/two_stage.toml --suffix _short --results build/two_stage/cl160/results_short.json \
+    --class-a build/two_stage/cl160/class_a/results_short.json --report build/two_stage/cl160/report_short.json
+```
+(`--mode full` and no `--suffix` for the full grid.) The variant files carry `topology = "two_stage"` /
+`"two_stage_class_a"`: the benches read only supply, bias and load from them; `crates/nlcm` does not know these
+topologies yet, and the variants live in `designs/two_stage/variants/`, not in `variants/`, so that nothing of the
+generator's flow picks them up. `tools/run_benches.py` got the hand-analysis regions of both netlists
+(`EXPECTED_REGION["two_stage"]`, `["two_stage_class_a"]`), so the region check at tt 27 °C holds them like the NL-CM.
+
+## 1. Budget and conditions
+
+Equal power with the NL-CM default: 1.2 V, Iq ≤ 2.5 µA with every branch counted, the bias current included;
+the same 62.5 nA into pin `ibias` (the bench's `tail_current_pa / bias_ratio` = 1 µA / 16), the same pins
+(`inp inn out ibias vdd vss`), the same benches and condition grid (`tools/benchplan.py`: common mode
+0.4–0.8 V at 1.2 and 1.32 V, 0.4–0.68 V at 1.08 V; 0.4 V follower steps around VDD/2). The nominal design
+point is 1.75 µA, 30 % under the row: corners add up to 8 % (ff 85 °C), the Monte Carlo spread of the class-AB
+ratio chain is σ ≈ 6 % (3σ = 18 %), and the hand model read 6 % low against the first short-form run.
+
+## 2. Topology at 1.2 V, and why
+
+### 2.1 No triple cascode
+The seed stacks three cascoded devices per side in the output branch and in the load of the first stage. At
+1.2 V each sg13_lv device in weak or moderate inversion needs ≈ 0.1–0.15 V to stay saturated (4 V_t plus the
+margin over corners): a triple cascode on each side of the output takes 2 × 3 × 0.15 = 0.9 V of the 1.2 V, and
+of 1.08 V at the low supply end, leaving 0.3 V (0.18 V) of output swing, while the follower benches step the
+output by 0.4 V around VDD/2 (0.34–0.74 V at 1.08 V). In the first stage, the pair's V_GS (0.15–0.3 V with
+body effect) plus the tail plus three cascodes would push the input common mode above 0.8 V, above the range the
+grid holds. The gain the cascodes buy in the seed (107.5 dB at 1.8 V) is not needed: two simple stages give
+75–80 dB here (section 5). What is kept of the cascode idea is the **self-cascode**: the pair halves, the bias
+mirrors and the sink mirror are two series devices with a common gate (the lower one in triode); it costs no
+headroom, raises the Early voltage of the lv NMOS (1.8–3.6 V in weak inversion, `build/char.json`) and makes
+the mirror ratios independent of the drain voltage of their outputs.
+
+### 2.2 The adaptive-biased input: a folded FVF around a minimum-selector stack
+The seed's level shifters are FVFs: a follower Ma (gate at the input, source X) and a sink Mb (gate at the
+follower's drain Y, drain X). Ma is saturated only if Y − X ≥ 4 V_t, with Y = V_GS,b and X = V_in − V_GS,a; Mb
+only if X ≥ 4 V_t. The input range is therefore V_GS,a + 0.1 V ≤ V_in ≤ V_GS,a + V_GS,b − 0.1 V, a window of
+V_GS,b − 0.2 V. In weak inversion at tens of nA V_GS,b ≈ 0.25–0.3 V: the window is 0.05–0.1 V wide, against the
+0.4 V the grid holds (0.4–0.8 V). Moving Mb into strong inversion to widen it needs V_GS,b ≥ 0.6 V at ≈ 20 nA,
+a W/L near 10⁻³ (beyond the model's L ≤ 10 µm), and such an Mb can sink only ≈ (V_DD − V_th)²/(V_GS,b − V_th)²
+≈ 6 times its quiescent current, which defeats the purpose. Shifting Y down with source followers (tried in
+this phase: two NMOS followers between Y and Mb) fails over temperature: three V_GS move together against one,
+and at ff 85 °C the node Y fell to 5 mV above X; the FVF collapsed and the pair current rose from 6 to 74 nA.
+
+The equivalent used here keeps the FVF's two properties, a low-impedance source node that can sink a large
+current and a quiescent current held by local feedback, and folds the feedback so that it tracks the common mode:
+
+* The pair M1/M2 (NMOS, each a self-cascode M1 over M1S, 2 µm + 2 µm) shares its source s with a
+  **minimum-selector stack**: MR2 (gate inn) over MR1 (gate inp), from s up to node y. In weak inversion a series
+  stack carries I ∝ 1/(e^(−V_inp/nV_t) + e^(−V_inn/nV_t)), symmetric in its two gates and set by the lower
+  input: for a small differential signal its current does not move (s is an AC ground, the pair behaves as an
+  ordinary pair); for a large one the stack follows the lower input, so the transistor of the higher input sees
+  V_GS growing by |v_id| and its current grows as e^(|v_id|/nV_t) — a class-AB input with no tail limit.
+* The FVF loop holds the stack current at I_Y (MPY, 9.1 nA): if the stack carries less, y rises; y drives **MC
+  with its source on s**, so y stays one V_GS,C above s whatever the common mode (the fold: MC → PMOS mirror
+  MCD/MCM → NMOS MTD → tail MT, K = 2); MT pulls s down until the stack carries I_Y again. The pair's quiescent
+  current is I1 = I_Y · W1/WR (same lengths, same stack structure on both: the pair halves are stacks too, so the
+  ratio holds over corners; 5.2 nA hand, 4.5 nA measured at tt 27 °C).
+* **XCY**, a 2 × 2 µm NMOS capacitor from y to s, is the FVF loop's dominant pole. Two findings set its place
+  and size: without it the fold (three more nodes in the loop) oscillates at rest (y swinging 0.35–0.95 V); to
+  ground instead of s, a fast input edge lifts s above y (s follows the input through M1's C_GS), MC turns off
+  and the boost waits ≈ 7 µs for I_Y to recharge y (ff 85 °C rising slew 0.06 V/µs). Bootstrapped to s, y
+  moves with s and the boost starts at once; 2 × 2 µm is the smallest that is stable at rest (1 × 1 µm is not).
+* MT and MTD are long (2 and 4 µm): at ff 85 °C a 0.5/1 µm × 6 tail leaked 27 nA at V_GS = 5 mV, more than the
+  whole quiescent tail, and the loop lost control (MC nearly off). MC is narrow and long (0.15/4 µm) so that
+  V_GS,C (y − s ≈ 0.2 V) keeps the stack's upper device saturated at 85 °C.
+
+### 2.3 Push-pull output
+MP (PMOS, 30/1 µm, 3 fingers) sources, its gate is the first stage's high-impedance node d1 (the M4 side of the
+mirror M3/M4). MN (NMOS, self-cascode MN over MNS, 29 units of 0.8 × 4 µm) sinks; its gate nd is the diode
+MND/MNDS fed by a standing current Ibn = 36.5 nA (MPN, from the PMOS bias line) plus MQ = 3 × M3, a copy of the
+inn-side pair current. At rest MN carries 29 × (Ibn + 3 I1) × 1.05 = 1.58 µA, equal to MP's current, which the Miller
+loop sets through d1. On a rising step I1 grows, d1 falls, MP turns on hard and MN stays at its standing
+current; on a falling step I2 grows, d2 falls, MQ turns on and MN sinks 87 × I2; d1 rises and MP turns off: the
+output is push-pull and class-AB on both edges. The sink path is also a small feed-forward (i_MN = 43.5 gm1 v_id,
+G_ff ≈ 6.8 µS against gm_MP ≈ 41 µS) whose left-half-plane zero (≈ 100 kHz, hand) adds phase margin.
+
+### 2.4 RC Miller compensation with kit devices
+* **CC = `cap_cmim`**, 31.6 × 31.6 µm = 1.5 pF (1.5 fF/µm², cornerCAP.lib cap_typ). A MOS capacitor would be
+  5 times denser (7.6 fF/µm²) but needs its gate above V_th (d1 sits at VDD − 0.3 V, so an NMOS gate on d1 would
+  work, a PMOS not) and its capacitance and leakage move with the bias; the MIM is linear, has no bias
+  condition, and lies between Metal5 and TopMetal1, above every device and all routing up to Metal4: drawn over
+  the transistors it costs no area (section 5, area row). Its TopMetal1 (top, PLUS) plate goes to the resistor,
+  its Metal5 bottom plate, which carries the larger parasitic to the substrate, to the low-impedance output.
+  Kit rules to hold: MIM.a width ≥ 1.14 µm, MIM.g area ≤ 5625 µm² per device, TopVia1 only over the MIM.
+* **RZ = `rhigh`**, w = 0.5 µm, l = 11.1 µm: 37 kΩ ≈ 1.5/gm_MP, which moves the right-half-plane zero
+  gm_MP/CC to the left half plane. rhigh (1360 Ω/□) needs 24 squares; rppd (260 Ω/□) 125 squares
+  (≈ 63 µm long at the minimum 0.5 µm width), rsil (7 Ω/□) thousands. rhigh's larger temperature coefficient
+  (−2300 ppm/K) runs against 1/gm_MP (∝ T): at 85 °C R falls by 13 % while 1/gm rises by 19 %, so 1.5/gm at
+  27 °C is still 1.1/gm at 85 °C: the zero stays in the left half plane. With CC ≪ CL the zero sits far above
+  the GBW (gm_MP/CC ≈ 4 MHz) either way; the resistor matters for the margin only at the fast corners, and is
+  kept because the brief names RC compensation. LVS (kit deck): rhigh = GatPoly under PolyRes ∧ pSD ∧ nSD ∧
+  SalBlock, a three-terminal device (`$SUB`), its substrate terminal here on vss.
+
+## 3. The class-A reference (slew row)
+The conventional two-stage Miller OTA at the same current, hand-written by the same script
+(`ts_ota_cl160_class_a`): the same self-cascode pair M1/M2, mirror M3/M4, MP, CC and RZ; the tail MT/MTS is one
+NMOS bias unit (I_T = 18.3 nA, I1 = 9 nA, so its GBW is a little higher than the OTA's), and the output current
+source MN/MNS takes the rest of the same budget (103 units, 1.59 µA; Iq 1.77 µA hand, measured 1.90 µA against
+the OTA's 1.85 µA at tt: the reference draws 3 % more, which favours it in the ratio). Its slew is I_T/CC = 12.2 mV/µs rising (Miller slewing) and I_out/CL = 10.5 mV/µs
+falling at 160 pF.
+
+## 4. Load classes
+The OTA is designed for the **160 pF class**: the second pole gm_MP/CL (40.6 kHz, hand) is what limits the GBW
+there, and CC = 1.5 pF is the largest MIM that fits over the devices inside 1500 µm². In a Miller OTA the GBW is
+gm1/CC, independent of CL; at 47 and 10 pF the same circuit keeps its 15–18 kHz and gains phase margin (p2 moves
+up), while the single-stage NL-CM's GBW grows as 1/CL (≈ 80 and 370 kHz). The same circuit is measured at 47 and
+10 pF (bench variants `ts_cl47`, `ts_cl10`) for the comparison (section 7.2: its slew row fails at 10 pF, and at one 47 pF corner); a 10 pF member would be re-sized for a GBW near
+0.4 gm_MP/CL (≈ 250 kHz, I1 ≈ 80 nA), which needs a re-check of the FVF loop and the mirror pole at d2 at that
+speed — not done in this phase.
+
+## 5. Hand analysis (tt, 27 °C; `designs/two_stage/cl160_sizing.toml`)
+
+Device constants from `build/char.json`: gm/Id 29.9 /V at the input density, 25.8 /V at the PMOS load density,
+V_A 1.78 V (NMOS, input density), 3.64 V (NMOS, output-mirror density), 19.1 V (PMOS, L = 1 µm), 4.28 V (NMOS
+bias density), A_VT 3.9 / 2.2 mV·µm, C_ox 7.7 fF/µm².
+
+| quantity | hand | how |
+|---|---|---|
+| I_B into ibias | 62.5 nA | bench: 1 µA / 16 |
+| PMOS bias line I_PB | 18.3 nA | MB 4 : MNP 1 units, × (1 + 0.72 V / 4.28 V) Early (MNP's drain at VDD − V_SG) |
+| I_Y (FVF) | 9.1 nA | MPB 2 : MPY 1 |
+| I1 per side | 5.2 nA | I_Y · W1/WR = 9.1 · 2/3.5 |
+| fold current I_C (×2 branches) | 19.6 nA | MT = K · I_C, K = 2: I_C = (I_Y + 2 I1)/(K − 1) |
+| sink diode MND | 52 nA | Ibn 36.5 nA (MPN 4 units) + 3 I1 |
+| output I_out | 1.58 µA | 29 × MND × 1.05 (Early of MN's drain) |
+| **Iq** | **1.77 µA** | every branch on vdd: I_B + I_PB + I_Y + 2 I1 + 2 I_C + 3 I1 + Ibn + I_out |
+| gm1 | 0.156 µS | I1 · 29.9 /V |
+| gm_MP | 40.8 µS | I_out · 25.8 /V |
+| gm1 / (2π CC) | 16.6 kHz | CC 1.50 pF |
+| p2 = gm_MP / (2π CL) | 40.6 kHz | 160 pF |
+| **GBW** (unity-gain crossing) | **15.5 kHz** | \|T\| = (gm1/CC)/f / √(1 + (f/p2)²) = 1 |
+| feed-forward zero | 100 kHz | (gm1/CC) · gm_MP / G_ff, G_ff = 29 · 3 · gm1/2 |
+| mirror pole at d2 | 104 kHz | gm3 / (C_GS of M3, M4, 3 MQ); a doublet: half its lag counted |
+| **PM** | **72.7°** | 90 − atan(GBW/p2) + atan(GBW/z_ff) − ½ atan(GBW/p_d2) |
+| A1, A2 | 39.1, 42.7 dB | gm/Id over (1/V_A,n + 1/V_A,p); the self-cascodes counted as twice the length |
+| **DC gain** | **81.8 dB** | A1 + A2 |
+| class-A slew, worse edge | 10.5 mV/µs | min(I_T/CC = 12.2, I_out,A/CL = 10.5) |
+| OTA slew ceilings | 6.1 / 4.9 V/µs | rising: MT's square-law current at 0.8 V gate / CC; falling: 87 × that / CL |
+| boost delay of the FVF loop | 0.42 µs | (C_Y + C_GS,MC) · nV_t ln 30 / I_Y |
+| **slew ratio** | **≥ 10** | the ceilings are 500× the class-A edge; the loop delay (0.4 µs) against a 1.6 µs class-AB edge at 160 pF keeps the ratio above ≈ 15 (order of magnitude; the measured figure is the check) |
+| **offset, 3σ** | **6.5 mV** | pair 2 × 4 µm (σ 1.95 mV), load 2 × 4 µm referred by gm3/gm1 (σ 0.94 mV) |
+| gate area | 395 µm² | Σ W·L·m; MIM 999 µm² above it |
+
+## 6. The specification table (`spec/two_stage.toml`, fixed)
+
+Each limit is the brief's figure, or revised once from the hand analysis above, with the reason. No row scales
+with the load (a Miller OTA's GBW does not), none with temperature (the allowances include it).
+
+| row | brief | hand (160 pF) | limit in force | reason |
+|---|---|---|---|---|
+| Iq, corners and highest MC run | ≤ 2.5 µA | 1.77 µA | ≤ 2.5 µA | kept: the equal-power condition of the comparison |
+| GBW | ≥ 10 kHz | 15.5 kHz | ≥ 10 kHz | kept: hand × 0.64 (1/T at 85 °C −17 %, pair/stack ratio over corners −10 %, stack near the triode edge at the 0.8 V common-mode end −10 %, corners −5 %) = 9.9 kHz is below the brief, so the brief's figure holds; the same limit at every load class |
+| DC gain | ≥ 30 dB | 81.8 dB | **≥ 60 dB** | revised: hand − 2 × (6 dB for the NMOS Early voltage in weak inversion, known to a factor 2 between density points, + 1.6 dB for gm ∝ 1/T at 85 °C) − 6 dB for the self-cascode factor; a two-stage that falls to single-stage gain (a stage shorted or a self-cascode missing) fails it |
+| PM, corners and worst MC run | ≥ 60° | 72.7° | ≥ 60° | kept; CC removed or shrunk 4× puts gm1/CC above p2 and must fail it (planted fault, later phase) |
+| slew ratio vs class A | ≥ 10 | ≥ 15 (order) | ≥ 10 | kept; the adaptive bias disabled (MT a fixed mirror) leaves the Miller slew at I_T/CC, ratio ≈ 1, and must fail it |
+| offset, \|mean\| + 3σ | ≤ 10 mV | 6.5 mV | ≤ 10 mV | kept |
+| core area | ≤ 1500 µm² | MIM 999 µm² over 395 µm² of gates (≈ 1200 µm² drawn) | ≤ 1500 µm² | kept; the MIM is drawn above the devices |
+
+The report rows are those of `spec/spec.toml`, with the two-stage seed's figures beside them (0.18 µm, 1.8 V,
+1 pF: 107.5 dB, 8.8 MHz, 77°, 2.4 V/µs, 160 µW), for comparison only.
+
+## 7. Measured at schematic level
+
+Schematic netlists of `designs/two_stage/` over the project's benches (`tools/run_benches.py`, 2 jobs), held by
+`tools/spec_check.py --spec spec/two_stage.toml`. Worst = the condition of the grid where the row is closest to
+(or beyond) its limit; units as in the spec (µA, kHz, dB, °, ×, mV, V/µs, µs, nV/√Hz, µVrms). Every bench run
+proved itself (no ngspice failure signature, Kirchhoff at vdd within 1 % in every bench and Monte Carlo run,
+every device in its hand-analysis region at tt 27 °C): 0 bench errors in every set below.
+
+### 7.1 The 160 pF class (the design point)
+
+Short form 38 s, full grid (83 conditions, 231 bench runs, 360 Monte Carlo runs) 627 s, class-A reference 5 s /
+40 s, on 2 cores. **Every row passes in both forms; the gate reports FAIL only for the area row, because no
+layout exists yet** (`layout.json missing`, as the gate must).
+
+| row | hand | tt 27 °C (short) | short form, worst | full grid, worst |
+|---|---|---|---|---|
+| Iq (max) | 1.773 | 1.846 | 2.153 (ff_85_vdd1p32) | 2.157 (ff_85_vdd1p32_cm0p8) |
+| Iq, highest MC run | – | 2.112 | 2.203 (ff_mismatch/20) | 2.203 (ff_mismatch/60) |
+| GBW (min) | 15.5 | 14.47 | 13.22 (ss_m40_cm0p8) | 10.56 (ss_85_vdd1p08_cm0p68) |
+| DC gain (min) | 81.75 | 74.72 | 63.69 (ff_85_cm0p4) | 62.71 (ff_85_vdd1p32_cm0p4) |
+| PM (min) | 72.69 | 77.51 | 74.88 (ff_85_cm0p4) | 74.67 (ff_85_vdd1p32_cm0p4) |
+| PM, worst MC run | 72.69 | 75.98 | 74.96 (ff_mismatch/20) | 74.96 (ff_mismatch/60) |
+| slew ratio (min) | ≥ 15 (order) | 26.2 | 22.8 (ss_m40_vdd1p08) | 15.37 (ss_85_vdd1p08) |
+| offset, mean + 3σ (max) | 6.505 | 8.372 | 8.388 (ff_mismatch/20) | 7.426 (ss_mismatch/60) |
+| SR rising (min) | – | 0.2536 | 0.217 (ss_m40_vdd1p08) | 0.1408 (ss_85_vdd1p08) |
+| SR falling (min) | – | 0.248 | 0.2083 (ss_m40_vdd1p08) | 0.1766 (ss_85_vdd1p08) |
+| 1 % settling rising (max) | – | 36.49 | 36.49 (tt_27) | 47.02 (ss_85_vdd1p08) |
+| 1 % settling falling (max) | – | 27.8 | 30.33 (ss_m40_vdd1p08) | 37.6 (ss_85_vdd1p08) |
+| boost sourcing (min) | – | 431.3 | 365.6 (ff_85) | 319.6 (ss_85) |
+| boost sinking (min) | – | 108.5 | 107.6 (ss_m40) | 63.53 (ss_85) |
+| PSRR+ (min) | – | 54.76 | 52.03 (ff_85) | 51.67 (ss_85) |
+| PSRR− (min) | – | 75.54 | 68.33 (ff_85) | 68.33 (ff_85) |
+| CMRR (min) | – | 54.84 | 52.53 (ff_85) | 51.66 (ss_85) |
+| noise at 1 kHz (max) | – | 750.8 | 787.4 (ff_85) | 888.3 (ss_85) |
+| noise 1 Hz–100 kHz (max) | – | 367.6 | 389.1 (ff_85) | 431.5 (ss_85) |
+| THD (max) | – | -58.03 | -56.21 (ss_m40) | -56.21 (ss_m40) |
+| gate | – | – | FAIL: failed rows area | FAIL: failed rows area |
+
+Against the hand analysis: Iq 4 % above (the fold carries 33 nA instead of 19.6 nA: MT (L = 2 µm) against MTD (L = 4 µm) mirrors with K = 1.5, not 2, the short device's threshold being higher; inside the FVF loop this moves nothing but Iq), GBW 7 % below
+(the pair current 4.5 nA against 5.2 nA hand, partly made up by the deeper weak inversion), PM 5° above (the
+feed-forward zero of the sink path helps more than counted), DC gain 7 dB below at tt (the self-cascode factor of
+two in the hand model is optimistic) and 19 dB below hand at ff 85 °C (the hot NMOS Early voltage), still 2.7 dB
+above the 60 dB limit. The offset is 8.4 mV (|mean| 1.0 mV + 3 × 2.42 mV) against 6.5 mV hand: the systematic
+part and the stack's contribution are missing from the hand sum. The Monte Carlo spread of Iq is σ = 0.12–0.13 µA
+(6–7 %), as assumed for the design point; highest run 2.20 µA of 60 at ff.
+
+The GBW's worst case, 10.56 kHz (ss, 85 °C, 1.08 V, common mode 0.68 V, the top of the 1.08 V range), has 5.6 %
+margin: the hand allowance (× 0.64 → 9.9 kHz) foresaw this corner. The slew ratio's worst, 15.4 (ss, 85 °C,
+1.08 V), is set by the adaptive loop: y has to rise against C_Y with I_Y = 9 nA (section 2.2).
+
+Compared with the NL-CM default at the same power (its datasheet, `docs/datasheets/default.md`, typical):
+GBW 14.5 against 26.9 kHz, DC gain 74.7 against 42.3 dB, PM 77.5° against 90°, slew 0.254/0.248 against
+0.255/0.203 V/µs, 1 % settling 36/28 against 13/12 µs, noise at 1 kHz 751 against 363 nV/√Hz, THD −58 against
+−71.6 dB, offset (|mean| + 3σ) 7.4–8.4 against 3.1–7.6 mV over the Monte Carlo sets. At 160 pF the two-stage buys 32 dB of gain and
+pays with half the GBW (its p2 = gm_MP/CL caps it), twice the noise (gm1 is 0.16 µS) and slower settling.
+
+### 7.2 The same circuit at 47 and 10 pF
+
+The cl160 netlist unchanged, benched into 47 and 10 pF (`ts_cl47`, `ts_cl10`; the class-A reference likewise).
+Full grids: 693 s and 760 s. Iq, gain, offset and noise do not depend on the load; GBW stays at 15.5 kHz typical
+(gm1/CC) and the PM rises to 91° and 97° (p2 moves up). **Both fail the slew-ratio row**: 47 pF at one
+condition of 29 (ss, −40 °C, 1.08 V: 4.2; the other 28 are 15–24), 10 pF at every condition (2.2–4.5).
+
+| row | 47 pF, tt 27 °C | 47 pF short, worst | 47 pF full, worst | 10 pF, tt 27 °C | 10 pF short, worst | 10 pF full, worst |
+|---|---|---|---|---|---|---|
+| Iq (max) | 1.846 | 2.153 (ff_85_vdd1p32) | 2.157 (ff_85_vdd1p32_cm0p8) | 1.846 | 2.153 (ff_85_vdd1p32) | 2.157 (ff_85_vdd1p32_cm0p8) |
+| Iq, highest MC run | 2.112 | 2.203 (ff_mismatch/20) | 2.203 (ff_mismatch/60) | 2.112 | 2.203 (ff_mismatch/20) | 2.203 (ff_mismatch/60) |
+| GBW (min) | 15.43 | 13.79 (ss_m40_cm0p8) | 11.13 (ss_85_vdd1p08_cm0p68) | 15.55 | 13.86 (ss_m40_cm0p8) | 11.21 (ss_85_vdd1p08_cm0p68) |
+| DC gain (min) | 74.72 | 63.69 (ff_85_cm0p4) | 62.71 (ff_85_vdd1p32_cm0p4) | 74.72 | 63.69 (ff_85_cm0p4) | 62.71 (ff_85_vdd1p32_cm0p4) |
+| PM (min) | 91.49 | 90.78 (ff_85_cm0p4) | 90.68 (ff_85_vdd1p08_cm0p4) | 96.68 | 95.82 (ss_m40_cm0p8) | 95.7 (ss_m40_vdd1p08_cm0p68) |
+| PM, worst MC run | 90.57 | 90.4 (ff_mismatch/20) | 90.4 (ff_mismatch/60) | 95.22 | 94.98 (ss_mismatch/20) | 94.98 (ss_mismatch/60) |
+| slew ratio (min) | – | 4.216 (ss_m40_vdd1p08) **FAIL** | 4.214 (ss_m40_vdd1p08) **FAIL** | – | 2.385 (ff_85) **FAIL** | 2.16 (ss_85_vdd1p08) **FAIL** |
+| offset, mean + 3σ (max) | 8.372 | 8.388 (ff_mismatch/20) | 7.426 (ss_mismatch/60) | 8.372 | 8.388 (ff_mismatch/20) | 7.426 (ss_mismatch/60) |
+| SR rising (min) | 0.2243 | 0.2043 (ss_m40_vdd1p08) | 0.1222 (ss_85_vdd1p08) | 0.06736 | 0.05789 (ff_85) | 0.03575 (ss_85_vdd1p08) |
+| SR falling (min) | 0.3983 | 0.04112 (ss_m40_vdd1p08) | 0.04111 (ss_m40_vdd1p08) | 0.02979 | 0.02613 (ff_85) | 0.02124 (ss_85_vdd1p08) |
+| 1 % settling rising (max) | 22.15 | 22.15 (tt_27) | 22.2 (fs_27) | 32.94 | 33.06 (ss_m40_vdd1p08) | 43.05 (ss_85_vdd1p08) |
+| 1 % settling falling (max) | 36.46 | 36.46 (tt_27) | 47.05 (ss_85_vdd1p08) | 37.88 | 38.32 (ff_85) | 46.68 (ss_85_vdd1p08) |
+| boost sourcing (min) | 431.3 | 365.6 (ff_85) | 319.6 (ss_85) | 431.3 | 365.6 (ff_85) | 319.6 (ss_85) |
+| boost sinking (min) | 108.5 | 107.6 (ss_m40) | 63.53 (ss_85) | 108.5 | 107.6 (ss_m40) | 63.53 (ss_85) |
+| PSRR+ (min) | 54.76 | 52.03 (ff_85) | 51.67 (ss_85) | 54.76 | 52.03 (ff_85) | 51.67 (ss_85) |
+| PSRR− (min) | 75.54 | 68.33 (ff_85) | 68.33 (ff_85) | 75.54 | 68.33 (ff_85) | 68.33 (ff_85) |
+| CMRR (min) | 54.84 | 52.53 (ff_85) | 51.66 (ss_85) | 54.84 | 52.53 (ff_85) | 51.66 (ss_85) |
+| noise at 1 kHz (max) | 750.8 | 787.4 (ff_85) | 888.3 (ss_85) | 750.8 | 787.4 (ff_85) | 888.3 (ss_85) |
+| noise 1 Hz–100 kHz (max) | 349 | 369.2 (ff_85) | 420.3 (ss_85) | 342.5 | 362 (ff_85) | 415.3 (ss_85) |
+| THD (max) | -58.23 | -56.3 (ss_m40) | -56.3 (ss_m40) | -58.23 | -56.29 (ss_m40) | -56.29 (ss_m40) |
+| gate | – | FAIL: failed rows area, sr_ratio | FAIL: failed rows area, sr_ratio | – | FAIL: failed rows area, sr_ratio | FAIL: failed rows area, sr_ratio |
+
+Why, measured on the node voltages (tt 27 °C, 10 pF; ss −40 °C 1.08 V, 47 pF): the class-AB part of each edge is
+fast (10 pF: 0.4 → 0.75 V in 3 µs rising, 0.8 → 0.52 V in 2 µs falling; 47 pF: 0.74 → 0.41 V in 1 µs), but the
+boost ends when |v_id| falls below a few nV_t, and the rest of the edge settles linearly with the loop's
+load-independent bandwidth (15 kHz, τ ≈ 11 µs). With 10 pF that tail is 15–25 % of the step and lies inside the
+10–90 % window, so the measured "slew" is mostly linear settling; the class-A reference, Miller-slewing at I_T/CC,
+takes 30 µs for the same window, hence ratios of 2–4. At 47 pF the tail only enters the window at ss −40 °C,
+1.08 V, where the step's low end (0.34 V) is below the 0.4 V common-mode bottom and s sits at 0.11 V. At 160 pF
+the boosted edge itself is long (MP and MN have to deliver CL·SR), and the ratio is 15–28.
+
+So this circuit is meant for the 160 pF class (and 47 pF within the stated common-mode range). A member for 10
+and 47 pF needs its GBW raised with p2 (section 4): gm1 ∝ CC/CL, i.e. I1 of 20–80 nA, which shortens the linear
+tail by the same factor and leaves the 2.5 µA budget intact (the output current can drop, gm_MP/CL grows as
+CL falls). That re-sizing, and a check of the FVF loop and the d2 mirror pole at that speed, is the next step of
+this topology; the limits stay as fixed in section 6.
+
+### 7.3 Planted faults, tried by hand (not yet in `make test`)
+On the tt 27 °C loop and step benches (`/tmp` copies of the netlist): CC shrunk 4× (15.8 × 15.8 µm): GBW
+38.5 kHz, **PM 42.1°** (fails ≥ 60°); CC removed: **PM −4.8°**; the adaptive bias disabled (MC removed, MT a
+fixed self-cascode mirror of the bias diode, 2 units): slew 0.0102/0.0093 V/µs, **ratio ≈ 1.0** (fails ≥ 10),
+Iq 1.72 µA. Each fault fails its row by far more than any allowance.
+
+## 8. What the generator, the layout and the sign-off still need
+
+Not done in this phase; the plan, so that the generator work (crates/nlcm, being changed in parallel on
+design.rs and the layout) can take it up without copying the single-stage's code.
+
+**One description per topology.** `params.rs` gets `topology = "two_stage"` (and `"two_stage_class_a"` for the
+derived reference) with the same typed fields where they mean the same thing (supply, bias current and ratio,
+load class, lengths) and its own where they do not (no `vds3_mv`/`mirror_ratio_k`; the hand script's choices
+become typed inputs or stay in the sizing: pair length, MIM side, MN ratio). `design.rs` describes a topology as
+one device list with nets, from which every view is drawn; this topology is where that list must hold device
+kinds beside MOS:
+
+| kind | fields | SPICE (X-card) | LVS CDL (kit KLayout deck) | Magic/netgen | layout |
+|---|---|---|---|---|---|
+| Mos (as now) | model, w, l, ng, m, role | `X.. d g s b sg13_lv_nmos w= l= ng= m=` | `M.. d g s b sg13_lv_nmos W= L= ng= m=` | as now | finger arrays |
+| MimCap | w, l (µm, ≥ 1.14, area ≤ 5625 µm²), plus/minus nets | `X.. plus minus cap_cmim w= l=` | `C.. plus minus cap_cmim w= l=` (the deck's MIMCAPExtractor; check the exact CDL form against its reader) | Magic extracts the MIM as a capacitor device; compare w/l | MIM (36/0) over Metal5 (bottom plate, minus), Vmim (129/0) array to TopMetal1 (plus); placed over the device area, routing kept ≤ Metal4 under it |
+| PolyResistor | model (rhigh / rppd / rsil), w, l, b (bends), sub net | `X.. a b sub rhigh w= l=` | `R.. a b <R> $SUB=<sub> $[rhigh] w= l= b=` (the deck's reader, custom_reader.lvs) | Magic: resistor device with w/l | GatPoly body under PolyRes ∧ pSD ∧ nSD ∧ SalBlock (Rhi.a–f: width ≥ 0.5 µm, pSD/nSD/EXTBlock enclosure ≥ 0.18 µm, SalBlock to Cont 0.20 µm), contacts at both heads |
+| MosCap (XCY) | as Mos with d = s | Mos | Mos | Mos | one finger, drain and source strapped |
+
+Every emitter (netlist, CDL, xschem symbol and schematic, LEF obstructions incl. TopMetal1 over the MIM, the
+Verilog-A model's parameter extraction) then matches on the kind, not on the topology, and the topology only
+contributes its device list, its placement plan (rows: bias units; pair and stack as common-centroid stacks
+with dummies; the fold; MP fingers; MN/MND self-cascode units interdigitated 29:1 with dummies; the rhigh; the
+MIM over all of it) and its expected regions (now `EXPECTED_REGION` in tools/run_benches.py, better emitted by
+the generator beside the netlist). The netlists in `designs/two_stage/` are the golden references for the
+generator's output of this topology (same devices, nets and sizes; the generator may rename nothing the
+benches' region table and the planted faults name).
+
+**Passive corners.** The benches sweep the MOS sections only; the netlists pin cap_typ and res_typ. The
+sign-off should add the capacitor and resistor corners (cap_bcs/wcs, res_bcs/wcs; rhigh ±, MIM ±) on the rows
+they move: PM (CC, RZ) and GBW (CC). Hand: CC ±10 % moves GBW ∓10 % and PM by 2–3°.
+
+**Planted faults (make test, later phase).** CC shrunk 4× (w = l = 15.8 µm): gm1/CC ≈ 66 kHz above p2 =
+41 kHz, PM must fail; CC removed: PM fails (or the loop oscillates, which the bench reports as an error); the
+adaptive bias disabled (MC removed, MT gated from the bias diode as a fixed 2 I1 + I_Y tail): the Miller slew
+falls to I_T/CC, ratio ≈ 1, the slew row must fail; layout: the MIM's Vmim array removed (top plate open) or the
+rhigh body shorted by Metal1: both LVS must fail.
+
+**Remaining for sign-off.** Generator topology and views; layout with the MIM over the devices, kit DRC full
+deck 0, KLayout and Netgen LVS with sizes (incl. the MIM and rhigh), the own guard-ring rule; Magic extraction
+and every row post-layout; the datasheet (tools/datasheet.py with `--spec spec/two_stage.toml`); the Verilog-A
+model (a two-pole model with slew limits per edge); the comparison document `docs/two-stage-vs-nlcm.md` from the
+two reports.
