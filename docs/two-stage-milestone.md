@@ -125,10 +125,11 @@ falling at 160 pF.
 The OTA is designed for the **160 pF class**: the second pole gm_MP/CL (40.6 kHz, hand) is what limits the GBW
 there, and CC = 1.5 pF is the largest MIM that fits over the devices inside 1500 µm². In a Miller OTA the GBW is
 gm1/CC, independent of CL; at 47 and 10 pF the same circuit keeps its 15–18 kHz and gains phase margin (p2 moves
-up), while the single-stage NL-CM's GBW grows as 1/CL (≈ 80 and 370 kHz). The same circuit is measured at 47 and
-10 pF (bench variants `ts_cl47`, `ts_cl10`) for the comparison (section 7.2: its slew row fails at 10 pF, and at one 47 pF corner); a 10 pF member would be re-sized for a GBW near
-0.4 gm_MP/CL (≈ 250 kHz, I1 ≈ 80 nA), which needs a re-check of the FVF loop and the mirror pole at d2 at that
-speed — not done in this phase.
+up), while the single-stage NL-CM's GBW grows as 1/CL (91 and 425 kHz typical, docs/datasheets/cl47.md, cl10.md). The same circuit is measured at 47 and
+10 pF (bench variants `ts_cl47`, `ts_cl10`) for the comparison. A 10 pF member could be re-sized for a GBW
+near 0.4 gm_MP/CL (≈ 250 kHz, I1 ≈ 80 nA; a trial with I1 ≈ 18 nA gave 100 kHz at 10 pF but 3.7 µA of Iq before
+re-budgeting the output), which would need a re-check of the FVF loop and the d2 mirror pole at that speed; it
+would not rescue the slew row at small loads (section 7.2). Not done in this phase.
 
 ## 5. Hand analysis (tt, 27 °C; `designs/two_stage/cl160_sizing.toml`)
 
@@ -277,17 +278,20 @@ takes 30 µs for the same window, hence ratios of 2–4. At 47 pF the tail only 
 1.08 V, where the step's low end (0.34 V) is below the 0.4 V common-mode bottom and s sits at 0.11 V. At 160 pF
 the boosted edge itself is long (MP and MN have to deliver CL·SR), and the ratio is 15–28.
 
-So this circuit is meant for the 160 pF class (and 47 pF within the stated common-mode range). A member for 10
-and 47 pF needs its GBW raised with p2 (section 4): gm1 ∝ CC/CL, i.e. I1 of 20–80 nA, which shortens the linear
-tail by the same factor and leaves the 2.5 µA budget intact (the output current can drop, gm_MP/CL grows as
-CL falls). That re-sizing, and a check of the FVF loop and the d2 mirror pole at that speed, is the next step of
-this topology; the limits stay as fixed in section 6.
-
-### 7.3 Planted faults, tried by hand (not yet in `make test`)
-On the tt 27 °C loop and step benches (`/tmp` copies of the netlist): CC shrunk 4× (15.8 × 15.8 µm): GBW
-38.5 kHz, **PM 42.1°** (fails ≥ 60°); CC removed: **PM −4.8°**; the adaptive bias disabled (MC removed, MT a
-fixed self-cascode mirror of the bias diode, 2 units): slew 0.0102/0.0093 V/µs, **ratio ≈ 1.0** (fails ≥ 10),
-Iq 1.72 µA. Each fault fails its row by far more than any allowance.
+Hand analysis of the limit this shows. When CL is small enough that the output stage never limits, both
+circuits slew internally (Miller): the class-A reference moves the output by ΔV = 0.32 V (the 10–90 % window)
+in ΔV·CC/I_T, and the two-stage, however large its boost, ends each edge in its linear tail, whose time constant
+is τ = CC/gm1 = CC·nV_t/I1 and which covers the last ≈ ln(0.1 V / 0.04 V)·τ ≈ τ of the window. With I_T = 2 I1
+(the same first-stage current) the ratio is bounded by ΔV·CC/(2 I1) / (CC·nV_t/I1) = ΔV/(2 nV_t) ≈ 5, and
+measured 2–4 once the fast part is added. Raising I1 (and the GBW, which p2 = gm_MP/CL allows at 10 pF) does not
+help: the reference's tail current rises with it. At 160 pF the boosted edge is long enough that the output
+overshoots through the 90 % point (overshoot 15–50 %) before the linear tail matters, and the class-A reference
+is also limited by its output current (I_out/CL); there the ratio is 15–28. So a Miller two-stage meets the slew
+row only where the load, not the Miller node, sets the class-A slew: this circuit is meant for the 160 pF
+class, and for 47 pF within the stated common-mode range. For 10 pF, and at the low-supply cold corner of 47 pF,
+the row fails by construction of the comparison, which is itself the answer the comparison asks for (the NL-CM
+is the topology for small loads: its GBW grows as 1/CL, 425 kHz at 10 pF, and its slew ratio holds). The limits
+stay as fixed in section 6.
 
 ## 8. What the generator, the layout and the sign-off still need
 
