@@ -31,6 +31,7 @@ import os
 import sys
 import tomllib
 
+MP_DENSITY_A_PER_SQ = 62.5e-9  # output PMOS current density, A per square (weak inversion)
 VT = 0.025852          # kT/q at 300.15 K
 RSH_RHIGH = 1360.0     # ohm/sq, kit cornerRES.lib res_typ (rsh_rhigh); weff = w - 0.04 um (resistors_mod.lib)
 C_MIM = 1.5e-15        # F/um^2, kit cornerCAP.lib cap_typ (cap_carea)
@@ -112,8 +113,9 @@ def design(v, char):
     i_nd = ibn + MQ_RATIO * i1
     mn_ratio = round(i_out / (early_mn * i_nd))
     i_out = mn_ratio * early_mn * i_nd
-    # MP from the load density point (weak inversion, gm/Id 25.8 /V): W/L = I_out / J
-    wp = snap(i_out / char["design_densities"]["load_a_per_sq"] * L_MP)
+    # MP at its own weak-inversion density (gm/Id 25.8 /V): W/L = I_out / J. (Its own constant: the NL-CM
+    # load density of sizing/characterise.py moved to 40 nA/sq in milestone 3 for the NL-CM's drive.)
+    wp = snap(i_out / MP_DENSITY_A_PER_SQ * L_MP)
     ngp = math.ceil(wp / 10.0)
     wp = ngp * math.ceil(wp / ngp)
     gm_p = i_out * gmid_p

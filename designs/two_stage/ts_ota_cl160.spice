@@ -16,8 +16,8 @@ XMCD dc dc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMCM td dc vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMTD td td vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1
 XMT s td vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XMR2 y inn z vss sg13_lv_nmos w=3.5u l=2u ng=1 m=1
-XMR1 z inp s vss sg13_lv_nmos w=3.5u l=2u ng=1 m=1
+XMR2 y inn z vss sg13_lv_nmos w=3u l=2u ng=1 m=1
+XMR1 z inp s vss sg13_lv_nmos w=3u l=2u ng=1 m=1
 XM1 d1 inp a1 vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XM1S a1 inp s vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 XM2 d2 inn a2 vss sg13_lv_nmos w=2u l=2u ng=1 m=1
@@ -28,10 +28,10 @@ XMQ nd d2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=3
 XMPN nd pb vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=4
 XMND nd nd n1 vss sg13_lv_nmos w=0.8u l=4u ng=1 m=1
 XMNDS n1 nd vss vss sg13_lv_nmos w=0.8u l=4u ng=1 m=1
-XMN out nd n2 vss sg13_lv_nmos w=0.8u l=4u ng=1 m=29
-XMNS n2 nd vss vss sg13_lv_nmos w=0.8u l=4u ng=1 m=29
+XMN out nd n2 vss sg13_lv_nmos w=0.8u l=4u ng=1 m=28
+XMNS n2 nd vss vss sg13_lv_nmos w=0.8u l=4u ng=1 m=28
 XMP out d1 vdd vdd sg13_lv_pmos w=27u l=1u ng=3 m=1
 XCY s y s vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-XRZ d1 nz vss rhigh w=0.5u l=12.435u
+XRZ d1 nz vss rhigh w=0.5u l=11.5u
 XCC nz out cap_cmim w=31.6u l=31.6u
 .ends ts_ota_cl160

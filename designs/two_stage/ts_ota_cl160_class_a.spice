@@ -16,8 +16,8 @@ XM4 d1 d2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=1
 XMP out d1 vdd vdd sg13_lv_pmos w=27u l=1u ng=3 m=1
 XMT s ibias t1 vss sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMTS t1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMN out ibias n2 vss sg13_lv_nmos w=1u l=4u ng=1 m=103
-XMNS n2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=103
-XRZ d1 nz vss rhigh w=0.5u l=12.435u
+XMN out ibias n2 vss sg13_lv_nmos w=1u l=4u ng=1 m=105
+XMNS n2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 m=105
+XRZ d1 nz vss rhigh w=0.5u l=11.5u
 XCC nz out cap_cmim w=31.6u l=31.6u
 .ends ts_ota_cl160_class_a

@@ -22,7 +22,14 @@ Reproduce (from the worktree, `build/char.json` made by `make build/char.json`):
     --spec spec/two_stage.toml --suffix _short --results build/two_stage/cl160/results_short.json \
     --class-a build/two_stage/cl160/class_a/results_short.json --report build/two_stage/cl160/report_short.json
 ```
-(`--mode full` and no `--suffix` for the full grid.) The variant files carry `topology = "two_stage"` /
+(`--mode full` and no `--suffix` for the full grid.)
+
+Note (after merging with milestone 3): the NL-CM's characterisation points moved (load density 40 nA/sq, the
+sink self-cascode), so build/char.json's load-point gm/Id and Early voltages changed and the hand sizing now
+gives slightly different devices (input-stack 3 µm instead of 3.5 µm, MN m = 28 instead of 29, RZ 11.5 µm
+instead of 12.4 µm long). The output PMOS keeps its own density constant. The regenerated netlists pass
+the short form at 160 pF in every row but the area (no layout yet); the figures below are from the netlists
+before that merge. The variant files carry `topology = "two_stage"` /
 `"two_stage_class_a"`: the benches read only supply, bias and load from them; `crates/nlcm` does not know these
 topologies yet, and the variants live in `designs/two_stage/variants/`, not in `variants/`, so that nothing of the
 generator's flow picks them up. `tools/run_benches.py` got the hand-analysis regions of both netlists
