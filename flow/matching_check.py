@@ -106,10 +106,13 @@ def check(gds, lvsdb, match_json):
         rec = {}
         cents = {}
         dists = {}
-        for m in members:
-            pts = fingers.get(m)
-            if not pts:
-                probs.append(f"set {name}: device {m} not found in the LVS cross-reference")
+        for mem in members:
+            devs = mem if isinstance(mem, list) else [mem]
+            m = "+".join(devs)
+            pts = [p for dv in devs for p in fingers.get(dv, [])]
+            missing = [dv for dv in devs if not fingers.get(dv)]
+            if missing:
+                probs.append(f"set {name}: device(s) {', '.join(missing)} not found in the LVS cross-reference")
                 continue
             sw = sx = sy = 0
             envs = Counter()
@@ -130,7 +133,8 @@ def check(gds, lvsdb, match_json):
                 rec[m] = {"fingers": len(pts), "centroid_um": [round(cents[m][0] / 1000, 4), round(cents[m][1] / 1000, 4)]}
         if not cents:
             continue
-        ref = members[0] if members[0] in cents else next(iter(cents))
+        first = "+".join(members[0]) if isinstance(members[0], list) else members[0]
+        ref = first if first in cents else next(iter(cents))
         dx = max(abs(c[0] - cents[ref][0]) for c in cents.values())
         dy = max(abs(c[1] - cents[ref][1]) for c in cents.values())
         if dx > LIMIT_NM or dy > LIMIT_NM:

@@ -117,23 +117,36 @@ def size_variant(v, char):
     put("M1", w_in, L["input"], 5000, even=True)
     put("M2", w_in, L["input"], 5000, even=True)
     # Load M3/M4: weak inversion so that eq. 1/2 hold; M3C/M4C = x times M3; M5/M6 = K times M3.
+    # The layout draws every matched set as a common centroid of two-finger units (fingers sharing
+    # their drain; crates/nlcm/src/layout/array.rs): M3, M4, M5, M6 in one array need an even number
+    # of units each (a multiple of 4 fingers), so do M3C and M4C; M7 and M8 an even finger count.
     w3 = ib / d["load_a_per_sq"] * L["load"]
     put("M3", w3, L["load"], 2500)
-    put("M4", w3, L["load"], 2500)
-    ng3 = dev["M3"]["ng"]
+    ng3 = 4 * math.ceil(dev["M3"]["ng"] / 4)
+    # M5/M6 = K times M3 on the same finger: with a non-integer K, M3 takes more (narrower) fingers
+    # until K x its fingers is a whole number of unit pairs (at most 16 fingers for M3); else M5 gets
+    # its own finger (then M3/M4 and M5/M6 are two matched arrays).
+    if abs(k - round(k)) >= 1e-9:
+        for cand in range(ng3, 17, 4):
+            if abs(k * cand / 4 - round(k * cand / 4)) < 1e-6 and w3 / cand >= 300:
+                ng3 = cand
+                break
+    put("M3", w3, L["load"], 2500, ng=ng3)
+    dev["M4"] = dict(dev["M3"])
     if topo == "class_ab":
-        put("M3C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=max(ng3, math.ceil(x * ng3 * dev["M3"]["wf_nm"] / 6000)))
+        ngc = max(ng3, math.ceil(x * ng3 * dev["M3"]["wf_nm"] / 10000))
+        put("M3C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=4 * math.ceil(ngc / 4))
         put("M4C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=dev["M3C"]["ng"])
-    # M5/M6: same finger as M3, K times the fingers when K is an integer (interdigitation), else scaled width.
-    if abs(k - round(k)) < 1e-9:
-        dev["M5"] = dict(dev["M3"], ng=int(round(k)) * ng3)
+    # M5/M6: same finger as M3, K times the fingers when K x ng3 is a whole number of unit pairs, else scaled width.
+    if abs(k * ng3 / 4 - round(k * ng3 / 4)) < 1e-6:
+        dev["M5"] = dict(dev["M3"], ng=int(round(k * ng3)))
     else:
         put("M5", k * ng3 * dev["M3"]["wf_nm"], L["output"], 2500)
     dev["M6"] = dict(dev["M5"])
     # Output mirror M7/M8: moderate inversion, long L, for Early voltage (the NMOS weak point).
     iq_out = k * ib * (float(k1eff(1.0, vds3)) if topo == "class_ab" else 1.0)
     w7 = iq_out / d["out_mirror_a_per_sq"] * L["out_mirror"]
-    put("M7", w7, L["out_mirror"], 5000)
+    put("M7", w7, L["out_mirror"], 5000, even=True)
     dev["M8"] = dict(dev["M7"])
     # Bias diode MB carries 2Ib/bias_ratio; tail MT is bias_ratio fingers of MB's finger.
     ibias = 2 * ib / v["bias_ratio"]

@@ -628,14 +628,16 @@ def opcheck_eval(res, groups, ibias, run=None):
 # chosen VDS3 (the NL-CM's M3/M4, eq. 6; measured 58/64 mV for 55 mV, the M4 side carrying the
 # systematic imbalance; M3/M4 drawn 4x narrower give x 4x larger and ~88 mV); "triode": vds below vdss (the lower device of a
 # series-stacked mirror, whose vds is the source end of one long channel); "off": the tail's
-# gate-grounded dummy.
+# gate-grounded dummy, and the dummy fingers at the ends of the matched arrays (diffusions at one
+# potential: no current).
+DUMMIES_OFF = {f"X{n}": "off" for n in ("MDL", "MDO", "MDC", "MDM", "MDT")}
 EXPECTED_REGION = {
     "class_ab": {"XM1": "sat", "XM2": "sat", "XM3": "triode_edge", "XM4": "triode_edge", "XM3C": "sat",
                  "XM4C": "sat", "XM5": "sat", "XM6": "sat", "XM7": "sat", "XM8": "sat", "XMT": "sat",
-                 "XMTS": "triode", "XMB": "sat", "XMBS": "triode", "XMD": "off"},
+                 "XMTS": "triode", "XMB": "sat", "XMBS": "triode", "XMD": "off", **DUMMIES_OFF},
     "class_a": {"XM1": "sat", "XM2": "sat", "XM3": "sat", "XM4": "sat", "XM5": "sat", "XM6": "sat",
                 "XM7": "sat", "XM8": "sat", "XMT": "sat", "XMTS": "triode", "XMB": "sat", "XMBS": "triode",
-                "XMD": "off"},
+                "XMD": "off", **DUMMIES_OFF},
 }
 
 

@@ -55,6 +55,97 @@ pub fn stack_partner(name: &str) -> &str {
     STACKS.iter().find(|(lo, _)| *lo == name).map_or(name, |(_, up)| up)
 }
 
+/// How the layout draws a matched set.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum SetKind {
+    /// The input pair: 1-D `D A A B B B B A A D` in its guard ring (layout/array.rs `common_centroid`).
+    InputPair,
+    /// Members share gate-independent source diffusion: two-finger units (drain inside, source
+    /// outside) in a common-centroid order, dummies on the end diffusion.
+    SharedSource,
+    /// Members share no diffusion: two-finger units as separate islands, dummy islands at the ends.
+    Islands,
+    /// Series stacks (member = upper + lower device), drawn by layout/block.rs.
+    Stacks,
+}
+
+/// A set of devices drawn so that every member has the same centroid (and equal neighbours).
+/// `members[k]` lists the devices of member k (one device, or a series stack upper + lower).
+#[derive(Debug, Clone, PartialEq)]
+pub struct MatchedSet {
+    pub name: String,
+    pub members: Vec<Vec<String>>,
+    pub dummy: Option<String>,
+    pub kind: SetKind,
+}
+
+/// The matched sets of a device list (dummies excluded), from the circuit: the input pair; the
+/// NL-CM load M3/M4 with the output devices M5/M6 (one array when all four share the unit finger,
+/// else two); the cascodes M3C/M4C; the output mirror M7/M8; the tail mirror stacks MT+MTS / MB+MBS.
+pub fn matched_sets(devices: &[Device]) -> Vec<MatchedSet> {
+    let get = |n: &str| devices.iter().find(|d| d.name == n);
+    let has = |ns: &[&str]| ns.iter().all(|n| get(n).is_some());
+    let same = |ns: &[&str]| {
+        let f = get(ns[0]).unwrap();
+        ns.iter().all(|n| {
+            let d = get(n).unwrap();
+            d.wf_nm == f.wf_nm && d.l_nm == f.l_nm && d.pol == f.pol && d.b == f.b
+        })
+    };
+    let set = |name: &str, ms: &[&str], dummy: Option<&str>, kind: SetKind| MatchedSet {
+        name: name.into(),
+        members: ms.iter().map(|m| vec![m.to_string()]).collect(),
+        dummy: dummy.map(String::from),
+        kind,
+    };
+    let mut out = Vec::new();
+    if has(&["M1", "M2"]) {
+        out.push(set("input_pair", &["M1", "M2"], get("MD").map(|_| "MD"), SetKind::InputPair));
+    }
+    let shared = |ns: &[&str]| same(ns) && ns.iter().all(|n| get(n).unwrap().s == get(ns[0]).unwrap().s);
+    if has(&["M3", "M4", "M5", "M6"]) && shared(&["M3", "M4", "M5", "M6"]) {
+        out.push(set("nlcm_load", &["M3", "M4", "M5", "M6"], Some("MDL"), SetKind::SharedSource));
+    } else {
+        for (name, pair, dummy) in [("nlcm_load", ["M3", "M4"], "MDL"), ("nlcm_output", ["M5", "M6"], "MDO")] {
+            if has(&pair) && shared(&pair) {
+                out.push(set(name, &pair, Some(dummy), SetKind::SharedSource));
+            }
+        }
+    }
+    if has(&["M3C", "M4C"]) && same(&["M3C", "M4C"]) {
+        out.push(set("cascode", &["M3C", "M4C"], Some("MDC"), SetKind::Islands));
+    }
+    if has(&["M7", "M8"]) && shared(&["M7", "M8"]) {
+        out.push(set("out_mirror", &["M7", "M8"], Some("MDM"), SetKind::SharedSource));
+    }
+    if has(&["MT", "MTS", "MB", "MBS"]) {
+        out.push(MatchedSet {
+            name: "tail_mirror".into(),
+            members: vec![vec!["MT".into(), "MTS".into()], vec!["MB".into(), "MBS".into()]],
+            dummy: None,
+            kind: SetKind::Stacks,
+        });
+    }
+    out
+}
+
+/// The matched sets as JSON (`<cell>.match.json`, read by flow/matching_check.py): each set's name,
+/// kind and members (a member is one device or a series stack).
+pub fn matched_sets_json(devices: &[Device]) -> String {
+    let q = |v: &str| format!("\"{v}\"");
+    let sets: Vec<String> = matched_sets(devices)
+        .iter()
+        .map(|s| {
+            let ms: Vec<String> = s.members.iter().map(|m| format!("[{}]", m.iter().map(|x| q(x)).collect::<Vec<_>>().join(", "))).collect();
+            format!("  {{\"name\": {}, \"kind\": \"{:?}\", \"members\": [{}]}}", q(&s.name), s.kind, ms.join(", "))
+        })
+        .collect();
+    format!("{{\"sets\": [\n{}\n]}}\n", sets.join(",\n"))
+}
+
+/// Names of the dummy devices the matched arrays add (not in the sizing file).
+pub const ARRAY_DUMMIES: [&str; 5] = ["MDL", "MDO", "MDC", "MDM", "MDT"];
+
 pub const PINS: [&str; 6] = ["inp", "inn", "out", "ibias", "vdd", "vss"];
 
 #[derive(Debug, Clone)]
@@ -89,7 +180,8 @@ impl Design {
         let mut devices = Vec::new();
         let mut add = |name: &str, pol: Polarity, d: &str, g: &str, s: &str, b: &str| -> Result<(), ParamError> {
             // the lower device of a stack has its upper partner's size (not in the sizing file)
-            let z = size(stack_partner(name))?;
+            // (the tail-block dummy MDT has MB's finger)
+            let z = size(if name == "MDT" { "MB" } else { stack_partner(name) })?;
             devices.push(Device {
                 name: name.into(),
                 pol,
@@ -136,9 +228,20 @@ impl Design {
         add("MTS", N, "mts", "ibias", "vss", "vss")?;
         add("MB", N, "ibias", "ibias", "mbs", "vss")?;
         add("MBS", N, "mbs", "ibias", "vss", "vss")?;
+        // Tail-block dummy: one finger of MB's size beside MB in the middle row (layout/block.rs),
+        // so that MB and MBS have the neighbours MT and MTS have; its diffusions on MB's drain
+        // (ibias), gate on the block's common gate bar (ibias): no current.
+        add("MDT", N, "ibias", "ibias", "ibias", "vss")?;
         if sizing.devices.contains_key("MD") {
             // Input-pair dummies: off (gate at vss), both diffusions on the tail they abut.
             add("MD", N, "tail", "vss", "tail", "vss")?;
+        }
+        // Dummy fingers at every end of the matched arrays (layout/array.rs decides how many and
+        // on which net their diffusion sits); they are devices of the netlist like MD.
+        for set in matched_sets(&devices) {
+            if let (Some(name), SetKind::SharedSource | SetKind::Islands) = (&set.dummy, &set.kind) {
+                devices.push(crate::layout::array::dummy_device(&set, &devices, name));
+            }
         }
         if let Some(s) = params.faults.m5_width_scale {
             let m5 = devices.iter_mut().find(|d| d.name == "M5").expect("M5 exists");

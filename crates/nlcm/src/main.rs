@@ -72,6 +72,7 @@ fn run(args: &[String]) -> Result<(), String> {
                 (format!("{cell}.lef"), lef.into_bytes()),
                 (format!("{cell}.sym"), xschem::symbol(&d).into_bytes()),
                 (format!("{cell}.sch"), xschem::schematic(&d).into_bytes()),
+                (format!("{cell}.match.json"), nlcm::design::matched_sets_json(&d.devices).into_bytes()),
             ];
             for (name, bytes) in files {
                 write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;

@@ -10,7 +10,7 @@
 //!   (the internal node between the two gates of each pair).
 
 use super::mos::Finger;
-use crate::design::{Design, Device};
+use crate::design::{Design, Device, MatchedSet, SetKind};
 
 /// All fingers (ng x m) of one device, unflipped.
 pub fn fingers_of(d: &Design, name: &str, count: Option<i64>) -> Vec<Finger> {
@@ -133,4 +133,190 @@ mod tests {
         assert_eq!(nets.iter().filter(|n| **n == "mts").count(), 8);
         assert_eq!(nets.iter().filter(|n| **n == "mbs").count(), 1);
     }
+}
+
+// ------------------------------------------------------------------ matched sets (generic)
+
+/// One unit of a common-centroid arrangement: `fingers` fingers of member `member`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Unit {
+    pub member: usize,
+    pub fingers: usize,
+}
+
+/// Common-centroid order of units: `counts[k]` units of member k in `rows` rows of equal length.
+///
+/// A palindrome S of all units (each member's units split in halves spread evenly over the left
+/// half by largest deficit, the one member with an odd count at the centre) is folded row-major
+/// into the rows: row `rows-1-r` is then row `r` reversed, so every member's units are point
+/// symmetric about the array centre and all centroids coincide, in 1-D (one row) and 2-D. With
+/// one row, two members with odd counts are allowed: one unit of the first is split into two
+/// single fingers at the two ends (`fingers = unit / 2`). Returns None if no such order exists
+/// (more odd counts, or a length the rows do not divide).
+pub fn centroid_units(counts: &[usize], unit: usize, rows: usize) -> Option<Vec<Vec<Unit>>> {
+    let mut c = counts.to_vec();
+    let odd: Vec<usize> = (0..c.len()).filter(|&k| c[k] % 2 == 1).collect();
+    let mut split = None;
+    if odd.len() > 2 || (odd.len() == 2 && (rows != 1 || unit % 2 == 1)) {
+        return None;
+    }
+    if odd.len() == 2 {
+        split = Some(odd[0]);
+        c[odd[0]] -= 1;
+    }
+    let centre = (0..c.len()).find(|&k| c[k] % 2 == 1);
+    let half: Vec<usize> = c.iter().map(|n| n / 2).collect();
+    let h: usize = half.iter().sum();
+    let total: usize = c.iter().sum();
+    if rows == 0 || total % rows != 0 || total == 0 {
+        return None;
+    }
+    let mut placed = vec![0usize; c.len()];
+    let mut left = Vec::with_capacity(h);
+    for t in 0..h {
+        // largest deficit half_k (t+1)/h - placed_k, first member on ties (exact in integers)
+        let k = (0..c.len())
+            .filter(|&k| placed[k] < half[k])
+            .max_by(|&a, &b| {
+                let da = half[a] as i64 * (t as i64 + 1) - placed[a] as i64 * h as i64;
+                let db = half[b] as i64 * (t as i64 + 1) - placed[b] as i64 * h as i64;
+                da.cmp(&db).then(b.cmp(&a))
+            })
+            .unwrap();
+        placed[k] += 1;
+        left.push(k);
+    }
+    let mut s: Vec<Unit> = left.iter().map(|&m| Unit { member: m, fingers: unit }).collect();
+    if let Some(m) = centre {
+        s.push(Unit { member: m, fingers: unit });
+    }
+    s.extend(left.iter().rev().map(|&m| Unit { member: m, fingers: unit }));
+    let w = total / rows;
+    let mut out: Vec<Vec<Unit>> = s.chunks(w).map(|r| r.to_vec()).collect();
+    if let Some(m) = split {
+        let half_unit = Unit { member: m, fingers: unit / 2 };
+        out[0].insert(0, half_unit);
+        out[0].push(half_unit);
+    }
+    Some(out)
+}
+
+/// Units of the members of a SharedSource/Islands set: two-finger units when every member has an
+/// even finger count, else single fingers.
+fn set_counts(set: &MatchedSet, devices: &[Device]) -> (Vec<usize>, usize) {
+    let ng: Vec<usize> = set
+        .members
+        .iter()
+        .map(|m| devices.iter().find(|d| d.name == m[0]).map_or(0, |d| (d.ng * d.m) as usize))
+        .collect();
+    let unit = if ng.iter().all(|n| n % 2 == 0) { 2 } else { 1 };
+    (ng.iter().map(|n| n / unit).collect(), unit)
+}
+
+/// The rows of a set's arrangement: the fewest rows whose widest row (with its two end dummies)
+/// fits in `max_w`, else the widest legal split; None if no common-centroid order exists.
+pub fn set_plan(set: &MatchedSet, devices: &[Device], max_w: i64) -> Option<Vec<Vec<Unit>>> {
+    let (counts, unit) = set_counts(set, devices);
+    let f0 = devices.iter().find(|d| d.name == set.members[0][0])?;
+    let pol = f0.pol;
+    let probe = |n_fingers: usize| -> i64 {
+        // width of one row of n fingers (+ 2 dummies) of the set's finger, drawn like the real row
+        let f = Finger { dev: 0, gate: "g".into(), s: "s".into(), d: "d".into(), wf: f0.wf_nm, l: f0.l_nm };
+        let mut v = Vec::new();
+        let island = set.kind == SetKind::Islands;
+        for k in 0..n_fingers + 2 {
+            let mut g = f.clone();
+            if island {
+                g.s = format!("s{}", k / unit);
+                g.d = format!("d{}", k / unit);
+            }
+            v.push(g);
+        }
+        super::mos::draw(pol, &v).width
+    };
+    let mut last = None;
+    // islands: two units of one member side by side would share their drain (one island, other
+    // neighbours): at least two rows, so the palindrome's centre pair is split over the fold
+    let first_rows = if set.kind == SetKind::Islands { 2 } else { 1 };
+    for rows in first_rows..=8 {
+        if let Some(p) = centroid_units(&counts, unit, rows) {
+            let widest = p.iter().map(|r| r.iter().map(|u| u.fingers).sum::<usize>()).max().unwrap_or(0);
+            if probe(widest) <= max_w {
+                return Some(p);
+            }
+            last = Some(p);
+        }
+    }
+    last
+}
+
+/// The dummy device of a set: one finger at each end of each row, the set's finger. SharedSource:
+/// its diffusion on the net of the end strip it abuts (the common source, or the drain of the
+/// member whose unit was split to the ends), gate at vss. Islands: an island of its own, its
+/// diffusions on the supply of its bulk, gate at vss.
+pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device {
+    let f0 = devices.iter().find(|d| d.name == set.members[0][0]).expect("member");
+    // the supply of the set's bulk, and the gate at vss: an NMOS dummy is off; a PMOS dummy has its
+    // channel on between diffusions at one potential (no current), a vdd-vss decoupling gate; a
+    // gate at vdd would short all its terminals to vdd, and the kit LVS purges such devices
+    let rail = match f0.pol {
+        crate::design::Polarity::P => "vdd",
+        crate::design::Polarity::N => "vss",
+    };
+    let mut gate = "vss".to_string();
+    let plan = set_plan(set, devices, super::cell::MAX_GROUP_W);
+    let rows = plan.as_ref().map_or(1, |p| p.len()) as i64;
+    let end = match (&set.kind, &plan) {
+        (SetKind::SharedSource, Some(p)) => {
+            let first = p[0][0];
+            let m = devices.iter().find(|d| d.name == set.members[first.member][0]).unwrap();
+            if first.fingers == 1 && p[0].len() > 1 { m.d.clone() } else { m.s.clone() }
+        }
+        // an island of its own on the other supply (a reverse-biased junction, off, and no two
+        // dummies alike: the benches bind devices by gate and diffusion nets)
+        _ => (if rail == "vdd" { "vss" } else { "vdd" }).to_string(),
+    };
+    if end == gate {
+        // every terminal on vss would be purged by the kit LVS: the gate on the set's gate instead
+        // (channel between diffusions at one potential: no current)
+        gate = f0.g.clone();
+    }
+    Device {
+        name: name.into(),
+        pol: f0.pol,
+        d: end.clone(),
+        g: gate,
+        s: end,
+        b: f0.b.clone(),
+        wf_nm: f0.wf_nm,
+        l_nm: f0.l_nm,
+        ng: 2 * rows,
+        m: 1,
+    }
+}
+
+/// The finger rows of a SharedSource/Islands set, each row `dummy units.. dummy`.
+pub fn matched_rows(d: &Design, set: &MatchedSet, max_w: i64) -> Vec<Vec<Finger>> {
+    let plan = set_plan(set, &d.devices, max_w).unwrap_or_else(|| {
+        // no common-centroid order: members side by side (MC.1 reports it)
+        let (counts, unit) = set_counts(set, &d.devices);
+        vec![counts.iter().enumerate().flat_map(|(m, &n)| (0..n).map(move |_| Unit { member: m, fingers: unit })).collect()]
+    });
+    let dummy = set.dummy.as_deref().and_then(|n| find(d, n));
+    plan.iter()
+        .map(|row| {
+            let mut v = Vec::new();
+            if let Some((i, dev)) = dummy {
+                v.push(finger(i, dev));
+            }
+            for u in row {
+                let (i, dev) = find(d, &set.members[u.member][0]).expect("member");
+                v.extend((0..u.fingers).map(|_| finger(i, dev)));
+            }
+            if let Some((i, dev)) = dummy {
+                v.push(finger(i, dev));
+            }
+            v
+        })
+        .collect()
 }

@@ -113,17 +113,30 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     };
     // slots per row: as many as fit in max_w with the two tap columns
     let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
-    let mut s = 1;
-    while s < n && row_w(s + 1) <= max_w {
-        s += 1;
+    let mut smax = 1;
+    while smax < n && row_w(smax + 1) <= max_w {
+        smax += 1;
     }
+    // Common centroid of the stacks: every MT row holds the same even number of stack pairs (a
+    // row `lo up | up lo ...` is then mirror symmetric) and there is an even number of MT rows, so
+    // that the MB row sits in the middle of equally pitched rows (below); else the widest rows.
+    let s = (2..=smax).rev().step_by(1).find(|&s| s % 2 == 0 && n % s == 0 && (n / s) % 2 == 0).unwrap_or(smax);
     let nrows = n.div_ceil(s);
     let mut rows: Vec<RowDraw> = (0..nrows).map(|k| draw_row(piece(s.min(n - k * s)), 0)).collect();
-    // MB row: centred on the finger grid (its first strip on strip s-1 of a full MT row)
+    // MB row: the MB/MBS pair centred on the MT rows' centre strip; with the dummy MDT beside MB
+    // (sharing its ibias drain), so that MB and MBS have the neighbours MT and MTS have (the upper
+    // device between two gates, the lower one at the row end)
     let mb = {
-        let probe = draw_row(vec![fg(3), fg(2)], 0);
-        let dx = if s >= 1 { rows[0].strips[s - 1].cx - probe.strips[0].cx } else { 0 };
-        draw_row(vec![fg(3), fg(2)], dx)
+        let mut v = vec![fg(3), fg(2)];
+        if let Some((i, dm)) = find(d, "MDT") {
+            for _ in 0..dm.ng * dm.m {
+                v.push(Finger { dev: i, gate: dm.g.clone(), s: dm.s.clone(), d: dm.d.clone(), wf, l });
+            }
+        }
+        let k = 1; // strip index of mbs (strips: vss, mbs, ibias[, ibias])
+        let probe = draw_row(v.clone(), 0);
+        let dx = rows[0].strips[s].cx - probe.strips[k].cx;
+        draw_row(v, dx)
     };
     rows.insert(nrows / 2, mb);
 
@@ -139,21 +152,20 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let nr = rows.len();
     let mut bottoms = vec![0i64; nr]; // Activ bottom of each row
     let mut sd_orders: Vec<Option<Vec<String>>> = vec![None; nr];
+    // One row pitch for both kinds of gap (S/D tracks, shared gate bar): the rows are equally
+    // spaced, so the MB row in the middle is at the MT rows' centroid in y.
+    let mut pitch_gap = GATE_GAP;
+    for i in (0..nr.saturating_sub(1)).step_by(2) {
+        let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
+        let m = order.len() as i64;
+        let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
+        pitch_gap = pitch_gap.max(snap_up(SD_GAP_MIN.max(need).max(ACT_S)));
+        sd_orders[i] = Some(order);
+    }
     let mut y = 0; // Activ top of the current row
     for i in 0..nr {
         bottoms[i] = y - wf;
-        if i + 1 < nr {
-            if i % 2 == 0 {
-                let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
-                let m = order.len() as i64;
-                let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
-                let gap = snap_up(SD_GAP_MIN.max(need).max(ACT_S));
-                sd_orders[i] = Some(order);
-                y = bottoms[i] - gap;
-            } else {
-                y = bottoms[i] - GATE_GAP;
-            }
-        }
+        y = bottoms[i] - pitch_gap;
     }
     // transform of a local y of row i to global
     let gy = |i: usize, yl: i64| if i % 2 == 0 { bottoms[i] + yl } else { bottoms[i] + wf - yl };
@@ -225,25 +237,26 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
         let r = &rows[i];
         (r.gates.iter().map(|x| x.0).min().unwrap(), r.gates.iter().map(|x| x.1).max().unwrap())
     };
-    let mut bars: Vec<(i64, Vec<usize>)> = vec![(bottoms[0] + wf + GAT_ACT_S, vec![0])];
+    // (a shared bar fills the gate gap between its two rows, Gat.d from each Activ)
+    let mut bars: Vec<(i64, i64, Vec<usize>)> = vec![(bottoms[0] + wf + GAT_ACT_S, bottoms[0] + wf + GAT_ACT_S + BAR_H, vec![0])];
     let mut i = 1;
     while i < nr {
         if i + 1 < nr {
-            bars.push((bottoms[i + 1] + wf + GAT_ACT_S, vec![i, i + 1]));
+            bars.push((bottoms[i + 1] + wf + GAT_ACT_S, bottoms[i] - GAT_ACT_S, vec![i, i + 1]));
         } else {
-            bars.push((bottoms[i] - GAT_ACT_S - BAR_H, vec![i]));
+            bars.push((bottoms[i] - GAT_ACT_S - BAR_H, bottoms[i] - GAT_ACT_S, vec![i]));
         }
         i += 2;
     }
     let gate_net = devs[0].1.g.clone();
-    for (y0, rs) in bars {
+    for (y0, y1, rs) in bars {
         let (mut x0, mut x1) = (i64::MAX, i64::MIN);
         for &r in &rs {
             let (a, b) = gate_x(r);
             x0 = x0.min(a);
             x1 = x1.max(b);
         }
-        g.add(GATPOLY, Rect::new(x0, y0, x1, y0 + BAR_H));
+        g.add(GATPOLY, Rect::new(x0, y0, x1, y1));
         let cy0 = y0 + CNT_GAT_ENC;
         let cs = cut_positions(x0, x1, CNT_W, CNT_PITCH, CNT_GAT_ENC);
         for c in &cs {

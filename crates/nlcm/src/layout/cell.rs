@@ -3,12 +3,12 @@
 //! tracks joined by Metal3 trunks in a channel on the left that also carries the six pins.
 
 use super::block;
-use super::array::{common_centroid, find, fingers_of, interdigitate, interdigitate_stacks};
+use super::array::{common_centroid, find, fingers_of, interdigitate_stacks, matched_rows};
 use super::mos::{self, Finger, GateConn, Strip};
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
 use super::route::{self, draw_tracks, route_row, Track};
 use super::{Geom, Label, Rect};
-use crate::design::{Design, Polarity, PINS};
+use crate::design::{matched_sets, Design, Polarity, SetKind, PINS};
 use crate::params::LayoutFault;
 use crate::tech::*;
 use std::collections::BTreeMap;
@@ -32,6 +32,8 @@ pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp"
 pub struct Group {
     pub pol: Polarity,
     pub fingers: Vec<Finger>,
+    /// A row of a matched array: never split.
+    pub atomic: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -75,28 +77,35 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
         } else {
             None
         };
-        Group { pol: Polarity::N, fingers: common_centroid(d, "M1", "M2", dummy) }
+        Group { pol: Polarity::N, fingers: common_centroid(d, "M1", "M2", dummy), atomic: true }
     } else {
         panic!("design without input pair M1/M2");
     };
     let mut gs = Vec::new();
     // Tail mirror as series stacks (MB over MBS at the centroid of MT over MTS), one array.
     if has("MT") && has("MTS") && has("MB") && has("MBS") {
-        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")) });
+        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")), atomic: false });
         used.extend(["MT", "MTS", "MB", "MBS"].map(String::from));
     }
-    for (a, b) in [("M3", "M5"), ("M4", "M6"), ("M7", "M8"), ("MB", "MT")] {
-        if has(a) && has(b) && !used.iter().any(|u| u == a || u == b) {
-            let (da, db) = (find(d, a).unwrap().1, find(d, b).unwrap().1);
-            if da.g == db.g && da.s == db.s && da.pol == db.pol && da.wf_nm == db.wf_nm && da.l_nm == db.l_nm {
-                gs.push(Group { pol: pol(a), fingers: interdigitate(d, a, b) });
-                used.extend([a.to_string(), b.to_string()]);
-            }
+    // Matched arrays: each row of a set's common-centroid arrangement is one group that is never
+    // split (splitting would move the centroids); its rows may land anywhere (point symmetry).
+    for set in matched_sets(&d.devices) {
+        if !matches!(set.kind, SetKind::SharedSource | SetKind::Islands) {
+            continue;
         }
+        let names: Vec<String> = set.members.iter().map(|m| m[0].clone()).chain(set.dummy.clone()).collect();
+        if names.iter().any(|n| used.contains(n)) {
+            continue;
+        }
+        let p = find(d, &set.members[0][0]).unwrap().1.pol;
+        for row in matched_rows(d, &set, MAX_GROUP_W) {
+            gs.push(Group { pol: p, fingers: row, atomic: true });
+        }
+        used.extend(names);
     }
     for dev in &d.devices {
         if !used.contains(&dev.name) {
-            gs.push(Group { pol: dev.pol, fingers: fingers_of(d, &dev.name, None) });
+            gs.push(Group { pol: dev.pol, fingers: fingers_of(d, &dev.name, None), atomic: false });
         }
     }
     (gs, input)
@@ -110,7 +119,7 @@ fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
         let w = mos::draw(g.pol, &g.fingers).width;
         let n = g.fingers.len();
         let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
-        if k == 1 {
+        if k == 1 || g.atomic {
             out.push(g);
             continue;
         }
@@ -121,7 +130,7 @@ fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
                 end += 1;
             }
             if end > start {
-                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec() });
+                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec(), atomic: false });
             }
             start = end;
         }
@@ -304,7 +313,8 @@ pub fn build(d: &Design) -> Layout {
 }
 
 fn is_tail(d: &Design, g: &Group) -> bool {
-    g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS")
+    // the stacks, and the block's dummy MDT (drawn in the block's middle row)
+    g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS" || d.devices[f.dev].name == "MDT")
 }
 
 fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8, block: Option<&block::Block>) -> Layout {
