@@ -264,7 +264,7 @@ pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device 
         crate::design::Polarity::N => "vss",
     };
     let mut gate = "vss".to_string();
-    let plan = set_plan(set, devices, super::cell::MAX_GROUP_W);
+    let plan = set_plan(set, devices, super::cell::MATCHED_ROW_W);
     let rows = plan.as_ref().map_or(1, |p| p.len()) as i64;
     let end = match (&set.kind, &plan) {
         (SetKind::SharedSource, Some(p)) => {

@@ -152,20 +152,32 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let nr = rows.len();
     let mut bottoms = vec![0i64; nr]; // Activ bottom of each row
     let mut sd_orders: Vec<Option<Vec<String>>> = vec![None; nr];
-    // One row pitch for both kinds of gap (S/D tracks, shared gate bar): the rows are equally
-    // spaced, so the MB row in the middle is at the MT rows' centroid in y.
-    let mut pitch_gap = GATE_GAP;
+    // Gaps (S/D tracks between rows 2k, 2k+1; a shared gate bar between 2k+1, 2k+2), made mirror
+    // symmetric about the MB row (gap k and gap 2m-1-k take the larger of the two): the MT rows
+    // then lie symmetrically above and below it, and MB+MBS sit at the MT+MTS centroid in y.
+    let mut gaps = vec![GATE_GAP; nr.saturating_sub(1)];
     for i in (0..nr.saturating_sub(1)).step_by(2) {
         let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
         let m = order.len() as i64;
         let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
-        pitch_gap = pitch_gap.max(snap_up(SD_GAP_MIN.max(need).max(ACT_S)));
+        gaps[i] = snap_up(SD_GAP_MIN.max(need).max(ACT_S));
         sd_orders[i] = Some(order);
+    }
+    let mid = nrows / 2;
+    if nr == 2 * mid + 1 {
+        for k in 0..gaps.len() {
+            let j = 2 * mid - 1 - k;
+            let g = gaps[k].max(gaps[j]);
+            gaps[k] = g;
+            gaps[j] = g;
+        }
     }
     let mut y = 0; // Activ top of the current row
     for i in 0..nr {
         bottoms[i] = y - wf;
-        y = bottoms[i] - pitch_gap;
+        if i + 1 < nr {
+            y = bottoms[i] - gaps[i];
+        }
     }
     // transform of a local y of row i to global
     let gy = |i: usize, yl: i64| if i % 2 == 0 { bottoms[i] + yl } else { bottoms[i] + wf - yl };

@@ -15,6 +15,9 @@ use std::collections::BTreeMap;
 
 /// Widest group before it is split (keeps every finger within LU.a/LU.b of the end taps).
 pub const MAX_GROUP_W: i64 = 36_000;
+/// Widest row of a matched array (never split): every finger within LU.a/LU.b (20 um) of the tap
+/// columns at its two ends, with 0.5 um to spare.
+pub const MATCHED_ROW_W: i64 = 2 * (LU_MAX - 500);
 /// Minimum tap column length: its pSD (0.36 um wide) keeps pSD.k (0.25 um^2).
 pub const MIN_TAP_H: i64 = 700;
 /// Vertical gap between the metal outlines of two rows.
@@ -98,7 +101,7 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
             continue;
         }
         let p = find(d, &set.members[0][0]).unwrap().1.pol;
-        for row in matched_rows(d, &set, MAX_GROUP_W) {
+        for row in matched_rows(d, &set, MATCHED_ROW_W) {
             gs.push(Group { pol: p, fingers: row, atomic: true });
         }
         used.extend(names);
