@@ -137,6 +137,9 @@ mod tests {
 
 // ------------------------------------------------------------------ matched sets (generic)
 
+/// `Unit::member` of a dummy finger inside a row.
+pub const DUMMY: usize = usize::MAX;
+
 /// One unit of a common-centroid arrangement: `fingers` fingers of member `member`.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Unit {
@@ -235,12 +238,25 @@ pub fn set_plan(set: &MatchedSet, devices: &[Device], max_w: i64) -> Option<Vec<
         super::mos::draw(pol, &v).width
     };
     let mut last = None;
-    // islands: two units of one member side by side would share their drain (one island, other
-    // neighbours): at least two rows, so the palindrome's centre pair is split over the fold
-    let first_rows = if set.kind == SetKind::Islands { 2 } else { 1 };
-    for rows in first_rows..=8 {
-        if let Some(p) = centroid_units(&counts, unit, rows) {
+    for rows in 1..=8 {
+        if let Some(mut p) = centroid_units(&counts, unit, rows) {
+            if set.kind == SetKind::Islands {
+                // two units of one member side by side would share their drain (one island, other
+                // neighbours): a dummy finger between them (the order stays point symmetric)
+                for r in p.iter_mut() {
+                    let mut v: Vec<Unit> = Vec::new();
+                    for u in r.iter() {
+                        if v.last().map_or(false, |l: &Unit| l.member == u.member) {
+                            v.push(Unit { member: DUMMY, fingers: 1 });
+                        }
+                        v.push(*u);
+                    }
+                    *r = v;
+                }
+            }
             let widest = p.iter().map(|r| r.iter().map(|u| u.fingers).sum::<usize>()).max().unwrap_or(0);
+            // (a dummy inside the row counts as one finger of the row; the probe draws islands of
+            // `unit` fingers, a slight overestimate)
             if probe(widest) <= max_w {
                 return Some(p);
             }
@@ -266,6 +282,7 @@ pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device 
     let mut gate = "vss".to_string();
     let plan = set_plan(set, devices, super::cell::MATCHED_ROW_W);
     let rows = plan.as_ref().map_or(1, |p| p.len()) as i64;
+    let inner = plan.as_ref().map_or(0, |p| p.iter().flatten().filter(|u| u.member == DUMMY).count()) as i64;
     let end = match (&set.kind, &plan) {
         (SetKind::SharedSource, Some(p)) => {
             let first = p[0][0];
@@ -290,7 +307,7 @@ pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device 
         b: f0.b.clone(),
         wf_nm: f0.wf_nm,
         l_nm: f0.l_nm,
-        ng: 2 * rows,
+        ng: 2 * rows + inner,
         m: 1,
     }
 }
@@ -310,6 +327,11 @@ pub fn matched_rows(d: &Design, set: &MatchedSet, max_w: i64) -> Vec<Vec<Finger>
                 v.push(finger(i, dev));
             }
             for u in row {
+                if u.member == DUMMY {
+                    let (i, dev) = dummy.expect("a set with inner dummies has a dummy device");
+                    v.push(finger(i, dev));
+                    continue;
+                }
                 let (i, dev) = find(d, &set.members[u.member][0]).expect("member");
                 v.extend((0..u.fingers).map(|_| finger(i, dev)));
             }
