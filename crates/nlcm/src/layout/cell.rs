@@ -21,13 +21,13 @@ pub const MATCHED_ROW_W: i64 = 2 * (LU_MAX - 500);
 /// Minimum tap column length: its pSD (0.36 um wide) keeps pSD.k (0.25 um^2).
 pub const MIN_TAP_H: i64 = 700;
 /// Vertical gap between the metal outlines of two rows.
-pub const ROW_GAP: i64 = 400;
+pub const ROW_GAP: i64 = 300;
 /// Clearance from the input pair's shapes to the inner edge of its guard ring.
-pub const RING_CLEAR: i64 = 400;
+pub const RING_CLEAR: i64 = 300;
 /// Gap between the trunk channel and the rows.
-pub const CHANNEL_GAP: i64 = 600;
+pub const CHANNEL_GAP: i64 = 200;
 /// Margin from the drawn shapes to the prBoundary.
-pub const BOUNDARY_MARGIN: i64 = 300;
+pub const BOUNDARY_MARGIN: i64 = 50;
 /// Trunk order: fixed so that the planted short joins neighbours, vss first (for the cap plate).
 pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp", "inn", "b", "a", "out", "e", "c", "d", "vdd"];
 
@@ -299,7 +299,7 @@ pub fn build(d: &Design) -> Layout {
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
     // PMOS and NMOS rows are packed to their own widths; both searched.
-    let steps: Vec<i64> = (0..=16).map(|k| wmin + k * wmin / 16).map(snap_down).collect();
+    let steps: Vec<i64> = (0..=24).map(|k| wmin + k * wmin / 24).map(snap_down).collect();
     for &tp in &steps {
         for &tn in &steps {
             // next-fit first: on equal area it keeps the groups' order, so the pieces of a split
