@@ -3,7 +3,9 @@
 #   make layout VARIANT=v           build/v/layout.json: kit DRC (full deck, density off; violations
 #                                   counted from the .lyrdb), kit KLayout LVS judged from the .lvsdb,
 #                                   Magic + Netgen LVS (property errors count), own guard-ring rule
-#                                   GR.1, area from the prBoundary, run times; PNG build/v/layout.png
+#                                   GR.1, own matching rule MC.1 (centroid offset and neighbour
+#                                   environment of every matched set, measured on the extracted
+#                                   fingers), area from the prBoundary, run times; PNG build/v/layout.png
 #   make layout-signoff VARIANT=v   fails unless all of the above pass and area <= LAYOUT_AREA_MAX
 #   make layout-expect-fail VARIANT=layout_<fault>
 #                                   planted fault (tests/cases/variants/layout_*.toml): runs the checks
@@ -18,7 +20,7 @@ LAYOUT_PY       := python3.13
 LAYOUT_AREA_MAX ?= $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="area"))')
 LAYOUT_JSON     := $(B)/layout.json
 LAYOUT_SRC      := flow/layout_check.py flow/drc_count.py flow/lvs_check.py flow/netgen_check.py \
-                   flow/guard_ring_check.py flow/check_cli.py flow/magic_lvs.tcl flow/layout_png.py
+                   flow/guard_ring_check.py flow/matching_check.py flow/check_cli.py flow/magic_lvs.tcl flow/layout_png.py
 LAYOUT_FAULTS   := $(basename $(notdir $(wildcard tests/cases/variants/layout_*.toml)))
 LAYOUT_PEER_DIR := build/layout_peer
 

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3.13
 """Layout sign-off of one variant: kit DRC, kit (KLayout) LVS, Magic + Netgen LVS, our guard-ring
-rule GR.1 and a PNG; results into <dir>/layout.json for the spec checker.
+rule GR.1, our matching rule MC.1 (flow/matching_check.py) and a PNG; results into <dir>/layout.json for the spec checker.
 
   python3.13 flow/layout_check.py --dir build/<v> --cell nlcm_ota_<v> --ihp $IHP
-        [--checks drc,lvs,netgen,ring,png] [--expect-fail lvs,netgen] [--area-max 1500]
+        [--checks drc,lvs,netgen,ring,match,png] [--expect-fail lvs,netgen] [--area-max 1500]
         [--json out.json] [--record-only]
 
 Inputs in --dir: <cell>.gds, <cell>.cdl (KLayout LVS reference), <cell>.spice (Netgen reference).
@@ -28,6 +28,7 @@ sys.path.insert(0, str(HERE))
 import drc_count  # noqa: E402
 import guard_ring_check  # noqa: E402
 import lvs_check  # noqa: E402
+import matching_check  # noqa: E402
 import netgen_check  # noqa: E402
 
 
@@ -53,7 +54,7 @@ def main():
     ap.add_argument("--dir", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
-    ap.add_argument("--checks", default="drc,lvs,netgen,ring,png")
+    ap.add_argument("--checks", default="drc,lvs,netgen,ring,match,png")
     ap.add_argument("--expect-fail", default="")
     ap.add_argument("--area-max", type=float)
     ap.add_argument("--json", help="output (default <dir>/layout.json)")
@@ -134,6 +135,20 @@ def main():
         res["times_s"]["guard_ring"] = round(time.time() - t, 2)
         passed["ring"] = not probs
 
+    if "match" in checks:
+        # MC.1 needs the kit LVS database of this GDS (the "lvs" check writes it)
+        t = time.time()
+        db, mj = d / "lvs_klayout" / f"{cell}.lvsdb", d / f"{cell}.match.json"
+        if "lvs" not in checks or not db.exists() or not mj.exists():
+            probs, info = [f"MC.1 needs the kit LVS database and {mj.name} (run with the lvs check)"], {}
+        else:
+            probs, info = matching_check.check(str(gds), str(db), str(mj))
+        res["matching_pass"] = not probs
+        res["matching_problems"] = probs
+        res["matching"] = info.get("sets", {})
+        res["times_s"]["matching"] = round(time.time() - t, 2)
+        passed["match"] = not probs
+
     if "png" in checks:
         png = d / "layout.png"
         _, t = run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}", "-rd",
@@ -162,7 +177,7 @@ def main():
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())
     print(f"{cell}: {summary}; area {res['area_um2']} um2; drc_errors={res.get('drc_errors')}; "
           f"expect-fail={expect or '-'} -> {res['verdict']} ({out})")
-    for k in ("lvs_klayout_problems", "lvs_netgen_problems", "guard_ring_problems"):
+    for k in ("lvs_klayout_problems", "lvs_netgen_problems", "guard_ring_problems", "matching_problems"):
         for p in res.get(k, [])[:8]:
             print(f"  {k}: {p}")
     if res.get("drc_errors"):

@@ -92,7 +92,7 @@ def class_a(mode="short"):
 
 CLASS_A = class_a()
 CLEAN = {"area_um2": 1000.0, "drc_errors": 0, "lvs_klayout_match": True, "lvs_netgen_match": True,
-         "guard_ring_pass": True}
+         "guard_ring_pass": True, "matching_pass": True}
 
 
 class Limits(unittest.TestCase):

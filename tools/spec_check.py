@@ -48,7 +48,7 @@ ROW_BENCH = {
 }
 # Monte Carlo rows: statistic of each set (tools/run_benches.py mc_summary).
 MC_KEYS = {"pm_mc": "pm_worst", "offset_3sigma": "offset_3sigma", "iq_mc": "iq_max"}
-LAYOUT_CLEAN = ("drc_errors", "lvs_klayout_match", "lvs_netgen_match", "guard_ring_pass")
+LAYOUT_CLEAN = ("drc_errors", "lvs_klayout_match", "lvs_netgen_match", "guard_ring_pass", "matching_pass")
 
 
 def load_spec(path):

@@ -100,6 +100,8 @@ pub enum LayoutFault {
     NoGuardRing,
     MissizedM1,
     CapNodeA,
+    /// Two units of the NL-CM array swapped: M3 and M4 off their common centroid (MC.1 must fail).
+    CentroidOffset,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -319,6 +319,14 @@ pub fn matched_rows(d: &Design, set: &MatchedSet, max_w: i64) -> Vec<Vec<Finger>
         let (counts, unit) = set_counts(set, &d.devices);
         vec![counts.iter().enumerate().flat_map(|(m, &n)| (0..n).map(move |_| Unit { member: m, fingers: unit })).collect()]
     });
+    let mut plan = plan;
+    if d.params.faults.layout == Some(crate::params::LayoutFault::CentroidOffset) && set.name == "nlcm_load" {
+        // planted fault: the first two units of the first row swapped (same fingers, same
+        // neighbours, no longer point symmetric)
+        if plan[0].len() >= 2 {
+            plan[0].swap(0, 1);
+        }
+    }
     let dummy = set.dummy.as_deref().and_then(|n| find(d, n));
     plan.iter()
         .map(|row| {
