@@ -114,6 +114,54 @@ mod tests {
         assert_eq!(spread(2, 2), vec![1, 3]);
     }
 
+    /// Every member's centroid at the array centre, in x (finger slots) and y (rows), exactly.
+    fn assert_common_centroid(counts: &[usize], unit: usize, rows: usize) {
+        let p = super::centroid_units(counts, unit, rows).unwrap_or_else(|| panic!("{counts:?} in {rows} rows"));
+        assert_eq!(p.len(), rows);
+        let w = p[0].iter().map(|u| u.fingers).sum::<usize>();
+        assert!(p.iter().all(|r| r.iter().map(|u| u.fingers).sum::<usize>() == w), "rows of equal length");
+        for m in 0..counts.len() {
+            let (mut n, mut sx, mut sy) = (0usize, 0usize, 0usize);
+            for (r, row) in p.iter().enumerate() {
+                let mut x = 0;
+                for u in row {
+                    for _ in 0..u.fingers {
+                        if u.member == m {
+                            n += 1;
+                            sx += 2 * x + 1;
+                            sy += 2 * r + 1;
+                        }
+                        x += 1;
+                    }
+                }
+            }
+            assert_eq!(n, counts[m] * unit, "{counts:?}");
+            // 2 * centroid == width (x) and rows (y)
+            assert_eq!(sx, n * w, "member {m} of {counts:?} in {rows} rows: x");
+            assert_eq!(sy, n * rows, "member {m} of {counts:?} in {rows} rows: y");
+        }
+    }
+
+    #[test]
+    fn centroid_units_are_common_centroid_for_any_ratio() {
+        // NL-CM K = 1, 2, 3, 1.5 (M3 M4 M5 M6 in two-finger units), ratioed M5 != M6
+        assert_common_centroid(&[2, 2, 2, 2], 2, 1);
+        assert_common_centroid(&[2, 2, 4, 4], 2, 1);
+        assert_common_centroid(&[2, 2, 4, 4], 2, 2);
+        assert_common_centroid(&[2, 2, 6, 6], 2, 2);
+        assert_common_centroid(&[4, 4, 6, 6], 2, 4);
+        assert_common_centroid(&[2, 2, 4, 1], 2, 1);
+        // output mirror 1:1 and 1:N in two-finger units (one odd member split to the ends)
+        assert_common_centroid(&[1, 1], 2, 1);
+        assert_common_centroid(&[1, 3], 2, 1);
+        assert_common_centroid(&[1, 4], 2, 1);
+        // cascode pair, 2-D
+        assert_common_centroid(&[4, 4], 2, 2);
+        // impossible orders are refused, not drawn off-centre
+        assert!(super::centroid_units(&[1, 1, 1], 2, 1).is_none());
+        assert!(super::centroid_units(&[1, 1], 2, 2).is_none());
+    }
+
     #[test]
     fn stacks_share_diffusion_with_mb_in_the_middle() {
         use super::{interdigitate_stacks, super::mos};
@@ -268,8 +316,8 @@ pub fn set_plan(set: &MatchedSet, devices: &[Device], max_w: i64) -> Option<Vec<
 
 /// The dummy device of a set: one finger at each end of each row, the set's finger. SharedSource:
 /// its diffusion on the net of the end strip it abuts (the common source, or the drain of the
-/// member whose unit was split to the ends), gate at vss. Islands: an island of its own, its
-/// diffusions on the supply of its bulk, gate at vss.
+/// member whose unit was split to the ends), gate at vss. Islands (or no common-centroid order):
+/// an island of its own, diffusions on the other supply, gate on its bulk's supply.
 pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device {
     let f0 = devices.iter().find(|d| d.name == set.members[0][0]).expect("member");
     // the supply of the set's bulk, and the gate at vss: an NMOS dummy is off; a PMOS dummy has its
@@ -289,9 +337,13 @@ pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device 
             let m = devices.iter().find(|d| d.name == set.members[first.member][0]).unwrap();
             if first.fingers == 1 && p[0].len() > 1 { m.d.clone() } else { m.s.clone() }
         }
-        // an island of its own on the other supply (a reverse-biased junction, off, and no two
-        // dummies alike: the benches bind devices by gate and diffusion nets)
-        _ => (if rail == "vdd" { "vss" } else { "vdd" }).to_string(),
+        // an island of its own, diffusions on the other supply (a reverse-biased junction) and
+        // the gate on its bulk's supply: off, and no two dummies alike (the benches bind devices
+        // by gate and diffusion nets)
+        _ => {
+            gate = rail.to_string();
+            (if rail == "vdd" { "vss" } else { "vdd" }).to_string()
+        }
     };
     if end == gate {
         // every terminal on vss would be purged by the kit LVS: the gate on the set's gate instead

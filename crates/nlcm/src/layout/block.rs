@@ -319,12 +319,30 @@ mod tests {
             let dev = d.device(n).unwrap();
             assert_eq!(b.gate_area[n], dev.wf_nm * dev.l_nm * dev.ng * dev.m, "{n}");
         }
-        // MB's Activ (the one short row) at the centre of the block's Activ in x and y
-        let acts: Vec<Rect> = b.geom.rects.iter().filter(|(l, r)| *l == ACTIV && r.w() > TAP_W).map(|x| x.1).collect();
-        let mb = *acts.iter().min_by_key(|r| r.w()).unwrap();
-        assert!(acts.iter().filter(|r| r.w() == mb.w()).count() == 1);
-        let act = acts.iter().fold(mb, |a, r| a.union(r));
-        assert!(((mb.x0 + mb.x1) / 2 - (act.x0 + act.x1) / 2).abs() < 500, "{mb:?} {act:?}");
-        assert!(((mb.y0 + mb.y1) / 2 - (act.y0 + act.y1) / 2).abs() < 500, "{mb:?} {act:?}");
+        // MB+MBS (the first two gates of the one short row; MDT is the third) at the centroid of
+        // the MT+MTS gates, exactly, in x and y
+        let act: Vec<Rect> = b.geom.rects.iter().filter(|(l, r)| *l == ACTIV && r.w() > TAP_W).map(|x| x.1).collect();
+        let gates: Vec<Rect> = b
+            .geom
+            .rects
+            .iter()
+            .filter(|(l, r)| *l == GATPOLY && act.iter().any(|a| a.overlaps(r)) && r.h() < 2 * d.device("MB").unwrap().wf_nm)
+            .map(|x| {
+                // the channel: poly over Activ
+                let a = act.iter().find(|a| a.overlaps(&x.1)).unwrap();
+                Rect::new(x.1.x0.max(a.x0), x.1.y0.max(a.y0), x.1.x1.min(a.x1), x.1.y1.min(a.y1))
+            })
+            .collect();
+        let mb_row = act.iter().min_by_key(|r| r.w()).unwrap();
+        let mut mbg: Vec<Rect> = gates.iter().filter(|g| g.overlaps(mb_row)).copied().collect();
+        mbg.sort();
+        assert_eq!(mbg.len(), 3, "MBS, MB, MDT");
+        let mt: Vec<Rect> = gates.iter().filter(|g| !g.overlaps(mb_row)).copied().collect();
+        assert_eq!(mt.len() as i64, 2 * d.device("MT").unwrap().ng);
+        let c = |v: &[Rect]| {
+            let n = v.len() as i64;
+            (v.iter().map(|r| r.x0 + r.x1).sum::<i64>() / n, v.iter().map(|r| r.y0 + r.y1).sum::<i64>() / n)
+        };
+        assert_eq!(c(&mbg[..2]), c(&mt), "{mbg:?}");
     }
 }
