@@ -252,10 +252,10 @@ AXES = {
 }
 DESCRIBE = {
     "M1": "the input pair M1/M2 (W = Ib / 50 nA/sq x lengths_nm.input, an even number of fingers of at most 5 um)",
-    "M3": "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
-    "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
-    "M5": "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
-    "M7": "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
+    "M3": "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um, a multiple of 4 fingers)",
+    "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 10 um, at least as many as M3, a multiple of 4)",
+    "M5": "the output devices M5/M6 (K . W3: K times M3's fingers when that is a multiple of 4)",
+    "M7": "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, an even number of fingers of at most 5 um)",
     "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
 }
 

@@ -123,7 +123,8 @@ class WrapTest(unittest.TestCase):
         r = self.run_wrap(magic_like())
         self.assertEqual(r["rc"], 0, r["stderr"])
         self.assertEqual(len(pex_wrap.parse_subckt(r["net"], CELL)["devices"]),
-                         4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 8 + 1 + 1 + 2)
+                         4 + 4 + 4 + 4 + 13 + 13 + 4 + 4 + 1 + 1 + 8 + 8 + 1 + 1 + 2
+                         + 1 + 2 + 2 + 2)  # array dummies MDT, MDL, MDC, MDM
 
     def test_missing_finger_fails(self):
         r = self.run_wrap(magic_like(drop="XM3C"))

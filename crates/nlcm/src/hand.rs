@@ -82,18 +82,35 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
     let mut out = Vec::new();
     let (wf, ng) = fingers(ib / J_INPUT * l.input as f64, 5000.0, true);
     out.push(Geom { name: "M1", wf_nm: wf, ng });
-    let (wf3, ng3) = fingers(ib / J_LOAD * l.load as f64, 2500.0, false);
+    // two-finger units in even numbers per matched member (layout/array.rs): M3 a multiple of 4
+    // fingers, more for a non-integer K until K x M3's fingers is a multiple of 4 (nlcm_hand.py)
+    let w3 = ib / J_LOAD * l.load as f64;
+    let (_, ng0) = fingers(w3, 2500.0, false);
+    let mut ng3 = 4 * ((ng0 + 3) / 4);
+    let whole = |v: f64| (v - v.round()).abs() < 1e-6;
+    if (k - k.round()).abs() >= 1e-9 {
+        let mut cand = ng3;
+        while cand <= 16 {
+            if whole(k * cand as f64 / 4.0) && w3 / cand as f64 >= 300.0 {
+                ng3 = cand;
+                break;
+            }
+            cand += 4;
+        }
+    }
+    let wf3 = snap(w3 / ng3 as f64);
     out.push(Geom { name: "M3", wf_nm: wf3, ng: ng3 });
     let x = x_of(p);
     if ab {
         if let Some(x) = x {
             let w = x * ng3 as f64 * wf3 as f64;
-            let ng = ng3.max((x * ng3 as f64 * wf3 as f64 / 6000.0).ceil() as i64);
+            let ngc = ng3.max((x * ng3 as f64 * wf3 as f64 / 10000.0).ceil() as i64);
+            let ng = 4 * ((ngc + 3) / 4);
             out.push(Geom { name: "M3C", wf_nm: snap(w / ng as f64), ng });
         }
     }
-    if (k - k.round()).abs() < 1e-9 {
-        out.push(Geom { name: "M5", wf_nm: wf3, ng: k.round() as i64 * ng3 });
+    if whole(k * ng3 as f64 / 4.0) {
+        out.push(Geom { name: "M5", wf_nm: wf3, ng: (k * ng3 as f64).round() as i64 });
     } else {
         let (wf, ng) = fingers(k * ng3 as f64 * wf3 as f64, 2500.0, false);
         out.push(Geom { name: "M5", wf_nm: wf, ng });
@@ -109,7 +126,7 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
         1.0
     };
     let iq_out = k * ib * k1eff;
-    let (wf, ng) = fingers(iq_out / J_OUT_MIRROR * l.out_mirror as f64, 5000.0, false);
+    let (wf, ng) = fingers(iq_out / J_OUT_MIRROR * l.out_mirror as f64, 5000.0, true);
     out.push(Geom { name: "M7", wf_nm: wf, ng });
     let ibias = 2.0 * ib / p.bias_ratio as f64;
     // MB sits in a series stack of two L_tail devices (design.rs): size it for the effective 2 L_tail.
@@ -121,10 +138,10 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
 pub fn describe(name: &str) -> &'static str {
     match name {
         "M1" => "the input pair M1/M2 (W = Ib / 50 nA/sq x lengths_nm.input, an even number of fingers of at most 5 um)",
-        "M3" => "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
-        "M3C" => "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
-        "M5" => "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
-        "M7" => "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, fingers of at most 5 um)",
+        "M3" => "the NL-CM load M3/M4 (W = Ib / 62.5 nA/sq x lengths_nm.load, fingers of at most 2.5 um, a multiple of 4 fingers)",
+        "M3C" => "the cascodes M3C/M4C (W = x . W3, fingers of at most 10 um, at least as many as M3, a multiple of 4)",
+        "M5" => "the output devices M5/M6 (K . W3: K times M3's fingers when that is a multiple of 4)",
+        "M7" => "the output mirror M7/M8 (W = K . Ib . K1eff / 2 uA/sq x lengths_nm.out_mirror, an even number of fingers of at most 5 um)",
         "MB" => "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
         _ => "a device",
     }
