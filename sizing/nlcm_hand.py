@@ -146,7 +146,8 @@ def size_variant(v, char):
     # Output mirror M7/M8: moderate inversion, long L, for Early voltage (the NMOS weak point).
     iq_out = k * ib * (float(k1eff(1.0, vds3)) if topo == "class_ab" else 1.0)
     w7 = iq_out / d["out_mirror_a_per_sq"] * L["out_mirror"]
-    put("M7", w7, L["out_mirror"], 5000, even=True)
+    # an even finger count (common centroid) unless the halves would fall below the 150 nm model minimum
+    put("M7", w7, L["out_mirror"], 5000, even=w7 >= 300)
     dev["M8"] = dict(dev["M7"])
     # Bias diode MB carries 2Ib/bias_ratio; tail MT is bias_ratio fingers of MB's finger.
     ibias = 2 * ib / v["bias_ratio"]

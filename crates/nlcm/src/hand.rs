@@ -126,7 +126,8 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
         1.0
     };
     let iq_out = k * ib * k1eff;
-    let (wf, ng) = fingers(iq_out / J_OUT_MIRROR * l.out_mirror as f64, 5000.0, true);
+    let w7 = iq_out / J_OUT_MIRROR * l.out_mirror as f64;
+    let (wf, ng) = fingers(w7, 5000.0, w7 >= 300.0);
     out.push(Geom { name: "M7", wf_nm: wf, ng });
     let ibias = 2.0 * ib / p.bias_ratio as f64;
     // MB sits in a series stack of two L_tail devices (design.rs): size it for the effective 2 L_tail.
