@@ -337,9 +337,9 @@ pub fn dummy_device(set: &MatchedSet, devices: &[Device], name: &str) -> Device 
             let m = devices.iter().find(|d| d.name == set.members[first.member][0]).unwrap();
             if first.fingers == 1 && p[0].len() > 1 { m.d.clone() } else { m.s.clone() }
         }
-        // an island of its own, diffusions on the other supply (a reverse-biased junction) and
-        // the gate on its bulk's supply: off, and no two dummies alike (the benches bind devices
-        // by gate and diffusion nets)
+        // Islands (or no common-centroid order): an island of its own, diffusions on the other
+        // supply (a reverse-biased junction), gate on its bulk's supply: off, and no two dummies
+        // alike (the benches bind devices by gate and diffusion nets)
         _ => {
             gate = rail.to_string();
             (if rail == "vdd" { "vss" } else { "vdd" }).to_string()

@@ -25,9 +25,9 @@ pub const ROW_GAP: i64 = 300;
 /// Clearance from the input pair's shapes to the inner edge of its guard ring.
 pub const RING_CLEAR: i64 = 300;
 /// Gap between the trunk channel and the rows.
-pub const CHANNEL_GAP: i64 = 200;
+pub const CHANNEL_GAP: i64 = 0;
 /// Margin from the drawn shapes to the prBoundary.
-pub const BOUNDARY_MARGIN: i64 = 50;
+pub const BOUNDARY_MARGIN: i64 = 0;
 /// Trunk order: fixed so that the planted short joins neighbours, vss first (for the cap plate).
 pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp", "inn", "b", "a", "out", "e", "c", "d", "vdd"];
 
@@ -52,9 +52,17 @@ pub struct Layout {
     pub rows: usize,
 }
 
+/// Largest ratio of the long to the short side of the cell (a macro a floorplan can place).
+pub const MAX_ASPECT: f64 = 2.0;
+
 impl Layout {
     pub fn area_um2(&self) -> f64 {
         self.boundary.area() as f64 * 1e-6
+    }
+    /// Long side / short side of the prBoundary.
+    pub fn aspect_ratio(&self) -> f64 {
+        let (w, h) = (self.boundary.w() as f64, self.boundary.h() as f64);
+        w.max(h) / w.min(h)
     }
 }
 
@@ -306,7 +314,10 @@ pub fn build(d: &Design) -> Layout {
             // group stay in order and the middle piece (the tail stack's MB/MBS) the middle row
             for strategy in [1u8, 0] {
                 let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy, block.as_ref());
-                if best.as_ref().map_or(true, |b| l.boundary.area() < b.boundary.area()) {
+                // the smallest area among the candidates within the aspect-ratio limit (else the
+                // least elongated one)
+                let key = |x: &Layout| (x.aspect_ratio() > MAX_ASPECT, if x.aspect_ratio() > MAX_ASPECT { (x.aspect_ratio() * 1e6) as i64 } else { x.boundary.area() });
+                if best.as_ref().map_or(true, |b| key(&l) < key(b)) {
                     best = Some(l);
                 }
             }
@@ -434,6 +445,19 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
     }
     let bb = geom.bbox(&[]).unwrap().grow(BOUNDARY_MARGIN);
     let boundary = Rect::new(snap_down(bb.x0), snap_down(bb.y0), snap_up(bb.x1), snap_up(bb.y1));
+    // Pins on the boundary, on Metal3 (vertical trunks, reached from the edge): the signal pins'
+    // trunks run up to the top edge, the supplies' from the bottom to the top edge (stripes a
+    // power grid can land on; with the planted node-A plate below the cell only up to the top).
+    let mut pins = pins;
+    for (net, r) in pins.iter_mut() {
+        let power = net == "vdd" || net == "vss";
+        let y0 = if power && fault != Some(LayoutFault::CapNodeA) { boundary.y0 } else { r.y0 };
+        let ext = Rect::new(r.x0, y0, r.x1, boundary.y1);
+        geom.rects.retain(|(l, x)| !(*l == METAL3_PIN && x == r));
+        geom.add(METAL3, ext);
+        geom.add(METAL3_PIN, ext);
+        *r = ext;
+    }
     // origin at the lower-left corner of the boundary
     geom.shift(-boundary.x0, -boundary.y0);
     let pins = pins.into_iter().map(|(k, r): (String, Rect)| (k, r.shift(-boundary.x0, -boundary.y0))).collect();
