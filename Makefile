@@ -55,7 +55,7 @@ $(B)/sizing.toml: $(VARIANT_FILE) sizing/nlcm_hand.py build/char.json .venv/stam
 
 generate: $(B)/$(CELL).spice
 $(B)/$(CELL).spice: $(VARIANT_FILE) $(B)/sizing.toml $(NLCM)
-	$(NLCM) generate $(VARIANT_FILE) --sizing $(B)/sizing.toml --out $(B)
+	$(NLCM) generate $(VARIANT_FILE) --sizing $(B)/sizing.toml --out $(B) --area-max $(LAYOUT_AREA_MAX)
 
 $(B)/.spiceinit: build/spiceinit
 	@mkdir -p $(B); cp $< $@

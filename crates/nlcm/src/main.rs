@@ -14,7 +14,7 @@ use nlcm::{netlist, output::write_atomic, xschem};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>\n       nlcm check <variant.toml> [--hash]";
+const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir> [--area-max <um2>]\n       nlcm check <variant.toml> [--hash]";
 
 fn read(path: &PathBuf) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
@@ -25,6 +25,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut sizing = None;
     let mut out = None;
     let mut hash = false;
+    let mut area_max: Option<f64> = None;
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
@@ -37,6 +38,11 @@ fn run(args: &[String]) -> Result<(), String> {
                 i += 1;
             }
             "--hash" => hash = true,
+            "--area-max" => {
+                let v = args.get(i + 1).ok_or("--area-max needs a number (um2)")?;
+                area_max = Some(v.parse().map_err(|_| format!("--area-max: {v:?} is not a number"))?);
+                i += 1;
+            }
             a if a.starts_with("--") => return Err(format!("unknown option {a}\n{USAGE}")),
             a => pos.push(a.to_string()),
         }
@@ -64,6 +70,9 @@ fn run(args: &[String]) -> Result<(), String> {
             let cell = d.cell_name();
             // Build everything in memory first: nothing is written if any view fails.
             let lay = nlcm::layout::build(&d);
+            // the macro must integrate: aspect ratio, and the area row's limit when given (the
+            // Makefile passes spec/spec.toml's), refused here with the parameter that draws most
+            nlcm::layout::cell::check_macro(&d, &lay, area_max).map_err(|e| format!("{}: {e}", file.display()))?;
             let lef = nlcm::lef::lef_text(&lay)?;
             let files: Vec<(String, Vec<u8>)> = vec![
                 (format!("{cell}.spice"), netlist::spice(&d).into_bytes()),

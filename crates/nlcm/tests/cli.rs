@@ -216,3 +216,30 @@ fn netlists_match_golden_and_are_deterministic() {
         }
     }
 }
+
+/// The area row's limit is held at generate time (the Makefile passes spec/spec.toml's): above it,
+/// generate refuses, names the length parameter that draws the largest gate area, writes nothing.
+#[test]
+fn generate_refuses_a_layout_above_the_area_limit() {
+    let g = root().join("tests/cases/golden");
+    for (max, ok) in [(100.0, false), (1.0e5, true)] {
+        let out = scratch(&format!("area-{max}"));
+        let r = nlcm()
+            .arg("generate")
+            .arg(g.join("golden_ab.toml"))
+            .arg("--sizing")
+            .arg(g.join("golden_ab.sizing.toml"))
+            .arg("--out")
+            .arg(&out)
+            .arg("--area-max")
+            .arg(format!("{max}"))
+            .output()
+            .unwrap();
+        let err = String::from_utf8_lossy(&r.stderr);
+        assert_eq!(r.status.success(), ok, "{err}");
+        if !ok {
+            assert!(err.contains("parameter `lengths_nm.") && err.contains("above the area row's limit 100 um2"), "{err}");
+            assert!(!out.exists() || std::fs::read_dir(&out).unwrap().next().is_none(), "nothing written");
+        }
+    }
+}

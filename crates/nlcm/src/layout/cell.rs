@@ -55,6 +55,48 @@ pub struct Layout {
 /// Largest ratio of the long to the short side of the cell (a macro a floorplan can place).
 pub const MAX_ASPECT: f64 = 2.0;
 
+/// The `lengths_nm` field whose devices draw the largest gate area (dummies with their set), and
+/// that area in um^2.
+pub fn largest_length_field(lay: &Layout) -> (&'static str, f64) {
+    let field = |dev: &str| match dev {
+        "M1" | "M2" | "MD" => "lengths_nm.input",
+        "M3" | "M4" | "MDL" => "lengths_nm.load",
+        "M3C" | "M4C" | "MDC" => "lengths_nm.cascode",
+        "M5" | "M6" | "MDO" => "lengths_nm.output",
+        "M7" | "M8" | "MDM" => "lengths_nm.out_mirror",
+        _ => "lengths_nm.tail",
+    };
+    let mut by: BTreeMap<&str, i64> = BTreeMap::new();
+    for (d, a) in &lay.gate_area {
+        *by.entry(field(d)).or_default() += a;
+    }
+    by.into_iter().max_by_key(|x| x.1).map(|(f, a)| (f, a as f64 * 1e-6)).unwrap_or(("lengths_nm", 0.0))
+}
+
+/// Refuse a macro that does not integrate: aspect ratio above MAX_ASPECT, or (if given) an area
+/// above the area row's limit; the message names the parameter that draws the largest gate area.
+pub fn check_macro(d: &Design, lay: &Layout, area_max_um2: Option<f64>) -> Result<(), String> {
+    let (f, a) = largest_length_field(lay);
+    let size = format!("{:.2} x {:.2} um", lay.boundary.w() as f64 * 1e-3, lay.boundary.h() as f64 * 1e-3);
+    if lay.aspect_ratio() > MAX_ASPECT {
+        return Err(format!(
+            "parameter `{f}`: the layout of {} is {size}, aspect ratio {:.2} above {MAX_ASPECT}:1 ({f} draws the largest gate area, {a:.0} um2); shorten it",
+            d.cell_name(),
+            lay.aspect_ratio()
+        ));
+    }
+    if let Some(max) = area_max_um2 {
+        if lay.area_um2() > max {
+            return Err(format!(
+                "parameter `{f}`: the layout of {} is {size} = {:.1} um2, above the area row's limit {max} um2 (spec/spec.toml); {f} draws the largest gate area ({a:.0} um2): shorten it (or lower tail_current_pa / raise the current densities)",
+                d.cell_name(),
+                lay.area_um2()
+            ));
+        }
+    }
+    Ok(())
+}
+
 impl Layout {
     pub fn area_um2(&self) -> f64 {
         self.boundary.area() as f64 * 1e-6
@@ -541,4 +583,22 @@ pub fn gds_of(cells: &[(String, Geom)]) -> Vec<u8> {
     let mut buf = Vec::new();
     lib.write(&mut buf).expect("GDS write to memory");
     buf
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn macro_check_refuses_an_elongated_cell_and_holds_the_area() {
+        let d = crate::layout::golden_ab_design();
+        let mut l = build(&d);
+        assert!(l.aspect_ratio() <= MAX_ASPECT, "{}", l.aspect_ratio());
+        assert!(check_macro(&d, &l, None).is_ok());
+        assert!(check_macro(&d, &l, Some(l.area_um2() - 1.0)).unwrap_err().contains("above the area row's limit"));
+        // planted: the same cell stretched to 5:1
+        l.boundary = Rect::new(0, 0, 100_000, 20_000);
+        let e = check_macro(&d, &l, None).unwrap_err();
+        assert!(e.contains("aspect ratio 5.00 above 2:1") && e.contains("parameter `lengths_nm."), "{e}");
+    }
 }
