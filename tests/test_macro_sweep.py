@@ -86,7 +86,7 @@ class MacroSweep(unittest.TestCase):
                     w, h = map(float, re.search(r"SIZE ([0-9.]+) BY ([0-9.]+)", lef).groups())
                     self.assertLessEqual(max(w, h) / min(w, h), 2.0, f"{w} x {h}")
                     net = (out / f"nlcm_ota_{v['name']}.spice").read_text()
-                    for dummy in ("XMDL", "XMDC", "XMDM", "XMDT"):
+                    for dummy in ("XMDL", "XMDC", "XMDM"):
                         self.assertIn(dummy + " ", net)
                     print(f"{v['name']}: {w} x {h} um = {w * h:.0f} um2, aspect {max(w, h) / min(w, h):.2f}")
 

@@ -230,8 +230,12 @@ impl Design {
         add("MBS", N, "mbs", "ibias", "vss", "vss")?;
         // Tail-block dummy: one finger of MB's size beside MB in the middle row (layout/block.rs),
         // so that MB and MBS have the neighbours MT and MTS have; its diffusions on MB's drain
-        // (ibias), gate on the block's common gate bar (ibias): no current.
-        add("MDT", N, "ibias", "ibias", "ibias", "vss")?;
+        // (ibias), gate on the block's common gate bar (ibias): no current. Only when the MT rows
+        // hold an even number of stack pairs (`mb_row_has_dummy`).
+        let mt = size("MT")?;
+        if mt.l_nm >= 1_000 && crate::layout::block::mb_row_has_dummy(mt.wf_nm, mt.l_nm, (mt.ng * mt.m) as usize) {
+            add("MDT", N, "ibias", "ibias", "ibias", "vss")?;
+        }
         if sizing.devices.contains_key("MD") {
             // Input-pair dummies: off (gate at vss), both diffusions on the tail they abut.
             add("MD", N, "tail", "vss", "tail", "vss")?;

@@ -93,6 +93,30 @@ fn gap_order(up: &[mos::Strip], lo: &[mos::Strip]) -> Option<Vec<String>> {
     Some(order)
 }
 
+/// Stack pairs per MT row: as many as fit in `max_w` with the two tap columns; for the common
+/// centroid, the largest even count that divides the `n` stacks into an even number of rows (a row
+/// `lo up | up lo ...` is then mirror symmetric and the MB row sits in the middle of the rows),
+/// else the widest rows.
+pub fn stack_slots(wf: i64, l: i64, n: usize, max_w: i64) -> usize {
+    let f = |s: &str, d: &str| Finger { dev: 0, gate: "g".into(), s: s.into(), d: d.into(), wf, l };
+    let piece = |slots: usize| -> Vec<Finger> {
+        (0..slots).flat_map(|j| if j % 2 == 0 { [f("v", "m"), f("m", "t")] } else { [f("m", "t"), f("v", "m")] }).collect()
+    };
+    let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
+    let mut smax = 1;
+    while smax < n && row_w(smax + 1) <= max_w {
+        smax += 1;
+    }
+    (2..=smax).rev().find(|&s| s % 2 == 0 && n % s == 0 && (n / s) % 2 == 0).unwrap_or(smax)
+}
+
+/// Whether the block's MB row takes the dummy MDT beside MB: when the MT rows hold an even number
+/// of stack pairs, their upper devices sit between two gates and MB needs a neighbour there too
+/// (with one pair per row every finger is at a row end, like MB and MBS without a dummy).
+pub fn mb_row_has_dummy(mt_wf: i64, mt_l: i64, n: usize) -> bool {
+    stack_slots(mt_wf, mt_l, n, super::cell::MAX_GROUP_W) % 2 == 0
+}
+
 /// Build the block if the design has the two stacks with equal finger geometry; `max_w` bounds
 /// a row's width (LU distance to the tap columns).
 pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
@@ -111,16 +135,7 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let piece = |slots: usize| -> Vec<Finger> {
         (0..slots).flat_map(|j| if j % 2 == 0 { [fg(1), fg(0)] } else { [fg(0), fg(1)] }).collect()
     };
-    // slots per row: as many as fit in max_w with the two tap columns
-    let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
-    let mut smax = 1;
-    while smax < n && row_w(smax + 1) <= max_w {
-        smax += 1;
-    }
-    // Common centroid of the stacks: every MT row holds the same even number of stack pairs (a
-    // row `lo up | up lo ...` is then mirror symmetric) and there is an even number of MT rows, so
-    // that the MB row sits in the middle of equally pitched rows (below); else the widest rows.
-    let s = (2..=smax).rev().step_by(1).find(|&s| s % 2 == 0 && n % s == 0 && (n / s) % 2 == 0).unwrap_or(smax);
+    let s = stack_slots(wf, l, n, max_w);
     let nrows = n.div_ceil(s);
     let mut rows: Vec<RowDraw> = (0..nrows).map(|k| draw_row(piece(s.min(n - k * s)), 0)).collect();
     // MB row: the MB/MBS pair centred on the MT rows' centre strip; with the dummy MDT beside MB
