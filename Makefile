@@ -22,7 +22,7 @@ all: signoff
 
 # ---------------------------------------------------------------- set-up
 tools-check:
-	@for t in ngspice klayout magic netgen xschem openvaf cargo python3; do \
+	@for t in ngspice klayout magic netgen xschem openvaf openroad cargo python3; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t (this flow needs it on PATH)"; exit 1; }; done
 	@test -f $(IHP)/libs.tech/ngspice/models/cornerMOSlv.lib || { echo "PDK_ROOT=$(PDK_ROOT): no ihp-sg13g2 models"; exit 1; }
 

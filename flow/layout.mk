@@ -19,7 +19,7 @@ LAYOUT_PY       := python3.13
 # the area limit is the spec table's, not a second copy of it
 LAYOUT_AREA_MAX ?= $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="area"))')
 LAYOUT_JSON     := $(B)/layout.json
-LAYOUT_SRC      := flow/layout_check.py flow/drc_count.py flow/lvs_check.py flow/netgen_check.py \
+LAYOUT_SRC      := flow/layout_check.py flow/drc_count.py flow/lvs_check.py flow/netgen_check.py flow/lef_check.py flow/openroad_lef.py \
                    flow/guard_ring_check.py flow/matching_check.py flow/check_cli.py flow/magic_lvs.tcl flow/layout_png.py
 LAYOUT_FAULTS   := $(basename $(notdir $(wildcard tests/cases/variants/layout_*.toml)))
 LAYOUT_PEER_DIR := build/layout_peer
@@ -35,9 +35,12 @@ layout: $(LAYOUT_JSON)
 layout-signoff: $(LAYOUT_JSON) layout-lef-check
 	@$(LAYOUT_PY) -c 'import json,sys; r=json.load(open("$<")); print("layout sign-off $(CELL):", r["verdict"], r["passed"], "area", r["area_um2"], "um2"); sys.exit(r["verdict"] != "clean")'
 
-# The LEF must load in KLayout (lef21 parse-back is a cargo test) with the six pins and the boundary size.
+# The LEF must load in KLayout (lef21 parse-back is a cargo test) with the boundary size, its pins equal
+# to the GDS pins, on the cell edge (supplies edge to edge), aspect <= 2:1; and load in OpenROAD after the
+# kit's tech LEF with no warning (planted faults of both: tests/test_macro_lef.py).
 layout-lef-check: $(B)/$(CELL).spice
 	$(LAYOUT_PY) flow/lef_check.py $(B)/$(CELL).lef $(B)/$(CELL).gds $(CELL)
+	python3 flow/openroad_lef.py $(B)/$(CELL).lef
 
 layout-expect-fail: $(B)/$(CELL).spice $(LAYOUT_SRC)
 	$(LAYOUT_PY) flow/layout_check.py --dir $(B) --cell $(CELL) --ihp $(IHP) \

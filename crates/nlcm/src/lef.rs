@@ -1,8 +1,8 @@
 //! LEF abstract of the OTA cell, built with lef21 3.0.0-pre.2.
 //!
-//! SIZE comes from the prBoundary; pins are the Metal3 trunk shapes of the six pins with
-//! direction and use; OBS: Metal1 and Metal2 over the whole cell (the cell routes on them
-//! everywhere), Metal3 as the drawn non-pin trunks.
+//! SIZE comes from the prBoundary; pins are the Metal3 pin shapes of the six pins (trunks that
+//! reach the cell edge; vdd/vss from edge to edge) with direction and use; OBS: Metal1 and Metal2
+//! over the whole cell (the cell routes on them everywhere), Metal3 as the drawn non-pin trunks.
 //! Writer bugs of pre.2 worked around (see peer-notes 3.2): only RECT shapes (no PATH/ITERATE),
 //! VERSION 5.8 with DATABASE MICRONS 1000, and the stray `;` the writer puts after
 //! `MACRO <name>` is removed from the text.
@@ -62,7 +62,9 @@ pub fn library(l: &Layout) -> LefLibrary {
     m.obs.push(layer("Metal1", &[l.boundary]));
     m.obs.push(layer("Metal2", &[l.boundary]));
     let pins: Vec<&Rect> = l.pins.values().collect();
-    let m3: Vec<Rect> = l.geom.rects.iter().filter(|(ly, r)| *ly == METAL3 && !pins.contains(&r)).map(|(_, r)| *r).collect();
+    // (a pin's own trunk, inside its pin shape, is not an obstruction)
+    let inside = |r: &Rect| pins.iter().any(|p| p.x0 <= r.x0 && p.y0 <= r.y0 && r.x1 <= p.x1 && r.y1 <= p.y1);
+    let m3: Vec<Rect> = l.geom.rects.iter().filter(|(ly, r)| *ly == METAL3 && !inside(r)).map(|(_, r)| *r).collect();
     if !m3.is_empty() {
         m.obs.push(layer("Metal3", &m3));
     }
