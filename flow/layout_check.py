@@ -151,8 +151,19 @@ def main():
 
     if "png" in checks:
         png = d / "layout.png"
+        # the matched sets outlined and labelled (from MC.1's measured fingers, if it ran)
+        labs = []
+        for name, st in (res.get("matching") or {}).items():
+            boxes = [m["bbox_um"] for m in st["members"].values() if "bbox_um" in m]
+            if boxes:
+                box = [min(b[0] for b in boxes) - 0.3, min(b[1] for b in boxes) - 0.3,
+                       max(b[2] for b in boxes) + 0.3, max(b[3] for b in boxes) + 0.3]
+                labs.append({"text": f"{name}: {' '.join(st['members'])}", "box": box})
+        lab_file = d / "layout_labels.json"
+        lab_file.write_text(json.dumps(labs))
         _, t = run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}", "-rd",
-                    f"lyp={ihp / 'libs.tech/klayout/tech/sg13g2.lyp'}", "-r", str(HERE / "layout_png.py")],
+                    f"lyp={ihp / 'libs.tech/klayout/tech/sg13g2.lyp'}", "-rd", f"labels={lab_file}",
+                    "-r", str(HERE / "layout_png.py")],
                    d / "layout_png.log")
         res["png"] = str(png) if png.exists() else None
         res["times_s"]["png"] = t

@@ -1,10 +1,16 @@
-# Render a GDS to PNG with the kit's layer properties.
-# klayout -zz -rd gds=<file> -rd png=<out> [-rd lyp=<sg13g2.lyp>] -r flow/layout_png.py
+# Render a GDS to PNG with the kit's layer properties, the matched sets outlined and labelled.
+# klayout -zz -rd gds=<file> -rd png=<out> [-rd lyp=<sg13g2.lyp>] [-rd labels=<json>] [-rd size=<px>] -r flow/layout_png.py
+# labels: [{"text": "...", "box": [x0, y0, x1, y1]} ...] in um (written by flow/layout_check.py
+# from the matched sets' drawn fingers).
+import json
+
 import pya
 
 gds = globals().get("gds")
 png = globals().get("png")
 lyp = globals().get("lyp", "")
+labels = globals().get("labels", "")
+size = int(globals().get("size", "2000"))
 view = pya.LayoutView()
 view.load_layout(gds, True)
 if lyp:
@@ -12,6 +18,39 @@ if lyp:
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("ruler-color", "#000000")
+texts = []
+if labels:
+    for lab in json.load(open(labels)):
+        a = pya.Annotation()
+        x0, y0, x1, y1 = lab["box"]
+        a.p1 = pya.DPoint(x0, y0)
+        a.p2 = pya.DPoint(x1, y1)
+        a.outline = pya.Annotation.OutlineBox
+        a.style = pya.Annotation.StyleLine
+        a.fmt = ""
+        a.fmt_x = ""
+        a.fmt_y = ""
+        view.insert_annotation(a)
+        texts.append((lab["text"], x0, y1))
+if texts:
+    # the labels as text shapes of a scratch layer, drawn at their own size (0.9 um)
+    ly = view.cellview(0).layout()
+    top = view.cellview(0).cell
+    li = ly.insert_layer(pya.LayerInfo(250, 0, "set_labels"))
+    for txt, x, y in texts:
+        t = pya.DText(txt, pya.DTrans(pya.DVector(x + 0.2, y + 0.15)))
+        t.size = 0.9
+        top.shapes(li).insert(t)
+    lp = pya.LayerPropertiesNode()
+    lp.source = "250/0@1"
+    lp.frame_color = 0x000000
+    lp.fill_color = 0x000000
+    lp.width = 2
+    view.insert_layer(view.end_layers(), lp)
+    view.set_config("apply-text-trans", "true")
+    view.set_config("text-font", "2")
+    view.set_config("text-color", "#000000")
 view.zoom_fit()
-view.save_image(png, 1400, 1400)
+view.save_image(png, size, size)
 print("wrote", png)

@@ -115,6 +115,7 @@ def check(gds, lvsdb, match_json):
                 probs.append(f"set {name}: device(s) {', '.join(missing)} not found in the LVS cross-reference")
                 continue
             sw = sx = sy = 0
+            bb = [float("inf"), float("inf"), float("-inf"), float("-inf")]
             envs = Counter()
             for (x, y) in pts:
                 g = env.gate_at(x, y)
@@ -122,6 +123,7 @@ def check(gds, lvsdb, match_json):
                     probs.append(f"set {name}: {m} finger at ({x}, {y}) nm: no single gate there")
                     continue
                 a = g.width() * g.height()
+                bb = [min(bb[0], g.left), min(bb[1], g.bottom), max(bb[2], g.right), max(bb[3], g.top)]
                 sw += a
                 sx += a * (g.left + g.right) / 2
                 sy += a * (g.bottom + g.top) / 2
@@ -130,7 +132,8 @@ def check(gds, lvsdb, match_json):
                 cents[m] = (sx / sw, sy / sw)
                 n = sum(envs.values())
                 dists[m] = {k: v / n for k, v in envs.items()}
-                rec[m] = {"fingers": len(pts), "centroid_um": [round(cents[m][0] / 1000, 4), round(cents[m][1] / 1000, 4)]}
+                rec[m] = {"fingers": len(pts), "centroid_um": [round(cents[m][0] / 1000, 4), round(cents[m][1] / 1000, 4)],
+                          "bbox_um": [round(v / 1000, 3) for v in bb]}
         if not cents:
             continue
         first = "+".join(members[0]) if isinstance(members[0], list) else members[0]

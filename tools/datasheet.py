@@ -225,7 +225,11 @@ def a4_page(path, title, conditions, table, images, notes):
     fig.text(0.04, 0.49, note_txt, fontsize=5.2, va="top")
     for k, img in enumerate(images[:5]):
         col, row = k % 3, k // 3
-        a = fig.add_axes([0.03 + col * 0.32, 0.22 - row * 0.2, 0.30, 0.19])
+        box = [0.03 + col * 0.32, 0.22 - row * 0.2, 0.30, 0.19]
+        if "layout" in Path(img).name:
+            # the floorplan over the rest of the bottom row (two plot columns, full height)
+            box = [0.03 + col * 0.32, 0.0, 0.96 - col * 0.32, 0.215]
+        a = fig.add_axes(box)
         a.imshow(plt.imread(str(img)))
         a.axis("off")
     fig.canvas.draw()
@@ -287,10 +291,11 @@ def main(argv=None):
             print(f"datasheet: plot {name} not drawn: {e}", file=sys.stderr)
     lay_png = next(iter(sorted(b.glob("*.png"))), None)
     if lay_png:
-        # a small picture for the page (the full-size one stays in build/)
+        # the floorplan large enough to read, matched sets outlined and labelled by the layout
+        # check (the 2000 px original stays in build/)
         from PIL import Image
         im = Image.open(lay_png)
-        im.thumbnail((420, 420))
+        im.thumbnail((1100, 1100))
         im.convert("P", palette=Image.ADAPTIVE, colors=64).save(out / f"{v}_layout.png", optimize=True)
         plots["layout"] = f"{v}_layout.png"
 
@@ -372,8 +377,13 @@ def main(argv=None):
              f"KLayout LVS: {layout.get('lvs_klayout_match', 'not run')}; Netgen LVS on Magic extraction: "
              f"{layout.get('lvs_netgen_match', 'not run')}; post-layout check: {rep.get('post_layout_status', 'see column')}.")
     L.append("")
-    imgs = [f"![{k}]({plots[k]})" for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)]
+    imgs = [f"![{k}]({plots[k]})" for k in ("bode", "step", "iout", "offset") if plots.get(k)]
     L.append(" ".join(imgs))
+    if plots.get("layout"):
+        L.append("")
+        L.append("Floorplan (matched sets outlined and labelled; MC.1 measures each set's centroids and neighbours):")
+        L.append("")
+        L.append(f"![layout]({plots['layout']})")
     L.append("")
     tv = tool_versions()
     L.append("Tools: " + "; ".join(f"{k} {tv[k]}" for k in sorted(tv)) + ".")
