@@ -59,8 +59,10 @@ def cell_centre(gds, cell):
     return (b.left + b.right) / 2, (b.bottom + b.top) / 2
 
 
-def split_netlist(text, cell, fingers, centre, grad_v_per_nm, axis):
-    """Netlist text with each X device of the cell split into gradient-shifted fingers."""
+def split_netlist(text, cell, fingers, centre, grad_v_per_nm, axis, centres=None):
+    """Netlist text with each X device of the cell split into gradient-shifted fingers; with
+    `centres` ({device: (x, y)}) a device's fingers take the gradient about that point instead of
+    the cell centre (the gradient inside each matched set only)."""
     out, inside = [], False
     for line in text.splitlines():
         t = line.split()
@@ -80,8 +82,9 @@ def split_netlist(text, cell, fingers, centre, grad_v_per_nm, axis):
             raise SystemExit(f"gradient_offset: {name} has {ng * m} fingers in the netlist, {len(pos)} in the layout")
         w = float(re.sub(r"u$", "", kv["w"])) / ng
         sign = -1.0 if "nmos" in model else 1.0
+        c = (centres or {}).get(name, centre)
         for k, (x, y) in enumerate(pos):
-            r = (x - centre[0]) if axis == "x" else (y - centre[1]) if axis == "y" else 0.0
+            r = (x - c[0]) if axis == "x" else (y - c[1]) if axis == "y" else 0.0
             dvt = grad_v_per_nm * r
             gi = f"g_{name}_{k}"
             out.append(f"V{name}_{k} {gi} {g} DC {sign * dvt:.9e}")
@@ -113,6 +116,9 @@ def main():
     ap.add_argument("--grad-uv-per-um", type=float, default=100.0, help="threshold gradient, uV per um (default 100 = 0.1 mV/um)")
     ap.add_argument("--spiceinit", default=str(ROOT / "build/spiceinit"))
     ap.add_argument("--json")
+    ap.add_argument("--within-sets", action="store_true",
+                    help="diagnosis: each matched set (and each other device) sees the gradient about its own "
+                         "centroid, so only what is inside the arrays remains")
     a = ap.parse_args()
     d = Path(a.dir)
     v = tomllib.load(open(a.variant, "rb"))
@@ -122,11 +128,21 @@ def main():
     centre = cell_centre(str(d / f"{a.cell}.gds"), a.cell)
     text = (d / f"{a.cell}.spice").read_text()
     g = a.grad_uv_per_um * 1e-6 / 1000  # V per nm
-    res = {"cell": a.cell, "grad_uv_per_um": a.grad_uv_per_um, "tt_27C": {}}
+    centres = None
+    if a.within_sets:
+        centres = {}
+        for dev, pts in fingers.items():
+            centres[dev] = (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
+        for st in json.load(open(d / f"{a.cell}.match.json"))["sets"]:
+            devs = [x for m in st["members"] for x in (m if isinstance(m, list) else [m])]
+            pts = [p for x in devs for p in fingers.get(x, [])]
+            for x in devs:
+                centres[x] = (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
+    res = {"cell": a.cell, "grad_uv_per_um": a.grad_uv_per_um, "within_sets": a.within_sets, "tt_27C": {}}
     with tempfile.TemporaryDirectory(prefix="gradnet_") as nd:
         for axis in ("none", "x", "y"):
             net = Path(nd, f"{axis}.spice")
-            net.write_text(split_netlist(text, a.cell, fingers, centre, g, axis))
+            net.write_text(split_netlist(text, a.cell, fingers, centre, g, axis, centres))
             res["tt_27C"][axis] = run(DECK.format(netlist=net, vdd=vdd, ibias=ibias, vcm=vdd / 2, cell=a.cell), a.spiceinit)
     r0 = res["tt_27C"]["none"]
     for axis in ("x", "y"):
