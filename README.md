@@ -13,7 +13,7 @@ make -j$(nproc) test     # every test (CI runs exactly this, through .ci/run)
 ```
 
 Set-up is part of both: the Makefile creates `.venv` from the pinned `requirements.txt` and cargo fetches
-the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netgen, xschem, OpenVAF) and
+the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netgen, xschem, OpenVAF, OpenROAD) and
 `$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` says which one is missing. The Makefile sets
 `PDK=ihp-sg13g2` itself (the machine's default kit is sky130A).
 
@@ -32,7 +32,11 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
    ngspice failure signatures in the log, Kirchhoff at every operating point (supply current = bias + device
    currents on vdd within 1 %, also per Monte Carlo run), every device in its hand-analysis region at tt 27 °C.
 4. Layout: kit DRC (full deck, density/fill off), kit KLayout LVS, Magic + Netgen LVS, the own guard-ring
-   rule, area (`layout.json`, `layout.png`).
+   rule GR.1 and matching rule MC.1 (every matched set a common centroid with equal neighbours, measured
+   on the extracted fingers; docs/layout-matching.md), area (`layout.json`, `layout.png` with the matched
+   sets labelled); the LEF held against the GDS (pins on the edge, supplies edge to edge, aspect <= 2:1)
+   and loaded in OpenROAD after the kit's tech LEF with no warning. `generate` already refuses a cell over
+   2:1 or over the area row's limit, naming the length parameter that draws most.
 5. Magic extraction, the same benches on the extracted netlist (`<cell>_pex.spice`, `results_post.json`,
    `pex_compare.md`).
 6. The gate, `tools/spec_check.py`, schematic and post-layout columns (`report.json`; exit ≠ 0 on any FAIL).
@@ -45,7 +49,7 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
    `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
 
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 55 mV, bias ratio 16, tail mirror
-stacked 8 + 8 µm; 1361 µm²), `default_min` (the same with the shorter load/cascode/output/mirror lengths
+stacked 8 + 8 µm; 1497 µm² with the common-centroid arrays of issue 13), `default_min` (the same with the shorter load/cascode/output/mirror lengths
 that `tools/shrink_lengths.py` chose in milestone 1; its tail went back to 8 µm when the Monte Carlo on Iq
 came in), `cl47` and `cl10` (same circuit, 47 and 10 pF classes; the GBW limit scales as 160 pF/CL), `k2`
 (K = 2, the layout check's second variant, kept at VDS3 60 mV and bias ratio 8; the specification table is
@@ -64,7 +68,8 @@ and one common-mode end at each extreme, 20-run Monte Carlo at tt/ss/ff mismatch
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
 (x = 1 → phase margin, M5 halved → GBW, cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
-mis-sized), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
+mis-sized, NL-CM units swapped off their centroid), the macro checks with planted LEFs and a sweep of
+parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
 and the Verilog-A model against the transistors.
 
 ## A variant

@@ -88,7 +88,7 @@ are reported as changes from the same split netlist without the gradient.
 | layout (tt 27 °C, 0.1 mV/µm) | added offset, x | added offset, y | added Iq, x | added Iq, y |
 |---|---|---|---|---|
 | default, branch start (4c1dc70) | −136.7 µV | 17.06 µV | −4.52 nA | 4.80 nA |
-| default, after | AFTER_DX | AFTER_DY | AFTER_IX | AFTER_IY |
+| default, after | 16.20 µV | 16.39 µV | 4.65 nA | 3.91 nA |
 | k2, branch start | −150.47 µV | 12.96 µV | 3.53 nA | 5.37 nA |
 | k2, after | K2_DX | K2_DY | K2_IX | K2_IY |
 
@@ -98,9 +98,19 @@ sitting at different places in the cell. The y column then falls to 0.01 µV and
 residual is not a matching error: a gradient moves one whole set against another, and that shifts
 bias points, for example the input pair's common VT against the load's.
 
-The x residual of 5.6 µV (default) and 7.9 µV (k2), with 2.9 and 4.8 nA of Iq, is inside the tail
-stack. MB+MBS share MT+MTS's centroid, but MB and MBS sit a finger pitch either side of the centre and
-do not weigh equally: MB is saturated, MBS is in triode.
+Within the sets, the default has 5.6 µV of offset and 2.9 nA of Iq left along x (k2: 7.9 µV, 4.8 nA).
+Freezing one set at a time attributes them.
+
+* **Offset, to the input pair.** Its residual falls to −0.9 µV when the pair is frozen. `A A B B B B A A`
+  has equal centroids, but A's fingers lie further out than B's. In weak inversion the finger currents
+  add as exp(−dVT/nUT), so the second-order term (the spread, dVT²) does not cancel. This belongs to the
+  kept 1-D arrangement; a 2-D pair would remove it.
+* **Iq, to the tail stacks.** The Iq residual falls to −0.2 nA when the tail is frozen. MB and MBS sit
+  a finger pitch either side of the MT+MTS centroid, and they do not weigh equally: MB is saturated,
+  MBS is in triode.
+
+The whole-cell figures (first table) add the inter-set part: 10.6 µV along x and 16.4 µV along y,
+against a linear 137 µV along x before.
 
 ## 4. The macro
 
