@@ -72,6 +72,9 @@ fn run(args: &[String]) -> Result<(), String> {
             let lay = nlcm::layout::build(&d);
             // the macro must integrate: aspect ratio, and the area row's limit when given (the
             // Makefile passes spec/spec.toml's), refused here with the parameter that draws most
+            // (a planted-fault variant is a test input whose layout may differ, e.g. M5 halved
+            // breaks the NL-CM array: the area row is not held on it, the aspect ratio is)
+            let area_max = if p.faults.any() { None } else { area_max };
             nlcm::layout::cell::check_macro(&d, &lay, area_max).map_err(|e| format!("{}: {e}", file.display()))?;
             let lef = nlcm::lef::lef_text(&lay)?;
             let files: Vec<(String, Vec<u8>)> = vec![

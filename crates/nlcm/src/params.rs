@@ -91,6 +91,13 @@ pub struct Faults {
     pub layout: Option<LayoutFault>,
 }
 
+impl Faults {
+    /// Any fault planted (the variant is a test input, not a product).
+    pub fn any(&self) -> bool {
+        self.m5_width_scale.is_some() || self.cascode_uncrossed || self.layout.is_some()
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum LayoutFault {
