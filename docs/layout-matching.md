@@ -90,7 +90,7 @@ are reported as changes from the same split netlist without the gradient.
 | default, branch start (4c1dc70) | −136.7 µV | 17.06 µV | −4.52 nA | 4.80 nA |
 | default, after | 16.20 µV | 16.39 µV | 4.65 nA | 3.91 nA |
 | k2, branch start | −150.47 µV | 12.96 µV | 3.53 nA | 5.37 nA |
-| k2, after | K2_DX | K2_DY | K2_IX | K2_IY |
+| k2, after | 0.76 µV | 14.24 µV | 3.37 nA | 7.43 nA |
 
 **What remains, and why.** `--within-sets` repeats the run with each matched set (and each other
 device) taking the gradient about its own centroid. This removes the part that comes from the sets
@@ -146,8 +146,8 @@ parameter whose devices draw the largest gate area.
 |---|---|---|---|
 | default | 1497.4 µm² (was 1360.9) | 41.12 × 36.42 µm | 1.13 |
 | cl47, cl10 | 1497.4 µm² | 41.12 × 36.42 µm | 1.13 |
-| k2 | 1498.6 µm² (was 1291.0) | DIMS_K2 | ASP_K2 |
-| default_min | 1403.7 µm² | DIMS_MIN | ASP_MIN |
+| k2 | 1498.6 µm² (was 1291.0) | 43.76 × 34.25 µm | 1.28 |
+| default_min | 1403.7 µm² (was 1233) | 41.12 × 34.14 µm | 1.20 |
 
 Reaching 1500 µm² took two kinds of change: the dummies and the even unit counts cost area, and the
 cell's margins were tightened. Each margin was checked by the full kit DRC:
@@ -156,7 +156,8 @@ cell's margins were tightened. Each margin was checked by the full kit DRC:
 * trunk channel gap 0.6 → 0 µm;
 * boundary margin 0.3 → 0 µm.
 
-The remaining margin to the area row is 2.6 µm² (default).
+The remaining margin to the area row is 2.6 µm² (default). `generate` does not hold the area row on
+planted-fault variants, because M5 halved breaks the NL-CM array; it still holds the aspect ratio.
 
 ## 5. The datasheet picture
 
