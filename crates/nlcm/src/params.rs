@@ -107,8 +107,11 @@ pub enum LayoutFault {
     NoGuardRing,
     MissizedM1,
     CapNodeA,
-    /// Two units of the NL-CM array swapped: M3 and M4 off their common centroid (MC.1 must fail).
+    /// Two units of the NL-CM array swapped: M3 and M4 off their common centroid (MC.1a must fail).
     CentroidOffset,
+    /// The NL-CM row's right-end dummy moved to its left end: centroids kept, the last unit's outer
+    /// finger without its neighbour (MC.1b must fail).
+    DummyMoved,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -380,6 +380,7 @@ pub fn matched_rows(d: &Design, set: &MatchedSet, max_w: i64) -> Vec<Vec<Finger>
         }
     }
     let dummy = set.dummy.as_deref().and_then(|n| find(d, n));
+    let moved = d.params.faults.layout == Some(crate::params::LayoutFault::DummyMoved) && set.name == "nlcm_load";
     plan.iter()
         .map(|row| {
             let mut v = Vec::new();
@@ -396,7 +397,12 @@ pub fn matched_rows(d: &Design, set: &MatchedSet, max_w: i64) -> Vec<Vec<Finger>
                 v.extend((0..u.fingers).map(|_| finger(i, dev)));
             }
             if let Some((i, dev)) = dummy {
-                v.push(finger(i, dev));
+                if moved {
+                    // planted fault: both end dummies on the left
+                    v.insert(0, finger(i, dev));
+                } else {
+                    v.push(finger(i, dev));
+                }
             }
             v
         })

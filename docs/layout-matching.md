@@ -52,8 +52,11 @@ which `nlcm generate` writes. For each set:
   every member. The environment of a finger, on each side, is the gap to the next poly and how far the
   Activ runs towards it (left and right as a pair).
 
-Planted fault: `tests/cases/variants/layout_centroid_offset.toml` swaps the first two units of the
-NL-CM row. MC.1a fails (M3/M4 2.76 µm apart) while DRC, both LVS and GR.1 pass (`make layout-ci`).
+Planted faults (`make layout-ci`). In both, DRC, both LVS and GR.1 pass:
+* `tests/cases/variants/layout_centroid_offset.toml` swaps the first two units of the NL-CM row.
+  MC.1a fails (M3/M4 2.76 µm apart).
+* `layout_dummy_moved.toml` moves the row's right-end dummy to its left end. The centroids are kept,
+  but the last unit loses its neighbour, so MC.1b fails.
 
 Centroid offset per set (largest offset of a member from the first member, x / y), measured by MC.1 on
 the layout of the branch start (commit 4c1dc70) and after:
