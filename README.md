@@ -68,7 +68,7 @@ and one common-mode end at each extreme, 20-run Monte Carlo at tt/ss/ff mismatch
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
 (x = 1 → phase margin, M5 halved → GBW, cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
-mis-sized, NL-CM units swapped off their centroid), the macro checks with planted LEFs and a sweep of
+mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
 and the Verilog-A model against the transistors.
 
