@@ -121,16 +121,29 @@ def size_variant(v, char):
     put("M1", w_in, L["input"], 5000, even=True)
     put("M2", w_in, L["input"], 5000, even=True)
     # Load M3/M4: weak inversion so that eq. 1/2 hold; M3C/M4C = x times M3; M5/M6 = K times M3.
+    # The layout draws every matched set as a common centroid of two-finger units (fingers sharing
+    # their drain; crates/nlcm/src/layout/array.rs): M3, M4, M5, M6 in one array need an even number
+    # of units each (a multiple of 4 fingers), so do M3C and M4C; M7 and M8 an even finger count.
     w3 = ib / d["load_a_per_sq"] * L["load"]
     put("M3", w3, L["load"], 2500)
-    put("M4", w3, L["load"], 2500)
-    ng3 = dev["M3"]["ng"]
+    ng3 = 4 * math.ceil(dev["M3"]["ng"] / 4)
+    # M5/M6 = K times M3 on the same finger: with a non-integer K, M3 takes more (narrower) fingers
+    # until K x its fingers is a whole number of unit pairs (at most 16 fingers for M3); else M5 gets
+    # its own finger (then M3/M4 and M5/M6 are two matched arrays).
+    if abs(k - round(k)) >= 1e-9:
+        for cand in range(ng3, 17, 4):
+            if abs(k * cand / 4 - round(k * cand / 4)) < 1e-6 and w3 / cand >= 300:
+                ng3 = cand
+                break
+    put("M3", w3, L["load"], 2500, ng=ng3)
+    dev["M4"] = dict(dev["M3"])
     if topo == "class_ab":
-        put("M3C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=max(ng3, math.ceil(x * ng3 * dev["M3"]["wf_nm"] / 6000)))
+        ngc = max(ng3, math.ceil(x * ng3 * dev["M3"]["wf_nm"] / 10000))
+        put("M3C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=4 * math.ceil(ngc / 4))
         put("M4C", x * ng3 * dev["M3"]["wf_nm"], L["cascode"], 10000, ng=dev["M3C"]["ng"])
-    # M5/M6: same finger as M3, K times the fingers when K is an integer (interdigitation), else scaled width.
-    if abs(k - round(k)) < 1e-9:
-        dev["M5"] = dict(dev["M3"], ng=int(round(k)) * ng3)
+    # M5/M6: same finger as M3, K times the fingers when K x ng3 is a whole number of unit pairs, else scaled width.
+    if abs(k * ng3 / 4 - round(k * ng3 / 4)) < 1e-6:
+        dev["M5"] = dict(dev["M3"], ng=int(round(k * ng3)))
     else:
         put("M5", k * ng3 * dev["M3"]["wf_nm"], L["output"], 2500)
     iq_out = k * ib * (float(k1eff(1.0, vds3)) if topo == "class_ab" else 1.0)
@@ -147,8 +160,9 @@ def size_variant(v, char):
         else:
             put("M6", w5 / n_snk, L["output"], 2500)
         w7 = iq_out / n_snk / d["sink_mirror_a_per_sq"] * L["out_mirror"]
-        put("M7", w7, L["out_mirror"], 5000)
-        put("M7C", SELF_CASCODE_W * dev["M7"]["wf_nm"] * dev["M7"]["ng"], snap(L["out_mirror"] / 2), 5000)
+        put("M7", w7, L["out_mirror"], 5000, even=w7 >= 300)
+        put("M7C", SELF_CASCODE_W * dev["M7"]["wf_nm"] * dev["M7"]["ng"], snap(L["out_mirror"] / 2), 5000,
+            even=True)
         dev["M8"] = dict(dev["M7"], ng=n_snk * dev["M7"]["ng"])
         dev["M8C"] = dict(dev["M7C"], ng=n_snk * dev["M7C"]["ng"])
     else:
@@ -156,7 +170,8 @@ def size_variant(v, char):
         # quiescent density of the NL-CM's output mirror input, moderate inversion.
         dev["M6"] = dict(dev["M5"])
         w7 = iq_out / d["out_mirror_a_per_sq"] * L["out_mirror"]
-        put("M7", w7, L["out_mirror"], 5000)
+        # an even finger count (common centroid) unless the halves would fall below the 150 nm model minimum
+        put("M7", w7, L["out_mirror"], 5000, even=w7 >= 300)
         dev["M8"] = dict(dev["M7"])
     # Bias diode MB carries 2Ib/bias_ratio; tail MT is bias_ratio fingers of MB's finger.
     ibias = 2 * ib / v["bias_ratio"]
@@ -276,12 +291,12 @@ AXES = {
 }
 DESCRIBE = {
     "M1": "the input pair M1/M2 (W = Ib / 50 nA/sq x lengths_nm.input, an even number of fingers of at most 5 um)",
-    "M3": "the NL-CM load M3/M4 (W = Ib / 40 nA/sq x lengths_nm.load, fingers of at most 2.5 um)",
-    "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 6 um, at least as many as M3)",
-    "M5": "the output devices M5/M6 (K . W3: K times M3's fingers for integer K)",
-    "M7": "the output mirror M7/M8 (class AB: W = K . Ib . K1eff / 4 / 0.14 uA/sq x lengths_nm.out_mirror; class A: W = K . Ib / 2 uA/sq x lengths_nm.out_mirror; fingers of at most 5 um)",
+    "M3": "the NL-CM load M3/M4 (W = Ib / 40 nA/sq x lengths_nm.load, fingers of at most 2.5 um, a multiple of 4 fingers)",
+    "M3C": "the cascodes M3C/M4C (W = x . W3, fingers of at most 10 um, at least as many as M3, a multiple of 4)",
+    "M5": "the output devices M5/M6 (K . W3: K times M3's fingers when that is a multiple of 4)",
+    "M7": "the output mirror M7/M8 (class AB: W = K . Ib . K1eff / 4 / 0.14 uA/sq x lengths_nm.out_mirror; class A: W = K . Ib / 2 uA/sq x lengths_nm.out_mirror; an even number of fingers of at most 5 um)",
     "M6": "the sink-side output device M6 (M5 / 4 in class AB)",
-    "M7C": "the upper devices M7C/M8C of the sink self-cascodes (4 x W7, fingers of at most 5 um)",
+    "M7C": "the upper devices M7C/M8C of the sink self-cascodes (4 x W7, an even number of fingers of at most 5 um)",
     "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
 }
 

@@ -123,8 +123,8 @@ class WrapTest(unittest.TestCase):
         r = self.run_wrap(magic_like())
         self.assertEqual(r["rc"], 0, r["stderr"])
         self.assertEqual(len(pex_wrap.parse_subckt(r["net"], CELL)["devices"]),
-                         # M1 M2 M3 M4 M3C M4C M5 M6 M7 M7C M8 M8C MT MTS MB MBS MD (golden fingers)
-                         4 + 4 + 5 + 5 + 20 + 20 + 5 + 2 + 1 + 4 + 4 + 16 + 8 + 8 + 1 + 1 + 2)
+                         # every finger of the golden schematic (array dummies included)
+                         sum(d["count"] for d in pex_wrap.schematic_devices(pex_wrap.parse_subckt(open(SCH).read(), CELL))))
 
     def test_missing_finger_fails(self):
         r = self.run_wrap(magic_like(drop="XM3C"))

@@ -91,6 +91,13 @@ pub struct Faults {
     pub layout: Option<LayoutFault>,
 }
 
+impl Faults {
+    /// Any fault planted (the variant is a test input, not a product).
+    pub fn any(&self) -> bool {
+        self.m5_width_scale.is_some() || self.cascode_uncrossed || self.layout.is_some()
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum LayoutFault {
@@ -100,6 +107,11 @@ pub enum LayoutFault {
     NoGuardRing,
     MissizedM1,
     CapNodeA,
+    /// Two units of the NL-CM array swapped: M3 and M4 off their common centroid (MC.1a must fail).
+    CentroidOffset,
+    /// The NL-CM row's right-end dummy moved to its left end: centroids kept, the last unit's outer
+    /// finger without its neighbour (MC.1b must fail).
+    DummyMoved,
 }
 
 #[derive(Debug, Clone, Deserialize)]

@@ -17,17 +17,19 @@ dc_gain_db = 39.464
 iq_ua = 2.125
 iq_out_ua = 0.5
 sr_class_a_v_per_ms = 6.25
-sr_eq11_v_per_ms = 1.09399
+sr_eq11_v_per_ms = 1.09574
 iout_max_ua = 1
+iout_src_ua = 1
+iout_snk_ua = 1
 boost_cb = 1
 sr_drive_v_per_ms = 6.25
 sr_ratio = 1
-offset_sigma_mv = 1.7644
-offset_3sigma_mv = 5.29319
-pole_a_khz = 11804
-phase_margin_deg = 89.9277
-c_a_ff = 212.83
-gate_area_um2 = 302
+offset_sigma_mv = 1.76469
+offset_3sigma_mv = 5.29408
+pole_a_khz = 11821.2
+phase_margin_deg = 89.9278
+c_a_ff = 212.522
+gate_area_um2 = 301.92
 
 [devices.M1]
 wf_nm = 5000
@@ -42,39 +44,39 @@ ng = 4
 m = 1
 
 [devices.M3]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M4]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M5]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M6]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M7]
-wf_nm = 1000
+wf_nm = 500
 l_nm = 4000
-ng = 1
+ng = 2
 m = 1
 
 [devices.M8]
-wf_nm = 1000
+wf_nm = 500
 l_nm = 4000
-ng = 1
+ng = 2
 m = 1
 
 [devices.MB]

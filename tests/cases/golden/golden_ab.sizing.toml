@@ -17,17 +17,19 @@ dc_gain_db = 51.0058
 iq_ua = 1.85669
 iq_out_ua = 0.585353
 sr_class_a_v_per_ms = 6.25
-sr_eq11_v_per_ms = 1.09399
-iout_max_ua = 59.0031
-boost_cb = 59.0031
-sr_drive_v_per_ms = 368.769
-sr_ratio = 59.0031
-offset_sigma_mv = 1.40334
-offset_3sigma_mv = 4.21003
-pole_a_khz = 1748.94
-phase_margin_deg = 89.253
-c_a_ff = 1098.31
-gate_area_um2 = 751.82
+sr_eq11_v_per_ms = 1.09574
+iout_max_ua = 209.681
+iout_src_ua = 209.681
+iout_snk_ua = 209.681
+boost_cb = 209.681
+sr_drive_v_per_ms = 1310.51
+sr_ratio = 209.681
+offset_sigma_mv = 1.40372
+offset_3sigma_mv = 4.21115
+pole_a_khz = 1751.89
+phase_margin_deg = 89.2543
+c_a_ff = 1096.46
+gate_area_um2 = 751.36
 
 [devices.M1]
 wf_nm = 5000
@@ -42,33 +44,33 @@ ng = 4
 m = 1
 
 [devices.M3]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M3C]
-wf_nm = 5740
+wf_nm = 9550
 l_nm = 1000
-ng = 20
+ng = 12
 m = 1
 
 [devices.M4]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M4C]
-wf_nm = 5740
+wf_nm = 9550
 l_nm = 1000
-ng = 20
+ng = 12
 m = 1
 
 [devices.M5]
-wf_nm = 2500
+wf_nm = 1560
 l_nm = 1000
-ng = 5
+ng = 8
 m = 1
 
 [devices.M6]
@@ -78,9 +80,9 @@ ng = 2
 m = 1
 
 [devices.M7]
-wf_nm = 3960
+wf_nm = 1980
 l_nm = 4000
-ng = 1
+ng = 2
 m = 1
 
 [devices.M7C]
@@ -90,9 +92,9 @@ ng = 4
 m = 1
 
 [devices.M8]
-wf_nm = 3960
+wf_nm = 1980
 l_nm = 4000
-ng = 4
+ng = 8
 m = 1
 
 [devices.M8C]

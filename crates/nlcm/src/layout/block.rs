@@ -93,6 +93,30 @@ fn gap_order(up: &[mos::Strip], lo: &[mos::Strip]) -> Option<Vec<String>> {
     Some(order)
 }
 
+/// Stack pairs per MT row: as many as fit in `max_w` with the two tap columns; for the common
+/// centroid, the largest even count that divides the `n` stacks into an even number of rows (a row
+/// `lo up | up lo ...` is then mirror symmetric and the MB row sits in the middle of the rows),
+/// else the widest rows.
+pub fn stack_slots(wf: i64, l: i64, n: usize, max_w: i64) -> usize {
+    let f = |s: &str, d: &str| Finger { dev: 0, gate: "g".into(), s: s.into(), d: d.into(), wf, l };
+    let piece = |slots: usize| -> Vec<Finger> {
+        (0..slots).flat_map(|j| if j % 2 == 0 { [f("v", "m"), f("m", "t")] } else { [f("m", "t"), f("v", "m")] }).collect()
+    };
+    let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
+    let mut smax = 1;
+    while smax < n && row_w(smax + 1) <= max_w {
+        smax += 1;
+    }
+    (2..=smax).rev().find(|&s| s % 2 == 0 && n % s == 0 && (n / s) % 2 == 0).unwrap_or(smax)
+}
+
+/// Whether the block's MB row takes the dummy MDT beside MB: when the MT rows hold an even number
+/// of stack pairs, their upper devices sit between two gates and MB needs a neighbour there too
+/// (with one pair per row every finger is at a row end, like MB and MBS without a dummy).
+pub fn mb_row_has_dummy(mt_wf: i64, mt_l: i64, n: usize) -> bool {
+    stack_slots(mt_wf, mt_l, n, super::cell::MAX_GROUP_W) % 2 == 0
+}
+
 /// Build the block if the design has the two stacks with equal finger geometry; `max_w` bounds
 /// a row's width (LU distance to the tap columns).
 pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
@@ -111,19 +135,23 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let piece = |slots: usize| -> Vec<Finger> {
         (0..slots).flat_map(|j| if j % 2 == 0 { [fg(1), fg(0)] } else { [fg(0), fg(1)] }).collect()
     };
-    // slots per row: as many as fit in max_w with the two tap columns
-    let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
-    let mut s = 1;
-    while s < n && row_w(s + 1) <= max_w {
-        s += 1;
-    }
+    let s = stack_slots(wf, l, n, max_w);
     let nrows = n.div_ceil(s);
     let mut rows: Vec<RowDraw> = (0..nrows).map(|k| draw_row(piece(s.min(n - k * s)), 0)).collect();
-    // MB row: centred on the finger grid (its first strip on strip s-1 of a full MT row)
+    // MB row: the MB/MBS pair centred on the MT rows' centre strip; with the dummy MDT beside MB
+    // (sharing its ibias drain), so that MB and MBS have the neighbours MT and MTS have (the upper
+    // device between two gates, the lower one at the row end)
     let mb = {
-        let probe = draw_row(vec![fg(3), fg(2)], 0);
-        let dx = if s >= 1 { rows[0].strips[s - 1].cx - probe.strips[0].cx } else { 0 };
-        draw_row(vec![fg(3), fg(2)], dx)
+        let mut v = vec![fg(3), fg(2)];
+        if let Some((i, dm)) = find(d, "MDT") {
+            for _ in 0..dm.ng * dm.m {
+                v.push(Finger { dev: i, gate: dm.g.clone(), s: dm.s.clone(), d: dm.d.clone(), wf, l });
+            }
+        }
+        let k = 1; // strip index of mbs (strips: vss, mbs, ibias[, ibias])
+        let probe = draw_row(v.clone(), 0);
+        let dx = rows[0].strips[s].cx - probe.strips[k].cx;
+        draw_row(v, dx)
     };
     rows.insert(nrows / 2, mb);
 
@@ -139,20 +167,31 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let nr = rows.len();
     let mut bottoms = vec![0i64; nr]; // Activ bottom of each row
     let mut sd_orders: Vec<Option<Vec<String>>> = vec![None; nr];
+    // Gaps (S/D tracks between rows 2k, 2k+1; a shared gate bar between 2k+1, 2k+2), made mirror
+    // symmetric about the MB row (gap k and gap 2m-1-k take the larger of the two): the MT rows
+    // then lie symmetrically above and below it, and MB+MBS sit at the MT+MTS centroid in y.
+    let mut gaps = vec![GATE_GAP; nr.saturating_sub(1)];
+    for i in (0..nr.saturating_sub(1)).step_by(2) {
+        let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
+        let m = order.len() as i64;
+        let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
+        gaps[i] = snap_up(SD_GAP_MIN.max(need).max(ACT_S));
+        sd_orders[i] = Some(order);
+    }
+    let mid = nrows / 2;
+    if nr == 2 * mid + 1 {
+        for k in 0..gaps.len() {
+            let j = 2 * mid - 1 - k;
+            let g = gaps[k].max(gaps[j]);
+            gaps[k] = g;
+            gaps[j] = g;
+        }
+    }
     let mut y = 0; // Activ top of the current row
     for i in 0..nr {
         bottoms[i] = y - wf;
         if i + 1 < nr {
-            if i % 2 == 0 {
-                let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
-                let m = order.len() as i64;
-                let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
-                let gap = snap_up(SD_GAP_MIN.max(need).max(ACT_S));
-                sd_orders[i] = Some(order);
-                y = bottoms[i] - gap;
-            } else {
-                y = bottoms[i] - GATE_GAP;
-            }
+            y = bottoms[i] - gaps[i];
         }
     }
     // transform of a local y of row i to global
@@ -225,25 +264,26 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
         let r = &rows[i];
         (r.gates.iter().map(|x| x.0).min().unwrap(), r.gates.iter().map(|x| x.1).max().unwrap())
     };
-    let mut bars: Vec<(i64, Vec<usize>)> = vec![(bottoms[0] + wf + GAT_ACT_S, vec![0])];
+    // (a shared bar fills the gate gap between its two rows, Gat.d from each Activ)
+    let mut bars: Vec<(i64, i64, Vec<usize>)> = vec![(bottoms[0] + wf + GAT_ACT_S, bottoms[0] + wf + GAT_ACT_S + BAR_H, vec![0])];
     let mut i = 1;
     while i < nr {
         if i + 1 < nr {
-            bars.push((bottoms[i + 1] + wf + GAT_ACT_S, vec![i, i + 1]));
+            bars.push((bottoms[i + 1] + wf + GAT_ACT_S, bottoms[i] - GAT_ACT_S, vec![i, i + 1]));
         } else {
-            bars.push((bottoms[i] - GAT_ACT_S - BAR_H, vec![i]));
+            bars.push((bottoms[i] - GAT_ACT_S - BAR_H, bottoms[i] - GAT_ACT_S, vec![i]));
         }
         i += 2;
     }
     let gate_net = devs[0].1.g.clone();
-    for (y0, rs) in bars {
+    for (y0, y1, rs) in bars {
         let (mut x0, mut x1) = (i64::MAX, i64::MIN);
         for &r in &rs {
             let (a, b) = gate_x(r);
             x0 = x0.min(a);
             x1 = x1.max(b);
         }
-        g.add(GATPOLY, Rect::new(x0, y0, x1, y0 + BAR_H));
+        g.add(GATPOLY, Rect::new(x0, y0, x1, y1));
         let cy0 = y0 + CNT_GAT_ENC;
         let cs = cut_positions(x0, x1, CNT_W, CNT_PITCH, CNT_GAT_ENC);
         for c in &cs {
@@ -294,12 +334,30 @@ mod tests {
             let dev = d.device(n).unwrap();
             assert_eq!(b.gate_area[n], dev.wf_nm * dev.l_nm * dev.ng * dev.m, "{n}");
         }
-        // MB's Activ (the one short row) at the centre of the block's Activ in x and y
-        let acts: Vec<Rect> = b.geom.rects.iter().filter(|(l, r)| *l == ACTIV && r.w() > TAP_W).map(|x| x.1).collect();
-        let mb = *acts.iter().min_by_key(|r| r.w()).unwrap();
-        assert!(acts.iter().filter(|r| r.w() == mb.w()).count() == 1);
-        let act = acts.iter().fold(mb, |a, r| a.union(r));
-        assert!(((mb.x0 + mb.x1) / 2 - (act.x0 + act.x1) / 2).abs() < 500, "{mb:?} {act:?}");
-        assert!(((mb.y0 + mb.y1) / 2 - (act.y0 + act.y1) / 2).abs() < 500, "{mb:?} {act:?}");
+        // MB+MBS (the first two gates of the one short row; MDT is the third) at the centroid of
+        // the MT+MTS gates, exactly, in x and y
+        let act: Vec<Rect> = b.geom.rects.iter().filter(|(l, r)| *l == ACTIV && r.w() > TAP_W).map(|x| x.1).collect();
+        let gates: Vec<Rect> = b
+            .geom
+            .rects
+            .iter()
+            .filter(|(l, r)| *l == GATPOLY && act.iter().any(|a| a.overlaps(r)) && r.h() < 2 * d.device("MB").unwrap().wf_nm)
+            .map(|x| {
+                // the channel: poly over Activ
+                let a = act.iter().find(|a| a.overlaps(&x.1)).unwrap();
+                Rect::new(x.1.x0.max(a.x0), x.1.y0.max(a.y0), x.1.x1.min(a.x1), x.1.y1.min(a.y1))
+            })
+            .collect();
+        let mb_row = act.iter().min_by_key(|r| r.w()).unwrap();
+        let mut mbg: Vec<Rect> = gates.iter().filter(|g| g.overlaps(mb_row)).copied().collect();
+        mbg.sort();
+        assert_eq!(mbg.len(), 3, "MBS, MB, MDT");
+        let mt: Vec<Rect> = gates.iter().filter(|g| !g.overlaps(mb_row)).copied().collect();
+        assert_eq!(mt.len() as i64, 2 * d.device("MT").unwrap().ng);
+        let c = |v: &[Rect]| {
+            let n = v.len() as i64;
+            (v.iter().map(|r| r.x0 + r.x1).sum::<i64>() / n, v.iter().map(|r| r.y0 + r.y1).sum::<i64>() / n)
+        };
+        assert_eq!(c(&mbg[..2]), c(&mt), "{mbg:?}");
     }
 }

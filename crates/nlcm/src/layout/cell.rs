@@ -3,28 +3,31 @@
 //! tracks joined by Metal3 trunks in a channel on the left that also carries the six pins.
 
 use super::block;
-use super::array::{common_centroid, find, fingers_of, interdigitate, interdigitate_stacks};
+use super::array::{common_centroid, find, fingers_of, interdigitate_stacks, matched_rows};
 use super::mos::{self, Finger, GateConn, Strip};
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
 use super::route::{self, draw_tracks, route_row, Track};
 use super::{Geom, Label, Rect};
-use crate::design::{Design, Polarity, PINS};
+use crate::design::{matched_sets, Design, Polarity, SetKind, PINS};
 use crate::params::LayoutFault;
 use crate::tech::*;
 use std::collections::BTreeMap;
 
 /// Widest group before it is split (keeps every finger within LU.a/LU.b of the end taps).
 pub const MAX_GROUP_W: i64 = 36_000;
+/// Widest row of a matched array (never split): every finger within LU.a/LU.b (20 um) of the tap
+/// columns at its two ends, with 0.5 um to spare.
+pub const MATCHED_ROW_W: i64 = 2 * (LU_MAX - 500);
 /// Minimum tap column length: its pSD (0.36 um wide) keeps pSD.k (0.25 um^2).
 pub const MIN_TAP_H: i64 = 700;
 /// Vertical gap between the metal outlines of two rows.
-pub const ROW_GAP: i64 = 400;
+pub const ROW_GAP: i64 = 300;
 /// Clearance from the input pair's shapes to the inner edge of its guard ring.
-pub const RING_CLEAR: i64 = 400;
+pub const RING_CLEAR: i64 = 300;
 /// Gap between the trunk channel and the rows.
-pub const CHANNEL_GAP: i64 = 600;
+pub const CHANNEL_GAP: i64 = 0;
 /// Margin from the drawn shapes to the prBoundary.
-pub const BOUNDARY_MARGIN: i64 = 300;
+pub const BOUNDARY_MARGIN: i64 = 0;
 /// Trunk order: fixed so that the planted short joins neighbours, vss first (for the cap plate).
 pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp", "inn", "b", "a", "out", "e", "c", "d", "vdd"];
 
@@ -32,6 +35,8 @@ pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp"
 pub struct Group {
     pub pol: Polarity,
     pub fingers: Vec<Finger>,
+    /// A row of a matched array: never split.
+    pub atomic: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -47,9 +52,59 @@ pub struct Layout {
     pub rows: usize,
 }
 
+/// Largest ratio of the long to the short side of the cell (a macro a floorplan can place).
+pub const MAX_ASPECT: f64 = 2.0;
+
+/// The `lengths_nm` field whose devices draw the largest gate area (dummies with their set), and
+/// that area in um^2.
+pub fn largest_length_field(lay: &Layout) -> (&'static str, f64) {
+    let field = |dev: &str| match dev {
+        "M1" | "M2" | "MD" => "lengths_nm.input",
+        "M3" | "M4" | "MDL" => "lengths_nm.load",
+        "M3C" | "M4C" | "MDC" => "lengths_nm.cascode",
+        "M5" | "M6" | "MDO" => "lengths_nm.output",
+        "M7" | "M8" | "MDM" | "M7C" | "M8C" | "MDK" => "lengths_nm.out_mirror",
+        _ => "lengths_nm.tail",
+    };
+    let mut by: BTreeMap<&str, i64> = BTreeMap::new();
+    for (d, a) in &lay.gate_area {
+        *by.entry(field(d)).or_default() += a;
+    }
+    by.into_iter().max_by_key(|x| x.1).map(|(f, a)| (f, a as f64 * 1e-6)).unwrap_or(("lengths_nm", 0.0))
+}
+
+/// Refuse a macro that does not integrate: aspect ratio above MAX_ASPECT, or (if given) an area
+/// above the area row's limit; the message names the parameter that draws the largest gate area.
+pub fn check_macro(d: &Design, lay: &Layout, area_max_um2: Option<f64>) -> Result<(), String> {
+    let (f, a) = largest_length_field(lay);
+    let size = format!("{:.2} x {:.2} um", lay.boundary.w() as f64 * 1e-3, lay.boundary.h() as f64 * 1e-3);
+    if lay.aspect_ratio() > MAX_ASPECT {
+        return Err(format!(
+            "parameter `{f}`: the layout of {} is {size}, aspect ratio {:.2} above {MAX_ASPECT}:1 ({f} draws the largest gate area, {a:.0} um2); shorten it",
+            d.cell_name(),
+            lay.aspect_ratio()
+        ));
+    }
+    if let Some(max) = area_max_um2 {
+        if lay.area_um2() > max {
+            return Err(format!(
+                "parameter `{f}`: the layout of {} is {size} = {:.1} um2, above the area row's limit {max} um2 (spec/spec.toml); {f} draws the largest gate area ({a:.0} um2): shorten it (or lower tail_current_pa / raise the current densities)",
+                d.cell_name(),
+                lay.area_um2()
+            ));
+        }
+    }
+    Ok(())
+}
+
 impl Layout {
     pub fn area_um2(&self) -> f64 {
         self.boundary.area() as f64 * 1e-6
+    }
+    /// Long side / short side of the prBoundary.
+    pub fn aspect_ratio(&self) -> f64 {
+        let (w, h) = (self.boundary.w() as f64, self.boundary.h() as f64);
+        w.max(h) / w.min(h)
     }
 }
 
@@ -75,28 +130,35 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
         } else {
             None
         };
-        Group { pol: Polarity::N, fingers: common_centroid(d, "M1", "M2", dummy) }
+        Group { pol: Polarity::N, fingers: common_centroid(d, "M1", "M2", dummy), atomic: true }
     } else {
         panic!("design without input pair M1/M2");
     };
     let mut gs = Vec::new();
     // Tail mirror as series stacks (MB over MBS at the centroid of MT over MTS), one array.
     if has("MT") && has("MTS") && has("MB") && has("MBS") {
-        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")) });
+        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")), atomic: false });
         used.extend(["MT", "MTS", "MB", "MBS"].map(String::from));
     }
-    for (a, b) in [("M3", "M5"), ("M4", "M6"), ("M7", "M8"), ("M7C", "M8C"), ("MB", "MT")] {
-        if has(a) && has(b) && !used.iter().any(|u| u == a || u == b) {
-            let (da, db) = (find(d, a).unwrap().1, find(d, b).unwrap().1);
-            if da.g == db.g && da.s == db.s && da.pol == db.pol && da.wf_nm == db.wf_nm && da.l_nm == db.l_nm {
-                gs.push(Group { pol: pol(a), fingers: interdigitate(d, a, b) });
-                used.extend([a.to_string(), b.to_string()]);
-            }
+    // Matched arrays: each row of a set's common-centroid arrangement is one group that is never
+    // split (splitting would move the centroids); its rows may land anywhere (point symmetry).
+    for set in matched_sets(&d.devices) {
+        if !matches!(set.kind, SetKind::SharedSource | SetKind::Islands) {
+            continue;
         }
+        let names: Vec<String> = set.members.iter().map(|m| m[0].clone()).chain(set.dummy.clone()).collect();
+        if names.iter().any(|n| used.contains(n)) {
+            continue;
+        }
+        let p = find(d, &set.members[0][0]).unwrap().1.pol;
+        for row in matched_rows(d, &set, MATCHED_ROW_W) {
+            gs.push(Group { pol: p, fingers: row, atomic: true });
+        }
+        used.extend(names);
     }
     for dev in &d.devices {
         if !used.contains(&dev.name) {
-            gs.push(Group { pol: dev.pol, fingers: fingers_of(d, &dev.name, None) });
+            gs.push(Group { pol: dev.pol, fingers: fingers_of(d, &dev.name, None), atomic: false });
         }
     }
     (gs, input)
@@ -110,7 +172,7 @@ fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
         let w = mos::draw(g.pol, &g.fingers).width;
         let n = g.fingers.len();
         let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
-        if k == 1 {
+        if k == 1 || g.atomic {
             out.push(g);
             continue;
         }
@@ -121,7 +183,7 @@ fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
                 end += 1;
             }
             if end > start {
-                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec() });
+                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec(), atomic: false });
             }
             start = end;
         }
@@ -287,14 +349,17 @@ pub fn build(d: &Design) -> Layout {
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
     // PMOS and NMOS rows are packed to their own widths; both searched.
-    let steps: Vec<i64> = (0..=16).map(|k| wmin + k * wmin / 16).map(snap_down).collect();
+    let steps: Vec<i64> = (0..=24).map(|k| wmin + k * wmin / 24).map(snap_down).collect();
     for &tp in &steps {
         for &tn in &steps {
             // next-fit first: on equal area it keeps the groups' order, so the pieces of a split
             // group stay in order and the middle piece (the tail stack's MB/MBS) the middle row
             for strategy in [1u8, 0] {
                 let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy, block.as_ref());
-                if best.as_ref().map_or(true, |b| l.boundary.area() < b.boundary.area()) {
+                // the smallest area among the candidates within the aspect-ratio limit (else the
+                // least elongated one)
+                let key = |x: &Layout| (x.aspect_ratio() > MAX_ASPECT, if x.aspect_ratio() > MAX_ASPECT { (x.aspect_ratio() * 1e6) as i64 } else { x.boundary.area() });
+                if best.as_ref().map_or(true, |b| key(&l) < key(b)) {
                     best = Some(l);
                 }
             }
@@ -304,7 +369,8 @@ pub fn build(d: &Design) -> Layout {
 }
 
 fn is_tail(d: &Design, g: &Group) -> bool {
-    g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS")
+    // the stacks, and the block's dummy MDT (drawn in the block's middle row)
+    g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS" || d.devices[f.dev].name == "MDT")
 }
 
 fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8, block: Option<&block::Block>) -> Layout {
@@ -421,6 +487,19 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
     }
     let bb = geom.bbox(&[]).unwrap().grow(BOUNDARY_MARGIN);
     let boundary = Rect::new(snap_down(bb.x0), snap_down(bb.y0), snap_up(bb.x1), snap_up(bb.y1));
+    // Pins on the boundary, on Metal3 (vertical trunks, reached from the edge): the signal pins'
+    // trunks run up to the top edge, the supplies' from the bottom to the top edge (stripes a
+    // power grid can land on; with the planted node-A plate below the cell only up to the top).
+    let mut pins = pins;
+    for (net, r) in pins.iter_mut() {
+        let power = net == "vdd" || net == "vss";
+        let y0 = if power && fault != Some(LayoutFault::CapNodeA) { boundary.y0 } else { r.y0 };
+        let ext = Rect::new(r.x0, y0, r.x1, boundary.y1);
+        geom.rects.retain(|(l, x)| !(*l == METAL3_PIN && x == r));
+        geom.add(METAL3, ext);
+        geom.add(METAL3_PIN, ext);
+        *r = ext;
+    }
     // origin at the lower-left corner of the boundary
     geom.shift(-boundary.x0, -boundary.y0);
     let pins = pins.into_iter().map(|(k, r): (String, Rect)| (k, r.shift(-boundary.x0, -boundary.y0))).collect();
@@ -504,4 +583,22 @@ pub fn gds_of(cells: &[(String, Geom)]) -> Vec<u8> {
     let mut buf = Vec::new();
     lib.write(&mut buf).expect("GDS write to memory");
     buf
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn macro_check_refuses_an_elongated_cell_and_holds_the_area() {
+        let d = crate::layout::golden_ab_design();
+        let mut l = build(&d);
+        assert!(l.aspect_ratio() <= MAX_ASPECT, "{}", l.aspect_ratio());
+        assert!(check_macro(&d, &l, None).is_ok());
+        assert!(check_macro(&d, &l, Some(l.area_um2() - 1.0)).unwrap_err().contains("above the area row's limit"));
+        // planted: the same cell stretched to 5:1
+        l.boundary = Rect::new(0, 0, 100_000, 20_000);
+        let e = check_macro(&d, &l, None).unwrap_err();
+        assert!(e.contains("aspect ratio 5.00 above 2:1") && e.contains("parameter `lengths_nm."), "{e}");
+    }
 }
