@@ -100,8 +100,8 @@ class WrapTest(unittest.TestCase):
         self.assertAlmostEqual(c["a"]["total_ff"], 12.5 + 3.25 + 0.75)
         self.assertAlmostEqual(c["a"]["to"]["b"], 3.25)
         self.assertAlmostEqual(c["tail"]["to"]["vss"], 8.0)
-        # diffusions on a: M1 (4 fingers: 2 drains ad=0.5p, 2 sources as=0.25p) and M3C (20: 10 + 10)
-        self.assertAlmostEqual(c["a"]["junction_area_um2"], 2 * 0.5 + 2 * 0.25 + 10 * 0.5 + 10 * 0.25)  # M1 4 and M3C 20 fingers
+        # diffusions on a: M1 (4 fingers: 2 drains ad=0.5p, 2 sources as=0.25p) and M3C (12: 6 + 6)
+        self.assertAlmostEqual(c["a"]["junction_area_um2"], 2 * 0.5 + 2 * 0.25 + 6 * 0.5 + 6 * 0.25)  # M1 4 and M3C 12 fingers
 
     def test_ngspice_parses_the_wrapped_netlist(self):
         r = self.run_wrap(magic_like())

@@ -139,7 +139,7 @@ class Refusals(unittest.TestCase):
         rnd = random.Random(9)
         lens = [130, 350, 500, 1000, 2000, 4000, 8000]
         n_geom = n_ok = 0
-        for i in range(150):
+        for i in range(250):
             v = dict(base, topology=rnd.choice(["class_ab", "class_ab", "class_a"]),
                      tail_current_pa=int(10 ** rnd.uniform(4.5, 7.3)), bias_ratio=rnd.randint(1, 40),
                      mirror_ratio_k=rnd.choice([float(rnd.randint(1, 8)), round(10 ** rnd.uniform(-1.3, 1.0), 3)]))
