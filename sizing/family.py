@@ -1,0 +1,366 @@
+#!/usr/bin/env python3
+"""The variant family (issue 10): K in {1, 2, 4} x load class {10, 47, 160} pF.
+
+For every member this module chooses, from the hand analysis of sizing/nlcm_hand.py plus two measured
+inputs, the two things the family needs beyond the default:
+
+  1. the tail current 2Ib (and the bias ratio) for EQUAL POWER: the Iq row (2.5 uA, bias included) must
+     hold at every corner and in the highest run of every Monte Carlo set (iq_mc), with a guard band;
+  2. the SMALLEST channel lengths on the ladders below that still hold the offset (Pelgrom), gain
+     (Early voltage measured here per length), phase margin (pole at node A, plus the output-mirror
+     doublet), Iq-over-mismatch (Pelgrom on the tail mirror) and area rows, each with its guard band.
+
+The reasons and every calibration constant are in docs/family.md ("Hand analysis"). A verifying
+sign-off of every member (`make family`) is the second step; tools/shrink_lengths.py (greedy search of
+full sign-offs) is the exception, not the method.
+
+  family.py char  --spiceinit build/spiceinit --out build/family_char.json   Early voltage vs L (ngspice)
+  family.py write --char build/char.json --lchar build/family_char.json --dir variants/family
+  family.py show  --char build/char.json --lchar build/family_char.json     the choice, as a table
+
+Every variant file is written to a temporary name and renamed; a member the rules cannot build is an
+error naming the member and the rule, and nothing is written.
+"""
+import argparse
+import itertools
+import json
+import math
+import os
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import nlcm_hand as nh  # noqa: E402
+
+FAMILY_K = (1, 2, 4)
+FAMILY_CL_PF = (10, 47, 160)
+
+# Circuit choices shared with the default (docs/milestone2.md section 5): VDS3 = 55 mV, 1.2 V.
+VDS3_MV = 55
+SUPPLY_MV = 1200
+
+# Length ladders (nm). load = cascode = output move together (params.rs: eq. 6 needs equal lengths).
+LADDERS = {
+    "input": (1000, 1500, 2000, 3000),
+    "load": (500, 700, 1000),
+    "out_mirror": (2000, 3000, 4000, 6000),
+    "tail": (4000, 6000, 8000),
+}
+BIAS_RATIOS = (8, 12, 16)
+TAIL_STEP_PA = 10_000  # 2Ib is chosen on a 10 nA grid
+
+# ---- limits and guard bands (the spec table's limits, never moved here)
+IQ_LIMIT_UA = 2.5
+OFFSET_LIMIT_MV = 10.0
+GAIN_LIMIT_DB = 36.0
+PM_LIMIT_DEG = 60.0
+AREA_LIMIT_UM2 = 1500.0
+MC_GUARD = 0.10        # Monte Carlo rows keep 10 % of their limit (3-sigma from 60 runs: ~9 % standard error)
+IQ_MC_Z = 3.0          # highest-run Iq held as (ff mismatch mean) + 3 sigma <= 2.5 uA
+PM_GUARD_DEG = 10.0    # the hand PM must clear 60 deg by this (the model has no extraction, no mirror zero shift)
+
+# ---- calibration measured on the default sign-off (docs/datasheets/default.md, milestone 2 grid)
+# Iq: worst corner of the grid / tt nominal (2.421 / 2.305 uA, ff -40 C 1.32 V CM 0.8 V), and the ff
+# mismatch set's mean / tt nominal (2.343 / 2.305 uA).
+IQ_CORNER_FACTOR = 2.421 / 2.305
+IQ_FF_FACTOR = 2.343 / 2.305
+# sigma(Iq)/Iq of the default's mismatch sets: 0.059 / 2.308 uA; of it the NL-CM and output devices give
+# 0.022 uA (milestone2 section 4 attribution, sqrt(0.015^2 + 0.016^2)), the tail mirror the rest.
+IQ_SIGMA_REL_REF = 0.059 / 2.308
+IQ_SIGMA_REL_OTHER = 0.022 / 2.308
+IQ_SIGMA_REL_TAIL_REF = math.sqrt(IQ_SIGMA_REL_REF ** 2 - IQ_SIGMA_REL_OTHER ** 2)
+TAIL_REF = {"tail_current_pa": 1_000_000, "bias_ratio": 16, "tail_nm": 8000}
+# Offset: the hand Pelgrom sigma (nlcm_hand.predict) against the measured sigma of the default's sets
+# (1.53 mV hand vs 1.70 mV worst post-layout set) and the systematic part (|mean| of the ff set 2.70 mV),
+# which comes from the output mirror's drain-voltage difference and scales as 1/VA of M7/M8.
+OFFSET_SIGMA_CAL = 1.70 / 1.533
+OFFSET_SYS_REF_MV = 2.70
+# DC gain: the grid's worst (ss 85 C, 1.08 V, CM 0.4 V) sits 2.4 dB below tt 27 C on the default
+# (39.86 vs 42.3 dB); the hand model takes ro at density points. Allowance 4 dB (docs/milestone1.md 4).
+GAIN_ALLOW_DB = 4.0
+# GBW: the limit itself is 0.92 x the hand prediction (docs/milestone1.md 4), so a member must have a hand
+# GBW of at least limit(CL) / 0.92 -- the rule that set the limit, applied to the member.
+GBW_LIMIT_KHZ_160 = 21.4
+GBW_ALLOW = 0.92
+# Slew ratio: the hand figure (M5's gate drive) overstates the worst grid point (ss 85 C, 1.08 V); the
+# default's measured worst / hand ratio scales the member's hand figure, which must clear 10 by 10 %.
+SR_LIMIT = 10.0
+SR_WORST_REF = 13.86     # default, schematic worst (ss 85 C, 1.08 V): 3.86 margin on 10
+# Area: layout area / hand gate area of the default (1361 um2 measured, milestone 2).
+AREA_PER_GATE_REF = None  # computed in calibrate() from the default variant
+SR_CAL = None             # SR_WORST_REF / hand sr_ratio of the default, calibrate()
+
+
+def member_name(k, cl):
+    return f"k{k}_cl{cl}"
+
+
+# ---------------------------------------------------------------- Early voltage vs length (measured)
+def measure_lchar(spiceinit):
+    """VA of the output-mirror NMOS (2 uA/sq) and of the load/output PMOS (62.5 nA/sq) at every ladder
+    length, by the characterisation bench's own density-point method (diode replica, |Vds| = 0.6 V)."""
+    import characterise as ch
+    out = {"out_mirror_nmos": {}, "load_pmos": {}}
+    for l_nm in LADDERS["out_mirror"]:
+        out["out_mirror_nmos"][str(l_nm)] = ch.at_density("n", 2.0e-6, l_nm / 1000, 0.6e-6, spiceinit)
+    for l_nm in LADDERS["load"]:
+        out["load_pmos"][str(l_nm)] = ch.at_density("p", 62.5e-9, l_nm / 1000, 0.5e-6, spiceinit)
+    return out
+
+
+# ---------------------------------------------------------------- one member's hand figures
+def variant_dict(k, cl, tail_pa, bias_ratio, lengths):
+    return {
+        "name": member_name(k, cl), "topology": "class_ab", "supply_mv": SUPPLY_MV,
+        "tail_current_pa": int(tail_pa), "bias_ratio": int(bias_ratio), "mirror_ratio_k": float(k),
+        "vds3_mv": VDS3_MV, "load_class_pf": int(cl),
+        "lengths_nm": {"input": lengths["input"], "load": lengths["load"], "cascode": lengths["load"],
+                       "output": lengths["load"], "out_mirror": lengths["out_mirror"], "tail": lengths["tail"]},
+        "flavour": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+    }
+
+
+def char_at(char, lchar, lengths):
+    """char.json with the Early voltages of the output devices taken at this member's lengths."""
+    c = dict(char)
+    c["va_out_nmos"] = lchar["out_mirror_nmos"][str(lengths["out_mirror"])]["va"]
+    c["va_out_pmos"] = lchar["load_pmos"][str(lengths["load"])]["va"]
+    return c
+
+
+def iq_sigma_rel(tail_pa, bias_ratio, tail_nm):
+    """sigma(Iq)/Iq over mismatch. The tail mirror MB (one finger) sets it: Pelgrom, sigma ~ 1/sqrt(W L)
+    of MB with W = (2Ib/bias_ratio)/J x 2L at the fixed density J (so W L ~ 2Ib/ratio x L^2), and the
+    copy MT (ratio fingers) adds (1 + 1/ratio); scaled from the default's measured 2.37 %."""
+    r = TAIL_REF
+    area_rel = (tail_pa / bias_ratio * tail_nm ** 2) / (r["tail_current_pa"] / r["bias_ratio"] * r["tail_nm"] ** 2)
+    tail = IQ_SIGMA_REL_TAIL_REF * math.sqrt((1 + 1 / bias_ratio) / (1 + 1 / r["bias_ratio"]) / area_rel)
+    return math.sqrt(tail ** 2 + IQ_SIGMA_REL_OTHER ** 2)
+
+
+def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
+    """Sized devices and hand figures of one candidate, or (None, reason) if the rules refuse it."""
+    v = variant_dict(k, cl, tail_pa, bias_ratio, lengths)
+    c = char_at(char, lchar, lengths)
+    try:
+        x, vds3, dev = nh.size_variant(v, c)
+        nh.check_sizing(v, c, x, vds3, dev)
+        p = nh.predict(v, c, x, vds3, dev)
+    except nh.Refused as e:
+        return None, str(e)
+    # Output-mirror doublet: node e (gates of M7/M8) has pole gm7/C_e and the mirror path carries half of
+    # the signal, so it adds a pole-zero pair at (fe, 2 fe): extra phase atan(f/fe) - atan(f/2fe).
+    d7 = dev["M7"]
+    c_e = 2 * c["cgate_f_per_um2"] * d7["wf_nm"] * d7["ng"] * d7["l_nm"] * 1e-6 + c["cjunction_f"]
+    gm7 = c["outmirror_gm_over_id"] * p["iq_out_ua"] * 1e-6
+    fe = gm7 / (2 * math.pi * c_e)
+    f = p["gbw_khz"] * 1e3
+    p["pole_e_khz"] = fe / 1e3
+    p["gbw_limit_khz"] = GBW_LIMIT_KHZ_160 * 160 / cl
+    p["pm_hand_deg"] = p["phase_margin_deg"] - math.degrees(math.atan(f / fe) - math.atan(f / (2 * fe)))
+    p["iq_sigma_rel"] = iq_sigma_rel(tail_pa, bias_ratio, lengths["tail"])
+    p["iq_corner_ua"] = p["iq_ua"] * IQ_CORNER_FACTOR
+    p["iq_mc_ua"] = p["iq_ua"] * IQ_FF_FACTOR * (1 + IQ_MC_Z * p["iq_sigma_rel"])
+    va_ref = lchar["out_mirror_nmos"]["4000"]["va"]
+    sys_mv = OFFSET_SYS_REF_MV * va_ref / c["va_out_nmos"]
+    p["offset_hand_mv"] = sys_mv + p["offset_3sigma_mv"] * OFFSET_SIGMA_CAL
+    p["area_est_um2"] = p["gate_area_um2"] * (AREA_PER_GATE_REF or 0.0)
+    p["sr_ratio_worst_est"] = p["sr_ratio"] * (SR_CAL or 1.0)
+    return (v, dev, p), None
+
+
+def violations(p):
+    """Rows the hand figures of a candidate do not hold with their guard bands (empty: accepted)."""
+    bad = []
+    if p["iq_corner_ua"] > IQ_LIMIT_UA:
+        bad.append(f"iq {p['iq_corner_ua']:.3f} uA at the worst corner")
+    if p["iq_mc_ua"] > IQ_LIMIT_UA:
+        bad.append(f"iq_mc {p['iq_mc_ua']:.3f} uA (ff mean + {IQ_MC_Z:g} sigma)")
+    if p["offset_hand_mv"] > OFFSET_LIMIT_MV * (1 - MC_GUARD):
+        bad.append(f"offset {p['offset_hand_mv']:.2f} mV > {OFFSET_LIMIT_MV * (1 - MC_GUARD):g}")
+    if p["dc_gain_db"] - GAIN_ALLOW_DB < GAIN_LIMIT_DB:
+        bad.append(f"dc_gain {p['dc_gain_db']:.1f} dB - {GAIN_ALLOW_DB:g} < {GAIN_LIMIT_DB:g}")
+    if p["pm_hand_deg"] < PM_LIMIT_DEG + PM_GUARD_DEG:
+        bad.append(f"pm {p['pm_hand_deg']:.1f} deg < {PM_LIMIT_DEG + PM_GUARD_DEG:g}")
+    if p["gbw_khz"] * GBW_ALLOW < p["gbw_limit_khz"]:
+        bad.append(f"gbw {p['gbw_khz']:.1f} kHz x {GBW_ALLOW} < {p['gbw_limit_khz']:.1f}")
+    if p["sr_ratio_worst_est"] < SR_LIMIT * (1 + 0.10):
+        bad.append(f"sr_ratio {p['sr_ratio_worst_est']:.1f} (worst-point estimate) < {SR_LIMIT * 1.1:g}")
+    if p["area_est_um2"] > AREA_LIMIT_UM2 * (1 - 0.05):
+        bad.append(f"area {p['area_est_um2']:.0f} um2 (estimate) > {AREA_LIMIT_UM2 * 0.95:g}")
+    return bad
+
+
+# ---------------------------------------------------------------- the two choices
+def equal_power_tail(k, cl, lengths, char, lchar):
+    """Largest 2Ib (10 nA grid, at most the brief's 1 uA) and its bias ratio for which Iq holds at the
+    worst corner and over mismatch with the guard band:
+        Iq = 2Ib (1 + K r(VDS3) + 1/bias_ratio),   r = measured K1eff/K at VDS3 (eq. 2 with DIBL)
+        Iq_tt x 1.050 <= 2.5 uA      and      Iq_tt x 1.017 x (1 + 3 sigma_rel(2Ib, ratio, L_tail)) <= 2.5 uA
+    Returns (tail_pa, bias_ratio, hand figures) or (None, None, reason)."""
+    best, why = None, "no bias ratio"
+    for br in BIAS_RATIOS:
+        tail = 1_000_000
+        while tail >= 100_000:
+            res, err = hand(k, cl, tail, br, lengths, char, lchar)
+            if res is None:
+                why = err
+                break  # narrower MB only gets worse as 2Ib falls
+            p = res[2]
+            if p["iq_corner_ua"] <= IQ_LIMIT_UA and p["iq_mc_ua"] <= IQ_LIMIT_UA:
+                # among ratios, the largest 2Ib (GBW and slew at equal power); ties: the larger ratio
+                if best is None or tail > best[0] or (tail == best[0] and br > best[1]):
+                    best = (tail, br, p)
+                break
+            tail -= TAIL_STEP_PA
+    if best is None:
+        return None, None, why
+    return best
+
+
+def choose(k, cl, char, lchar):
+    """Smallest lengths (least estimated area, then shortest sum) with their equal-power tail whose hand
+    figures hold every row with its guard band. Returns a dict with the choice and the rejected shorter
+    steps (the hand-analysis log written into the variant file)."""
+    cands = []
+    for li, ll, lo, lt in itertools.product(LADDERS["input"], LADDERS["load"], LADDERS["out_mirror"], LADDERS["tail"]):
+        lengths = {"input": li, "load": ll, "out_mirror": lo, "tail": lt}
+        tail, br, p = equal_power_tail(k, cl, lengths, char, lchar)
+        if tail is None:
+            continue
+        res, _ = hand(k, cl, tail, br, lengths, char, lchar)
+        bad = violations(res[2])
+        cands.append((lengths, tail, br, res, bad))
+    ok = [c for c in cands if not c[4]]
+    if not ok:
+        raise SystemExit(f"family: member {member_name(k, cl)}: no length set on the ladders holds every row by hand "
+                         f"analysis; closest: {min(cands, key=lambda c: len(c[4]))[4] if cands else 'none buildable'}")
+    # Equal power first: the largest 2Ib the Iq budget allows (it buys GBW and slew); then the least area;
+    # then the shorter lengths.
+    ok.sort(key=lambda c: (-c[1], round(c[3][2]["area_est_um2"]), sum(c[0].values())))
+    lengths, tail, br, res, _ = ok[0]
+    # why each group cannot go one step shorter (others as chosen)
+    log = {}
+    for g, ladder in LADDERS.items():
+        shorter = [x for x in ladder if x < lengths[g]]
+        if not shorter:
+            log[g] = f"{lengths[g]} nm is the shortest on the ladder"
+            continue
+        trial = dict(lengths, **{g: shorter[-1]})
+        t2, b2, p2 = equal_power_tail(k, cl, trial, char, lchar)
+        if t2 is None:
+            log[g] = f"{shorter[-1]} nm refused: {p2}"
+            continue
+        r2, _ = hand(k, cl, t2, b2, trial, char, lchar)
+        bad = violations(r2[2])
+        log[g] = (f"{shorter[-1]} nm fails by hand: {'; '.join(bad)}" if bad else
+                  f"{shorter[-1]} nm holds by hand but costs area ({r2[2]['area_est_um2']:.0f} um2, 2Ib {t2 / 1e6:.2f} uA)")
+    return {"k": k, "cl": cl, "lengths": lengths, "tail_pa": tail, "bias_ratio": br, "variant": res[0],
+            "pred": res[2], "log": log}
+
+
+def calibrate(char, lchar):
+    """Layout area per hand gate area, from the default variant (1361 um2 measured, milestone 2)."""
+    global AREA_PER_GATE_REF, SR_CAL
+    AREA_PER_GATE_REF, SR_CAL = 1.0, 1.0
+    res, err = hand(1, 160, 1_000_000, 16, {"input": 2000, "load": 1000, "out_mirror": 4000, "tail": 8000}, char, lchar)
+    if res is None:
+        raise SystemExit(f"family: the default cannot be sized for calibration: {err}")
+    AREA_PER_GATE_REF = 1361.0 / res[2]["gate_area_um2"]
+    SR_CAL = SR_WORST_REF / res[2]["sr_ratio"]
+
+
+# ---------------------------------------------------------------- writing
+def render(ch):
+    v, p, L = ch["variant"], ch["pred"], ch["lengths"]
+    lines = [
+        f"# Family member K = {ch['k']}, {ch['cl']} pF: written by sizing/family.py (`make family-variants`) -- do not edit.",
+        "# Equal power: 2Ib is the largest (10 nA grid, at most 1 uA) for which the hand Iq",
+        f"#   Iq = 2Ib (1 + K r + 1/bias_ratio) = {p['iq_ua']:.3f} uA at tt (r = K1eff/K = {p['k1eff'] / ch['k']:.3f} at VDS3 {VDS3_MV} mV)",
+        f"#   holds the worst corner ({p['iq_corner_ua']:.3f} uA) and the Monte Carlo guard band: ff mean + 3 sigma = "
+        f"{p['iq_mc_ua']:.3f} uA (sigma/Iq {100 * p['iq_sigma_rel']:.2f} %); docs/family.md.",
+        f"# Hand figures: GBW {p['gbw_khz']:.1f} kHz, A0 {p['dc_gain_db']:.1f} dB, PM {p['pm_hand_deg']:.1f} deg "
+        f"(pole A {p['pole_a_khz']:.0f} kHz, e {p['pole_e_khz']:.0f} kHz), offset {p['offset_hand_mv']:.2f} mV "
+        f"(sys + 3 sigma), area ~{p['area_est_um2']:.0f} um2.",
+        "# Smallest lengths by hand analysis; one step shorter:",
+    ]
+    lines += [f"#   {g}: {why}" for g, why in ch["log"].items()]
+    lines += [
+        f'name = "{v["name"]}"',
+        'topology = "class_ab"',
+        f"supply_mv = {v['supply_mv']}",
+        f"tail_current_pa = {v['tail_current_pa']:_}   # 2Ib (equal power, above)",
+        f"bias_ratio = {v['bias_ratio']}",
+        f"mirror_ratio_k = {v['mirror_ratio_k']:.1f}",
+        f"vds3_mv = {v['vds3_mv']}",
+        f"load_class_pf = {v['load_class_pf']}",
+        "",
+        "[lengths_nm]",
+    ]
+    lines += [f"{kk} = {vv}" for kk, vv in v["lengths_nm"].items()]
+    lines += ["", "[flavour]", 'nmos = "sg13_lv_nmos"', 'pmos = "sg13_lv_pmos"']
+    return "\n".join(lines) + "\n"
+
+
+def atomic_write(path, text):
+    d = os.path.dirname(os.path.abspath(path))
+    os.makedirs(d, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=d, prefix="." + os.path.basename(path) + ".", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.chmod(tmp, 0o644)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+
+
+def load(path, what):
+    try:
+        with open(path) as f:
+            return json.load(f)
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"family: cannot read {what} {path}: {e}") from None
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("char")
+    c.add_argument("--spiceinit", required=True)
+    c.add_argument("--out", required=True)
+    for name in ("write", "show"):
+        s = sub.add_parser(name)
+        s.add_argument("--char", required=True)
+        s.add_argument("--lchar", required=True)
+        if name == "write":
+            s.add_argument("--dir", required=True)
+        s.add_argument("--json", help="also write the choices (hand figures) as JSON")
+    a = ap.parse_args(argv)
+    if a.cmd == "char":
+        atomic_write(a.out, json.dumps(measure_lchar(a.spiceinit), indent=1, sort_keys=True) + "\n")
+        return 0
+    char, lchar = load(a.char, "characterisation"), load(a.lchar, "length characterisation")
+    calibrate(char, lchar)
+    choices = [choose(k, cl, char, lchar) for k in FAMILY_K for cl in FAMILY_CL_PF]  # all or nothing
+    for ch in choices:
+        p = ch["pred"]
+        print(f"{member_name(ch['k'], ch['cl']):9s} 2Ib {ch['tail_pa'] / 1e6:.2f} uA ratio {ch['bias_ratio']:2d} "
+              f"L {ch['lengths']}  Iq {p['iq_ua']:.3f} (mc {p['iq_mc_ua']:.3f}) GBW {p['gbw_khz']:.1f} kHz "
+              f"A0 {p['dc_gain_db']:.1f} PM {p['pm_hand_deg']:.1f} off {p['offset_hand_mv']:.2f} area {p['area_est_um2']:.0f}")
+    if a.json:
+        atomic_write(a.json, json.dumps([{kk: vv for kk, vv in ch.items() if kk != "variant"} for ch in choices],
+                                        indent=1) + "\n")
+    if a.cmd == "write":
+        texts = {member_name(ch["k"], ch["cl"]): render(ch) for ch in choices}
+        for name, text in texts.items():
+            atomic_write(os.path.join(a.dir, f"{name}.toml"), text)
+        print(f"family: wrote {len(texts)} variant files to {a.dir}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
