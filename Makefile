@@ -3,7 +3,7 @@
 
 SHELL       := /bin/bash
 VARIANT     ?= default
-VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml tests/cases/variants/$(VARIANT).toml))
+VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml variants/family/$(VARIANT).toml tests/cases/variants/$(VARIANT).toml))
 B           := build/$(VARIANT)
 PY          := .venv/bin/python
 NLCM        := target/release/nlcm
@@ -65,6 +65,7 @@ $(B)/.spiceinit: build/spiceinit
 -include flow/layout.mk
 -include flow/pex.mk
 -include tools/views.mk
+-include tools/family.mk
 
 # Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).
 .PHONY: signoff-parts datasheet datasheet-build

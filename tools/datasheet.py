@@ -268,7 +268,8 @@ def main(argv=None):
     if stale:
         sys.exit(f"datasheet: build/{v}/report.json is older than {', '.join(stale)}: run the sign-off again")
     vf = Path(a.variant_file) if a.variant_file else next(
-        (p for p in (ROOT / "variants" / f"{v}.toml", ROOT / "tests/cases/variants" / f"{v}.toml") if p.exists()), None)
+        (p for p in (ROOT / "variants" / f"{v}.toml", ROOT / "variants/family" / f"{v}.toml",
+                    ROOT / "tests/cases/variants" / f"{v}.toml") if p.exists()), None)
     var = tomllib.loads(vf.read_text()) if vf else {}
     with open(ROOT / "spec" / "spec.toml", "rb") as f:
         spec = tomllib.load(f)["row"]

@@ -344,6 +344,7 @@ def main(argv=None):
     layout = _load(p_lay, "layout", causes)
     post = _load(a.post_layout, "post-layout results", causes) if a.post_layout else None
     vfile = a.variant_file or next((str(p) for p in (ROOT / "variants" / f"{a.variant}.toml",
+                                                      ROOT / "variants" / "family" / f"{a.variant}.toml",
                                                       ROOT / "tests" / "cases" / "variants" / f"{a.variant}.toml")
                                      if p.exists()), None)
     if vfile is None:

@@ -1,0 +1,55 @@
+# The variant family (issue 10): K in {1, 2, 4} x load class {10, 47, 160} pF. Included by the top Makefile.
+#
+#   make -jN family          choose 2Ib and lengths by hand analysis (sizing/family.py -> variants/family/),
+#                            sign off all nine in parallel (each member: `make signoff`, build/<member>/),
+#                            commit-ready datasheets (docs/datasheets/<member>.md) and the overview
+#                            docs/family.md (tools/family.py); fails if any member fails a row.
+#   make family-variants     only the variant files (hand analysis; seconds)
+#   make family-ci           CI short form: one member per K and per load class (the diagonal) through
+#                            generate, kit DRC, both LVS, GR.1, the short benches and the gate
+# A member's benches run one ngspice at a time (FAMILY_BENCH_JOBS=1): parallelism is across members and
+# parts, under make's job server, so `make -jN family` uses about N cores.
+
+FAMILY_K          := 1 2 4
+FAMILY_CL         := 10 47 160
+FAMILY_MEMBERS    := $(foreach k,$(FAMILY_K),$(foreach c,$(FAMILY_CL),k$(k)_cl$(c)))
+FAMILY_CI_MEMBERS ?= k1_cl10 k2_cl47 k4_cl160
+FAMILY_BENCH_JOBS ?= 1
+FAMILY_DIR        := build/family
+
+.PHONY: family family-variants family-signoffs family-report family-ci
+
+build/family_char.json: sizing/family.py sizing/characterise.py build/spiceinit .venv/stamp
+	$(PY) sizing/family.py char --spiceinit build/spiceinit --out $@
+
+family-variants: build/char.json build/family_char.json .venv/stamp $(NLCM)
+	@mkdir -p $(FAMILY_DIR)
+	$(PY) sizing/family.py write --char build/char.json --lchar build/family_char.json \
+	  --dir variants/family --json $(FAMILY_DIR)/choices.json
+
+# Each member's verdict is recorded (build/family/<m>.rc) and the others go on; family-report judges.
+family-signoff-%:
+	@mkdir -p $(FAMILY_DIR) build/$*; rm -f $(FAMILY_DIR)/$*.rc; t0=$$(date +%s); \
+	$(MAKE) --no-print-directory signoff VARIANT=$* BENCH_JOBS=$(FAMILY_BENCH_JOBS) > build/$*/signoff.log 2>&1; \
+	rc=$$?; echo "$$rc $$(( $$(date +%s) - t0 ))" > $(FAMILY_DIR)/$*.rc; \
+	echo "family: $* signoff rc=$$rc in $$(( $$(date +%s) - t0 )) s (build/$*/signoff.log)"
+
+family-signoffs: $(addprefix family-signoff-,$(FAMILY_MEMBERS))
+
+family-report:
+	@for m in $(FAMILY_MEMBERS); do test -f build/$$m/report.json && \
+	  $(PY) tools/datasheet.py --variant $$m --out docs/datasheets >/dev/null || echo "family: no datasheet for $$m"; done
+	$(PY) tools/family.py --members "$(FAMILY_MEMBERS)" --out docs/family.md
+
+family: 
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory family-variants && $(MAKE) --no-print-directory family-signoffs; \
+	$(MAKE) --no-print-directory family-report; rc=$$?; \
+	echo "family: wall time $$(( $$(date +%s) - t0 )) s on -j$(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),?)"; exit $$rc
+
+# ---------------------------------------------------------------- CI short form
+family-ci-%: build/char.json
+	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate layout-signoff bench-check
+
+family-ci: $(addprefix family-ci-,$(FAMILY_CI_MEMBERS))
+	@echo "family CI passed: $(FAMILY_CI_MEMBERS) generated, DRC/LVS/GR.1 clean, short benches within spec"
