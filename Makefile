@@ -84,7 +84,7 @@ datasheet:
 	$(PY) tools/datasheet.py --variant $(VARIANT) --out docs/datasheets
 
 # ---------------------------------------------------------------- tests
-test: .venv/stamp $(NLCM) build/spiceinit build/char.json generate
+test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json generate
 	cargo test --release --locked -q
 	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) --no-print-directory test-parts

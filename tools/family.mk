@@ -53,3 +53,5 @@ family-ci-%: build/char.json
 
 family-ci: $(addprefix family-ci-,$(FAMILY_CI_MEMBERS))
 	@echo "family CI passed: $(FAMILY_CI_MEMBERS) generated, DRC/LVS/GR.1 clean, short benches within spec"
+
+TEST_DEPS += family-ci

@@ -1,0 +1,162 @@
+"""The variant family (issue 10): the hand-analysis choice of sizing/family.py and the overview gate of
+tools/family.py (a member with missing, short-form, stale or non-finite data is never PASS)."""
+import json
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))  # nlcm_hand, characterise
+
+
+def _load(name, path):
+    # sizing/family.py and tools/family.py share a file name: load each by path
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+fam = _load("family_sizing", ROOT / "sizing" / "family.py")
+
+CHAR = ROOT / "build" / "char.json"
+LCHAR = ROOT / "build" / "family_char.json"
+
+
+@unittest.skipUnless(CHAR.exists() and LCHAR.exists(), "needs build/char.json and build/family_char.json (make test builds them)")
+class Choice(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.char = json.loads(CHAR.read_text())
+        cls.lchar = json.loads(LCHAR.read_text())
+        fam.calibrate(cls.char, cls.lchar)
+
+    def test_committed_variants_are_the_generators_choice(self):
+        # variants/family/*.toml must be exactly what `make family-variants` writes from today's hand analysis
+        for k in fam.FAMILY_K:
+            for cl in fam.FAMILY_CL_PF:
+                ch = fam.choose(k, cl, self.char, self.lchar)
+                f = ROOT / "variants" / "family" / f"{fam.member_name(k, cl)}.toml"
+                self.assertEqual(f.read_text(), fam.render(ch), f"{f.name} is stale: run `make family-variants`")
+
+    def test_equal_power_holds_iq_with_guard_and_uses_the_budget(self):
+        for k in fam.FAMILY_K:
+            ch = fam.choose(k, 160, self.char, self.lchar)
+            p = ch["pred"]
+            self.assertLessEqual(p["iq_mc_ua"], fam.IQ_LIMIT_UA)
+            self.assertLessEqual(p["iq_corner_ua"], fam.IQ_LIMIT_UA)
+            self.assertLessEqual(ch["tail_pa"], 1_000_000)
+            # one 10 nA step more would break the guard band (the budget is used, not left idle)
+            res, _ = fam.hand(k, 160, ch["tail_pa"] + fam.TAIL_STEP_PA, ch["bias_ratio"], ch["lengths"],
+                              self.char, self.lchar)
+            if ch["tail_pa"] < 1_000_000 and res is not None:
+                q = res[2]
+                self.assertTrue(q["iq_mc_ua"] > fam.IQ_LIMIT_UA or q["iq_corner_ua"] > fam.IQ_LIMIT_UA)
+        # K > 1 at equal power: 2Ib falls with K
+        t = [fam.choose(k, 160, self.char, self.lchar)["tail_pa"] for k in fam.FAMILY_K]
+        self.assertEqual(t, sorted(t, reverse=True))
+
+    def test_violations_name_the_row(self):
+        res, _ = fam.hand(1, 160, 1_000_000, 16, {"input": 1000, "load": 500, "out_mirror": 2000, "tail": 4000},
+                          self.char, self.lchar)
+        bad = fam.violations(res[2])
+        self.assertTrue(any(b.startswith("offset") for b in bad), bad)
+        self.assertTrue(any(b.startswith("iq_mc") for b in bad), bad)
+
+    def test_unbuildable_candidate_is_refused_with_the_field(self):
+        res, err = fam.hand(4, 160, 100_000, 16, {"input": 2000, "load": 1000, "out_mirror": 4000, "tail": 4000},
+                            self.char, self.lchar)
+        self.assertIsNone(res)
+        self.assertIn("tail_current_pa", err)
+
+
+class Overview(unittest.TestCase):
+    """tools/family.py on planted member files."""
+
+    def setUp(self):
+        self.ft = _load("family_tool", ROOT / "tools" / "family.py")
+        self.tmp = Path(tempfile.mkdtemp())
+        self.ft.ROOT = self.tmp
+        (self.tmp / "variants" / "family").mkdir(parents=True)
+        (self.tmp / "build" / "family").mkdir(parents=True)
+        shutil.copy(ROOT / "variants" / "family" / "k1_cl47.toml", self.tmp / "variants" / "family" / "m.toml")
+        b = self.tmp / "build" / "m"
+        (b / "class_a").mkdir(parents=True)
+        e = {"row": "iq", "condition": "tt_27", "measured": 2.3, "limit": 2.5, "margin": 0.2, "status": "PASS"}
+        self.rep = {"mode": "full", "status": "PASS", "entries": [e], "post_layout_entries": [dict(e)],
+                    "failed_rows": [], "post_layout_failed_rows": []}
+        self.res = {"conditions": {"tt_27": {"iq": 2.3, "gbw": 80.0, "sr_pos": 1.0, "sr_neg": 0.8,
+                                             "boost_src": 140.0, "boost_snk": 35.0}}}
+        (b / "results.json").write_text(json.dumps(self.res))
+        (b / "layout.json").write_text(json.dumps({"area_um2": 1200.0}))
+        (b / "report.json").write_text(json.dumps(self.rep))
+        (self.tmp / "build" / "family" / "m.rc").write_text("0 100\n")
+
+    def tearDown(self):
+        shutil.rmtree(self.tmp)
+
+    def status(self):
+        return self.ft.member("m")["status"]
+
+    def test_complete_member_passes(self):
+        m = self.ft.member("m")
+        self.assertEqual(m["status"], "PASS", m["causes"])
+        self.assertAlmostEqual(m["fom_s"], 80.0 / 1e3 * 47 / (2.3 * 1.2))
+
+    def test_missing_report_is_incomplete(self):
+        (self.tmp / "build" / "m" / "report.json").unlink()
+        self.assertEqual(self.status(), "INCOMPLETE")
+
+    def test_missing_signoff_record_is_incomplete(self):
+        (self.tmp / "build" / "family" / "m.rc").unlink()
+        self.assertEqual(self.status(), "INCOMPLETE")
+
+    def test_short_form_is_incomplete(self):
+        self.rep["mode"] = "short"
+        (self.tmp / "build" / "m" / "report.json").write_text(json.dumps(self.rep))
+        self.assertEqual(self.status(), "INCOMPLETE")
+
+    def test_no_post_layout_column_is_incomplete(self):
+        self.rep["post_layout_entries"] = None
+        (self.tmp / "build" / "m" / "report.json").write_text(json.dumps(self.rep))
+        self.assertEqual(self.status(), "INCOMPLETE")
+
+    def test_stale_report_is_incomplete(self):
+        r = self.tmp / "build" / "m" / "results.json"
+        t = os.stat(self.tmp / "build" / "m" / "report.json").st_mtime
+        os.utime(r, (t + 10, t + 10))
+        self.assertEqual(self.status(), "INCOMPLETE")
+
+    def test_non_finite_tt_figure_is_incomplete(self):
+        self.res["conditions"]["tt_27"]["gbw"] = float("inf")
+        (self.tmp / "build" / "m" / "results.json").write_text(json.dumps(self.res))
+        t = os.stat(self.tmp / "build" / "m" / "results.json").st_mtime
+        os.utime(self.tmp / "build" / "m" / "report.json", (t + 1, t + 1))
+        self.assertEqual(self.status(), "INCOMPLETE")
+
+    def test_failed_signoff_exit_overrides_a_passing_report(self):
+        (self.tmp / "build" / "family" / "m.rc").write_text("2 100\n")
+        self.assertEqual(self.status(), "FAIL")
+
+    def test_failing_report_is_fail_and_the_tool_exits_nonzero(self):
+        self.rep["status"] = "FAIL"
+        self.rep["failed_rows"] = ["iq"]
+        (self.tmp / "build" / "m" / "report.json").write_text(json.dumps(self.rep))
+        self.assertEqual(self.status(), "FAIL")
+        out = self.tmp / "docs" / "family.md"
+        out.parent.mkdir()
+        rc = self.ft.main(["--members", "m", "--out", str(out), "--choices", str(self.tmp / "none.json")])
+        self.assertEqual(rc, 1)
+        self.assertIn("failed rows: iq", out.read_text())
+
+    def test_worst_without_margin_is_fail(self):
+        es = [{"row": "pm", "condition": "tt_27", "limit": 60, "margin": None, "status": "PASS"}]
+        self.assertEqual(self.ft.worst(es, "pm")[2], "FAIL")
+
+
+if __name__ == "__main__":
+    unittest.main()
