@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))  # nlcm_hand, characterise
+sys.path.append(str(ROOT / "tools"))  # benchplan (run_benches imports it); appended: no `family` clash
 
 
 def _load(name, path):
@@ -72,6 +73,17 @@ class Choice(unittest.TestCase):
                             self.char, self.lchar)
         self.assertIsNone(res)
         self.assertIn("tail_current_pa", err)
+
+
+class ClassAReference(unittest.TestCase):
+    def test_each_member_reference_has_its_current_and_k(self):
+        rb = _load("run_benches_fam", ROOT / "tools" / "run_benches.py")
+        for f in sorted((ROOT / "variants" / "family").glob("*.toml")):
+            v = rb.read_toml(f)
+            a = rb.class_a_of(v)
+            self.assertEqual(a["topology"], "class_a")
+            for key in ("tail_current_pa", "mirror_ratio_k", "bias_ratio", "load_class_pf", "lengths_nm", "supply_mv"):
+                self.assertEqual(a[key], v[key], f"{f.name}: class-A reference differs in {key}")
 
 
 class Overview(unittest.TestCase):
