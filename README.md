@@ -17,7 +17,7 @@ the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netg
 `$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` says which one is missing. The Makefile sets
 `PDK=ihp-sg13g2` itself (the machine's default kit is sky130A).
 
-Other targets: `make signoff VARIANT=<name>` (a file in `variants/` or `tests/cases/variants/`),
+Other targets: `make signoff VARIANT=<name>` (a file in `variants/`, `variants/family/` or `tests/cases/variants/`),
 `make sizing`, `make generate`, `make layout`, `make pex-check`, `make datasheet` (rewrites the committed
 `docs/datasheets/<variant>.md` after a sign-off). Everything built goes to the git-ignored `build/<variant>/`.
 
@@ -43,6 +43,15 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 8. The datasheet (`datasheet/<variant>.md` and the same on one A4 page, `<variant>.pdf`), written even
    when a row fails, refused when the report is older than its results or of the short form;
    `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
+
+The family (issue 10): `make -j<N> family` chooses, by hand analysis (`sizing/family.py`), the tail
+current (equal power: the Iq row with its Monte Carlo guard band) and the smallest lengths of the nine members
+K ∈ {1, 2, 4} × {10, 47, 160} pF, writes `variants/family/k<K>_cl<CL>.toml`, signs each off like the default
+(in parallel under make's job server, one ngspice per job), refreshes their datasheets in `docs/datasheets/`
+and writes the overview `docs/family.md` (`tools/family.py`: worst margin of every row per member, area,
+FOM_S, FOM_L of both edges, boost both ways, plots). It exits non-zero unless every member passes.
+`make family-variants` writes only the variant files; `make family-ci` (in `make test`) takes the diagonal
+k1_cl10, k2_cl47, k4_cl160 through generate, DRC, both LVS, GR.1 and the short benches.
 
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 55 mV, bias ratio 16, tail mirror
 stacked 8 + 8 µm; 1361 µm²), `default_min` (the same with the shorter load/cascode/output/mirror lengths
