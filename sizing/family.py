@@ -87,7 +87,14 @@ GBW_ALLOW = 0.92
 # default's measured worst / hand ratio scales the member's hand figure, which must clear 10 by 10 %.
 SR_LIMIT = 10.0
 SR_WORST_REF = 13.86     # default, schematic worst (ss 85 C, 1.08 V): 3.86 margin on 10
-# Area: layout area / hand gate area of the default (1361 um2 measured, milestone 2).
+# Internal slewing (issue 10 item 3, docs/family.md): rho_b = time for the tail current to move node B
+# far enough / the output's 10-90 % time at 11 x the class-A slew. Measured post-layout slew ratio at
+# ff 85 C 1.08 V against rho_b: 14.4 at 0.11 (k1_cl10), 12.1 at 0.17 (k2_cl10 with 0.7 um NL-CM),
+# 11.25 at 0.23 (cl10, milestone 2), 9.5 at 0.32 (k2_cl10 with 1 um): the ratio keeps 10 % over its
+# limit below about 0.24; the rule takes 0.20.
+RHO_B_MAX = 0.20
+# Area: layout area / hand gate area of the default (1361 um2 measured, milestone 2), for the log only;
+# the choice uses the area the generator draws (drawn_area).
 AREA_PER_GATE_REF = None  # computed in calibrate() from the default variant
 SR_CAL = None             # SR_WORST_REF / hand sr_ratio of the default, calibrate()
 
@@ -158,6 +165,18 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
     f = p["gbw_khz"] * 1e3
     p["pole_e_khz"] = fe / 1e3
     p["gbw_limit_khz"] = GBW_LIMIT_KHZ_160 * 160 / cl
+    # Internal slewing at the edges (issue 10 item 3): to boost, node B (A) must fall until M6 (M5) carries
+    # the current the slew row asks for, 11 K 2Ib (10 x class A plus 10 %), from its quiescent K Ib r; only
+    # the tail current 2Ib moves it. Its capacitance is the NL-CM gate area on it (M4, M6 and the cross-
+    # coupled cascode M3C, x times M3). rho = t_B / t_edge compares that time with the output's 10-90 %
+    # time at the target slew, 0.32 V CL / (11 K 2Ib): rho = C_B dV_B 11 K / (0.32 V CL) -- 2Ib cancels,
+    # K and C_B/CL remain: small loads and large K are where the internal node costs the boost.
+    c_b = c["cgate_f_per_um2"] * sum(dev[n]["wf_nm"] * dev[n]["ng"] * dev[n]["l_nm"] * 1e-6
+                                     for n in ("M4", "M6", "M3C")) + c["cjunction_f"]
+    vt_hot = nh.VT_27C * (273.15 + 85) / 300.15
+    dv_b = c["pmos"]["n"] * vt_hot * math.log(22.0 / (p["k1eff"] / k))
+    p["c_b_ff"] = c_b * 1e15
+    p["rho_b"] = c_b * dv_b * 11 * k / (0.32 * cl * 1e-12)
     p["pm_hand_deg"] = p["phase_margin_deg"] - math.degrees(math.atan(f / fe) - math.atan(f / (2 * fe)))
     p["iq_sigma_rel"] = iq_sigma_rel(tail_pa, bias_ratio, lengths["tail"])
     p["iq_corner_ua"] = p["iq_ua"] * IQ_CORNER_FACTOR
@@ -168,6 +187,17 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
     p["area_est_um2"] = p["gate_area_um2"] * (AREA_PER_GATE_REF or 0.0)
     p["sr_ratio_worst_est"] = p["sr_ratio"] * (SR_CAL or 1.0)
     return (v, dev, p), None
+
+
+def excess(p):
+    """Sum of the relative amounts by which a candidate's hand figures miss their guarded limits (0: none)."""
+    e = [p["iq_corner_ua"] / IQ_LIMIT_UA - 1, p["iq_mc_ua"] / IQ_LIMIT_UA - 1,
+         p["offset_hand_mv"] / (OFFSET_LIMIT_MV * (1 - MC_GUARD)) - 1,
+         (GAIN_LIMIT_DB + GAIN_ALLOW_DB - p["dc_gain_db"]) / GAIN_LIMIT_DB,
+         (PM_LIMIT_DEG + PM_GUARD_DEG - p["pm_hand_deg"]) / PM_LIMIT_DEG,
+         p["gbw_limit_khz"] / (p["gbw_khz"] * GBW_ALLOW) - 1,
+         SR_LIMIT * 1.1 / p["sr_ratio_worst_est"] - 1, p["rho_b"] / RHO_B_MAX - 1]
+    return sum(max(0.0, x) for x in e)
 
 
 def violations(p):
@@ -187,8 +217,8 @@ def violations(p):
         bad.append(f"gbw {p['gbw_khz']:.1f} kHz x {GBW_ALLOW} < {p['gbw_limit_khz']:.1f}")
     if p["sr_ratio_worst_est"] < SR_LIMIT * (1 + 0.10):
         bad.append(f"sr_ratio {p['sr_ratio_worst_est']:.1f} (worst-point estimate) < {SR_LIMIT * 1.1:g}")
-    if p["area_est_um2"] > AREA_LIMIT_UM2 * (1 - 0.05):
-        bad.append(f"area {p['area_est_um2']:.0f} um2 (estimate) > {AREA_LIMIT_UM2 * 0.95:g}")
+    if p["rho_b"] > RHO_B_MAX:
+        bad.append(f"internal slewing: node B takes {p['rho_b']:.2f} of the output edge (> {RHO_B_MAX:g})")
     return bad
 
 
@@ -219,10 +249,44 @@ def equal_power_tail(k, cl, lengths, char, lchar):
     return best
 
 
+_AREA_CACHE = {}
+
+
+def drawn_area(v, char):
+    """Core area (um2) of the layout the generator draws for this candidate: the LEF SIZE, which is the
+    prBoundary the area row measures. Sizes it with nlcm_hand and runs `nlcm generate` into a temporary
+    folder (about 0.3 s); the area does not depend on the load class, so it is cached without it."""
+    key = json.dumps({kk: vv for kk, vv in v.items() if kk not in ("name", "load_class_pf")}, sort_keys=True)
+    if key in _AREA_CACHE:
+        return _AREA_CACHE[key]
+    import subprocess
+    with tempfile.TemporaryDirectory() as d:
+        vf, cf, sf = (os.path.join(d, n) for n in ("v.toml", "char.json", "sizing.toml"))
+        with open(vf, "w") as f:
+            f.write(render({"variant": v, "pred": None, "log": {}, "k": v["mirror_ratio_k"], "cl": v["load_class_pf"]},
+                           header=False))
+        with open(cf, "w") as f:
+            json.dump(char, f)
+        nh.size_to_file(vf, cf, sf)
+        r = subprocess.run([nh.nlcm_binary(), "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g")],
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            raise SystemExit(f"family: nlcm generate failed on candidate {v['name']} {v['lengths_nm']}: {r.stderr.strip()}")
+        lef = open(os.path.join(d, "g", f"nlcm_ota_{v['name']}.lef")).read()
+    import re
+    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
+    if not m:
+        raise SystemExit("family: no SIZE in the generated LEF")
+    _AREA_CACHE[key] = float(m.group(1)) * float(m.group(2))
+    return _AREA_CACHE[key]
+
+
 def choose(k, cl, char, lchar):
-    """Smallest lengths (least estimated area, then shortest sum) with their equal-power tail whose hand
-    figures hold every row with its guard band. Returns a dict with the choice and the rejected shorter
-    steps (the hand-analysis log written into the variant file)."""
+    """Smallest lengths with their equal-power tail whose hand figures hold every row with its guard band.
+    Order of preference: the largest 2Ib (equal power: the Iq budget buys GBW and slew), then the least
+    core area as the generator draws it (at most the area limit), then the shortest lengths. Returns a
+    dict with the choice and, per length group, why one step shorter was not taken (written into the
+    variant file)."""
     cands = []
     for li, ll, lo, lt in itertools.product(LADDERS["input"], LADDERS["load"], LADDERS["out_mirror"], LADDERS["tail"]):
         lengths = {"input": li, "load": ll, "out_mirror": lo, "tail": lt}
@@ -232,14 +296,30 @@ def choose(k, cl, char, lchar):
         res, _ = hand(k, cl, tail, br, lengths, char, lchar)
         bad = violations(res[2])
         cands.append((lengths, tail, br, res, bad))
+    if not cands:
+        raise SystemExit(f"family: member {member_name(k, cl)}: no length set on the ladders can be built")
     ok = [c for c in cands if not c[4]]
+    short_of = None
     if not ok:
-        raise SystemExit(f"family: member {member_name(k, cl)}: no length set on the ladders holds every row by hand "
-                         f"analysis; closest: {min(cands, key=lambda c: len(c[4]))[4] if cands else 'none buildable'}")
-    # Equal power first: the largest 2Ib the Iq budget allows (it buys GBW and slew); then the least area;
-    # then the shorter lengths.
-    ok.sort(key=lambda c: (-c[1], round(c[3][2]["area_est_um2"]), sum(c[0].values())))
-    lengths, tail, br, res, _ = ok[0]
+        # No set holds every row by hand: take the sets that miss by the least (summed relative excess over
+        # the guarded limits), say so in the variant file, and let the sign-off measure it -- the hand
+        # figures carry guard bands, so a near miss by hand can still hold the table.
+        least = min(excess(c[3][2]) for c in cands)
+        ok = [c for c in cands if excess(c[3][2]) <= least * 1.0001]
+        short_of = least
+    chosen = None
+    for tail in sorted({c[1] for c in ok}, reverse=True):
+        group = [c for c in ok if c[1] == tail]
+        drawn = sorted(((drawn_area(c[3][0], char), sum(c[0].values()), i) for i, c in enumerate(group)))
+        fit = [d for d in drawn if d[0] <= AREA_LIMIT_UM2]
+        if fit:
+            chosen = group[fit[0][2]]
+            chosen[3][2]["area_drawn_um2"] = fit[0][0]
+            break
+    if chosen is None:
+        raise SystemExit(f"family: member {member_name(k, cl)}: every length set that holds the rows by hand draws "
+                         f"more than {AREA_LIMIT_UM2:g} um2")
+    lengths, tail, br, res, _ = chosen
     # why each group cannot go one step shorter (others as chosen)
     log = {}
     for g, ladder in LADDERS.items():
@@ -254,10 +334,14 @@ def choose(k, cl, char, lchar):
             continue
         r2, _ = hand(k, cl, t2, b2, trial, char, lchar)
         bad = violations(r2[2])
-        log[g] = (f"{shorter[-1]} nm fails by hand: {'; '.join(bad)}" if bad else
-                  f"{shorter[-1]} nm holds by hand but costs area ({r2[2]['area_est_um2']:.0f} um2, 2Ib {t2 / 1e6:.2f} uA)")
+        if bad:
+            log[g] = f"{shorter[-1]} nm fails by hand: {'; '.join(bad)}"
+        elif t2 < tail:
+            log[g] = f"{shorter[-1]} nm holds by hand at a lower equal-power 2Ib ({t2 / 1e6:.2f} uA)"
+        else:
+            log[g] = f"{shorter[-1]} nm holds by hand but draws {drawn_area(r2[0], char):.0f} um2"
     return {"k": k, "cl": cl, "lengths": lengths, "tail_pa": tail, "bias_ratio": br, "variant": res[0],
-            "pred": res[2], "log": log}
+            "pred": res[2], "log": log, "hand_short": None if short_of is None else "; ".join(violations(res[2]))}
 
 
 def calibrate(char, lchar):
@@ -267,14 +351,16 @@ def calibrate(char, lchar):
     res, err = hand(1, 160, 1_000_000, 16, {"input": 2000, "load": 1000, "out_mirror": 4000, "tail": 8000}, char, lchar)
     if res is None:
         raise SystemExit(f"family: the default cannot be sized for calibration: {err}")
+    if RHO_B_MAX <= 0:
+        raise SystemExit("family: RHO_B_MAX must be positive")
     AREA_PER_GATE_REF = 1361.0 / res[2]["gate_area_um2"]
     SR_CAL = SR_WORST_REF / res[2]["sr_ratio"]
 
 
 # ---------------------------------------------------------------- writing
-def render(ch):
-    v, p, L = ch["variant"], ch["pred"], ch["lengths"]
-    lines = [
+def render(ch, header=True):
+    v, p = ch["variant"], ch["pred"]
+    lines = [] if not header else [
         f"# Family member K = {ch['k']}, {ch['cl']} pF: written by sizing/family.py (`make family-variants`) -- do not edit.",
         "# Equal power: 2Ib is the largest (10 nA grid, at most 1 uA) for which the hand Iq",
         f"#   Iq = 2Ib (1 + K r + 1/bias_ratio) = {p['iq_ua']:.3f} uA at tt (r = K1eff/K = {p['k1eff'] / ch['k']:.3f} at VDS3 {VDS3_MV} mV)",
@@ -282,9 +368,10 @@ def render(ch):
         f"{p['iq_mc_ua']:.3f} uA (sigma/Iq {100 * p['iq_sigma_rel']:.2f} %); docs/family.md.",
         f"# Hand figures: GBW {p['gbw_khz']:.1f} kHz, A0 {p['dc_gain_db']:.1f} dB, PM {p['pm_hand_deg']:.1f} deg "
         f"(pole A {p['pole_a_khz']:.0f} kHz, e {p['pole_e_khz']:.0f} kHz), offset {p['offset_hand_mv']:.2f} mV "
-        f"(sys + 3 sigma), area ~{p['area_est_um2']:.0f} um2.",
-        "# Smallest lengths by hand analysis; one step shorter:",
-    ]
+        f"(sys + 3 sigma), node-B slewing {p['rho_b']:.2f} of the edge, drawn area {p['area_drawn_um2']:.0f} um2.",
+    ] + ([f"# HAND ANALYSIS FINDS NO SET HOLDING EVERY ROW; the nearest misses: {ch['hand_short']}.",
+          "#   The sign-off decides (docs/family.md)."] if header and ch.get("hand_short") else []) + ([
+        "# Smallest lengths by hand analysis; one step shorter:"] if header else [])
     lines += [f"#   {g}: {why}" for g, why in ch["log"].items()]
     lines += [
         f'name = "{v["name"]}"',
@@ -350,7 +437,7 @@ def main(argv=None):
         p = ch["pred"]
         print(f"{member_name(ch['k'], ch['cl']):9s} 2Ib {ch['tail_pa'] / 1e6:.2f} uA ratio {ch['bias_ratio']:2d} "
               f"L {ch['lengths']}  Iq {p['iq_ua']:.3f} (mc {p['iq_mc_ua']:.3f}) GBW {p['gbw_khz']:.1f} kHz "
-              f"A0 {p['dc_gain_db']:.1f} PM {p['pm_hand_deg']:.1f} off {p['offset_hand_mv']:.2f} area {p['area_est_um2']:.0f}")
+              f"A0 {p['dc_gain_db']:.1f} PM {p['pm_hand_deg']:.1f} off {p['offset_hand_mv']:.2f} rho_b {p['rho_b']:.2f} area {p['area_drawn_um2']:.0f}")
     if a.json:
         atomic_write(a.json, json.dumps([{kk: vv for kk, vv in ch.items() if kk != "variant"} for ch in choices],
                                         indent=1) + "\n")
@@ -359,6 +446,10 @@ def main(argv=None):
         for name, text in texts.items():
             atomic_write(os.path.join(a.dir, f"{name}.toml"), text)
         print(f"family: wrote {len(texts)} variant files to {a.dir}")
+    for ch in choices:
+        if ch.get("hand_short"):
+            print(f"family: warning: {member_name(ch['k'], ch['cl'])}: no length set holds every row by hand; "
+                  f"written with the nearest miss ({ch['hand_short']})", file=sys.stderr)
     return 0
 
 

@@ -30,7 +30,7 @@ family-variants: build/char.json build/family_char.json .venv/stamp $(NLCM)
 # Each member's verdict is recorded (build/family/<m>.rc) and the others go on; family-report judges.
 family-signoff-%:
 	@mkdir -p $(FAMILY_DIR) build/$*; rm -f $(FAMILY_DIR)/$*.rc; t0=$$(date +%s); \
-	$(MAKE) --no-print-directory signoff VARIANT=$* BENCH_JOBS=$(FAMILY_BENCH_JOBS) > build/$*/signoff.log 2>&1; \
+	$(MAKE) --no-print-directory -k signoff VARIANT=$* BENCH_JOBS=$(FAMILY_BENCH_JOBS) > build/$*/signoff.log 2>&1; \
 	rc=$$?; echo "$$rc $$(( $$(date +%s) - t0 ))" > $(FAMILY_DIR)/$*.rc; \
 	echo "family: $* signoff rc=$$rc in $$(( $$(date +%s) - t0 )) s (build/$*/signoff.log)"
 
