@@ -71,3 +71,45 @@ area, then the shortest lengths. Each variant file records, per length group, wh
 rejected (mostly the offset row, as the milestone-1 search also found). The verifying sign-off is the
 second step (`make family`); `tools/shrink_lengths.py` remains for the exceptional member whose hand
 choice fails.
+
+### Which internal node costs the boost at 10 pF (issue 10 item 3), and what the design does
+
+Measured with `tools/slew_nodes.py` (the step bench of the sign-off at one condition, internal nodes
+recorded, capacitance planted on one node at a time for attribution) at the slew row's worst point,
+ff 85 °C, 1.08 V. The first family run put K = 2 at 10 pF (`k2_cl10`: 2Ib 0.64 µA, NL-CM 1 µm) at
+11.04 schematic and **9.52 post-layout (FAIL)**, the worse edge falling, i.e. sinking through M6 → M7/M8.
+
+| change on the k2_cl10 of the first run (NL-CM 1 µm) | SR fall (V/µs) | ratio to class A |
+|---|---|---|
+| schematic | 1.376 | 11.04 |
+| + 50 fF on node a / b / c / d / e / tail | 1.340 / 1.333 / 1.455 / 1.374 / 1.381 / 1.308 | 10.74 / 10.69 / 11.67 / 11.02 / 11.08 / 10.49 |
+| extracted (Magic) | 1.187 | 9.52 |
+| extracted, input pair 1 µm instead of 1.5 µm | 1.207 | 9.68 |
+| extracted, output mirror 4 µm instead of 6 µm | 1.174 | 9.41 |
+| **extracted, NL-CM (load = cascode = output) 0.7 µm instead of 1 µm** | **1.504** | **12.06** (schematic 14.11) |
+
+The node is **B** (and A for the rising edge): the gates of M4, M6 and the cross-coupled cascode M3C,
+0.43 pF by hand in k2_cl10, of which M3C (x = 7.4 times M3) is two thirds. To sink, M6 must carry the
+current the row asks for, 11·K·2Ib, from its quiescent K·Ib·r: node B must fall by n·Vt·ln(22/r) ≈ 0.11 V
+(85 °C), and only the tail current 2Ib moves it. The output meanwhile has 0.32 V·CL/(11·K·2Ib) for its
+10–90 % edge. Their ratio ρ_B = C_B·ΔV_B·11·K/(0.32 V·CL) does not depend on 2Ib: it grows with K and with
+C_B/CL, so the small loads and the large K are where node B eats the edge, and post-layout the
+extracted wiring and junctions on B, A and the tail add to it. The planted capacitances show the nodes
+that pay (a, b, tail: −2.6, −3.1, −4.9 % per 50 fF) and those that do not (d, e); c, the source of M3C,
+even helps. Of the design's levers, only the NL-CM length moves the figure: C_B ∝ W·L ∝ L² at the fixed
+load density, so 1 → 0.7 µm halves C_B (430 → 221 fF) and the post-layout ratio goes 9.52 → 12.06.
+
+What the design does: `sizing/family.py` holds ρ_B ≤ 0.20 as a rule of the length choice (measured
+post-layout ratio at ff 85 °C 1.08 V against ρ_B: 14.4 at 0.11, 12.1 at 0.17, 11.25 at 0.23 — the
+milestone-2 cl10 —, 9.5 at 0.32, and schematic 9.38 at 0.45 for the first k4_cl10). The chooser then
+takes the NL-CM at 0.7 µm for every 10 pF member and pays the offset back with a longer input pair where
+needed (k2_cl10: input 3 µm). The limit is not touched. The old `cl10` (NL-CM 1 µm, 2Ib 1 µA, ρ_B 0.23) had
+margin 1.25 post-layout on the milestone-2 grid; `k1_cl10` (0.7 µm, ρ_B 0.11) has 4.41.
+
+For K = 4 at 10 pF the rule and the offset row pull against each other: the load mismatch term
+∝ 1/√(W3·L) and C_B ∝ W3·L (M6 and M3C scale with M3), at the small equal-power 2Ib (0.34–0.37 µA) of
+K = 4; no set on the ladders holds both by hand (nearest: offset 11.0 mV by hand against 9 with the guard
+band, ρ_B 0.22). `k4_cl10` is written with that nearest miss, flagged in its file, and the sign-off
+decides. A further lever the family has not used is a smaller VDS3 (x, hence M3C, smaller: ρ_B 0.24 →
+0.17 at 45 mV with the NL-CM at 0.7 µm, by hand), which raises K1eff and needs its own grid run
+(milestone 2 §5 saw a bias-node convergence failure at 50 mV with bias ratio 16).
