@@ -136,14 +136,22 @@ def char_at(char, lchar, lengths):
     return c
 
 
-def iq_sigma_rel(tail_pa, bias_ratio, tail_nm):
-    """sigma(Iq)/Iq over mismatch. The tail mirror MB (one finger) sets it: Pelgrom, sigma ~ 1/sqrt(W L)
-    of MB with W = (2Ib/bias_ratio)/J x 2L at the fixed density J (so W L ~ 2Ib/ratio x L^2), and the
-    copy MT (ratio fingers) adds (1 + 1/ratio); scaled from the default's measured 2.37 %."""
-    r = TAIL_REF
-    area_rel = (tail_pa / bias_ratio * tail_nm ** 2) / (r["tail_current_pa"] / r["bias_ratio"] * r["tail_nm"] ** 2)
-    tail = IQ_SIGMA_REL_TAIL_REF * math.sqrt((1 + 1 / bias_ratio) / (1 + 1 / r["bias_ratio"]) / area_rel)
-    return math.sqrt(tail ** 2 + IQ_SIGMA_REL_OTHER ** 2)
+def iq_sigma_rel(tail_pa, bias_ratio, tail_nm, k=1.0, load_nm=1000, r=1.23):
+    """sigma(Iq)/Iq over mismatch, two parts in quadrature (Pelgrom, scaled from the default's measured sets).
+    Tail mirror: MB (one finger) sets it, sigma ~ 1/sqrt(W L) of MB with W = (2Ib/bias_ratio)/J x 2L at the
+    fixed density J (so W L ~ 2Ib/ratio x L^2); the copy MT (ratio fingers) adds (1 + 1/ratio).
+    NL-CM: the mismatch of M3/M4 against M3C/M4C moves VDS3 and with it K1eff, i.e. the output branches'
+    share of Iq, K r / (1 + K r + 1/ratio); sigma ~ 1/sqrt(W3 L) with W3 L ~ Ib L_load^2. (First family run:
+    the NL-CM part had been held fixed at the default's 0.95 %; k2_cl10 with a 0.7 um NL-CM then measured
+    3.4 % against 2.8 % predicted and failed iq_mc, 2.569 uA.)"""
+    ref = TAIL_REF
+    area_rel = (tail_pa / bias_ratio * tail_nm ** 2) / (ref["tail_current_pa"] / ref["bias_ratio"] * ref["tail_nm"] ** 2)
+    tail = IQ_SIGMA_REL_TAIL_REF * math.sqrt((1 + 1 / bias_ratio) / (1 + 1 / ref["bias_ratio"]) / area_rel)
+    share = k * r / (1 + k * r + 1 / bias_ratio)
+    share_ref = 1.23 / (1 + 1.23 + 1 / 16)
+    load_area_rel = (tail_pa / ref["tail_current_pa"]) * (load_nm / 1000) ** 2
+    other = IQ_SIGMA_REL_OTHER * share / share_ref / math.sqrt(load_area_rel)
+    return math.sqrt(tail ** 2 + other ** 2)
 
 
 def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
@@ -178,7 +186,7 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
     p["c_b_ff"] = c_b * 1e15
     p["rho_b"] = c_b * dv_b * 11 * k / (0.32 * cl * 1e-12)
     p["pm_hand_deg"] = p["phase_margin_deg"] - math.degrees(math.atan(f / fe) - math.atan(f / (2 * fe)))
-    p["iq_sigma_rel"] = iq_sigma_rel(tail_pa, bias_ratio, lengths["tail"])
+    p["iq_sigma_rel"] = iq_sigma_rel(tail_pa, bias_ratio, lengths["tail"], k, lengths["load"], p["k1eff"] / k)
     p["iq_corner_ua"] = p["iq_ua"] * IQ_CORNER_FACTOR
     p["iq_mc_ua"] = p["iq_ua"] * IQ_FF_FACTOR * (1 + IQ_MC_Z * p["iq_sigma_rel"])
     va_ref = lchar["out_mirror_nmos"]["4000"]["va"]

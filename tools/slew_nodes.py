@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import run_benches as rb  # noqa: E402
 
-NODES = ("a", "b", "e", "tail")
+NODES = ("a", "b", "c", "d", "e", "tail")
 
 
 def parse_add(items):
@@ -110,7 +110,7 @@ def main(argv=None):
            "sr_pos": m["sr_pos"], "sr_neg": m["sr_neg"]}
     vo = d[:, 1]
     i_cl = bias["cl"] * np.gradient(vo, t)
-    cols = {n: d[:, 3 + 2 * i] for i, n in enumerate(NODES)}
+    cols = {n: d[:, 5 + 2 * i] for i, n in enumerate(NODES)}  # wrdata: (t, value) pairs; out, inp first
     for edge, ta, tb, sgn in (("pos", t0, t0 + half, 1), ("neg", t0 + half, t0 + 2 * half, -1)):
         w = (t >= ta) & (t < tb)
         out[f"boost_{edge}"] = float(np.max(sgn * i_cl[w]) / (float(v["mirror_ratio_k"]) * bias["itail"]))
