@@ -23,8 +23,10 @@ on a 10 nA grid, at most the brief's 1 µA, for which
 
 A lower 2Ib narrows MB and raises σ/Iq, so the guard band costs more current the smaller 2Ib gets; the
 bias ratio (8, 12 or 16) is chosen with it, for the largest 2Ib. The result: 0.99 µA for K = 1 (the
-default's 1 µA sits at mean + 2.6σ of its ff set, milestone 2 §4; the family uses a full 3σ), 0.64 µA
-(ratio 12) for K = 2 and 0.37 µA (ratio 12) for K = 4. Every member then predicts 2.22–2.27 µA at tt.
+default's 1 µA sits at mean + 2.6σ of its ff set, milestone 2 §4; the family uses a full 3σ), 0.62–0.63 µA
+for K = 2 and 0.33–0.35 µA for K = 4 (the NL-CM share of σ grows with K and with a shorter NL-CM, see
+`iq_sigma_rel`; the first run held it fixed and k2_cl10 failed iq_mc at 2.569 µA). Measured Iq at tt:
+2.30 / 2.21–2.22 / 2.01–2.09 µA for K = 1 / 2 / 4.
 
 The class-A reference of every member is derived by `tools/run_benches.py derive-class-a` from the
 member's own file (same 2Ib, K, bias ratio, lengths, load; `tests/test_family.py` holds it), so the slew
@@ -39,7 +41,8 @@ The limit is a requirement of the user (a bandwidth into a load class), fixed at
 * Scaling it with the tail current (the family lowers 2Ib for K > 1) would loosen it exactly where the
   members spend less current per branch: that is moving a limit to pass, and is not done.
 * At equal power the members with K > 1 have more Gm, not less: GBW ∝ gm1·K1eff·(eq. 7 factor) ∝
-  2Ib·K·r, i.e. ×1.3 (K = 2) and ×1.5 (K = 4) the K = 1 member (hand: 25.3, 32.8, 37.9 kHz at 160 pF).
+  2Ib·K·r, i.e. ×1.3 (K = 2) and ×1.4 (K = 4) the K = 1 member (measured at tt 27 °C into 160 pF:
+26.8, 33.9, 38.1 kHz).
   The fixed limit is therefore easier for them, and the K = 1 members are the ones it constrains.
 * What the limit loses for K > 1 is its sensitivity to a planted mis-sizing: halving M5 takes about 20 %
   off the GBW, which no longer crosses the limit for K = 4 (37.9 kHz hand). The planted GBW fault is
@@ -113,3 +116,25 @@ band, ρ_B 0.22). `k4_cl10` is written with that nearest miss, flagged in its fi
 decides. A further lever the family has not used is a smaller VDS3 (x, hence M3C, smaller: ρ_B 0.24 →
 0.17 at 45 mV with the NL-CM at 0.7 µm, by hand), which raises K1eff and needs its own grid run
 (milestone 2 §5 saw a bias-node convergence failure at 50 mV with bias ratio 16).
+
+### The first measured family run (today's design, before issues 13 and 14 land)
+
+`make -j8 family` from empty member folders: **1727 s (28.8 min) wall on 8 jobs** (the machine was shared:
+load average 9–15 during the run), each member 1038–1182 s; the 3-job runs took 2282 s for the first two
+thirds of a family (38 min) and about 14 min per three members. On 2 cores the whole family is about
+9 × 14 min × 3/2 / 3 ≈ 63 min (estimated from the 3-job run, not measured).
+
+* **7 of 9 pass** every row schematic and post-layout, with DRC 0, both LVS and GR.1 clean.
+* **k4_cl10 FAILS** post-layout offset (11.01 mV, fs mismatch) and slew ratio (9.82, ff 85 °C 1.08 V), as
+  its hand analysis said it would (written with the nearest miss: offset 11.2 mV by hand, ρ_B 0.22). At
+  K = 4 and 10 pF the load mismatch and node B's capacitance pull against each other at the small
+  equal-power 2Ib; the next levers are a smaller VDS3 (smaller M3C) and a lower load density, both
+  circuit changes to be signed off on the whole grid.
+* **k4_cl160 is INCOMPLETE**: its schematic step bench at ss 27 °C aborted ("timestep too small … trouble
+  with node ibias", the 29 nA bias node of bias ratio 12 at 2Ib = 0.35 µA); the gate FAILs the slew rows
+  there and stops the post-layout column. k4_cl47, the same circuit, passes every row; k4_cl10 (bias ratio 8,
+  41 nA) converged. Before the final sign-off: take the bias ratio 8 for K = 4 (a rule of
+  `equal_power_tail`: Ibias ≥ 40 nA), or make the step bench robust on the bias node.
+* Thin margins to watch after the merges: k4_cl47/k4_cl160 area 1499.8 µm² (0.2 µm² margin: the
+  drawn area is a rule of the choice, so it is re-checked when the layout changes); k2_cl10 slew ratio
+  1.7 post-layout; k2_cl10 iq_mc 9 nA schematic.
