@@ -65,7 +65,7 @@ Status on this machine (full grid, schematic and post-layout): default, cl47 and
 (default in 8 min 41 s on 2 cores); default_min fails the Iq-over-mismatch row post-layout (2.503 µA at
 ff), shown FAIL in its datasheet; the k2 datasheet is still the milestone-1 one (old grid).
 
-`make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+`make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true, before the family's short form; with it 7 min 45 s measured on 2 cores with the three family members' layouts already checked, about 1.5 min more when their DRC/LVS run too): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
@@ -74,7 +74,7 @@ planted inputs on the real short-form results (`tests/gate_faults.py`), the plan
 (x = 1 → phase margin, M5 halved → GBW, cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
-and the Verilog-A model against the transistors.
+and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed member files are the hand analysis's choice; the overview never shows PASS on missing, short, stale or non-finite data).
 
 ## A variant
 
