@@ -106,8 +106,10 @@ What the design does: `sizing/family.py` holds ρ_B ≤ 0.20 as a rule of the le
 post-layout ratio at ff 85 °C 1.08 V against ρ_B: 14.4 at 0.11, 12.1 at 0.17, 11.25 at 0.23 — the
 milestone-2 cl10 —, 9.5 at 0.32, and schematic 9.38 at 0.45 for the first k4_cl10). The chooser then
 takes the NL-CM at 0.7 µm for every 10 pF member and pays the offset back with a longer input pair where
-needed (k2_cl10: input 3 µm). The limit is not touched. The old `cl10` (NL-CM 1 µm, 2Ib 1 µA, ρ_B 0.23) had
-margin 1.25 post-layout on the milestone-2 grid; `k1_cl10` (0.7 µm, ρ_B 0.11) has 4.41.
+needed (k2_cl10: input 3 µm). The limit is not touched. For the issue's own member, measured the same way at ff 85 °C, 1.08 V:
+the old `cl10` (NL-CM 1 µm, 2Ib 1 µA, ρ_B 0.23) falls at 1.233 V/µs schematic and 1.089 V/µs extracted,
+ratio 12.67 / **11.19** (its milestone-2 sign-off: 11.25); `k1_cl10` (NL-CM 0.7 µm, 2Ib 0.99 µA, ρ_B 0.11)
+falls at 1.549 / 1.389 V/µs, ratio 16.07 / **14.41**, from its full sign-off.
 
 For K = 4 at 10 pF the rule and the offset row pull against each other: the load mismatch term
 ∝ 1/√(W3·L) and C_B ∝ W3·L (M6 and M3C scale with M3), at the small equal-power 2Ib (0.34–0.37 µA) of
