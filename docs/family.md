@@ -165,8 +165,10 @@ What the design does: `sizing/family.py` holds ρ_B ≤ 0.20 as a rule of the le
 post-layout ratio at ff 85 °C 1.08 V against ρ_B: 14.4 at 0.11, 12.1 at 0.17, 11.25 at 0.23 — the
 milestone-2 cl10 —, 9.5 at 0.32, and schematic 9.38 at 0.45 for the first k4_cl10). The chooser then
 takes the NL-CM at 0.7 µm for every 10 pF member and pays the offset back with a longer input pair where
-needed (k2_cl10: input 3 µm). The limit is not touched. The old `cl10` (NL-CM 1 µm, 2Ib 1 µA, ρ_B 0.23) had
-margin 1.25 post-layout on the milestone-2 grid; `k1_cl10` (0.7 µm, ρ_B 0.11) has 4.41.
+needed (k2_cl10: input 3 µm). The limit is not touched. For the issue's own member, measured the same way at ff 85 °C, 1.08 V:
+the old `cl10` (NL-CM 1 µm, 2Ib 1 µA, ρ_B 0.23) falls at 1.233 V/µs schematic and 1.089 V/µs extracted,
+ratio 12.67 / **11.19** (its milestone-2 sign-off: 11.25); `k1_cl10` (NL-CM 0.7 µm, 2Ib 0.99 µA, ρ_B 0.11)
+falls at 1.549 / 1.389 V/µs, ratio 16.07 / **14.41**, from its full sign-off.
 
 For K = 4 at 10 pF the rule and the offset row pull against each other: the load mismatch term
 ∝ 1/√(W3·L) and C_B ∝ W3·L (M6 and M3C scale with M3), at the small equal-power 2Ib (0.34–0.37 µA) of
@@ -192,8 +194,13 @@ thirds of a family (38 min) and about 14 min per three members. On 2 cores the w
 * **k4_cl160 is INCOMPLETE**: its schematic step bench at ss 27 °C aborted ("timestep too small … trouble
   with node ibias", the 29 nA bias node of bias ratio 12 at 2Ib = 0.35 µA); the gate FAILs the slew rows
   there and stops the post-layout column. k4_cl47, the same circuit, passes every row; k4_cl10 (bias ratio 8,
-  41 nA) converged. Before the final sign-off: take the bias ratio 8 for K = 4 (a rule of
-  `equal_power_tail`: Ibias ≥ 40 nA), or make the step bench robust on the bias node.
+  41 nA) converged. Trial (not committed as a member): k4_cl160 with bias ratio 8 at the same 2Ib
+  (Ibias 44 nA; `equal_power_tail` gives 0.35 µA for it too, and the drawn area falls to 1363 µm², fewer MT
+  fingers) **passes every row** of the full sign-off, schematic and post-layout (worst margins: Iq 0.249,
+  Iq MC 0.108 / 0.117 µA, GBW 10.8 kHz, A0 4.60 dB, PM 29.0°, slew ratio 5.79 / 7.01, offset 1.80 / 1.94 mV,
+  area 137 µm²; 932 s on one core). Proposed for the final sign-off: break 2Ib ties in `equal_power_tail`
+  towards the smaller bias ratio (more bias current, smaller area). It also moves the K = 2 members from
+  ratio 16 to 8 at the same 2Ib, which is why it is not taken here without their re-run.
 * Thin margins to watch after the merges: k4_cl47/k4_cl160 area 1499.8 µm² (0.2 µm² margin: the
   drawn area is a rule of the choice, so it is re-checked when the layout changes); k2_cl10 slew ratio
   1.7 post-layout; k2_cl10 iq_mc 9 nA schematic.

@@ -135,8 +135,13 @@ thirds of a family (38 min) and about 14 min per three members. On 2 cores the w
 * **k4_cl160 is INCOMPLETE**: its schematic step bench at ss 27 °C aborted ("timestep too small … trouble
   with node ibias", the 29 nA bias node of bias ratio 12 at 2Ib = 0.35 µA); the gate FAILs the slew rows
   there and stops the post-layout column. k4_cl47, the same circuit, passes every row; k4_cl10 (bias ratio 8,
-  41 nA) converged. Before the final sign-off: take the bias ratio 8 for K = 4 (a rule of
-  `equal_power_tail`: Ibias ≥ 40 nA), or make the step bench robust on the bias node.
+  41 nA) converged. Trial (not committed as a member): k4_cl160 with bias ratio 8 at the same 2Ib
+  (Ibias 44 nA; `equal_power_tail` gives 0.35 µA for it too, and the drawn area falls to 1363 µm², fewer MT
+  fingers) **passes every row** of the full sign-off, schematic and post-layout (worst margins: Iq 0.249,
+  Iq MC 0.108 / 0.117 µA, GBW 10.8 kHz, A0 4.60 dB, PM 29.0°, slew ratio 5.79 / 7.01, offset 1.80 / 1.94 mV,
+  area 137 µm²; 932 s on one core). Proposed for the final sign-off: break 2Ib ties in `equal_power_tail`
+  towards the smaller bias ratio (more bias current, smaller area). It also moves the K = 2 members from
+  ratio 16 to 8 at the same 2Ib, which is why it is not taken here without their re-run.
 * Thin margins to watch after the merges: k4_cl47/k4_cl160 area 1499.8 µm² (0.2 µm² margin: the
   drawn area is a rule of the choice, so it is re-checked when the layout changes); k2_cl10 slew ratio
   1.7 post-layout; k2_cl10 iq_mc 9 nA schematic.
