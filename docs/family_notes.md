@@ -67,10 +67,12 @@ equal-power 2Ib, and keeps those whose hand figures hold every row with a guard 
 * phase margin: the pole at node A (eq. 8/9, C_A from the gate areas of M3, M5, M4C) and the
   output-mirror doublet at node e (pole gm7/C_e, zero at twice it) ≥ 60° + 10°;
 * Iq and Iq over mismatch as above, GBW (hand × 0.92 ≥ limit), slew ratio (hand × the default's
-  measured worst/hand ratio ≥ 11), area (gate area × the default's layout/gate-area ratio ≤ 1425 µm²).
+  measured worst/hand ratio ≥ 11), internal slewing of node B (ρ_B ≤ 0.20, below), and the area the
+  generator itself draws for the candidate (LEF SIZE = prBoundary, `nlcm generate` in 0.3 s) ≤ 1500 µm².
 
 Among the sets that hold, the largest 2Ib wins (equal power: the budget buys GBW and slew), then the least
-area, then the shortest lengths. Each variant file records, per length group, why one step shorter was
+drawn area, then the shortest lengths. If no set holds every rule by hand, the set that misses by the
+least (summed relative excess) is written, flagged in the file's header, and the sign-off decides. Each variant file records, per length group, why one step shorter was
 rejected (mostly the offset row, as the milestone-1 search also found). The verifying sign-off is the
 second step (`make family`); `tools/shrink_lengths.py` remains for the exceptional member whose hand
 choice fails.
