@@ -17,7 +17,7 @@ the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netg
 `$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` says which one is missing. The Makefile sets
 `PDK=ihp-sg13g2` itself (the machine's default kit is sky130A).
 
-Other targets: `make signoff VARIANT=<name>` (a file in `variants/` or `tests/cases/variants/`),
+Other targets: `make signoff VARIANT=<name>` (a file in `variants/`, `variants/family/` or `tests/cases/variants/`),
 `make sizing`, `make generate`, `make layout`, `make pex-check`, `make datasheet` (rewrites the committed
 `docs/datasheets/<variant>.md` after a sign-off). Everything built goes to the git-ignored `build/<variant>/`.
 
@@ -48,6 +48,15 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
    when a row fails, refused when the report is older than its results or of the short form;
    `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
 
+The family (issue 10): `make -j<N> family` chooses, by hand analysis (`sizing/family.py`), the tail
+current (equal power: the Iq row with its Monte Carlo guard band) and the smallest lengths of the nine members
+K ∈ {1, 2, 4} × {10, 47, 160} pF, writes `variants/family/k<K>_cl<CL>.toml`, signs each off like the default
+(in parallel under make's job server, one ngspice per job), refreshes their datasheets in `docs/datasheets/`
+and writes the overview `docs/family.md` (`tools/family.py`: worst margin of every row per member, area,
+FOM_S, FOM_L of both edges, boost both ways, plots). It exits non-zero unless every member passes.
+`make family-variants` writes only the variant files; `make family-ci` (in `make test`) takes the diagonal
+k1_cl10, k2_cl47, k4_cl160 through generate, DRC, both LVS, GR.1 and the short benches.
+
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 55 mV, bias ratio 16, tail mirror
 stacked 8 + 8 µm; 1497 µm² with the common-centroid arrays of issue 13), `default_min` (the same with the shorter load/cascode/output/mirror lengths
 that `tools/shrink_lengths.py` chose in milestone 1; its tail went back to 8 µm when the Monte Carlo on Iq
@@ -65,7 +74,7 @@ gives its topology at 1.2 V, hand analysis and table (spec/two_stage.toml); sizi
 hand-written netlists and that of its class-A reference into designs/two_stage/, which run through the same benches
 and gate (`tools/spec_check.py --spec spec/two_stage.toml`).
 
-`make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+`make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true, before the family's short form; with it 7 min 45 s measured on 2 cores with the three family members' layouts already checked, about 1.5 min more when their DRC/LVS run too): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
@@ -75,7 +84,7 @@ planted inputs on the real short-form results (`tests/gate_faults.py`), the plan
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
-and the Verilog-A model against the transistors.
+and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed member files are the hand analysis's choice; the overview never shows PASS on missing, short, stale or non-finite data).
 
 ## A variant
 

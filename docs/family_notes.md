@@ -1,0 +1,149 @@
+## Hand analysis and engineering reasons (written by hand; included verbatim by `tools/family.py`)
+
+### Equal power: the tail current of each member
+
+Every branch that draws from VDD scales with 2Ib: the tail (2Ib), the two output branches (each
+Ib·K1eff = K·Ib·r, with r = K1eff/K the measured triode ratio of the load at VDS3, eq. 2 plus the
+model's DIBL; r = 1.230 at 55 mV) and the bias diode (2Ib/bias_ratio):
+
+  Iq = 2Ib · (1 + K·r + 1/bias_ratio)
+
+At 2Ib = 1 µA this is 2.30 µA for K = 1 but 3.54 µA for K = 2 and 6.0 µA for K = 4: the table (Iq ≤ 2.5 µA,
+bias included) is written for K = 1 at 2Ib = 1 µA, which is why `k2` fails it. The family holds the row
+by spending the same power in every member: `sizing/family.py` (`equal_power_tail`) takes the largest 2Ib
+on a 10 nA grid, at most the brief's 1 µA, for which
+
+* the worst corner of the grid holds: Iq_tt × 1.050 ≤ 2.5 µA (1.050 = worst grid point / tt of the
+  default, 2.421 / 2.305 µA, ff −40 °C, 1.32 V, CM 0.8 V), and
+* the Monte Carlo row (iq_mc, highest run of each mismatch set) holds with a guard band: the ff set's mean
+  plus three standard deviations, Iq_tt × 1.017 × (1 + 3·σ/Iq) ≤ 2.5 µA. σ/Iq comes from Pelgrom on the
+  tail mirror, whose one-finger bias diode MB dominates it (milestone 2 §4): σ ∝ 1/√(W·L) of MB with
+  W·L ∝ (2Ib/bias_ratio)·L_tail² at the fixed tail density, scaled from the default's measured 2.37 %
+  (the NL-CM and output devices add 0.95 %, measured, in quadrature).
+
+A lower 2Ib narrows MB and raises σ/Iq, so the guard band costs more current the smaller 2Ib gets; the
+bias ratio (8, 12 or 16) is chosen with it, for the largest 2Ib. The result: 0.99 µA for K = 1 (the
+default's 1 µA sits at mean + 2.6σ of its ff set, milestone 2 §4; the family uses a full 3σ), 0.62–0.63 µA
+for K = 2 and 0.33–0.35 µA for K = 4 (the NL-CM share of σ grows with K and with a shorter NL-CM, see
+`iq_sigma_rel`; the first run held it fixed and k2_cl10 failed iq_mc at 2.569 µA). Measured Iq at tt:
+2.30 / 2.21–2.22 / 2.01–2.09 µA for K = 1 / 2 / 4.
+
+The class-A reference of every member is derived by `tools/run_benches.py derive-class-a` from the
+member's own file (same 2Ib, K, bias ratio, lengths, load; `tests/test_family.py` holds it), so the slew
+row compares like with like at the member's current.
+
+### The GBW limit across the family
+
+The row is held as written in docs/milestone1.md §7: 21.4 kHz × 160 pF / CL × 300.15 K / T, for every K.
+The limit is a requirement of the user (a bandwidth into a load class), fixed at milestone 1 for K = 1 at
+2Ib = 1 µA; it is not re-derived per member:
+
+* Scaling it with the tail current (the family lowers 2Ib for K > 1) would loosen it exactly where the
+  members spend less current per branch: that is moving a limit to pass, and is not done.
+* At equal power the members with K > 1 have more Gm, not less: GBW ∝ gm1·K1eff·(eq. 7 factor) ∝
+  2Ib·K·r, i.e. ×1.3 (K = 2) and ×1.4 (K = 4) the K = 1 member (measured at tt 27 °C into 160 pF:
+26.8, 33.9, 38.1 kHz).
+  The fixed limit is therefore easier for them, and the K = 1 members are the ones it constrains.
+* What the limit loses for K > 1 is its sensitivity to a planted mis-sizing: halving M5 takes about 20 %
+  off the GBW, which no longer crosses the limit for K = 4 (37.9 kHz hand). The planted GBW fault is
+  held on the default (K = 1) in `make test`, where it fails the row; for the family the length choice
+  itself applies the rule that set the limit (hand GBW × 0.92 ≥ limit), so a member cannot be chosen
+  whose own prediction would not clear it.
+
+### The smallest lengths, from the hand analysis
+
+`sizing/family.py` (`choose`) evaluates every combination on the ladders input {1, 1.5, 2, 3} µm,
+load = cascode = output {0.5, 0.7, 1} µm, output mirror {2, 3, 4, 6} µm, tail {4, 6, 8} µm, each with its
+equal-power 2Ib, and keeps those whose hand figures hold every row with a guard band:
+
+* offset (Pelgrom, kit A_VT): systematic part + 3σ ≤ 9 mV (10 % Monte Carlo guard band). σ is
+  `nlcm_hand.predict`'s Pelgrom sum (input pair, load referred by gm3/gm1, output mirror referred by
+  gm7/Gm), × 1.11 (the default's worst measured set, 1.70 mV, over its hand 1.53 mV); the systematic part
+  is the default's measured |mean| 2.70 mV scaled by VA(4 µm)/VA(L) of the output mirror, whose drain
+  voltage difference sets it (milestone 1 §6);
+* gain: the hand A0 with the Early voltages measured here per length (`build/family_char.json`: NMOS at
+  the output-mirror density 3.22 / 3.44 / 3.64 / 4.00 V at 2 / 3 / 4 / 6 µm; PMOS at the load density
+  10.5 / 14.4 / 19.1 V at 0.5 / 0.7 / 1 µm) less the 4 dB allowance of milestone 1 ≥ 36 dB;
+* phase margin: the pole at node A (eq. 8/9, C_A from the gate areas of M3, M5, M4C) and the
+  output-mirror doublet at node e (pole gm7/C_e, zero at twice it) ≥ 60° + 10°;
+* Iq and Iq over mismatch as above, GBW (hand × 0.92 ≥ limit), slew ratio (hand × the default's
+  measured worst/hand ratio ≥ 11), internal slewing of node B (ρ_B ≤ 0.20, below), and the area the
+  generator itself draws for the candidate (LEF SIZE = prBoundary, `nlcm generate` in 0.3 s) ≤ 1500 µm².
+
+Among the sets that hold, the largest 2Ib wins (equal power: the budget buys GBW and slew), then the least
+drawn area, then the shortest lengths. If no set holds every rule by hand, the set that misses by the
+least (summed relative excess) is written, flagged in the file's header, and the sign-off decides. Each variant file records, per length group, why one step shorter was
+rejected (mostly the offset row, as the milestone-1 search also found). The verifying sign-off is the
+second step (`make family`); `tools/shrink_lengths.py` remains for the exceptional member whose hand
+choice fails.
+
+### Which internal node costs the boost at 10 pF (issue 10 item 3), and what the design does
+
+Measured with `tools/slew_nodes.py` (the step bench of the sign-off at one condition, internal nodes
+recorded, capacitance planted on one node at a time for attribution) at the slew row's worst point,
+ff 85 °C, 1.08 V. The first family run put K = 2 at 10 pF (`k2_cl10`: 2Ib 0.64 µA, NL-CM 1 µm) at
+11.04 schematic and **9.52 post-layout (FAIL)**, the worse edge falling, i.e. sinking through M6 → M7/M8.
+
+| change on the k2_cl10 of the first run (NL-CM 1 µm) | SR fall (V/µs) | ratio to class A |
+|---|---|---|
+| schematic | 1.376 | 11.04 |
+| + 50 fF on node a / b / c / d / e / tail | 1.340 / 1.333 / 1.455 / 1.374 / 1.381 / 1.308 | 10.74 / 10.69 / 11.67 / 11.02 / 11.08 / 10.49 |
+| extracted (Magic) | 1.187 | 9.52 |
+| extracted, input pair 1 µm instead of 1.5 µm | 1.207 | 9.68 |
+| extracted, output mirror 4 µm instead of 6 µm | 1.174 | 9.41 |
+| **extracted, NL-CM (load = cascode = output) 0.7 µm instead of 1 µm** | **1.504** | **12.06** (schematic 14.11) |
+
+The node is **B** (and A for the rising edge): the gates of M4, M6 and the cross-coupled cascode M3C,
+0.43 pF by hand in k2_cl10, of which M3C (x = 7.4 times M3) is two thirds. To sink, M6 must carry the
+current the row asks for, 11·K·2Ib, from its quiescent K·Ib·r: node B must fall by n·Vt·ln(22/r) ≈ 0.11 V
+(85 °C), and only the tail current 2Ib moves it. The output meanwhile has 0.32 V·CL/(11·K·2Ib) for its
+10–90 % edge. Their ratio ρ_B = C_B·ΔV_B·11·K/(0.32 V·CL) does not depend on 2Ib: it grows with K and with
+C_B/CL, so the small loads and the large K are where node B eats the edge, and post-layout the
+extracted wiring and junctions on B, A and the tail add to it. The planted capacitances show the nodes
+that pay (a, b, tail: −2.6, −3.1, −4.9 % per 50 fF) and those that do not (d, e); c, the source of M3C,
+even helps. Of the design's levers, only the NL-CM length moves the figure: C_B ∝ W·L ∝ L² at the fixed
+load density, so 1 → 0.7 µm halves C_B (430 → 221 fF) and the post-layout ratio goes 9.52 → 12.06.
+
+What the design does: `sizing/family.py` holds ρ_B ≤ 0.20 as a rule of the length choice (measured
+post-layout ratio at ff 85 °C 1.08 V against ρ_B: 14.4 at 0.11, 12.1 at 0.17, 11.25 at 0.23 — the
+milestone-2 cl10 —, 9.5 at 0.32, and schematic 9.38 at 0.45 for the first k4_cl10). The chooser then
+takes the NL-CM at 0.7 µm for every 10 pF member and pays the offset back with a longer input pair where
+needed (k2_cl10: input 3 µm). The limit is not touched. For the issue's own member, measured the same way at ff 85 °C, 1.08 V:
+the old `cl10` (NL-CM 1 µm, 2Ib 1 µA, ρ_B 0.23) falls at 1.233 V/µs schematic and 1.089 V/µs extracted,
+ratio 12.67 / **11.19** (its milestone-2 sign-off: 11.25); `k1_cl10` (NL-CM 0.7 µm, 2Ib 0.99 µA, ρ_B 0.11)
+falls at 1.549 / 1.389 V/µs, ratio 16.07 / **14.41**, from its full sign-off.
+
+For K = 4 at 10 pF the rule and the offset row pull against each other: the load mismatch term
+∝ 1/√(W3·L) and C_B ∝ W3·L (M6 and M3C scale with M3), at the small equal-power 2Ib (0.34–0.37 µA) of
+K = 4; no set on the ladders holds both by hand (nearest: offset 11.0 mV by hand against 9 with the guard
+band, ρ_B 0.22). `k4_cl10` is written with that nearest miss, flagged in its file, and the sign-off
+decides. A further lever the family has not used is a smaller VDS3 (x, hence M3C, smaller: ρ_B 0.24 →
+0.17 at 45 mV with the NL-CM at 0.7 µm, by hand), which raises K1eff and needs its own grid run
+(milestone 2 §5 saw a bias-node convergence failure at 50 mV with bias ratio 16).
+
+### The first measured family run (today's design, before issues 13 and 14 land)
+
+`make -j8 family` from empty member folders: **1727 s (28.8 min) wall on 8 jobs** (the machine was shared:
+load average 9–15 during the run), each member 1038–1182 s; the 3-job runs took 2282 s for the first two
+thirds of a family (38 min) and about 14 min per three members. On 2 cores the whole family is about
+9 × 14 min × 3/2 / 3 ≈ 63 min (estimated from the 3-job run, not measured).
+
+* **7 of 9 pass** every row schematic and post-layout, with DRC 0, both LVS and GR.1 clean.
+* **k4_cl10 FAILS** post-layout offset (11.01 mV, fs mismatch) and slew ratio (9.82, ff 85 °C 1.08 V), as
+  its hand analysis said it would (written with the nearest miss: offset 11.2 mV by hand, ρ_B 0.22). At
+  K = 4 and 10 pF the load mismatch and node B's capacitance pull against each other at the small
+  equal-power 2Ib; the next levers are a smaller VDS3 (smaller M3C) and a lower load density, both
+  circuit changes to be signed off on the whole grid.
+* **k4_cl160 is INCOMPLETE**: its schematic step bench at ss 27 °C aborted ("timestep too small … trouble
+  with node ibias", the 29 nA bias node of bias ratio 12 at 2Ib = 0.35 µA); the gate FAILs the slew rows
+  there and stops the post-layout column. k4_cl47, the same circuit, passes every row; k4_cl10 (bias ratio 8,
+  41 nA) converged. Trial (not committed as a member): k4_cl160 with bias ratio 8 at the same 2Ib
+  (Ibias 44 nA; `equal_power_tail` gives 0.35 µA for it too, and the drawn area falls to 1363 µm², fewer MT
+  fingers) **passes every row** of the full sign-off, schematic and post-layout (worst margins: Iq 0.249,
+  Iq MC 0.108 / 0.117 µA, GBW 10.8 kHz, A0 4.60 dB, PM 29.0°, slew ratio 5.79 / 7.01, offset 1.80 / 1.94 mV,
+  area 137 µm²; 932 s on one core). Proposed for the final sign-off: break 2Ib ties in `equal_power_tail`
+  towards the smaller bias ratio (more bias current, smaller area). It also moves the K = 2 members from
+  ratio 16 to 8 at the same 2Ib, which is why it is not taken here without their re-run.
+* Thin margins to watch after the merges: k4_cl47/k4_cl160 area 1499.8 µm² (0.2 µm² margin: the
+  drawn area is a rule of the choice, so it is re-checked when the layout changes); k2_cl10 slew ratio
+  1.7 post-layout; k2_cl10 iq_mc 9 nA schematic.
