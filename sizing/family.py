@@ -37,7 +37,7 @@ FAMILY_K = (1, 2, 4)
 FAMILY_CL_PF = (10, 47, 160)
 
 # Circuit choices shared with the default (docs/milestone2.md section 5): VDS3 = 55 mV, 1.2 V.
-VDS3_MV = 55
+VDS3_MV = 40   # milestone 3 (docs/milestone3.md): the default's VDS3
 SUPPLY_MV = 1200
 
 # Length ladders (nm). load = cascode = output move together (params.rs: eq. 6 needs equal lengths).
@@ -60,22 +60,23 @@ MC_GUARD = 0.10        # Monte Carlo rows keep 10 % of their limit (3-sigma from
 IQ_MC_Z = 3.0          # highest-run Iq held as (ff mismatch mean) + 3 sigma <= 2.5 uA
 PM_GUARD_DEG = 10.0    # the hand PM must clear 60 deg by this (the model has no extraction, no mirror zero shift)
 
-# ---- calibration measured on the default sign-off (docs/datasheets/default.md, milestone 2 grid)
-# Iq: worst corner of the grid / tt nominal (2.421 / 2.305 uA, ff -40 C 1.32 V CM 0.8 V), and the ff
-# mismatch set's mean / tt nominal (2.343 / 2.305 uA).
-IQ_CORNER_FACTOR = 2.421 / 2.305
-IQ_FF_FACTOR = 2.343 / 2.305
-# sigma(Iq)/Iq of the default's mismatch sets: 0.059 / 2.308 uA; of it the NL-CM and output devices give
-# 0.022 uA (milestone2 section 4 attribution, sqrt(0.015^2 + 0.016^2)), the tail mirror the rest.
-IQ_SIGMA_REL_REF = 0.059 / 2.308
+# ---- calibration measured on the default sign-off (schematic, full grid, milestone 3 circuit)
+# Iq: worst corner of the grid / tt nominal (2.078 / 1.967 uA), and the ff mismatch set's mean / tt
+# nominal (2.014 / 1.967 uA).
+IQ_CORNER_FACTOR = 2.078 / 1.967
+IQ_FF_FACTOR = 2.014 / 1.967
+# sigma(Iq)/Iq of the default's ff mismatch set: 0.055 / 2.014 uA; of it the NL-CM and output devices give
+# 0.022 uA of the milestone-2 circuit (milestone2 section 4 attribution, sqrt(0.015^2 + 0.016^2)), kept as
+# the same relative share; the tail mirror the rest.
+IQ_SIGMA_REL_REF = 0.055 / 2.014
 IQ_SIGMA_REL_OTHER = 0.022 / 2.308
 IQ_SIGMA_REL_TAIL_REF = math.sqrt(IQ_SIGMA_REL_REF ** 2 - IQ_SIGMA_REL_OTHER ** 2)
 TAIL_REF = {"tail_current_pa": 1_000_000, "bias_ratio": 16, "tail_nm": 8000}
 # Offset: the hand Pelgrom sigma (nlcm_hand.predict) against the measured sigma of the default's sets
 # (1.53 mV hand vs 1.70 mV worst post-layout set) and the systematic part (|mean| of the ff set 2.70 mV),
 # which comes from the output mirror's drain-voltage difference and scales as 1/VA of M7/M8.
-OFFSET_SIGMA_CAL = 1.70 / 1.533
-OFFSET_SYS_REF_MV = 2.70
+OFFSET_SIGMA_CAL = 1.70 / 1.50   # milestone 3: hand 1.50 mV, measured 1.60 (schematic) and ~1.70 post-layout
+OFFSET_SYS_REF_MV = 1.99         # |mean| of the ff set, milestone 3 (the self-cascodes equalise M7/M8's VDS)
 # DC gain: the grid's worst (ss 85 C, 1.08 V, CM 0.4 V) sits 2.4 dB below tt 27 C on the default
 # (39.86 vs 42.3 dB); the hand model takes ro at density points. Allowance 4 dB (docs/milestone1.md 4).
 GAIN_ALLOW_DB = 4.0
@@ -86,7 +87,7 @@ GBW_ALLOW = 0.92
 # Slew ratio: the hand figure (M5's gate drive) overstates the worst grid point (ss 85 C, 1.08 V); the
 # default's measured worst / hand ratio scales the member's hand figure, which must clear 10 by 10 %.
 SR_LIMIT = 10.0
-SR_WORST_REF = 13.86     # default, schematic worst (ss 85 C, 1.08 V): 3.86 margin on 10
+SR_WORST_REF = 35.6      # default, schematic worst (ss 85 C, 1.08 V), milestone 3
 # Internal slewing (issue 10 item 3, docs/family.md): rho_b = time for the tail current to move node B
 # far enough / the output's 10-90 % time at 11 x the class-A slew. Measured post-layout slew ratio at
 # ff 85 C 1.08 V against rho_b: 14.4 at 0.11 (k1_cl10), 12.1 at 0.17 (k2_cl10 with 0.7 um NL-CM),
@@ -166,9 +167,11 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
         return None, str(e)
     # Output-mirror doublet: node e (gates of M7/M8) has pole gm7/C_e and the mirror path carries half of
     # the signal, so it adds a pole-zero pair at (fe, 2 fe): extra phase atan(f/fe) - atan(f/2fe).
-    d7 = dev["M7"]
-    c_e = 2 * c["cgate_f_per_um2"] * d7["wf_nm"] * d7["ng"] * d7["l_nm"] * 1e-6 + c["cjunction_f"]
-    gm7 = c["outmirror_gm_over_id"] * p["iq_out_ua"] * 1e-6
+    # (milestone 3: node e carries the gates of both self-cascodes M7/M7C and M8/M8C, and M7 the
+    # 1/4 of the output current that M6 carries)
+    c_e = c["cgate_f_per_um2"] * sum(dev[n]["wf_nm"] * dev[n]["ng"] * dev[n]["l_nm"] * 1e-6
+                                     for n in ("M7", "M7C", "M8", "M8C")) + c["cjunction_f"]
+    gm7 = c["sink_gm_over_id"] * p["iq_out_ua"] * 1e-6 / nh.SINK_RATIO
     fe = gm7 / (2 * math.pi * c_e)
     f = p["gbw_khz"] * 1e3
     p["pole_e_khz"] = fe / 1e3
@@ -189,8 +192,8 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
     p["iq_sigma_rel"] = iq_sigma_rel(tail_pa, bias_ratio, lengths["tail"], k, lengths["load"], p["k1eff"] / k)
     p["iq_corner_ua"] = p["iq_ua"] * IQ_CORNER_FACTOR
     p["iq_mc_ua"] = p["iq_ua"] * IQ_FF_FACTOR * (1 + IQ_MC_Z * p["iq_sigma_rel"])
-    va_ref = lchar["out_mirror_nmos"]["4000"]["va"]
-    sys_mv = OFFSET_SYS_REF_MV * va_ref / c["va_out_nmos"]
+    # systematic part: measured on the default (the self-cascode mirror has no length dependence to scale)
+    sys_mv = OFFSET_SYS_REF_MV
     p["offset_hand_mv"] = sys_mv + p["offset_3sigma_mv"] * OFFSET_SIGMA_CAL
     p["area_est_um2"] = p["gate_area_um2"] * (AREA_PER_GATE_REF or 0.0)
     p["sr_ratio_worst_est"] = p["sr_ratio"] * (SR_CAL or 1.0)
