@@ -33,10 +33,22 @@ fn sd_track_top(wf: i64) -> i64 {
     (wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2).min(wf + GAT_ACT_S + BAR_H / 2 - TRACK_PITCH)
 }
 
+/// A strip's Metal1 from `lo` to `hi`; a short one is widened (M1.d), not lengthened: lengthened,
+/// it would reach towards the strips and vias of the facing row (the block's fingers are at least
+/// 1 um long, so a wider strip keeps M1.b to its neighbours along the row).
+fn strip_m1(cx: i64, lo: i64, hi: i64) -> Rect {
+    let min_area = super::route::M1_MIN_LEN * STRIP_W;
+    let w = if (hi - lo) * STRIP_W >= min_area { STRIP_W } else { snap_up((min_area + hi - lo - 1) / (hi - lo)) };
+    let w = w + w % (2 * GRID);
+    Rect::new(cx - w / 2, lo, cx + w / 2, hi)
+}
+
 pub struct Block {
     pub geom: Geom,
     pub tracks: Vec<Track>,
     pub gate_area: BTreeMap<String, i64>,
+    /// One stack pair per row ([`column_mode`]).
+    pub column: bool,
 }
 
 struct RowDraw {
@@ -110,11 +122,37 @@ pub fn stack_slots(wf: i64, l: i64, n: usize, max_w: i64) -> usize {
     (2..=smax).rev().find(|&s| s % 2 == 0 && n % s == 0 && (n / s) % 2 == 0).unwrap_or(smax)
 }
 
+/// Widest tail block drawn as a column (one stack pair per row), which the cell can place beside
+/// the input pair's guard ring and the rows under it.
+pub const COLUMN_MAX_W: i64 = 16_500;
+
+/// Width of a block row of `slots` stack pairs with its two tap columns.
+fn block_row_w(wf: i64, l: i64, slots: usize) -> i64 {
+    let f = |s: &str, d: &str| Finger { dev: 0, gate: "g".into(), s: s.into(), d: d.into(), wf, l };
+    let piece: Vec<Finger> = (0..slots).flat_map(|j| if j % 2 == 0 { [f("v", "m"), f("m", "t")] } else { [f("m", "t"), f("v", "m")] }).collect();
+    mos::draw(Polarity::N, &piece).width + 2 * (TAP_W + TAP_GAP)
+}
+
+/// Whether the tail block is a column of one stack pair per row: when such a row is at most
+/// COLUMN_MAX_W wide and the stacks make an even number of rows (MB's row in the middle).
+pub fn column_mode(mt_wf: i64, mt_l: i64, n: usize) -> bool {
+    n % 2 == 0 && block_row_w(mt_wf, mt_l, 1) <= COLUMN_MAX_W
+}
+
+/// Stack pairs per MT row of the block the cell draws.
+pub fn block_slots(mt_wf: i64, mt_l: i64, n: usize) -> usize {
+    if column_mode(mt_wf, mt_l, n) {
+        1
+    } else {
+        stack_slots(mt_wf, mt_l, n, super::cell::MAX_GROUP_W)
+    }
+}
+
 /// Whether the block's MB row takes the dummy MDT beside MB: when the MT rows hold an even number
 /// of stack pairs, their upper devices sit between two gates and MB needs a neighbour there too
 /// (with one pair per row every finger is at a row end, like MB and MBS without a dummy).
 pub fn mb_row_has_dummy(mt_wf: i64, mt_l: i64, n: usize) -> bool {
-    stack_slots(mt_wf, mt_l, n, super::cell::MAX_GROUP_W) % 2 == 0
+    block_slots(mt_wf, mt_l, n) % 2 == 0
 }
 
 /// Build the block if the design has the two stacks with equal finger geometry; `max_w` bounds
@@ -135,7 +173,7 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let piece = |slots: usize| -> Vec<Finger> {
         (0..slots).flat_map(|j| if j % 2 == 0 { [fg(1), fg(0)] } else { [fg(0), fg(1)] }).collect()
     };
-    let s = stack_slots(wf, l, n, max_w);
+    let s = if column_mode(wf, l, n) { 1 } else { stack_slots(wf, l, n, max_w) };
     let nrows = n.div_ceil(s);
     let mut rows: Vec<RowDraw> = (0..nrows).map(|k| draw_row(piece(s.min(n - k * s)), 0)).collect();
     // MB row: the MB/MBS pair centred on the MT rows' centre strip; with the dummy MDT beside MB
@@ -154,6 +192,27 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
         draw_row(v, dx)
     };
     rows.insert(nrows / 2, mb);
+    // The MB stack's internal node is one strip (between MBS and MB) and needs no track: the S/D
+    // gap the MB row shares with an MT row carries one net fewer (and its mirror image, the gate
+    // gap on the other side of the MB row, is as much narrower).
+    let mbi = nrows / 2;
+    let mb_int = devs[2].1.s.clone();
+    let int_strips = rows[mbi].strips.iter().filter(|s| s.net == mb_int).count();
+    // MB's drain strips (on the gate net: the mirror's diode) join the row's own gate bar in
+    // Metal1, when no strip of the facing row at their x has to reach a track of a net the MB
+    // row keeps (that track lies under the MB row's Activ)
+    let gate_net = devs[0].1.g.clone();
+    let facing = if mbi % 2 == 0 { mbi + 1 } else { mbi - 1 };
+    let kept: Vec<String> = rows[mbi].strips.iter().filter(|s| s.net != mb_int && s.net != gate_net).map(|s| s.net.clone()).collect();
+    let diode_free = rows.get(facing).map_or(true, |f| {
+        rows[mbi].strips.iter().filter(|s| s.net == gate_net).all(|s| f.strips.iter().all(|t| (t.cx - s.cx).abs() >= STRIP_W + M1_S || !kept.contains(&t.net)))
+    });
+    let (direct, keep): (Vec<mos::Strip>, Vec<mos::Strip>) = rows[mbi]
+        .strips
+        .iter()
+        .cloned()
+        .partition(|s| (s.net == mb_int && int_strips == 1) || (s.net == gate_net && diode_free));
+    rows[mbi].strips = keep;
 
     let mut g = Geom::default();
     let mut tracks: Vec<Track> = Vec::new();
@@ -217,13 +276,7 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let strip_to = |g: &mut Geom, tracks: &mut Vec<Track>, i: usize, s: &mos::Strip, ty: i64| {
         let (a, b) = (gy(i, s.y_bot), gy(i, s.y_top));
         let (lo, hi) = (a.min(b).min(ty - via_half), a.max(b).max(ty + via_half));
-        // too short: lengthen away from the row's gate bar (down for rows with the gate up)
-        let (lo, hi) = match (hi - lo < super::route::M1_MIN_LEN, i % 2 == 0) {
-            (true, true) => (hi - super::route::M1_MIN_LEN, hi),
-            (true, false) => (lo, lo + super::route::M1_MIN_LEN),
-            _ => (lo, hi),
-        };
-        g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, lo, s.cx + STRIP_W / 2, hi));
+        g.add(METAL1, strip_m1(s.cx, lo, hi));
         let k = track_of(&s.net, ty, tracks);
         if !tracks[k].vias.contains(&s.cx) {
             g.add(VIA1, Rect::centred(s.cx, ty, VIA_W, VIA_W));
@@ -275,7 +328,24 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
         }
         i += 2;
     }
-    let gate_net = devs[0].1.g.clone();
+    for s in &direct {
+        let (a, b) = (gy(mbi, s.y_bot), gy(mbi, s.y_top));
+        if s.net != gate_net {
+            // its contacts' Metal1 only
+            g.add(METAL1, strip_m1(s.cx, a.min(b), a.max(b)));
+            continue;
+        }
+        // up (or down) to the Metal1 of the row's gate bar, and along it if the strip lies past
+        // the bar's contacts (a row-end strip)
+        let (y0, _, rs) = bars.iter().find(|b| b.2.contains(&mbi)).expect("MB row has a gate bar");
+        let (gx0, gx1) = rs.iter().map(|&r| gate_x(r)).fold((i64::MAX, i64::MIN), |(p, q), (u, v)| (p.min(u), q.max(v)));
+        let cs = cut_positions(gx0, gx1, CNT_W, CNT_PITCH, CNT_GAT_ENC);
+        let (m0, m1) = (cs[0] - M1_CNT_ENDCAP, cs[cs.len() - 1] + CNT_W + M1_CNT_ENDCAP);
+        let (c0, c1) = (y0 + CNT_GAT_ENC, y0 + CNT_GAT_ENC + CNT_W);
+        g.add(METAL1, Rect::new(s.cx - STRIP_W / 2, a.min(b).min(c0), s.cx + STRIP_W / 2, a.max(b).max(c1)));
+        let (l, r) = ((s.cx - STRIP_W / 2).min(m1), (s.cx + STRIP_W / 2).max(m0));
+        g.add(METAL1, Rect::new(l, c0, r, c1));
+    }
     for (y0, y1, rs) in bars {
         let (mut x0, mut x1) = (i64::MAX, i64::MIN);
         for &r in &rs {
@@ -318,7 +388,7 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
             }
         }
     }
-    Some(Block { geom: g, tracks, gate_area })
+    Some(Block { geom: g, tracks, gate_area, column: s == 1 })
 }
 
 #[cfg(test)]

@@ -1,6 +1,7 @@
 //! The OTA cell: groups of fingers packed into rows (PMOS rows on top in one NWell, the input pair
-//! inside its guard ring, the other NMOS below), each row routed on its own Metal2 tracks, the
-//! tracks joined by Metal3 trunks in a channel on the left that also carries the six pins.
+//! inside its guard ring, the other NMOS below; a tail block drawn as a column stands beside the
+//! guard-ring row and the rows under it), each row routed on its own Metal2 tracks, the tracks
+//! joined by vertical Metal3 trunks over the rows that also carry the six pins.
 
 use super::block;
 use super::array::{common_centroid, find, fingers_of, interdigitate_stacks, matched_rows};
@@ -24,8 +25,6 @@ pub const MIN_TAP_H: i64 = 700;
 pub const ROW_GAP: i64 = 300;
 /// Clearance from the input pair's shapes to the inner edge of its guard ring.
 pub const RING_CLEAR: i64 = 300;
-/// Gap between the trunk channel and the rows.
-pub const CHANNEL_GAP: i64 = 0;
 /// Margin from the drawn shapes to the prBoundary.
 pub const BOUNDARY_MARGIN: i64 = 0;
 /// Trunk order: fixed so that the planted short joins neighbours, vss first (for the cap plate).
@@ -354,8 +353,11 @@ pub fn build(d: &Design) -> Layout {
         for &tn in &steps {
             // next-fit first: on equal area it keeps the groups' order, so the pieces of a split
             // group stay in order and the middle piece (the tail stack's MB/MBS) the middle row
-            for strategy in [1u8, 0] {
-                let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy, block.as_ref());
+            for (strategy, side) in [(1u8, false), (0, false), (1, true), (0, true)] {
+                if side && !block.as_ref().map_or(false, |b| b.column) {
+                    continue;
+                }
+                let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy, block.as_ref(), side);
                 // the smallest area among the candidates within the aspect-ratio limit (else the
                 // least elongated one)
                 let key = |x: &Layout| (x.aspect_ratio() > MAX_ASPECT, if x.aspect_ratio() > MAX_ASPECT { (x.aspect_ratio() * 1e6) as i64 } else { x.boundary.area() });
@@ -368,12 +370,58 @@ pub fn build(d: &Design) -> Layout {
     best.expect("at least one candidate")
 }
 
+/// Clearance from the band's rightmost shape to the centre of the gap trunk (Metal2 end cap past
+/// the Via1, M2 space, half a Via2 pad), and from there to the block's left Activ edge.
+const SIDE_M2_CLEAR: i64 = 50 + MN_S_WIDE + VIA_W / 2 + VN_ENDCAP;
+const SIDE_GAP_R: i64 = VIA_W / 2 + VN_ENDCAP + MN_S_WIDE + 20;
+/// Reach of MC.1b's neighbour environment (flow/matching_check.py), plus a margin.
+const MC_WINDOW: i64 = 3_000 + 100;
+/// The block's own trunks start over its first gate (no Via1 there).
+const SIDE_TRUNK_X: i64 = 1_200;
+/// The bulk of the tail block, and the suffix of its renamed tracks.
+const SIDE_BULK: &str = "vss";
+pub const BULK_ALIAS: &str = "@blk";
+
+/// The N rows that stand left of a column block: the guard-ring row, then (in order) every row
+/// that keeps the band within the block's height and the widest P row's width less the block's.
+/// Empty when the block would not fit beside the ring row, when the block shares more than one net
+/// with the band besides the bulk, or when no row outside the band carries the bulk (the bridge).
+fn side_band(rows: &[Row], ring_row: usize, bi: usize) -> Vec<usize> {
+    let w = |r: &Row| r.geom.bbox(&[]).unwrap().w();
+    let b = &rows[bi];
+    let (bw, bh) = (w(b) + MC_WINDOW, b.bbox.h());
+    let full = (0..ring_row).map(|i| w(&rows[i])).max().unwrap_or(0);
+    let cap = (full - bw).max(w(&rows[ring_row]) + 500);
+    if rows[ring_row].bbox.h() > bh {
+        return vec![];
+    }
+    let mut band = vec![ring_row];
+    let mut h = rows[ring_row].bbox.h();
+    for i in ring_row + 1..bi {
+        if w(&rows[i]) <= cap && h + ROW_GAP + rows[i].bbox.h() <= bh {
+            band.push(i);
+            h += ROW_GAP + rows[i].bbox.h();
+        }
+    }
+    let nets = |r: &Row| r.tracks.iter().map(|t| t.net.clone()).collect::<std::collections::BTreeSet<String>>();
+    let bn = nets(b);
+    let band_n: std::collections::BTreeSet<String> = band.iter().flat_map(|&i| nets(&rows[i])).collect();
+    if bn.intersection(&band_n).filter(|n| n.as_str() != SIDE_BULK).count() > 1 {
+        return vec![];
+    }
+    let bridge = (0..rows.len()).any(|i| !band.contains(&i) && i != bi && nets(&rows[i]).contains(SIDE_BULK));
+    if !bridge {
+        return vec![];
+    }
+    band
+}
+
 fn is_tail(d: &Design, g: &Group) -> bool {
     // the stacks, and the block's dummy MDT (drawn in the block's middle row)
     g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS" || d.devices[f.dev].name == "MDT")
 }
 
-fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8, block: Option<&block::Block>) -> Layout {
+fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8, block: Option<&block::Block>, side: bool) -> Layout {
     let fault = d.params.faults.layout;
     let mut gate_area = BTreeMap::new();
     let gs: Vec<Group> = gs.into_iter().flat_map(|g| { let t = if g.pol == Polarity::P { tp } else { tn }; split(vec![g], MAX_GROUP_W.min(t)) }).collect();
@@ -406,17 +454,51 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
         }
         rows.push(Row { pol: Polarity::N, geom: b.geom.clone(), tracks: b.tracks.clone(), bbox, ring: None });
     }
-    // Stack rows top to bottom; x: rows start after the trunk channel.
-    let ntrunks = route::trunk_count(rows.iter().flat_map(|r| r.tracks.iter()), &PINS) as i64;
-    let x_rows = ntrunks * TRACK_PITCH + CHANNEL_GAP;
+    // Stack rows top to bottom, all starting at x = 0: the Metal3 trunks run over the rows (the
+    // rows use Metal1 and Metal2 only), so the cell has no channel of its own.
+    // With a column block and `side`, the block stands to the right of a band of N rows (the
+    // guard-ring row first, then the next rows that fit its height and width).
+    let mut block_i = block.map(|_| rows.len() - 1);
+    let mut band: Vec<usize> = Vec::new();
+    if let (Some(bi), true) = (block_i, side && block.map_or(false, |b| b.column)) {
+        let bnd = side_band(&rows, ring_row, bi);
+        if !bnd.is_empty() {
+            // order: rows above, the band, the block, the rest
+            let mut order: Vec<usize> = (0..ring_row).collect();
+            order.extend(bnd.iter().copied());
+            order.push(bi);
+            order.extend((ring_row..rows.len()).filter(|i| !bnd.contains(i) && *i != bi));
+            let mut taken: Vec<Option<Row>> = rows.into_iter().map(Some).collect();
+            rows = order.iter().map(|&i| taken[i].take().unwrap()).collect();
+            band = (ring_row..ring_row + bnd.len()).collect();
+            block_i = Some(ring_row + bnd.len());
+        }
+    }
+    let band_nets: Vec<String> = band.iter().flat_map(|&i| rows[i].tracks.iter().map(|t| t.net.clone())).collect();
     let mut y = 0;
     let mut geom = Geom::default();
     let mut tracks = Vec::new();
     let mut pact: Option<Rect> = None;
     let mut ring_outer = None;
-    for (i, r) in rows.iter_mut().enumerate() {
-        let dx = x_rows - r.geom.bbox(&[ACTIV, METAL1]).unwrap().x0;
-        let dy = y - r.bbox.y1;
+    let (mut band_top, mut band_right, mut band_bottom) = (None::<i64>, i64::MIN, i64::MAX);
+    let mut block_x0 = 0;
+    let mut band_poly_right = i64::MIN;
+    let mut block_start = 0;
+    for i in 0..rows.len() {
+        let r = &mut rows[i];
+        let in_band = band.contains(&i);
+        let side_block = !band.is_empty() && Some(i) == block_i;
+        let (x0, y_top) = if side_block {
+            // the trunk gap, and MC.1's window between the band's gates and the block's: the
+            // block's fingers see no other poly beside them, as in the other rows
+            let first_gate = r.geom.bbox(&[GATPOLY]).unwrap().x0 - r.geom.bbox(&[ACTIV, METAL1]).unwrap().x0;
+            block_x0 = (snap_up(band_right + SIDE_M2_CLEAR) + SIDE_GAP_R).max(snap_up(band_poly_right + MC_WINDOW - first_gate));
+            (block_x0, band_top.unwrap())
+        } else {
+            (0, y)
+        };
+        let dx = x0 - r.geom.bbox(&[ACTIV, METAL1]).unwrap().x0;
+        let dy = y_top - r.bbox.y1;
         r.geom.shift(dx, dy);
         for t in &mut r.tracks {
             t.shift(dx, dy);
@@ -428,9 +510,52 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
         if i == ring_row {
             ring_outer = r.ring.map(|o| o.shift(dx, dy));
         }
-        y = r.bbox.y0 + dy - ROW_GAP;
+        let bottom = r.bbox.y0 + dy;
+        if in_band {
+            band_top.get_or_insert(y);
+            band_poly_right = band_poly_right.max(r.geom.bbox(&[GATPOLY]).map_or(i64::MIN, |b| b.x1));
+            band_right = band_right.max(r.geom.bbox(&[]).unwrap().x1);
+            band_bottom = band_bottom.min(bottom);
+            y = bottom - ROW_GAP;
+        } else if side_block {
+            band_bottom = band_bottom.min(bottom);
+            y = band_bottom - ROW_GAP;
+            block_start = tracks.len();
+        } else {
+            y = bottom - ROW_GAP;
+        }
         geom.extend(std::mem::take(&mut r.geom));
         tracks.append(&mut r.tracks);
+    }
+    let mut fixed: BTreeMap<String, i64> = BTreeMap::new();
+    if !band.is_empty() {
+        // The block's tracks: the net it shares with the band (besides the bulk) on a trunk in
+        // the gap between them; its bulk renamed, on a trunk of its own joined to the bulk by the
+        // bulk tracks of the rows below the band; its other nets on trunks over its first gate.
+        let nb = block.unwrap().tracks.len();
+        let alias = format!("{SIDE_BULK}{BULK_ALIAS}");
+        let xt = snap_up(band_right + SIDE_M2_CLEAR);
+        for t in tracks[block_start..block_start + nb].iter_mut() {
+            if t.net == SIDE_BULK {
+                t.net = alias.clone();
+            }
+        }
+        let mut k = 0;
+        for t in tracks[block_start..block_start + nb].to_vec() {
+            if fixed.contains_key(&t.net) {
+                continue;
+            }
+            if band_nets.contains(&t.net) {
+                fixed.insert(t.net.clone(), xt);
+            } else {
+                fixed.insert(t.net.clone(), block_x0 + SIDE_TRUNK_X + k * TRACK_PITCH);
+                k += 1;
+            }
+        }
+        let below: Vec<Track> = tracks.iter().filter(|t| t.net == SIDE_BULK && t.y < band_bottom).cloned().collect();
+        for t in below {
+            tracks.push(Track { net: alias.clone(), ..t });
+        }
     }
     if let Some(p) = pact {
         // NW.c (0.31 around P+Activ) covers NW.e (0.24 around the ties).
@@ -443,7 +568,7 @@ fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), 
     } else {
         None
     };
-    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, skip);
+    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, skip, &fixed);
     let mut pins = BTreeMap::new();
     for p in PINS {
         if let Some(r) = trunks.get(p) {

@@ -1,8 +1,9 @@
 //! Routing: per row, one horizontal Metal2 track per net above the gates (gate nets) and one per
 //! net below the Activ (S/D and tap nets); Metal1 strips and gate stubs drop a Via1 on their net's
-//! track. Tracks reach left into a channel of vertical Metal3 trunks (one per net that spans more
-//! than one track, or is a pin), joined with Via2. Different nets never share a track or a trunk
-//! column, so no two nets can touch by construction.
+//! track. Tracks reach to vertical Metal3 trunks over the rows (one per net that spans more than
+//! one track, or is a pin; in columns from the left edge, or at a column the cell fixes), joined
+//! with Via2. Different nets never share a track or a trunk column, so no two nets can touch by
+//! construction.
 
 use super::mos::{GateConn, Strip};
 use super::{Geom, Label, Rect};
@@ -87,15 +88,6 @@ pub fn trunk_x(k: usize) -> i64 {
     TRACK_PITCH / 2 + k as i64 * TRACK_PITCH
 }
 
-/// Number of trunk columns the tracks need (nets with more than one track, and pins).
-pub fn trunk_count<'a>(tracks: impl Iterator<Item = &'a Track>, pins: &[&str]) -> usize {
-    let mut n: BTreeMap<&str, usize> = BTreeMap::new();
-    for t in tracks {
-        *n.entry(t.net.as_str()).or_default() += 1;
-    }
-    n.iter().filter(|(k, v)| **v > 1 || pins.contains(k)).count()
-}
-
 /// Draw all tracks and the trunks. `order` fixes the trunk columns (nets not in it follow,
 /// sorted); `pins` get Metal3 pin shapes and labels. `skip_via2` drops the Via2 of one
 /// (net, track index) pair (planted open). Returns the trunk rectangles by net.
@@ -105,6 +97,7 @@ pub fn draw_tracks(
     order: &[&str],
     pins: &[&str],
     skip_via2: Option<(&str, usize)>,
+    fixed: &BTreeMap<String, i64>,
 ) -> BTreeMap<String, Rect> {
     let mut by_net: BTreeMap<&str, Vec<&Track>> = BTreeMap::new();
     for t in tracks {
@@ -123,8 +116,17 @@ pub fn draw_tracks(
         }
     }
     let mut trunks = BTreeMap::new();
-    for (col, n) in trunk_nets.iter().enumerate() {
-        let x = trunk_x(col);
+    let mut col = 0;
+    for n in trunk_nets.iter() {
+        // a net with a fixed trunk x (over a block beside others) keeps it; the others fill the
+        // columns from the left edge
+        let x = match fixed.get(*n) {
+            Some(x) => *x,
+            None => {
+                col += 1;
+                trunk_x(col - 1)
+            }
+        };
         let ts = &by_net[n];
         let ymin = ts.iter().map(|t| t.y).min().unwrap();
         let ymax = ts.iter().map(|t| t.y).max().unwrap();
@@ -151,6 +153,7 @@ pub fn draw_tracks(
         let mut x1 = t.vias.iter().copied().max().unwrap_or(0) + VIA_W / 2 + VN_ENDCAP;
         if let Some(r) = trunks.get(&t.net) {
             x0 = x0.min((r.x0 + r.x1) / 2 - VIA_W / 2 - VN_ENDCAP);
+            x1 = x1.max((r.x0 + r.x1) / 2 + VIA_W / 2 + VN_ENDCAP);
         }
         if x1 - x0 < MIN_LINE {
             x1 = x0 + MIN_LINE;
