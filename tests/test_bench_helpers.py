@@ -299,6 +299,12 @@ class RunProvesItself(unittest.TestCase):
         ext = [dict(sch[0], name="X7", d="vdd", s="c"), dict(sch[1], name="X9")]  # a flipped finger binds too
         b = rb.bind_devices(ext, sch)
         self.assertEqual(b, {"X7": "XM3", "X9": "XM5"})
+        # two dummies alike but for their bulk (MDL on the PMOS, MDK on the NMOS side): the bulk
+        # decides; without it neither binds
+        dl = {"name": "XMDL", "d": "vdd", "g": "vss", "s": "vdd", "b": "vdd", "model": "sg13_lv_pmos"}
+        dk = {"name": "XMDK", "d": "vdd", "g": "vss", "s": "vdd", "b": "vss", "model": "sg13_lv_nmos"}
+        ext2 = [dict(dk, name="X28"), dict(dl, name="X30"), dict(dl, name="X31", b="")]
+        self.assertEqual(rb.bind_devices(ext2, [dl, dk]), {"X28": "XMDK", "X30": "XMDL", "X31": None})
         res = {"opdev_X7": [[0.5e-6, 0.0635, 0.111, 0.34, 0.35]], "opdev_X9": [[0.6e-6, 0.60, 0.111, 0.34, 0.35]]}
         table, err = rb.region_check(res, ext, b, "class_ab", 60)
         self.assertIsNone(err, err)

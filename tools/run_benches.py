@@ -656,13 +656,19 @@ EXPECTED_REGION = {
 
 def bind_devices(devices, schematic):
     """Schematic device of each (possibly extracted) device, by its gate net and its source/drain
-    net pair (each schematic device of the OTA has its own signature)."""
-    sig = {}
+    net pair (each schematic device of the OTA has its own signature); where two schematic devices
+    share that signature, by their bulk net too (the NMOS and PMOS end dummies MDK and MDL both have
+    their diffusions on vdd and their gate on vss)."""
+    sig, sig_b = {}, {}
+    key = lambda d: (d["g"].lower(), frozenset((d["d"].lower(), d["s"].lower())))
     for d in schematic:
-        sig.setdefault((d["g"].lower(), frozenset((d["d"].lower(), d["s"].lower()))), []).append(d["name"])
+        sig.setdefault(key(d), []).append(d["name"])
+        sig_b.setdefault(key(d) + (d.get("b", "").lower(),), []).append(d["name"])
     out = {}
     for d in devices:
-        names = sig.get((d["g"].lower(), frozenset((d["d"].lower(), d["s"].lower()))), [])
+        names = sig.get(key(d), [])
+        if len(names) > 1:
+            names = sig_b.get(key(d) + (d.get("b", "").lower(),), [])
         out[d["name"]] = names[0] if len(names) == 1 else None
     return out
 
