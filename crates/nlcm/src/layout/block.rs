@@ -395,6 +395,55 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
 mod tests {
     use super::*;
 
+    /// The golden design with the tail stacks at `wf` x `l` (MB's finger alike).
+    fn golden_with_tail(wf: i64, l: i64) -> Design {
+        use crate::{params::Params, sizing::Sizing};
+        let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../tests/cases/golden/");
+        let p = Params::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.toml")).unwrap()).unwrap();
+        let mut z = Sizing::from_toml(&std::fs::read_to_string(format!("{dir}golden_ab.sizing.toml")).unwrap()).unwrap();
+        for n in ["MT", "MB"] {
+            let d = z.devices.get_mut(n).unwrap();
+            d.wf_nm = wf;
+            d.l_nm = l;
+        }
+        Design::build(&p, &z).unwrap()
+    }
+
+    #[test]
+    fn column_block_has_mb_at_the_centroid_of_mt_and_no_dummy() {
+        let d = golden_with_tail(440, 7_000);
+        assert!(column_mode(440, 7_000, 8) && !column_mode(500, 8_000, 16));
+        assert!(d.device("MDT").is_none(), "one pair per row: MB at the row end like MT, no dummy");
+        let b = tail_block(&d, crate::layout::cell::MAX_GROUP_W).expect("block");
+        assert!(b.column);
+        let act: Vec<Rect> = b.geom.rects.iter().filter(|(l, r)| *l == ACTIV && r.w() > TAP_W).map(|x| x.1).collect();
+        assert_eq!(act.len(), 8 + 1, "one row per stack pair and the MB row");
+        assert!(b.geom.bbox(&[]).unwrap().w() <= COLUMN_MAX_W + 2 * GAT_ENDCAP, "{:?}", b.geom.bbox(&[]));
+        // every finger drawn once
+        for n in ["MT", "MTS", "MB", "MBS"] {
+            let dev = d.device(n).unwrap();
+            assert_eq!(b.gate_area[n], dev.wf_nm * dev.l_nm * dev.ng * dev.m, "{n}");
+        }
+        // MB+MBS (the two gates of the MB row) at the centroid of the MT+MTS gates, in x and y
+        let gates: Vec<Rect> = b
+            .geom
+            .rects
+            .iter()
+            .filter(|(l, _)| *l == GATPOLY)
+            .filter_map(|(_, g)| act.iter().find(|a| a.overlaps(g)).map(|a| Rect::new(g.x0.max(a.x0), g.y0.max(a.y0), g.x1.min(a.x1), g.y1.min(a.y1))))
+            .filter(|r| r.h() == 440)
+            .collect();
+        let ys: Vec<i64> = { let mut v: Vec<i64> = act.iter().map(|a| a.y0).collect(); v.sort(); v };
+        let mb_y = ys[ys.len() / 2];
+        let (mb, mt): (Vec<Rect>, Vec<Rect>) = gates.iter().partition(|g| g.y0 == mb_y);
+        assert_eq!((mb.len(), mt.len()), (2, 16));
+        let c = |v: &[Rect]| {
+            let n = v.len() as i64;
+            (v.iter().map(|r| r.x0 + r.x1).sum::<i64>() / n, v.iter().map(|r| r.y0 + r.y1).sum::<i64>() / n)
+        };
+        assert_eq!(c(&mb), c(&mt), "{mb:?}");
+    }
+
     #[test]
     fn block_has_mb_at_the_centroid_of_mt() {
         let d = crate::layout::golden_ab_design();
