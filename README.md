@@ -48,8 +48,8 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
    when a row fails, refused when the report is older than its results or of the short form;
    `make datasheet VARIANT=<v>` refreshes the committed copy in `docs/datasheets/`.
 
-Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 55 mV, bias ratio 16, tail mirror
-stacked 8 + 8 µm; 1497 µm² with the common-centroid arrays of issue 13), `default_min` (the same with the shorter load/cascode/output/mirror lengths
+Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 40 mV, bias ratio 16, tail mirror
+stacked 7 + 7 µm and drawn as a column beside the guard ring; 1410.7 µm², docs/layout-matching.md §4), `default_min` (the same with the shorter load/cascode/output/mirror lengths
 that `tools/shrink_lengths.py` chose in milestone 1; its tail went back to 8 µm when the Monte Carlo on Iq
 came in), `cl47` and `cl10` (same circuit, 47 and 10 pF classes; the GBW limit scales as 160 pF/CL), `k2`
 (K = 2, the layout check's second variant, kept at VDS3 60 mV and bias ratio 8; the specification table is

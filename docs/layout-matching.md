@@ -22,7 +22,7 @@ point symmetry holds row pair by row pair.
 | nlcm_load | M3, M4, M5, M6 (K·units for M5/M6) | one array, palindrome of 2-finger units, dummies MDL (on vdd, gate vss) at both ends |
 | cascode | M3C, M4C | 2-finger islands `c a c` / `d b d`, palindrome; a dummy island between two units of one member and at both ends (MDC) |
 | out_mirror | M7, M8 | `D M7 M8 M8 M7 D` (M7's unit split to the ends), dummies MDM on node e (gate vss) |
-| tail_mirror | MT+MTS, MB+MBS (stacks) | block of MT rows with an even number of stack pairs each and an even number of rows; the MB row in the middle, gaps mirror symmetric about it; dummy MDT beside MB |
+| tail_mirror | MT+MTS, MB+MBS (stacks) | block of MT rows with an even number of stack pairs each and an even number of rows; the MB row in the middle, gaps mirror symmetric about it; dummy MDT beside MB. Where one stack pair's row is at most 16.5 µm wide (tail 7 µm: default, cl47, cl10, k2) the block is a column of one pair per row beside the guard ring, with MB+MBS under MT+MTS and no MDT |
 
 The sizing keeps the counts even, with the same rules in `sizing/nlcm_hand.py` and `hand.rs`:
 * M3 has a multiple of 4 fingers. For a non-integer K, M3 takes more (narrower) fingers until
@@ -117,7 +117,11 @@ against a linear 137 µV along x before.
 
 ## 4. The macro
 
-**Pins.** Metal3 trunks:
+**Pins.** Metal3 trunks, vertical, over the rows (the rows use Metal1 and Metal2 only; the cell has
+no routing channel of its own):
+* in columns from the left edge; the tail block beside the guard ring has its own trunks over its
+  first gate, the one net it shares with the rows beside it (tail) on a trunk in the gap between
+  them, and its bulk on a trunk of its own that the vss tracks of the rows below the band join;
 * the signal pins run to the top edge;
 * vdd and vss run from the bottom to the top edge, as stripes a power grid can land on;
 * the LEF OBS no longer covers a pin's own trunk.
@@ -143,24 +147,43 @@ MC.1 also passes on K = 1.5, K = 3, VDS3 = 90 mV, doubled lengths and a random s
 spec/spec.toml. Over the limit, generate refuses before writing anything, naming the length
 parameter whose devices draw the largest gate area.
 
-**Area per committed variant** (limit 1500 µm²):
+**Area per committed variant** (limit 1500 µm²). The merge of issue 13 with the circuit of
+milestone 3 (M3–M6 1.56 × wider, the self-cascode sink mirror with MDM/MDK) left the default at
+47.48 × 40.34 µm = 1915 µm²; generate refused it. Issue 15's packing:
 
 | variant | area | size | aspect ratio |
 |---|---|---|---|
-| default | 1497.4 µm² (was 1360.9) | 41.12 × 36.42 µm | 1.13 |
-| cl47, cl10 | 1497.4 µm² | 41.12 × 36.42 µm | 1.13 |
-| k2 | 1498.6 µm² (was 1291.0) | 43.76 × 34.25 µm | 1.28 |
-| default_min | 1403.7 µm² (was 1233) | 41.12 × 34.14 µm | 1.20 |
+| default | 1410.7 µm² (was 1915) | 43.36 × 32.54 µm | 1.33 |
+| cl47, cl10 | 1410.7 µm² | 43.36 × 32.54 µm | 1.33 |
+| default_min | 1480.5 µm² | 35.28 × 41.97 µm | 1.19 |
+| k2 | 2201.8 µm²: over the limit, see below | 50.20 × 43.86 µm | 1.14 |
 
-Reaching 1500 µm² took two kinds of change: the dummies and the even unit counts cost area, and the
-cell's margins were tightened. Each margin was checked by the full kit DRC:
-* row gap 0.4 → 0.3 µm (0.25 µm fails pSD.b);
-* ring clearance 0.4 → 0.3 µm;
-* trunk channel gap 0.6 → 0 µm;
-* boundary margin 0.3 → 0 µm.
+What took it there (each step checked by the full kit DRC, both LVS and MC.1):
+* **No trunk channel.** The Metal3 trunks run over the rows instead of in a channel left of them
+  (7.2 µm × the cell height; −274 µm² on the default).
+* **The MB row's tracks.** MB's drain strips (the mirror's diode, on the gate net) join the row's own
+  gate bar in Metal1, and the MB stack's internal node (one strip) has no track. The S/D gap the MB
+  row shares with an MT row, and its mirror image on the other side, fall from 1.44 to 0.54 µm.
+* **The tail block as a column beside the guard ring.** Rows of one stack pair, the band of the
+  guard-ring row and the rows under it that fit on its left; MC.1's 3 µm window kept free of other
+  poly beside the block's fingers. At `lengths_nm.tail` = 8000 a pair's row is 18.2 µm wide and the
+  cell would widen by more than it gains in height; at 7000 (W 0.44 µm at the same density) it is
+  16.2 µm. `lengths_nm.tail` is 7000 in default, cl47, cl10 and k2. The default's full sign-off
+  passes (377 rows, schematic and post-layout); Iq over mismatch is at most 2.098 µA schematic and
+  2.176 µA post-layout (ff mismatch), against 2.5 µA. default_min keeps 8000 (its Iq-over-mismatch
+  row is the tight one) and fits without the column, but its NL-CM set fails MC.1 since M6 = M5/4
+  became a single finger (M5 has 4): no common centroid of two-finger units exists, a sizing
+  matter like k2's.
 
-The remaining margin to the area row is 2.6 µm² (default). `generate` does not hold the area row on
-planted-fault variants, because M5 halved breaks the NL-CM array; it still holds the aspect ratio.
+**k2 does not fit by packing.** Its rows alone (each as drawn, before any packing loss) add up to
+about 1547 µm²: the cascode islands M3C/M4C (12 + 12 fingers of 9.55 µm at VDS3 = 60 mV) 565 µm²,
+the NL-CM array (two rows) 220, the sink cascodes M7C/M8C (two rows) 266, the input-pair ring 202,
+the tail column 212, M7/M8 82. Drawing VDS3 = 40 mV as the default does brings the cascodes to
+8 + 8 fingers of 5.77 µm, but the cell is still 34.3 × 52.8 µm = 1810 µm². A sizing change is the
+lead's (proposed in the issue-15 report).
+
+`generate` does not hold the area row on planted-fault variants, because M5 halved breaks the NL-CM
+array; it still holds the aspect ratio.
 
 ## 5. The datasheet picture
 
