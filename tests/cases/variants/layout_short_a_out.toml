@@ -18,7 +18,7 @@ load = 1000         # M3/M4
 cascode = 1000      # M3C/M4C
 output = 1000       # M5/M6
 out_mirror = 2000   # M7/M8, lower devices of the sink self-cascodes (M7C/M8C at half; docs/milestone3.md)
-tail = 8000        # MT/MB (moderate inversion, long: tail mirror accuracy)
+tail = 7000        # MT/MB (moderate inversion, long: tail mirror accuracy)
 
 [flavour]
 nmos = "sg13_lv_nmos"
