@@ -45,7 +45,7 @@ LADDERS = {
     "input": (1000, 1500, 2000, 3000),
     "load": (500, 700, 1000),
     "out_mirror": (2000, 3000, 4000, 6000),
-    "tail": (4000, 6000, 8000),
+    "tail": (4000, 6000, 7000, 8000),
 }
 BIAS_RATIOS = (8, 12, 16)
 TAIL_STEP_PA = 10_000  # 2Ib is chosen on a 10 nA grid
