@@ -135,6 +135,11 @@ def size_variant(v, char):
             if abs(k * cand / 4 - round(k * cand / 4)) < 1e-6 and w3 / cand >= 300:
                 ng3 = cand
                 break
+    if topo == "class_ab" and abs(k - round(k)) < 1e-9:
+        # M6 = M5 / SINK_RATIO must itself be whole two-finger units (the NL-CM array's common centroid):
+        # K x M3's fingers a multiple of 2 SINK_RATIO (default_min: 4 -> 8 fingers)
+        while (round(k) * ng3) % (2 * SINK_RATIO) and w3 / (ng3 + 4) >= 300:
+            ng3 += 4
     put("M3", w3, L["load"], 2500, ng=ng3)
     dev["M4"] = dict(dev["M3"])
     if topo == "class_ab":

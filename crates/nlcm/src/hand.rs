@@ -104,6 +104,13 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
             cand += 4;
         }
     }
+    if ab && (k - k.round()).abs() < 1e-9 {
+        // M6 = M5 / SINK_RATIO in whole two-finger units (nlcm_hand.py)
+        let n2 = 2 * SINK_RATIO as i64;
+        while (k.round() as i64 * ng3) % n2 != 0 && w3 / (ng3 + 4) as f64 >= 300.0 {
+            ng3 += 4;
+        }
+    }
     let wf3 = snap(w3 / ng3 as f64);
     out.push(Geom { name: "M3", wf_nm: wf3, ng: ng3 });
     let x = x_of(p);
