@@ -328,6 +328,27 @@ def choose(k, cl, char, lchar):
             chosen[3][2]["area_drawn_um2"] = fit[0][0]
             break
     if chosen is None:
+        # The area row binds before the Iq row (milestone 3: the wider NL-CM load and the self-cascode sink
+        # mirror): lower 2Ib below the equal-power value, in 50 nA steps, on the length sets that draw the
+        # least at their equal-power tail, until one draws within the limit and still holds every row by hand.
+        # (Every width scales with 2Ib at fixed densities, so the area falls with it; the member then runs
+        # below the power budget, which the variant file states.)
+        best_sets = sorted(ok, key=lambda c: drawn_area(c[3][0], char))[:6]
+        for c in best_sets:
+            lengths_c, tail_c, br_c = c[0], c[1], c[2]
+            t = tail_c - 50_000
+            while t >= 200_000:
+                res_t, _ = hand(k, cl, t, br_c, lengths_c, char, lchar)
+                if res_t is not None and (not violations(res_t[2]) or short_of is not None):
+                    a = drawn_area(res_t[0], char)
+                    if a <= AREA_LIMIT_UM2:
+                        if chosen is None or t > chosen[1]:
+                            chosen = (lengths_c, t, br_c, res_t, [])
+                            res_t[2]["area_drawn_um2"] = a
+                            res_t[2]["below_equal_power"] = True
+                        break
+                t -= 50_000
+    if chosen is None:
         raise SystemExit(f"family: member {member_name(k, cl)}: every length set that holds the rows by hand draws "
                          f"more than {AREA_LIMIT_UM2:g} um2")
     lengths, tail, br, res, _ = chosen
@@ -380,7 +401,9 @@ def render(ch, header=True):
         f"# Hand figures: GBW {p['gbw_khz']:.1f} kHz, A0 {p['dc_gain_db']:.1f} dB, PM {p['pm_hand_deg']:.1f} deg "
         f"(pole A {p['pole_a_khz']:.0f} kHz, e {p['pole_e_khz']:.0f} kHz), offset {p['offset_hand_mv']:.2f} mV "
         f"(sys + 3 sigma), node-B slewing {p['rho_b']:.2f} of the edge, drawn area {p['area_drawn_um2']:.0f} um2.",
-    ] + ([f"# HAND ANALYSIS FINDS NO SET HOLDING EVERY ROW; the nearest misses: {ch['hand_short']}.",
+    ] + (["# AREA BINDS FIRST: 2Ib was lowered below the equal-power value until the drawn area fits 1500 um2",
+          "#   (sizing/family.py choose); this member runs below the Iq budget."]
+         if header and p.get("below_equal_power") else []) + ([f"# HAND ANALYSIS FINDS NO SET HOLDING EVERY ROW; the nearest misses: {ch['hand_short']}.",
           "#   The sign-off decides (docs/family.md)."] if header and ch.get("hand_short") else []) + ([
         "# Smallest lengths by hand analysis; one step shorter:"] if header else [])
     lines += [f"#   {g}: {why}" for g, why in ch["log"].items()]
