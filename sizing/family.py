@@ -349,6 +349,17 @@ def choose(k, cl, char, lchar):
                         break
                 t -= 50_000
     if chosen is None:
+        # No set that holds every row by hand fits the area, at any 2Ib tried: take, among the sets that do
+        # fit at their equal-power tail, the one that misses the guarded rows by the least, say so in the
+        # variant file, and let the sign-off measure it (as for a member with no set holding every row).
+        fitting = [c for c in cands if drawn_area(c[3][0], char) <= AREA_LIMIT_UM2]
+        if fitting:
+            least = min(excess(c[3][2]) for c in fitting)
+            c = min((c for c in fitting if excess(c[3][2]) <= least * 1.0001),
+                    key=lambda c: (-c[1], drawn_area(c[3][0], char)))
+            c[3][2]["area_drawn_um2"] = drawn_area(c[3][0], char)
+            chosen, short_of = c, least
+    if chosen is None:
         raise SystemExit(f"family: member {member_name(k, cl)}: every length set that holds the rows by hand draws "
                          f"more than {AREA_LIMIT_UM2:g} um2")
     lengths, tail, br, res, _ = chosen
