@@ -5,9 +5,11 @@
       --char build/char.json --out-dir designs/two_stage [--json]
 
 writes <out-dir>/ts_ota_<name>.spice (the OTA), <out-dir>/ts_ota_<name>_class_a.spice (the conventional
-two-stage Miller OTA at the same current, the slew row's reference) and <out-dir>/<name>_sizing.toml
-(the hand predictions of every row). The netlists are the design's source until the generator draws the
-topology (crates/nlcm, a later phase); both have the NL-CM's pins: inp inn out ibias vdd vss.
+two-stage Miller OTA at the same current, the slew row's reference), <out-dir>/<name>_sizing.toml (the hand
+predictions of every row, the device and passive sizes and the parameter hash: the generator's input,
+crates/nlcm/src/two_stage.rs) and <out-dir>/<name>_class_a_sizing.toml (the reference's sizes). The
+generator's netlists must equal these hand-written ones (a cargo test); both have the NL-CM's pins:
+inp inn out ibias vdd vss.
 
 The circuit (docs/two-stage-milestone.md section 2):
   stage 1  NMOS pair M1/M2 (each a self-cascode stack M1 over M1S, gates on the input) with the PMOS mirror
@@ -28,7 +30,9 @@ import argparse
 import json
 import math
 import os
+import subprocess
 import sys
+import tempfile
 import tomllib
 
 MP_DENSITY_A_PER_SQ = 62.5e-9  # output PMOS current density, A per square (weak inversion)
@@ -263,14 +267,62 @@ def netlist(cell, devs, passives, title):
     return "\n".join(out) + "\n"
 
 
+def nlcm_hash(variant_text):
+    """`nlcm check --hash` of a variant text: the generator's own checks first, then the parameter hash the
+    sizing file records (crates/nlcm/src/two_stage.rs, TsParams::canonical)."""
+    exe = os.environ.get("NLCM", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                              "target", "release", "nlcm"))
+    with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as f:
+        f.write(variant_text)
+    try:
+        r = subprocess.run([exe, "check", f.name, "--hash"], capture_output=True, text=True)
+    except OSError as e:
+        sys.exit(f"cannot run {exe} ({e.strerror}); build it with `cargo build --release`")
+    finally:
+        os.unlink(f.name)
+    if r.returncode != 0 or not r.stdout.startswith("fnv1a64:"):
+        sys.exit(f"nlcm check refused the variant: {r.stderr.strip()}")
+    return r.stdout.strip()
+
+
+def class_a_variant(text, name):
+    """The class-A reference's variant: the same text with its own name and topology."""
+    out = []
+    for line in text.splitlines():
+        key = line.split("=")[0].strip()
+        if key == "name":
+            line = f'name = "{name}_class_a"'
+        elif key == "topology":
+            line = 'topology = "two_stage_class_a"'
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def sizing_toml(name, params_hash, devs, passives, pred=None):
+    """The generator's input (crates/nlcm/src/two_stage.rs, TsSizing): sizes by device name (X dropped)."""
+    out = [f"# sizing of variant {name} (sizing/two_stage_hand.py) -- computed, do not edit",
+           f'variant = "{name}"', f'params_hash = "{params_hash}"']
+    if pred:
+        out += ["", "[predicted]"] + [f"{k} = {val:.6g}" for k, val in pred.items()]
+    nm = lambda x: int(round(x * 1000))
+    for k, (d, g, s, b, model, w, l, ng, m) in devs.items():
+        out += ["", f"[devices.{k[1:]}]", f"wf_nm = {nm(w / ng)}", f"l_nm = {nm(l)}", f"ng = {ng}", f"m = {m}"]
+    for k, (a, b, bulk, model, w, l) in passives.items():
+        out += ["", f"[passives.{k[1:]}]", f"w_nm = {nm(w)}", f"l_nm = {nm(l)}"]
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant", required=True)
     ap.add_argument("--char", default="build/char.json")
     ap.add_argument("--out-dir", default="designs/two_stage")
     ap.add_argument("--json", action="store_true")
+    ap.add_argument("--class-a-variant", help="also write the class-A reference's variant file here")
     a = ap.parse_args(argv)
     v = read(a.variant, tomllib.load)
+    with open(a.variant) as f:
+        vtext = f.read()
     char = read(a.char, json.load)
     if v.get("topology") != "two_stage":
         sys.exit(f"{a.variant}: topology {v.get('topology')!r}, this script sizes 'two_stage'")
@@ -284,8 +336,13 @@ def main(argv=None):
         f.write(netlist(f"{cell}_class_a", A, passives,
                         f"class-A reference of {v['name']}: conventional two-stage Miller OTA, same current"))
     with open(os.path.join(a.out_dir, f"{v['name']}_sizing.toml"), "w") as f:
-        f.write(f"# hand predictions of variant {v['name']} (sizing/two_stage_hand.py) -- computed, do not edit\n")
-        f.write("[predicted]\n" + "".join(f"{k} = {val:.6g}\n" for k, val in pred.items()))
+        f.write(sizing_toml(v["name"], nlcm_hash(vtext), D, passives, pred))
+    ca_text = class_a_variant(vtext, v["name"])
+    with open(os.path.join(a.out_dir, f"{v['name']}_class_a_sizing.toml"), "w") as f:
+        f.write(sizing_toml(f"{v['name']}_class_a", nlcm_hash(ca_text), A, passives))
+    if a.class_a_variant:
+        with open(a.class_a_variant, "w") as f:
+            f.write(ca_text)
     if a.json:
         print(json.dumps(pred, indent=1))
     return 0

@@ -71,7 +71,7 @@ class TwoStageNetlists(unittest.TestCase):
             subprocess.run([sys.executable, os.path.join(ROOT, "sizing", "two_stage_hand.py"), "--variant",
                             os.path.join(DESIGN, "variants", "ts_cl160.toml"), "--char", CHAR, "--out-dir", d],
                            check=True, capture_output=True)
-            for n in NETLISTS + ("cl160_sizing.toml",):
+            for n in NETLISTS + ("cl160_sizing.toml", "cl160_class_a_sizing.toml"):
                 with open(os.path.join(d, n)) as a, open(os.path.join(DESIGN, n)) as b:
                     self.assertEqual(a.read(), b.read(), f"{n} differs from sizing/two_stage_hand.py's output")
 

@@ -8,4 +8,6 @@ pub mod output;
 pub mod params;
 pub mod sizing;
 pub mod tech;
+pub mod two_stage;
+pub mod two_stage_cli;
 pub mod xschem;

@@ -48,6 +48,13 @@ fn run(args: &[String]) -> Result<(), String> {
         }
         i += 1;
     }
+    // the two-stage topologies (issue 11) have their own parameters, sizing and device list
+    if let Some(file) = pos.get(1).map(PathBuf::from) {
+        let text = read(&file)?;
+        if nlcm::two_stage::is_two_stage(&text) {
+            return nlcm::two_stage_cli::run(pos[0].as_str(), &file, &text, sizing, out, hash);
+        }
+    }
     match pos.first().map(String::as_str) {
         Some("check") => {
             let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);

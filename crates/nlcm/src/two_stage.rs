@@ -1,0 +1,570 @@
+//! The two-stage class-AB OTA (issue 11, docs/two-stage-milestone.md) and its class-A reference: typed
+//! parameters, the ONE device list (MOS, MIM capacitor, poly resistor) from which both netlists and the
+//! layout are drawn, and the two netlist emitters.
+//!
+//! Parameters are the NL-CM's where they mean the same thing (name, supply, 2Ib and bias ratio, load
+//! class, flavour) and are checked by the same functions of params.rs; the fields that only the NL-CM has
+//! (K, VDS3/x, lengths) are absent: the two-stage's devices are sized by sizing/two_stage_hand.py, whose
+//! sizing TOML (`[devices.*]`, `[passives.*]`) the generator reads. The nets are written here once.
+
+use crate::design::{Device, Polarity, PINS};
+use crate::netlist::um;
+use crate::params::{check_finger_width, check_grid, check_length, fnv1a64, Flavour, ParamError, GRID_NM, LOAD_CLASSES_PF, TAIL_MAX_PA, TAIL_MIN_PA};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+
+fn err(field: &str, message: String) -> ParamError {
+    ParamError { field: field.into(), message }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum TsTopology {
+    /// Adaptive-biased input (folded FVF around a minimum-selector stack), push-pull output, RC Miller.
+    TwoStage,
+    /// The conventional two-stage Miller OTA at the same current (slew-row reference).
+    TwoStageClassA,
+}
+
+impl TsTopology {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            TsTopology::TwoStage => "two_stage",
+            TsTopology::TwoStageClassA => "two_stage_class_a",
+        }
+    }
+}
+
+/// Layout-only faults of the two-stage (the netlists stay correct: LVS must catch them).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum TsLayoutFault {
+    /// The MIM's TopVia1 array left out: the top plate (net nz) is open.
+    MimOpen,
+    /// A GatPoly strap across the rhigh body: the resistor shorted.
+    RzShort,
+}
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TsFaults {
+    /// Scale both sides of the Miller capacitor (0.5 = the area, and CC, shrunk 4x).
+    #[serde(default)]
+    pub cc_side_scale: Option<f64>,
+    /// The adaptive bias removed: MC left out, the tail MT gated from the bias line (ibias) as a fixed tail.
+    #[serde(default)]
+    pub adaptive_bias_off: bool,
+    #[serde(default)]
+    pub layout: Option<TsLayoutFault>,
+}
+
+impl TsFaults {
+    pub fn any(&self) -> bool {
+        self.cc_side_scale.is_some() || self.adaptive_bias_off || self.layout.is_some()
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TsParams {
+    pub name: String,
+    pub topology: TsTopology,
+    #[serde(default = "default_supply")]
+    pub supply_mv: i64,
+    /// The bench's 2Ib: the current into pin ibias is tail_current_pa / bias_ratio.
+    pub tail_current_pa: i64,
+    pub bias_ratio: i64,
+    pub load_class_pf: u32,
+    #[serde(default)]
+    pub flavour: Flavour,
+    #[serde(default)]
+    pub faults: TsFaults,
+}
+
+fn default_supply() -> i64 {
+    1200
+}
+
+/// The `topology` key of a variant file, if it names one of the two-stage topologies (main.rs dispatches
+/// on it; everything else goes to `Params`).
+pub fn is_two_stage(text: &str) -> bool {
+    #[derive(Deserialize)]
+    struct T {
+        topology: Option<String>,
+    }
+    #[derive(Deserialize)]
+    struct Any {
+        #[serde(flatten)]
+        t: T,
+        #[serde(flatten)]
+        _rest: BTreeMap<String, toml::Value>,
+    }
+    toml::from_str::<Any>(text)
+        .ok()
+        .and_then(|a| a.t.topology)
+        .is_some_and(|t| t == "two_stage" || t == "two_stage_class_a")
+}
+
+impl TsParams {
+    pub fn from_toml(text: &str) -> Result<TsParams, ParamError> {
+        let p: TsParams = toml::from_str(text).map_err(|e| {
+            let msg = e.message().to_string();
+            let field = msg
+                .split('`')
+                .nth(1)
+                .map(String::from)
+                .unwrap_or_else(|| "<toml>".into());
+            err(&field, msg)
+        })?;
+        p.validate()?;
+        Ok(p)
+    }
+
+    pub fn validate(&self) -> Result<(), ParamError> {
+        if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            return Err(err("name", format!("{:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name ts_ota_<name>)", self.name)));
+        }
+        if !(900..=1500).contains(&self.supply_mv) {
+            return Err(err("supply_mv", format!("{} mV is outside 900..1500 mV (sg13_lv devices, 1.2 V nominal)", self.supply_mv)));
+        }
+        if !(TAIL_MIN_PA..=TAIL_MAX_PA).contains(&self.tail_current_pa) {
+            return Err(err("tail_current_pa", format!("{} pA is outside 10 nA..100 uA ({TAIL_MIN_PA}..{TAIL_MAX_PA} pA)", self.tail_current_pa)));
+        }
+        if !(1..=64).contains(&self.bias_ratio) {
+            return Err(err("bias_ratio", format!("{} is outside 1..64", self.bias_ratio)));
+        }
+        if !LOAD_CLASSES_PF.contains(&self.load_class_pf) {
+            return Err(err("load_class_pf", format!("{} pF is not a load class; use one of {:?}", self.load_class_pf, LOAD_CLASSES_PF)));
+        }
+        if self.flavour.nmos != "sg13_lv_nmos" {
+            return Err(err("flavour.nmos", format!("{:?} is not supported; use \"sg13_lv_nmos\"", self.flavour.nmos)));
+        }
+        if self.flavour.pmos != "sg13_lv_pmos" {
+            return Err(err("flavour.pmos", format!("{:?} is not supported; use \"sg13_lv_pmos\"", self.flavour.pmos)));
+        }
+        if let Some(s) = self.faults.cc_side_scale {
+            if !(s > 0.0 && s <= 1.5) {
+                return Err(err("faults.cc_side_scale", format!("{s} is outside (0, 1.5]")));
+            }
+        }
+        if self.faults.adaptive_bias_off && self.topology != TsTopology::TwoStage {
+            return Err(err("faults.adaptive_bias_off", "only the two_stage topology has an adaptive bias".into()));
+        }
+        Ok(())
+    }
+
+    pub fn cell_name(&self) -> String {
+        // (the class-A reference of variant v is named v_class_a by the flow: ts_ota_v_class_a)
+        format!("ts_ota_{}", self.name)
+    }
+
+    /// Canonical text of the parameters the hand sizing reads (faults excluded), as Params::canonical.
+    pub fn canonical(&self) -> String {
+        format!(
+            "nlcm-ts-params-v1\nname={}\ntopology={}\nsupply_mv={}\ntail_current_pa={}\nbias_ratio={}\nload_class_pf={}\nflavour.nmos={}\nflavour.pmos={}\n",
+            self.name,
+            self.topology.as_str(),
+            self.supply_mv,
+            self.tail_current_pa,
+            self.bias_ratio,
+            self.load_class_pf,
+            self.flavour.nmos,
+            self.flavour.pmos
+        )
+    }
+
+    pub fn params_hash(&self) -> String {
+        format!("fnv1a64:{:016x}", fnv1a64(self.canonical().as_bytes()))
+    }
+}
+
+// ------------------------------------------------------------------ sizing
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosSize {
+    pub wf_nm: i64,
+    pub l_nm: i64,
+    pub ng: i64,
+    pub m: i64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PassiveSize {
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
+/// The sizing TOML that sizing/two_stage_hand.py writes for a two-stage variant.
+#[derive(Debug, Clone, Deserialize)]
+pub struct TsSizing {
+    pub variant: String,
+    #[serde(default)]
+    pub params_hash: Option<String>,
+    pub devices: BTreeMap<String, MosSize>,
+    pub passives: BTreeMap<String, PassiveSize>,
+}
+
+/// MIM: kit rule MIM.a (minimum width 1.14 um) and MIM.g (at most 5625 um^2 per device).
+pub const MIM_W_MIN_NM: i64 = 1_140;
+pub const MIM_AREA_MAX_UM2: f64 = 5625.0;
+/// rhigh: minimum width 0.5 um (Rhi.a); at least one square long.
+pub const RHIGH_W_MIN_NM: i64 = 500;
+
+impl TsSizing {
+    pub fn from_toml(text: &str) -> Result<TsSizing, ParamError> {
+        let s: TsSizing = toml::from_str(text).map_err(|e| err("sizing", e.message().to_string()))?;
+        for (name, d) in &s.devices {
+            check_finger_width(&format!("sizing.devices.{name}.wf_nm"), d.wf_nm)?;
+            check_length(&format!("sizing.devices.{name}.l_nm"), d.l_nm)?;
+            for (k, v, hi) in [("ng", d.ng, 64), ("m", d.m, 128)] {
+                if !(1..=hi).contains(&v) {
+                    return Err(err(&format!("sizing.devices.{name}.{k}"), format!("{v} is outside 1..{hi}")));
+                }
+            }
+        }
+        for (name, z) in &s.passives {
+            let f = |k: &str| format!("sizing.passives.{name}.{k}");
+            check_grid(&f("w_nm"), z.w_nm)?;
+            check_grid(&f("l_nm"), z.l_nm)?;
+        }
+        Ok(s)
+    }
+
+    pub fn check_made_from(&self, p: &TsParams) -> Result<(), ParamError> {
+        let want = p.params_hash();
+        match &self.params_hash {
+            Some(h) if *h == want => Ok(()),
+            Some(h) => Err(err(
+                "sizing.params_hash",
+                format!("the sizing was made from parameters {h} but variant {:?} now has {want}; re-run sizing/two_stage_hand.py on the variant", p.name),
+            )),
+            None => Err(err("sizing.params_hash", format!("missing (variant has {want}); re-run sizing/two_stage_hand.py on the variant"))),
+        }
+    }
+}
+
+// ------------------------------------------------------------------ the device list
+
+/// A kit MIM capacitor `cap_cmim` (plus = TopMetal1 top plate, minus = Metal5 bottom plate).
+#[derive(Debug, Clone, PartialEq)]
+pub struct MimCap {
+    pub name: String,
+    pub plus: String,
+    pub minus: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
+/// A kit poly resistor (here `rhigh`): terminals a, b and the substrate terminal.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PolyRes {
+    pub name: String,
+    pub model: String,
+    pub a: String,
+    pub b: String,
+    pub sub: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
+/// One element of the device list: the emitters match on the kind, not on the topology.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Element {
+    Mos(Device),
+    Mim(MimCap),
+    Res(PolyRes),
+}
+
+impl Element {
+    pub fn name(&self) -> &str {
+        match self {
+            Element::Mos(d) => &d.name,
+            Element::Mim(c) => &c.name,
+            Element::Res(r) => &r.name,
+        }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct TsDesign {
+    pub params: TsParams,
+    pub elements: Vec<Element>,
+}
+
+impl TsDesign {
+    pub fn cell_name(&self) -> String {
+        self.params.cell_name()
+    }
+
+    pub fn mos(&self) -> impl Iterator<Item = &Device> {
+        self.elements.iter().filter_map(|e| if let Element::Mos(d) = e { Some(d) } else { None })
+    }
+
+    pub fn element(&self, name: &str) -> Option<&Element> {
+        self.elements.iter().find(|e| e.name() == name)
+    }
+
+    pub fn build(p: &TsParams, z: &TsSizing) -> Result<TsDesign, ParamError> {
+        if z.variant != p.name {
+            return Err(err("sizing.variant", format!("{:?} does not match the variant name {:?}; re-run sizing", z.variant, p.name)));
+        }
+        let mut el = Vec::new();
+        let mut used = Vec::new();
+        {
+            let mut mos = |name: &str, pol: Polarity, d: &str, g: &str, s: &str| -> Result<(), ParamError> {
+                let k = z.devices.get(name).ok_or_else(|| err(&format!("sizing.devices.{name}"), "missing from the sizing file".into()))?;
+                used.push(name.to_string());
+                let b = if pol == Polarity::N { "vss" } else { "vdd" };
+                el.push(Element::Mos(Device {
+                    name: name.into(),
+                    pol,
+                    d: d.into(),
+                    g: g.into(),
+                    s: s.into(),
+                    b: b.into(),
+                    wf_nm: k.wf_nm,
+                    l_nm: k.l_nm,
+                    ng: k.ng,
+                    m: k.m,
+                }));
+                Ok(())
+            };
+            use Polarity::*;
+            // bias: ibias -> MB/MBS (NMOS self-cascode diode)
+            mos("MB", N, "ibias", "ibias", "b1")?;
+            mos("MBS", N, "b1", "ibias", "vss")?;
+            match p.topology {
+                TsTopology::TwoStage => {
+                    // PMOS bias line MNP/MNPS -> MPB; I_Y (MPY) into the FVF node y
+                    mos("MNP", N, "pb", "ibias", "p1")?;
+                    mos("MNPS", N, "p1", "ibias", "vss")?;
+                    mos("MPB", P, "pb", "pb", "vdd")?;
+                    mos("MPY", P, "y", "pb", "vdd")?;
+                    // the fold: MC (gate y, source s) -> MCD/MCM -> MTD -> tail MT
+                    let mt_gate = if p.faults.adaptive_bias_off { "ibias" } else { "td" };
+                    if !p.faults.adaptive_bias_off {
+                        mos("MC", N, "dc", "y", "s")?;
+                    }
+                    mos("MCD", P, "dc", "dc", "vdd")?;
+                    mos("MCM", P, "td", "dc", "vdd")?;
+                    mos("MTD", N, "td", "td", "vss")?;
+                    mos("MT", N, "s", mt_gate, "vss")?;
+                    // minimum-selector stack MR2 (gate inn) over MR1 (gate inp), from s up to y
+                    mos("MR2", N, "y", "inn", "z")?;
+                    mos("MR1", N, "z", "inp", "s")?;
+                }
+                TsTopology::TwoStageClassA => {}
+            }
+            // the pair: self-cascodes M1 over M1S, M2 over M2S
+            mos("M1", N, "d1", "inp", "a1")?;
+            mos("M1S", N, "a1", "inp", "s")?;
+            mos("M2", N, "d2", "inn", "a2")?;
+            mos("M2S", N, "a2", "inn", "s")?;
+            mos("M3", P, "d2", "d2", "vdd")?;
+            mos("M4", P, "d1", "d2", "vdd")?;
+            match p.topology {
+                TsTopology::TwoStage => {
+                    // push-pull sink path: MQ (copy of the inn-side current) + MPN into diode MND/MNDS
+                    mos("MQ", P, "nd", "d2", "vdd")?;
+                    mos("MPN", P, "nd", "pb", "vdd")?;
+                    mos("MND", N, "nd", "nd", "n1")?;
+                    mos("MNDS", N, "n1", "nd", "vss")?;
+                    mos("MN", N, "out", "nd", "n2")?;
+                    mos("MNS", N, "n2", "nd", "vss")?;
+                    mos("MP", P, "out", "d1", "vdd")?;
+                    // MOS capacitor from y to s: the FVF loop's dominant pole
+                    mos("CY", N, "s", "y", "s")?;
+                }
+                TsTopology::TwoStageClassA => {
+                    mos("MP", P, "out", "d1", "vdd")?;
+                    mos("MT", N, "s", "ibias", "t1")?;
+                    mos("MTS", N, "t1", "ibias", "vss")?;
+                    mos("MN", N, "out", "ibias", "n2")?;
+                    mos("MNS", N, "n2", "ibias", "vss")?;
+                }
+            }
+        }
+        if p.faults.adaptive_bias_off {
+            used.push("MC".into());
+        }
+        if let Some(extra) = z.devices.keys().find(|k| !used.contains(k)) {
+            return Err(err(&format!("sizing.devices.{extra}"), format!("is not a device of topology {}", p.topology.as_str())));
+        }
+        let passive = |name: &str| z.passives.get(name).ok_or_else(|| err(&format!("sizing.passives.{name}"), "missing from the sizing file".into()));
+        let rz = passive("RZ")?;
+        if rz.w_nm < RHIGH_W_MIN_NM {
+            return Err(err("sizing.passives.RZ.w_nm", format!("{} nm is below the rhigh minimum width {RHIGH_W_MIN_NM} nm (Rhi.a)", rz.w_nm)));
+        }
+        if rz.l_nm < rz.w_nm {
+            return Err(err("sizing.passives.RZ.l_nm", format!("{} nm is shorter than its width {} nm (less than one square)", rz.l_nm, rz.w_nm)));
+        }
+        el.push(Element::Res(PolyRes { name: "RZ".into(), model: "rhigh".into(), a: "d1".into(), b: "nz".into(), sub: "vss".into(), w_nm: rz.w_nm, l_nm: rz.l_nm }));
+        let cc = passive("CC")?;
+        let (mut w, mut l) = (cc.w_nm, cc.l_nm);
+        if let Some(s) = p.faults.cc_side_scale {
+            let sc = |v: i64| ((v as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
+            w = sc(w);
+            l = sc(l);
+        }
+        let field = if p.faults.cc_side_scale.is_some() { "faults.cc_side_scale" } else { "sizing.passives.CC.w_nm" };
+        if w.min(l) < MIM_W_MIN_NM {
+            return Err(err(field, format!("MIM side {} nm is below the kit minimum {MIM_W_MIN_NM} nm (MIM.a)", w.min(l))));
+        }
+        if (w as f64) * (l as f64) * 1e-6 > MIM_AREA_MAX_UM2 {
+            return Err(err(field, format!("MIM area {:.1} um2 is above the kit maximum {MIM_AREA_MAX_UM2} um2 per device (MIM.g)", w as f64 * l as f64 * 1e-6)));
+        }
+        el.push(Element::Mim(MimCap { name: "CC".into(), plus: "nz".into(), minus: "out".into(), w_nm: w, l_nm: l }));
+        Ok(TsDesign { params: p.clone(), elements: el })
+    }
+
+    fn model(&self, d: &Device) -> &str {
+        match d.pol {
+            Polarity::N => &self.params.flavour.nmos,
+            Polarity::P => &self.params.flavour.pmos,
+        }
+    }
+
+    fn header(&self, kind: &str) -> String {
+        let p = &self.params;
+        format!(
+            "* {kind} of {cell}: generated by nlcm {ver} from variant '{name}' -- do not edit\n\
+             * topology={topo} 2Ib={ib}pA bias_ratio={br} load_class={cl}pF supply={vdd}mV\n",
+            cell = self.cell_name(),
+            ver = env!("CARGO_PKG_VERSION"),
+            name = p.name,
+            topo = p.topology.as_str(),
+            ib = p.tail_current_pa,
+            br = p.bias_ratio,
+            cl = p.load_class_pf,
+            vdd = p.supply_mv
+        )
+    }
+
+    /// Simulation subcircuit: X-cards of the kit's subcircuits (MOS, cap_cmim, rhigh); the passive
+    /// models' typical sections are loaded here, as in the hand-written netlists.
+    pub fn spice(&self) -> String {
+        let mut s = self.header("simulation netlist");
+        s += ".lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n";
+        s += &format!(".subckt {} {}\n", self.cell_name(), PINS.join(" "));
+        for e in &self.elements {
+            s += &match e {
+                Element::Mos(d) => format!(
+                    "X{} {} {} {} {} {} w={} l={} ng={} m={}\n",
+                    d.name, d.d, d.g, d.s, d.b, self.model(d), um(d.w_total_nm()), um(d.l_nm), d.ng, d.m
+                ),
+                Element::Res(r) => format!("X{} {} {} {} {} w={} l={}\n", r.name, r.a, r.b, r.sub, r.model, um(r.w_nm), um(r.l_nm)),
+                Element::Mim(c) => format!("X{} {} {} cap_cmim w={} l={}\n", c.name, c.plus, c.minus, um(c.w_nm), um(c.l_nm)),
+            };
+        }
+        s += &format!(".ends {}\n", self.cell_name());
+        s
+    }
+
+    /// LVS netlist in the forms the kit's KLayout deck reads (rule_decks/custom_reader.lvs):
+    /// `M.. d g s b model W= L= ng= m=`, `C.. plus minus cap_cmim w= l= m=1`, `R.. a b sub rhigh w= l= m=1`.
+    /// `extra` holds the tap devices the layout adds.
+    pub fn cdl(&self, extra: &[String]) -> String {
+        let mut s = self.header("LVS netlist");
+        s += &format!(".SUBCKT {} {}\n*.PININFO inp:I inn:I out:O ibias:I vdd:B vss:B\n", self.cell_name(), PINS.join(" "));
+        for e in &self.elements {
+            s += &match e {
+                Element::Mos(d) => format!(
+                    "M{} {} {} {} {} {} W={} L={} ng={} m={}\n",
+                    d.name, d.d, d.g, d.s, d.b, self.model(d), um(d.w_total_nm()), um(d.l_nm), d.ng, d.m
+                ),
+                Element::Res(r) => format!("R{} {} {} {} {} w={} l={} m=1\n", r.name, r.a, r.b, r.sub, r.model, um(r.w_nm), um(r.l_nm)),
+                Element::Mim(c) => format!("C{} {} {} cap_cmim w={} l={} m=1\n", c.name, c.plus, c.minus, um(c.w_nm), um(c.l_nm)),
+            };
+        }
+        for line in extra {
+            s += line;
+            s += "\n";
+        }
+        s += ".ENDS\n";
+        s
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> std::path::PathBuf {
+        std::path::PathBuf::from(concat!(env!("CARGO_MANIFEST_DIR"), "/../.."))
+    }
+
+    /// The instance cards of a netlist's one subcircuit, comments dropped.
+    fn cards(text: &str) -> Vec<String> {
+        text.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('*')).map(String::from).collect()
+    }
+
+    fn design(variant: &str, sizing: &str) -> TsDesign {
+        let d = root().join("designs/two_stage");
+        let p = TsParams::from_toml(&std::fs::read_to_string(d.join("variants").join(variant)).unwrap()).unwrap();
+        let z = TsSizing::from_toml(&std::fs::read_to_string(d.join(sizing)).unwrap()).unwrap();
+        z.check_made_from(&p).unwrap();
+        TsDesign::build(&p, &z).unwrap()
+    }
+
+    /// The generator's netlists equal the hand-written ones of designs/two_stage/ card for card (same
+    /// devices, nets, sizes and order; only the comment lines differ).
+    #[test]
+    fn netlists_equal_the_hand_written_ones() {
+        for (variant, sizing, golden) in [
+            ("ts_cl160.toml", "cl160_sizing.toml", "ts_ota_cl160.spice"),
+            ("ts_cl160_class_a.toml", "cl160_class_a_sizing.toml", "ts_ota_cl160_class_a.spice"),
+        ] {
+            let d = design(variant, sizing);
+            let want = std::fs::read_to_string(root().join("designs/two_stage").join(golden)).unwrap();
+            assert_eq!(cards(&d.spice()), cards(&want), "{golden}");
+        }
+    }
+
+    #[test]
+    fn cdl_has_the_kit_deck_forms() {
+        let d = design("ts_cl160.toml", "cl160_sizing.toml");
+        let c = d.cdl(&[]);
+        assert!(c.contains("\nCCC nz out cap_cmim w=31.6u l=31.6u m=1\n"), "{c}");
+        assert!(c.lines().any(|l| l.starts_with("RRZ d1 nz vss rhigh w=0.5u l=")), "{c}");
+        assert!(c.contains("\nMMP out d1 vdd vdd sg13_lv_pmos W=27u L=1u ng=3 m=1\n"), "{c}");
+    }
+
+    #[test]
+    fn faults_change_what_they_name() {
+        let d0 = design("ts_cl160.toml", "cl160_sizing.toml");
+        let mut p = d0.params.clone();
+        p.faults.cc_side_scale = Some(0.5);
+        let z = TsSizing::from_toml(&std::fs::read_to_string(root().join("designs/two_stage/cl160_sizing.toml")).unwrap()).unwrap();
+        let d = TsDesign::build(&p, &z).unwrap();
+        assert!(matches!(d.element("CC"), Some(Element::Mim(c)) if c.w_nm == 15_800));
+        p.faults.cc_side_scale = Some(0.01);
+        let e = TsDesign::build(&p, &z).unwrap_err();
+        assert_eq!(e.field, "faults.cc_side_scale");
+        p.faults.cc_side_scale = None;
+        p.faults.adaptive_bias_off = true;
+        let d = TsDesign::build(&p, &z).unwrap();
+        assert!(d.element("MC").is_none());
+        assert!(matches!(d.element("MT"), Some(Element::Mos(m)) if m.g == "ibias"));
+    }
+
+    #[test]
+    fn bad_input_names_the_field() {
+        let base = std::fs::read_to_string(root().join("designs/two_stage/variants/ts_cl160.toml")).unwrap();
+        for (from, to, field) in [
+            ("load_class_pf = 160", "load_class_pf = 100", "load_class_pf"),
+            ("bias_ratio = 16", "bias_ratio = 0", "bias_ratio"),
+            ("bias_ratio = 16", "bias_ratio = 16\nvds3_mv = 40", "vds3_mv"),
+        ] {
+            let e = TsParams::from_toml(&base.replace(from, to)).unwrap_err();
+            assert_eq!(e.field, field, "{e}");
+        }
+        assert!(is_two_stage(&base));
+        let z = std::fs::read_to_string(root().join("designs/two_stage/cl160_sizing.toml")).unwrap();
+        let p = TsParams::from_toml(&base).unwrap();
+        let bad = z.replace("[passives.RZ]\nw_nm = 500", "[passives.RZ]\nw_nm = 300");
+        let e = TsDesign::build(&p, &TsSizing::from_toml(&bad).unwrap()).unwrap_err();
+        assert_eq!(e.field, "sizing.passives.RZ.w_nm");
+    }
+}
