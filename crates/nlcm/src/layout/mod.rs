@@ -12,8 +12,10 @@ pub mod array;
 pub mod block;
 pub mod cell;
 pub mod mos;
+pub mod passives;
 pub mod ring;
 pub mod route;
+pub mod two_stage;
 
 /// The golden class-AB design of tests/cases/golden/, for the layout unit tests.
 #[cfg(test)]

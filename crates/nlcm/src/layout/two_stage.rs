@@ -1,0 +1,319 @@
+//! Layout of the two-stage OTA (crates/nlcm/src/two_stage.rs), drawn from its device list:
+//!
+//! * MOS: the NL-CM's finger arrays ([`mos::draw`]), tap columns ([`tap_column`]) and router
+//!   ([`route_row`], [`draw_tracks`]): each self-cascode stack (upper over lower device, one gate) is one
+//!   diffusion island in the order U L L U U L ..., the pair halves M1/M1S and M2/M2S one island sharing
+//!   s; every other device its own island; groups packed into PMOS rows (top, one NWell) and NMOS rows;
+//!   Metal2 tracks per row, Metal3 trunks in a channel on the left carrying the pins.
+//! * RZ: the kit's rhigh ([`passives::rhigh`]) in its own row at the bottom, its heads on the row's tracks.
+//! * CC: the kit's cap_cmim ([`passives::mim`]) over the rows (it lies between Metal5 and TopMetal1, above
+//!   all our routing, which stays on Metal1-Metal3): the Metal5 bottom plate (out) lands on the out trunk
+//!   through Via3/Metal4/Via4; the TopMetal1 top plate (nz) leaves the MIM on the right onto a TopVia1
+//!   over a Metal5 island, down to a Metal3 riser and the rhigh's nz track.
+
+use super::cell::Layout;
+use super::mos::{self, Finger, GateConn, Strip};
+use super::passives::{self, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA3, VIA4};
+use super::ring::{tap_column, tap_polarity_for};
+use super::route::{draw_tracks, route_row, trunk_count, Track};
+use super::{Geom, Rect};
+use crate::design::{Device, Polarity, PINS};
+use crate::tech::*;
+use crate::two_stage::{Element, TsDesign, TsLayoutFault};
+use std::collections::BTreeMap;
+
+/// Widest group before it is split (every finger within LU.a/LU.b of a tap column).
+pub const MAX_GROUP_W: i64 = 30_000;
+/// Minimum tap column length.
+const MIN_TAP_H: i64 = 700;
+/// Vertical gap between rows (metal outlines); larger around the resistor row (implants).
+const ROW_GAP: i64 = 300;
+const RES_ROW_GAP: i64 = 1_000;
+/// Self-cascode stacks: (upper, lower) share the middle node.
+pub const STACKS: [(&str, &str); 8] =
+    [("MB", "MBS"), ("MNP", "MNPS"), ("MR2", "MR1"), ("MND", "MNDS"), ("MN", "MNS"), ("MT", "MTS"), ("M1", "M1S"), ("M2", "M2S")];
+/// Trunk columns: pins first (out nearest the MIM's via stack), then the rest.
+const TRUNK_ORDER: [&str; 6] = ["out", "vss", "vdd", "ibias", "inp", "inn"];
+
+struct Group {
+    pol: Polarity,
+    fingers: Vec<Finger>,
+}
+
+fn fingers(devs: &[Device], i: usize) -> Vec<Finger> {
+    let d = &devs[i];
+    (0..d.ng * d.m).map(|_| Finger { dev: i, gate: d.g.clone(), s: d.s.clone(), d: d.d.clone(), wf: d.wf_nm, l: d.l_nm }).collect()
+}
+
+fn groups(devs: &[Device]) -> Vec<Group> {
+    let idx = |n: &str| devs.iter().position(|d| d.name == n);
+    let mut used = vec![false; devs.len()];
+    let mut out = Vec::new();
+    // the pair: M1 M1S | M2S M2 (s shared in the middle)
+    if let (Some(a), Some(as_), Some(b), Some(bs)) = (idx("M1"), idx("M1S"), idx("M2"), idx("M2S")) {
+        let mut f = fingers(devs, a);
+        f.extend(fingers(devs, as_));
+        f.extend(fingers(devs, bs));
+        f.extend(fingers(devs, b));
+        out.push(Group { pol: Polarity::N, fingers: f });
+        for k in [a, as_, b, bs] {
+            used[k] = true;
+        }
+    }
+    for (u, l) in STACKS {
+        let (Some(iu), Some(il)) = (idx(u), idx(l)) else { continue };
+        if used[iu] || used[il] {
+            continue;
+        }
+        let (fu, fl) = (fingers(devs, iu), fingers(devs, il));
+        let mut f = Vec::new();
+        for k in 0..fu.len().max(fl.len()) {
+            // U L L U U L L U ...: every neighbour pair shares a diffusion
+            let pair = if k % 2 == 0 { [fu.get(k), fl.get(k)] } else { [fl.get(k), fu.get(k)] };
+            f.extend(pair.into_iter().flatten().cloned());
+        }
+        out.push(Group { pol: devs[iu].pol, fingers: f });
+        used[iu] = true;
+        used[il] = true;
+    }
+    for (i, d) in devs.iter().enumerate() {
+        if !used[i] {
+            out.push(Group { pol: d.pol, fingers: fingers(devs, i) });
+        }
+    }
+    out
+}
+
+/// Split groups wider than `limit` into pieces of even finger counts.
+fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
+    let mut out = Vec::new();
+    for g in gs {
+        let w = mos::draw(g.pol, &g.fingers).width;
+        let n = g.fingers.len();
+        let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
+        let mut start = 0;
+        for i in 0..k {
+            let mut end = n * (i + 1) / k;
+            if end % 2 == 1 && end < n {
+                end += 1;
+            }
+            if end > start {
+                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec() });
+            }
+            start = end;
+        }
+    }
+    out
+}
+
+struct Row {
+    pol: Polarity,
+    geom: Geom,
+    tracks: Vec<Track>,
+    bbox: Rect,
+}
+
+fn row_bbox(g: &Geom, tracks: &[Track], pol: Polarity) -> Rect {
+    let mut bbox = g.bbox(&[]).unwrap();
+    if pol == Polarity::P {
+        bbox = bbox.union(&g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC));
+    }
+    for t in tracks {
+        bbox = bbox.union(&Rect::new(bbox.x0, t.y - TRACK_W / 2, bbox.x1, t.y + TRACK_W / 2));
+    }
+    bbox
+}
+
+/// One row of groups left to right with tap columns before, between and after them.
+fn build_row(pol: Polarity, groups: &[&Group], devs: &[Device], gate_area: &mut BTreeMap<String, i64>) -> Row {
+    let mut g = Geom::default();
+    let mut strips: Vec<Strip> = Vec::new();
+    let mut gates: Vec<GateConn> = Vec::new();
+    let tie = tap_polarity_for(pol);
+    let bulk = if pol == Polarity::N { "vss" } else { "vdd" };
+    let h = |gr: &Group| gr.fingers.iter().map(|f| f.wf).max().unwrap().max(MIN_TAP_H);
+    let mut x = 0;
+    let mut m1_top = 0;
+    for (i, gr) in groups.iter().enumerate() {
+        let th = if i == 0 { h(gr) } else { h(gr).max(h(groups[i - 1])) };
+        strips.push(tap_column(&mut g, x, 0, th, tie, bulk));
+        x += TAP_W + TAP_GAP;
+        let a = mos::draw(pol, &gr.fingers);
+        let mut ag = a.geom.clone();
+        ag.shift(x, 0);
+        g.extend(ag);
+        strips.extend(a.strips.iter().map(|s| Strip { cx: s.cx + x, ..s.clone() }));
+        gates.extend(a.gates.iter().map(|c| GateConn { cx: c.cx + x, ..c.clone() }));
+        m1_top = m1_top.max(a.m1_top);
+        for f in &gr.fingers {
+            *gate_area.entry(devs[f.dev].name.clone()).or_default() += f.wf * f.l;
+        }
+        x += a.width + TAP_GAP;
+    }
+    strips.push(tap_column(&mut g, x, 0, h(groups[groups.len() - 1]), tie, bulk));
+    let min_wf = groups.iter().flat_map(|g| g.fingers.iter().map(|f| f.wf)).min().unwrap();
+    let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
+    let tracks = route_row(&mut g, &strips, &gates, m1_top, sd_y1);
+    let bbox = row_bbox(&g, &tracks, pol);
+    Row { pol, geom: g, tracks, bbox }
+}
+
+fn width_of(gr: &Group) -> i64 {
+    mos::draw(gr.pol, &gr.fingers).width + 2 * TAP_GAP + TAP_W
+}
+
+/// First-fit by decreasing width into rows of at most `target`.
+fn pack(gs: &[Group], target: i64) -> Vec<Vec<&Group>> {
+    let mut items: Vec<(i64, &Group)> = gs.iter().map(|g| (width_of(g), g)).collect();
+    items.sort_by_key(|it| std::cmp::Reverse(it.0));
+    let mut rows: Vec<(i64, Vec<&Group>)> = Vec::new();
+    for (w, g) in items {
+        match rows.iter_mut().find(|r| r.0 + w <= target) {
+            Some(r) => {
+                r.0 += w;
+                r.1.push(g);
+            }
+            None => rows.push((w, vec![g])),
+        }
+    }
+    rows.into_iter().map(|r| r.1).collect()
+}
+
+/// The resistor's row: the rhigh with its heads routed to two tracks below it.
+fn res_row(d: &TsDesign) -> Option<(Row, String)> {
+    let r = d.elements.iter().find_map(|e| if let Element::Res(r) = e { Some(r) } else { None })?;
+    let short = d.params.faults.layout == Some(TsLayoutFault::RzShort);
+    let (mut g, strips) = passives::rhigh(r.w_nm, r.l_nm, &r.a, &r.b, short);
+    let sd_y1 = -passives::RHI_IMP_ENC - M1_S - TRACK_W / 2;
+    let tracks = route_row(&mut g, &strips, &[], 0, snap_down(sd_y1));
+    let bbox = row_bbox(&g, &tracks, Polarity::N);
+    Some((Row { pol: Polarity::N, geom: g, tracks, bbox }, r.b.clone()))
+}
+
+fn via_stack(g: &mut Geom, cx: i64, cy: i64, from_m3: bool) {
+    // Via3 (M3->M4), Metal4 pad, Via4 (M4->M5): cuts of VIA_W, pads keeping the minimum metal area
+    let pad = Rect::centred(cx, cy, 400, 400);
+    if from_m3 {
+        g.add(VIA3, Rect::centred(cx, cy, VIA_W, VIA_W));
+    }
+    g.add(METAL4, pad);
+    g.add(VIA4, Rect::centred(cx, cy, VIA_W, VIA_W));
+}
+
+/// Build the cell at NMOS/PMOS row width `target`.
+fn build_at(d: &TsDesign, target: i64) -> Result<Layout, String> {
+    let devs: Vec<Device> = d.mos().cloned().collect();
+    let gs = split(groups(&devs), MAX_GROUP_W.min(target));
+    let (pg, ng): (Vec<Group>, Vec<Group>) = gs.into_iter().partition(|g| g.pol == Polarity::P);
+    let mut gate_area = BTreeMap::new();
+    let mut rows: Vec<(Row, i64)> = Vec::new();
+    for r in pack(&pg, target) {
+        rows.push((build_row(Polarity::P, &r, &devs, &mut gate_area), ROW_GAP));
+    }
+    for r in pack(&ng, target) {
+        rows.push((build_row(Polarity::N, &r, &devs, &mut gate_area), ROW_GAP));
+    }
+    let (rrow, nz) = res_row(d).ok_or("two-stage design without its resistor RZ")?;
+    rows.push((rrow, RES_ROW_GAP));
+    let ntrunks = trunk_count(rows.iter().flat_map(|r| r.0.tracks.iter()), &PINS) as i64;
+    let x_rows = ntrunks * TRACK_PITCH;
+    let mut y = 0;
+    let mut geom = Geom::default();
+    let mut tracks = Vec::new();
+    let mut pact: Option<Rect> = None;
+    let nrows = rows.len();
+    for (i, (r, gap)) in rows.iter_mut().enumerate() {
+        let dx = x_rows - r.geom.bbox(&[ACTIV, METAL1, GATPOLY]).unwrap().x0 + if i + 1 == nrows { 1_000 } else { 0 };
+        let dy = y - r.bbox.y1 - if i + 1 == nrows { *gap } else { 0 };
+        r.geom.shift(dx, dy);
+        for t in &mut r.tracks {
+            t.shift(dx, dy);
+        }
+        if r.pol == Polarity::P {
+            let a = r.geom.bbox(&[ACTIV]).unwrap();
+            pact = Some(pact.map_or(a, |p| p.union(&a)));
+        }
+        y = r.bbox.y0 + dy - ROW_GAP;
+        geom.extend(std::mem::take(&mut r.geom));
+        tracks.append(&mut r.tracks);
+    }
+    if let Some(p) = pact {
+        geom.add(NWELL, p.grow(NW_PACT_ENC));
+    }
+    let nz_track = tracks.iter().find(|t| t.net == nz).cloned().ok_or("no track for the resistor's nz head")?;
+    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, None);
+    // ---- the MIM over the rows: its Metal5 plate from the channel's left edge, at the top
+    let cc = d.elements.iter().find_map(|e| if let Element::Mim(c) = e { Some(c) } else { None }).ok_or("no CC")?;
+    let open = d.params.faults.layout == Some(TsLayoutFault::MimOpen);
+    let (mut mg, m5, tm1) = passives::mim(cc.w_nm, cc.l_nm, open);
+    let top = geom.bbox(&[]).unwrap().y1;
+    let (mx, my) = (0 - m5.x0, top - m5.y1);
+    mg.shift(mx, my);
+    let (m5, tm1) = (m5.shift(mx, my), tm1.shift(mx, my));
+    geom.extend(mg);
+    // bottom plate -> out trunk (Via4/Metal4/Via3 stacks along the trunk inside the plate)
+    let out = trunks.get("out").ok_or("no out trunk")?;
+    let ocx = (out.x0 + out.x1) / 2;
+    // (the out trunk is a pin: it is extended to the top edge below, over the whole plate)
+    let (oy0, oy1) = (out.y0.max(m5.y0) + 400, m5.y1 - 400);
+    if oy1 <= oy0 {
+        return Err("the out trunk does not reach under the MIM".into());
+    }
+    let mut yv = oy0;
+    while yv <= oy1 && yv < oy0 + 4 * 1_000 {
+        via_stack(&mut geom, ocx, snap_down(yv), true);
+        yv += 1_000;
+    }
+    // top plate -> TopMetal1 strap to the right, TopVia1 on a Metal5 island, down to Metal3
+    let isl_x0 = m5.x1 + 1_000;
+    let strap_y0 = snap_down((tm1.y0 + tm1.y1) / 2 - TM1_STRAP / 2);
+    let tv_c = (isl_x0 + 1_000, strap_y0 + TM1_STRAP / 2);
+    geom.add(TOPMETAL1, Rect::new(tm1.x1 - 1_000, strap_y0, tv_c.0 + TM1_STRAP / 2, strap_y0 + TM1_STRAP));
+    geom.add(TOPVIA1, Rect::centred(tv_c.0, tv_c.1, passives::TV1_W, passives::TV1_W));
+    let island = Rect::new(isl_x0, tv_c.1 - 1_000, isl_x0 + 2_000, tv_c.1 + 1_000);
+    geom.add(METAL5, island);
+    // the riser: Metal3 from the nz track up to the island (nothing of ours on Metal3 out there)
+    let rx = tv_c.0;
+    let ry = tv_c.1 - 600;
+    via_stack(&mut geom, rx, ry, true);
+    geom.add(METAL3, Rect::new(rx - TRACK_W / 2, nz_track.y - VIA_W / 2 - VN_ENDCAP, rx + TRACK_W / 2, ry + VIA_W / 2 + VN_ENDCAP));
+    geom.add(VIA2, Rect::centred(rx, nz_track.y, VIA_W, VIA_W));
+    let x0 = nz_track.vias.iter().copied().min().unwrap() - VIA_W / 2 - VN_ENDCAP;
+    geom.add(METAL2, Rect::new(x0, nz_track.y - TRACK_W / 2, rx + VIA_W / 2 + VN_ENDCAP, nz_track.y + TRACK_W / 2));
+    // ---- boundary, pins on the edge (signals up to the top, supplies edge to edge)
+    let bb = geom.bbox(&[]).unwrap();
+    let boundary = Rect::new(snap_down(bb.x0), snap_down(bb.y0), snap_up(bb.x1), snap_up(bb.y1));
+    let mut pins = BTreeMap::new();
+    for p in PINS {
+        let r = *trunks.get(p).ok_or(format!("no trunk for pin {p}"))?;
+        let y0 = if p == "vdd" || p == "vss" { boundary.y0 } else { r.y0 };
+        let ext = Rect::new(r.x0, y0, r.x1, boundary.y1);
+        geom.rects.retain(|(l, x)| !(*l == METAL3_PIN && *x == r));
+        geom.add(METAL3, ext);
+        geom.add(METAL3_PIN, ext);
+        pins.insert(p.to_string(), ext);
+    }
+    geom.shift(-boundary.x0, -boundary.y0);
+    let pins = pins.into_iter().map(|(k, r)| (k, r.shift(-boundary.x0, -boundary.y0))).collect();
+    let boundary = boundary.shift(-boundary.x0, -boundary.y0);
+    geom.add(PR_BOUNDARY, boundary);
+    geom.normalise();
+    Ok(Layout { cell: d.cell_name(), geom, boundary, pins, gate_area, rows: nrows })
+}
+
+/// TopMetal1 strap width (TM1.a 1.64 um, and the TopVia1's 0.42 um enclosure on both sides).
+const TM1_STRAP: i64 = 1_700;
+
+/// The cell: the row width chosen among candidates for the smallest prBoundary within 2:1.
+pub fn build(d: &TsDesign) -> Result<Layout, String> {
+    let mut best: Option<Layout> = None;
+    for k in 0..=16 {
+        let target = 20_000 + k * 2_500;
+        let Ok(l) = build_at(d, target) else { continue };
+        let key = |x: &Layout| (x.aspect_ratio() > super::cell::MAX_ASPECT, x.boundary.area());
+        if best.as_ref().map_or(true, |b| key(&l) < key(b)) {
+            best = Some(l);
+        }
+    }
+    best.ok_or_else(|| "no row width gives a two-stage layout".into())
+}
