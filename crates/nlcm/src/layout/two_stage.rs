@@ -29,6 +29,8 @@ const MIN_TAP_H: i64 = 700;
 /// Vertical gap between rows (metal outlines); larger around the resistor row (implants).
 const ROW_GAP: i64 = 300;
 const RES_ROW_GAP: i64 = 1_000;
+/// Gap from the resistor's implants to the tap column before it.
+const RES_GAP: i64 = 1_000;
 /// Self-cascode stacks: (upper, lower) share the middle node.
 pub const STACKS: [(&str, &str); 8] =
     [("MB", "MBS"), ("MNP", "MNPS"), ("MR2", "MR1"), ("MND", "MNDS"), ("MN", "MNS"), ("MT", "MTS"), ("M1", "M1S"), ("M2", "M2S")];
@@ -40,21 +42,33 @@ struct Group {
     fingers: Vec<Finger>,
 }
 
-fn fingers(devs: &[Device], i: usize) -> Vec<Finger> {
-    let d = &devs[i];
-    (0..d.ng * d.m).map(|_| Finger { dev: i, gate: d.g.clone(), s: d.s.clone(), d: d.d.clone(), wf: d.wf_nm, l: d.l_nm }).collect()
+/// Widest finger the m parallel units of a device are merged into (narrow long units, e.g. MN's
+/// 0.8 x 4 um, waste most of their row on the gate bar and tracks; both LVS tools add parallel devices'
+/// widths, so k units of wf drawn as one finger of k wf extract as the same device).
+/// The candidates tried (the smallest cell wins); at most the model's 10 um finger.
+pub const WF_MERGE_MAX: [i64; 5] = [3_200, 4_000, 6_000, 8_000, 10_000];
+
+/// Units merged per finger: the largest divisor k of m with k wf <= `max`.
+pub fn merge_factor(d: &Device, max: i64) -> i64 {
+    (1..=d.m).rev().find(|k| d.m % k == 0 && k * d.wf_nm <= max.max(d.wf_nm)).unwrap_or(1)
 }
 
-fn groups(devs: &[Device]) -> Vec<Group> {
+fn fingers(devs: &[Device], i: usize, max: i64) -> Vec<Finger> {
+    let d = &devs[i];
+    let k = merge_factor(d, max);
+    (0..d.ng * d.m / k).map(|_| Finger { dev: i, gate: d.g.clone(), s: d.s.clone(), d: d.d.clone(), wf: d.wf_nm * k, l: d.l_nm }).collect()
+}
+
+fn groups(devs: &[Device], max: i64) -> Vec<Group> {
     let idx = |n: &str| devs.iter().position(|d| d.name == n);
     let mut used = vec![false; devs.len()];
     let mut out = Vec::new();
     // the pair: M1 M1S | M2S M2 (s shared in the middle)
     if let (Some(a), Some(as_), Some(b), Some(bs)) = (idx("M1"), idx("M1S"), idx("M2"), idx("M2S")) {
-        let mut f = fingers(devs, a);
-        f.extend(fingers(devs, as_));
-        f.extend(fingers(devs, bs));
-        f.extend(fingers(devs, b));
+        let mut f = fingers(devs, a, max);
+        f.extend(fingers(devs, as_, max));
+        f.extend(fingers(devs, bs, max));
+        f.extend(fingers(devs, b, max));
         out.push(Group { pol: Polarity::N, fingers: f });
         for k in [a, as_, b, bs] {
             used[k] = true;
@@ -65,7 +79,7 @@ fn groups(devs: &[Device]) -> Vec<Group> {
         if used[iu] || used[il] {
             continue;
         }
-        let (fu, fl) = (fingers(devs, iu), fingers(devs, il));
+        let (fu, fl) = (fingers(devs, iu, max), fingers(devs, il, max));
         let mut f = Vec::new();
         for k in 0..fu.len().max(fl.len()) {
             // U L L U U L L U ...: every neighbour pair shares a diffusion
@@ -78,7 +92,7 @@ fn groups(devs: &[Device]) -> Vec<Group> {
     }
     for (i, d) in devs.iter().enumerate() {
         if !used[i] {
-            out.push(Group { pol: d.pol, fingers: fingers(devs, i) });
+            out.push(Group { pol: d.pol, fingers: fingers(devs, i, max) });
         }
     }
     out
@@ -125,7 +139,7 @@ fn row_bbox(g: &Geom, tracks: &[Track], pol: Polarity) -> Rect {
 }
 
 /// One row of groups left to right with tap columns before, between and after them.
-fn build_row(pol: Polarity, groups: &[&Group], devs: &[Device], gate_area: &mut BTreeMap<String, i64>) -> Row {
+fn build_row(pol: Polarity, groups: &[&Group], devs: &[Device], gate_area: &mut BTreeMap<String, i64>, extra: Option<&(Geom, [Strip; 2])>) -> Row {
     let mut g = Geom::default();
     let mut strips: Vec<Strip> = Vec::new();
     let mut gates: Vec<GateConn> = Vec::new();
@@ -151,6 +165,14 @@ fn build_row(pol: Polarity, groups: &[&Group], devs: &[Device], gate_area: &mut 
         x += a.width + TAP_GAP;
     }
     strips.push(tap_column(&mut g, x, 0, h(groups[groups.len() - 1]), tie, bulk));
+    if let Some((rg, rs)) = extra {
+        // the resistor after the last tap column, its implants RES_GAP clear of the tap's
+        let dx = x + TAP_W + RES_GAP - rg.bbox(&[]).unwrap().x0;
+        let mut rg = rg.clone();
+        rg.shift(dx, 0);
+        g.extend(rg);
+        strips.extend(rs.iter().map(|s| Strip { cx: s.cx + dx, ..s.clone() }));
+    }
     let min_wf = groups.iter().flat_map(|g| g.fingers.iter().map(|f| f.wf)).min().unwrap();
     let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
     let tracks = route_row(&mut g, &strips, &gates, m1_top, sd_y1);
@@ -162,10 +184,16 @@ fn width_of(gr: &Group) -> i64 {
     mos::draw(gr.pol, &gr.fingers).width + 2 * TAP_GAP + TAP_W
 }
 
-/// First-fit by decreasing width into rows of at most `target`.
-fn pack(gs: &[Group], target: i64) -> Vec<Vec<&Group>> {
+/// First-fit into rows of at most `target`: by decreasing width (strategy 0) or by decreasing
+/// finger height (1: rows of similar height).
+fn pack(gs: &[Group], target: i64, strategy: u8) -> Vec<Vec<&Group>> {
     let mut items: Vec<(i64, &Group)> = gs.iter().map(|g| (width_of(g), g)).collect();
-    items.sort_by_key(|it| std::cmp::Reverse(it.0));
+    let height = |g: &Group| g.fingers.iter().map(|f| f.wf).max().unwrap();
+    if strategy == 0 {
+        items.sort_by_key(|it| std::cmp::Reverse(it.0));
+    } else {
+        items.sort_by_key(|it| (std::cmp::Reverse(height(it.1)), std::cmp::Reverse(it.0)));
+    }
     let mut rows: Vec<(i64, Vec<&Group>)> = Vec::new();
     for (w, g) in items {
         match rows.iter_mut().find(|r| r.0 + w <= target) {
@@ -201,20 +229,31 @@ fn via_stack(g: &mut Geom, cx: i64, cy: i64, from_m3: bool) {
 }
 
 /// Build the cell at NMOS/PMOS row width `target`.
-fn build_at(d: &TsDesign, target: i64) -> Result<Layout, String> {
+fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8) -> Result<Layout, String> {
     let devs: Vec<Device> = d.mos().cloned().collect();
-    let gs = split(groups(&devs), MAX_GROUP_W.min(target));
+    let gs = split(groups(&devs, merge), MAX_GROUP_W.min(target));
     let (pg, ng): (Vec<Group>, Vec<Group>) = gs.into_iter().partition(|g| g.pol == Polarity::P);
     let mut gate_area = BTreeMap::new();
     let mut rows: Vec<(Row, i64)> = Vec::new();
-    for r in pack(&pg, target) {
-        rows.push((build_row(Polarity::P, &r, &devs, &mut gate_area), ROW_GAP));
+    for r in pack(&pg, target, strategy) {
+        rows.push((build_row(Polarity::P, &r, &devs, &mut gate_area, None), ROW_GAP));
     }
-    for r in pack(&ng, target) {
-        rows.push((build_row(Polarity::N, &r, &devs, &mut gate_area), ROW_GAP));
+    let res = d.elements.iter().find_map(|e| if let Element::Res(r) = e { Some(r) } else { None }).ok_or("two-stage design without its resistor RZ")?;
+    let short = d.params.faults.layout == Some(TsLayoutFault::RzShort);
+    let rz = passives::rhigh(res.w_nm, res.l_nm, &res.a, &res.b, short);
+    let rz_w = rz.0.bbox(&[]).unwrap().w() + RES_GAP;
+    let nz = res.b.clone();
+    let npacked = pack(&ng, target, strategy);
+    // the resistor goes at the end of the N row with the most room, if it fits in `target`, else in a row of its own
+    let room = |r: &Vec<&Group>| target - r.iter().map(|g| width_of(g)).sum::<i64>();
+    let host = (0..npacked.len()).filter(|&i| room(&npacked[i]) >= rz_w).max_by_key(|&i| room(&npacked[i]));
+    for (i, r) in npacked.iter().enumerate() {
+        rows.push((build_row(Polarity::N, r, &devs, &mut gate_area, if host == Some(i) { Some(&rz) } else { None }), ROW_GAP));
     }
-    let (rrow, nz) = res_row(d).ok_or("two-stage design without its resistor RZ")?;
-    rows.push((rrow, RES_ROW_GAP));
+    if host.is_none() {
+        let (rrow, _) = res_row(d).ok_or("two-stage design without its resistor RZ")?;
+        rows.push((rrow, RES_ROW_GAP));
+    }
     let ntrunks = trunk_count(rows.iter().flat_map(|r| r.0.tracks.iter()), &PINS) as i64;
     let x_rows = ntrunks * TRACK_PITCH;
     let mut y = 0;
@@ -222,9 +261,9 @@ fn build_at(d: &TsDesign, target: i64) -> Result<Layout, String> {
     let mut tracks = Vec::new();
     let mut pact: Option<Rect> = None;
     let nrows = rows.len();
-    for (i, (r, gap)) in rows.iter_mut().enumerate() {
-        let dx = x_rows - r.geom.bbox(&[ACTIV, METAL1, GATPOLY]).unwrap().x0 + if i + 1 == nrows { 1_000 } else { 0 };
-        let dy = y - r.bbox.y1 - if i + 1 == nrows { *gap } else { 0 };
+    for (r, gap) in rows.iter_mut() {
+        let dx = x_rows - r.geom.bbox(&[ACTIV, METAL1, GATPOLY]).unwrap().x0 + if *gap == RES_ROW_GAP { 1_000 } else { 0 };
+        let dy = y - r.bbox.y1 - if *gap == RES_ROW_GAP { *gap } else { 0 };
         r.geom.shift(dx, dy);
         for t in &mut r.tracks {
             t.shift(dx, dy);
@@ -264,22 +303,28 @@ fn build_at(d: &TsDesign, target: i64) -> Result<Layout, String> {
         via_stack(&mut geom, ocx, snap_down(yv), true);
         yv += 1_000;
     }
-    // top plate -> TopMetal1 strap to the right, TopVia1 on a Metal5 island, down to Metal3
-    let isl_x0 = m5.x1 + 1_000;
-    let strap_y0 = snap_down((tm1.y0 + tm1.y1) / 2 - TM1_STRAP / 2);
-    let tv_c = (isl_x0 + 1_000, strap_y0 + TM1_STRAP / 2);
-    geom.add(TOPMETAL1, Rect::new(tm1.x1 - 1_000, strap_y0, tv_c.0 + TM1_STRAP / 2, strap_y0 + TM1_STRAP));
+    // top plate -> TopMetal1 strap down out of the MIM, TopVia1 on a Metal5 island below the bottom
+    // plate (over the rows: they use Metal1-Metal2 only), down to a Metal3 riser
+    let rows_x1 = geom.bbox(&[ACTIV]).unwrap().x1;
+    let isl_y1 = m5.y0 - 1_000;
+    let tv_c = (snap_down((tm1.x1 - TM1_STRAP).min(rows_x1 - 1_000)), isl_y1 - 1_000);
+    geom.add(TOPMETAL1, Rect::new(tv_c.0 - TM1_STRAP / 2, tv_c.1 - TM1_STRAP / 2, tv_c.0 + TM1_STRAP / 2, tm1.y0 + 1_000));
     geom.add(TOPVIA1, Rect::centred(tv_c.0, tv_c.1, passives::TV1_W, passives::TV1_W));
-    let island = Rect::new(isl_x0, tv_c.1 - 1_000, isl_x0 + 2_000, tv_c.1 + 1_000);
+    let island = Rect::new(tv_c.0 - 1_000, isl_y1 - 2_000, tv_c.0 + 1_000, isl_y1);
     geom.add(METAL5, island);
     // the riser: Metal3 from the nz track up to the island (nothing of ours on Metal3 out there)
     let rx = tv_c.0;
     let ry = tv_c.1 - 600;
+    if ry <= nz_track.y {
+        return Err("the MIM's top-plate landing is below the resistor's track".into());
+    }
     via_stack(&mut geom, rx, ry, true);
     geom.add(METAL3, Rect::new(rx - TRACK_W / 2, nz_track.y - VIA_W / 2 - VN_ENDCAP, rx + TRACK_W / 2, ry + VIA_W / 2 + VN_ENDCAP));
     geom.add(VIA2, Rect::centred(rx, nz_track.y, VIA_W, VIA_W));
-    let x0 = nz_track.vias.iter().copied().min().unwrap() - VIA_W / 2 - VN_ENDCAP;
-    geom.add(METAL2, Rect::new(x0, nz_track.y - TRACK_W / 2, rx + VIA_W / 2 + VN_ENDCAP, nz_track.y + TRACK_W / 2));
+    let e = VIA_W / 2 + VN_ENDCAP;
+    let x0 = nz_track.vias.iter().copied().min().unwrap().min(rx) - e;
+    let x1 = nz_track.vias.iter().copied().max().unwrap().max(rx) + e;
+    geom.add(METAL2, Rect::new(x0, nz_track.y - TRACK_W / 2, x1, nz_track.y + TRACK_W / 2));
     // ---- boundary, pins on the edge (signals up to the top, supplies edge to edge)
     let bb = geom.bbox(&[]).unwrap();
     let boundary = Rect::new(snap_down(bb.x0), snap_down(bb.y0), snap_up(bb.x1), snap_up(bb.y1));
@@ -307,12 +352,16 @@ const TM1_STRAP: i64 = 1_700;
 /// The cell: the row width chosen among candidates for the smallest prBoundary within 2:1.
 pub fn build(d: &TsDesign) -> Result<Layout, String> {
     let mut best: Option<Layout> = None;
-    for k in 0..=16 {
-        let target = 20_000 + k * 2_500;
-        let Ok(l) = build_at(d, target) else { continue };
-        let key = |x: &Layout| (x.aspect_ratio() > super::cell::MAX_ASPECT, x.boundary.area());
-        if best.as_ref().map_or(true, |b| key(&l) < key(b)) {
-            best = Some(l);
+    for merge in WF_MERGE_MAX {
+        for strategy in [0u8, 1] {
+            for k in 0..=16 {
+                let target = 20_000 + k * 2_500;
+                let Ok(l) = build_at(d, target, merge, strategy) else { continue };
+                let key = |x: &Layout| (x.aspect_ratio() > super::cell::MAX_ASPECT, x.boundary.area());
+                if best.as_ref().map_or(true, |b| key(&l) < key(b)) {
+                    best = Some(l);
+                }
+            }
         }
     }
     best.ok_or_else(|| "no row width gives a two-stage layout".into())
