@@ -229,7 +229,7 @@ fn via_stack(g: &mut Geom, cx: i64, cy: i64, from_m3: bool) {
 }
 
 /// Build the cell at NMOS/PMOS row width `target`.
-fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8) -> Result<Layout, String> {
+fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) -> Result<Layout, String> {
     let devs: Vec<Device> = d.mos().cloned().collect();
     let gs = split(groups(&devs, merge), MAX_GROUP_W.min(target));
     let (pg, ng): (Vec<Group>, Vec<Group>) = gs.into_iter().partition(|g| g.pol == Polarity::P);
@@ -254,8 +254,10 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8) -> Result<Layou
         let (rrow, _) = res_row(d).ok_or("two-stage design without its resistor RZ")?;
         rows.push((rrow, RES_ROW_GAP));
     }
+    // The Metal3 trunks run over the rows (which use Metal1 and Metal2 only; a trunk meets only its own
+    // net's tracks with a Via2), not in a channel beside them.
     let ntrunks = trunk_count(rows.iter().flat_map(|r| r.0.tracks.iter()), &PINS) as i64;
-    let x_rows = ntrunks * TRACK_PITCH;
+    let x_rows = if overlay { 0 } else { ntrunks * TRACK_PITCH };
     let mut y = 0;
     let mut geom = Geom::default();
     let mut tracks = Vec::new();
@@ -281,6 +283,18 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8) -> Result<Layou
     }
     let nz_track = tracks.iter().find(|t| t.net == nz).cloned().ok_or("no track for the resistor's nz head")?;
     let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, None);
+    // (draw_tracks runs a track from the trunk rightwards; over the rows a trunk may lie right of some
+    // of its net's vias: the track then reaches it here)
+    for t in &tracks {
+        if let Some(r) = trunks.get(&t.net) {
+            let cx = (r.x0 + r.x1) / 2;
+            let e = VIA_W / 2 + VN_ENDCAP;
+            let vmax = t.vias.iter().copied().max().unwrap_or(cx);
+            if cx > vmax {
+                geom.add(METAL2, Rect::new(vmax - e, t.y - TRACK_W / 2, cx + e, t.y + TRACK_W / 2));
+            }
+        }
+    }
     // ---- the MIM over the rows: its Metal5 plate from the channel's left edge, at the top
     let cc = d.elements.iter().find_map(|e| if let Element::Mim(c) = e { Some(c) } else { None }).ok_or("no CC")?;
     let open = d.params.faults.layout == Some(TsLayoutFault::MimOpen);
@@ -353,10 +367,10 @@ const TM1_STRAP: i64 = 1_700;
 pub fn build(d: &TsDesign) -> Result<Layout, String> {
     let mut best: Option<Layout> = None;
     for merge in WF_MERGE_MAX {
-        for strategy in [0u8, 1] {
-            for k in 0..=16 {
-                let target = 20_000 + k * 2_500;
-                let Ok(l) = build_at(d, target, merge, strategy) else { continue };
+        for (strategy, overlay) in [(0u8, false), (1, false), (0, true), (1, true)] {
+            for k in 0..=80 {
+                let target = 20_000 + k * 500;
+                let Ok(l) = build_at(d, target, merge, strategy, overlay) else { continue };
                 let key = |x: &Layout| (x.aspect_ratio() > super::cell::MAX_ASPECT, x.boundary.area());
                 if best.as_ref().map_or(true, |b| key(&l) < key(b)) {
                     best = Some(l);
