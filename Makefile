@@ -7,7 +7,13 @@ VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml tests/cases/vari
 B           := build/$(VARIANT)
 PY          := .venv/bin/python
 NLCM        := target/release/nlcm
-CELL        := nlcm_ota_$(VARIANT)
+# The two-stage OTA (issue 11, topology two_stage) has its own hand sizing, cell prefix, class-A reference
+# and specification table; everything else of the flow is shared.
+TOPOLOGY    := $(if $(VARIANT_FILE),$(shell sed -n 's/^topology *= *"\([a-z_]*\)".*/\1/p' $(VARIANT_FILE)))
+TWO_STAGE   := $(filter two_stage,$(TOPOLOGY))
+CELL_PREFIX := $(if $(TWO_STAGE),ts_ota_,nlcm_ota_)
+CELL        := $(CELL_PREFIX)$(VARIANT)
+SPEC        := $(if $(TWO_STAGE),spec/two_stage.toml,spec/spec.toml)
 NPROC       := $(shell nproc)
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
@@ -48,10 +54,22 @@ build/char.json: sizing/characterise.py build/spiceinit .venv/stamp
 	$(PY) sizing/characterise.py --spiceinit build/spiceinit --out $@
 
 sizing: $(B)/sizing.toml
+ifeq ($(TWO_STAGE),)
 $(B)/sizing.toml: $(VARIANT_FILE) sizing/nlcm_hand.py build/char.json .venv/stamp $(NLCM)
 	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
 	$(NLCM) check $(VARIANT_FILE) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE)
 	$(PY) sizing/nlcm_hand.py --variant $(VARIANT_FILE) --char build/char.json --out $@
+else
+# two_stage_hand.py sizes the OTA and its class-A reference at once (hand netlists kept in $(B)/hand for
+# reference; the benches run the generator's netlists)
+$(B)/sizing.toml: $(VARIANT_FILE) sizing/two_stage_hand.py build/char.json .venv/stamp $(NLCM)
+	$(NLCM) check $(VARIANT_FILE) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE)
+	@mkdir -p $(B)/hand $(B)/class_a
+	$(PY) sizing/two_stage_hand.py --variant $(VARIANT_FILE) --char build/char.json --out-dir $(B)/hand \
+	  --class-a-variant $(B)/class_a/$(VARIANT)_class_a.toml
+	cp $(B)/hand/$(VARIANT)_class_a_sizing.toml $(B)/class_a/sizing.toml
+	cp $(B)/hand/$(VARIANT)_sizing.toml $@
+endif
 
 generate: $(B)/$(CELL).spice
 $(B)/$(CELL).spice: $(VARIANT_FILE) $(B)/sizing.toml $(NLCM)

@@ -15,17 +15,22 @@ BENCH_SRC   := $(wildcard benches/*.cir) tools/run_benches.py tools/benchplan.py
 CA_NAME     := $(VARIANT)_class_a
 CA_DIR      := $(B)/class_a
 CA_TOML     := $(CA_DIR)/$(CA_NAME).toml
-CA_NET      := $(CA_DIR)/nlcm_ota_$(CA_NAME).spice
+CA_NET      := $(CA_DIR)/$(CELL_PREFIX)$(CA_NAME).spice
 BENCH_FAULTS := $(basename $(notdir $(wildcard tests/cases/variants/bench_*.toml)))
 
 .PHONY: benches bench-check bench-ci bench-ci-default bench-mc-repeat bench-expect-fail bench-gate-faults
 
+ifeq ($(TWO_STAGE),)
 $(CA_TOML): $(VARIANT_FILE) tools/run_benches.py .venv/stamp
 	$(PY) tools/run_benches.py derive-class-a --variant $(VARIANT_FILE) --out $(CA_DIR)
 
 $(CA_DIR)/sizing.toml: $(CA_TOML) sizing/nlcm_hand.py build/char.json .venv/stamp $(NLCM)
 	$(NLCM) check $(CA_TOML) >/dev/null 2>&1 || $(NLCM) check $(CA_TOML)
 	$(PY) sizing/nlcm_hand.py --variant $(CA_TOML) --char build/char.json --out $@
+else
+# the two-stage's hand sizing writes both (Makefile, rule of $(B)/sizing.toml)
+$(CA_TOML) $(CA_DIR)/sizing.toml: $(B)/sizing.toml
+endif
 
 $(CA_NET): $(CA_TOML) $(CA_DIR)/sizing.toml $(NLCM)
 	$(NLCM) generate $(CA_TOML) --sizing $(CA_DIR)/sizing.toml --out $(CA_DIR)
@@ -35,7 +40,7 @@ $(B)/results$(BENCH_SFX).json: $(B)/$(CELL).spice $(VARIANT_FILE) $(BENCH_SRC) b
 	  --sizing $(B)/sizing.toml --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
 
 $(CA_DIR)/results$(BENCH_SFX).json: $(CA_NET) $(CA_TOML) $(BENCH_SRC) build/spiceinit
-	$(PY) tools/run_benches.py run --netlist $< --cell nlcm_ota_$(CA_NAME) --variant $(CA_TOML) \
+	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL_PREFIX)$(CA_NAME) --variant $(CA_TOML) \
 	  --role class_a --sizing $(CA_DIR)/sizing.toml --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
 
 benches: $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json
@@ -43,14 +48,14 @@ benches: $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json
 # The layout flow may set LAYOUT_JSON (its rule for build/<v>/layout.json); the check then waits for it.
 .SECONDEXPANSION:
 bench-check: benches $$(LAYOUT_JSON)
-	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)"
+	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --spec $(SPEC)
 
 SIGNOFF_DEPS += bench-check
 
 # ---------------------------------------------------------------- CI short form
 # A planted-fault variant must FAIL the check on the row named by its "# expect-fail: <row>" line.
 bench-expect-fail: benches
-	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" \
+	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --spec $(SPEC) \
 	  --expect-fail "$$(sed -n 's/^# expect-fail: *//p' $(VARIANT_FILE))"
 
 bench-ci-default: build/char.json

@@ -55,7 +55,7 @@ $(PEX_RES): $(PEX_NET) $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
 # post-layout results as a second column; fails if either column fails.
 .SECONDEXPANSION:
 pex-check: bench-check $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json $(PEX_RES) $$(LAYOUT_JSON)
-	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --post-layout $(PEX_RES)
+	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --spec $(SPEC) --post-layout $(PEX_RES)
 
 $(B)/pex_compare$(BENCH_SFX).md: $(B)/results$(BENCH_SFX).json $(PEX_RES) $(PEX_CAPS) tools/pex_compare.py
 	$(PY) tools/pex_compare.py --schematic $(B)/results$(BENCH_SFX).json --post $(PEX_RES) \

@@ -43,6 +43,8 @@ pub enum TsLayoutFault {
     MimOpen,
     /// A GatPoly strap across the rhigh body: the resistor shorted.
     RzShort,
+    /// The input pair's guard ring left out (GR.1 must fail).
+    NoGuardRing,
 }
 
 #[derive(Debug, Clone, Default, Deserialize)]
@@ -460,6 +462,12 @@ impl TsDesign {
         }
         s += &format!(".ends {}\n", self.cell_name());
         s
+    }
+
+    /// The matched sets (`<cell>.match.json`, read by flow/matching_check.py): the input pair, each
+    /// member a self-cascode stack.
+    pub fn match_json(&self) -> String {
+        "{\"sets\": [\n  {\"name\": \"input_pair\", \"kind\": \"Stacks\", \"members\": [[\"M1\", \"M1S\"], [\"M2\", \"M2S\"]]}\n]}\n".into()
     }
 
     /// LVS netlist in the forms the kit's KLayout deck reads (rule_decks/custom_reader.lvs):

@@ -14,7 +14,7 @@
 use super::cell::Layout;
 use super::mos::{self, Finger, GateConn, Strip};
 use super::passives::{self, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA3, VIA4};
-use super::ring::{tap_column, tap_polarity_for};
+use super::ring::{guard_ring, tap_column, tap_polarity_for};
 use super::route::{draw_tracks, route_row, trunk_count, Track};
 use super::{Geom, Rect};
 use crate::design::{Device, Polarity, PINS};
@@ -27,13 +27,96 @@ pub const MAX_GROUP_W: i64 = 30_000;
 /// Minimum tap column length.
 const MIN_TAP_H: i64 = 700;
 /// Vertical gap between rows (metal outlines); larger around the resistor row (implants).
-const ROW_GAP: i64 = 300;
+const ROW_GAP: i64 = 220;
 const RES_ROW_GAP: i64 = 1_000;
+/// Extra gap between the last PMOS row and the first NMOS row.
+const PSD_S_EXTRA: i64 = 100;
 /// Gap from the resistor's implants to the tap column before it.
-const RES_GAP: i64 = 1_000;
+const RES_GAP: i64 = 400;
 /// Self-cascode stacks: (upper, lower) share the middle node.
 pub const STACKS: [(&str, &str); 8] =
     [("MB", "MBS"), ("MNP", "MNPS"), ("MR2", "MR1"), ("MND", "MNDS"), ("MN", "MNS"), ("MT", "MTS"), ("M1", "M1S"), ("M2", "M2S")];
+/// Devices inside the input pair's guard ring (every gate on inp or inn: GR.1).
+pub const RING_DEVICES: [&str; 6] = ["M1", "M1S", "M2", "M2S", "MR1", "MR2"];
+/// Clearance from the ring's contents to its inner edge.
+const RING_CLEAR: i64 = 250;
+/// Gap between the islands inside the ring.
+const RING_ISLAND_GAP: i64 = 600;
+
+/// The islands inside the guard ring, left to right, each device split into two fingers of half its
+/// width (both LVS tools add them back): the minimum-selector stack MR2/MR1 halved at both ends, and
+/// between them the pair as two mirrored islands, d1 M1 a1 M1S s M2S a2 M2 d2 | d2 M2 a2 M2S s M1S a1
+/// M1 d1, so that M1+M1S and M2+M2S have one centroid and each finger the same neighbours as its
+/// partner (MC.1).
+fn ring_islands(devs: &[Device]) -> Option<Vec<Vec<Finger>>> {
+    let idx = |n: &str| devs.iter().position(|d| d.name == n);
+    let half = |n: &str| -> Option<Finger> {
+        let i = idx(n)?;
+        let d = &devs[i];
+        let wf = d.wf_nm * d.ng * d.m / 2;
+        if wf % GRID != 0 || wf < crate::params::W_FINGER_MIN_NM {
+            return None;
+        }
+        Some(Finger { dev: i, gate: d.g.clone(), s: d.s.clone(), d: d.d.clone(), wf, l: d.l_nm })
+    };
+    let (m1, m1s, m2, m2s) = (half("M1")?, half("M1S")?, half("M2")?, half("M2S")?);
+    let mut out = Vec::new();
+    let mr = (half("MR2"), half("MR1"));
+    if let (Some(r2), Some(r1)) = &mr {
+        out.push(vec![r2.clone(), r1.clone()]);
+    }
+    out.push(vec![m1.clone(), m1s.clone(), m2s.clone(), m2.clone()]);
+    out.push(vec![m2, m2s, m1s, m1]);
+    if let (Some(r2), Some(r1)) = mr {
+        out.push(vec![r1, r2]);
+    }
+    Some(out)
+}
+
+/// The guard-ring row: the islands of [`ring_islands`] inside a closed substrate-tie ring (tied to vss
+/// where a vss track crosses its left side, else by its own track), no tap columns.
+fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>, no_ring: bool) -> Option<Row> {
+    let islands = ring_islands(devs)?;
+    let mut g = Geom::default();
+    let mut strips: Vec<Strip> = Vec::new();
+    let mut gates: Vec<GateConn> = Vec::new();
+    let mut x = 0;
+    let mut m1_top = 0;
+    for fs in &islands {
+        let a = mos::draw(Polarity::N, fs);
+        let mut ag = a.geom.clone();
+        ag.shift(x, 0);
+        g.extend(ag);
+        strips.extend(a.strips.iter().map(|s| Strip { cx: s.cx + x, ..s.clone() }));
+        gates.extend(a.gates.iter().map(|c| GateConn { cx: c.cx + x, ..c.clone() }));
+        m1_top = m1_top.max(a.m1_top);
+        for f in fs {
+            *gate_area.entry(devs[f.dev].name.clone()).or_default() += f.wf * f.l;
+        }
+        x += a.width + RING_ISLAND_GAP;
+    }
+    let min_wf = islands.iter().flat_map(|i| i.iter().map(|f| f.wf)).min()?;
+    let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
+    let mut tracks = route_row(&mut g, &strips, &gates, m1_top, sd_y1);
+    if !no_ring {
+        let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1]).unwrap();
+        let inner = Rect::new(snap_down(inside.x0 - RING_CLEAR), snap_down(inside.y0 - RING_CLEAR), snap_up(inside.x1 + RING_CLEAR), snap_up(inside.y1 + RING_CLEAR));
+        let outer = guard_ring(&mut g, inner);
+        let xl = outer.x0 + TAP_W / 2;
+        if let Some(t) = tracks.iter_mut().find(|t| t.net == "vss" && t.y - TRACK_W / 2 > outer.y0 && t.y + TRACK_W / 2 < outer.y1) {
+            g.add(VIA1, Rect::centred(xl, t.y, VIA_W, VIA_W));
+            t.vias.push(xl);
+        } else {
+            let y = tracks.iter().map(|t| t.y).min().unwrap_or(0).min(outer.y0 + TAP_W / 2) - TRACK_PITCH;
+            g.add(METAL1, Rect::new(xl - STRIP_W / 2, y - VIA_W / 2 - V1_M1_ENDCAP, xl + STRIP_W / 2, outer.y0 + TAP_W));
+            g.add(VIA1, Rect::centred(xl, y, VIA_W, VIA_W));
+            tracks.push(Track { net: "vss".into(), y, vias: vec![xl] });
+        }
+    }
+    let bbox = row_bbox(&g, &tracks, Polarity::N);
+    Some(Row { pol: Polarity::N, geom: g, tracks, bbox })
+}
+
 /// Trunk columns: pins first (out nearest the MIM's via stack), then the rest.
 const TRUNK_ORDER: [&str; 6] = ["out", "vss", "vdd", "ibias", "inp", "inn"];
 
@@ -53,24 +136,26 @@ pub fn merge_factor(d: &Device, max: i64) -> i64 {
     (1..=d.m).rev().find(|k| d.m % k == 0 && k * d.wf_nm <= max.max(d.wf_nm)).unwrap_or(1)
 }
 
+/// Parts a finger wider than `max` is split into (the same rule the other way: MP's 9 um fingers drawn
+/// as twice as many of 4.5 um sit in a row of 4 um fingers).
+pub fn split_factor(d: &Device, max: i64) -> i64 {
+    (1..=8).find(|k| d.wf_nm / k <= max && d.wf_nm % (k * GRID) == 0 && d.wf_nm / k >= crate::params::W_FINGER_MIN_NM).unwrap_or(1)
+}
+
 fn fingers(devs: &[Device], i: usize, max: i64) -> Vec<Finger> {
     let d = &devs[i];
-    let k = merge_factor(d, max);
-    (0..d.ng * d.m / k).map(|_| Finger { dev: i, gate: d.g.clone(), s: d.s.clone(), d: d.d.clone(), wf: d.wf_nm * k, l: d.l_nm }).collect()
+    let (k, sp) = (merge_factor(d, max), split_factor(d, max));
+    let n = d.ng * d.m / k * sp;
+    (0..n).map(|_| Finger { dev: i, gate: d.g.clone(), s: d.s.clone(), d: d.d.clone(), wf: d.wf_nm * k / sp, l: d.l_nm }).collect()
 }
 
 fn groups(devs: &[Device], max: i64) -> Vec<Group> {
     let idx = |n: &str| devs.iter().position(|d| d.name == n);
     let mut used = vec![false; devs.len()];
     let mut out = Vec::new();
-    // the pair: M1 M1S | M2S M2 (s shared in the middle)
-    if let (Some(a), Some(as_), Some(b), Some(bs)) = (idx("M1"), idx("M1S"), idx("M2"), idx("M2S")) {
-        let mut f = fingers(devs, a, max);
-        f.extend(fingers(devs, as_, max));
-        f.extend(fingers(devs, bs, max));
-        f.extend(fingers(devs, b, max));
-        out.push(Group { pol: Polarity::N, fingers: f });
-        for k in [a, as_, b, bs] {
+    // the devices with a gate on inp or inn are drawn inside the guard ring (ring_islands)
+    for (k, d) in devs.iter().enumerate() {
+        if RING_DEVICES.contains(&d.name.as_str()) {
             used[k] = true;
         }
     }
@@ -238,6 +323,8 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
     for r in pack(&pg, target, strategy) {
         rows.push((build_row(Polarity::P, &r, &devs, &mut gate_area, None), ROW_GAP));
     }
+    let no_ring = d.params.faults.layout == Some(TsLayoutFault::NoGuardRing);
+    rows.push((ring_row(&devs, &mut gate_area, no_ring).ok_or("the input pair cannot be drawn in its ring")?, ROW_GAP));
     let res = d.elements.iter().find_map(|e| if let Element::Res(r) = e { Some(r) } else { None }).ok_or("two-stage design without its resistor RZ")?;
     let short = d.params.faults.layout == Some(TsLayoutFault::RzShort);
     let rz = passives::rhigh(res.w_nm, res.l_nm, &res.a, &res.b, short);
@@ -245,7 +332,9 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
     let nz = res.b.clone();
     let npacked = pack(&ng, target, strategy);
     // the resistor goes at the end of the N row with the most room, if it fits in `target`, else in a row of its own
-    let room = |r: &Vec<&Group>| target - r.iter().map(|g| width_of(g)).sum::<i64>();
+    // (the cell is at least as wide as the MIM's Metal5 plate)
+    let plate_w = d.elements.iter().find_map(|e| if let Element::Mim(c) = e { Some(c.w_nm + 2 * passives::MIM_M5_ENC) } else { None }).unwrap_or(0);
+    let room = |r: &Vec<&Group>| target.max(plate_w) - r.iter().map(|g| width_of(g)).sum::<i64>();
     let host = (0..npacked.len()).filter(|&i| room(&npacked[i]) >= rz_w).max_by_key(|&i| room(&npacked[i]));
     for (i, r) in npacked.iter().enumerate() {
         rows.push((build_row(Polarity::N, r, &devs, &mut gate_area, if host == Some(i) { Some(&rz) } else { None }), ROW_GAP));
@@ -263,9 +352,14 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
     let mut tracks = Vec::new();
     let mut pact: Option<Rect> = None;
     let nrows = rows.len();
+    let mut prev = Polarity::P;
     for (r, gap) in rows.iter_mut() {
         let dx = x_rows - r.geom.bbox(&[ACTIV, METAL1, GATPOLY]).unwrap().x0 + if *gap == RES_ROW_GAP { 1_000 } else { 0 };
-        let dy = y - r.bbox.y1 - if *gap == RES_ROW_GAP { *gap } else { 0 };
+        // below the PMOS rows, the PMOS pSD (0.30 um beyond the gates) keeps pSD.b (0.31 um) to an
+        // NMOS row's substrate ties
+        let extra = if prev == Polarity::P && r.pol == Polarity::N { PSD_S_EXTRA } else { 0 };
+        prev = r.pol;
+        let dy = y - r.bbox.y1 - extra - if *gap == RES_ROW_GAP { *gap } else { 0 };
         r.geom.shift(dx, dy);
         for t in &mut r.tracks {
             t.shift(dx, dy);
