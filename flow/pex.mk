@@ -49,7 +49,7 @@ pex: $(PEX_NET)
 $(PEX_RES): $(PEX_NET) $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL) --variant $(VARIANT_FILE) \
 	  --sizing $(B)/sizing.toml --schematic $(B)/$(CELL).spice \
-	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --label post-layout --out $@
+	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --label post-layout $(if $(TWO_STAGE),--mc-netlist merged) --out $@
 
 # Same check as bench-check (run first, so the final report<sfx>.json is this one), with the
 # post-layout results as a second column; fails if either column fails.

@@ -25,6 +25,8 @@ from collections import defaultdict
 from pathlib import Path
 
 PINS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+# kit passive devices (issue 11's two-stage: the Miller cap_cmim and the rhigh zero resistor)
+PASSIVES = {"cap_cmim", "rhigh", "rppd", "rsil"}
 SUB_RE = re.compile(r"(^|/)(sub!?|SUB!?|VSUB|vsub)$")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
@@ -59,7 +61,7 @@ def parse_subckt(text, cell=None):
         low = tok[0].lower()
         if low == ".subckt":
             if sub is None and (cell is None or tok[1] == cell):
-                sub = {"name": tok[1], "ports": tok[2:], "devices": [], "caps": [], "other": []}
+                sub = {"name": tok[1], "ports": tok[2:], "devices": [], "caps": [], "other": [], "passives": []}
             continue
         if low == ".ends":
             if sub is not None:
@@ -70,8 +72,12 @@ def parse_subckt(text, cell=None):
         if low[0] == "x":
             params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
             pos = [t for t in tok[1:] if "=" not in t]
-            if len(pos) != 5:
+            if len(pos) != 5 and not (len(pos) in (3, 4) and pos[-1].lower() in PASSIVES):
                 sub["other"].append(ln)
+                continue
+            if len(pos) in (3, 4) and pos[-1].lower() in PASSIVES:
+                # kit passives: cap_cmim (plus minus), poly resistors (a b sub)
+                sub["passives"].append({"name": tok[0], "model": pos[-1].lower(), "nets": pos[:-1], "params": params})
                 continue
             d, g, s, b, model = pos
             sub["devices"].append({"name": tok[0], "model": model, "d": d, "g": g, "s": s, "b": b,
@@ -144,16 +150,22 @@ def match(sch_devs, ext_devs, ports, sub_nodes):
     while pending and progress:
         progress = False
         for sd in list(pending):
-            cands = []
+            # fingers of the schematic's width, or (a layout that merges parallel units into wider fingers
+            # or splits wide fingers, as the two-stage's does) of one other width with the same total width
+            by_w = defaultdict(list)
             for i in sorted(free):
                 e = ext_devs[i]
-                if e["model"] != sd["model"] or not close(e["l_v"], sd["l"]) or not close(e["w_v"], sd["wf"]):
+                if e["model"] != sd["model"] or not close(e["l_v"], sd["l"]):
                     continue
                 opts = list(try_finger(e, sd))
                 if opts:
-                    cands.append((i, opts))
-            if len(cands) < sd["count"]:
+                    by_w[round(e["w_v"] * 1e9)].append((i, opts))
+            total = sd["wf"] * sd["count"]
+            fit = [cs for w, cs in sorted(by_w.items(), key=lambda kv: not close(kv[0] * 1e-9, sd["wf"]))
+                   if close(len(cs) * w * 1e-9, total)]
+            if not fit:
                 continue
+            cands = fit[0]
             # nets this device would name: they must be forced (one option per finger, all agreeing)
             forced = {}
             ambiguous = False
@@ -166,7 +178,7 @@ def match(sch_devs, ext_devs, ports, sub_nodes):
                     if forced.get(k, v) != v:
                         ambiguous = True
                     forced[k] = v
-            if ambiguous or len(cands) != sd["count"]:
+            if ambiguous:
                 continue
             for k, v in forced.items():
                 netmap[k] = v
@@ -190,6 +202,48 @@ def match(sch_devs, ext_devs, ports, sub_nodes):
         if len(es) > 1 and s != "vss":
             errors.append(f"schematic net {s} is split over extracted nets {sorted(es)} (open in the layout?)")
     return netmap, binding, errors
+
+
+def match_passives(sch_p, ext_p, netmap):
+    """Each schematic passive must have one extracted passive of its model and w/l whose nets are its nets
+    (after the MOS binding named them; a resistor's two ends either way round). Returns the errors."""
+    errors = []
+    free = list(ext_p)
+    used = set(netmap.values())
+
+    def agree(en, want):
+        # known nets must be equal; an unnamed extracted net takes a schematic net no one has yet
+        return all(n == w if n is not None else w not in used for n, w in zip(en, want))
+
+    pending = list(sch_p)
+    # the passives whose nets are best known first (a resistor end on a MOS net names its other end)
+    pending.sort(key=lambda sp: -sum(n in used for n in sp["nets"]))
+    for sp in pending:
+        hit = None
+        for e in free:
+            if e["model"] != sp["model"] or len(e["nets"]) != len(sp["nets"]):
+                continue
+            if not all(close(spice_num(e["params"].get(k, "0")), spice_num(sp["params"].get(k, "0"))) for k in ("w", "l")):
+                continue
+            en = [netmap.get(n) for n in e["nets"]]
+            orders = [sp["nets"]]
+            if sp["model"] != "cap_cmim":
+                orders.append([sp["nets"][1], sp["nets"][0]] + sp["nets"][2:])
+            o = next((o for o in orders if agree(en, o)), None)
+            if o is not None:
+                hit = e
+                for n, w in zip(e["nets"], o):
+                    netmap[n] = w
+                    used.add(w)
+                break
+        if hit is None:
+            errors.append(f"schematic passive {sp['name']} ({sp['model']} {' '.join(sp['nets'])} "
+                          f"w={sp['params'].get('w')} l={sp['params'].get('l')}): no extracted device with its size and nets")
+        else:
+            free.remove(hit)
+    for e in free:
+        errors.append(f"extracted passive {e['name']} {e['model']} {' '.join(e['nets'])}: no schematic device")
+    return errors
 
 
 def merged_devices(sch_devs, ext_devs, binding, nm):
@@ -256,9 +310,22 @@ def main(argv=None):
         errors.append(f"unexpected extracted element: {o}")
     # nodes touched by a device terminal
     dev_nodes = {n for d in ext["devices"] for n in (d["d"], d["g"], d["s"], d["b"])}
+    dev_nodes |= {n for pz in ext["passives"] for n in pz["nets"]}
     cap_nodes = {n for c in ext["caps"] for n in c[:2]} - {"0"}
     sub_nodes = {n for n in cap_nodes | dev_nodes | set(ext["ports"]) if SUB_RE.search(n)}
-    for n in sorted((cap_nodes | set(ext["ports"])) - dev_nodes - sub_nodes):
+    # a poly resistor's body: Magic keeps it as a node that only capacitors touch, coupled to both ends;
+    # it is lumped onto the resistor's first terminal (one per resistor)
+    body_of = {}
+    for pz in ext["passives"]:
+        if pz["model"] == "cap_cmim":
+            continue
+        ends = set(pz["nets"][:2])
+        for n in sorted(cap_nodes - dev_nodes - sub_nodes - set(body_of)):
+            touch = {a if b == n else b for a, b, _ in ext["caps"] if n in (a, b)}
+            if ends <= touch:
+                body_of[n] = pz["nets"][0]
+                break
+    for n in sorted((cap_nodes | set(ext["ports"])) - dev_nodes - sub_nodes - set(body_of)):
         if True:
             errors.append(f"floating node {n}: only capacitors touch it")
     missing = [p for p in PINS if p not in ext["ports"]]
@@ -272,6 +339,10 @@ def main(argv=None):
             errors.append(f"extracted port {p} is not a schematic pin")
     netmap, binding, merr = match(schematic_devices(sch), ext["devices"], ext["ports"], sub_nodes)
     errors += merr
+    errors += match_passives(sch["passives"], ext["passives"], netmap)
+    for n, t in body_of.items():
+        if t in netmap:
+            netmap[n] = netmap[t]
     # every device-touched node must be named
     for n in sorted(dev_nodes):
         if n not in netmap:
@@ -292,6 +363,9 @@ def main(argv=None):
             body.append(f"{d['name']} {nm(d['d'])} {nm(d['g'])} {nm(d['s'])} {nm(d['b'])} {d['model']} {ps}")
     else:
         body += merged_devices(schematic_devices(sch), ext["devices"], binding, nm)
+    for pz in ext["passives"]:
+        ps = " ".join(f"{k}={v}" for k, v in pz["params"].items())
+        body.append(f"{pz['name']} {' '.join(nm(n) for n in pz['nets'])} {pz['model']} {ps}")
     ncap = 0
     ctot = 0.0
     for i, (n1, n2, c) in enumerate(ext["caps"]):
@@ -308,7 +382,9 @@ def main(argv=None):
                              "extracted fingers merged per schematic device (w, AS/AD/PS/PD summed, ng = fingers)"),
            f"* binding: " + "; ".join(f"{k}={len(v)}" for k, v in binding.items()),
            f".subckt {a.cell} {' '.join(PINS)}"]
-    Path(a.out).write_text("\n".join(hdr + body + [f".ends {a.cell}", ""]))
+    # the model sections the schematic loads for its kit passives (cap_cmim, rhigh), kept as they are
+    libs = [ln.strip() for ln in Path(a.schematic).read_text().splitlines() if ln.strip().lower().startswith(".lib")]
+    Path(a.out).write_text("\n".join(hdr[:-1] + libs + hdr[-1:] + body + [f".ends {a.cell}", ""]))
     caps = node_caps(ext["caps"], netmap)
     # drain/source junction area and perimeter per net (the schematic netlist has none: as=ad=0)
     for d in ext["devices"]:

@@ -1,5 +1,6 @@
 """The planted-fault variants of the bench CI (tests/cases/variants/bench_*.toml) must stay copies of
-variants/default.toml with only their fault changed, and name the spec row they must fail."""
+variants/default.toml (bench_ts_*: of the two-stage variants/ts_cl160.toml) with only their fault changed,
+and name the spec row they must fail."""
 import re
 import sys
 import tomllib
@@ -15,16 +16,22 @@ EXPECTED = {
     "bench_x1": ("pm", lambda v: v.get("cascode_ratio_x") == 1.0 and "vds3_mv" not in v and not v.get("faults")),
     "bench_m5_half": ("offset_3sigma", lambda v: v.get("faults") == {"m5_width_scale": 0.5}),
     "bench_uncrossed": ("sr_ratio", lambda v: v.get("faults") == {"cascode_uncrossed": True}),
+    "bench_ts_cc_small": ("pm", lambda v: v.get("faults") == {"cc_side_scale": 0.5}),
+    "bench_ts_no_adaptive": ("sr_ratio", lambda v: v.get("faults") == {"adaptive_bias_off": True}),
 }
 
 
 class FaultVariants(unittest.TestCase):
     def test_faults_are_default_plus_one_change(self):
-        default = tomllib.loads((ROOT / "variants" / "default.toml").read_text())
-        rows = {r["id"] for r in sc.load_spec(ROOT / "spec" / "spec.toml")}
+        nlcm = tomllib.loads((ROOT / "variants" / "default.toml").read_text())
+        ts = tomllib.loads((ROOT / "variants" / "ts_cl160.toml").read_text())
+        rows_nlcm = {r["id"] for r in sc.load_spec(ROOT / "spec" / "spec.toml")}
+        rows_ts = {r["id"] for r in sc.load_spec(ROOT / "spec" / "two_stage.toml")}
         files = sorted((ROOT / "tests" / "cases" / "variants").glob("bench_*.toml"))
         self.assertEqual({f.stem for f in files}, set(EXPECTED))
         for f in files:
+            two_stage = f.stem.startswith("bench_ts_")
+            default, rows = (ts, rows_ts) if two_stage else (nlcm, rows_nlcm)
             text = f.read_text()
             v = tomllib.loads(text)
             self.assertEqual(v["name"], f.stem, f"{f.name}: name must match the file (Makefile VARIANT)")
@@ -36,7 +43,7 @@ class FaultVariants(unittest.TestCase):
             self.assertIsNotNone(m, f"{f.name}: no '# expect-fail: <row>' line")
             self.assertEqual(m.group(1), row)
             self.assertIn(row, rows)
-            if f.stem != "bench_x1":
+            if f.stem != "bench_x1" and not two_stage:
                 self.assertEqual(v.get("vds3_mv"), default.get("vds3_mv"))
 
 

@@ -257,6 +257,10 @@ class RunProvesItself(unittest.TestCase):
         recovered = ("Warning: singular matrix:  check nodes n.x1.xmb#GP and vss#branch\n\n"
                      "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
         self.assertEqual(rb.ngspice_failures(recovered), [])
+        handed = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                  "Warning: True gmin stepping failed\nNote: Starting source stepping\n")
+        self.assertEqual(rb.ngspice_failures(handed + "Note: Source stepping completed\n"), [])
+        self.assertEqual(rb.ngspice_failures(handed + "Warning: source stepping failed\n")[0][0], "gmin stepping failed")
 
     @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
     def test_real_aborted_transient_is_caught(self):

@@ -486,6 +486,7 @@ NGSPICE_FAILURES = [
 
 
 RECOVERED = re.compile(r"gmin stepping completed|source stepping completed", re.I)
+SOURCE_DONE = re.compile(r"source stepping completed", re.I)
 
 
 def ngspice_failures(text):
@@ -501,6 +502,11 @@ def ngspice_failures(text):
         for rx, what in NGSPICE_FAILURES:
             if rx.search(line):
                 if what == "singular matrix" and any(RECOVERED.search(l) for l in lines[i + 1:i + 6]):
+                    break
+                # gmin stepping that failed and handed over to source stepping, which completed: the op
+                # was found by ngspice's next homotopy (seen on the two-stage's extracted netlist in the
+                # Monte Carlo, every finger its own instance); proven by the Kirchhoff check like any other
+                if what == "gmin stepping failed" and any(SOURCE_DONE.search(l) for l in lines[i + 1:i + 5]):
                     break
                 hits.append((what, line.strip()[:160]))
                 break
@@ -908,6 +914,8 @@ def _run_all(args):
         args.timeout = 300.0 if args.mode == "short" else 900.0
     # Regions are held where the hand analysis puts them: tt, 27 C, nominal supply and Vcm.
     region_cond = "tt_27" if any(c.name == "tt_27" for c in the_plan.conditions) else None
+    if args.mc_netlist == "merged":
+        snap, devices_mc = snap_merged, devices
     ctx = {"netlist": str(snap_merged), "netlist_mc": str(snap), "devices_mc": devices_mc,
            "cell": args.cell, "bias": bias, "settings": settings, "workroot": workroot,
            "spiceinit": spiceinit, "timeout": args.timeout, "devices": devices,
@@ -1027,6 +1035,11 @@ def main(argv=None):
                    help="which bench plan (tools/benchplan.py): the OTA, or its class-A reference (op + step)")
     r.add_argument("--sizing", help="sizing.toml of the variant (the hand analysis' VDS3 for the region check)")
     r.add_argument("--schematic", help="schematic netlist: extracted devices are bound to its devices by nets")
+    r.add_argument("--mc-netlist", choices=("fingers", "merged"), default="fingers",
+                   help="Monte Carlo on every finger (default) or on the folded netlist, one instance per device "
+                        "with m = its fingers (the mismatch sigma scales with 1/sqrt(m W L): the same statistics, "
+                        "and the schematic's form); the two-stage's per-finger extraction does not converge in "
+                        "its operating point once mismatch is drawn (docs/two-stage-milestone.md)")
     r.add_argument("--workdir")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
     r.add_argument("--jobs", type=int, default=os.cpu_count())

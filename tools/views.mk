@@ -35,5 +35,6 @@ test-model: $(B)/$(CELL).osdi $(B)/$(CELL).spice build/spiceinit
 	$(PY) tools/model_compare.py --variant $(VARIANT_FILE) --spice $(B)/$(CELL).spice --osdi $(B)/$(CELL).osdi \
 	  --cell $(CELL) --planted --json $(B)/model_compare.json --work $(B)/model_compare
 
-SIGNOFF_DEPS += $(B)/$(CELL).osdi
+# (the two-stage has no behavioural model yet: issue 11, a later phase)
+SIGNOFF_DEPS += $(if $(TWO_STAGE),,$(B)/$(CELL).osdi)
 TEST_DEPS += test-model
