@@ -18,7 +18,7 @@ CA_TOML     := $(CA_DIR)/$(CA_NAME).toml
 CA_NET      := $(CA_DIR)/$(CELL_PREFIX)$(CA_NAME).spice
 BENCH_FAULTS := $(basename $(notdir $(wildcard tests/cases/variants/bench_*.toml)))
 
-.PHONY: benches bench-check bench-ci bench-ci-default bench-mc-repeat bench-expect-fail bench-gate-faults
+.PHONY: benches bench-check bench-ci bench-ci-ts bench-ci-default bench-mc-repeat bench-expect-fail bench-gate-faults
 
 ifeq ($(TWO_STAGE),)
 $(CA_TOML): $(VARIANT_FILE) tools/run_benches.py .venv/stamp
@@ -75,7 +75,12 @@ bench-gate-faults: bench-ci-default
 bench-fault-%: build/char.json
 	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate bench-expect-fail
 
-bench-ci: bench-ci-default bench-mc-repeat bench-gate-faults $(addprefix bench-fault-,$(BENCH_FAULTS))
+# the two-stage (issue 11) in its short form against spec/two_stage.toml (after the default: one make at a time
+# on build/char.json)
+bench-ci-ts: bench-ci-default
+	$(MAKE) --no-print-directory VARIANT=ts_cl160 BENCH_MODE=short generate bench-check
+
+bench-ci: bench-ci-default bench-ci-ts bench-mc-repeat bench-gate-faults $(addprefix bench-fault-,$(BENCH_FAULTS))
 	@echo "bench CI passed: default within spec (short form), faults caught: $(BENCH_FAULTS)"
 
 TEST_DEPS += bench-ci

@@ -68,6 +68,13 @@ pub fn library(l: &Layout) -> LefLibrary {
     if !m3.is_empty() {
         m.obs.push(layer("Metal3", &m3));
     }
+    // the layers above (the two-stage's MIM: Metal4 via pads, Metal5 bottom plate, TopMetal1 top plate)
+    for (lname, ly) in [("Metal4", (50, 0)), ("Metal5", (67, 0)), ("TopMetal1", (126, 0))] {
+        let rs: Vec<Rect> = l.geom.rects.iter().filter(|(x, _)| *x == ly).map(|(_, r)| *r).collect();
+        if !rs.is_empty() {
+            m.obs.push(layer(lname, &rs));
+        }
+    }
     LefLibrary {
         macros: vec![m],
         version: Some(Decimal::new(58, 1)),

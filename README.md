@@ -60,10 +60,15 @@ Status on this machine (full grid, schematic and post-layout): default, cl47 and
 (default in 8 min 41 s on 2 cores); default_min fails the Iq-over-mismatch row post-layout (2.503 µA at
 ff), shown FAIL in its datasheet; the k2 datasheet is still the milestone-1 one (old grid).
 
-The two-stage class-AB OTA (issue 11, phase 1: not yet drawn by the generator): docs/two-stage-milestone.md
-gives its topology at 1.2 V, hand analysis and table (spec/two_stage.toml); sizing/two_stage_hand.py writes its
-hand-written netlists and that of its class-A reference into designs/two_stage/, which run through the same benches
-and gate (`tools/spec_check.py --spec spec/two_stage.toml`).
+The two-stage class-AB OTA (issue 11): docs/two-stage-milestone.md gives its topology at 1.2 V, hand analysis
+and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a variant with `topology = "two_stage"`
+(`variants/ts_cl160.toml`; cell `ts_ota_<name>`): one device list with MOS, MIM capacitor and rhigh kinds
+(crates/nlcm/src/two_stage.rs; sizes from sizing/two_stage_hand.py's sizing TOML), SPICE and kit-CDL netlists
+(a cargo test holds them equal to the hand-written ones of designs/two_stage/), the layout (layout/two_stage.rs,
+layout/passives.rs: cap_cmim and rhigh drawn from the kit layers, the MIM over the rows), GDS, LEF and
+match.json. `make signoff VARIANT=ts_cl160` runs the same flow against spec/two_stage.toml (the Makefile picks
+the cell prefix, sizing, class-A reference and table from the topology); `tools/two_stage_compare.py` writes
+docs/two-stage-vs-nlcm.md from its report and the NL-CM default's. No xschem views or Verilog-A model yet.
 
 `make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
