@@ -474,3 +474,52 @@ pub fn build(d: &TsDesign) -> Result<Layout, String> {
     }
     best.ok_or_else(|| "no row width gives a two-stage layout".into())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::two_stage::{TsParams, TsSizing};
+
+    fn design(fault: Option<TsLayoutFault>) -> TsDesign {
+        let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../designs/two_stage/");
+        let mut p = TsParams::from_toml(&std::fs::read_to_string(format!("{dir}variants/ts_cl160.toml")).unwrap()).unwrap();
+        p.faults.layout = fault;
+        let z = TsSizing::from_toml(&std::fs::read_to_string(format!("{dir}cl160_sizing.toml")).unwrap()).unwrap();
+        TsDesign::build(&p, &z).unwrap()
+    }
+
+    fn count(l: &Layout, ly: crate::tech::Layer) -> usize {
+        l.geom.rects.iter().filter(|(x, _)| *x == ly).count()
+    }
+
+    #[test]
+    fn deterministic_within_the_area_row_and_every_gate_drawn() {
+        let d = design(None);
+        let (a, b) = (build(&d).unwrap(), build(&d).unwrap());
+        assert_eq!(a.to_gds(), b.to_gds());
+        assert!(a.area_um2() <= 1500.0 && a.aspect_ratio() <= 2.0, "{} um2, {}", a.area_um2(), a.aspect_ratio());
+        // every MOS device drawn with its whole gate area (merged or split fingers included)
+        for m in d.mos() {
+            assert_eq!(a.gate_area.get(&m.name).copied(), Some(m.wf_nm * m.ng * m.m * m.l_nm), "{}", m.name);
+        }
+        assert_eq!(count(&a, passives::MIM), 1);
+        assert_eq!(count(&a, passives::POLYRES), 1);
+        assert!(count(&a, passives::VMIM) > 400);
+        assert_eq!(a.pins.len(), 6);
+    }
+
+    #[test]
+    fn layout_faults_change_what_they_name() {
+        let ok = build(&design(None)).unwrap();
+        let open = build(&design(Some(TsLayoutFault::MimOpen))).unwrap();
+        assert_eq!(count(&open, passives::VMIM), 0);
+        let short = build(&design(Some(TsLayoutFault::RzShort))).unwrap();
+        let strap = |l: &Layout| {
+            let body = l.geom.rects.iter().find(|(x, _)| *x == passives::POLYRES).unwrap().1;
+            l.geom.rects.iter().any(|(x, r)| *x == GATPOLY && r.overlaps(&body) && r.x0 < body.x0 && r.x1 > body.x1)
+        };
+        assert!(strap(&short) && !strap(&ok));
+        let noring = build(&design(Some(TsLayoutFault::NoGuardRing))).unwrap();
+        assert!(count(&noring, CONT) < count(&ok, CONT));
+    }
+}

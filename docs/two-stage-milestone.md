@@ -1,4 +1,4 @@
-# Two-stage milestone (issue 11, phase 1): the two-stage class-AB OTA at 1.2 V, its hand analysis and its table
+# Two-stage milestone (issue 11, phases 1 and 2): the two-stage class-AB OTA at 1.2 V, its hand analysis, its table, its generator, layout and sign-off
 
 The brief's second later release: a two-stage OTA with an adaptive-biased input, a push-pull output and Miller
 compensation, compared with the NL-CM at equal power. Its seed is `../shared/seeds/two-stage-classab-ota-paper.md`
@@ -300,9 +300,9 @@ the row fails by construction of the comparison, which is itself the answer the 
 is the topology for small loads: its GBW grows as 1/CL, 425 kHz at 10 pF, and its slew ratio holds). The limits
 stay as fixed in section 6.
 
-## 8. What the generator, the layout and the sign-off still need
+## 8. What the generator, the layout and the sign-off still need (the plan of phase 1)
 
-Not done in this phase; the plan, so that the generator work (crates/nlcm, being changed in parallel on
+Written in phase 1; section 9 says what phase 2 built of it and how it differs. The plan, so that the generator work (crates/nlcm, being changed in parallel on
 design.rs and the layout) can take it up without copying the single-stage's code.
 
 **One description per topology.** `params.rs` gets `topology = "two_stage"` (and `"two_stage_class_a"` for the
@@ -343,3 +343,84 @@ deck 0, KLayout and Netgen LVS with sizes (incl. the MIM and rhigh), the own gua
 and every row post-layout; the datasheet (tools/datasheet.py with `--spec spec/two_stage.toml`); the Verilog-A
 model (a two-pole model with slew limits per edge); the comparison document `docs/two-stage-vs-nlcm.md` from the
 two reports.
+
+## 9. Phase 2: the generator, the layout and the sign-off (built)
+
+Reproduce: `make signoff VARIANT=ts_cl160` (variants/ts_cl160.toml, cell `ts_ota_ts_cl160`); the comparison:
+`.venv/bin/python tools/two_stage_compare.py` after the NL-CM default's sign-off.
+
+**Parameters and device list.** `crates/nlcm/src/two_stage.rs`: `TsParams` with the NL-CM's fields where they
+mean the same (name, supply, 2Ib and bias ratio, load class, flavour), checked by the same functions of
+params.rs, and none of K, VDS3/x or lengths (the hand sizing chooses them); faults `cc_side_scale`,
+`adaptive_bias_off`, `layout = mim_open | rz_short | no_guard_ring`. The parameter set lives in its own struct
+rather than in `Params` so that the NL-CM's params.rs/design.rs, re-packed in parallel, are not touched:
+main.rs dispatches on `topology` (one `if`), two_stage_cli.rs does `check`/`generate`. One device list
+`Vec<Element>` with kinds `Mos(Device)` (the NL-CM's device type), `Mim(MimCap)`, `Res(PolyRes)`; the nets are
+written once in `TsDesign::build`, the sizes come from the sizing TOML that sizing/two_stage_hand.py now writes
+(`[devices.<name>]` wf_nm/l_nm/ng/m, `[passives.RZ|CC]` w_nm/l_nm, the parameter hash from `nlcm check
+--hash`; the class-A reference's in `<name>_class_a_sizing.toml`). Both emitters match on the kind: SPICE
+X-cards (`XRZ d1 nz vss rhigh w= l=`, `XCC nz out cap_cmim w= l=`, the kit's cap/res typical sections loaded)
+and the LVS CDL in the forms the kit deck's reader takes (rule_decks/custom_reader.lvs): `CCC nz out cap_cmim
+w=31.6u l=31.6u m=1`, `RRZ d1 nz vss rhigh w=0.5u l=11.5u m=1`. The cargo test
+`netlists_equal_the_hand_written_ones` holds the generated SPICE of the OTA and of its class-A reference equal,
+card for card, to designs/two_stage/ (a changed net in the golden fails it: checked).
+
+**Layout** (`layout/two_stage.rs`, `layout/passives.rs`, 33.11 × 41.78 µm = 1383 µm²):
+* MOS through the NL-CM's `mos::draw` finger arrays, tap columns and router (`route_row`, `draw_tracks`), in
+  rows of its own packing (the NL-CM's cell.rs is not used). Each self-cascode stack is one diffusion island
+  (U L L U ...); parallel units are drawn as wider fingers (MN's 28 units of 0.8 µm as 7 fingers of 3.2 µm)
+  and MP's 9 µm fingers as 3 µm ones: both LVS tools add parallel widths, and flow/pex_wrap.py now binds
+  extracted fingers to a schematic device by its total width (fingers of one width). The Metal3 trunks run over
+  the rows (which use Metal1/Metal2 only), not in a channel.
+* Every gate on inp/inn (M1/M1S, M2/M2S and the minimum-selector stack MR2/MR1) inside one closed substrate
+  ring tied to vss (GR.1 passes); the pair is drawn as two mirrored islands d1 M1 a1 M1S s M2S a2 M2 d2 |
+  d2 M2 … M1 d1 between the halves of the MR stack, so that M1+M1S and M2+M2S share a centroid with equal
+  neighbours: `match.json` lists the pair (members = stacks), MC.1 passes. The load mirror M3/M4 is not yet a
+  matched set (left).
+* RZ = rhigh drawn from the kit layers (layer stack read off the kit's rhigh PCell run as a peer): body PolyRes
+  + HeatRes w × l, pSD + nSD + EXTBlock 0.18 µm around, SalBlock/EXTBlock 0.2 µm beyond the body's sides,
+  0.43 µm GatPoly heads with a contact 0.2 µm from the SalBlock; placed at the end of an NMOS row.
+* CC = cap_cmim: MIM 31.6 × 31.6 µm, Metal5 bottom plate 0.6 µm around it (net out, joined to the out trunk by
+  four Via3/Metal4/Via4 stacks), TopMetal1 top plate 0.345 µm inside with a Vmim array (0.42 µm at 1.26 µm),
+  left by a 1.7 µm TopMetal1 strap onto a TopVia1 on a Metal5 island below the plate, down a Metal3 riser to the
+  resistor's nz track. The MIM lies over the PMOS rows and the ring (the plate sets the cell's width).
+* Kit DRC full deck (density off): 0. KLayout LVS: match, with `C cap_cmim w=31.6u l=31.6u A=998.56p` and
+  `R rhigh w=0.5u l=11.5u` extracted and compared: a schematic RZ of l = 14 µm or a CC of l = 30 µm fails it
+  (device MatchWithWarning) and fails Netgen (property error on l, resp. area). Netgen on the Magic extraction:
+  match, no property error (rhigh/cap_cmim are placeholder cells to it, their w/l/area are still compared, as
+  shown). LEF: pins on the edge, loads in OpenROAD; obstructions now also on Metal4/Metal5/TopMetal1.
+* Not yet: the class-A reference's layout is drawn by the same code (1969 µm², not held to the area row: it is a
+  bench reference).
+
+**Flow.** The Makefile reads `topology` from the variant: `CELL_PREFIX` (ts_ota_), `SPEC`
+(spec/two_stage.toml, passed to the gate with `--spec` in bench-check, bench-expect-fail and pex-check, and read
+by the datasheet and the layout's area limit), the sizing rule (two_stage_hand.py writes the OTA's and the
+reference's sizing and the reference's variant), no Verilog-A model (left). pex_wrap.py takes the kit passives
+(bound by model, w/l and nets; a poly resistor's body node, which Magic leaves touched only by capacitors, is
+lumped onto its first terminal) and keeps the schematic's `.lib` lines for their models. Two findings on the
+extracted netlist's Monte Carlo, with every finger an instance: ngspice's op needed source stepping after gmin
+stepping failed (then also failed outright in some runs). So: (1) `tools/run_benches.py` no longer counts a gmin
+failure that source stepping recovers within the next lines as a failed run (a source-stepping failure still
+is; the operating point is proven by the Kirchhoff check, per Monte Carlo run too; tests/test_bench_helpers.py
+holds both); (2) the two-stage's post-layout Monte Carlo runs on the folded netlist (`--mc-netlist merged`,
+one instance per device with m = its fingers: the kit's mismatch σ scales with 1/√(m·W·L), so the statistics
+are those of the fingers, and the form of the schematic's own Monte Carlo).
+
+**Sign-off** (`make signoff VARIANT=ts_cl160`, full grid of tools/benchplan.py, 83 conditions, six 60-run Monte
+Carlo sets, schematic and Magic-extracted): **PASS, every row in both columns** (build/ts_cl160/report.json;
+docs/datasheets/ts_cl160.md). Limited rows (schematic typ / worst; post-layout typ / worst):
+
+| row | limit | schematic typ | schematic worst (at) | post-layout typ | post-layout worst |
+|---|---|---|---|---|---|
+| Iq | ≤ 2.5 µA | 1.91 | 2.23 (ff 85 °C 1.32 V cm 0.8) | 1.76 | 2.19 |
+| Iq, highest MC run | ≤ 2.5 µA | – | 2.28 (ff_mismatch) | – | 2.17 |
+| GBW | ≥ 10 kHz | 18.0 | 13.2 (ss 85 °C 1.08 V cm 0.68) | 15.6 | 10.3 (same) |
+| DC gain | ≥ 60 dB | 75.3 | 64.2 (ff 85 °C 1.32 V cm 0.4) | 75.0 | 64.7 |
+| PM | ≥ 60° | 75.2 | 72.4 (ff 85 °C 1.32 V cm 0.4) | 77.0 | 70.7 |
+| PM, worst MC run | ≥ 60° | – | 72.6 (ff_mismatch) | – | 70.8 |
+| slew ratio to the class-A reference | ≥ 10 | 26.3 | 15.9 (ss 85 °C 1.08 V) | 21.4 | 14.3 |
+| offset, \|mean\| + 3σ | ≤ 10 mV | – | 7.34 (ss_mismatch) | – | 7.25 |
+| area | ≤ 1500 µm² | 1383 | | | |
+
+The post-layout GBW at ss 85 °C, 1.08 V, 0.68 V common mode keeps 2.8 % of margin (10.28 kHz): the extracted
+load on d1 and the MIM's bottom-plate parasitic on out; the thinnest margin of the table.
