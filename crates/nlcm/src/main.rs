@@ -52,7 +52,7 @@ fn run(args: &[String]) -> Result<(), String> {
     if let Some(file) = pos.get(1).map(PathBuf::from) {
         let text = read(&file)?;
         if nlcm::two_stage::is_two_stage(&text) {
-            return nlcm::two_stage_cli::run(pos[0].as_str(), &file, &text, sizing, out, hash);
+            return nlcm::two_stage_cli::run(pos[0].as_str(), &file, &text, sizing, out, hash, area_max);
         }
     }
     match pos.first().map(String::as_str) {
