@@ -286,9 +286,15 @@ def nlcm_hash(variant_text):
 
 
 def class_a_variant(text, name):
-    """The class-A reference's variant: the same text with its own name and topology."""
+    """The class-A reference's variant: the same text with its own name and topology, and no planted faults
+    (the [faults] table left out: the reference is the healthy conventional OTA)."""
     out = []
+    in_faults = False
     for line in text.splitlines():
+        if line.strip().startswith("["):
+            in_faults = line.strip() == "[faults]"
+        if in_faults:
+            continue
         key = line.split("=")[0].strip()
         if key == "name":
             line = f'name = "{name}_class_a"'

@@ -41,7 +41,7 @@ impl TsTopology {
 pub enum TsLayoutFault {
     /// The MIM's TopVia1 array left out: the top plate (net nz) is open.
     MimOpen,
-    /// A GatPoly strap across the rhigh body: the resistor shorted.
+    /// A Metal1 strap from one rhigh head to the other: the resistor shorted.
     RzShort,
     /// The input pair's guard ring left out (GR.1 must fail).
     NoGuardRing,

@@ -1,7 +1,8 @@
 # Planted layout fault "mim_open" of the two-stage (issue 11): the MIM's Vmim array left out: the top plate (net nz) is open. The generator draws it, the netlists stay
-# correct, so the named checks must FAIL and the others pass.
+# correct, so the named checks must FAIL and the others pass (the kit's own MIM.h, a MIM without a
+# via over it, catches it too).
 # A copy of variants/ts_cl160.toml with only the name and the fault changed.
-# layout-expect-fail: lvs,netgen
+# layout-expect-fail: drc,lvs,netgen
 # layout-checks: drc,lvs,netgen,ring
 name = "layout_ts_mim_open"
 topology = "two_stage"

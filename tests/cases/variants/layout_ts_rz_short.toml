@@ -1,4 +1,4 @@
-# Planted layout fault "rz_short" of the two-stage (issue 11): a GatPoly strap over the rhigh body from head to head: the resistor shorted (d1 = nz). The generator draws it, the netlists stay
+# Planted layout fault "rz_short" of the two-stage (issue 11): a Metal1 strap from one rhigh head to the other: the resistor shorted (d1 = nz). The generator draws it, the netlists stay
 # correct, so the named checks must FAIL and the others pass.
 # A copy of variants/ts_cl160.toml with only the name and the fault changed.
 # layout-expect-fail: lvs,netgen

@@ -73,8 +73,8 @@ pub fn mim(w: i64, l: i64, open_top: bool) -> (Geom, Rect, Rect) {
 
 /// The rhigh resistor of width w and length l (nm), drawn along x: body from x = 0 to l, y = 0 to w.
 /// Returns the geometry and the Metal1 pads of its two terminals (left = a, right = b) as strips the
-/// router can take to a Metal2 track. `short` adds a GatPoly strap over the body's whole length
-/// (planted fault: the resistor shorted; its salicided poly is no rhigh any more).
+/// router can take to a Metal2 track. `short` adds a Metal1 strap from head to head over the body
+/// (planted fault: the resistor shorted).
 pub fn rhigh(w: i64, l: i64, a: &str, b: &str, short: bool) -> (Geom, [Strip; 2]) {
     let mut g = Geom::default();
     let body = Rect::new(0, 0, l, w);
@@ -106,7 +106,9 @@ pub fn rhigh(w: i64, l: i64, a: &str, b: &str, short: bool) -> (Geom, [Strip; 2]
         g.add(lay, body.grow_xy(0, RHI_IMP_ENC));
     }
     if short {
-        g.add(GATPOLY, Rect::new(-RHI_HEAD, 0, l + RHI_HEAD, w));
+        // Metal1 from one head's pad to the other's, over the body
+        let (a, b) = (&strips[0], &strips[1]);
+        g.add(METAL1, Rect::new(a.cx - STRIP_W / 2, a.y_bot, b.cx + STRIP_W / 2, a.y_top));
     }
     (g, [strips[0].clone(), strips[1].clone()])
 }

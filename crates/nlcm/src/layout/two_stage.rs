@@ -516,7 +516,7 @@ mod tests {
         let short = build(&design(Some(TsLayoutFault::RzShort))).unwrap();
         let strap = |l: &Layout| {
             let body = l.geom.rects.iter().find(|(x, _)| *x == passives::POLYRES).unwrap().1;
-            l.geom.rects.iter().any(|(x, r)| *x == GATPOLY && r.overlaps(&body) && r.x0 < body.x0 && r.x1 > body.x1)
+            l.geom.rects.iter().any(|(x, r)| *x == METAL1 && r.overlaps(&body) && r.x0 < body.x0 && r.x1 > body.x1)
         };
         assert!(strap(&short) && !strap(&ok));
         let noring = build(&design(Some(TsLayoutFault::NoGuardRing))).unwrap();
