@@ -27,9 +27,11 @@ def load(d):
     return rep, lay
 
 
-def cell(s, kind):
+def cell(s, kind, run=True):
     if s is None:
-        return "n/m", "n/m", "-"
+        return ("n/m", "n/m" if run else "not run", "-" if run else "")
+    if kind == "report":
+        return fmt(s["typ"]), f"{fmt(s['min'])} – {fmt(s['max'])}", s["status"]
     worst = s["min"] if kind == "min" else s["max"]
     return fmt(s["typ"]), fmt(worst) + (f" ({s['worst']})" if s.get("worst") else ""), s["status"]
 
@@ -50,7 +52,8 @@ def main(argv=None):
          f"and `{Path(a.nlcm).name}/report.json` (status **{nl.get('status')}**), both full sign-offs over the same "
          "grid (`tools/benchplan.py`) and benches, at 1.2 V with 62.5 nA into pin `ibias`, 160 pF. Each design is "
          "held to its own table (spec/two_stage.toml, spec/spec.toml); typ = tt 27 °C, worst = over the grid "
-         "(min for a `min` row, max otherwise), the condition in brackets. Do not edit: re-run the script.", "",
+         "(min for a `min` row, max for a `max` row, the range for a reported row), the condition in brackets. "
+         "Do not edit: re-run the script.", "",
          "| row | unit | limit two-stage | limit NL-CM | two-stage typ | two-stage worst | | NL-CM typ | NL-CM worst | | two-stage post-layout worst | NL-CM post-layout worst |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for rid, r in spec_ts.items():
@@ -59,11 +62,12 @@ def main(argv=None):
         s_ts, s_nl = summarise(ts["entries"], rid), summarise(nl["entries"], rid)
         p_ts = summarise(ts.get("post_layout_entries") or [], rid)
         p_nl = summarise(nl.get("post_layout_entries") or [], rid)
+        run_ts, run_nl = bool(ts.get("post_layout_entries")), bool(nl.get("post_layout_entries"))
         lim = lambda x: "-" if x.get("limit") is None else ("≥ " if x["kind"] == "min" else "≤ ") + fmt(x["limit"])
         t = cell(s_ts, kind)
         n = cell(s_nl, kind)
         L.append(f"| {r['name']} | {r['unit']} | {lim(r)} | {lim(rn) if rn else '-'} | {t[0]} | {t[1]} | {t[2]} | "
-                 f"{n[0]} | {n[1]} | {n[2]} | {cell(p_ts, kind)[1]} {cell(p_ts, kind)[2]} | {cell(p_nl, kind)[1]} {cell(p_nl, kind)[2]} |")
+                 f"{n[0]} | {n[1]} | {n[2]} | {' '.join(cell(p_ts, kind, run_ts)[1:])} | {' '.join(cell(p_nl, kind, run_nl)[1:])} |")
     L += ["", "Layout (layout.json of each sign-off):", "",
           "| | area µm² | width × height µm | kit DRC | KLayout LVS | Netgen LVS | GR.1 | MC.1 |", "|---|---|---|---|---|---|---|---|"]
     for name, lay in (("two-stage", ts_lay), ("NL-CM", nl_lay)):
@@ -72,6 +76,12 @@ def main(argv=None):
                  f"{(lay.get('passed') or {}).get('ring')} | {(lay.get('passed') or {}).get('match')} |")
     L += ["", f"Failed rows: two-stage {ts.get('failed_rows') or 'none'} (post-layout {ts.get('post_layout_failed_rows') or 'none'}); "
           f"NL-CM {nl.get('failed_rows') or 'none'} (post-layout {nl.get('post_layout_failed_rows') or 'none'}).", ""]
+    for name, rep in (("two-stage", ts), ("NL-CM", nl)):
+        if not rep.get("post_layout_entries"):
+            L.append(f"{name}: no post-layout column in its report (the sign-off stopped at the schematic gate).")
+        for c in (rep.get("causes") or [])[:5]:
+            L.append(f"{name}, cause in its report: {c}")
+    L.append("")
     Path(a.out).write_text("\n".join(L) + "\n")
     print(f"{a.out}: written")
     return 0

@@ -424,3 +424,36 @@ docs/datasheets/ts_cl160.md). Limited rows (schematic typ / worst; post-layout t
 
 The post-layout GBW at ss 85 °C, 1.08 V, 0.68 V common mode keeps 2.8 % of margin (10.28 kHz): the extracted
 load on d1 and the MIM's bottom-plate parasitic on out; the thinnest margin of the table.
+
+**Planted faults** (in `make test`: `bench-fault-%` and `layout-ci` pick up every `tests/cases/variants/bench_*` and
+`layout_*` file; `bench-ci-ts` runs the two-stage's short form against its table):
+
+| fault (file) | what is planted | must fail | measured (short form / layout check) |
+|---|---|---|---|
+| bench_ts_cc_small | CC sides halved (15.8 µm, CC/4) | PM row | PM 37.7–42.1° at every condition (limit 60°) |
+| bench_ts_no_adaptive | MC left out, MT gated from ibias (fixed tail) | slew-ratio row | 0.84–2.05 (limit 10) |
+| layout_ts_mim_open | the Vmim array left out (top plate open) | DRC, KLayout LVS, Netgen | nz split from the cap's plate in both LVS; the kit's MIM.h (no via over the MIM) |
+| layout_ts_rz_short | Metal1 from one rhigh head to the other | KLayout LVS, Netgen | d1 and nz one net; DRC and GR.1 pass |
+| layout_ts_no_guard_ring | the pair's guard ring left out | GR.1 | "input-pair gates are not all inside one closed substrate-tie ring"; DRC and both LVS pass |
+
+A GatPoly strap over the rhigh body (the first try of the resistor fault) is *not* a short for the kit's
+deck: the resistor's region is the PolyRes/SalBlock marker, and the ports stay the two heads; the Metal1 strap is.
+The class-A reference of a fault variant is the healthy one (two_stage_hand.py drops the `[faults]` table).
+
+**Comparison with the NL-CM.** `docs/two-stage-vs-nlcm.md` is written by `tools/two_stage_compare.py` from the
+two full reports. On this branch (made from main after the issue-13 merge) the NL-CM default does not sign off:
+its layout is 1915 µm² (the re-pack to 1500 µm² is another engineer's work in progress; its sign-off here was run
+with `LAYOUT_AREA_MAX=100000` so that `generate` draws it, and the gate then fails the area row against the
+table's 1500) and its tt 27 °C operating-point bench stops on the region check of the issue-13 dummies XMDL/XMDK
+(no hand-analysis region yet; tests/test_bench_helpers.py's `test_clean_leak_and_narrow_load` fails on main for
+the same reason), so its Iq row has no tt figure. Every other NL-CM figure is measured. At equal power (Iq 1.9
+µA typical for both) and 160 pF: the two-stage trades GBW (18 vs 44 kHz) and speed (slew 0.25–0.26 vs 0.47–0.70
+V/µs, 1 % settling 24–30 vs 5.5–5.8 µs) for DC gain (75 vs 54 dB), PSRR− (76 vs 55 dB) and a smaller cell
+(1383 vs 1915 µm², the MIM over the devices); its noise is 2.3× (693 vs 305 nV/√Hz at 1 kHz: its input pair runs
+at 5 nA per side against the NL-CM's 500 nA), its THD −61 vs −82 dB, its offset 7.3 vs 5.1 mV (3σ, worst set).
+The NL-CM keeps the larger slew-rate ratio over its own class-A reference (76 vs 26 typical).
+
+**Left after phase 2.** xschem symbol/schematic and the Verilog-A model of the two-stage (views.mk skips them for
+`topology = two_stage`); the passive corners (cap_cmim / rhigh sections: the benches still pin cap_typ and
+res_typ); the load mirror M3/M4 and the output stage as matched sets (only the pair is in match.json); the 47 and
+10 pF members as variants of the generator; the class-A reference's layout is not held to the area row.
