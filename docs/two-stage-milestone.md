@@ -446,8 +446,8 @@ its layout is 1915 µm² (the re-pack to 1500 µm² is another engineer's work i
 with `LAYOUT_AREA_MAX=100000` so that `generate` draws it, and the gate then fails the area row against the
 table's 1500) and its tt 27 °C operating-point bench stops on the region check of the issue-13 dummies XMDL/XMDK
 (no hand-analysis region yet; tests/test_bench_helpers.py's `test_clean_leak_and_narrow_load` fails on main for
-the same reason), so its Iq row has no tt figure. Every other NL-CM figure is measured. At equal power (Iq 1.9
-µA typical for both) and 160 pF: the two-stage trades GBW (18 vs 44 kHz) and speed (slew 0.25–0.26 vs 0.47–0.70
+the same reason), so its Iq row has no tt figure. Every other NL-CM figure is measured. At equal power (the same
+62.5 nA bias and the same Iq row: two-stage 1.91 µA at tt, worst 2.23 µA; NL-CM worst 2.06 µA) and 160 pF: the two-stage trades GBW (18 vs 44 kHz) and speed (slew 0.25–0.26 vs 0.47–0.70
 V/µs, 1 % settling 24–30 vs 5.5–5.8 µs) for DC gain (75 vs 54 dB), PSRR− (76 vs 55 dB) and a smaller cell
 (1383 vs 1915 µm², the MIM over the devices); its noise is 2.3× (693 vs 305 nV/√Hz at 1 kHz: its input pair runs
 at 5 nA per side against the NL-CM's 500 nA), its THD −61 vs −82 dB, its offset 7.3 vs 5.1 mV (3σ, worst set).
