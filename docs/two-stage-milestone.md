@@ -444,7 +444,7 @@ The class-A reference of a fault variant is the healthy one (two_stage_hand.py d
 two full reports. On this branch (made from main after the issue-13 merge) the NL-CM default does not sign off:
 its layout is 1915 µm² (the re-pack to 1500 µm² is another engineer's work in progress; its sign-off here was run
 with `LAYOUT_AREA_MAX=100000` so that `generate` draws it, and the gate then fails the area row against the
-table's 1500) and its tt 27 °C operating-point bench stops on the region check of the issue-13 dummies XMDL/XMDK
+table's 1500; its post-layout column was run on its own, since the sign-off stops at the schematic gate) and its tt 27 °C operating-point bench stops on the region check of the issue-13 dummies XMDL/XMDK
 (no hand-analysis region yet; tests/test_bench_helpers.py's `test_clean_leak_and_narrow_load` fails on main for
 the same reason), so its Iq row has no tt figure. Every other NL-CM figure is measured. At equal power (the same
 62.5 nA bias and the same Iq row: two-stage 1.91 µA at tt, worst 2.23 µA; NL-CM worst 2.06 µA) and 160 pF: the two-stage trades GBW (18 vs 44 kHz) and speed (slew 0.25–0.26 vs 0.47–0.70
