@@ -69,6 +69,10 @@ layout/passives.rs: cap_cmim and rhigh drawn from the kit layers, the MIM over t
 match.json. `make signoff VARIANT=ts_cl160` runs the same flow against spec/two_stage.toml (the Makefile picks
 the cell prefix, sizing, class-A reference and table from the topology); `tools/two_stage_compare.py` writes
 docs/two-stage-vs-nlcm.md from its report and the NL-CM default's. No xschem views or Verilog-A model yet.
+Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, schematic and post-layout
+(1383 µm², kit DRC 0, both LVS with the MIM and rhigh sizes compared, GR.1, MC.1; docs/datasheets/ts_cl160.md).
+`make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
+row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit's MIM.h), guard ring deleted (GR.1).
 
 `make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
