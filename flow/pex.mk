@@ -49,13 +49,13 @@ pex: $(PEX_NET)
 $(PEX_RES): $(PEX_NET) $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL) --variant $(VARIANT_FILE) \
 	  --sizing $(B)/sizing.toml --schematic $(B)/$(CELL).spice \
-	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --label post-layout --out $@
+	  --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --label post-layout $(if $(TWO_STAGE),--mc-netlist merged) --out $@
 
 # Same check as bench-check (run first, so the final report<sfx>.json is this one), with the
 # post-layout results as a second column; fails if either column fails.
 .SECONDEXPANSION:
 pex-check: bench-check $(B)/results$(BENCH_SFX).json $(CA_DIR)/results$(BENCH_SFX).json $(PEX_RES) $$(LAYOUT_JSON)
-	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --post-layout $(PEX_RES)
+	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --spec $(SPEC) --post-layout $(PEX_RES)
 
 $(B)/pex_compare$(BENCH_SFX).md: $(B)/results$(BENCH_SFX).json $(PEX_RES) $(PEX_CAPS) tools/pex_compare.py
 	$(PY) tools/pex_compare.py --schematic $(B)/results$(BENCH_SFX).json --post $(PEX_RES) \
