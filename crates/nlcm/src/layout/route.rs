@@ -88,6 +88,16 @@ pub fn trunk_x(k: usize) -> i64 {
     TRACK_PITCH / 2 + k as i64 * TRACK_PITCH
 }
 
+/// Number of trunk columns `draw_tracks` draws for these tracks (a net with more than one track, or a
+/// pin): the width of a trunk channel for a layout that keeps one (the two-stage's, layout/two_stage.rs).
+pub fn trunk_count<'a>(tracks: impl Iterator<Item = &'a Track>, pins: &[&str]) -> usize {
+    let mut n: BTreeMap<&str, usize> = BTreeMap::new();
+    for t in tracks {
+        *n.entry(t.net.as_str()).or_default() += 1;
+    }
+    n.iter().filter(|(k, v)| **v > 1 || pins.contains(k)).count()
+}
+
 /// Draw all tracks and the trunks. `order` fixes the trunk columns (nets not in it follow,
 /// sorted); `pins` get Metal3 pin shapes and labels. `skip_via2` drops the Via2 of one
 /// (net, track index) pair (planted open). Returns the trunk rectangles by net.

@@ -376,7 +376,7 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
         geom.add(NWELL, p.grow(NW_PACT_ENC));
     }
     let nz_track = tracks.iter().find(|t| t.net == nz).cloned().ok_or("no track for the resistor's nz head")?;
-    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, None);
+    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, None, &std::collections::BTreeMap::new());
     // (draw_tracks runs a track from the trunk rightwards; over the rows a trunk may lie right of some
     // of its net's vias: the track then reaches it here)
     for t in &tracks {
