@@ -62,7 +62,7 @@ class Choice(unittest.TestCase):
         self.assertEqual(t, sorted(t, reverse=True))
 
     def test_violations_name_the_row(self):
-        res, _ = fam.hand(1, 160, 1_000_000, 16, {"input": 1000, "load": 500, "out_mirror": 2000, "tail": 4000},
+        res, _ = fam.hand(2, 160, 1_000_000, 16, {"input": 1000, "load": 500, "out_mirror": 2000, "tail": 4000},
                           self.char, self.lchar)
         bad = fam.violations(res[2])
         self.assertTrue(any(b.startswith("offset") for b in bad), bad)
