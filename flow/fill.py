@@ -1,0 +1,243 @@
+#!/usr/bin/env python3.13
+"""Density fill of a finished block (issue 12): Activ, GatPoly, Metal1-5, TopMetal1-2 filler shapes
+(datatype 22) added to a copy of the GDS, so that the kit's density rules hold on the block.
+
+  python3.13 flow/fill.py --gds in.gds --top CELL --out out.gds [--ihp $IHP] [--json fill.json]
+
+Rule-aware: every width, space, keep-out and density limit is read from the kit's rule table, the
+same files and the same precedence the kit's DRC deck uses (libs.tech/klayout/tech/drc/rule_decks/
+sg13g2_tech_default.json overridden by python/sg13g2_pycell_lib/sg13g2_tech_mod.json). Where the
+main deck has no value the extra deck's documented table (drc/docs/extra_rules.md) is read: filler
+widths and spaces. Where the two give different values for one rule (Activ:filler space: table
+AFil_b 1.0 um, extra deck AFil.b 0.42 um) the larger one is used.
+
+Method, per layer: the fill area is the prBoundary minus the keep-outs: the drawn layer and every
+layer its rules name, grown by the rule's distance, and the layer's own nofill (datatype 23) if the
+design draws one, grown by the filler space. It is cut by a grid of squares of the largest allowed
+filler width, spaced by a gap g (>= the filler space; half of it is kept inside the boundary, so
+two filled blocks may abut); every piece of at least the smallest filler width in both directions
+becomes a filler rectangle. The gap is chosen, from wide to narrow, as the first for which the
+block's density reaches the target (lower limit + 40 % of the window between the limits; lower
+limit + 5 points where there is no upper limit). Activ and GatPoly fill never overlap (the kit's
+LVS deck joins both filler layers to the device layers: poly fill over active fill would extract
+as a transistor). The fill goes into one child cell <top>_FILL, instantiated once
+in the top cell; nothing of the design is changed. The block's densities before and after are
+written to --json; the exit code is 1 if a target was not reached (the DRC run judges, not this).
+"""
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+GRID = 5  # nm
+
+# layer name -> (drawing layer, filler datatype 22, nofill datatype 23)
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+}
+OTHER = {"Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0), "TRANS": (26, 0),
+         "SalBlock": (28, 0), "PWellBlock": (46, 21)}
+FILLER_DT, NOFILL_DT = 22, 23
+
+
+def rules(ihp: Path):
+    """The main deck's table (JSON, tech file over the deck default) plus the extra deck's filler
+    rules as its documentation table lists them (docs/extra_rules.md: `| M1Fil.a1 | ... | 1 |`),
+    keyed 'x:M1Fil.a1'."""
+    drc = ihp / "libs.tech/klayout/tech/drc"
+    tech = ihp / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+    r = json.load(open(drc / "rule_decks/sg13g2_tech_default.json"))["drc_rules"]
+    if tech.exists():
+        r.update(json.load(open(tech))["drc_rules"])
+    for line in (drc / "docs/extra_rules.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) >= 3 and "Fil." in cells[0]:
+            try:
+                r["x:" + cells[0]] = float(cells[-1])
+            except ValueError:
+                pass
+    need = [f"x:{p}" for p in ("AFil.a", "AFil.a1", "AFil.b", "GFil.a", "GFil.b", "GFil.c", "TM1Fil.a",
+                                "TM1Fil.b", "TM1Fil.d", "TM2Fil.a", "TM2Fil.b", "TM2Fil.d")]
+    need += [f"x:M{n}Fil.{k}" for n in range(1, 6) for k in ("a1", "b", "d")]
+    missing = [k for k in need if k not in r]
+    if missing:
+        sys.exit(f"fill: the kit's extra-rule table lacks {missing} ({drc / 'docs/extra_rules.md'})")
+    return r
+
+
+def specs(r):
+    """Per fill layer: widths, spaces, keep-outs (layer -> space), density limits. um."""
+    metal = lambda n: {
+        "w_min": r[f"x:M{n[-1]}Fil.a1"], "w_max": r["MFil_a2"], "space": r[f"x:M{n[-1]}Fil.b"],
+        "keep": {n: r["MFil_c"], "TRANS": r[f"x:M{n[-1]}Fil.d"]},
+        "min": r["M1_j"] if n == "Metal1" else r["Mn_j"], "max": r["M1_k"] if n == "Metal1" else r["Mn_k"],
+        "local": (r["MFil_h"], r["MFil_k"]),
+    }
+    top = lambda n, p: {
+        "w_min": r[f"x:{p}Fil.a"], "w_max": r[f"{p}Fil_a1"], "space": r[f"x:{p}Fil.b"],
+        "keep": {n: r[f"{p}Fil_c"], "TRANS": r[f"x:{p}Fil.d"]}, "min": r[f"{p}_c"], "max": r[f"{p}_d"], "local": None,
+    }
+    s = {
+        "Activ": {"w_min": r["x:AFil.a1"], "w_max": r["x:AFil.a"], "space": max(r["x:AFil.b"], r["AFil_b"]),
+                  "keep": {"Activ": r["AFil_c1"], "Cont": r["AFil_c"], "GatPoly": r["AFil_c"],
+                           "NWell": r["AFil_d"], "nBuLay": r["AFil_d"], "TRANS": r["AFil_e"],
+                           "PWellBlock": r["AFil_i"]},
+                  "min": r["AFil_g"], "max": r["AFil_g1"], "local": (r["AFil_g2"], r["AFil_g3"])},
+        "GatPoly": {"w_min": r["x:GFil.b"], "w_max": r["x:GFil.a"], "space": r["x:GFil.c"],
+                    "keep": {"Activ": r["GFil_d"], "GatPoly": r["GFil_d"], "Cont": r["GFil_d"],
+                             "pSD": r["GFil_d"], "SalBlock": r["GFil_d"], "NWell": r["GFil_e"],
+                             "nBuLay": r["GFil_e"], "TRANS": r["GFil_f"],
+                             # our choice: the Activ fill counts as Activ (no poly over active fill)
+                             "Activ_filler": r["GFil_d"]},
+                    "min": r["GFil_g"], "max": None, "local": None},
+    }
+    for n in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        s[n] = metal(n)
+    s["TopMetal1"] = top("TopMetal1", "TM1")
+    s["TopMetal2"] = top("TopMetal2", "TM2")
+    return s
+
+
+def slab_fill(avail, box, wl, ws, g):
+    """Filler shapes: the allowed area cut by a grid of wl x wl cells spaced g apart; each piece
+    that is a rectangle of at least ws x ws is kept whole, of any other piece the largest such
+    rectangle of its decomposition. Shapes in different cells are >= g apart, pieces of one cell
+    are separated by a keep-out (>= 2 x its distance)."""
+    grid = kdb.Region()
+    p = wl + g
+    x0, y0 = box.left - box.left % p, box.bottom - box.bottom % p
+    y = y0
+    while y < box.top:
+        x = x0
+        while x < box.right:
+            grid.insert(kdb.Box(x, y, x + wl, y + wl))
+            x += p
+        y += p
+    pieces = avail & grid
+    out = kdb.Region()
+    for poly in pieces.each():
+        if poly.is_box():
+            bb = poly.bbox()
+            if bb.width() >= ws and bb.height() >= ws:
+                out.insert(bb)
+            continue
+        best = None
+        for mode in (kdb.Polygon.TD_htrapezoids, kdb.Polygon.TD_vtrapezoids):
+            for t in poly.decompose_trapezoids(mode):
+                bb = t.bbox()
+                if t.is_box() and bb.width() >= ws and bb.height() >= ws and (best is None or bb.area() > best.area()):
+                    best = bb
+        if best is not None:
+            out.insert(best)
+    return out
+
+
+def snap(v_um, up=True):
+    n = round(v_um * 1000.0)
+    q = -(-n // GRID) if up else n // GRID
+    return q * GRID
+
+
+def flat(ly, top, layer):
+    li = ly.find_layer(*layer)
+    if li is None:
+        return kdb.Region()
+    r = kdb.Region()
+    r.insert(top.begin_shapes_rec(li))  # a flat copy (a Region built on the iterator stays tied to the layout)
+    r.merge()
+    return r
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
+    ap.add_argument("--json")
+    a = ap.parse_args()
+    ly = kdb.Layout()
+    ly.read(a.gds)
+    if ly.dbu != 0.001:
+        sys.exit(f"fill: database unit {ly.dbu} um, expected 0.001")
+    top = ly.cell(a.top)
+    if top is None:
+        sys.exit(f"fill: top cell {a.top} not in {a.gds}")
+    if ly.cell(f"{a.top}_FILL") is not None:
+        sys.exit(f"fill: {a.gds} already has a cell {a.top}_FILL (already filled?)")
+    spec = specs(rules(Path(a.ihp)))
+    bnd = flat(ly, top, (189, 0))
+    if bnd.is_empty():
+        sys.exit(f"fill: {a.top} has no prBoundary (189/0): the density area is undefined")
+    chip = kdb.Region(bnd.bbox())
+    chip_area = chip.area()
+    top_index = top.cell_index()
+    drawn = {n: flat(ly, top, l) for n, l in {**LAYERS, **OTHER}.items()}
+    nofill = {n: flat(ly, top, (l[0], NOFILL_DT)) for n, l in LAYERS.items()}
+    # (cell objects may move when cells are created: refer to cells by index from here on)
+    fill_index = ly.create_cell(f"{a.top}_FILL").cell_index()
+    report = {"top": a.top, "chip_area_um2": chip_area * 1e-6, "layers": {}}
+    placed = {}
+    ok = True
+    for name, (lnum, ldt) in LAYERS.items():
+        sp = spec[name]
+        d0 = drawn[name].area() / chip_area
+        hi = sp["max"] if sp["max"] is not None else 1.0
+        target = sp["min"] + (0.4 * (hi - sp["min"]) if sp["max"] is not None else 0.05)
+        lim_hi = sp["max"] if sp["max"] is not None else 0.95
+        rec = {"drawn_density": round(d0, 4), "min": sp["min"], "max": sp["max"], "target": round(target, 4)}
+        if d0 >= target:
+            rec.update(filled_density=round(d0, 4), fill_shapes=0)
+            report["layers"][name] = rec
+            placed[name] = kdb.Region()
+            continue
+        wl, ws = snap(sp["w_max"], up=False), snap(sp["w_min"])
+        gmin = snap(sp["space"])
+
+        def avail_for(g):
+            # where a filler shape may lie: every keep-out at its full distance, the nofill layer at
+            # the filler space, and g/2 inside the boundary (two filled blocks may abut)
+            keep = kdb.Region()
+            for k, dist in sp["keep"].items():
+                src = placed.get("Activ", kdb.Region()) if k == "Activ_filler" else drawn[k]
+                keep += src.sized(snap(dist))
+            keep += nofill[name].sized(gmin)
+            av = chip.sized(-(g // 2)) - keep
+            av.merge()
+            return av
+
+        # gaps from sparse to dense: the first that reaches the target
+        for extra in [4.0, 3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3, 0.15, 0.0]:
+            g = -(-(gmin + snap(extra)) // (2 * GRID)) * 2 * GRID  # even: g/2 on the grid
+            shapes = slab_fill(avail_for(g), chip.bbox(), wl, ws, g)
+            dens = (drawn[name] + shapes).area() / chip_area
+            if dens >= target:
+                break
+        ly.cell(fill_index).shapes(ly.layer(lnum, FILLER_DT)).insert(shapes)
+        placed[name] = shapes
+        rec.update(filled_density=round(dens, 4), fill_shapes=shapes.count(), pitch_gap_um=g / 1000,
+                   widths_um=[wl / 1000, ws / 1000], fill_area_um2=round(avail_for(g).area() * 1e-6, 1))
+        if dens < sp["min"] or (sp["max"] is not None and dens > sp["max"]):
+            ok = False
+            rec["verdict"] = "outside limits"
+        report["layers"][name] = rec
+    ly.cell(top_index).insert(kdb.CellInstArray(fill_index, kdb.Trans()))
+    tmp = a.out + ".tmp.gds"
+    ly.write(tmp)
+    os.replace(tmp, a.out)
+    for n, rec in report["layers"].items():
+        print(f"fill {a.top} {n:9s}: {100*rec['drawn_density']:5.1f} % drawn -> {100*rec['filled_density']:5.1f} % "
+              f"(limits {100*rec['min']:.0f}..{'-' if rec['max'] is None else f'{100*rec['max']:.0f}'} %, "
+              f"{rec['fill_shapes']} shapes)")
+    report["ok"] = ok
+    if a.json:
+        Path(a.json).write_text(json.dumps(report, indent=1) + "\n")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
