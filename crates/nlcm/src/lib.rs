@@ -8,4 +8,5 @@ pub mod output;
 pub mod params;
 pub mod sizing;
 pub mod tech;
+pub mod tile;
 pub mod xschem;

@@ -1,5 +1,6 @@
 //! `nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>`
 //! `nlcm check <variant.toml> [--hash]`
+//! `nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <channel Iq> --out <dir>`
 //!
 //! `check` refuses every parameter set that the hand sizing or the design rules cannot build (see
 //! params.rs); with `--hash` it prints only the parameter hash that the sizing records and `generate`
@@ -14,7 +15,7 @@ use nlcm::{netlist, output::write_atomic, xschem};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>\n       nlcm check <variant.toml> [--hash]";
+const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>\n       nlcm check <variant.toml> [--hash]\n       nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir>";
 
 fn read(path: &PathBuf) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
@@ -25,6 +26,8 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut sizing = None;
     let mut out = None;
     let mut hash = false;
+    let mut variant = None;
+    let mut iq_ua = None;
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
@@ -37,6 +40,15 @@ fn run(args: &[String]) -> Result<(), String> {
                 i += 1;
             }
             "--hash" => hash = true,
+            "--variant" => {
+                variant = Some(PathBuf::from(args.get(i + 1).ok_or("--variant needs a file")?));
+                i += 1;
+            }
+            "--iq-ua" => {
+                let v = args.get(i + 1).ok_or("--iq-ua needs a number")?;
+                iq_ua = Some(v.parse::<f64>().ok().filter(|x| x.is_finite() && *x > 0.0).ok_or(format!("--iq-ua {v}: not a positive number of uA"))?);
+                i += 1;
+            }
             a if a.starts_with("--") => return Err(format!("unknown option {a}\n{USAGE}")),
             a => pos.push(a.to_string()),
         }
@@ -77,6 +89,37 @@ fn run(args: &[String]) -> Result<(), String> {
                 write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;
             }
             println!("{cell}: written to {}", out.display());
+            Ok(())
+        }
+        Some("tile") => {
+            let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
+            let vfile = variant.ok_or(format!("--variant is required\n{USAGE}"))?;
+            let sizing_file = sizing.ok_or(format!("--sizing is required\n{USAGE}"))?;
+            let out = out.ok_or(format!("--out is required\n{USAGE}"))?;
+            let iq = iq_ua.ok_or(format!("--iq-ua is required\n{USAGE}"))?;
+            let tp = nlcm::tile::TileParams::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
+            let p = Params::from_toml(&read(&vfile)?).map_err(|e| format!("{}: {e}", vfile.display()))?;
+            let s = Sizing::from_toml(&read(&sizing_file)?).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
+            s.check_made_from(&p).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
+            let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
+            let t = nlcm::tile::build(&tp, &d, iq).map_err(|e| format!("{}: {e}", file.display()))?;
+            let cell = tp.cell();
+            // everything in memory first: nothing is written if any view fails
+            let files: Vec<(String, Vec<u8>)> = vec![
+                (format!("{cell}.spice"), t.spice(&d).into_bytes()),
+                (format!("{cell}.cdl"), t.cdl(&d).into_bytes()),
+                (format!("{cell}.gds"), t.to_gds()),
+                (format!("{cell}.lef"), t.lef()?.into_bytes()),
+                (format!("{cell}.json"), t.report_json().into_bytes()),
+            ];
+            for (name, bytes) in files {
+                write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;
+            }
+            let r = &t.report;
+            println!(
+                "{cell}: {} x {} um = {:.0} um2 ({:.0} um2 per channel, OTA {:.0} um2); IR drop {:.2} uV quiescent, {:.3} mV at the peak; written to {}",
+                r.width_um, r.height_um, r.area_um2, r.area_per_channel_um2, r.ota_area_um2, r.ir_quiescent_uv, r.ir_peak_mv, out.display()
+            );
             Ok(())
         }
         _ => Err(USAGE.into()),

@@ -469,7 +469,7 @@ pub fn peer_device(pol: Polarity, wf: i64, l: i64, ng: i64) -> (Geom, mos::Array
     (g, a)
 }
 
-fn gds_struct(name: &str, g: &Geom) -> gds21::GdsStruct {
+pub fn gds_struct(name: &str, g: &Geom) -> gds21::GdsStruct {
     use gds21::*;
     let mut g = g.clone();
     g.normalise();

@@ -1,0 +1,704 @@
+//! The multi-channel tile (issue 12): `channels` instances of one OTA variant's cell at a pitch,
+//! one shared bias input distributed by our own mirror bank, supply rails, per-channel pins.
+//!
+//! Hierarchy (GDS structures): `<ota>` (the OTA cell as `layout::build` draws it, referenced once per
+//! channel, never copied), `<tile>_bank` (the bias bank, referenced once) and `<tile>` (instances,
+//! tile routing, rails, pins, prBoundary). The tile routes only on Metal4 (vertical) and Metal5
+//! (horizontal); the OTA and the bank use Metal1-3. Every OTA pin position is read from the OTA
+//! `Layout::pins` map (Metal3 shapes), never retyped.
+//!
+//! The bank: the OTA's `ibias` pin sinks its bias current into the OTA's own NMOS diode (MB/MBS),
+//! so each channel must be *fed* a current: the bank is a PMOS mirror, one diode `MI` (the tile's
+//! `ibias` pin: the user draws the bias current out of it, e.g. with an NMOS reference) and one
+//! output `MO<k>` per channel, all of one unit size, in one row ordered as a 1-D common centroid
+//! (`D I 0 1 .. n-1 n-1 .. 1 0 I D`, repeated symmetrically for more fingers), with a dummy at each
+//! end, well-tie columns at the row's ends and a closed N+ guard ring (vdd) in the bank's NWell.
+//!
+//! Floor plan, bottom to top: pin stubs of the channel signals (in<k>p, in<k>n, out<k>, Metal4, on
+//! the bottom edge), the vss rail (Metal5), the row of OTAs, a channel of Metal5 bias tracks (one
+//! per channel), the bank, the vdd rail (Metal5), the `ibias` pin stub (Metal4, top edge). The rails
+//! run the full width and are pins at both side edges.
+
+use crate::design::{Design, Polarity, PINS};
+use crate::layout::mos::{self, Finger};
+use crate::layout::ring::tap_column;
+use crate::layout::route::{draw_tracks, route_row, trunk_count};
+use crate::layout::{self, cut_positions, Geom, Label, Rect};
+use crate::netlist;
+use crate::tech::*;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+
+pub const VIA3: Layer = (49, 0);
+pub const METAL4: Layer = (50, 0);
+pub const METAL4_PIN: Layer = (50, 2);
+pub const METAL4_TEXT: Layer = (50, 25);
+pub const VIA4: Layer = (66, 0);
+pub const METAL5: Layer = (67, 0);
+pub const METAL5_PIN: Layer = (67, 2);
+pub const METAL5_TEXT: Layer = (67, 25);
+
+/// Metal5 sheet resistance used for the IR drop: the kit's Magic extraction table, largest corner
+/// (libs.tech/magic/ihp-sg13g2-extract.tech: `resist (allm5)/metal5 103` mOhm/sq).
+pub const M5_SHEET_MOHM: f64 = 103.0;
+/// Clearances of the floor plan (choice): between bands, and from the boundary.
+pub const BAND_GAP: i64 = 2_000;
+/// Smallest gap between two OTA boundaries: their NWells (vdd, same net) must keep NW.b 0.62 um,
+/// each cell keeps 0.30 um of margin inside its boundary; 2 um leaves room for fill (choice).
+pub const MIN_CHANNEL_GAP: i64 = 2_000;
+/// Length of a pin stub at the tile edge.
+pub const PIN_LEN: i64 = 1_000;
+/// Clearance of the bank's guard ring to the row inside it.
+pub const BANK_RING_CLEAR: i64 = 400;
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TileFaults {
+    /// Planted open: the Via4 joining channel k's bias line to its bank track is left out.
+    pub bias_open: Option<usize>,
+    /// Planted swap: the pin stubs of two channels' outputs are exchanged.
+    pub swap_outputs: Option<[usize; 2]>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TileParams {
+    pub name: String,
+    /// Variant name of the channel (a file of variants/ or tests/cases/variants/).
+    pub channel: String,
+    pub channels: usize,
+    /// Channel pitch (x) in nm.
+    pub pitch_nm: i64,
+    /// Width of each supply rail (Metal5) in nm.
+    pub rail_width_nm: i64,
+    /// Bank unit device: finger width and length (nm), fingers per device (even).
+    pub bank_wf_nm: i64,
+    pub bank_l_nm: i64,
+    pub bank_fingers: i64,
+    /// Peak current of one channel (uA) for the stated IR drop (its class-AB drive).
+    pub channel_peak_ua: f64,
+    #[serde(default)]
+    pub faults: TileFaults,
+}
+
+pub const CHANNELS_MIN: usize = 2;
+pub const CHANNELS_MAX: usize = 16;
+pub const RAIL_MIN_NM: i64 = 1_500;
+/// Below the 10 um of Mn.f and far below the 35 um plate that would need slits (Slt.i).
+pub const RAIL_MAX_NM: i64 = 9_000;
+
+fn bad(field: &str, msg: String) -> String {
+    format!("tile parameter `{field}`: {msg}")
+}
+
+impl TileParams {
+    pub fn from_toml(s: &str) -> Result<TileParams, String> {
+        let p: TileParams = toml::from_str(s).map_err(|e| e.to_string())?;
+        p.validate()?;
+        Ok(p)
+    }
+
+    /// Checks that need no OTA layout; the pitch is checked against the OTA in [`build`].
+    pub fn validate(&self) -> Result<(), String> {
+        let ok_name = |n: &str| !n.is_empty() && n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !ok_name(&self.name) {
+            return Err(bad("name", format!("'{}' must be [A-Za-z0-9_]+ (it becomes SPICE and GDS names)", self.name)));
+        }
+        if !ok_name(&self.channel) {
+            return Err(bad("channel", format!("'{}' must be [A-Za-z0-9_]+ (a variant name)", self.channel)));
+        }
+        if !(CHANNELS_MIN..=CHANNELS_MAX).contains(&self.channels) {
+            return Err(bad("channels", format!("{} is outside {CHANNELS_MIN}..{CHANNELS_MAX} (the bank's one-row common centroid and the bias channel are drawn for at most {CHANNELS_MAX})", self.channels)));
+        }
+        if self.pitch_nm % GRID != 0 || self.pitch_nm <= 0 {
+            return Err(bad("pitch_nm", format!("{} must be a positive multiple of the {GRID} nm grid", self.pitch_nm)));
+        }
+        if self.rail_width_nm % (2 * GRID) != 0 || !(RAIL_MIN_NM..=RAIL_MAX_NM).contains(&self.rail_width_nm) {
+            return Err(bad("rail_width_nm", format!("{} must be a multiple of 10 nm within {RAIL_MIN_NM}..{RAIL_MAX_NM} (three Via4s across; Metal5 wide-line rules Mn.f/Slt.i)", self.rail_width_nm)));
+        }
+        let (wmin, wmax) = (crate::params::W_FINGER_MIN_NM.max(TAP_W), crate::params::W_FINGER_MAX_NM);
+        if self.bank_wf_nm % GRID != 0 || !(wmin..=wmax).contains(&self.bank_wf_nm) {
+            return Err(bad("bank_wf_nm", format!("{} must be on the {GRID} nm grid within {wmin}..{wmax} (model range; one contact per strip)", self.bank_wf_nm)));
+        }
+        crate::params::check_length("bank_l_nm", self.bank_l_nm).map_err(|e| format!("tile parameter {e}"))?;
+        if self.bank_fingers < 2 || self.bank_fingers % 2 != 0 || self.bank_fingers > 8 {
+            return Err(bad("bank_fingers", format!("{} must be even, 2..8 (the common centroid splits each device in two mirrored halves)", self.bank_fingers)));
+        }
+        if !(self.channel_peak_ua.is_finite() && self.channel_peak_ua > 0.0 && self.channel_peak_ua <= 10_000.0) {
+            return Err(bad("channel_peak_ua", format!("{} must be in (0, 10000] uA", self.channel_peak_ua)));
+        }
+        if let Some(k) = self.faults.bias_open {
+            if k >= self.channels {
+                return Err(bad("faults.bias_open", format!("channel {k} does not exist (0..{})", self.channels - 1)));
+            }
+        }
+        if let Some([a, b]) = self.faults.swap_outputs {
+            if a >= self.channels || b >= self.channels || a == b {
+                return Err(bad("faults.swap_outputs", format!("[{a}, {b}] must be two different channels of 0..{}", self.channels - 1)));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn cell(&self) -> String {
+        format!("nlcm_tile_{}", self.name)
+    }
+    pub fn bank_cell(&self) -> String {
+        format!("nlcm_tile_{}_bank", self.name)
+    }
+}
+
+/// Tile pin names of channel k.
+pub fn channel_pins(k: usize) -> [String; 3] {
+    [format!("in{k}p"), format!("in{k}n"), format!("out{k}")]
+}
+
+/// All tile pins in netlist order.
+pub fn tile_pins(n: usize) -> Vec<String> {
+    let mut v: Vec<String> = (0..n).flat_map(channel_pins).collect();
+    v.extend(["ibias", "vdd", "vss"].map(String::from));
+    v
+}
+
+/// Bank device cards: (name, drain, gate, source/bulk).
+fn bank_devices(n: usize) -> Vec<(String, String, String)> {
+    let mut v = vec![("MI".to_string(), "bias".to_string(), "bias".to_string())];
+    for k in 0..n {
+        v.push((format!("MO{k}"), format!("ib{k}"), "bias".to_string()));
+    }
+    v.push(("MDUM".to_string(), "vdd".to_string(), "vdd".to_string()));
+    v
+}
+
+pub struct Bank {
+    pub geom: Geom,
+    pub boundary: Rect,
+    /// Metal3 trunk of each bank net (bias, vdd, ib<k>).
+    pub trunks: BTreeMap<String, Rect>,
+}
+
+/// Closed N+ well-tie ring (no pSD), TAP_W wide outside `inner`, contacted on every side, Metal1
+/// loop. Returns the outer Activ edge.
+fn ntap_ring(g: &mut Geom, inner: Rect) -> Rect {
+    let outer = inner.grow(TAP_W);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
+        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
+    ];
+    for (k, s) in sides.iter().enumerate() {
+        g.add(ACTIV, *s);
+        let inset = (TAP_W - STRIP_W) / 2;
+        g.add(METAL1, s.grow(-inset));
+        let cy = (s.y0 + s.y1) / 2 - CNT_W / 2;
+        let cxm = (s.x0 + s.x1) / 2 - CNT_W / 2;
+        if k < 2 {
+            for x in cut_positions(inner.x0, inner.x1, CNT_W, CNT_PITCH, CNT_S) {
+                g.add(CONT, Rect::new(x, cy, x + CNT_W, cy + CNT_W));
+            }
+        } else {
+            for y in cut_positions(s.y0, s.y1, CNT_W, CNT_PITCH, CNT_ACT_ENC) {
+                g.add(CONT, Rect::new(cxm, y, cxm + CNT_W, y + CNT_W));
+            }
+        }
+    }
+    outer
+}
+
+/// Finger order of the bank: per half, `I 0 1 .. n-1` repeated fingers/2 times... mirrored, so every
+/// device's centroid is the row's centre; one dummy at each end.
+pub fn bank_order(n: usize, fingers: i64) -> Vec<usize> {
+    // device indices as in bank_devices: 0 = MI, 1..=n = MO, n+1 = MDUM
+    let mut half: Vec<usize> = Vec::new();
+    for r in 0..(fingers / 2) {
+        let mut s: Vec<usize> = (0..=n).collect();
+        if r % 2 == 1 {
+            s.reverse();
+        }
+        half.extend(s);
+    }
+    let mut v = vec![n + 1];
+    v.extend(half.iter().copied());
+    v.extend(half.iter().rev().copied());
+    v.push(n + 1);
+    v
+}
+
+pub fn bank(tp: &TileParams) -> Bank {
+    let n = tp.channels;
+    let devs = bank_devices(n);
+    let fingers: Vec<Finger> = bank_order(n, tp.bank_fingers)
+        .into_iter()
+        .map(|i| Finger { dev: i, gate: devs[i].2.clone(), s: "vdd".into(), d: devs[i].1.clone(), wf: tp.bank_wf_nm, l: tp.bank_l_nm })
+        .collect();
+    let a = mos::draw(Polarity::P, &fingers);
+    let mut g = Geom::default();
+    let th = tp.bank_wf_nm.max(crate::layout::cell::MIN_TAP_H);
+    let mut strips = vec![tap_column(&mut g, 0, 0, th, Polarity::N, "vdd")];
+    let ox = TAP_W + TAP_GAP + PSD_ACT_ENC;
+    let mut ag = a.geom.clone();
+    ag.shift(ox, 0);
+    g.extend(ag);
+    strips.extend(a.strips.iter().map(|s| mos::Strip { cx: s.cx + ox, ..s.clone() }));
+    let gates: Vec<mos::GateConn> = a.gates.iter().map(|c| mos::GateConn { cx: c.cx + ox, ..c.clone() }).collect();
+    strips.push(tap_column(&mut g, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
+    let sd_y1 = snap_down(tp.bank_wf_nm + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
+    let mut tracks = route_row(&mut g, &strips, &gates, a.m1_top, sd_y1);
+    // guard ring around everything drawn so far (tracks' vias included)
+    let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1, PSD]).unwrap();
+    let inner = Rect::new(snap_down(inside.x0 - BANK_RING_CLEAR), snap_down(inside.y0 - BANK_RING_CLEAR), snap_up(inside.x1 + BANK_RING_CLEAR), snap_up(inside.y1 + BANK_RING_CLEAR));
+    let outer = ntap_ring(&mut g, inner);
+    // ring to vdd: a Via1 where a vdd track crosses the ring's left side
+    let xl = outer.x0 + TAP_W / 2;
+    let k = tracks.iter().position(|t| t.net == "vdd").expect("vdd track");
+    g.add(VIA1, Rect::centred(xl, tracks[k].y, VIA_W, VIA_W));
+    tracks[k].vias.push(xl);
+    g.add(NWELL, outer.grow(NW_TIE_ENC).union(&g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC)));
+    // trunk channel on the left, outside the well
+    let nets: Vec<String> = {
+        let mut v = vec!["bias".to_string(), "vdd".to_string()];
+        v.extend((0..n).map(|k| format!("ib{k}")));
+        v
+    };
+    let pins: Vec<&str> = nets.iter().map(String::as_str).collect();
+    let nt = trunk_count(tracks.iter(), &pins) as i64;
+    let nw = g.bbox(&[NWELL]).unwrap();
+    let dx = nt * TRACK_PITCH + crate::layout::cell::CHANNEL_GAP + NW_S - nw.x0;
+    g.shift(dx, 0);
+    for t in &mut tracks {
+        t.shift(dx, 0);
+    }
+    let trunks = draw_tracks(&mut g, &tracks, &pins, &pins, None);
+    let bb = g.bbox(&[]).unwrap().grow(crate::layout::cell::BOUNDARY_MARGIN);
+    let b = Rect::new(snap_down(bb.x0), snap_down(bb.y0), snap_up(bb.x1), snap_up(bb.y1));
+    g.shift(-b.x0, -b.y0);
+    let trunks = trunks.into_iter().map(|(k, r)| (k, r.shift(-b.x0, -b.y0))).collect();
+    let boundary = b.shift(-b.x0, -b.y0);
+    g.add(PR_BOUNDARY, boundary);
+    g.normalise();
+    Bank { geom: g, boundary, trunks }
+}
+
+/// A vertical Metal4 line of TRACK_W centred at x from y0 to y1 (ends extended by the via endcap).
+fn m4_line(x: i64, y0: i64, y1: i64) -> Rect {
+    let (a, b) = (y0.min(y1), y0.max(y1));
+    Rect::new(x - TRACK_W / 2, a - VIA_W / 2 - VN_ENDCAP, x + TRACK_W / 2, b + VIA_W / 2 + VN_ENDCAP)
+}
+
+fn rect_gap(a: &Rect, b: &Rect) -> i64 {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+    dx.max(dy)
+}
+
+pub struct Tile {
+    pub params: TileParams,
+    pub ota: layout::Layout,
+    pub bank: Bank,
+    /// Top-level shapes (routing, rails, pins, boundary).
+    pub geom: Geom,
+    pub boundary: Rect,
+    /// Instance origins: (cell, x, y, instance name).
+    pub instances: Vec<(String, i64, i64, String)>,
+    /// Tile pin shapes: (name, layer, rect) on the boundary.
+    pub pins: Vec<(String, Layer, Rect)>,
+    pub report: TileReport,
+}
+
+#[derive(Debug, Clone)]
+pub struct TileReport {
+    pub width_um: f64,
+    pub height_um: f64,
+    pub area_um2: f64,
+    pub area_per_channel_um2: f64,
+    pub ota_area_um2: f64,
+    pub bank_area_um2: f64,
+    pub rail_r_ohm: f64,
+    pub ir_quiescent_uv: f64,
+    pub ir_peak_mv: f64,
+    pub iq_tile_ua: f64,
+    pub peak_tile_ua: f64,
+}
+
+/// Build the tile from the channel's design. `iq_channel_ua` is the channel's quiescent supply
+/// current (the specification limit, for the IR drop; the bank adds its input current).
+pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, String> {
+    tp.validate()?;
+    if d.params.name != tp.channel {
+        return Err(bad("channel", format!("'{}' but the design given is variant '{}'", tp.channel, d.params.name)));
+    }
+    let ota = layout::build(d);
+    for p in PINS {
+        if !ota.pins.contains_key(p) {
+            return Err(format!("OTA layout {} has no pin shape for `{p}`", ota.cell));
+        }
+    }
+    let (ow, oh) = (ota.boundary.w(), ota.boundary.h());
+    if tp.pitch_nm < ow + MIN_CHANNEL_GAP {
+        return Err(bad("pitch_nm", format!("{} is below the OTA width {ow} nm + {MIN_CHANNEL_GAP} nm gap = {} nm (cell {})", tp.pitch_nm, ow + MIN_CHANNEL_GAP, ota.cell)));
+    }
+    let bank = bank(tp);
+    let n = tp.channels;
+    let rw = tp.rail_width_nm;
+    let mut g = Geom::default();
+    let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
+    // bands (y)
+    let y_vss = PIN_LEN + BAND_GAP;
+    let y_ota = y_vss + rw + BAND_GAP;
+    let y_chan = y_ota + oh + BAND_GAP;
+    let trk = |k: usize| y_chan + TRACK_W / 2 + k as i64 * TRACK_PITCH;
+    let y_bank = trk(n - 1) + TRACK_W / 2 + BAND_GAP;
+    let y_vdd = y_bank + bank.boundary.h() + BAND_GAP;
+    let height = y_vdd + rw + BAND_GAP + PIN_LEN;
+    let x0 = BAND_GAP;
+    let width_rows = x0 * 2 + (n as i64 - 1) * tp.pitch_nm + ow;
+    let width = width_rows.max(bank.boundary.w() + 2 * x0);
+    let xo = |k: usize| (width - ((n as i64 - 1) * tp.pitch_nm + ow)) / 2 + k as i64 * tp.pitch_nm;
+    let xo = |k: usize| snap_down(xo(k));
+    let rail_vss = Rect::new(0, y_vss, width, y_vss + rw);
+    let rail_vdd = Rect::new(0, y_vdd, width, y_vdd + rw);
+    let mid = |r: &Rect| snap_down((r.y0 + r.y1) / 2);
+    let mut instances = Vec::new();
+    let mut m4: Vec<Rect> = Vec::new();
+    // Via4s onto a rail: a column of three on the Metal4 line
+    let rail_vias = |g: &mut Geom, x: i64, rail: &Rect| {
+        let c = mid(rail);
+        for dy in [-(VIA_W + VIA_S), 0, VIA_W + VIA_S] {
+            g.add(VIA4, Rect::centred(x, c + dy, VIA_W, VIA_W));
+        }
+    };
+    let rail_reach = VIA_W + VIA_S + VIA_W / 2 + VN_ENDCAP;
+    // bias tracks: x extent per channel, filled in below
+    let mut track_x: Vec<Vec<i64>> = vec![vec![]; n];
+    for k in 0..n {
+        let (ox, oy) = (xo(k), y_ota);
+        instances.push((ota.cell.clone(), ox, oy, format!("ch{k}")));
+        let out_pin = match tp.faults.swap_outputs {
+            Some([a, b]) if k == a => b,
+            Some([a, b]) if k == b => a,
+            _ => k,
+        };
+        for p in PINS {
+            let r = ota.pins[p].shift(ox, oy);
+            let cx = snap_down((r.x0 + r.x1) / 2);
+            let cy = mid(&r);
+            g.add(VIA3, Rect::centred(cx, cy, VIA_W, VIA_W));
+            match p {
+                "inp" | "inn" | "out" => {
+                    let name = match p {
+                        "inp" => format!("in{k}p"),
+                        "inn" => format!("in{k}n"),
+                        _ => format!("out{out_pin}"),
+                    };
+                    let line = Rect::new(cx - TRACK_W / 2, PIN_LEN, cx + TRACK_W / 2, cy + VIA_W / 2 + VN_ENDCAP);
+                    let stub = Rect::new(cx - TRACK_W / 2, 0, cx + TRACK_W / 2, PIN_LEN);
+                    g.add(METAL4, line);
+                    g.add(METAL4, stub);
+                    g.add(METAL4_PIN, stub);
+                    g.labels.push(Label { layer: METAL4_TEXT, text: name.clone(), x: cx, y: PIN_LEN / 2 });
+                    pins.push((name, METAL4, stub));
+                    m4.push(line.union(&stub));
+                }
+                "vss" => {
+                    let line = Rect::new(cx - TRACK_W / 2, mid(&rail_vss) - rail_reach, cx + TRACK_W / 2, cy + VIA_W / 2 + VN_ENDCAP);
+                    g.add(METAL4, line);
+                    rail_vias(&mut g, cx, &rail_vss);
+                    m4.push(line);
+                }
+                "vdd" => {
+                    let line = Rect::new(cx - TRACK_W / 2, cy - VIA_W / 2 - VN_ENDCAP, cx + TRACK_W / 2, mid(&rail_vdd) + rail_reach);
+                    g.add(METAL4, line);
+                    rail_vias(&mut g, cx, &rail_vdd);
+                    m4.push(line);
+                }
+                "ibias" => {
+                    let line = m4_line(cx, cy, trk(k));
+                    g.add(METAL4, line);
+                    if tp.faults.bias_open != Some(k) {
+                        g.add(VIA4, Rect::centred(cx, trk(k), VIA_W, VIA_W));
+                    }
+                    track_x[k].push(cx);
+                    m4.push(line);
+                }
+                _ => unreachable!(),
+            }
+        }
+    }
+    // bank: centred, moved right in 0.5 um steps until its Metal4 lines keep clear of the channels'
+    let bw = bank.boundary.w();
+    let bank_lines = |bx: i64| -> Vec<(String, Rect, i64)> {
+        bank.trunks
+            .iter()
+            .map(|(net, r)| {
+                let r = r.shift(bx, y_bank);
+                let cx = snap_down((r.x0 + r.x1) / 2);
+                let cy = mid(&r);
+                let line = if net == "vdd" {
+                    Rect::new(cx - TRACK_W / 2, cy - VIA_W / 2 - VN_ENDCAP, cx + TRACK_W / 2, mid(&rail_vdd) + rail_reach)
+                } else if net == "bias" {
+                    Rect::new(cx - TRACK_W / 2, cy - VIA_W / 2 - VN_ENDCAP, cx + TRACK_W / 2, height)
+                } else {
+                    let k: usize = net[2..].parse().unwrap();
+                    m4_line(cx, cy, trk(k))
+                };
+                (net.clone(), line, cx)
+            })
+            .collect()
+    };
+    let clear = MN_S_WIDE + 10;
+    let mut bx = snap_down((width - bw) / 2);
+    let mut tries = 0;
+    while bank_lines(bx).iter().any(|(_, l, _)| m4.iter().any(|o| rect_gap(l, o) < clear)) {
+        bx += 500;
+        tries += 1;
+        if tries > 400 || bx + bw > width {
+            return Err(bad("pitch_nm", format!("{}: no place for the bias bank's Metal4 lines between the channels' (try another pitch)", tp.pitch_nm)));
+        }
+    }
+    instances.push((tp.bank_cell(), bx, y_bank, "bank".to_string()));
+    for (net, line, cx) in bank_lines(bx) {
+        let r = bank.trunks[&net].shift(bx, y_bank);
+        g.add(VIA3, Rect::centred(cx, mid(&r), VIA_W, VIA_W));
+        g.add(METAL4, line);
+        match net.as_str() {
+            "vdd" => rail_vias(&mut g, cx, &rail_vdd),
+            "bias" => {
+                let stub = Rect::new(cx - TRACK_W / 2, height - PIN_LEN, cx + TRACK_W / 2, height);
+                g.add(METAL4_PIN, stub);
+                g.labels.push(Label { layer: METAL4_TEXT, text: "ibias".into(), x: cx, y: height - PIN_LEN / 2 });
+                pins.push(("ibias".into(), METAL4, stub));
+            }
+            _ => {
+                let k: usize = net[2..].parse().unwrap();
+                g.add(VIA4, Rect::centred(cx, trk(k), VIA_W, VIA_W));
+                track_x[k].push(cx);
+            }
+        }
+    }
+    for (k, xs) in track_x.iter().enumerate() {
+        let (a, b) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        g.add(METAL5, Rect::new(a - VIA_W / 2 - VN_ENDCAP, trk(k) - TRACK_W / 2, b + VIA_W / 2 + VN_ENDCAP, trk(k) + TRACK_W / 2));
+    }
+    for (net, rail) in [("vss", rail_vss), ("vdd", rail_vdd)] {
+        g.add(METAL5, rail);
+        for x in [0, width - PIN_LEN] {
+            let stub = Rect::new(x, rail.y0, x + PIN_LEN, rail.y1);
+            g.add(METAL5_PIN, stub);
+            g.labels.push(Label { layer: METAL5_TEXT, text: net.into(), x: x + PIN_LEN / 2, y: mid(&rail) });
+            pins.push((net.into(), METAL5, stub));
+        }
+    }
+    let boundary = Rect::new(0, 0, width, height);
+    g.add(PR_BOUNDARY, boundary);
+    g.normalise();
+    // IR drop: each rail fed from both ends, n channels as equal point loads along it. The worst
+    // drop is at the middle: sum over the channels of their current times the resistance they
+    // share with the middle (distributed-load formula with the actual positions).
+    let r_sq = M5_SHEET_MOHM * 1e-3;
+    let rail_r = r_sq * width as f64 / rw as f64;
+    let drop = |i_ch: f64| -> f64 {
+        // node voltages of a rail with loads at xs, fed at 0 and W (superposition of each load)
+        let w = width as f64;
+        let xs: Vec<f64> = (0..n).map(|k| (xo(k) + ow / 2) as f64).collect();
+        let mut worst: f64 = 0.0;
+        for &xm in &xs {
+            let mut v = 0.0;
+            for &x in &xs {
+                // load at x, both ends at 0 V: drop at xm = I * R(min)*R(max)/R_total, resistances per length
+                let (a, b) = (x.min(xm), x.max(xm));
+                v += i_ch * (r_sq / rw as f64) * a * (w - b) / w;
+            }
+            worst = worst.max(v);
+        }
+        worst
+    };
+    let iq_ch = iq_channel_ua * 1e-6;
+    let i_bias = d.params.tail_current_pa as f64 * 1e-12 / d.params.bias_ratio as f64;
+    let pk = tp.channel_peak_ua * 1e-6;
+    let report = TileReport {
+        width_um: width as f64 * 1e-3,
+        height_um: height as f64 * 1e-3,
+        area_um2: boundary.area() as f64 * 1e-6,
+        area_per_channel_um2: boundary.area() as f64 * 1e-6 / n as f64,
+        ota_area_um2: ota.area_um2(),
+        bank_area_um2: bank.boundary.area() as f64 * 1e-6,
+        rail_r_ohm: rail_r,
+        ir_quiescent_uv: drop(iq_ch) * 1e6,
+        ir_peak_mv: drop(pk) * 1e3,
+        iq_tile_ua: (n as f64 * iq_ch + i_bias) * 1e6,
+        peak_tile_ua: n as f64 * tp.channel_peak_ua,
+    };
+    Ok(Tile { params: tp.clone(), ota, bank, geom: g, boundary, instances, pins, report })
+}
+
+impl Tile {
+    /// Hierarchical GDS: OTA, bank and tile structures; the tile references the others.
+    pub fn to_gds(&self) -> Vec<u8> {
+        use gds21::*;
+        let mut lib = GdsLibrary::new("nlcm");
+        let mut structs = vec![
+            layout::cell::gds_struct(&self.ota.cell, &self.ota.geom),
+            layout::cell::gds_struct(&self.params.bank_cell(), &self.bank.geom),
+        ];
+        let mut top = layout::cell::gds_struct(&self.params.cell(), &self.geom);
+        for (cell, x, y, _) in &self.instances {
+            top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+                name: cell.clone(),
+                xy: GdsPoint::new(*x as i32, *y as i32),
+                ..Default::default()
+            }));
+        }
+        structs.push(top);
+        structs.sort_by(|a, b| a.name.cmp(&b.name));
+        lib.structs = structs;
+        let t = chrono::NaiveDate::from_ymd_opt(2024, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
+        lib.set_all_dates(t);
+        let mut buf = Vec::new();
+        lib.write(&mut buf).expect("GDS write to memory");
+        buf
+    }
+
+    /// Bank device cards. `dummies`: the end dummies (drain, gate, source and bulk all on vdd) are
+    /// left out of the KLayout LVS netlist: the kit's deck simplifies the extracted netlist, which
+    /// purges a device whose terminals are all on one net, so the layout side never has them
+    /// (Netgen, which keeps them, compares them against the simulation netlist).
+    fn bank_cards(&self, prefix: char, wkey: &str, lkey: &str, dummies: bool) -> String {
+        let tp = &self.params;
+        let mut s = String::new();
+        for (name, dn, gn) in bank_devices(tp.channels) {
+            if name == "MDUM" && !dummies {
+                continue;
+            }
+            // the dummies: one finger at each end of the row
+            let ng = if name == "MDUM" { 2 } else { tp.bank_fingers };
+            s += &format!(
+                "{prefix}{name} {dn} {gn} vdd vdd sg13_lv_pmos {wkey}={} {lkey}={} ng={ng} m=1\n",
+                netlist::um(tp.bank_wf_nm * ng),
+                netlist::um(tp.bank_l_nm)
+            );
+        }
+        s
+    }
+
+    fn bank_pins(&self) -> String {
+        let mut v = vec!["bias".to_string(), "vdd".to_string()];
+        v.extend((0..self.params.channels).map(|k| format!("ib{k}")));
+        v.join(" ")
+    }
+
+    fn header(&self, kind: &str) -> String {
+        let tp = &self.params;
+        format!(
+            "* {kind} of {}: generated by nlcm {} -- do not edit\n* {} channels of {} at pitch {} nm; shared bias bank {}\n",
+            tp.cell(),
+            env!("CARGO_PKG_VERSION"),
+            tp.channels,
+            self.ota.cell,
+            tp.pitch_nm,
+            tp.bank_cell()
+        )
+    }
+
+    fn x_cards(&self) -> String {
+        let tp = &self.params;
+        let mut s = format!("Xbank ibias vdd {} {}\n", (0..tp.channels).map(|k| format!("ib{k}")).collect::<Vec<_>>().join(" "), tp.bank_cell());
+        for k in 0..tp.channels {
+            let [p, m, o] = channel_pins(k);
+            s += &format!("Xch{k} {p} {m} {o} ib{k} vdd vss {}\n", self.ota.cell);
+        }
+        s
+    }
+
+    /// Simulation netlist: the OTA and bank subcircuits, then the tile (X-cards).
+    pub fn spice(&self, d: &Design) -> String {
+        let tp = &self.params;
+        let mut s = self.header("simulation netlist");
+        s += &netlist::spice(d);
+        s += &format!(".subckt {} {}\n", tp.bank_cell(), self.bank_pins());
+        s += &self.bank_cards('X', "w", "l", true);
+        s += &format!(".ends {}\n", tp.bank_cell());
+        s += &format!(".subckt {} {}\n", tp.cell(), tile_pins(tp.channels).join(" "));
+        s += &self.x_cards();
+        s += &format!(".ends {}\n", tp.cell());
+        s
+    }
+
+    /// LVS netlist (CDL, hierarchical: the OTA and the bank are subcircuits, not black boxes).
+    pub fn cdl(&self, d: &Design) -> String {
+        let tp = &self.params;
+        let mut s = self.header("LVS netlist");
+        s += &netlist::cdl(d, &self.ota.cdl_extra());
+        s += &format!(".SUBCKT {} {}\n", tp.bank_cell(), self.bank_pins());
+        s += &self.bank_cards('M', "W", "L", false);
+        s += ".ENDS\n";
+        s += &format!(".SUBCKT {} {}\n", tp.cell(), tile_pins(tp.channels).join(" "));
+        s += &self.x_cards();
+        s += ".ENDS\n";
+        s
+    }
+
+    /// LEF of the tile: every pin on the boundary (Metal4 stubs at the bottom/top edge, Metal5 rail
+    /// ends at the side edges); OBS Metal1-3 over the whole block, Metal4/5 as drawn.
+    pub fn lef(&self) -> Result<String, String> {
+        use lef21::*;
+        use rust_decimal::Decimal;
+        let um = |nm: i64| Decimal::new(nm, 3);
+        let rect = |r: &Rect| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))));
+        let lay = |name: &str, rs: &[Rect]| LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(rect).collect(), vias: vec![], except_pg_net: None, spacing: None, width: None };
+        let cell = self.params.cell();
+        let mut m = LefMacro::new(cell.clone());
+        m.class = Some(LefMacroClass::Block { tp: None });
+        m.origin = Some(LefPoint::new(um(0), um(0)));
+        m.size = Some((um(self.boundary.w()), um(self.boundary.h())));
+        m.foreign = Some(LefForeign { cell_name: cell.clone(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+        for name in tile_pins(self.params.channels) {
+            let mut layers = Vec::new();
+            for (lname, ly) in [("Metal4", METAL4), ("Metal5", METAL5)] {
+                let rs: Vec<Rect> = self.pins.iter().filter(|(n, l, _)| *n == name && *l == ly).map(|p| p.2).collect();
+                if !rs.is_empty() {
+                    layers.push(lay(lname, &rs));
+                }
+            }
+            let (dir, use_) = match name.as_str() {
+                "ibias" => (LefPinDirection::Inout, LefPinUse::Analog),
+                n if n.starts_with("out") => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+                n => crate::lef::pin_kind(n),
+            };
+            m.pins.push(LefPin { name, direction: Some(dir), use_: Some(use_), ports: vec![LefPort { class: None, layers }], ..Default::default() });
+        }
+        for l in ["Metal1", "Metal2", "Metal3"] {
+            m.obs.push(lay(l, &[self.boundary]));
+        }
+        let pin_rects: Vec<Rect> = self.pins.iter().map(|p| p.2).collect();
+        for (lname, ly) in [("Metal4", METAL4), ("Metal5", METAL5)] {
+            let rs: Vec<Rect> = self.geom.rects.iter().filter(|(l, r)| *l == ly && !pin_rects.contains(r)).map(|(_, r)| *r).collect();
+            if !rs.is_empty() {
+                m.obs.push(lay(lname, &rs));
+            }
+        }
+        let lib = LefLibrary {
+            macros: vec![m],
+            version: Some(Decimal::new(58, 1)),
+            units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(1000)), ..Default::default() }),
+            bus_bit_chars: Some(('[', ']')),
+            divider_char: Some('/'),
+            ..LefLibrary::new()
+        };
+        let txt = lib.to_string().map_err(|e| format!("lef21 write: {e:?}"))?;
+        let bad = format!("MACRO {cell} ;");
+        Ok(txt.lines().map(|s| if s.trim() == bad { s.replace(&bad, &format!("MACRO {cell}")) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+    }
+
+    /// Key figures as JSON text (area, IR drop, currents) for the flow and the datasheet.
+    pub fn report_json(&self) -> String {
+        let r = &self.report;
+        format!(
+            "{{\n \"cell\": \"{}\",\n \"ota_cell\": \"{}\",\n \"channels\": {},\n \"pitch_um\": {:.3},\n \"width_um\": {:.3},\n \"height_um\": {:.3},\n \"area_um2\": {:.1},\n \"area_per_channel_um2\": {:.1},\n \"ota_area_um2\": {:.1},\n \"bank_area_um2\": {:.1},\n \"rail_width_um\": {:.3},\n \"rail_metal\": \"Metal5\",\n \"rail_sheet_mohm_sq\": {},\n \"rail_end_to_end_ohm\": {:.3},\n \"iq_tile_ua\": {:.4},\n \"ir_drop_quiescent_uv\": {:.3},\n \"peak_tile_ua\": {:.1},\n \"ir_drop_peak_mv\": {:.3}\n}}\n",
+            self.params.cell(), self.ota.cell, self.params.channels, self.params.pitch_nm as f64 * 1e-3,
+            r.width_um, r.height_um, r.area_um2, r.area_per_channel_um2, r.ota_area_um2, r.bank_area_um2,
+            self.params.rail_width_nm as f64 * 1e-3, M5_SHEET_MOHM, r.rail_r_ohm, r.iq_tile_ua, r.ir_quiescent_uv,
+            r.peak_tile_ua, r.ir_peak_mv
+        )
+    }
+}
