@@ -2,7 +2,9 @@
 """Judge a KLayout LVS database (.lvsdb from the kit's run_lvs.py): the netlists must match AND
 every circuit, net, pin and device pair must have status Match (a device whose W/L differs from
 the schematic is a 'Mismatch' device pair even when the topology matches, and MatchWithWarning
-is not accepted either). Prints the offending pairs; exit 0 if clean, 1 otherwise.
+is not accepted either), and every pin pair must carry the same name on both sides (the comparer
+uses names only as hints: two outputs of identical channels swapped in the layout form an isomorphic
+netlist, so only the names tell). Prints the offending pairs; exit 0 if clean, 1 otherwise.
 Usage: python3.13 flow/lvs_check.py [--json out.json] run_dir/<cell>.lvsdb"""
 import json
 import sys
@@ -22,6 +24,11 @@ def name(o):
             if v:
                 return str(v)
     return "?"
+
+
+def pin_names(p):
+    """Names of a pin (upper case; an extracted net joined from several labels reads 'a|b')."""
+    return {n.upper() for n in name(p).split("|") if n not in ("-", "?", "")}
 
 
 def judge(path):
@@ -51,6 +58,12 @@ def judge(path):
                                     if pd.name in ("W", "L", "AS", "AD")[:2]}
                         extra = f" layout {params(a)} schematic {params(b)}"
                     problems.append(f"{kind} {name(a)} <-> {name(b)}: {p.status()}{extra}")
+        for p in x.each_pin_pair(c):
+            a, b = p.first(), p.second()
+            if a is not None and b is not None:
+                na, nb = pin_names(a), pin_names(b)
+                if na and nb and not (na & nb):
+                    problems.append(f"pin {name(a)} <-> {name(b)}: different names on the two sides")
     if ncirc == 0:
         problems.append("no circuit pairs in the cross-reference (comparison did not run)")
     return problems

@@ -18,11 +18,19 @@ def judge(report, js):
         probs.append("report: property errors were found")
     if "Netlists do not match" in txt:
         probs.append("report: netlists do not match")
+    # pins: Netgen matches the netlists up to renaming and says so ("Netlists match uniquely") even
+    # when two top-level pins are exchanged; the pin table then marks them and the final line says
+    if "failed pin matching" in txt or "**Mismatch**" in txt:
+        probs.append("report: pin matching failed (" + "; ".join(
+            l.strip() for l in txt.splitlines() if "**Mismatch**" in l)[:300] + ")")
     data = json.load(open(js))
     entries = data if isinstance(data, list) else [data]
     for e in entries:
         if not isinstance(e, dict):
             continue
+        pins = e.get("pins")
+        if pins and any("(no matching pin)" in side for side in pins if isinstance(side, list)):
+            probs.append(f"json {e.get('name', '?')}: pins without a match")
         for k in ("badnets", "badelements", "properties"):
             v = e.get(k)
             if v:
