@@ -65,6 +65,7 @@ $(B)/.spiceinit: build/spiceinit
 -include flow/layout.mk
 -include flow/pex.mk
 -include tools/views.mk
+-include flow/tile.mk
 
 # Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).
 .PHONY: signoff-parts datasheet datasheet-build

@@ -1,0 +1,59 @@
+# The multi-channel tile (issue 12; included by the top Makefile, uses its NLCM, PY, IHP).
+#
+#   make tile [TILE=tile8_default]    generate build/<tile>/: nlcm_tile_<tile>.{spice,cdl,gds,lef,json}
+#                                     (tiles/<tile>.toml or tests/cases/tiles/<tile>.toml; the channel
+#                                     variant's sizing is made first)
+#   make tile-check [TILE=...]        fill (flow/fill.py), the kit's full DRC deck WITH density on the
+#                                     filled tile (0 violations), the same deck on the unfilled tile
+#                                     (must fail on density rules only: the planted "fill removed"),
+#                                     KLayout LVS (hierarchical) and Magic + Netgen LVS of the filled
+#                                     tile; build/<tile>/tile_check.json
+#   make tile-expect-fail TILE=tile8_<fault>
+#                                     planted fault: the checks on its "# tile-expect-fail:" line
+#                                     must FAIL, every other check pass
+#   make fill-ota-check [VARIANT=v]   the same fill and density checks on the single OTA cell
+#                                     (build/fill_<v>/)
+#   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
+#                                     every tile fault caught
+
+TILE        ?= tile8_default
+TILE_FILE   := $(firstword $(wildcard tiles/$(TILE).toml tests/cases/tiles/$(TILE).toml))
+TILE_DIR    := build/$(TILE)
+TILE_CELL   := nlcm_tile_$(TILE)
+TILE_CHAN   = $(shell sed -n 's/^channel *= *"\(.*\)".*/\1/p' $(TILE_FILE))
+TILE_VFILE  = $(firstword $(wildcard variants/$(TILE_CHAN).toml tests/cases/variants/$(TILE_CHAN).toml))
+# the channel's quiescent-current limit (spec row iq) sets the stated quiescent IR drop
+TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="iq"))')
+TILE_SRC    := flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic.tcl flow/lvs_check.py flow/netgen_check.py
+TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile*_*.toml)))
+TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
+
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci
+
+tile: $(TILE_DIR)/$(TILE_CELL).gds
+$(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
+	@test -n "$(TILE_FILE)" || { echo "no tile file for TILE=$(TILE)"; exit 1; }
+	@test -n "$(TILE_VFILE)" || { echo "$(TILE_FILE): no variant file for channel '$(TILE_CHAN)'"; exit 1; }
+	$(MAKE) --no-print-directory VARIANT=$(TILE_CHAN) sizing
+	$(NLCM) tile $(TILE_FILE) --variant $(TILE_VFILE) --sizing build/$(TILE_CHAN)/sizing.toml \
+	  --iq-ua $(TILE_IQ_UA) --out $(TILE_DIR)
+
+tile-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
+	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP)
+
+tile-expect-fail: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
+	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP) --checks drc,lvs,netgen \
+	  --expect-fail "$$(sed -n 's/^# tile-expect-fail: *//p' $(TILE_FILE))"
+
+fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
+	@mkdir -p build/fill_$(VARIANT)
+	cp $(B)/$(CELL).gds $(B)/$(CELL).cdl $(B)/$(CELL).spice build/fill_$(VARIANT)/
+	python3.13 flow/tile_check.py --dir build/fill_$(VARIANT) --cell $(CELL) --ihp $(IHP) --checks fill,drc,unfilled,lvs
+
+tile-ci: build/char.json
+	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-check
+	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; done
+	@echo "tile-ci: filled OTA and tile clean in the full deck with density, fill removed caught by the density rules, tile faults caught: $(TILE_FAULTS)"
+
+TEST_DEPS += tile-ci
