@@ -25,7 +25,7 @@ TILE_VFILE  = $(firstword $(wildcard variants/$(TILE_CHAN).toml tests/cases/vari
 # the channel's quiescent-current limit (spec row iq) sets the stated quiescent IR drop
 TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="iq"))')
 TILE_SRC    := flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic.tcl flow/lvs_check.py flow/netgen_check.py
-TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile*_*.toml)))
+TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
 .PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci

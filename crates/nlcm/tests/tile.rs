@@ -1,0 +1,162 @@
+//! The multi-channel tile (issue 12): bad tile parameters refused naming the field with nothing
+//! written; the GDS is hierarchical (the OTA cell referenced once per channel, never copied);
+//! every pin on the boundary; LEF parses back; netlists hierarchical; planted faults change the
+//! layout only where they say; output deterministic.
+
+use nlcm::design::Design;
+use nlcm::params::Params;
+use nlcm::sizing::Sizing;
+use nlcm::tile::{self, TileParams};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
+}
+
+fn golden() -> Design {
+    let g = root().join("tests/cases/golden");
+    let p = Params::from_toml(&std::fs::read_to_string(g.join("golden_ab.toml")).unwrap()).unwrap();
+    let s = Sizing::from_toml(&std::fs::read_to_string(g.join("golden_ab.sizing.toml")).unwrap()).unwrap();
+    Design::build(&p, &s).unwrap()
+}
+
+fn tile_params(extra: &str) -> TileParams {
+    let base = std::fs::read_to_string(root().join("tests/cases/tiles/tile_golden.toml")).unwrap();
+    TileParams::from_toml(&format!("{base}{extra}")).unwrap()
+}
+
+fn header(path: &Path, key: &str) -> String {
+    let text = std::fs::read_to_string(path).unwrap();
+    let prefix = format!("# {key}: ");
+    text.lines().find_map(|l| l.strip_prefix(&prefix).map(str::to_string)).unwrap_or_else(|| panic!("{} lacks '# {key}:'", path.display()))
+}
+
+#[test]
+fn bad_tile_parameters_are_refused_with_the_field_named_and_nothing_written() {
+    let dir = root().join("tests/cases/bad_tile");
+    let g = root().join("tests/cases/golden");
+    let mut cases: Vec<PathBuf> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().path()).collect();
+    cases.sort();
+    assert!(cases.len() >= 10);
+    for path in cases {
+        let (want, field) = (header(&path, "expect"), header(&path, "expect-field"));
+        let out = std::env::temp_dir().join(format!("nlcm-tile-{}-{}", std::process::id(), path.file_stem().unwrap().to_str().unwrap()));
+        let _ = std::fs::remove_dir_all(&out);
+        let r = Command::new(env!("CARGO_BIN_EXE_nlcm"))
+            .arg("tile")
+            .arg(&path)
+            .args(["--variant", g.join("golden_ab.toml").to_str().unwrap()])
+            .args(["--sizing", g.join("golden_ab.sizing.toml").to_str().unwrap()])
+            .args(["--iq-ua", "2.5", "--out", out.to_str().unwrap()])
+            .output()
+            .unwrap();
+        let stderr = String::from_utf8_lossy(&r.stderr);
+        assert!(!r.status.success(), "{} was accepted", path.display());
+        assert!(stderr.contains(&format!("`{field}`")), "{}: error {stderr:?} does not name `{field}`", path.display());
+        assert!(stderr.contains(&want), "{}: error {stderr:?} does not contain {want:?}", path.display());
+        assert!(!out.exists(), "{}: output folder was written", path.display());
+    }
+}
+
+#[test]
+fn gds_is_hierarchical_with_one_ota_cell_referenced_per_channel() {
+    let d = golden();
+    let t = tile::build(&tile_params(""), &d, 2.5).unwrap();
+    let lib = gds21::GdsLibrary::from_bytes(&t.to_gds()).unwrap();
+    let names: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(names, ["nlcm_ota_golden_ab", "nlcm_tile_golden", "nlcm_tile_golden_bank"]);
+    let top = lib.structs.iter().find(|s| s.name == "nlcm_tile_golden").unwrap();
+    let refs: Vec<&str> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(refs.iter().filter(|n| **n == "nlcm_ota_golden_ab").count(), 8);
+    assert_eq!(refs.iter().filter(|n| **n == "nlcm_tile_golden_bank").count(), 1);
+    // no device layer at the top: nothing of the OTA is flattened into it
+    let dev = |e: &gds21::GdsElement| matches!(e, gds21::GdsElement::GdsBoundary(b) if [1, 5, 6, 8, 10, 30].contains(&b.layer));
+    assert!(!top.elems.iter().any(dev), "device or OTA routing layers drawn at the top level");
+    // the OTA structure is the OTA layout itself
+    let ota = lib.structs.iter().find(|s| s.name == "nlcm_ota_golden_ab").unwrap();
+    assert_eq!(ota.elems.len(), t.ota.geom.rects.len() + t.ota.geom.labels.len());
+    assert_eq!(t.to_gds(), tile::build(&tile_params(""), &d, 2.5).unwrap().to_gds(), "deterministic");
+    assert!(t.geom.rects.iter().all(|(_, r)| r.on_grid()) && t.bank.geom.rects.iter().all(|(_, r)| r.on_grid()));
+}
+
+#[test]
+fn every_pin_is_on_the_boundary_and_the_lef_parses_back() {
+    let t = tile::build(&tile_params(""), &golden(), 2.5).unwrap();
+    let b = t.boundary;
+    let want = tile::tile_pins(8);
+    for name in &want {
+        let shapes: Vec<_> = t.pins.iter().filter(|p| &p.0 == name).collect();
+        assert!(!shapes.is_empty(), "no pin shape for {name}");
+        for (_, _, r) in shapes {
+            let on = r.x0 == b.x0 || r.x1 == b.x1 || r.y0 == b.y0 || r.y1 == b.y1;
+            assert!(on, "pin {name} {r:?} is not on the boundary {b:?}");
+        }
+    }
+    let txt = t.lef().unwrap();
+    let path = std::env::temp_dir().join(format!("nlcm_tile_{}.lef", std::process::id()));
+    std::fs::write(&path, &txt).unwrap();
+    let lib = lef21::LefLibrary::open(&path).expect("tile LEF parses with lef21");
+    let _ = std::fs::remove_file(&path);
+    let m = &lib.macros[0];
+    assert_eq!(m.name, "nlcm_tile_golden");
+    assert_eq!(m.size.unwrap(), (rust_decimal::Decimal::new(b.w(), 3), rust_decimal::Decimal::new(b.h(), 3)));
+    let names: Vec<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(names, want.iter().map(String::as_str).collect::<Vec<_>>());
+}
+
+#[test]
+fn netlists_are_hierarchical_with_the_ota_as_a_subcircuit() {
+    let d = golden();
+    let t = tile::build(&tile_params(""), &d, 2.5).unwrap();
+    for (net, sub) in [(t.spice(&d), ".subckt nlcm_ota_golden_ab "), (t.cdl(&d), ".SUBCKT nlcm_ota_golden_ab ")] {
+        assert_eq!(net.matches(sub).count(), 1, "{sub}");
+        for k in 0..8 {
+            assert!(net.contains(&format!("Xch{k} in{k}p in{k}n out{k} ib{k} vdd vss nlcm_ota_golden_ab\n")));
+        }
+        assert!(net.contains("Xbank ibias vdd ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 nlcm_tile_golden_bank\n"));
+    }
+    // every bank output one unit, the same as the input diode
+    let sp = t.spice(&d);
+    for k in 0..8 {
+        assert!(sp.contains(&format!("XMO{k} ib{k} bias vdd vdd sg13_lv_pmos w=4u l=8u ng=2 m=1\n")));
+    }
+    assert!(sp.contains("XMI bias bias vdd vdd sg13_lv_pmos w=4u l=8u ng=2 m=1\n"));
+}
+
+#[test]
+fn the_bank_is_a_common_centroid() {
+    for (n, f) in [(8usize, 2i64), (8, 4), (5, 6)] {
+        let o = tile::bank_order(n, f);
+        assert_eq!(o.first(), Some(&(n + 1)));
+        assert_eq!(o.last(), Some(&(n + 1)));
+        let mid = (o.len() as f64 - 1.0) / 2.0;
+        for dev in 0..=n {
+            let pos: Vec<f64> = o.iter().enumerate().filter(|(_, d)| **d == dev).map(|(i, _)| i as f64).collect();
+            assert_eq!(pos.len() as i64, f, "device {dev} has {f} fingers");
+            let c = pos.iter().sum::<f64>() / pos.len() as f64;
+            assert!((c - mid).abs() < 1e-9, "device {dev}: centroid {c} vs row centre {mid}");
+        }
+    }
+}
+
+#[test]
+fn planted_faults_change_only_what_they_name() {
+    let d = golden();
+    let good = tile::build(&tile_params(""), &d, 2.5).unwrap();
+    let open = tile::build(&tile_params("[faults]\nbias_open = 3\n"), &d, 2.5).unwrap();
+    let via4 = |t: &tile::Tile| t.geom.rects.iter().filter(|(l, _)| *l == tile::VIA4).count();
+    assert_eq!(via4(&open), via4(&good) - 1);
+    assert_eq!(good.spice(&d), open.spice(&d));
+    let swap = tile::build(&tile_params("[faults]\nswap_outputs = [2, 5]\n"), &d, 2.5).unwrap();
+    assert_eq!(good.geom.rects, swap.geom.rects);
+    assert_ne!(good.geom.labels, swap.geom.labels);
+    assert_eq!(good.cdl(&d), swap.cdl(&d));
+}

@@ -1,0 +1,12 @@
+# expect: but the design given is variant 'golden_ab'
+# expect-field: channel
+# The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
+name = "golden"
+channel = "default"
+channels = 8
+pitch_nm = 46_000
+rail_width_nm = 4_000
+bank_wf_nm = 2_000
+bank_l_nm = 8_000
+bank_fingers = 2
+channel_peak_ua = 230

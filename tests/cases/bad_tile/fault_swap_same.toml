@@ -1,0 +1,14 @@
+# expect: must be two different channels
+# expect-field: faults.swap_outputs
+# The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
+name = "golden"
+channel = "golden_ab"
+channels = 8
+pitch_nm = 46_000
+rail_width_nm = 4_000
+bank_wf_nm = 2_000
+bank_l_nm = 8_000
+bank_fingers = 2
+channel_peak_ua = 230
+[faults]
+swap_outputs = [1, 1]
