@@ -13,6 +13,9 @@
 #                                     must FAIL, every other check pass
 #   make fill-ota-check [VARIANT=v]   the same fill and density checks on the single OTA cell
 #                                     (build/fill_<v>/)
+#   make tile-pex [TILE=...]          Magic extraction of the whole filled tile, flat, every coupling
+#                                     capacitance kept (cthresh 0): build/<tile>/pex/<cell>_pex.spice,
+#                                     the couplings between channels in build/<tile>/coupling.json
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
 
@@ -28,7 +31,7 @@ TILE_SRC    := flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -40,6 +43,15 @@ $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
 
 tile-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
 	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP)
+
+tile-pex: tile-check flow/tile_coupling.py
+	@rm -rf $(TILE_DIR)/pex; mkdir -p $(TILE_DIR)/pex
+	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) PEX=1 \
+	  magic -dnull -noconsole -rcfile $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc $(abspath flow/tile_magic.tcl) \
+	  > $(TILE_DIR)/pex/magic.log 2>&1
+	@grep -q "^MAGIC-PEX-DONE $(TILE_CELL)" $(TILE_DIR)/pex/magic.log || { echo "magic extraction of $(TILE_CELL) did not finish"; exit 1; }
+	$(PY) flow/tile_coupling.py --pex $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice \
+	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) --json $(TILE_DIR)/coupling.json
 
 tile-expect-fail: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
 	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP) --checks drc,lvs,netgen \
