@@ -16,6 +16,10 @@
 #   make tile-pex [TILE=...]          Magic extraction of the whole filled tile, flat, every coupling
 #                                     capacitance kept (cthresh 0): build/<tile>/pex/<cell>_pex.spice,
 #                                     the couplings between channels in build/<tile>/coupling.json
+#   make tile-op / tile-op-post       the tile's operating point, every channel a follower
+#                                     (tools/tile_op.py): Iq of the tile, spread of the channels'
+#                                     currents, each channel's offset; on the schematic netlist / on
+#                                     the extraction of the filled tile (after tile-check)
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
 
@@ -27,11 +31,11 @@ TILE_CHAN   = $(shell sed -n 's/^channel *= *"\(.*\)".*/\1/p' $(TILE_FILE))
 TILE_VFILE  = $(firstword $(wildcard variants/$(TILE_CHAN).toml tests/cases/variants/$(TILE_CHAN).toml))
 # the channel's quiescent-current limit (spec row iq) sets the stated quiescent IR drop
 TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="iq"))')
-TILE_SRC    := flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic.tcl flow/lvs_check.py flow/netgen_check.py
+TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic.tcl flow/lvs_check.py flow/netgen_check.py
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -44,12 +48,27 @@ $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
 tile-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
 	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP)
 
-tile-pex: tile-check flow/tile_coupling.py
+# extraction of the filled GDS that tile-check / tile-expect-fail left behind
+tile-extract:
+	@test -s $(TILE_DIR)/$(TILE_CELL)_filled.gds || { echo "no filled tile: run make TILE=$(TILE) tile-check first"; exit 1; }
 	@rm -rf $(TILE_DIR)/pex; mkdir -p $(TILE_DIR)/pex
 	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) PEX=1 \
 	  magic -dnull -noconsole -rcfile $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc $(abspath flow/tile_magic.tcl) \
 	  > $(TILE_DIR)/pex/magic.log 2>&1
 	@grep -q "^MAGIC-PEX-DONE $(TILE_CELL)" $(TILE_DIR)/pex/magic.log || { echo "magic extraction of $(TILE_CELL) did not finish"; exit 1; }
+
+TILE_OP = $(PY) tools/tile_op.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) \
+	  --expect-fail "$$(sed -n 's/^\# tile-op-expect-fail: *//p' $(TILE_FILE))"
+
+# the tile's operating point (tools/tile_op.py): schematic, and on the extraction (post-layout)
+tile-op: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
+	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/op_schematic.json
+
+tile-op-post: tile-extract build/spiceinit tools/tile_op.py
+	$(TILE_OP) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --label post-layout --out $(TILE_DIR)/op_post.json
+
+tile-pex: tile-check tile-extract flow/tile_coupling.py
 	$(PY) flow/tile_coupling.py --pex $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice \
 	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) --json $(TILE_DIR)/coupling.json
 
@@ -64,8 +83,10 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-check
-	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; done
-	@echo "tile-ci: filled OTA and tile clean in the full deck with density, fill removed caught by the density rules, tile faults caught: $(TILE_FAULTS)"
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-check tile-op tile-op-post
+	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
+	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; done
+	@echo "tile-ci: filled OTA and tile clean in the full deck with density, fill removed caught by the density rules, tile op (schematic, post-layout) within its rows, tile faults caught: $(TILE_FAULTS)"
 
 TEST_DEPS += tile-ci

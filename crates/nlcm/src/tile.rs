@@ -58,6 +58,9 @@ pub struct TileFaults {
     pub bias_open: Option<usize>,
     /// Planted swap: the pin stubs of two channels' outputs are exchanged.
     pub swap_outputs: Option<[usize; 2]>,
+    /// Planted mis-size: every bank output drawn with twice the finger width (layout only).
+    #[serde(default)]
+    pub bank_missized: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -230,11 +233,15 @@ pub fn bank(tp: &TileParams) -> Bank {
     let devs = bank_devices(n);
     let fingers: Vec<Finger> = bank_order(n, tp.bank_fingers)
         .into_iter()
-        .map(|i| Finger { dev: i, gate: devs[i].2.clone(), s: "vdd".into(), d: devs[i].1.clone(), wf: tp.bank_wf_nm, l: tp.bank_l_nm })
+        .map(|i| {
+            let out = (1..=n).contains(&i);
+            let wf = if out && tp.faults.bank_missized { 2 * tp.bank_wf_nm } else { tp.bank_wf_nm };
+            Finger { dev: i, gate: devs[i].2.clone(), s: "vdd".into(), d: devs[i].1.clone(), wf, l: tp.bank_l_nm }
+        })
         .collect();
     let a = mos::draw(Polarity::P, &fingers);
     let mut g = Geom::default();
-    let th = tp.bank_wf_nm.max(crate::layout::cell::MIN_TAP_H);
+    let th = fingers.iter().map(|f| f.wf).max().unwrap().max(crate::layout::cell::MIN_TAP_H);
     let mut strips = vec![tap_column(&mut g, 0, 0, th, Polarity::N, "vdd")];
     let ox = TAP_W + TAP_GAP + PSD_ACT_ENC;
     let mut ag = a.geom.clone();
@@ -243,7 +250,7 @@ pub fn bank(tp: &TileParams) -> Bank {
     strips.extend(a.strips.iter().map(|s| mos::Strip { cx: s.cx + ox, ..s.clone() }));
     let gates: Vec<mos::GateConn> = a.gates.iter().map(|c| mos::GateConn { cx: c.cx + ox, ..c.clone() }).collect();
     strips.push(tap_column(&mut g, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
-    let sd_y1 = snap_down(tp.bank_wf_nm + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
+    let sd_y1 = snap_down(fingers.iter().map(|f| f.wf).min().unwrap() + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
     let mut tracks = route_row(&mut g, &strips, &gates, a.m1_top, sd_y1);
     // guard ring around everything drawn so far (tracks' vias included)
     let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1, PSD]).unwrap();

@@ -159,4 +159,8 @@ fn planted_faults_change_only_what_they_name() {
     assert_eq!(good.geom.rects, swap.geom.rects);
     assert_ne!(good.geom.labels, swap.geom.labels);
     assert_eq!(good.cdl(&d), swap.cdl(&d));
+    let mis = tile::build(&tile_params("[faults]\nbank_missized = true\n"), &d, 2.5).unwrap();
+    assert_eq!(good.spice(&d), mis.spice(&d));
+    let activ = |t: &tile::Tile| t.bank.geom.rects.iter().filter(|(l, _)| *l == nlcm::tech::ACTIV).map(|(_, r)| r.area()).sum::<i64>();
+    assert!(activ(&mis) > activ(&good) * 3 / 2, "bank outputs drawn wider");
 }
