@@ -1,6 +1,6 @@
 # The multi-channel tile (issue 12; included by the top Makefile, uses its NLCM, PY, IHP).
 #
-#   make tile [TILE=tile8_default]    generate build/<tile>/: nlcm_tile_<tile>.{spice,cdl,gds,lef,json}
+#   make tile [TILE=tile8_default]    generate build/<tile>/: nlcm_tile_<tile>.{spice,cdl,gds,lef,sym,json}
 #                                     (tiles/<tile>.toml or tests/cases/tiles/<tile>.toml; the channel
 #                                     variant's sizing is made first)
 #   make tile-check [TILE=...]        fill (flow/fill.py), the kit's full DRC deck WITH density on the
@@ -20,6 +20,8 @@
 #                                     (tools/tile_op.py): Iq of the tile, spread of the channels'
 #                                     currents, each channel's offset; on the schematic netlist / on
 #                                     the extraction of the filled tile (after tile-check)
+#   make tile-datasheet [TILE=...]    docs/datasheets/<tile>.md from build/<tile>/ (after the above)
+#   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
 
@@ -35,7 +37,7 @@ TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.p
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -47,6 +49,18 @@ $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
 
 tile-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
 	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP)
+
+# the xschem symbol netlists to the subcircuit's ports in order; a copy with two pin boxes swapped
+# must fail the same check (planted)
+tile-sym-check: $(TILE_DIR)/$(TILE_CELL).gds tools/tile_sym_check.py
+	$(PY) tools/tile_sym_check.py $(TILE_DIR)/$(TILE_CELL).sym $(TILE_DIR)/$(TILE_CELL).spice $(TILE_CELL) \
+	  --ihp $(IHP) --workdir $(TILE_DIR)/sym_check
+	$(PY) tools/tile_sym_check.py $(TILE_DIR)/$(TILE_CELL).sym $(TILE_DIR)/$(TILE_CELL).spice $(TILE_CELL) \
+	  --ihp $(IHP) --workdir $(TILE_DIR)/sym_check_planted --plant-swap
+
+# the datasheet page from what was measured (docs/datasheets/<tile>.md is the committed copy)
+tile-datasheet: tools/tile_datasheet.py
+	$(PY) tools/tile_datasheet.py --dir $(TILE_DIR) --cell $(TILE_CELL) --out docs/datasheets/$(TILE).md
 
 # extraction of the filled GDS that tile-check / tile-expect-fail left behind
 tile-extract:
@@ -83,7 +97,7 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-check tile-op tile-op-post
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-check tile-op tile-op-post
 	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; done

@@ -111,6 +111,7 @@ fn run(args: &[String]) -> Result<(), String> {
                 (format!("{cell}.gds"), t.to_gds()),
                 (format!("{cell}.lef"), t.lef()?.into_bytes()),
                 (format!("{cell}.json"), t.report_json().into_bytes()),
+                (format!("{cell}.sym"), t.symbol().into_bytes()),
             ];
             for (name, bytes) in files {
                 write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;

@@ -697,6 +697,42 @@ impl Tile {
         Ok(txt.lines().map(|s| if s.trim() == bad { s.replace(&bad, &format!("MACRO {cell}")) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
     }
 
+    /// xschem symbol: channel inputs on the left (in<k>p over in<k>n), outputs on the right, ibias
+    /// bottom left, vdd on top, vss at the bottom. The `B 5` pin boxes come in the subcircuit's port
+    /// order ([`tile_pins`]), so `@pinlist` matches the SPICE subcircuit.
+    pub fn symbol(&self) -> String {
+        let n = self.params.channels as i64;
+        let h = 40 * n + 40; // body height
+        let (top, bot) = (-h / 2, h / 2);
+        let mut s = String::from("v {xschem version=3.4.4 file_version=1.2\n}\nG {}\n");
+        s += "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n";
+        s += &format!("P 4 5 -80 {top} 80 {top} 80 {bot} -80 {bot} -80 {top} {{}}\n");
+        for name in tile_pins(self.params.channels) {
+            let k: Option<i64> = name.trim_start_matches(|c: char| c.is_ascii_alphabetic()).trim_end_matches(['p', 'n']).parse().ok();
+            let (x, y, x2, tx, flip, dir) = match (name.as_str(), k) {
+                (nm, Some(k)) if nm.starts_with("in") => {
+                    let y = top + 20 + 40 * k + if nm.ends_with('n') { 20 } else { 0 };
+                    (-100, y, -80, -75, 0, "in")
+                }
+                (_, Some(k)) => (100, top + 30 + 40 * k, 80, 75, 1, "out"),
+                ("ibias", None) => (-100, bot - 10, -80, -75, 0, "inout"),
+                _ => (0, 0, 0, 0, 0, "inout"),
+            };
+            let (x, y, x2, y2, tx, ty) = match name.as_str() {
+                "vdd" => (0, top - 20, 0, top, 4, top + 4),
+                "vss" => (0, bot + 20, 0, bot, 4, bot - 14),
+                _ => (x, y, x2, y, tx, y - 4),
+            };
+            s += &format!("L 4 {x} {y} {x2} {y2} {{}}\n");
+            s += &format!("B 5 {} {} {} {} {{name={name} dir={dir}}}\n", x as f64 - 2.5, y as f64 - 2.5, x as f64 + 2.5, y as f64 + 2.5);
+            s += &format!("T {{{name}}} {tx} {ty} 0 {flip} 0.15 0.15 {{}}\n");
+        }
+        s += &format!("T {{@symname}} -75 {} 0 0 0.2 0.2 {{}}\n", top - 24);
+        s += &format!("T {{@name}} 75 {} 0 1 0.2 0.2 {{}}\n", top - 24);
+        s += &format!("T {{{} x {}}} -30 {} 0 0 0.15 0.15 {{layer=13}}\n", self.params.channels, self.ota.cell, bot - 34);
+        s
+    }
+
     /// Key figures as JSON text (area, IR drop, currents) for the flow and the datasheet.
     pub fn report_json(&self) -> String {
         let r = &self.report;
