@@ -67,7 +67,7 @@ def main():
     ap.add_argument("--workdir", required=True)
     ap.add_argument("--plant-swap", action="store_true")
     a = ap.parse_args()
-    work = Path(a.workdir)
+    work = Path(a.workdir).resolve()
     shutil.rmtree(work, ignore_errors=True)
     sym = a.sym
     if a.plant_swap:
