@@ -77,8 +77,17 @@ def main():
     if ncap == 0:
         print(f"tile_coupling: no capacitor in {a.pex}")
         return 1
-    inter = {k: v for k, v in pair.items() if channel(k[0]) is not None and channel(k[1]) is not None
-             and channel(k[0]) != channel(k[1])}
+    def show(net):
+        # an OTA instance's internal net by its channel: ch<k>/<net>
+        if "/" in net and net.split("/")[0] in inst:
+            return f"ch{inst[net.split('/')[0]]}/{net.split('/', 1)[1]}"
+        return net
+
+    inter = {}
+    for (x, y), v in pair.items():
+        if channel(x) is not None and channel(y) is not None and channel(x) != channel(y):
+            key = tuple(sorted((show(x), show(y))))
+            inter[key] = inter.get(key, 0.0) + v
     per_out = {}
     for k in range(a.channels):
         per_out[f"out{k}"] = sum(v for (x, y), v in inter.items() if f"out{k}" in (x, y))
@@ -86,13 +95,13 @@ def main():
     print(f"{ncap} capacitors; OTA instances -> channels {dict(sorted(inst.items(), key=lambda kv: kv[1]))}; "
           f"{len(inter)} net pairs couple two channels")
     for (x, y), v in top:
-        print(f"  {x:>6} - {y:<6} {v * 1e15:8.3f} fF")
-    print("  out<k> to other channels (fF): " + ", ".join(f"{k} {v * 1e15:.3f}" for k, v in per_out.items()))
+        print(f"  {x:>14} - {y:<14} {v * 1e15:9.4f} fF")
+    print("  out<k> to other channels (aF): " + ", ".join(f"{k} {v * 1e18:.2f}" for k, v in per_out.items()))
     if a.json:
         with open(a.json, "w") as f:
             json.dump({"capacitors": ncap,
-                       "inter_channel_fF": {f"{x}-{y}": round(v * 1e15, 4) for (x, y), v in sorted(inter.items())},
-                       "out_to_other_channels_fF": {k: round(v * 1e15, 4) for k, v in per_out.items()}}, f, indent=1)
+                       "inter_channel_fF": {f"{x} - {y}": round(v * 1e15, 6) for (x, y), v in sorted(inter.items())},
+                       "out_to_other_channels_fF": {k: round(v * 1e15, 6) for k, v in per_out.items()}}, f, indent=1)
     return 0
 
 

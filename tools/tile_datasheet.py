@@ -74,7 +74,7 @@ def main():
         L += ["## Coupling between channels (Magic, flat, all capacitances)", "",
               "Largest: " + "; ".join(f"{k} {v:.1f} fF" for k, v in top) + ".",
               "Output of each channel to any net of another: " +
-              ", ".join(f"{k} {v:.3f} fF" for k, v in cpl["out_to_other_channels_fF"].items()) + ".", ""]
+              ", ".join(f"{k} {v * 1000:.2f} aF" for k, v in cpl["out_to_other_channels_fF"].items()) + ".", ""]
     L += ["## Not yet measured", "",
           "Corner grid and Monte Carlo of the tile, crosstalk step, fault on one channel (issue 12 item 4).", ""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)

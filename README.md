@@ -67,6 +67,17 @@ variants with the planted layout faults (short a–out, open net, spacing cut, g
 mis-sized), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
 and the Verilog-A model against the transistors.
 
+## The eight-channel tile
+
+`make tile TILE=tile8_default` draws `tiles/tile8_default.toml`: eight instances of the default OTA
+cell (a hierarchical GDS), a shared PMOS bias bank (common centroid, dummies, guard ring), Metal5
+rails and boundary pins `in<k>p`, `in<k>n`, `out<k>`, `ibias`, `vdd`, `vss`, with SPICE, CDL and LEF.
+`make tile-check` fills it (`flow/fill.py`, rule-aware, output in `build/`) and runs the kit's full
+DRC deck with density (0 violations), KLayout LVS (hierarchical) and Magic + Netgen LVS;
+`make tile-op tile-op-post` its operating point; `make tile-pex` the coupling between channels.
+`make tile-ci` (in `make test`) also plants fill removed, one channel's bias opened, two outputs
+swapped and a mis-sized bank. Figures and reasons: docs/tile.md.
+
 ## A variant
 
 ```toml
@@ -103,11 +114,14 @@ crates/nlcm/           the generator: params (serde TOML, validated) -> netlists
   src/tech.rs            SG13G2 layers and design rules (one table)
   src/layout/            finger MOS, arrays (common centroid, interdigitation, dummies), guard ring, routing, the OTA cell
   src/lef.rs, src/xschem.rs, src/veriloga.rs
+  src/tile.rs            the multi-channel tile: OTA instances, bias bank, rails, pins, its netlists and LEF
   tests/                 CLI, bad input, golden netlists
 sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
 spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md, grid in docs/milestone2.md
 benches/               ngspice benches, corners and Monte Carlo
-flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper)
+flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper),
+                       tile.mk (tile: fill.py, block_drc.py with density, tile_check.py, tile_coupling.py)
+tiles/                 tile parameter sets users run
 variants/              parameter sets users run
 tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), datasheet.py, shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes and committed datasheets

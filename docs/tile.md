@@ -1,0 +1,248 @@
+# The eight-channel tile (issue 12, phase 1)
+
+Users of multi-channel readout chips place a tile of eight buffers, not one. `nlcm tile` draws it
+from one parameter set. The tile is the finished block that has to pass the kit's density rules. This
+note covers the floor plan, the bias bank, the supply rails, the fill and the checks. It also lists
+what phase 1 leaves open. Every figure comes from the commands given here, run on the default tile
+`tiles/tile8_default.toml` at commit time.
+
+## 1. Commands
+
+```sh
+make tile TILE=tile8_default          # build/tile8_default/nlcm_tile_tile8_default.{spice,cdl,gds,lef,json}
+make tile-check TILE=tile8_default    # fill, full DRC deck with density, unfilled must fail, both LVS
+make tile-op tile-op-post             # operating point of the whole tile, schematic / extracted
+make tile-pex                         # flat extraction with all coupling capacitances, couplings between channels
+make fill-ota-check VARIANT=default   # the same fill and density checks on one OTA cell
+make tile-datasheet                   # docs/datasheets/<tile>.md from the measured results
+make tile-ci                          # part of `make test` (5 min 44 s on one job, shared machine)
+```
+
+`nlcm tile <tile.toml> --variant <v.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir>` is the
+generator. The Makefile passes the channel's Iq limit (spec row `iq`) for the stated IR drop. A bad
+value is refused with the field, the value and the limit, and nothing is written (15 cases in
+`tests/cases/bad_tile/`). The pitch is checked against the OTA's width: pitch ≥ OTA width + 2 µm.
+
+```toml
+name = "tile8_default"
+channel = "default"        # the channel variant (variants/ or tests/cases/variants/)
+channels = 8               # 2..16
+pitch_nm = 46_000
+rail_width_nm = 4_000      # Metal5, 1.5..9 um
+bank_wf_nm = 2_000         # bias-bank unit PMOS, finger width / length, fingers per device (even)
+bank_l_nm = 8_000
+bank_fingers = 2
+channel_peak_ua = 230      # one channel's class-AB drive, for the peak IR drop
+```
+
+## 2. What is drawn
+
+**Hierarchy.** The GDS holds three structures:
+- `nlcm_ota_<v>`: the OTA cell exactly as `layout::build` draws it. The tile references it 8 times.
+- `nlcm_tile_<t>_bank`: the bias bank, referenced once.
+- `nlcm_tile_<t>`: the top cell. It holds only tile routing (Metal4 vertical, Metal5 horizontal),
+  Via3/Via4, pins and the prBoundary.
+
+No device layer and no Metal1–3 is drawn at the top (cargo test `gds_is_hierarchical…`). The tile
+reads every OTA pin position from the OTA's `Layout::pins` map (its Metal3 pin shapes). When issue
+13 moves the pins to the cell boundary, the tile follows without a change. The only change to the
+OTA code is `layout::cell::gds_struct`, made `pub`.
+
+**Floor plan**, from bottom to top:
+1. The channels' pin stubs (Metal4, bottom edge).
+2. The vss rail.
+3. The row of OTAs at the pitch.
+4. One Metal5 bias track per channel.
+5. The bank.
+6. The vdd rail.
+7. The `ibias` pin stub (Metal4, top edge).
+
+Each OTA pin gets a Via3 on its Metal3 pin shape and a vertical Metal4 line:
+- `inp`, `inn` and `out` run down to the bottom edge as pins `in<k>p`, `in<k>n` and `out<k>`.
+- `vss` and `vdd` run to their rail and land on three Via4s.
+- `ibias` runs up to its own bias track.
+
+The rails run the full width and are pins at both side edges. Every pin is on the boundary (cargo
+test, LEF parse-back with lef21).
+
+**The bias bank.** In the brief, one shared bias input is distributed by our own mirror. The OTA's
+`ibias` pin *sinks* its bias current into the OTA's own NMOS diode (MB/MBS). An NMOS mirror output
+also sinks, so it cannot feed that pin. Each channel must be fed a current, so the bank is a PMOS
+mirror:
+- `MI`: the diode, on the tile pin `ibias`. The user draws Ibias out of it, for example with an
+  NMOS reference. This polarity is the opposite of a single OTA's pin. The LEF pin is INOUT/ANALOG.
+- `MO0…MO7`: one output per channel, each of the same unit as `MI` (1:1).
+
+The devices are laid out as follows:
+- All sit in one row as a 1-D common centroid, `D I 0 1 … 7 7 … 1 0 I D`. For more fingers the order
+  is repeated mirror-symmetrically. Every device's centroid is the row centre (cargo test).
+- There is one dummy at each end (gate, source and drain on vdd).
+- There are N+ well-tie columns at the row ends.
+- A closed N+ guard ring on vdd sits in the bank's NWell.
+- The bank routes on Metal1–3 inside its cell, as the OTA does, with its own left trunk channel.
+
+The default unit is 2 × 2 µm / 8 µm per device, so WL = 32 µm². With σVth = 2.2 mV·µm/√(WL), this
+gives 0.39 mV, about 1 % in current at weak-inversion gm/Id. That is small beside the channel's own
+bias diode MB.
+
+**Dummies in LVS.** The end dummies have all four terminals on vdd. The kit's KLayout LVS simplifies
+the extracted netlist, and that purges a device whose terminals are all on one net. They are
+therefore never on the layout side, and the CDL leaves them out. Netgen keeps them and compares them
+against the simulation netlist, which has them (`XMDUM … ng=2`).
+
+## 3. Rails and IR drop
+
+The vdd and vss rails are Metal5, 4 µm wide and 368.8 µm long. Each is fed from both side edges.
+
+The sheet resistance is 103 mΩ/sq, the largest Metal5 value in the kit's Magic extraction table
+(`resist (allm5)/metal5`). End to end that gives 9.50 Ω.
+
+The drop is computed with the eight channels as point loads at their positions. The worst node is the
+middle channel. Each figure below applies to each rail:
+
+| load | current | worst drop |
+|---|---|---|
+| quiescent: 8 × the Iq limit 2.5 µA, plus the bank's input | 20.06 µA | **23.8 µV** |
+| all eight channels at their class-AB peak at once | 8 × 230 µA = 1.84 mA | **2.19 mV** |
+
+The tile writes both figures into `nlcm_tile_<t>.json`. A narrower rail is a parameter: the drop
+scales as 1/width.
+
+## 4. Area
+
+| | µm² |
+|---|---|
+| OTA cell (default) | 1608.0 (42.795 × 37.575 µm) |
+| tile, 368.795 × 71.490 µm | 26 365 |
+| **per channel, bias bank and rails included** | **3 296** |
+| of which: bias bank cell | 1 519 (190 per channel) |
+| Metal5 rails, 2 × 4 µm × 368.8 µm | 2 950 (369 per channel) |
+
+The rest is the pitch gap (3.2 µm per channel), the bias-track band and the band gaps. The bank is
+long (20 fingers of L = 8 µm in one row), and the band beside it is empty. A shorter unit (L = 4 µm:
+about 2 % current matching) or a two-row bank would roughly halve its share. Both are parameters or
+small changes, and both are left for the area pass.
+
+Note: the default OTA cell at this commit is 1608 µm², above the 1500 µm² area row
+(`make layout VARIANT=default` reports area FAIL). That is milestone 3's change to the cell, not the
+tile's.
+
+## 5. Fill and the full deck with density
+
+`flow/fill.py` is our own KLayout Python. It works only from the kit's rule tables:
+- the main deck's JSON: `sg13g2_tech_default.json` overridden by `sg13g2_tech_mod.json`, the deck's
+  own precedence;
+- the extra deck's documented filler table (`drc/docs/extra_rules.md`).
+
+It fills these layers on datatype 22:
+- Activ;
+- GatPoly, never over the Activ fill, because the kit's LVS joins both filler layers to the device
+  layers;
+- Metal1–5;
+- TopMetal1–2.
+
+Keep-outs are every layer each rule names, at the rule's distance: Activ 0.42 µm, Cont/GatPoly
+1.1 µm, NWell 1.0 µm and so on. A nofill layer (datatype 23) is honoured if drawn. Half the filler
+space is kept inside the prBoundary, so two filled blocks may abut.
+
+The method: cut the allowed area by a grid of maximum-width squares, and keep every piece that is at
+least the minimum width each way. The gap is chosen from wide to narrow until the density reaches
+the target: the lower limit plus 40 % of the window. The fill goes into one child cell
+`<top>_FILL`. The output is `build/<tile>/<cell>_filled.gds`, git-ignored.
+
+`flow/block_drc.py` runs the kit's `run_drc.py` with nothing switched off: main, extra and density
+decks, `--density_thr=2`. Violations are counted from the .lyrdb files. The density deck's own report
+must be in its log.
+
+| block | full deck with density | densities % (Activ, GatPoly, M1, M2, M3, M4, M5, TM1, TM2) |
+|---|---|---|
+| OTA cell, filled | **0** | 44.3, 37.3, 38.0, 45.2, 45.1, 47.1, 47.1, 44.5, 44.5 |
+| OTA cell, unfilled (planted: fill removed) | 7: M1.j … M5.j, TM1.c, TM2.c (density only) | 36.6, 37.3, 9.6, 19.3, 2.3, 0, 0, 0, 0 |
+| tile, filled | **0** | 44.8, 20.6, 47.8, 46.5, 48.3, 48.1, 51.1, 44.9, 44.9 |
+| tile, unfilled (planted: fill removed) | 8: AFil.g, M1.j … M5.j, TM1.c, TM2.c (density only) | 19.6, 19.8, 5.2, 10.9, 1.1, 1.3, 11.9, 0, 0 |
+
+The planted fault passes only if density rules fail and nothing else does. Run times: fill 7 s,
+full deck 27 s on the tile.
+
+## 6. LVS of the filled tile
+
+- **KLayout**, the kit's `run_lvs.py --run_mode=deep`. The comparison is hierarchical: the OTA and the
+  bank are circuits of their own and are compared as such, with no black box. The default flat mode
+  would flatten them. Result: **match**. Every circuit, net, device and pin pair is Match (W/L
+  included), judged by `flow/lvs_check.py`.
+- **Magic + Netgen.** `flow/tile_magic.tcl` extracts with the hierarchy kept. Netgen compares against
+  the simulation netlist. Result: **circuits match uniquely**, with no property errors, judged by
+  `flow/netgen_check.py`.
+
+Both judges now hold pins **by name**. The planted swap of two channels' outputs exposed a gap: the
+channels are identical, so the swapped netlist is isomorphic. KLayout reported Match, and Netgen said
+"Netlists match uniquely" while its last line said "Top level cell failed pin matching". Both judges
+passed it. Now:
+- `lvs_check` requires every pin pair to carry the same name on both sides.
+- `netgen_check` fails on "failed pin matching", on `**Mismatch**` in the pin table and on
+  "(no matching pin)" in the JSON.
+
+The OTA's own layout checks still pass with the stricter judges.
+
+## 7. Planted faults (`make tile-ci`, in `make test`)
+
+| fault (`tests/cases/tiles/`) | caught by |
+|---|---|
+| fill removed (OTA and tile) | density rules only (table in §5) |
+| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 40.1 mV |
+| `tile8_swap_outputs`: out2/out5 pin stubs exchanged | KLayout LVS (pin out2 ↔ OUT5), Netgen (pin matching) |
+| `tile8_bank_missized`: bank outputs drawn 2× wide | KLayout LVS, Netgen; post-layout op: `iq_tile` 29.6 µA > 20 µA |
+
+DRC stays clean on every fault variant. Each fault must be caught by exactly the checks its file
+names.
+
+## 8. The tile's operating point (first tile bench)
+
+`tools/tile_op.py` sets every channel up as a unity-gain follower at 0.6 V, with Ibias drawn from
+`ibias`, at tt and 27 °C. It takes the schematic netlist or Magic's flat extraction.
+- It flattens the netlist and gives each transistor to a channel or to the bank.
+- It sums each channel's drain currents on vdd from PSP's `ids`.
+- It proves Kirchhoff: I(vdd) must equal the sum within 1 %.
+
+| row | limit | schematic | post-layout |
+|---|---|---|---|
+| `iq_tile`, bias distribution included | ≤ 8 × 2.5 µA | 15.93 µA | 15.93 µA |
+| `iq_spread`, max \|Iq_k/mean − 1\| | ≤ 10 % (derived, below) | 0.000 % | 0.000 % |
+| `vos_k`, each channel | ≤ 10 mV (row `offset_3sigma`) | 1.873 mV × 8 | 1.873 mV × 8 |
+
+Iq per channel is 1.983 µA, bias share included. The 10 % spread limit is a nominal check. Without
+mismatch the channels are identical, and the only systematic term is the rail drop, which is
+microvolts. A channel that lost its bias draws nothing. The limit for spread over mismatch belongs to
+the Monte Carlo benches, which are not yet run (§10).
+
+## 9. Coupling between channels (Magic, flat, cthresh 0)
+
+`make tile-pex` gives 907 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
+channel. Couplings between channels:
+- Only between neighbouring **bias tracks**: 26–55 fF per pair, where the Metal5 tracks run in
+  parallel at 0.48 µm pitch.
+- Between an output and any net of another channel: **none**. The extraction holds no capacitor
+  between `out<k>` and another channel's net (0 aF). The channels are 3.2 µm apart and their lines
+  run on separate columns.
+
+The bias node of a channel carries the gate of its tail mirror, MT/MTS: 2 × 16 fingers of
+8 × 8 µm², several pF. A 55 fF neighbour is therefore well under 1 % of it. Whether that matters in
+the crosstalk step is for the crosstalk bench. A grounded shield track between bias tracks would
+remove it at +4 µm of band height.
+
+Magic leaves the floating fill out of the netlist, so coupling *through* the fill is not in these
+numbers.
+
+## 10. Left for phase 2
+
+- **Tile benches (item 4)**: corner grid and Monte Carlo (channel current spread, offset and GBW
+  spread with the shared-bias mismatch), crosstalk (400 mV step on one channel, the neighbours'
+  peak disturbance and settling, post-layout), and the fault on one channel (output to a rail) with
+  its derived limit. The op bench above is the first of them.
+- The xschem symbol (`nlcm_tile_<t>.sym`) is written and checked: xschem netlists it to the
+  subcircuit's ports, and a copy with two pins swapped fails. The datasheet page
+  (`docs/datasheets/tile8_default.md`) is written from the results. Still missing: a tile
+  *schematic* (.sch) view.
+- **Area pass**: bank unit and arrangement, rail width against the stated drop.
+- **Issue 13**: once the OTA pins sit on the cell boundary, the tile's Metal4 lines become shorter.
+  No tile code changes.
