@@ -21,6 +21,9 @@
 #                                     currents, each channel's offset; on the schematic netlist / on
 #                                     the extraction of the filled tile (after tile-check)
 #   make tile-datasheet [TILE=...]    docs/datasheets/<tile>.md from build/<tile>/ (after the above)
+#   make tile-mc / tile-mc-post       Monte Carlo of the tile's operating point (tools/tile_mc.py):
+#                                     every channel's offset (|mean| + 3 sigma) and Iq against the
+#                                     spec rows, the tile's Iq; channel spread reported
 #   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
@@ -37,7 +40,7 @@ TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.p
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -82,6 +85,20 @@ tile-op: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
 tile-op-post: tile-extract build/spiceinit tools/tile_op.py
 	$(TILE_OP) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --label post-layout --out $(TILE_DIR)/op_post.json
 
+# Monte Carlo of the tile's operating point (tools/tile_mc.py): schematic at the tt, ss and ff mismatch
+# sections, post-layout at tt (each finger its own mismatch), TILE_MC_RUNS fixed-seed runs
+TILE_MC_RUNS ?= 20
+TILE_MC = $(PY) tools/tile_mc.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
+tile-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_mc.py
+	for c in tt ss ff; do $(TILE_MC) --netlist $(TILE_DIR)/$(TILE_CELL).spice --corner $$c --runs $(TILE_MC_RUNS) \
+	  --label schematic --out $(TILE_DIR)/mc_$${c}_schematic.json || exit 1; done
+
+# post-layout (after tile-extract); a fault file's "# tile-mc-expect-fail:" rows must fail instead
+tile-mc-post: build/spiceinit tools/tile_mc.py
+	$(TILE_MC) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --corner tt --runs $(TILE_MC_RUNS) --label post-layout \
+	  --out $(TILE_DIR)/mc_tt_post.json --expect-fail "$$(sed -n 's/^\# tile-mc-expect-fail: *//p' $(TILE_FILE))"
+
 tile-pex: tile-check tile-extract flow/tile_coupling.py
 	$(PY) flow/tile_coupling.py --pex $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice \
 	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) --json $(TILE_DIR)/coupling.json
@@ -97,10 +114,12 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-check tile-op tile-op-post
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-check tile-op tile-op-post tile-mc tile-mc-post
 	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; done
+	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
+	  if grep -q '^# tile-mc-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; done
 	@echo "tile-ci: filled OTA and tile clean in the full deck with density, fill removed caught by the density rules, tile op (schematic, post-layout) within its rows, tile faults caught: $(TILE_FAULTS)"
 
 TEST_DEPS += tile-ci

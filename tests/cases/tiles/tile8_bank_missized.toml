@@ -11,5 +11,6 @@ bank_fingers = 2
 channel_peak_ua = 230      # class-AB drive of one channel (milestone 3: 224.6 uA source peak at tt)
 # tile-expect-fail: lvs,netgen
 # tile-op-expect-fail: iq_tile
+# tile-mc-expect-fail: iq_mc_*,iq_tile_mc
 [faults]
 bank_missized = true        # every bank output drawn twice as wide as the netlist says

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Monte Carlo of the whole tile's operating point (issue 12, item 4): mismatch of every device,
+the shared bias bank's included, in a fixed-seed run set; every channel a unity-gain follower at
+0.6 V, the bias drawn out of `ibias` (as tools/tile_op.py, whose netlist handling it shares).
+
+  python3 tools/tile_mc.py --netlist <tile .spice | Magic extraction> --cell CELL --variant V.toml
+        --channels 8 --spiceinit build/spiceinit --out mc.json [--corner tt] [--runs 20] [--seed 101]
+        [--label ...]
+
+Each run is proven like every other operating point of the project: I(vdd) must equal the sum of
+the channels' and the bank's drain currents on vdd within 1 %, else the set is an error.
+
+Rows (limits of spec/spec.toml, held for every channel inside the tile):
+  offset_3sigma_k  |mean| + 3 sigma of v(out_k) - v(in_kp) over the runs   <= row offset_3sigma
+  iq_mc_k          largest Iq of channel k over the runs (its bias share in) <= row iq_mc
+  iq_tile_mc       largest total Iq of the tile over the runs              <= channels x row iq_mc
+Reported beside (no brief limit): the channels' current spread within a run (sigma of Iq_k / mean,
+pooled over the runs) and the channel-to-channel offset (sigma of vos_k - vos_j, pooled).
+Exit 0 iff every row passes and every run is proven; with --expect-fail (planted faults), iff the
+rows matching its patterns fail and no other.
+"""
+import argparse
+import json
+import os
+import re
+import statistics as st
+import subprocess
+import sys
+import tempfile
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tile_op import channel_of, flatten, instance_channels, parse  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--channels", type=int, required=True)
+    ap.add_argument("--spiceinit", required=True)
+    ap.add_argument("--spec", default="spec/spec.toml")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--runs", type=int, default=20)
+    ap.add_argument("--seed", type=int, default=101)
+    ap.add_argument("--vcm", type=float, default=0.6)
+    ap.add_argument("--label", default="schematic")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--expect-fail", default="", help="planted fault: rows (fnmatch patterns) that must fail, and only they")
+    a = ap.parse_args()
+    if not 2 <= a.runs <= 500:
+        sys.exit(f"tile_mc: --runs {a.runs} outside 2..500")
+    v = tomllib.load(open(a.variant, "rb"))
+    spec = {r["id"]: r for r in tomllib.load(open(a.spec, "rb"))["row"]}
+    vdd = v["supply_mv"] / 1000
+    ibias = v["tail_current_pa"] * 1e-12 / v["bias_ratio"]
+    subs = parse(a.netlist)
+    if a.cell not in subs:
+        sys.exit(f"tile_mc: no subcircuit {a.cell} in {a.netlist}")
+    pins = subs[a.cell][0]
+    n = a.channels
+    devs = flatten(subs, a.cell)
+    inst = instance_channels(devs)
+    node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
+    for k in range(n):
+        node.update({f"in{k}p": "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+    on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
+    owner = [channel_of(nets, inst) for _, _, nets in on_vdd]
+    vec = lambda p, m: f"@n.xtile.{p}.n{m}[ids]"
+    deck = [f"* tile Monte Carlo: {a.cell} ({a.label})", f'.include "{Path(a.netlist).resolve()}"',
+            f".lib cornerMOSlv.lib mos_{a.corner}_mismatch", ".temp 27",
+            f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {a.vcm}",
+            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}", ".control", f"setseed {a.seed}",
+            f"repeat {a.runs}", "reset", "op", "echo RESULT run 1", "echo RESULT ivdd $&i(vdd)"]
+    deck += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
+    deck += [f"echo RESULT ids{i} $&{vec(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
+    deck += ["destroy all", "end", "echo RESULT done 1", ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as td:
+        Path(td, ".spiceinit").write_text(Path(a.spiceinit).read_text())
+        Path(td, "mc.cir").write_text("\n".join(deck) + "\n")
+        r = subprocess.run(["ngspice", "-b", "mc.cir"], cwd=td, capture_output=True, text=True,
+                           env=dict(os.environ, PDK="ihp-sg13g2"))
+    log = r.stdout + r.stderr
+    errors = []
+    bad = [l for l in log.splitlines() if re.search(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted", l)]
+    runs, cur = [], None
+    for key, val in re.findall(r"^RESULT (\S+) (\S+)", log, re.M):
+        if key == "run":
+            cur = {}
+            runs.append(cur)
+        elif key != "done" and cur is not None:
+            cur[key] = float(val)
+    if "RESULT done" not in log or bad or len(runs) != a.runs:
+        errors.append(f"ngspice did not finish {a.runs} runs ({len(runs)} seen): " + "; ".join(bad[:3]))
+    iq_k, vos_k, iq_tot = defaultdict(list), defaultdict(list), []
+    for i, run in enumerate(runs if not errors else []):
+        ivdd = -run["ivdd"]
+        per, bank = defaultdict(float), 0.0
+        for j, c in enumerate(owner):
+            x = abs(run[f"ids{j}"])
+            if c is None:
+                bank += x
+            else:
+                per[c] += x
+        if abs(sum(per.values()) + bank - ivdd) > 0.01 * ivdd:
+            errors.append(f"run {i}: Kirchhoff fails: I(vdd) {ivdd:.4e} A, devices {sum(per.values()) + bank:.4e} A")
+        iq_tot.append(ivdd)
+        for k in range(n):
+            iq_k[k].append(per[k])
+            vos_k[k].append(run[f"vo{k}"] - a.vcm)
+    rows, report = {}, {}
+    if not errors:
+        for k in range(n):
+            m, s = st.mean(vos_k[k]), st.stdev(vos_k[k])
+            rows[f"offset_3sigma_{k}"] = {"value": (abs(m) + 3 * s) * 1e3, "unit": "mV", "limit": spec["offset_3sigma"]["limit"]}
+        for k in range(n):
+            rows[f"iq_mc_{k}"] = {"value": max(iq_k[k]) * 1e6, "unit": "uA", "limit": spec["iq_mc"]["limit"]}
+        rows["iq_tile_mc"] = {"value": max(iq_tot) * 1e6, "unit": "uA", "limit": n * spec["iq_mc"]["limit"]}
+        for r_ in rows.values():
+            r_["pass"] = r_["value"] <= r_["limit"]
+        rel = [iq_k[k][i] / st.mean(iq_k[j][i] for j in range(n)) - 1 for i in range(len(iq_tot)) for k in range(n)]
+        diffs = [vos_k[k][i] - vos_k[j][i] for i in range(len(iq_tot)) for k in range(n) for j in range(k + 1, n)]
+        report = {"iq_channel_spread_sigma_pct": st.pstdev(rel) * 100, "iq_channel_spread_max_pct": max(abs(x) for x in rel) * 100,
+                  "offset_channel_to_channel_sigma_mv": st.pstdev(diffs) * 1e3,
+                  "iq_tile_mean_ua": st.mean(iq_tot) * 1e6}
+    failed = [k for k, r_ in rows.items() if not r_["pass"]]
+    expect = [x for x in a.expect_fail.split(",") if x]
+    if expect:
+        import fnmatch
+        want = {k for k in rows if any(fnmatch.fnmatch(k, e) for e in expect)}
+        ok = not errors and bool(want) and set(failed) == want
+        verdict = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
+    else:
+        ok = not errors and not failed
+        verdict = "PASS" if ok else "FAIL"
+    out = {"cell": a.cell, "label": a.label, "section": f"mos_{a.corner}_mismatch", "runs": a.runs, "seed": a.seed,
+           "errors": errors, "rows": rows, "report": report, "expect_fail": expect, "verdict": verdict}
+    Path(a.out).write_text(json.dumps(out, indent=1) + "\n")
+    print(f"{a.cell} ({a.label}, mos_{a.corner}_mismatch, {a.runs} runs, seed {a.seed}): {out['verdict']}")
+    for e in errors[:5]:
+        print("  error:", e)
+    for k, r_ in rows.items():
+        print(f"  {k:16s} {r_['value']:9.4f} {r_['unit']:3s} (limit {r_['limit']:g}) {'pass' if r_['pass'] else 'FAIL'}")
+    for k, x in report.items():
+        print(f"  {k}: {x:.4f}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
