@@ -24,6 +24,8 @@
 #   make tile-mc / tile-mc-post       Monte Carlo of the tile's operating point (tools/tile_mc.py):
 #                                     every channel's offset (|mean| + 3 sigma) and Iq against the
 #                                     spec rows, the tile's Iq; channel spread reported
+#   make tile-xtalk / tile-fault      reports: crosstalk of a 400 mV step on channel 3; channel 3's
+#                                     output shorted to each rail, the other channels' shifts
 #   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
@@ -40,7 +42,7 @@ TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.p
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -99,6 +101,27 @@ tile-mc-post: build/spiceinit tools/tile_mc.py
 	$(TILE_MC) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --corner tt --runs $(TILE_MC_RUNS) --label post-layout \
 	  --out $(TILE_DIR)/mc_tt_post.json --expect-fail "$$(sed -n 's/^\# tile-mc-expect-fail: *//p' $(TILE_FILE))"
 
+# Report benches (not gates: the brief gives no limit for crosstalk, and no planted fault yet makes
+# the fault bench fail): crosstalk (tools/tile_xtalk.py) on the schematic with the rails' resistance
+# (<cell>_rails.spice) and on the extraction; one channel's output shorted to each rail against the
+# limits tools/tile_op.py derives (other channels: offset +-1 mV, Iq +-5 %)
+TILE_NCH = $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
+tile-xtalk: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_xtalk.py
+	$(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails \
+	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label "schematic + rail R" \
+	  --out $(TILE_DIR)/xtalk_rails.json
+	@if [ -s $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice ]; then \
+	  $(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --cell $(TILE_CELL) \
+	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label post-layout \
+	  --out $(TILE_DIR)/xtalk_post.json; fi
+
+tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
+	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails --label "schematic + rail R" \
+	  --out $(TILE_DIR)/op_rails.json
+	for r in vdd vss; do $(PY) tools/tile_op.py --cell $(TILE_CELL)_rails --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $(TILE_NCH) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --short-out 3:$$r \
+	  --reference $(TILE_DIR)/op_rails.json --label "out3 shorted to $$r" --out $(TILE_DIR)/fault_out3_$$r.json || exit 1; done
+
 tile-pex: tile-check tile-extract flow/tile_coupling.py
 	$(PY) flow/tile_coupling.py --pex $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice \
 	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) --json $(TILE_DIR)/coupling.json
@@ -114,7 +137,7 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-check tile-op tile-op-post tile-mc tile-mc-post
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-check tile-op tile-op-post tile-mc tile-mc-post tile-xtalk tile-fault
 	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \

@@ -69,6 +69,44 @@ def main():
             lim = (sch or post)["rows"][r]
             L += [f"| {r} | <= {lim['limit']:g} {lim['unit']} | {cell(sch)} | {cell(post)} |"]
         L += [""]
+    mcs = [(f, load(d / f"{f}.json")) for f in ("mc_tt_schematic", "mc_ss_schematic", "mc_ff_schematic", "mc_tt_post")]
+    mcs = [(f, m) for f, m in mcs if m is not None]
+    if mcs:
+        L += ["## Monte Carlo (mismatch of every device, the bias bank's included; fixed seeds)", "",
+              "| set | runs | worst channel offset, abs(mean)+3 sigma (limit) | worst channel Iq (limit) | tile Iq max | channel current spread sigma / max | channel-to-channel offset sigma | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
+        for f, m in mcs:
+            r = m["rows"]
+            if not r:
+                L += [f"| {f} | {m['runs']} | error | | | | | {m['verdict']} |"]
+                continue
+            off = max((v for k, v in r.items() if k.startswith("offset_")), key=lambda v: v["value"])
+            iq = max((v for k, v in r.items() if k.startswith("iq_mc_")), key=lambda v: v["value"])
+            rep = m["report"]
+            L += [f"| {m['section']}, {m['label']} | {m['runs']} | {off['value']:.2f} mV ({off['limit']:g}) | {iq['value']:.3f} uA ({iq['limit']:g}) | "
+                  f"{r['iq_tile_mc']['value']:.2f} uA ({r['iq_tile_mc']['limit']:g}) | {rep['iq_channel_spread_sigma_pct']:.2f} % / {rep['iq_channel_spread_max_pct']:.2f} % | "
+                  f"{rep['offset_channel_to_channel_sigma_mv']:.2f} mV | {m['verdict']} |"]
+        L += [""]
+    xts = [(f, load(d / f"{f}.json")) for f in ("xtalk_rails", "xtalk_post")]
+    xts = [(f, x) for f, x in xts if x is not None and not x["errors"]]
+    if xts:
+        L += ["## Crosstalk: 400 mV step on one channel, the others at DC (report, tt 27 C)", "",
+              "| netlist | aggressor 1 % settling rise / fall | worst neighbour peak | its settling |", "|---|---|---|---|"]
+        for f, x in xts:
+            v = x["victims"][str(x["worst_victim"])][x["worst_edge"]]
+            L += [f"| {x['label']} | {x['aggressor']['rise']['settle_1pct_us']:.2f} / {x['aggressor']['fall']['settle_1pct_us']:.2f} us | "
+                  f"{x['worst_peak_uv']:.2f} uV (channel {x['worst_victim']}, {x['worst_edge']}) | {v['settle_us']:.2f} us to {v['band_uv']:.0f} uV |"]
+        L += [""]
+    fl = [(r, load(d / f"fault_out3_{r}.json")) for r in ("vdd", "vss")]
+    fl = [(r, x) for r, x in fl if x is not None and x["rows"]]
+    if fl:
+        L += ["## One channel's output shorted to a rail (channel 3; schematic with the rails' resistance)", "",
+              "| short | tile I(vdd) | other channels: worst offset shift (limit) | worst Iq shift (limit) | verdict |", "|---|---|---|---|---|"]
+        for r, x in fl:
+            dv = max((v for k, v in x["rows"].items() if k.startswith("dvos")), key=lambda v: v["value"])
+            di = max((v for k, v in x["rows"].items() if k.startswith("diq")), key=lambda v: v["value"])
+            L += [f"| out3 to {r} | {x['ivdd_ua']:.1f} uA | {dv['value'] * 1000:.2f} uV ({dv['limit']:g} mV) | {di['value']:.4f} % ({di['limit']:g} %) | {x['verdict']} |"]
+        L += [""]
     if cpl is not None:
         top = sorted(cpl["inter_channel_fF"].items(), key=lambda kv: -kv[1])[:3]
         L += ["## Coupling between channels (Magic, flat, all capacitances)", "",
@@ -76,7 +114,8 @@ def main():
               "Output of each channel to any net of another: " +
               ", ".join(f"{k} {v * 1000:.2f} aF" for k, v in cpl["out_to_other_channels_fF"].items()) + ".", ""]
     L += ["## Not yet measured", "",
-          "Corner grid and Monte Carlo of the tile, crosstalk step, fault on one channel (issue 12 item 4).", ""]
+          "The full corner grid (supply and common-mode ends) of the tile, GBW spread over Monte Carlo, "
+          "post-layout crosstalk and fault with the rails' resistance in the extraction (issue 12 item 4).", ""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text("\n".join(L))
     print(f"wrote {a.out}")

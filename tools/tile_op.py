@@ -128,7 +128,15 @@ def main():
     ap.add_argument("--label", default="schematic")
     ap.add_argument("--out", required=True)
     ap.add_argument("--expect-fail", default="")
+    ap.add_argument("--short-out", help="K:vdd or K:vss: channel K's output shorted to a rail (fault bench)")
+    ap.add_argument("--reference", help="op JSON of the same netlist without the fault (fault bench)")
     a = ap.parse_args()
+    short = None
+    if a.short_out:
+        m = re.match(r"^(\d+):(vdd|vss)$", a.short_out)
+        if not m or not a.reference:
+            sys.exit("tile_op: --short-out needs K:vdd|K:vss and --reference")
+        short = (int(m.group(1)), m.group(2))
     v = tomllib.load(open(a.variant, "rb"))
     spec = {r["id"]: r for r in tomllib.load(open(a.spec, "rb"))["row"]}
     vdd = v["supply_mv"] / 1000
@@ -146,13 +154,20 @@ def main():
     node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
     for k in range(n):
         node.update({f"in{k}p": "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
-    on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
+    # a rail-resistance netlist (<tile>_rails) taps vdd as vdd_<i>
+    is_vdd = lambda x: re.match(r"^vdd(_\d+)?$", x) is not None
+    on_vdd = [(p, m, nets) for p, m, nets in devs if is_vdd(nets["d"]) or is_vdd(nets["s"])]
     vec = lambda p, m: f"@n.xtile.{p}.n{m}[ids]"
     deck = [f"* tile op: {a.cell} ({a.label})", f'.include "{Path(a.netlist).resolve()}"',
             f".lib cornerMOSlv.lib mos_{a.corner}", f".temp {a.temp}",
             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {a.vcm}",
-            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}", ".control", "op",
+            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}"]
+    if short:
+        deck += [f"Vshort o{short[0]} {short[1]} 0"]
+    deck += [".control", "op",
             "echo RESULT ivdd $&i(vdd)"]
+    if short:
+        deck += ["echo RESULT ishort $&i(vshort)"]
     deck += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
     deck += [f"echo RESULT ids{i} $&{vec(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
     deck += ["echo RESULT done 1", ".endc", ".end"]
@@ -179,12 +194,28 @@ def main():
             else:
                 per[c] += cur
         total = sum(per.values()) + bank
+        if short and short[1] == "vdd":
+            total += abs(float(res["ishort"]))  # vdd feeds the shorted output directly
         if abs(total - ivdd) > 0.01 * ivdd:
             errors.append(f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {total:.4e} A")
         if sorted(per) != list(range(n)):
             errors.append(f"channels found {sorted(per)}, expected 0..{n - 1}")
     if errors:
         rows = {}
+    elif short:
+        # Fault bench: every other channel against the same netlist without the fault. Limits
+        # (derived): its offset may move by at most 10 % of the offset row (1 mV), its supply current
+        # by at most 5 %, a fifth of the margin the Iq row leaves the nominal channel (2.5 vs 1.98 uA).
+        ref = json.loads(Path(a.reference).read_text())
+        for k in range(n):
+            if k == short[0]:
+                continue
+            vos = (float(res[f"vo{k}"]) - a.vcm) * 1e3
+            vos_ref = ref["vos_signed_mv"][str(k)]
+            rows[f"dvos_{k}"] = {"value": abs(vos - vos_ref), "unit": "mV", "limit": 0.1 * spec["offset_3sigma"]["limit"], "kind": "max"}
+            rows[f"diq_{k}"] = {"value": abs(per[k] * 1e6 / ref["iq_channel_ua"][str(k)] - 1) * 100, "unit": "%", "limit": 5.0, "kind": "max"}
+        for r_ in rows.values():
+            r_["pass"] = r_["value"] <= r_["limit"]
     else:
         iq_lim = n * spec["iq"]["limit"]
         rows["iq_tile"] = {"value": ivdd * 1e6, "unit": "uA", "limit": iq_lim, "kind": "max"}
@@ -205,7 +236,10 @@ def main():
         ok = not errors and not failed
         verdict = "PASS" if ok else "FAIL"
     out = {"cell": a.cell, "label": a.label, "corner": a.corner, "temp": a.temp, "errors": errors, "rows": rows,
-           "iq_channel_ua": {str(k): per[k] * 1e6 for k in sorted(per)}, "expect_fail": expect, "verdict": verdict}
+           "iq_channel_ua": {str(k): per[k] * 1e6 for k in sorted(per)},
+           "vos_signed_mv": {str(k): (float(res[f"vo{k}"]) - a.vcm) * 1e3 for k in range(n)} if not errors else {},
+           "short_out": a.short_out, "ivdd_ua": -float(res["ivdd"]) * 1e6 if not errors else None,
+           "expect_fail": expect, "verdict": verdict}
     Path(a.out).write_text(json.dumps(out, indent=1) + "\n")
     print(f"{a.cell} ({a.label}, {a.corner} {a.temp:g} C): {verdict}")
     for e in errors:

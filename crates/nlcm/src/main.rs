@@ -112,6 +112,7 @@ fn run(args: &[String]) -> Result<(), String> {
                 (format!("{cell}.lef"), t.lef()?.into_bytes()),
                 (format!("{cell}.json"), t.report_json().into_bytes()),
                 (format!("{cell}.sym"), t.symbol().into_bytes()),
+                (format!("{cell}_rails.spice"), t.spice_rails(&d).into_bytes()),
             ];
             for (name, bytes) in files {
                 write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;

@@ -311,6 +311,9 @@ pub struct Tile {
     /// Tile pin shapes: (name, layer, rect) on the boundary.
     pub pins: Vec<(String, Layer, Rect)>,
     pub report: TileReport,
+    /// Where each instance's supply line lands on the rails: (instance name, vdd x, vss x) in nm;
+    /// the bank has no vss.
+    pub taps: Vec<(String, i64, Option<i64>)>,
 }
 
 #[derive(Debug, Clone)]
@@ -378,6 +381,8 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
     let rail_reach = VIA_W + VIA_S + VIA_W / 2 + VN_ENDCAP;
     // bias tracks: x extent per channel, filled in below
     let mut track_x: Vec<Vec<i64>> = vec![vec![]; n];
+    let mut taps: Vec<(String, i64, Option<i64>)> = Vec::new();
+    let (mut vdd_x, mut vss_x) = (vec![0i64; n], vec![0i64; n]);
     for k in 0..n {
         let (ox, oy) = (xo(k), y_ota);
         instances.push((ota.cell.clone(), ox, oy, format!("ch{k}")));
@@ -408,6 +413,7 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                     m4.push(line.union(&stub));
                 }
                 "vss" => {
+                    vss_x[k] = cx;
                     let line = Rect::new(cx - TRACK_W / 2, mid(&rail_vss) - rail_reach, cx + TRACK_W / 2, cy + VIA_W / 2 + VN_ENDCAP);
                     g.add(METAL4, line);
                     rail_vias(&mut g, cx, &rail_vss);
@@ -418,6 +424,7 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                     g.add(METAL4, line);
                     rail_vias(&mut g, cx, &rail_vdd);
                     m4.push(line);
+                    vdd_x[k] = cx;
                 }
                 "ibias" => {
                     let line = m4_line(cx, cy, trk(k));
@@ -431,6 +438,9 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                 _ => unreachable!(),
             }
         }
+    }
+    for k in 0..n {
+        taps.push((format!("ch{k}"), vdd_x[k], Some(vss_x[k])));
     }
     // bank: centred, moved right in 0.5 um steps until its Metal4 lines keep clear of the channels'
     let bw = bank.boundary.w();
@@ -469,7 +479,10 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
         g.add(VIA3, Rect::centred(cx, mid(&r), VIA_W, VIA_W));
         g.add(METAL4, line);
         match net.as_str() {
-            "vdd" => rail_vias(&mut g, cx, &rail_vdd),
+            "vdd" => {
+                rail_vias(&mut g, cx, &rail_vdd);
+                taps.push(("bank".into(), cx, None));
+            }
             "bias" => {
                 let stub = Rect::new(cx - TRACK_W / 2, height - PIN_LEN, cx + TRACK_W / 2, height);
                 g.add(METAL4_PIN, stub);
@@ -536,7 +549,7 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
         iq_tile_ua: (n as f64 * iq_ch + i_bias) * 1e6,
         peak_tile_ua: n as f64 * tp.channel_peak_ua,
     };
-    Ok(Tile { params: tp.clone(), ota, bank, geom: g, boundary, instances, pins, report })
+    Ok(Tile { params: tp.clone(), ota, bank, geom: g, boundary, instances, pins, report, taps })
 }
 
 impl Tile {
@@ -628,6 +641,49 @@ impl Tile {
         s += &format!(".subckt {} {}\n", tp.cell(), tile_pins(tp.channels).join(" "));
         s += &self.x_cards();
         s += &format!(".ends {}\n", tp.cell());
+        s
+    }
+
+    /// Simulation netlist with the supply rails as resistors (for the crosstalk and fault benches:
+    /// the extraction is C-only, so the rails' shared resistance is added here from the drawn
+    /// geometry). Each rail is a chain of Metal5 segments between the points where the instances'
+    /// supply lines land, fed at both side edges (the pins); segment R = sheet R x length / width
+    /// at the largest-corner sheet resistance. The channels' own Metal4 supply lines are not shared
+    /// and are left out. Subcircuit `<tile>_rails`, same ports as the tile.
+    pub fn spice_rails(&self, d: &Design) -> String {
+        let tp = &self.params;
+        let w = self.boundary.w();
+        let r_sq = M5_SHEET_MOHM * 1e-3;
+        let mut s = self.header("simulation netlist with rail resistance");
+        s += &netlist::spice(d);
+        s += &format!(".subckt {} {}\n", tp.bank_cell(), self.bank_pins());
+        s += &self.bank_cards('X', "w", "l", true);
+        s += &format!(".ends {}\n", tp.bank_cell());
+        s += &format!(".subckt {}_rails {}\n", tp.cell(), tile_pins(tp.channels).join(" "));
+        let mut node = BTreeMap::new();
+        for (rail, pick) in [("vdd", 0usize), ("vss", 1)] {
+            let mut pts: Vec<(i64, String)> = self
+                .taps
+                .iter()
+                .filter_map(|(name, xd, xs)| if pick == 0 { Some((*xd, name.clone())) } else { xs.map(|x| (x, name.clone())) })
+                .collect();
+            pts.sort();
+            let mut prev = (0i64, rail.to_string());
+            for (i, (x, name)) in pts.iter().enumerate() {
+                let nn = format!("{rail}_{i}");
+                s += &format!("R{rail}{i} {} {nn} {:.6}\n", prev.1, r_sq * (x - prev.0) as f64 / tp.rail_width_nm as f64);
+                node.insert((name.clone(), rail), nn.clone());
+                prev = (*x, nn);
+            }
+            s += &format!("R{rail}{} {} {rail} {:.6}\n", pts.len(), prev.1, r_sq * (w - prev.0) as f64 / tp.rail_width_nm as f64);
+        }
+        s += &format!("Xbank ibias {} {} {}\n", node[&("bank".to_string(), "vdd")], (0..tp.channels).map(|k| format!("ib{k}")).collect::<Vec<_>>().join(" "), tp.bank_cell());
+        for k in 0..tp.channels {
+            let [p, m, o] = channel_pins(k);
+            let ch = format!("ch{k}");
+            s += &format!("Xch{k} {p} {m} {o} ib{k} {} {} {}\n", node[&(ch.clone(), "vdd")], node[&(ch, "vss")], self.ota.cell);
+        }
+        s += &format!(".ends {}_rails\n", tp.cell());
         s
     }
 

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Crosstalk inside the tile (issue 12, item 4): every channel a unity-gain follower into the
+variant's load, one channel (the aggressor) steps 400 mV around the common mode (rising at T0,
+falling half a period later), the others hold their input at DC. For each other channel: the peak
+disturbance of its output (from its value just before the edge) after either edge, and the time
+after the edge when it has last left a band of max(10 % of its peak, 10 uV) around its final value
+(its settling); the aggressor's own 1 % settling beside it.
+
+  python3 tools/tile_xtalk.py --netlist <tile .spice | Magic extraction> --cell CELL --variant V.toml
+        --channels 8 --spiceinit build/spiceinit --out xtalk.json [--aggressor 3] [--corner tt --temp 27]
+
+Report rows (the brief gives no limit; the figures are for the datasheet and the next phase's
+limit). A run that ngspice did not finish is an error, never a figure.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tile_op import parse  # noqa: E402
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--channels", type=int, required=True)
+    ap.add_argument("--spiceinit", required=True)
+    ap.add_argument("--aggressor", type=int, default=3)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float, default=27.0)
+    ap.add_argument("--vcm", type=float, default=0.6)
+    ap.add_argument("--half-us", type=float, default=100.0)
+    ap.add_argument("--points", type=int, default=10000)
+    ap.add_argument("--label", default="schematic")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    n = a.channels
+    if not 0 <= a.aggressor < n:
+        sys.exit(f"tile_xtalk: --aggressor {a.aggressor} is not a channel of 0..{n - 1}")
+    v = tomllib.load(open(a.variant, "rb"))
+    vdd = v["supply_mv"] / 1000
+    ibias = v["tail_current_pa"] * 1e-12 / v["bias_ratio"]
+    cl = v["load_class_pf"] * 1e-12
+    subs = parse(a.netlist)
+    if a.cell not in subs:
+        sys.exit(f"tile_xtalk: no subcircuit {a.cell} in {a.netlist}")
+    pins = subs[a.cell][0]
+    node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
+    for k in range(n):
+        node.update({f"in{k}p": "vin" if k == a.aggressor else "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+    t0, half, step = 5e-6, a.half_us * 1e-6, 0.4
+    tstop = t0 + 2 * half
+    tstep = tstop / a.points
+    deck = [f"* tile crosstalk: {a.cell} ({a.label})", f'.include "{Path(a.netlist).resolve()}"',
+            f".lib cornerMOSlv.lib mos_{a.corner}", f".temp {a.temp}",
+            f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {a.vcm}",
+            f"Vin vin 0 pulse({a.vcm - step / 2} {a.vcm + step / 2} {t0:g} 1n 1n {half:g} {2 * half:g})",
+            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}"]
+    deck += [f"CL{k} o{k} 0 {cl:g}" for k in range(n)]
+    outs = " ".join(f"v(o{k})" for k in range(n))
+    deck += [".control", "option method=gear", f"tran {tstep:g} {tstop:g} 0 {tstep:g}",
+             f"linearize {outs}", f"wrdata xt.dat {outs}", "echo RESULT done 1", ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as td:
+        Path(td, ".spiceinit").write_text(Path(a.spiceinit).read_text())
+        Path(td, "xt.cir").write_text("\n".join(deck) + "\n")
+        r = subprocess.run(["ngspice", "-b", "xt.cir"], cwd=td, capture_output=True, text=True,
+                           env=dict(os.environ, PDK="ihp-sg13g2"))
+        log = r.stdout + r.stderr
+        dat = Path(td, "xt.dat")
+        data = np.loadtxt(dat) if dat.exists() else None
+    bad = [l for l in log.splitlines() if re.search(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted", l)]
+    errors = []
+    if "RESULT done" not in log or bad or data is None:
+        errors.append("ngspice did not finish the transient: " + "; ".join(bad[:3]))
+    res = {"cell": a.cell, "label": a.label, "corner": a.corner, "temp": a.temp, "aggressor": a.aggressor,
+           "step_v": step, "load_f": cl, "errors": errors, "victims": {}}
+    if not errors:
+        t = data[:, 0]
+        w = {k: data[:, 2 * k + 1] for k in range(n)}
+        edges = [("rise", t0), ("fall", t0 + half)]
+        for k in range(n):
+            y = w[k]
+            rec = {}
+            for name, te in edges:
+                i0 = np.searchsorted(t, te) - 1
+                i1 = np.searchsorted(t, te + half) - 1
+                seg, ts = y[i0:i1], t[i0:i1]
+                base, final = y[i0], y[i1 - 1]
+                if k == a.aggressor:
+                    target = final
+                    band = 0.01 * step
+                    out = np.nonzero(np.abs(seg - target) > band)[0]
+                    rec[name] = {"settle_1pct_us": float((ts[out[-1]] - te) * 1e6) if len(out) else 0.0}
+                else:
+                    dev = seg - base
+                    pk = float(np.max(np.abs(dev)))
+                    band = max(0.1 * pk, 10e-6)
+                    out = np.nonzero(np.abs(seg - final) > band)[0]
+                    rec[name] = {"peak_uv": pk * 1e6, "settle_us": float((ts[out[-1]] - te) * 1e6) if len(out) else 0.0,
+                                 "band_uv": band * 1e6}
+            if k == a.aggressor:
+                res["aggressor"] = rec
+            else:
+                res["victims"][str(k)] = rec
+        worst = max((r_[e]["peak_uv"], k, e) for k, r_ in res["victims"].items() for e in r_)
+        res["worst_peak_uv"], res["worst_victim"], res["worst_edge"] = worst
+    Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
+    print(f"{a.cell} ({a.label}, {a.corner} {a.temp:g} C): aggressor channel {a.aggressor}, 400 mV step into {cl * 1e12:g} pF")
+    for e in errors:
+        print("  error:", e)
+    if not errors:
+        ag = res["aggressor"]
+        print(f"  aggressor 1 % settling: rise {ag['rise']['settle_1pct_us']:.2f} us, fall {ag['fall']['settle_1pct_us']:.2f} us")
+        for k, r_ in res["victims"].items():
+            print(f"  channel {k}: peak {r_['rise']['peak_uv']:8.2f} / {r_['fall']['peak_uv']:8.2f} uV (rise/fall), "
+                  f"settled within {r_['rise']['band_uv']:.1f} uV after {r_['rise']['settle_us']:.2f} / {r_['fall']['settle_us']:.2f} us")
+    return 0 if not errors else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
