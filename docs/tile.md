@@ -12,10 +12,13 @@ what phase 1 leaves open. Every figure comes from the commands given here, run o
 make tile TILE=tile8_default          # build/tile8_default/nlcm_tile_tile8_default.{spice,cdl,gds,lef,json}
 make tile-check TILE=tile8_default    # fill, full DRC deck with density, unfilled must fail, both LVS
 make tile-op tile-op-post             # operating point of the whole tile, schematic / extracted
+make tile-mc tile-mc-post             # Monte Carlo of it (tt/ss/ff schematic, tt extracted)
+make tile-xtalk tile-fault            # reports: crosstalk step, one output shorted to a rail
+make tile-sym-check                   # the xschem symbol netlists to the subcircuit's ports
 make tile-pex                         # flat extraction with all coupling capacitances, couplings between channels
 make fill-ota-check VARIANT=default   # the same fill and density checks on one OTA cell
 make tile-datasheet                   # docs/datasheets/<tile>.md from the measured results
-make tile-ci                          # part of `make test` (5 min 44 s on one job, shared machine)
+make tile-ci                          # part of `make test`
 ```
 
 `nlcm tile <tile.toml> --variant <v.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir>` is the
@@ -189,9 +192,10 @@ The OTA's own layout checks still pass with the stricter judges.
 | fault (`tests/cases/tiles/`) | caught by |
 |---|---|
 | fill removed (OTA and tile) | density rules only (table in §5) |
-| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 40.1 mV |
+| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 40.1 mV; Monte Carlo: `offset_3sigma_3` 44.5 mV |
 | `tile8_swap_outputs`: out2/out5 pin stubs exchanged | KLayout LVS (pin out2 ↔ OUT5), Netgen (pin matching) |
-| `tile8_bank_missized`: bank outputs drawn 2× wide | KLayout LVS, Netgen; post-layout op: `iq_tile` 29.6 µA > 20 µA |
+| `tile8_bank_missized`: bank outputs drawn 2× wide | KLayout LVS, Netgen; post-layout op: `iq_tile` 29.6 µA > 20 µA; Monte Carlo: `iq_mc_0..7` 3.7–3.8 µA > 2.5 µA, `iq_tile_mc` |
+| tile symbol with two pin boxes exchanged (`make tile-sym-check`) | xschem netlist of the symbol ≠ the subcircuit's ports |
 
 DRC stays clean on every fault variant. Each fault must be caught by exactly the checks its file
 names.
@@ -233,12 +237,74 @@ remove it at +4 µm of band height.
 Magic leaves the floating fill out of the netlist, so coupling *through* the fill is not in these
 numbers.
 
-## 10. Left for phase 2
+## 10. Monte Carlo, crosstalk and a fault on one channel (first tile benches, item 4)
 
-- **Tile benches (item 4)**: corner grid and Monte Carlo (channel current spread, offset and GBW
-  spread with the shared-bias mismatch), crosstalk (400 mV step on one channel, the neighbours'
-  peak disturbance and settling, post-layout), and the fault on one channel (output to a rail) with
-  its derived limit. The op bench above is the first of them.
+**Monte Carlo** (`tools/tile_mc.py`, `make tile-mc tile-mc-post`). Every device gets its own
+mismatch, the bank's included: post-layout, each finger separately. The set is 20 fixed-seed runs,
+seed 101, followers at 0.6 V. Each run is proven by Kirchhoff. The spec rows are held for **every
+channel inside the tile**:
+
+| set | worst channel offset, \|mean\|+3σ (≤ 10 mV) | worst channel Iq (≤ 2.5 µA) | tile Iq max (≤ 20 µA) | channel current spread σ / max | channel-to-channel offset σ |
+|---|---|---|---|---|---|
+| mos_tt_mismatch, schematic | 6.93 mV | 2.143 µA | 16.37 µA | 2.41 % / 7.47 % | 2.09 mV |
+| mos_ss_mismatch, schematic | 6.65 mV | 2.095 µA | 16.03 µA | 2.41 % / 7.58 % | 2.10 mV |
+| mos_ff_mismatch, schematic | 7.31 mV | 2.200 µA | 16.76 µA | 2.42 % / 7.38 % | 2.06 mV |
+| mos_tt_mismatch, post-layout | 7.75 mV | 2.121 µA | 16.30 µA | 2.42 % / 5.85 % | 2.21 mV |
+
+The channel current spread (σ 2.4 %) comes mostly from each channel's own bias diode and tail
+mirror. The bank's share is about 1 % (§2).
+
+Planted faults:
+- The mis-sized bank fails `iq_mc_*` and `iq_tile_mc` (3.8 µA per channel).
+- The opened bias fails `offset_3sigma_3` (44.5 mV).
+
+Both run 5 runs on the extraction, in `make tile-ci`.
+
+**Rails in simulation.** Magic's extraction keeps capacitance only. `nlcm tile` therefore also writes
+`<cell>_rails.spice`, whose subcircuit `<cell>_rails` has the same ports:
+- each rail is a chain of Metal5 resistors between the points where the instances' supply lines
+  land, at 103 mΩ/sq, 9.50 Ω end to end;
+- it is fed at both edges;
+- each OTA and the bank hang on their own tap.
+
+This is the netlist the crosstalk and fault benches use for the shared-rail path.
+
+**Crosstalk** (`tools/tile_xtalk.py`, `make tile-xtalk`, a report). Channel 3 steps 400 mV around
+0.6 V into 160 pF. The other seven hold their input at 0.6 V, each with its 160 pF load. The run is
+tt at 27 °C, gear, 10 000 points over 205 µs.
+- With the rails' resistance (schematic): the worst neighbour peak is **0.30 µV** (channel 4, on the
+  falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all times.
+- The aggressor settles to 1 % in 5.82 µs (rise) and 5.00 µs (fall).
+- On the ideal-rail schematic the disturbance is below 0.01 µV.
+
+The brief gives no limit. This figure is for the datasheet and for phase 2's limit.
+
+**Fault on one channel** (`tools/tile_op.py --short-out`, `make tile-fault`, a report). Channel 3's
+output is shorted to a rail, on the rails netlist, and compared with the same netlist unfaulted. The
+limits are derived for every other channel:
+- its offset may move by at most 10 % of the offset row, 1 mV;
+- its supply current may move by at most 5 %, a fifth of the margin the Iq row (2.5 µA) leaves the
+  nominal 1.98 µA channel.
+
+| short | tile I(vdd) | worst other-channel offset shift | worst other-channel Iq shift |
+|---|---|---|---|
+| out3 to vdd | 134.9 µA | 1.00 µV | 0.0037 % |
+| out3 to vss | 361.7 µA | 0.00 µV | 0.0017 % |
+
+The bank gives each channel its own output, so a shorted channel reaches the others only through the
+rails. These two benches are **reports, not gates**: no planted fault yet makes the fault bench
+fail, and a check that cannot fail does not go into `make test`.
+
+## 11. Left for phase 2
+
+- **Tile benches (item 4), the rest**:
+  - the full corner grid (supply and common-mode ends) of the op rows;
+  - GBW spread over Monte Carlo (an AC loop per channel);
+  - post-layout crosstalk and fault with the rails' resistance inside the extraction (Magic's
+    extraction is C-only);
+  - a planted fault that makes the fault bench fail, so that it can become a gate;
+  - every row of the fixed table for every channel inside the tile (GBW, PM, slew, gain are still
+    single-channel).
 - The xschem symbol (`nlcm_tile_<t>.sym`) is written and checked: xschem netlists it to the
   subcircuit's ports, and a copy with two pins swapped fails. The datasheet page
   (`docs/datasheets/tile8_default.md`) is written from the results. Still missing: a tile
