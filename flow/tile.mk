@@ -26,6 +26,7 @@
 #                                     spec rows, the tile's Iq; channel spread reported
 #   make tile-xtalk / tile-fault      reports: crosstalk of a 400 mV step on channel 3; channel 3's
 #                                     output shorted to each rail, the other channels' shifts
+#   make tile-lef-check               the LEF in KLayout: outline, pins, every pin on the boundary
 #   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
@@ -42,7 +43,7 @@ TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.p
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -66,6 +67,12 @@ tile-sym-check: $(TILE_DIR)/$(TILE_CELL).gds tools/tile_sym_check.py
 # the datasheet page from what was measured (docs/datasheets/<tile>.md is the committed copy)
 tile-datasheet: tools/tile_datasheet.py
 	$(PY) tools/tile_datasheet.py --dir $(TILE_DIR) --cell $(TILE_CELL) --out docs/datasheets/$(TILE).md
+
+# the LEF loads in KLayout: outline = prBoundary, exactly the tile's pins, every pin on the boundary;
+# a copy with one pin moved inside must fail (planted)
+tile-lef-check: $(TILE_DIR)/$(TILE_CELL).gds flow/tile_lef_check.py
+	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH)
+	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH) --plant-inside
 
 # extraction of the filled GDS that tile-check / tile-expect-fail left behind
 tile-extract:
@@ -137,7 +144,7 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-check tile-op tile-op-post tile-mc tile-mc-post tile-xtalk tile-fault
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-op-post tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
 	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
