@@ -276,6 +276,8 @@ tt at 27 °C, gear, 10 000 points over 205 µs.
   falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all times.
 - The aggressor settles to 1 % in 5.82 µs (rise) and 5.00 µs (fall).
 - On the ideal-rail schematic the disturbance is below 0.01 µV.
+- On the extraction (C only, ideal rails): the worst peak is **0.52 µV** on the neighbour, channel 4,
+  through the bias-track coupling of §9. The aggressor settles in 5.27 µs (rise) and 6.50 µs (fall).
 
 The brief gives no limit. This figure is for the datasheet and for phase 2's limit.
 
@@ -297,6 +299,9 @@ fail, and a check that cannot fail does not go into `make test`.
 
 ## 11. Left for phase 2
 
+- **`make test` on this branch stops at `bench-ci-default`**. The default OTA's area row fails:
+  1608 µm² > 1500 µm², the milestone-3 cell, also failing on main. It stops before `tile-ci`, which
+  passes on its own.
 - **Tile benches (item 4), the rest**:
   - the full corner grid (supply and common-mode ends) of the op rows;
   - GBW spread over Monte Carlo (an AC loop per channel);
