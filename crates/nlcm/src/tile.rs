@@ -15,9 +15,9 @@
 //! end, well-tie columns at the row's ends and a closed N+ guard ring (vdd) in the bank's NWell.
 //!
 //! Floor plan, bottom to top: pin stubs of the channel signals (in<k>p, in<k>n, out<k>, Metal4, on
-//! the bottom edge), the vss rail (Metal5), the row of OTAs, a channel of Metal5 bias tracks (one
-//! per channel), the bank, the vdd rail (Metal5), the `ibias` pin stub (Metal4, top edge). The rails
-//! run the full width and are pins at both side edges.
+//! the bottom edge), the row of OTAs with the Metal5 vss rail, one Metal5 bias track per channel and
+//! the vdd rail running over it (the OTAs use Metal1-3 only), the bank, the `ibias` pin stub (Metal4,
+//! top edge). The rails run the full width and are pins at both side edges.
 
 use crate::design::{Design, Polarity, PINS};
 use crate::layout::mos::{self, Finger};
@@ -46,6 +46,8 @@ pub const BAND_GAP: i64 = 2_000;
 /// Smallest gap between two OTA boundaries: their NWells (vdd, same net) must keep NW.b 0.62 um,
 /// each cell keeps 0.30 um of margin inside its boundary; 2 um leaves room for fill (choice).
 pub const MIN_CHANNEL_GAP: i64 = 2_000;
+/// Margin of the Metal5 rails to the edges of the OTA row they run over (choice).
+pub const OVER_MARGIN: i64 = 1_000;
 /// Length of a pin stub at the tile edge.
 pub const PIN_LEN: i64 = 1_000;
 /// Clearance of the bank's guard ring to the row inside it.
@@ -353,14 +355,20 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
     let rw = tp.rail_width_nm;
     let mut g = Geom::default();
     let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
-    // bands (y)
-    let y_vss = PIN_LEN + BAND_GAP;
-    let y_ota = y_vss + rw + BAND_GAP;
-    let y_chan = y_ota + oh + BAND_GAP;
+    // bands (y): the OTAs route on Metal1-3 only, so the Metal5 rails and bias tracks run over the
+    // row of OTAs (vss over its lower part, the bias tracks over its middle, vdd over its upper part);
+    // the bank sits in its own band above the row
+    let y_ota = PIN_LEN + BAND_GAP;
+    let need = 2 * rw + n as i64 * TRACK_PITCH + 4 * OVER_MARGIN;
+    if need > oh {
+        return Err(bad("rail_width_nm", format!("{}: two rails and {n} bias tracks ({need} nm with margins) do not fit over the OTA row ({oh} nm high)", rw)));
+    }
+    let y_vss = y_ota + OVER_MARGIN;
+    let y_chan = snap_down(y_ota + oh / 2 - n as i64 * TRACK_PITCH / 2);
     let trk = |k: usize| y_chan + TRACK_W / 2 + k as i64 * TRACK_PITCH;
-    let y_bank = trk(n - 1) + TRACK_W / 2 + BAND_GAP;
-    let y_vdd = y_bank + bank.boundary.h() + BAND_GAP;
-    let height = y_vdd + rw + BAND_GAP + PIN_LEN;
+    let y_vdd = y_ota + oh - OVER_MARGIN - rw;
+    let y_bank = y_ota + oh + BAND_GAP;
+    let height = y_bank + bank.boundary.h() + BAND_GAP + PIN_LEN;
     let x0 = BAND_GAP;
     let width_rows = x0 * 2 + (n as i64 - 1) * tp.pitch_nm + ow;
     let width = width_rows.max(bank.boundary.w() + 2 * x0);
@@ -379,6 +387,12 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
         }
     };
     let rail_reach = VIA_W + VIA_S + VIA_W / 2 + VN_ENDCAP;
+    // a Metal4 line from a via at (x, y) to a rail, covering the rail's column of three Via4s
+    let to_rail = |x: i64, y: i64, rail: &Rect| -> Rect {
+        let c = mid(rail);
+        let (lo, hi) = if c < y { (c - rail_reach, y + VIA_W / 2 + VN_ENDCAP) } else { (y - VIA_W / 2 - VN_ENDCAP, c + rail_reach) };
+        Rect::new(x - TRACK_W / 2, lo.min(c - rail_reach), x + TRACK_W / 2, hi.max(c + rail_reach))
+    };
     // bias tracks: x extent per channel, filled in below
     let mut track_x: Vec<Vec<i64>> = vec![vec![]; n];
     let mut taps: Vec<(String, i64, Option<i64>)> = Vec::new();
@@ -414,13 +428,13 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                 }
                 "vss" => {
                     vss_x[k] = cx;
-                    let line = Rect::new(cx - TRACK_W / 2, mid(&rail_vss) - rail_reach, cx + TRACK_W / 2, cy + VIA_W / 2 + VN_ENDCAP);
+                    let line = to_rail(cx, cy, &rail_vss);
                     g.add(METAL4, line);
                     rail_vias(&mut g, cx, &rail_vss);
                     m4.push(line);
                 }
                 "vdd" => {
-                    let line = Rect::new(cx - TRACK_W / 2, cy - VIA_W / 2 - VN_ENDCAP, cx + TRACK_W / 2, mid(&rail_vdd) + rail_reach);
+                    let line = to_rail(cx, cy, &rail_vdd);
                     g.add(METAL4, line);
                     rail_vias(&mut g, cx, &rail_vdd);
                     m4.push(line);
@@ -452,7 +466,7 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                 let cx = snap_down((r.x0 + r.x1) / 2);
                 let cy = mid(&r);
                 let line = if net == "vdd" {
-                    Rect::new(cx - TRACK_W / 2, cy - VIA_W / 2 - VN_ENDCAP, cx + TRACK_W / 2, mid(&rail_vdd) + rail_reach)
+                    to_rail(cx, cy, &rail_vdd)
                 } else if net == "bias" {
                     Rect::new(cx - TRACK_W / 2, cy - VIA_W / 2 - VN_ENDCAP, cx + TRACK_W / 2, height)
                 } else {
