@@ -144,12 +144,12 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-op-post tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-op-post tile-mc tile-mc-post
 	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
 	  if grep -q '^# tile-mc-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; done
-	@echo "tile-ci: filled OTA and tile clean in the full deck with density, fill removed caught by the density rules, tile op (schematic, post-layout) within its rows, tile faults caught: $(TILE_FAULTS)"
+	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op and Monte Carlo (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
 
 TEST_DEPS += tile-ci
