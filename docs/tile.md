@@ -53,12 +53,13 @@ OTA code is `layout::cell::gds_struct`, made `pub`.
 
 **Floor plan**, from bottom to top:
 1. The channels' pin stubs (Metal4, bottom edge).
-2. The vss rail.
-3. The row of OTAs at the pitch.
-4. One Metal5 bias track per channel.
-5. The bank.
-6. The vdd rail.
-7. The `ibias` pin stub (Metal4, top edge).
+2. The row of OTAs at the pitch. The OTAs route on Metal1–3 only, so three Metal5 items run *over*
+   the row: the vss rail over its lower part, one bias track per channel over its middle, and the
+   vdd rail over its upper part.
+3. The bank, in its own band.
+4. The `ibias` pin stub (Metal4, top edge).
+
+A first version had the rails and tracks in bands of their own: 71.49 µm high, 3296 µm² per channel.
 
 Each OTA pin gets a Via3 on its Metal3 pin shape and a vertical Metal4 line:
 - `inp`, `inn` and `out` run down to the bottom edge as pins `in<k>p`, `in<k>n` and `out<k>`.
@@ -95,7 +96,8 @@ against the simulation netlist, which has them (`XMDUM … ng=2`).
 
 ## 3. Rails and IR drop
 
-The vdd and vss rails are Metal5, 4 µm wide and 368.8 µm long. Each is fed from both side edges.
+The vdd and vss rails are Metal5, 4 µm wide and 368.8 µm long, over the row of OTAs. Each is fed
+from both side edges.
 
 The sheet resistance is 103 mΩ/sq, the largest Metal5 value in the kit's Magic extraction table
 (`resist (allm5)/metal5`). End to end that gives 9.50 Ω.
@@ -116,15 +118,17 @@ scales as 1/width.
 | | µm² |
 |---|---|
 | OTA cell (default) | 1608.0 (42.795 × 37.575 µm) |
-| tile, 368.795 × 71.490 µm | 26 365 |
-| **per channel, bias bank and rails included** | **3 296** |
-| of which: bias bank cell | 1 519 (190 per channel) |
-| Metal5 rails, 2 × 4 µm × 368.8 µm | 2 950 (369 per channel) |
+| tile, 368.795 × 53.890 µm | 19 874 |
+| **per channel, bias bank and rails included** | **2 484** (1.54 × the single block) |
+| of which: the bank's band, 368.8 µm × (8.3 µm bank + 2 µm gaps) | ~3 800 (~475 per channel) |
 
-The rest is the pitch gap (3.2 µm per channel), the bias-track band and the band gaps. The bank is
-long (20 fingers of L = 8 µm in one row), and the band beside it is empty. A shorter unit (L = 4 µm:
-about 2 % current matching) or a two-row bank would roughly halve its share. Both are parameters or
-small changes, and both are left for the area pass.
+The rest is the pitch gap (3.2 µm per channel) and the pin band. The rails and the bias tracks cost
+no area: they run over the OTAs. The bank is long (20 fingers of L = 8 µm in one row), and its band
+is half empty. There are two ways to shrink it, both parameters or small changes left for the area
+pass:
+- a shorter unit (L = 4 µm, about 2 % current matching);
+- placing the bank in the row, in one pitch between two channels. That would save most of the band,
+  about 400 µm² per channel.
 
 Note: the default OTA cell at this commit is 1608 µm², above the 1500 µm² area row
 (`make layout VARIANT=default` reports area FAIL). That is milestone 3's change to the cell, not the
@@ -161,11 +165,11 @@ must be in its log.
 |---|---|---|
 | OTA cell, filled | **0** | 44.3, 37.3, 38.0, 45.2, 45.1, 47.1, 47.1, 44.5, 44.5 |
 | OTA cell, unfilled (planted: fill removed) | 7: M1.j … M5.j, TM1.c, TM2.c (density only) | 36.6, 37.3, 9.6, 19.3, 2.3, 0, 0, 0, 0 |
-| tile, filled | **0** | 44.8, 20.6, 47.8, 46.5, 48.3, 48.1, 51.1, 44.9, 44.9 |
-| tile, unfilled (planted: fill removed) | 8: AFil.g, M1.j … M5.j, TM1.c, TM2.c (density only) | 19.6, 19.8, 5.2, 10.9, 1.1, 1.3, 11.9, 0, 0 |
+| tile, filled | **0** | 44.6, 26.2, 48.2, 46.3, 48.4, 49.1, 49.9, 44.7, 44.7 |
+| tile, unfilled (planted: fill removed) | 8: AFil.g, M1.j … M5.j, TM1.c, TM2.c (density only) | 26.0, 26.2, 6.9, 14.5, 1.5, 1.3, 15.8, 0, 0 |
 
-The planted fault passes only if density rules fail and nothing else does. Run times: fill 7 s,
-full deck 27 s on the tile.
+The planted fault passes only if density rules fail and nothing else does. Run times on the tile:
+fill 5 s, full deck 32 s.
 
 ## 6. LVS of the filled tile
 
@@ -221,18 +225,17 @@ the Monte Carlo benches, which are not yet run (§10).
 
 ## 9. Coupling between channels (Magic, flat, cthresh 0)
 
-`make tile-pex` gives 907 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
+`make tile-pex` gives 1050 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
 channel. Couplings between channels:
-- Only between neighbouring **bias tracks**: 26–55 fF per pair, where the Metal5 tracks run in
-  parallel at 0.48 µm pitch.
-- Between an output and any net of another channel: **none**. The extraction holds no capacitor
-  between `out<k>` and another channel's net (0 aF). The channels are 3.2 µm apart and their lines
-  run on separate columns.
+- **Neighbouring bias tracks**: 30–58 fF per pair. They are Metal5 lines in parallel at 0.48 µm pitch.
+- **Outputs**: an output's total coupling to all nets of other channels is at most **0.14 fF** (out2).
+  It couples mostly to the bias tracks that pass over its OTA. Each channel's internal nodes couple
+  to those tracks too, up to 0.26 fF.
 
 The bias node of a channel carries the gate of its tail mirror, MT/MTS: 2 × 16 fingers of
-8 × 8 µm², several pF. A 55 fF neighbour is therefore well under 1 % of it. Whether that matters in
-the crosstalk step is for the crosstalk bench. A grounded shield track between bias tracks would
-remove it at +4 µm of band height.
+8 × 8 µm², several pF. A 58 fF neighbour is therefore well under 1 % of it. The crosstalk bench
+(§10) measures the effect. A grounded shield track between bias tracks would remove the largest term
+at +8 × 0.48 µm of track band. That band lies over the OTAs and costs no area.
 
 Magic leaves the floating fill out of the netlist, so coupling *through* the fill is not in these
 numbers.
@@ -276,7 +279,7 @@ tt at 27 °C, gear, 10 000 points over 205 µs.
   falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all times.
 - The aggressor settles to 1 % in 5.82 µs (rise) and 5.00 µs (fall).
 - On the ideal-rail schematic the disturbance is below 0.01 µV.
-- On the extraction (C only, ideal rails): the worst peak is **0.52 µV** on the neighbour, channel 4,
+- On the extraction (C only, ideal rails): the worst peak is **0.59 µV** on the neighbour, channel 4,
   through the bias-track coupling of §9. The aggressor settles in 5.27 µs (rise) and 6.50 µs (fall).
 
 The brief gives no limit. This figure is for the datasheet and for phase 2's limit.
