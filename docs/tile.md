@@ -48,8 +48,9 @@ channel_peak_ua = 230      # one channel's class-AB drive, for the peak IR drop
 
 No device layer and no Metal1–3 is drawn at the top (cargo test `gds_is_hierarchical…`). The tile
 reads every OTA pin position from the OTA's `Layout::pins` map (its Metal3 pin shapes). When issue
-13 moves the pins to the cell boundary, the tile follows without a change. The only change to the
-OTA code is `layout::cell::gds_struct`, made `pub`.
+13 moves the pins to the cell boundary, the tile follows without a change, as long as the pins stay
+Metal3 shapes. The map carries no layer; the tile drops a Via3 on each pin. The only change to the
+OTA's layout code is `layout::cell::gds_struct`, made `pub`.
 
 **Floor plan**, from bottom to top:
 1. The channels' pin stubs (Metal4, bottom edge).
