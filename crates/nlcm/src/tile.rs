@@ -336,11 +336,15 @@ pub struct TileReport {
 /// Build the tile from the channel's design. `iq_channel_ua` is the channel's quiescent supply
 /// current (the specification limit, for the IR drop; the bank adds its input current).
 pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, String> {
+    build_with(tp, d, layout::build(d), iq_channel_ua)
+}
+
+/// [`build`] around a given OTA layout (the tests plant pin placements with it).
+pub fn build_with(tp: &TileParams, d: &Design, ota: layout::Layout, iq_channel_ua: f64) -> Result<Tile, String> {
     tp.validate()?;
     if d.params.name != tp.channel {
         return Err(bad("channel", format!("'{}' but the design given is variant '{}'", tp.channel, d.params.name)));
     }
-    let ota = layout::build(d);
     for p in PINS {
         if !ota.pins.contains_key(p) {
             return Err(format!("OTA layout {} has no pin shape for `{p}`", ota.cell));
@@ -379,6 +383,8 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
     let mid = |r: &Rect| snap_down((r.y0 + r.y1) / 2);
     let mut instances = Vec::new();
     let mut m4: Vec<Rect> = Vec::new();
+    // every channel Metal4 line with its net, for the final spacing check
+    let mut m4_nets: Vec<(String, Rect)> = Vec::new();
     // Via4s onto a rail: a column of three on the Metal4 line
     let rail_vias = |g: &mut Geom, x: i64, rail: &Rect| {
         let c = mid(rail);
@@ -423,8 +429,9 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                     g.add(METAL4, stub);
                     g.add(METAL4_PIN, stub);
                     g.labels.push(Label { layer: METAL4_TEXT, text: name.clone(), x: cx, y: PIN_LEN / 2 });
-                    pins.push((name, METAL4, stub));
+                    pins.push((name.clone(), METAL4, stub));
                     m4.push(line.union(&stub));
+                    m4_nets.push((name.clone(), line.union(&stub)));
                 }
                 "vss" => {
                     vss_x[k] = cx;
@@ -432,12 +439,14 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                     g.add(METAL4, line);
                     rail_vias(&mut g, cx, &rail_vss);
                     m4.push(line);
+                    m4_nets.push(("vss".into(), line));
                 }
                 "vdd" => {
                     let line = to_rail(cx, cy, &rail_vdd);
                     g.add(METAL4, line);
                     rail_vias(&mut g, cx, &rail_vdd);
                     m4.push(line);
+                    m4_nets.push(("vdd".into(), line));
                     vdd_x[k] = cx;
                 }
                 "ibias" => {
@@ -448,6 +457,7 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
                     }
                     track_x[k].push(cx);
                     m4.push(line);
+                    m4_nets.push((format!("ib{k}"), line));
                 }
                 _ => unreachable!(),
             }
@@ -485,6 +495,19 @@ pub fn build(tp: &TileParams, d: &Design, iq_channel_ua: f64) -> Result<Tile, St
         tries += 1;
         if tries > 400 || bx + bw > width {
             return Err(bad("pitch_nm", format!("{}: no place for the bias bank's Metal4 lines between the channels' (try another pitch)", tp.pitch_nm)));
+        }
+    }
+    // The channels' own lines must keep apart too (the OTA's pins sit at distinct x today; a pin
+    // layout that put two on one column would short them): refuse rather than draw a short.
+    for (i, (na, a)) in m4_nets.iter().enumerate() {
+        for (nb, b) in &m4_nets[i + 1..] {
+            if na != nb && rect_gap(a, b) < MN_S {
+                return Err(format!(
+                    "OTA cell {}: the Metal4 lines of `{na}` and `{nb}` come {} nm apart (Mn.b asks {MN_S}): its pins share a column",
+                    ota.cell,
+                    rect_gap(a, b)
+                ));
+            }
         }
     }
     instances.push((tp.bank_cell(), bx, y_bank, "bank".to_string()));

@@ -164,3 +164,14 @@ fn planted_faults_change_only_what_they_name() {
     let activ = |t: &tile::Tile| t.bank.geom.rects.iter().filter(|(l, _)| *l == nlcm::tech::ACTIV).map(|(_, r)| r.area()).sum::<i64>();
     assert!(activ(&mis) > activ(&good) * 3 / 2, "bank outputs drawn wider");
 }
+
+#[test]
+fn ota_pins_sharing_a_column_are_refused_not_shorted() {
+    let d = golden();
+    let mut ota = nlcm::layout::build(&d);
+    // planted: `inn` moved onto `inp`'s column, below it
+    let p = ota.pins["inp"];
+    ota.pins.insert("inn".into(), p.shift(0, -(p.h() + 2_000)));
+    let e = tile::build_with(&tile_params(""), &d, ota, 2.5).err().expect("refused");
+    assert!(e.contains("share a column") && e.contains("`in0p`") && e.contains("`in0n`"), "{e}");
+}
