@@ -80,10 +80,18 @@ pub struct TileParams {
     pub bank_wf_nm: i64,
     pub bank_l_nm: i64,
     pub bank_fingers: i64,
+    /// Rows of the bank. 1: one row in a band of its own above the channels; more: a 2-D common
+    /// centroid (row r is row R-1-r reversed) that sits in the row of channels, in the middle slot.
+    #[serde(default = "one")]
+    pub bank_rows: usize,
     /// Peak current of one channel (uA) for the stated IR drop (its class-AB drive).
     pub channel_peak_ua: f64,
     #[serde(default)]
     pub faults: TileFaults,
+}
+
+fn one() -> usize {
+    1
 }
 
 pub const CHANNELS_MIN: usize = 2;
@@ -128,6 +136,9 @@ impl TileParams {
         crate::params::check_length("bank_l_nm", self.bank_l_nm).map_err(|e| format!("tile parameter {e}"))?;
         if self.bank_fingers < 2 || self.bank_fingers % 2 != 0 || self.bank_fingers > 8 {
             return Err(bad("bank_fingers", format!("{} must be even, 2..8 (the common centroid splits each device in two mirrored halves)", self.bank_fingers)));
+        }
+        if !(1..=8).contains(&self.bank_rows) {
+            return Err(bad("bank_rows", format!("{} is outside 1..8", self.bank_rows)));
         }
         if !(self.channel_peak_ua.is_finite() && self.channel_peak_ua > 0.0 && self.channel_peak_ua <= 10_000.0) {
             return Err(bad("channel_peak_ua", format!("{} must be in (0, 10000] uA", self.channel_peak_ua)));
@@ -230,11 +241,34 @@ pub fn bank_order(n: usize, fingers: i64) -> Vec<usize> {
     v
 }
 
-pub fn bank(tp: &TileParams) -> Bank {
+/// The bank's finger order split into `rows` rows: the 1-D order, padded with dummies at both ends
+/// to a multiple of the row count (an even number more, so that it stays a palindrome), cut into
+/// rows; row R-1-r is then row r reversed, so every device's centroid is the array's centre.
+pub fn bank_grid(n: usize, fingers: i64, rows: usize) -> Vec<Vec<usize>> {
+    let v = bank_order(n, fingers);
+    let mut c = v.len().div_ceil(rows);
+    if (rows * c - v.len()) % 2 == 1 {
+        c += 1;
+    }
+    let pad = (rows * c - v.len()) / 2;
+    let mut w = vec![n + 1; pad];
+    w.extend(v);
+    w.extend(vec![n + 1; pad]);
+    w.chunks(c).map(|r| r.to_vec()).collect()
+}
+
+/// Number of dummy fingers in the bank.
+pub fn bank_dummies(tp: &TileParams) -> i64 {
+    bank_grid(tp.channels, tp.bank_fingers, tp.bank_rows).iter().flatten().filter(|&&i| i == tp.channels + 1).count() as i64
+}
+
+/// One row of bank fingers with a well-tie column at each end, routed (Metal1/2 tracks).
+fn bank_row(tp: &TileParams, order: &[usize]) -> (Geom, Vec<crate::layout::route::Track>) {
     let n = tp.channels;
     let devs = bank_devices(n);
-    let fingers: Vec<Finger> = bank_order(n, tp.bank_fingers)
-        .into_iter()
+    let fingers: Vec<Finger> = order
+        .iter()
+        .copied()
         .map(|i| {
             let out = (1..=n).contains(&i);
             let wf = if out && tp.faults.bank_missized { 2 * tp.bank_wf_nm } else { tp.bank_wf_nm };
@@ -253,7 +287,31 @@ pub fn bank(tp: &TileParams) -> Bank {
     let gates: Vec<mos::GateConn> = a.gates.iter().map(|c| mos::GateConn { cx: c.cx + ox, ..c.clone() }).collect();
     strips.push(tap_column(&mut g, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
     let sd_y1 = snap_down(fingers.iter().map(|f| f.wf).min().unwrap() + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
-    let mut tracks = route_row(&mut g, &strips, &gates, a.m1_top, sd_y1);
+    let tracks = route_row(&mut g, &strips, &gates, a.m1_top, sd_y1);
+    (g, tracks)
+}
+
+pub fn bank(tp: &TileParams) -> Bank {
+    let n = tp.channels;
+    let mut g = Geom::default();
+    let mut tracks = Vec::new();
+    // rows stacked top to bottom, ROW_GAP between their outlines (tracks included)
+    let mut y = 0;
+    for order in bank_grid(n, tp.bank_fingers, tp.bank_rows) {
+        let (mut rg, mut rt) = bank_row(tp, &order);
+        let mut bb = rg.bbox(&[]).unwrap();
+        for t in &rt {
+            bb = bb.union(&Rect::new(bb.x0, t.y - TRACK_W / 2, bb.x1, t.y + TRACK_W / 2));
+        }
+        let dy = y - bb.y1;
+        rg.shift(0, dy);
+        for t in &mut rt {
+            t.shift(0, dy);
+        }
+        g.extend(rg);
+        tracks.extend(rt);
+        y = bb.y0 + dy - crate::layout::cell::ROW_GAP;
+    }
     // guard ring around everything drawn so far (tracks' vias included)
     let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1, PSD]).unwrap();
     let inner = Rect::new(snap_down(inside.x0 - BANK_RING_CLEAR), snap_down(inside.y0 - BANK_RING_CLEAR), snap_up(inside.x1 + BANK_RING_CLEAR), snap_up(inside.y1 + BANK_RING_CLEAR));
@@ -289,10 +347,18 @@ pub fn bank(tp: &TileParams) -> Bank {
     Bank { geom: g, boundary, trunks }
 }
 
-/// A vertical Metal4 line of TRACK_W centred at x from y0 to y1 (ends extended by the via endcap).
+/// A vertical Metal4 line of TRACK_W centred at x from y0 to y1 (ends extended by the via endcap),
+/// At least `route::MIN_LINE` long (Mn.d, the minimum Metal4 area, with margin).
 fn m4_line(x: i64, y0: i64, y1: i64) -> Rect {
     let (a, b) = (y0.min(y1), y0.max(y1));
-    Rect::new(x - TRACK_W / 2, a - VIA_W / 2 - VN_ENDCAP, x + TRACK_W / 2, b + VIA_W / 2 + VN_ENDCAP)
+    let (mut lo, mut hi) = (a - VIA_W / 2 - VN_ENDCAP, b + VIA_W / 2 + VN_ENDCAP);
+    let min = crate::layout::route::MIN_LINE;
+    if hi - lo < min {
+        let c = (lo + hi) / 2;
+        lo = snap_down(c - min / 2);
+        hi = lo + min;
+    }
+    Rect::new(x - TRACK_W / 2, lo, x + TRACK_W / 2, hi)
 }
 
 fn rect_gap(a: &Rect, b: &Rect) -> i64 {
@@ -371,13 +437,23 @@ pub fn build_with(tp: &TileParams, d: &Design, ota: layout::Layout, iq_channel_u
     let y_chan = snap_down(y_ota + oh / 2 - n as i64 * TRACK_PITCH / 2);
     let trk = |k: usize| y_chan + TRACK_W / 2 + k as i64 * TRACK_PITCH;
     let y_vdd = y_ota + oh - OVER_MARGIN - rw;
-    let y_bank = y_ota + oh + BAND_GAP;
-    let height = y_bank + bank.boundary.h() + BAND_GAP + PIN_LEN;
+    let (bw, bh) = (bank.boundary.w(), bank.boundary.h());
+    // the bank in the row (bank_rows > 1): one more slot, in the middle, and it must fit in it
+    let in_row = tp.bank_rows > 1;
+    if in_row && (bw > tp.pitch_nm - MIN_CHANNEL_GAP || bh > oh) {
+        return Err(bad("bank_rows", format!("{}: the bank ({bw} x {bh} nm) does not fit in a slot of the row ({} x {oh} nm); use more rows or a larger pitch", tp.bank_rows, tp.pitch_nm - MIN_CHANNEL_GAP)));
+    }
+    let slots = if in_row { n + 1 } else { n } as i64;
+    let bank_slot = n / 2;
+    let slot = |k: usize| if in_row && k >= bank_slot { k as i64 + 1 } else { k as i64 };
+    let y_bank = if in_row { y_ota + (oh - bh) / 2 } else { y_ota + oh + BAND_GAP };
+    let height = if in_row { y_ota + oh + BAND_GAP + PIN_LEN } else { y_bank + bh + BAND_GAP + PIN_LEN };
     let x0 = BAND_GAP;
-    let width_rows = x0 * 2 + (n as i64 - 1) * tp.pitch_nm + ow;
-    let width = width_rows.max(bank.boundary.w() + 2 * x0);
-    let xo = |k: usize| (width - ((n as i64 - 1) * tp.pitch_nm + ow)) / 2 + k as i64 * tp.pitch_nm;
-    let xo = |k: usize| snap_down(xo(k));
+    let width_rows = x0 * 2 + (slots - 1) * tp.pitch_nm + ow;
+    let width = width_rows.max(bw + 2 * x0);
+    let xs = |s: i64| snap_down((width - ((slots - 1) * tp.pitch_nm + ow)) / 2 + s * tp.pitch_nm);
+    let xo = |k: usize| xs(slot(k));
+    let y_bank = snap_down(y_bank);
     let rail_vss = Rect::new(0, y_vss, width, y_vss + rw);
     let rail_vdd = Rect::new(0, y_vdd, width, y_vdd + rw);
     let mid = |r: &Rect| snap_down((r.y0 + r.y1) / 2);
@@ -466,8 +542,8 @@ pub fn build_with(tp: &TileParams, d: &Design, ota: layout::Layout, iq_channel_u
     for k in 0..n {
         taps.push((format!("ch{k}"), vdd_x[k], Some(vss_x[k])));
     }
-    // bank: centred, moved right in 0.5 um steps until its Metal4 lines keep clear of the channels'
-    let bw = bank.boundary.w();
+    // bank: in its slot of the row, or centred in its band and moved right in 0.5 um steps until
+    // its Metal4 lines keep clear of the channels'
     let bank_lines = |bx: i64| -> Vec<(String, Rect, i64)> {
         bank.trunks
             .iter()
@@ -488,9 +564,12 @@ pub fn build_with(tp: &TileParams, d: &Design, ota: layout::Layout, iq_channel_u
             .collect()
     };
     let clear = MN_S_WIDE + 10;
-    let mut bx = snap_down((width - bw) / 2);
+    let mut bx = if in_row { snap_down(xs(bank_slot as i64) + (ow - bw) / 2) } else { snap_down((width - bw) / 2) };
     let mut tries = 0;
     while bank_lines(bx).iter().any(|(_, l, _)| m4.iter().any(|o| rect_gap(l, o) < clear)) {
+        if in_row {
+            return Err(bad("pitch_nm", format!("{}: the bias bank's Metal4 lines meet the channels' in the row", tp.pitch_nm)));
+        }
         bx += 500;
         tries += 1;
         if tries > 400 || bx + bw > width {
@@ -616,7 +695,7 @@ impl Tile {
         buf
     }
 
-    /// Bank device cards. `dummies`: the end dummies (drain, gate, source and bulk all on vdd) are
+    /// Bank device cards. `dummies`: the dummies (drain, gate, source and bulk all on vdd) are
     /// left out of the KLayout LVS netlist: the kit's deck simplifies the extracted netlist, which
     /// purges a device whose terminals are all on one net, so the layout side never has them
     /// (Netgen, which keeps them, compares them against the simulation netlist).
@@ -628,7 +707,7 @@ impl Tile {
                 continue;
             }
             // the dummies: one finger at each end of the row
-            let ng = if name == "MDUM" { 2 } else { tp.bank_fingers };
+            let ng = if name == "MDUM" { bank_dummies(tp) } else { tp.bank_fingers };
             s += &format!(
                 "{prefix}{name} {dn} {gn} vdd vdd sg13_lv_pmos {wkey}={} {lkey}={} ng={ng} m=1\n",
                 netlist::um(tp.bank_wf_nm * ng),

@@ -175,3 +175,34 @@ fn ota_pins_sharing_a_column_are_refused_not_shorted() {
     let e = tile::build_with(&tile_params(""), &d, ota, 2.5).err().expect("refused");
     assert!(e.contains("share a column") && e.contains("`in0p`") && e.contains("`in0n`"), "{e}");
 }
+
+#[test]
+fn the_bank_in_rows_is_a_2d_common_centroid_and_sits_in_the_row() {
+    for (n, f, rows) in [(8usize, 2i64, 8usize), (8, 2, 5), (8, 4, 4), (6, 2, 3)] {
+        let g = tile::bank_grid(n, f, rows);
+        assert_eq!(g.len(), rows);
+        let c = g[0].len();
+        assert!(g.iter().all(|r| r.len() == c));
+        for r in 0..rows {
+            let mut rev = g[rows - 1 - r].clone();
+            rev.reverse();
+            assert_eq!(g[r], rev, "row {r} is not row {} reversed", rows - 1 - r);
+        }
+        for dev in 0..=n {
+            let pos: Vec<(f64, f64)> = g.iter().enumerate().flat_map(|(r, row)| row.iter().enumerate().filter(move |(_, d)| **d == dev).map(move |(i, _)| (i as f64, r as f64))).collect();
+            assert_eq!(pos.len() as i64, f);
+            let cx = pos.iter().map(|p| p.0).sum::<f64>() / f as f64;
+            let cy = pos.iter().map(|p| p.1).sum::<f64>() / f as f64;
+            assert!((cx - (c as f64 - 1.0) / 2.0).abs() < 1e-9 && (cy - (rows as f64 - 1.0) / 2.0).abs() < 1e-9, "device {dev}");
+        }
+    }
+    let d = golden();
+    let t = tile::build(&tile_params("bank_rows = 8\n"), &d, 2.5).unwrap();
+    let (_, bx, by, _) = t.instances.iter().find(|i| i.3 == "bank").unwrap().clone();
+    let ota_y = t.instances.iter().find(|i| i.3 == "ch0").unwrap().2;
+    assert!(by >= ota_y && by + t.bank.boundary.h() <= ota_y + t.ota.boundary.h(), "bank inside the row's height");
+    let xs: Vec<i64> = t.instances.iter().filter(|i| i.3.starts_with("ch")).map(|i| i.1).collect();
+    assert!(xs.iter().filter(|x| **x < bx).count() == 4, "bank in the middle slot");
+    let sp = t.spice(&d);
+    assert!(sp.contains(&format!("XMDUM vdd vdd vdd vdd sg13_lv_pmos w={}u l=8u ng={} m=1\n", 2 * tile::bank_dummies(&t.params), tile::bank_dummies(&t.params))));
+}

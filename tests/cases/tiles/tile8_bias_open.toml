@@ -8,6 +8,7 @@ rail_width_nm = 4_000      # Metal5 vdd and vss rails
 bank_wf_nm = 2_000         # bias bank unit PMOS: 2 fingers of 2 um x 8 um per device
 bank_l_nm = 8_000
 bank_fingers = 2
+bank_rows = 8              # the bank in the row of channels, middle slot: 8 rows of 3 fingers, 2-D common centroid
 channel_peak_ua = 230      # class-AB drive of one channel (milestone 3: 224.6 uA source peak at tt)
 # tile-expect-fail: lvs,netgen
 # tile-op-expect-fail: iq_spread,vos_3

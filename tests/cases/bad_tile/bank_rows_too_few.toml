@@ -1,0 +1,13 @@
+# expect: does not fit in a slot of the row
+# expect-field: bank_rows
+# The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
+name = "golden"
+channel = "golden_ab"
+channels = 8
+pitch_nm = 46_000
+rail_width_nm = 4_000
+bank_wf_nm = 2_000
+bank_l_nm = 8_000
+bank_fingers = 2
+bank_rows = 2
+channel_peak_ua = 230
