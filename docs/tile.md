@@ -35,6 +35,7 @@ rail_width_nm = 4_000      # Metal5, 1.5..9 um
 bank_wf_nm = 2_000         # bias-bank unit PMOS, finger width / length, fingers per device (even)
 bank_l_nm = 8_000
 bank_fingers = 2
+bank_rows = 8              # 1: the bank in a band of its own; > 1: in the row, middle slot
 channel_peak_ua = 230      # one channel's class-AB drive, for the peak IR drop
 ```
 
@@ -54,13 +55,16 @@ OTA's layout code is `layout::cell::gds_struct`, made `pub`.
 
 **Floor plan**, from bottom to top:
 1. The channels' pin stubs (Metal4, bottom edge).
-2. The row of OTAs at the pitch. The OTAs route on Metal1–3 only, so three Metal5 items run *over*
-   the row: the vss rail over its lower part, one bias track per channel over its middle, and the
-   vdd rail over its upper part.
-3. The bank, in its own band.
-4. The `ibias` pin stub (Metal4, top edge).
+2. One row of nine slots at the pitch: channels 0–3, the bank in the middle slot, channels 4–7. The
+   OTAs and the bank route on Metal1–3 only, so three Metal5 items run *over* the row: the vss rail
+   over its lower part, one bias track per channel over its middle, and the vdd rail over its upper
+   part.
+3. The `ibias` pin stub (Metal4, top edge).
 
-A first version had the rails and tracks in bands of their own: 71.49 µm high, 3296 µm² per channel.
+Two earlier floor plans are still reachable:
+- rails and tracks in bands of their own: 71.49 µm high, 3296 µm² per channel;
+- `bank_rows = 1`, the bank in a band above the row: 53.89 µm high, 2484 µm² per channel. The
+  `bank_missized` fault uses it.
 
 Each OTA pin gets a Via3 on its Metal3 pin shape and a vertical Metal4 line:
 - `inp`, `inn` and `out` run down to the bottom edge as pins `in<k>p`, `in<k>n` and `out<k>`.
@@ -79,10 +83,12 @@ mirror:
 - `MO0…MO7`: one output per channel, each of the same unit as `MI` (1:1).
 
 The devices are laid out as follows:
-- All sit in one row as a 1-D common centroid, `D I 0 1 … 7 7 … 1 0 I D`. For more fingers the order
-  is repeated mirror-symmetrically. Every device's centroid is the row centre (cargo test).
-- There is one dummy at each end (gate, source and drain on vdd).
-- There are N+ well-tie columns at the row ends.
+- The 1-D order is `D I 0 1 … 7 7 … 1 0 I D`, repeated mirror-symmetrically for more fingers.
+- It is padded with dummies at both ends to a multiple of `bank_rows` and cut into rows. Row R−1−r is
+  then row r reversed, so every device's centroid is the array's centre in x and in y (cargo test).
+- The default is 8 rows of 3 fingers: 2 × 9 device fingers and 6 dummies (gate, source and drain on
+  vdd), 36 × 28 µm.
+- There are N+ well-tie columns at each row's ends.
 - A closed N+ guard ring on vdd sits in the bank's NWell.
 - The bank routes on Metal1–3 inside its cell, as the OTA does, with its own left trunk channel.
 
@@ -97,11 +103,11 @@ against the simulation netlist, which has them (`XMDUM … ng=2`).
 
 ## 3. Rails and IR drop
 
-The vdd and vss rails are Metal5, 4 µm wide and 368.8 µm long, over the row of OTAs. Each is fed
-from both side edges.
+The vdd and vss rails are Metal5, 4 µm wide and 414.8 µm long, over the row. Each is fed from both
+side edges.
 
 The sheet resistance is 103 mΩ/sq, the largest Metal5 value in the kit's Magic extraction table
-(`resist (allm5)/metal5`). End to end that gives 9.50 Ω.
+(`resist (allm5)/metal5`). End to end that gives 10.68 Ω.
 
 The drop is computed with the eight channels as point loads at their positions. The worst node is the
 middle channel. Each figure below applies to each rail:
@@ -119,17 +125,19 @@ scales as 1/width.
 | | µm² |
 |---|---|
 | OTA cell (default) | 1608.0 (42.795 × 37.575 µm) |
-| tile, 368.795 × 53.890 µm | 19 874 |
-| **per channel, bias bank and rails included** | **2 484** (1.54 × the single block) |
-| of which: the bank's band, 368.8 µm × (8.3 µm bank + 2 µm gaps) | ~3 800 (~475 per channel) |
+| tile, 414.795 × 43.575 µm | 18 075 |
+| **per channel, bias bank and rails included** | **2 259** (1.40 × the single block) |
+| of which: the bank's slot, one pitch of the row | 46 × 43.6 µm = 2 004 (251 per channel) |
 
-The rest is the pitch gap (3.2 µm per channel) and the pin band. The rails and the bias tracks cost
-no area: they run over the OTAs. The bank is long (20 fingers of L = 8 µm in one row), and its band
-is half empty. There are two ways to shrink it, both parameters or small changes left for the area
-pass:
-- a shorter unit (L = 4 µm, about 2 % current matching);
-- placing the bank in the row, in one pitch between two channels. That would save most of the band,
-  about 400 µm² per channel.
+The rest is the pitch gap (3.2 µm per channel) and the pin and top bands (1 + 2 µm each). The rails
+and the bias tracks cost no area: they run over the row.
+
+The floor plans, per channel:
+- bands of their own: 3 296 µm²;
+- rails over the row, bank in a band: 2 484 µm²;
+- bank in the row: **2 259 µm²**.
+
+A shorter bank unit (L = 4 µm, about 2 % current matching) would shrink the bank's slot further.
 
 Note: the default OTA cell at this commit is 1608 µm², above the 1500 µm² area row
 (`make layout VARIANT=default` reports area FAIL). That is milestone 3's change to the cell, not the
@@ -166,11 +174,11 @@ must be in its log.
 |---|---|---|
 | OTA cell, filled | **0** | 44.3, 37.3, 38.0, 45.2, 45.1, 47.1, 47.1, 44.5, 44.5 |
 | OTA cell, unfilled (planted: fill removed) | 7: M1.j … M5.j, TM1.c, TM2.c (density only) | 36.6, 37.3, 9.6, 19.3, 2.3, 0, 0, 0, 0 |
-| tile, filled | **0** | 44.6, 26.2, 48.2, 46.3, 48.4, 49.1, 49.9, 44.7, 44.7 |
-| tile, unfilled (planted: fill removed) | 8: AFil.g, M1.j … M5.j, TM1.c, TM2.c (density only) | 26.0, 26.2, 6.9, 14.5, 1.5, 1.3, 15.8, 0, 0 |
+| tile, filled | **0** | 43.6, 29.3, 47.0, 48.2, 46.4, 47.4, 54.3, 43.7, 43.7 |
+| tile, unfilled (planted: fill removed) | 8: AFil.g, M1.j … M5.j, TM1.c, TM2.c (density only) | 28.6, 29.3, 7.3, 14.8, 1.8, 1.2, 19.6, 0, 0 |
 
 The planted fault passes only if density rules fail and nothing else does. Run times on the tile:
-fill 5 s, full deck 32 s.
+fill 5 s, full deck 35 s.
 
 ## 6. LVS of the filled tile
 
@@ -197,7 +205,7 @@ The OTA's own layout checks still pass with the stricter judges.
 | fault (`tests/cases/tiles/`) | caught by |
 |---|---|
 | fill removed (OTA and tile) | density rules only (table in §5) |
-| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 40.1 mV; Monte Carlo: `offset_3sigma_3` 44.5 mV |
+| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 40.1 mV; Monte Carlo: `offset_3sigma_3` 46.4 mV |
 | `tile8_swap_outputs`: out2/out5 pin stubs exchanged | KLayout LVS (pin out2 ↔ OUT5), Netgen (pin matching) |
 | `tile8_bank_missized`: bank outputs drawn 2× wide | KLayout LVS, Netgen; post-layout op: `iq_tile` 29.6 µA > 20 µA; Monte Carlo: `iq_mc_0..7` 3.7–3.8 µA > 2.5 µA, `iq_tile_mc` |
 | tile symbol with two pin boxes exchanged (`make tile-sym-check`) | xschem netlist of the symbol ≠ the subcircuit's ports |
@@ -216,7 +224,7 @@ names.
 | row | limit | schematic | post-layout |
 |---|---|---|---|
 | `iq_tile`, bias distribution included | ≤ 8 × 2.5 µA | 15.93 µA | 15.93 µA |
-| `iq_spread`, max \|Iq_k/mean − 1\| | ≤ 10 % (derived, below) | 0.000 % | 0.000 % |
+| `iq_spread`, max \|Iq_k/mean − 1\| | ≤ 10 % (derived, below) | 0.000 % | 0.0002 % |
 | `vos_k`, each channel | ≤ 10 mV (row `offset_3sigma`) | 1.873 mV × 8 | 1.873 mV × 8 |
 
 Iq per channel is 1.983 µA, bias share included. The 10 % spread limit is a nominal check. Without
@@ -226,15 +234,17 @@ the Monte Carlo benches, which are not yet run (§10).
 
 ## 9. Coupling between channels (Magic, flat, cthresh 0)
 
-`make tile-pex` gives 1050 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
+`make tile-pex` gives 930 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
 channel. Couplings between channels:
-- **Neighbouring bias tracks**: 30–58 fF per pair. They are Metal5 lines in parallel at 0.48 µm pitch.
-- **Outputs**: an output's total coupling to all nets of other channels is at most **0.14 fF** (out2).
-  It couples mostly to the bias tracks that pass over its OTA. Each channel's internal nodes couple
-  to those tracks too, up to 0.26 fF.
+- **Bias tracks**: 7–38 fF between neighbouring tracks. They are Metal5 lines in parallel at 0.48 µm
+  pitch; the tracks run from each channel to the bank in the middle, so the outer channels' tracks
+  share the longest run.
+- **Outputs**: an output's total coupling to all nets of other channels is at most **0.095 fF**
+  (out3). It couples mostly to the bias tracks that pass over its OTA. Each channel's internal nodes
+  couple to those tracks too, up to 0.11 fF.
 
 The bias node of a channel carries the gate of its tail mirror, MT/MTS: 2 × 16 fingers of
-8 × 8 µm², several pF. A 58 fF neighbour is therefore well under 1 % of it. The crosstalk bench
+8 × 8 µm², several pF. A 38 fF neighbour is therefore well under 1 % of it. The crosstalk bench
 (§10) measures the effect. A grounded shield track between bias tracks would remove the largest term
 at +8 × 0.48 µm of track band. That band lies over the OTAs and costs no area.
 
@@ -253,21 +263,25 @@ channel inside the tile**:
 | mos_tt_mismatch, schematic | 6.93 mV | 2.143 µA | 16.37 µA | 2.41 % / 7.47 % | 2.09 mV |
 | mos_ss_mismatch, schematic | 6.65 mV | 2.095 µA | 16.03 µA | 2.41 % / 7.58 % | 2.10 mV |
 | mos_ff_mismatch, schematic | 7.31 mV | 2.200 µA | 16.76 µA | 2.42 % / 7.38 % | 2.06 mV |
-| mos_tt_mismatch, post-layout | 7.75 mV | 2.121 µA | 16.30 µA | 2.42 % / 5.85 % | 2.21 mV |
+| mos_tt_mismatch, post-layout | 8.73 mV | 2.132 µA | 16.22 µA | 2.38 % / 6.16 % | 2.34 mV |
 
 The channel current spread (σ 2.4 %) comes mostly from each channel's own bias diode and tail
 mirror. The bank's share is about 1 % (§2).
 
+The worst post-layout offset is 8.73 mV, against 7.75 mV with the bank in its own band. The two runs
+draw the same seed over a different device list, so this is sampling, not layout. 20 runs leave
+1.3 mV of margin. The full 60-run sets are for phase 2.
+
 Planted faults:
 - The mis-sized bank fails `iq_mc_*` and `iq_tile_mc` (3.8 µA per channel).
-- The opened bias fails `offset_3sigma_3` (44.5 mV).
+- The opened bias fails `offset_3sigma_3` (46.4 mV).
 
 Both run 5 runs on the extraction, in `make tile-ci`.
 
 **Rails in simulation.** Magic's extraction keeps capacitance only. `nlcm tile` therefore also writes
 `<cell>_rails.spice`, whose subcircuit `<cell>_rails` has the same ports:
 - each rail is a chain of Metal5 resistors between the points where the instances' supply lines
-  land, at 103 mΩ/sq, 9.50 Ω end to end;
+  land, at 103 mΩ/sq, 10.68 Ω end to end;
 - it is fed at both edges;
 - each OTA and the bank hang on their own tap.
 
@@ -276,11 +290,12 @@ This is the netlist the crosstalk and fault benches use for the shared-rail path
 **Crosstalk** (`tools/tile_xtalk.py`, `make tile-xtalk`, a report). Channel 3 steps 400 mV around
 0.6 V into 160 pF. The other seven hold their input at 0.6 V, each with its 160 pF load. The run is
 tt at 27 °C, gear, 10 000 points over 205 µs.
-- With the rails' resistance (schematic): the worst neighbour peak is **0.30 µV** (channel 4, on the
-  falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all times.
+- With the rails' resistance (schematic): the worst neighbour peak is **0.27 µV** (channels 2 and 4,
+  on the falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all
+  times.
 - The aggressor settles to 1 % in 5.82 µs (rise) and 5.00 µs (fall).
 - On the ideal-rail schematic the disturbance is below 0.01 µV.
-- On the extraction (C only, ideal rails): the worst peak is **0.59 µV** on the neighbour, channel 4,
+- On the extraction (C only, ideal rails): the worst peak is **0.31 µV** on the neighbour, channel 2,
   through the bias-track coupling of §9. The aggressor settles in 5.27 µs (rise) and 6.50 µs (fall).
 
 The brief gives no limit. This figure is for the datasheet and for phase 2's limit.
@@ -294,8 +309,8 @@ limits are derived for every other channel:
 
 | short | tile I(vdd) | worst other-channel offset shift | worst other-channel Iq shift |
 |---|---|---|---|
-| out3 to vdd | 134.9 µA | 1.00 µV | 0.0037 % |
-| out3 to vss | 361.7 µA | 0.00 µV | 0.0017 % |
+| out3 to vdd | 134.9 µA | 1.00 µV | 0.0033 % |
+| out3 to vss | 361.7 µA | 0.00 µV | 0.0019 % |
 
 The bank gives each channel its own output, so a shorted channel reaches the others only through the
 rails. These two benches are **reports, not gates**: no planted fault yet makes the fault bench
