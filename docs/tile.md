@@ -229,8 +229,8 @@ names.
 
 Iq per channel is 1.983 µA, bias share included. The 10 % spread limit is a nominal check. Without
 mismatch the channels are identical, and the only systematic term is the rail drop, which is
-microvolts. A channel that lost its bias draws nothing. The limit for spread over mismatch belongs to
-the Monte Carlo benches, which are not yet run (§10).
+microvolts. A channel that lost its bias draws nothing. The Monte Carlo (§10) reports the spread over
+mismatch, without a limit of its own yet.
 
 ## 9. Coupling between channels (Magic, flat, cthresh 0)
 
@@ -318,9 +318,10 @@ fail, and a check that cannot fail does not go into `make test`.
 
 ## 11. Left for phase 2
 
-- **`make test` on this branch stops at `bench-ci-default`**. The default OTA's area row fails:
-  1608 µm² > 1500 µm², the milestone-3 cell, also failing on main. It stops before `tile-ci`, which
-  passes on its own.
+- **`make test` fails on this branch's base** at `bench-ci-default`, `layout-ci` and
+  `pex-ci-default`: the default OTA's area row, 1608 µm² > 1500 µm², the milestone-3 cell, also on
+  main. With `make -k test` every other part passes, `tile-ci` included. The OTA layout faults were
+  also run one by one with the stricter LVS judges, and each is still caught as its file says.
 - **Tile benches (item 4), the rest**:
   - the full corner grid (supply and common-mode ends) of the op rows;
   - GBW spread over Monte Carlo (an AC loop per channel);
