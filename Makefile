@@ -66,6 +66,7 @@ $(B)/.spiceinit: build/spiceinit
 -include flow/pex.mk
 -include tools/views.mk
 -include tools/family.mk
+-include flow/tile.mk
 
 # Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).
 .PHONY: signoff-parts datasheet datasheet-build

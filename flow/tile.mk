@@ -1,0 +1,155 @@
+# The multi-channel tile (issue 12; included by the top Makefile, uses its NLCM, PY, IHP).
+#
+#   make tile [TILE=tile8_default]    generate build/<tile>/: nlcm_tile_<tile>.{spice,cdl,gds,lef,sym,json}
+#                                     (tiles/<tile>.toml or tests/cases/tiles/<tile>.toml; the channel
+#                                     variant's sizing is made first)
+#   make tile-check [TILE=...]        fill (flow/fill.py), the kit's full DRC deck WITH density on the
+#                                     filled tile (0 violations), the same deck on the unfilled tile
+#                                     (must fail on density rules only: the planted "fill removed"),
+#                                     KLayout LVS (hierarchical) and Magic + Netgen LVS of the filled
+#                                     tile; build/<tile>/tile_check.json
+#   make tile-expect-fail TILE=tile8_<fault>
+#                                     planted fault: the checks on its "# tile-expect-fail:" line
+#                                     must FAIL, every other check pass
+#   make fill-ota-check [VARIANT=v]   the same fill and density checks on the single OTA cell
+#                                     (build/fill_<v>/)
+#   make tile-pex [TILE=...]          Magic extraction of the whole filled tile, flat, every coupling
+#                                     capacitance kept (cthresh 0): build/<tile>/pex/<cell>_pex.spice,
+#                                     the couplings between channels in build/<tile>/coupling.json
+#   make tile-op / tile-op-post       the tile's operating point, every channel a follower
+#                                     (tools/tile_op.py): Iq of the tile, spread of the channels'
+#                                     currents, each channel's offset; on the schematic netlist / on
+#                                     the extraction of the filled tile (after tile-check)
+#   make tile-datasheet [TILE=...]    docs/datasheets/<tile>.md from build/<tile>/ (after the above)
+#   make tile-mc / tile-mc-post       Monte Carlo of the tile's operating point (tools/tile_mc.py):
+#                                     every channel's offset (|mean| + 3 sigma) and Iq against the
+#                                     spec rows, the tile's Iq; channel spread reported
+#   make tile-xtalk / tile-fault      reports: crosstalk of a 400 mV step on channel 3; channel 3's
+#                                     output shorted to each rail, the other channels' shifts
+#   make tile-lef-check               the LEF in KLayout: outline, pins, every pin on the boundary
+#   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
+#   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
+#                                     every tile fault caught
+
+TILE        ?= tile8_default
+TILE_FILE   := $(firstword $(wildcard tiles/$(TILE).toml tests/cases/tiles/$(TILE).toml))
+TILE_DIR    := build/$(TILE)
+TILE_CELL   := nlcm_tile_$(TILE)
+TILE_CHAN   = $(shell sed -n 's/^channel *= *"\(.*\)".*/\1/p' $(TILE_FILE))
+TILE_VFILE  = $(firstword $(wildcard variants/$(TILE_CHAN).toml tests/cases/variants/$(TILE_CHAN).toml))
+# the channel's quiescent-current limit (spec row iq) sets the stated quiescent IR drop
+TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="iq"))')
+TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic.tcl flow/lvs_check.py flow/netgen_check.py
+TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
+TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
+
+.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
+
+tile: $(TILE_DIR)/$(TILE_CELL).gds
+$(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
+	@test -n "$(TILE_FILE)" || { echo "no tile file for TILE=$(TILE)"; exit 1; }
+	@test -n "$(TILE_VFILE)" || { echo "$(TILE_FILE): no variant file for channel '$(TILE_CHAN)'"; exit 1; }
+	$(MAKE) --no-print-directory VARIANT=$(TILE_CHAN) sizing
+	$(NLCM) tile $(TILE_FILE) --variant $(TILE_VFILE) --sizing build/$(TILE_CHAN)/sizing.toml \
+	  --iq-ua $(TILE_IQ_UA) --out $(TILE_DIR)
+
+tile-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
+	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP)
+
+# the xschem symbol netlists to the subcircuit's ports in order; a copy with two pin boxes swapped
+# must fail the same check (planted)
+tile-sym-check: $(TILE_DIR)/$(TILE_CELL).gds tools/tile_sym_check.py
+	$(PY) tools/tile_sym_check.py $(TILE_DIR)/$(TILE_CELL).sym $(TILE_DIR)/$(TILE_CELL).spice $(TILE_CELL) \
+	  --ihp $(IHP) --workdir $(TILE_DIR)/sym_check
+	$(PY) tools/tile_sym_check.py $(TILE_DIR)/$(TILE_CELL).sym $(TILE_DIR)/$(TILE_CELL).spice $(TILE_CELL) \
+	  --ihp $(IHP) --workdir $(TILE_DIR)/sym_check_planted --plant-swap
+
+# the datasheet page from what was measured (docs/datasheets/<tile>.md is the committed copy)
+tile-datasheet: tools/tile_datasheet.py
+	$(PY) tools/tile_datasheet.py --dir $(TILE_DIR) --cell $(TILE_CELL) --out docs/datasheets/$(TILE).md
+
+# the LEF loads in KLayout: outline = prBoundary, exactly the tile's pins, every pin on the boundary;
+# a copy with one pin moved inside must fail (planted)
+tile-lef-check: $(TILE_DIR)/$(TILE_CELL).gds flow/tile_lef_check.py
+	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH)
+	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH) --plant-inside
+
+# extraction of the filled GDS that tile-check / tile-expect-fail left behind
+tile-extract:
+	@test -s $(TILE_DIR)/$(TILE_CELL)_filled.gds || { echo "no filled tile: run make TILE=$(TILE) tile-check first"; exit 1; }
+	@rm -rf $(TILE_DIR)/pex; mkdir -p $(TILE_DIR)/pex
+	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) PEX=1 \
+	  magic -dnull -noconsole -rcfile $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc $(abspath flow/tile_magic.tcl) \
+	  > $(TILE_DIR)/pex/magic.log 2>&1
+	@grep -q "^MAGIC-PEX-DONE $(TILE_CELL)" $(TILE_DIR)/pex/magic.log || { echo "magic extraction of $(TILE_CELL) did not finish"; exit 1; }
+
+TILE_OP = $(PY) tools/tile_op.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) \
+	  --expect-fail "$$(sed -n 's/^\# tile-op-expect-fail: *//p' $(TILE_FILE))"
+
+# the tile's operating point (tools/tile_op.py): schematic, and on the extraction (post-layout)
+tile-op: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
+	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/op_schematic.json
+
+tile-op-post: tile-extract build/spiceinit tools/tile_op.py
+	$(TILE_OP) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --label post-layout --out $(TILE_DIR)/op_post.json
+
+# Monte Carlo of the tile's operating point (tools/tile_mc.py): schematic at the tt, ss and ff mismatch
+# sections, post-layout at tt (each finger its own mismatch), TILE_MC_RUNS fixed-seed runs
+TILE_MC_RUNS ?= 20
+TILE_MC = $(PY) tools/tile_mc.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
+tile-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_mc.py
+	for c in tt ss ff; do $(TILE_MC) --netlist $(TILE_DIR)/$(TILE_CELL).spice --corner $$c --runs $(TILE_MC_RUNS) \
+	  --label schematic --out $(TILE_DIR)/mc_$${c}_schematic.json || exit 1; done
+
+# post-layout (after tile-extract); a fault file's "# tile-mc-expect-fail:" rows must fail instead
+tile-mc-post: build/spiceinit tools/tile_mc.py
+	$(TILE_MC) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --corner tt --runs $(TILE_MC_RUNS) --label post-layout \
+	  --out $(TILE_DIR)/mc_tt_post.json --expect-fail "$$(sed -n 's/^\# tile-mc-expect-fail: *//p' $(TILE_FILE))"
+
+# Report benches (not gates: the brief gives no limit for crosstalk, and no planted fault yet makes
+# the fault bench fail): crosstalk (tools/tile_xtalk.py) on the schematic with the rails' resistance
+# (<cell>_rails.spice) and on the extraction; one channel's output shorted to each rail against the
+# limits tools/tile_op.py derives (other channels: offset +-1 mV, Iq +-5 %)
+TILE_NCH = $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
+tile-xtalk: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_xtalk.py
+	$(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails \
+	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label "schematic + rail R" \
+	  --out $(TILE_DIR)/xtalk_rails.json
+	@if [ -s $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice ]; then \
+	  $(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --cell $(TILE_CELL) \
+	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label post-layout \
+	  --out $(TILE_DIR)/xtalk_post.json; fi
+
+tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
+	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails --label "schematic + rail R" \
+	  --out $(TILE_DIR)/op_rails.json
+	for r in vdd vss; do $(PY) tools/tile_op.py --cell $(TILE_CELL)_rails --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $(TILE_NCH) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --short-out 3:$$r \
+	  --reference $(TILE_DIR)/op_rails.json --label "out3 shorted to $$r" --out $(TILE_DIR)/fault_out3_$$r.json || exit 1; done
+
+tile-pex: tile-check tile-extract flow/tile_coupling.py
+	$(PY) flow/tile_coupling.py --pex $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice \
+	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) --json $(TILE_DIR)/coupling.json
+
+tile-expect-fail: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
+	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP) --checks drc,lvs,netgen \
+	  --expect-fail "$$(sed -n 's/^# tile-expect-fail: *//p' $(TILE_FILE))"
+
+fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
+	@mkdir -p build/fill_$(VARIANT)
+	cp $(B)/$(CELL).gds $(B)/$(CELL).cdl $(B)/$(CELL).spice build/fill_$(VARIANT)/
+	python3.13 flow/tile_check.py --dir build/fill_$(VARIANT) --cell $(CELL) --ihp $(IHP) --checks fill,drc,unfilled,lvs
+
+tile-ci: build/char.json
+	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-op-post tile-mc tile-mc-post
+	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
+	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
+	  if grep -q '^# tile-mc-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; done
+	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op and Monte Carlo (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
+
+TEST_DEPS += tile-ci

@@ -86,6 +86,17 @@ mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), th
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
 and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed member files are the hand analysis's choice; the overview never shows PASS on missing, short, stale or non-finite data).
 
+## The eight-channel tile
+
+`make tile TILE=tile8_default` draws `tiles/tile8_default.toml`: eight instances of the default OTA
+cell (a hierarchical GDS), a shared PMOS bias bank (common centroid, dummies, guard ring), Metal5
+rails and boundary pins `in<k>p`, `in<k>n`, `out<k>`, `ibias`, `vdd`, `vss`, with SPICE, CDL and LEF.
+`make tile-check` fills it (`flow/fill.py`, rule-aware, output in `build/`) and runs the kit's full
+DRC deck with density (0 violations), KLayout LVS (hierarchical) and Magic + Netgen LVS;
+`make tile-op tile-op-post` its operating point; `make tile-pex` the coupling between channels.
+`make tile-ci` (in `make test`) also plants fill removed, one channel's bias opened, two outputs
+swapped and a mis-sized bank. Figures and reasons: docs/tile.md.
+
 ## A variant
 
 ```toml
@@ -122,11 +133,14 @@ crates/nlcm/           the generator: params (serde TOML, validated) -> netlists
   src/tech.rs            SG13G2 layers and design rules (one table)
   src/layout/            finger MOS, arrays (common centroid, interdigitation, dummies), guard ring, routing, the OTA cell
   src/lef.rs, src/xschem.rs, src/veriloga.rs
+  src/tile.rs            the multi-channel tile: OTA instances, bias bank, rails, pins, its netlists and LEF
   tests/                 CLI, bad input, golden netlists
 sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
 spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md, grid in docs/milestone2.md
 benches/               ngspice benches, corners and Monte Carlo
-flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper)
+flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper),
+                       tile.mk (tile: fill.py, block_drc.py with density, tile_check.py, tile_coupling.py)
+tiles/                 tile parameter sets users run
 variants/              parameter sets users run
 tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), datasheet.py, shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes and committed datasheets
