@@ -16,7 +16,9 @@ layer its rules name, grown by the rule's distance, and the layer's own nofill (
 design draws one, grown by the filler space. It is cut by a grid of squares of the largest allowed
 filler width, spaced by a gap g (>= the filler space; half of it is kept inside the boundary, so
 two filled blocks may abut); every piece of at least the smallest filler width in both directions
-becomes a filler rectangle. The gap is chosen, from wide to narrow, as the first for which the
+becomes a filler rectangle; or, where that fills more (a dense block, whose free room is strips and
+corners between the rows), every part of the allowed area at least the smallest width wide, cut by
+the same grid, kept as drawn (rectilinear pieces). The gap is chosen, from wide to narrow, as the first for which the
 block's density reaches the target (lower limit + 40 % of the window between the limits; lower
 limit + 5 points where there is no upper limit). Activ and GatPoly fill never overlap (the kit's
 LVS deck joins both filler layers to the device layers: poly fill over active fill would extract
@@ -136,6 +138,51 @@ def slab_fill(avail, box, wl, ws, g):
     return out
 
 
+def opened(r, ws):
+    """The parts of r at least ws wide (a morphological opening with square corners)."""
+    d = ws // 2 - 1
+    o = r.sized(-d, -d, 2).sized(d, d, 2)
+    o.merge()
+    return o & r
+
+
+def multi_fill(avail, box, wl, ws, g):
+    """The allowed area's parts at least ws wide, cut by the grid of wl squares spaced g apart
+    (a filler is at most wl wide), each piece again only where it is at least ws wide. Kept as
+    drawn (rectilinear, not only rectangles): in a dense block the free room is strips and corners
+    between the rows, which slab_fill's one rectangle per grid cell wastes. The better of the two."""
+    grid = kdb.Region()
+    p = wl + g
+    x0, y0 = box.left - box.left % p, box.bottom - box.bottom % p
+    y = y0
+    while y < box.top:
+        x = x0
+        while x < box.right:
+            grid.insert(kdb.Box(x, y, x + wl, y + wl))
+            x += p
+        y += p
+    pieces = opened(opened(avail, ws) & grid, ws)
+    # the opening keeps every part ws wide along x and y; a step between two corners can still be
+    # narrower than ws measured corner to corner (the deck measures Euclidean): cut such a step away
+    # (the box around the two edges, grown by a grid step, on the grid) and open again, until none is left
+    for _ in range(8):
+        bad = pieces.width_check(ws, False, kdb.Metrics.Euclidian).polygons()
+        bad += pieces.space_check(g, False, kdb.Metrics.Euclidian).polygons()
+        if bad.is_empty():
+            break
+        cut = kdb.Region()
+        for q in bad.each():
+            b = q.bbox()
+            lo = lambda v: (v - GRID) // GRID * GRID
+            hi = lambda v: -(-(v + GRID) // GRID) * GRID
+            cut.insert(kdb.Box(lo(b.left), lo(b.bottom), hi(b.right), hi(b.top)))
+        pieces = opened(pieces - cut, ws)
+    else:
+        pieces = kdb.Region()
+    rects = slab_fill(avail, box, wl, ws, g)
+    return pieces if pieces.area() > rects.area() else rects
+
+
 def snap(v_um, up=True):
     n = round(v_um * 1000.0)
     q = -(-n // GRID) if up else n // GRID
@@ -213,7 +260,7 @@ def main():
         # gaps from sparse to dense: the first that reaches the target
         for extra in [4.0, 3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3, 0.15, 0.0]:
             g = -(-(gmin + snap(extra)) // (2 * GRID)) * 2 * GRID  # even: g/2 on the grid
-            shapes = slab_fill(avail_for(g), chip.bbox(), wl, ws, g)
+            shapes = multi_fill(avail_for(g), chip.bbox(), wl, ws, g)
             dens = (drawn[name] + shapes).area() / chip_area
             if dens >= target:
                 break
