@@ -48,28 +48,37 @@ channel_peak_ua = 230      # one channel's class-AB drive, for the peak IR drop
   Via3/Via4, pins and the prBoundary.
 
 No device layer and no Metal1–3 is drawn at the top (cargo test `gds_is_hierarchical…`). The tile
-reads every OTA pin position from the OTA's `Layout::pins` map (its Metal3 pin shapes). When issue
-13 moves the pins to the cell boundary, the tile follows without a change, as long as the pins stay
-Metal3 shapes. The map carries no layer; the tile drops a Via3 on each pin. The only change to the
-OTA's layout code is `layout::cell::gds_struct`, made `pub`.
+reads every OTA pin position from the OTA's `Layout::pins` map. Since issue 13 the pins are on the
+cell boundary: each is a vertical Metal3 trunk over the rows, the signal pins' (`inp`, `inn`, `out`,
+`ibias`) running from their lowest track up to the cell's top edge, `vdd` and `vss` stripes from
+the bottom to the top edge. The map carries no layer; the tile assumes Metal3 and drops one Via3 on
+each pin, at the point of the pin nearest to where its Metal4 line goes (the via's end cap kept
+inside the pin). The only change to the OTA's layout code is `layout::cell::gds_struct`, made
+`pub`.
 
 **Floor plan**, from bottom to top:
-1. The channels' pin stubs (Metal4, bottom edge).
+1. The `ibias` pin stub (Metal4, bottom edge), in a 2 µm band.
 2. One row of nine slots at the pitch: channels 0–3, the bank in the middle slot, channels 4–7. The
    OTAs and the bank route on Metal1–3 only, so three Metal5 items run *over* the row: the vss rail
    over its lower part, one bias track per channel over its middle, and the vdd rail over its upper
    part.
-3. The `ibias` pin stub (Metal4, top edge).
+3. The channels' pin stubs (Metal4, top edge), in a 2 µm band, right above the OTAs' own signal
+   pins on their top edge.
 
 Two earlier floor plans are still reachable:
 - rails and tracks in bands of their own: 71.49 µm high, 3296 µm² per channel;
-- `bank_rows = 1`, the bank in a band above the row: 53.89 µm high, 2484 µm² per channel. The
-  `bank_missized` fault uses it.
+- `bank_rows = 1`, the bank in a band below the row. The `bank_missized` fault uses it.
 
 Each OTA pin gets a Via3 on its Metal3 pin shape and a vertical Metal4 line:
-- `inp`, `inn` and `out` run down to the bottom edge as pins `in<k>p`, `in<k>n` and `out<k>`.
-- `vss` and `vdd` run to their rail and land on three Via4s.
-- `ibias` runs up to its own bias track.
+- `inp`, `inn` and `out`: the Via3 at the pin's top end; the line runs up to the top edge as pins
+  `in<k>p`, `in<k>n` and `out<k>`, 2 µm long (the band above the cell).
+- `vss` and `vdd`: the edge-to-edge stripe passes under its rail, so the Via3 sits right under the
+  rail and a short Metal4 line lands on three Via4s.
+- `ibias`: the Via3 at the point of the pin nearest to the channel's own bias track, the line to
+  the track.
+
+Before issue 13 (pins in a trunk channel at the cell's left side) the signal lines ran down over the
+whole cell to the bottom edge; now no channel's signal line crosses a rail or a bias track.
 
 The rails run the full width and are pins at both side edges. Every pin is on the boundary (cargo
 test, LEF parse-back with lef21).
@@ -87,10 +96,12 @@ The devices are laid out as follows:
 - It is padded with dummies at both ends to a multiple of `bank_rows` and cut into rows. Row R−1−r is
   then row r reversed, so every device's centroid is the array's centre in x and in y (cargo test).
 - The default is 8 rows of 3 fingers: 2 × 9 device fingers and 6 dummies (gate, source and drain on
-  vdd), 36 × 28 µm.
+  vdd), 29.5 × 27.0 µm.
 - There are N+ well-tie columns at each row's ends.
 - A closed N+ guard ring on vdd sits in the bank's NWell.
-- The bank routes on Metal1–3 inside its cell, as the OTA does, with its own left trunk channel.
+- The bank routes on Metal1–3 inside its cell, as the OTA now does: Metal2 tracks per row, and one
+  Metal3 trunk per bank net over the rows, in columns from the bank's left edge (`route::draw_tracks`
+  with no fixed column); no trunk channel beside the well.
 
 The default unit is 2 × 2 µm / 8 µm per device, so WL = 32 µm². With σVth = 2.2 mV·µm/√(WL), this
 gives 0.39 mV, about 1 % in current at weak-inversion gm/Id. That is small beside the channel's own
@@ -103,19 +114,19 @@ against the simulation netlist, which has them (`XMDUM … ng=2`).
 
 ## 3. Rails and IR drop
 
-The vdd and vss rails are Metal5, 4 µm wide and 414.8 µm long, over the row. Each is fed from both
+The vdd and vss rails are Metal5, 4 µm wide and 415.4 µm long, over the row. Each is fed from both
 side edges.
 
 The sheet resistance is 103 mΩ/sq, the largest Metal5 value in the kit's Magic extraction table
-(`resist (allm5)/metal5`). End to end that gives 10.68 Ω.
+(`resist (allm5)/metal5`). End to end that gives 10.70 Ω.
 
 The drop is computed with the eight channels as point loads at their positions. The worst node is the
 middle channel. Each figure below applies to each rail:
 
 | load | current | worst drop |
 |---|---|---|
-| quiescent: 8 × the Iq limit 2.5 µA, plus the bank's input | 20.06 µA | **23.8 µV** |
-| all eight channels at their class-AB peak at once | 8 × 230 µA = 1.84 mA | **2.19 mV** |
+| quiescent: 8 × the Iq limit 2.5 µA, plus the bank's input | 20.06 µA | **23.9 µV** |
+| all eight channels at their class-AB peak at once | 8 × 230 µA = 1.84 mA | **2.20 mV** |
 
 The tile writes both figures into `nlcm_tile_<t>.json`. A narrower rail is a parameter: the drop
 scales as 1/width.
@@ -124,24 +135,22 @@ scales as 1/width.
 
 | | µm² |
 |---|---|
-| OTA cell (default) | 1608.0 (42.795 × 37.575 µm) |
-| tile, 414.795 × 43.575 µm | 18 075 |
-| **per channel, bias bank and rails included** | **2 259** (1.40 × the single block) |
-| of which: the bank's slot, one pitch of the row | 46 × 43.6 µm = 2 004 (251 per channel) |
+| OTA cell (default, issue 13's packed cell) | 1410.7 (43.36 × 32.535 µm) |
+| tile, 415.36 × 36.535 µm | 15 175 |
+| **per channel, bias bank and rails included** | **1 897** (1.34 × the single block) |
+| of which: the bank's slot, one pitch of the row | 46 × 36.5 µm = 1 681 (210 per channel) |
 
-The rest is the pitch gap (3.2 µm per channel) and the pin and top bands (1 + 2 µm each). The rails
-and the bias tracks cost no area: they run over the row.
+The rest is the pitch gap (2.64 µm per channel) and the bottom and top bands (2 µm each, the pin
+stubs inside them). The rails and the bias tracks cost no area: they run over the row.
 
 The floor plans, per channel:
-- bands of their own: 3 296 µm²;
-- rails over the row, bank in a band: 2 484 µm²;
-- bank in the row: **2 259 µm²**.
+- bands of their own (OTA of milestone 3): 3 296 µm²;
+- rails over the row, bank in a band (`bank_rows = 1`): 2 135 µm² (2 484 with the milestone-3 OTA);
+- bank in the row: **1 897 µm²** (2 259 with the milestone-3 OTA, 1608 µm² per cell).
 
-A shorter bank unit (L = 4 µm, about 2 % current matching) would shrink the bank's slot further.
-
-Note: the default OTA cell at this commit is 1608 µm², above the 1500 µm² area row
-(`make layout VARIANT=default` reports area FAIL). That is milestone 3's change to the cell, not the
-tile's.
+The pitch keeps 46 µm: 2.64 µm between cells, 0.64 µm more than `MIN_CHANNEL_GAP`; 45.36 µm would
+save 1.2 %. A shorter bank unit (L = 4 µm, about 2 % current matching) would not shrink the tile: the
+bank already fits its slot, which is set by the pitch.
 
 ## 5. Fill and the full deck with density
 
@@ -162,7 +171,12 @@ Keep-outs are every layer each rule names, at the rule's distance: Activ 0.42 µ
 space is kept inside the prBoundary, so two filled blocks may abut.
 
 The method: cut the allowed area by a grid of maximum-width squares, and keep every piece that is at
-least the minimum width each way. The gap is chosen from wide to narrow until the density reaches
+least the minimum width each way (as one rectangle). Where it fills more, the parts of the allowed
+area that are at least the minimum width wide (a morphological opening) are cut by the same grid and
+kept as drawn, rectilinear; a step narrower than the minimum width corner to corner (the deck measures
+Euclidean) is cut away on the grid. Issue 13's packed OTA needs it: its free Metal1 room is strips
+and corners between the rows, and the one-rectangle-per-square fill reached only 30.0 % Metal1 on the
+single cell, below M1.j's 35 %; now 36.3 %. The gap is chosen from wide to narrow until the density reaches
 the target: the lower limit plus 40 % of the window. The fill goes into one child cell
 `<top>_FILL`. The output is `build/<tile>/<cell>_filled.gds`, git-ignored.
 
@@ -172,13 +186,16 @@ must be in its log.
 
 | block | full deck with density | densities % (Activ, GatPoly, M1, M2, M3, M4, M5, TM1, TM2) |
 |---|---|---|
-| OTA cell, filled | **0** | 44.3, 37.3, 38.0, 45.2, 45.1, 47.1, 47.1, 44.5, 44.5 |
-| OTA cell, unfilled (planted: fill removed) | 7: M1.j … M5.j, TM1.c, TM2.c (density only) | 36.6, 37.3, 9.6, 19.3, 2.3, 0, 0, 0, 0 |
-| tile, filled | **0** | 43.6, 29.3, 47.0, 48.2, 46.4, 47.4, 54.3, 43.7, 43.7 |
-| tile, unfilled (planted: fill removed) | 8: AFil.g, M1.j … M5.j, TM1.c, TM2.c (density only) | 28.6, 29.3, 7.3, 14.8, 1.8, 1.2, 19.6, 0, 0 |
+| OTA cell, filled | **0** | 45.0, 44.5, 36.3, 46.9, 48.8, 47.2, 47.2, 47.6, 47.6 |
+| OTA cell, unfilled (planted: fill removed) | 7: M1.j … M5.j, TM1.c, TM2.c (density only) | 45.0, 44.5, 12.9, 20.8, 4.8, 0, 0, 0, 0 |
+| tile, filled | **0** | 44.0, 36.4, 44.9, 50.2, 52.3, 46.3, 50.7, 43.2, 43.2 |
+| tile, unfilled (planted: fill removed) | 7: M1.j … M5.j, TM1.c, TM2.c (density only) | 36.4, 36.4, 10.2, 16.5, 3.7, 0.2, 23.3, 0, 0 |
+
+The packed OTA's Activ is above AFil.g's 35 % on its own now, so the unfilled tile no longer
+fails AFil.g. The OTA cell's Metal1 (36.3 %) has the least margin: 1.3 points above M1.j.
 
 The planted fault passes only if density rules fail and nothing else does. Run times on the tile:
-fill 5 s, full deck 35 s.
+fill about 10 s, full deck about 30 s.
 
 ## 6. LVS of the filled tile
 
@@ -205,9 +222,9 @@ The OTA's own layout checks still pass with the stricter judges.
 | fault (`tests/cases/tiles/`) | caught by |
 |---|---|
 | fill removed (OTA and tile) | density rules only (table in §5) |
-| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 40.1 mV; Monte Carlo: `offset_3sigma_3` 46.4 mV |
+| `tile8_bias_open`: channel 3's Via4 to its bias track left out | KLayout LVS (CH3, IB3 nets), Netgen; post-layout op: `iq_spread` 99.9 %, `vos_3` 38.0 mV; Monte Carlo: `offset_3sigma_3` 41.1 mV |
 | `tile8_swap_outputs`: out2/out5 pin stubs exchanged | KLayout LVS (pin out2 ↔ OUT5), Netgen (pin matching) |
-| `tile8_bank_missized`: bank outputs drawn 2× wide | KLayout LVS, Netgen; post-layout op: `iq_tile` 29.6 µA > 20 µA; Monte Carlo: `iq_mc_0..7` 3.7–3.8 µA > 2.5 µA, `iq_tile_mc` |
+| `tile8_bank_missized`: bank outputs drawn 2× wide | KLayout LVS, Netgen; post-layout op: `iq_tile` 29.4 µA > 20 µA; Monte Carlo: `iq_mc_0..7` 3.70–3.84 µA > 2.5 µA, `iq_tile_mc` 30.0 µA |
 | tile symbol with two pin boxes exchanged (`make tile-sym-check`) | xschem netlist of the symbol ≠ the subcircuit's ports |
 
 DRC stays clean on every fault variant. Each fault must be caught by exactly the checks its file
@@ -223,30 +240,33 @@ names.
 
 | row | limit | schematic | post-layout |
 |---|---|---|---|
-| `iq_tile`, bias distribution included | ≤ 8 × 2.5 µA | 15.93 µA | 15.93 µA |
-| `iq_spread`, max \|Iq_k/mean − 1\| | ≤ 10 % (derived, below) | 0.000 % | 0.0002 % |
-| `vos_k`, each channel | ≤ 10 mV (row `offset_3sigma`) | 1.873 mV × 8 | 1.873 mV × 8 |
+| `iq_tile`, bias distribution included | ≤ 8 × 2.5 µA | 15.83 µA | 15.83 µA |
+| `iq_spread`, max \|Iq_k/mean − 1\| | ≤ 10 % (derived, below) | 0.000 % | 0.000 % |
+| `vos_k`, each channel | ≤ 10 mV (row `offset_3sigma`) | 0.992 mV × 8 | 0.992 mV × 8 |
 
-Iq per channel is 1.983 µA, bias share included. The 10 % spread limit is a nominal check. Without
+Iq per channel is 1.970 µA, bias share included. The systematic offset fell from 1.87 mV to
+0.99 mV with milestone 3's circuit (M7C/M8C self-cascodes). The 10 % spread limit is a nominal check. Without
 mismatch the channels are identical, and the only systematic term is the rail drop, which is
 microvolts. A channel that lost its bias draws nothing. The Monte Carlo (§10) reports the spread over
 mismatch, without a limit of its own yet.
 
 ## 9. Coupling between channels (Magic, flat, cthresh 0)
 
-`make tile-pex` gives 930 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
+`make tile-pex` gives 1043 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
 channel. Couplings between channels:
-- **Bias tracks**: 7–38 fF between neighbouring tracks. They are Metal5 lines in parallel at 0.48 µm
+- **Bias tracks**: 5–36 fF between neighbouring tracks. They are Metal5 lines in parallel at 0.48 µm
   pitch; the tracks run from each channel to the bank in the middle, so the outer channels' tracks
-  share the longest run.
-- **Outputs**: an output's total coupling to all nets of other channels is at most **0.095 fF**
-  (out3). It couples mostly to the bias tracks that pass over its OTA. Each channel's internal nodes
-  couple to those tracks too, up to 0.11 fF.
+  share the longest run (ch6–ch7 35.7 fF, ch0–ch1 30.6 fF).
+- **Outputs**: an output's total coupling to all nets of other channels is at most **0.023 fF**
+  (out4; 0.095 fF before issue 13). The output's Metal4 line now runs up from the OTA's top edge
+  through the 2 µm band to the pin, and crosses no bias track. Each channel's internal nodes still
+  couple to the bias tracks passing over them, up to 0.075 fF.
 
-The bias node of a channel carries the gate of its tail mirror, MT/MTS: 2 × 16 fingers of
-8 × 8 µm², several pF. A 38 fF neighbour is therefore well under 1 % of it. The crosstalk bench
-(§10) measures the effect. A grounded shield track between bias tracks would remove the largest term
-at +8 × 0.48 µm of track band. That band lies over the OTAs and costs no area.
+The bias node of a channel carries the gates of its tail mirror MT/MTS: 2 × 16 fingers of
+0.44 × 7 µm, 98.6 µm² of gate, about 0.76 pF at the kit's 7.7 fF/µm² (`build/char.json`). The
+largest neighbour, 36 fF, is about 5 % of it. The crosstalk bench (§10) measures the effect. A
+grounded shield track between bias tracks would remove the largest term at +8 × 0.48 µm of track
+band. That band lies over the OTAs and costs no area.
 
 Magic leaves the floating fill out of the netlist, so coupling *through* the fill is not in these
 numbers.
@@ -260,21 +280,22 @@ channel inside the tile**:
 
 | set | worst channel offset, \|mean\|+3σ (≤ 10 mV) | worst channel Iq (≤ 2.5 µA) | tile Iq max (≤ 20 µA) | channel current spread σ / max | channel-to-channel offset σ |
 |---|---|---|---|---|---|
-| mos_tt_mismatch, schematic | 6.93 mV | 2.143 µA | 16.37 µA | 2.41 % / 7.47 % | 2.09 mV |
-| mos_ss_mismatch, schematic | 6.65 mV | 2.095 µA | 16.03 µA | 2.41 % / 7.58 % | 2.10 mV |
-| mos_ff_mismatch, schematic | 7.31 mV | 2.200 µA | 16.76 µA | 2.42 % / 7.38 % | 2.06 mV |
-| mos_tt_mismatch, post-layout | 8.73 mV | 2.132 µA | 16.22 µA | 2.38 % / 6.16 % | 2.34 mV |
+| mos_tt_mismatch, schematic | 5.89 mV | 2.143 µA | 16.16 µA | 2.38 % / 6.56 % | 1.82 mV |
+| mos_ss_mismatch, schematic | 5.91 mV | 2.099 µA | 15.85 µA | 2.37 % / 6.42 % | 1.86 mV |
+| mos_ff_mismatch, schematic | 5.80 mV | 2.193 µA | 16.53 µA | 2.40 % / 6.71 % | 1.77 mV |
+| mos_tt_mismatch, post-layout | 6.17 mV | 2.144 µA | 16.47 µA | 2.63 % / 6.97 % | 2.05 mV |
 
 The channel current spread (σ 2.4 %) comes mostly from each channel's own bias diode and tail
 mirror. The bank's share is about 1 % (§2).
 
-The worst post-layout offset is 8.73 mV, against 7.75 mV with the bank in its own band. The two runs
-draw the same seed over a different device list, so this is sampling, not layout. 20 runs leave
-1.3 mV of margin. The full 60-run sets are for phase 2.
+The worst post-layout offset is 6.17 mV (8.73 mV with the milestone-3 OTA before issue 13's matched
+arrays and lower systematic offset). The schematic and post-layout runs draw the same seed over a
+different device list (post-layout: each finger its own mismatch), so their difference is sampling,
+not layout. 20 runs leave 3.8 mV of margin. The full 60-run sets are for phase 2.
 
 Planted faults:
 - The mis-sized bank fails `iq_mc_*` and `iq_tile_mc` (3.8 µA per channel).
-- The opened bias fails `offset_3sigma_3` (46.4 mV).
+- The opened bias fails `offset_3sigma_3` (41.1 mV).
 
 Both run 5 runs on the extraction, in `make tile-ci`.
 
@@ -293,10 +314,11 @@ tt at 27 °C, gear, 10 000 points over 205 µs.
 - With the rails' resistance (schematic): the worst neighbour peak is **0.27 µV** (channels 2 and 4,
   on the falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all
   times.
-- The aggressor settles to 1 % in 5.82 µs (rise) and 5.00 µs (fall).
-- On the ideal-rail schematic the disturbance is below 0.01 µV.
-- On the extraction (C only, ideal rails): the worst peak is **0.31 µV** on the neighbour, channel 2,
-  through the bias-track coupling of §9. The aggressor settles in 5.27 µs (rise) and 6.50 µs (fall).
+- The aggressor settles to 1 % in 5.56 µs (rise) and 6.11 µs (fall).
+- On the ideal-rail schematic the disturbance was below 0.01 µV (milestone-3 OTA; not re-run).
+- On the extraction (C only, ideal rails): the worst peak is **0.20 µV** on the neighbour, channel 2,
+  on the rising edge, through the bias-track coupling of §9 (0.31 µV before issue 13). The aggressor
+  settles in 4.84 µs (rise) and 7.26 µs (fall).
 
 The brief gives no limit. This figure is for the datasheet and for phase 2's limit.
 
@@ -305,12 +327,12 @@ output is shorted to a rail, on the rails netlist, and compared with the same ne
 limits are derived for every other channel:
 - its offset may move by at most 10 % of the offset row, 1 mV;
 - its supply current may move by at most 5 %, a fifth of the margin the Iq row (2.5 µA) leaves the
-  nominal 1.98 µA channel.
+  nominal 1.97 µA channel.
 
 | short | tile I(vdd) | worst other-channel offset shift | worst other-channel Iq shift |
 |---|---|---|---|
-| out3 to vdd | 134.9 µA | 1.00 µV | 0.0033 % |
-| out3 to vss | 361.7 µA | 0.00 µV | 0.0019 % |
+| out3 to vdd | 135.2 µA | < 1 µV (the bench's resolution) | 0.0033 % |
+| out3 to vss | 372.7 µA | < 1 µV | 0.0020 % |
 
 The bank gives each channel its own output, so a shorted channel reaches the others only through the
 rails. These two benches are **reports, not gates**: no planted fault yet makes the fault bench
@@ -318,10 +340,9 @@ fail, and a check that cannot fail does not go into `make test`.
 
 ## 11. Left for phase 2
 
-- **`make test` fails on this branch's base** at `bench-ci-default`, `layout-ci` and
-  `pex-ci-default`: the default OTA's area row, 1608 µm² > 1500 µm², the milestone-3 cell, also on
-  main. With `make -k test` every other part passes, `tile-ci` included. The OTA layout faults were
-  also run one by one with the stricter LVS judges, and each is still caught as its file says.
+- **`make test` on this branch** (i12 merged onto main after issue 13 and milestone 3) was not run
+  whole here: `tile-ci` and `cargo test --release` pass; the OTA's own parts are main's and were
+  not changed (the OTA cell is now 1410.7 µm², within the 1500 µm² area row).
 - **Tile benches (item 4), the rest**:
   - the full corner grid (supply and common-mode ends) of the op rows;
   - GBW spread over Monte Carlo (an AC loop per channel);
@@ -335,5 +356,8 @@ fail, and a check that cannot fail does not go into `make test`.
   (`docs/datasheets/tile8_default.md`) is written from the results. Still missing: a tile
   *schematic* (.sch) view.
 - **Area pass**: bank unit and arrangement, rail width against the stated drop.
-- **Issue 13**: once the OTA pins sit on the cell boundary, the tile's Metal4 lines become shorter.
-  No tile code changes.
+- **Issue 13** is in: the OTA pins sit on the cell boundary (signal trunks to the top edge, supply
+  stripes edge to edge). The tile took them from the pins map as before; what changed in the tile
+  is where each Via3 sits on its pin, the channel pins moving to the tile's top edge (`ibias` to the
+  bottom), and the bank's trunks over its rows. A denser fill (rectilinear pieces) was needed for
+  the single packed OTA cell's Metal1.
