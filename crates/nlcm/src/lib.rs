@@ -8,6 +8,7 @@ pub mod output;
 pub mod params;
 pub mod sizing;
 pub mod tech;
+pub mod tile;
 pub mod two_stage;
 pub mod two_stage_cli;
 pub mod xschem;
