@@ -61,13 +61,18 @@ Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 40 mV, bi
 stacked 7 + 7 µm and drawn as a column beside the guard ring; 1410.7 µm², docs/layout-matching.md §4), `default_min` (the same with the shorter load/cascode/output/mirror lengths
 that `tools/shrink_lengths.py` chose in milestone 1; its tail went back to 8 µm when the Monte Carlo on Iq
 came in), `cl47` and `cl10` (same circuit, 47 and 10 pF classes; the GBW limit scales as 160 pF/CL), `k2`
-(K = 2, the layout check's second variant, kept at VDS3 60 mV and bias ratio 8; the specification table is
-written for K = 1 and k2 fails its Iq row by design, since both output branches carry K·Ib·K1eff).
+(K = 2, the layout check's second variant, at 2Ib = 0.7 µA, VDS3 40 mV and bias ratio 8: K = 2 at about the
+default's power; 1343 µm²).
 docs/milestone2.md gives the grid, the gate and the two findings of the wider grid (Iq over mismatch:
 the series-stacked tail; the rising slew at 1.08 V: VDS3, bias ratio and the stated common-mode range).
-Status on this machine (full grid, schematic and post-layout): default, cl47 and cl10 pass every row
-(default in 8 min 41 s on 2 cores); default_min fails the Iq-over-mismatch row post-layout (2.503 µA at
-ff), shown FAIL in its datasheet; the k2 datasheet is still the milestone-1 one (old grid).
+docs/milestone3.md gives the two-way class-AB drive (issue 14): the sink path M6 = M5/4 into a 1:4 mirror of
+self-cascodes (M7/M7C, M8/M8C), the load at 40 nA/sq and VDS3 = 40 mV, the alternatives measured and
+rejected; docs/milestone3-compare.md the grid before → after. docs/layout-matching.md gives the
+common-centroid layout of every matched set, the own rule MC.1 and the gradient figures (issue 13).
+Status on this machine (full grid, schematic and post-layout, milestone-3 circuit): default, default_min,
+cl47, cl10 and k2 pass every row; the datasheets in docs/datasheets/ are from these sign-offs. The family
+members' files and datasheets (variants/family/, docs/family.md) are still those of the milestone-2 circuit:
+the family's re-sign-off on the new circuit is the open step of issue 10.
 
 The two-stage class-AB OTA (issue 11): docs/two-stage-milestone.md gives its topology at 1.2 V, hand analysis
 and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a variant with `topology = "two_stage"`
