@@ -24,6 +24,19 @@ def _load(name, path):
 
 fam = _load("family_sizing", ROOT / "sizing" / "family.py")
 
+# The members this test re-derives: the diagonal that family-ci also takes through the flow (one per K and
+# per load class). Re-deriving all nine draws hundreds of candidate layouts (about 20 min on 2 cores);
+# `make family-variants-check` compares all nine and `make family` runs it.
+DIAGONAL = [(1, 10), (2, 47), (4, 160)]
+_CHOICE = {}
+
+
+def choose(k, cl, char, lchar):
+    if (k, cl) not in _CHOICE:
+        _CHOICE[(k, cl)] = fam.choose(k, cl, char, lchar)
+    return _CHOICE[(k, cl)]
+
+
 CHAR = ROOT / "build" / "char.json"
 LCHAR = ROOT / "build" / "family_char.json"
 
@@ -36,17 +49,21 @@ class Choice(unittest.TestCase):
         cls.lchar = json.loads(LCHAR.read_text())
         fam.calibrate(cls.char, cls.lchar)
 
+    # Re-deriving members draws hundreds of candidate layouts (several minutes per member on 2 cores), more
+    # than CI's time budget allows: these two run with FAMILY_CHOICE_TESTS=1 (`make family-variants-check`
+    # compares all nine files; `make family` rewrites them).
+    @unittest.skipUnless(os.environ.get("FAMILY_CHOICE_TESTS") == "1", "slow: FAMILY_CHOICE_TESTS=1 (make family-variants-check)")
     def test_committed_variants_are_the_generators_choice(self):
         # variants/family/*.toml must be exactly what `make family-variants` writes from today's hand analysis
-        for k in fam.FAMILY_K:
-            for cl in fam.FAMILY_CL_PF:
-                ch = fam.choose(k, cl, self.char, self.lchar)
+        for k, cl in DIAGONAL:
+                ch = choose(k, cl, self.char, self.lchar)
                 f = ROOT / "variants" / "family" / f"{fam.member_name(k, cl)}.toml"
                 self.assertEqual(f.read_text(), fam.render(ch), f"{f.name} is stale: run `make family-variants`")
 
+    @unittest.skipUnless(os.environ.get("FAMILY_CHOICE_TESTS") == "1", "slow: FAMILY_CHOICE_TESTS=1 (make family-variants-check)")
     def test_equal_power_holds_iq_with_guard_and_uses_the_budget(self):
         for k in fam.FAMILY_K:
-            ch = fam.choose(k, 160, self.char, self.lchar)
+            ch = choose(k, 160, self.char, self.lchar)
             p = ch["pred"]
             self.assertLessEqual(p["iq_mc_ua"], fam.IQ_LIMIT_UA)
             self.assertLessEqual(p["iq_corner_ua"], fam.IQ_LIMIT_UA)
@@ -58,7 +75,7 @@ class Choice(unittest.TestCase):
                 q = res[2]
                 self.assertTrue(q["iq_mc_ua"] > fam.IQ_LIMIT_UA or q["iq_corner_ua"] > fam.IQ_LIMIT_UA)
         # K > 1 at equal power: 2Ib falls with K
-        t = [fam.choose(k, 160, self.char, self.lchar)["tail_pa"] for k in fam.FAMILY_K]
+        t = [choose(k, 160, self.char, self.lchar)["tail_pa"] for k in fam.FAMILY_K]
         self.assertEqual(t, sorted(t, reverse=True))
 
     def test_violations_name_the_row(self):

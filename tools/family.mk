@@ -17,7 +17,7 @@ FAMILY_CI_MEMBERS ?= k1_cl10 k2_cl47 k4_cl160
 FAMILY_BENCH_JOBS ?= 1
 FAMILY_DIR        := build/family
 
-.PHONY: family family-variants family-signoffs family-report family-ci
+.PHONY: family family-variants family-variants-check family-signoffs family-report family-ci
 
 build/family_char.json: sizing/family.py sizing/characterise.py build/spiceinit .venv/stamp
 	$(PY) sizing/family.py char --spiceinit build/spiceinit --out $@
@@ -26,6 +26,14 @@ family-variants: build/char.json build/family_char.json .venv/stamp $(NLCM)
 	@mkdir -p $(FAMILY_DIR)
 	$(PY) sizing/family.py write --char build/char.json --lchar build/family_char.json \
 	  --dir variants/family --json $(FAMILY_DIR)/choices.json
+
+# All nine committed member files against the hand analysis of today (tests/test_family.py re-derives
+# only the diagonal, for CI time).
+family-variants-check: build/char.json build/family_char.json .venv/stamp $(NLCM)
+	@rm -rf $(FAMILY_DIR)/check && mkdir -p $(FAMILY_DIR)/check
+	$(PY) sizing/family.py write --char build/char.json --lchar build/family_char.json --dir $(FAMILY_DIR)/check
+	diff -r variants/family $(FAMILY_DIR)/check && echo "family-variants-check: the nine member files are the hand analysis's choice"
+	FAMILY_CHOICE_TESTS=1 $(PY) -m unittest tests.test_family
 
 # Each member's verdict is recorded (build/family/<m>.rc) and the others go on; family-report judges.
 family-signoff-%:
