@@ -119,7 +119,11 @@ def size_variant(v, char):
     # Input pair: deep weak inversion (max gm/Id) -> W/L = Ib / J_input.
     w_in = ib / d["input_a_per_sq"] * L["input"]
     put("M1", w_in, L["input"], 5000, even=True)
-    put("M2", w_in, L["input"], 5000, even=True)
+    if dev["M1"]["ng"] < 4 and w_in / 4 >= 300:
+        # the pair's 1-D common centroid (D A A B B B B A A D, layout/array.rs) needs 4 fingers per side:
+        # with 2 (low tail currents of the family's K = 4 members) MC.1 measured 300 nm of centroid offset
+        put("M1", w_in, L["input"], 5000, ng=4)
+    dev["M2"] = dict(dev["M1"])
     # Load M3/M4: weak inversion so that eq. 1/2 hold; M3C/M4C = x times M3; M5/M6 = K times M3.
     # The layout draws every matched set as a common centroid of two-finger units (fingers sharing
     # their drain; crates/nlcm/src/layout/array.rs): M3, M4, M5, M6 in one array need an even number

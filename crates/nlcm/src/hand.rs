@@ -86,7 +86,13 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
     let k = p.mirror_ratio_k;
     let ab = p.topology == Topology::ClassAb;
     let mut out = Vec::new();
-    let (wf, ng) = fingers(ib / J_INPUT * l.input as f64, 5000.0, true);
+    let w_in = ib / J_INPUT * l.input as f64;
+    let (mut wf, mut ng) = fingers(w_in, 5000.0, true);
+    if ng < 4 && w_in / 4.0 >= 300.0 {
+        // 4 fingers per side for the pair's common centroid (nlcm_hand.py)
+        ng = 4;
+        wf = snap(w_in / 4.0);
+    }
     out.push(Geom { name: "M1", wf_nm: wf, ng });
     // two-finger units in even numbers per matched member (layout/array.rs): M3 a multiple of 4
     // fingers, more for a non-integer K until K x M3's fingers is a multiple of 4 (nlcm_hand.py)
