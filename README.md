@@ -71,8 +71,9 @@ rejected; docs/milestone3-compare.md the grid before → after. docs/layout-matc
 common-centroid layout of every matched set, the own rule MC.1 and the gradient figures (issue 13).
 Status on this machine (full grid, schematic and post-layout, milestone-3 circuit): default, default_min,
 cl47, cl10 and k2 pass every row; the datasheets in docs/datasheets/ are from these sign-offs. The family
-members' files and datasheets (variants/family/, docs/family.md) are still those of the milestone-2 circuit:
-the family's re-sign-off on the new circuit is the open step of issue 10.
+members were re-chosen for the new circuit (variants/family/); of their sign-offs, k1_cl10 and k1_cl160 pass,
+the K = 2 members fail the Iq-over-mismatch row post-layout by 0.02 µA, k1_cl47 has one aborted step run and
+the K = 4 members were not finished (docs/family.md): the open step of issue 10.
 
 The two-stage class-AB OTA (issue 11): docs/two-stage-milestone.md gives its topology at 1.2 V, hand analysis
 and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a variant with `topology = "two_stage"`
