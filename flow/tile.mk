@@ -75,7 +75,7 @@ tile-lef-check: $(TILE_DIR)/$(TILE_CELL).gds flow/tile_lef_check.py
 	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH) --plant-inside
 
 # extraction of the filled GDS that tile-check / tile-expect-fail left behind
-tile-extract:
+tile-extract: tile-check
 	@test -s $(TILE_DIR)/$(TILE_CELL)_filled.gds || { echo "no filled tile: run make TILE=$(TILE) tile-check first"; exit 1; }
 	@rm -rf $(TILE_DIR)/pex; mkdir -p $(TILE_DIR)/pex
 	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) PEX=1 \
