@@ -104,7 +104,7 @@ tile-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_mc.py
 	  --label schematic --out $(TILE_DIR)/mc_$${c}_schematic.json || exit 1; done
 
 # post-layout (after tile-extract); a fault file's "# tile-mc-expect-fail:" rows must fail instead
-tile-mc-post: build/spiceinit tools/tile_mc.py
+tile-mc-post: tile-extract build/spiceinit tools/tile_mc.py
 	$(TILE_MC) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --corner tt --runs $(TILE_MC_RUNS) --label post-layout \
 	  --out $(TILE_DIR)/mc_tt_post.json --expect-fail "$$(sed -n 's/^\# tile-mc-expect-fail: *//p' $(TILE_FILE))"
 
