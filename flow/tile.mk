@@ -74,14 +74,19 @@ tile-lef-check: $(TILE_DIR)/$(TILE_CELL).gds flow/tile_lef_check.py
 	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH)
 	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH) --plant-inside
 
-# extraction of the filled GDS that tile-check / tile-expect-fail left behind
-tile-extract: tile-check
-	@test -s $(TILE_DIR)/$(TILE_CELL)_filled.gds || { echo "no filled tile: run make TILE=$(TILE) tile-check first"; exit 1; }
+# extraction of the filled GDS that tile-check / tile-expect-fail left behind (no prerequisite on
+# either: a fault tile is filled by tile-expect-fail, the clean one by tile-check; tile-ci orders them)
+TILE_PEX := $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice
+tile-extract: $(TILE_PEX)
+$(TILE_DIR)/$(TILE_CELL)_filled.gds:
+	@echo "no filled tile $@: run make TILE=$(TILE) tile-check (or tile-expect-fail) first"; exit 1
+$(TILE_PEX): $(TILE_DIR)/$(TILE_CELL)_filled.gds flow/tile_magic.tcl
 	@rm -rf $(TILE_DIR)/pex; mkdir -p $(TILE_DIR)/pex
 	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) PEX=1 \
 	  magic -dnull -noconsole -rcfile $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc $(abspath flow/tile_magic.tcl) \
 	  > $(TILE_DIR)/pex/magic.log 2>&1
-	@grep -q "^MAGIC-PEX-DONE $(TILE_CELL)" $(TILE_DIR)/pex/magic.log || { echo "magic extraction of $(TILE_CELL) did not finish"; exit 1; }
+	@grep -q "^MAGIC-PEX-DONE $(TILE_CELL)" $(TILE_DIR)/pex/magic.log || { echo "magic extraction of $(TILE_CELL) did not finish"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 TILE_OP = $(PY) tools/tile_op.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
 	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) \
@@ -129,7 +134,9 @@ tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
 	  --channels $(TILE_NCH) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --short-out 3:$$r \
 	  --reference $(TILE_DIR)/op_rails.json --label "out3 shorted to $$r" --out $(TILE_DIR)/fault_out3_$$r.json || exit 1; done
 
-tile-pex: tile-check tile-extract flow/tile_coupling.py
+tile-pex: flow/tile_coupling.py
+	$(MAKE) --no-print-directory TILE=$(TILE) tile-check
+	$(MAKE) --no-print-directory TILE=$(TILE) tile-extract
 	$(PY) flow/tile_coupling.py --pex $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice \
 	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE)) --json $(TILE_DIR)/coupling.json
 
@@ -144,9 +151,12 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-op-post tile-mc tile-mc-post
+	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
+	$(MAKE) --no-print-directory TILE=tile8_default tile-extract
+	$(MAKE) --no-print-directory TILE=tile8_default tile-op-post tile-mc-post
 	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    $(MAKE) --no-print-directory TILE=$$f tile-extract || exit 1; \
 	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
 	  if grep -q '^# tile-mc-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; done
