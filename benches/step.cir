@@ -19,7 +19,10 @@ CL out 0 {pcl}
 .control
 * Gear integration: with trapezoidal steps the stacked bias node (ibias) once failed 'timestep too small'
 * at one step count (tt -40 C, 8000 points) and passed at 7999; gear agrees with trap at 20000 points.
-option method=gear
+* reltol 1e-4 (default 1e-3): gear alone still failed on ibias at the falling edge of k1_cl47
+* (ss 27 C, 1.32 V, t = 115.25 us); at 1e-4 it converges in the same run time and the settled
+* levels agree with trap and with a 10 ns maximum step to 1 uV.
+option method=gear reltol=1e-4
 op
 @OPCHECK@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@

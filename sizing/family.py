@@ -47,6 +47,11 @@ LADDERS = {
     "out_mirror": (2000, 3000, 4000, 6000),
     "tail": (4000, 6000, 7000, 8000),
 }
+# Output-mirror lengths below the ladder, tried only when no set on the ladders holds every row by hand.
+# A shorter M7/M8 moves the node-e doublet up (fe = gm7 / C_e, C_e ~ L^2 at fixed density) at the cost of
+# offset (Pelgrom and 1/VA); at K = 4 and 10 pF, GBW reaches 0.8 fe at 2 um and the doublet takes 17 deg
+# (first family run: k4_cl10 measured PM 59.9 deg at ff -40 C 1.32 V, 0.1 deg under the limit).
+SHORT_MIRROR_LADDER = (1000, 1500)
 BIAS_RATIOS = (8, 12, 16)
 TAIL_STEP_PA = 10_000  # 2Ib is chosen on a 10 nA grid
 
@@ -65,10 +70,18 @@ PM_GUARD_DEG = 10.0    # the hand PM must clear 60 deg by this (the model has no
 # nominal (2.014 / 1.967 uA).
 IQ_CORNER_FACTOR = 2.078 / 1.967
 IQ_FF_FACTOR = 2.014 / 1.967
+# The hand Iq (eq. 2 with the measured r at VDS3) against the simulated tt 27 C Iq of the members that were
+# signed off (second family run, schematic): k1 1.98 / 1.921, k2_cl47 2.22 / 2.169, k2_cl10 2.26 / 2.169 uA.
+# The hand model misses the output branches' DIBL at the shorter NL-CM lengths of the family (0.5-0.7 um
+# against the default's 1 um) by 2.4-4.2 %; the worst ratio scales every member's hand Iq before its guard
+# bands. (K = 2 failed iq_mc post-layout by 0.016 uA without it.)
+IQ_HAND_CAL = 2.26 / 2.169
 # sigma(Iq)/Iq of the default's ff mismatch set: 0.055 / 2.014 uA; of it the NL-CM and output devices give
 # 0.022 uA of the milestone-2 circuit (milestone2 section 4 attribution, sqrt(0.015^2 + 0.016^2)), kept as
 # the same relative share; the tail mirror the rest.
-IQ_SIGMA_REL_REF = 0.055 / 2.014
+# (issue 10, second family run: post-layout the ff set of k2_cl47 drew sigma 0.092 uA against 0.069
+# schematic; the default's post-layout set 0.0568 / 1.997 uA is the reference, since post-layout is the gate.)
+IQ_SIGMA_REL_REF = 0.0568 / 1.997
 IQ_SIGMA_REL_OTHER = 0.022 / 2.308
 IQ_SIGMA_REL_TAIL_REF = math.sqrt(IQ_SIGMA_REL_REF ** 2 - IQ_SIGMA_REL_OTHER ** 2)
 TAIL_REF = {"tail_current_pa": 1_000_000, "bias_ratio": 16, "tail_nm": 8000}
@@ -110,7 +123,7 @@ def measure_lchar(spiceinit):
     length, by the characterisation bench's own density-point method (diode replica, |Vds| = 0.6 V)."""
     import characterise as ch
     out = {"out_mirror_nmos": {}, "load_pmos": {}}
-    for l_nm in LADDERS["out_mirror"]:
+    for l_nm in SHORT_MIRROR_LADDER + LADDERS["out_mirror"]:
         out["out_mirror_nmos"][str(l_nm)] = ch.at_density("n", 2.0e-6, l_nm / 1000, 0.6e-6, spiceinit)
     for l_nm in LADDERS["load"]:
         out["load_pmos"][str(l_nm)] = ch.at_density("p", 62.5e-9, l_nm / 1000, 0.5e-6, spiceinit)
@@ -190,8 +203,8 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
     p["rho_b"] = c_b * dv_b * 11 * k / (0.32 * cl * 1e-12)
     p["pm_hand_deg"] = p["phase_margin_deg"] - math.degrees(math.atan(f / fe) - math.atan(f / (2 * fe)))
     p["iq_sigma_rel"] = iq_sigma_rel(tail_pa, bias_ratio, lengths["tail"], k, lengths["load"], p["k1eff"] / k)
-    p["iq_corner_ua"] = p["iq_ua"] * IQ_CORNER_FACTOR
-    p["iq_mc_ua"] = p["iq_ua"] * IQ_FF_FACTOR * (1 + IQ_MC_Z * p["iq_sigma_rel"])
+    p["iq_corner_ua"] = p["iq_ua"] * IQ_HAND_CAL * IQ_CORNER_FACTOR
+    p["iq_mc_ua"] = p["iq_ua"] * IQ_HAND_CAL * IQ_FF_FACTOR * (1 + IQ_MC_Z * p["iq_sigma_rel"])
     # systematic part: measured on the default (the self-cascode mirror has no length dependence to scale)
     sys_mv = OFFSET_SYS_REF_MV
     p["offset_hand_mv"] = sys_mv + p["offset_3sigma_mv"] * OFFSET_SIGMA_CAL
@@ -238,23 +251,34 @@ def equal_power_tail(k, cl, lengths, char, lchar):
     """Largest 2Ib (10 nA grid, at most the brief's 1 uA) and its bias ratio for which Iq holds at the
     worst corner and over mismatch with the guard band:
         Iq = 2Ib (1 + K r(VDS3) + 1/bias_ratio),   r = measured K1eff/K at VDS3 (eq. 2 with DIBL)
-        Iq_tt x 1.050 <= 2.5 uA      and      Iq_tt x 1.017 x (1 + 3 sigma_rel(2Ib, ratio, L_tail)) <= 2.5 uA
+        c Iq_tt x 1.056 <= 2.5 uA    and    c Iq_tt x 1.024 x (1 + 3 sigma_rel(2Ib, ratio, L_tail)) <= 2.5 uA
+    with c = IQ_HAND_CAL (hand against simulated tt Iq)
     Returns (tail_pa, bias_ratio, hand figures) or (None, None, reason)."""
     best, why = None, "no bias ratio"
     for br in BIAS_RATIOS:
-        tail = 1_000_000
-        while tail >= 100_000:
-            res, err = hand(k, cl, tail, br, lengths, char, lchar)
-            if res is None:
-                why = err
-                break  # narrower MB only gets worse as 2Ib falls
-            p = res[2]
-            if p["iq_corner_ua"] <= IQ_LIMIT_UA and p["iq_mc_ua"] <= IQ_LIMIT_UA:
-                # among ratios, the largest 2Ib (GBW and slew at equal power); ties: the larger ratio
-                if best is None or tail > best[0] or (tail == best[0] and br > best[1]):
-                    best = (tail, br, p)
-                break
-            tail -= TAIL_STEP_PA
+        # Iq rises with 2Ib and the rules refuse only at the low end (a narrower MB), so along the 10 nA
+        # grid the candidates read: refused ... held ... Iq too high. Bisect for the largest 2Ib that is
+        # not "Iq too high" (the same answer as a scan from the top, in ~7 hand evaluations instead of ~90).
+        def too_high(t):
+            r, e = hand(k, cl, t, br, lengths, char, lchar)
+            return r is not None and not (r[2]["iq_corner_ua"] <= IQ_LIMIT_UA and r[2]["iq_mc_ua"] <= IQ_LIMIT_UA)
+        lo, hi = 100_000 // TAIL_STEP_PA, 1_000_000 // TAIL_STEP_PA
+        if too_high(lo * TAIL_STEP_PA):
+            continue
+        while lo < hi:  # invariant: not too_high(lo)
+            mid = (lo + hi + 1) // 2
+            if too_high(mid * TAIL_STEP_PA):
+                hi = mid - 1
+            else:
+                lo = mid
+        tail = lo * TAIL_STEP_PA
+        res, err = hand(k, cl, tail, br, lengths, char, lchar)
+        if res is None:
+            why = err
+            continue
+        # among ratios, the largest 2Ib (GBW and slew at equal power); ties: the larger ratio
+        if best is None or tail > best[0] or (tail == best[0] and br > best[1]):
+            best = (tail, br, res[2])
     if best is None:
         return None, None, why
     return best
@@ -298,15 +322,19 @@ def choose(k, cl, char, lchar):
     core area as the generator draws it (at most the area limit), then the shortest lengths. Returns a
     dict with the choice and, per length group, why one step shorter was not taken (written into the
     variant file)."""
-    cands = []
-    for li, ll, lo, lt in itertools.product(LADDERS["input"], LADDERS["load"], LADDERS["out_mirror"], LADDERS["tail"]):
-        lengths = {"input": li, "load": ll, "out_mirror": lo, "tail": lt}
-        tail, br, p = equal_power_tail(k, cl, lengths, char, lchar)
-        if tail is None:
-            continue
-        res, _ = hand(k, cl, tail, br, lengths, char, lchar)
-        bad = violations(res[2])
-        cands.append((lengths, tail, br, res, bad))
+    def candidates(mirror_ladder):
+        out = []
+        for li, ll, lo, lt in itertools.product(LADDERS["input"], LADDERS["load"], mirror_ladder, LADDERS["tail"]):
+            lengths = {"input": li, "load": ll, "out_mirror": lo, "tail": lt}
+            tail, br, p = equal_power_tail(k, cl, lengths, char, lchar)
+            if tail is None:
+                continue
+            res, _ = hand(k, cl, tail, br, lengths, char, lchar)
+            out.append((lengths, tail, br, res, violations(res[2])))
+        return out
+    cands = candidates(LADDERS["out_mirror"])
+    if cands and not any(not c[4] for c in cands):
+        cands += candidates(SHORT_MIRROR_LADDER)
     if not cands:
         raise SystemExit(f"family: member {member_name(k, cl)}: no length set on the ladders can be built")
     ok = [c for c in cands if not c[4]]
@@ -366,6 +394,8 @@ def choose(k, cl, char, lchar):
     # why each group cannot go one step shorter (others as chosen)
     log = {}
     for g, ladder in LADDERS.items():
+        if g == "out_mirror" and lengths[g] < min(ladder):
+            ladder = SHORT_MIRROR_LADDER + ladder
         shorter = [x for x in ladder if x < lengths[g]]
         if not shorter:
             log[g] = f"{lengths[g]} nm is the shortest on the ladder"
@@ -471,13 +501,21 @@ def main(argv=None):
         if name == "write":
             s.add_argument("--dir", required=True)
         s.add_argument("--json", help="also write the choices (hand figures) as JSON")
+        s.add_argument("--members", help="only these members (comma-separated, e.g. k4_cl10); default all nine")
     a = ap.parse_args(argv)
     if a.cmd == "char":
         atomic_write(a.out, json.dumps(measure_lchar(a.spiceinit), indent=1, sort_keys=True) + "\n")
         return 0
     char, lchar = load(a.char, "characterisation"), load(a.lchar, "length characterisation")
     calibrate(char, lchar)
-    choices = [choose(k, cl, char, lchar) for k in FAMILY_K for cl in FAMILY_CL_PF]  # all or nothing
+    wanted = [(k, cl) for k in FAMILY_K for cl in FAMILY_CL_PF]
+    if a.members:
+        names = {member_name(k, cl): (k, cl) for k, cl in wanted}
+        bad = [m for m in a.members.split(",") if m not in names]
+        if bad:
+            raise SystemExit(f"family: --members: unknown member(s) {', '.join(bad)}; members are {', '.join(names)}")
+        wanted = [names[m] for m in a.members.split(",")]
+    choices = [choose(k, cl, char, lchar) for k, cl in wanted]  # all or nothing
     for ch in choices:
         p = ch["pred"]
         print(f"{member_name(ch['k'], ch['cl']):9s} 2Ib {ch['tail_pa'] / 1e6:.2f} uA ratio {ch['bias_ratio']:2d} "
