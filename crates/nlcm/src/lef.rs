@@ -8,7 +8,7 @@
 //! `MACRO <name>` is removed from the text.
 
 use crate::layout::{Layout, Rect};
-use crate::tech::{METAL3, METAL3_PIN};
+use crate::tech::{METAL3, METAL3_PIN, METAL4, METAL5, TOPMETAL1};
 use lef21::*;
 use rust_decimal::Decimal;
 
@@ -69,7 +69,7 @@ pub fn library(l: &Layout) -> LefLibrary {
         m.obs.push(layer("Metal3", &m3));
     }
     // the layers above (the two-stage's MIM: Metal4 via pads, Metal5 bottom plate, TopMetal1 top plate)
-    for (lname, ly) in [("Metal4", (50, 0)), ("Metal5", (67, 0)), ("TopMetal1", (126, 0))] {
+    for (lname, ly) in [("Metal4", METAL4), ("Metal5", METAL5), ("TopMetal1", TOPMETAL1)] {
         let rs: Vec<Rect> = l.geom.rects.iter().filter(|(x, _)| *x == ly).map(|(_, r)| *r).collect();
         if !rs.is_empty() {
             m.obs.push(layer(lname, &rs));

@@ -26,6 +26,18 @@ pub const METAL3_PIN: Layer = (30, 2);
 pub const METAL3_TEXT: Layer = (30, 25);
 pub const NWELL: Layer = (31, 0);
 pub const PR_BOUNDARY: Layer = (189, 0);
+// Upper metals: the tile's rails and pin stubs (Metal4/Metal5), the two-stage's MIM (Via3-TopMetal1).
+// Defined here once so that the tile, the passives and the LEF abstract name the same layers.
+pub const VIA3: Layer = (49, 0);
+pub const METAL4: Layer = (50, 0);
+pub const METAL4_PIN: Layer = (50, 2);
+pub const METAL4_TEXT: Layer = (50, 25);
+pub const VIA4: Layer = (66, 0);
+pub const METAL5: Layer = (67, 0);
+pub const METAL5_PIN: Layer = (67, 2);
+pub const METAL5_TEXT: Layer = (67, 25);
+pub const TOPVIA1: Layer = (125, 0);
+pub const TOPMETAL1: Layer = (126, 0);
 
 /// Drawing grid (`grid` = 0.005 um; deck rule OffGrid).
 pub const GRID: i64 = 5;

@@ -32,15 +32,6 @@ use crate::tech::*;
 use serde::Deserialize;
 use std::collections::BTreeMap;
 
-pub const VIA3: Layer = (49, 0);
-pub const METAL4: Layer = (50, 0);
-pub const METAL4_PIN: Layer = (50, 2);
-pub const METAL4_TEXT: Layer = (50, 25);
-pub const VIA4: Layer = (66, 0);
-pub const METAL5: Layer = (67, 0);
-pub const METAL5_PIN: Layer = (67, 2);
-pub const METAL5_TEXT: Layer = (67, 25);
-
 /// Metal5 sheet resistance used for the IR drop: the kit's Magic extraction table, largest corner
 /// (libs.tech/magic/ihp-sg13g2-extract.tech: `resist (allm5)/metal5 103` mOhm/sq).
 pub const M5_SHEET_MOHM: f64 = 103.0;

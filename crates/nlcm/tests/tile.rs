@@ -152,7 +152,7 @@ fn planted_faults_change_only_what_they_name() {
     let d = golden();
     let good = tile::build(&tile_params(""), &d, 2.5).unwrap();
     let open = tile::build(&tile_params("[faults]\nbias_open = 3\n"), &d, 2.5).unwrap();
-    let via4 = |t: &tile::Tile| t.geom.rects.iter().filter(|(l, _)| *l == tile::VIA4).count();
+    let via4 = |t: &tile::Tile| t.geom.rects.iter().filter(|(l, _)| *l == nlcm::tech::VIA4).count();
     assert_eq!(via4(&open), via4(&good) - 1);
     assert_eq!(good.spice(&d), open.spice(&d));
     let swap = tile::build(&tile_params("[faults]\nswap_outputs = [2, 5]\n"), &d, 2.5).unwrap();

@@ -16,12 +16,6 @@ use crate::tech::*;
 
 pub const MIM: Layer = (36, 0);
 pub const VMIM: Layer = (129, 0);
-pub const VIA3: Layer = (49, 0);
-pub const METAL4: Layer = (50, 0);
-pub const VIA4: Layer = (66, 0);
-pub const METAL5: Layer = (67, 0);
-pub const TOPVIA1: Layer = (125, 0);
-pub const TOPMETAL1: Layer = (126, 0);
 pub const NSD: Layer = (7, 0);
 pub const SALBLOCK: Layer = (28, 0);
 pub const HEATRES: Layer = (52, 0);

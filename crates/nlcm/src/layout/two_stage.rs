@@ -13,7 +13,7 @@
 
 use super::cell::Layout;
 use super::mos::{self, Finger, GateConn, Strip};
-use super::passives::{self, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA3, VIA4};
+use super::passives;
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
 use super::route::{draw_tracks, route_row, trunk_count, Track};
 use super::{Geom, Rect};
