@@ -12,6 +12,7 @@ use crate::tech::{METAL3, METAL3_PIN, METAL4, METAL5, TOPMETAL1};
 use lef21::*;
 use rust_decimal::Decimal;
 
+/// nm as a LEF distance in micrometres (DATABASE MICRONS 1000: exact).
 fn um(nm: i64) -> Decimal {
     Decimal::new(nm, 3)
 }
@@ -20,7 +21,8 @@ fn rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+/// The rectangles of one layer as plain RECT shapes (the only shape pre.2 writes correctly).
+pub(crate) fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries {
         layer_name: name.to_string(),
         geometries: rects.iter().map(rect).collect(),
@@ -29,6 +31,45 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
         spacing: None,
         width: None,
     }
+}
+
+/// A CLASS BLOCK macro of `size` (w, h in nm) with its origin at `origin` and FOREIGN the GDS cell of
+/// the same name at (0, 0): the OTA cell and the tile are both such blocks, only pins and OBS differ.
+pub(crate) fn block_macro(cell: &str, origin: (i64, i64), size: (i64, i64)) -> LefMacro {
+    let mut m = LefMacro::new(cell.to_string());
+    m.class = Some(LefMacroClass::Block { tp: None });
+    m.origin = Some(LefPoint::new(um(origin.0), um(origin.1)));
+    m.size = Some((um(size.0), um(size.1)));
+    m.foreign = Some(LefForeign { cell_name: cell.to_string(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+    m
+}
+
+/// The one-macro library every LEF of this crate is: VERSION 5.8 with DATABASE MICRONS 1000 (what
+/// the pre.2 writer gets right), the usual bus-bit and divider characters.
+fn library_of(m: LefMacro) -> LefLibrary {
+    LefLibrary {
+        macros: vec![m],
+        version: Some(Decimal::new(58, 1)),
+        units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(1000)), ..Default::default() }),
+        bus_bit_chars: Some(('[', ']')),
+        divider_char: Some('/'),
+        ..LefLibrary::new()
+    }
+}
+
+/// LEF text of a one-macro library, with the stray `;` the pre.2 writer puts after `MACRO <name>`
+/// removed (LEF readers refuse it).
+fn write_text(lib: &LefLibrary) -> Result<String, String> {
+    let txt = lib.to_string().map_err(|e| format!("lef21 write: {e:?}"))?;
+    let cell = &lib.macros[0].name;
+    let bad = format!("MACRO {cell} ;");
+    let good = format!("MACRO {cell}");
+    Ok(txt.lines().map(|s| if s.trim() == bad { s.replace(&bad, &good) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+}
+
+/// LEF text of one block macro (the tile's; the OTA cell's goes through [`lef_text`]).
+pub(crate) fn macro_text(m: LefMacro) -> Result<String, String> {
+    write_text(&library_of(m))
 }
 
 /// Direction and use of each pin.
@@ -43,11 +84,7 @@ pub fn pin_kind(name: &str) -> (LefPinDirection, LefPinUse) {
 }
 
 pub fn library(l: &Layout) -> LefLibrary {
-    let mut m = LefMacro::new(l.cell.clone());
-    m.class = Some(LefMacroClass::Block { tp: None });
-    m.origin = Some(LefPoint::new(um(l.boundary.x0), um(l.boundary.y0)));
-    m.size = Some((um(l.boundary.w()), um(l.boundary.h())));
-    m.foreign = Some(LefForeign { cell_name: l.cell.clone(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+    let mut m = block_macro(&l.cell, (l.boundary.x0, l.boundary.y0), (l.boundary.w(), l.boundary.h()));
     for p in crate::design::PINS {
         let shapes: Vec<Rect> = l.geom.rects.iter().filter(|(ly, _)| *ly == METAL3_PIN).map(|(_, r)| *r).filter(|r| l.pins.get(p) == Some(r)).collect();
         let (dir, use_) = pin_kind(p);
@@ -75,20 +112,10 @@ pub fn library(l: &Layout) -> LefLibrary {
             m.obs.push(layer(lname, &rs));
         }
     }
-    LefLibrary {
-        macros: vec![m],
-        version: Some(Decimal::new(58, 1)),
-        units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(1000)), ..Default::default() }),
-        bus_bit_chars: Some(('[', ']')),
-        divider_char: Some('/'),
-        ..LefLibrary::new()
-    }
+    library_of(m)
 }
 
 /// LEF text with the pre.2 writer's `MACRO <name> ;` fixed.
 pub fn lef_text(l: &Layout) -> Result<String, String> {
-    let txt = library(l).to_string().map_err(|e| format!("lef21 write: {e:?}"))?;
-    let bad = format!("MACRO {} ;", l.cell);
-    let good = format!("MACRO {}", l.cell);
-    Ok(txt.lines().map(|s| if s.trim_end() == bad || s.trim() == bad { s.replace(&bad, &good) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+    write_text(&library(l))
 }

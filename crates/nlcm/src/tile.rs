@@ -834,17 +834,10 @@ impl Tile {
     /// LEF of the tile: every pin on the boundary (Metal4 stubs at the top/bottom edge, Metal5 rail
     /// ends at the side edges); OBS Metal1-3 over the whole block, Metal4/5 as drawn.
     pub fn lef(&self) -> Result<String, String> {
+        use crate::lef::{block_macro, layer as lay, macro_text};
         use lef21::*;
-        use rust_decimal::Decimal;
-        let um = |nm: i64| Decimal::new(nm, 3);
-        let rect = |r: &Rect| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))));
-        let lay = |name: &str, rs: &[Rect]| LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(rect).collect(), vias: vec![], except_pg_net: None, spacing: None, width: None };
         let cell = self.params.cell();
-        let mut m = LefMacro::new(cell.clone());
-        m.class = Some(LefMacroClass::Block { tp: None });
-        m.origin = Some(LefPoint::new(um(0), um(0)));
-        m.size = Some((um(self.boundary.w()), um(self.boundary.h())));
-        m.foreign = Some(LefForeign { cell_name: cell.clone(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+        let mut m = block_macro(&cell, (0, 0), (self.boundary.w(), self.boundary.h()));
         for name in tile_pins(self.params.channels) {
             let mut layers = Vec::new();
             for (lname, ly) in [("Metal4", METAL4), ("Metal5", METAL5)] {
@@ -870,17 +863,7 @@ impl Tile {
                 m.obs.push(lay(lname, &rs));
             }
         }
-        let lib = LefLibrary {
-            macros: vec![m],
-            version: Some(Decimal::new(58, 1)),
-            units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(1000)), ..Default::default() }),
-            bus_bit_chars: Some(('[', ']')),
-            divider_char: Some('/'),
-            ..LefLibrary::new()
-        };
-        let txt = lib.to_string().map_err(|e| format!("lef21 write: {e:?}"))?;
-        let bad = format!("MACRO {cell} ;");
-        Ok(txt.lines().map(|s| if s.trim() == bad { s.replace(&bad, &format!("MACRO {cell}")) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+        macro_text(m)
     }
 
     /// xschem symbol: channel inputs on the left (in<k>p over in<k>n), outputs on the right, ibias
