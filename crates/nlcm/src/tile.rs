@@ -24,9 +24,9 @@
 
 use crate::design::{Design, Polarity, PINS};
 use crate::layout::mos::{self, Finger};
-use crate::layout::ring::tap_column;
+use crate::layout::ring::{tap_column, tap_ring};
 use crate::layout::route::{draw_tracks, route_row};
-use crate::layout::{self, cut_positions, Geom, Label, Rect};
+use crate::layout::{self, Geom, Label, Rect};
 use crate::netlist;
 use crate::tech::*;
 use serde::Deserialize;
@@ -187,35 +187,6 @@ pub struct Bank {
     pub trunks: BTreeMap<String, Rect>,
 }
 
-/// Closed N+ well-tie ring (no pSD), TAP_W wide outside `inner`, contacted on every side, Metal1
-/// loop. Returns the outer Activ edge.
-fn ntap_ring(g: &mut Geom, inner: Rect) -> Rect {
-    let outer = inner.grow(TAP_W);
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
-        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
-    ];
-    for (k, s) in sides.iter().enumerate() {
-        g.add(ACTIV, *s);
-        let inset = (TAP_W - STRIP_W) / 2;
-        g.add(METAL1, s.grow(-inset));
-        let cy = (s.y0 + s.y1) / 2 - CNT_W / 2;
-        let cxm = (s.x0 + s.x1) / 2 - CNT_W / 2;
-        if k < 2 {
-            for x in cut_positions(inner.x0, inner.x1, CNT_W, CNT_PITCH, CNT_S) {
-                g.add(CONT, Rect::new(x, cy, x + CNT_W, cy + CNT_W));
-            }
-        } else {
-            for y in cut_positions(s.y0, s.y1, CNT_W, CNT_PITCH, CNT_ACT_ENC) {
-                g.add(CONT, Rect::new(cxm, y, cxm + CNT_W, y + CNT_W));
-            }
-        }
-    }
-    outer
-}
-
 /// Finger order of the bank: per half, `I 0 1 .. n-1` repeated fingers/2 times... mirrored, so every
 /// device's centroid is the row's centre; one dummy at each end.
 pub fn bank_order(n: usize, fingers: i64) -> Vec<usize> {
@@ -309,7 +280,8 @@ pub fn bank(tp: &TileParams) -> Bank {
     // guard ring around everything drawn so far (tracks' vias included)
     let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1, PSD]).unwrap();
     let inner = Rect::new(snap_down(inside.x0 - BANK_RING_CLEAR), snap_down(inside.y0 - BANK_RING_CLEAR), snap_up(inside.x1 + BANK_RING_CLEAR), snap_up(inside.y1 + BANK_RING_CLEAR));
-    let outer = ntap_ring(&mut g, inner);
+    // a closed N+ well tie (no pSD) in the bank's NWell
+    let outer = tap_ring(&mut g, inner, Polarity::N);
     // ring to vdd: a Via1 where a vdd track crosses the ring's left side
     let xl = outer.x0 + TAP_W / 2;
     let k = tracks.iter().position(|t| t.net == "vdd").expect("vdd track");

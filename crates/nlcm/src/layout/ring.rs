@@ -35,10 +35,17 @@ pub fn tap_column(g: &mut Geom, x0: i64, y0: i64, y1: i64, tie: Polarity, net: &
     Strip { cx, net: net.to_string(), y_bot: yb, y_top: yt }
 }
 
-/// Closed substrate-tie ring whose Activ inner edge is `inner` (the ring is TAP_W wide outside it).
-/// Contacts run along every side (kept a contact pitch away from the corners) and Metal1 covers
-/// the whole loop. Returns the outer Activ rectangle.
+/// Closed substrate-tie ring whose Activ inner edge is `inner` (the ring is TAP_W wide outside it):
+/// the input pair's guard ring. Returns the outer Activ rectangle.
 pub fn guard_ring(g: &mut Geom, inner: Rect) -> Rect {
+    tap_ring(g, inner, Polarity::P)
+}
+
+/// Closed tap ring of polarity `tie` (P+ substrate tie with its pSD, or N+ well tie without) whose
+/// Activ inner edge is `inner`, TAP_W wide outside it. Contacts run along every side (kept a contact
+/// pitch away from the corners) and Metal1 covers the whole loop. Returns the outer Activ rectangle.
+/// One drawing for both kinds: they differ only in the implant, as the tap columns do.
+pub fn tap_ring(g: &mut Geom, inner: Rect, tie: Polarity) -> Rect {
     let outer = inner.grow(TAP_W);
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0), // bottom
@@ -48,7 +55,9 @@ pub fn guard_ring(g: &mut Geom, inner: Rect) -> Rect {
     ];
     for (k, s) in sides.iter().enumerate() {
         g.add(ACTIV, *s);
-        g.add(PSD, s.grow(PSD_ACT_ENC_PWELL));
+        if tie == Polarity::P {
+            g.add(PSD, s.grow(PSD_ACT_ENC_PWELL));
+        }
         // Metal1: full side, width STRIP_W centred on the bar (M1.c1 endcap along the long sides).
         let inset = (TAP_W - STRIP_W) / 2;
         g.add(METAL1, s.grow(-inset));
