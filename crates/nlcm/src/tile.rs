@@ -25,7 +25,7 @@
 use crate::design::{Design, Polarity, PINS};
 use crate::layout::mos::{self, Finger};
 use crate::layout::ring::{tap_column, tap_ring};
-use crate::layout::route::{draw_tracks, route_row};
+use crate::layout::route::{draw_tracks, RowParts};
 use crate::layout::{self, Geom, Label, Rect};
 use crate::netlist;
 use crate::tech::*;
@@ -241,19 +241,14 @@ fn bank_row(tp: &TileParams, order: &[usize]) -> (Geom, Vec<crate::layout::route
         })
         .collect();
     let a = mos::draw(Polarity::P, &fingers);
-    let mut g = Geom::default();
+    let mut row = RowParts::default();
     let th = fingers.iter().map(|f| f.wf).max().unwrap().max(crate::layout::cell::MIN_TAP_H);
-    let mut strips = vec![tap_column(&mut g, 0, 0, th, Polarity::N, "vdd")];
+    row.strips.push(tap_column(&mut row.geom, 0, 0, th, Polarity::N, "vdd"));
     let ox = TAP_W + TAP_GAP + PSD_ACT_ENC;
-    let mut ag = a.geom.clone();
-    ag.shift(ox, 0);
-    g.extend(ag);
-    strips.extend(a.strips.iter().map(|s| mos::Strip { cx: s.cx + ox, ..s.clone() }));
-    let gates: Vec<mos::GateConn> = a.gates.iter().map(|c| mos::GateConn { cx: c.cx + ox, ..c.clone() }).collect();
-    strips.push(tap_column(&mut g, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
-    let sd_y1 = snap_down(fingers.iter().map(|f| f.wf).min().unwrap() + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
-    let tracks = route_row(&mut g, &strips, &gates, a.m1_top, sd_y1);
-    (g, tracks)
+    row.place(&a, ox);
+    row.strips.push(tap_column(&mut row.geom, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
+    let tracks = row.route(fingers.iter().map(|f| f.wf).min().unwrap());
+    (row.geom, tracks)
 }
 
 pub fn bank(tp: &TileParams) -> Bank {

@@ -218,9 +218,7 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     let mut tracks: Vec<Track> = Vec::new();
     let mut gate_area = BTreeMap::new();
     for r in &rows {
-        for f in &r.fingers {
-            *gate_area.entry(d.devices[f.dev].name.clone()).or_default() += f.wf * f.l;
-        }
+        mos::add_gate_area(&mut gate_area, &r.fingers, &d.devices);
     }
     // vertical placement, top down: row i has its gate side up if i is even
     let nr = rows.len();

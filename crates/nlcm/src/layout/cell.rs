@@ -5,9 +5,9 @@
 
 use super::block;
 use super::array::{common_centroid, find, fingers_of, interdigitate_stacks, matched_rows};
-use super::mos::{self, Finger, GateConn, Strip};
+use super::mos::{self, Finger};
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
-use super::route::{self, draw_tracks, route_row, Track};
+use super::route::{self, draw_tracks, row_outline, RowParts, Track};
 use super::{Geom, Label, Rect};
 use crate::design::{matched_sets, Design, Polarity, SetKind, PINS};
 use crate::params::LayoutFault;
@@ -204,14 +204,11 @@ struct Row {
 /// is the input pair: it gets a closed guard ring (and no tap columns); the others follow to the
 /// right of the ring, outside it.
 fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut BTreeMap<String, i64>, d: &Design) -> Row {
-    let mut g = Geom::default();
-    let mut strips: Vec<Strip> = Vec::new();
-    let mut gates: Vec<GateConn> = Vec::new();
+    let mut row = RowParts::default();
     let tie = tap_polarity_for(pol);
     let bulk = d.devices[groups[0][0].dev].b.clone();
     let arrays: Vec<mos::ArrayOut> = groups.iter().map(|f| mos::draw(pol, f)).collect();
     let h = |i: usize| groups[i].iter().map(|f| f.wf).max().unwrap().max(MIN_TAP_H);
-    let mut m1_top = 0;
     let mut x = 0;
     // x-range of the ring's inside (input pair at x = 0)
     let mut ring_x = None;
@@ -230,33 +227,22 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
         if tapped && !(ring && i == first_tapped) {
             // (next to the guard ring the ring itself is the left tie)
             let th = if i == first_tapped { h(i) } else { h(i).max(h(i - 1)) };
-            strips.push(tap_column(&mut g, ox, 0, th, tie, &bulk));
+            row.strips.push(tap_column(&mut row.geom, ox, 0, th, tie, &bulk));
             ox += TAP_W + TAP_GAP;
         }
-        let mut ag = a.geom.clone();
-        ag.shift(ox, 0);
-        g.extend(ag);
-        strips.extend(a.strips.iter().map(|s| Strip { cx: s.cx + ox, ..s.clone() }));
-        gates.extend(a.gates.iter().map(|c| GateConn { cx: c.cx + ox, ..c.clone() }));
-        m1_top = m1_top.max(a.m1_top);
-        for f in &groups[i] {
-            *gate_area.entry(d.devices[f.dev].name.clone()).or_default() += f.wf * f.l;
-        }
+        row.place(a, ox);
+        mos::add_gate_area(gate_area, &groups[i], &d.devices);
         if tapped {
             x = ox + a.width + TAP_GAP;
         }
     }
     if arrays.len() > first_tapped {
         let th = h(arrays.len() - 1);
-        strips.push(tap_column(&mut g, x, 0, th, tie, &bulk));
+        row.strips.push(tap_column(&mut row.geom, x, 0, th, tie, &bulk));
     }
-    // Gate tracks start right at the top of the highest gate bar; S/D tracks start over the
-    // Activ, as high as the lowest finger allows (a Via1 there keeps M1.b to that finger's gate
-    // bar: via top + V1.c1 <= wf + GATE_CNT_Y - M1_S).
-    let gate_y0 = m1_top;
     let min_wf = groups.iter().flat_map(|g| g.iter().map(|f| f.wf)).min().unwrap();
-    let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
-    let mut tracks = route_row(&mut g, &strips, &gates, gate_y0, sd_y1);
+    let mut tracks = row.route(min_wf);
+    let mut g = row.geom;
     let mut ring_outer = None;
     if let Some((ix0, ix1)) = ring_x {
         let inside = g
@@ -286,13 +272,7 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
             tracks.push(Track { net: bulk.clone(), y, vias: vec![xl] });
         }
     }
-    let mut bbox = g.bbox(&[]).unwrap();
-    if pol == Polarity::P {
-        bbox = bbox.union(&g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC));
-    }
-    for t in &tracks {
-        bbox = bbox.union(&Rect::new(bbox.x0, t.y - TRACK_W / 2, bbox.x1, t.y + TRACK_W / 2));
-    }
+    let bbox = row_outline(&g, &tracks, pol);
     Row { pol, geom: g, tracks, bbox, ring: ring_outer }
 }
 

@@ -13,8 +13,9 @@
 //! patches keep Gat.d to the gate poly.
 
 use super::{cut_positions, Geom, Rect};
-use crate::design::Polarity;
+use crate::design::{Device, Polarity};
 use crate::tech::*;
+use std::collections::BTreeMap;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Finger {
@@ -25,6 +26,14 @@ pub struct Finger {
     pub d: String,
     pub wf: i64,
     pub l: i64,
+}
+
+/// Add each finger's gate area (wf x L, nm^2) to its device's total in `gate_area` (the layout's
+/// record that every device is drawn at its full size).
+pub fn add_gate_area(gate_area: &mut BTreeMap<String, i64>, fingers: &[Finger], devs: &[Device]) {
+    for f in fingers {
+        *gate_area.entry(devs[f.dev].name.clone()).or_default() += f.wf * f.l;
+    }
 }
 
 /// A contacted S/D (or tap) strip: Metal1 of width STRIP_W centred at `cx`, drawn from `y_bot` to

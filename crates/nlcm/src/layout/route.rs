@@ -5,8 +5,9 @@
 //! with Via2. Different nets never share a track or a trunk column, so no two nets can touch by
 //! construction.
 
-use super::mos::{GateConn, Strip};
+use super::mos::{ArrayOut, GateConn, Strip};
 use super::{Geom, Label, Rect};
+use crate::design::Polarity;
 use crate::tech::*;
 use std::collections::BTreeMap;
 
@@ -46,6 +47,54 @@ fn via(g: &mut Geom, layer: crate::tech::Layer, cx: i64, cy: i64) {
 
 /// Minimum length of a strip or stub of width STRIP_W: keeps M1.d (0.09 um^2) with margin.
 pub const M1_MIN_LEN: i64 = 400;
+
+/// Top of a row's S/D tracks: as high over the Activ as its narrowest finger `min_wf` allows (a
+/// Via1 there keeps M1.b to that finger's gate bar: via top + V1.c1 <= wf + GATE_CNT_Y - M1_S).
+pub fn sd_track_top(min_wf: i64) -> i64 {
+    snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2)
+}
+
+/// One row being assembled left to right from finger arrays and tap columns: its geometry and the
+/// strips and gate runs [`route_row`] connects, kept in drawing order (the GDS keeps that order).
+#[derive(Default)]
+pub struct RowParts {
+    pub geom: Geom,
+    pub strips: Vec<Strip>,
+    pub gates: Vec<GateConn>,
+    /// Top of the highest Metal1 gate bar placed so far (where the gate tracks start).
+    pub m1_top: i64,
+}
+
+impl RowParts {
+    /// Place an array drawn in its local frame (first Activ edge at x = 0) at x = `ox`.
+    pub fn place(&mut self, a: &ArrayOut, ox: i64) {
+        let mut ag = a.geom.clone();
+        ag.shift(ox, 0);
+        self.geom.extend(ag);
+        self.strips.extend(a.strips.iter().map(|s| Strip { cx: s.cx + ox, ..s.clone() }));
+        self.gates.extend(a.gates.iter().map(|c| GateConn { cx: c.cx + ox, ..c.clone() }));
+        self.m1_top = self.m1_top.max(a.m1_top);
+    }
+
+    /// Route the row ([`route_row`]): gate tracks from the highest gate bar up, S/D tracks from
+    /// [`sd_track_top`] of the narrowest finger `min_wf` down.
+    pub fn route(&mut self, min_wf: i64) -> Vec<Track> {
+        route_row(&mut self.geom, &self.strips, &self.gates, self.m1_top, sd_track_top(min_wf))
+    }
+}
+
+/// Outline of a routed row: everything drawn, the NWell around a PMOS row's Activ, and the full
+/// width of every track (rows are stacked on these outlines).
+pub fn row_outline(g: &Geom, tracks: &[Track], pol: Polarity) -> Rect {
+    let mut bbox = g.bbox(&[]).unwrap();
+    if pol == Polarity::P {
+        bbox = bbox.union(&g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC));
+    }
+    for t in tracks {
+        bbox = bbox.union(&Rect::new(bbox.x0, t.y - TRACK_W / 2, bbox.x1, t.y + TRACK_W / 2));
+    }
+    bbox
+}
 
 /// Route one row. Gate tracks start at `gate_y0` going up, S/D tracks at `sd_y1` going down.
 /// Returns the tracks (Metal2 still to be drawn by [`draw_tracks`]).

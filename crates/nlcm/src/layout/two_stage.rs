@@ -12,10 +12,10 @@
 //!   over a Metal5 island, down to a Metal3 riser and the rhigh's nz track.
 
 use super::cell::Layout;
-use super::mos::{self, Finger, GateConn, Strip};
+use super::mos::{self, Finger, Strip};
 use super::passives;
 use super::ring::{guard_ring, tap_column, tap_polarity_for};
-use super::route::{draw_tracks, route_row, trunk_count, Track};
+use super::route::{draw_tracks, route_row, row_outline, trunk_count, RowParts, Track};
 use super::{Geom, Rect};
 use crate::design::{Device, Polarity, PINS};
 use crate::tech::*;
@@ -77,27 +77,17 @@ fn ring_islands(devs: &[Device]) -> Option<Vec<Vec<Finger>>> {
 /// where a vss track crosses its left side, else by its own track), no tap columns.
 fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>, no_ring: bool) -> Option<Row> {
     let islands = ring_islands(devs)?;
-    let mut g = Geom::default();
-    let mut strips: Vec<Strip> = Vec::new();
-    let mut gates: Vec<GateConn> = Vec::new();
+    let mut row = RowParts::default();
     let mut x = 0;
-    let mut m1_top = 0;
     for fs in &islands {
         let a = mos::draw(Polarity::N, fs);
-        let mut ag = a.geom.clone();
-        ag.shift(x, 0);
-        g.extend(ag);
-        strips.extend(a.strips.iter().map(|s| Strip { cx: s.cx + x, ..s.clone() }));
-        gates.extend(a.gates.iter().map(|c| GateConn { cx: c.cx + x, ..c.clone() }));
-        m1_top = m1_top.max(a.m1_top);
-        for f in fs {
-            *gate_area.entry(devs[f.dev].name.clone()).or_default() += f.wf * f.l;
-        }
+        row.place(&a, x);
+        mos::add_gate_area(gate_area, fs, devs);
         x += a.width + RING_ISLAND_GAP;
     }
     let min_wf = islands.iter().flat_map(|i| i.iter().map(|f| f.wf)).min()?;
-    let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
-    let mut tracks = route_row(&mut g, &strips, &gates, m1_top, sd_y1);
+    let mut tracks = row.route(min_wf);
+    let mut g = row.geom;
     if !no_ring {
         let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1]).unwrap();
         let inner = Rect::new(snap_down(inside.x0 - RING_CLEAR), snap_down(inside.y0 - RING_CLEAR), snap_up(inside.x1 + RING_CLEAR), snap_up(inside.y1 + RING_CLEAR));
@@ -113,7 +103,7 @@ fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>, no_ring: boo
             tracks.push(Track { net: "vss".into(), y, vias: vec![xl] });
         }
     }
-    let bbox = row_bbox(&g, &tracks, Polarity::N);
+    let bbox = row_outline(&g, &tracks, Polarity::N);
     Some(Row { pol: Polarity::N, geom: g, tracks, bbox })
 }
 
@@ -212,57 +202,35 @@ struct Row {
     bbox: Rect,
 }
 
-fn row_bbox(g: &Geom, tracks: &[Track], pol: Polarity) -> Rect {
-    let mut bbox = g.bbox(&[]).unwrap();
-    if pol == Polarity::P {
-        bbox = bbox.union(&g.bbox(&[ACTIV]).unwrap().grow(NW_PACT_ENC));
-    }
-    for t in tracks {
-        bbox = bbox.union(&Rect::new(bbox.x0, t.y - TRACK_W / 2, bbox.x1, t.y + TRACK_W / 2));
-    }
-    bbox
-}
-
 /// One row of groups left to right with tap columns before, between and after them.
 fn build_row(pol: Polarity, groups: &[&Group], devs: &[Device], gate_area: &mut BTreeMap<String, i64>, extra: Option<&(Geom, [Strip; 2])>) -> Row {
-    let mut g = Geom::default();
-    let mut strips: Vec<Strip> = Vec::new();
-    let mut gates: Vec<GateConn> = Vec::new();
+    let mut row = RowParts::default();
     let tie = tap_polarity_for(pol);
     let bulk = if pol == Polarity::N { "vss" } else { "vdd" };
     let h = |gr: &Group| gr.fingers.iter().map(|f| f.wf).max().unwrap().max(MIN_TAP_H);
     let mut x = 0;
-    let mut m1_top = 0;
     for (i, gr) in groups.iter().enumerate() {
         let th = if i == 0 { h(gr) } else { h(gr).max(h(groups[i - 1])) };
-        strips.push(tap_column(&mut g, x, 0, th, tie, bulk));
+        row.strips.push(tap_column(&mut row.geom, x, 0, th, tie, bulk));
         x += TAP_W + TAP_GAP;
         let a = mos::draw(pol, &gr.fingers);
-        let mut ag = a.geom.clone();
-        ag.shift(x, 0);
-        g.extend(ag);
-        strips.extend(a.strips.iter().map(|s| Strip { cx: s.cx + x, ..s.clone() }));
-        gates.extend(a.gates.iter().map(|c| GateConn { cx: c.cx + x, ..c.clone() }));
-        m1_top = m1_top.max(a.m1_top);
-        for f in &gr.fingers {
-            *gate_area.entry(devs[f.dev].name.clone()).or_default() += f.wf * f.l;
-        }
+        row.place(&a, x);
+        mos::add_gate_area(gate_area, &gr.fingers, devs);
         x += a.width + TAP_GAP;
     }
-    strips.push(tap_column(&mut g, x, 0, h(groups[groups.len() - 1]), tie, bulk));
+    row.strips.push(tap_column(&mut row.geom, x, 0, h(groups[groups.len() - 1]), tie, bulk));
     if let Some((rg, rs)) = extra {
         // the resistor after the last tap column, its implants RES_GAP clear of the tap's
         let dx = x + TAP_W + RES_GAP - rg.bbox(&[]).unwrap().x0;
         let mut rg = rg.clone();
         rg.shift(dx, 0);
-        g.extend(rg);
-        strips.extend(rs.iter().map(|s| Strip { cx: s.cx + dx, ..s.clone() }));
+        row.geom.extend(rg);
+        row.strips.extend(rs.iter().map(|s| Strip { cx: s.cx + dx, ..s.clone() }));
     }
     let min_wf = groups.iter().flat_map(|g| g.fingers.iter().map(|f| f.wf)).min().unwrap();
-    let sd_y1 = snap_down(min_wf + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
-    let tracks = route_row(&mut g, &strips, &gates, m1_top, sd_y1);
-    let bbox = row_bbox(&g, &tracks, pol);
-    Row { pol, geom: g, tracks, bbox }
+    let tracks = row.route(min_wf);
+    let bbox = row_outline(&row.geom, &tracks, pol);
+    Row { pol, geom: row.geom, tracks, bbox }
 }
 
 fn width_of(gr: &Group) -> i64 {
@@ -299,7 +267,7 @@ fn res_row(d: &TsDesign) -> Option<(Row, String)> {
     let (mut g, strips) = passives::rhigh(r.w_nm, r.l_nm, &r.a, &r.b, short);
     let sd_y1 = -passives::RHI_IMP_ENC - M1_S - TRACK_W / 2;
     let tracks = route_row(&mut g, &strips, &[], 0, snap_down(sd_y1));
-    let bbox = row_bbox(&g, &tracks, Polarity::N);
+    let bbox = row_outline(&g, &tracks, Polarity::N);
     Some((Row { pol: Polarity::N, geom: g, tracks, bbox }, r.b.clone()))
 }
 
