@@ -168,24 +168,12 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
 fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
     let mut out = Vec::new();
     for g in gs {
-        let w = mos::draw(g.pol, &g.fingers).width;
-        let n = g.fingers.len();
-        let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
-        if k == 1 || g.atomic {
+        let cuts = mos::split_ranges(g.pol, &g.fingers, limit, g.fingers.len() % 2 == 0);
+        if cuts.len() == 1 || g.atomic {
             out.push(g);
             continue;
         }
-        let mut start = 0;
-        for i in 0..k {
-            let mut end = n * (i + 1) / k;
-            if end % 2 == 1 && end < n && i + 1 < k && n % 2 == 0 {
-                end += 1;
-            }
-            if end > start {
-                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec(), atomic: false });
-            }
-            start = end;
-        }
+        out.extend(cuts.into_iter().map(|r| Group { pol: g.pol, fingers: g.fingers[r].to_vec(), atomic: false }));
     }
     out
 }
@@ -292,15 +280,7 @@ fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec
     let mut rows: Vec<(i64, Vec<Vec<Finger>>)> = vec![(used, vec![])];
     if strategy == 0 {
         items.sort_by_key(|it| std::cmp::Reverse(it.0));
-        for (w, _, f) in items {
-            match rows.iter_mut().find(|r| r.0 + w <= target) {
-                Some(r) => {
-                    r.0 += w;
-                    r.1.push(f);
-                }
-                None => rows.push((w, vec![f])),
-            }
-        }
+        super::first_fit(&mut rows, items.into_iter().map(|(w, _, f)| (w, f)), target);
     } else {
         items.sort_by_key(|it| std::cmp::Reverse(it.1));
         for (w, _, f) in items {

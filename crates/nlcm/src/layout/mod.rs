@@ -127,6 +127,21 @@ impl Geom {
     }
 }
 
+/// First-fit row packing: each (width, item), in the order given, goes into the first row whose
+/// width stays within `target` with it, else opens a row of its own. A row is (width used, items).
+/// (The NL-CM's and the two-stage's packers sort their groups differently, then fill rows this way.)
+pub fn first_fit<T>(rows: &mut Vec<(i64, Vec<T>)>, items: impl IntoIterator<Item = (i64, T)>, target: i64) {
+    for (w, it) in items {
+        match rows.iter_mut().find(|r| r.0 + w <= target) {
+            Some(r) => {
+                r.0 += w;
+                r.1.push(it);
+            }
+            None => rows.push((w, vec![it])),
+        }
+    }
+}
+
 /// Array of `n` cuts of size `w` at pitch `p` centred in the span [a, b]; returns start coordinates.
 /// The count is the largest that fits with `enc` to both ends (at least one if the span allows it).
 pub fn cut_positions(a: i64, b: i64, w: i64, p: i64, enc: i64) -> Vec<i64> {

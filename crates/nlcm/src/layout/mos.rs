@@ -36,6 +36,30 @@ pub fn add_gate_area(gate_area: &mut BTreeMap<String, i64>, fingers: &[Finger], 
     }
 }
 
+/// Where a group of fingers wider than `limit` (drawn as one array) is cut: into the fewest pieces
+/// of at most `limit` (LU.a/LU.b distance to the tap columns between them, and row packing), cuts as
+/// evenly spaced as the fingers allow. With `even_cuts` a cut after an odd finger count moves one
+/// finger on, so that each piece keeps shared diffusions paired (the NL-CM asks this only of groups
+/// of an even finger count; the two-stage of every group). Returns the finger ranges of the pieces.
+pub fn split_ranges(pol: Polarity, fingers: &[Finger], limit: i64, even_cuts: bool) -> Vec<std::ops::Range<usize>> {
+    let w = draw(pol, fingers).width;
+    let n = fingers.len();
+    let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
+    let mut out = Vec::new();
+    let mut start = 0;
+    for i in 0..k {
+        let mut end = n * (i + 1) / k;
+        if even_cuts && end % 2 == 1 && end < n {
+            end += 1;
+        }
+        if end > start {
+            out.push(start..end);
+        }
+        start = end;
+    }
+    out
+}
+
 /// A contacted S/D (or tap) strip: Metal1 of width STRIP_W centred at `cx`, drawn from `y_bot` to
 /// `y_top`; the router extends it down to the net's Metal2 track.
 #[derive(Debug, Clone, PartialEq)]

@@ -175,24 +175,9 @@ fn groups(devs: &[Device], max: i64) -> Vec<Group> {
 
 /// Split groups wider than `limit` into pieces of even finger counts.
 fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
-    let mut out = Vec::new();
-    for g in gs {
-        let w = mos::draw(g.pol, &g.fingers).width;
-        let n = g.fingers.len();
-        let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
-        let mut start = 0;
-        for i in 0..k {
-            let mut end = n * (i + 1) / k;
-            if end % 2 == 1 && end < n {
-                end += 1;
-            }
-            if end > start {
-                out.push(Group { pol: g.pol, fingers: g.fingers[start..end].to_vec() });
-            }
-            start = end;
-        }
-    }
-    out
+    gs.iter()
+        .flat_map(|g| mos::split_ranges(g.pol, &g.fingers, limit, true).into_iter().map(|r| Group { pol: g.pol, fingers: g.fingers[r].to_vec() }))
+        .collect()
 }
 
 struct Row {
@@ -248,15 +233,7 @@ fn pack(gs: &[Group], target: i64, strategy: u8) -> Vec<Vec<&Group>> {
         items.sort_by_key(|it| (std::cmp::Reverse(height(it.1)), std::cmp::Reverse(it.0)));
     }
     let mut rows: Vec<(i64, Vec<&Group>)> = Vec::new();
-    for (w, g) in items {
-        match rows.iter_mut().find(|r| r.0 + w <= target) {
-            Some(r) => {
-                r.0 += w;
-                r.1.push(g);
-            }
-            None => rows.push((w, vec![g])),
-        }
-    }
+    super::first_fit(&mut rows, items, target);
     rows.into_iter().map(|r| r.1).collect()
 }
 
