@@ -13,7 +13,7 @@
 //!   tail       common source of the input pair
 //!   (ibias is also the gate line of MT / MB)
 
-use crate::params::{Params, ParamError, Topology, GRID_NM};
+use crate::params::{Params, ParamError, Topology};
 use crate::sizing::Sizing;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -268,7 +268,7 @@ impl Design {
         }
         if let Some(s) = params.faults.m5_width_scale {
             let m5 = devices.iter_mut().find(|d| d.name == "M5").expect("M5 exists");
-            let wf = ((m5.wf_nm as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
+            let wf = crate::params::scale_on_grid(m5.wf_nm, s);
             crate::params::check_finger_width("faults.m5_width_scale", wf)?;
             m5.wf_nm = wf;
         }

@@ -141,7 +141,8 @@ pub struct Params {
     pub faults: Faults,
 }
 
-fn default_supply() -> i64 {
+/// Supply when a variant gives none (mV; both topologies).
+pub(crate) fn default_supply() -> i64 {
     1200
 }
 
@@ -159,8 +160,61 @@ impl fmt::Display for ParamError {
 
 impl std::error::Error for ParamError {}
 
-fn err(field: &str, message: String) -> ParamError {
+pub(crate) fn err(field: &str, message: String) -> ParamError {
     ParamError { field: field.to_string(), message }
+}
+
+// The checks below are shared by the NL-CM (`Params`) and the two-stage (`TsParams`, two_stage.rs):
+// the parameters that mean the same thing are refused with the same message.
+
+/// The name becomes the SPICE subcircuit, GDS/LEF cell and Verilog-A module `<cell_prefix><name>`, and
+/// is written into TOML and file names: it must be an identifier in all of them. A hyphen is not a
+/// Verilog-A identifier character, and quotes, backslashes or spaces would need escaping in every
+/// format, so only [A-Za-z0-9_] is accepted.
+pub(crate) fn check_name(name: &str, cell_prefix: &str) -> Result<(), ParamError> {
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(err("name", format!("{name:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name {cell_prefix}<name>)")));
+    }
+    Ok(())
+}
+
+pub(crate) fn check_supply(supply_mv: i64) -> Result<(), ParamError> {
+    if !(900..=1500).contains(&supply_mv) {
+        return Err(err("supply_mv", format!("{supply_mv} mV is outside 900..1500 mV (sg13_lv devices, 1.2 V nominal)")));
+    }
+    Ok(())
+}
+
+/// Weak-inversion design: a tail above 100 uA leaves the regime the hand analyses hold in.
+pub(crate) fn check_tail(tail_current_pa: i64) -> Result<(), ParamError> {
+    if !(TAIL_MIN_PA..=TAIL_MAX_PA).contains(&tail_current_pa) {
+        return Err(err("tail_current_pa", format!("{tail_current_pa} pA is outside 10 nA..100 uA ({TAIL_MIN_PA}..{TAIL_MAX_PA} pA)")));
+    }
+    Ok(())
+}
+
+pub(crate) fn check_load_class(load_class_pf: u32) -> Result<(), ParamError> {
+    if !LOAD_CLASSES_PF.contains(&load_class_pf) {
+        return Err(err("load_class_pf", format!("{load_class_pf} pF is not a load class; use one of {LOAD_CLASSES_PF:?}")));
+    }
+    Ok(())
+}
+
+/// Only the kit's 1.2 V devices are characterised (sizing/characterise.py) and drawn.
+pub(crate) fn check_flavour(f: &Flavour) -> Result<(), ParamError> {
+    if f.nmos != "sg13_lv_nmos" {
+        return Err(err("flavour.nmos", format!("{:?} is not supported; use \"sg13_lv_nmos\"", f.nmos)));
+    }
+    if f.pmos != "sg13_lv_pmos" {
+        return Err(err("flavour.pmos", format!("{:?} is not supported; use \"sg13_lv_pmos\"", f.pmos)));
+    }
+    Ok(())
+}
+
+/// A planted width fault: `v_nm` scaled by `s`, rounded to the drawing grid (the NL-CM's M5 finger,
+/// the two-stage's MIM sides; params.rs checks the NL-CM's result with the same rounding).
+pub(crate) fn scale_on_grid(v_nm: i64, s: f64) -> i64 {
+    ((v_nm as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM
 }
 
 /// Check one channel length: model range and 5 nm grid.
@@ -235,23 +289,9 @@ impl Params {
     }
 
     pub fn validate(&self) -> Result<(), ParamError> {
-        // The name becomes the SPICE subcircuit, GDS/LEF cell and Verilog-A module `nlcm_ota_<name>`, and
-        // is written into TOML and file names: it must be an identifier in all of them. A hyphen is not a
-        // Verilog-A identifier character, and quotes, backslashes or spaces would need escaping in every
-        // format, so only [A-Za-z0-9_] is accepted.
-        if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(err(
-                "name",
-                format!("{:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name nlcm_ota_<name>)", self.name),
-            ));
-        }
-        if !(900..=1500).contains(&self.supply_mv) {
-            return Err(err("supply_mv", format!("{} mV is outside 900..1500 mV (sg13_lv devices, 1.2 V nominal)", self.supply_mv)));
-        }
-        // Weak-inversion design: a tail above 100 uA leaves the regime the hand analysis holds in.
-        if !(TAIL_MIN_PA..=TAIL_MAX_PA).contains(&self.tail_current_pa) {
-            return Err(err("tail_current_pa", format!("{} pA is outside 10 nA..100 uA ({TAIL_MIN_PA}..{TAIL_MAX_PA} pA)", self.tail_current_pa)));
-        }
+        check_name(&self.name, "nlcm_ota_")?;
+        check_supply(self.supply_mv)?;
+        check_tail(self.tail_current_pa)?;
         // MT is bias_ratio fingers of MB's finger, and a device has at most 64 fingers.
         if !(1..=64).contains(&self.bias_ratio) {
             return Err(err("bias_ratio", format!("{} is outside 1..64 (MT is bias_ratio fingers of MB, at most 64)", self.bias_ratio)));
@@ -318,9 +358,7 @@ impl Params {
                 ));
             }
         }
-        if !LOAD_CLASSES_PF.contains(&self.load_class_pf) {
-            return Err(err("load_class_pf", format!("{} pF is not a load class; use one of {:?}", self.load_class_pf, LOAD_CLASSES_PF)));
-        }
+        check_load_class(self.load_class_pf)?;
         let l = &self.lengths_nm;
         for (f, v) in [
             ("lengths_nm.input", l.input),
@@ -344,12 +382,7 @@ impl Params {
         if l.output != l.load {
             return Err(err("lengths_nm.output", format!("{} nm must equal lengths_nm.load = {} nm (K is a width ratio)", l.output, l.load)));
         }
-        if self.flavour.nmos != "sg13_lv_nmos" {
-            return Err(err("flavour.nmos", format!("{:?} is not supported; use \"sg13_lv_nmos\"", self.flavour.nmos)));
-        }
-        if self.flavour.pmos != "sg13_lv_pmos" {
-            return Err(err("flavour.pmos", format!("{:?} is not supported; use \"sg13_lv_pmos\"", self.flavour.pmos)));
-        }
+        check_flavour(&self.flavour)?;
         if let Some(s) = self.faults.m5_width_scale {
             if !(s > 0.0 && s <= 4.0) {
                 return Err(err("faults.m5_width_scale", format!("{s} is outside (0, 4]")));
@@ -373,7 +406,7 @@ impl Params {
         if let Some(s) = self.faults.m5_width_scale {
             let m5 = hand::geometry(self).into_iter().find(|g| g.name == "M5").expect("M5 is always sized");
             // Same rounding as design.rs applies to the planted fault.
-            let wf = ((m5.wf_nm as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
+            let wf = scale_on_grid(m5.wf_nm, s);
             if !(W_FINGER_MIN_NM..=W_FINGER_MAX_NM).contains(&wf) {
                 return Err(err(
                     "faults.m5_width_scale",

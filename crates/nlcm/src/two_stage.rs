@@ -9,13 +9,12 @@
 
 use crate::design::{Device, Polarity, PINS};
 use crate::netlist::um;
-use crate::params::{check_finger_width, check_grid, check_length, fnv1a64, Flavour, ParamError, GRID_NM, LOAD_CLASSES_PF, TAIL_MAX_PA, TAIL_MIN_PA};
+use crate::params::{
+    check_finger_width, check_flavour, check_grid, check_length, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, scale_on_grid, Flavour,
+    ParamError,
+};
 use serde::Deserialize;
 use std::collections::BTreeMap;
-
-fn err(field: &str, message: String) -> ParamError {
-    ParamError { field: field.into(), message }
-}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
@@ -71,7 +70,7 @@ impl TsFaults {
 pub struct TsParams {
     pub name: String,
     pub topology: TsTopology,
-    #[serde(default = "default_supply")]
+    #[serde(default = "crate::params::default_supply")]
     pub supply_mv: i64,
     /// The bench's 2Ib: the current into pin ibias is tail_current_pa / bias_ratio.
     pub tail_current_pa: i64,
@@ -81,10 +80,6 @@ pub struct TsParams {
     pub flavour: Flavour,
     #[serde(default)]
     pub faults: TsFaults,
-}
-
-fn default_supply() -> i64 {
-    1200
 }
 
 /// The `topology` key of a variant file, if it names one of the two-stage topologies (main.rs dispatches
@@ -123,27 +118,15 @@ impl TsParams {
     }
 
     pub fn validate(&self) -> Result<(), ParamError> {
-        if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(err("name", format!("{:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name ts_ota_<name>)", self.name)));
-        }
-        if !(900..=1500).contains(&self.supply_mv) {
-            return Err(err("supply_mv", format!("{} mV is outside 900..1500 mV (sg13_lv devices, 1.2 V nominal)", self.supply_mv)));
-        }
-        if !(TAIL_MIN_PA..=TAIL_MAX_PA).contains(&self.tail_current_pa) {
-            return Err(err("tail_current_pa", format!("{} pA is outside 10 nA..100 uA ({TAIL_MIN_PA}..{TAIL_MAX_PA} pA)", self.tail_current_pa)));
-        }
+        check_name(&self.name, "ts_ota_")?;
+        check_supply(self.supply_mv)?;
+        check_tail(self.tail_current_pa)?;
+        // (the NL-CM states its own reason for the same range: its MT is bias_ratio fingers of MB)
         if !(1..=64).contains(&self.bias_ratio) {
             return Err(err("bias_ratio", format!("{} is outside 1..64", self.bias_ratio)));
         }
-        if !LOAD_CLASSES_PF.contains(&self.load_class_pf) {
-            return Err(err("load_class_pf", format!("{} pF is not a load class; use one of {:?}", self.load_class_pf, LOAD_CLASSES_PF)));
-        }
-        if self.flavour.nmos != "sg13_lv_nmos" {
-            return Err(err("flavour.nmos", format!("{:?} is not supported; use \"sg13_lv_nmos\"", self.flavour.nmos)));
-        }
-        if self.flavour.pmos != "sg13_lv_pmos" {
-            return Err(err("flavour.pmos", format!("{:?} is not supported; use \"sg13_lv_pmos\"", self.flavour.pmos)));
-        }
+        check_load_class(self.load_class_pf)?;
+        check_flavour(&self.flavour)?;
         if let Some(s) = self.faults.cc_side_scale {
             if !(s > 0.0 && s <= 1.5) {
                 return Err(err("faults.cc_side_scale", format!("{s} is outside (0, 1.5]")));
@@ -406,9 +389,8 @@ impl TsDesign {
         let cc = passive("CC")?;
         let (mut w, mut l) = (cc.w_nm, cc.l_nm);
         if let Some(s) = p.faults.cc_side_scale {
-            let sc = |v: i64| ((v as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
-            w = sc(w);
-            l = sc(l);
+            w = scale_on_grid(w, s);
+            l = scale_on_grid(l, s);
         }
         let field = if p.faults.cc_side_scale.is_some() { "faults.cc_side_scale" } else { "sizing.passives.CC.w_nm" };
         if w.min(l) < MIM_W_MIN_NM {
