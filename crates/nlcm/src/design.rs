@@ -14,7 +14,7 @@
 //!   (ibias is also the gate line of MT / MB)
 
 use crate::params::{Params, ParamError, Topology};
-use crate::sizing::Sizing;
+use crate::sizing::{check_sized_for, size_entry, Sizing};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Polarity {
@@ -37,6 +37,11 @@ pub struct Device {
 }
 
 impl Device {
+    /// A device on nets [drain, gate, source, bulk] of the given size (both topologies build their
+    /// device lists from the sizing file through this).
+    pub fn new(name: &str, pol: Polarity, [d, g, s, b]: [&str; 4], wf_nm: i64, l_nm: i64, ng: i64, m: i64) -> Device {
+        Device { name: name.into(), pol, d: d.into(), g: g.into(), s: s.into(), b: b.into(), wf_nm, l_nm, ng, m }
+    }
     pub fn w_total_nm(&self) -> i64 {
         self.wf_nm * self.ng
     }
@@ -171,35 +176,14 @@ impl Design {
     }
 
     pub fn build(params: &Params, sizing: &Sizing) -> Result<Design, ParamError> {
-        if sizing.variant != params.name {
-            return Err(ParamError {
-                field: "sizing.variant".into(),
-                message: format!("{:?} does not match the variant name {:?}; re-run sizing", sizing.variant, params.name),
-            });
-        }
-        let size = |name: &str| {
-            sizing.devices.get(name).ok_or_else(|| ParamError {
-                field: format!("sizing.devices.{name}"),
-                message: "missing from the sizing file".into(),
-            })
-        };
+        check_sized_for(&sizing.variant, &params.name)?;
+        let size = |name: &str| size_entry(&sizing.devices, "devices", name);
         let mut devices = Vec::new();
         let mut add = |name: &str, pol: Polarity, d: &str, g: &str, s: &str, b: &str| -> Result<(), ParamError> {
             // the lower device of a stack has its upper partner's size (not in the sizing file)
             // (the tail-block dummy MDT has MB's finger)
             let z = size(if name == "MDT" { "MB" } else { stack_partner(name) })?;
-            devices.push(Device {
-                name: name.into(),
-                pol,
-                d: d.into(),
-                g: g.into(),
-                s: s.into(),
-                b: b.into(),
-                wf_nm: z.wf_nm,
-                l_nm: z.l_nm,
-                ng: z.ng,
-                m: z.m,
-            });
+            devices.push(Device::new(name, pol, [d, g, s, b], z.wf_nm, z.l_nm, z.ng, z.m));
             Ok(())
         };
         use Polarity::*;

@@ -9,10 +9,8 @@
 
 use crate::design::{Device, Polarity, PINS};
 use crate::netlist::um;
-use crate::params::{
-    check_finger_width, check_flavour, check_grid, check_length, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, scale_on_grid, Flavour,
-    ParamError,
-};
+use crate::params::{check_flavour, check_grid, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, scale_on_grid, Flavour, ParamError};
+use crate::sizing::{check_mos_size, check_sized_for, size_entry};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 
@@ -201,13 +199,7 @@ impl TsSizing {
     pub fn from_toml(text: &str) -> Result<TsSizing, ParamError> {
         let s: TsSizing = toml::from_str(text).map_err(|e| err("sizing", e.message().to_string()))?;
         for (name, d) in &s.devices {
-            check_finger_width(&format!("sizing.devices.{name}.wf_nm"), d.wf_nm)?;
-            check_length(&format!("sizing.devices.{name}.l_nm"), d.l_nm)?;
-            for (k, v, hi) in [("ng", d.ng, 64), ("m", d.m, 128)] {
-                if !(1..=hi).contains(&v) {
-                    return Err(err(&format!("sizing.devices.{name}.{k}"), format!("{v} is outside 1..{hi}")));
-                }
-            }
+            check_mos_size(name, d.wf_nm, d.l_nm, d.ng, d.m, 128)?;
         }
         for (name, z) in &s.passives {
             let f = |k: &str| format!("sizing.passives.{name}.{k}");
@@ -292,28 +284,15 @@ impl TsDesign {
     }
 
     pub fn build(p: &TsParams, z: &TsSizing) -> Result<TsDesign, ParamError> {
-        if z.variant != p.name {
-            return Err(err("sizing.variant", format!("{:?} does not match the variant name {:?}; re-run sizing", z.variant, p.name)));
-        }
+        check_sized_for(&z.variant, &p.name)?;
         let mut el = Vec::new();
         let mut used = Vec::new();
         {
             let mut mos = |name: &str, pol: Polarity, d: &str, g: &str, s: &str| -> Result<(), ParamError> {
-                let k = z.devices.get(name).ok_or_else(|| err(&format!("sizing.devices.{name}"), "missing from the sizing file".into()))?;
+                let k = size_entry(&z.devices, "devices", name)?;
                 used.push(name.to_string());
                 let b = if pol == Polarity::N { "vss" } else { "vdd" };
-                el.push(Element::Mos(Device {
-                    name: name.into(),
-                    pol,
-                    d: d.into(),
-                    g: g.into(),
-                    s: s.into(),
-                    b: b.into(),
-                    wf_nm: k.wf_nm,
-                    l_nm: k.l_nm,
-                    ng: k.ng,
-                    m: k.m,
-                }));
+                el.push(Element::Mos(Device::new(name, pol, [d, g, s, b], k.wf_nm, k.l_nm, k.ng, k.m)));
                 Ok(())
             };
             use Polarity::*;
@@ -377,7 +356,7 @@ impl TsDesign {
         if let Some(extra) = z.devices.keys().find(|k| !used.contains(k)) {
             return Err(err(&format!("sizing.devices.{extra}"), format!("is not a device of topology {}", p.topology.as_str())));
         }
-        let passive = |name: &str| z.passives.get(name).ok_or_else(|| err(&format!("sizing.passives.{name}"), "missing from the sizing file".into()));
+        let passive = |name: &str| size_entry(&z.passives, "passives", name);
         let rz = passive("RZ")?;
         if rz.w_nm < RHIGH_W_MIN_NM {
             return Err(err("sizing.passives.RZ.w_nm", format!("{} nm is below the rhigh minimum width {RHIGH_W_MIN_NM} nm (Rhi.a)", rz.w_nm)));
