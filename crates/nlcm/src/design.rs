@@ -13,7 +13,7 @@
 //!   tail       common source of the input pair
 //!   (ibias is also the gate line of MT / MB)
 
-use crate::params::{Params, ParamError, Topology};
+use crate::params::{Flavour, Params, ParamError, Topology};
 use crate::sizing::{check_sized_for, size_entry, Sizing};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -45,10 +45,11 @@ impl Device {
     pub fn w_total_nm(&self) -> i64 {
         self.wf_nm * self.ng
     }
-    pub fn model<'a>(&self, p: &'a Params) -> &'a str {
+    /// The kit model of the device's polarity in the variant's flavour.
+    pub fn model<'a>(&self, f: &'a Flavour) -> &'a str {
         match self.pol {
-            Polarity::N => &p.flavour.nmos,
-            Polarity::P => &p.flavour.pmos,
+            Polarity::N => &f.nmos,
+            Polarity::P => &f.pmos,
         }
     }
 }

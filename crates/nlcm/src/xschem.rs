@@ -150,7 +150,7 @@ pub fn schematic(d: &Design) -> String {
     }
     let (mut xp, mut xn) = (0i64, 0i64);
     for dev in &d.devices {
-        let model = dev.model(&d.params).to_string();
+        let model = dev.model(&d.params.flavour).to_string();
         match dev.pol {
             Polarity::P => {
                 device(&mut s, &mut n, dev, &model, xp, -160);
