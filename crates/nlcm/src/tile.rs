@@ -24,22 +24,13 @@
 
 use crate::design::{Design, Polarity, PINS};
 use crate::layout::mos::{self, Finger};
-use crate::layout::ring::tap_column;
-use crate::layout::route::{draw_tracks, route_row};
-use crate::layout::{self, cut_positions, Geom, Label, Rect};
+use crate::layout::ring::{tap_column, tap_ring};
+use crate::layout::route::{draw_tracks, RowParts};
+use crate::layout::{self, Geom, Label, Rect};
 use crate::netlist;
 use crate::tech::*;
 use serde::Deserialize;
 use std::collections::BTreeMap;
-
-pub const VIA3: Layer = (49, 0);
-pub const METAL4: Layer = (50, 0);
-pub const METAL4_PIN: Layer = (50, 2);
-pub const METAL4_TEXT: Layer = (50, 25);
-pub const VIA4: Layer = (66, 0);
-pub const METAL5: Layer = (67, 0);
-pub const METAL5_PIN: Layer = (67, 2);
-pub const METAL5_TEXT: Layer = (67, 25);
 
 /// Metal5 sheet resistance used for the IR drop: the kit's Magic extraction table, largest corner
 /// (libs.tech/magic/ihp-sg13g2-extract.tech: `resist (allm5)/metal5 103` mOhm/sq).
@@ -196,35 +187,6 @@ pub struct Bank {
     pub trunks: BTreeMap<String, Rect>,
 }
 
-/// Closed N+ well-tie ring (no pSD), TAP_W wide outside `inner`, contacted on every side, Metal1
-/// loop. Returns the outer Activ edge.
-fn ntap_ring(g: &mut Geom, inner: Rect) -> Rect {
-    let outer = inner.grow(TAP_W);
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
-        Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
-    ];
-    for (k, s) in sides.iter().enumerate() {
-        g.add(ACTIV, *s);
-        let inset = (TAP_W - STRIP_W) / 2;
-        g.add(METAL1, s.grow(-inset));
-        let cy = (s.y0 + s.y1) / 2 - CNT_W / 2;
-        let cxm = (s.x0 + s.x1) / 2 - CNT_W / 2;
-        if k < 2 {
-            for x in cut_positions(inner.x0, inner.x1, CNT_W, CNT_PITCH, CNT_S) {
-                g.add(CONT, Rect::new(x, cy, x + CNT_W, cy + CNT_W));
-            }
-        } else {
-            for y in cut_positions(s.y0, s.y1, CNT_W, CNT_PITCH, CNT_ACT_ENC) {
-                g.add(CONT, Rect::new(cxm, y, cxm + CNT_W, y + CNT_W));
-            }
-        }
-    }
-    outer
-}
-
 /// Finger order of the bank: per half, `I 0 1 .. n-1` repeated fingers/2 times... mirrored, so every
 /// device's centroid is the row's centre; one dummy at each end.
 pub fn bank_order(n: usize, fingers: i64) -> Vec<usize> {
@@ -279,19 +241,14 @@ fn bank_row(tp: &TileParams, order: &[usize]) -> (Geom, Vec<crate::layout::route
         })
         .collect();
     let a = mos::draw(Polarity::P, &fingers);
-    let mut g = Geom::default();
+    let mut row = RowParts::default();
     let th = fingers.iter().map(|f| f.wf).max().unwrap().max(crate::layout::cell::MIN_TAP_H);
-    let mut strips = vec![tap_column(&mut g, 0, 0, th, Polarity::N, "vdd")];
+    row.strips.push(tap_column(&mut row.geom, 0, 0, th, Polarity::N, "vdd"));
     let ox = TAP_W + TAP_GAP + PSD_ACT_ENC;
-    let mut ag = a.geom.clone();
-    ag.shift(ox, 0);
-    g.extend(ag);
-    strips.extend(a.strips.iter().map(|s| mos::Strip { cx: s.cx + ox, ..s.clone() }));
-    let gates: Vec<mos::GateConn> = a.gates.iter().map(|c| mos::GateConn { cx: c.cx + ox, ..c.clone() }).collect();
-    strips.push(tap_column(&mut g, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
-    let sd_y1 = snap_down(fingers.iter().map(|f| f.wf).min().unwrap() + GATE_CNT_Y - M1_S - V1_M1_ENDCAP - VIA_W / 2 + TRACK_W / 2);
-    let tracks = route_row(&mut g, &strips, &gates, a.m1_top, sd_y1);
-    (g, tracks)
+    row.place(&a, ox);
+    row.strips.push(tap_column(&mut row.geom, ox + a.width + TAP_GAP + PSD_ACT_ENC, 0, th, Polarity::N, "vdd"));
+    let tracks = row.route(fingers.iter().map(|f| f.wf).min().unwrap());
+    (row.geom, tracks)
 }
 
 pub fn bank(tp: &TileParams) -> Bank {
@@ -318,7 +275,8 @@ pub fn bank(tp: &TileParams) -> Bank {
     // guard ring around everything drawn so far (tracks' vias included)
     let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1, PSD]).unwrap();
     let inner = Rect::new(snap_down(inside.x0 - BANK_RING_CLEAR), snap_down(inside.y0 - BANK_RING_CLEAR), snap_up(inside.x1 + BANK_RING_CLEAR), snap_up(inside.y1 + BANK_RING_CLEAR));
-    let outer = ntap_ring(&mut g, inner);
+    // a closed N+ well tie (no pSD) in the bank's NWell
+    let outer = tap_ring(&mut g, inner, Polarity::N);
     // ring to vdd: a Via1 where a vdd track crosses the ring's left side
     let xl = outer.x0 + TAP_W / 2;
     let k = tracks.iter().position(|t| t.net == "vdd").expect("vdd track");
@@ -843,17 +801,10 @@ impl Tile {
     /// LEF of the tile: every pin on the boundary (Metal4 stubs at the top/bottom edge, Metal5 rail
     /// ends at the side edges); OBS Metal1-3 over the whole block, Metal4/5 as drawn.
     pub fn lef(&self) -> Result<String, String> {
+        use crate::lef::{block_macro, layer as lay, macro_text};
         use lef21::*;
-        use rust_decimal::Decimal;
-        let um = |nm: i64| Decimal::new(nm, 3);
-        let rect = |r: &Rect| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))));
-        let lay = |name: &str, rs: &[Rect]| LefLayerGeometries { layer_name: name.into(), geometries: rs.iter().map(rect).collect(), vias: vec![], except_pg_net: None, spacing: None, width: None };
         let cell = self.params.cell();
-        let mut m = LefMacro::new(cell.clone());
-        m.class = Some(LefMacroClass::Block { tp: None });
-        m.origin = Some(LefPoint::new(um(0), um(0)));
-        m.size = Some((um(self.boundary.w()), um(self.boundary.h())));
-        m.foreign = Some(LefForeign { cell_name: cell.clone(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+        let mut m = block_macro(&cell, (0, 0), (self.boundary.w(), self.boundary.h()));
         for name in tile_pins(self.params.channels) {
             let mut layers = Vec::new();
             for (lname, ly) in [("Metal4", METAL4), ("Metal5", METAL5)] {
@@ -879,17 +830,7 @@ impl Tile {
                 m.obs.push(lay(lname, &rs));
             }
         }
-        let lib = LefLibrary {
-            macros: vec![m],
-            version: Some(Decimal::new(58, 1)),
-            units: Some(LefUnits { database_microns: Some(LefDbuPerMicron(1000)), ..Default::default() }),
-            bus_bit_chars: Some(('[', ']')),
-            divider_char: Some('/'),
-            ..LefLibrary::new()
-        };
-        let txt = lib.to_string().map_err(|e| format!("lef21 write: {e:?}"))?;
-        let bad = format!("MACRO {cell} ;");
-        Ok(txt.lines().map(|s| if s.trim() == bad { s.replace(&bad, &format!("MACRO {cell}")) } else { s.to_string() }).collect::<Vec<_>>().join("\n") + "\n")
+        macro_text(m)
     }
 
     /// xschem symbol: channel inputs on the left (in<k>p over in<k>n), outputs on the right, ibias

@@ -7,15 +7,12 @@
 //! (K, VDS3/x, lengths) are absent: the two-stage's devices are sized by sizing/two_stage_hand.py, whose
 //! sizing TOML (`[devices.*]`, `[passives.*]`) the generator reads. The nets are written here once.
 
-use crate::design::{Device, Polarity, PINS};
-use crate::netlist::um;
-use crate::params::{check_finger_width, check_grid, check_length, fnv1a64, Flavour, ParamError, GRID_NM, LOAD_CLASSES_PF, TAIL_MAX_PA, TAIL_MIN_PA};
+use crate::design::{Device, Polarity};
+use crate::netlist::{self, um};
+use crate::params::{check_flavour, check_grid, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, scale_on_grid, Flavour, ParamError};
+use crate::sizing::{check_mos_size, check_sized_for, size_entry};
 use serde::Deserialize;
 use std::collections::BTreeMap;
-
-fn err(field: &str, message: String) -> ParamError {
-    ParamError { field: field.into(), message }
-}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
@@ -71,7 +68,7 @@ impl TsFaults {
 pub struct TsParams {
     pub name: String,
     pub topology: TsTopology,
-    #[serde(default = "default_supply")]
+    #[serde(default = "crate::params::default_supply")]
     pub supply_mv: i64,
     /// The bench's 2Ib: the current into pin ibias is tail_current_pa / bias_ratio.
     pub tail_current_pa: i64,
@@ -81,10 +78,6 @@ pub struct TsParams {
     pub flavour: Flavour,
     #[serde(default)]
     pub faults: TsFaults,
-}
-
-fn default_supply() -> i64 {
-    1200
 }
 
 /// The `topology` key of a variant file, if it names one of the two-stage topologies (main.rs dispatches
@@ -123,27 +116,15 @@ impl TsParams {
     }
 
     pub fn validate(&self) -> Result<(), ParamError> {
-        if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(err("name", format!("{:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name ts_ota_<name>)", self.name)));
-        }
-        if !(900..=1500).contains(&self.supply_mv) {
-            return Err(err("supply_mv", format!("{} mV is outside 900..1500 mV (sg13_lv devices, 1.2 V nominal)", self.supply_mv)));
-        }
-        if !(TAIL_MIN_PA..=TAIL_MAX_PA).contains(&self.tail_current_pa) {
-            return Err(err("tail_current_pa", format!("{} pA is outside 10 nA..100 uA ({TAIL_MIN_PA}..{TAIL_MAX_PA} pA)", self.tail_current_pa)));
-        }
+        check_name(&self.name, "ts_ota_")?;
+        check_supply(self.supply_mv)?;
+        check_tail(self.tail_current_pa)?;
+        // (the NL-CM states its own reason for the same range: its MT is bias_ratio fingers of MB)
         if !(1..=64).contains(&self.bias_ratio) {
             return Err(err("bias_ratio", format!("{} is outside 1..64", self.bias_ratio)));
         }
-        if !LOAD_CLASSES_PF.contains(&self.load_class_pf) {
-            return Err(err("load_class_pf", format!("{} pF is not a load class; use one of {:?}", self.load_class_pf, LOAD_CLASSES_PF)));
-        }
-        if self.flavour.nmos != "sg13_lv_nmos" {
-            return Err(err("flavour.nmos", format!("{:?} is not supported; use \"sg13_lv_nmos\"", self.flavour.nmos)));
-        }
-        if self.flavour.pmos != "sg13_lv_pmos" {
-            return Err(err("flavour.pmos", format!("{:?} is not supported; use \"sg13_lv_pmos\"", self.flavour.pmos)));
-        }
+        check_load_class(self.load_class_pf)?;
+        check_flavour(&self.flavour)?;
         if let Some(s) = self.faults.cc_side_scale {
             if !(s > 0.0 && s <= 1.5) {
                 return Err(err("faults.cc_side_scale", format!("{s} is outside (0, 1.5]")));
@@ -218,13 +199,7 @@ impl TsSizing {
     pub fn from_toml(text: &str) -> Result<TsSizing, ParamError> {
         let s: TsSizing = toml::from_str(text).map_err(|e| err("sizing", e.message().to_string()))?;
         for (name, d) in &s.devices {
-            check_finger_width(&format!("sizing.devices.{name}.wf_nm"), d.wf_nm)?;
-            check_length(&format!("sizing.devices.{name}.l_nm"), d.l_nm)?;
-            for (k, v, hi) in [("ng", d.ng, 64), ("m", d.m, 128)] {
-                if !(1..=hi).contains(&v) {
-                    return Err(err(&format!("sizing.devices.{name}.{k}"), format!("{v} is outside 1..{hi}")));
-                }
-            }
+            check_mos_size(name, d.wf_nm, d.l_nm, d.ng, d.m, 128)?;
         }
         for (name, z) in &s.passives {
             let f = |k: &str| format!("sizing.passives.{name}.{k}");
@@ -309,28 +284,15 @@ impl TsDesign {
     }
 
     pub fn build(p: &TsParams, z: &TsSizing) -> Result<TsDesign, ParamError> {
-        if z.variant != p.name {
-            return Err(err("sizing.variant", format!("{:?} does not match the variant name {:?}; re-run sizing", z.variant, p.name)));
-        }
+        check_sized_for(&z.variant, &p.name)?;
         let mut el = Vec::new();
         let mut used = Vec::new();
         {
             let mut mos = |name: &str, pol: Polarity, d: &str, g: &str, s: &str| -> Result<(), ParamError> {
-                let k = z.devices.get(name).ok_or_else(|| err(&format!("sizing.devices.{name}"), "missing from the sizing file".into()))?;
+                let k = size_entry(&z.devices, "devices", name)?;
                 used.push(name.to_string());
                 let b = if pol == Polarity::N { "vss" } else { "vdd" };
-                el.push(Element::Mos(Device {
-                    name: name.into(),
-                    pol,
-                    d: d.into(),
-                    g: g.into(),
-                    s: s.into(),
-                    b: b.into(),
-                    wf_nm: k.wf_nm,
-                    l_nm: k.l_nm,
-                    ng: k.ng,
-                    m: k.m,
-                }));
+                el.push(Element::Mos(Device::new(name, pol, [d, g, s, b], k.wf_nm, k.l_nm, k.ng, k.m)));
                 Ok(())
             };
             use Polarity::*;
@@ -394,7 +356,7 @@ impl TsDesign {
         if let Some(extra) = z.devices.keys().find(|k| !used.contains(k)) {
             return Err(err(&format!("sizing.devices.{extra}"), format!("is not a device of topology {}", p.topology.as_str())));
         }
-        let passive = |name: &str| z.passives.get(name).ok_or_else(|| err(&format!("sizing.passives.{name}"), "missing from the sizing file".into()));
+        let passive = |name: &str| size_entry(&z.passives, "passives", name);
         let rz = passive("RZ")?;
         if rz.w_nm < RHIGH_W_MIN_NM {
             return Err(err("sizing.passives.RZ.w_nm", format!("{} nm is below the rhigh minimum width {RHIGH_W_MIN_NM} nm (Rhi.a)", rz.w_nm)));
@@ -406,9 +368,8 @@ impl TsDesign {
         let cc = passive("CC")?;
         let (mut w, mut l) = (cc.w_nm, cc.l_nm);
         if let Some(s) = p.faults.cc_side_scale {
-            let sc = |v: i64| ((v as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM;
-            w = sc(w);
-            l = sc(l);
+            w = scale_on_grid(w, s);
+            l = scale_on_grid(l, s);
         }
         let field = if p.faults.cc_side_scale.is_some() { "faults.cc_side_scale" } else { "sizing.passives.CC.w_nm" };
         if w.min(l) < MIM_W_MIN_NM {
@@ -421,27 +382,17 @@ impl TsDesign {
         Ok(TsDesign { params: p.clone(), elements: el })
     }
 
-    fn model(&self, d: &Device) -> &str {
-        match d.pol {
-            Polarity::N => &self.params.flavour.nmos,
-            Polarity::P => &self.params.flavour.pmos,
-        }
-    }
-
     fn header(&self, kind: &str) -> String {
         let p = &self.params;
-        format!(
-            "* {kind} of {cell}: generated by nlcm {ver} from variant '{name}' -- do not edit\n\
-             * topology={topo} 2Ib={ib}pA bias_ratio={br} load_class={cl}pF supply={vdd}mV\n",
-            cell = self.cell_name(),
-            ver = env!("CARGO_PKG_VERSION"),
-            name = p.name,
-            topo = p.topology.as_str(),
-            ib = p.tail_current_pa,
-            br = p.bias_ratio,
-            cl = p.load_class_pf,
-            vdd = p.supply_mv
-        )
+        let facts = format!(
+            "topology={} 2Ib={}pA bias_ratio={} load_class={}pF supply={}mV",
+            p.topology.as_str(),
+            p.tail_current_pa,
+            p.bias_ratio,
+            p.load_class_pf,
+            p.supply_mv
+        );
+        netlist::header(kind, &self.cell_name(), &p.name, &facts)
     }
 
     /// Simulation subcircuit: X-cards of the kit's subcircuits (MOS, cap_cmim, rhigh); the passive
@@ -449,19 +400,16 @@ impl TsDesign {
     pub fn spice(&self) -> String {
         let mut s = self.header("simulation netlist");
         s += ".lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n";
-        s += &format!(".subckt {} {}\n", self.cell_name(), PINS.join(" "));
-        for e in &self.elements {
-            s += &match e {
-                Element::Mos(d) => format!(
-                    "X{} {} {} {} {} {} w={} l={} ng={} m={}\n",
-                    d.name, d.d, d.g, d.s, d.b, self.model(d), um(d.w_total_nm()), um(d.l_nm), d.ng, d.m
-                ),
+        let cards: String = self
+            .elements
+            .iter()
+            .map(|e| match e {
+                Element::Mos(d) => netlist::mos_card(d, d.model(&self.params.flavour), 'X', "w", "l"),
                 Element::Res(r) => format!("X{} {} {} {} {} w={} l={}\n", r.name, r.a, r.b, r.sub, r.model, um(r.w_nm), um(r.l_nm)),
                 Element::Mim(c) => format!("X{} {} {} cap_cmim w={} l={}\n", c.name, c.plus, c.minus, um(c.w_nm), um(c.l_nm)),
-            };
-        }
-        s += &format!(".ends {}\n", self.cell_name());
-        s
+            })
+            .collect();
+        s + &netlist::spice_subckt(&self.cell_name(), &cards)
     }
 
     /// The matched sets (`<cell>.match.json`, read by flow/matching_check.py): the input pair, each
@@ -474,24 +422,16 @@ impl TsDesign {
     /// `M.. d g s b model W= L= ng= m=`, `C.. plus minus cap_cmim w= l= m=1`, `R.. a b sub rhigh w= l= m=1`.
     /// `extra` holds the tap devices the layout adds.
     pub fn cdl(&self, extra: &[String]) -> String {
-        let mut s = self.header("LVS netlist");
-        s += &format!(".SUBCKT {} {}\n*.PININFO inp:I inn:I out:O ibias:I vdd:B vss:B\n", self.cell_name(), PINS.join(" "));
-        for e in &self.elements {
-            s += &match e {
-                Element::Mos(d) => format!(
-                    "M{} {} {} {} {} {} W={} L={} ng={} m={}\n",
-                    d.name, d.d, d.g, d.s, d.b, self.model(d), um(d.w_total_nm()), um(d.l_nm), d.ng, d.m
-                ),
+        let cards: String = self
+            .elements
+            .iter()
+            .map(|e| match e {
+                Element::Mos(d) => netlist::mos_card(d, d.model(&self.params.flavour), 'M', "W", "L"),
                 Element::Res(r) => format!("R{} {} {} {} {} w={} l={} m=1\n", r.name, r.a, r.b, r.sub, r.model, um(r.w_nm), um(r.l_nm)),
                 Element::Mim(c) => format!("C{} {} {} cap_cmim w={} l={} m=1\n", c.name, c.plus, c.minus, um(c.w_nm), um(c.l_nm)),
-            };
-        }
-        for line in extra {
-            s += line;
-            s += "\n";
-        }
-        s += ".ENDS\n";
-        s
+            })
+            .collect();
+        self.header("LVS netlist") + &netlist::cdl_subckt(&self.cell_name(), &cards, extra)
     }
 }
 
