@@ -287,10 +287,25 @@ def equal_power_tail(k, cl, lengths, char, lchar):
 _AREA_CACHE = {}
 
 
+def prefetch_areas(variants, char):
+    """Fill the area cache for many candidates at once: each drawn_area is one `nlcm generate` (about 2 s,
+    all of it in the child process), so they run side by side, one per core (FAMILY_JOBS overrides)."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = int(os.environ.get("FAMILY_JOBS") or os.cpu_count() or 1)
+    todo = {}
+    for v in variants:
+        key = json.dumps({kk: vv for kk, vv in v.items() if kk not in ("name", "load_class_pf")}, sort_keys=True)
+        if key not in _AREA_CACHE:
+            todo.setdefault(key, v)
+    if len(todo) > 1 and jobs > 1:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            list(pool.map(lambda v: drawn_area(v, char), todo.values()))
+
+
 def drawn_area(v, char):
     """Core area (um2) of the layout the generator draws for this candidate: the LEF SIZE, which is the
     prBoundary the area row measures. Sizes it with nlcm_hand and runs `nlcm generate` into a temporary
-    folder (about 0.3 s); the area does not depend on the load class, so it is cached without it."""
+    folder (about 2 s); the area does not depend on the load class, so it is cached without it."""
     key = json.dumps({kk: vv for kk, vv in v.items() if kk not in ("name", "load_class_pf")}, sort_keys=True)
     if key in _AREA_CACHE:
         return _AREA_CACHE[key]
@@ -349,6 +364,7 @@ def choose(k, cl, char, lchar):
     chosen = None
     for tail in sorted({c[1] for c in ok}, reverse=True):
         group = [c for c in ok if c[1] == tail]
+        prefetch_areas([c[3][0] for c in group], char)
         drawn = sorted(((drawn_area(c[3][0], char), sum(c[0].values()), i) for i, c in enumerate(group)))
         fit = [d for d in drawn if d[0] <= AREA_LIMIT_UM2]
         if fit:
@@ -380,6 +396,7 @@ def choose(k, cl, char, lchar):
         # No set that holds every row by hand fits the area, at any 2Ib tried: take, among the sets that do
         # fit at their equal-power tail, the one that misses the guarded rows by the least, say so in the
         # variant file, and let the sign-off measure it (as for a member with no set holding every row).
+        prefetch_areas([c[3][0] for c in cands], char)
         fitting = [c for c in cands if drawn_area(c[3][0], char) <= AREA_LIMIT_UM2]
         if fitting:
             least = min(excess(c[3][2]) for c in fitting)
