@@ -19,44 +19,28 @@ pooled over the runs) and the channel-to-channel offset (sigma of vos_k - vos_j,
 Exit 0 iff every row passes and every run is proven; with --expect-fail (planted faults), iff the
 rows matching its patterns fail and no other.
 """
-import argparse
+import fnmatch
 import json
-import os
 import re
 import statistics as st
-import subprocess
 import sys
-import tempfile
-import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tile_op import channel_of, flatten, instance_channels, parse  # noqa: E402
+from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, ids_vector, instance_channels, parse,
+                        run_deck, spec_rows, split_currents, tile_instance, variant_bias)
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--variant", required=True)
-    ap.add_argument("--channels", type=int, required=True)
-    ap.add_argument("--spiceinit", required=True)
-    ap.add_argument("--spec", default="spec/spec.toml")
-    ap.add_argument("--corner", default="tt")
+    ap = arg_parser(__doc__)
     ap.add_argument("--runs", type=int, default=20)
     ap.add_argument("--seed", type=int, default=101)
-    ap.add_argument("--vcm", type=float, default=0.6)
-    ap.add_argument("--label", default="schematic")
-    ap.add_argument("--out", required=True)
     ap.add_argument("--expect-fail", default="", help="planted fault: rows (fnmatch patterns) that must fail, and only they")
     a = ap.parse_args()
     if not 2 <= a.runs <= 500:
         sys.exit(f"tile_mc: --runs {a.runs} outside 2..500")
-    v = tomllib.load(open(a.variant, "rb"))
-    spec = {r["id"]: r for r in tomllib.load(open(a.spec, "rb"))["row"]}
-    vdd = v["supply_mv"] / 1000
-    ibias = v["tail_current_pa"] * 1e-12 / v["bias_ratio"]
+    spec = spec_rows(a.spec)
+    vdd, ibias, _ = variant_bias(a.variant)
     subs = parse(a.netlist)
     if a.cell not in subs:
         sys.exit(f"tile_mc: no subcircuit {a.cell} in {a.netlist}")
@@ -69,23 +53,15 @@ def main():
         node.update({f"in{k}p": "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
     on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
     owner = [channel_of(nets, inst) for _, _, nets in on_vdd]
-    vec = lambda p, m: f"@n.xtile.{p}.n{m}[ids]"
-    deck = [f"* tile Monte Carlo: {a.cell} ({a.label})", f'.include "{Path(a.netlist).resolve()}"',
-            f".lib cornerMOSlv.lib mos_{a.corner}_mismatch", ".temp 27",
-            f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {a.vcm}",
-            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}", ".control", f"setseed {a.seed}",
+    deck = deck_head(f"tile Monte Carlo: {a.cell} ({a.label})", a.netlist, f"mos_{a.corner}_mismatch", 27, vdd, ibias, a.vcm)
+    deck += [tile_instance(pins, a.cell, node), ".control", f"setseed {a.seed}",
             f"repeat {a.runs}", "reset", "op", "echo RESULT run 1", "echo RESULT ivdd $&i(vdd)"]
     deck += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
-    deck += [f"echo RESULT ids{i} $&{vec(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
+    deck += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
     deck += ["destroy all", "end", "echo RESULT done 1", ".endc", ".end"]
-    with tempfile.TemporaryDirectory() as td:
-        Path(td, ".spiceinit").write_text(Path(a.spiceinit).read_text())
-        Path(td, "mc.cir").write_text("\n".join(deck) + "\n")
-        r = subprocess.run(["ngspice", "-b", "mc.cir"], cwd=td, capture_output=True, text=True,
-                           env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = r.stdout + r.stderr
+    log, _ = run_deck(deck, a.spiceinit, "mc.cir")
     errors = []
-    bad = [l for l in log.splitlines() if re.search(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted", l)]
+    bad = failures(log)
     runs, cur = [], None
     for key, val in re.findall(r"^RESULT (\S+) (\S+)", log, re.M):
         if key == "run":
@@ -98,13 +74,7 @@ def main():
     iq_k, vos_k, iq_tot = defaultdict(list), defaultdict(list), []
     for i, run in enumerate(runs if not errors else []):
         ivdd = -run["ivdd"]
-        per, bank = defaultdict(float), 0.0
-        for j, c in enumerate(owner):
-            x = abs(run[f"ids{j}"])
-            if c is None:
-                bank += x
-            else:
-                per[c] += x
+        per, bank = split_currents([run[f"ids{j}"] for j in range(len(owner))], owner)
         if abs(sum(per.values()) + bank - ivdd) > 0.01 * ivdd:
             errors.append(f"run {i}: Kirchhoff fails: I(vdd) {ivdd:.4e} A, devices {sum(per.values()) + bank:.4e} A")
         iq_tot.append(ivdd)
@@ -129,7 +99,6 @@ def main():
     failed = [k for k, r_ in rows.items() if not r_["pass"]]
     expect = [x for x in a.expect_fail.split(",") if x]
     if expect:
-        import fnmatch
         want = {k for k in rows if any(fnmatch.fnmatch(k, e) for e in expect)}
         ok = not errors and bool(want) and set(failed) == want
         verdict = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"

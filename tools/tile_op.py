@@ -25,108 +25,18 @@ Rows (limits from spec/spec.toml where the brief gives one; the others derived a
             sits at a rail)
 Exit 0 iff every row passes; with --expect-fail, iff exactly the named rows fail (planted faults).
 """
-import argparse
 import json
-import os
 import re
-import subprocess
 import sys
-import tempfile
-import tomllib
-from collections import defaultdict
 from pathlib import Path
 
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-CHAN = re.compile(r"^(?:in(\d+)[pn]|out(\d+)|ib(\d+))$")
-
-
-def parse(path):
-    """subckt name -> (pins, [card tokens]); lines joined at '+'."""
-    subs, cur, lines = {}, None, []
-    for raw in open(path):
-        s = raw.rstrip("\n")
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:]
-        else:
-            lines.append(s)
-    for s in lines:
-        t = s.split()
-        if not t or t[0].startswith("*"):
-            continue
-        k = t[0].lower()
-        if k == ".subckt":
-            cur = t[1]
-            subs[cur] = ([p for p in t[2:] if "=" not in p], [])
-        elif k == ".ends":
-            cur = None
-        elif cur is not None and k[0] in "xc":
-            subs[cur][1].append(t)
-    return subs
-
-
-def flatten(subs, top):
-    """Transistors of `top`: (path, model, {d,g,s,b: net}) with nets as top-level names or
-    instance-path names."""
-    out = []
-
-    def walk(cell, path, netmap):
-        pins, cards = subs[cell]
-        for t in cards:
-            if not t[0][0] in "Xx":
-                continue
-            args = [a for a in t[1:] if "=" not in a]
-            model = args[-1]
-            nets = args[:-1]
-            loc = lambda n: netmap.get(n, f"{path}{n}" if path else n)
-            name = f"{path}{t[0].lower()}"
-            if model in MODELS:
-                out.append((name, model, dict(zip("dgsb", [loc(n) for n in nets]))))
-            elif model in subs:
-                sp = subs[model][0]
-                walk(model, name + ".", {p: loc(n) for p, n in zip(sp, nets)})
-
-    walk(top, "", {p: p for p in subs[top][0]})
-    return out
-
-
-def instance_channels(devs):
-    """Post-layout: OTA instance prefix ('<ota>_<u>/') -> channel, from devices touching channel pins."""
-    votes = defaultdict(lambda: defaultdict(int))
-    for _, _, n in devs:
-        chans = {int(next(g for g in m.groups() if g)) for v in n.values() if (m := CHAN.match(v))}
-        for v in n.values():
-            if "/" in v:
-                for c in chans:
-                    votes[v.split("/")[0]][c] += 1
-    return {p: max(v, key=v.get) for p, v in votes.items()}
-
-
-def channel_of(nets, inst):
-    for v in nets.values():
-        m = CHAN.match(v)
-        if m:
-            return int(next(g for g in m.groups() if g))
-        m = re.match(r"^xch(\d+)\.", v)
-        if m:
-            return int(m.group(1))
-        if "/" in v and v.split("/")[0] in inst:
-            return inst[v.split("/")[0]]
-    return None
+from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, ids_vector, instance_channels, parse,
+                        run_deck, spec_rows, split_currents, tile_instance, tile_pins, variant_bias)
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--variant", required=True)
-    ap.add_argument("--channels", type=int, required=True)
-    ap.add_argument("--spiceinit", required=True)
-    ap.add_argument("--spec", default="spec/spec.toml")
-    ap.add_argument("--corner", default="tt")
+    ap = arg_parser(__doc__)
     ap.add_argument("--temp", type=float, default=27.0)
-    ap.add_argument("--vcm", type=float, default=0.6)
-    ap.add_argument("--label", default="schematic")
-    ap.add_argument("--out", required=True)
     ap.add_argument("--expect-fail", default="")
     ap.add_argument("--short-out", help="K:vdd or K:vss: channel K's output shorted to a rail (fault bench)")
     ap.add_argument("--reference", help="op JSON of the same netlist without the fault (fault bench)")
@@ -137,16 +47,14 @@ def main():
         if not m or not a.reference:
             sys.exit("tile_op: --short-out needs K:vdd|K:vss and --reference")
         short = (int(m.group(1)), m.group(2))
-    v = tomllib.load(open(a.variant, "rb"))
-    spec = {r["id"]: r for r in tomllib.load(open(a.spec, "rb"))["row"]}
-    vdd = v["supply_mv"] / 1000
-    ibias = v["tail_current_pa"] * 1e-12 / v["bias_ratio"]
+    spec = spec_rows(a.spec)
+    vdd, ibias, _ = variant_bias(a.variant)
     subs = parse(a.netlist)
     if a.cell not in subs:
         sys.exit(f"tile_op: no subcircuit {a.cell} in {a.netlist}")
     pins = subs[a.cell][0]
     n = a.channels
-    want = {f"in{k}p" for k in range(n)} | {f"in{k}n" for k in range(n)} | {f"out{k}" for k in range(n)} | {"ibias", "vdd", "vss"}
+    want = tile_pins(n)
     if set(pins) != want:
         sys.exit(f"tile_op: {a.cell} pins {sorted(set(pins) ^ want)} differ from the tile's")
     devs = flatten(subs, a.cell)
@@ -157,11 +65,8 @@ def main():
     # a rail-resistance netlist (<tile>_rails) taps vdd as vdd_<i>
     is_vdd = lambda x: re.match(r"^vdd(_\d+)?$", x) is not None
     on_vdd = [(p, m, nets) for p, m, nets in devs if is_vdd(nets["d"]) or is_vdd(nets["s"])]
-    vec = lambda p, m: f"@n.xtile.{p}.n{m}[ids]"
-    deck = [f"* tile op: {a.cell} ({a.label})", f'.include "{Path(a.netlist).resolve()}"',
-            f".lib cornerMOSlv.lib mos_{a.corner}", f".temp {a.temp}",
-            f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {a.vcm}",
-            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}"]
+    deck = deck_head(f"tile op: {a.cell} ({a.label})", a.netlist, f"mos_{a.corner}", a.temp, vdd, ibias, a.vcm)
+    deck += [tile_instance(pins, a.cell, node)]
     if short:
         deck += [f"Vshort o{short[0]} {short[1]} 0"]
     deck += [".control", "op",
@@ -169,30 +74,19 @@ def main():
     if short:
         deck += ["echo RESULT ishort $&i(vshort)"]
     deck += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
-    deck += [f"echo RESULT ids{i} $&{vec(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
+    deck += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
     deck += ["echo RESULT done 1", ".endc", ".end"]
-    with tempfile.TemporaryDirectory() as td:
-        Path(td, ".spiceinit").write_text(Path(a.spiceinit).read_text())
-        Path(td, "op.cir").write_text("\n".join(deck) + "\n")
-        r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=td, capture_output=True, text=True,
-                           env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = r.stdout + r.stderr
+    log, _ = run_deck(deck, a.spiceinit, "op.cir")
     res = dict(re.findall(r"^RESULT (\S+) (\S+)", log, re.M))
     errors = []
-    bad = [l for l in log.splitlines() if re.search(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted", l)]
+    bad = failures(log)
     if "done" not in res or bad:
         errors.append("ngspice did not finish the operating point: " + "; ".join(bad[:3]))
-    rows, per = {}, defaultdict(float)
+    rows, per = {}, {}
     if not errors:
         ivdd = -float(res["ivdd"])
-        bank = 0.0
-        for i, (p, m, nets) in enumerate(on_vdd):
-            c = channel_of(nets, inst)
-            cur = abs(float(res[f"ids{i}"]))
-            if c is None:
-                bank += cur
-            else:
-                per[c] += cur
+        per, bank = split_currents([float(res[f"ids{i}"]) for i in range(len(on_vdd))],
+                                   [channel_of(nets, inst) for _, _, nets in on_vdd])
         total = sum(per.values()) + bank
         if short and short[1] == "vdd":
             total += abs(float(res["ishort"]))  # vdd feeds the shorted output directly

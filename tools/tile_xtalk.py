@@ -12,45 +12,26 @@ after the edge when it has last left a band of max(10 % of its peak, 10 uV) arou
 Report rows (the brief gives no limit; the figures are for the datasheet and the next phase's
 limit). A run that ngspice did not finish is an error, never a figure.
 """
-import argparse
 import json
-import os
-import re
-import subprocess
 import sys
-import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tile_op import parse  # noqa: E402
+from tile_bench import arg_parser, deck_head, failures, parse, run_deck, tile_instance, variant_bias
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--variant", required=True)
-    ap.add_argument("--channels", type=int, required=True)
-    ap.add_argument("--spiceinit", required=True)
+    ap = arg_parser(__doc__, spec=False)
     ap.add_argument("--aggressor", type=int, default=3)
-    ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float, default=27.0)
-    ap.add_argument("--vcm", type=float, default=0.6)
     ap.add_argument("--half-us", type=float, default=100.0)
     ap.add_argument("--points", type=int, default=10000)
-    ap.add_argument("--label", default="schematic")
-    ap.add_argument("--out", required=True)
     a = ap.parse_args()
     n = a.channels
     if not 0 <= a.aggressor < n:
         sys.exit(f"tile_xtalk: --aggressor {a.aggressor} is not a channel of 0..{n - 1}")
-    v = tomllib.load(open(a.variant, "rb"))
-    vdd = v["supply_mv"] / 1000
-    ibias = v["tail_current_pa"] * 1e-12 / v["bias_ratio"]
-    cl = v["load_class_pf"] * 1e-12
+    vdd, ibias, cl = variant_bias(a.variant)
     subs = parse(a.netlist)
     if a.cell not in subs:
         sys.exit(f"tile_xtalk: no subcircuit {a.cell} in {a.netlist}")
@@ -61,24 +42,16 @@ def main():
     t0, half, step = 5e-6, a.half_us * 1e-6, 0.4
     tstop = t0 + 2 * half
     tstep = tstop / a.points
-    deck = [f"* tile crosstalk: {a.cell} ({a.label})", f'.include "{Path(a.netlist).resolve()}"',
-            f".lib cornerMOSlv.lib mos_{a.corner}", f".temp {a.temp}",
-            f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {a.vcm}",
-            f"Vin vin 0 pulse({a.vcm - step / 2} {a.vcm + step / 2} {t0:g} 1n 1n {half:g} {2 * half:g})",
-            "Xtile " + " ".join(node[p] for p in pins) + f" {a.cell}"]
+    deck = deck_head(f"tile crosstalk: {a.cell} ({a.label})", a.netlist, f"mos_{a.corner}", a.temp, vdd, ibias, a.vcm)
+    deck += [f"Vin vin 0 pulse({a.vcm - step / 2} {a.vcm + step / 2} {t0:g} 1n 1n {half:g} {2 * half:g})",
+             tile_instance(pins, a.cell, node)]
     deck += [f"CL{k} o{k} 0 {cl:g}" for k in range(n)]
     outs = " ".join(f"v(o{k})" for k in range(n))
     deck += [".control", "option method=gear", f"tran {tstep:g} {tstop:g} 0 {tstep:g}",
              f"linearize {outs}", f"wrdata xt.dat {outs}", "echo RESULT done 1", ".endc", ".end"]
-    with tempfile.TemporaryDirectory() as td:
-        Path(td, ".spiceinit").write_text(Path(a.spiceinit).read_text())
-        Path(td, "xt.cir").write_text("\n".join(deck) + "\n")
-        r = subprocess.run(["ngspice", "-b", "xt.cir"], cwd=td, capture_output=True, text=True,
-                           env=dict(os.environ, PDK="ihp-sg13g2"))
-        log = r.stdout + r.stderr
-        dat = Path(td, "xt.dat")
-        data = np.loadtxt(dat) if dat.exists() else None
-    bad = [l for l in log.splitlines() if re.search(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted", l)]
+    log, files = run_deck(deck, a.spiceinit, "xt.cir", keep=("xt.dat",))
+    data = np.loadtxt(files["xt.dat"].splitlines()) if "xt.dat" in files else None
+    bad = failures(log)
     errors = []
     if "RESULT done" not in log or bad or data is None:
         errors.append("ngspice did not finish the transient: " + "; ".join(bad[:3]))

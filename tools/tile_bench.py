@@ -1,0 +1,188 @@
+"""What the tile benches share (tools/tile_op.py, tile_mc.py, tile_xtalk.py, tile_rows.py): the tile
+netlist read and flattened (schematic or Magic's flat extraction), every transistor given to its
+channel or to the bias bank, the bench's common arguments, the deck's sources and the ngspice run.
+
+Imported by the tools of this folder (python3 tools/<tool>.py puts tools/ first on the path).
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CHAN = re.compile(r"^(?:in(\d+)[pn]|out(\d+)|ib(\d+))$")
+# a log line with one of these is a run that did not finish: never a figure
+FAILURE = re.compile(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted")
+
+
+def parse(path):
+    """subckt name -> (pins, [card tokens]); lines joined at '+'."""
+    subs, cur, lines = {}, None, []
+    for raw in open(path):
+        s = raw.rstrip("\n")
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    for s in lines:
+        t = s.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            cur = t[1]
+            subs[cur] = ([p for p in t[2:] if "=" not in p], [])
+        elif k == ".ends":
+            cur = None
+        elif cur is not None and k[0] in "xc":
+            subs[cur][1].append(t)
+    return subs
+
+
+def flatten(subs, top):
+    """Transistors of `top`: (path, model, {d,g,s,b: net}) with nets as top-level names or
+    instance-path names."""
+    out = []
+
+    def walk(cell, path, netmap):
+        pins, cards = subs[cell]
+        for t in cards:
+            if not t[0][0] in "Xx":
+                continue
+            args = [a for a in t[1:] if "=" not in a]
+            model = args[-1]
+            nets = args[:-1]
+            loc = lambda n: netmap.get(n, f"{path}{n}" if path else n)
+            name = f"{path}{t[0].lower()}"
+            if model in MODELS:
+                out.append((name, model, dict(zip("dgsb", [loc(n) for n in nets]))))
+            elif model in subs:
+                sp = subs[model][0]
+                walk(model, name + ".", {p: loc(n) for p, n in zip(sp, nets)})
+
+    walk(top, "", {p: p for p in subs[top][0]})
+    return out
+
+
+def instance_channels(devs):
+    """Post-layout: OTA instance prefix ('<ota>_<u>/') -> channel, from devices touching channel pins."""
+    votes = defaultdict(lambda: defaultdict(int))
+    for _, _, n in devs:
+        chans = {int(next(g for g in m.groups() if g)) for v in n.values() if (m := CHAN.match(v))}
+        for v in n.values():
+            if "/" in v:
+                for c in chans:
+                    votes[v.split("/")[0]][c] += 1
+    return {p: max(v, key=v.get) for p, v in votes.items()}
+
+
+def channel_of(nets, inst):
+    for v in nets.values():
+        m = CHAN.match(v)
+        if m:
+            return int(next(g for g in m.groups() if g))
+        m = re.match(r"^xch(\d+)\.", v)
+        if m:
+            return int(m.group(1))
+        if "/" in v and v.split("/")[0] in inst:
+            return inst[v.split("/")[0]]
+    return None
+
+
+def tile_pins(n):
+    return {f"in{k}p" for k in range(n)} | {f"in{k}n" for k in range(n)} | {f"out{k}" for k in range(n)} | {"ibias", "vdd", "vss"}
+
+
+def arg_parser(doc, spec=True, corner=True):
+    """The arguments every tile bench takes."""
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--channels", type=int, required=True)
+    ap.add_argument("--spiceinit", required=True)
+    if spec:
+        ap.add_argument("--spec", default="spec/spec.toml")
+    if corner:
+        ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vcm", type=float, default=0.6)
+    ap.add_argument("--label", default="schematic")
+    ap.add_argument("--out", required=True)
+    return ap
+
+
+def variant_bias(path):
+    """(vdd V, ibias A drawn out of the tile's ibias pin, load F) of a channel variant."""
+    v = tomllib.load(open(path, "rb"))
+    return v["supply_mv"] / 1000, v["tail_current_pa"] * 1e-12 / v["bias_ratio"], v["load_class_pf"] * 1e-12
+
+
+def spec_rows(path):
+    return {r["id"]: r for r in tomllib.load(open(path, "rb"))["row"]}
+
+
+def deck_head(title, netlist, section, temp, vdd, ibias, vcm):
+    """First lines of a tile deck: the netlist, the model section, supplies, the bias drawn out of
+    the tile's ibias pin, the common mode on node vcm."""
+    return [f"* {title}", f'.include "{Path(netlist).resolve()}"', f".lib cornerMOSlv.lib {section}",
+            f".temp {temp}", f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Ib ibias 0 {ibias:.6e}", f"Vcm vcm 0 {vcm}"]
+
+
+def tile_instance(pins, cell, node):
+    return "Xtile " + " ".join(node[p] for p in pins) + f" {cell}"
+
+
+def run_deck(deck, spiceinit, name="bench.cir", keep=(), threads=None, workdir=None):
+    """ngspice -b on the deck in a fresh folder (workdir, emptied first, else a temporary one); returns
+    (log, {file: text}) for the files in keep that the run wrote. threads: ngspice's device-evaluation
+    threads (None: the init file's own)."""
+    if workdir is None:
+        with tempfile.TemporaryDirectory() as td:
+            return _run_in(deck, spiceinit, name, keep, threads, Path(td))
+    wd = Path(workdir)
+    if wd.exists():
+        shutil.rmtree(wd)
+    wd.mkdir(parents=True)
+    return _run_in(deck, spiceinit, name, keep, threads, wd)
+
+
+def _run_in(deck, spiceinit, name, keep, threads, wd):
+    init = Path(spiceinit).read_text()
+    if threads is not None:
+        init = init.rstrip("\n") + f"\nset num_threads={threads}\n"
+    (wd / ".spiceinit").write_text(init)
+    (wd / name).write_text("\n".join(deck) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if threads is not None:
+        env.update(OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="passive")
+    r = subprocess.run(["ngspice", "-b", name], cwd=wd, capture_output=True, text=True, env=env)
+    log = r.stdout + r.stderr
+    (wd / "ngspice.log").write_text(log)
+    files = {f: (wd / f).read_text() for f in keep if (wd / f).exists()}
+    return log, files
+
+
+def failures(log):
+    return [l for l in log.splitlines() if FAILURE.search(l)]
+
+
+def ids_vector(path, model):
+    """ngspice vector of the drain current of a flattened transistor inside instance Xtile."""
+    return f"@n.xtile.{path}.n{model}[ids]"
+
+
+def split_currents(ids, owner):
+    """Per-channel and bank supply current from the drain currents of the devices on vdd
+    (ids[i] for device i, owner[i] its channel or None for the bank)."""
+    per, bank = defaultdict(float), 0.0
+    for x, c in zip(ids, owner):
+        if c is None:
+            bank += abs(x)
+        else:
+            per[c] += abs(x)
+    return per, bank
