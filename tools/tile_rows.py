@@ -1,0 +1,378 @@
+#!/usr/bin/env python3
+"""The fixed table's per-channel rows for every channel inside the tile (issue 12, item 4), over the
+single block's condition grid (tools/benchplan.py), and the channels' GBW / PM spread over Monte Carlo.
+
+  python3 tools/tile_rows.py --netlist <tile .spice | Magic extraction> --cell CELL --variant V.toml
+        --channels 8 --spiceinit build/spiceinit --out rows.json --mode short|full
+        [--conditions tt_27,...] [--class-a build/<v>/class_a/results[_short].json] [--jobs 2]
+        [--load K:PF] [--expect-fail ROW_K,...]
+  python3 tools/tile_rows.py ... --mc RUNS [--seed 101] [--corner tt] --out mc_rows.json
+
+Corner mode, at each condition of the plan (corner, temperature, supply, input common mode):
+  * loop deck: every channel a unity-gain follower into the variant's load, with Tian's probe (the
+    bench of benches/ac_loop.cir: a voltage source between its output and its inverting input and a
+    current source into that input) in every channel. One operating point (Iq of each channel, its
+    bias share included, and its systematic offset; Kirchhoff: I(vdd) = the devices on vdd within
+    1 %), then per channel two AC runs, the AC source in that channel's probe only, the other channels
+    at DC in their own loops: loop gain by tools/run_benches.py's tian_loop_gain and loop_metrics.
+  * step deck (where the plan runs the step bench): every channel's input steps 400 mV around the
+    common mode at once (the shared bias and rails see all eight channels slew), the slew of each
+    channel over the class-A reference's worse edge at the same condition (its results file of the
+    same mode, from the single-block benches).
+Rows per channel k, each at every condition, limits of spec/spec.toml scaled as tools/spec_check.py
+scales them (GBW: temperature and the variant's load class):
+  gbw_k, pm_k, dc_gain_k (min), iq_k (max, row iq), offset_k (max, row offset_3sigma: the systematic
+  offset, the statistical part is tools/tile_mc.py's), sr_ratio_k (min, where the step runs).
+A row that could not be measured (bench failed, figure missing or not finite, class-A figure
+missing) FAILS. Exit 0 iff every row passes; with --expect-fail (fnmatch patterns on ROW_K), iff the
+matching rows fail at some condition and no other row fails anywhere.
+
+--load K:PF puts PF on channel K instead of the variant's load in both decks: a planted bench fault
+(the wrong compensation of a single-stage OTA is its load), never for sign-off.
+
+Monte Carlo mode (--mc RUNS): the loop deck at mos_<corner>_mismatch, 27 C, nominal supply, a fixed
+seed, every device its own mismatch; per run and channel GBW, PM, DC gain. Rows: pm_mc_k (worst run,
+row pm_mc) for every channel; reported: per channel GBW mean / sigma, and the channel-to-channel
+spread within a run (GBW_k / mean over the channels - 1, pooled sigma and max; PM_k - mean likewise).
+"""
+import concurrent.futures as cf
+import fnmatch
+import json
+import math
+import re
+import statistics as st
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import benchplan
+from run_benches import (bench_settings, bias_of, complex_cols, loop_metrics, merge_parallel, read_toml, read_wrdata,
+                         split_runs, step_metrics, tian_loop_gain)
+from spec_check import judge, scaled_limit, worse_edge
+from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, ids_vector, instance_channels, parse,
+                        run_deck, spec_rows, split_currents, tile_instance, tile_pins)
+
+LOOP_ROWS = ("gbw", "pm", "dc_gain")
+OP_ROWS = ("iq", "offset")
+SPEC_OF = {"gbw": "gbw", "pm": "pm", "dc_gain": "dc_gain", "iq": "iq", "offset": "offset_3sigma", "sr_ratio": "sr_ratio"}
+
+
+class Tile:
+    """The netlist under test and what every deck needs from it."""
+
+    def __init__(self, a, netlist):
+        self.a, self.n, self.netlist = a, a.channels, netlist
+        subs = parse(netlist)
+        if a.cell not in subs:
+            sys.exit(f"tile_rows: no subcircuit {a.cell} in {netlist}")
+        self.pins = subs[a.cell][0]
+        if set(self.pins) != tile_pins(self.n):
+            sys.exit(f"tile_rows: {a.cell} pins {sorted(set(self.pins) ^ tile_pins(self.n))} differ from the tile's")
+        devs = flatten(subs, a.cell)
+        inst = instance_channels(devs)
+        self.on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
+        self.owner = [channel_of(nets, inst) for _, _, nets in self.on_vdd]
+        self.bias = bias_of(read_toml(a.variant))
+        self.cl = {k: self.bias["cl"] for k in range(self.n)}
+        for spec in a.load or []:
+            m = re.match(r"^(\d+):([0-9.]+)$", spec)
+            if not m or int(m.group(1)) >= self.n:
+                sys.exit(f"tile_rows: --load {spec}: want K:PF with K a channel")
+            self.cl[int(m.group(1))] = float(m.group(2)) * 1e-12
+
+    def loop_deck(self, title, section, temp, vdd, vcm, ppd, mc=None):
+        n = self.n
+        node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
+        for k in range(n):
+            node.update({f"in{k}p": "vcm", f"in{k}n": f"f{k}", f"out{k}": f"o{k}"})
+        d = deck_head(title, self.netlist, section, temp, vdd, self.bias["ibias"], vcm)
+        d.append(tile_instance(self.pins, self.a.cell, node))
+        for k in range(n):
+            d += [f"CL{k} o{k} 0 {self.cl[k]:.6g}", f"Vpr{k} f{k} o{k} dc 0 ac 0", f"Ipr{k} 0 f{k} dc 0 ac 0"]
+        d += [".control"]
+        if mc:
+            d += ["set appendwrite", f"setseed {mc[1]}", f"repeat {mc[0]}", "reset"]
+        d += ["op", "echo RESULT run 1", "echo RESULT ivdd $&i(vdd)"]
+        d += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
+        d += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(self.on_vdd)]
+        for k in range(n):
+            d += [f"alter vpr{k} acmag=1", f"ac dec {ppd} 0.01 100meg", f"wrdata lv{k}.dat v(o{k}) v(f{k})",
+                  f"alter vpr{k} acmag=0", f"alter ipr{k} acmag=1", f"ac dec {ppd} 0.01 100meg",
+                  f"wrdata li{k}.dat i(vpr{k})", f"alter ipr{k} acmag=0"]
+        if mc:
+            d += ["destroy all", "end"]
+        return d + ["echo RESULT done 1", ".endc", ".end"]
+
+    def step_deck(self, title, section, temp, vdd, vcm, s):
+        n = self.n
+        node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
+        for k in range(n):
+            node.update({f"in{k}p": "vin", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+        d = deck_head(title, self.netlist, section, temp, vdd, self.bias["ibias"], vcm)
+        st_ = float(s["STEP"])
+        d += [f"Vin vin 0 pulse({vcm - st_ / 2:.6g} {vcm + st_ / 2:.6g} {s['T0']} 1n 1n {s['HALF']} {s['PERIOD']})",
+              tile_instance(self.pins, self.a.cell, node)]
+        d += [f"CL{k} o{k} 0 {self.cl[k]:.6g}" for k in range(n)]
+        outs = " ".join(f"v(o{k})" for k in range(n))
+        d += [".control", "option method=gear", f"tran {s['TSTEP']} {s['TSTOP']} 0 {s['TSTEP']}",
+              f"linearize {outs}", f"wrdata step.dat {outs}", "echo RESULT done 1", ".endc", ".end"]
+        return d
+
+    def kirchhoff(self, run):
+        """(per-channel currents, error or None) of one operating point's RESULT values."""
+        ivdd = -run["ivdd"]
+        per, bank = split_currents([run[f"ids{i}"] for i in range(len(self.on_vdd))], self.owner)
+        err = None
+        if not (math.isfinite(ivdd) and abs(sum(per.values()) + bank - ivdd) <= 0.01 * abs(ivdd)):
+            err = f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {sum(per.values()) + bank:.4e} A"
+        elif sorted(per) != list(range(self.n)):
+            err = f"channels found {sorted(per)}, expected 0..{self.n - 1}"
+        return per, err
+
+
+def results(log):
+    """RESULT lines grouped by run (each run starts at 'RESULT run')."""
+    runs = []
+    for key, val in re.findall(r"^RESULT (\S+) (\S+)", log, re.M):
+        if key == "run":
+            runs.append({})
+        elif key != "done" and runs:
+            runs[-1][key] = float(val)
+    return runs
+
+
+def loop_of(lv, li):
+    m = loop_metrics(lv[:, 0], tian_loop_gain(complex_cols(lv, 0), complex_cols(lv, 1), complex_cols(li, 0)))
+    return {"gbw": m["ugf_hz"] / 1e3, "pm": m["pm_deg"], "dc_gain": m["dc_gain_db"], "loop_flags": m["flags"]}
+
+
+def job_loop(tile, cond, ppd, workdir):
+    wd = Path(workdir, f"loop_{cond.name}")
+    deck = tile.loop_deck(f"tile loop: {tile.a.cell} ({tile.a.label}) {cond.name}", f"mos_{cond.corner}",
+                          cond.temp, cond.vdd, cond.vcm, ppd)
+    t0 = time.time()
+    log = run_deck(deck, tile.a.spiceinit, "loop.cir", workdir=wd, threads=1)[0]
+    out = {"time_s": time.time() - t0}
+    runs, bad = results(log), failures(log)
+    if "RESULT done" not in log or bad or len(runs) != 1:
+        return dict(out, error="ngspice did not finish the loop deck: " + "; ".join(bad[:3]))
+    per, err = tile.kirchhoff(runs[0])
+    if err:
+        return dict(out, error=err)
+    ch = {}
+    for k in range(tile.n):
+        c = {"iq": per[k] * 1e6, "offset": abs(runs[0][f"vo{k}"] - cond.vcm) * 1e3,
+             "offset_signed_mv": (runs[0][f"vo{k}"] - cond.vcm) * 1e3}
+        try:
+            c.update(loop_of(read_wrdata(wd / f"lv{k}.dat"), read_wrdata(wd / f"li{k}.dat")))
+        except Exception as e:  # a figure that cannot be measured is missing (its rows fail)
+            c["error"] = f"loop of channel {k}: {type(e).__name__}: {e}"
+        ch[k] = c
+    return dict(out, channels=ch)
+
+
+def job_step(tile, cond, s, workdir):
+    wd = Path(workdir, f"step_{cond.name}")
+    deck = tile.step_deck(f"tile step: {tile.a.cell} ({tile.a.label}) {cond.name}", f"mos_{cond.corner}",
+                          cond.temp, cond.vdd, cond.vcm, s)
+    t0 = time.time()
+    log = run_deck(deck, tile.a.spiceinit, "step.cir", workdir=wd, threads=1)[0]
+    out = {"time_s": time.time() - t0}
+    bad = failures(log)
+    if "RESULT done" not in log or bad or not (wd / "step.dat").exists():
+        return dict(out, error="ngspice did not finish the step deck: " + "; ".join(bad[:3]))
+    d = read_wrdata(wd / "step.dat")
+    ch = {}
+    for k in range(tile.n):
+        m = step_metrics(d[:, 2 * k], d[:, 2 * k + 1], float(s["T0"]), float(s["HALF"]), float(s["STEP"]))
+        ch[k] = {"sr_pos": m["sr_pos"], "sr_neg": m["sr_neg"], "sr": worse_edge(m)}
+    return dict(out, channels=ch)
+
+
+def corners(a, tile, spec):
+    plan = benchplan.plan(a.mode, "ota", tile.bias["vdd"])
+    conds = plan.conditions
+    if a.conditions:
+        want = a.conditions.split(",")
+        unknown = set(want) - {c.name for c in conds}
+        if unknown:
+            sys.exit(f"tile_rows: conditions {sorted(unknown)} are not in the {a.mode} plan")
+        conds = [c for c in conds if c.name in want]
+    settings = bench_settings(a.mode, tile.bias)
+    ca = read_toml_json(a.class_a)
+    work = Path(a.workdir or Path(a.out).with_suffix(""))
+    t0 = time.time()
+    with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {}
+        for c in conds:
+            if "ac_loop" in c.benches:
+                futs[(c.name, "loop")] = ex.submit(job_loop, tile, c, settings["ac_loop"]["PPD"], work)
+            if "step" in c.benches:
+                futs[(c.name, "step")] = ex.submit(job_step, tile, c, settings["step"], work)
+        done = {k: f.result() for k, f in futs.items()}
+    wall = time.time() - t0
+    entries = []
+    cl_pf = tile.bias["cl"] * 1e12
+    for c in conds:
+        for bench, rows in (("loop", LOOP_ROWS + OP_ROWS), ("step", ("sr_ratio",))):
+            if (c.name, bench) not in done:
+                continue
+            r = done[(c.name, bench)]
+            for k in range(tile.n):
+                for row in rows:
+                    sr = spec[SPEC_OF[row]]
+                    lim = scaled_limit(sr, c.temp, cl_pf)
+                    note, m = "", None
+                    if "error" in r:
+                        note = r["error"][:200]
+                    elif "error" in r["channels"][k] and row in LOOP_ROWS:
+                        note = r["channels"][k]["error"][:200]
+                    elif row == "sr_ratio":
+                        ca_c = (ca or {}).get("conditions", {}).get(c.name)
+                        a_sr = worse_edge(ca_c) if ca_c else None
+                        if a_sr is None or a_sr <= 0:
+                            note = f"class-A slew at {c.name} missing ({a.class_a})"
+                        else:
+                            m = r["channels"][k]["sr"] / a_sr if r["channels"][k]["sr"] is not None else None
+                            note = f"{r['channels'][k]['sr']:.4g} / A {a_sr:.4g} V/us" if m is not None else "slew not measured"
+                    else:
+                        m = r["channels"][k].get(row)
+                        if row == "pm":
+                            note = ",".join(r["channels"][k].get("loop_flags") or [])
+                    status, margin = judge(sr["kind"], m, lim)
+                    entries.append({"row": f"{row}_{k}", "id": row, "channel": k, "condition": c.name,
+                                    "measured": m, "limit": lim, "kind": sr["kind"], "status": status,
+                                    "margin": margin, "note": note})
+    times = {f"{n}_{b}": r["time_s"] for (n, b), r in done.items()}
+    return entries, {"conditions": [c.name for c in conds], "wall_s": wall, "bench_times_s": times,
+                     "loads_pf": {str(k): v * 1e12 for k, v in tile.cl.items()}}
+
+
+def read_toml_json(path):
+    if not path or not Path(path).exists():
+        return None
+    return json.loads(Path(path).read_text())
+
+
+def monte_carlo(a, tile, spec):
+    work = Path(a.workdir or Path(a.out).with_suffix(""))
+    deck = tile.loop_deck(f"tile loop Monte Carlo: {a.cell} ({a.label})", f"mos_{a.corner}_mismatch", 27,
+                          tile.bias["vdd"], tile.bias["vcm"], 10, mc=(a.mc, a.seed))
+    t0 = time.time()
+    log = run_deck(deck, a.spiceinit, "mc.cir", workdir=work, threads=1)[0]
+    wall = time.time() - t0
+    runs, bad, n = results(log), failures(log), tile.n
+    errors = []
+    if "RESULT done" not in log or bad or len(runs) != a.mc:
+        errors.append(f"ngspice did not finish {a.mc} runs ({len(runs)} seen): " + "; ".join(bad[:3]))
+    fig = {k: [] for k in range(n)}
+    if not errors:
+        lv = {k: split_runs(read_wrdata(work / f"lv{k}.dat")) for k in range(n)}
+        li = {k: split_runs(read_wrdata(work / f"li{k}.dat")) for k in range(n)}
+        if any(len(lv[k]) != a.mc or len(li[k]) != a.mc for k in range(n)):
+            errors.append("AC data: not one sweep per run and channel")
+        for i, run in enumerate(runs if not errors else []):
+            _, err = tile.kirchhoff(run)
+            if err:
+                errors.append(f"run {i}: {err}")
+            for k in range(n):
+                fig[k].append(loop_of(lv[k][i], li[k][i]))
+    entries, report = [], {}
+    if not errors:
+        lim = spec["pm_mc"]["limit"]
+        for k in range(n):
+            pms = [f["pm"] for f in fig[k]]
+            worst = min(pms) if all(x is not None and math.isfinite(x) for x in pms) else None
+            status, margin = judge("min", worst, lim)
+            entries.append({"row": f"pm_mc_{k}", "id": "pm_mc", "channel": k, "condition": f"mos_{a.corner}_mismatch",
+                            "measured": worst, "limit": lim, "kind": "min", "status": status, "margin": margin, "note": ""})
+        gbw = [[fig[k][i]["gbw"] for k in range(n)] for i in range(a.mc)]
+        pm = [[fig[k][i]["pm"] for k in range(n)] for i in range(a.mc)]
+        rel = [g / st.mean(run) - 1 for run in gbw for g in run]
+        dpm = [p - st.mean(run) for run in pm for p in run]
+        allg = [g for run in gbw for g in run]
+        report = {"gbw_channel_spread_sigma_pct": st.pstdev(rel) * 100,
+                  "gbw_channel_spread_max_pct": max(abs(x) for x in rel) * 100,
+                  "pm_channel_spread_sigma_deg": st.pstdev(dpm), "pm_channel_spread_max_deg": max(abs(x) for x in dpm),
+                  "gbw_mean_khz": st.mean(allg), "gbw_sigma_khz": st.stdev(allg), "gbw_min_khz": min(allg),
+                  "pm_min_deg": min(p for run in pm for p in run),
+                  "per_channel": {str(k): {"gbw_mean_khz": st.mean(r[k] for r in gbw), "gbw_sigma_khz": st.stdev(r[k] for r in gbw),
+                                           "pm_min_deg": min(r[k] for r in pm)} for k in range(n)}}
+    return entries, dict(report, errors=errors, runs=a.mc, seed=a.seed, section=f"mos_{a.corner}_mismatch", wall_s=wall)
+
+
+def summary(entries):
+    """Worst margin of each row id over every channel and condition (margin in the row's unit)."""
+    out = {}
+    for e in entries:
+        w = out.get(e["id"])
+        key = e["margin"] if e["margin"] is not None else -math.inf
+        if w is None or key < (w["margin"] if w["margin"] is not None else -math.inf):
+            out[e["id"]] = {k: e[k] for k in ("margin", "measured", "limit", "channel", "condition")}
+    return out
+
+
+def main():
+    ap = arg_parser(__doc__)
+    ap.add_argument("--mode", default="short", choices=("short", "full"))
+    ap.add_argument("--conditions", default="", help="only these conditions of the plan (comma-separated names)")
+    ap.add_argument("--class-a", help="the class-A reference's results file of the same mode (slew ratio)")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--load", action="append", help="K:PF: channel K loaded with PF (planted bench fault)")
+    ap.add_argument("--mc", type=int, default=0, help="Monte Carlo runs (0: corner mode)")
+    ap.add_argument("--seed", type=int, default=101)
+    ap.add_argument("--workdir")
+    ap.add_argument("--expect-fail", default="")
+    a = ap.parse_args()
+    spec = spec_rows(a.spec)
+    netlist = a.netlist
+    if not a.mc:
+        # identical parallel fingers folded (exact without mismatch; run_benches does the same)
+        snap = Path(a.workdir or Path(a.out).with_suffix(""), "dut_merged.spice")
+        snap.parent.mkdir(parents=True, exist_ok=True)
+        snap.write_text(merge_parallel(Path(a.netlist).read_text(), a.cell))
+        netlist = str(snap)
+    tile = Tile(a, netlist)
+    if a.mc:
+        if not 2 <= a.mc <= 500:
+            sys.exit(f"tile_rows: --mc {a.mc} outside 2..500")
+        entries, info = monte_carlo(a, tile, spec)
+        errors = info["errors"]
+    else:
+        entries, info = corners(a, tile, spec)
+        errors = []
+    failed = sorted({e["row"] for e in entries if e["status"] == "FAIL"})
+    expect = [x for x in a.expect_fail.split(",") if x]
+    if expect:
+        want = {e["row"] for e in entries if any(fnmatch.fnmatch(e["row"], p) for p in expect)}
+        ok = not errors and bool(want) and set(failed) == want
+        verdict = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
+    else:
+        ok = not errors and bool(entries) and not failed
+        verdict = "PASS" if ok else "FAIL"
+    worst = summary(entries)
+    out = {"cell": a.cell, "label": a.label, "mode": "mc" if a.mc else a.mode, "verdict": verdict,
+           "expect_fail": expect, "failed": failed, "errors": errors, "worst": worst, "info": info, "entries": entries}
+    Path(a.out).write_text(json.dumps(out, indent=1) + "\n")
+    what = f"Monte Carlo {info['section']}, {a.mc} runs, seed {a.seed}" if a.mc else \
+        f"{a.mode} grid, {len(info['conditions'])} conditions"
+    print(f"{a.cell} ({a.label}, {what}, {info['wall_s']:.0f} s): {verdict}")
+    for e in errors[:5]:
+        print("  error:", e)
+    for rid, w in worst.items():
+        mg = "n/a" if w["margin"] is None else f"{w['margin']:+.4g}"
+        ms = "n/a" if w["measured"] is None else f"{w['measured']:.4g}"
+        print(f"  {rid:9s} worst {ms:>9s} (limit {w['limit']:.4g}, margin {mg}) channel {w['channel']} at {w['condition']}")
+    if a.mc and not errors:
+        for k in ("gbw_channel_spread_sigma_pct", "gbw_channel_spread_max_pct", "pm_channel_spread_sigma_deg",
+                  "pm_channel_spread_max_deg", "gbw_mean_khz", "gbw_sigma_khz", "gbw_min_khz", "pm_min_deg"):
+            print(f"  {k}: {info[k]:.4f}")
+    for e in [e for e in entries if e["status"] == "FAIL"][:12]:
+        print(f"  FAIL {e['row']} at {e['condition']}: {e['measured']} (limit {e['limit']:.4g}) {e['note']}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
