@@ -134,6 +134,44 @@ tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
 	  --channels $(TILE_NCH) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --short-out 3:$$r \
 	  --reference $(TILE_DIR)/op_rails.json --label "out3 shorted to $$r" --out $(TILE_DIR)/fault_out3_$$r.json || exit 1; done
 
+# The fixed table's per-channel rows for every channel of the tile (tools/tile_rows.py): GBW, PM, DC gain,
+# Iq, systematic offset, slew ratio at every condition of the bench plan (tools/benchplan.py) of
+# TILE_ROWS_MODE (full: 74 conditions; short: the single block's CI grid), TILE_ROWS_CONDS narrows it
+# to named conditions. The slew ratio divides by the class-A reference's slew at the same condition,
+# from the single-block benches of the same mode (made here if missing). A tile file's
+# "# tile-rows-load: K:PF" is a planted bench fault (channel K's load), its "# tile-rows-expect-fail:"
+# the rows (ROW_K patterns) that must then fail.
+comma           := ,
+TILE_ROWS_MODE  ?= full
+TILE_ROWS_CONDS ?=
+TILE_ROWS_BENCH ?= loop,step
+TILE_ROWS_SFX   = $(if $(filter short,$(TILE_ROWS_MODE)),_short,)$(if $(TILE_ROWS_CONDS)$(filter-out loop$(comma)step,$(TILE_ROWS_BENCH)),_some,)
+TILE_CA         = build/$(TILE_CHAN)/class_a/results$(if $(filter short,$(TILE_ROWS_MODE)),_short,).json
+TILE_JOBS       ?= 2
+TILE_ROWS = $(PY) tools/tile_rows.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $(TILE_NCH) --mode $(TILE_ROWS_MODE) --conditions "$(TILE_ROWS_CONDS)" --benches $(TILE_ROWS_BENCH) --jobs $(TILE_JOBS) \
+	  --class-a $(TILE_CA) $$(sed -n 's/^\# tile-rows-load: *\(.*\)/--load \1/p' $(TILE_FILE)) \
+	  --expect-fail "$$(sed -n 's/^\# tile-rows-expect-fail: *//p' $(TILE_FILE))"
+.PHONY: tile-rows tile-rows-post tile-rows-mc tile-rows-mc-post tile-rows-ca
+tile-rows-ca:
+	$(MAKE) --no-print-directory VARIANT=$(TILE_CHAN) BENCH_MODE=$(TILE_ROWS_MODE) $(TILE_CA)
+
+tile-rows: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_rows.py tools/tile_bench.py tile-rows-ca
+	$(TILE_ROWS) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/rows_schematic$(TILE_ROWS_SFX).json
+
+tile-rows-post: tile-extract build/spiceinit tools/tile_rows.py tools/tile_bench.py tile-rows-ca
+	$(TILE_ROWS) --netlist $(TILE_PEX) --label post-layout --out $(TILE_DIR)/rows_post$(TILE_ROWS_SFX).json
+
+# GBW and PM of every channel over TILE_MC_RUNS fixed-seed mismatch runs (tt): pm_mc per channel, the
+# channel-to-channel GBW / PM spread reported
+TILE_ROWS_MC = $(PY) tools/tile_rows.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
+	  --channels $(TILE_NCH) --mc $(TILE_MC_RUNS) --corner tt
+tile-rows-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_rows.py tools/tile_bench.py
+	$(TILE_ROWS_MC) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/rows_mc_tt_schematic.json
+
+tile-rows-mc-post: tile-extract build/spiceinit tools/tile_rows.py tools/tile_bench.py
+	$(TILE_ROWS_MC) --netlist $(TILE_PEX) --label post-layout --out $(TILE_DIR)/rows_mc_tt_post.json
+
 tile-pex: flow/tile_coupling.py
 	$(MAKE) --no-print-directory TILE=$(TILE) tile-check
 	$(MAKE) --no-print-directory TILE=$(TILE) tile-extract
@@ -149,17 +187,30 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 	cp $(B)/$(CELL).gds $(B)/$(CELL).cdl $(B)/$(CELL).spice build/fill_$(VARIANT)/
 	python3.13 flow/tile_check.py --dir build/fill_$(VARIANT) --cell $(CELL) --ihp $(IHP) --checks fill,drc,unfilled,lvs
 
+# CI short form of the per-channel rows: the schematic over the single block's short grid (8 conditions),
+# post-layout at tt 27 C (loop and step); faults: tile8_bias_open post-layout and tile8_load_wrong on the
+# schematic, loop deck at tt 27 C. The full grid and the rows' Monte Carlo run outside CI (tile-rows,
+# tile-rows-post, tile-rows-mc).
+TILE_CI_ROWS := TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 TILE_ROWS_BENCH=loop
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
 	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
+	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short tile-rows
 	$(MAKE) --no-print-directory TILE=tile8_default tile-extract
 	$(MAKE) --no-print-directory TILE=tile8_default tile-op-post tile-mc-post
-	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile tile-expect-fail || exit 1; \
+	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 tile-rows-post
+	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile || exit 1; \
+	  if grep -q '^# tile-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    $(MAKE) --no-print-directory TILE=$$f tile-expect-fail || exit 1; fi; \
 	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
 	    $(MAKE) --no-print-directory TILE=$$f tile-extract || exit 1; \
 	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
 	  if grep -q '^# tile-mc-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; done
-	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op and Monte Carlo (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
+	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; \
+	  if grep -q '^# tile-rows-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	    if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
+	      $(MAKE) --no-print-directory TILE=$$f $(TILE_CI_ROWS) tile-rows-post || exit 1; \
+	    else $(MAKE) --no-print-directory TILE=$$f $(TILE_CI_ROWS) tile-rows || exit 1; fi; fi; done
+	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op, Monte Carlo and per-channel rows (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
 
 TEST_DEPS += tile-ci

@@ -4,7 +4,7 @@ single block's condition grid (tools/benchplan.py), and the channels' GBW / PM s
 
   python3 tools/tile_rows.py --netlist <tile .spice | Magic extraction> --cell CELL --variant V.toml
         --channels 8 --spiceinit build/spiceinit --out rows.json --mode short|full
-        [--conditions tt_27,...] [--class-a build/<v>/class_a/results[_short].json] [--jobs 2]
+        [--conditions tt_27,...] [--benches loop,step] [--class-a build/<v>/class_a/results[_short].json] [--jobs 2]
         [--load K:PF] [--expect-fail ROW_K,...]
   python3 tools/tile_rows.py ... --mc RUNS [--seed 101] [--corner tt] --out mc_rows.json
 
@@ -56,6 +56,10 @@ from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, id
 
 LOOP_ROWS = ("gbw", "pm", "dc_gain")
 OP_ROWS = ("iq", "offset")
+# input edge of the step deck: 10 ns, not the single block's 1 ns (with eight channels' bias sharing
+# one ibias node, the 1 ns falling edge at tt 27 C stopped gear at 'timestep too small' on ibias at
+# 6000 points and passed at 6001; 10 ns is 1 % of the fastest 10-90 % slew time, 0.8 us)
+EDGE = "10n"
 SPEC_OF = {"gbw": "gbw", "pm": "pm", "dc_gain": "dc_gain", "iq": "iq", "offset": "offset_3sigma", "sr_ratio": "sr_ratio"}
 
 
@@ -112,7 +116,7 @@ class Tile:
             node.update({f"in{k}p": "vin", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
         d = deck_head(title, self.netlist, section, temp, vdd, self.bias["ibias"], vcm)
         st_ = float(s["STEP"])
-        d += [f"Vin vin 0 pulse({vcm - st_ / 2:.6g} {vcm + st_ / 2:.6g} {s['T0']} 1n 1n {s['HALF']} {s['PERIOD']})",
+        d += [f"Vin vin 0 pulse({vcm - st_ / 2:.6g} {vcm + st_ / 2:.6g} {s['T0']} {EDGE} {EDGE} {s['HALF']} {s['PERIOD']})",
               tile_instance(self.pins, self.a.cell, node)]
         d += [f"CL{k} o{k} 0 {self.cl[k]:.6g}" for k in range(n)]
         outs = " ".join(f"v(o{k})" for k in range(n))
@@ -207,9 +211,9 @@ def corners(a, tile, spec):
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {}
         for c in conds:
-            if "ac_loop" in c.benches:
+            if "ac_loop" in c.benches and "loop" in a.benches:
                 futs[(c.name, "loop")] = ex.submit(job_loop, tile, c, settings["ac_loop"]["PPD"], work)
-            if "step" in c.benches:
+            if "step" in c.benches and "step" in a.benches:
                 futs[(c.name, "step")] = ex.submit(job_step, tile, c, settings["step"], work)
         done = {k: f.result() for k, f in futs.items()}
     wall = time.time() - t0
@@ -318,6 +322,7 @@ def main():
     ap = arg_parser(__doc__)
     ap.add_argument("--mode", default="short", choices=("short", "full"))
     ap.add_argument("--conditions", default="", help="only these conditions of the plan (comma-separated names)")
+    ap.add_argument("--benches", default="loop,step", help="loop, step or both (a shorter CI form)")
     ap.add_argument("--class-a", help="the class-A reference's results file of the same mode (slew ratio)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--load", action="append", help="K:PF: channel K loaded with PF (planted bench fault)")
@@ -326,6 +331,9 @@ def main():
     ap.add_argument("--workdir")
     ap.add_argument("--expect-fail", default="")
     a = ap.parse_args()
+    a.benches = [b for b in a.benches.split(",") if b]
+    if not a.benches or set(a.benches) - {"loop", "step"}:
+        sys.exit(f"tile_rows: --benches {a.benches}: loop and/or step")
     spec = spec_rows(a.spec)
     netlist = a.netlist
     if not a.mc:

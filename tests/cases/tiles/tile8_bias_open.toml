@@ -13,5 +13,6 @@ channel_peak_ua = 230      # class-AB drive of one channel (milestone 3: 224.6 u
 # tile-expect-fail: lvs,netgen
 # tile-op-expect-fail: iq_spread,vos_3
 # tile-mc-expect-fail: offset_3sigma_3
+# tile-rows-expect-fail: gbw_3,offset_3
 [faults]
 bias_open = 3              # channel 3's bias line not joined to its bank track (Via4 left out)
