@@ -104,11 +104,8 @@ def specs(r):
     return s
 
 
-def slab_fill(avail, box, wl, ws, g):
-    """Filler shapes: the allowed area cut by a grid of wl x wl cells spaced g apart; each piece
-    that is a rectangle of at least ws x ws is kept whole, of any other piece the largest such
-    rectangle of its decomposition. Shapes in different cells are >= g apart, pieces of one cell
-    are separated by a keep-out (>= 2 x its distance)."""
+def fill_grid(box, wl, g):
+    """Squares wl wide spaced g apart over box, on a grid anchored at multiples of wl + g."""
     grid = kdb.Region()
     p = wl + g
     x0, y0 = box.left - box.left % p, box.bottom - box.bottom % p
@@ -119,6 +116,15 @@ def slab_fill(avail, box, wl, ws, g):
             grid.insert(kdb.Box(x, y, x + wl, y + wl))
             x += p
         y += p
+    return grid
+
+
+def slab_fill(avail, box, wl, ws, g):
+    """Filler shapes: the allowed area cut by a grid of wl x wl cells spaced g apart; each piece
+    that is a rectangle of at least ws x ws is kept whole, of any other piece the largest such
+    rectangle of its decomposition. Shapes in different cells are >= g apart, pieces of one cell
+    are separated by a keep-out (>= 2 x its distance)."""
+    grid = fill_grid(box, wl, g)
     pieces = avail & grid
     out = kdb.Region()
     for poly in pieces.each():
@@ -151,16 +157,7 @@ def multi_fill(avail, box, wl, ws, g):
     (a filler is at most wl wide), each piece again only where it is at least ws wide. Kept as
     drawn (rectilinear, not only rectangles): in a dense block the free room is strips and corners
     between the rows, which slab_fill's one rectangle per grid cell wastes. The better of the two."""
-    grid = kdb.Region()
-    p = wl + g
-    x0, y0 = box.left - box.left % p, box.bottom - box.bottom % p
-    y = y0
-    while y < box.top:
-        x = x0
-        while x < box.right:
-            grid.insert(kdb.Box(x, y, x + wl, y + wl))
-            x += p
-        y += p
+    grid = fill_grid(box, wl, g)
     pieces = opened(opened(avail, ws) & grid, ws)
     # the opening keeps every part ws wide along x and y; a step between two corners can still be
     # narrower than ws measured corner to corner (the deck measures Euclidean): cut such a step away

@@ -20,7 +20,7 @@ LAYOUT_PY       := python3.13
 LAYOUT_AREA_MAX ?= $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("$(SPEC)","rb"))["row"] if r["id"]=="area"))')
 LAYOUT_JSON     := $(B)/layout.json
 LAYOUT_SRC      := flow/layout_check.py flow/drc_count.py flow/lvs_check.py flow/netgen_check.py flow/lef_check.py flow/openroad_lef.py \
-                   flow/guard_ring_check.py flow/matching_check.py flow/check_cli.py flow/magic_lvs.tcl flow/layout_png.py
+                   flow/guard_ring_check.py flow/matching_check.py flow/check_cli.py flow/magic_lvs.tcl flow/magic_open.tcl flow/check_steps.py flow/layout_png.py
 LAYOUT_FAULTS   := $(basename $(notdir $(wildcard tests/cases/variants/layout_*.toml)))
 LAYOUT_PEER_DIR := build/layout_peer
 

@@ -14,29 +14,16 @@ Exit status: without --expect-fail, 0 iff every requested check passes (and the 
 --area-max if given); with --expect-fail, 0 iff every listed check FAILS and every other requested
 check passes (a planted fault must be caught by its check and by nothing else).
 """
-import argparse
 import json
-import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import drc_count  # noqa: E402
-import guard_ring_check  # noqa: E402
-import lvs_check  # noqa: E402
-import matching_check  # noqa: E402
-import netgen_check  # noqa: E402
-
-
-def run(cmd, log, env=None, cwd=None):
-    t = time.time()
-    with open(log, "w") as f:
-        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd)
-    return r.returncode, round(time.time() - t, 2)
+from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
+import drc_count
+import guard_ring_check
+import matching_check
 
 
 def boundary(gds, cell):
@@ -50,12 +37,7 @@ def boundary(gds, cell):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--dir", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
-    ap.add_argument("--checks", default="drc,lvs,netgen,ring,match,png")
-    ap.add_argument("--expect-fail", default="")
+    ap = check_args(__doc__, "drc,lvs,netgen,ring,match,png")
     ap.add_argument("--area-max", type=float)
     ap.add_argument("--json", help="output (default <dir>/layout.json)")
     ap.add_argument("--record-only", action="store_true", help="exit 0 once the JSON is written (the verdict is in it)")
@@ -88,38 +70,14 @@ def main():
         passed["drc"] = res["drc_errors"] == 0 and bool(dbs)
 
     if "lvs" in checks:
-        rd = d / "lvs_klayout"
-        shutil.rmtree(rd, ignore_errors=True)
-        rd.mkdir(parents=True)
-        _, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
-                    f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={rd}"], rd / "run.log")
-        db = rd / f"{cell}.lvsdb"
-        probs = lvs_check.judge(str(db)) if db.exists() else ["no lvsdb written"]
+        probs, t = klayout_lvs(ihp, gds, cdl, cell, d / "lvs_klayout")
         res["lvs_klayout_match"] = not probs
         res["lvs_klayout_problems"] = probs[:50]
         res["times_s"]["lvs_klayout"] = t
         passed["lvs"] = not probs
 
     if "netgen" in checks:
-        rd = d / "lvs_netgen"
-        shutil.rmtree(rd, ignore_errors=True)
-        rd.mkdir(parents=True)
-        env = dict(os.environ, LVS_GDS=str(gds), LVS_CELL=cell, LVS_DIR=str(rd))
-        rc, t1 = run(["magic", "-dnull", "-noconsole", "-rcfile", str(ihp / "libs.tech/magic/ihp-sg13g2.magicrc"),
-                      str(HERE / "magic_lvs.tcl")], rd / "magic.log", env=env)
-        ext = rd / f"{cell}_magic.spice"
-        shutil.copy(ihp / "libs.tech/netgen/ihp-sg13g2_setup.tcl", rd / "setup.tcl")
-        probs = []
-        t2 = 0.0
-        if not ext.exists() or f"MAGIC-LVS-DONE {cell}" not in (rd / "magic.log").read_text():
-            probs = ["magic extraction failed (see magic.log)"]
-        else:
-            _, t2 = run(["netgen", "-batch", "lvs", f"{ext} {cell}", f"{spice} {cell}", "setup.tcl",
-                         "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
-            if not (rd / "netgen.out").exists() or not (rd / "netgen.json").exists():
-                probs = ["netgen wrote no report"]
-            else:
-                probs = netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json"))
+        probs, t1, t2 = netgen_lvs(ihp, gds, spice, cell, d / "lvs_netgen")
         res["lvs_netgen_match"] = not probs
         res["lvs_netgen_problems"] = probs[:50]
         res["times_s"]["magic_extract"] = t1
@@ -174,15 +132,7 @@ def main():
         passed["area"] = res["area_um2"] <= a.area_max
 
     res["passed"] = passed
-    if expect:
-        missing = [c for c in expect if c not in passed]
-        caught = [c for c in expect if passed.get(c) is False]
-        others_bad = [c for c, ok in passed.items() if c not in expect and not ok]
-        ok = not missing and len(caught) == len(expect) and not others_bad
-        res["verdict"] = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
-    else:
-        ok = all(passed.values())
-        res["verdict"] = "clean" if ok else "FAIL"
+    ok, res["verdict"] = verdict(passed, expect)
     out = Path(a.json) if a.json else d / "layout.json"
     out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())

@@ -49,17 +49,25 @@ def gds_pins(gds, cell):
     return out, pr
 
 
-def check(lef, gds, cell):
-    probs = []
+def read_macro(lef, cell):
+    """(layout, macro cell or None, its OUTLINE box or None) of a LEF read by KLayout (also
+    flow/tile_lef_check.py's)."""
     ly = kdb.Layout()
     ly.read(lef)
     c = ly.cell(cell)
+    outline = None
+    if c is not None:
+        for li in ly.layer_indexes():
+            if ly.get_info(li).name == "OUTLINE":
+                outline = kdb.Region(c.begin_shapes_rec(li)).bbox()
+    return ly, c, outline
+
+
+def check(lef, gds, cell):
+    probs = []
+    ly, c, outline = read_macro(lef, cell)
     if c is None:
         return [f"LEF has no macro {cell}"]
-    outline = None
-    for li in ly.layer_indexes():
-        if ly.get_info(li).name == "OUTLINE":
-            outline = kdb.Region(c.begin_shapes_rec(li)).bbox()
     gp, pr = gds_pins(gds, cell)
     if outline is None:
         probs.append("no OUTLINE (SIZE) in the LEF")

@@ -28,7 +28,7 @@ PEX_FAULTS  := $(basename $(notdir $(wildcard tests/cases/variants/pex_*.toml)))
 .PHONY: pex pex-check pex-compare pex-ci pex-ci-default pex-expect-fail
 
 # `nlcm generate` writes the GDS together with the netlists (rule of $(B)/$(CELL).spice).
-$(PEX_RAW): $(B)/$(CELL).spice flow/pex.tcl
+$(PEX_RAW): $(B)/$(CELL).spice flow/pex.tcl flow/magic_open.tcl
 	@test -s $(PEX_GDS) || { echo "no layout $(PEX_GDS)"; exit 1; }
 	@mkdir -p $(PEX_DIR)
 	PEX_GDS=$(abspath $(PEX_GDS)) PEX_CELL=$(CELL) PEX_DIR=$(abspath $(PEX_DIR)) PEX_RC=$(PEX_RC) \

@@ -10,23 +10,10 @@
 # poles beyond 100 MHz, far above p2 ~ 3 MHz, so leaving R out does not matter here).
 # Recipe and gotchas: shared flow-notes section 5 (port makeall, ext2spice subcircuit top on,
 # no gds flatglob).
-set gds  $env(PEX_GDS)
+source [file join [file dirname [info script]] magic_open.tcl]
 set cell $env(PEX_CELL)
-set dir  $env(PEX_DIR)
 set rc   [expr {[info exists env(PEX_RC)] ? $env(PEX_RC) : 0}]
-file mkdir $dir
-cd $dir
-
-gds readonly true
-gds read $gds
-if {[lsearch [cellname list allcells] $cell] < 0} {
-    puts stderr "PEX-ERROR: top cell $cell not in $gds"
-    quit -noprompt
-}
-load $cell
-select top cell
-expand
-port makeall
+open_top $env(PEX_GDS) $cell $env(PEX_DIR) PEX
 
 extract style ngspice
 extract do local

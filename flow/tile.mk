@@ -39,7 +39,7 @@ TILE_CHAN   = $(shell sed -n 's/^channel *= *"\(.*\)".*/\1/p' $(TILE_FILE))
 TILE_VFILE  = $(firstword $(wildcard variants/$(TILE_CHAN).toml tests/cases/variants/$(TILE_CHAN).toml))
 # the channel's quiescent-current limit (spec row iq) sets the stated quiescent IR drop
 TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="iq"))')
-TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.py flow/tile_magic.tcl flow/lvs_check.py flow/netgen_check.py
+TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.py flow/magic_lvs.tcl flow/magic_open.tcl flow/check_steps.py flow/lvs_check.py flow/netgen_check.py
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
@@ -80,10 +80,10 @@ TILE_PEX := $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice
 tile-extract: $(TILE_PEX)
 $(TILE_DIR)/$(TILE_CELL)_filled.gds:
 	@echo "no filled tile $@: run make TILE=$(TILE) tile-check (or tile-expect-fail) first"; exit 1
-$(TILE_PEX): $(TILE_DIR)/$(TILE_CELL)_filled.gds flow/tile_magic.tcl
+$(TILE_PEX): $(TILE_DIR)/$(TILE_CELL)_filled.gds flow/magic_lvs.tcl flow/magic_open.tcl
 	@rm -rf $(TILE_DIR)/pex; mkdir -p $(TILE_DIR)/pex
-	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) PEX=1 \
-	  magic -dnull -noconsole -rcfile $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc $(abspath flow/tile_magic.tcl) \
+	LVS_GDS=$(abspath $(TILE_DIR)/$(TILE_CELL)_filled.gds) LVS_CELL=$(TILE_CELL) LVS_DIR=$(abspath $(TILE_DIR)/pex) LVS_HIER=1 PEX=1 \
+	  magic -dnull -noconsole -rcfile $(IHP)/libs.tech/magic/ihp-sg13g2.magicrc $(abspath flow/magic_lvs.tcl) \
 	  > $(TILE_DIR)/pex/magic.log 2>&1
 	@grep -q "^MAGIC-PEX-DONE $(TILE_CELL)" $(TILE_DIR)/pex/magic.log || { echo "magic extraction of $(TILE_CELL) did not finish"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }

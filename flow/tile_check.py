@@ -14,40 +14,20 @@ CELL.spice (Netgen reference). Checks:
             rules and on nothing else (passes when it does);
   lvs       kit KLayout LVS of the filled GDS, hierarchical (run_mode deep: the OTA and the bank stay
             circuits of their own, compared as such, no black box), judged by flow/lvs_check.py;
-  netgen    Magic extraction of the filled GDS with the hierarchy kept (flow/tile_magic.tcl) and
+  netgen    Magic extraction of the filled GDS with the hierarchy kept (flow/magic_lvs.tcl, LVS_HIER=1) and
             Netgen LVS against CELL.spice, judged by flow/netgen_check.py.
 Exit status as flow/layout_check.py: without --expect-fail 0 iff every check passes; with it, 0
 iff every listed check FAILS and every other check passes. Results in <dir>/tile_check.json.
 """
-import argparse
 import json
-import os
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-import lvs_check  # noqa: E402
-import netgen_check  # noqa: E402
-
-
-def run(cmd, log, env=None, cwd=None):
-    t = time.time()
-    with open(log, "w") as f:
-        r = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd)
-    return r.returncode, round(time.time() - t, 2)
+from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--dir", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
-    ap.add_argument("--checks", default="fill,drc,unfilled,lvs,netgen")
-    ap.add_argument("--expect-fail", default="")
+    ap = check_args(__doc__, "fill,drc,unfilled,lvs,netgen")
     ap.add_argument("--json")
     a = ap.parse_args()
     d = Path(a.dir).resolve()
@@ -99,51 +79,20 @@ def main():
         passed["unfilled"] = rc == 0
 
     if "lvs" in checks:
-        rd = d / "lvs_klayout"
-        shutil.rmtree(rd, ignore_errors=True)
-        rd.mkdir(parents=True)
-        _, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={filled}",
-                    f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={rd}", "--run_mode=deep"], rd / "run.log")
-        dbs = list(rd.glob("*.lvsdb"))
-        probs = lvs_check.judge(str(dbs[0])) if dbs else ["no lvsdb written"]
+        probs, t = klayout_lvs(ihp, filled, cdl, cell, d / "lvs_klayout", extra=("--run_mode=deep",), any_db=True)
         res["lvs_klayout_problems"] = probs[:50]
         res["times_s"]["lvs_klayout"] = t
         passed["lvs"] = not probs
 
     if "netgen" in checks:
-        rd = d / "lvs_netgen"
-        shutil.rmtree(rd, ignore_errors=True)
-        rd.mkdir(parents=True)
-        env = dict(os.environ, LVS_GDS=str(filled), LVS_CELL=cell, LVS_DIR=str(rd), PEX="0")
-        _, t1 = run(["magic", "-dnull", "-noconsole", "-rcfile", str(ihp / "libs.tech/magic/ihp-sg13g2.magicrc"),
-                     str(HERE / "tile_magic.tcl")], rd / "magic.log", env=env)
-        ext = rd / f"{cell}_magic.spice"
-        shutil.copy(ihp / "libs.tech/netgen/ihp-sg13g2_setup.tcl", rd / "setup.tcl")
-        t2 = 0.0
-        if not ext.exists() or f"MAGIC-LVS-DONE {cell}" not in (rd / "magic.log").read_text():
-            probs = ["magic extraction failed (see magic.log)"]
-        else:
-            _, t2 = run(["netgen", "-batch", "lvs", f"{ext} {cell}", f"{spice} {cell}", "setup.tcl",
-                         "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
-            if not (rd / "netgen.out").exists() or not (rd / "netgen.json").exists():
-                probs = ["netgen wrote no report"]
-            else:
-                probs = netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json"))
+        probs, t1, t2 = netgen_lvs(ihp, filled, spice, cell, d / "lvs_netgen", {"LVS_HIER": "1", "PEX": "0"})
         res["lvs_netgen_problems"] = probs[:50]
         res["times_s"]["magic_extract"] = t1
         res["times_s"]["netgen"] = t2
         passed["netgen"] = not probs
 
     res["passed"] = passed
-    if expect:
-        missing = [c for c in expect if c not in passed]
-        caught = [c for c in expect if passed.get(c) is False]
-        others_bad = [c for c, ok in passed.items() if c not in expect and not ok]
-        ok = not missing and len(caught) == len(expect) and not others_bad
-        res["verdict"] = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
-    else:
-        ok = bool(passed) and all(passed.values())
-        res["verdict"] = "clean" if ok else "FAIL"
+    ok, res["verdict"] = verdict(passed, expect, need_some=True)
     out = Path(a.json) if a.json else d / "tile_check.json"
     out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())

@@ -3,7 +3,7 @@
 
   python3 flow/tile_coupling.py --pex build/<tile>/pex/<cell>_pex.spice --channels 8 [--json out.json]
 
-Reads Magic's flat extraction with every capacitance kept (ext2spice cthresh 0; flow/tile_magic.tcl
+Reads Magic's flat extraction with every capacitance kept (ext2spice cthresh 0; flow/magic_lvs.tcl, LVS_HIER=1
 with PEX=1) and sums the capacitors between nets of different channels: a channel's nets are its
 tile pins in<k>p, in<k>n, out<k>, its bias line, and every internal net of its OTA instance
 (`<ota>_<u>/<net>`; the instance u of channel k is found from the devices that touch out<k>, in<k>p

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from lef_check import read_macro
+
 
 def pins(n):
     p = {f"in{k}{s}" for k in range(n) for s in "pn"} | {f"out{k}" for k in range(n)}
@@ -23,17 +25,13 @@ def pins(n):
 
 def check(lef, gds, cell, n):
     probs = []
-    ly = kdb.Layout()
-    ly.read(lef)
-    c = ly.cell(cell)
+    ly, c, outline = read_macro(lef, cell)
     if c is None:
         return [f"LEF has no macro {cell}"]
-    outline, shapes, labels = None, [], set()
+    shapes, labels = [], set()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
-        if info.name == "OUTLINE":
-            outline = kdb.Region(c.begin_shapes_rec(li)).bbox()
-        elif info.name.endswith(".PIN"):
+        if info.name.endswith(".PIN"):
             shapes += [s.bbox() for s in c.each_shape(li) if not s.is_text()]
         elif info.name.endswith(".LABEL"):
             labels |= {s.text_string for s in c.each_shape(li) if s.is_text()}

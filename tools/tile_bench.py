@@ -9,6 +9,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import tomllib
 from collections import defaultdict
@@ -96,6 +97,28 @@ def channel_of(nets, inst):
 
 def tile_pins(n):
     return {f"in{k}p" for k in range(n)} | {f"in{k}n" for k in range(n)} | {f"out{k}" for k in range(n)} | {"ibias", "vdd", "vss"}
+
+
+def load_tile(netlist, cell, n, tool, check_pins=True):
+    """(pins, transistors, OTA instance -> channel) of the tile subcircuit `cell` in `netlist`; exits
+    if the cell is missing or (check_pins) its pins are not the tile's of n channels."""
+    subs = parse(netlist)
+    if cell not in subs:
+        sys.exit(f"{tool}: no subcircuit {cell} in {netlist}")
+    pins = subs[cell][0]
+    if check_pins and set(pins) != tile_pins(n):
+        sys.exit(f"{tool}: {cell} pins {sorted(set(pins) ^ tile_pins(n))} differ from the tile's")
+    devs = flatten(subs, cell)
+    return pins, devs, instance_channels(devs)
+
+
+def follower_nodes(n, inp, inn, out="o{k}"):
+    """Node of every tile pin in a deck where channel k's pins in<k>p, in<k>n, out<k> go to the
+    nodes inp(k), inn(k) and out.format(k=k)."""
+    node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
+    for k in range(n):
+        node.update({f"in{k}p": inp(k), f"in{k}n": inn(k), f"out{k}": out.format(k=k)})
+    return node
 
 
 def arg_parser(doc, spec=True, corner=True):

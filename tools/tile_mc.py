@@ -27,8 +27,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, ids_vector, instance_channels, parse,
-                        run_deck, spec_rows, split_currents, tile_instance, variant_bias)
+from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
+                        spec_rows, split_currents, tile_instance, variant_bias)
 
 
 def main():
@@ -41,16 +41,9 @@ def main():
         sys.exit(f"tile_mc: --runs {a.runs} outside 2..500")
     spec = spec_rows(a.spec)
     vdd, ibias, _ = variant_bias(a.variant)
-    subs = parse(a.netlist)
-    if a.cell not in subs:
-        sys.exit(f"tile_mc: no subcircuit {a.cell} in {a.netlist}")
-    pins = subs[a.cell][0]
     n = a.channels
-    devs = flatten(subs, a.cell)
-    inst = instance_channels(devs)
-    node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
-    for k in range(n):
-        node.update({f"in{k}p": "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+    pins, devs, inst = load_tile(a.netlist, a.cell, n, "tile_mc", check_pins=False)
+    node = follower_nodes(n, lambda k: "vcm", lambda k: f"o{k}")
     on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
     owner = [channel_of(nets, inst) for _, _, nets in on_vdd]
     deck = deck_head(f"tile Monte Carlo: {a.cell} ({a.label})", a.netlist, f"mos_{a.corner}_mismatch", 27, vdd, ibias, a.vcm)

@@ -30,8 +30,8 @@ import re
 import sys
 from pathlib import Path
 
-from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, ids_vector, instance_channels, parse,
-                        run_deck, spec_rows, split_currents, tile_instance, tile_pins, variant_bias)
+from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
+                        spec_rows, split_currents, tile_instance, variant_bias)
 
 
 def main():
@@ -49,19 +49,9 @@ def main():
         short = (int(m.group(1)), m.group(2))
     spec = spec_rows(a.spec)
     vdd, ibias, _ = variant_bias(a.variant)
-    subs = parse(a.netlist)
-    if a.cell not in subs:
-        sys.exit(f"tile_op: no subcircuit {a.cell} in {a.netlist}")
-    pins = subs[a.cell][0]
     n = a.channels
-    want = tile_pins(n)
-    if set(pins) != want:
-        sys.exit(f"tile_op: {a.cell} pins {sorted(set(pins) ^ want)} differ from the tile's")
-    devs = flatten(subs, a.cell)
-    inst = instance_channels(devs)
-    node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
-    for k in range(n):
-        node.update({f"in{k}p": "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+    pins, devs, inst = load_tile(a.netlist, a.cell, n, "tile_op")
+    node = follower_nodes(n, lambda k: "vcm", lambda k: f"o{k}")
     # a rail-resistance netlist (<tile>_rails) taps vdd as vdd_<i>
     is_vdd = lambda x: re.match(r"^vdd(_\d+)?$", x) is not None
     on_vdd = [(p, m, nets) for p, m, nets in devs if is_vdd(nets["d"]) or is_vdd(nets["s"])]

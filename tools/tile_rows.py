@@ -51,8 +51,8 @@ import benchplan
 from run_benches import (bench_settings, bias_of, complex_cols, loop_metrics, merge_parallel, read_toml, read_wrdata,
                          split_runs, step_metrics, tian_loop_gain)
 from spec_check import judge, scaled_limit, worse_edge
-from tile_bench import (arg_parser, channel_of, deck_head, failures, flatten, ids_vector, instance_channels, parse,
-                        run_deck, spec_rows, split_currents, tile_instance, tile_pins)
+from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
+                        spec_rows, split_currents, tile_instance)
 
 LOOP_ROWS = ("gbw", "pm", "dc_gain")
 OP_ROWS = ("iq", "offset")
@@ -68,14 +68,7 @@ class Tile:
 
     def __init__(self, a, netlist):
         self.a, self.n, self.netlist = a, a.channels, netlist
-        subs = parse(netlist)
-        if a.cell not in subs:
-            sys.exit(f"tile_rows: no subcircuit {a.cell} in {netlist}")
-        self.pins = subs[a.cell][0]
-        if set(self.pins) != tile_pins(self.n):
-            sys.exit(f"tile_rows: {a.cell} pins {sorted(set(self.pins) ^ tile_pins(self.n))} differ from the tile's")
-        devs = flatten(subs, a.cell)
-        inst = instance_channels(devs)
+        self.pins, devs, inst = load_tile(netlist, a.cell, self.n, "tile_rows")
         self.on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
         self.owner = [channel_of(nets, inst) for _, _, nets in self.on_vdd]
         self.bias = bias_of(read_toml(a.variant))
@@ -88,9 +81,7 @@ class Tile:
 
     def loop_deck(self, title, section, temp, vdd, vcm, ppd, mc=None):
         n = self.n
-        node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
-        for k in range(n):
-            node.update({f"in{k}p": "vcm", f"in{k}n": f"f{k}", f"out{k}": f"o{k}"})
+        node = follower_nodes(n, lambda k: "vcm", lambda k: f"f{k}")
         d = deck_head(title, self.netlist, section, temp, vdd, self.bias["ibias"], vcm)
         d.append(tile_instance(self.pins, self.a.cell, node))
         for k in range(n):
@@ -111,9 +102,7 @@ class Tile:
 
     def step_deck(self, title, section, temp, vdd, vcm, s):
         n = self.n
-        node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
-        for k in range(n):
-            node.update({f"in{k}p": "vin", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+        node = follower_nodes(n, lambda k: "vin", lambda k: f"o{k}")
         d = deck_head(title, self.netlist, section, temp, vdd, self.bias["ibias"], vcm)
         st_ = float(s["STEP"])
         d += [f"Vin vin 0 pulse({vcm - st_ / 2:.6g} {vcm + st_ / 2:.6g} {s['T0']} {EDGE} {EDGE} {s['HALF']} {s['PERIOD']})",
@@ -152,16 +141,26 @@ def loop_of(lv, li):
     return {"gbw": m["ugf_hz"] / 1e3, "pm": m["pm_deg"], "dc_gain": m["dc_gain_db"], "loop_flags": m["flags"]}
 
 
+def _run(tile, cond, bench, deck, workdir):
+    """One deck at one condition in <workdir>/<bench>_<condition>: (folder, log, record with its time
+    and, if ngspice did not finish, the error)."""
+    wd = Path(workdir, f"{bench}_{cond.name}")
+    t0 = time.time()
+    log = run_deck(deck, tile.a.spiceinit, f"{bench}.cir", workdir=wd, threads=1)[0]
+    out = {"time_s": time.time() - t0}
+    bad = failures(log)
+    if "RESULT done" not in log or bad:
+        out["error"] = f"ngspice did not finish the {bench} deck: " + "; ".join(bad[:3])
+    return wd, log, out
+
+
 def job_loop(tile, cond, ppd, workdir):
-    wd = Path(workdir, f"loop_{cond.name}")
     deck = tile.loop_deck(f"tile loop: {tile.a.cell} ({tile.a.label}) {cond.name}", f"mos_{cond.corner}",
                           cond.temp, cond.vdd, cond.vcm, ppd)
-    t0 = time.time()
-    log = run_deck(deck, tile.a.spiceinit, "loop.cir", workdir=wd, threads=1)[0]
-    out = {"time_s": time.time() - t0}
-    runs, bad = results(log), failures(log)
-    if "RESULT done" not in log or bad or len(runs) != 1:
-        return dict(out, error="ngspice did not finish the loop deck: " + "; ".join(bad[:3]))
+    wd, log, out = _run(tile, cond, "loop", deck, workdir)
+    runs = results(log)
+    if "error" in out or len(runs) != 1:
+        return dict(out, error=out.get("error", f"{len(runs)} operating points in the loop deck, 1 expected"))
     per, err = tile.kirchhoff(runs[0])
     if err:
         return dict(out, error=err)
@@ -178,15 +177,11 @@ def job_loop(tile, cond, ppd, workdir):
 
 
 def job_step(tile, cond, s, workdir):
-    wd = Path(workdir, f"step_{cond.name}")
     deck = tile.step_deck(f"tile step: {tile.a.cell} ({tile.a.label}) {cond.name}", f"mos_{cond.corner}",
                           cond.temp, cond.vdd, cond.vcm, s)
-    t0 = time.time()
-    log = run_deck(deck, tile.a.spiceinit, "step.cir", workdir=wd, threads=1)[0]
-    out = {"time_s": time.time() - t0}
-    bad = failures(log)
-    if "RESULT done" not in log or bad or not (wd / "step.dat").exists():
-        return dict(out, error="ngspice did not finish the step deck: " + "; ".join(bad[:3]))
+    wd, _, out = _run(tile, cond, "step", deck, workdir)
+    if "error" in out or not (wd / "step.dat").exists():
+        return dict(out, error=out.get("error", "the step deck wrote no step.dat"))
     d = read_wrdata(wd / "step.dat")
     ch = {}
     for k in range(tile.n):

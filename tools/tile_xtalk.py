@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tile_bench import arg_parser, deck_head, failures, parse, run_deck, tile_instance, variant_bias
+from tile_bench import arg_parser, deck_head, failures, follower_nodes, load_tile, run_deck, tile_instance, variant_bias
 
 
 def main():
@@ -32,13 +32,8 @@ def main():
     if not 0 <= a.aggressor < n:
         sys.exit(f"tile_xtalk: --aggressor {a.aggressor} is not a channel of 0..{n - 1}")
     vdd, ibias, cl = variant_bias(a.variant)
-    subs = parse(a.netlist)
-    if a.cell not in subs:
-        sys.exit(f"tile_xtalk: no subcircuit {a.cell} in {a.netlist}")
-    pins = subs[a.cell][0]
-    node = {"vdd": "vdd", "vss": "vss", "ibias": "ibias"}
-    for k in range(n):
-        node.update({f"in{k}p": "vin" if k == a.aggressor else "vcm", f"in{k}n": f"o{k}", f"out{k}": f"o{k}"})
+    pins, _, _ = load_tile(a.netlist, a.cell, n, "tile_xtalk", check_pins=False)
+    node = follower_nodes(n, lambda k: "vin" if k == a.aggressor else "vcm", lambda k: f"o{k}")
     t0, half, step = 5e-6, a.half_us * 1e-6, 0.4
     tstop = t0 + 2 * half
     tstep = tstop / a.points

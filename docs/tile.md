@@ -203,7 +203,7 @@ fill about 10 s, full deck about 30 s.
   bank are circuits of their own and are compared as such, with no black box. The default flat mode
   would flatten them. Result: **match**. Every circuit, net, device and pin pair is Match (W/L
   included), judged by `flow/lvs_check.py`.
-- **Magic + Netgen.** `flow/tile_magic.tcl` extracts with the hierarchy kept. Netgen compares against
+- **Magic + Netgen.** `flow/magic_lvs.tcl` (LVS_HIER=1) extracts with the hierarchy kept. Netgen compares against
   the simulation netlist. Result: **circuits match uniquely**, with no property errors, judged by
   `flow/netgen_check.py`.
 
