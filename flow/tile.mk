@@ -24,6 +24,11 @@
 #   make tile-mc / tile-mc-post       Monte Carlo of the tile's operating point (tools/tile_mc.py):
 #                                     every channel's offset (|mean| + 3 sigma) and Iq against the
 #                                     spec rows, the tile's Iq; channel spread reported
+#   make tile-rows / tile-rows-post   the fixed table's per-channel rows (GBW, PM, DC gain, Iq, offset, slew
+#                                     ratio) for every channel over the bench plan's grid (tools/tile_rows.py;
+#                                     TILE_ROWS_MODE=full|short, TILE_ROWS_CONDS, TILE_ROWS_BENCH=loop,step)
+#   make tile-rows-mc / -mc-post      every channel's GBW and PM over TILE_MC_RUNS mismatch runs (pm_mc per
+#                                     channel; channel-to-channel GBW / PM spread reported)
 #   make tile-xtalk / tile-fault      reports: crosstalk of a 400 mV step on channel 3; channel 3's
 #                                     output shorted to each rail, the other channels' shifts
 #   make tile-lef-check               the LEF in KLayout: outline, pins, every pin on the boundary

@@ -87,6 +87,36 @@ def main():
                   f"{r['iq_tile_mc']['value']:.2f} uA ({r['iq_tile_mc']['limit']:g}) | {rep['iq_channel_spread_sigma_pct']:.2f} % / {rep['iq_channel_spread_max_pct']:.2f} % | "
                   f"{rep['offset_channel_to_channel_sigma_mv']:.2f} mV | {m['verdict']} |"]
         L += [""]
+    rws = [(f, load(d / f"{f}.json")) for f in ("rows_schematic", "rows_post", "rows_schematic_short", "rows_post_short_some")]
+    rws = [(f, x) for f, x in rws if x is not None and x["entries"]]
+    if rws:
+        L += ["## The fixed table for every channel (tools/tile_rows.py): worst channel and condition per row", "",
+              "| netlist, grid | conditions | GBW | PM | DC gain | Iq | offset (systematic) | slew ratio | verdict |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        unit = {"gbw": "kHz", "pm": "deg", "dc_gain": "dB", "iq": "uA", "offset": "mV", "sr_ratio": "x"}
+        for f, x in rws:
+            def cell(rid):
+                w = x["worst"].get(rid)
+                if w is None:
+                    return "not run"
+                if w["measured"] is None:
+                    return f"missing (ch {w['channel']}, {w['condition']})"
+                return (f"{w['measured']:.3g} {unit[rid]} (limit {w['limit']:.3g}; ch {w['channel']}, {w['condition']})")
+            L += [f"| {x['label']}, {x['mode']} | {len(x['info']['conditions'])} | " +
+                  " | ".join(cell(r) for r in ("gbw", "pm", "dc_gain", "iq", "offset", "sr_ratio")) + f" | {x['verdict']} |"]
+        L += [""]
+    rmc = [(f, load(d / f"{f}.json")) for f in ("rows_mc_tt_schematic", "rows_mc_tt_post")]
+    rmc = [(f, x) for f, x in rmc if x is not None and not x["errors"] and x["entries"]]
+    if rmc:
+        L += ["## GBW and PM of every channel over Monte Carlo (tt mismatch, 27 C, fixed seed)", "",
+              "| netlist | runs | GBW mean / sigma | channel-to-channel GBW spread sigma / max | PM worst (limit) | channel-to-channel PM spread sigma | verdict |",
+              "|---|---|---|---|---|---|---|"]
+        for f, x in rmc:
+            i = x["info"]
+            L += [f"| {x['label']} | {i['runs']} | {i['gbw_mean_khz']:.2f} / {i['gbw_sigma_khz']:.2f} kHz | "
+                  f"{i['gbw_channel_spread_sigma_pct']:.2f} % / {i['gbw_channel_spread_max_pct']:.2f} % | "
+                  f"{i['pm_min_deg']:.2f} deg ({x['worst']['pm_mc']['limit']:g}) | {i['pm_channel_spread_sigma_deg']:.3f} deg | {x['verdict']} |"]
+        L += [""]
     xts = [(f, load(d / f"{f}.json")) for f in ("xtalk_rails", "xtalk_post")]
     xts = [(f, x) for f, x in xts if x is not None and not x["errors"]]
     if xts:
@@ -114,8 +144,8 @@ def main():
               "Output of each channel to any net of another: " +
               ", ".join(f"{k} {v * 1000:.2f} aF" for k, v in cpl["out_to_other_channels_fF"].items()) + ".", ""]
     L += ["## Not yet measured", "",
-          "The full corner grid (supply and common-mode ends) of the tile, GBW spread over Monte Carlo, "
-          "post-layout crosstalk and fault with the rails' resistance in the extraction (issue 12 item 4).", ""]
+          "Post-layout crosstalk and fault with the rails' resistance in the extraction; the full 74-condition "
+          "grid of the rows post-layout where it is not listed above (issue 12 item 4).", ""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text("\n".join(L))
     print(f"wrote {a.out}")
