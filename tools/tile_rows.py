@@ -180,6 +180,15 @@ def job_step(tile, cond, s, workdir):
     deck = tile.step_deck(f"tile step: {tile.a.cell} ({tile.a.label}) {cond.name}", f"mos_{cond.corner}",
                           cond.temp, cond.vdd, cond.vcm, s)
     wd, _, out = _run(tile, cond, "step", deck, workdir)
+    if "timestep too small" in out.get("error", "").lower():
+        # gear stopping on the shared ibias node is a property of the step grid, not of the circuit (the
+        # same deck passes one point up or down): one more run on a grid 0.1 % finer, recorded as such
+        s = dict(s, TSTEP=f"{float(s['TSTEP']) * 0.999:.6g}")
+        first = out["error"]
+        deck = tile.step_deck(f"tile step: {tile.a.cell} ({tile.a.label}) {cond.name}, retry", f"mos_{cond.corner}",
+                              cond.temp, cond.vdd, cond.vcm, s)
+        wd, _, out = _run(tile, cond, "step", deck, workdir)
+        out["retry"] = f"first run on the grid 0.1 % coarser: {first[:160]}"
     if "error" in out or not (wd / "step.dat").exists():
         return dict(out, error=out.get("error", "the step deck wrote no step.dat"))
     d = read_wrdata(wd / "step.dat")
@@ -234,8 +243,10 @@ def corners(a, tile, spec):
                         if a_sr is None or a_sr <= 0:
                             note = f"class-A slew at {c.name} missing ({a.class_a})"
                         else:
+                            if "retry" in r:
+                                note = "retried: "
                             m = r["channels"][k]["sr"] / a_sr if r["channels"][k]["sr"] is not None else None
-                            note = f"{r['channels'][k]['sr']:.4g} / A {a_sr:.4g} V/us" if m is not None else "slew not measured"
+                            note += f"{r['channels'][k]['sr']:.4g} / A {a_sr:.4g} V/us" if m is not None else "slew not measured"
                     else:
                         m = r["channels"][k].get(row)
                         if row == "pm":
