@@ -338,19 +338,70 @@ The bank gives each channel its own output, so a shorted channel reaches the oth
 rails. These two benches are **reports, not gates**: no planted fault yet makes the fault bench
 fail, and a check that cannot fail does not go into `make test`.
 
+**Every row of the fixed table for every channel** (`tools/tile_rows.py`, `make tile-rows tile-rows-post`,
+`make tile-rows-mc`). The conditions are the single block's plan (`tools/benchplan.py`, the same
+functions): full = 83 conditions (corner x temperature, supply ends, common-mode ends), short = the 8 of
+the single block's CI form. At each condition:
+- a loop deck: every channel a follower into 160 pF with the probe of `benches/ac_loop.cir` in its loop.
+  One operating point gives each channel's Iq (its bank share included; Kirchhoff-proven) and its
+  systematic offset. Then two AC runs per channel, the AC source in that channel's probe only, the
+  other seven at DC in their own loops. Loop gain and margins come from `run_benches.py`'s
+  `tian_loop_gain` / `loop_metrics`.
+- a step deck where the plan steps: all eight inputs step 400 mV at once (the shared bias sees every
+  channel slew). The slew is divided by the class-A reference's at the same condition, read from the
+  single block's results of the same mode.
+Limits and their scaling (GBW: temperature and load class) come from `tools/spec_check.py`. A missing
+or non-finite figure fails its row. The input edge is 10 ns (1 ns stopped gear on `ibias` at one
+point count). A step deck that still stops with "timestep too small" runs once more on a grid 0.1 %
+finer, and the row's note says so. In the full grid this happened once (tt -40 C, 1.32 V).
+
+Schematic, full grid (83 conditions, 842 s on 2 cores; the retried condition 37 s):
+
+| row | limit | worst channel value | margin | channel, condition |
+|---|---|---|---|---|
+| GBW | 17.93 kHz (scaled) | 33.07 kHz | +15.14 kHz | 4, ss 85 C 1.08 V cm 0.4 V |
+| PM | 60 deg | 88.80 deg | +28.8 deg | 1, ff -40 C 1.32 V |
+| DC gain | 36 dB | 49.73 dB | +13.7 dB | 3, ss 85 C 1.08 V cm 0.4 V |
+| Iq (per channel, bias share in) | 2.5 uA | 2.085 uA | +0.415 uA | 0, ff -40 C 1.32 V cm 0.8 V |
+| offset (systematic) | 10 mV | 2.37 mV | +7.63 mV | 0, ff 85 C cm 0.8 V |
+| slew ratio | 10 | 36.7 | +26.7 | 0, ss 85 C 1.08 V |
+
+Post-layout (the extraction of the filled tile), tt 27 C, full step grid: the worst channel is at GBW
+44.43 kHz, PM 88.9 deg, DC gain 53.7 dB, Iq 1.970 uA, offset 0.99 mV, slew ratio 75.2 (58 s). The
+schematic gives 44.47 kHz / 89.18 deg at tt 27 C, and the single block 44.09 kHz / 89.19 deg. The
+channels agree to the fourth digit without mismatch.
+
+**GBW spread over Monte Carlo** (`make tile-rows-mc`: mos_tt_mismatch, 20 runs, seed 101, schematic,
+201 s). Over all channels and runs: GBW mean 44.70 kHz, sigma 1.57 kHz, lowest 41.37 kHz.
+- Channel-to-channel (each channel against the mean of its run): sigma **3.25 %**, max 10.3 %.
+- PM: worst 89.08 deg (row pm_mc, 60 deg, held per channel); channel-to-channel sigma 0.027 deg.
+- Post-layout Monte Carlo of the rows was not run (time).
+
+**In CI** (`make tile-ci`):
+- the short grid on the schematic;
+- tt 27 C post-layout (loop and step);
+- two planted faults, each a loop deck at tt 27 C:
+  - `tests/cases/tiles/tile8_load_wrong.toml`: channel 3's bench load is 470 pF, wrong for its 160 pF
+    class. A single-stage OTA is compensated by its load, so GBW falls to 15.15 kHz. Exactly `gbw_3`
+    fails.
+  - `tile8_bias_open`, post-layout: channel 3's bias is open, so `gbw_3` (0.09 kHz) and `offset_3`
+    (38 mV) fail.
+
+Both must fail on exactly those rows.
+
 ## 11. Left for phase 2
 
 - **`make test` on this branch** (i12 merged onto main after issue 13 and milestone 3) was not run
   whole here: `tile-ci` and `cargo test --release` pass; the OTA's own parts are main's and were
   not changed (the OTA cell is now 1410.7 µm², within the 1500 µm² area row).
 - **Tile benches (item 4), the rest**:
-  - the full corner grid (supply and common-mode ends) of the op rows;
-  - GBW spread over Monte Carlo (an AC loop per channel);
+  - the rows' full 83-condition grid post-layout (measured at tt 27 C only; about 30 min on 2 cores)
+    and the rows' Monte Carlo post-layout (`make tile-rows-mc-post`, not run);
   - post-layout crosstalk and fault with the rails' resistance inside the extraction (Magic's
     extraction is C-only);
   - a planted fault that makes the fault bench fail, so that it can become a gate;
-  - every row of the fixed table for every channel inside the tile (GBW, PM, slew, gain are still
-    single-channel).
+  - a mis-sized channel *inside* the tile netlist (the generator has no per-channel sizing fault; the
+    planted row fault is a wrong bench load, plus the layout's open bias).
 - The xschem symbol (`nlcm_tile_<t>.sym`) is written and checked: xschem netlists it to the
   subcircuit's ports, and a copy with two pins swapped fails. The datasheet page
   (`docs/datasheets/tile8_default.md`) is written from the results. Still missing: a tile
