@@ -355,7 +355,11 @@ or non-finite figure fails its row. The input edge is 10 ns (1 ns stopped gear o
 point count). A step deck that still stops with "timestep too small" runs once more on a grid 0.1 %
 finer, and the row's note says so. In the full grid this happened once (tt -40 C, 1.32 V).
 
-Schematic, full grid (83 conditions, 842 s on 2 cores; the retried condition 37 s):
+Schematic, full grid (83 conditions, 842 s on 2 cores). That run predates the retry: tt -40 C 1.32 V
+stopped on ibias, and its file (and the datasheet's full row) says FAIL for the slew ratio there. Re-run
+alone with the retry (`TILE_ROWS_CONDS=tt_m40_vdd1p32`, 37 s), its slew ratio is 123.2. The full grid
+was not re-run since. CI adds 3.0 min on 2 cores: short grid 106 s, post-layout 35 s, faults 27 s + 12 s;
+the whole `make tile-ci` took 13 min 12 s.
 
 | row | limit | worst channel value | margin | channel, condition |
 |---|---|---|---|---|
