@@ -53,6 +53,12 @@ LADDERS = {
 # (first family run: k4_cl10 measured PM 59.9 deg at ff -40 C 1.32 V, 0.1 deg under the limit).
 SHORT_MIRROR_LADDER = (1000, 1500)
 BIAS_RATIOS = (8, 12, 16)
+# The generator draws the tail stacks (MT/MTS, MB/MBS) as the common-centroid block only when a finger
+# is at least a tap wide (layout/block.rs tail_block: wf >= TAP_W = CNT_W + 2 CNT_ACT_ENC = 300 nm) and
+# L >= 1 um; narrower, they fall back to a split row whose centroid MC.1 refuses (second family run:
+# k4_cl10 at bias ratio 12, 2Ib 0.44 uA, MB 0.22 um: MT+MTS 2.1 um off MB+MBS). Such a candidate is
+# not buildable as a matched layout and is not chosen.
+TAIL_BLOCK_MIN_WF_NM = 300
 TAIL_STEP_PA = 10_000  # 2Ib is chosen on a 10 nA grid
 
 # ---- limits and guard bands (the spec table's limits, never moved here)
@@ -178,6 +184,9 @@ def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
         p = nh.predict(v, c, x, vds3, dev)
     except nh.Refused as e:
         return None, str(e)
+    if dev["MB"]["wf_nm"] < TAIL_BLOCK_MIN_WF_NM:
+        return None, (f"tail finger {dev['MB']['wf_nm']} nm narrower than a tap ({TAIL_BLOCK_MIN_WF_NM} nm): "
+                      "the tail mirror cannot be drawn as its common-centroid block")
     # Output-mirror doublet: node e (gates of M7/M8) has pole gm7/C_e and the mirror path carries half of
     # the signal, so it adds a pole-zero pair at (fe, 2 fe): extra phase atan(f/fe) - atan(f/2fe).
     # (milestone 3: node e carries the gates of both self-cascodes M7/M7C and M8/M8C, and M7 the
