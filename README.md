@@ -108,9 +108,11 @@ cell (a hierarchical GDS), a shared PMOS bias bank (common centroid, dummies, gu
 rails and boundary pins `in<k>p`, `in<k>n`, `out<k>`, `ibias`, `vdd`, `vss`, with SPICE, CDL and LEF.
 `make tile-check` fills it (`flow/fill.py`, rule-aware, output in `build/`) and runs the kit's full
 DRC deck with density (0 violations), KLayout LVS (hierarchical) and Magic + Netgen LVS;
-`make tile-op tile-op-post` its operating point; `make tile-pex` the coupling between channels.
+`make tile-op tile-op-post` its operating point; `make tile-rows tile-rows-post` every per-channel row
+of the fixed table for every channel over the corner grid (`tools/tile_rows.py`, on `tools/tile_bench.py`),
+`make tile-rows-mc` the channel-to-channel GBW and PM spread; `make tile-pex` the coupling between channels.
 `make tile-ci` (in `make test`) also plants fill removed, one channel's bias opened, two outputs
-swapped and a mis-sized bank. Figures and reasons: docs/tile.md.
+swapped, a mis-sized bank and a wrong load on one channel (its GBW row). Figures and reasons: docs/tile.md.
 
 ## A variant
 
