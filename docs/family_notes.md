@@ -68,7 +68,7 @@ equal-power 2Ib, and keeps those whose hand figures hold every row with a guard 
   output-mirror doublet at node e (pole gm7/C_e, zero at twice it) ≥ 60° + 10°;
 * Iq and Iq over mismatch as above, GBW (hand × 0.92 ≥ limit), slew ratio (hand × the default's
   measured worst/hand ratio ≥ 11), internal slewing of node B (ρ_B ≤ 0.20, below), and the area the
-  generator itself draws for the candidate (LEF SIZE = prBoundary, `nlcm generate` in 0.3 s) ≤ 1500 µm².
+  generator itself draws for the candidate (LEF SIZE = prBoundary, one `nlcm generate` per candidate) ≤ 1500 µm².
 
 Among the sets that hold, the largest 2Ib wins (equal power: the budget buys GBW and slew), then the least
 drawn area, then the shortest lengths. If no set holds every rule by hand, the set that misses by the
@@ -121,7 +121,42 @@ decides. A further lever the family has not used is a smaller VDS3 (x, hence M3C
 0.17 at 45 mV with the NL-CM at 0.7 µm, by hand), which raises K1eff and needs its own grid run
 (milestone 2 §5 saw a bias-node convergence failure at 50 mV with bias ratio 16).
 
-### The first measured family run (today's design, before issues 13 and 14 land)
+### The second family run: the milestone-3 circuit (issues 13 and 14 in)
+
+The first run below measured the members of the milestone-2 circuit. With the two-way drive (1:4
+self-cascode sink mirror, load density 40 nA/sq, VDS3 40 mV) and the matched layout of issue 13, every
+member was chosen again and signed off over the full grid. Four things had to change in the chooser,
+each for a measured reason:
+
+* **The hand Iq is calibrated** (`IQ_HAND_CAL` = 1.042). Eq. 2 with the measured r at VDS3 missed the
+  simulated tt Iq of the signed-off members by 2.4–4.2 % (k1 1.98 / 1.921, k2_cl47 2.22 / 2.169,
+  k2_cl10 2.26 / 2.169 µA): the output branches' DIBL at the family's shorter NL-CM (0.5–0.7 µm against
+  the default's 1 µm). Without it K = 2 failed iq_mc post-layout by 16 nA (2.516 µA, ff mismatch). The
+  Monte Carlo σ reference is now the default's *post-layout* ff set (0.0568 / 1.997 µA), since
+  post-layout is the gate (k2_cl47 measured σ 0.092 µA extracted against 0.069 schematic). K = 2 moved
+  from 2Ib 0.78 to 0.74–0.75 µA, K = 4 from 0.44–0.48 to 0.44–0.45 µA.
+* **The node-e doublet at K = 4, 10 pF.** The output mirror's gate node e has its pole at gm7/C_e, which
+  does not scale with K, while GBW does: at K = 4 into 10 pF GBW reached 0.8 fe with the mirror at 2 µm
+  and the doublet (pole fe, zero 2fe) took 17° by hand. The first k4_cl10 of this circuit measured PM
+  59.9° at ff −40 °C 1.32 V (0.1° under the limit). No set on the ladders holds every row by hand at
+  K = 4, 10 pF, so the chooser now also tries the output mirror at 1.5 and 1 µm (`SHORT_MIRROR_LADDER`)
+  — only when nothing on the ladders holds, because a shorter M7/M8 costs offset (Pelgrom and 1/VA).
+  At 1 µm, C_e ∝ L² falls by four and fe moves from 1.36 to 5.1 MHz: hand PM 51.3° → 61.2°.
+* **A drawable tail mirror.** The generator draws the series-stacked tail mirror as its common-centroid
+  block only when a finger is at least a tap wide (300 nm); at bias ratio 12 and 2Ib 0.44 µA, MB was
+  0.22 µm, the layout fell back to a split row, and the matching rule MC.1 failed (MT+MTS 2.1 µm off
+  MB+MBS). Such candidates are now refused by the chooser (`TAIL_BLOCK_MIN_WF_NM`); k4_cl10 takes
+  ratio 8.
+* **Speed.** The choice took 18 min, all of it in the sequential `nlcm generate` calls that give each
+  candidate its drawn area (about 2 s each under load). They now run one per core, and the equal-power 2Ib
+  is found by bisection on the 10 nA grid (the same answer as the scan from 1 µA down): 2.6 min for one
+  member on 4 cores.
+
+The step bench now runs gear at reltol 1e-4: at the default 1e-3, k1_cl47's step at ss 27 °C 1.32 V
+aborted on the ibias node at the falling edge ("timestep too small"); at 1e-4 it converges in the same
+run time, and the settled levels agree with trap and with a 10 ns maximum step to 1 µV.
+
+### The first measured family run (the milestone-2 circuit, before issues 13 and 14 landed)
 
 `make -j8 family` from empty member folders: **1727 s (28.8 min) wall on 8 jobs** (the machine was shared:
 load average 9–15 during the run), each member 1038–1182 s; the 3-job runs took 2282 s for the first two
