@@ -79,11 +79,20 @@ class Choice(unittest.TestCase):
         self.assertEqual(t, sorted(t, reverse=True))
 
     def test_violations_name_the_row(self):
-        res, _ = fam.hand(2, 160, 1_000_000, 16, {"input": 1000, "load": 500, "out_mirror": 2000, "tail": 4000},
-                          self.char, self.lchar)
+        res, err = fam.hand(2, 160, 1_000_000, 8, {"input": 1000, "load": 500, "out_mirror": 2000, "tail": 4000},
+                            self.char, self.lchar)
+        self.assertIsNotNone(res, err)
         bad = fam.violations(res[2])
         self.assertTrue(any(b.startswith("offset") for b in bad), bad)
         self.assertTrue(any(b.startswith("iq_mc") for b in bad), bad)
+
+    def test_tail_narrower_than_a_tap_is_refused(self):
+        # MB one finger of 2Ib / bias_ratio at the tail density: at ratio 16 and L 4 um it is below 300 nm,
+        # which the generator cannot draw as the common-centroid tail block
+        res, err = fam.hand(2, 160, 1_000_000, 16, {"input": 1000, "load": 500, "out_mirror": 2000, "tail": 4000},
+                            self.char, self.lchar)
+        self.assertIsNone(res)
+        self.assertIn("narrower than a tap", err)
 
     def test_unbuildable_candidate_is_refused_with_the_field(self):
         res, err = fam.hand(4, 160, 100_000, 16, {"input": 2000, "load": 1000, "out_mirror": 4000, "tail": 4000},
