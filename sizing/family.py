@@ -38,6 +38,17 @@ FAMILY_CL_PF = (10, 47, 160)
 
 # Circuit choices shared with the default (docs/milestone2.md section 5): VDS3 = 55 mV, 1.2 V.
 VDS3_MV = 40   # milestone 3 (docs/milestone3.md): the default's VDS3
+# The one member whose sign-off overruled the hand choice (the exception, with its measurement):
+# k4_cl10 at 40 mV measured PM 65.4 deg schematic but 58.7 deg post-layout (ff -40 C 1.32 V; the
+# extraction costs it 6.7 deg at node A, the K = 4 output devices' gates). A larger VDS3 lowers K1eff
+# and with it GBW (1147 -> 973 kHz by hand, limit 342) at the same pole A: hand PM +5.1 deg at 45 mV,
+# while node B's internal slewing stays at rho_B 0.24 (post-layout slew ratio 15.1 at 0.20) and the
+# offset by hand rises 10.1 -> 10.5 mV (measured 7.8 mV post-layout at 40 mV).
+VDS3_EXCEPTIONS = {"k4_cl10": 45}
+
+
+def vds3_of(k, cl):
+    return VDS3_EXCEPTIONS.get(member_name(k, cl), VDS3_MV)
 SUPPLY_MV = 1200
 
 # Length ladders (nm). load = cascode = output move together (params.rs: eq. 6 needs equal lengths).
@@ -141,7 +152,7 @@ def variant_dict(k, cl, tail_pa, bias_ratio, lengths):
     return {
         "name": member_name(k, cl), "topology": "class_ab", "supply_mv": SUPPLY_MV,
         "tail_current_pa": int(tail_pa), "bias_ratio": int(bias_ratio), "mirror_ratio_k": float(k),
-        "vds3_mv": VDS3_MV, "load_class_pf": int(cl),
+        "vds3_mv": vds3_of(k, cl), "load_class_pf": int(cl),
         "lengths_nm": {"input": lengths["input"], "load": lengths["load"], "cascode": lengths["load"],
                        "output": lengths["load"], "out_mirror": lengths["out_mirror"], "tail": lengths["tail"]},
         "flavour": {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
@@ -462,7 +473,7 @@ def render(ch, header=True):
     lines = [] if not header else [
         f"# Family member K = {ch['k']}, {ch['cl']} pF: written by sizing/family.py (`make family-variants`) -- do not edit.",
         "# Equal power: 2Ib is the largest (10 nA grid, at most 1 uA) for which the hand Iq",
-        f"#   Iq = 2Ib (1 + K r + 1/bias_ratio) = {p['iq_ua']:.3f} uA at tt (r = K1eff/K = {p['k1eff'] / ch['k']:.3f} at VDS3 {VDS3_MV} mV)",
+        f"#   Iq = 2Ib (1 + K r + 1/bias_ratio) = {p['iq_ua']:.3f} uA at tt (r = K1eff/K = {p['k1eff'] / ch['k']:.3f} at VDS3 {vds3_of(ch['k'], ch['cl'])} mV)",
         f"#   holds the worst corner ({p['iq_corner_ua']:.3f} uA) and the Monte Carlo guard band: ff mean + 3 sigma = "
         f"{p['iq_mc_ua']:.3f} uA (sigma/Iq {100 * p['iq_sigma_rel']:.2f} %); docs/family.md.",
         f"# Hand figures: GBW {p['gbw_khz']:.1f} kHz, A0 {p['dc_gain_db']:.1f} dB, PM {p['pm_hand_deg']:.1f} deg "
