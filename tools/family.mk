@@ -7,14 +7,16 @@
 #   make family-variants     only the variant files (hand analysis; seconds)
 #   make family-ci           CI short form: one member per K and per load class (the diagonal) through
 #                            generate, kit DRC, both LVS, GR.1, the short benches and the gate
-# A member's benches run one ngspice at a time (FAMILY_BENCH_JOBS=1): parallelism is across members and
-# parts, under make's job server, so `make -jN family` uses about N cores.
+# A member's bench runs use FAMILY_BENCH_JOBS ngspice processes (outside make's job server). With 1,
+# the 8-core family run left its last-started member (k4_cl160) alone for its whole bench time on one
+# core, 15 min after the other eight had finished; with 4 the stragglers finish on the cores the others
+# freed, and while all nine run the oversubscription costs little (ngspice is CPU-bound, ~100 MB each).
 
 FAMILY_K          := 1 2 4
 FAMILY_CL         := 10 47 160
 FAMILY_MEMBERS    := $(foreach k,$(FAMILY_K),$(foreach c,$(FAMILY_CL),k$(k)_cl$(c)))
 FAMILY_CI_MEMBERS ?= k1_cl10 k2_cl47 k4_cl160
-FAMILY_BENCH_JOBS ?= 1
+FAMILY_BENCH_JOBS ?= 4
 FAMILY_DIR        := build/family
 
 .PHONY: family family-variants family-variants-check family-signoffs family-report family-ci
