@@ -39,6 +39,15 @@ PIN_TABLE = [
 ]
 
 
+
+def small_png(path, colors):
+    """Re-save a matplotlib PNG with an adaptive palette: the committed pages carry a few kB per plot
+    instead of ~12 kB (line plots use a handful of colours; 48 keep the anti-aliasing)."""
+    from PIL import Image
+    with Image.open(path) as im:
+        q = im.convert("RGB").convert("P", palette=Image.ADAPTIVE, colors=colors)
+    q.save(path, optimize=True)
+
 def load_json(p):
     p = Path(p)
     return json.loads(p.read_text()) if p.exists() else None
@@ -340,6 +349,7 @@ def main(argv=None):
         p = out / f"{v}_{name}.png"
         try:
             fn(p)
+            small_png(p, colors=48)
             plots[name] = p.name
         except Exception as e:  # a missing bench folder is said on the page
             plots[name] = None
@@ -350,8 +360,8 @@ def main(argv=None):
         # check (the 2000 px original stays in build/)
         from PIL import Image
         im = Image.open(lay_png)
-        im.thumbnail((1100, 1100))
-        im.convert("P", palette=Image.ADAPTIVE, colors=64).save(out / f"{v}_layout.png", optimize=True)
+        im.thumbnail((760, 760))
+        im.convert("P", palette=Image.ADAPTIVE, colors=24).save(out / f"{v}_layout.png", optimize=True)
         plots["layout"] = f"{v}_layout.png"
 
     tt = res["conditions"].get("tt_27", {})
