@@ -206,6 +206,20 @@ each for a measured reason:
   is found by bisection on the 10 nA grid (the same answer as the scan from 1 µA down): 2.6 min for one
   member on 4 cores.
 
+**Result** (`make -j8 family` on a fresh clone, 2213 s = 36.9 min wall, the variant choice included):
+**9 of 9 members pass every row, schematic and post-layout**, with kit DRC 0, both LVS, GR.1 and MC.1
+clean. The thinnest post-layout margins: k4_cl10 offset 9.49 mV (0.51 mV, fs mismatch, 60 runs) and PM
+65.5° (5.5°, ff −40 °C 1.32 V); k2_cl10 Iq over mismatch 2.442 µA (58 nA) and PM 68.7° (8.7°). The tail
+rule also moved the K = 1 members: at ratio 16 a 4 µm tail has MB below a tap and is refused, at ratio 12
+it is drawn as the block, so K = 1 now takes ratio 12 with a 4 µm tail and draws 999 µm² instead of
+1269 µm² (the earlier "4 µm holds by hand but draws 1381 µm²" was that split row).
+
+k4_cl10 is the one member whose sign-off overruled the hand choice: at VDS3 40 mV it measured PM 65.4°
+schematic but 58.7° post-layout (the extraction costs 6.7° at node A, the gates of the K = 4 output
+devices). `VDS3_EXCEPTIONS` gives it 45 mV, written beside the measurement: K1eff, hence GBW, falls
+(1147 → 973 kHz by hand, limit 342 kHz) at the same pole A, and with the lengths chosen again at 45 mV
+it measures PM 73.0° schematic, 65.5° post-layout.
+
 The step bench now runs gear at reltol 1e-4: at the default 1e-3, k1_cl47's step at ss 27 °C 1.32 V
 aborted on the ibias node at the falling edge ("timestep too small"); at 1e-4 it converges in the same
 run time, and the settled levels agree with trap and with a 10 ns maximum step to 1 µV.
