@@ -51,11 +51,13 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 The family (issue 10): `make -j<N> family` chooses, by hand analysis (`sizing/family.py`), the tail
 current (equal power: the Iq row with its Monte Carlo guard band) and the smallest lengths of the nine members
 K ∈ {1, 2, 4} × {10, 47, 160} pF, writes `variants/family/k<K>_cl<CL>.toml`, signs each off like the default
-(in parallel under make's job server, one ngspice per job), refreshes their datasheets in `docs/datasheets/`
+(in parallel under make's job server; each member's bench runs use FAMILY_BENCH_JOBS = 4 ngspice), refreshes their datasheets in `docs/datasheets/`
 and writes the overview `docs/family.md` (`tools/family.py`: worst margin of every row per member, area,
 FOM_S, FOM_L of both edges, boost both ways, plots). It exits non-zero unless every member passes.
 `make family-variants` writes only the variant files; `make family-ci` (in `make test`) takes the diagonal
 k1_cl10, k2_cl47, k4_cl160 through generate, DRC, both LVS, GR.1 and the short benches.
+On a fresh clone `make -j8 family` took 2213 s (36.9 min) wall on 8 cores and signed off 9 of 9 members
+(docs/family.md gives the worst margin of every row per member).
 
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 40 mV, bias ratio 16, tail mirror
 stacked 7 + 7 µm and drawn as a column beside the guard ring; 1410.7 µm², docs/layout-matching.md §4), `default_min` (the same with the shorter load/cascode/output/mirror lengths
@@ -70,10 +72,9 @@ self-cascodes (M7/M7C, M8/M8C), the load at 40 nA/sq and VDS3 = 40 mV, the alter
 rejected; docs/milestone3-compare.md the grid before → after. docs/layout-matching.md gives the
 common-centroid layout of every matched set, the own rule MC.1 and the gradient figures (issue 13).
 Status on this machine (full grid, schematic and post-layout, milestone-3 circuit): default, default_min,
-cl47, cl10 and k2 pass every row; the datasheets in docs/datasheets/ are from these sign-offs. The family
-members were re-chosen for the new circuit (variants/family/); of their sign-offs, k1_cl10 and k1_cl160 pass,
-the K = 2 members fail the Iq-over-mismatch row post-layout by 0.02 µA, k1_cl47 has one aborted step run and
-the K = 4 members were not finished (docs/family.md): the open step of issue 10.
+cl47, cl10 and k2 pass every row; the datasheets in docs/datasheets/ are from these sign-offs. All nine
+family members pass every row, schematic and post-layout (docs/family.md; the chooser's changes for the new
+circuit are in docs/family_notes.md).
 
 The two-stage class-AB OTA (issue 11): docs/two-stage-milestone.md gives its topology at 1.2 V, hand analysis
 and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a variant with `topology = "two_stage"`
