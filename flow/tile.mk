@@ -33,6 +33,8 @@
 #                                     output shorted to each rail, the other channels' shifts
 #   make tile-lef-check               the LEF in KLayout: outline, pins, every pin on the boundary
 #   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
+#   make tile-signoff [TILE=...]      all of the above in order (the gates fail it; xtalk and fault are
+#                                     reports), then the datasheet page docs/datasheets/<tile>.md
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
 
@@ -48,7 +50,7 @@ TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.p
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
+.PHONY: tile-signoff tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -197,6 +199,15 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 # schematic, loop deck at tt 27 C. The full grid and the rows' Monte Carlo run outside CI (tile-rows,
 # tile-rows-post, tile-rows-mc).
 TILE_CI_ROWS := TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 TILE_ROWS_BENCH=loop
+# One command for the finished block. Each step is its own make so that the filled GDS exists before
+# its extraction and the extraction before the post-layout benches, whatever -j says.
+TILE_SIGNOFF_STEPS := tile tile-check tile-lef-check tile-sym-check tile-extract tile-op tile-op-post tile-mc \
+	tile-mc-post tile-rows tile-rows-post tile-rows-mc tile-xtalk tile-fault tile-datasheet
+tile-signoff: build/char.json
+	@t0=$$(date +%s); for s in $(TILE_SIGNOFF_STEPS); do \
+	  $(MAKE) --no-print-directory TILE=$(TILE) $$s || { echo "tile-signoff: $(TILE) FAILED at $$s"; exit 1; }; done; \
+	echo "tile-signoff: $(TILE) PASS in $$(( $$(date +%s) - t0 )) s (docs/datasheets/$(TILE).md)"
+
 tile-ci: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
 	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
