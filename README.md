@@ -104,6 +104,7 @@ and the Verilog-A model against the transistors; the family's diagonal (k1_cl10,
 
 ## The eight-channel tile
 
+`make tile-signoff TILE=tile8_default` runs every step below in order and writes the datasheet page.
 `make tile TILE=tile8_default` draws `tiles/tile8_default.toml`: eight instances of the default OTA
 cell (a hierarchical GDS), a shared PMOS bias bank (common centroid, dummies, guard ring), Metal5
 rails and boundary pins `in<k>p`, `in<k>n`, `out<k>`, `ibias`, `vdd`, `vss`, with SPICE, CDL and LEF.
