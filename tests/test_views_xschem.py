@@ -5,6 +5,10 @@ generator's own SPICE netlist in topology and sizes (tools/xschem_compare.py: de
 w, l, ng, m, gate, bulk, {drain, source}) for the default (class-AB) variant and for a class-A
 variant; planted differences (a changed size, uncrossed cascodes) must make the comparison fail;
 and the symbol's pins must land on the subcircuit's ports in order when the symbol is placed.
+The two-stage (TwoStageViews): its schematic, with the kit's cap_cmim and rhigh symbols, netlists to its
+SPICE netlist card for card (MOS, MIM and resistor sizes and terminals), and a schematic with one MIM
+size changed, the resistor's length or substrate changed or the MIM's plates swapped must fail
+(xschem_compare.py exits 1).
 Needs target/release/nlcm and `make generate VARIANT=default` (the test target builds both).
 """
 import os
@@ -140,21 +144,143 @@ class XschemViews(unittest.TestCase):
         """Place the generated symbol in a wrapper schematic with a label on each pin end: the
         instance line must connect the labels in the subcircuit's port order."""
         folder, cell = self.golden("golden_ab")
-        sym = os.path.join(folder, cell + ".sym")
-        lines = ["v {xschem version=3.4.4 file_version=1.2\n}", "G {}", "K {}", "V {}", "S {}", "E {}",
-                 f"C {{{sym}}} 0 0 0 0 {{name=x1}}"]
-        for i, (pin, (x, y)) in enumerate(sorted(PIN_XY.items())):
-            lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{i} lab=n_{pin}}}")
-        wrap = os.path.join(folder, "wrap.sch")
-        write(wrap, "\n".join(lines) + "\n")
-        rc = os.path.join(IHP, "libs.tech", "xschem", "xschemrc")
-        subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "-o", folder, wrap],
-                       capture_output=True, text=True, timeout=120, cwd=folder)
-        net = read(os.path.join(folder, "wrap.spice"))
-        self.assertNotIn("IS MISSING", net)
-        inst = [l.split() for l in net.splitlines() if l.lower().startswith("x1 ")]
-        self.assertEqual(len(inst), 1, net)
-        self.assertEqual(inst[0][1:], [f"n_{p}" for p in PINS] + [cell])
+        placed_symbol_pins(self, folder, cell)
+
+
+def placed_symbol_pins(test, folder, cell):
+    """Place `<folder>/<cell>.sym` in a wrapper schematic with a label on each pin end: the instance
+    line must connect the labels in the subcircuit's port order."""
+    sym = os.path.join(folder, cell + ".sym")
+    lines = ["v {xschem version=3.4.4 file_version=1.2\n}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"C {{{sym}}} 0 0 0 0 {{name=x1}}"]
+    for i, (pin, (x, y)) in enumerate(sorted(PIN_XY.items())):
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{i} lab=n_{pin}}}")
+    wrap = os.path.join(folder, "wrap.sch")
+    write(wrap, "\n".join(lines) + "\n")
+    rc = os.path.join(IHP, "libs.tech", "xschem", "xschemrc")
+    subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "-o", folder, wrap],
+                   capture_output=True, text=True, timeout=120, cwd=folder)
+    net = read(os.path.join(folder, "wrap.spice"))
+    test.assertNotIn("IS MISSING", net)
+    inst = [l.split() for l in net.splitlines() if l.lower().startswith("x1 ")]
+    test.assertEqual(len(inst), 1, net)
+    test.assertEqual(inst[0][1:], [f"n_{p}" for p in PINS] + [cell])
+
+
+TS = os.path.join(ROOT, "designs", "two_stage")
+
+
+class TwoStageViews(unittest.TestCase):
+    """The two-stage's views, generated from the committed inputs of designs/two_stage/."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = tempfile.mkdtemp(prefix="test_views_xschem_ts_")
+        cls.dirs = {}
+        # variant name (cell ts_ota_<name>) -> its file and sizing there
+        for variant, toml, sizing in (("cl160", "ts_cl160.toml", "cl160_sizing.toml"),
+                                      ("cl160_class_a", "ts_cl160_class_a.toml", "cl160_class_a_sizing.toml")):
+            out = os.path.join(cls.tmp, variant)
+            os.makedirs(out)
+            generate(os.path.join(TS, "variants", toml), os.path.join(TS, sizing), out)
+            cls.dirs[variant] = out
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.tmp, ignore_errors=True)
+
+    def netlist(self, variant, edit=None):
+        """xschem's netlist of the variant's schematic, after `edit` (text -> text) on a copy of it."""
+        cell = "ts_ota_" + variant
+        folder = tempfile.mkdtemp(dir=self.tmp, prefix=variant + "_")
+        sch = os.path.join(folder, cell + ".sch")
+        text = read(os.path.join(self.dirs[variant], cell + ".sch"))
+        if edit is not None:
+            edited = edit(text)
+            self.assertNotEqual(edited, text, "the planted edit changed nothing")
+            text = edited
+        write(sch, text)
+        return sch, xc.netlist_schematic(sch, IHP, os.path.join(folder, "xs"))
+
+    def spice(self, variant):
+        return os.path.join(self.dirs[variant], "ts_ota_" + variant + ".spice")
+
+    def test_equal_with_passives(self):
+        for variant in self.dirs:
+            _, net = self.netlist(variant)
+            spice = read(self.spice(variant))
+            self.assertEqual(xc.compare(net, spice), [], variant)
+            name, ports, devs = xc.parse_subckt(net)
+            self.assertEqual(ports, PINS)
+            self.assertEqual(set(devs), set(xc.parse_subckt(spice)[2]))
+            self.assertEqual(devs["CC"][:2], ("cap", "cap_cmim"))
+            self.assertEqual(devs["CC"][2:4], (31600.0, 31600.0))
+            self.assertEqual(devs["RZ"][:2], ("res", "rhigh"))
+            self.assertEqual(devs["RZ"][-2], "vss")  # the substrate terminal from the symbol's body
+            self.assertGreaterEqual(sum(v[0] == "mos" for v in devs.values()), 13)  # class A: 13
+
+    def test_planted_mim_size_fails(self):
+        """The MIM 31.6 um -> 30 um wide in the schematic only: one difference, and exit 1."""
+        sch, net = self.netlist("cl160", lambda t: t.replace("model=cap_cmim w=31.6e-6 ", "model=cap_cmim w=30e-6 "))
+        self.assertEqual(xc.compare(net, read(self.spice("cl160"))), ["CC: w_nm 30000.0!=31600.0"])
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "xschem_compare.py"), sch, self.spice("cl160"),
+                            "--ihp", IHP, "--workdir", os.path.join(os.path.dirname(sch), "xs2")],
+                           capture_output=True, text=True)
+        self.assertEqual(r.returncode, 1, r.stdout + r.stderr)
+        self.assertIn("CC: w_nm", r.stdout)
+
+    def test_planted_resistor_and_plates_fail(self):
+        spice = read(self.spice("cl160"))
+        cases = [
+            (lambda t: re.sub(r"(model=rhigh w=\S+ l=)11\.5e-6", r"\g<1>12e-6", t), "RZ: l_nm 12000.0!=11500.0"),
+            (lambda t: t.replace("body=vss", "body=vdd"), "RZ: sub vdd!=vss"),
+            (lambda t: t.replace("b=0 body=vss", "b=1 body=vss"), "RZ: b 1!=0"),
+        ]
+        for edit, want in cases:
+            _, net = self.netlist("cl160", edit)
+            self.assertEqual(xc.compare(net, spice), [want])
+        # the MIM's plates swapped: the two labels of CC exchanged (top plate nz, bottom plate out)
+        def swap(t):
+            lines = t.splitlines(keepends=True)
+            i = next(k for k, l in enumerate(lines) if "{name=CC " in l)
+            body = "".join(lines[i + 1:i + 5]).replace("lab=nz", "lab=@@").replace("lab=out", "lab=nz").replace("lab=@@", "lab=out")
+            return "".join(lines[:i + 1]) + body + "".join(lines[i + 5:])
+        _, net = self.netlist("cl160", swap)
+        self.assertEqual(xc.compare(net, spice), ["CC: plus out!=nz, minus nz!=out"])
+
+    def test_symbol_pins_map_to_ports(self):
+        folder = tempfile.mkdtemp(dir=self.tmp, prefix="sym_")
+        shutil.copy(os.path.join(self.dirs["cl160"], "ts_ota_cl160.sym"), folder)
+        placed_symbol_pins(self, folder, "ts_ota_cl160")
+
+    def test_missing_passive_symbol_is_caught(self):
+        with self.assertRaises(RuntimeError):
+            self.netlist("cl160", lambda t: t.replace("sg13g2_pr/rhigh.sym", "sg13g2_pr/no_such_res.sym"))
+
+    def test_compare_passive_cards(self):
+        base = (".subckt c a b\nXRZ a n vss rhigh w=0.5u l=11.5u\nXCC n b cap_cmim w=31.6u l=31.6u\n"
+                "XM1 a g b vss sg13_lv_nmos w=1u l=1u ng=1 m=1\n.ends\n")
+        same = [
+            base.replace("w=31.6u l=31.6u", "w=31.6e-6 l=31.6e-6 m=1"),  # numbers, default m
+            base.replace("l=11.5u", "l=11.5u m=1 b=0"),  # the kit's defaults written out
+            base.replace("XRZ a n vss", "XRZ n a vss"),  # a resistor is symmetric
+        ]
+        for other in same:
+            self.assertEqual(xc.compare(base, other), [], other)
+        differ = [
+            base.replace("w=31.6u l=31.6u", "w=31.6u l=31.5u"),
+            base.replace("cap_cmim w=31.6u l=31.6u", "cap_cmim w=31.6u l=31.6u m=2"),
+            base.replace("XCC n b", "XCC b n"),  # the MIM's plates are not
+            base.replace("XRZ a n vss", "XRZ a n vdd"),
+            base.replace("l=11.5u", "l=11.5u b=1"),
+            base.replace("rhigh", "rppd"),
+            base.replace("cap_cmim w=31.6u", "cap_cmim mm_ok=1 w=31.6u"),  # a parameter the other lacks
+        ]
+        for other in differ:
+            self.assertNotEqual(xc.compare(base, other), [], other)
+        for bad in (base.replace("rhigh", "res_ideal"), base.replace("XRZ a n vss", "XRZ a n")):
+            with self.assertRaises(ValueError):
+                xc.parse_subckt(bad)
 
 
 if __name__ == "__main__":

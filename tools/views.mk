@@ -6,12 +6,18 @@ XSCHEMRC := $(IHP)/libs.tech/xschem/xschemrc
 # The generator writes $(CELL).sch/.sym together with the netlists (see `generate`).
 $(B)/$(CELL).sch $(B)/$(CELL).sym: $(B)/$(CELL).spice
 
-# CI: the schematic netlisted by xschem equals the generator's netlist (topology and sizes).
-.PHONY: test-views-xschem
+# CI: the schematic netlisted by xschem equals the generator's netlist (topology and sizes: MOS, and
+# the two-stage's MIM capacitor and rhigh resistor).
+.PHONY: test-views-xschem test-views-xschem-ts
 test-views-xschem: $(B)/$(CELL).sch $(B)/$(CELL).spice
 	$(PY) tools/xschem_compare.py $(B)/$(CELL).sch $(B)/$(CELL).spice --ihp $(IHP) --workdir $(B)/xschem_net
 
-TEST_DEPS += test-views-xschem
+# The same on the two-stage, in its own make; in `make test` after bench-ci-ts, the other make that
+# generates build/ts_cl160 (no two makes writing it at once). Alone: make VARIANT=ts_cl160 test-views-xschem
+test-views-xschem-ts: bench-ci-ts
+	$(MAKE) --no-print-directory VARIANT=ts_cl160 generate test-views-xschem
+
+TEST_DEPS += test-views-xschem test-views-xschem-ts
 
 # ---------------------------------------------------------------- Verilog-A behavioural model
 # Parameters measured on the transistor netlist (tools/model_extract.py), written into Verilog-A

@@ -3,9 +3,14 @@
 
     xschem_compare.py <cell.sch> <cell.spice> [--ihp $PDK_ROOT/ihp-sg13g2] [--workdir DIR]
 
-The comparison is canonical: the subcircuit ports as a set, and every device by name ->
-(model, w, l, ng, m, gate, bulk, {drain, source}) with drain and source symmetric and sizes
-compared as numbers (so "20u" == "2e-05"). Exit 0 when equal, 1 with a list of differences.
+The comparison is canonical: the subcircuit ports as a set, and every element by name (the X of the
+X-cards dropped) -> its kind, found from the model, and that kind's fields, sizes compared as numbers
+(so "20u" == "2e-05"), parameters left out taken at the kit subcircuit's default:
+  MOS (sg13_*)                model, w, l, ng, m, gate, bulk, {drain, source} (drain and source symmetric)
+  MIM (cap_cmim)              model, w, l, m, plus, minus (the plates in order: top plate first)
+  resistor (rhigh/rppd/rsil)  model, w, l, m, b, {a, b} (symmetric), substrate terminal
+and, for every kind, any other parameter by name. An element of another model is an error.
+Exit 0 when equal, 1 with a list of differences.
 xschem's exit code is 0 even when symbols are missing, so its netlist is checked for
 "IS MISSING" and for an empty device list.
 """
@@ -27,8 +32,57 @@ def number(text):
     return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
 
 
+# Kinds of element: the fields compared (after "kind"), the terminals a card has and the parameters
+# with the value the kit's subcircuit takes when a card leaves them out.
+FIELDS = {
+    "mos": ("kind", "model", "w_nm", "l_nm", "ng", "m", "gate", "bulk", "{d,s}", "other"),
+    "cap": ("kind", "model", "w_nm", "l_nm", "m", "plus", "minus", "other"),
+    "res": ("kind", "model", "w_nm", "l_nm", "m", "b", "{a,b}", "sub", "other"),
+}
+TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("plus", "minus"), "res": ("a", "b", "sub")}
+DEFAULTS = {"mos": {"ng": "1", "m": "1"}, "cap": {"m": "1"}, "res": {"m": "1", "b": "0"}}
+CAP_MODELS = {"cap_cmim"}
+RES_MODELS = {"rhigh", "rppd", "rsil"}
+
+
+def kind_of(model):
+    """Kind of element of a kit model name, or None for a model the comparison does not know."""
+    model = model.lower()
+    if model.startswith("sg13_") and model.endswith(("nmos", "pmos")):
+        return "mos"
+    if model in CAP_MODELS:
+        return "cap"
+    if model in RES_MODELS:
+        return "res"
+    return None
+
+
+def _value(text):
+    """A parameter value as a number when it is one, else as lower-case text."""
+    try:
+        return number(text)
+    except ValueError:
+        return text.lower()
+
+
+def canonical(kind, model, nets, params):
+    """(kind, fields...) of one element; `nets` in card order, `params` lower-case name -> text."""
+    p = dict(DEFAULTS[kind])
+    p.update(params)
+    t = dict(zip(TERMINALS[kind], (n.lower() for n in nets)))
+    size = (round(number(p.pop("w", "nan")) * 1e9, 3), round(number(p.pop("l", "nan")) * 1e9, 3))
+    if kind == "mos":
+        fields = (int(number(p.pop("ng"))), int(number(p.pop("m"))), t["g"], t["b"], tuple(sorted((t["d"], t["s"]))))
+    elif kind == "cap":
+        fields = (int(number(p.pop("m"))), t["plus"], t["minus"])
+    else:
+        fields = (int(number(p.pop("m"))), int(number(p.pop("b"))), tuple(sorted((t["a"], t["b"]))), t["sub"])
+    other = tuple(sorted((k, _value(v)) for k, v in p.items()))
+    return (kind, model.lower()) + size + fields + (other,)
+
+
 def parse_subckt(text):
-    """First .subckt of a SPICE netlist -> (name, ports, {device name: canonical tuple})."""
+    """First .subckt of a SPICE netlist -> (name, ports, {element name: canonical tuple})."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -53,24 +107,19 @@ def parse_subckt(text):
             raise ValueError(f"unexpected element in subckt: {line}")
         pos = [t for t in tok[1:] if "=" not in t]
         params = dict(t.lower().split("=", 1) for t in tok[1:] if "=" in t)
-        if len(pos) != 5:
-            raise ValueError(f"expected d g s b model: {line}")
-        d, g, s, b, model = pos
+        if not pos:
+            raise ValueError(f"no terminals or model: {line}")
+        model, nets = pos[-1], pos[:-1]
+        kind = kind_of(model)
+        if kind is None or (low[0] == "m" and kind != "mos"):
+            raise ValueError(f"unexpected element in subckt (model {model}): {line}")
+        if len(nets) != len(TERMINALS[kind]):
+            raise ValueError(f"expected {' '.join(TERMINALS[kind])} model: {line}")
         dev = tok[0].upper()
-        dev = dev[1:] if dev[0] == "X" else dev  # XM1 -> M1 (spiceprefix), M1 stays
-        key = (
-            model.lower(),
-            round(number(params.get("w", "nan")) * 1e9, 3),
-            round(number(params.get("l", "nan")) * 1e9, 3),
-            int(number(params.get("ng", "1"))),
-            int(number(params.get("m", "1"))),
-            g.lower(),
-            b.lower(),
-            tuple(sorted((d.lower(), s.lower()))),
-        )
+        dev = dev[1:] if dev[0] == "X" else dev  # XM1 -> M1, XCC -> CC (spiceprefix), M1 stays
         if dev in devices:
             raise ValueError(f"duplicate device {dev}")
-        devices[dev] = key
+        devices[dev] = canonical(kind, model, nets, params)
     if name is None:
         raise ValueError("no .subckt found")
     return name, [p.lower() for p in ports], devices
@@ -93,7 +142,7 @@ def compare(a_text, b_text):
         elif dev not in db:
             diffs.append(f"{dev}: only in first {da[dev]}")
         elif da[dev] != db[dev]:
-            fields = ("model", "w_nm", "l_nm", "ng", "m", "gate", "bulk", "{d,s}")
+            fields = FIELDS[da[dev][0]] if da[dev][0] == db[dev][0] else ("kind",)
             bad = [f"{f} {x}!={y}" for f, x, y in zip(fields, da[dev], db[dev]) if x != y]
             diffs.append(f"{dev}: " + ", ".join(bad))
     return diffs
@@ -133,13 +182,15 @@ def main():
     text = netlist_schematic(os.path.abspath(a.sch), a.ihp, os.path.abspath(work))
     with open(a.spice) as f:
         diffs = compare(text, f.read())
-    n = len(parse_subckt(text)[2])
+    devices = parse_subckt(text)[2]
     if diffs:
         print(f"xschem_compare: {a.sch} differs from {a.spice}:")
         for d in diffs:
             print("  " + d)
         return 1
-    print(f"xschem_compare: {a.sch} == {a.spice} ({n} devices, topology and sizes)")
+    kinds = [k for k in FIELDS if any(v[0] == k for v in devices.values())]
+    counts = ", ".join(f"{sum(v[0] == k for v in devices.values())} {k}" for k in kinds)
+    print(f"xschem_compare: {a.sch} == {a.spice} ({len(devices)} devices: {counts}; topology and sizes)")
     return 0
 
 

@@ -101,8 +101,8 @@ fn run(args: &[String]) -> Result<(), String> {
                 (format!("{cell}.cdl"), netlist::cdl(&d, &lay.cdl_extra()).into_bytes()),
                 (format!("{cell}.gds"), lay.to_gds()),
                 (format!("{cell}.lef"), lef.into_bytes()),
-                (format!("{cell}.sym"), xschem::symbol(&d).into_bytes()),
-                (format!("{cell}.sch"), xschem::schematic(&d).into_bytes()),
+                (format!("{cell}.sym"), xschem::symbol(&xschem::Sheet::nlcm(&d)).into_bytes()),
+                (format!("{cell}.sch"), xschem::schematic(&xschem::Sheet::nlcm(&d)).into_bytes()),
                 (format!("{cell}.match.json"), nlcm::design::matched_sets_json(&d.devices).into_bytes()),
             ];
             for (name, bytes) in files {

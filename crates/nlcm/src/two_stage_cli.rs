@@ -45,6 +45,9 @@ pub fn run(cmd: &str, file: &Path, text: &str, sizing: Option<PathBuf>, out: Opt
             files.push((format!("{cell}.gds"), lay.to_gds()));
             files.push((format!("{cell}.lef"), crate::lef::lef_text(&lay)?.into_bytes()));
             files.push((format!("{cell}.match.json"), d.match_json().into_bytes()));
+            let sheet = crate::xschem::Sheet::two_stage(&d);
+            files.push((format!("{cell}.sym"), crate::xschem::symbol(&sheet).into_bytes()));
+            files.push((format!("{cell}.sch"), crate::xschem::schematic(&sheet).into_bytes()));
             println!("{cell}: {:.1} um2 ({} x {} um, {} rows)", lay.area_um2(), lay.boundary.w() as f64 / 1e3, lay.boundary.h() as f64 / 1e3, lay.rows);
             for (name, bytes) in files {
                 write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;

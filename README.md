@@ -84,7 +84,10 @@ and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a varian
 layout/passives.rs: cap_cmim and rhigh drawn from the kit layers, the MIM over the rows), GDS, LEF and
 match.json. `make signoff VARIANT=ts_cl160` runs the same flow against spec/two_stage.toml (the Makefile picks
 the cell prefix, sizing, class-A reference and table from the topology); `tools/two_stage_compare.py` writes
-docs/two-stage-vs-nlcm.md from its report and the NL-CM default's. No xschem views or Verilog-A model yet.
+docs/two-stage-vs-nlcm.md from its report and the NL-CM default's. `generate` also writes its xschem symbol and
+schematic (one writer for both topologies, src/xschem.rs, with the kit's MOS, cap_cmim and rhigh symbols; `make test` netlists
+the schematic with xschem and holds it equal to the SPICE netlist, MIM and resistor sizes and terminals included:
+`test-views-xschem-ts`). No Verilog-A model yet.
 Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, schematic and post-layout
 (1383 µm², kit DRC 0, both LVS with the MIM and rhigh sizes compared, GR.1, MC.1; docs/datasheets/ts_cl160.md).
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
@@ -99,7 +102,7 @@ planted inputs on the real short-form results (`tests/gate_faults.py`), the plan
 (x = 1 → phase margin, M5 halved → offset (since milestone 3; GBW before), cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
-parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality,
+parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
 and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed member files are the hand analysis's choice; the overview never shows PASS on missing, short, stale or non-finite data).
 
 ## The eight-channel tile
