@@ -23,6 +23,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import run_benches as rb  # noqa: E402  (bench data readers: one implementation for checker and datasheet)
+import variant_files  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -332,9 +333,7 @@ def main(argv=None):
     stale = [str(p) for p in judged if p.exists() and p.stat().st_mtime > t_rep]
     if stale:
         sys.exit(f"datasheet: build/{v}/report.json is older than {', '.join(stale)}: run the sign-off again")
-    vf = Path(a.variant_file) if a.variant_file else next(
-        (p for p in (ROOT / "variants" / f"{v}.toml", ROOT / "variants/family" / f"{v}.toml",
-                    ROOT / "tests/cases/variants" / f"{v}.toml") if p.exists()), None)
+    vf = Path(a.variant_file) if a.variant_file else variant_files.find(v)
     var = tomllib.loads(vf.read_text()) if vf else {}
     two_stage = var.get("topology") == "two_stage"
     with open(ROOT / "spec" / ("two_stage.toml" if two_stage else "spec.toml"), "rb") as f:

@@ -33,6 +33,7 @@ import tomllib
 from pathlib import Path
 
 import benchplan
+import variant_files
 
 T_REF_K = 300.15
 ROOT = Path(__file__).resolve().parent.parent
@@ -343,10 +344,8 @@ def main(argv=None):
     class_a = _load(p_ca, "class-A results", causes)
     layout = _load(p_lay, "layout", causes)
     post = _load(a.post_layout, "post-layout results", causes) if a.post_layout else None
-    vfile = a.variant_file or next((str(p) for p in (ROOT / "variants" / f"{a.variant}.toml",
-                                                      ROOT / "variants" / "family" / f"{a.variant}.toml",
-                                                      ROOT / "tests" / "cases" / "variants" / f"{a.variant}.toml")
-                                     if p.exists()), None)
+    found = variant_files.find(a.variant)
+    vfile = a.variant_file or (str(found) if found else None)
     if vfile is None:
         print(f"spec_check: no variant file for {a.variant!r} (give --variant-file)", file=sys.stderr)
         return 2

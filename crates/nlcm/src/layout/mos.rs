@@ -104,7 +104,9 @@ fn sd_inner(wf: i64) -> i64 {
 }
 
 /// Width of an outer S/D region (Activ edge to gate).
-fn sd_end(wf: i64) -> i64 {
+/// Activ from an island's outer gate edge to the island's end (its end strip): wider for a finger
+/// narrower than a tap, whose strip needs the tap's width.
+pub fn sd_end(wf: i64) -> i64 {
     if wf >= TAP_W {
         SD_END_W
     } else {

@@ -78,12 +78,18 @@ fn ring_islands(devs: &[Device]) -> Option<Vec<Vec<Finger>>> {
 fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>, no_ring: bool) -> Option<Row> {
     let islands = ring_islands(devs)?;
     let mut row = RowParts::default();
+    // Every outer gate sees the same poly gap to the next island (MC.1b): an island of fingers narrower
+    // than a tap ends in a longer Activ strip (mos::sd_end), so a fixed island gap would give the pair's
+    // outer fingers beside the MR islands another poly gap than those beside the other pair island
+    // (ts_cl10: 1310 against 1280 nm). The gap between islands is set from the widest such pair of ends.
+    let ends: Vec<(i64, i64)> = islands.iter().map(|fs| (mos::sd_end(fs[0].wf), mos::sd_end(fs[fs.len() - 1].wf))).collect();
+    let poly_gap = RING_ISLAND_GAP + ends.windows(2).map(|w| w[0].1 + w[1].0).max().unwrap_or(0);
     let mut x = 0;
-    for fs in &islands {
+    for (k, fs) in islands.iter().enumerate() {
         let a = mos::draw(Polarity::N, fs);
         row.place(&a, x);
         mos::add_gate_area(gate_area, fs, devs);
-        x += a.width + RING_ISLAND_GAP;
+        x += a.width + ends.get(k + 1).map_or(RING_ISLAND_GAP, |next| poly_gap - ends[k].1 - next.0);
     }
     let min_wf = islands.iter().flat_map(|i| i.iter().map(|f| f.wf)).min()?;
     let mut tracks = row.route(min_wf);
