@@ -3,7 +3,7 @@
 
 SHELL       := /bin/bash
 VARIANT     ?= default
-VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml variants/family/$(VARIANT).toml tests/cases/variants/$(VARIANT).toml))
+VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml variants/family/$(VARIANT).toml variants/compare/$(VARIANT).toml tests/cases/variants/$(VARIANT).toml))
 B           := build/$(VARIANT)
 PY          := .venv/bin/python
 NLCM        := target/release/nlcm
@@ -84,6 +84,7 @@ $(B)/.spiceinit: build/spiceinit
 -include flow/pex.mk
 -include tools/views.mk
 -include tools/family.mk
+-include tools/compare.mk
 -include flow/tile.mk
 
 # Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).

@@ -1,30 +1,103 @@
 #!/usr/bin/env python3
-"""The two-stage OTA against the NL-CM at equal power (issue 11), written from the two sign-off reports.
+"""The two-stage OTA against the NL-CM at equal power and 10, 47 and 160 pF (issue 11), from six sign-off reports.
 
-  two_stage_compare.py [--ts build/ts_cl160] [--nlcm build/default] --out docs/two-stage-vs-nlcm.md
+  two_stage_compare.py [--load CL:NLCM_DIR:TS_DIR ...] [--verdict docs/two-stage-verdict.md] --out docs/two-stage-vs-nlcm.md
 
-Each DIR is a full sign-off's build folder (report.json with its schematic and post-layout entries,
-layout.json). Every figure of the page is read from them: per row, each design's own limit (spec/spec.toml,
-spec/two_stage.toml), typical (tt 27 C), worst over the grid and the verdict, schematic and post-layout.
-A full-form report is required of both (the short form is refused); nothing is typed in.
+Each DIR is a full sign-off's build folder (report.json with its schematic and post-layout entries, layout.json);
+the defaults are the NL-CM variants default / cl47 / cl10 and the two-stage variants ts_cl160 / ts_cl47 / ts_cl10
+(each two-stage sized by sizing/two_stage_hand.py for its own load class). Every figure of the page is read from
+the reports: the headline table (typical, tt 27 C, schematic; offset from Monte Carlo; area from the layout; FOMs
+computed from the tt 27 C Iq, GBW and slew), then per load class every row with each design's own limit
+(spec/spec.toml, spec/two_stage.toml), typical, worst over the grid and post-layout worst. A full-form report is
+required (the short form is refused); nothing is typed in. The verdict is engineering judgement written by hand
+in the --verdict file and included verbatim, after the figures it judges.
 """
 import argparse
 import json
+import math
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from datasheet import summarise, fmt  # noqa: E402  (the datasheet's own summary of a row)
 
+DEFAULT_LOADS = ["10:build/cl10:build/ts_cl10", "47:build/cl47:build/ts_cl47", "160:build/default:build/ts_cl160"]
+
+# The issue's figures, in its order: (row id, label, unit, what the headline shows)
+HEADLINE = [
+    ("gbw", "GBW", "kHz", "typ"),
+    ("pm", "phase margin", "°", "typ"),
+    ("dc_gain", "DC gain", "dB", "typ"),
+    ("sr_pos", "SR rising", "V/µs", "typ"),
+    ("sr_neg", "SR falling", "V/µs", "typ"),
+    ("sr_ratio", "SR / class-A SR, worse edge (worst over the grid)", "×", "worst"),
+    ("settle_pos", "1 % settling, rising", "µs", "typ"),
+    ("settle_neg", "1 % settling, falling", "µs", "typ"),
+    ("offset_3sigma", "offset |mean| + 3σ (worst MC set)", "mV", "worst"),
+    ("noise_1k", "noise at 1 kHz", "nV/√Hz", "typ"),
+    ("thd", "THD 1 kHz", "dB", "typ"),
+    ("psrr_p", "PSRR+ at DC", "dB", "typ"),
+    ("psrr_n", "PSRR− at DC", "dB", "typ"),
+    ("iq", "Iq", "µA", "typ"),
+    ("boost_src", "boost sourcing", "×", "typ"),
+    ("boost_snk", "boost sinking", "×", "typ"),
+]
+
 
 def load(d):
-    rep = json.loads((Path(d) / "report.json").read_text())
+    d = Path(d)
+    if not (d / "report.json").exists():
+        sys.exit(f"{d}/report.json is missing: sign the variant off first (make signoff VARIANT={d.name})")
+    rep = json.loads((d / "report.json").read_text())
     if rep.get("mode") != "full":
-        sys.exit(f"{d}/report.json is of the {rep.get('mode')!r} form: the comparison needs both full sign-offs")
-    lay_p = Path(d) / "layout.json"
+        sys.exit(f"{d}/report.json is of the {rep.get('mode')!r} form: the comparison needs full sign-offs")
+    lay_p = d / "layout.json"
     lay = json.loads(lay_p.read_text()) if lay_p.exists() else {}
-    return rep, lay
+    return {"name": d.name, "rep": rep, "lay": lay}
+
+
+def finite(x):
+    return isinstance(x, (int, float)) and math.isfinite(x)
+
+
+def headline_value(design, rid, what, kind):
+    """Typical (tt 27 C) or worst over the grid: the minimum of a `min` row, the maximum otherwise."""
+    s = summarise(design["rep"]["entries"], rid)
+    if s is None:
+        return None
+    if what == "worst":
+        return s["min"] if kind == "min" else s["max"]
+    return s["typ"]
+
+
+def foms(design, cl_pf):
+    """FOM_S = GBW·CL/P and FOM_L = SR·CL/P of each edge at tt 27 C, P = VDD·Iq (as docs/family.md)."""
+    e = design["rep"]["entries"]
+    get = lambda rid: (summarise(e, rid) or {}).get("typ")
+    iq, gbw, srp, srn = get("iq"), get("gbw"), get("sr_pos"), get("sr_neg")
+    vdd = 1.2
+    if not all(finite(x) for x in (iq, gbw, srp, srn)) or iq <= 0:
+        return None, None, None
+    p_uw = iq * vdd
+    return gbw / 1e3 * cl_pf / p_uw, srp * cl_pf / p_uw, srn * cl_pf / p_uw
+
+
+def status(design):
+    rep = design["rep"]
+    sch = rep.get("failed_rows") or []
+    post = rep.get("post_layout_failed_rows") or []
+    has_post = bool(rep.get("post_layout_entries"))
+    s = rep.get("status", "?")
+    txt = f"**{s}**"
+    if sch:
+        txt += f"; fails {', '.join(sch)}"
+    if not has_post:
+        txt += "; no post-layout column"
+    elif post:
+        txt += f"; post-layout fails {', '.join(post)}"
+    return txt
 
 
 def cell(s, kind, run=True):
@@ -36,52 +109,96 @@ def cell(s, kind, run=True):
     return fmt(s["typ"]), fmt(worst) + (f" ({s['worst']})" if s.get("worst") else ""), s["status"]
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--ts", default=str(ROOT / "build" / "ts_cl160"))
-    ap.add_argument("--nlcm", default=str(ROOT / "build" / "default"))
-    ap.add_argument("--out", default=str(ROOT / "docs" / "two-stage-vs-nlcm.md"))
-    a = ap.parse_args(argv)
-    (ts, ts_lay), (nl, nl_lay) = load(a.ts), load(a.nlcm)
-    rows = []
-    import tomllib
-    spec_ts = {r["id"]: r for r in tomllib.loads((ROOT / "spec" / "two_stage.toml").read_text())["row"]}
-    spec_nl = {r["id"]: r for r in tomllib.loads((ROOT / "spec" / "spec.toml").read_text())["row"]}
-    L = ["# Two-stage class-AB OTA vs. the NL-CM at equal power (issue 11)", "",
-         f"Written by `tools/two_stage_compare.py` from `{Path(a.ts).name}/report.json` (status **{ts.get('status')}**) "
-         f"and `{Path(a.nlcm).name}/report.json` (status **{nl.get('status')}**), both full sign-offs over the same "
-         "grid (`tools/benchplan.py`) and benches, at 1.2 V with 62.5 nA into pin `ibias`, 160 pF. Each design is "
-         "held to its own table (spec/two_stage.toml, spec/spec.toml); typ = tt 27 °C, worst = over the grid "
-         "(min for a `min` row, max for a `max` row, the range for a reported row), the condition in brackets. "
-         "Do not edit: re-run the script.", "",
-         "| row | unit | limit two-stage | limit NL-CM | two-stage typ | two-stage worst | | NL-CM typ | NL-CM worst | | two-stage post-layout worst | NL-CM post-layout worst |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+def rows_table(cl, nl, ts, spec_nl, spec_ts):
+    """Every row of the two-stage table at one load: each design's limit, typ, worst, post-layout worst."""
+    L = [f"| row | unit | limit two-stage | limit NL-CM | two-stage typ | two-stage worst | | NL-CM typ | NL-CM worst | | "
+         "two-stage post-layout worst | NL-CM post-layout worst |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lim = lambda x: "-" if x.get("limit") is None else ("≥ " if x["kind"] == "min" else "≤ ") + fmt(x["limit"])
     for rid, r in spec_ts.items():
         rn = spec_nl.get(rid, {})
         kind = r["kind"]
-        s_ts, s_nl = summarise(ts["entries"], rid), summarise(nl["entries"], rid)
-        p_ts = summarise(ts.get("post_layout_entries") or [], rid)
-        p_nl = summarise(nl.get("post_layout_entries") or [], rid)
-        run_ts, run_nl = bool(ts.get("post_layout_entries")), bool(nl.get("post_layout_entries"))
-        lim = lambda x: "-" if x.get("limit") is None else ("≥ " if x["kind"] == "min" else "≤ ") + fmt(x["limit"])
-        t = cell(s_ts, kind)
-        n = cell(s_nl, kind)
-        L.append(f"| {r['name']} | {r['unit']} | {lim(r)} | {lim(rn) if rn else '-'} | {t[0]} | {t[1]} | {t[2]} | "
+        s_ts, s_nl = summarise(ts["rep"]["entries"], rid), summarise(nl["rep"]["entries"], rid)
+        p_ts = summarise(ts["rep"].get("post_layout_entries") or [], rid)
+        p_nl = summarise(nl["rep"].get("post_layout_entries") or [], rid)
+        run_ts, run_nl = bool(ts["rep"].get("post_layout_entries")), bool(nl["rep"].get("post_layout_entries"))
+        # the limit of the row in force at this load (the NL-CM's GBW limit scales with 160 pF / CL)
+        lim_nl = fmt(s_nl["limit"]) if s_nl and s_nl.get("limit") is not None else None
+        lim_nl = ("≥ " if rn.get("kind") == "min" else "≤ ") + lim_nl if lim_nl else (lim(rn) if rn else "-")
+        t, n = cell(s_ts, kind), cell(s_nl, kind)
+        L.append(f"| {r['name']} | {r['unit']} | {lim(r)} | {lim_nl} | {t[0]} | {t[1]} | {t[2]} | "
                  f"{n[0]} | {n[1]} | {n[2]} | {' '.join(cell(p_ts, kind, run_ts)[1:])} | {' '.join(cell(p_nl, kind, run_nl)[1:])} |")
-    L += ["", "Layout (layout.json of each sign-off):", "",
-          "| | area µm² | width × height µm | kit DRC | KLayout LVS | Netgen LVS | GR.1 | MC.1 |", "|---|---|---|---|---|---|---|---|"]
-    for name, lay in (("two-stage", ts_lay), ("NL-CM", nl_lay)):
-        L.append(f"| {name} | {fmt(lay.get('area_um2'))} | {fmt(lay.get('width_um'))} × {fmt(lay.get('height_um'))} | "
-                 f"{lay.get('drc_errors')} | {lay.get('lvs_klayout_match')} | {lay.get('lvs_netgen_match')} | "
-                 f"{(lay.get('passed') or {}).get('ring')} | {(lay.get('passed') or {}).get('match')} |")
-    L += ["", f"Failed rows: two-stage {ts.get('failed_rows') or 'none'} (post-layout {ts.get('post_layout_failed_rows') or 'none'}); "
-          f"NL-CM {nl.get('failed_rows') or 'none'} (post-layout {nl.get('post_layout_failed_rows') or 'none'}).", ""]
-    for name, rep in (("two-stage", ts), ("NL-CM", nl)):
-        if not rep.get("post_layout_entries"):
-            L.append(f"{name}: no post-layout column in its report (the sign-off stopped at the schematic gate).")
-        for c in (rep.get("causes") or [])[:5]:
-            L.append(f"{name}, cause in its report: {c}")
-    L.append("")
+    return L
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--load", action="append", help="CL_PF:NLCM_BUILD_DIR:TWO_STAGE_BUILD_DIR (repeatable)")
+    ap.add_argument("--verdict", default=str(ROOT / "docs" / "two-stage-verdict.md"))
+    ap.add_argument("--out", default=str(ROOT / "docs" / "two-stage-vs-nlcm.md"))
+    a = ap.parse_args(argv)
+    loads = []
+    for spec in a.load or DEFAULT_LOADS:
+        cl, nl_dir, ts_dir = spec.split(":")
+        loads.append((float(cl), load(ROOT / nl_dir), load(ROOT / ts_dir)))
+    spec_ts = {r["id"]: r for r in tomllib.loads((ROOT / "spec" / "two_stage.toml").read_text())["row"]}
+    spec_nl = {r["id"]: r for r in tomllib.loads((ROOT / "spec" / "spec.toml").read_text())["row"]}
+
+    L = ["# Two-stage class-AB OTA vs. the NL-CM at equal power, 10, 47 and 160 pF (issue 11)", "",
+         "Written by `tools/two_stage_compare.py` (`make two-stage-compare`) from six full sign-offs over the same grid "
+         "(`tools/benchplan.py`: 83 conditions, six 60-run Monte Carlo sets) and benches, schematic and Magic-extracted, "
+         "at 1.2 V with 62.5 nA into pin `ibias` (the same Iq budget of 2.5 µA): "
+         + ", ".join(f"{fmt(cl)} pF: `{nl['name']}` and `{ts['name']}`" for cl, nl, ts in loads)
+         + ". Each two-stage is sized by `sizing/two_stage_hand.py` for its own load class (its second pole "
+         "gm_out/CL sets the GBW it may take); each NL-CM is the same circuit with its own GBW limit (160 pF/CL). "
+         "Each design is held to its own table (spec/spec.toml, spec/two_stage.toml). Do not edit: re-run the script.", "",
+         "## Headline figures (typical = tt 27 °C, schematic, unless the row says worst)", ""]
+    hdr = "| figure | unit | " + " | ".join(f"NL-CM {fmt(cl)} pF | two-stage {fmt(cl)} pF" for cl, _, _ in loads) + " |"
+    L += [hdr, "|---|---|" + "---|---|" * len(loads)]
+    for rid, label, unit, what in HEADLINE:
+        vals = []
+        for cl, nl, ts in loads:
+            kind = spec_ts[rid]["kind"]
+            vals += [fmt(headline_value(nl, rid, what, kind)), fmt(headline_value(ts, rid, what, kind))]
+        L.append(f"| {label} | {unit} | " + " | ".join(vals) + " |")
+    area = []
+    fom_rows = {"s": [], "lp": [], "ln": []}
+    for cl, nl, ts in loads:
+        for d in (nl, ts):
+            area.append(fmt(d["lay"].get("area_um2")))
+            fs, flp, fln = foms(d, cl)
+            fom_rows["s"].append(fmt(fs))
+            fom_rows["lp"].append(fmt(flp))
+            fom_rows["ln"].append(fmt(fln))
+    L.append("| core area (layout) | µm² | " + " | ".join(area) + " |")
+    L.append("| FOM_S = GBW·CL/P | MHz·pF/µW | " + " | ".join(fom_rows["s"]) + " |")
+    L.append("| FOM_L rising = SR+·CL/P | (V/µs)·pF/µW | " + " | ".join(fom_rows["lp"]) + " |")
+    L.append("| FOM_L falling = SR−·CL/P | (V/µs)·pF/µW | " + " | ".join(fom_rows["ln"]) + " |")
+    L.append("| sign-off status (schematic and post-layout) | | "
+             + " | ".join(f"{status(nl)} | {status(ts)}" for _, nl, ts in loads) + " |")
+    L += ["", "Paper (for comparison only): NL-CM FOM_S 1.41 MHz·pF/µW, FOM_L 60.16 (V/µs)·pF/µW.", ""]
+
+    for cl, nl, ts in loads:
+        L += [f"## {fmt(cl)} pF: every row (`{ts['name']}` against `{nl['name']}`)", ""]
+        L += rows_table(cl, nl, ts, spec_nl, spec_ts)
+        L += ["", "| | area µm² | width × height µm | kit DRC | KLayout LVS | Netgen LVS | GR.1 | MC.1 |",
+              "|---|---|---|---|---|---|---|---|"]
+        for label, d in (("two-stage " + ts["name"], ts), ("NL-CM " + nl["name"], nl)):
+            lay = d["lay"]
+            L.append(f"| {label} | {fmt(lay.get('area_um2'))} | {fmt(lay.get('width_um'))} × {fmt(lay.get('height_um'))} | "
+                     f"{lay.get('drc_errors')} | {lay.get('lvs_klayout_match')} | {lay.get('lvs_netgen_match')} | "
+                     f"{(lay.get('passed') or {}).get('ring')} | {(lay.get('passed') or {}).get('match')} |")
+        L.append("")
+        for label, d in (("two-stage", ts), ("NL-CM", nl)):
+            L.append(f"- {label} `{d['name']}`: {status(d)}.")
+            for c in (d["rep"].get("causes") or [])[:5]:
+                L.append(f"  - cause in its report: {c}")
+        L.append("")
+
+    vp = Path(a.verdict)
+    if vp.exists():
+        L += [vp.read_text().rstrip(), ""]
+    else:
+        L += ["(no verdict file: " + str(vp) + ")", ""]
     Path(a.out).write_text("\n".join(L) + "\n")
     print(f"{a.out}: written")
     return 0
