@@ -88,13 +88,20 @@ $(B)/.spiceinit: build/spiceinit
 -include flow/tile.mk
 
 # Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).
-.PHONY: signoff-parts datasheet datasheet-build
+.PHONY: signoff-parts datasheet datasheet-build report-post-layout
 signoff:
 	@rc=0; $(MAKE) --no-print-directory signoff-parts || rc=$$?; \
+	if [ $$rc -ne 0 ] && [ $(PEX_RES) -nt $(B)/$(CELL).gds ]; then $(MAKE) --no-print-directory report-post-layout || true; fi; \
 	$(MAKE) --no-print-directory datasheet-build || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "signoff of $(VARIANT): FAILED (see build/$(VARIANT)/report.json)"; fi; exit $$rc
 
 signoff-parts: generate $(SIGNOFF_DEPS)
+
+# A schematic row that fails stops pex-check (it waits for bench-check), and its report would lack the
+# post-layout column; when the post-layout benches did run on the current layout, the sign-off of a failing
+# variant still reports both columns (the gate's verdict is the same FAIL).
+report-post-layout:
+	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --spec $(SPEC) --post-layout $(PEX_RES)
 
 datasheet-build:
 	$(PY) tools/datasheet.py --variant $(VARIANT) --out $(B)/datasheet
