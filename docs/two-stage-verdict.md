@@ -1,16 +1,34 @@
-## Verdict (engineering judgement on the figures above; 160 pF, equal power, Iq 1.9 µA against 1.95 µA)
+## Verdict (engineering judgement on the figures above; written by hand, included by the script)
 
-- **For a buffer that drives 47–160 pF, pick the NL-CM.** At the same current it has 2.4 × the GBW
-  (44 against 18 kHz typical), 1.8–2.8 × the slew on both edges, and settles 4–5 × faster (5.5 / 5.8 µs
-  against 30 / 24 µs). It also has half the noise density, 20 dB lower THD, a smaller offset and the same
-  area. Its single stage has only the load pole, so it keeps 89° of phase margin at any load of the
-  classes; the two-stage's second pole gm_out/CL caps its GBW (milestone §4).
-- **Pick the two-stage where DC accuracy matters more than speed.** It has 75 dB of gain against 54 dB,
-  which is 0.02 % static error in unity gain against 0.2 %. It also sources more peak current (boost 439
-  against 233) and has the better PSRR−. An example is a slowly settling reference or bias buffer on a
-  160 pF line.
-- **At 10 pF the two-stage is the wrong choice.** Its Miller node, not the load, sets the slew of both
-  edges, so its slew ratio against its own class-A reference fails by construction
-  (docs/two-stage-milestone.md). The NL-CM cl10 variant passes every row.
-- Only the 160 pF two-stage is signed off. The 47 and 10 pF columns of the issue's comparison come from
-  the schematic grid of the milestone, not from sign-offs.
+At the same supply current (Iq 1.9–2.1 µA typical for all six, 62.5 nA into `ibias`) the two designs trade
+speed against DC accuracy, and the load decides which trade a user wants.
+
+- **Pick the NL-CM for every load class when the buffer must move.** It has 2–4.4 × the GBW of the two-stage
+  at each load (678 / 150 / 44 kHz against 155 / 75 / 18 kHz), 1.9–17 × the slew on the worse edge, and settles
+  to 1 % 3–6 × sooner (5.6 / 5.8 µs against 30 / 24 µs at 160 pF). Its FOM_S is 2.2–4.2 × and its FOM_L
+  1.7–17 × the two-stage's, and it has the lower noise and THD at every load. The reason is structural: a
+  single stage has only the load pole, so its GBW grows as 1/CL and its class-AB boost reaches the load
+  directly in both directions (sinking boost 208 against 29–106). The two-stage's GBW is gm1/CC, and its
+  second pole gm_out/CL caps what gm1 may be: re-sizing the first stage for 47 and 10 pF (I1 18 and 37 nA
+  instead of 6 nA) buys 4 × and 9 × GBW, still well below the NL-CM's.
+- **Pick the two-stage where DC accuracy matters more than speed, at 160 pF.** It has 75–79 dB of gain against
+  54 dB (0.02 % static error in unity gain against 0.2 %), 21–27 dB more PSRR−, and more peak sourcing current
+  (boost 439 against 233). `ts_cl160` passes its whole table schematic and post-layout; the application is a
+  slowly settling reference or bias buffer on a long line.
+- **Do not use the two-stage below 160 pF.** Re-sized for 47 and 10 pF it fails the table: its Iq rises above
+  2.5 µA at ss −40 °C (2.63 µA at 47 pF, 3.12 µA at 10 pF, and the Monte Carlo Iq row at both), while the
+  typical Iq stays at the budget (the larger first-stage and folding currents the hand sizing spends on GBW
+  come out of the output stage's share: 1.43 and 1.07 µA instead of 1.60 µA). Which branch grows at the cold
+  corner was not measured branch by branch; the hand analysis does not predict it; and its slew ratio against its own class-A reference
+  falls to 8.6 (10 pF, schematic) and below 10 post-layout at 47 pF. The slew limit is the one the milestone
+  derives (docs/two-stage-milestone.md §7.2): where the Miller node, not the load, sets the class-A slew, the
+  linear tail of each edge is bounded near ΔV/(2·n·V_T), whatever the boost, and only a load-limited class-A
+  reference (160 pF) leaves room for a ratio of 10. At 10 pF the post-layout step at ss −40 °C,
+  1.08 V did not converge (gmin and source stepping failed), which the report names as an incomplete figure.
+  These two variants exist only for this comparison (`variants/compare/`), not as members users should run.
+- **Area is not the deciding figure**: 1190–1383 µm² for the two-stage (the MIM capacitor over the rows)
+  against 1411 µm² for the NL-CM; both are within the 1500 µm² row.
+
+Not done: a two-stage re-sized for 47 and 10 pF that also holds the Iq row over the cold corner (a lower
+design Iq target for smaller loads in `sizing/two_stage_hand.py`, then its sign-off); the verdict above would
+not change, since the NL-CM already holds every row at those loads with 2–4 × the GBW.
