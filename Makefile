@@ -118,7 +118,8 @@ test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json
 
 # Each folder's .mk adds its CI checks to TEST_DEPS (short benches, DRC/LVS, planted faults).
 .PHONY: test-parts
-test-parts: $(TEST_DEPS)
+# the longest serial chains first (the tile's), so that under -j the short parts fill the other cores
+test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter-out tile-ci,$(TEST_DEPS))
 	@echo "all test parts passed: $(TEST_DEPS)"
 
 clean:

@@ -50,7 +50,7 @@ TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.p
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
 
-.PHONY: tile-signoff tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
+.PHONY: tile-ci-default tile-signoff tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
 
 tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
@@ -208,25 +208,32 @@ tile-signoff: build/char.json
 	  $(MAKE) --no-print-directory TILE=$(TILE) $$s || { echo "tile-signoff: $(TILE) FAILED at $$s"; exit 1; }; done; \
 	echo "tile-signoff: $(TILE) PASS in $$(( $$(date +%s) - t0 )) s (docs/datasheets/$(TILE).md)"
 
-tile-ci: build/char.json
+# The clean tile's chain and each planted fault are independent targets, so that `make -j test` runs them
+# beside the other CI parts (one serial tile-ci was the last 9 minutes of a 2-core CI run, one core idle).
+tile-ci: tile-ci-default $(addprefix tile-ci-fault-,$(TILE_FAULTS))
+	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op, Monte Carlo and per-channel rows (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
+
+tile-ci-default: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
 	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
 	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short tile-rows
 	$(MAKE) --no-print-directory TILE=tile8_default tile-extract
 	$(MAKE) --no-print-directory TILE=tile8_default tile-op-post tile-mc-post
 	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 tile-rows-post
-	@for f in $(TILE_FAULTS); do $(MAKE) --no-print-directory TILE=$$f tile || exit 1; \
-	  if grep -q '^# tile-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	    $(MAKE) --no-print-directory TILE=$$f tile-expect-fail || exit 1; fi; \
-	  if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	    $(MAKE) --no-print-directory TILE=$$f tile-extract || exit 1; \
-	    $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
-	  if grep -q '^# tile-mc-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	    $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; \
-	  if grep -q '^# tile-rows-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	    if grep -q '^# tile-op-expect-fail:' tests/cases/tiles/$$f.toml; then \
-	      $(MAKE) --no-print-directory TILE=$$f $(TILE_CI_ROWS) tile-rows-post || exit 1; \
-	    else $(MAKE) --no-print-directory TILE=$$f $(TILE_CI_ROWS) tile-rows || exit 1; fi; fi; done
-	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op, Monte Carlo and per-channel rows (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
+
+# one planted tile fault: the checks, benches and rows its file names must fail (every other check pass)
+tile-ci-fault-%: build/char.json
+	@f=$*; ff=tests/cases/tiles/$$f.toml; $(MAKE) --no-print-directory TILE=$$f tile || exit 1; \
+	if grep -q '^# tile-expect-fail:' $$ff; then \
+	  $(MAKE) --no-print-directory TILE=$$f tile-expect-fail || exit 1; fi; \
+	if grep -q '^# tile-op-expect-fail:' $$ff; then \
+	  $(MAKE) --no-print-directory TILE=$$f tile-extract || exit 1; \
+	  $(MAKE) --no-print-directory TILE=$$f tile-op-post || exit 1; fi; \
+	if grep -q '^# tile-mc-expect-fail:' $$ff; then \
+	  $(MAKE) --no-print-directory TILE=$$f TILE_MC_RUNS=5 tile-mc-post || exit 1; fi; \
+	if grep -q '^# tile-rows-expect-fail:' $$ff; then \
+	  if grep -q '^# tile-op-expect-fail:' $$ff; then \
+	    $(MAKE) --no-print-directory TILE=$$f $(TILE_CI_ROWS) tile-rows-post || exit 1; \
+	  else $(MAKE) --no-print-directory TILE=$$f $(TILE_CI_ROWS) tile-rows || exit 1; fi; fi
 
 TEST_DEPS += tile-ci
