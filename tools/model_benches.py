@@ -2,6 +2,9 @@
 
 A DUT is either the transistor subcircuit (`Dut.transistor`) or the compiled OSDI behavioural model
 (`Dut.model`); both have the ports inp inn out ibias vdd vss, so every bench is written once.
+`Dut.probe` is the transistor subcircuit with internal nodes brought out as extra ports (a renamed
+copy of the subcircuit, written into the bench folder): the benches that force an internal node
+(`force=`, `forced_sweeps`, `cm_sweep`, `node_sweep`, `out_sweep`, `twoport`; the two-stage model's extraction) use it.
 Test conditions (issue 6): VDD from the variant, an ideal current source 2Ib/bias_ratio from vdd into
 ibias, Vcm 0.6 V, CL = load_class_pf; ideal elements only. Each run happens in its own folder with
 a copy of build/spiceinit as .spiceinit.
@@ -42,10 +45,28 @@ class Dut:
     cell: str
     path: str  # .spice netlist or .osdi file
     overrides: dict = field(default_factory=dict)  # model parameters (planted faults)
+    extra_ports: tuple = ()  # internal nodes brought out (Dut.probe)
 
     @staticmethod
     def transistor(spice, cell):
         return Dut("transistor", cell, os.path.abspath(spice))
+
+    @staticmethod
+    def probe(spice, cell, nodes, folder):
+        """The transistor subcircuit with the internal `nodes` as extra ports: a copy renamed
+        `<cell>_probe` (in `folder`); the devices and their connections are unchanged."""
+        with open(spice) as f:
+            text = f.read()
+        head = re.compile(rf"^(\.subckt\s+){re.escape(cell)}(\s+[^\n]*)$", re.M | re.I)
+        if len(head.findall(text)) != 1:
+            raise RuntimeError(f"{spice}: no single .subckt {cell}")
+        text = head.sub(lambda m: f"{m.group(1)}{cell}_probe{m.group(2)} {' '.join(nodes)}", text)
+        text = re.sub(rf"^(\.ends)\s+{re.escape(cell)}\s*$", rf"\1 {cell}_probe", text, flags=re.M | re.I)
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, f"{cell}_probe.spice")
+        with open(path, "w") as f:
+            f.write(text)
+        return Dut("transistor", cell, os.path.abspath(path), extra_ports=tuple(nodes))
 
     @staticmethod
     def model(osdi, cell, **overrides):
@@ -60,9 +81,15 @@ class Dut:
     def pre_control(self):
         return f"pre_osdi {self.path}\n" if self.kind == "model" else ""
 
-    def inst(self, tag, inp, inn, out, ib, vdd="vdd", vss="vss"):
+    def inst(self, tag, inp, inn, out, ib, vdd="vdd", vss="vss", extra=None):
+        """`extra`: {internal node: bench node} for a probe DUT (unlisted ones get their own name)."""
         if self.kind == "transistor":
+            if self.extra_ports:
+                ext = " ".join((extra or {}).get(n, f"p{tag}_{n}") for n in self.extra_ports)
+                return f"X{tag} {inp} {inn} {out} {ib} {vdd} {vss} {ext} {self.cell}_probe\n"
             return f"X{tag} {inp} {inn} {out} {ib} {vdd} {vss} {self.cell}\n"
+        if extra:
+            raise ValueError("internal nodes can be forced on the transistor netlist only")
         return f"N{tag} {inp} {inn} {out} {ib} {vdd} {vss} otam\n"
 
 
@@ -106,12 +133,14 @@ def supplies(c):
 
 
 # ---------------------------------------------------------------- AC: open loop, loop gain, Zout
-def ac(dut, c, folder, probe_a=False):
+def ac(dut, c, folder, probe=None):
     """Open-loop gain (DC feedback through 1 TH, inverting input AC-grounded by 1 F) into CL, and
     the unloaded output impedance (AC current into the output, inputs held the same way).
-    Returns f, complex A(f), complex Zout(f) and, for the transistor with probe_a, V(a)/vid."""
+    Returns f, complex A(f), complex Zout(f) and, for the transistor with `probe` (an internal node
+    name; True = "a", the NL-CM's node A), V(probe)/vid as "Vp" (and "Va" for node A)."""
     d = dut
-    extra = " v(x1.a)" if (probe_a and d.kind == "transistor") else ""
+    node = "a" if probe is True else probe
+    extra = f" v(x1.{node})" if (node and d.kind == "transistor") else ""
     deck = f"""* ac bench ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}Ib1 vdd ib1 {c.ibias}
 Vinp1 inp1 0 dc {VCM} ac 1
@@ -142,7 +171,9 @@ echo RESULT done 1
     col = lambda i: t[1 + 2 * i] + 1j * t[2 + 2 * i]
     res = {"f": f, "A": col(0), "Z": col(1), "vout_op": r["vout_op"], "vbias_op": r["vbias_op"]}
     if extra:
-        res["Va"] = col(2)
+        res["Vp"] = col(2)
+        if node == "a":
+            res["Va"] = res["Vp"]
     return res
 
 
@@ -167,12 +198,15 @@ def ac_metrics(res):
 
 
 # ---------------------------------------------------------------- Iout vs Vid
-def iout(dut, c, folder, vmax=0.6, step=0.002, vcm=VCM):
+def iout(dut, c, folder, vmax=0.6, step=0.002, vcm=VCM, probe=None, vcenter=0.0):
     """Output held at Vcm; differential input swept with the input common mode at `vcm` (default
     Vcm).
     Returns vid, iout (positive = OTA sources current), idd (total from the supply, minus the bias
-    source)."""
+    source) and, for the transistor with `probe` (an internal node name), its voltage "vp"."""
     d = dut
+    pv = f" v(x1.{probe})" if (probe and d.kind == "transistor") else ""
+    # (vcenter = 0: the sweep text as before, so the NL-CM's decks are unchanged)
+    sweep = f"{-vmax} {vmax} {step}" if vcenter == 0 else f"{vcenter - vmax:.9g} {vcenter + vmax:.9g} {step}"
     deck = f"""* iout bench ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
 Vid vd 0 0
@@ -180,17 +214,20 @@ Binp inp 0 V={vcm}+v(vd)/2
 Binn inn 0 V={vcm}-v(vd)/2
 {d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {VCM}
 .control
-{d.pre_control()}dc Vid {-vmax} {vmax} {step}
+{d.pre_control()}dc Vid {sweep}
 set wr_singlescale
 set wr_vecnames
-wrdata iout.dat i(vout) i(vdd)
+wrdata iout.dat i(vout) i(vdd){pv}
 echo RESULT done 1
 .endc
 .end
 """
     run(deck, folder)
     t = load(os.path.join(folder, "iout.dat"))
-    return {"vid": t[0], "iout": t[1], "idd": -t[2] - c.ibias}
+    res = {"vid": t[0], "iout": t[1], "idd": -t[2] - c.ibias}
+    if pv:
+        res["vp"] = t[3]
+    return res
 
 
 def iout_metrics(res):
@@ -278,30 +315,46 @@ echo RESULT done 1
 
 
 # ---------------------------------------------------------------- transconductance pole vs Vid
-def gm_poles(dut, c, folder, vcm=VCM, vmax=0.6, step=0.01):
-    """Output held at Vcm, input common mode at `vcm`; for each DC differential input on a grid,
-    an AC run of the output current: returns vid, the low-frequency transconductance g0 and its
-    -3 dB frequency f3 (NaN where it could not be measured). At Vid = 0 this is the
-    non-dominant pole of the OTA (node A); in the boosted states it is the pole of the NL-CM."""
+def forced_lines(dut, force, tag=1):
+    """Sources holding internal nodes of a probe DUT: {node: dc volts} -> (netlist lines, extra map).
+    The source of node n is `Vf_n`; i(Vf_n) is the current the subcircuit pushes out into that node."""
+    force = force or {}
+    if force and dut.kind != "transistor":
+        raise ValueError("internal nodes can be forced on the transistor netlist only")
+    lines = "".join(f"Vf_{n} f{tag}_{n} 0 dc {v:.9g}\n" for n, v in force.items())
+    return lines, {n: f"f{tag}_{n}" for n in force}
+
+
+def gm_poles(dut, c, folder, vcm=VCM, vmax=0.6, step=0.01, force=None, meters=("vout",), vcenter=0.0):
+    """Output held at Vcm, input common mode at `vcm`, internal nodes of a probe DUT held by `force`
+    ({node: volts}); for each DC differential input on a grid (centred on `vcenter`), an AC run of
+    the currents of the sources named in `meters` (default the output's): returns vid, and per
+    meter the low-frequency transconductance g0 and its -3 dB frequency f3 (NaN where it could not
+    be measured) -- for the first meter as "g0"/"f3", for each as "by_meter"[m] = (g0, f3).
+    NL-CM, Vid = 0: the non-dominant pole of the OTA (node A); in the boosted states the pole of
+    the NL-CM."""
     d = dut
     n = int(round(2 * vmax / step)) + 1
+    fl, ext = forced_lines(d, force)
+    meas = "".join(f"""  let g{k} = abs(i({m}))
+  let g0{k} = g{k}[0]
+  let f3{k} = -1
+  meas ac f3{k} when g{k}=g0{k}*0.7071 fall=1
+""" for k, m in enumerate(meters))
+    echo = " ".join(f"$&g0{k} $&f3{k}" for k in range(len(meters)))
     deck = f"""* transconductance pole vs Vid ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
 Vid vd 0 dc 0 ac 1
 Binp inp 0 V={vcm}+v(vd)/2
 Binn inn 0 V={vcm}-v(vd)/2
-{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {VCM}
+{fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
 .control
 {d.pre_control()}let k = 0
 while k < {n}
-  let v = {-vmax} + k * {step}
+  let v = {vcenter - vmax:.9g} + k * {step}
   alter vid dc = v
   ac dec 20 1 1g
-  let g = abs(i(vout))
-  let g0 = g[0]
-  let f3 = -1
-  meas ac f3 when g=g0*0.7071 fall=1
-  echo POLE $&v $&g0 $&f3
+{meas}  echo POLE $&v {echo}
   destroy ac1
   let k = k + 1
 end
@@ -309,17 +362,166 @@ echo RESULT done 1
 .endc
 .end
 """
-    out = run(deck, folder, allow=r"measure +f3 +when.*out of interval")
+    out = run(deck, folder, allow=r"measure +f3\d* +when.*out of interval")
     rows = []
-    for m in re.finditer(r"^POLE (\S+) (\S+) ?(\S*)", out, re.M):
-        try:
-            f3 = float(m.group(3))
-            if f3 <= 0:
+    for m in re.finditer(r"^POLE (.*)$", out, re.M):
+        tok = m.group(1).split()
+        row = [float(tok[0])]
+        for k in range(len(meters)):
+            g0 = float(tok[1 + 2 * k])
+            try:
+                f3 = float(tok[2 + 2 * k])
+            except (ValueError, IndexError):
                 f3 = math.nan
-        except ValueError:
-            f3 = math.nan
-        rows.append((float(m.group(1)), float(m.group(2)), f3))
+            row += [g0, f3 if f3 > 0 else math.nan]
+        rows.append(row)
     if len(rows) != n:
         raise RuntimeError(f"gm_poles: {len(rows)} of {n} points in {folder}")
     a = np.array(rows)
-    return {"vid": a[:, 0], "g0": a[:, 1], "f3": a[:, 2]}
+    by = {m: (a[:, 1 + 2 * k], a[:, 2 + 2 * k]) for k, m in enumerate(meters)}
+    return {"vid": a[:, 0], "g0": a[:, 1], "f3": a[:, 2], "by_meter": by}
+
+
+# ---------------------------------------------------------------- internal node held (probe DUT)
+def forced_sweeps(dut, c, folder, node, levels, vmax=0.6, step=0.001, vcenter=0.0, vcm=VCM):
+    """Output held at Vcm, internal `node` held at each of `levels` (V) in turn; the differential
+    input swept over vcenter +- vmax. Returns vid, and per level the current the subcircuit pushes
+    into the held node ("inode", rows x points) and the output current ("iout", + = sourcing)."""
+    d = dut
+    fl, ext = forced_lines(d, {node: levels[0]})
+    runs = "".join(f"""alter vf_{node} dc = {v:.9g}
+dc Vid {vcenter - vmax:.9g} {vcenter + vmax:.9g} {step}
+wrdata fs{j}.dat i(vf_{node}) i(vout)
+destroy all
+""" for j, v in enumerate(levels))
+    deck = f"""* internal node {node} held, Iout and I({node}) vs Vid ({d.kind}) of {d.cell}
+{d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
+Vid vd 0 0
+Binp inp 0 V={vcm}+v(vd)/2
+Binn inn 0 V={vcm}-v(vd)/2
+{fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
+.control
+{d.pre_control()}set wr_singlescale
+set wr_vecnames
+{runs}echo RESULT done 1
+.endc
+.end
+"""
+    run(deck, folder)
+    vid, ino, io = None, [], []
+    for j in range(len(levels)):
+        t = load(os.path.join(folder, f"fs{j}.dat"))
+        vid = t[0]
+        ino.append(t[1])
+        io.append(t[2])
+    return {"vid": vid, "levels": np.array(levels, float), "inode": np.array(ino), "iout": np.array(io)}
+
+
+def cm_sweep(dut, c, folder, lo, hi, step, vid=0.0, force=None):
+    """Output held at Vcm, differential input at `vid`, internal nodes of a probe DUT held by `force`;
+    the input common mode swept lo..hi. Returns vc, the output current ("iout") and the currents
+    pushed into the held nodes ("inode"[n])."""
+    d = dut
+    fl, ext = forced_lines(d, force)
+    names = list(force or {})
+    deck = f"""* input common mode swept ({d.kind}) of {d.cell}
+{d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
+Vid vd 0 {vid:.9g}
+Vcm vc 0 {lo:.9g}
+Binp inp 0 V=v(vc)+v(vd)/2
+Binn inn 0 V=v(vc)-v(vd)/2
+{fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
+.control
+{d.pre_control()}dc vcm {lo:.9g} {hi:.9g} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata cm.dat i(vout) {' '.join(f'i(vf_{n})' for n in names)}
+echo RESULT done 1
+.endc
+.end
+"""
+    run(deck, folder)
+    t = load(os.path.join(folder, "cm.dat"))
+    return {"vc": t[0], "iout": t[1], "inode": {n: t[2 + k] for k, n in enumerate(names)}}
+
+
+def out_sweep(dut, c, folder, lo, hi, step, vid=0.0, force=None, vcm=VCM):
+    """Differential input at `vid`, internal nodes of a probe DUT held by `force`; the output voltage
+    swept lo..hi (the output stage's range and its rails). Returns vo and the output current."""
+    d = dut
+    fl, ext = forced_lines(d, force)
+    deck = f"""* output voltage swept ({d.kind}) of {d.cell}
+{d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
+Vid vd 0 {vid:.9g}
+Binp inp 0 V={vcm}+v(vd)/2
+Binn inn 0 V={vcm}-v(vd)/2
+{fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
+.control
+{d.pre_control()}dc vout {lo:.9g} {hi:.9g} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata os.dat i(vout)
+echo RESULT done 1
+.endc
+.end
+"""
+    run(deck, folder)
+    t = load(os.path.join(folder, "os.dat"))
+    return {"vo": t[0], "iout": t[1]}
+
+
+def node_sweep(dut, c, folder, node, vlo, vhi, step, vid=0.0, vcm=VCM):
+    """Output held at Vcm, differential input at `vid`; internal `node` swept vlo..vhi. Returns v,
+    the output current ("iout") and the current the subcircuit pushes into the node ("inode")."""
+    d = dut
+    fl, ext = forced_lines(d, {node: vlo})
+    deck = f"""* internal node {node} swept ({d.kind}) of {d.cell}
+{d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
+Vid vd 0 {vid:.9g}
+Binp inp 0 V={vcm}+v(vd)/2
+Binn inn 0 V={vcm}-v(vd)/2
+{fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
+.control
+{d.pre_control()}dc vf_{node} {vlo:.9g} {vhi:.9g} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata ns.dat i(vf_{node}) i(vout)
+echo RESULT done 1
+.endc
+.end
+"""
+    run(deck, folder)
+    t = load(os.path.join(folder, "ns.dat"))
+    return {"v": t[0], "inode": t[1], "iout": t[2]}
+
+
+def twoport(dut, c, folder, node, vnode, vid=0.0, vcm=VCM):
+    """Small-signal two-port between internal `node` (port 1, held at `vnode`) and the output (port 2,
+    held at Vcm), differential input at `vid`, inputs AC-grounded. Returns f and the admittances
+    Y11, Y21 (port 1 driven) and Y12, Y22 (port 2 driven), currents counted into the subcircuit."""
+    d = dut
+    body = []
+    for k, (a1, a2) in enumerate(((1, 0), (0, 1))):
+        fl, ext = forced_lines(d, {node: vnode}, tag=k + 1)
+        fl = fl.replace(f"dc {vnode:.9g}", f"dc {vnode:.9g} ac {a1}")
+        body.append(f"""Ib{k} vdd ib{k} {c.ibias}
+Vid{k} vd{k} 0 {vid:.9g}
+Binp{k} inp{k} 0 V={vcm}+v(vd{k})/2
+Binn{k} inn{k} 0 V={vcm}-v(vd{k})/2
+{fl.replace(f'Vf_{node}', f'Vf{k}_{node}')}{d.inst(k + 1, f'inp{k}', f'inn{k}', f'out{k}', f'ib{k}', extra=ext)}Vout{k} out{k} 0 dc {VCM} ac {a2}
+""")
+    deck = f"""* two-port {node} / out ({d.kind}) of {d.cell}
+{d.header()}{supplies(c)}{''.join(body)}.control
+{d.pre_control()}ac dec 20 0.1 1g
+set wr_singlescale
+set wr_vecnames
+wrdata tp.dat i(vf0_{node}) i(vout0) i(vf1_{node}) i(vout1)
+echo RESULT done 1
+.endc
+.end
+"""
+    run(deck, folder)
+    t = load(os.path.join(folder, "tp.dat"))
+    col = lambda i: t[1 + 2 * i] + 1j * t[2 + 2 * i]
+    # i(V) flows from the node into the source: the current into the subcircuit's port is -i(V)
+    return {"f": t[0], "Y11": -col(0), "Y21": -col(1), "Y12": -col(2), "Y22": -col(3)}

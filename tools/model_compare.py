@@ -11,9 +11,11 @@ Iout-Vid with the output held at Vcm (peak sourcing and sinking current), quiesc
 Limits: DC gain within 1 dB, GBW within 10 %, phase margin within 5 deg, each slew rate within 20 %,
 each peak current within 20 %. Exit 1 if any row fails.
 
---planted also runs the model with planted faults (instance parameters of the same .osdi: gm x0.8;
-class AB: boost growth rate /3; the node-A pole moved to twice the GBW)
-and exits 1 unless every one of them fails at least one row: the comparison must be able to fail.
+--planted also runs the model with planted faults (instance parameters of the same .osdi; NL-CM:
+gm x0.8, class AB: boost growth rate /10, the node-A pole moved to twice the GBW; two-stage
+(tools/veriloga_write_ts.py): Miller capacitor halved, first-stage law x0.8, the output stage's
+sourcing and sinking limits halved) and exits 1 unless every one of them fails at least one row:
+the comparison must be able to fail.
 """
 import argparse
 import concurrent.futures as cf
@@ -52,10 +54,33 @@ def measure(dut, c, work):
     k = [j for j in range(len(iout) - 1) if iout[j] < 0 <= iout[j + 1]]
     vos = float(vid[k[0]] + (vid[k[0] + 1] - vid[k[0]]) * (-iout[k[0]]) / (iout[k[0] + 1] - iout[k[0]])) if k else math.nan
     iq = float(idd[k[0]]) if k else math.nan
+    if k and c.topology == "two_stage":
+        # the two-stage's Iout crosses zero within far less than the 1 mV step (and its supply current
+        # moves with it): the crossing again, +-1 mV around it in 1 uV steps, Iq interpolated there
+        fi = mb.iout(dut, c, os.path.join(work, "iout_zero"), vmax=1e-3, step=1e-6, vcenter=vos)
+        kk = [j for j in range(len(fi["iout"]) - 1) if fi["iout"][j] < 0 <= fi["iout"][j + 1]]
+        if kk:
+            j = kk[0]
+            a = -fi["iout"][j] / (fi["iout"][j + 1] - fi["iout"][j])
+            vos = float(fi["vid"][j] + a * (fi["vid"][j + 1] - fi["vid"][j]))
+            iq = float(fi["idd"][j] + a * (fi["idd"][j + 1] - fi["idd"][j]))
     return {"dc_gain_db": m["dc_gain_db"], "gbw_khz": m["gbw_hz"] / 1e3, "pm_deg": m["pm_deg"],
             "sr_pos_v_per_ms": s["sr_pos_v_per_us"] * 1e3, "sr_neg_v_per_ms": s["sr_neg_v_per_us"] * 1e3,
             "iout_src_max_ua": i["iout_src_max_ua"], "iout_snk_max_ua": i["iout_snk_max_ua"],
             "iq_ua": iq * 1e6, "vos_mv": vos * 1e3, "wall_s": round(time.time() - t0, 2)}
+
+
+def planted_two_stage(osdi, cell, p):
+    """Planted faults of the two-stage model (parameters of tools/veriloga_write_ts.py)."""
+    return {
+        # the Miller capacitor halved: the second pole moves towards the doubled GBW (PM row)
+        "plant_cc_half": mb.Dut.model(osdi, cell, cc=0.5 * p["cc"]),
+        # the first stage's law x0.8: GBW = gm1/Cc (GBW row)
+        "plant_gm1": mb.Dut.model(osdi, cell, gm1_scale=0.8),
+        # the output stage's limits halved (peak-current rows; the slew where the limit is reached)
+        "plant_src_limit": mb.Dut.model(osdi, cell, isrc_max=0.5 * p["isrc_max"]),
+        "plant_snk_limit": mb.Dut.model(osdi, cell, isnk_max=0.5 * p["isnk_max"]),
+    }
 
 
 def compare(tr, mo):
@@ -103,7 +128,9 @@ def main():
     with open(os.path.join(os.path.dirname(os.path.abspath(a.osdi)), "model_params.json")) as f:
         p = json.load(f)
     duts = {"model": mb.Dut.model(a.osdi, a.cell)}
-    if a.planted:
+    if a.planted and p["topology"] == "two_stage":
+        duts.update(planted_two_stage(a.osdi, a.cell, p))
+    elif a.planted:
         duts["plant_gm"] = mb.Dut.model(a.osdi, a.cell, gm=0.8 * p["gm"])
         if p["topology"] == "class_ab":  # a class-A OTA has no boost to slow down
             # 10x slower boost growth: the default's boost grows in ~0.2 us against a ~1.3 us 10-90 % slew,

@@ -83,11 +83,20 @@ and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a varian
 (a cargo test holds them equal to the hand-written ones of designs/two_stage/), the layout (layout/two_stage.rs,
 layout/passives.rs: cap_cmim and rhigh drawn from the kit layers, the MIM over the rows), GDS, LEF and
 match.json. `make signoff VARIANT=ts_cl160` runs the same flow against spec/two_stage.toml (the Makefile picks
-the cell prefix, sizing, class-A reference and table from the topology); `tools/two_stage_compare.py` writes
-docs/two-stage-vs-nlcm.md from its report and the NL-CM default's. `generate` also writes its xschem symbol and
+the cell prefix, sizing, class-A reference and table from the topology); `make -j<N> two-stage-compare` (tools/compare.mk) signs off
+the NL-CM default, cl47, cl10 and the two-stage ts_cl160 and `variants/compare/` ts_cl47, ts_cl10 (each two-stage sized for its
+own load) and `tools/two_stage_compare.py` writes docs/two-stage-vs-nlcm.md from the six reports (headline figures, FOM_S,
+FOM_L, every row per load) with the hand-written verdict of docs/two-stage-verdict.md: the NL-CM for every load that must
+move (2–4.4 × the GBW at each load), the two-stage only at 160 pF where DC gain (75 against 54 dB) matters more; ts_cl47
+and ts_cl10 fail the Iq row at ss −40 °C and the slew ratio, as measured. `generate` also writes its xschem symbol and
 schematic (one writer for both topologies, src/xschem.rs, with the kit's MOS, cap_cmim and rhigh symbols; `make test` netlists
 the schematic with xschem and holds it equal to the SPICE netlist, MIM and resistor sizes and terminals included:
-`test-views-xschem-ts`). No Verilog-A model yet.
+`test-views-xschem-ts`). Its Verilog-A model (`make VARIANT=ts_cl160 model`; tools/model_extract_ts.py,
+tools/veriloga_write_ts.py) is a two-stage macro-model, every number measured on the transistor netlist with the
+first stage's output d1 probed by name: the adaptive first stage's law into d1 as a 2-D table over (Vid, V(d1)),
+d1's capacitance, RZ and CC to the output, the output PMOS's law and the sink path's, their shapes over the output
+range, the two states' poles and their large-signal rate limits (fitted to held-output current steps), supply and
+bias pin, and the laws' measured change with the input common mode at large Vid (rows 0.3 ... 1.0 V, blended C1 in Vc; parameter `cm_scale`, off by default). `make VARIANT=ts_cl160 test-model` holds it to the NL-CM model's rows with planted faults (CC halved, first stage x0.8, each output limit halved); it meets every row but the falling slew (model 31 % slower, limit 20 %: the common-mode dependence the follower's edge sweeps), so it is not in `make test` yet: with `cm_scale=1` the follower's DC operating point does not converge, and even without it Newton fails near 0.4 V (0.38, 0.39, 0.41 V), which has to be fixed first.
 Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, schematic and post-layout
 (1383 µm², kit DRC 0, both LVS with the MIM and rhigh sizes compared, GR.1, MC.1; docs/datasheets/ts_cl160.md).
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
