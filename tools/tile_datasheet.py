@@ -143,9 +143,13 @@ def main():
               "Largest: " + "; ".join(f"{k} {v:.1f} fF" for k, v in top) + ".",
               "Output of each channel to any net of another: " +
               ", ".join(f"{k} {v * 1000:.2f} aF" for k, v in cpl["out_to_other_channels_fF"].items()) + ".", ""]
-    L += ["## Not yet measured", "",
-          "Post-layout crosstalk and fault with the rails' resistance in the extraction; the full 74-condition "
-          "grid of the rows post-layout where it is not listed above (issue 12 item 4).", ""]
+    # what this build did not measure, from the files that are missing (not a fixed text)
+    todo = ["post-layout crosstalk and fault with the rails' resistance in the extraction (issue 12 item 4)"]
+    if load(d / "rows_post.json") is None:
+        todo.append("the per-channel rows over the full condition grid post-layout (`make tile-rows-post`)")
+    if load(d / "rows_schematic.json") is None:
+        todo.append("the per-channel rows over the full condition grid on the schematic (`make tile-rows`)")
+    L += ["## Not yet measured", ""] + [f"- {t}" for t in todo] + [""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text("\n".join(L))
     print(f"wrote {a.out}")
