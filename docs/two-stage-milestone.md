@@ -457,3 +457,48 @@ The NL-CM keeps the larger slew-rate ratio over its own class-A reference (76 vs
 `topology = two_stage`); the passive corners (cap_cmim / rhigh sections: the benches still pin cap_typ and
 res_typ); the load mirror M3/M4 and the output stage as matched sets (only the pair is in match.json); the 47 and
 10 pF members as variants of the generator; the class-A reference's layout is not held to the area row.
+
+## 10. The Verilog-A model (built; one comparison row still fails)
+
+`make VARIANT=ts_cl160 model` measures a two-stage macro-model on the transistor netlist (tools/model_extract_ts.py;
+the first stage's output d1 is probed through a copy of the subcircuit with d1 as an extra port) and writes it
+(tools/veriloga_write_ts.py): two lagging copies of vd (the first stage and the output's sink path, each with its
+measured transconductance pole, 309 and 149 kHz at rest, and a large-signal rate limit fitted to held-output current
+steps), the first stage's law into d1 as a 2-D table over (Vid, V(d1)), c1 = 123 fF, the Miller branch measured as a
+two-port (RZ 37.0 kΩ, CC 1.514 pF), the output PMOS law and the sink path's, their shapes over the output range,
+go = 0.419 µS, cout = 522 fF, supply current and bias pin. The follower step is not used in any fit.
+
+`make VARIANT=ts_cl160 test-model` (mos_tt, 27 °C, 160 pF), transistor against model:
+
+| row | transistor | model | error (limit) |
+|---|---|---|---|
+| DC gain | 75.33 dB | 75.32 dB | −0.00 dB (1 dB) |
+| GBW | 17.95 kHz | 17.83 kHz | −0.7 % (10 %) |
+| phase margin | 75.47° | 74.82° | −0.65° (5°) |
+| slew, rising | 264.0 V/ms | 316.3 V/ms | +19.8 % (20 %) |
+| slew, falling | 253.5 V/ms | 175.5 V/ms | **−30.8 % (20 %), FAIL** |
+| peak Iout, sourcing | 438.7 µA | 438.7 µA | 0.0 % (20 %) |
+| peak Iout, sinking | 105.9 µA | 105.9 µA | 0.0 % (20 %) |
+
+Planted faults, each failing rows other than the falling slew: CC halved (GBW, PM, both slews), first-stage law
+× 0.8 (GBW, both slews), sourcing limit halved (peak sourcing), sinking limit halved (peak sinking, both slews).
+
+**Why the falling slew misses.** At large input the transistors' laws depend strongly on the input common mode,
+which the follower's falling edge sweeps from 0.6 to 0.4 V: the sink current at Vid = −0.4 V is 136 µA at
+Vcm 0.45 V, 87 µA at 0.6 V and 37 µA at 0.75 V. The extractor measures that dependence (8 common-mode rows,
+blended with a smooth weight; parameter `cm_scale`), and a Python copy of the model predicts both edges move
+the right way with it on, but it is off by default: with it on, ngspice finds no DC operating point of the
+unity-gain follower at 0.4–0.7 V.
+
+**What blocks it: the follower's DC operating point.** Even with `cm_scale = 0`, Newton fails at every input
+level (0.35–0.85 V) and only gmin stepping converges; at 0.35–0.42 V (but 0.40) gmin and source stepping fail
+too and ngspice's transient-op fallback returns a point 20–90 mV off that is not an equilibrium (its state
+derivatives are ≈ 1e5 V/s). A Python copy of the static loop has one solution, so Newton is trapped, not the
+model double-valued. Leak slopes beyond the input and output clips, leak conductances at d1 and the output, a
+plain ddt state, clipped states and tables made monotone in V(d1) did not help; holding every law that depends
+on V(d1) at V(d1) ≥ 0.6 V made every level converge (0.6 and 0.8 V by plain Newton). That is a diagnosis, not a
+fix (the sourcing peak needs d1 well below 0.6 V): the steep tables below 0.6 V (sink-path rows up to
+±1.5 mA/V of either sign, the first-stage rows to 83 µS, a hump of the PMOS table at 0.1–0.2 V) trap Newton.
+Next: evaluate the laws at a smoothly compressed d1 that is exact above ≈ 0.6 V, or limit Newton's step on d1,
+then switch `cm_scale` on, hold both slew rows and put `test-model-ts` into `make test`. The benches should also
+refuse a run that ended on the transient-op fallback.
