@@ -102,7 +102,7 @@ Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, s
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
 row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit's MIM.h), guard ring deleted (GR.1).
 
-`make test` (6 min 44 s to 9 min 22 s from a fresh clone on 2 cores, CI=true, before the family's short form; with it 7 min 45 s measured on 2 cores with the three family members' layouts already checked, about 1.5 min more when their DRC/LVS run too): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+`make test` (from a fresh clone, CI=true, `taskset -c 0,1 make -j2 test` as `.ci/run` runs it on 2 cores: 22 min 33 s on 2026-12-16 with everything below; 26 min 10 s before the tile's CI chain was split into parallel targets and scheduled first, 28 min 11 s on the tree the last failed CI ran; within the 30 min limit, so a new CI part must pay for its time): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
