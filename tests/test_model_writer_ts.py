@@ -61,10 +61,13 @@ class TwoStageWriter(unittest.TestCase):
             self.assertEqual(f(0.1), f(p["cm_rows"][0]))
             self.assertEqual(f(1.1), f(p["cm_rows"][-1]))
 
-    def test_writer_is_deterministic_and_default_off(self):
+    def test_writer_is_deterministic_with_cm_on_and_d1_limited(self):
         a = vt.write(self.p)
         self.assertEqual(a, vt.write(dict(self.p)))
-        self.assertIn("parameter real cm_scale = 0.0", a)
+        # the measured common-mode corrections are on, and Newton's step on d1 is limited (the follower's
+        # DC operating point converges at every input level only with the limit)
+        self.assertIn("parameter real cm_scale = 1.0", a)
+        self.assertIn('$limit(V(vdd, d1), "pnjlim"', a)
         # every row function is called once (OpenVAF inlines each call: compile time)
         for j in range(len(self.p["rows_v"])):
             self.assertEqual(a.count(f"first{j}(uu1)"), 1)

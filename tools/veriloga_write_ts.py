@@ -142,9 +142,9 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real gm1_scale = 1.0 from (0:inf);          // scales the first-stage law (1 = as measured)
     parameter real fp1_scale = 1.0 from (0:inf);          // scales the first stage's pole table
     parameter real fp2_scale = 1.0 from (0:inf);          // scales the sink path's pole table
-    // the large-signal common-mode corrections (measured; 1 = as measured): OFF by default, since the
-    // follower's DC operating point does not converge with them (nor, away from 0.4 V exactly, without)
-    parameter real cm_scale = 0.0 from [0:inf);
+    parameter real cm_scale = 1.0 from [0:inf);           // the large-signal common-mode corrections (1 = as measured)
+    parameter real vlim_t = 0.025 from (0:inf);           // Newton step limit on d1 below vlim_k (V; no effect when converged)
+    parameter real vlim_k = 0.6;                          // the knee (V)
     parameter real su1_p = {num(p['su1_p'])} from (0:inf); // rate limits of the states (V/s), fitted
     parameter real su1_n = {num(p['su1_n'])} from (0:inf);
     parameter real su2_p = {num(p['su2_p'])} from (0:inf);
@@ -166,7 +166,7 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real vb0 = {num(p['vbias_op'])} from (0:inf); // bias pin voltage at ib0 (V)
 
 {chr(10).join(funcs)}
-    real vo, vc, vd, uu1, uu2, r1, r2, s1, s2, v1, aa, cb, f1, kf, kd, ip, dep, iout, isrc, cs;
+    real vdl, vo, vc, vd, uu1, uu2, r1, r2, s1, s2, v1, aa, cb, f1, kf, kd, ip, dep, iout, isrc, cs;
     real {', '.join([f'ra{j}' for j in range(len(rows))] + [f'rb{j}' for j in range(len(rows))])};
     real {', '.join([f'ka{j}' for j in range(len(p['cm_rows']))] + [f'kb{j}' for j in range(len(p['cm_rows']))])};
 
@@ -189,13 +189,16 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
         I(u1) <+ cs * sqrt(1.0 + (r1 / s1) * (r1 / s1)) * ddt(V(u1)) - cs * r1;
         I(u2) <+ cs * sqrt(1.0 + (r2 / s2) * (r2 / s2)) * ddt(V(u2)) - cs * r2;
 
-        v1 = min(max(V(d1, vss), {num(rows[0])}), {num(rows[-1])});
+        // Newton's step on d1 is limited below the knee vlim_k (junction-style, logarithmic in V(vdd,d1)):
+        // the laws are steep there and would trap the follower's DC operating point; exact once converged
+        vdl = V(vdd, vss) - $limit(V(vdd, d1), "pnjlim", vlim_t, V(vdd, vss) - vlim_k);
+        v1 = min(max(vdl, {num(rows[0])}), {num(rows[-1])});
 {rows_expr('f1', 'first', rows, 'uu1', 'v1', 'ra')}
         // the common mode's effect at large |u| (the tail and the adaptive bias follow the inputs'
         // level): the measured change of the departures from u = 0 (d1 at Vq; 0 at Vcm and at u = 0)
 {cm_blend('kf', 'cmdf', p['cm_rows'], 'uu1', 'vc', 'ka')}
 {cm_blend('kd', 'cmdd', p['cm_rows'], 'uu2', 'vc', 'kb')}
-        f1 = f1 + cm_scale * kf - grail * (V(d1, vss) - v1);
+        f1 = f1 + cm_scale * kf - grail * (vdl - v1);
         I(vss, d1) <+ gm1_scale * (f1 + cmfirst(vc));
         I(d1, out) <+ gb * V(d1, out);
         I(d1, vss) <+ c1 * ddt(V(d1, vss));

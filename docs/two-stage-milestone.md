@@ -468,37 +468,43 @@ steps), the first stage's law into d1 as a 2-D table over (Vid, V(d1)), c1 = 123
 two-port (RZ 37.0 kΩ, CC 1.514 pF), the output PMOS law and the sink path's, their shapes over the output range,
 go = 0.419 µS, cout = 522 fF, supply current and bias pin. The follower step is not used in any fit.
 
-`make VARIANT=ts_cl160 test-model` (mos_tt, 27 °C, 160 pF), transistor against model:
+`make VARIANT=ts_cl160 test-model` (mos_tt, 27 °C, 160 pF), transistor against model (1 min 39 s on one
+loaded core, extraction included):
 
 | row | transistor | model | error (limit) |
 |---|---|---|---|
 | DC gain | 75.33 dB | 75.32 dB | −0.00 dB (1 dB) |
 | GBW | 17.95 kHz | 17.83 kHz | −0.7 % (10 %) |
 | phase margin | 75.47° | 74.82° | −0.65° (5°) |
-| slew, rising | 264.0 V/ms | 316.3 V/ms | +19.8 % (20 %) |
-| slew, falling | 253.5 V/ms | 175.5 V/ms | **−30.8 % (20 %), FAIL** |
+| slew, rising | 264.0 V/ms | 293.0 V/ms | +11.0 % (20 %) |
+| slew, falling | 253.5 V/ms | 181.5 V/ms | **−28.4 % (20 %), FAIL** |
 | peak Iout, sourcing | 438.7 µA | 438.7 µA | 0.0 % (20 %) |
 | peak Iout, sinking | 105.9 µA | 105.9 µA | 0.0 % (20 %) |
 
-Planted faults, each failing rows other than the falling slew: CC halved (GBW, PM, both slews), first-stage law
-× 0.8 (GBW, both slews), sourcing limit halved (peak sourcing), sinking limit halved (peak sinking, both slews).
+Planted faults, each failing rows other than the falling slew: CC halved (GBW, PM, rising slew), first-stage law
+× 0.8 (GBW), sourcing limit halved (peak sourcing), sinking limit halved (peak sinking). Because the falling
+slew row fails, `test-model-ts` is not in `make test`; the model is built in the sign-off and is what users get,
+with this table as its stated accuracy.
 
-**Why the falling slew misses.** At large input the transistors' laws depend strongly on the input common mode,
-which the follower's falling edge sweeps from 0.6 to 0.4 V: the sink current at Vid = −0.4 V is 136 µA at
-Vcm 0.45 V, 87 µA at 0.6 V and 37 µA at 0.75 V. The extractor measures that dependence (8 common-mode rows,
-blended with a smooth weight; parameter `cm_scale`), and a Python copy of the model predicts both edges move
-the right way with it on, but it is off by default: with it on, ngspice finds no DC operating point of the
-unity-gain follower at 0.4–0.7 V.
+**The common mode.** At large input the transistors' laws depend strongly on the input common mode, which the
+follower's falling edge sweeps from 0.6 to 0.4 V: the sink current at Vid = −0.4 V is 136 µA at Vcm 0.45 V,
+87 µA at 0.6 V and 37 µA at 0.75 V. The extractor measures that dependence (8 common-mode rows, blended with a
+smooth weight; parameter `cm_scale`, on). It brought the rising edge from +19.8 % to +11.0 % but the falling
+edge only from −30.8 % to −28.4 %.
 
-**What blocks it: the follower's DC operating point.** Even with `cm_scale = 0`, Newton fails at every input
-level (0.35–0.85 V) and only gmin stepping converges; at 0.35–0.42 V (but 0.40) gmin and source stepping fail
-too and ngspice's transient-op fallback returns a point 20–90 mV off that is not an equilibrium (its state
-derivatives are ≈ 1e5 V/s). A Python copy of the static loop has one solution, so Newton is trapped, not the
-model double-valued. Leak slopes beyond the input and output clips, leak conductances at d1 and the output, a
-plain ddt state, clipped states and tables made monotone in V(d1) did not help; holding every law that depends
-on V(d1) at V(d1) ≥ 0.6 V made every level converge (0.6 and 0.8 V by plain Newton). That is a diagnosis, not a
-fix (the sourcing peak needs d1 well below 0.6 V): the steep tables below 0.6 V (sink-path rows up to
-±1.5 mA/V of either sign, the first-stage rows to 83 µS, a hump of the PMOS table at 0.1–0.2 V) trap Newton.
-Next: evaluate the laws at a smoothly compressed d1 that is exact above ≈ 0.6 V, or limit Newton's step on d1,
-then switch `cm_scale` on, hold both slew rows and put `test-model-ts` into `make test`. The benches should also
-refuse a run that ended on the transient-op fallback.
+**The follower's DC operating point.** Before, Newton failed at every input level of the unity-gain follower
+(0.35–0.85 V) and only gmin stepping converged; at 0.35–0.42 V (but 0.40) gmin and source stepping failed too and
+ngspice's transient-op fallback returned a point 20–90 mV off that was not an equilibrium (the transistor benches
+refuse such a run: "source stepping failed" is one of their failure signatures). The steep laws below
+V(d1) ≈ 0.6 V (sink-path rows up to ±1.5 mA/V of either sign, the first-stage rows to 83 µS, a hump of the PMOS
+table at 0.1–0.2 V) trapped Newton. The model now limits Newton's step on d1 below 0.6 V (`$limit`, pnjlim,
+logarithmic in V(vdd,d1); exact once converged): all 51 levels of 0.35–0.85 V in 10 mV converge by plain Newton,
+with cm_scale 0 and 1, each within 1.4 mV (the offset) of the input.
+
+**What sets the falling edge, and what is left.** On the model alone the falling slew follows the sink path's
+fitted rate limit `su2_n` (1e5 V/s; doubling it gives 307 V/ms), not the common-mode term (cm_scale 0/1/2/3:
+175.5/181.5/187.9/194.7 V/ms). `su2_n` is fitted to held-output current steps, which do not load d1 the way the
+follower's edge does: a finer fitting grid (46 instead of 19 points) fits the held steps better and predicts the
+follower worse (rising +26 %, falling −40 %). The next step is a rate model of the sink path that is measured
+with the output moving (a step of the output voltage, not the follower, so that the slew stays a prediction).
+
