@@ -56,7 +56,8 @@ and writes the overview `docs/family.md` (`tools/family.py`: worst margin of eve
 FOM_S, FOM_L of both edges, boost both ways, plots). It exits non-zero unless every member passes.
 `make family-variants` writes only the variant files; `make family-ci` (in `make test`) takes the diagonal
 k1_cl10, k2_cl47, k4_cl160 through generate, DRC, both LVS, GR.1 and the short benches.
-On a fresh clone `make -j8 family` took 2213 s (36.9 min) wall on 8 cores and signed off 9 of 9 members
+On a fresh clone `make -j8 family` took 2213 s (36.9 min) wall on 8 cores (on 2 cores about 115 min, estimated from the
+choice, 654 s, and one member's sign-off, 823 s, each measured on 2 cores) and signed off 9 of 9 members
 (docs/family.md gives the worst margin of every row per member).
 
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 40 mV, bias ratio 16, tail mirror

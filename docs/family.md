@@ -214,6 +214,13 @@ rule also moved the K = 1 members: at ratio 16 a 4 µm tail has MB below a tap a
 it is drawn as the block, so K = 1 now takes ratio 12 with a 4 µm tail and draws 999 µm² instead of
 1269 µm² (the earlier "4 µm holds by hand but draws 1381 µm²" was that split row).
 
+**On 2 cores** (measured in parts on 2026-12-16, `taskset -c 0,1`, this tree): the variant choice
+(`make -j2 family-variants`, which reproduced the nine committed member files exactly) took 654 s, and one member's
+full sign-off (`make -j2 signoff VARIANT=k2_cl47 BENCH_JOBS=2` from a fresh clone) 823 s, about 130 s of it the
+one-time set-up (venv, cargo build, device characterisation). The nine members are CPU-bound and alike
+(1253–1362 s each in the 8-core run, k4_cl160 718 s), so `make -j2 family` takes about 654 + 9 × 690 s ≈ 115 min
+on 2 cores (an estimate from these two measurements, not a run of the whole family on 2 cores).
+
 k4_cl10 is the one member whose sign-off overruled the hand choice: at VDS3 40 mV it measured PM 65.4°
 schematic but 58.7° post-layout (the extraction costs 6.7° at node A, the gates of the K = 4 output
 devices). `VDS3_EXCEPTIONS` gives it 45 mV, written beside the measurement: K1eff, hence GBW, falls
