@@ -259,27 +259,37 @@ def extract(variant, spice, cell, work):
     return p
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+def cli(extract_fn, name, summary):
+    """The command line of an extractor (this one and tools/model_extract_ts.py): measure, write the
+    parameters atomically, print `summary(cell, p)`."""
+    ap = argparse.ArgumentParser(description=sys.modules["__main__"].__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant", required=True)
     ap.add_argument("--spice", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--work")
     a = ap.parse_args()
-    work = a.work or tempfile.mkdtemp(prefix="model_extract_")
-    p = extract(a.variant, a.spice, a.cell, work)
+    work = a.work or tempfile.mkdtemp(prefix=f"{name}_")
+    p = extract_fn(a.variant, a.spice, a.cell, work)
     tmp = a.out + ".tmp"
     with open(tmp, "w") as f:
         json.dump(p, f, indent=1, sort_keys=True)
     os.replace(tmp, a.out)
-    print(f"model_extract: {a.cell}: A0 {p['a0_db']:.2f} dB, gm {p['gm'] * 1e6:.4g} uS, rout {p['rout'] / 1e6:.4g} MOhm, "
-          f"cout {p['cout'] * 1e15:.3g} fF, pole A {p['fpa'] / 1e6:.3g} MHz (V(a): {p['fa_node_hz'] / 1e6:.3g} MHz), "
-          f"vos {p['vos'] * 1e3:.3g} mV, Iq {p['iq'] * 1e6:.3g} uA, Iout +{p['iout_src_max_ua']:.1f}/-{p['iout_snk_max_ua']:.1f} uA, "
-          f"boost growth {p['slew_src_r'][1]:.3g}..{p['slew_src_r'][-1]:.3g}/{p['slew_snk_r'][1]:.3g}..{p['slew_snk_r'][-1]:.3g} uA/us, "
-          f"lag {p['tau_grow_src'] * 1e9:.3g}/{p['tau_grow_snk'] * 1e9:.3g} ns, release "
-          f"{p['tau_rel_src'] * 1e9:.3g}/{p['tau_rel_snk'] * 1e9:.3g} ns (fit rms {100 * p['istep_fit_rms']:.1f} %), "
-          f"{p['extract_wall_s']} s")
+    print(f"{name}: {a.cell}: " + summary(p))
+
+
+def summary(p):
+    return (f"A0 {p['a0_db']:.2f} dB, gm {p['gm'] * 1e6:.4g} uS, rout {p['rout'] / 1e6:.4g} MOhm, "
+            f"cout {p['cout'] * 1e15:.3g} fF, pole A {p['fpa'] / 1e6:.3g} MHz (V(a): {p['fa_node_hz'] / 1e6:.3g} MHz), "
+            f"vos {p['vos'] * 1e3:.3g} mV, Iq {p['iq'] * 1e6:.3g} uA, Iout +{p['iout_src_max_ua']:.1f}/-{p['iout_snk_max_ua']:.1f} uA, "
+            f"boost growth {p['slew_src_r'][1]:.3g}..{p['slew_src_r'][-1]:.3g}/{p['slew_snk_r'][1]:.3g}..{p['slew_snk_r'][-1]:.3g} uA/us, "
+            f"lag {p['tau_grow_src'] * 1e9:.3g}/{p['tau_grow_snk'] * 1e9:.3g} ns, release "
+            f"{p['tau_rel_src'] * 1e9:.3g}/{p['tau_rel_snk'] * 1e9:.3g} ns (fit rms {100 * p['istep_fit_rms']:.1f} %), "
+            f"{p['extract_wall_s']} s")
+
+
+def main():
+    cli(extract, "model_extract", summary)
 
 
 if __name__ == "__main__":

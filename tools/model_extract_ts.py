@@ -49,12 +49,9 @@ Benches (tools/model_benches.py; ideal sources, VDD / Ib / CL from the variant, 
     record and for the check that the parts above add up to the measured gain.
 No figure is hard-coded: everything in the JSON comes from these runs.
 """
-import argparse
 import concurrent.futures as cf
-import json
 import os
 import sys
-import tempfile
 import time
 
 import numpy as np
@@ -352,27 +349,18 @@ def extract(variant, spice, cell, work):
     return p
 
 
+def summary(p):
+    return (f"A0 {p['a0_db']:.2f} dB (from the parts {p['a0_parts_db']:.2f} dB, first stage "
+            f"{p['a1_db']:.1f} dB), GBW {p['gbw_hz'] / 1e3:.3g} kHz, PM {p['pm_deg']:.1f} deg; gm1 {p['gm1'] * 1e9:.4g} nS, "
+            f"g1 {p['g1'] * 1e12:.4g} pS (AC {p['g1_ac'] * 1e12:.4g}), gb {p['gb'] * 1e12:.3g} pS, gm2 {p['gm2'] * 1e6:.4g} uS, gmff {p['gmff'] * 1e6:.3g} uS, "
+            f"rout {p['rout'] / 1e6:.4g} MOhm; cc {p['cc'] * 1e12:.4g} pF, rz {p['rz'] / 1e3:.4g} kOhm, c1 {p['c1'] * 1e15:.4g} fF, "
+            f"cout {p['cout'] * 1e15:.4g} fF; poles {p['f_w1_hz'] / 1e3:.4g} / {p['f_w2_hz'] / 1e3:.4g} kHz; vos "
+            f"{p['vos'] * 1e3:.3g} mV, Vq {p['vq']:.4g} V, Iq {p['iq'] * 1e6:.4g} uA, Iout +{p['iout_src_max_ua']:.1f}/"
+            f"-{p['iout_snk_max_ua']:.1f} uA, {p['extract_wall_s']} s")
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--variant", required=True)
-    ap.add_argument("--spice", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--out", required=True)
-    ap.add_argument("--work")
-    a = ap.parse_args()
-    work = a.work or tempfile.mkdtemp(prefix="model_extract_ts_")
-    p = extract(a.variant, a.spice, a.cell, work)
-    tmp = a.out + ".tmp"
-    with open(tmp, "w") as f:
-        json.dump(p, f, indent=1, sort_keys=True)
-    os.replace(tmp, a.out)
-    print(f"model_extract_ts: {a.cell}: A0 {p['a0_db']:.2f} dB (from the parts {p['a0_parts_db']:.2f} dB, first stage "
-          f"{p['a1_db']:.1f} dB), GBW {p['gbw_hz'] / 1e3:.3g} kHz, PM {p['pm_deg']:.1f} deg; gm1 {p['gm1'] * 1e9:.4g} nS, "
-          f"g1 {p['g1'] * 1e12:.4g} pS (AC {p['g1_ac'] * 1e12:.4g}), gb {p['gb'] * 1e12:.3g} pS, gm2 {p['gm2'] * 1e6:.4g} uS, gmff {p['gmff'] * 1e6:.3g} uS, "
-          f"rout {p['rout'] / 1e6:.4g} MOhm; cc {p['cc'] * 1e12:.4g} pF, rz {p['rz'] / 1e3:.4g} kOhm, c1 {p['c1'] * 1e15:.4g} fF, "
-          f"cout {p['cout'] * 1e15:.4g} fF; poles {p['f_w1_hz'] / 1e3:.4g} / {p['f_w2_hz'] / 1e3:.4g} kHz; vos "
-          f"{p['vos'] * 1e3:.3g} mV, Vq {p['vq']:.4g} V, Iq {p['iq'] * 1e6:.4g} uA, Iout +{p['iout_src_max_ua']:.1f}/"
-          f"-{p['iout_snk_max_ua']:.1f} uA, {p['extract_wall_s']} s")
+    me.cli(extract, "model_extract_ts", summary)
 
 
 if __name__ == "__main__":

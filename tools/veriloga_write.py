@@ -174,19 +174,27 @@ endmodule
 """
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+def cli(write_fn, name, accept=lambda p: True):
+    """The command line of a writer (this one and tools/veriloga_write_ts.py): read the measured
+    parameters, refuse a set `accept` rejects, write the .va atomically."""
+    ap = argparse.ArgumentParser(description=sys.modules["__main__"].__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("params")
     ap.add_argument("-o", "--out", required=True)
     a = ap.parse_args()
     with open(a.params) as f:
         p = json.load(f)
-    text = write(p, a.params)
+    if not accept(p):
+        raise SystemExit(f"{name}: {a.params} is not a parameter set of this writer (topology {p.get('topology')!r})")
+    text = write_fn(p, a.params)
     tmp = a.out + ".tmp"
     with open(tmp, "w") as f:
         f.write(text)
     os.replace(tmp, a.out)
-    print(f"veriloga_write: {a.out}")
+    print(f"{name}: {a.out}")
+
+
+def main():
+    cli(write, "veriloga_write")
 
 
 if __name__ == "__main__":

@@ -31,8 +31,6 @@ Model (module `<cell>_va`, ports inp inn out ibias vdd vss as the subcircuit; vo
   supply:   Isup(vd) (measured, output held) - max(iout, 0) from vdd to vss; ibias pin: a resistor
             that sits at the measured bias voltage at the nominal bias current.
 """
-import argparse
-import json
 import os
 import sys
 
@@ -40,7 +38,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_extract as me  # noqa: E402
-from veriloga_write import hermite_function, linear_function, num  # noqa: E402
+from veriloga_write import cli, hermite_function, linear_function, num  # noqa: E402
 
 
 def rows_expr(name, fn, rows, var_u, var_v, tmp):
@@ -227,20 +225,7 @@ endmodule
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("params")
-    ap.add_argument("-o", "--out", required=True)
-    a = ap.parse_args()
-    with open(a.params) as f:
-        p = json.load(f)
-    if p.get("topology") != "two_stage":
-        raise SystemExit(f"veriloga_write_ts: {a.params} is not a two-stage parameter set")
-    text = write(p, a.params)
-    tmp = a.out + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, a.out)
-    print(f"veriloga_write_ts: {a.out}")
+    cli(write, "veriloga_write_ts", accept=lambda p: p.get("topology") == "two_stage")
 
 
 if __name__ == "__main__":
