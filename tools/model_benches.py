@@ -445,53 +445,42 @@ echo RESULT done 1
     return {"vc": t[0], "iout": t[1], "inode": {n: t[2 + k] for k, n in enumerate(names)}}
 
 
-def out_sweep(dut, c, folder, lo, hi, step, vid=0.0, force=None, vcm=VCM):
-    """Differential input at `vid`, internal nodes of a probe DUT held by `force`; the output voltage
-    swept lo..hi (the output stage's range and its rails). Returns vo and the output current."""
-    d = dut
+def held_dc_sweep(d, c, folder, title, force, vid, vcm, src, lo, hi, step, vectors, fname):
+    """The deck of out_sweep and node_sweep: differential input at `vid` about `vcm`, internal nodes of
+    a probe DUT held by `force`, the output held by source Vout at VCM; DC sweep of source `src` lo..hi,
+    `vectors` written to `fname`. Returns the columns of the written table."""
     fl, ext = forced_lines(d, force)
-    deck = f"""* output voltage swept ({d.kind}) of {d.cell}
+    deck = f"""* {title} ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
 Vid vd 0 {vid:.9g}
 Binp inp 0 V={vcm}+v(vd)/2
 Binn inn 0 V={vcm}-v(vd)/2
 {fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
 .control
-{d.pre_control()}dc vout {lo:.9g} {hi:.9g} {step}
+{d.pre_control()}dc {src} {lo:.9g} {hi:.9g} {step}
 set wr_singlescale
 set wr_vecnames
-wrdata os.dat i(vout)
+wrdata {fname} {vectors}
 echo RESULT done 1
 .endc
 .end
 """
     run(deck, folder)
-    t = load(os.path.join(folder, "os.dat"))
+    return load(os.path.join(folder, fname))
+
+
+def out_sweep(dut, c, folder, lo, hi, step, vid=0.0, force=None, vcm=VCM):
+    """Differential input at `vid`, internal nodes of a probe DUT held by `force`; the output voltage
+    swept lo..hi (the output stage's range and its rails). Returns vo and the output current."""
+    t = held_dc_sweep(dut, c, folder, "output voltage swept", force, vid, vcm, "vout", lo, hi, step, "i(vout)", "os.dat")
     return {"vo": t[0], "iout": t[1]}
 
 
 def node_sweep(dut, c, folder, node, vlo, vhi, step, vid=0.0, vcm=VCM):
     """Output held at Vcm, differential input at `vid`; internal `node` swept vlo..vhi. Returns v,
     the output current ("iout") and the current the subcircuit pushes into the node ("inode")."""
-    d = dut
-    fl, ext = forced_lines(d, {node: vlo})
-    deck = f"""* internal node {node} swept ({d.kind}) of {d.cell}
-{d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
-Vid vd 0 {vid:.9g}
-Binp inp 0 V={vcm}+v(vd)/2
-Binn inn 0 V={vcm}-v(vd)/2
-{fl}{d.inst(1, 'inp', 'inn', 'out', 'ibias', extra=ext)}Vout out 0 {VCM}
-.control
-{d.pre_control()}dc vf_{node} {vlo:.9g} {vhi:.9g} {step}
-set wr_singlescale
-set wr_vecnames
-wrdata ns.dat i(vf_{node}) i(vout)
-echo RESULT done 1
-.endc
-.end
-"""
-    run(deck, folder)
-    t = load(os.path.join(folder, "ns.dat"))
+    t = held_dc_sweep(dut, c, folder, f"internal node {node} swept", {node: vlo}, vid, vcm, f"vf_{node}", vlo, vhi, step,
+                      f"i(vf_{node}) i(vout)", "ns.dat")
     return {"v": t[0], "inode": t[1], "iout": t[2]}
 
 

@@ -88,6 +88,19 @@ def linear_part(u, gm, itail):
     return itail * np.tanh(gm * u / itail)
 
 
+def grid_descent(cost, start, grid, passes=2):
+    """Least-squares fit of a few parameters on one candidate grid: coordinate descent, each parameter
+    in turn set to the grid point of least cost(cand), where cost takes the parameter list with one entry
+    replaced by the whole grid (vectorised) and returns one cost per grid point. Used by both extractors."""
+    prm = list(start)
+    for _ in range(passes):
+        for k in range(len(prm)):
+            cand = list(prm)
+            cand[k] = grid
+            prm[k] = float(grid[int(np.argmin(cost(cand)))])
+    return prm
+
+
 def pole_integral(u, w):
     """T(u) = integral of the piecewise-linear w(u) (trapezoid; exact for the Hermite in the .va)."""
     return np.concatenate([[0.0], np.cumsum((w[1:] + w[:-1]) / 2 * np.diff(u))])
@@ -248,11 +261,7 @@ def extract(variant, spice, cell, work):
         e2 = sum(np.mean((sim.run(t, vd, cand) - meas[:, None]) ** 2, axis=0) for sim, t, vd, meas in data)
         return np.sqrt(e2 / len(data)) / scale
 
-    for _ in range(2):
-        for k in range(len(prm)):
-            cand = list(prm)
-            cand[k] = TAU_GRID
-            prm[k] = float(TAU_GRID[int(np.argmin(cost(cand)))])
+    prm = grid_descent(cost, prm, TAU_GRID)
     p.update(tau_grow_src=prm[0], tau_grow_snk=prm[1], tau_rel_src=prm[2], tau_rel_snk=prm[3],
              istep_fit_rms=float(cost(prm)[0]))
     p["extract_wall_s"] = round(time.time() - t_start, 2)

@@ -191,11 +191,7 @@ def fit_slew(p, steps):
         e2 = sum(np.mean((sim.run(t, vid, *cand) - meas[:, None]) ** 2, axis=0) for t, vid, meas in data)
         return np.sqrt(e2 / len(data)) / scale
 
-    for _ in range(2):
-        for k in range(len(prm)):
-            cand = list(prm)
-            cand[k] = SLEW_GRID
-            prm[k] = float(SLEW_GRID[int(np.argmin(cost(cand)))])
+    prm = me.grid_descent(cost, prm, SLEW_GRID)
     return prm, float(cost(prm)[0])
 
 
