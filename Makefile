@@ -117,7 +117,17 @@ test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json
 	$(MAKE) --no-print-directory test-parts
 
 # Each folder's .mk adds its CI checks to TEST_DEPS (short benches, DRC/LVS, planted faults).
-.PHONY: test-parts
+# The default variant's short-form results are read by the bench, layout, PEX and tile parts. One make
+# builds them (ci-default) and every part that reads them waits for it: two makes writing build/default
+# at once under make -j$(nproc) broke a CI run (stop 16: layout.json written by three makes at once).
+# The tile's chains need only the class-A reference (ci-default-class-a), so they start at once.
+.PHONY: test-parts ci-default ci-default-class-a
+ci-default-class-a: build/char.json
+	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate build/default/class_a/results_short.json
+
+ci-default: ci-default-class-a
+	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate pex-check pex-compare layout-signoff
+
 # the longest serial chains first (the tile's), so that under -j the short parts fill the other cores
 test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter-out tile-ci,$(TEST_DEPS))
 	@echo "all test parts passed: $(TEST_DEPS)"

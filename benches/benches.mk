@@ -58,8 +58,8 @@ bench-expect-fail: benches
 	$(PY) tools/spec_check.py --variant $(VARIANT) --suffix "$(BENCH_SFX)" --spec $(SPEC) \
 	  --expect-fail "$$(sed -n 's/^# expect-fail: *//p' $(VARIANT_FILE))"
 
-bench-ci-default: build/char.json
-	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate bench-check
+# the default's short benches pass (with its layout and post-layout column: ci-default, Makefile)
+bench-ci-default: ci-default
 
 # after bench-ci-default, which generates the default netlist (no two makes writing it at once)
 bench-mc-repeat: bench-ci-default

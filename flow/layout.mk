@@ -52,7 +52,7 @@ layout-peer: $(NLCM)
 	NLCM_PEER_DIR=$(abspath $(LAYOUT_PEER_DIR)) cargo test --release --locked -q --test layout_peer -- --ignored
 	$(LAYOUT_PY) flow/peer_check.py --dir $(LAYOUT_PEER_DIR) --ihp $(IHP)
 
-layout-ci: build/char.json
+layout-ci: build/char.json ci-default
 	$(MAKE) --no-print-directory VARIANT=default generate layout-signoff
 	$(MAKE) --no-print-directory VARIANT=k2 generate layout-signoff
 	@for f in $(LAYOUT_FAULTS); do \

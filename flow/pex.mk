@@ -88,10 +88,10 @@ pex-expect-fail: $(PEX_RES) $(PEX_NET)
 	  --class-a build/default/class_a/results$(BENCH_SFX).json --post-layout $(PEX_RES) \
 	  --report $(B)/report_post$(BENCH_SFX).json
 
-pex-ci-default: build/char.json
-	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate pex-check pex-compare
+# the default passes post-layout (one make for all of build/default: ci-default, Makefile)
+pex-ci-default: ci-default
 
-pex-fault-visible-%: build/char.json
+pex-fault-visible-%: build/char.json ci-default
 	$(MAKE) --no-print-directory VARIANT=default generate pex
 	$(MAKE) --no-print-directory VARIANT=$* generate pex
 	$(PY) flow/pex_expect.py visible --ref build/default/pex_caps.json --fault build/$*/pex_caps.json \

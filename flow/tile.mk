@@ -213,7 +213,7 @@ tile-signoff: build/char.json
 tile-ci: tile-ci-default $(addprefix tile-ci-fault-,$(TILE_FAULTS))
 	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op, Monte Carlo and per-channel rows (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
 
-tile-ci-default: build/char.json
+tile-ci-default: build/char.json ci-default-class-a
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
 	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
 	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short tile-rows
@@ -222,7 +222,7 @@ tile-ci-default: build/char.json
 	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 tile-rows-post
 
 # one planted tile fault: the checks, benches and rows its file names must fail (every other check pass)
-tile-ci-fault-%: build/char.json
+tile-ci-fault-%: build/char.json ci-default-class-a
 	@f=$*; ff=tests/cases/tiles/$$f.toml; $(MAKE) --no-print-directory TILE=$$f tile || exit 1; \
 	if grep -q '^# tile-expect-fail:' $$ff; then \
 	  $(MAKE) --no-print-directory TILE=$$f tile-expect-fail || exit 1; fi; \
