@@ -121,15 +121,20 @@ test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json
 # builds them (ci-default) and every part that reads them waits for it: two makes writing build/default
 # at once under make -j$(nproc) broke a CI run (stop 16: layout.json written by three makes at once).
 # The tile's chains need only the class-A reference (ci-default-class-a), so they start at once.
-.PHONY: test-parts ci-default ci-default-class-a
+.PHONY: test-parts ci-default ci-default-class-a ci-ts-generate
 ci-default-class-a: build/char.json
 	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate build/default/class_a/results_short.json
 
 ci-default: ci-default-class-a
 	$(MAKE) --no-print-directory VARIANT=default BENCH_MODE=short generate pex-check pex-compare layout-signoff
 
+# the two-stage's netlists (ts_cl160), written once; its benches, xschem check and model check then run
+# beside each other (each writes its own files)
+ci-ts-generate: build/char.json
+	$(MAKE) --no-print-directory VARIANT=ts_cl160 generate
+
 # the longest serial chains first (the tile's), so that under -j the short parts fill the other cores
-test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter-out tile-ci,$(TEST_DEPS))
+test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter test-model-ts,$(TEST_DEPS)) $(filter-out tile-ci test-model-ts,$(TEST_DEPS))
 	@echo "all test parts passed: $(TEST_DEPS)"
 
 clean:

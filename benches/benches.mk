@@ -75,9 +75,8 @@ bench-gate-faults: bench-ci-default
 bench-fault-%: build/char.json
 	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate bench-expect-fail
 
-# the two-stage (issue 11) in its short form against spec/two_stage.toml (after the default: one make at a time
-# on build/char.json)
-bench-ci-ts: bench-ci-default
+# the two-stage (issue 11) in its short form against spec/two_stage.toml
+bench-ci-ts: ci-ts-generate
 	$(MAKE) --no-print-directory VARIANT=ts_cl160 BENCH_MODE=short generate bench-check
 
 bench-ci: bench-ci-default bench-ci-ts bench-mc-repeat bench-gate-faults $(addprefix bench-fault-,$(BENCH_FAULTS))

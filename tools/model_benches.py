@@ -282,10 +282,13 @@ def step_metrics(res):
 
 
 # ---------------------------------------------------------------- output-current step (held output)
-def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9, vcm=VCM):
+def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9, vcm=VCM, single=False, vout=None):
     """Output held at Vcm, input common mode at `vcm` (default Vcm); the differential input steps
-    0 -> +vstep -> 0 -> -vstep -> 0, each level
-    held for `hold`. Returns t, vid and iout (positive = sourcing): the speed of the class-AB boost."""
+    0 -> +vstep -> 0 -> -vstep -> 0, each level held for `hold`. `single`: the input steps on inp alone
+    (inn held at `vcm`: the common mode moves by half the step, as at a follower's edge). The output is
+    held at `vout` (default VCM). Returns t, vid, vc (the input common mode), vout and iout (positive =
+    sourcing): the speed of the class-AB boost."""
+    vout = VCM if vout is None else vout
     d = dut
     pts = [(0, 0), (t0, 0)]
     for k, lev in enumerate((vstep, 0, -vstep, 0)):
@@ -296,9 +299,9 @@ def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9, vcm=VCM):
     deck = f"""* output-current step ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}Ib vdd ibias {c.ibias}
 Vid vd 0 pwl({pwl})
-Binp inp 0 V={vcm}+v(vd)/2
-Binn inn 0 V={vcm}-v(vd)/2
-{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {VCM}
+Binp inp 0 V={vcm}+v(vd){'' if single else '/2'}
+Binn inn 0 V={vcm}{'' if single else '-v(vd)/2'}
+{d.inst(1, 'inp', 'inn', 'out', 'ibias')}Vout out 0 {vout}
 .control
 {d.pre_control()}tran {tstep} {tstop} 0 {tstep}
 linearize v(vd) i(vout)
@@ -311,7 +314,8 @@ echo RESULT done 1
 """
     run(deck, folder)
     t = load(os.path.join(folder, "istep.dat"))
-    return {"t": t[0], "vid": t[1], "iout": t[2], "t0": t0, "hold": hold}
+    return {"t": t[0], "vid": t[1], "vc": vcm + t[1] / 2 if single else np.full_like(t[1], vcm), "vout": vout,
+            "iout": t[2], "t0": t0, "hold": hold}
 
 
 # ---------------------------------------------------------------- transconductance pole vs Vid
@@ -383,15 +387,19 @@ echo RESULT done 1
 
 
 # ---------------------------------------------------------------- internal node held (probe DUT)
-def forced_sweeps(dut, c, folder, node, levels, vmax=0.6, step=0.001, vcenter=0.0, vcm=VCM):
-    """Output held at Vcm, internal `node` held at each of `levels` (V) in turn; the differential
-    input swept over vcenter +- vmax. Returns vid, and per level the current the subcircuit pushes
-    into the held node ("inode", rows x points) and the output current ("iout", + = sourcing)."""
+def forced_sweeps(dut, c, folder, node, levels, vmax=0.6, step=0.001, vcenter=0.0, vcm=VCM, hold=None):
+    """Output held at Vcm, internal `node` held at each of `levels` (V) in turn (the other internal
+    nodes of `hold`, {node: volts}, held throughout); the differential input swept over vcenter +- vmax.
+    Returns vid, and per level the current the subcircuit pushes into the held node ("inode", rows x
+    points), into each node of `hold` ("ihold"[n], rows x points) and the output current ("iout", + =
+    sourcing)."""
     d = dut
-    fl, ext = forced_lines(d, {node: levels[0]})
+    hold = dict(hold or {})
+    fl, ext = forced_lines(d, {node: levels[0], **hold})
+    meters = " ".join(f"i(vf_{n})" for n in hold)
     runs = "".join(f"""alter vf_{node} dc = {v:.9g}
 dc Vid {vcenter - vmax:.9g} {vcenter + vmax:.9g} {step}
-wrdata fs{j}.dat i(vf_{node}) i(vout)
+wrdata fs{j}.dat i(vf_{node}) i(vout) {meters}
 destroy all
 """ for j, v in enumerate(levels))
     deck = f"""* internal node {node} held, Iout and I({node}) vs Vid ({d.kind}) of {d.cell}
@@ -408,13 +416,16 @@ set wr_vecnames
 .end
 """
     run(deck, folder)
-    vid, ino, io = None, [], []
+    vid, ino, io, ih = None, [], [], {n: [] for n in hold}
     for j in range(len(levels)):
         t = load(os.path.join(folder, f"fs{j}.dat"))
         vid = t[0]
         ino.append(t[1])
         io.append(t[2])
-    return {"vid": vid, "levels": np.array(levels, float), "inode": np.array(ino), "iout": np.array(io)}
+        for k, n in enumerate(hold):
+            ih[n].append(t[3 + k])
+    return {"vid": vid, "levels": np.array(levels, float), "inode": np.array(ino), "iout": np.array(io),
+            "ihold": {n: np.array(r) for n, r in ih.items()}}
 
 
 def cm_sweep(dut, c, folder, lo, hi, step, vid=0.0, force=None):
@@ -476,28 +487,33 @@ def out_sweep(dut, c, folder, lo, hi, step, vid=0.0, force=None, vcm=VCM):
     return {"vo": t[0], "iout": t[1]}
 
 
-def node_sweep(dut, c, folder, node, vlo, vhi, step, vid=0.0, vcm=VCM):
-    """Output held at Vcm, differential input at `vid`; internal `node` swept vlo..vhi. Returns v,
-    the output current ("iout") and the current the subcircuit pushes into the node ("inode")."""
-    t = held_dc_sweep(dut, c, folder, f"internal node {node} swept", {node: vlo}, vid, vcm, f"vf_{node}", vlo, vhi, step,
-                      f"i(vf_{node}) i(vout)", "ns.dat")
-    return {"v": t[0], "inode": t[1], "iout": t[2]}
+def node_sweep(dut, c, folder, node, vlo, vhi, step, vid=0.0, vcm=VCM, hold=None):
+    """Output held at Vcm, differential input at `vid`, the internal nodes of `hold` ({node: volts})
+    held; internal `node` swept vlo..vhi. Returns v, the output current ("iout") and the current the
+    subcircuit pushes into the node ("inode") and into each held one ("ihold"[n])."""
+    hold = dict(hold or {})
+    t = held_dc_sweep(dut, c, folder, f"internal node {node} swept", {node: vlo, **hold}, vid, vcm, f"vf_{node}",
+                      vlo, vhi, step, " ".join([f"i(vf_{node})", "i(vout)"] + [f"i(vf_{n})" for n in hold]), "ns.dat")
+    return {"v": t[0], "inode": t[1], "iout": t[2], "ihold": {n: t[3 + k] for k, n in enumerate(hold)}}
 
 
-def twoport(dut, c, folder, node, vnode, vid=0.0, vcm=VCM):
+def twoport(dut, c, folder, node, vnode, vid=0.0, vcm=VCM, hold=None):
     """Small-signal two-port between internal `node` (port 1, held at `vnode`) and the output (port 2,
-    held at Vcm), differential input at `vid`, inputs AC-grounded. Returns f and the admittances
-    Y11, Y21 (port 1 driven) and Y12, Y22 (port 2 driven), currents counted into the subcircuit."""
+    held at Vcm), differential input at `vid`, inputs AC-grounded, the internal nodes of `hold`
+    ({node: volts}) held at DC and AC ground. Returns f and the admittances Y11, Y21 (port 1 driven)
+    and Y12, Y22 (port 2 driven), currents counted into the subcircuit."""
     d = dut
     body = []
     for k, (a1, a2) in enumerate(((1, 0), (0, 1))):
-        fl, ext = forced_lines(d, {node: vnode}, tag=k + 1)
-        fl = fl.replace(f"dc {vnode:.9g}", f"dc {vnode:.9g} ac {a1}")
+        fl, ext = forced_lines(d, {node: vnode, **(hold or {})}, tag=k + 1)
+        fl = fl.replace(f"Vf_{node} f{k + 1}_{node} 0 dc {vnode:.9g}", f"Vf_{node} f{k + 1}_{node} 0 dc {vnode:.9g} ac {a1}")
+        for n in list(hold or {}) + [node]:
+            fl = fl.replace(f"Vf_{n} ", f"Vf{k}_{n} ")
         body.append(f"""Ib{k} vdd ib{k} {c.ibias}
 Vid{k} vd{k} 0 {vid:.9g}
 Binp{k} inp{k} 0 V={vcm}+v(vd{k})/2
 Binn{k} inn{k} 0 V={vcm}-v(vd{k})/2
-{fl.replace(f'Vf_{node}', f'Vf{k}_{node}')}{d.inst(k + 1, f'inp{k}', f'inn{k}', f'out{k}', f'ib{k}', extra=ext)}Vout{k} out{k} 0 dc {VCM} ac {a2}
+{fl}{d.inst(k + 1, f'inp{k}', f'inn{k}', f'out{k}', f'ib{k}', extra=ext)}Vout{k} out{k} 0 dc {VCM} ac {a2}
 """)
     deck = f"""* two-port {node} / out ({d.kind}) of {d.cell}
 {d.header()}{supplies(c)}{''.join(body)}.control

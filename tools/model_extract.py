@@ -88,16 +88,26 @@ def linear_part(u, gm, itail):
     return itail * np.tanh(gm * u / itail)
 
 
-def grid_descent(cost, start, grid, passes=2):
+def grid_descent(cost, start, grid, passes=2, refine=0):
     """Least-squares fit of a few parameters on one candidate grid: coordinate descent, each parameter
     in turn set to the grid point of least cost(cand), where cost takes the parameter list with one entry
-    replaced by the whole grid (vectorised) and returns one cost per grid point. Used by both extractors."""
+    replaced by the whole grid (vectorised) and returns one cost per grid point. Used by both extractors.
+    refine > 0 (a log-spaced grid): then `passes` more rounds on `refine` points spanning one grid step
+    either side of each parameter, so that the result does not hang on the grid's spacing."""
     prm = list(start)
     for _ in range(passes):
         for k in range(len(prm)):
             cand = list(prm)
             cand[k] = grid
             prm[k] = float(grid[int(np.argmin(cost(cand)))])
+    if refine:
+        step = float(np.log10(grid[1] / grid[0]))
+        for _ in range(passes):
+            for k in range(len(prm)):
+                cand = list(prm)
+                local = prm[k] * np.logspace(-step, step, refine)
+                cand[k] = local
+                prm[k] = float(local[int(np.argmin(cost(cand)))])
     return prm
 
 

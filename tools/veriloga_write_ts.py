@@ -11,9 +11,12 @@ the number format) are veriloga_write's; the fit helpers model_extract's.
 Model (module `<cell>_va`, ports inp inn out ibias vdd vss as the subcircuit; vo = V(out,vss)):
   vd = V(inp,inn) - vos held inside the measured range, vc = input common mode
   states u1, u2:  du/dt = r/sqrt(1 + (r/S)^2), r = T(vd) - T(u), T' = the measured -3 dB
-            frequency w(u) of the first stage's (u1) and of the sink path's (u2) transconductance
-            (d1 and output held, DC input u); S (rising / falling apart): the large-signal rate limits fitted to the
-            transistors' output-current steps (output held)
+            frequency w(u) of the first stage's (u1: current into d1) and of the sink mirror's (u2:
+            current into nd) transconductance (d1, nd and output held, DC input u); S (rising / falling
+            apart): the large-signal rate limits fitted to the transistors' output-current steps (output held)
+  node nd (the sink path's mirror node, the output NMOS's gates): current in = Fn(u2, V(d1)) +
+            ndlaw(V(nd)) + the common mode's corrections - cnd*dV(nd)/dt; Fn: the mirror MQ and MPN,
+            rows at held d1 levels (nd at Vnq); ndlaw: the diode's law (0 at Vnq)
   node d1 (the first stage's high-impedance output, the output PMOS's gate):
             current in = gm1_scale * [F(u1, V(d1)) + Fcm(vc)] + gb*(vo - V(d1)) - c1*dV(d1)/dt
             F: the measured first-stage law, rows at held d1 levels (Hermite in u, linear in V;
@@ -21,9 +24,8 @@ Model (module `<cell>_va`, ports inp inn out ibias vdd vss as the subcircuit; vo
             Fcm(vc): the measured change of the law with the input common mode at u = 0
   RC Miller branch: rz from d1 to nz, cc from nz to the output
   output:   iout = pq + [ip]+ ksrc(vo) + [ip]- + [D]+ ksrc(vo) + [D]- ksnk(vo) + Gcm(vc), limited to
-            [-isnk_max, isrc_max]; ip = P(V(d1)) - pq (P: output PMOS law at u = 0, pq its value at
-            the op), D = D(u2, V(d1)) the output current's measured change with u at each held
-            level of d1 (rows as F; at Vq the sink path); ksrc/ksnk: the measured shapes of the
+            [-isnk_max, isrc_max]; ip = P(V(d1)) - pq (P: output current vs V(d1) at u = 0, nd held at
+            Vnq; pq its value at the op), D = ndout(V(nd)) the output NMOS's law (0 at Vnq); ksrc/ksnk: the measured shapes of the
             sourcing and sinking halves over the output range and past the rails, 1 at Vcm; Gcm:
             the output current's measured change with the common mode at u = 0; the limits: the
             measured peaks ([x]+ = max(x, 0), [x]- = min(x, 0))
@@ -73,7 +75,7 @@ def cm_blend(name, fn, vrows, var_u, var_c, tmp):
 
 
 def cm_factor(p, key, u, vc):
-    """Python mirror of cm_blend: the common-mode correction `key` (cm_dfirst / cm_ddep) at states u and
+    """Python mirror of cm_blend: the common-mode correction `key` (cm_dfirst / cm_dsink) at states u and
     input common mode vc, as the written .va evaluates it."""
     lu = np.array(p["law_u"])
     vr = np.array(p["cm_rows"])
@@ -103,9 +105,14 @@ def write(p, source="model_params.json"):
         funcs.append(hermite_function(f"first{j}", lu, fr, me.monotone_slopes(lu, fr),
                                       f"first-stage current into d1 (A) vs u, d1 held at {v:.6g} V"))
     for j, v in enumerate(rows):
-        dr = np.array(p["out_dep"][j])
-        funcs.append(hermite_function(f"odep{j}", lu, dr, me.monotone_slopes(lu, dr),
-                                      f"output current's change with u (A), d1 held at {v:.6g} V"))
+        dr = np.array(p["sink_in"][j])
+        funcs.append(hermite_function(f"sinkin{j}", lu, dr, me.monotone_slopes(lu, dr),
+                                      f"current of the mirror MQ and MPN into nd (A) vs u, d1 held at {v:.6g} V, nd at Vnq"))
+    nv = np.array(p["nd_v"])
+    for name, key, what in (("ndlaw", "nd_law", "current into nd vs V(nd) minus that at Vnq (A): the diode MND"),
+                            ("ndout", "nd_out", "output current vs V(nd) minus that at Vnq (A): the output NMOS")):
+        y = np.array(p[key])
+        funcs.append(hermite_function(name, nv, y, me.monotone_slopes(nv, y), what))
     pv, pi = np.array(p["pmos_v"]), np.array(p["pmos_i"])
     funcs.append(hermite_function("outpmos", pv, pi, me.monotone_slopes(pv, pi),
                                   "output current vs V(d1) at u = 0 (A): the output PMOS"))
@@ -114,14 +121,16 @@ def write(p, source="model_params.json"):
         k = np.array(p[name])
         funcs.append(hermite_function(name, vk, k, me.monotone_slopes(vk, k),
                                       f"{name}: shape of the {'sourcing' if name == 'ksrc' else 'sinking'} half vs Vout (1 at Vcm)"))
-    for key, fn, what in (("cm_dfirst", "cmdf", "the first stage's departure from u = 0 (current into d1)"),
-                          ("cm_ddep", "cmdd", "the output current's departure from u = 0 (the sink path)")):
+    for key, fn, what in (("cm_dfirst", "cmdf", "the first stage's departure from u = 0 (current into d1; d1 at Vq)"),
+                          ("cm_dsink", "cmdn", "the sink mirror's departure from u = 0 (current into nd; d1 at Vq, nd at Vnq)")):
         for i, (vc, k) in enumerate(zip(p["cm_rows"], p[key])):
             k = np.array(k)
             funcs.append(hermite_function(f"{fn}{i}", lu, k, me.monotone_slopes(lu, k),
-                                          f"{what} at input common mode {vc:.6g} V minus that at Vcm (A; d1 at Vq)"))
+                                          f"{what} at input common mode {vc:.6g} V minus that at Vcm (A)"))
     funcs.append(linear_function("cmfirst", p["cm_v"], p["cm_first"], "first stage: common-mode shift at u = 0 (A) vs Vc"))
     funcs.append(linear_function("cmout", p["cm_v"], p["cm_out"], "output: common-mode shift at u = 0 (A) vs Vc"))
+    funcs.append(linear_function("cmsink", p["cm_v"], p["cm_sink"], "nd: common-mode shift at u = 0 (A) vs Vc"))
+    ngr = float(max(abs(p["nd_law"][1] - p["nd_law"][0]), abs(p["nd_law"][-1] - p["nd_law"][-2])) / (nv[1] - nv[0]))
     vref = p["vcm"] / p["vdd"]
     return f"""// Behavioural model of {cell} ({p['topology']}: two-stage Miller, class-AB), written by
 // tools/veriloga_write_ts.py from {os.path.basename(source)}: every number below was measured on the
@@ -135,7 +144,7 @@ def write(p, source="model_params.json"):
 module {cell}_va(inp, inn, out, ibias, vdd, vss);
     inout inp, inn, out, ibias, vdd, vss;
     electrical inp, inn, out, ibias, vdd, vss;
-    electrical u1, u2, d1, nz;
+    electrical u1, u2, d1, nz, nd;
 
     parameter real gm1_scale = 1.0 from (0:inf);          // scales the first-stage law (1 = as measured)
     parameter real fp1_scale = 1.0 from (0:inf);          // scales the first stage's pole table
@@ -150,6 +159,9 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real cc = {num(p['cc'])} from (0:inf);      // Miller capacitor (F)
     parameter real rz = {num(p['rz'])} from (0:inf);      // its series resistor (Ohm)
     parameter real c1 = {num(p['c1'])} from [0:inf);      // capacitance of d1 (F)
+    parameter real cnd = {num(p['cnd'])} from (0:inf);    // capacitance of nd, the sink path's mirror node (F)
+    parameter real vnq = {num(p['vnq'])};                 // nd at rest (V)
+    parameter real ngrail = {num(max(ngr, 1e-9))} from (0:inf); // nd beyond its tabulated range (S)
     parameter real gb = {num(p['gb'])} from [0:inf);      // DC conductance d1 - out (S)
     parameter real grail = {num(p['grail'])} from (0:inf); // d1 beyond the held levels (S)
     parameter real go = {num(p['go'])} from (0:inf);      // output conductance at the op (S)
@@ -164,7 +176,7 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
     parameter real vb0 = {num(p['vbias_op'])} from (0:inf); // bias pin voltage at ib0 (V)
 
 {chr(10).join(funcs)}
-    real vdl, vo, vc, vd, uu1, uu2, r1, r2, s1, s2, v1, aa, cb, f1, kf, kd, ip, dep, iout, isrc, cs;
+    real vdl, vo, vc, vd, uu1, uu2, r1, r2, s1, s2, v1, aa, cb, f1, kf, kd, fn, vn, ip, dep, iout, isrc, cs;
     real {', '.join([f'ra{j}' for j in range(len(rows))] + [f'rb{j}' for j in range(len(rows))])};
     real {', '.join([f'ka{j}' for j in range(len(p['cm_rows']))] + [f'kb{j}' for j in range(len(p['cm_rows']))])};
 
@@ -193,9 +205,10 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
         v1 = min(max(vdl, {num(rows[0])}), {num(rows[-1])});
 {rows_expr('f1', 'first', rows, 'uu1', 'v1', 'ra')}
         // the common mode's effect at large |u| (the tail and the adaptive bias follow the inputs'
-        // level): the measured change of the departures from u = 0 (d1 at Vq; 0 at Vcm and at u = 0)
+        // level): the measured change of the departures from u = 0 (d1 at Vq, nd at Vnq; 0 at Vcm and
+        // at u = 0, where cmfirst / cmsink take it)
 {cm_blend('kf', 'cmdf', p['cm_rows'], 'uu1', 'vc', 'ka')}
-{cm_blend('kd', 'cmdd', p['cm_rows'], 'uu2', 'vc', 'kb')}
+{cm_blend('kd', 'cmdn', p['cm_rows'], 'uu2', 'vc', 'kb')}
         f1 = f1 + cm_scale * kf - grail * (vdl - v1);
         I(vss, d1) <+ gm1_scale * (f1 + cmfirst(vc));
         I(d1, out) <+ gb * V(d1, out);
@@ -203,12 +216,19 @@ module {cell}_va(inp, inn, out, ibias, vdd, vss);
         I(d1, nz) <+ V(d1, nz) / rz;
         I(nz, out) <+ cc * ddt(V(nz, out));
 
-        // the output PMOS's and the sink path's departures from the op, each shaped over the output
+        // the sink path's node nd: the mirror MQ (gate d2, state u2) and MPN push Fn(u2, V(d1)) in, the
+        // diode MND takes its law of V(nd) out; its capacitance (the output NMOS's gates) sets the pace
+        vn = min(max(V(nd, vss), {num(nv[0])}), {num(nv[-1])});
+{rows_expr('fn', 'sinkin', rows, 'uu2', 'v1', 'rb')}
+        fn = fn + cm_scale * kd + cmsink(vc) + ndlaw(vn) - ngrail * (V(nd, vss) - vn);
+        I(vss, nd) <+ fn;
+        I(nd, vss) <+ cnd * ddt(V(nd, vss));
+
+        // the output PMOS's and the output NMOS's departures from the op, each shaped over the output
         // range by its measured law (at the op itself the output conductance is go alone)
         // (the MP's fall below its op current, to the NMOS's standing current, is not shaped)
         ip = outpmos(v1) - pq;
-{rows_expr('dep', 'odep', rows, 'uu2', 'v1', 'rb')}
-        dep = dep + cm_scale * kd;
+        dep = ndout(vn);
         iout = pq + max(ip, 0.0) * ksrc(vo) + min(ip, 0.0) + max(dep, 0.0) * ksrc(vo) + min(dep, 0.0) * ksnk(vo)
                + cmout(vc);
         iout = min(isrc_max, max(-isnk_max, iout));

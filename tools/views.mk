@@ -12,9 +12,9 @@ $(B)/$(CELL).sch $(B)/$(CELL).sym: $(B)/$(CELL).spice
 test-views-xschem: $(B)/$(CELL).sch $(B)/$(CELL).spice
 	$(PY) tools/xschem_compare.py $(B)/$(CELL).sch $(B)/$(CELL).spice --ihp $(IHP) --workdir $(B)/xschem_net
 
-# The same on the two-stage, in its own make; in `make test` after bench-ci-ts, the other make that
-# generates build/ts_cl160 (no two makes writing it at once). Alone: make VARIANT=ts_cl160 test-views-xschem
-test-views-xschem-ts: bench-ci-ts
+# The same on the two-stage, in its own make; in `make test` after ci-ts-generate (Makefile), the one make
+# that generates build/ts_cl160 (no two makes writing it at once). Alone: make VARIANT=ts_cl160 test-views-xschem
+test-views-xschem-ts: ci-ts-generate
 	$(MAKE) --no-print-directory VARIANT=ts_cl160 generate test-views-xschem
 
 TEST_DEPS += test-views-xschem test-views-xschem-ts
@@ -46,11 +46,10 @@ test-model: $(B)/$(CELL).osdi $(B)/$(CELL).spice build/spiceinit
 	  --cell $(CELL) --planted --json $(B)/model_compare.json --work $(B)/model_compare
 
 # CI: the two-stage's model against its transistors, with its planted faults (Miller capacitor
-# halved, first-stage law x0.8, output limits halved). After bench-ci-ts, which generates the
-# ts_cl160 netlist (no two makes writing it at once).
-test-model-ts: bench-ci-ts
+# halved, first-stage law x0.8, output limits halved). After ci-ts-generate (Makefile), which
+# generates the ts_cl160 netlist (no two makes writing it at once).
+test-model-ts: ci-ts-generate
 	$(MAKE) --no-print-directory VARIANT=ts_cl160 test-model
 
 SIGNOFF_DEPS += $(B)/$(CELL).osdi
-# test-model-ts is not in TEST_DEPS: the two-stage model fails the falling-slew row (see README)
-TEST_DEPS += test-model
+TEST_DEPS += test-model test-model-ts

@@ -97,7 +97,7 @@ tools/veriloga_write_ts.py) is a two-stage macro-model, every number measured on
 first stage's output d1 probed by name: the adaptive first stage's law into d1 as a 2-D table over (Vid, V(d1)),
 d1's capacitance, RZ and CC to the output, the output PMOS's law and the sink path's, their shapes over the output
 range, the two states' poles and their large-signal rate limits (fitted to held-output current steps), supply and
-bias pin, and the laws' measured change with the input common mode at large Vid (rows 0.3 ... 1.0 V, blended C1 in Vc; parameter `cm_scale`, on; Newton's step on d1 limited so that the follower's DC operating point converges at every level). `make VARIANT=ts_cl160 test-model` holds it to the NL-CM model's rows with planted faults (CC halved, first stage x0.8, each output limit halved); it meets every row but the falling slew (model 28 % slower, limit 20 %), so it is not in `make test` yet; the cause and the follower's DC convergence that blocks the fix are in docs/two-stage-milestone.md §10.
+bias pin, and the laws' measured change with the input common mode at large Vid (rows 0.3 ... 1.0 V, blended C1 in Vc; parameter `cm_scale`, on; Newton's step on d1 limited so that the follower's DC operating point converges at every level). The sink path's mirror node nd (the output NMOS's gates) is a node of the model with its measured capacitance and laws. `make VARIANT=ts_cl160 test-model` (in `make test` as `test-model-ts`) holds it to the NL-CM model's rows with planted faults (CC halved, first stage x0.8, each output limit halved): every row is met, the falling slew at −10 % and the rising at +19.8 % (limit 20 %, not a robust margin: it follows a fitted rate limit; docs/two-stage-milestone.md §10).
 Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, schematic and post-layout
 (1383 µm², kit DRC 0, both LVS with the MIM and rhigh sizes compared, GR.1, MC.1; docs/datasheets/ts_cl160.md).
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew

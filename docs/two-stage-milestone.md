@@ -458,53 +458,96 @@ The NL-CM keeps the larger slew-rate ratio over its own class-A reference (76 vs
 res_typ); the load mirror M3/M4 and the output stage as matched sets (only the pair is in match.json); the 47 and
 10 pF members as variants of the generator; the class-A reference's layout is not held to the area row.
 
-## 10. The Verilog-A model (built; one comparison row still fails)
+## 10. The Verilog-A model (every comparison row met; the rising slew only just)
 
-`make VARIANT=ts_cl160 model` measures a two-stage macro-model on the transistor netlist (tools/model_extract_ts.py;
-the first stage's output d1 is probed through a copy of the subcircuit with d1 as an extra port) and writes it
-(tools/veriloga_write_ts.py): two lagging copies of vd (the first stage and the output's sink path, each with its
-measured transconductance pole, 309 and 149 kHz at rest, and a large-signal rate limit fitted to held-output current
-steps), the first stage's law into d1 as a 2-D table over (Vid, V(d1)), c1 = 123 fF, the Miller branch measured as a
-two-port (RZ 37.0 kΩ, CC 1.514 pF), the output PMOS law and the sink path's, their shapes over the output range,
-go = 0.419 µS, cout = 522 fF, supply current and bias pin. The follower step is not used in any fit.
+`make VARIANT=ts_cl160 model` measures a two-stage macro-model on the transistor netlist (tools/model_extract_ts.py)
+and writes it (tools/veriloga_write_ts.py). Two internal nodes are probed by name through a copy of the subcircuit
+with them as extra ports: the first stage's output d1 and the sink path's mirror node nd. The model has:
 
-`make VARIANT=ts_cl160 test-model` (mos_tt, 27 °C, 160 pF), transistor against model (1 min 39 s on one
-loaded core, extraction included):
+- two lagging copies of vd, u1 (the first stage, pole 309 kHz at rest) and u2 (the mirror MQ into nd, 251 kHz),
+  each rate-limited with limits fitted to held-output current steps;
+- the first stage's law into d1 as a 2-D table over (Vid, V(d1)), with c1 = 123 fF;
+- the Miller branch measured as a two-port (RZ 37.0 kΩ, CC 1.514 pF);
+- **nd as a node** (new this session): the mirror's current Fn(Vid, V(d1)) in, the diode MND's law of V(nd) out,
+  its measured capacitance cnd = 884 fF (the 28-finger output NMOS's gates), conductance 1.21 µS (AC 1.21 µS), so
+  its own pole is 218 kHz; the output NMOS's law of V(nd) sinks;
+- the output PMOS's law, the shapes of both halves over the output range, go = 0.419 µS, cout, supply current, bias pin.
+
+The DC gain from the parts is 75.34 dB against 75.33 dB measured.
+
+**Why nd is a node.** The earlier model put the sink path into one rate-limited copy of vd and predicted the falling
+slew 28 % low. A transistor follower run with nd probed shows what sets that edge: nd climbs from 0.24 to 0.56 V in
+1.5 µs, charged by MQ's current less the diode's, and the output falls 0.8 → 0.4 V in the same 2 µs. Holding nd at
+levels 0.1–0.6 V with d1 at 0.2 V, Vq and 1.1 V shows the current into nd is a sum: a part set by the input and
+d1 (MQ, MPN) plus the diode's law of V(nd). After shifting, the curves agree to 0.01 µA. So the two are tabulated
+apart and nd is integrated on its own capacitance.
+
+**The rate limits' fit.** Held-output current steps of ±0.4 V, each from rest, the input stepped differentially and
+on inp alone (the common mode moves by half the step, as at a follower's edge). Only the step and the return to
+rest are fitted: after a sourcing step the transistors' output PMOS still drives 180 µA 10 µs later, so an opposite
+step that follows would start from a state no bench of the model starts from. HeldSim (the model's equations
+with the output held, starting from its DC state) runs at 4 ns; 2 ns gives the same limits to 4 digits, while
+10 ns puts su1_p 6 % higher. A coordinate descent on a log grid is then refined to 1/10 of the grid step.
+Fitted: su1_p = 1.06e5 V/s, su2_n = 9.44e4 V/s, the other two unlimited.
+
+`make VARIANT=ts_cl160 test-model` (mos_tt, 27 °C, 160 pF): 3 min 1 s on one core (extraction 131 s, OpenVAF 41 s).
+It is now in `make test` (`test-model-ts`).
 
 | row | transistor | model | error (limit) |
 |---|---|---|---|
-| DC gain | 75.33 dB | 75.32 dB | −0.00 dB (1 dB) |
-| GBW | 17.95 kHz | 17.83 kHz | −0.7 % (10 %) |
-| phase margin | 75.47° | 74.82° | −0.65° (5°) |
-| slew, rising | 264.0 V/ms | 293.0 V/ms | +11.0 % (20 %) |
-| slew, falling | 253.5 V/ms | 181.5 V/ms | **−28.4 % (20 %), FAIL** |
-| peak Iout, sourcing | 438.7 µA | 438.7 µA | 0.0 % (20 %) |
-| peak Iout, sinking | 105.9 µA | 105.9 µA | 0.0 % (20 %) |
+| DC gain | 75.33 dB | 75.34 dB | +0.01 dB (1 dB) |
+| GBW | 17.95 kHz | 17.95 kHz | +0.0 % (10 %) |
+| phase margin | 75.47° | 74.68° | −0.79° (5°) |
+| slew, rising | 264.0 V/ms | 316.2 V/ms | **+19.8 % (20 %)** |
+| slew, falling | 253.5 V/ms | 228.1 V/ms | −10.0 % (20 %) (was −28.4 %) |
+| peak Iout, sourcing | 438.7 µA | 438.7 µA | −0.0 % (20 %) |
+| peak Iout, sinking | 105.9 µA | 105.9 µA | +0.0 % (20 %) |
 
-Planted faults, each failing rows other than the falling slew: CC halved (GBW, PM, rising slew), first-stage law
-× 0.8 (GBW), sourcing limit halved (peak sourcing), sinking limit halved (peak sinking). Because the falling
-slew row fails, `test-model-ts` is not in `make test`; the model is built in the sign-off and is what users get,
-with this table as its stated accuracy.
+Four planted faults are each caught:
 
-**The common mode.** At large input the transistors' laws depend strongly on the input common mode, which the
-follower's falling edge sweeps from 0.6 to 0.4 V: the sink current at Vid = −0.4 V is 136 µA at Vcm 0.45 V,
-87 µA at 0.6 V and 37 µA at 0.75 V. The extractor measures that dependence (8 common-mode rows, blended with a
-smooth weight; parameter `cm_scale`, on). It brought the rising edge from +19.8 % to +11.0 % but the falling
-edge only from −30.8 % to −28.4 %.
+- CC halved: GBW, PM and rising slew;
+- first-stage law × 0.8: GBW;
+- sourcing limit halved: peak sourcing;
+- sinking limit halved: peak sinking.
 
-**The follower's DC operating point.** Before, Newton failed at every input level of the unity-gain follower
-(0.35–0.85 V) and only gmin stepping converged; at 0.35–0.42 V (but 0.40) gmin and source stepping failed too and
-ngspice's transient-op fallback returned a point 20–90 mV off that was not an equilibrium (the transistor benches
-refuse such a run: "source stepping failed" is one of their failure signatures). The steep laws below
-V(d1) ≈ 0.6 V (sink-path rows up to ±1.5 mA/V of either sign, the first-stage rows to 83 µS, a hump of the PMOS
-table at 0.1–0.2 V) trapped Newton. The model now limits Newton's step on d1 below 0.6 V (`$limit`, pnjlim,
-logarithmic in V(vdd,d1); exact once converged): all 51 levels of 0.35–0.85 V in 10 mV converge by plain Newton,
-with cm_scale 0 and 1, each within 1.4 mV (the offset) of the input.
+**What is not robust: the rising edge.** It follows the first stage's rising rate limit su1_p:
 
-**What sets the falling edge, and what is left.** On the model alone the falling slew follows the sink path's
-fitted rate limit `su2_n` (1e5 V/s; doubling it gives 307 V/ms), not the common-mode term (cm_scale 0/1/2/3:
-175.5/181.5/187.9/194.7 V/ms). `su2_n` is fitted to held-output current steps, which do not load d1 the way the
-follower's edge does: a finer fitting grid (46 instead of 19 points) fits the held steps better and predicts the
-follower worse (rising +26 %, falling −40 %). The next step is a rate model of the sink path that is measured
-with the output moving (a step of the output voltage, not the follower, so that the slew stays a prediction).
+| su1_p (V/s) | rising slew (V/ms) |
+|---|---|
+| 1.0e5 | 307 |
+| 1.06e5 | 316 |
+| 1.12e5 | 326 |
+| 2e5 | 415 |
 
+su1_p stands in for the adaptive tail's build-up (nodes y, s, dc, td), which is a different process from a rate
+limit on Vid. The held steps fix su1_p only to about 1.0–1.12e5, where the fit cost is flat within 0.1 %. That
+range puts the rising row between +16 % and +23 %. The committed model meets it at the fitted optimum with 0.2 %
+to spare, and that is not a margin.
+
+Fit data and fitting choices were tried in this order. The falling edge stayed within 20 % in all but one of them
+(−0.8 … −23 %):
+
+| fit data and choice | rising | falling |
+|---|---|---|
+| differential steps only, the whole four-level runs, 19-point grid | +18.6 % | −0.8 % |
+| the same, 46-point grid | +34.4 % | −19.2 % |
+| plus inp-alone steps, the whole runs, 19-point grid | +16.3 % | −4.5 % |
+| the same, 46-point grid | +16.3 % | −23.2 % |
+| plus inp-alone steps, from rest only, 19- or 46-point grid | +16.3 % | −4.5 % |
+| the same, refined (committed) | +19.8 % | −10.0 % |
+| the same at 10 ns (not converged) | +23.5 % | −10.0 % |
+| committed data plus common-mode rows at 8 levels of d1 | +24.7 % | −10.0 % |
+| committed data plus held steps from the follower's start levels (output held at 0.4 / 0.8 V) | +28.7 % | −14.9 % |
+
+Notes on the last two rows:
+
+- **Common-mode rows at 8 levels of d1.** They are measured physics: with d1 low and the common mode at 0.8 V,
+  10–12 µA more flows into nd. They halve the held-step fit's rms (0.108 → 0.056) and still predict the rising
+  edge worse.
+- **With 5 levels**, the follower settled in a false state: output 0.71 V at input 0.8 V with 200 µA crowbar
+  current. The transistors have no such state: from the same initial node voltages they settle at 0.7986 V and
+  1.9 µA.
+
+The more faithfully the model fits the held steps, the worse it predicts the follower's rising edge. So the limit is
+the rate-limited state, not the fit data. The next step for this edge is what the falling edge got: the adaptive
+tail current as a node of its own, with its law and capacitance measured.
