@@ -29,6 +29,13 @@ speed against DC accuracy, and the load decides which trade a user wants.
 - **Area is not the deciding figure**: 1190–1383 µm² for the two-stage (the MIM capacitor over the rows)
   against 1411 µm² for the NL-CM; both are within the 1500 µm² row.
 
-Not done: a two-stage re-sized for 47 and 10 pF that also holds the Iq row over the cold corner (a lower
-design Iq target for smaller loads in `sizing/two_stage_hand.py`, then its sign-off); the verdict above would
-not change, since the NL-CM already holds every row at those loads with 2–4 × the GBW.
+Not done: a two-stage re-sized for 47 and 10 pF that also holds the Iq row over the cold corner. The
+verdict above would not change, since the NL-CM already holds every row at those loads with 2–4 × the GBW.
+Where the extra current goes was measured from the op benches' per-device currents (schematic, ss −40 °C,
+1.32 V, input common mode 0.4 V, against tt 27 °C). The adaptive bias's fold mirror MCD/MCM carries 3.5–4 × its
+typical current in all three designs: 93 → 281 nA at 47 pF, 151 → 531 nA at 10 pF, 37 → 142 nA at 160 pF.
+The fold sets its current as the tail's over (K − 1), with K = 2 the MT : MTD ratio. With the tail's drain s
+low (low common mode, slow cold devices) MT's share falls and the fold takes up the difference. At 160 pF the
+output stage's current falls there too (1.68 → 1.50 µA) and the total stays at 1.95 µA. At 47 and 10 pF the
+fold's larger typical current (the larger first stage's tail) is not offset. The fix to try is a larger K,
+or a fold current set by its own mirror; either changes the 160 pF design too and needs its sign-off again.
