@@ -94,7 +94,7 @@ schematic (one writer for both topologies, src/xschem.rs, with the kit's MOS, ca
 the schematic with xschem and holds it equal to the SPICE netlist, MIM and resistor sizes and terminals included:
 `test-views-xschem-ts`). Its Verilog-A model (`make VARIANT=ts_cl160 model`; tools/model_extract_ts.py,
 tools/veriloga_write_ts.py) is a two-stage macro-model, every number measured on the transistor netlist with the
-first stage's output d1 probed by name: the adaptive first stage's law into d1 as a 2-D table over (Vid, V(d1)),
+first stage's output d1 and the sink path's mirror node nd probed by name: the adaptive first stage's law into d1 as a 2-D table over (Vid, V(d1)),
 d1's capacitance, RZ and CC to the output, the output PMOS's law and the sink path's, their shapes over the output
 range, the two states' poles and their large-signal rate limits (fitted to held-output current steps), supply and
 bias pin, and the laws' measured change with the input common mode at large Vid (rows 0.3 ... 1.0 V, blended C1 in Vc; parameter `cm_scale`, on; Newton's step on d1 limited so that the follower's DC operating point converges at every level). The sink path's mirror node nd (the output NMOS's gates) is a node of the model with its measured capacitance and laws. `make VARIANT=ts_cl160 test-model` (in `make test` as `test-model-ts`) holds it to the NL-CM model's rows with planted faults (CC halved, first stage x0.8, each output limit halved): every row is met, the falling slew at −10 % and the rising at +19.8 % (limit 20 %, not a robust margin: it follows a fitted rate limit; docs/two-stage-milestone.md §10).
@@ -103,7 +103,7 @@ Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, s
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
 row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit's MIM.h), guard ring deleted (GR.1).
 
-`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true on 2026-12-16, everything below included: 9 min 24 s on 8 cores (-j8); 21 min 50 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2); 23 min 50 s on 2 cores' worth of CPU where nproc says 8 (a cgroup CPU quota of 200 %, -j8). The 30 min limit leaves about 6 min: a new CI part must pay for its time. Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true on 2026-12-16, everything below included: 7 min 27 s and 9 min 24 s on 8 cores (-j8, two runs); 21 min 50 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2); 23 min 50 s on 2 cores' worth of CPU where nproc says 8 (a cgroup CPU quota of 200 %, -j8). The 30 min limit leaves about 6 min: a new CI part must pay for its time. Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
