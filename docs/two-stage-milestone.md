@@ -552,8 +552,8 @@ The more faithfully the model fits the held steps, the worse it predicts the fol
 the rate-limited state, not the fit data. The next step for this edge is what the falling edge got: the adaptive
 tail current as a node of its own, with its law and capacitance measured.
 
-The candidate is the FVF node y. In the follower's rising edge it climbs from 0.54 to 1.08 V over the same 2 µs
-that the output takes to start slewing (0.54 → 0.80 → 0.93 → 1.08 V at 0.1, 1, 2, 3 µs after the step). Held at
+The candidate is the FVF node y. In the follower's rising edge it climbs while the output gets going: 0.54 V before the step, 0.80 V
+0.1 µs after, 0.93 V at 0.5 µs, 1.08 V at 2 µs; the output starts to move 1 µs after the step and slews until 3 µs. Held at
 rest (d1 and nd held), y is a low-impedance node: 0.44 µS, through the FVF loop, with a negative apparent
 capacitance, so no single capacitor describes it. Its climb is the loop out of its linear range, y charging on
 I_Y ≈ 9 nA. A model of y needs its law over (Vid, Vc, V(y)) and a large-signal charge, not a small-signal two-port.
