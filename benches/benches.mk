@@ -35,9 +35,13 @@ endif
 $(CA_NET): $(CA_TOML) $(CA_DIR)/sizing.toml $(NLCM)
 	$(NLCM) generate $(CA_TOML) --sizing $(CA_DIR)/sizing.toml --out $(CA_DIR)
 
+# A planted fault judged on a row without Monte Carlo says "# bench-plan: no-mc" (its Monte Carlo sets are
+# skipped: CI time; the gate then names them missing, so such results can never pass)
+BENCH_NO_MC := $(if $(VARIANT_FILE),$(shell grep -qs '^\# bench-plan: *no-mc' $(VARIANT_FILE) && echo --no-mc))
+
 $(B)/results$(BENCH_SFX).json: $(B)/$(CELL).spice $(VARIANT_FILE) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL) --variant $(VARIANT_FILE) \
-	  --sizing $(B)/sizing.toml --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) --out $@
+	  --sizing $(B)/sizing.toml --mode $(BENCH_MODE) --jobs $(BENCH_JOBS) $(BENCH_NO_MC) --out $@
 
 $(CA_DIR)/results$(BENCH_SFX).json: $(CA_NET) $(CA_TOML) $(BENCH_SRC) build/spiceinit
 	$(PY) tools/run_benches.py run --netlist $< --cell $(CELL_PREFIX)$(CA_NAME) --variant $(CA_TOML) \

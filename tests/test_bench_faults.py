@@ -45,6 +45,12 @@ class FaultVariants(unittest.TestCase):
             self.assertIn(row, rows)
             if f.stem != "bench_x1" and not two_stage:
                 self.assertEqual(v.get("vds3_mv"), default.get("vds3_mv"))
+            # a fault that skips the Monte Carlo sets (CI time) must be judged on a row measured without them
+            if re.search(r"^# bench-plan: *no-mc", text, re.M):
+                spec = ROOT / "spec" / ("two_stage.toml" if two_stage else "spec.toml")
+                mc_rows = {r["id"] for r in sc.load_spec(spec) if r.get("where") == "mc"}
+                self.assertTrue(mc_rows)
+                self.assertNotIn(row, mc_rows, f"{f.name}: row {row} needs the Monte Carlo sets it skips")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # halved, 15.8 x 15.8 um): gm1/CC rises above the output pole gm_MP/CL, the phase-margin row must fail.
 # A copy of variants/ts_cl160.toml with only the name and the fault changed (tests/test_bench_faults.py).
 # expect-fail: pm
+# bench-plan: no-mc
 name = "bench_ts_cc_small"
 topology = "two_stage"
 supply_mv = 1200

@@ -3,6 +3,7 @@
 # over CC like the class-A reference, the slew-ratio row must fail.
 # A copy of variants/ts_cl160.toml with only the name and the fault changed (tests/test_bench_faults.py).
 # expect-fail: sr_ratio
+# bench-plan: no-mc
 name = "bench_ts_no_adaptive"
 topology = "two_stage"
 supply_mv = 1200

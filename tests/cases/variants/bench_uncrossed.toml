@@ -1,6 +1,7 @@
 # Planted fault for the bench/spec CI (benches/benches.mk): cascodes M3C/M4C not cross-coupled (faults.cascode_uncrossed = true): no class-AB boost, the slew-rate ratio row must fail.
 # A copy of variants/default.toml with only the fault changed (tests/test_bench_faults.py checks it).
 # expect-fail: sr_ratio
+# bench-plan: no-mc
 name = "bench_uncrossed"
 topology = "class_ab"
 supply_mv = 1200

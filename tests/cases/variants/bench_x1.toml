@@ -1,6 +1,7 @@
 # Planted fault for the bench/spec CI (benches/benches.mk): cascode ratio x shrunk to 1 (cascode_ratio_x = 1.0 instead of vds3_mv): the node-A pole moves toward the right half-plane, the phase-margin row must fail.
 # A copy of variants/default.toml with only the fault changed (tests/test_bench_faults.py checks it).
 # expect-fail: pm
+# bench-plan: no-mc
 name = "bench_x1"
 topology = "class_ab"
 supply_mv = 1200

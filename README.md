@@ -109,7 +109,7 @@ synthetic damaged results, ngspice failure signatures on a real aborting deck, K
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
 and one common-mode end at each extreme, 20-run Monte Carlo at tt/ss/ff mismatch and tt_stat), the gate's
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
-(x = 1 → phase margin, M5 halved → offset (since milestone 3; GBW before), cascodes un-crossed → slew ratio), DRC/LVS of the default and K = 2
+(x = 1 → phase margin, M5 halved → offset (since milestone 3; GBW before), cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
