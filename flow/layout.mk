@@ -24,7 +24,7 @@ LAYOUT_SRC      := flow/layout_check.py flow/drc_count.py flow/lvs_check.py flow
 LAYOUT_FAULTS   := $(basename $(notdir $(wildcard tests/cases/variants/layout_*.toml)))
 LAYOUT_PEER_DIR := build/layout_peer
 
-.PHONY: layout layout-signoff layout-expect-fail layout-peer layout-ci layout-lef-check
+.PHONY: layout layout-signoff layout-expect-fail layout-peer layout-ci layout-ci-default layout-ci-peer layout-lef-check
 
 $(LAYOUT_JSON): $(B)/$(CELL).spice $(LAYOUT_SRC)
 	$(LAYOUT_PY) flow/layout_check.py --dir $(B) --cell $(CELL) --ihp $(IHP) \
@@ -52,13 +52,21 @@ layout-peer: $(NLCM)
 	NLCM_PEER_DIR=$(abspath $(LAYOUT_PEER_DIR)) cargo test --release --locked -q --test layout_peer -- --ignored
 	$(LAYOUT_PY) flow/peer_check.py --dir $(LAYOUT_PEER_DIR) --ihp $(IHP)
 
-layout-ci: build/char.json ci-default
+# The planted faults and the peer check are targets of their own, so that `make -j test` runs them beside
+# the other parts (one serial loop of them was the last 3 minutes of a 2-core CI run); only the default's
+# check waits for ci-default (Makefile), the one make that writes build/default.
+layout-ci: layout-ci-default $(addprefix layout-ci-fault-,$(LAYOUT_FAULTS)) layout-ci-peer
+	@echo "layout-ci: default and k2 clean; each fault variant failed exactly the checks its layout-expect-fail line names (cap_node_a names none: it is the post-layout team's): $(LAYOUT_FAULTS)"
+
+layout-ci-default: build/char.json ci-default
 	$(MAKE) --no-print-directory VARIANT=default generate layout-signoff
 	$(MAKE) --no-print-directory VARIANT=k2 generate layout-signoff
-	@for f in $(LAYOUT_FAULTS); do \
-	  $(MAKE) --no-print-directory VARIANT=$$f generate layout-expect-fail || exit 1; done
+
+layout-ci-fault-%: build/char.json
+	$(MAKE) --no-print-directory VARIANT=$* generate layout-expect-fail
+
+layout-ci-peer: build/char.json
 	$(MAKE) --no-print-directory layout-peer
-	@echo "layout-ci: default and k2 clean; each fault variant failed exactly the checks its layout-expect-fail line names (cap_node_a names none: it is the post-layout team's): $(LAYOUT_FAULTS)"
 
 TEST_DEPS    += layout-ci
 SIGNOFF_DEPS += layout-signoff
