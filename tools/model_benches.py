@@ -282,13 +282,13 @@ def step_metrics(res):
 
 
 # ---------------------------------------------------------------- output-current step (held output)
-def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9, vcm=VCM, single=False, vout=None):
+def istep(dut, c, folder, vstep=0.4, t0=1e-6, hold=29e-6, tstep=5e-9, vcm=VCM, single=False):
     """Output held at Vcm, input common mode at `vcm` (default Vcm); the differential input steps
     0 -> +vstep -> 0 -> -vstep -> 0, each level held for `hold`. `single`: the input steps on inp alone
-    (inn held at `vcm`: the common mode moves by half the step, as at a follower's edge). The output is
-    held at `vout` (default VCM). Returns t, vid, vc (the input common mode), vout and iout (positive =
-    sourcing): the speed of the class-AB boost."""
-    vout = VCM if vout is None else vout
+    (inn held at `vcm`: the common mode moves by half the step, as at a follower's edge). Returns t,
+    vid, vc (the input common mode), vout (the held output, VCM) and iout (positive = sourcing): the
+    speed of the class-AB boost."""
+    vout = VCM
     d = dut
     pts = [(0, 0), (t0, 0)]
     for k, lev in enumerate((vstep, 0, -vstep, 0)):
@@ -504,11 +504,12 @@ def twoport(dut, c, folder, node, vnode, vid=0.0, vcm=VCM, hold=None):
     and Y12, Y22 (port 2 driven), currents counted into the subcircuit."""
     d = dut
     body = []
+    force = {node: vnode, **(hold or {})}
+    forced_lines(d, force)  # refuses a model DUT
     for k, (a1, a2) in enumerate(((1, 0), (0, 1))):
-        fl, ext = forced_lines(d, {node: vnode, **(hold or {})}, tag=k + 1)
-        fl = fl.replace(f"Vf_{node} f{k + 1}_{node} 0 dc {vnode:.9g}", f"Vf_{node} f{k + 1}_{node} 0 dc {vnode:.9g} ac {a1}")
-        for n in list(hold or {}) + [node]:
-            fl = fl.replace(f"Vf_{n} ", f"Vf{k}_{n} ")
+        # one copy per driven port: its held sources Vf<k>_<n>, the port's also AC-driven
+        fl = "".join(f"Vf{k}_{n} f{k + 1}_{n} 0 dc {v:.9g}{f' ac {a1}' if n == node else ''}\n" for n, v in force.items())
+        ext = {n: f"f{k + 1}_{n}" for n in force}
         body.append(f"""Ib{k} vdd ib{k} {c.ibias}
 Vid{k} vd{k} 0 {vid:.9g}
 Binp{k} inp{k} 0 V={vcm}+v(vd{k})/2
