@@ -28,9 +28,15 @@ all: signoff
 
 # ---------------------------------------------------------------- set-up
 tools-check:
-	@for t in ngspice klayout magic netgen xschem openvaf openroad cargo python3; do \
-	  command -v $$t >/dev/null || { echo "missing tool: $$t (this flow needs it on PATH)"; exit 1; }; done
-	@test -f $(IHP)/libs.tech/ngspice/models/cornerMOSlv.lib || { echo "PDK_ROOT=$(PDK_ROOT): no ihp-sg13g2 models"; exit 1; }
+	@miss=""; for t in ngspice klayout magic netgen xschem openvaf openroad cargo python3 python3.13; do \
+	  command -v $$t >/dev/null || miss="$$miss $$t"; done; \
+	python3.13 -c 'import klayout.db' 2>/dev/null || miss="$$miss klayout-python-module(python3.13)"; \
+	test -f $(IHP)/libs.tech/ngspice/models/cornerMOSlv.lib || miss="$$miss $(IHP)(no cornerMOSlv.lib)"; \
+	test -f $(IHP)/libs.tech/klayout/tech/drc/run_drc.py || miss="$$miss $(IHP)(no run_drc.py)"; \
+	test -f $(IHP)/libs.tech/klayout/tech/lvs/run_lvs.py || miss="$$miss $(IHP)(no run_lvs.py)"; \
+	test -d $(IHP)/libs.tech/magic || miss="$$miss $(IHP)(no Magic tech)"; \
+	if [ -n "$$miss" ]; then echo "missing (this flow needs each; PDK_ROOT=$(PDK_ROOT)):$$miss"; exit 1; fi; \
+	echo "tools present: ngspice klayout magic netgen xschem openvaf openroad cargo python3 python3.13, kit $(IHP)"
 
 venv: .venv/stamp
 .venv/stamp: requirements.txt
