@@ -16,7 +16,7 @@ def check(lef, tech):
         tcl = Path(t, "load.tcl")
         tcl.write_text(f"read_lef {{{tech}}}\nread_lef {{{lef}}}\nputs OR-LEF-DONE\nexit\n")
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                           timeout=120, cwd=t)
+                           cwd=t)
     log = p.stdout + p.stderr
     probs = [l.strip() for l in log.splitlines() if re.search(r"\[(WARNING|ERROR)\b|^Error", l)]
     if "OR-LEF-DONE" not in log:

@@ -46,7 +46,7 @@ def run(netlist, spiceinit):
         shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
         with open(os.path.join(d, "c.cir"), "w") as f:
             f.write(netlist)
-        r = subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True, timeout=120)
+        r = subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True)
         if r.returncode != 0 or "Error" in r.stdout + r.stderr and "Errors" not in r.stdout:
             raise SystemExit(f"characterise: ngspice failed:\n{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
         return r.stdout
@@ -77,7 +77,7 @@ wrdata sweep.txt abs(@{inst}[ids]) abs(@{inst}[gm]) abs(@{inst}[cgg])
     with tempfile.TemporaryDirectory() as d:
         shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
         open(os.path.join(d, "c.cir"), "w").write(net)
-        r = subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True, timeout=120)
+        r = subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True)
         path = os.path.join(d, "sweep.txt")
         if not os.path.exists(path):
             raise SystemExit(f"characterise: sweep of {model} failed:\n{r.stdout[-1500:]}")
@@ -164,7 +164,7 @@ wrdata tri.txt abs(i(vd))
     with tempfile.TemporaryDirectory() as d:
         shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
         open(os.path.join(d, "c.cir"), "w").write(net)
-        subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True, timeout=120)
+        subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True)
         a = np.loadtxt(os.path.join(d, "tri.txt"))
     vds = 1.2 - a[:, 0]
     ids = a[:, 1]
@@ -193,7 +193,7 @@ wrdata vmin.txt abs(i(vd))
     with tempfile.TemporaryDirectory() as d:
         shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
         open(os.path.join(d, "c.cir"), "w").write(net)
-        subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True, timeout=120)
+        subprocess.run(["ngspice", "-b", "c.cir"], cwd=d, capture_output=True, text=True)
         a = np.loadtxt(os.path.join(d, "vmin.txt"))
     vd, i = a[:, 0], a[:, 1]
     return float(vd[np.argmax(i >= 0.9 * i[-1])])

@@ -267,11 +267,68 @@ class RunProvesItself(unittest.TestCase):
         """A real deck that aborts but still prints RESULT done (tests/cases/ngspice/aborted_tran.cir)."""
         with tempfile.TemporaryDirectory() as d:
             text, _ = rb.run_ngspice((ROOT / "tests/cases/ngspice/aborted_tran.cir").read_text(), Path(d) / "w",
-                                     SPICEINIT, timeout=60)
+                                     SPICEINIT)
         self.assertIn("done", rb.parse_results(text))
         whats = {w for w, _ in rb.ngspice_failures(text)}
         self.assertIn("simulation aborted", whats)
         self.assertIn("timestep too small", whats)
+
+    def test_count_limit_signature(self):
+        """The count limit having fired is a failure named with its limit; an error that merely says
+        'Simulation interrupted' is not taken for it."""
+        fired = "1 : condition met: stop  after 50\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+        hits = rb.ngspice_failures("RESULT done 1\n" + fired)
+        self.assertEqual(len(hits), 3, hits)
+        self.assertEqual({w for w, _ in hits}, {"exceeded 50 analysis points (count limit)"})
+        self.assertEqual(rb.count_limit_failures(fired), hits)
+        err = "Error: unknown subckt: x1 inp out out ibias vdd vss cell\n    Simulation interrupted due to error!\n"
+        self.assertEqual([w for w, _ in rb.ngspice_failures(err)], ["ngspice error"])
+        self.assertEqual(rb.count_limit_failures(err), [])
+
+    def test_point_limit_follows_every_control_line(self):
+        deck = ("* two control blocks\nR1 a 0 1k\n.control\nop\n.endc\nV1 a 0 1\n.CONTROL\nrepeat 2\n"
+                "  reset\n  tran 1n 1u\nend\n.endc\n.end\n")
+        out = rb.with_point_limit(deck, 123).splitlines()
+        ctrl = [i for i, l in enumerate(out) if l.strip().lower() == ".control"]
+        self.assertEqual(len(ctrl), 2)
+        for i in ctrl:
+            self.assertEqual(out[i + 1], "stop after 123")
+        # `reset` re-loads the circuit and drops its breakpoints: the limit is set again after it
+        k = out.index("  reset")
+        self.assertEqual(out[k + 1], "  stop after 123")
+        self.assertEqual(sum(l.strip() == "stop after 123" for l in out), 3)
+        # nothing else changes
+        self.assertEqual([l for l in out if l.strip() != "stop after 123"], deck.splitlines())
+        default = rb.with_point_limit(deck).splitlines()
+        self.assertEqual(default[default.index(".control") + 1], f"stop after {rb.MAX_ANALYSIS_POINTS}")
+        with self.assertRaises(ValueError):
+            rb.with_point_limit("* no control block\nR1 a 0 1k\n.op\n.end\n")
+        # every bench of benches/ gets the limit as the first command of its .control block
+        for b in rb.BENCHES + ["mc"]:
+            text = rb.with_point_limit((rb.BENCH_DIR / f"{b}.cir").read_text()).splitlines()
+            i = next(i for i, l in enumerate(text) if l.strip() == ".control")
+            self.assertEqual(text[i + 1], f"stop after {rb.MAX_ANALYSIS_POINTS}", b)
+
+    @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
+    def test_real_count_limit(self):
+        """tests/cases/ngspice/too_many_points.cir: a transient of about 10000 points. Under a limit of
+        1000 it is interrupted (the deck still prints RESULT done) and the run fails, named as the count
+        limit; also after a `reset`; under the default limit it runs to its end with no failure."""
+        deck = (ROOT / "tests/cases/ngspice/too_many_points.cir").read_text()
+        with tempfile.TemporaryDirectory() as d:
+            for tag, text in (("plain", deck), ("reset", deck.replace(".control\n", ".control\nreset\n", 1))):
+                log, _ = rb.run_ngspice(text, Path(d) / tag, SPICEINIT, max_points=1000)
+                res = rb.parse_results(log)
+                self.assertIn("done", res, tag)
+                self.assertLessEqual(res["npts"][0], 1000, tag)
+                whats = {w for w, _ in rb.ngspice_failures(log)}
+                self.assertEqual(whats, {"exceeded 1000 analysis points (count limit)"}, tag)
+            log, _ = rb.run_ngspice(deck, Path(d) / "default", SPICEINIT)
+        self.assertEqual(rb.ngspice_failures(log), [])
+        res = rb.parse_results(log)
+        self.assertIn("done", res)
+        self.assertGreater(res["npts"][0], 10000)
+        self.assertLess(res["npts"][0], rb.MAX_ANALYSIS_POINTS)
 
     def test_devices_and_opcheck_snippet(self):
         devs = rb.dut_devices(NETLIST, "ota")
@@ -370,7 +427,7 @@ class PlantedOnTheRealNetlist(unittest.TestCase):
             sizing = ROOT / "build" / "default" / "sizing.toml"
             ctx = {"netlist": str(net), "cell": "nlcm_ota_default", "bias": bias,
                    "settings": rb.bench_settings("short", bias), "workroot": Path(d) / tag, "spiceinit": SPICEINIT,
-                   "timeout": 120, "devices": devs, "binding": rb.bind_devices(devs, sch), "topology": "class_ab",
+                   "devices": devs, "binding": rb.bind_devices(devs, sch), "topology": "class_ab",
                    "vds3_mv": rb._sizing_vds3(sizing), "region_cond": "tt_27"}
             return rb.job_bench("op", bp.Condition("tt", 27), ctx)
 

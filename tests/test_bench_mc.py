@@ -31,7 +31,7 @@ end
 def run(d):
     (d / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (d / "mc.cir").write_text(DECK)
-    p = subprocess.run(["ngspice", "-b", "mc.cir"], cwd=d, capture_output=True, text=True, timeout=120,
+    p = subprocess.run(["ngspice", "-b", "mc.cir"], cwd=d, capture_output=True, text=True,
                        env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive"))
     return [l.split()[2] for l in p.stdout.splitlines() if l.startswith("RESULT id")]
 

@@ -115,7 +115,7 @@ class WrapTest(unittest.TestCase):
                     "Vb ibias 0 0.3\nRo out 0 1meg\n.control\nop\necho OKDONE\n.endc\n.end\n")
             with open(os.path.join(t, "tb.cir"), "w") as f:
                 f.write(deck)
-            p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=t, capture_output=True, text=True, timeout=60)
+            p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=t, capture_output=True, text=True)
             self.assertIn("OKDONE", p.stdout, p.stdout + p.stderr)
             self.assertNotIn("singular", (p.stdout + p.stderr).lower())
 

@@ -75,7 +75,7 @@ print vds3 vds4
     with tempfile.TemporaryDirectory() as d:
         shutil.copy(os.path.join(ROOT, "build", "spiceinit"), os.path.join(d, ".spiceinit"))
         open(os.path.join(d, "op.cir"), "w").write(deck)
-        r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, capture_output=True, text=True, timeout=120)
+        r = subprocess.run(["ngspice", "-b", "op.cir"], cwd=d, capture_output=True, text=True)
     vals = LowerDict((k.lower(), float(x)) for k, x in re.findall(r"^(\w+)\s*=\s*(\S+)", r.stdout, re.M))
     if "iq" not in vals:
         raise AssertionError(f"ngspice op failed:\n{r.stdout[-3000:]}\n{r.stderr[-2000:]}")

@@ -159,7 +159,7 @@ def placed_symbol_pins(test, folder, cell):
     write(wrap, "\n".join(lines) + "\n")
     rc = os.path.join(IHP, "libs.tech", "xschem", "xschemrc")
     subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "-o", folder, wrap],
-                   capture_output=True, text=True, timeout=120, cwd=folder)
+                   capture_output=True, text=True, cwd=folder)
     net = read(os.path.join(folder, "wrap.spice"))
     test.assertNotIn("IS MISSING", net)
     inst = [l.split() for l in net.splitlines() if l.lower().startswith("x1 ")]

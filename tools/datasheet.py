@@ -64,11 +64,11 @@ def tool_versions():
             out[k] = "not found"
             continue
         try:
-            r = subprocess.run(c, capture_output=True, text=True, timeout=20, stdin=subprocess.DEVNULL)
+            r = subprocess.run(c, capture_output=True, text=True, stdin=subprocess.DEVNULL)
             text = (r.stdout + r.stderr).strip().splitlines()
             line = next((l for l in text if any(ch.isdigit() for ch in l)), text[0] if text else "?")
             out[k] = line.strip("* ").strip()[:60]
-        except Exception as e:  # a tool that hangs or fails is reported, not hidden
+        except Exception as e:  # a tool that fails is reported, not hidden
             out[k] = f"error: {type(e).__name__}"
     return out
 

@@ -28,7 +28,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tools"))
 import matching_check  # noqa: E402
+import run_benches as rb  # noqa: E402  (the count limit of every ngspice run)
 
 import klayout.db as kdb  # noqa: E402
 
@@ -95,15 +97,17 @@ def split_netlist(text, cell, fingers, centre, grad_v_per_nm, axis, centres=None
 def run(deck, spiceinit):
     with tempfile.TemporaryDirectory(prefix="grad_") as wd:
         Path(wd, ".spiceinit").write_text(Path(spiceinit).read_text())
-        Path(wd, "bench.cir").write_text(deck)
+        # bounded by counts like every bench (run_benches.with_point_limit)
+        Path(wd, "bench.cir").write_text(rb.with_point_limit(deck))
         env = dict(os.environ, OMP_NUM_THREADS="1")
-        p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True, env=env, timeout=300)
+        p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=wd, capture_output=True, text=True, env=env)
     res = {}
     for line in p.stdout.splitlines():
         f = line.split()
         if len(f) == 3 and f[0] == "RESULT":
             res[f[1]] = float(f[2])
-    if set(res) != {"iq_a", "vos_v"} or re.search(r"(?m)^Error|singular|no convergence", p.stdout + p.stderr):
+    if (set(res) != {"iq_a", "vos_v"} or re.search(r"(?m)^Error|singular|no convergence", p.stdout + p.stderr)
+            or rb.count_limit_failures(p.stdout + p.stderr)):
         raise SystemExit("gradient_offset: ngspice failed:\n" + (p.stdout + p.stderr)[-3000:])
     return res
 

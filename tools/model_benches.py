@@ -13,12 +13,16 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass, field
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if os.path.join(ROOT, "tools") not in sys.path:
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+import run_benches as rb  # noqa: E402  (the count limit of every ngspice run)
 VCM = 0.6
 
 
@@ -93,9 +97,10 @@ class Dut:
         return f"N{tag} {inp} {inn} {out} {ib} {vdd} {vss} otam\n"
 
 
-def run(deck, folder, timeout=300, allow=None):
+def run(deck, folder, allow=None, max_points=rb.MAX_ANALYSIS_POINTS):
     """Run `deck` in `folder` (with the kit .spiceinit); return stdout. Raises on ngspice errors
-    (except lines matching the regex `allow`)."""
+    (except lines matching the regex `allow`). Every analysis is bounded to max_points accepted points
+    (run_benches.with_point_limit); reaching the limit is an error like the others."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, "build", "spiceinit")) as f:
         init = f.read()
@@ -104,13 +109,13 @@ def run(deck, folder, timeout=300, allow=None):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(init.rstrip("\n") + "\nset num_threads=1\n")
     with open(os.path.join(folder, "deck.cir"), "w") as f:
-        f.write(deck)
+        f.write(rb.with_point_limit(deck, max_points))
     env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=timeout,
-                       env=env)
+    r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, env=env)
     out = r.stdout + r.stderr
     bad = [l for l in out.splitlines() if re.search(r"(?i)\berror\b|not found|singular|timestep too small", l)
            and "warning" not in l.lower() and not (allow and re.search(allow, l))]
+    bad += [f"{what}: {line}" for what, line in rb.count_limit_failures(out)]
     if r.returncode or bad or "RESULT done" not in out:
         raise RuntimeError(f"ngspice failed in {folder} (rc={r.returncode}):\n" + "\n".join(bad or out.splitlines()[-30:]))
     return out

@@ -20,6 +20,8 @@ A bench result is a figure only if its run proved itself: no ngspice failure sig
 supply current equals the bias sources plus every device current on vdd within 1 %, in every bench
 and every Monte Carlo run), and at tt 27 C every device in the region of the hand analysis
 (region_check). Anything else is recorded in results["errors"] and fails its rows at the gate.
+Every run is bounded by counts, never by a wall clock: each analysis stops at MAX_ANALYSIS_POINTS
+accepted points (with_point_limit), and a run that reaches the limit is an error of that run.
 """
 import argparse
 import concurrent.futures as cf
@@ -165,7 +167,54 @@ def split_runs(a):
     return [a[cut[i]:cut[i + 1]] for i in range(len(cut) - 1)]
 
 
-def run_ngspice(deck_text, workdir, spiceinit, timeout=600):
+# ------------------------------------------------------------------ count limits
+# No verdict depends on a wall clock: every ngspice run is bounded by counts. The operating point and
+# dc sweeps by ngspice's iteration limits (itl1, itl2, itl4, the gmin and source steps), ac and noise by
+# their finite point lists, and every analysis -- above all a transient, whose step control can take
+# ever smaller steps without end in an oscillating or stuck fault -- by `stop after N`, which ngspice 45
+# applies to the accepted points of each analysis and interrupts it there ("condition met: stop after
+# N", "<analysis> simulation interrupted"); that is an error of the run (NGSPICE_FAILURES), never a figure.
+# Measured (ngspice 45, accepted points per analysis, every condition of the plan in full and short
+# mode, on variants default, cl10, ts_cl47 and ts_cl47's class-A reference): the thd transient takes
+# at most 24024 points (full mode, default ff 85 C; its grid is 24000), the step transient 10150 (full,
+# default ff -40 C 1.32 V; grid 10000), the iout dc sweep 1201, ac_loop 401 per ac, noise 101, psrr 61;
+# tools/model_benches.py on default: istep 23452, step 20531 (the tile step runs the step bench's grid).
+# N is 10x the largest seen (24024), rounded up: a normal bench never comes near it.
+MAX_ANALYSIS_POINTS = 250_000
+_CONTROL_LINE = re.compile(r"^\s*\.control\b", re.I)
+_ENDC_LINE = re.compile(r"^\s*\.endc\b", re.I)
+# `reset` re-loads the circuit and drops its breakpoints (measured: a `stop after` before a reset no
+# longer fires after it), so the limit is set again after every reset (the Monte Carlo loops).
+_RESET_LINE = re.compile(r"^(\s*)reset\s*$", re.I)
+
+
+def with_point_limit(deck_text, max_points=MAX_ANALYSIS_POINTS):
+    """The deck with `stop after <max_points>` as the first command of every .control block (and again
+    after every `reset` inside one). A deck without a .control block cannot be bounded: ValueError.
+    ngspice fires the breakpoint when an analysis reaches max_points accepted points; one that fires on
+    an analysis' very last point leaves the pause pending and interrupts the next analysis at its
+    first point: either way the log carries the count-limit signature."""
+    max_points = int(max_points)
+    if max_points < 1:
+        raise ValueError(f"count limit {max_points}: must be at least 1")
+    out, inside, blocks = [], False, 0
+    for line in deck_text.splitlines():
+        out.append(line)
+        if _CONTROL_LINE.match(line):
+            inside, blocks = True, blocks + 1
+            out.append(f"stop after {max_points}")
+        elif _ENDC_LINE.match(line):
+            inside = False
+        elif inside and (m := _RESET_LINE.match(line)):
+            out.append(f"{m.group(1)}stop after {max_points}")
+    if not blocks:
+        raise ValueError("deck has no .control block: its analyses cannot be bounded by `stop after`")
+    return "\n".join(out) + "\n"
+
+
+def run_ngspice(deck_text, workdir, spiceinit, max_points=MAX_ANALYSIS_POINTS):
+    """ngspice -b on the deck in a fresh workdir, every analysis bounded to max_points accepted points
+    (with_point_limit); returns (log, seconds). The seconds are recorded, never judged."""
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
@@ -175,17 +224,12 @@ def run_ngspice(deck_text, workdir, spiceinit, timeout=600):
     # minutes (measured), so each bench gets one thread and the parallelism is across benches.
     init = Path(spiceinit).read_text()
     (workdir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (workdir / "bench.cir").write_text(deck_text)
+    (workdir / "bench.cir").write_text(with_point_limit(deck_text, max_points))
     t0 = time.time()
     # one thread per ngspice: the parallelism is across benches (make -j / --jobs)
     env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    try:
-        p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=workdir, capture_output=True, text=True,
-                           timeout=timeout, env=env)
-        text = p.stdout + "\n--- stderr ---\n" + p.stderr
-    except subprocess.TimeoutExpired as e:
-        out = e.stdout.decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
-        text = out + f"\nERROR: bench timed out after {timeout} s (killed)\n"
+    p = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=workdir, capture_output=True, text=True, env=env)
+    text = p.stdout + "\n--- stderr ---\n" + p.stderr
     dt = time.time() - t0
     (workdir / "ngspice.log").write_text(text)
     return text, dt
@@ -471,6 +515,9 @@ def analyse(bench, wd, res, settings, bias):
 # an op that did not converge): the log is searched for these signatures, and any hit makes the
 # whole bench an error, never a figure. "Note: Starting dynamic gmin stepping" is the normal path
 # of the PSP op and is not a failure; its failure message is.
+COUNT_LIMIT = "count limit"
+COUNT_LIMIT_RX = re.compile(r"condition met: stop|^\s*\w+ simulation interrupted\s*$|pause requested", re.I)
+_COUNT_LIMIT_N = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
 NGSPICE_FAILURES = [
     (re.compile(r"simulation\(s\) aborted", re.I), "simulation aborted"),
     (re.compile(r"timestep too small", re.I), "timestep too small"),
@@ -481,7 +528,9 @@ NGSPICE_FAILURES = [
     (re.compile(r"singular matrix", re.I), "singular matrix"),
     (re.compile(r"^\s*error\b|\berror:", re.I | re.M), "ngspice error"),
     (re.compile(r"is not available or has zero length", re.I), "missing vector"),
-    (re.compile(r"bench timed out", re.I), "timed out"),
+    # the count limit of with_point_limit fired: the analysis stopped short of its end (or, fired on its
+    # last point, the next analysis was interrupted); named with the limit by ngspice_failures
+    (COUNT_LIMIT_RX, COUNT_LIMIT),
 ]
 
 
@@ -496,6 +545,9 @@ def ngspice_failures(text):
     is then proven by the Kirchhoff check like every other."""
     hits = []
     lines = text.splitlines()
+    n = _COUNT_LIMIT_N.search(text)
+    count_limit = (f"exceeded {n.group(1)} analysis points (count limit)" if n
+                   else "exceeded its analysis points (count limit)")
     for i, line in enumerate(lines):
         if line.startswith("RESULT "):
             continue
@@ -508,9 +560,15 @@ def ngspice_failures(text):
                 # Monte Carlo, every finger its own instance); proven by the Kirchhoff check like any other
                 if what == "gmin stepping failed" and any(SOURCE_DONE.search(l) for l in lines[i + 1:i + 5]):
                     break
-                hits.append((what, line.strip()[:160]))
+                hits.append((count_limit if what == COUNT_LIMIT else what, line.strip()[:160]))
                 break
     return hits
+
+
+def count_limit_failures(text):
+    """The hits of ngspice_failures that are the count limit (with_point_limit) having fired, for the
+    runners that keep their own failure lists (tools/model_benches.py, tile_bench.py, ...)."""
+    return [h for h in ngspice_failures(text) if h[0].endswith("(count limit)")]
 
 
 SUBCKT_DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -718,8 +776,9 @@ def _bench_subs(netlist, cell, cond, bias, settings):
 
 
 def job_bench(bench, cond, ctx):
-    """One bench at one condition. ctx: netlist, cell, bias, settings, workroot, spiceinit, timeout,
-    devices, (region check:) topology, vds3_mv, schematic_devices."""
+    """One bench at one condition. ctx: netlist, cell, bias, settings, workroot, spiceinit, devices,
+    (region check:) topology, vds3_mv, schematic_devices; (optional) max_points, the count limit of
+    every analysis (default MAX_ANALYSIS_POINTS)."""
     template = (BENCH_DIR / f"{bench}.cir").read_text()
     groups = opcheck_groups(template)
     regions = bench == "op" and ctx.get("region_cond") == cond.name
@@ -727,7 +786,7 @@ def job_bench(bench, cond, ctx):
     subs["OPCHECK"] = opcheck_snippet(groups, ctx["devices"], with_devices=regions)
     deck = render(template, subs)
     wd = Path(ctx["workroot"]) / f"{bench}_{cond.name}"
-    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx["timeout"])
+    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx.get("max_points", MAX_ANALYSIS_POINTS))
     res = parse_results(text)
     out = {"_time_s": dt}
     fails = ngspice_failures(text)
@@ -766,7 +825,7 @@ def job_mc(mcset, seed, ctx, cond=None, nruns=None, tag="mc"):
                  "OPCHECK": opcheck_snippet(groups, ctx.get("devices_mc", ctx["devices"]))})
     deck = render(template, subs)
     wd = Path(ctx["workroot"]) / f"{tag}_{mcset.name}_seed{seed}"
-    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx["timeout"])
+    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx.get("max_points", MAX_ANALYSIS_POINTS))
     res = parse_results(text)
     fails = ngspice_failures(text)
     if fails:
@@ -920,15 +979,13 @@ def _run_all(args):
     if not devices:
         sys.exit(f"{netlist_src}: no sg13_lv transistor in subckt {args.cell}")
     schematic = dut_devices(Path(args.schematic).read_text(), args.cell) if args.schematic else devices
-    if args.timeout is None:
-        args.timeout = 300.0 if args.mode == "short" else 900.0
     # Regions are held where the hand analysis puts them: tt, 27 C, nominal supply and Vcm.
     region_cond = "tt_27" if any(c.name == "tt_27" for c in the_plan.conditions) else None
     if args.mc_netlist == "merged":
         snap, devices_mc = snap_merged, devices
     ctx = {"netlist": str(snap_merged), "netlist_mc": str(snap), "devices_mc": devices_mc,
            "cell": args.cell, "bias": bias, "settings": settings, "workroot": workroot,
-           "spiceinit": spiceinit, "timeout": args.timeout, "devices": devices,
+           "spiceinit": spiceinit, "devices": devices,
            "binding": bind_devices(devices, schematic), "topology": variant["topology"],
            "vds3_mv": _sizing_vds3(args.sizing), "region_cond": region_cond}
     t_start = time.time()
@@ -1009,7 +1066,7 @@ def mc_repeat(args):
     root = Path(args.workdir)
     net = Path(args.netlist).read_text()
     ctx = {"netlist": args.netlist, "cell": args.cell, "bias": bias, "settings": bench_settings("short", bias),
-           "workroot": root, "spiceinit": args.spiceinit, "timeout": 600, "devices": dut_devices(net, args.cell)}
+           "workroot": root, "spiceinit": args.spiceinit, "devices": dut_devices(net, args.cell)}
     mset = benchplan.plan("short").mc[0]
     seed = mset.seeds[0]
     a = job_mc(mset, seed, ctx, nruns=args.nruns, tag="rep1")
@@ -1056,8 +1113,6 @@ def main(argv=None):
                         "the gate names the sets missing, so such results never pass)")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
     r.add_argument("--jobs", type=int, default=os.cpu_count())
-    r.add_argument("--timeout", type=float, help="per-bench wall limit in s (default 300 short, 900 full);"
-                   " a bench that runs out (e.g. an oscillating fault in a transient) is reported as an error")
     d = sub.add_parser("derive-class-a")
     d.add_argument("--variant", required=True)
     d.add_argument("--out", required=True, help="folder")

@@ -93,9 +93,10 @@ def main(argv=None):
     wd = Path(a.work)
     wd.mkdir(parents=True, exist_ok=True)
     shutil.copy(a.spiceinit, wd / ".spiceinit")
-    (wd / "step.cir").write_text(deck(str(Path(a.netlist).resolve()), a.cell, v, a.corner, a.temp, a.vdd, add,
-                                      settings, wd))
-    r = subprocess.run(["ngspice", "-b", "step.cir"], cwd=wd, capture_output=True, text=True, timeout=600)
+    # bounded by counts like every bench (run_benches.with_point_limit; a hit is among ngspice_failures)
+    (wd / "step.cir").write_text(rb.with_point_limit(deck(str(Path(a.netlist).resolve()), a.cell, v, a.corner,
+                                                          a.temp, a.vdd, add, settings, wd)))
+    r = subprocess.run(["ngspice", "-b", "step.cir"], cwd=wd, capture_output=True, text=True)
     log = r.stdout + r.stderr
     (wd / "step.log").write_text(log)
     bad = [str(h[0]) for h in rb.ngspice_failures(log)]

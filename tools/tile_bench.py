@@ -15,9 +15,13 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run_benches as rb  # noqa: E402  (the count limit of every ngspice run)
+
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CHAN = re.compile(r"^(?:in(\d+)[pn]|out(\d+)|ib(\d+))$")
-# a log line with one of these is a run that did not finish: never a figure
+# a log line with one of these is a run that did not finish: never a figure (and so is a line of the
+# count limit of run_benches.with_point_limit having fired: failures names it)
 FAILURE = re.compile(r"(?i)singular matrix|timestep too small|no convergence|error:|aborted")
 
 
@@ -179,7 +183,8 @@ def _run_in(deck, spiceinit, name, keep, threads, wd):
     if threads is not None:
         init = init.rstrip("\n") + f"\nset num_threads={threads}\n"
     (wd / ".spiceinit").write_text(init)
-    (wd / name).write_text("\n".join(deck) + "\n")
+    # bounded by counts like every bench: each analysis stops at rb.MAX_ANALYSIS_POINTS accepted points
+    (wd / name).write_text(rb.with_point_limit("\n".join(deck) + "\n"))
     env = dict(os.environ, PDK="ihp-sg13g2")
     if threads is not None:
         env.update(OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="passive")
@@ -191,7 +196,14 @@ def _run_in(deck, spiceinit, name, keep, threads, wd):
 
 
 def failures(log):
-    return [l for l in log.splitlines() if FAILURE.search(l)]
+    limit = dict((line, what) for what, line in rb.count_limit_failures(log))
+    out = []
+    for l in log.splitlines():
+        if FAILURE.search(l):
+            out.append(l)
+        elif rb.COUNT_LIMIT_RX.search(l):
+            out.append(f"{limit.get(l.strip()[:160], 'count limit')}: {l.strip()}")
+    return out
 
 
 def ids_vector(path, model):

@@ -153,7 +153,7 @@ def netlist_schematic(sch, ihp, outdir):
     rc = os.path.join(ihp, "libs.tech", "xschem", "xschemrc")
     os.makedirs(outdir, exist_ok=True)
     cmd = ["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "--tcl", "set top_is_subckt 1", "-o", outdir, sch]
-    r = subprocess.run(cmd, capture_output=True, text=True, timeout=120, cwd=outdir)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=outdir)
     out = os.path.join(outdir, os.path.splitext(os.path.basename(sch))[0] + ".spice")
     if not os.path.exists(out):
         raise RuntimeError(f"xschem wrote no netlist (rc={r.returncode}):\n{r.stdout}\n{r.stderr}")
