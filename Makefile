@@ -117,10 +117,18 @@ datasheet:
 	$(PY) tools/datasheet.py --variant $(VARIANT) --out docs/datasheets
 
 # ---------------------------------------------------------------- tests
+# Every step runs even when an earlier one failed, so that a failing run still ends with the unmet list;
+# the test record (build/test_record.json: the parts that passed, for this tree) is written only when every
+# part passed, and the unmet list's checks that need a test run are judged on it.
 test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json generate
-	cargo test --release --locked -q
-	$(PY) -m unittest discover -s tests -p 'test_*.py' -v
-	$(MAKE) --no-print-directory test-parts
+	@rm -f build/test_record.json; rc=0; \
+	echo "cargo test --release --locked -q"; cargo test --release --locked -q || rc=1; \
+	echo "$(PY) -m unittest discover -s tests -p 'test_*.py' -v"; \
+	$(PY) -m unittest discover -s tests -p 'test_*.py' -v || rc=1; \
+	$(MAKE) --no-print-directory test-parts || rc=1; \
+	if [ $$rc -eq 0 ]; then $(PY) tools/unmet.py record --passed "cargo unittest $(TEST_DEPS)"; \
+	  echo "make test: every part passed (cargo, unittest, $(TEST_DEPS))"; else echo "make test: FAILED"; fi; \
+	$(PY) tools/unmet.py check --ci --test-deps "$(TEST_DEPS)" || rc=1; exit $$rc
 
 # Each folder's .mk adds its CI checks to TEST_DEPS (short benches, DRC/LVS, planted faults).
 # The default variant's short-form results are read by the bench, layout, PEX and tile parts. One make
@@ -145,3 +153,14 @@ test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter test-model-ts,$(TEST_DEPS)) 
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- the unmet list (tools/unmet.py, spec/unmet.toml)
+.PHONY: unmet release print-test-deps
+print-test-deps:
+	@echo $(TEST_DEPS)
+
+unmet: .venv/stamp
+	$(PY) tools/unmet.py check
+
+release: .venv/stamp
+	$(PY) tools/unmet.py release

@@ -66,19 +66,25 @@ def referenced_paths(text):
     """Paths under tests/cases or tests/fixtures that a source names (globs kept as globs)."""
     refs = set()
     for m in CHAIN.finditer(text):
-        cur = None
-        for lit in LITS.findall(m.group(0)):
+        # literals and the separators between them: "/" joins (pathlib); "," joins only the components of a
+        # join that began with a bare "tests" (os.path.join(ROOT, "tests", "cases", ...)), not a list of paths
+        cur, joined_by_comma, sep = None, False, None
+        for lit, s in re.findall(r'"([^"\n]*)"|([,/])', m.group(0)):
+            if s:
+                sep = s
+                continue
             i = max(lit.find("tests/cases"), lit.find("tests/fixtures"))
             if i >= 0 or lit == "tests":     # a new reference starts
                 if cur:
                     refs.add(cur)
-                cur = lit[i:] if i >= 0 else lit
-            elif cur is not None and PATH_CHARS.fullmatch(lit):   # a further component of a join
+                cur, joined_by_comma = (lit[i:] if i >= 0 else lit), lit == "tests"
+            elif cur is not None and PATH_CHARS.fullmatch(lit) and (sep == "/" or joined_by_comma):
                 cur = cur.rstrip("/") + "/" + lit.strip("/")
             else:
                 if cur:
                     refs.add(cur)
                 cur = None
+            sep = None
         if cur:
             refs.add(cur)
     for m in BARE.finditer(text):

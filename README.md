@@ -14,8 +14,42 @@ make -j$(nproc) test     # every test (CI runs exactly this, through .ci/run)
 
 Set-up is part of both: the Makefile creates `.venv` from the pinned `requirements.txt` and cargo fetches
 the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netgen, xschem, OpenVAF, OpenROAD) and
-`$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` says which one is missing. The Makefile sets
-`PDK=ihp-sg13g2` itself (the machine's default kit is sky130A).
+`$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` names every one that is missing (and the klayout
+module of `python3.13`, which the kit's DRC/LVS scripts import). The Makefile sets `PDK=ihp-sg13g2` itself (the
+machine's default kit is sky130A).
+
+On a fresh machine `.ci/run` (what CI runs) does the rest of the set-up before the test command, and passes with an
+empty HOME: it sets `RUSTUP_HOME` to root's rustup home when unset (the toolchain is not found through HOME) and a
+writable `CARGO_HOME`; installs the Debian packages it uses when they are missing (`make git python3-venv python3.13
+tcl8.6 fonts-dejavu-core`, one `apt-get update` first); checks the tools and the kit (`make tools-check`); creates
+the venv and fetches the crates; then runs exactly `make -j$(nproc) test`. A fresh clone is tested as CI does:
+`c=$(mktemp -d); git clone . $c && cd $c && HOME=$(mktemp -d) CI=true bash .ci/run` (and pinned to 2 cores with
+`taskset -c 0,1`).
+
+No verdict depends on a wall-clock limit: every ngspice run is bounded by its own counts (iteration limits, and
+`stop after N` on each analysis: a run that exceeds its count is an error of that run, named, never a figure), and
+every loop by a count.
+
+## The unmet list
+
+`make test` ends by printing one list: every figure not yet met and every row, bench, block, view and planted
+fault of the brief not yet built (`tools/unmet.py`; `make unmet` prints it on demand). Its entries are
+`spec/unmet.toml`: id, kind (row, block, bench, fault, view), what the brief or our table asks, the limit, the best
+figure measured and where, the recorded attempts (date, what was tried, the figure it gave) and, for a row claimed
+out of reach, the analysis. What is unmet is derived, so it cannot be forgotten:
+- every committed variant and tile (`variants/`, `variants/family/`, `variants/compare/`, `tiles/`) has a committed
+  datasheet in `docs/datasheets/` from a full sign-off, not older in git than its variant file;
+- every FAIL, MISSED, "not run" or "not yet measured" row of a committed datasheet;
+- every item of the brief's registry (`spec/brief_items.toml`: each row of the table, the seven benches, corners and
+  Monte Carlo, DRC/LVS, extraction, the peer check, the views, the datasheet, the family, the two-stage at equal
+  power, the tile, the four named planted faults on the rows the brief names, each CI fault kind) whose checks do
+  not all pass; checks on a `make test` part are judged on the record that `make test` writes when every part
+  passed (`build/test_record.json`, valid for the tree it ran on).
+
+`make test` fails when such a key has no entry, or when an entry is stale (its check passes now). An entry leaves
+the list by the work that makes its check pass: re-sign-off, `make datasheet VARIANT=<v>`, and then the entry is
+deleted (CI insists). `make release` refuses while the list holds any entry other than a row shown out of reach by
+its analysis and three recorded attempts, or when this tree has no passing `make test`.
 
 Other targets: `make signoff VARIANT=<name>` (a file in `variants/`, `variants/family/` or `tests/cases/variants/`),
 `make sizing`, `make generate`, `make layout`, `make pex-check`, `make datasheet` (rewrites the committed
