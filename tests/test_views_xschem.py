@@ -158,7 +158,8 @@ def placed_symbol_pins(test, folder, cell):
     wrap = os.path.join(folder, "wrap.sch")
     write(wrap, "\n".join(lines) + "\n")
     rc = os.path.join(IHP, "libs.tech", "xschem", "xschemrc")
-    subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "-o", folder, wrap],
+    os.makedirs(os.path.join(os.path.expanduser("~"), ".xschem"), exist_ok=True)  # fresh HOME: see xschem_compare
+    subprocess.run(["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory", "-o", folder, wrap],
                    capture_output=True, text=True, cwd=folder)
     net = read(os.path.join(folder, "wrap.spice"))
     test.assertNotIn("IS MISSING", net)

@@ -33,8 +33,9 @@ def check(sym, spice, cell, ihp, work):
     for i, (name, x, y) in enumerate(pins_of_symbol(text)):
         lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{i} sig_type=std_logic lab={name}}}")
     (work / "t.sch").write_text("\n".join(lines) + "\n")
+    (Path.home() / ".xschem").mkdir(exist_ok=True)  # a fresh HOME (CI): xschem may exit 1 without it
     r = subprocess.run(["xschem", "--rcfile", str(Path(ihp) / "libs.tech/xschem/xschemrc"), "-n", "-s", "-q",
-                        "-x", "-o", str(work), "-N", "t.spice", str(work / "t.sch")],
+                        "-x", "--tcl", "set undo_type memory", "-o", str(work), "-N", "t.spice", str(work / "t.sch")],
                        capture_output=True, text=True, cwd=work)
     net = (work / "t.spice").read_text() if (work / "t.spice").exists() else ""
     net = re.sub(r"\n\+", " ", net)  # continuation lines

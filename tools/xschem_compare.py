@@ -152,7 +152,11 @@ def netlist_schematic(sch, ihp, outdir):
     """Run xschem in batch on `sch`; return the netlist text. Raises on missing symbols."""
     rc = os.path.join(ihp, "libs.tech", "xschem", "xschemrc")
     os.makedirs(outdir, exist_ok=True)
-    cmd = ["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "--tcl", "set top_is_subckt 1", "-o", outdir, sch]
+    # xschem keeps its state in ~/.xschem: with a fresh HOME (CI) some runs exit 1 with no netlist unless the
+    # folder exists, and several runs started in one second collide on the undo files unless undo is in memory
+    os.makedirs(os.path.join(os.path.expanduser("~"), ".xschem"), exist_ok=True)
+    cmd = ["xschem", "--rcfile", rc, "-n", "-s", "-q", "-x", "--tcl", "set top_is_subckt 1; set undo_type memory",
+           "-o", outdir, sch]
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=outdir)
     out = os.path.join(outdir, os.path.splitext(os.path.basename(sch))[0] + ".spice")
     if not os.path.exists(out):
