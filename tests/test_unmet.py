@@ -20,7 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import unmet  # noqa: E402
 
-COPY = ["spec", "docs/datasheets", "variants", "tiles", "tests/cases/variants", "benches"]
+COPY = ["spec", "docs/datasheets", "variants", "tiles", "tests/cases/variants", "benches", "tests/test_family.py",
+        "tests/test_sizing.py"]
 DEPS = ("bench-ci layout-ci pex-ci family-ci test-views-xschem test-views-xschem-ts test-model test-model-ts "
         "tile-ci")
 IQ_NAME = "Quiescent supply current (all branches, bias included)"
@@ -40,7 +41,11 @@ class Tree:
         self.tmp = tempfile.TemporaryDirectory()
         self.root = Path(self.tmp.name)
         for c in COPY:
-            shutil.copytree(ROOT / c, self.root / c, ignore=shutil.ignore_patterns("*.png", "*.pdf"))
+            if (ROOT / c).is_file():
+                (self.root / c).parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy(ROOT / c, self.root / c)
+            else:
+                shutil.copytree(ROOT / c, self.root / c, ignore=shutil.ignore_patterns("*.png", "*.pdf"))
         (self.root / "docs/datasheets/default.pdf").write_text("page\n")
         (self.root / "docs/datasheets/ts_cl160.pdf").write_text("page\n")
         self.git("init", "-q")
@@ -72,7 +77,7 @@ class Tree:
 
 
 def fail_iq(text):
-    """The default datasheet's Iq row with its schematic verdict turned to FAIL."""
+    """A datasheet's Iq row with its schematic verdict turned to FAIL (cl47: no registry item reads it)."""
     lines = text.splitlines(keepends=True)
     for i, l in enumerate(lines):
         if l.startswith(f"| {IQ_NAME} |"):
@@ -113,14 +118,14 @@ class Planted(unittest.TestCase):
         self.assertIn("THE UNMET LIST", out)
 
     def test_fail_row_without_entry_fails(self):
-        self.t.edit("docs/datasheets/default.md", fail_iq)
+        self.t.edit("docs/datasheets/cl47.md", fail_iq)
         rc, out = run(self.t.root, "check")
         self.assertEqual(rc, 1)
-        self.assertIn(f"ds:default:{IQ_NAME}", out)
+        self.assertIn(f"ds:cl47:{IQ_NAME}", out)
         self.assertIn("NOT ON THE LIST", out)
 
     def test_fail_row_with_entry_passes(self):
-        self.t.edit("docs/datasheets/default.md", fail_iq)
+        self.t.edit("docs/datasheets/cl47.md", fail_iq)
         text = (self.t.root / "spec/unmet.toml").read_text()
         self.t.entries(text + f'''
 [[entry]]
@@ -130,7 +135,7 @@ asks = "Iq at most 2.5 uA"
 limit = "<= 2.5 uA"
 best = "2.6 uA"
 where = "ss -40 C"
-covers = ["ds:default:{IQ_NAME}"]
+covers = ["ds:cl47:{IQ_NAME}"]
 ''')
         rc, out = run(self.t.root, "check")
         self.assertEqual(rc, 0, out)
@@ -146,7 +151,7 @@ asks = "Iq at most 2.5 uA"
 limit = "<= 2.5 uA"
 best = "1.95 uA"
 where = "tt 27 C"
-covers = ["ds:default:{IQ_NAME}"]
+covers = ["ds:cl47:{IQ_NAME}"]
 ''')
         rc, out = run(self.t.root, "check")
         self.assertEqual(rc, 1)
