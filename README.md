@@ -203,12 +203,13 @@ crates/nlcm/           the generator: params (serde TOML, validated) -> netlists
   tests/                 CLI, bad input, golden netlists
 sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
 spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md, grid in docs/milestone2.md
+spec/unmet.toml        the unmet list's entries; spec/brief_items.toml the brief's items mapped to their checks
 benches/               ngspice benches, corners and Monte Carlo
 flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper),
                        tile.mk (tile: fill.py, block_drc.py with density, tile_check.py, tile_coupling.py)
 tiles/                 tile parameter sets users run
 variants/              parameter sets users run
-tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), datasheet.py, shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
+tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), datasheet.py, unmet.py (the unmet list), shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes and committed datasheets
 tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
 tests/fixtures/        files taken from elsewhere
