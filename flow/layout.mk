@@ -26,9 +26,9 @@ LAYOUT_PEER_DIR := build/layout_peer
 
 .PHONY: layout layout-signoff layout-expect-fail layout-peer layout-ci layout-ci-default layout-ci-peer layout-lef-check
 
-$(LAYOUT_JSON): $(B)/$(CELL).spice $(LAYOUT_SRC)
+$(LAYOUT_JSON): $(B)/$(CELL).spice $(VARIANT_FILE) $(LAYOUT_SRC)
 	$(LAYOUT_PY) flow/layout_check.py --dir $(B) --cell $(CELL) --ihp $(IHP) \
-	  --area-max $(LAYOUT_AREA_MAX) --record-only
+	  --area-max $(LAYOUT_AREA_MAX) --record-only --variant-file $(VARIANT_FILE)
 
 layout: $(LAYOUT_JSON)
 
@@ -45,7 +45,7 @@ layout-lef-check: $(B)/$(CELL).spice
 layout-expect-fail: $(B)/$(CELL).spice $(LAYOUT_SRC)
 	$(LAYOUT_PY) flow/layout_check.py --dir $(B) --cell $(CELL) --ihp $(IHP) \
 	  --checks "$$(sed -n 's/^# layout-checks: *//p' $(VARIANT_FILE))" \
-	  --expect-fail "$$(sed -n 's/^# layout-expect-fail: *//p' $(VARIANT_FILE))"
+	  --expect-fail "$$(sed -n 's/^# layout-expect-fail: *//p' $(VARIANT_FILE))" --variant-file $(VARIANT_FILE)
 
 layout-peer: $(NLCM)
 	@rm -rf $(LAYOUT_PEER_DIR); mkdir -p $(LAYOUT_PEER_DIR)

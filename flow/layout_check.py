@@ -14,10 +14,12 @@ Exit status: without --expect-fail, 0 iff every requested check passes (and the 
 --area-max if given); with --expect-fail, 0 iff every listed check FAILS and every other requested
 check passes (a planted fault must be caught by its check and by nothing else).
 """
+import hashlib
 import json
 import shutil
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
@@ -41,6 +43,7 @@ def main():
     ap.add_argument("--area-max", type=float)
     ap.add_argument("--json", help="output (default <dir>/layout.json)")
     ap.add_argument("--record-only", action="store_true", help="exit 0 once the JSON is written (the verdict is in it)")
+    ap.add_argument("--variant-file", help="the variant's TOML: its name and sha256 are recorded (the gate's identity check)")
     a = ap.parse_args()
     d = Path(a.dir).resolve()
     cell = a.cell
@@ -51,7 +54,15 @@ def main():
     checks = [c for c in a.checks.split(",") if c]
     expect = [c for c in a.expect_fail.split(",") if c]
     ihp = Path(a.ihp)
-    res = {"cell": cell, "gds": str(gds), "checks": checks, "expect_fail": expect, "times_s": {}}
+    res = {"cell": cell, "gds": str(gds), "checks": checks, "expect_fail": expect, "times_s": {},
+           # identity: what was checked (tools/spec_check.py derives the same and compares)
+           "netlist_sha256": hashlib.sha256(spice.read_bytes()).hexdigest(),
+           "cdl_sha256": hashlib.sha256(cdl.read_bytes()).hexdigest(),
+           "gds_sha256": hashlib.sha256(gds.read_bytes()).hexdigest()}
+    if a.variant_file:
+        vf = Path(a.variant_file)
+        res["variant_sha256"] = hashlib.sha256(vf.read_bytes()).hexdigest()
+        res["variant"] = tomllib.loads(vf.read_text()).get("name")
     w, h = boundary(str(gds), cell)
     res.update(width_um=round(w, 3), height_um=round(h, 3), area_um2=round(w * h, 2))
     passed = {}

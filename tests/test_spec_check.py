@@ -1,8 +1,10 @@
 """Unit tests of tools/spec_check.py on synthetic results (limits are read from a spec written here
 or from spec/spec.toml; nothing here depends on the values of the real limits)."""
 import contextlib
+import hashlib
 import io
 import json
+import math
 import sys
 import tempfile
 import tomllib
@@ -68,31 +70,80 @@ where = "corners"
 
 SHORT = bp.plan("short")
 
+# The files a CLI run derives identity from (tests write them into a scratch build folder).
+VARIANT_TOML = ('name = "v"\ntopology = "class_ab"\nsupply_mv = 1200\ntail_current_pa = 1_000_000\n'
+                'bias_ratio = 16\nload_class_pf = 160\n')
+CA_TOML = VARIANT_TOML.replace('name = "v"', 'name = "v_class_a"').replace("class_ab", "class_a")
+NETLISTS = {"schematic": ("nlcm_ota_v.spice", "* nlcm_ota_v\n"), "post-layout": ("nlcm_ota_v_pex.spice", "* extracted\n"),
+            "class_a": ("class_a/nlcm_ota_v_class_a.spice", "* nlcm_ota_v_class_a\n")}
+SIZING = 'variant = "v"\n[predicted]\ngbw_khz = 25.0\niq_ua = 2.0\ndc_gain_db = 50.0\n'
+BIAS = rb.bias_of(tomllib.loads(VARIANT_TOML))
 
-def results(gbw_hot=19.0, iq=2.0, sr=0.3, off=5.0, mode="short"):
-    """A complete results set of the plan of `mode` (every condition, every bench, every MC set)."""
+
+def sha(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def identity(label="schematic"):
+    name, vt = ("v_class_a", CA_TOML) if label == "class_a" else ("v", VARIANT_TOML)
+    return {"variant": name, "variant_sha256": sha(vt), "cell": f"nlcm_ota_{name}",
+            "netlist_sha256": sha(NETLISTS[label][1]), "bias": dict(BIAS)}
+
+
+def write_build(d, sizing=SIZING):
+    """The variant file, its class-A reference's, the netlists and the hand sizing, as generate leaves them."""
+    b = d / "build" / "v"
+    (b / "class_a").mkdir(parents=True, exist_ok=True)
+    (d / "v.toml").write_text(VARIANT_TOML)
+    (b / "class_a" / "v_class_a.toml").write_text(CA_TOML)
+    for f, text in NETLISTS.values():
+        (b / f).write_text(text)
+    if sizing is not None:
+        (b / "sizing.toml").write_text(sizing)
+    return b
+
+
+def mc_runs(ms, off, iq, pm_worst=80.0):
+    """Runs of one set whose offsets have mean 1 mV and sigma (off - 1)/3 (so |mean| + 3 sigma = off),
+    highest Iq iq and worst PM pm_worst."""
+    n, s = ms.n, (off - 1.0) / 3.0
+    a = math.sqrt((n - 1) / n)
+    runs, i = [], 0
+    for seed in ms.seeds:
+        for k in range(ms.runs_per_seed):
+            runs.append({"seed": seed, "run": k, "offset_mv": 1.0 + s * (a if i % 2 == 0 else -a),
+                         "iq": iq if i == 0 else iq - 0.01, "pm": pm_worst if i == 0 else 85.0,
+                         "gbw": 25.0, "dc_gain": 50.0})
+            i += 1
+    return runs
+
+
+def results(gbw_hot=19.0, iq=2.0, sr=0.3, off=5.0, mode="short", label="schematic"):
+    """A complete results set of the plan of `mode` (every condition, every bench, every MC set), with the
+    identity of the scratch variant and the Monte Carlo summaries computed from their runs."""
     plan = bp.plan(mode)
     conds = {}
     for c in plan.conditions:
-        conds[c.name] = {"temp": c.temp, "gbw": gbw_hot if c.temp == 85 else (30.0 if c.temp < 0 else 25.0), "iq": iq, "sr_pos": sr,
-                         "sr_neg": sr * 1.5, "thd": -60.0}
-    mc = {m.name: {"section": m.section, "temp": 27, "n": m.n, "offset_3sigma": off, "runs": [{}] * m.n,
-                   "offset_mean_mv": 1.0, "offset_sigma_mv": (off - 1) / 3, "offset_3sigma_ci95": [off - 1, off + 1],
-                   "pm_worst": 80.0, "pm_mean": 85.0, "pm_sigma": 1.0, "iq_max": iq, "iq_mc": {"mean": iq, "sigma": 0.01},
-                   "gbw_mc": {"sigma": 0.5}, "offset_distinct": m.n} for m in plan.mc}
-    return {"meta": {"mode": mode, "label": "schematic", "cell": "nlcm_ota_v"}, "conditions": conds, "mc": mc,
-            "errors": {}}
+        conds[c.name] = {"corner": c.corner, "section": f"mos_{c.corner}", "temp": c.temp, "vdd": c.vdd,
+                         "vcm": c.vcm, "gbw": gbw_hot if c.temp == 85 else (30.0 if c.temp < 0 else 25.0),
+                         "iq": iq, "sr_pos": sr, "sr_neg": sr * 1.5, "thd": -60.0}
+    mc = {m.name: rb.mc_summary(m, mc_runs(m, off, iq)) for m in plan.mc}
+    meta = dict(identity(label), mode=mode, label=label)
+    return {"meta": meta, "conditions": conds, "mc": mc, "errors": {}}
 
 
 def class_a(mode="short"):
-    return {"meta": {"mode": mode}, "conditions": {c.name: {"sr_pos": 0.01 if c.temp < 85 else 0.02,
-                                                            "sr_neg": 0.012 if c.temp < 85 else 0.02}
-                                                   for c in bp.plan(mode, "class_a").conditions}, "errors": {}}
+    return {"meta": dict(identity("class_a"), mode=mode),
+            "conditions": {c.name: {"corner": c.corner, "section": f"mos_{c.corner}", "temp": c.temp, "vdd": c.vdd,
+                                    "vcm": c.vcm, "sr_pos": 0.01 if c.temp < 85 else 0.02,
+                                    "sr_neg": 0.012 if c.temp < 85 else 0.02}
+                           for c in bp.plan(mode, "class_a").conditions}, "errors": {}}
 
 
 CLASS_A = class_a()
 CLEAN = {"area_um2": 1000.0, "drc_errors": 0, "lvs_klayout_match": True, "lvs_netgen_match": True,
-         "guard_ring_pass": True, "matching_pass": True}
+         "guard_ring_pass": True, "matching_pass": True,
+         **{k: v for k, v in identity().items() if k != "bias"}}
 
 
 class Limits(unittest.TestCase):
@@ -211,14 +262,15 @@ class Evaluate(unittest.TestCase):
 
 
 class Cli(unittest.TestCase):
-    def run_cli(self, res, extra=(), post=None, class_a=CLASS_A, layout=CLEAN, keep=None):
+    def run_cli(self, res, extra=(), post=None, class_a=CLASS_A, layout=CLEAN, keep=None, raw=None, sizing=SIZING):
+        """The gate on files in a scratch build folder; raw: results text written as it is (not json.dumps)."""
         with tempfile.TemporaryDirectory() as d:
             d = Path(d)
             (d / "spec.toml").write_text(SPEC)
-            (d / "v.toml").write_text('name = "v"\nsupply_mv = 1200\n')
-            b = d / "build" / "v"
-            (b / "class_a").mkdir(parents=True)
-            if res is not None:
+            b = write_build(d, sizing)
+            if raw is not None:
+                (b / "results_short.json").write_text(raw)
+            elif res is not None:
                 (b / "results_short.json").write_text(json.dumps(res))
             if class_a is not None:
                 (b / "class_a" / "results_short.json").write_text(json.dumps(class_a))
@@ -302,17 +354,177 @@ class Cli(unittest.TestCase):
         self.assertIn("bench thd_tt_27 failed", out)
 
     def test_post_layout_column_and_its_completeness(self):
-        rc, rep, out = self.run_cli(results(), post=results(gbw_hot=15.0))
+        rc, rep, out = self.run_cli(results(), post=results(gbw_hot=15.0, label="post-layout"))
         self.assertEqual(rc, 1)
         self.assertEqual(rep["failed_rows"], [])
         self.assertEqual(rep["post_layout_failed_rows"], ["gbw"])
-        p = results()
+        p = results(label="post-layout")
         p["errors"] = {"step_ff_85": "ngspice run failed: timestep too small"}
         del p["conditions"]["tt_27"]["gbw"]
         rc, rep, out = self.run_cli(results(), post=p)
         self.assertEqual(rc, 1)
         self.assertIn("post-layout: bench step_ff_85 failed", out)
         self.assertIn("gbw", rep["post_layout_failed_rows"])
+
+
+class TrustsNoLabel(Cli):
+    """Issue 19: each hole the audit found, planted on otherwise passing synthetic files; each must FAIL with
+    its cause named (and the report written)."""
+
+    def fails_with(self, cause, **kw):
+        rc, rep, out = self.run_cli(kw.pop("res", results()), **kw)
+        self.assertEqual(rc, 1, out)
+        self.assertIsNotNone(rep, "no report written")
+        self.assertEqual(rep["status"], "FAIL")
+        self.assertTrue(any(cause in c for c in rep["causes"]) or cause in out, f"{cause!r} not named:\n{out[-3000:]}")
+        return rep, out
+
+    def test_untouched_passes(self):
+        rc, rep, out = self.run_cli(results(), post=results(label="post-layout"))
+        self.assertEqual(rc, 0, out)
+
+    # -- identity
+    def test_results_of_another_variant(self):
+        r = results()
+        r["meta"].update(variant="cl47", variant_sha256=sha("name = 'cl47'"))
+        self.fails_with("variant = 'cl47', expected 'v'", res=r)
+
+    def test_load_comes_from_the_variant_file(self):
+        r = results(gbw_hot=19.0)
+        r["meta"]["bias"]["cl"] = 47e-12  # the results claim 47 pF: the limit must stay the 160 pF one
+        rep, _ = self.fails_with("bias.cl = 4.7e-11, the variant file gives 1.6e-10", res=r)
+        self.assertEqual(rep["failed_rows"], [])  # judged with the variant's load: every row itself passes
+
+    def test_results_claiming_another_cell(self):
+        r = results()
+        r["meta"]["cell"] = "nlcm_ota_cl47"
+        self.fails_with("cell = 'nlcm_ota_cl47', expected 'nlcm_ota_v'", res=r)
+
+    def test_results_of_another_netlist(self):
+        r = results()
+        r["meta"]["netlist_sha256"] = sha("* another netlist\n")
+        self.fails_with("netlist_sha256 = ", res=r)
+
+    def test_layout_of_another_cell(self):
+        self.fails_with("layout (", layout=dict(CLEAN, cell="nlcm_ota_k2"))
+
+    def test_class_a_of_another_cell(self):
+        ca = class_a()
+        ca["meta"]["cell"] = "nlcm_ota_k2_class_a"
+        self.fails_with("class-A reference (", class_a=ca)
+
+    def test_post_layout_on_the_schematic_netlist(self):
+        self.fails_with("post-layout (", post=results())  # the schematic netlist's hash, not the extracted one
+
+    # -- conditions
+    def test_relabelled_condition(self):
+        r = results()
+        r["conditions"]["ss_m40"] = dict(r["conditions"]["tt_27"])
+        self.fails_with("condition ss_m40 records corner = 'tt', the plan has 'ss'", res=r)
+
+    def test_unplanned_condition(self):
+        r = results()
+        r["conditions"]["tt_50"] = dict(r["conditions"]["tt_27"], temp=50)
+        self.fails_with("unplanned condition tt_50", res=r)
+
+    def test_duplicated_condition(self):
+        r = results()
+        text = json.dumps(r)
+        dup = '"tt_27": ' + json.dumps(r["conditions"]["tt_27"]) + ", "
+        text = text.replace('"conditions": {', '"conditions": {' + dup, 1)
+        self.fails_with("key 'tt_27' appears twice", raw=text)
+
+    # -- Monte Carlo from the runs
+    def test_nan_offset_in_one_run(self):
+        r = results()
+        r["mc"]["tt_mismatch"]["runs"][3]["offset_mv"] = float("nan")
+        rep, _ = self.fails_with("run 3 (seed 101, run 3) offset_mv = nan is not a finite number", res=r)
+        self.assertIn("offset_3sigma", rep["failed_rows"])
+
+    def test_run_over_the_iq_limit_with_the_summary_left(self):
+        r = results()
+        r["mc"]["ss_mismatch"]["runs"][5]["iq"] = 2.5025
+        rep, _ = self.fails_with("summary iq_max = 2.0 disagrees with its runs (2.5025)", res=r)
+        self.assertIn("offset_3sigma", rep["failed_rows"])  # the set is judged on nothing its runs contradict
+
+    def test_run_over_the_iq_limit_with_its_summary(self):
+        """A consistent set whose highest run is over the limit fails the row on that number."""
+        rows = tomllib.loads(SPEC)["row"] + [{"id": "iq_mc", "kind": "max", "limit": 2.5, "where": "mc"}]
+        gate = sc.Gate(rows, "short")
+        r = results()
+        ms = next(m for m in SHORT.mc if m.name == "ss_mismatch")
+        runs = r["mc"]["ss_mismatch"]["runs"]
+        runs[5]["iq"] = 2.5025
+        r["mc"]["ss_mismatch"] = rb.mc_summary(ms, runs)
+        e = [x for x in gate.evaluate(r, CLASS_A, CLEAN) if x["row"] == "iq_mc" and "ss_mismatch" in x["condition"]]
+        self.assertEqual((e[0]["status"], e[0]["measured"]), ("FAIL", 2.5025))
+
+    def test_run_under_the_pm_limit_with_the_summary_left(self):
+        r = results()
+        r["mc"]["ff_mismatch"]["runs"][7]["pm"] = 59.9
+        self.fails_with("summary pm_worst = 80.0 disagrees with its runs (59.9)", res=r)
+
+    def test_unplanned_run(self):
+        r = results()
+        r["mc"]["tt_mismatch"]["runs"][0]["seed"] = 999
+        self.fails_with("runs are not the planned seeds", res=r)
+
+    # -- plausibility
+    def test_negative_iq(self):
+        r = results()
+        r["conditions"]["tt_27"]["iq"] = -2.0
+        rep, _ = self.fails_with("iq = -2 is not > 0", res=r)
+        self.assertIn("iq", rep["failed_rows"])
+
+    def test_negative_area(self):
+        rep, _ = self.fails_with("area = -1000 um2 is not > 0", layout=dict(CLEAN, area_um2=-1000.0))
+        self.assertIn("area", rep["failed_rows"])
+
+    def test_gbw_in_hz(self):
+        r = results()
+        for c in r["conditions"].values():
+            c["gbw"] *= 1000.0
+        rep, _ = self.fails_with("is not within 2x of the hand prediction", res=r)
+        self.assertIn("gbw", rep["failed_rows"])
+
+    def test_gbw_twice_too_high_at_one_condition(self):
+        r = results()
+        r["conditions"]["tt_27"]["gbw"] = 25.0 * 2.05
+        self.fails_with("condition tt_27: implausible figure: gbw = 51.25 kHz", res=r)
+
+    def test_pm_out_of_range(self):
+        r = results()
+        r["conditions"]["tt_27"]["pm"] = 270.0
+        self.fails_with("pm = 270 deg is outside (-180, 180]", res=r)
+
+    def test_no_hand_prediction(self):
+        self.fails_with("no prediction to hold the figures to", sizing=None)
+
+    # -- never a crash
+    def test_string_in_pm_mean(self):
+        r = results()
+        r["mc"]["tt_mismatch"]["pm_mean"] = "eighty"
+        self.fails_with("summary pm_mean = 'eighty' disagrees", res=r)
+
+    def test_string_in_offset_mean(self):
+        r = results()
+        r["mc"]["ss_mismatch"]["offset_mean_mv"] = "1.0"
+        self.fails_with("summary offset_mean_mv = '1.0' disagrees", res=r)
+
+    def test_string_figure(self):
+        r = results()
+        r["conditions"]["ff_85"]["gbw"] = "19 kHz"
+        self.fails_with("condition ff_85: gbw = '19 kHz' is not a finite number", res=r)
+
+    def test_malformed_shapes(self):
+        for damage in (lambda r: r.update(meta="x"), lambda r: r.update(conditions=[]), lambda r: r.update(mc=3),
+                       lambda r: r["mc"].update(tt_mismatch={"n": 20, "runs": "x"}),
+                       lambda r: r["conditions"].update(tt_27=None), lambda r: r.update(errors=[1])):
+            r = results()
+            damage(r)
+            rc, rep, out = self.run_cli(r)
+            self.assertEqual(rc, 1, out)
+            self.assertEqual(rep["status"], "FAIL")
 
 
 class RealSpec(unittest.TestCase):

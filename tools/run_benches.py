@@ -1015,14 +1015,18 @@ def _run_all(args):
                     submit(ex, "thd", the_plan.cond(key[1]))
                 else:
                     done[("thd", key[1])] = {"_time_s": 0.0, "_error": f"not run: unity-gain loop unstable (PM {pm})"}
+    # identity (the gate derives the same from the variant file and the generated netlist and compares)
     results = {"meta": {"variant": variant["name"], "topology": variant["topology"], "label": args.label,
                         "mode": args.mode, "role": args.role, "netlist": str(netlist_src), "cell": args.cell,
                         "netlist_sha256": hashlib.sha256(net_text).hexdigest(),
+                        "variant_file": str(args.variant),
+                        "variant_sha256": hashlib.sha256(Path(args.variant).read_bytes()).hexdigest(),
                         "bias": bias, "plan": the_plan.to_json(),
                         "conditions": [c.name for c in the_plan.conditions]},
                "conditions": {}, "errors": {}, "times_s": {}, "opcheck": {}, "regions": {}}
     for c in the_plan.conditions:
-        row = {"corner": c.corner, "temp": c.temp, "vdd": c.vdd, "vcm": c.vcm, "kind": c.kind}
+        row = {"corner": c.corner, "section": f"mos_{c.corner}", "temp": c.temp, "vdd": c.vdd, "vcm": c.vcm,
+               "kind": c.kind}
         for bench in c.benches:
             r = dict(done[(bench, c.name)])
             key = f"{bench}_{c.name}"

@@ -18,7 +18,26 @@ the results, so the gate FAILs, naming the cause, when
   * the results are of the other form (short vs full), or of another cell;
   * the class-A reference misses a condition of its plan, or layout.json is missing (every mode),
     or the layout is not clean (DRC, both LVS, own rules).
-The report is deleted before anything is read and written last, so a crash leaves no report.
+It trusts no label (issue 19):
+  * identity: every results, class-A, post-layout and layout file must name the variant, the sha256 of the
+    variant file, the cell and the sha256 of the netlist it was measured on, and its bias (supply, common
+    mode, 2Ib, Ibias, load) must be the one the variant file gives. These are derived here from the variant
+    file and the generated netlists in the build folder, never from the results; the load that scales the
+    limits is the variant file's;
+  * conditions: each recorded condition's corner, model section, temperature, supply and common mode must
+    equal the plan's; an unplanned condition, or a key that appears twice in one file, is a FAIL;
+  * Monte Carlo: every statistic the rows use (n, offset mean and sigma, |mean| + 3 sigma, worst PM, highest
+    Iq) is recomputed from the individual runs, which must be exactly the planned seeds and runs, each with
+    finite offset, Iq and PM; a summary that disagrees with its runs is a FAIL, and the rows are judged on
+    the recomputed statistics;
+  * plausibility: Iq, area and the other magnitudes > 0, PM within (-180, 180] deg, THD below 0 dB, current
+    efficiency within (0, 1]; GBW within a factor of 2 of the hand analysis's prediction for the condition
+    (sizing.toml's tt 27 C figure scaled as weak-inversion gm, I/(n kT/q): by 300.15 K / T and by the
+    condition's measured Iq over the predicted Iq), DC gain (dB) within a factor of 2 of its prediction, Iq
+    within a factor of 4 (corners span 2.1x at most, measured); an implausible figure is not a figure;
+  * malformed values (a string, a table where a number belongs) are a FAIL naming the file and key, never
+    a crash; any unexpected error still writes a FAIL report naming it.
+The report is deleted before anything is read and written last.
 With --expect-fail ROW (planted faults) the exit is 0 only if ROW fails on a measured, finite number.
 
 Limits: kind "min" passes when measured >= limit, "max" when measured <= limit; "report" rows have
@@ -26,14 +45,17 @@ no limit but must be measured. temp_scale "inv_T" scales the limit as 300.15 K /
 "inv_CL" as load_ref_pf / CL (docs/milestone1.md).
 """
 import argparse
+import hashlib
 import json
 import math
 import sys
 import tomllib
+import traceback
 from pathlib import Path
 
 import benchplan
 import variant_files
+from run_benches import bias_of
 
 T_REF_K = 300.15
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,6 +72,14 @@ ROW_BENCH = {
 # Monte Carlo rows: statistic of each set (tools/run_benches.py mc_summary).
 MC_KEYS = {"pm_mc": "pm_worst", "offset_3sigma": "offset_3sigma", "iq_mc": "iq_max"}
 LAYOUT_CLEAN = ("drc_errors", "lvs_klayout_match", "lvs_netgen_match", "guard_ring_pass", "matching_pass")
+CELL_PREFIX = {"two_stage": "ts_ota_"}  # every other topology: nlcm_ota_ (the Makefile's CELL_PREFIX)
+IDENTITY = ("variant", "variant_sha256", "cell", "netlist_sha256")
+BIAS_KEYS = ("vdd", "vcm", "itail", "ibias", "cl")
+# Plausibility: figures that are magnitudes (> 0), and the factor windows against the hand analysis.
+POSITIVE = ("iq", "gbw", "sr_pos", "sr_neg", "settle_pos", "settle_neg", "boost_src", "boost_snk",
+            "noise_1k", "noise_int", "iout_src_max_ua", "iout_snk_max_ua")
+GBW_FACTOR, DC_GAIN_FACTOR, IQ_FACTOR = 2.0, 2.0, 4.0
+MC_RUN_KEYS = ("offset_mv", "iq", "pm")  # each run's figures the rows are computed from
 
 
 def load_spec(path):
@@ -111,60 +141,257 @@ def worse_edge(c):
     return min(vals)
 
 
-class Gate:
-    """Evaluates one results set (schematic or post-layout) against the rows and the plan."""
+def close(a, b, rel=1e-9, abs_tol=0.0):
+    """a and b are numbers that agree to rel (relative) or abs_tol (absolute, for figures near 0)."""
+    return finite(a) and finite(b) and abs(a - b) <= max(rel * max(abs(a), abs(b)), abs_tol)
 
-    def __init__(self, rows, mode, vdd=benchplan.VDD_NOM):
+
+def implausible(row_id, v, rec, pred):
+    """Why the figure v of row_id at the condition record rec cannot be a measurement (None: plausible).
+    pred: the hand analysis's [predicted] table of sizing.toml (None: the physical ranges only)."""
+    if row_id in POSITIVE and v <= 0:
+        return f"{row_id} = {v:.4g} is not > 0"
+    if row_id == "pm" and not -180.0 < v <= 180.0:
+        return f"pm = {v:.4g} deg is outside (-180, 180]"
+    if row_id == "thd" and v >= 0:
+        return f"thd = {v:.4g} dB is not below 0 dB"
+    if row_id in ("ce_src", "ce_snk") and not 0 < v <= 1.0:
+        return f"{row_id} = {v:.4g} is outside (0, 1]"
+    if not pred:
+        return None
+    if row_id == "gbw" and finite(pred.get("gbw_khz")) and finite(pred.get("iq_ua")):
+        # weak-inversion gm = I / (n kT/q): the prediction at tt 27 C scaled to this temperature and current
+        scale = T_REF_K / (rec.get("temp", 27) + 273.15) if finite(rec.get("temp")) else 1.0
+        iq = rec.get("iq")
+        if finite(iq) and iq > 0:
+            scale *= iq / pred["iq_ua"]
+        want = pred["gbw_khz"] * scale
+        if not want / GBW_FACTOR <= v <= want * GBW_FACTOR:
+            return f"gbw = {v:.4g} kHz is not within {GBW_FACTOR:g}x of the hand prediction {want:.4g} kHz"
+    if row_id == "dc_gain" and finite(pred.get("dc_gain_db")):
+        want = pred["dc_gain_db"]
+        if not want / DC_GAIN_FACTOR <= v <= want * DC_GAIN_FACTOR:
+            return f"dc_gain = {v:.4g} dB is not within {DC_GAIN_FACTOR:g}x of the hand prediction {want:.4g} dB"
+    if row_id == "iq" and finite(pred.get("iq_ua")):
+        want = pred["iq_ua"]
+        if not want / IQ_FACTOR <= v <= want * IQ_FACTOR:
+            return f"iq = {v:.4g} uA is not within {IQ_FACTOR:g}x of the hand prediction {want:.4g} uA"
+    return None
+
+
+def mc_from_runs(s, ms):
+    """(statistics recomputed from the runs of one Monte Carlo set, [problems]); statistics None on any
+    problem. The runs must be exactly the planned (seed, run) pairs, each with finite offset, Iq and PM."""
+    probs = []
+    runs = s.get("runs") if isinstance(s, dict) else None
+    if not isinstance(runs, list):
+        return None, [f"Monte Carlo set {ms.name}: runs missing or not a list"]
+    want = {(seed, k) for seed in ms.seeds for k in range(ms.runs_per_seed)}
+    seen = []
+    vals = {k: [] for k in MC_RUN_KEYS}
+    for i, r in enumerate(runs):
+        if not isinstance(r, dict):
+            probs.append(f"Monte Carlo set {ms.name}: run {i} is not a record")
+            continue
+        seen.append((r.get("seed"), r.get("run")))
+        for k in MC_RUN_KEYS:
+            v = r.get(k)
+            if not finite(v):
+                probs.append(f"Monte Carlo set {ms.name}: run {i} (seed {r.get('seed')}, run {r.get('run')}) "
+                             f"{k} = {v!r} is not a finite number")
+            else:
+                vals[k].append(v)
+        if finite(r.get("iq")) and r["iq"] <= 0:
+            probs.append(f"Monte Carlo set {ms.name}: run {i} iq = {r['iq']:.4g} is not > 0")
+        if finite(r.get("pm")) and not -180.0 < r["pm"] <= 180.0:
+            probs.append(f"Monte Carlo set {ms.name}: run {i} pm = {r['pm']:.4g} is outside (-180, 180]")
+    if len(seen) != len(set(seen)):
+        probs.append(f"Monte Carlo set {ms.name}: a (seed, run) appears twice")
+    if set(seen) != want:
+        miss, extra = sorted(want - set(seen)), sorted(set(seen) - want, key=str)
+        probs.append(f"Monte Carlo set {ms.name}: runs are not the planned seeds {list(ms.seeds)} x "
+                     f"{ms.runs_per_seed}" + (f"; missing {miss[:3]}" if miss else "")
+                     + (f"; unplanned {extra[:3]}" if extra else ""))
+    if probs:
+        return None, probs
+    def mean_sigma(x):
+        m = sum(x) / len(x)
+        return m, (math.sqrt(sum((v - m) ** 2 for v in x) / (len(x) - 1)) if len(x) > 1 else 0.0)
+    mean, sigma = mean_sigma(vals["offset_mv"])
+    pm_mean, pm_sigma = mean_sigma(vals["pm"])
+    iq_mean, iq_sigma = mean_sigma(vals["iq"])
+    stats = {"n": len(runs), "offset_mean_mv": mean, "offset_sigma_mv": sigma, "offset_3sigma": abs(mean) + 3 * sigma,
+             "pm_worst": min(vals["pm"]), "pm_mean": pm_mean, "pm_sigma": pm_sigma, "iq_max": max(vals["iq"]),
+             "iq_mc.mean": iq_mean, "iq_mc.sigma": iq_sigma}
+    for k, v in stats.items():
+        top, _, sub = k.partition(".")
+        got = s.get(top)
+        if sub:
+            got = got.get(sub) if isinstance(got, dict) else None
+        if not (got == v if k == "n" else close(got, v, 1e-6, abs_tol=1e-9)):  # mV, uA, deg
+            probs.append(f"Monte Carlo set {ms.name}: summary {k} = {got!r} disagrees with its runs ({v:.6g})")
+    ci = s.get("offset_3sigma_ci95")
+    if not (isinstance(ci, list) and len(ci) == 2 and all(finite(x) for x in ci) and ci[0] <= stats["offset_3sigma"] <= ci[1]):
+        probs.append(f"Monte Carlo set {ms.name}: summary offset_3sigma_ci95 = {ci!r} is not an interval of two numbers "
+                     f"around |mean| + 3 sigma")
+    for k in ("gbw_mc", "dc_gain_mc"):
+        q = s.get(k)
+        if q is not None and not (isinstance(q, dict) and all(finite(q.get(f)) for f in ("mean", "sigma"))):
+            probs.append(f"Monte Carlo set {ms.name}: summary {k} = {q!r} is malformed")
+    return (None if probs else stats), probs
+
+
+def condition_causes(conds, plan, label):
+    """Unplanned conditions, and recorded corner/section/temperature/supply/common mode against the plan."""
+    causes = []
+    planned = {c.name: c for c in plan.conditions}
+    for name, rec in conds.items():
+        c = planned.get(name)
+        if c is None:
+            causes.append(f"{label}: unplanned condition {name}")
+            continue
+        if not isinstance(rec, dict):
+            causes.append(f"{label}: condition {name} is not a record")
+            continue
+        for field, want in (("corner", c.corner), ("section", f"mos_{c.corner}"), ("temp", c.temp),
+                            ("vdd", c.vdd), ("vcm", c.vcm)):
+            got = rec.get(field)
+            ok = got == want if isinstance(want, str) else close(got, float(want), 1e-9, abs_tol=1e-9)
+            if not ok:
+                causes.append(f"{label}: condition {name} records {field} = {got!r}, the plan has {want!r}")
+    return causes
+
+
+def expected_identity(variant_file, name, netlist):
+    """What a file measured on this variant must say about itself, from the variant file and the netlist."""
+    vf, nl = Path(variant_file), Path(netlist)
+    v = tomllib.loads(vf.read_text()) if vf.exists() else None
+    return {"variant": name, "variant_sha256": hashlib.sha256(vf.read_bytes()).hexdigest() if vf.exists() else None,
+            "cell": CELL_PREFIX.get((v or {}).get("topology"), "nlcm_ota_") + name,
+            "netlist_sha256": hashlib.sha256(nl.read_bytes()).hexdigest() if nl.exists() else None,
+            "bias": bias_of(v) if v else None, "_files": (str(vf), str(nl))}
+
+
+def identity_causes(label, fname, rec, exp, with_bias=True):
+    """Fields of a file's own record (results meta, or layout.json) that are not this variant's."""
+    if not isinstance(rec, dict):
+        return [f"{label} ({fname}): no identity record"]
+    causes = []
+    for f in IDENTITY:
+        want = exp[f]
+        if want is None:
+            causes.append(f"{label}: cannot derive {f}: {exp['_files'][0 if f.startswith('variant') else 1]} missing")
+        elif rec.get(f) != want:
+            causes.append(f"{label} ({fname}): {f} = {rec.get(f)!r}, expected {want!r}")
+    if with_bias and exp["bias"] is not None:
+        got = rec.get("bias") if isinstance(rec.get("bias"), dict) else {}
+        for k in BIAS_KEYS:
+            if not close(got.get(k), exp["bias"][k], 1e-9):
+                causes.append(f"{label} ({fname}): bias.{k} = {got.get(k)!r}, the variant file gives {exp['bias'][k]!r}")
+    return causes
+
+
+class Gate:
+    """Evaluates one results set (schematic or post-layout) against the rows and the plan.
+    cl_pf: the variant file's load (scales the limits); pred: the hand analysis's predictions."""
+
+    def __init__(self, rows, mode, vdd=benchplan.VDD_NOM, cl_pf=None, pred=None):
         self.rows = rows
         self.mode = mode
         self.plan = benchplan.plan(mode, "ota", vdd)
         self.plan_a = benchplan.plan(mode, "class_a", vdd)
+        self.cl_pf = cl_pf
+        self.pred = pred
 
-    def completeness(self, results, label):
+    def completeness(self, results, label, fname=None):
         """Causes (strings) that make this results set incomplete, whatever its values."""
         causes = []
         if results is None:
             return [f"{label}: no results file"]
-        meta = results.get("meta", {})
+        if not isinstance(results, dict):
+            return [f"{label}: results file is not a table"]
+        tag = f"{label} ({fname})" if fname else label
+        meta = results.get("meta") if isinstance(results.get("meta"), dict) else {}
         if meta.get("mode") != self.mode:
             causes.append(f"{label}: results of the {meta.get('mode')!r} form, the check is of the {self.mode!r} form")
         conds = results.get("conditions", {})
         for c in self.plan.conditions:
-            if c.name not in conds:
+            if not isinstance(conds, dict) or c.name not in conds:
                 causes.append(f"{label}: planned condition {c.name} missing")
+        if isinstance(conds, dict):
+            causes += condition_causes(conds, self.plan, tag)
+        else:
+            causes.append(f"{label}: conditions is not a table")
+        mcs = results.get("mc") if isinstance(results.get("mc"), dict) else {}
         for m in self.plan.mc:
-            s = results.get("mc", {}).get(m.name)
+            s = mcs.get(m.name)
             if s is None:
                 causes.append(f"{label}: planned Monte Carlo set {m.name} missing")
-            elif s.get("n") != m.n or len(s.get("runs", [])) != m.n:
-                causes.append(f"{label}: Monte Carlo set {m.name} has {s.get('n')} runs, {m.n} planned")
-        for k, v in results.get("errors", {}).items():
+            elif not isinstance(s, dict) or s.get("n") != m.n or len(s.get("runs") or []) != m.n:
+                causes.append(f"{label}: Monte Carlo set {m.name} has {s.get('n') if isinstance(s, dict) else s!r} "
+                              f"runs, {m.n} planned")
+            else:
+                causes += [f"{tag}: {p}" for p in mc_from_runs(s, m)[1]]
+        for name in mcs:
+            if name not in {m.name for m in self.plan.mc}:
+                causes.append(f"{tag}: unplanned Monte Carlo set {name}")
+        errors = results.get("errors", {})
+        if not isinstance(errors, dict):
+            causes.append(f"{tag}: errors = {errors!r} is not a table")
+            errors = {}
+        for k, v in errors.items():
             causes.append(f"{label}: bench {k} failed: {v}")
+        causes += [f"{tag}: {c}" for c in self.implausible_causes(results)]
         return causes
+
+    def implausible_causes(self, results):
+        out = []
+        conds = results.get("conditions") if isinstance(results.get("conditions"), dict) else {}
+        for name, rec in conds.items():
+            if not isinstance(rec, dict):
+                continue
+            for row_id in set(ROW_BENCH) - {"sr_ratio", "offset_mv"}:
+                v = rec.get(row_id)
+                if row_id in rec and not finite(v):
+                    out.append(f"condition {name}: {row_id} = {v!r} is not a finite number")
+                elif finite(v) and (why := implausible(row_id, v, rec, self.pred)):
+                    out.append(f"condition {name}: implausible figure: {why}")
+        return out
 
     def completeness_class_a(self, class_a):
         if class_a is None:
             return ["class-A reference: no results file"]
+        if not isinstance(class_a, dict):
+            return ["class-A reference: results file is not a table"]
         causes = []
-        if class_a.get("meta", {}).get("mode") != self.mode:
-            causes.append(f"class-A reference: results of the {class_a.get('meta', {}).get('mode')!r} form")
+        ca_meta = class_a.get("meta") if isinstance(class_a.get("meta"), dict) else {}
+        if ca_meta.get("mode") != self.mode:
+            causes.append(f"class-A reference: results of the {ca_meta.get('mode')!r} form")
+        ca_conds = class_a.get("conditions") if isinstance(class_a.get("conditions"), dict) else {}
         for c in self.plan_a.conditions:
-            if c.name not in class_a.get("conditions", {}):
+            if c.name not in ca_conds:
                 causes.append(f"class-A reference: planned condition {c.name} missing")
-        for k, v in class_a.get("errors", {}).items():
+        causes += condition_causes(ca_conds, self.plan_a, "class-A reference")
+        for name, rec in ca_conds.items():
+            for k in ("sr_pos", "sr_neg"):
+                v = rec.get(k) if isinstance(rec, dict) else None
+                if finite(v) and v <= 0:
+                    causes.append(f"class-A reference: condition {name}: implausible figure: {k} = {v:.4g} is not > 0")
+        for k, v in (class_a.get("errors") if isinstance(class_a.get("errors"), dict) else {}).items():
             causes.append(f"class-A reference: bench {k} failed: {v}")
         return causes
 
     def evaluate(self, results, class_a, layout):
         """Entries {row, condition, measured, limit, status, margin, note} over the whole plan."""
         out = []
-        results = results or {}
-        conds = results.get("conditions", {})
-        errors = results.get("errors", {})
-        cl = results.get("meta", {}).get("bias", {}).get("cl")
-        cl_pf = cl * 1e12 if finite(cl) else None
-        ca_conds = (class_a or {}).get("conditions", {})
-        ca_errors = (class_a or {}).get("errors", {})
+        results = results if isinstance(results, dict) else {}
+        conds = results.get("conditions") if isinstance(results.get("conditions"), dict) else {}
+        errors = results.get("errors") if isinstance(results.get("errors"), dict) else {}
+        cl_pf = self.cl_pf  # the variant file's load, never the results'
+        class_a = class_a if isinstance(class_a, dict) else {}
+        ca_conds = class_a.get("conditions") if isinstance(class_a.get("conditions"), dict) else {}
+        ca_errors = class_a.get("errors") if isinstance(class_a.get("errors"), dict) else {}
+        mcs = results.get("mc") if isinstance(results.get("mc"), dict) else {}
         for row in self.rows:
             base = {"row": row["id"], "unit": row.get("unit", ""), "kind": row["kind"],
                     "brief": row.get("brief"), "paper": row.get("paper")}
@@ -183,15 +410,19 @@ class Gate:
                 key = MC_KEYS[row["id"]]
                 lim = scaled_limit(row, None)
                 for ms in self.plan.mc:
-                    s = results.get("mc", {}).get(ms.name)
+                    s = mcs.get(ms.name)
                     m, note = None, ""
-                    if s is None:
+                    if not isinstance(s, dict):
                         note = "Monte Carlo set missing"
                     elif s.get("n") != ms.n:
                         note = f"{s.get('n')} runs of {ms.n} planned"
                     else:
-                        m = s.get(key)
-                        note = self._mc_note(row["id"], s)
+                        stats, probs = mc_from_runs(s, ms)  # judged on its runs, never on its summary
+                        if stats is None:
+                            note = "; ".join(probs)[:200]
+                        else:
+                            m = stats[key]
+                            note = self._mc_note(row["id"], s)
                         if any(k.startswith(f"mc_{ms.name}_") for k in errors):
                             m, note = None, "a run of this set failed: " + "; ".join(
                                 v for k, v in errors.items() if k.startswith(f"mc_{ms.name}_"))[:200]
@@ -202,18 +433,31 @@ class Gate:
                     out.append(e)
             elif where == "layout":
                 lim = scaled_limit(row, None)
-                m = (layout or {}).get("area_um2")
-                e = dict(base, condition="layout", measured=m, limit=lim,
-                         note="" if layout is not None else "layout.json missing")
+                m = layout.get("area_um2") if isinstance(layout, dict) else None
+                note = "" if layout is not None else "layout.json missing"
+                if finite(m) and m <= 0:
+                    m, note = None, f"implausible figure: area = {m:.4g} um2 is not > 0"
+                elif m is not None and not finite(m):
+                    note = f"area_um2 = {m!r} is not a finite number"
+                e = dict(base, condition="layout", measured=m, limit=lim, note=note)
                 e["status"], e["margin"] = judge(row["kind"], m, lim)
                 out.append(e)
             else:
                 raise ValueError(f"row {row['id']}: unknown where {where!r}")
         return out
 
+    def _measure(self, row_id, cname, bench, conds, errors, ca_conds, ca_errors):
+        m, note = self._measure_raw(row_id, cname, bench, conds, errors, ca_conds, ca_errors)
+        if finite(m):
+            why = implausible(row_id, m, conds.get(cname, {}), self.pred) if row_id != "sr_ratio" else (
+                None if m > 0 else f"sr_ratio = {m:.4g} is not > 0")
+            if why:
+                return None, f"implausible figure: {why}"
+        return m, note
+
     @staticmethod
-    def _measure(row_id, cname, bench, conds, errors, ca_conds, ca_errors):
-        if cname not in conds:
+    def _measure_raw(row_id, cname, bench, conds, errors, ca_conds, ca_errors):
+        if cname not in conds or not isinstance(conds[cname], dict):
             return None, "condition missing"
         if f"{bench}_{cname}" in errors:
             return None, f"bench {bench} failed: {errors[f'{bench}_{cname}']}"[:200]
@@ -223,35 +467,45 @@ class Gate:
                 return None, "class-A condition missing"
             if f"step_{cname}" in ca_errors:
                 return None, f"class-A step failed: {ca_errors[f'step_{cname}']}"[:200]
-            ab, a = worse_edge(c), worse_edge(ca_conds[cname])
+            ca = ca_conds[cname] if isinstance(ca_conds[cname], dict) else {}
+            ab, a = worse_edge(c), worse_edge(ca)
             if ab is None or not a:
                 return None, "slew rate not measured"
             return ab / a, f"AB {ab:.4g} / A {a:.4g} V/us"
         v = c.get(row_id)
         if v is None:
             return None, "figure missing"
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            return None, f"figure {row_id} = {v!r} is not a number"
         if not finite(v):
             return v, "figure not finite"
-        note = ",".join(c.get("loop_flags") or []) if row_id == "pm" else ""
+        flags = c.get("loop_flags") if row_id == "pm" else None
+        note = ",".join(str(f) for f in flags) if isinstance(flags, list) else ""
         return v, note
 
     @staticmethod
     def _mc_note(row_id, s):
+        """A note from the summary's descriptive fields; anything not a number is shown as it is."""
+        def f(v, nd):
+            return f"{v:.{nd}}" if finite(v) else repr(v)
         if row_id == "offset_3sigma":
-            lo, hi = s.get("offset_3sigma_ci95", [None, None])
-            return (f"mean {s['offset_mean_mv']:.3f} mV, sigma {s['offset_sigma_mv']:.3f} mV; "
-                    f"95 % CI of |mean|+3 sigma {lo:.3g}..{hi:.3g} mV") if finite(lo) and finite(hi) else ""
+            ci = s.get("offset_3sigma_ci95")
+            lo, hi = ci if isinstance(ci, list) and len(ci) == 2 else (None, None)
+            return (f"mean {f(s.get('offset_mean_mv'), '3f')} mV, sigma {f(s.get('offset_sigma_mv'), '3f')} mV; "
+                    f"95 % CI of |mean|+3 sigma {f(lo, '3g')}..{f(hi, '3g')} mV")
         if row_id == "pm_mc":
-            return f"mean {s['pm_mean']:.2f}, sigma {s['pm_sigma']:.3f} deg"
+            return f"mean {f(s.get('pm_mean'), '2f')}, sigma {f(s.get('pm_sigma'), '3f')} deg"
         if row_id == "iq_mc":
-            q = s.get("iq_mc", {})
-            return f"mean {q.get('mean', float('nan')):.4g}, sigma {q.get('sigma', float('nan')):.3g} uA"
+            q = s.get("iq_mc") if isinstance(s.get("iq_mc"), dict) else {}
+            return f"mean {f(q.get('mean'), '4g')}, sigma {f(q.get('sigma'), '3g')} uA"
         return ""
 
 
 def layout_causes(layout):
     if layout is None:
         return ["layout.json missing: the layout was not verified"]
+    if not isinstance(layout, dict):
+        return ["layout: layout.json is not a table"]
     bad = []
     for k in LAYOUT_CLEAN:
         v = layout.get(k)
@@ -293,15 +547,25 @@ def print_table(entries, post=None):
 
 
 def _load(path, what, causes):
-    """JSON file or None; a file that exists but cannot be read is a cause, not a crash."""
+    """JSON file or None; a file that exists but cannot be read is a cause, not a crash, and so is a key
+    that appears twice in one object (json would keep the last silently: a duplicated condition)."""
     p = Path(path)
     if not p.exists():
         return None
+    dups = []
+
+    def pairs(kv):
+        keys = [k for k, _ in kv]
+        dups.extend(sorted({k for k in keys if keys.count(k) > 1}))
+        return dict(kv)
     try:
-        return json.loads(p.read_text())
+        data = json.loads(p.read_text(), object_pairs_hook=pairs)
     except (OSError, ValueError) as e:
         causes.append(f"{what}: {p} unreadable ({e})")
         return None
+    for k in dups:
+        causes.append(f"{what} ({p}): key {k!r} appears twice in one table (a duplicated condition or field)")
+    return data
 
 
 def main(argv=None):
@@ -311,7 +575,7 @@ def main(argv=None):
     ap.add_argument("--build", default="build")
     ap.add_argument("--suffix", default="", help="results<suffix>.json / report<suffix>.json: '' (full) or _short")
     ap.add_argument("--variant-file", help="variant TOML (default: variants/<v>.toml or tests/cases/variants/<v>.toml);"
-                    " its supply sets the plan's supply and common-mode points")
+                    " the identity, load, bias and supply every file is held to")
     ap.add_argument("--results")
     ap.add_argument("--class-a")
     ap.add_argument("--layout")
@@ -339,70 +603,38 @@ def main(argv=None):
     except (OSError, ValueError) as e:
         print(f"spec_check: {e}", file=sys.stderr)
         return 2
-    causes = []
-    results = _load(p_res, "results", causes)
-    class_a = _load(p_ca, "class-A results", causes)
-    layout = _load(p_lay, "layout", causes)
-    post = _load(a.post_layout, "post-layout results", causes) if a.post_layout else None
     found = variant_files.find(a.variant)
     vfile = a.variant_file or (str(found) if found else None)
     if vfile is None:
         print(f"spec_check: no variant file for {a.variant!r} (give --variant-file)", file=sys.stderr)
         return 2
-    with open(vfile, "rb") as f:
-        vdd = tomllib.load(f).get("supply_mv", 1200) / 1000.0
-    gate = Gate(rows, mode, vdd)
-
-    causes += gate.completeness(results, "schematic")
-    causes += gate.completeness_class_a(class_a)
-    causes += layout_causes(layout)
-    if a.post_layout:
-        causes += gate.completeness(post, "post-layout")
-        if post is not None and results is not None and post.get("meta", {}).get("cell") != results.get("meta", {}).get("cell"):
-            causes.append("post-layout: results of another cell")
-    entries = gate.evaluate(results, class_a, layout)
-    post_entries = gate.evaluate(post, class_a, layout) if a.post_layout else None
-
-    meta = (results or {}).get("meta", {})
-    print(f"spec check of variant {a.variant} ({mode} form): {p_res} ({meta.get('label', '?')}); class-A "
-          f"reference: {p_ca if class_a else 'MISSING'}; layout: {p_lay if layout else 'MISSING'}"
-          + (f"; post-layout: {a.post_layout}" if a.post_layout else "")
-          + (f"; netlist sha256 {meta['netlist_sha256'][:12]}" if meta.get("netlist_sha256") else ""))
-    print(f"plan: {len(gate.plan.conditions)} conditions, {len(gate.plan.mc)} Monte Carlo sets "
-          f"({', '.join(f'{m.name} n={m.n}' for m in gate.plan.mc)})")
-    print_table(entries, post_entries)
-    for s_name, s in ((results or {}).get("mc") or {}).items():
-        print(f"  MC {s_name}: n={s.get('n')} offset mean {fmt(s.get('offset_mean_mv'))} sigma "
-              f"{fmt(s.get('offset_sigma_mv'))} mV, 3 sigma CI95 {fmt((s.get('offset_3sigma_ci95') or [None])[0])}.."
-              f"{fmt((s.get('offset_3sigma_ci95') or [None, None])[1])} mV; PM worst {fmt(s.get('pm_worst'))}; "
-              f"Iq max {fmt(s.get('iq_max'))} uA")
-    if causes:
-        print(f"\nincomplete or unclean ({len(causes)}):")
-        for c in causes[:60]:
-            print(f"  {c}")
-        if len(causes) > 60:
-            print(f"  ... and {len(causes) - 60} more")
-
-    fails = [e for e in entries if e["status"] == "FAIL"]
-    pfails = [e for e in (post_entries or []) if e["status"] == "FAIL"]
-    report = {"variant": a.variant, "mode": mode, "spec": a.spec, "results": str(p_res),
-              "class_a": str(p_ca) if class_a else None, "layout": str(p_lay) if layout else None,
-              "post_layout": a.post_layout,
-              "layout_verification": {k: layout.get(k) for k in LAYOUT_CLEAN + ("area_um2",)} if layout else None,
-              "plan": gate.plan.to_json(), "entries": entries, "post_layout_entries": post_entries,
-              "causes": causes,
-              "failed_rows": sorted({e["row"] for e in fails}),
-              "post_layout_failed_rows": sorted({e["row"] for e in pfails}),
-              "status": "FAIL" if (fails or pfails or causes) else "PASS"}
+    try:
+        variant = tomllib.loads(Path(vfile).read_text())
+        bias = bias_of(variant)
+    except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError) as e:
+        print(f"spec_check: variant file {vfile}: {e!r}", file=sys.stderr)
+        return 2
+    ctx = {"a": a, "mode": mode, "b": b, "rows": rows, "vfile": vfile, "bias": bias, "variant": variant,
+           "p_res": p_res, "p_ca": p_ca, "p_lay": p_lay, "p_rep": p_rep}
+    try:
+        report, entries, fails, pfails = _check(ctx)
+    except Exception as e:  # noqa: BLE001 - never a crash without a verdict: a FAIL report naming the error
+        where = traceback.extract_tb(e.__traceback__)[-1]
+        report = {"variant": a.variant, "mode": mode, "status": "FAIL", "entries": [], "failed_rows": [],
+                  "post_layout_failed_rows": [],
+                  "causes": [f"gate error (a malformed input?): {e!r} at {Path(where.filename).name}:{where.lineno}"]}
+        entries, fails, pfails = [], [], []
+        print(f"spec_check: {report['causes'][0]}")
     p_rep.parent.mkdir(parents=True, exist_ok=True)
     tmp = p_rep.with_name(f".{p_rep.name}.tmp")
-    tmp.write_text(json.dumps(report, indent=1, allow_nan=True))
+    tmp.write_text(json.dumps(report, indent=1, allow_nan=True, default=repr))
     tmp.replace(p_rep)
     n_pass = sum(e["status"] == "PASS" for e in entries)
+    ncause = len(report.get("causes") or [])
     print(f"\n{report['status']}: {n_pass} pass, {len(fails)} fail"
           + (f" (rows {', '.join(report['failed_rows'])})" if fails else "")
           + (f"; post-layout fails: {', '.join(report['post_layout_failed_rows'])}" if pfails else "")
-          + (f"; {len(causes)} completeness/layout causes" if causes else "")
+          + (f"; {ncause} completeness/layout causes" if ncause else "")
           + f"; report {p_rep}")
     if a.expect_fail is not None:
         row = a.expect_fail.strip()
@@ -415,6 +647,95 @@ def main(argv=None):
               f"(failed rows: {report['failed_rows'] or 'none'})")
         return 1
     return 1 if report["status"] == "FAIL" else 0
+
+
+def _check(ctx):
+    a, mode, b, rows = ctx["a"], ctx["mode"], ctx["b"], ctx["rows"]
+    p_res, p_ca, p_lay = ctx["p_res"], ctx["p_ca"], ctx["p_lay"]
+    causes = []
+    results = _load(p_res, "results", causes)
+    class_a = _load(p_ca, "class-A results", causes)
+    layout = _load(p_lay, "layout", causes)
+    post = _load(a.post_layout, "post-layout results", causes) if a.post_layout else None
+
+    # What every file must say about itself, derived from the variant file and the generated netlists.
+    exp = expected_identity(ctx["vfile"], a.variant, b / f"{CELL_PREFIX.get(ctx['variant'].get('topology'), 'nlcm_ota_')}{a.variant}.spice")
+    ca_name = f"{a.variant}_class_a"
+    exp_ca = expected_identity(b / "class_a" / f"{ca_name}.toml", ca_name, b / "class_a" / f"{exp['cell'].removesuffix(a.variant)}{ca_name}.spice")
+    exp_post = dict(exp, netlist_sha256=_sha(b / f"{exp['cell']}_pex.spice"),
+                    _files=(exp["_files"][0], str(b / f"{exp['cell']}_pex.spice")))
+    if results is not None:
+        causes += identity_causes("schematic", p_res, results.get("meta") if isinstance(results, dict) else None, exp)
+    if class_a is not None:
+        causes += identity_causes("class-A reference", p_ca, class_a.get("meta") if isinstance(class_a, dict) else None, exp_ca)
+        if exp_ca["bias"] is not None:
+            for k in ("vdd", "itail", "cl"):  # the reference is the same current and load as the variant
+                if not close(exp_ca["bias"][k], ctx["bias"][k]):
+                    causes.append(f"class-A reference: its variant file's {k} {exp_ca['bias'][k]!r} is not the variant's {ctx['bias'][k]!r}")
+    if post is not None:
+        causes += identity_causes("post-layout", a.post_layout, post.get("meta") if isinstance(post, dict) else None, exp_post)
+    if layout is not None:
+        causes += identity_causes("layout", p_lay, layout, exp, with_bias=False)
+
+    pred, p_siz = None, b / "sizing.toml"
+    try:
+        sz = tomllib.loads(p_siz.read_text())
+        pred = sz.get("predicted") if sz.get("variant") == a.variant else None
+        if pred is None:
+            causes.append(f"hand analysis: {p_siz} is of variant {sz.get('variant')!r}, not {a.variant!r}")
+    except (OSError, ValueError) as e:
+        causes.append(f"hand analysis: {p_siz} unreadable ({e.__class__.__name__}): no prediction to hold the figures to")
+    gate = Gate(rows, mode, ctx["bias"]["vdd"], cl_pf=ctx["bias"]["cl"] * 1e12, pred=pred)
+
+    causes += gate.completeness(results, "schematic", p_res)
+    causes += gate.completeness_class_a(class_a)
+    causes += layout_causes(layout)
+    if a.post_layout:
+        causes += gate.completeness(post, "post-layout", a.post_layout)
+    entries = gate.evaluate(results, class_a, layout)
+    post_entries = gate.evaluate(post, class_a, layout) if a.post_layout else None
+
+    meta = results.get("meta") if isinstance(results, dict) and isinstance(results.get("meta"), dict) else {}
+    print(f"spec check of variant {a.variant} ({mode} form): {p_res} ({meta.get('label', '?')}); class-A "
+          f"reference: {p_ca if class_a else 'MISSING'}; layout: {p_lay if layout else 'MISSING'}"
+          + (f"; post-layout: {a.post_layout}" if a.post_layout else "")
+          + (f"; netlist sha256 {str(meta['netlist_sha256'])[:12]}" if meta.get("netlist_sha256") else ""))
+    print(f"plan: {len(gate.plan.conditions)} conditions, {len(gate.plan.mc)} Monte Carlo sets "
+          f"({', '.join(f'{m.name} n={m.n}' for m in gate.plan.mc)}); load {gate.cl_pf:g} pF from {ctx['vfile']}")
+    print_table(entries, post_entries)
+    mcs = results.get("mc") if isinstance(results, dict) and isinstance(results.get("mc"), dict) else {}
+    for s_name, s in mcs.items():
+        if not isinstance(s, dict):
+            continue
+        ci = s.get("offset_3sigma_ci95") if isinstance(s.get("offset_3sigma_ci95"), list) else [None, None]
+        print(f"  MC {s_name}: n={s.get('n')} offset mean {fmt(s.get('offset_mean_mv'))} sigma "
+              f"{fmt(s.get('offset_sigma_mv'))} mV, 3 sigma CI95 {fmt((ci + [None, None])[0])}.."
+              f"{fmt((ci + [None, None])[1])} mV; PM worst {fmt(s.get('pm_worst'))}; Iq max {fmt(s.get('iq_max'))} uA")
+    if causes:
+        print(f"\nincomplete or unclean ({len(causes)}):")
+        for c in causes[:60]:
+            print(f"  {c}")
+        if len(causes) > 60:
+            print(f"  ... and {len(causes) - 60} more")
+
+    fails = [e for e in entries if e["status"] == "FAIL"]
+    pfails = [e for e in (post_entries or []) if e["status"] == "FAIL"]
+    report = {"variant": a.variant, "mode": mode, "spec": a.spec, "results": str(p_res),
+              "class_a": str(p_ca) if class_a else None, "layout": str(p_lay) if layout else None,
+              "post_layout": a.post_layout,
+              "identity": {k: exp[k] for k in IDENTITY + ("bias",)},
+              "layout_verification": {k: layout.get(k) for k in LAYOUT_CLEAN + ("area_um2",)} if isinstance(layout, dict) else None,
+              "plan": gate.plan.to_json(), "entries": entries, "post_layout_entries": post_entries,
+              "causes": causes,
+              "failed_rows": sorted({e["row"] for e in fails}),
+              "post_layout_failed_rows": sorted({e["row"] for e in pfails}),
+              "status": "FAIL" if (fails or pfails or causes) else "PASS"}
+    return report, entries, fails, pfails
+
+
+def _sha(path):
+    p = Path(path)
+    return hashlib.sha256(p.read_bytes()).hexdigest() if p.exists() else None
 
 
 if __name__ == "__main__":

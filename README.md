@@ -76,7 +76,14 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 6. The gate, `tools/spec_check.py`, schematic and post-layout columns (`report.json`; exit ≠ 0 on any FAIL).
    It recomputes the plan and FAILs, naming the cause, on any missing condition, bench, Monte Carlo set or
    run, non-finite figure, bench error, results of the other form, missing or unclean layout; the report is
-   deleted first and written last.
+   deleted first and written last. It trusts no label: every results, class-A, post-layout and layout file
+   records the variant, the sha256 of the variant file and of the netlist it was measured on, and the cell, and
+   the gate derives these (and the load, 2Ib, bias and supply) from the variant file and the generated netlists,
+   never from the results; each recorded condition's corner, section, temperature, supply and common mode must
+   be the plan's (an unplanned or duplicated one fails); every Monte Carlo statistic is recomputed from the
+   runs (non-finite runs and summaries that disagree fail); each figure is held to a physical range and GBW, DC
+   gain and Iq to the hand analysis's prediction for the condition (GBW within 2x of sizing.toml's figure scaled
+   by 300.15 K/T and the measured Iq); a malformed value is a FAIL naming file and key, never a crash.
 7. Verilog-A model from measured parameters, compiled with OpenVAF (`<cell>.va`, `.osdi`).
 8. The datasheet (`datasheet/<variant>.md` and the same on one A4 page, `<variant>.pdf`), written even
    when a row fails, refused when the report is older than its results or of the short form;
