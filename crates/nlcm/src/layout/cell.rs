@@ -307,6 +307,9 @@ pub fn build(d: &Design) -> Layout {
     let input_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
+    // Most (tp, tn, strategy) give a packing an earlier candidate already had: each packing is drawn
+    // once (the first candidate that gives it, as before; an equal layout never replaces the best).
+    let mut drawn: std::collections::HashSet<(Packing, bool)> = std::collections::HashSet::new();
     // PMOS and NMOS rows are packed to their own widths; both searched.
     let steps: Vec<i64> = (0..=24).map(|k| wmin + k * wmin / 24).map(snap_down).collect();
     for &tp in &steps {
@@ -317,7 +320,11 @@ pub fn build(d: &Design) -> Layout {
                 if side && !block.as_ref().map_or(false, |b| b.column) {
                     continue;
                 }
-                let l = build_target(d, gs.clone(), input.clone(), (tp, tn), strategy, block.as_ref(), side);
+                let packing = pack_rows(&gs, (tp, tn), strategy, input_w);
+                if !drawn.insert((packing.clone(), side)) {
+                    continue;
+                }
+                let l = build_target(d, packing, input.clone(), block.as_ref(), side);
                 // the smallest area among the candidates within the aspect-ratio limit (else the
                 // least elongated one)
                 let key = |x: &Layout| (x.aspect_ratio() > MAX_ASPECT, if x.aspect_ratio() > MAX_ASPECT { (x.aspect_ratio() * 1e6) as i64 } else { x.boundary.area() });
@@ -381,20 +388,26 @@ fn is_tail(d: &Design, g: &Group) -> bool {
     g.fingers.iter().any(|f| d.devices[f.dev].name == "MTS" || d.devices[f.dev].name == "MDT")
 }
 
-fn build_target(d: &Design, gs: Vec<Group>, input: Group, (tp, tn): (i64, i64), strategy: u8, block: Option<&block::Block>, side: bool) -> Layout {
+/// The rows of fingers that the row widths (tp, tn) and the packing strategy give: the P rows, and the N
+/// rows whose first row leaves `ring_w` for the guarded input pair. The whole of a candidate's layout follows
+/// from these, so candidates with equal packings are drawn once (cell::build).
+type Packing = (Vec<Vec<Vec<Finger>>>, Vec<Vec<Vec<Finger>>>);
+fn pack_rows(gs: &[Group], (tp, tn): (i64, i64), strategy: u8, ring_w: i64) -> Packing {
+    let gs: Vec<Group> = gs.iter().cloned().flat_map(|g| { let t = if g.pol == Polarity::P { tp } else { tn }; split(vec![g], MAX_GROUP_W.min(t)) }).collect();
+    let (pg, ng): (Vec<Group>, Vec<Group>) = gs.into_iter().partition(|g| g.pol == Polarity::P);
+    (pack(pg, tp, 0, strategy), pack(ng, tn, ring_w, strategy))
+}
+
+fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Option<&block::Block>, side: bool) -> Layout {
     let fault = d.params.faults.layout;
     let mut gate_area = BTreeMap::new();
-    let gs: Vec<Group> = gs.into_iter().flat_map(|g| { let t = if g.pol == Polarity::P { tp } else { tn }; split(vec![g], MAX_GROUP_W.min(t)) }).collect();
-    let (pg, ng): (Vec<Group>, Vec<Group>) = gs.into_iter().partition(|g| g.pol == Polarity::P);
     let mut rows: Vec<Row> = Vec::new();
-    for r in pack(pg, tp, 0, strategy) {
+    for r in prows {
         if !r.is_empty() {
             rows.push(build_row(Polarity::P, &r, false, &mut gate_area, d));
         }
     }
     let ring = fault != Some(LayoutFault::NoGuardRing);
-    let ring_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
-    let mut nrows = pack(ng, tn, ring_w, strategy);
     let mut first = vec![input.fingers.clone()];
     first.append(&mut nrows[0]);
     nrows[0] = first;

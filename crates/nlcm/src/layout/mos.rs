@@ -17,7 +17,7 @@ use crate::design::{Device, Polarity};
 use crate::tech::*;
 use std::collections::BTreeMap;
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Eq, Hash)]
 pub struct Finger {
     /// Index of the device in `Design::devices`.
     pub dev: usize,
