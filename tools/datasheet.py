@@ -22,7 +22,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import pdf_overlap  # noqa: E402  (the rendered page read back: no overlapping text)
 import run_benches as rb  # noqa: E402  (bench data readers: one implementation for checker and datasheet)
+import spec_check  # noqa: E402  (row labels and limits: the gate's own computation, via its report)
 import variant_files  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -153,9 +155,10 @@ def drive_targets(targets, res, post_res, entries, post_entries, cl_pf, vdd, top
     post-layout results: a table with the measured value at tt 27 C, or the worst over the grid, and
     MET / MISSED (NaN or missing data is MISSED)."""
     if topology != "class_ab" or not targets:
-        return []
+        return [], [], []
     out = ["Class-AB drive targets (docs/milestone3.md; not rows of the fixed table):", "",
            "| target | limit | schematic | post-layout | at | status |", "|---|---|---|---|---|---|"]
+    missed, rows = [], []
 
     def value(rr, ents, t):
         if rr is None:
@@ -186,9 +189,13 @@ def drive_targets(targets, res, post_res, entries, post_entries, cl_pf, vdd, top
             cells.append(f"{fmt(v)} ({where})" if v is not None else "n/m")
             at = where if at == "-" else at
         rel = "≥" if t["kind"] == "min" else "≤"
-        out.append(f"| {t['name']} | {rel} {fmt(t['limit'])} | {cells[0]} | {cells[1]} | {t['at']} | {'MET' if ok else 'MISSED'} |")
+        row = [t["name"], f"{rel} {fmt(t['limit'])}", cells[0], cells[1], t["at"], "MET" if ok else "MISSED"]
+        out.append("| " + " | ".join(row) + " |")
+        rows.append(row)
+        if not ok:
+            missed.append(t["id"])
     out.append("")
-    return out
+    return out, missed, rows
 
 
 def plot_bode(b, out, label_a=None):
@@ -232,8 +239,40 @@ def plot_ab_vs_a(b, out, bench, datafile, cols, scale, xlabel, ylabel):
     plt.close(fig)
 
 
-def plot_step(b, out):
-    plot_ab_vs_a(b, out, "step", "step.dat", (0, 1), (1e6, 1.0), "t [us]", "v(out) [V]")
+def plot_step(b, out, res):
+    """The 0.4 V follower step at tt 27 C, zoomed on each edge: from 2 us before the edge to three times the
+    class-AB output's 1 % settling time after it (the whole 0.5 ms period shows each edge as a vertical
+    line); the class-A reference's slower edge in the same window for comparison."""
+    c = res["conditions"].get("tt_27", {})
+    settle = max(x for x in (c.get("settle_pos"), c.get("settle_neg"), 1.0) if isinstance(x, (int, float)))
+    s = rb.read_wrdata(b / "runs_schematic_full" / "step_tt_27" / "step.dat")
+    ca = b / "class_a" / "runs_schematic_full" / "step_tt_27" / "step.dat"
+    sa = rb.read_wrdata(ca) if ca.exists() else None
+    t, vin = s[:, 0], s[:, 3] if s.shape[1] > 3 else s[:, 1]
+    # the edges: where the input crosses its mid level
+    mid = (vin.max() + vin.min()) / 2
+    cross = [i for i in range(1, len(vin)) if (vin[i - 1] - mid) * (vin[i] - mid) < 0]
+    fig, axs = plt.subplots(1, 2, figsize=(4.2, 2.4), sharey=True)
+    for ax, k, name in zip(axs, range(2), ("rising edge", "falling edge")):
+        if k >= len(cross):
+            continue
+        t0 = t[cross[k]]
+        lo, hi = t0 - 2e-6, t0 + 3 * settle * 1e-6
+        w = (t >= lo) & (t <= hi)
+        ax.plot((t[w] - t0) * 1e6, s[w, 1], label="class AB")
+        ax.plot((t[w] - t0) * 1e6, vin[w], lw=0.6, color="0.5", label="input")
+        if sa is not None:
+            wa = (sa[:, 0] >= lo) & (sa[:, 0] <= hi)
+            ax.plot((sa[wa, 0] - t0) * 1e6, sa[wa, 1], label="class A")
+        ax.set_title(name, fontsize=7)
+        ax.set_xlabel("t - t(edge) [us]", fontsize=7)
+        ax.grid(alpha=0.3)
+        ax.tick_params(labelsize=6)
+    axs[0].set_ylabel("v(out) [V]", fontsize=7)
+    axs[0].legend(fontsize=5)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
 
 
 def plot_iout(b, out):
@@ -264,46 +303,73 @@ TABLE_HEAD = ["row", "unit", "brief", "limit", "min", "typ", "max", "worst margi
               "post typ", "post", "paper"]
 
 
-def a4_page(path, title, conditions, table, images, notes):
-    """The datasheet on one A4 page (PDF): title, conditions, the table, the plots. Raises if the
-    table or the text does not fit the page, so 'one page' is checked, not assumed."""
+TARGET_HEAD = ["drive target", "limit", "schematic", "post-layout", "at", "status"]
+ROW_H = 0.0118  # figure fraction per table row (about 10 pt of an A4 page)
+
+
+def _table(fig, top, rows, head, fontsize, fail_cols=(), fail_word="FAIL"):
+    """A table whose top edge is at figure height `top`, one ROW_H per row; returns it and its bottom."""
+    h = ROW_H * (len(rows) + 1)
+    ax = fig.add_axes([0.02, top - h, 0.96, h])
+    ax.axis("off")
+    t = ax.table(cellText=rows, colLabels=head, loc="upper center", cellLoc="left", bbox=[0, 0, 1, 1])
+    t.auto_set_font_size(False)
+    t.set_fontsize(fontsize)
+    t.auto_set_column_width(list(range(len(head))))
+    for (i, j), cell in t.get_celld().items():
+        if i > 0 and j in fail_cols and cell.get_text().get_text() in (fail_word, "FAIL", "MISSED"):
+            cell.set_facecolor("#f4b6b6")
+    return t, top - h
+
+
+def a4_page(path, title, conditions, table, images, notes, targets=()):
+    """The datasheet on one A4 page (PDF): title, conditions, the table, the drive targets, the notes, the
+    plots, each placed below the measured bottom of the one above. Raises if anything leaves the page or if
+    the written PDF, read back with pdftotext, has two words printed over each other."""
     import textwrap
     from matplotlib.backends.backend_pdf import PdfPages
     fig = plt.figure(figsize=(8.27, 11.69))
+    renderer = fig.canvas.get_renderer()
+    page_h = fig.bbox.height
+
+    def bottom_of(artist):
+        return artist.get_window_extent(renderer).y0 / page_h
+
     fig.text(0.04, 0.975, title, fontsize=11, weight="bold", va="top")
-    fig.text(0.04, 0.955, "\n".join(textwrap.wrap(conditions, 160)), fontsize=5.5, va="top")
-    ax = fig.add_axes([0.02, 0.50, 0.96, 0.40])
-    ax.axis("off")
-    short = [[textwrap.shorten(c, 44, placeholder="…") if i in (0, 11) else c for i, c in enumerate(r)] for r in table]
-    t = ax.table(cellText=short, colLabels=TABLE_HEAD, loc="upper center", cellLoc="left")
-    t.auto_set_font_size(False)
-    t.set_fontsize(4.8)
-    t.auto_set_column_width(list(range(len(TABLE_HEAD))))
-    for (i, j), cell in t.get_celld().items():
-        cell.set_height(0.045)
-        if i > 0 and j in (8, 10) and cell.get_text().get_text() == "FAIL":
-            cell.set_facecolor("#f4b6b6")
-    note_txt = "\n".join(textwrap.fill(n, 190) for n in notes if n.strip())
-    fig.text(0.04, 0.49, note_txt, fontsize=5.2, va="top")
+    cond = fig.text(0.04, 0.955, "\n".join(textwrap.wrap(conditions, 170)), fontsize=5.3, va="top")
+    t, y = _table(fig, bottom_of(cond) - 0.008, table, TABLE_HEAD, 4.6, fail_cols=(8, 10))
+    if targets:
+        _, y = _table(fig, y - 0.008, [list(r) for r in targets], TARGET_HEAD, 4.6, fail_cols=(5,))
+    note_txt = "\n".join(textwrap.fill(n, 200) for n in notes if n.strip())
+    nt = fig.text(0.04, y - 0.006, note_txt, fontsize=5.0, va="top")
+    y = bottom_of(nt) - 0.01
+    # the plots fill what is left: two rows of three, the floorplan over the last two columns of row 2
+    rows_h = y / 2
     for k, img in enumerate(images[:5]):
         col, row = k % 3, k // 3
-        box = [0.03 + col * 0.32, 0.22 - row * 0.2, 0.30, 0.19]
+        box = [0.03 + col * 0.32, y - (row + 1) * rows_h, 0.30, rows_h * 0.98]
         if "layout" in Path(img).name:
-            # the floorplan over the rest of the bottom row (two plot columns, full height)
-            box = [0.03 + col * 0.32, 0.0, 0.96 - col * 0.32, 0.215]
+            box = [0.03 + col * 0.32, 0.0, 0.96 - col * 0.32, rows_h * 0.98]
         a = fig.add_axes(box)
         a.imshow(plt.imread(str(img)))
         a.axis("off")
     fig.canvas.draw()
     page_box = fig.bbox
     for artist in [t] + list(fig.texts):
-        bb = artist.get_window_extent(fig.canvas.get_renderer())
+        bb = artist.get_window_extent(renderer)
         if bb.x0 < page_box.x0 - 1 or bb.x1 > page_box.x1 + 1 or bb.y0 < page_box.y0 - 1 or bb.y1 > page_box.y1 + 1:
             plt.close(fig)
             raise SystemExit(f"datasheet: {path.name} does not fit one A4 page ({type(artist).__name__} overflows)")
     tmp = path.with_name(path.name + ".tmp")
     with PdfPages(tmp) as pdf:
         pdf.savefig(fig)
+    if shutil.which("pdftotext"):
+        hits = pdf_overlap.overlaps(pdf_overlap.words(tmp))
+        if hits:
+            plt.close(fig)
+            a_, b_ = hits[0]
+            raise SystemExit(f"datasheet: {path.name}: {len(hits)} overlapping words on the page "
+                             f"(first: {a_[5]!r} over {b_[5]!r})")
     os.replace(tmp, path)
     if os.environ.get("DATASHEET_PREVIEW"):  # a PNG of the page, for looking at it without a PDF viewer
         fig.savefig(path.with_suffix(".preview.png"), dpi=int(os.environ["DATASHEET_PREVIEW"]))
@@ -343,7 +409,7 @@ def main(argv=None):
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     plots = {}
-    for name, fn in (("bode", lambda p: plot_bode(b, p)), ("step", lambda p: plot_step(b, p)),
+    for name, fn in (("bode", lambda p: plot_bode(b, p)), ("step", lambda p: plot_step(b, p, res)),
                      ("iout", lambda p: plot_iout(b, p)), ("offset", lambda p: plot_offset(res["mc"], p))):
         p = out / f"{v}_{name}.png"
         try:
@@ -371,11 +437,22 @@ def main(argv=None):
     fom_l = sr_avg * cl_pf / p_uw
     fom_s = tt.get("gbw", float("nan")) / 1e3 * cl_pf / p_uw
 
+    rows_gate = rep.get("rows")
+    if not isinstance(rows_gate, dict) or any(r["id"] not in rows_gate for r in spec):
+        sys.exit(f"datasheet: build/{v}/report.json has no row labels and limits (a report of an older gate): "
+                 f"run the sign-off again")
+    post_res = load_json(Path(rep["post_layout"])) if rep.get("post_layout") else None
+    post = rep.get("post_layout_entries") or []
+    tgt_lines, missed, tgt_rows = drive_targets(spec_targets, res, post_res, rep["entries"], post, cl_pf, vdd,
+                                                var.get("topology"))
+    status = f"**{rep.get('status', '?')}**" + (
+        f" (table); drive targets missed: {', '.join(missed)}" if missed else (" (table and drive targets)" if tgt_rows else ""))
+
     L = []
     L.append(f"# ts_ota_{v}: two-stage class-AB OTA, IHP SG13G2"
              if two_stage else f"# nlcm_ota_{v}: single-stage class-AB NL-CM OTA, IHP SG13G2")
     L.append("")
-    L.append(f"Generated by `make datasheet VARIANT={v}` from measured files; status: **{rep.get('status', '?')}**. "
+    L.append(f"Generated by `make datasheet VARIANT={v}` from measured files; status: {status}. "
              + (f"Topology two_stage (adaptive-biased input, push-pull output, RC Miller: cap_cmim + rhigh), "
                 f"Ibias = {var.get('tail_current_pa', 0) / var.get('bias_ratio', 1) / 1e3:g} nA, "
                 if two_stage else
@@ -391,20 +468,19 @@ def main(argv=None):
     L.append("")
     L.append("| row | unit | brief | limit | min | typ | max | worst margin (at) | schematic | post-layout typ | post-layout | paper |")
     L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
-    post = rep.get("post_layout_entries") or []
-    table = []  # one list of cells per row: the markdown table and the A4 page draw the same cells
+    table, short = [], []  # one list of cells per row: the markdown table and the A4 page draw the same cells
     for r in spec:
         s_ = summarise(rep["entries"], r["id"])
         if s_ is None:
             continue
         ps = summarise(post, r["id"]) if post else None
-        lim = r.get("limit")
-        lim_s = "-" if lim is None else (("≥ " if r["kind"] == "min" else "≤ ") + fmt(lim) + (" ×300K/T" if r.get("temp_scale") else ""))
-        table.append([r["name"], r["unit"], fmt(r["brief"]) if r.get("brief") is not None else "-", lim_s,
-                      fmt(s_["min"]), fmt(s_["typ"]), fmt(s_["max"]),
+        g = rows_gate[r["id"]]  # the label and the limit the gate computed for this variant
+        table.append([g["label"].replace("|", "\\|"), r["unit"], fmt(r["brief"]) if r.get("brief") is not None else "-",
+                      g["limit_text"], fmt(s_["min"]), fmt(s_["typ"]), fmt(s_["max"]),
                       f"{fmt(s_['margin'])} ({s_['worst'] or '-'})" if s_["margin"] is not None else "-",
                       s_["status"], fmt(ps["typ"]) if ps else "n/m", ps["status"] if ps else "not run",
                       r.get("paper", "")])
+        short.append(g["short"])
     for row in table:
         L.append("| " + " | ".join(row) + " |")
     L.append("")
@@ -424,7 +500,6 @@ def main(argv=None):
     L.append("")
     L.append("| Monte Carlo set | runs | offset mean | σ | \\|mean\\| + 3σ (95 % CI) | PM worst | Iq mean / σ / max |")
     L.append("|---|---|---|---|---|---|---|")
-    post_res = load_json(Path(rep["post_layout"])) if rep.get("post_layout") else None
     for lab, rr in (("", res), ("post-layout ", post_res)):
         for name, s in ((rr or {}).get("mc") or {}).items():
             lo, hi = s["offset_3sigma_ci95"]
@@ -440,7 +515,7 @@ def main(argv=None):
              f"FOM_L = SR·CL/P = {fom_l:.1f} (V/µs)·pF/µW, FOM_S = GBW·CL/P = {fom_s:.2f} MHz·pF/µW "
              f"(SR = mean of both edges, P = VDD·Iq = {p_uw:.2f} µW, tt 27 C; paper: 60.16 and 1.41).")
     L.append("")
-    L += drive_targets(spec_targets, res, post_res, rep["entries"], post, cl_pf, vdd, var.get("topology"))
+    L += tgt_lines
     area = layout.get("area_um2")
     drc = layout.get("drc_errors")
     L.append(f"Layout: area {fmt(area)} µm² (prBoundary); kit DRC violations: {fmt(drc) if drc is not None else 'not run'}; "
@@ -465,8 +540,9 @@ def main(argv=None):
     print(f"datasheet: {dst}")
     page = out / f"{v}.pdf"
     notes = [l for l in L if l.startswith(("Monte Carlo:", "Layout:", "Tools:"))]
-    a4_page(page, L[0].lstrip("# "), L[2].replace("**", "").replace("`", ""), table,
-            [out / plots[k] for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)], notes)
+    pdf_table = [[short[i]] + [c.replace("\\|", "|") for c in row[1:]] for i, row in enumerate(table)]
+    a4_page(page, L[0].lstrip("# "), L[2].replace("**", "").replace("`", ""), pdf_table,
+            [out / plots[k] for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)], notes, tgt_rows)
     print(f"datasheet: {page} (one A4 page)")
     return 0
 

@@ -64,6 +64,7 @@ ROW_BENCH = {
     "iq": "op", "offset_mv": "op",
     "gbw": "ac_loop", "dc_gain": "ac_loop", "pm": "ac_loop",
     "sr_ratio": "step", "sr_pos": "step", "sr_neg": "step", "settle_pos": "step", "settle_neg": "step",
+    "overshoot_pos": "step", "overshoot_neg": "step",
     "boost_src": "iout", "boost_snk": "iout", "ce_src": "iout", "ce_snk": "iout",
     "iout_src_max_ua": "iout", "iout_snk_max_ua": "iout",
     "psrr_p": "psrr", "psrr_n": "psrr", "cmrr": "psrr",
@@ -99,6 +100,22 @@ def load_spec(path):
         if r["where"] == "mc" and r["id"] not in MC_KEYS:
             raise ValueError(f"spec row {r['id']}: no Monte Carlo statistic (MC_KEYS)")
     return rows
+
+
+def row_label(row, cl_pf, short=False):
+    """The row's name as printed for a variant of load cl_pf ({load} in the table's name is its load class);
+    short: the one-page PDF's label where the table gives one. The gate's report and the datasheet both
+    print this, so a label cannot name another load than the one the limit was scaled to."""
+    text = (row.get("label") if short else None) or row.get("name") or row["id"]
+    return text.replace("{load}", f"{cl_pf:g}" if cl_pf is not None else "CL")
+
+
+def limit_text(row, limit_27c):
+    """The printed limit: the gate's limit at 27 C (its load scaling applied) and the temperature law."""
+    if limit_27c is None or row["kind"] == "report":
+        return "-"
+    rel = "≥" if row["kind"] == "min" else "≤"
+    return f"{rel} {limit_27c:.4g}" + (" × 300.15 K/T" if row.get("temp_scale") == "inv_T" else "")
 
 
 def scaled_limit(row, temp_c, cl_pf=None):
@@ -724,6 +741,11 @@ def _check(ctx):
               "class_a": str(p_ca) if class_a else None, "layout": str(p_lay) if layout else None,
               "post_layout": a.post_layout,
               "identity": {k: exp[k] for k in IDENTITY + ("bias",)},
+              # what the datasheet prints: each row's label and its limit at 27 C, from this computation
+              "rows": {r["id"]: {"label": row_label(r, gate.cl_pf), "short": row_label(r, gate.cl_pf, short=True),
+                                 "limit_27c": scaled_limit(r, 27.0, gate.cl_pf),
+                                 "limit_text": limit_text(r, scaled_limit(r, 27.0, gate.cl_pf))} for r in rows},
+              "load_pf": gate.cl_pf,
               "layout_verification": {k: layout.get(k) for k in LAYOUT_CLEAN + ("area_um2",)} if isinstance(layout, dict) else None,
               "plan": gate.plan.to_json(), "entries": entries, "post_layout_entries": post_entries,
               "causes": causes,

@@ -33,6 +33,7 @@ import tomllib
 from pathlib import Path
 
 import benchplan
+import spec_check
 
 ROOT = Path(__file__).resolve().parents[1]
 ENTRY_KINDS = ("row", "block", "bench", "fault", "view")
@@ -86,7 +87,7 @@ def md_tables(text):
     tables, cur = [], None
     for line in text.splitlines():
         if line.startswith("|") and line.rstrip().endswith("|"):
-            raw = re.split(r"(?<!\\)\|", line.strip())[1:-1]
+            raw = [c.replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
             cells = [c.strip() for c in raw]
             if cur is None:
                 cur = (cells, [])
@@ -178,9 +179,10 @@ def datasheet_row(root, variant, row_id):
     ds = Path(root) / "docs/datasheets" / f"{variant}.md"
     if not ds.exists():
         return None, None
+    label = spec_check.row_label(rows[row_id], tomllib.loads(vfile.read_text()).get("load_class_pf"))
     for header, body in md_tables(ds.read_text()):
         for cells in body:
-            if cells and cells[0] == rows[row_id]["name"]:
+            if cells and cells[0] in (label, rows[row_id]["name"]):
                 return cells, header
     return None, None
 
