@@ -15,6 +15,10 @@ CELL_PREFIX := $(if $(TWO_STAGE),ts_ota_,nlcm_ota_)
 CELL        := $(CELL_PREFIX)$(VARIANT)
 SPEC        := $(if $(TWO_STAGE),spec/two_stage.toml,spec/spec.toml)
 NPROC       := $(shell nproc)
+# ngspice processes per bench runner: make's own -jN when given (make -j3 runs three), else one per core
+MAKE_JOBS   := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+# no terminal colour codes in logs (OpenVAF colours even into a pipe)
+export NO_COLOR := 1
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 # The machine's default PDK is sky130A; every ngspice run here needs the IHP kit.
@@ -93,13 +97,27 @@ $(B)/.spiceinit: build/spiceinit
 -include tools/compare.mk
 -include flow/tile.mk
 
-# Sign-off: every part, then the datasheet, which is written even when a row fails (FAIL rows shown).
-.PHONY: signoff-parts datasheet datasheet-build report-post-layout
+# Sign-off: the preview first (seconds: the hand analysis's rows and the drawn area; a refusal ends it there,
+# with a verified suggestion), then every part, then the datasheet, which is written even when a row fails
+# (FAIL rows shown), then one verdict line (tools/verdict.py). The parts run under tools/stop_shell.sh: the
+# first step that fails leaves $(B)/.stop, the bench runners stop between runs, and the verdict names the step.
+.PHONY: signoff-parts datasheet datasheet-build report-post-layout preview
 signoff:
-	@rc=0; $(MAKE) --no-print-directory signoff-parts || rc=$$?; \
+	@t0=$$(date +%s); mkdir -p $(B); rm -f $(B)/.stop; \
+	if ! $(MAKE) --no-print-directory preview > $(B)/preview.log 2>&1; then cat $(B)/preview.log; \
+	  $(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --preview $(B)/preview.log; exit 1; fi; \
+	tail -n 3 $(B)/preview.log; rc=0; \
+	SIGNOFF_STOP=$(CURDIR)/$(B)/.stop $(MAKE) --no-print-directory SHELL=$(CURDIR)/tools/stop_shell.sh signoff-parts \
+	  2>&1 | tee $(B)/signoff-parts.log; rc=$${PIPESTATUS[0]}; \
 	if [ $$rc -ne 0 ] && [ $(PEX_RES) -nt $(B)/$(CELL).gds ]; then $(MAKE) --no-print-directory report-post-layout || true; fi; \
 	$(MAKE) --no-print-directory datasheet-build || rc=1; \
-	if [ $$rc -ne 0 ]; then echo "signoff of $(VARIANT): FAILED (see build/$(VARIANT)/report.json)"; fi; exit $$rc
+	$(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --rc $$rc --log $(B)/signoff-parts.log --stop $(B)/.stop \
+	  || rc=1; exit $$rc
+
+# Fail fast (seconds, no bench): the hand analysis's predicted rows and the drawn area (tools/preview.py).
+preview: build/char.json build/family_char.json $(NLCM) .venv/stamp
+	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
+	@$(PY) tools/preview.py --variant $(VARIANT_FILE)
 
 signoff-parts: generate $(SIGNOFF_DEPS)
 

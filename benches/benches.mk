@@ -10,7 +10,7 @@
 
 BENCH_MODE  ?= full
 BENCH_SFX   := $(if $(filter short,$(BENCH_MODE)),_short,)
-BENCH_JOBS  ?= $(NPROC)
+BENCH_JOBS  ?= $(or $(MAKE_JOBS),$(NPROC))
 BENCH_SRC   := $(wildcard benches/*.cir) tools/run_benches.py tools/benchplan.py
 CA_NAME     := $(VARIANT)_class_a
 CA_DIR      := $(B)/class_a

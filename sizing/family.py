@@ -159,11 +159,24 @@ def variant_dict(k, cl, tail_pa, bias_ratio, lengths):
     }
 
 
+def _va_at(table, l_nm):
+    """Early voltage at length l_nm from the measured ladder: the value itself on the ladder, else linear
+    in L between the two nearest ladder lengths (clamped at the ends) for a user's length off the ladder."""
+    pts = sorted((int(k), v["va"]) for k, v in table.items())
+    if str(l_nm) in table:
+        return table[str(l_nm)]["va"]
+    lo = max((p for p in pts if p[0] <= l_nm), default=pts[0])
+    hi = min((p for p in pts if p[0] >= l_nm), default=pts[-1])
+    if hi[0] == lo[0]:
+        return lo[1]
+    return lo[1] + (hi[1] - lo[1]) * (l_nm - lo[0]) / (hi[0] - lo[0])
+
+
 def char_at(char, lchar, lengths):
     """char.json with the Early voltages of the output devices taken at this member's lengths."""
     c = dict(char)
-    c["va_out_nmos"] = lchar["out_mirror_nmos"][str(lengths["out_mirror"])]["va"]
-    c["va_out_pmos"] = lchar["load_pmos"][str(lengths["load"])]["va"]
+    c["va_out_nmos"] = _va_at(lchar["out_mirror_nmos"], lengths["out_mirror"])
+    c["va_out_pmos"] = _va_at(lchar["load_pmos"], lengths["load"])
     return c
 
 
@@ -187,7 +200,15 @@ def iq_sigma_rel(tail_pa, bias_ratio, tail_nm, k=1.0, load_nm=1000, r=1.23):
 
 def hand(k, cl, tail_pa, bias_ratio, lengths, char, lchar):
     """Sized devices and hand figures of one candidate, or (None, reason) if the rules refuse it."""
-    v = variant_dict(k, cl, tail_pa, bias_ratio, lengths)
+    return hand_variant(variant_dict(k, cl, tail_pa, bias_ratio, lengths), char, lchar)
+
+
+def hand_variant(v, char, lchar):
+    """hand() of any class-AB variant table (a user's too: tools/preview.py), with its guard-band figures."""
+    k, cl = float(v["mirror_ratio_k"]), v["load_class_pf"]
+    tail_pa, bias_ratio = v["tail_current_pa"], v["bias_ratio"]
+    ln = v["lengths_nm"]
+    lengths = {"input": ln["input"], "load": ln["load"], "out_mirror": ln["out_mirror"], "tail": ln["tail"]}
     c = char_at(char, lchar, lengths)
     try:
         x, vds3, dev = nh.size_variant(v, c)

@@ -995,6 +995,11 @@ def _run_all(args):
         futs[ex.submit(job_bench, bench, cond, ctx)] = (bench, cond.name)
 
     order = ["ac_loop", "step", "iout", "psrr", "noise", "op"]
+    total = sum(len(c.benches) for c in the_plan.conditions) + sum(len(m.seeds) for m in the_plan.mc)
+    tag = f"{Path(args.out).parent.name} {args.label}{' class-A' if args.role == 'class_a' else ''} {args.mode}"
+    # a sign-off whose other step failed leaves this file (tools/stop_shell.sh): the runner stops between runs
+    stop = os.environ.get("SIGNOFF_STOP")
+    stopped = None
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as ex:
         for m in the_plan.mc:
             for s in m.seeds:
@@ -1007,6 +1012,17 @@ def _run_all(args):
             f = next(cf.as_completed(futs))
             key = futs.pop(f)
             done[key] = f.result()
+            n_done = len(done)
+            # progress: a counter and the time left at the pace so far (shown, never judged)
+            if n_done % max(1, total // 12) == 0 or not futs:
+                el = time.time() - t_start
+                left = el / n_done * max(0, total - n_done)
+                print(f"  [{tag}] {n_done}/{total} runs, {el:.0f} s, about {left:.0f} s left", flush=True)
+            if stop and Path(stop).exists():
+                stopped = Path(stop).read_text().strip()[:200]
+                for g in futs:
+                    g.cancel()
+                break
             if key[0] == "ac_loop" and "thd" in the_plan.cond(key[1]).benches:
                 # THD of a follower whose loop is unstable is undefined (and the oscillating
                 # transient is slow): run it only on a loop with a positive phase margin.
@@ -1016,6 +1032,8 @@ def _run_all(args):
                 else:
                     done[("thd", key[1])] = {"_time_s": 0.0, "_error": f"not run: unity-gain loop unstable (PM {pm})"}
     # identity (the gate derives the same from the variant file and the generated netlist and compares)
+    if stopped is not None:
+        sys.exit(f"{args.out}: stopped after {len(done)} of {total} runs: another step of the sign-off failed ({stopped})")
     results = {"meta": {"variant": variant["name"], "topology": variant["topology"], "label": args.label,
                         "mode": args.mode, "role": args.role, "netlist": str(netlist_src), "cell": args.cell,
                         "netlist_sha256": hashlib.sha256(net_text).hexdigest(),

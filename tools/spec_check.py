@@ -539,13 +539,14 @@ def fmt(v, nd=4):
     return str(v)
 
 
-def print_table(entries, post=None):
+def print_table(entries, post=None, file=None):
+    print_ = (lambda x: print(x, file=file)) if file is not None else print
     hdr = f"{'row':<14} {'condition':<22} {'measured':>10}"
     if post is not None:
         hdr += f" {'post-layout':>11}"
     hdr += f" {'limit':>9} {'brief':>7} {'margin':>10} {'unit':<8} {'status':<13} note / paper"
-    print(hdr)
-    print("-" * len(hdr))
+    print_(hdr)
+    print_("-" * len(hdr))
     pidx = {(e["row"], e["condition"]): e for e in (post or [])}
     for e in entries:
         line = f"{e['row']:<14} {e['condition']:<22} {fmt(e['measured']):>10}"
@@ -560,7 +561,7 @@ def print_table(entries, post=None):
             note = (note + " " if note else "") + f"paper {e['paper']}"
         line += (f" {fmt(e['limit']):>9} {fmt(e['brief']):>7} {fmt(e['margin']):>10} {e['unit']:<8} "
                  f"{st:<13} {note}")
-        print(line)
+        print_(line)
 
 
 def _load(path, what, causes):
@@ -598,6 +599,8 @@ def main(argv=None):
     ap.add_argument("--layout")
     ap.add_argument("--post-layout", help="second results set (the extracted netlist), held to the same plan")
     ap.add_argument("--report")
+    ap.add_argument("--table", help="file for the per-condition table (default: beside the report, report<suffix>.txt;"
+                    " '-': printed here); the terminal gets the verdict, the failures and the causes")
     ap.add_argument("--expect-fail", metavar="ROW",
                     help="planted-fault mode: exit 0 only if the check FAILS on this row on a measured number")
     a = ap.parse_args(argv)
@@ -615,6 +618,8 @@ def main(argv=None):
     p_rep = Path(a.report or b / f"report{a.suffix}.json")
     # No stale verdict survives this run, whatever happens below.
     p_rep.unlink(missing_ok=True)
+    if a.table not in (None, "-"):
+        Path(a.table).unlink(missing_ok=True)
     try:
         rows = load_spec(a.spec)
     except (OSError, ValueError) as e:
@@ -719,7 +724,21 @@ def _check(ctx):
           + (f"; netlist sha256 {str(meta['netlist_sha256'])[:12]}" if meta.get("netlist_sha256") else ""))
     print(f"plan: {len(gate.plan.conditions)} conditions, {len(gate.plan.mc)} Monte Carlo sets "
           f"({', '.join(f'{m.name} n={m.n}' for m in gate.plan.mc)}); load {gate.cl_pf:g} pF from {ctx['vfile']}")
-    print_table(entries, post_entries)
+    p_tab = None if a.table == "-" else Path(a.table or ctx["p_rep"].with_suffix(".txt"))
+    if p_tab is None:
+        print_table(entries, post_entries)
+    else:
+        import io
+        buf = io.StringIO()
+        print_table(entries, post_entries, file=buf)
+        p_tab.parent.mkdir(parents=True, exist_ok=True)
+        p_tab.write_text(buf.getvalue())
+        bad = [e for e in entries + (post_entries or []) if e["status"] == "FAIL"]
+        print(f"per-condition table ({len(entries)} entries" + (f", {len(post_entries)} post-layout" if post_entries else "")
+              + f"): {p_tab}" + (f"; failing entries ({len(bad)}):" if bad else ""))
+        for e in bad[:30]:
+            print(f"  FAIL {e['row']:<14} {e['condition']:<26} measured {fmt(e['measured'])} limit {fmt(e['limit'])} "
+                  f"{e.get('note') or ''}"[:200])
     mcs = results.get("mc") if isinstance(results, dict) and isinstance(results.get("mc"), dict) else {}
     for s_name, s in mcs.items():
         if not isinstance(s, dict):

@@ -44,6 +44,7 @@ model: $(B)/$(CELL).osdi
 test-model: $(B)/$(CELL).osdi $(B)/$(CELL).spice build/spiceinit
 	$(PY) tools/model_compare.py --variant $(VARIANT_FILE) --spice $(B)/$(CELL).spice --osdi $(B)/$(CELL).osdi \
 	  --cell $(CELL) --planted --json $(B)/model_compare.json --work $(B)/model_compare
+	$(if $(filter default,$(VARIANT)),$(PY) tools/va_example.py --osdi $(B)/$(CELL).osdi --compare $(B)/model_compare.json)
 
 # CI: the two-stage's model against its transistors, with its planted faults (Miller capacitor
 # halved, first-stage law x0.8, output limits halved). After ci-ts-generate (Makefile), which

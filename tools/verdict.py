@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""The sign-off's last line: one verdict, from the files the sign-off wrote in this run (make signoff).
+
+  verdict.py --variant v --t0 EPOCH [--rc N] [--log build/v/signoff-parts.log] [--stop build/v/.stop]
+             [--preview build/v/preview.log]
+
+PASS only when the sign-off's steps all ended well (rc 0) and the report of this run says PASS:
+  signoff of v: PASS; table 377/377 rows schematic, 377/377 post-layout; DRC 0; KLayout LVS match; Netgen LVS
+  match; GR.1 pass; MC.1 pass; 231 s
+Otherwise FAIL with the real cause: the preview's refusal, else the step that failed first (the stop file that
+tools/stop_shell.sh left, with the log's last lines before make's error), else the failed rows and the gate's
+causes. A report or layout file older than the start of this run is not read. The wall time is reported,
+never judged.
+"""
+import argparse
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def fresh_json(p, t0):
+    p = Path(p)
+    if not p.exists() or p.stat().st_mtime < t0 - 1:
+        return None
+    try:
+        return json.loads(p.read_text())
+    except ValueError:
+        return None
+
+
+def counts(entries):
+    lim = [e for e in entries or [] if e.get("status") in ("PASS", "FAIL")]
+    return sum(e["status"] == "PASS" for e in lim), len(lim)
+
+
+def layout_words(lay):
+    if not lay:
+        return "layout not verified in this run"
+    def yes(k, word_ok, word_bad):
+        return word_ok if lay.get(k) is True else word_bad
+    return (f"DRC {lay.get('drc_errors', '?')}; KLayout LVS {yes('lvs_klayout_match', 'match', 'MISMATCH')}; "
+            f"Netgen LVS {yes('lvs_netgen_match', 'match', 'MISMATCH')}; GR.1 {yes('guard_ring_pass', 'pass', 'FAIL')}; "
+            f"MC.1 {yes('matching_pass', 'pass', 'FAIL')}")
+
+
+def failed_step(stop, log):
+    """'step <recipe> failed (exit N): <what it printed last>' from the stop file and the log, or None."""
+    if not stop or not Path(stop).exists():
+        return None
+    rc, _, recipe = Path(stop).read_text().strip().partition("\t")
+    said = ""
+    if log and Path(log).exists():
+        lines = [l for l in Path(log).read_text(errors="replace").splitlines() if l.strip()]
+        # make's own error line names the target; the lines before it what the tool said
+        for i, l in enumerate(lines):
+            if re.search(r"make(\[\d+\])?: \*\*\* \[", l):
+                said = " | ".join(x.strip() for x in lines[max(0, i - 3):i]
+                                  if not re.search(r"make(\[\d+\])?: ", x))[:300]
+                break
+    return f"step `{recipe.strip()[:120]}` failed (exit {rc})" + (f": {said}" if said else "")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--build", default=str(ROOT / "build"))
+    ap.add_argument("--t0", type=float, required=True)
+    ap.add_argument("--rc", type=int, default=0)
+    ap.add_argument("--log")
+    ap.add_argument("--stop")
+    ap.add_argument("--preview")
+    a = ap.parse_args(argv)
+    b = Path(a.build) / a.variant
+    wall = time.time() - a.t0
+    head = f"signoff of {a.variant}:"
+    if a.preview:
+        text = Path(a.preview).read_text(errors="replace") if Path(a.preview).exists() else ""
+        why = next((l for l in reversed(text.splitlines()) if "REFUSED" in l), text.strip().splitlines()[-1:] or ["?"])
+        why = why if isinstance(why, str) else why[0]
+        print(f"{head} FAIL; refused before any bench ({wall:.0f} s): {why.split(': ', 1)[-1] if 'REFUSED' in why else why}")
+        return 1
+    rep = fresh_json(b / "report.json", a.t0)
+    lay = fresh_json(b / "layout.json", a.t0)
+    parts = []
+    if rep:
+        sp, st = counts(rep.get("entries"))
+        parts.append(f"table {sp}/{st} rows schematic")
+        if rep.get("post_layout_entries"):
+            pp, pt = counts(rep["post_layout_entries"])
+            parts.append(f"{pp}/{pt} post-layout")
+        else:
+            parts.append("post-layout not run")
+    else:
+        parts.append("no report from this run")
+    parts.append(layout_words(lay))
+    ok = a.rc == 0 and rep is not None and rep.get("status") == "PASS"
+    if ok:
+        print(f"{head} PASS; " + "; ".join(parts) + f"; {wall:.0f} s")
+        return 0
+    cause = failed_step(a.stop, a.log)
+    if cause is None and rep is not None:
+        rows = sorted(set(rep.get("failed_rows", [])) | set(rep.get("post_layout_failed_rows", [])))
+        cs = rep.get("causes") or []
+        cause = ((f"rows {', '.join(rows)} fail" if rows else "")
+                 + (("; " if rows else "") + f"{len(cs)} causes, first: {cs[0]}" if cs else ""))[:400] or "report FAIL"
+    print(f"{head} FAIL; " + "; ".join(parts) + f"; {wall:.0f} s; cause: {cause or f'exit {a.rc}'}")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -56,11 +56,18 @@ Other targets: `make signoff VARIANT=<name>` (a file in `variants/`, `variants/f
 `docs/datasheets/<variant>.md` after a sign-off). Everything built goes to the git-ignored `build/<variant>/`.
 
 What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `build/default/`:
+0. `make preview` first (seconds, no bench; `tools/preview.py`): the hand analysis's predicted rows and the
+   cell as the generator draws it. A prediction that misses a row's limit at tt 27 °C, or a cell over the area
+   row or 2:1, is refused there, with a suggestion verified the same way (the family member of that K and load,
+   or the family chooser's answer) written to `build/preview/<name>.suggested.toml`. Estimates of the worst
+   corner and of Monte Carlo that miss are printed as at risk: the sign-off decides.
 1. `sizing/characterise.py` measures the kit's devices (`build/char.json`); `sizing/nlcm_hand.py` sizes the
    variant and predicts every row (`sizing.toml`).
 2. `nlcm generate` writes `<cell>.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.sch`.
-3. Benches over the condition grid of `tools/benchplan.py` (47 conditions: 5 corners × 27 °C and tt/ss/ff ×
-   −40/85 °C with every bench; supply 1.08/1.32 V and input common mode 0.4/0.8 V at tt/ss/ff × −40/27/85 °C)
+3. Benches over the condition grid of `tools/benchplan.py` (83 conditions: 11 process × temperature points, 5
+   corners × 27 °C and tt/ss/ff × −40/85 °C, with every bench; 18 supply points, 1.08/1.32 V at tt/ss/ff ×
+   −40/27/85 °C; 54 common-mode points, both ends of the input range at each of the three supplies and the 9
+   process × temperature points; a test holds these counts to the plan)
    and six 60-run Monte Carlo sets (each corner's own `mos_<c>_mismatch`, plus `mos_tt_stat` reported beside),
    on the variant and on its derived class-A reference (`results.json`, `class_a/`). Every run proves itself:
    ngspice failure signatures in the log, Kirchhoff at every operating point (supply current = bias + device
@@ -173,16 +180,28 @@ swapped, a mis-sized bank and a wrong load on one channel (its GBW row). Figures
 ## A variant
 
 ```toml
-name = "default"
+name = "mine"
 topology = "class_ab"      # or "class_a": the paper's Fig. 1 reference, same 2Ib and K
 supply_mv = 1200
 tail_current_pa = 1_000_000   # 2Ib
-bias_ratio = 8                # Ibias = 2Ib / 8 into pin ibias
+bias_ratio = 16               # Ibias = 2Ib / 16 into pin ibias
 mirror_ratio_k = 1.0
-vds3_mv = 60                  # or cascode_ratio_x = ...
+vds3_mv = 40                  # or cascode_ratio_x = ...
 load_class_pf = 160           # 10, 47 or 160
-[lengths_nm]                  # input, load, cascode, output, out_mirror, tail
+
+[lengths_nm]
+input = 2000
+load = 1000
+cascode = 1000
+output = 1000
+out_mirror = 2000
+tail = 7000
 ```
+(a test runs `nlcm check` and `tools/preview.py` on this block). Save it as `variants/mine.toml`, then
+`make preview VARIANT=mine` (seconds) and `make signoff VARIANT=mine`, which ends with one verdict line:
+variant, PASS/FAIL, rows passed of total schematic and post-layout, DRC, both LVS, own rules, wall time (the
+per-condition tables are in `build/mine/report.txt`). `make -jN` runs N ngspice processes per bench runner
+(`BENCH_JOBS` overrides; without -j, one per core).
 Widths are never typed: `sizing/nlcm_hand.py` computes them from the device constants that
 `sizing/characterise.py` measures on the kit's models. `nlcm check` refuses what cannot be built, naming
 the user's field, the value and the limit that follows from the hand analysis or the rules (for example
@@ -193,6 +212,38 @@ parameters it was made from and `generate` refuses a sizing made from others. No
 refused input (outputs are written to a temporary name and renamed).
 
 The subcircuit is `nlcm_ota_<name> inp inn out ibias vdd vss` (inp non-inverting; ibias sinks 2Ib/bias_ratio).
+
+## Using the Verilog-A model
+
+`make model VARIANT=<v>` writes `build/<v>/nlcm_ota_<v>.va` and compiles it with OpenVAF to `.osdi`. The module
+is `nlcm_ota_<v>_va` with the subcircuit's pins in the same order, `inp inn out ibias vdd vss`; ngspice loads
+it with `pre_osdi` before the circuit is parsed, and an OSDI instance's name starts with `N`. Like the
+transistors, the model draws its bias from pin `ibias`: drive it with a current source from vdd of 2Ib /
+bias_ratio (62.5 nA for the default); its supply current and output limits follow that current. A follower
+with the 0.4 V step of the benches (make test runs this deck on the default's model, `tools/va_example.py`):
+
+```spice
+* nlcm_ota_default's Verilog-A model as a unity-gain follower into its 160 pF load class
+.control
+pre_osdi build/default/nlcm_ota_default.osdi
+.endc
+.model ota nlcm_ota_default_va
+Vdd vdd 0 1.2
+Ib vdd ibias 62.5n
+Vin inp 0 pulse(0.4 0.8 5u 1n 1n 150u 300u)
+N1 inp out out ibias vdd 0 ota
+CL out 0 160p
+.control
+tran 20n 300u
+meas tran vhigh find v(out) at=150u
+meas tran vlow find v(out) at=299u
+meas tran t10 when v(out)=0.44 rise=1
+meas tran t90 when v(out)=0.76 rise=1
+let sr = 0.32 / (t90 - t10) / 1e6
+echo RESULT vhigh=$&vhigh vlow=$&vlow sr_rise_v_per_us=$&sr
+.endc
+.end
+```
 
 ## Layout of the repository
 

@@ -4,29 +4,28 @@
 
 Every branch that draws from VDD scales with 2Ib: the tail (2Ib), the two output branches (each
 Ib·K1eff = K·Ib·r, with r = K1eff/K the measured triode ratio of the load at VDS3, eq. 2 plus the
-model's DIBL; r = 1.230 at 55 mV) and the bias diode (2Ib/bias_ratio):
+model's DIBL) and the bias diode (2Ib/bias_ratio):
 
   Iq = 2Ib · (1 + K·r + 1/bias_ratio)
 
-At 2Ib = 1 µA this is 2.30 µA for K = 1 but 3.54 µA for K = 2 and 6.0 µA for K = 4: the table (Iq ≤ 2.5 µA,
-bias included) is written for K = 1 at 2Ib = 1 µA, which is why `k2` fails it. The family holds the row
-by spending the same power in every member: `sizing/family.py` (`equal_power_tail`) takes the largest 2Ib
-on a 10 nA grid, at most the brief's 1 µA, for which
+At the brief's 2Ib = 1 µA the K = 2 and K = 4 members would draw well over the 2.5 µA row (K·r more per
+output branch): the table (Iq ≤ 2.5 µA, bias included) is written for K = 1 at 2Ib = 1 µA. The family holds
+the row by spending the same power in every member: `sizing/family.py` (`equal_power_tail`) takes the
+largest 2Ib on a 10 nA grid, at most the brief's 1 µA, for which
 
-* the worst corner of the grid holds: Iq_tt × 1.050 ≤ 2.5 µA (1.050 = worst grid point / tt of the
-  default, 2.421 / 2.305 µA, ff −40 °C, 1.32 V, CM 0.8 V), and
+* the worst corner of the grid holds: Iq_tt × `IQ_CORNER_FACTOR` ≤ 2.5 µA (worst grid point / tt of the
+  default's sign-off), and
 * the Monte Carlo row (iq_mc, highest run of each mismatch set) holds with a guard band: the ff set's mean
-  plus three standard deviations, Iq_tt × 1.017 × (1 + 3·σ/Iq) ≤ 2.5 µA. σ/Iq comes from Pelgrom on the
-  tail mirror, whose one-finger bias diode MB dominates it (milestone 2 §4): σ ∝ 1/√(W·L) of MB with
-  W·L ∝ (2Ib/bias_ratio)·L_tail² at the fixed tail density, scaled from the default's measured 2.37 %
-  (the NL-CM and output devices add 0.95 %, measured, in quadrature).
+  plus three standard deviations, Iq_tt × `IQ_FF_FACTOR` × (1 + 3·σ/Iq) ≤ 2.5 µA. σ/Iq comes from Pelgrom
+  on the tail mirror, whose one-finger bias diode MB dominates it (milestone 2 §4): σ ∝ 1/√(W·L) of MB with
+  W·L ∝ (2Ib/bias_ratio)·L_tail² at the fixed tail density, scaled from the default's measured sets (the
+  NL-CM and output devices add their share in quadrature; constants and their sources in sizing/family.py).
 
 A lower 2Ib narrows MB and raises σ/Iq, so the guard band costs more current the smaller 2Ib gets; the
-bias ratio (8, 12 or 16) is chosen with it, for the largest 2Ib. The result: 0.99 µA for K = 1 (the
-default's 1 µA sits at mean + 2.6σ of its ff set, milestone 2 §4; the family uses a full 3σ), 0.62–0.63 µA
-for K = 2 and 0.33–0.35 µA for K = 4 (the NL-CM share of σ grows with K and with a shorter NL-CM, see
-`iq_sigma_rel`; the first run held it fixed and k2_cl10 failed iq_mc at 2.569 µA). Measured Iq at tt:
-2.30 / 2.21–2.22 / 2.01–2.09 µA for K = 1 / 2 / 4.
+bias ratio (8, 12 or 16) is chosen with it, for the largest 2Ib (the NL-CM share of σ grows with K and with
+a shorter NL-CM, see `iq_sigma_rel`; the first run held it fixed and k2_cl10 failed iq_mc at 2.569 µA). The
+2Ib, bias ratio and measured Iq of every member are in the generated tables above (this text states no
+member's figure, so it cannot fall behind them).
 
 The class-A reference of every member is derived by `tools/run_benches.py derive-class-a` from the
 member's own file (same 2Ib, K, bias ratio, lengths, load; `tests/test_family.py` holds it), so the slew
@@ -41,14 +40,14 @@ The limit is a requirement of the user (a bandwidth into a load class), fixed at
 * Scaling it with the tail current (the family lowers 2Ib for K > 1) would loosen it exactly where the
   members spend less current per branch: that is moving a limit to pass, and is not done.
 * At equal power the members with K > 1 have more Gm, not less: GBW ∝ gm1·K1eff·(eq. 7 factor) ∝
-  2Ib·K·r, i.e. ×1.3 (K = 2) and ×1.4 (K = 4) the K = 1 member (measured at tt 27 °C into 160 pF:
-26.8, 33.9, 38.1 kHz).
-  The fixed limit is therefore easier for them, and the K = 1 members are the ones it constrains.
-* What the limit loses for K > 1 is its sensitivity to a planted mis-sizing: halving M5 takes about 20 %
-  off the GBW, which no longer crosses the limit for K = 4 (37.9 kHz hand). The planted GBW fault is
-  held on the default (K = 1) in `make test`, where it fails the row; for the family the length choice
-  itself applies the rule that set the limit (hand GBW × 0.92 ≥ limit), so a member cannot be chosen
-  whose own prediction would not clear it.
+  2Ib·K·r (the GBW column of the table above). The fixed limit is therefore easier for them, and the K = 1
+  members are the ones it constrains.
+* What the limit loses for K > 1 is its sensitivity to a planted mis-sizing. Since the two-way drive
+  (docs/milestone3.md) halving M5 no longer crosses the GBW limit even for K = 1: it unbalances the two
+  output branches, and the planted fault is caught by the offset row instead. The brief's "halving M5 must
+  drop GBW below its limit" is on the unmet list (spec/unmet.toml, `fault_m5_half_gbw`). For the family the
+  length choice itself applies the rule that set the limit (hand GBW × 0.92 ≥ limit), so a member cannot be
+  chosen whose own prediction would not clear it.
 
 ### The smallest lengths, from the hand analysis
 
