@@ -99,16 +99,16 @@ $(B)/.spiceinit: build/spiceinit
 
 # Sign-off: the preview first (seconds: the hand analysis's rows and the drawn area; a refusal ends it there,
 # with a verified suggestion), then every part, then the datasheet, which is written even when a row fails
-# (FAIL rows shown), then one verdict line (tools/verdict.py). The parts run under tools/stop_shell.sh: the
-# first step that fails leaves $(B)/.stop, the bench runners stop between runs, and the verdict names the step.
+# (FAIL rows shown), then one verdict line (tools/verdict.py). The parts' output passes tools/watch_fail.sh:
+# the first step that breaks leaves $(B)/.stop, the bench runners stop between runs, and the verdict names it.
 .PHONY: signoff-parts datasheet datasheet-build report-post-layout preview
 signoff:
 	@t0=$$(date +%s); mkdir -p $(B); rm -f $(B)/.stop; \
 	if ! $(MAKE) --no-print-directory preview > $(B)/preview.log 2>&1; then cat $(B)/preview.log; \
 	  $(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --preview $(B)/preview.log; exit 1; fi; \
 	tail -n 3 $(B)/preview.log; rc=0; \
-	SIGNOFF_STOP=$(CURDIR)/$(B)/.stop $(MAKE) --no-print-directory SHELL=$(CURDIR)/tools/stop_shell.sh signoff-parts \
-	  2>&1 | tee $(B)/signoff-parts.log; rc=$${PIPESTATUS[0]}; \
+	SIGNOFF_STOP=$(CURDIR)/$(B)/.stop $(MAKE) --no-print-directory signoff-parts 2>&1 \
+	  | tools/watch_fail.sh $(B)/.stop | tee $(B)/signoff-parts.log; rc=$${PIPESTATUS[0]}; \
 	if [ $$rc -ne 0 ] && [ $(PEX_RES) -nt $(B)/$(CELL).gds ]; then $(MAKE) --no-print-directory report-post-layout || true; fi; \
 	$(MAKE) --no-print-directory datasheet-build || rc=1; \
 	$(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --rc $$rc --log $(B)/signoff-parts.log --stop $(B)/.stop \

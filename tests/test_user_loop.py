@@ -7,7 +7,7 @@
 - every committed datasheet prints each row's label and limit as the gate computes them for its variant, names
   its missed drive targets in the headline, and its PDF has no word printed over another (read back with
   pdftotext, tools/pdf_overlap.py);
-- tools/verdict.py's line and tools/stop_shell.sh's stop file.
+- tools/verdict.py's line and tools/watch_fail.sh's stop file.
 """
 import json
 import os
@@ -210,13 +210,13 @@ class Verdict(unittest.TestCase):
     def test_failed_step_is_named(self):
         with tempfile.TemporaryDirectory() as d:
             b = self.write(d)
-            (b / ".stop").write_text("2\tpython3.13 flow/layout_check.py --dir build/v\n")
-            (b / "parts.log").write_text("layout_check: missing build/v/nlcm_ota_v.gds\n"
-                                         "make[1]: *** [flow/layout.mk:30: build/v/layout.json] Error 2\n")
+            err = "make[1]: *** [flow/layout.mk:30: build/v/layout.json] Error 2"
+            (b / ".stop").write_text(err + "\n")
+            (b / "parts.log").write_text(f"layout_check: missing build/v/nlcm_ota_v.gds\n{err}\n")
             rc, line = self.run_v(d, rc=2, stop=b / ".stop", log=b / "parts.log")
         self.assertEqual(rc, 1)
         self.assertIn("FAIL", line)
-        self.assertIn("cause: step `python3.13 flow/layout_check.py --dir build/v` failed (exit 2): layout_check: missing", line)
+        self.assertIn("cause: step build/v/layout.json failed (exit 2): layout_check: missing build/v/nlcm_ota_v.gds", line)
 
     def test_stale_report_is_not_read(self):
         with tempfile.TemporaryDirectory() as d:
@@ -225,19 +225,19 @@ class Verdict(unittest.TestCase):
         self.assertEqual(rc, 1)
         self.assertIn("no report from this run", line)
 
-    def test_stop_shell_records_the_first_failure(self):
+    def test_watch_fail_records_the_first_broken_step(self):
         with tempfile.TemporaryDirectory() as d:
             stop = Path(d) / ".stop"
-            env = dict(os.environ, SIGNOFF_STOP=str(stop))
-            sh = str(ROOT / "tools" / "stop_shell.sh")
-            self.assertEqual(subprocess.run([sh, "-c", "true"], env=env).returncode, 0)
-            self.assertFalse(stop.exists())
-            # the gate's FAIL is a verdict, not a broken step: the other parts go on
-            self.assertEqual(subprocess.run([sh, "-c", "echo tools/spec_check.py; exit 1"], env=env).returncode, 1)
-            self.assertFalse(stop.exists())
-            self.assertEqual(subprocess.run([sh, "-c", "exit 3\necho second line"], env=env).returncode, 3)
-            self.assertEqual(subprocess.run([sh, "-c", "exit 4"], env=env).returncode, 4)
-            self.assertEqual(stop.read_text(), "3\texit 3\n")
+            wf = str(ROOT / "tools" / "watch_fail.sh")
+
+            def feed(text):
+                return subprocess.run([wf, str(stop)], input=text, capture_output=True, text=True).stdout
+            out = feed("a line\nmake[1]: *** [benches/benches.mk:55: bench-check] Error 1\n")
+            self.assertIn("a line", out)          # everything passes through
+            self.assertFalse(stop.exists())       # the gate's FAIL is a verdict, not a broken step
+            feed("make[1]: *** [flow/layout.mk:30: build/v/layout.json] Error 2\n"
+                 "make[1]: *** [Makefile:70: build/v/nlcm_ota_v.spice] Error 1\n")
+            self.assertEqual(stop.read_text(), "make[1]: *** [flow/layout.mk:30: build/v/layout.json] Error 2\n")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ PASS only when the sign-off's steps all ended well (rc 0) and the report of this
   signoff of v: PASS; table 377/377 rows schematic, 377/377 post-layout; DRC 0; KLayout LVS match; Netgen LVS
   match; GR.1 pass; MC.1 pass; 231 s
 Otherwise FAIL with the real cause: the preview's refusal, else the step that failed first (the stop file that
-tools/stop_shell.sh left, with the log's last lines before make's error), else the failed rows and the gate's
+tools/watch_fail.sh left, with the log's last lines before make's error), else the failed rows and the gate's
 causes. A report or layout file older than the start of this run is not read. The wall time is reported,
 never judged.
 """
@@ -48,20 +48,22 @@ def layout_words(lay):
 
 
 def failed_step(stop, log):
-    """'step <recipe> failed (exit N): <what it printed last>' from the stop file and the log, or None."""
+    """'step <target> failed (exit N): <what it printed last>' from the stop file (make's first error line of
+    a broken step, tools/watch_fail.sh) and the lines the log holds before that line, or None."""
     if not stop or not Path(stop).exists():
         return None
-    rc, _, recipe = Path(stop).read_text().strip().partition("\t")
+    err = Path(stop).read_text().strip()
+    m = re.search(r"\*\*\* \[(?:[^:\]]*:\d+: )?([^\]]*)\] Error (\d+)", err)
+    target, rc = (m.group(1), m.group(2)) if m else (err[:120], "?")
     said = ""
     if log and Path(log).exists():
         lines = [l for l in Path(log).read_text(errors="replace").splitlines() if l.strip()]
-        # make's own error line names the target; the lines before it what the tool said
         for i, l in enumerate(lines):
-            if re.search(r"make(\[\d+\])?: \*\*\* \[", l):
+            if l.strip() == err:
                 said = " | ".join(x.strip() for x in lines[max(0, i - 3):i]
-                                  if not re.search(r"make(\[\d+\])?: ", x))[:300]
+                                  if not re.search(r"make(\[\d+\])?: ", x) and not x.lstrip().startswith("["))[:300]
                 break
-    return f"step `{recipe.strip()[:120]}` failed (exit {rc})" + (f": {said}" if said else "")
+    return f"step {target} failed (exit {rc})" + (f": {said}" if said else "")
 
 
 def main(argv=None):
