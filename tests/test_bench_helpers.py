@@ -188,7 +188,7 @@ class OtherHelpers(unittest.TestCase):
         for mode in ("full", "short"):
             st = rb.bench_settings(mode, bias)
             common = {k: 1 for k in ("NETLIST", "CELL", "SECTION", "TEMP", "VDD", "VCM", "IBIAS", "CL", "SEED", "NRUNS",
-                                     "OPCHECK")}
+                                     "OPCHECK", "VIDMAX")}  # VIDMAX: per condition (_bench_subs)
             for bench in rb.BENCHES + ["mc"]:
                 rb.render((ROOT / "benches" / f"{bench}.cir").read_text(), dict(common, **st[bench]))
 

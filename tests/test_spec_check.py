@@ -531,7 +531,7 @@ class RealSpec(unittest.TestCase):
     def test_every_spec_row_is_measured_by_the_benches(self):
         """Each row of spec/spec.toml maps onto a figure the runner produces (or a derived one)."""
         rows = sc.load_spec(ROOT / "spec" / "spec.toml")
-        produced = set(rb.FIGURES) | {"sr_ratio"}
+        produced = set(rb.FIGURES) | {"sr_ratio", "sr_ratio_mixed"}  # derived from the step and its class-A reference
         self.assertLessEqual(set(sc.ROW_BENCH), produced)
         for r in rows:
             if r["where"] == "corners":

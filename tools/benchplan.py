@@ -7,21 +7,21 @@ or the class-A reference whose only job is the slew-rate ratio), never of the re
 (tools/run_benches.py) executes it and records it, and the gate (tools/spec_check.py) recomputes it
 independently and demands every planned figure, so a condition that silently went missing fails.
 
-Grid (full form; docs/milestone2.md gives the reasons):
+Grid (full form; docs/milestone2.md gives the reasons; issue 22 made every report row whole-grid):
   * process/temperature: tt ss ff sf fs at 27 C, tt ss ff at -40 and 85 C, nominal supply and Vcm;
     every bench (THD only where the unity-gain loop is stable).
   * supply +-10 % (1.08 / 1.32 V of 1.2 V) at tt ss ff x -40 27 85 C, Vcm = VDD/2 of that supply:
-    op, loop, step, i.e. the rows Iq, offset, DC gain, GBW, PM and slew ratio.
+    every bench.
   * input common mode at both ends of the datasheet's pin range, 0.4 V .. min(0.8 V, VDD - 0.4 V)
     (0.4 / 0.8 V at 1.2 and 1.32 V, 0.4 / 0.68 V at 1.08 V), at tt ss ff x -40 27 85 C and at each of
-    the three supplies: op and loop. The slew bench is not repeated there; it is a large-signal test
-    whose 0.4 V step is centred on VDD/2.
+    the three supplies: op, loop, Iout-Vid, PSRR/CMRR and noise. The slew bench is not repeated there (its
+    0.4 V step is centred on VDD/2), nor THD (its 200 mVpp swing would leave the range).
   * Monte Carlo, 60 fixed-seed runs (3 seeds x 20) in each corner's own mismatch section
     mos_<c>_mismatch, c in tt ss ff sf fs, at 27 C: offset, PM and Iq per run; plus one set in
-    mos_tt_stat (global process with mismatch) reported beside them.
-Short form (CI): tt 27, ss -40, ff 85 with every bench; one supply end at each extreme; CM ends at
-the extremes (one of them at the low supply);
-Monte Carlo 20 runs (the first seed of the full set) at tt, ss and ff, and 20 runs of mos_tt_stat.
+    mos_tt_stat (global process with mismatch) reported beside them. Every set has its own seeds.
+Short form (CI): tt 27, ss -40, ff 85 with every bench; one supply end at each extreme (every bench); CM
+ends at the extremes (one of them at the low supply);
+Monte Carlo 20 runs (the first seed of each full set) at tt, ss and ff, and 20 runs of mos_tt_stat.
 """
 from dataclasses import dataclass, field
 
@@ -32,17 +32,20 @@ CM_LOW = 0.4        # input common-mode range: 0.4 V (NMOS pair over the stacked
 CM_HEADROOM = 0.4   # ... up to min(0.8 V, VDD - 0.4 V) (PMOS load headroom, referred to vdd)
 CM_HIGH = 0.8
 ALL_BENCHES = ("op", "ac_loop", "step", "iout", "psrr", "noise", "thd")
-NO_THD = tuple(b for b in ALL_BENCHES if b != "thd")
-# THD (a 12-period transient, the slowest bench) runs at typical and at the two extreme
-# process/temperature corners; the other report rows run at every process/temperature condition.
-THD_CONDITIONS = (("tt", 27), ("ss", -40), ("ff", 85))
-CORE_BENCHES = ("op", "ac_loop", "step")
-CM_BENCHES = ("op", "ac_loop")
+# Every report row is measured over the grid it claims (issue 22): every bench at every process x
+# temperature point and at both supply ends. At the ends of the input common-mode range the benches whose
+# input stays at that common mode (op, loop, Iout-Vid, PSRR/CMRR, noise); the 0.4 V step is centred on
+# VDD/2 by definition, and the 200 mVpp THD follower would swing past the range end, so those two are
+# held at the other points only (the datasheet says so, row by row).
+CM_BENCHES = ("op", "ac_loop", "iout", "psrr", "noise")
 # The class-A reference is only measured for the slew-rate ratio (and its op proves the run).
 CLASS_A_BENCHES = ("op", "step")
 MC_RUNS_PER_SEED = 20
-MC_SEEDS_FULL = (101, 102, 103)
-MC_SEEDS_SHORT = (101,)
+# Independent draws per mismatch set (issue 22): each corner section has its own seeds (fixed, recorded in
+# the results), so the worst of five sets covers five draws, not one draw seen five times.
+MC_SEEDS_FULL = {"tt_mismatch": (101, 102, 103), "ss_mismatch": (201, 202, 203), "ff_mismatch": (301, 302, 303),
+                 "sf_mismatch": (401, 402, 403), "fs_mismatch": (501, 502, 503), "tt_stat": (601, 602, 603)}
+MC_SEEDS_SHORT = {k: v[:1] for k, v in MC_SEEDS_FULL.items()}
 MC_TEMP = 27
 
 
@@ -130,18 +133,18 @@ def _grid(mode, vdd):
     lo, hi = supply_ends
     if mode == "short":
         pvt = [("tt", 27), ("ss", -40), ("ff", 85)]
-        supply = [C("ss", -40, CORE_BENCHES, v=lo), C("ff", 85, CORE_BENCHES, v=hi)]
+        supply = [C("ss", -40, ALL_BENCHES, v=lo), C("ff", 85, ALL_BENCHES, v=hi)]
         cm = [C("ss", -40, CM_BENCHES, cm=cm_range(vdd)[1]), C("ff", 85, CM_BENCHES, cm=cm_range(vdd)[0]),
               C("ss", -40, CM_BENCHES, v=lo, cm=cm_range(lo)[0])]
     elif mode == "full":
         pvt = [(c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (27,)]
         pvt += [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 85)]
         three = [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 27, 85)]
-        supply = [C(c, t, CORE_BENCHES, v=v) for c, t in three for v in supply_ends]
+        supply = [C(c, t, ALL_BENCHES, v=v) for c, t in three for v in supply_ends]
         cm = [C(c, t, CM_BENCHES, v=v, cm=e) for c, t in three for v in (vdd,) + supply_ends for e in cm_range(v)]
     else:
         raise ValueError(f"unknown bench mode {mode!r} (full or short)")
-    pvt = [C(c, t, ALL_BENCHES if (c, t) in THD_CONDITIONS else NO_THD) for c, t in pvt]
+    pvt = [C(c, t, ALL_BENCHES) for c, t in pvt]
     return pvt + supply + cm
 
 
@@ -159,8 +162,8 @@ def plan(mode, role="ota", vdd=VDD_NOM):
         seeds, corners = MC_SEEDS_SHORT, ("tt", "ss", "ff")
     else:
         seeds, corners = MC_SEEDS_FULL, ("tt", "ss", "ff", "sf", "fs")
-    mc = [McSet(f"mos_{c}_mismatch", seeds) for c in corners]
-    mc.append(McSet("mos_tt_stat", seeds, judged=False))
+    mc = [McSet(f"mos_{c}_mismatch", seeds[f"{c}_mismatch"]) for c in corners]
+    mc.append(McSet("mos_tt_stat", seeds["tt_stat"], judged=False))
     return Plan(mode, role, conds, mc)
 
 

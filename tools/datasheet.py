@@ -120,11 +120,28 @@ def grid_text(rep):
     pvt = ", ".join(sorted({f"{c['corner']} {c['temp']} C" for c in kinds.get("pvt", [])}))
     sup = sorted({c["vdd"] for c in kinds.get("supply", [])})
     cm = sorted({c["vcm"] for c in kinds.get("cm", [])})
-    mc = ", ".join(f"{k} ({m['n']})" for k, m in pl.get("mc", {}).items())
-    return (f"Held over {len(conds)} conditions: {pvt} (every bench); supply {' and '.join(f'{v:g}' for v in sup)} V "
-            f"at tt/ss/ff × −40/27/85 C (op, loop, 0.4 V step centred on VDD/2); both ends of the input common-mode "
-            f"range ({', '.join(f'{v:g}' for v in cm)} V) at tt/ss/ff × −40/27/85 C and all three supplies (op, loop); "
-            f"Monte Carlo sets (runs): {mc}; schematic and Magic-extracted netlist.")
+    mc = ", ".join(f"{k} ({m['n']}, {'/'.join(str(x) for x in m.get('seeds', []))})" for k, m in pl.get("mc", {}).items())
+    benches = lambda kind: ", ".join(sorted({b for c in kinds.get(kind, []) for b in c.get("benches", [])}))
+    return (f"Held over {len(conds)} conditions: {pvt} ({benches('pvt')}); supply {' and '.join(f'{v:g}' for v in sup)} V "
+            f"at tt/ss/ff × −40/27/85 C ({benches('supply')}; the 0.4 V step centred on VDD/2); both ends of the input "
+            f"common-mode range ({', '.join(f'{v:g}' for v in cm)} V) at tt/ss/ff × −40/27/85 C and all three supplies "
+            f"({benches('cm')}); each row's column 'held at' counts the conditions it was measured at. "
+            f"Monte Carlo sets (runs, seeds): {mc}; schematic and Magic-extracted netlist.")
+
+
+def held_at(rep, row):
+    """Where a row was measured, from the report's own entries: the number of grid conditions (and Monte Carlo
+    sets), e.g. '83' or '29 (no CM ends)'."""
+    es = [e for e in rep["entries"] if e["row"] == row["id"]]
+    if row["where"] == "mc":
+        return f"{len(es)} MC sets"
+    if row["where"] == "layout":
+        return "layout"
+    kinds = {n: c["kind"] for n, c in rep.get("plan", {}).get("conditions", {}).items()}
+    have = {kinds.get(e["condition"]) for e in es}
+    missing = [k for k in ("pvt", "supply", "cm") if k not in have]
+    words = {"pvt": "no process x temperature", "supply": "no supply ends", "cm": "no CM ends"}
+    return f"{len(es)}" + (f" ({', '.join(words[k] for k in missing)})" if missing else "")
 
 
 def worst_by_kind(entries, row, kind, rep):
@@ -300,7 +317,7 @@ def plot_offset(mc, out):
 
 
 TABLE_HEAD = ["row", "unit", "brief", "limit", "min", "typ", "max", "worst margin (at)", "schem.",
-              "post typ", "post", "paper"]
+              "post typ", "post", "paper", "held at"]
 
 
 TARGET_HEAD = ["drive target", "limit", "schematic", "post-layout", "at", "status"]
@@ -466,8 +483,8 @@ def main(argv=None):
     for p in PIN_TABLE:
         L.append("| " + " | ".join(p) + " |")
     L.append("")
-    L.append("| row | unit | brief | limit | min | typ | max | worst margin (at) | schematic | post-layout typ | post-layout | paper |")
-    L.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    L.append("| row | unit | brief | limit | min | typ | max | worst margin (at) | schematic | post-layout typ | post-layout | paper | held at |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     table, short = [], []  # one list of cells per row: the markdown table and the A4 page draw the same cells
     for r in spec:
         s_ = summarise(rep["entries"], r["id"])
@@ -479,7 +496,7 @@ def main(argv=None):
                       g["limit_text"], fmt(s_["min"]), fmt(s_["typ"]), fmt(s_["max"]),
                       f"{fmt(s_['margin'])} ({s_['worst'] or '-'})" if s_["margin"] is not None else "-",
                       s_["status"], fmt(ps["typ"]) if ps else "n/m", ps["status"] if ps else "not run",
-                      r.get("paper", "")])
+                      r.get("paper", ""), held_at(rep, r)])
         short.append(g["short"])
     for row in table:
         L.append("| " + " | ".join(row) + " |")
@@ -507,6 +524,19 @@ def main(argv=None):
                      f"{s['offset_mean_mv']:.2f} mV | {s['offset_sigma_mv']:.2f} mV | {s['offset_3sigma']:.2f} "
                      f"({lo:.2f}–{hi:.2f}) mV | {fmt(s['pm_worst'])}° | {s['iq_mc']['mean']:.3f} / "
                      f"{s['iq_mc']['sigma']:.3f} / {s['iq_max']:.3f} µA |")
+    L.append("")
+    conds_all = list(res["conditions"].values())
+    n_iout = [c for c in conds_all if "iout_src_peak_in_sweep" in c]
+    cut_src = sum(not c["iout_src_peak_in_sweep"] for c in n_iout)
+    cut_snk = sum(not c["iout_snk_peak_in_sweep"] for c in n_iout)
+    vmax = max((c.get("vid_max_v", 0) for c in n_iout), default=0)
+    L.append(f"Boost: the peak output current over the sweep Vid = ±{vmax * 1e3:.0f} mV, divided by 2Ib "
+             + ("(the bench's nominal tail current, 1 µA: no branch of the two-stage carries it)" if two_stage else "(the tail current)")
+             + f" and by the output stage's own quiescent current (the output PMOS at the operating point, "
+             f"{fmt(tt.get('iq_out_stage_ua'))} µA at tt 27 C). The peak lies inside the sweep at "
+             f"{len(n_iout) - cut_src} / {len(n_iout)} conditions sourcing and {len(n_iout) - cut_snk} / {len(n_iout)} sinking"
+             + (f"; elsewhere the curve still rises at ±{vmax * 1e3:.0f} mV and the figure is its value there (cut)."
+                if cut_src or cut_snk else "."))
     L.append("")
     L.append(f"Monte Carlo: mismatch in each corner's own mos_<c>_mismatch section at 27 C, fixed seeds; the CI is "
              f"the chi-square 95 % interval of σ from the run count. Class-AB drive at tt 27 C: sourcing "
@@ -539,7 +569,7 @@ def main(argv=None):
     os.replace(tmp, dst)
     print(f"datasheet: {dst}")
     page = out / f"{v}.pdf"
-    notes = [l for l in L if l.startswith(("Monte Carlo:", "Layout:", "Tools:"))]
+    notes = [l for l in L if l.startswith(("Boost:", "Monte Carlo:", "Layout:", "Tools:"))]
     pdf_table = [[short[i]] + [c.replace("\\|", "|") for c in row[1:]] for i, row in enumerate(table)]
     a4_page(page, L[0].lstrip("# "), L[2].replace("**", "").replace("`", ""), pdf_table,
             [out / plots[k] for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)], notes, tgt_rows)

@@ -389,6 +389,11 @@ def iout_metrics(vid, iout, ivdd, itail, ivss):
         "ce": abs(float(iout[k])) / float((isrc if k == ks else isnk)[k]),
         "ce_src": src / float(isrc[ks]),
         "ce_snk": snk / float(isnk[kn]),
+        # the peak inside the sweep (not at its end, where the curve may still rise): else the datasheet
+        # says where the sweep was cut
+        "iout_src_peak_in_sweep": bool(0 < ks < len(iout) - 1),
+        "iout_snk_peak_in_sweep": bool(0 < kn < len(iout) - 1),
+        "vid_max_v": float(np.max(np.abs(np.asarray(vid, float)))),
     }
 
 
@@ -399,14 +404,14 @@ def rejection_db(f, a_sig, a_dist, f0=None):
 
 
 def noise_metrics(f, dens, total_v=None, f1k=1e3):
-    """Input-referred density at 1 kHz (log-log interpolation) and integrated noise (the
-    simulator's total if given, else trapezoid of dens^2)."""
+    """Input-referred density at 1 kHz (log-log interpolation) and integrated noise: the trapezoid of
+    dens^2 over the bench's fine grid (converged; the simulator's own total is kept beside it)."""
     f = np.asarray(f, float)
     d = np.asarray(dens, float)
     d1k = 10 ** _interp_log(f, np.log10(d), f1k)
     integ = float(np.sqrt(np.trapezoid(d ** 2, f)))
-    return {"noise_1k": d1k * 1e9, "noise_int": (total_v if total_v is not None else integ) * 1e6,
-            "noise_int_trapz": integ * 1e6}
+    return {"noise_1k": d1k * 1e9, "noise_int": integ * 1e6,
+            "noise_int_ngspice": (total_v * 1e6 if total_v is not None else None)}
 
 
 def thd_db(t, v, f0, nper, nharm=10):
@@ -446,9 +451,15 @@ def bench_settings(mode, bias):
         "ac_loop": {"PPD": 20 if short else 40},
         "step": {"STEP": step, "T0": f"{t0:.6g}", "HALF": f"{half:.6g}", "PERIOD": f"{2 * half:.6g}",
                  "TSTOP": f"{t0 + 2 * half:.6g}", "TSTEP": f"{(t0 + 2 * half) / npts_step:.6g}"},
-        "iout": {"VIDMAX": 0.6, "VIDSTEP": "5m" if short else "1m"},
+        # the sweep reaches the largest differential input with both inputs inside the rails (VIDMAX set per
+        # condition in _bench_subs: 2 min(Vcm, VDD - Vcm)); the two-stage's sourcing curve still rose at the old
+        # 0.6 V end (issue 22). Whether the peak lies inside the sweep is recorded, and the datasheet says so.
+        "iout": {"VIDSTEP": "5m" if short else "1m"},
         "psrr": {"PPD": 10},
-        "noise": {"PPD": 10 if short else 20, "FLO": 1, "FHI": "100k"},
+        # 100 points per decade, integrated by the trapezoid of the density squared: converged (issue 22:
+        # ngspice's own total at 10-20 points per decade read 4-7 % high; measured here on the default at
+        # tt 27 C: 38.758 uV at 20, 38.7300 at 100, 38.7291 at 200 and 38.7289 at 400 points per decade)
+        "noise": {"PPD": 100, "FLO": 1, "FHI": "100k"},
         "thd": {"AMP": 0.1, "FSIG": f"{fsig:g}", "TSTOP": f"{nper_sim / fsig:.6g}",
                 "TSTEP": f"{1 / fsig / (1000 if short else 2000):.6g}", "NPER": nper_fft},
         "op": {},
@@ -458,10 +469,11 @@ def bench_settings(mode, bias):
 
 # Figures per condition (keys of results["conditions"][cond]; units as in spec/spec.toml).
 FIGURES = {
-    "op": ["iq", "offset_mv"],
+    "op": ["iq", "offset_mv", "iq_out_stage_ua"],
     "ac_loop": ["dc_gain", "gbw", "pm", "p2_khz", "dc_gain_ol", "gbw_ol", "pm_ol", "p2_ol_khz"],
     "step": ["sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos", "overshoot_neg", "step_error_mv"],
-    "iout": ["iout_src_max_ua", "iout_snk_max_ua", "iout_max_ua", "boost", "boost_src", "boost_snk", "ce", "ce_src", "ce_snk"],
+    "iout": ["iout_src_max_ua", "iout_snk_max_ua", "iout_max_ua", "boost", "boost_src", "boost_snk", "ce", "ce_src", "ce_snk",
+             "boost_src_q", "boost_snk_q"],
     "psrr": ["psrr_p", "psrr_n", "cmrr", "psrr_p_1k", "psrr_n_1k", "cmrr_1k"],
     "noise": ["noise_1k", "noise_int"],
     "thd": ["thd"],
@@ -473,7 +485,11 @@ def analyse(bench, wd, res, settings, bias):
     """Figures of one bench run from its data files (units as in spec/spec.toml)."""
     wd = Path(wd)
     if bench == "op":
-        return {"iq": res["iq_a"][0] * 1e6, "offset_mv": res["vos_v"][0] * 1e3}
+        out = {"iq": res["iq_a"][0] * 1e6, "offset_mv": res["vos_v"][0] * 1e3}
+        if res.get("iq_out_stage_a"):
+            # the output stage's own quiescent current: the PMOS output device(s), drain on out
+            out["iq_out_stage_ua"] = sum(res["iq_out_stage_a"]) * 1e6
+        return out
     if bench == "ac_loop":
         a = read_wrdata(wd / "loop_v.dat")
         b = read_wrdata(wd / "loop_i.dat")
@@ -772,6 +788,8 @@ def _bench_subs(netlist, cell, cond, bias, settings):
             "TEMP": cond.temp, "VDD": cond.vdd, "VCM": cond.vcm, "IBIAS": f"{bias['ibias']:.6g}",
             "CL": f"{bias['cl']:.6g}"}
     subs.update(settings)
+    if "VIDSTEP" in settings:
+        subs["VIDMAX"] = f"{2 * min(cond.vcm, cond.vdd - cond.vcm):.6g}"
     return subs
 
 
@@ -784,6 +802,11 @@ def job_bench(bench, cond, ctx):
     regions = bench == "op" and ctx.get("region_cond") == cond.name
     subs = _bench_subs(ctx["netlist"], ctx["cell"], cond, ctx["bias"], ctx["settings"][bench])
     subs["OPCHECK"] = opcheck_snippet(groups, ctx["devices"], with_devices=regions)
+    if bench == "op":
+        inst = groups[0]["insts"][0]
+        # the output PMOS: between out and vdd (an extracted finger may name either end its drain)
+        subs["OPCHECK"] += "".join(f"\necho RESULT iq_out_stage_a $&{_dev_vec(inst, d, 'ids')}" for d in ctx["devices"]
+                                   if {d["d"], d["s"]} == {"out", "vdd"} and "pmos" in d["model"])
     deck = render(template, subs)
     wd = Path(ctx["workroot"]) / f"{bench}_{cond.name}"
     text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx.get("max_points", MAX_ANALYSIS_POINTS))
@@ -997,7 +1020,7 @@ def _run_all(args):
     order = ["ac_loop", "step", "iout", "psrr", "noise", "op"]
     total = sum(len(c.benches) for c in the_plan.conditions) + sum(len(m.seeds) for m in the_plan.mc)
     tag = f"{Path(args.out).parent.name} {args.label}{' class-A' if args.role == 'class_a' else ''} {args.mode}"
-    # a sign-off whose other step failed leaves this file (tools/stop_shell.sh): the runner stops between runs
+    # a sign-off whose other step failed leaves this file (tools/watch_fail.sh): the runner stops between runs
     stop = os.environ.get("SIGNOFF_STOP")
     stopped = None
     with cf.ThreadPoolExecutor(max_workers=args.jobs) as ex:
@@ -1056,6 +1079,12 @@ def _run_all(args):
             if "_error" in r:
                 results["errors"][key] = r.pop("_error")
             row.update(r)
+        # boost over the output stage's own quiescent current (issue 22: 2Ib is not a current of every
+        # topology's output stage), beside the boost over 2Ib
+        q = row.get("iq_out_stage_ua")
+        for e in ("src", "snk"):
+            if isinstance(row.get(f"iout_{e}_max_ua"), (int, float)) and isinstance(q, (int, float)) and q > 0:
+                row[f"boost_{e}_q"] = row[f"iout_{e}_max_ua"] / q
         results["conditions"][c.name] = row
     results["mc"] = {}
     nmc = 0

@@ -63,9 +63,11 @@ ROOT = Path(__file__).resolve().parent.parent
 ROW_BENCH = {
     "iq": "op", "offset_mv": "op",
     "gbw": "ac_loop", "dc_gain": "ac_loop", "pm": "ac_loop",
-    "sr_ratio": "step", "sr_pos": "step", "sr_neg": "step", "settle_pos": "step", "settle_neg": "step",
+    "sr_ratio": "step", "sr_ratio_mixed": "step", "sr_pos": "step", "sr_neg": "step", "settle_pos": "step",
+    "settle_neg": "step",
     "overshoot_pos": "step", "overshoot_neg": "step",
-    "boost_src": "iout", "boost_snk": "iout", "ce_src": "iout", "ce_snk": "iout",
+    "boost_src": "iout", "boost_snk": "iout", "ce_src": "iout", "ce_snk": "iout", "boost_src_q": "iout",
+    "boost_snk_q": "iout",
     "iout_src_max_ua": "iout", "iout_snk_max_ua": "iout",
     "psrr_p": "psrr", "psrr_n": "psrr", "cmrr": "psrr",
     "noise_1k": "noise", "noise_int": "noise", "thd": "thd",
@@ -77,7 +79,7 @@ CELL_PREFIX = {"two_stage": "ts_ota_"}  # every other topology: nlcm_ota_ (the M
 IDENTITY = ("variant", "variant_sha256", "cell", "netlist_sha256")
 BIAS_KEYS = ("vdd", "vcm", "itail", "ibias", "cl")
 # Plausibility: figures that are magnitudes (> 0), and the factor windows against the hand analysis.
-POSITIVE = ("iq", "gbw", "sr_pos", "sr_neg", "settle_pos", "settle_neg", "boost_src", "boost_snk",
+POSITIVE = ("iq", "gbw", "sr_pos", "sr_neg", "settle_pos", "settle_neg", "boost_src", "boost_snk", "boost_src_q", "boost_snk_q",
             "noise_1k", "noise_int", "iout_src_max_ua", "iout_snk_max_ua")
 GBW_FACTOR, DC_GAIN_FACTOR, IQ_FACTOR = 2.0, 2.0, 4.0
 MC_RUN_KEYS = ("offset_mv", "iq", "pm")  # each run's figures the rows are computed from
@@ -367,7 +369,7 @@ class Gate:
         for name, rec in conds.items():
             if not isinstance(rec, dict):
                 continue
-            for row_id in set(ROW_BENCH) - {"sr_ratio", "offset_mv"}:
+            for row_id in set(ROW_BENCH) - {"sr_ratio", "sr_ratio_mixed", "offset_mv"}:
                 v = rec.get(row_id)
                 if row_id in rec and not finite(v):
                     out.append(f"condition {name}: {row_id} = {v!r} is not a finite number")
@@ -466,8 +468,8 @@ class Gate:
     def _measure(self, row_id, cname, bench, conds, errors, ca_conds, ca_errors):
         m, note = self._measure_raw(row_id, cname, bench, conds, errors, ca_conds, ca_errors)
         if finite(m):
-            why = implausible(row_id, m, conds.get(cname, {}), self.pred) if row_id != "sr_ratio" else (
-                None if m > 0 else f"sr_ratio = {m:.4g} is not > 0")
+            why = implausible(row_id, m, conds.get(cname, {}), self.pred) if not row_id.startswith("sr_ratio") else (
+                None if m > 0 else f"{row_id} = {m:.4g} is not > 0")
             if why:
                 return None, f"implausible figure: {why}"
         return m, note
@@ -479,7 +481,7 @@ class Gate:
         if f"{bench}_{cname}" in errors:
             return None, f"bench {bench} failed: {errors[f'{bench}_{cname}']}"[:200]
         c = conds[cname]
-        if row_id == "sr_ratio":
+        if row_id in ("sr_ratio", "sr_ratio_mixed"):
             if cname not in ca_conds:
                 return None, "class-A condition missing"
             if f"step_{cname}" in ca_errors:
@@ -488,7 +490,14 @@ class Gate:
             ab, a = worse_edge(c), worse_edge(ca)
             if ab is None or not a:
                 return None, "slew rate not measured"
-            return ab / a, f"AB {ab:.4g} / A {a:.4g} V/us"
+            if row_id == "sr_ratio_mixed":  # the worse class-AB edge over the worse class-A edge (reported)
+                return ab / a, f"AB {ab:.4g} / A {a:.4g} V/us"
+            # edge by edge (issue 22): rising over rising, falling over falling, the smaller of the two
+            rise, fall = c["sr_pos"] / ca["sr_pos"], c["sr_neg"] / ca["sr_neg"]
+            if not (finite(rise) and finite(fall)):
+                return None, "slew rate not measured"
+            return min(rise, fall), (f"rising {c['sr_pos']:.4g}/{ca['sr_pos']:.4g} = {rise:.4g}, falling "
+                                     f"{c['sr_neg']:.4g}/{ca['sr_neg']:.4g} = {fall:.4g}; mixed {ab / a:.4g}")
         v = c.get(row_id)
         if v is None:
             return None, "figure missing"

@@ -66,9 +66,11 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
 2. `nlcm generate` writes `<cell>.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.sch`.
 3. Benches over the condition grid of `tools/benchplan.py` (83 conditions: 11 process × temperature points, 5
    corners × 27 °C and tt/ss/ff × −40/85 °C, with every bench; 18 supply points, 1.08/1.32 V at tt/ss/ff ×
-   −40/27/85 °C; 54 common-mode points, both ends of the input range at each of the three supplies and the 9
-   process × temperature points; a test holds these counts to the plan)
-   and six 60-run Monte Carlo sets (each corner's own `mos_<c>_mismatch`, plus `mos_tt_stat` reported beside),
+   −40/27/85 °C, with every bench; 54 common-mode points, both ends of the input range at each of the three
+   supplies and the 9 process × temperature points, with op, loop, Iout–Vid, PSRR/CMRR and noise (the step is
+   centred on VDD/2 and THD's swing would leave the range); a test holds these counts to the plan)
+   and six 60-run Monte Carlo sets with their own seeds (each corner's own `mos_<c>_mismatch`, plus `mos_tt_stat`
+   reported beside),
    on the variant and on its derived class-A reference (`results.json`, `class_a/`). Every run proves itself:
    ngspice failure signatures in the log, Kirchhoff at every operating point (supply current = bias + device
    currents on vdd within 1 %, also per Monte Carlo run), every device in its hand-analysis region at tt 27 °C.
