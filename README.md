@@ -21,7 +21,7 @@ machine's default kit is sky130A).
 On a fresh machine `.ci/run` (what CI runs) does the rest of the set-up before the test command, and passes with an
 empty HOME: it sets `RUSTUP_HOME` to root's rustup home when unset (the toolchain is not found through HOME) and a
 writable `CARGO_HOME`; installs the Debian packages it uses when they are missing (`make git python3-venv python3.13
-tcl8.6 fonts-dejavu-core`, one `apt-get update` first); checks the tools and the kit (`make tools-check`); creates
+tcl8.6 fonts-dejavu-core poppler-utils`, one `apt-get update` first); checks the tools and the kit (`make tools-check`); creates
 the venv and fetches the crates; then runs exactly `make -j$(nproc) test`. A fresh clone is tested as CI does:
 `c=$(mktemp -d); git clone . $c && cd $c && HOME=$(mktemp -d) CI=true bash .ci/run` (and pinned to 2 cores with
 `taskset -c 0,1`).
