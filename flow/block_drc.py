@@ -32,6 +32,30 @@ import drc_count  # noqa: E402
 DENSITY = re.compile(r"^(AFil\.g\d?|GFil\.g|M\d\.[jk]|M\dFil\.[hk]|TM\d\.[cd]|LBE\.i)$")
 
 
+def judge(per, reports_written, density_ran, expect_density_fail):
+    """(ok, verdict, problems, density rules violated, other rules violated) of one run: per {rule: count} from
+    the .lyrdb files, reports_written (any .lyrdb at all), density_ran (the density deck's report in its log)."""
+    density_rules = sorted(k for k in per if DENSITY.match(k))
+    other_rules = sorted(k for k in per if not DENSITY.match(k))
+    problems = []
+    if not reports_written:
+        problems.append("no DRC report written")
+    if not density_ran:
+        problems.append("the density deck did not run (no density report in its log)")
+    if expect_density_fail:
+        ok = not problems and bool(density_rules) and not other_rules
+        verdict = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
+    else:
+        ok = not problems and sum(per.values()) == 0
+        verdict = "clean" if ok else "FAIL"
+    return ok, verdict, problems, density_rules, other_rules
+
+
+def density_report_ran(log_text):
+    """The kit's density deck wrote its report into this log."""
+    return "Density Report" in log_text
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
@@ -56,25 +80,13 @@ def main():
     dbs = sorted(str(p) for p in rd.glob("*.lyrdb"))
     per = drc_count.count(dbs) if dbs else {}
     dlogs = list(rd.glob("*_density.log"))
-    density_ran = any("Density Report" in p.read_text(errors="replace") for p in dlogs)
+    density_ran = any(density_report_ran(p.read_text(errors="replace")) for p in dlogs)
     dens = {}
     for p in dlogs:
         for m in re.finditer(r"(\w+)\s+Density % =\s*([\d.]+)%", p.read_text(errors="replace")):
             dens[m.group(1)] = float(m.group(2))
     total = sum(per.values())
-    density_rules = sorted(k for k in per if DENSITY.match(k))
-    other_rules = sorted(k for k in per if not DENSITY.match(k))
-    problems = []
-    if not dbs:
-        problems.append("no DRC report written")
-    if not density_ran:
-        problems.append("the density deck did not run (no density report in its log)")
-    if a.expect_density_fail:
-        ok = not problems and bool(density_rules) and not other_rules
-        verdict = "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"
-    else:
-        ok = not problems and total == 0
-        verdict = "clean" if ok else "FAIL"
+    ok, verdict, problems, density_rules, other_rules = judge(per, bool(dbs), density_ran, a.expect_density_fail)
     res = {"gds": str(gds), "top": a.top, "drc_errors": total, "drc_rules": per, "density_percent": dens,
            "density_rules_violated": density_rules, "other_rules_violated": other_rules, "problems": problems,
            "expect_density_fail": a.expect_density_fail, "verdict": verdict, "time_s": round(time.time() - t, 1)}

@@ -14,6 +14,9 @@ import check_cli  # noqa: E402  (same folder)
 
 import klayout.db as kdb
 
+CONT_PITCH_UM = 2.0      # at least one Cont per this length of the ring's outer perimeter
+M1_COVERAGE_MIN = 0.8    # Metal1 over at least this share of the ring's area
+
 
 def check(gds, cell):
     ly = kdb.Layout()
@@ -78,10 +81,10 @@ def check(gds, cell):
     perim_um = hull.perimeter() * ly.dbu
     m1_cov = (ring & m1).area() / max(ring.area(), 1)
     info.update({"ring_contacts": ncont, "ring_perimeter_um": round(perim_um, 3), "ring_m1_coverage": round(m1_cov, 3)})
-    if ncont < perim_um / 2.0:
-        probs.append(f"ring has {ncont} contacts for {perim_um:.1f} um perimeter (< 1 per 2 um)")
-    if m1_cov < 0.8:
-        probs.append(f"Metal1 covers {m1_cov:.0%} of the ring (< 80 %)")
+    if ncont < perim_um / CONT_PITCH_UM:
+        probs.append(f"ring has {ncont} contacts for {perim_um:.1f} um perimeter (< 1 per {CONT_PITCH_UM:g} um)")
+    if m1_cov < M1_COVERAGE_MIN:
+        probs.append(f"Metal1 covers {m1_cov:.0%} of the ring (< {M1_COVERAGE_MIN * 100:g} %)")
     vss = circ.net_by_name("vss")
     if vss is None:
         probs.append("net vss not found")

@@ -19,6 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_benches as rb  # noqa: E402  (the count limit of every ngspice run)
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# Kirchhoff at vdd in every tile bench: I(vdd) against the channels' and the bank's drain currents on vdd, the
+# single block's tolerance (tools/run_benches.py KCL_TOL, 1 %)
+KCL_TOL = rb.KCL_TOL
 CHAN = re.compile(r"^(?:in(\d+)[pn]|out(\d+)|ib(\d+))$")
 # a log line with one of these is a run that did not finish: never a figure (and so is a line of the
 # count limit of run_benches.with_point_limit having fired: failures names it)

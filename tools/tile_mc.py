@@ -27,8 +27,29 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
-                        spec_rows, split_currents, tile_instance, variant_bias)
+from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile,
+                        run_deck, spec_rows, split_currents, tile_instance, variant_bias)
+
+
+def kirchhoff_error(i, ivdd, total):
+    """The error of run i when the devices on vdd do not explain I(vdd) within KCL_TOL, or None."""
+    if abs(total - ivdd) > KCL_TOL * ivdd:
+        return f"run {i}: Kirchhoff fails: I(vdd) {ivdd:.4e} A, devices {total:.4e} A"
+    return None
+
+
+def mc_rows(spec, n, vos_k, iq_k, iq_tot):
+    """The rows of a run set: vos_k {channel: [V]}, iq_k {channel: [A]}, iq_tot [A] (one value per run)."""
+    rows = {}
+    for k in range(n):
+        m, s = st.mean(vos_k[k]), st.stdev(vos_k[k])
+        rows[f"offset_3sigma_{k}"] = {"value": (abs(m) + 3 * s) * 1e3, "unit": "mV", "limit": spec["offset_3sigma"]["limit"]}
+    for k in range(n):
+        rows[f"iq_mc_{k}"] = {"value": max(iq_k[k]) * 1e6, "unit": "uA", "limit": spec["iq_mc"]["limit"]}
+    rows["iq_tile_mc"] = {"value": max(iq_tot) * 1e6, "unit": "uA", "limit": n * spec["iq_mc"]["limit"]}
+    for r_ in rows.values():
+        r_["pass"] = r_["value"] <= r_["limit"]
+    return rows
 
 
 def main():
@@ -68,22 +89,15 @@ def main():
     for i, run in enumerate(runs if not errors else []):
         ivdd = -run["ivdd"]
         per, bank = split_currents([run[f"ids{j}"] for j in range(len(owner))], owner)
-        if abs(sum(per.values()) + bank - ivdd) > 0.01 * ivdd:
-            errors.append(f"run {i}: Kirchhoff fails: I(vdd) {ivdd:.4e} A, devices {sum(per.values()) + bank:.4e} A")
+        if (err := kirchhoff_error(i, ivdd, sum(per.values()) + bank)):
+            errors.append(err)
         iq_tot.append(ivdd)
         for k in range(n):
             iq_k[k].append(per[k])
             vos_k[k].append(run[f"vo{k}"] - a.vcm)
     rows, report = {}, {}
     if not errors:
-        for k in range(n):
-            m, s = st.mean(vos_k[k]), st.stdev(vos_k[k])
-            rows[f"offset_3sigma_{k}"] = {"value": (abs(m) + 3 * s) * 1e3, "unit": "mV", "limit": spec["offset_3sigma"]["limit"]}
-        for k in range(n):
-            rows[f"iq_mc_{k}"] = {"value": max(iq_k[k]) * 1e6, "unit": "uA", "limit": spec["iq_mc"]["limit"]}
-        rows["iq_tile_mc"] = {"value": max(iq_tot) * 1e6, "unit": "uA", "limit": n * spec["iq_mc"]["limit"]}
-        for r_ in rows.values():
-            r_["pass"] = r_["value"] <= r_["limit"]
+        rows = mc_rows(spec, n, vos_k, iq_k, iq_tot)
         rel = [iq_k[k][i] / st.mean(iq_k[j][i] for j in range(n)) - 1 for i in range(len(iq_tot)) for k in range(n)]
         diffs = [vos_k[k][i] - vos_k[j][i] for i in range(len(iq_tot)) for k in range(n) for j in range(k + 1, n)]
         report = {"iq_channel_spread_sigma_pct": st.pstdev(rel) * 100, "iq_channel_spread_max_pct": max(abs(x) for x in rel) * 100,

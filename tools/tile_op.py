@@ -30,8 +30,51 @@ import re
 import sys
 from pathlib import Path
 
-from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
-                        spec_rows, split_currents, tile_instance, variant_bias)
+from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile,
+                        run_deck, spec_rows, split_currents, tile_instance, variant_bias)
+
+# The rows this tool derives (the docstring gives the reasons); the others are spec/spec.toml's.
+IQ_SPREAD_MAX_PCT = 10.0   # iq_spread: max |Iq_k / mean(Iq) - 1|
+FAULT_DVOS_SHARE = 0.1     # fault bench: another channel's offset may move by this share of row offset_3sigma
+FAULT_DIQ_MAX_PCT = 5.0    # fault bench: ... and its supply current by this many %
+
+
+def kirchhoff_error(ivdd, total):
+    """The error of an operating point whose I(vdd) the devices on vdd do not explain within KCL_TOL, or None."""
+    if abs(total - ivdd) > KCL_TOL * ivdd:
+        return f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {total:.4e} A"
+    return None
+
+
+def nominal_rows(spec, n, ivdd, per, vo, vcm):
+    """Rows of the nominal operating point: ivdd (A), per {channel: A}, vo {channel: V} at input vcm (V)."""
+    rows = {"iq_tile": {"value": ivdd * 1e6, "unit": "uA", "limit": n * spec["iq"]["limit"], "kind": "max"}}
+    mean = sum(per.values()) / n
+    spread = max(abs(per[k] / mean - 1) for k in range(n)) * 100
+    rows["iq_spread"] = {"value": spread, "unit": "%", "limit": IQ_SPREAD_MAX_PCT, "kind": "max"}
+    for k in range(n):
+        rows[f"vos_{k}"] = {"value": abs(vo[k] - vcm) * 1e3, "unit": "mV", "limit": spec["offset_3sigma"]["limit"],
+                            "kind": "max"}
+    for r_ in rows.values():
+        r_["pass"] = r_["value"] <= r_["limit"]
+    return rows
+
+
+def fault_rows(spec, n, short_k, per, vo, vcm, ref):
+    """Rows of the fault bench (channel short_k's output shorted): every other channel against the reference op
+    JSON `ref` of the same netlist without the fault."""
+    rows = {}
+    for k in range(n):
+        if k == short_k:
+            continue
+        vos = (vo[k] - vcm) * 1e3
+        rows[f"dvos_{k}"] = {"value": abs(vos - ref["vos_signed_mv"][str(k)]), "unit": "mV",
+                             "limit": FAULT_DVOS_SHARE * spec["offset_3sigma"]["limit"], "kind": "max"}
+        rows[f"diq_{k}"] = {"value": abs(per[k] * 1e6 / ref["iq_channel_ua"][str(k)] - 1) * 100, "unit": "%",
+                            "limit": FAULT_DIQ_MAX_PCT, "kind": "max"}
+    for r_ in rows.values():
+        r_["pass"] = r_["value"] <= r_["limit"]
+    return rows
 
 
 def main():
@@ -80,8 +123,8 @@ def main():
         total = sum(per.values()) + bank
         if short and short[1] == "vdd":
             total += abs(float(res["ishort"]))  # vdd feeds the shorted output directly
-        if abs(total - ivdd) > 0.01 * ivdd:
-            errors.append(f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {total:.4e} A")
+        if (err := kirchhoff_error(ivdd, total)):
+            errors.append(err)
         if sorted(per) != list(range(n)):
             errors.append(f"channels found {sorted(per)}, expected 0..{n - 1}")
     if errors:
@@ -90,27 +133,10 @@ def main():
         # Fault bench: every other channel against the same netlist without the fault. Limits
         # (derived): its offset may move by at most 10 % of the offset row (1 mV), its supply current
         # by at most 5 %, a fifth of the margin the Iq row leaves the nominal channel (2.5 vs 1.98 uA).
-        ref = json.loads(Path(a.reference).read_text())
-        for k in range(n):
-            if k == short[0]:
-                continue
-            vos = (float(res[f"vo{k}"]) - a.vcm) * 1e3
-            vos_ref = ref["vos_signed_mv"][str(k)]
-            rows[f"dvos_{k}"] = {"value": abs(vos - vos_ref), "unit": "mV", "limit": 0.1 * spec["offset_3sigma"]["limit"], "kind": "max"}
-            rows[f"diq_{k}"] = {"value": abs(per[k] * 1e6 / ref["iq_channel_ua"][str(k)] - 1) * 100, "unit": "%", "limit": 5.0, "kind": "max"}
-        for r_ in rows.values():
-            r_["pass"] = r_["value"] <= r_["limit"]
+        vo = {k: float(res[f"vo{k}"]) for k in range(n)}
+        rows = fault_rows(spec, n, short[0], per, vo, a.vcm, json.loads(Path(a.reference).read_text()))
     else:
-        iq_lim = n * spec["iq"]["limit"]
-        rows["iq_tile"] = {"value": ivdd * 1e6, "unit": "uA", "limit": iq_lim, "kind": "max"}
-        mean = sum(per.values()) / n
-        spread = max(abs(per[k] / mean - 1) for k in range(n)) * 100
-        rows["iq_spread"] = {"value": spread, "unit": "%", "limit": 10.0, "kind": "max"}
-        for k in range(n):
-            rows[f"vos_{k}"] = {"value": abs(float(res[f"vo{k}"]) - a.vcm) * 1e3, "unit": "mV",
-                                "limit": spec["offset_3sigma"]["limit"], "kind": "max"}
-        for r_ in rows.values():
-            r_["pass"] = r_["value"] <= r_["limit"]
+        rows = nominal_rows(spec, n, ivdd, per, {k: float(res[f"vo{k}"]) for k in range(n)}, a.vcm)
     expect = [x for x in a.expect_fail.split(",") if x]
     failed = [k for k, r_ in rows.items() if not r_["pass"]]
     if expect:

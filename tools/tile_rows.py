@@ -51,7 +51,7 @@ import benchplan
 from run_benches import (bench_settings, bias_of, complex_cols, loop_metrics, merge_parallel, read_toml, read_wrdata,
                          split_runs, step_metrics, tian_loop_gain)
 from spec_check import judge, scaled_limit, worse_edge
-from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
+from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
                         spec_rows, split_currents, tile_instance)
 
 LOOP_ROWS = ("gbw", "pm", "dc_gain")
@@ -118,7 +118,7 @@ class Tile:
         ivdd = -run["ivdd"]
         per, bank = split_currents([run[f"ids{i}"] for i in range(len(self.on_vdd))], self.owner)
         err = None
-        if not (math.isfinite(ivdd) and abs(sum(per.values()) + bank - ivdd) <= 0.01 * abs(ivdd)):
+        if not (math.isfinite(ivdd) and abs(sum(per.values()) + bank - ivdd) <= KCL_TOL * abs(ivdd)):
             err = f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {sum(per.values()) + bank:.4e} A"
         elif sorted(per) != list(range(self.n)):
             err = f"channels found {sorted(per)}, expected 0..{self.n - 1}"
