@@ -4,6 +4,8 @@ drawn here, exactly on the 1 nm grid, and the gates' own functions called on the
 
   python3.13 tests/gate_boundary_k13.py draw-block OUT.gds [--swap-pins]
         the planted input-pair block gate_block (tests/cases/tool_outputs/README.md: its kit LVS databases)
+  python3.13 tests/gate_boundary_k13.py draw-density OUT.gds M1_HEIGHT_NM
+        a 100 x 100 um block whose Metal1 covers M1_HEIGHT_NM / 1000 % (tests/cases/tool_outputs/README.md)
   python3.13 tests/gate_boundary_k13.py run CASES.json RESULTS.json
         CASES: [{"name", "gate": "gr1" | "mc1" | "lvs" | "lef" | "tile_lef" | "area", ...}] (tests/test_gate_boundaries.py
         k13_cases); RESULTS: {name: the gate's problems (a list; area: its record) | {"error": ...}}
@@ -170,6 +172,19 @@ def draw_macro(gds, lef, cell, w, h, pins):
     Path(lef).write_text("\n".join(t))
 
 
+def draw_density(path, m1_height_nm, cell="density_case"):
+    """A 100 x 100 um prBoundary holding one Metal1 rectangle 100 um wide and m1_height_nm tall: Metal1 covers
+    m1_height_nm / 1000 % of the block (the kit's global density rules M1.j >= 35 %, M1.k <= 60 %)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    top.shapes(ly.layer(189, 0)).insert(kdb.Box(0, 0, 100000, 100000))
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 100000, m1_height_nm))
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(path), opt)
+
+
 def _plain(path, d):
     """A committed tool output, gunzipped into d when it is stored compressed."""
     p = Path(path)
@@ -236,6 +251,9 @@ def run_case(c, d):
 def main(argv):
     if argv[:1] == ["draw-block"]:
         draw_block(argv[1], swap_pins="--swap-pins" in argv)
+        return 0
+    if argv[:1] == ["draw-density"]:
+        draw_density(argv[1], int(argv[2]))
         return 0
     if argv[:1] != ["run"] or len(argv) != 3:
         print(__doc__, file=sys.stderr)

@@ -133,7 +133,8 @@ GATES = {
     "density": ("flow/block_drc.py judge() on the kit's .lyrdb with density (tile_check's drc / unfilled)",
                 "0 violations with density on the filled block; the unfilled block fails on density rules only",
                 "filled default clean / unfilled fails; unfilled caught as 'fill removed' / filled not; a log without "
-                "the density report fails both; one non-density rule spoils the expected density failure"),
+                "the density report fails both; one non-density rule spoils the expected density failure; the kit's "
+                "Metal1 global density: 35.000 % / 34.995 % (M1.j), 60.000 % / 60.005 % (M1.k)"),
     "lvs_klayout": ("flow/lvs_check.py judge() on the kit's .lvsdb", "every circuit/net/device/pin pair Match, pin "
                     "names equal", "default and gate_block match; open_net, short_a_out (mismatch), missized_m1 "
                     "(property error, MatchWithWarning), gate_block_swapped (pin names) fail"),
@@ -719,6 +720,21 @@ class Gates(unittest.TestCase):
         self.assertFalse(j(per_un, True, False, True)[0])
         self.assertFalse(j({}, False, True, False)[0])       # no report written
         self.assertFalse(j(dict(per_un, **{"M1.b": 1}), True, True, True)[0])  # one rule besides density
+
+    def test_density_kit_limits(self):
+        """The kit's global Metal1 density rules on a 100 x 100 um block (the full deck with density, run by
+        flow/block_drc.py): 35.000 % holds M1.j (min 35 %), 34.995 % (one 5 nm row less) violates it; 60.000 % holds
+        M1.k (max 60 %), 60.005 % violates it. Both pairs differ in that rule alone."""
+        with tempfile.TemporaryDirectory() as d:
+            per = {h: drc_count.count([gunzip(OUT / f"density_m1_{h}.lyrdb.gz", d)]) for h in (34995, 35000, 60000, 60005)}
+        for inside_h, past_h, rule in ((35000, 34995, "M1.j"), (60000, 60005, "M1.k")):
+            with self.subTest(rule=rule):
+                self.assertNotIn(rule, per[inside_h])
+                self.assertEqual(per[past_h].get(rule), 1)
+                self.assertEqual(set(per[past_h]) - set(per[inside_h]), {rule})
+                self.assertTrue(block_drc.DENSITY.match(rule))
+                # the block's empty layers violate their own density rules in every run: not clean either way
+                self.assertFalse(block_drc.judge(per[inside_h], True, True, False)[0])
 
     def test_lvs_netgen(self):
         import warnings

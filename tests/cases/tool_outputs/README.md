@@ -14,6 +14,7 @@ How each was produced (KLayout 0.30.8, Magic/Netgen and the IHP SG13G2 kit of th
 | `layout_spacing_cut_drc.lyrdb.gz` | the same on `build/layout_spacing_cut/nlcm_ota_layout_spacing_cut.gds` (planted fault spacing_cut) | exactly 1 violation, M1.b |
 | `default_unfilled_density.lyrdb.gz`, `default_unfilled_density.log.gz` | `python3.13 flow/block_drc.py --gds build/default/nlcm_ota_default.gds --top nlcm_ota_default --dir D --expect-density-fail --threads 1` (the full deck WITH density, the unfilled cell: the planted "fill removed"), `D/*_full.lyrdb` and `D/*_density.log` | 7 violations, all density rules (M1.j .. M5.j, TM1.c, TM2.c); the log has the density report |
 | `default_filled_density.lyrdb.gz`, `default_filled_density.log.gz` | `python3.13 flow/fill.py --gds build/default/nlcm_ota_default.gds --top nlcm_ota_default --out F.gds --ihp $IHP`, then `flow/block_drc.py --gds F.gds` as above without `--expect-density-fail` | 0 violations with density; the log has the density report |
+| `density_m1_35000.lyrdb.gz`, `density_m1_34995.lyrdb.gz`, `density_m1_60000.lyrdb.gz`, `density_m1_60005.lyrdb.gz` | `python3.13 tests/gate_boundary_k13.py draw-density D.gds H` (a 100 x 100 um prBoundary, one Metal1 rectangle 100 um x H nm: Metal1 density H / 1000 %), then `python3.13 flow/block_drc.py --gds D.gds --top density_case --dir R --threads 1` (the full deck with density), `R/*_full.lyrdb` | the kit's global Metal1 density: 35.000 % no M1.j, 34.995 % M1.j; 60.000 % no M1.k, 60.005 % M1.k (the empty layers' own density rules and Slt.c.M1 in all four) |
 | `default.lvsdb.gz` | `python3.13 $IHP/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/default/nlcm_ota_default.gds --netlist=build/default/nlcm_ota_default.cdl --topcell=nlcm_ota_default --run_dir=D` (the layout check's KLayout LVS), `D/nlcm_ota_default.lvsdb` | match, every pair Match |
 | `layout_open_net.lvsdb.gz` | the same on planted fault open_net | net mismatch (node C opened) |
 | `layout_short_a_out.lvsdb.gz` | the same on planted fault short_a_out (the brief's "node A shorted to the output") | net mismatch (A joined to out) |
