@@ -21,6 +21,7 @@ import contextlib
 import gzip
 import io
 import json
+import os
 import shutil
 import sys
 import tempfile
@@ -259,6 +260,11 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     cases = json.loads(Path(argv[1]).read_text())
+    # GATE_PATCH='{"module.NAME": value}': a limit moved in its module (tests: a moved limit must fail its cases)
+    import importlib
+    for key, value in json.loads(os.environ.get("GATE_PATCH", "{}")).items():
+        mod, attr = key.rsplit(".", 1)
+        setattr(importlib.import_module(mod), attr, value)
     out = {}
     with tempfile.TemporaryDirectory() as d:
         for c in cases:

@@ -1151,6 +1151,25 @@ class CasesCanFail(unittest.TestCase):
                     else:
                         self.assertTrue(fails(test))
 
+    @unittest.skipUnless(K13, "needs python3.13 with the klayout module")
+    def test_a_moved_layout_limit_fails_its_boundary_cases(self):
+        """GR.1, MC.1 and the LEF aspect limit moved in their modules (in the python3.13 run): the case on the
+        other side of each now gets the other verdict."""
+        flips = {"matching_check.LIMIT_NM": (5.5, "mc1_dx_5p5nm"), "guard_ring_check.CONT_PITCH_UM": (1.99, "gr1_contacts_38"),
+                 "guard_ring_check.M1_COVERAGE_MIN": (0.80001, "gr1_m1_80pct"), "lef_check.MAX_ASPECT": (2.001, "lef_wide_past")}
+        cases = {c["name"]: c for c in k13_cases()}
+        with tempfile.TemporaryDirectory() as d:
+            cf, rf = Path(d) / "cases.json", Path(d) / "results.json"
+            cf.write_text(json.dumps([cases[n] for _, n in flips.values()]))
+            env = dict(os.environ, GATE_PATCH=json.dumps({k: v for k, (v, _) in flips.items()}))
+            subprocess.run([K13, str(ROOT / "tests" / "gate_boundary_k13.py"), "run", str(cf), str(rf)], env=env,
+                           capture_output=True, text=True)
+            got = json.loads(rf.read_text())
+        for key, (_, n) in flips.items():
+            with self.subTest(limit=key, case=n):
+                self.assertIsInstance(got[n], list, got[n])
+                self.assertEqual(bool(got[n]), cases[n]["want"] is None, got[n])  # the verdict flipped
+
     def test_a_spec_limit_eased_by_one_percent_fails(self):
         real = sc.load_spec
 
