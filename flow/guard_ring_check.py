@@ -84,7 +84,7 @@ def check(gds, cell):
     if ncont < perim_um / CONT_PITCH_UM:
         probs.append(f"ring has {ncont} contacts for {perim_um:.1f} um perimeter (< 1 per {CONT_PITCH_UM:g} um)")
     if m1_cov < M1_COVERAGE_MIN:
-        probs.append(f"Metal1 covers {m1_cov:.0%} of the ring (< {M1_COVERAGE_MIN * 100:g} %)")
+        probs.append(f"Metal1 covers {m1_cov * 100:.4g} % of the ring (< {M1_COVERAGE_MIN * 100:g} %)")
     vss = circ.net_by_name("vss")
     if vss is None:
         probs.append("net vss not found")

@@ -64,7 +64,9 @@ def main():
         res["variant_sha256"] = hashlib.sha256(vf.read_bytes()).hexdigest()
         res["variant"] = tomllib.loads(vf.read_text()).get("name")
     w, h = boundary(str(gds), cell)
-    res.update(width_um=round(w, 3), height_um=round(h, 3), area_um2=round(w * h, 2))
+    # the area exactly (w and h are on the 1 nm grid): it is judged, here and by the gate's area row, on this
+    # figure; a rounded one let 1500.000775 um2 pass as 1500.0 (issue 23); printing rounds
+    res.update(width_um=round(w, 3), height_um=round(h, 3), area_um2=w * h)
     passed = {}
 
     if "drc" in checks:
@@ -147,7 +149,7 @@ def main():
     out = Path(a.json) if a.json else d / "layout.json"
     out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())
-    print(f"{cell}: {summary}; area {res['area_um2']} um2; drc_errors={res.get('drc_errors')}; "
+    print(f"{cell}: {summary}; area {res['area_um2']:.2f} um2; drc_errors={res.get('drc_errors')}; "
           f"expect-fail={expect or '-'} -> {res['verdict']} ({out})")
     for k in ("lvs_klayout_problems", "lvs_netgen_problems", "guard_ring_problems", "matching_problems"):
         for p in res.get(k, [])[:8]:

@@ -149,7 +149,7 @@ GATES = {
     "kcl": ("tools/run_benches.py opcheck_eval()", "|I(supply) - bias - devices| <= 1 % of I(supply) (KCL_TOL)",
             "either sign, one op and one Monte Carlo run"),
     "region": ("tools/run_benches.py region_check()", "sat: vds >= vdss; triode: vds < vdss; triode edge: vds3 "
-               "+-35 % (VDS3_TOL) below vdss; off: |ids| < 1e-12 A", "each band end inside / just outside"),
+               "+-35 % (VDS3_TOL) below vdss; off: |ids| < 1e-12 A (OFF_CURRENT_A)", "each band end inside / just outside"),
     "model_compare": ("tools/model_compare.py compare()", "ROWS: DC gain 1 dB, GBW 10 %, PM 5 deg, slew 20 %, peak "
                       "currents 20 %", "each row, model above and below the transistor netlist"),
     "tile_rows": ("tools/tile_rows.py corners() / monte_carlo() (spec_check judge and scaled_limit per channel)",
@@ -183,6 +183,7 @@ GATES = {
 LIMITS = {
     ("tools/run_benches.py", "KCL_TOL"): (0.01, "kcl"),
     ("tools/run_benches.py", "VDS3_TOL"): (0.35, "region"),
+    ("tools/run_benches.py", "OFF_CURRENT_A"): (1e-12, "region"),
     ("tools/spec_check.py", "T_REF_K"): (300.15, "spec rows (inv_T)"),
     ("tools/spec_check.py", "GBW_FACTOR"): (2.0, "spec_plausibility"),
     ("tools/spec_check.py", "DC_GAIN_FACTOR"): (2.0, "spec_plausibility"),
@@ -1018,11 +1019,9 @@ class LayoutGates(unittest.TestCase):
         self.assertEqual(self.area("area_at_limit")["passed"], {"area": True})
         self.assertEqual(self.area("area_step_past")["passed"], {"area": False})
 
-    @unittest.expectedFailure
     def test_area_layout_check_rounding(self):
-        """KNOWN DEFECT (issue 23): layout_check records area_um2 = round(w x h, 2) and judges the rounded figure
-        (and spec_check's area row reads the same rounded figure from layout.json): 30.245 x 49.595 um =
-        1500.000775 um2 passes as 1500.0. The generator (exact) refuses it. Remove expectedFailure when fixed."""
+        """layout_check judges the exact area (it once judged round(w x h, 2): 30.245 x 49.595 um = 1500.000775 um2
+        passed as 1500.0, while the generator, exact, refused it); spec_check's area row reads the same figure."""
         got = self.area("area_rounded_past")
         self.assertGreater(30245 * 49595 * 1e-6, 1500.0)
         self.assertEqual(got["passed"], {"area": False}, got)

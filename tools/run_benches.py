@@ -589,6 +589,7 @@ def count_limit_failures(text):
 
 SUBCKT_DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KCL_TOL = 0.01  # the identity holds to solver tolerance; 1 % catches any path the devices do not explain
+OFF_CURRENT_A = 1e-12  # region check: a device meant to be off carries less than this (leakage is ~1e-15 A)
 VDS3_TOL = 0.35  # M3/M4 region band around the chosen VDS3 (EXPECTED_REGION below)
 
 
@@ -766,7 +767,7 @@ def region_check(res, devices, binding, topology, vds3_mv):
             continue
         ids, vds, vdss, vgs, vth = v[0]
         if want == "off":
-            got = "off" if abs(ids) < 1e-12 else "on"
+            got = "off" if abs(ids) < OFF_CURRENT_A else "on"
         elif vds >= vdss:
             got = "sat"
         elif want == "triode_edge" and vds3_mv and (1 - VDS3_TOL) * vds3_mv <= vds * 1e3 <= (1 + VDS3_TOL) * vds3_mv:
