@@ -15,6 +15,8 @@ FAULT_KEYS = {"name", "faults", "vds3_mv", "cascode_ratio_x"}
 EXPECTED = {
     "bench_x1": ("pm", lambda v: v.get("cascode_ratio_x") == 1.0 and "vds3_mv" not in v and not v.get("faults")),
     "bench_m5_half": ("offset_3sigma", lambda v: v.get("faults") == {"m5_width_scale": 0.5}),
+    # the brief's "halving M5 must drop GBW below its limit": the mirror output M5 (with M6 = M5/4), on GBW
+    "bench_m5_mirror_half": ("gbw", lambda v: v.get("faults") == {"m5_mirror_scale": 0.5}),
     "bench_uncrossed": ("sr_ratio", lambda v: v.get("faults") == {"cascode_uncrossed": True}),
     "bench_ts_cc_small": ("pm", lambda v: v.get("faults") == {"cc_side_scale": 0.5}),
     "bench_ts_no_adaptive": ("sr_ratio", lambda v: v.get("faults") == {"adaptive_bias_off": True}),

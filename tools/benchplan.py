@@ -23,7 +23,10 @@ Short form (CI): tt 27, ss -40, ff 85 with every bench; one supply end at each e
 ends at the extremes (one of them at the low supply);
 Monte Carlo 20 runs (the first seed of each full set) at tt, ss and ff, and 20 runs of mos_tt_stat.
 """
+import re
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 VDD_NOM = 1.2
 VCM_NOM = 0.6
@@ -47,6 +50,46 @@ MC_SEEDS_FULL = {"tt_mismatch": (101, 102, 103), "ss_mismatch": (201, 202, 203),
                  "sf_mismatch": (401, 402, 403), "fs_mismatch": (501, 502, 503), "tt_stat": (601, 602, 603)}
 MC_SEEDS_SHORT = {k: v[:1] for k, v in MC_SEEDS_FULL.items()}
 MC_TEMP = 27
+
+
+# The short form (CI) holds every limited row at the condition where the committed full sign-off found its
+# thinnest margin (issue 24): spec/worst_conditions.toml, written by tools/worst_conditions.py from the
+# committed datasheets (a test holds it current). Per row, the benches that measure it there.
+WORST_FILE = Path(__file__).resolve().parent.parent / "spec" / "worst_conditions.toml"
+WORST_ROW_BENCHES = {"iq": ("op",), "gbw": ("op", "ac_loop"), "dc_gain": ("op", "ac_loop"), "pm": ("op", "ac_loop"),
+                     "sr_ratio": ("op", "step")}
+_COND = re.compile(r"^(tt|ss|ff|sf|fs)_(m?)(\d+)(?:_vdd(\d+)p(\d+))?(?:_cm(\d+)p(\d+))?$")
+
+
+WORST_OF = re.compile(r"^#\s*bench-plan:\s*worst-of\s+(\w+)", re.M)
+VARIANT_DIRS = ("variants", "variants/family", "variants/compare", "tests/cases/variants")
+
+
+def worst_conditions(variant=None):
+    """{row: condition name or 'mc:<set>'} of a variant (its class-A reference: the variant's). A variant
+    without its own entry takes the one its file names ("# bench-plan: worst-of ts_cl160": the planted-fault
+    copies of a design), else the default's (a user's new variant)."""
+    if not WORST_FILE.exists():
+        return {}
+    table = tomllib.loads(WORST_FILE.read_text())
+    name = variant.removesuffix("_class_a") if variant else None
+    if name and name not in table:
+        root = WORST_FILE.parent.parent
+        f = next((p for p in (root / d / f"{name}.toml" for d in VARIANT_DIRS) if p.exists()), None)
+        m = WORST_OF.search(f.read_text()) if f else None
+        name = m.group(1) if m else None
+    return dict(table.get(name) or table.get("default") or {})
+
+
+def parse_condition(name, vdd_nom=VDD_NOM):
+    """(corner, temp, vdd, vcm) of a condition name (Condition.name's inverse)."""
+    m = _COND.match(name)
+    if not m:
+        raise ValueError(f"not a condition name: {name!r}")
+    corner, neg, t, vi, vf, ci, cf = m.groups()
+    vdd = float(f"{vi}.{vf}") if vi else vdd_nom
+    vcm = float(f"{ci}.{cf}") if ci else round(vdd / 2, 4)
+    return corner, (-1 if neg else 1) * int(t), vdd, vcm
 
 
 @dataclass(frozen=True)
@@ -122,7 +165,7 @@ def cm_range(v):
     return (CM_LOW, round(min(CM_HIGH, v - CM_HEADROOM), 4))
 
 
-def _grid(mode, vdd):
+def _grid(mode, vdd, variant=None):
     """Conditions of a mode. Every supply point steps around its own VDD/2 and holds the op and loop
     rows at both ends of its own common-mode range (cm_range)."""
     supply_ends = (round(vdd * (1 - SUPPLY_TOL), 4), round(vdd * (1 + SUPPLY_TOL), 4))
@@ -132,10 +175,19 @@ def _grid(mode, vdd):
 
     lo, hi = supply_ends
     if mode == "short":
+        # typical and the two extreme corners with every bench (the brief's CI), then each limited row at its
+        # worst condition of the committed full sign-off, with the benches that measure it
         pvt = [("tt", 27), ("ss", -40), ("ff", 85)]
-        supply = [C("ss", -40, ALL_BENCHES, v=lo), C("ff", 85, ALL_BENCHES, v=hi)]
-        cm = [C("ss", -40, CM_BENCHES, cm=cm_range(vdd)[1]), C("ff", 85, CM_BENCHES, cm=cm_range(vdd)[0]),
-              C("ss", -40, CM_BENCHES, v=lo, cm=cm_range(lo)[0])]
+        names = {f"{c}_{'m' if t < 0 else ''}{abs(t)}" for c, t in pvt}
+        extra = {}
+        for row, cname in worst_conditions(variant).items():
+            if row in WORST_ROW_BENCHES and not cname.startswith("mc:") and cname not in names:
+                extra.setdefault(cname, set()).update(WORST_ROW_BENCHES[row])
+        supply, cm = [], []
+        for cname in sorted(extra):
+            c, t, v, m = parse_condition(cname, vdd)
+            benches = tuple(b for b in ALL_BENCHES if b in extra[cname])
+            (cm if abs(m - v / 2) > 1e-9 else supply).append(C(c, t, benches, v=v, cm=m))
     elif mode == "full":
         pvt = [(c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (27,)]
         pvt += [(c, t) for c in ("tt", "ss", "ff") for t in (-40, 85)]
@@ -148,18 +200,24 @@ def _grid(mode, vdd):
     return pvt + supply + cm
 
 
-def plan(mode, role="ota", vdd=VDD_NOM):
+def plan(mode, role="ota", vdd=VDD_NOM, variant=None):
     """The bench plan of one netlist. role: "ota" (the variant under sign-off, schematic or
     post-layout) or "class_a" (its class-A reference: op and step only, no Monte Carlo);
-    vdd: the variant's nominal supply (supply_mv / 1000)."""
+    vdd: the variant's nominal supply (supply_mv / 1000); variant: its name (the short form's worst
+    conditions, spec/worst_conditions.toml; None: the default's)."""
     if role not in ("ota", "class_a"):
         raise ValueError(f"unknown plan role {role!r}")
-    conds = _grid(mode, vdd)
+    conds = _grid(mode, vdd, variant)
     if role == "class_a":
         conds = [Condition(c.corner, c.temp, c.vdd, c.vcm, CLASS_A_BENCHES, vdd) for c in conds if "step" in c.benches]
         return Plan(mode, role, conds, [])
     if mode == "short":
-        seeds, corners = MC_SEEDS_SHORT, ("tt", "ss", "ff")
+        seeds, corners = MC_SEEDS_SHORT, ["tt", "ss", "ff"]
+        # the Monte Carlo rows' worst set of the full sign-off joins (its first seed)
+        for row, cname in worst_conditions(variant).items():
+            c = cname.removeprefix("mc:").removesuffix("_mismatch")
+            if cname.startswith("mc:") and cname.endswith("_mismatch") and c not in corners:
+                corners.append(c)
     else:
         seeds, corners = MC_SEEDS_FULL, ("tt", "ss", "ff", "sf", "fs")
     mc = [McSet(f"mos_{c}_mismatch", seeds[f"{c}_mismatch"]) for c in corners]

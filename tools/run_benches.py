@@ -974,7 +974,7 @@ def _run_all(args):
     variant = read_toml(args.variant)
     bias = bias_of(variant)
     settings = bench_settings(args.mode, bias)
-    the_plan = benchplan.plan(args.mode, args.role, bias["vdd"])
+    the_plan = benchplan.plan(args.mode, args.role, bias["vdd"], variant["name"])
     if args.no_mc:
         # a planted fault whose row is measured without Monte Carlo: the sets are not run (the gate, which
         # recomputes the plan, then names them missing: such results can never pass)

@@ -314,11 +314,11 @@ class Gate:
     """Evaluates one results set (schematic or post-layout) against the rows and the plan.
     cl_pf: the variant file's load (scales the limits); pred: the hand analysis's predictions."""
 
-    def __init__(self, rows, mode, vdd=benchplan.VDD_NOM, cl_pf=None, pred=None):
+    def __init__(self, rows, mode, vdd=benchplan.VDD_NOM, cl_pf=None, pred=None, variant=None):
         self.rows = rows
         self.mode = mode
-        self.plan = benchplan.plan(mode, "ota", vdd)
-        self.plan_a = benchplan.plan(mode, "class_a", vdd)
+        self.plan = benchplan.plan(mode, "ota", vdd, variant)
+        self.plan_a = benchplan.plan(mode, "class_a", vdd, variant)
         self.cl_pf = cl_pf
         self.pred = pred
 
@@ -716,7 +716,7 @@ def _check(ctx):
             causes.append(f"hand analysis: {p_siz} is of variant {sz.get('variant')!r}, not {a.variant!r}")
     except (OSError, ValueError) as e:
         causes.append(f"hand analysis: {p_siz} unreadable ({e.__class__.__name__}): no prediction to hold the figures to")
-    gate = Gate(rows, mode, ctx["bias"]["vdd"], cl_pf=ctx["bias"]["cl"] * 1e12, pred=pred)
+    gate = Gate(rows, mode, ctx["bias"]["vdd"], cl_pf=ctx["bias"]["cl"] * 1e12, pred=pred, variant=a.variant)
 
     causes += gate.completeness(results, "schematic", p_res)
     causes += gate.completeness_class_a(class_a)

@@ -251,6 +251,13 @@ impl Design {
                 devices.push(crate::layout::array::dummy_device(&set, &devices, name));
             }
         }
+        if let Some(s) = params.faults.m5_mirror_scale {
+            for d in devices.iter_mut().filter(|d| d.name == "M5" || d.name == "M6") {
+                let wf = crate::params::scale_on_grid(d.wf_nm, s);
+                crate::params::check_finger_width("faults.m5_mirror_scale", wf)?;
+                d.wf_nm = wf;
+            }
+        }
         if let Some(s) = params.faults.m5_width_scale {
             let m5 = devices.iter_mut().find(|d| d.name == "M5").expect("M5 exists");
             let wf = crate::params::scale_on_grid(m5.wf_nm, s);

@@ -80,9 +80,14 @@ impl Default for Flavour {
 #[derive(Debug, Clone, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Faults {
-    /// Scale M5's width (0.5 = the brief's "halving M5").
+    /// Scale M5's width alone (0.5: "halving M5" read as the device alone; it unbalances the source
+    /// branch against the sink branch).
     #[serde(default)]
     pub m5_width_scale: Option<f64>,
+    /// Scale the mirror output M5 and the sink-path device derived from it (M6 = M5/4): "halving M5" read as
+    /// the mirror ratio K the brief's M5 sets (the paper's output mirror M3 -> M5), both branches alike.
+    #[serde(default)]
+    pub m5_mirror_scale: Option<f64>,
     /// Cross-coupled cascode gates swapped (M3C gate to A, M4C gate to B: no cross-coupling).
     #[serde(default)]
     pub cascode_uncrossed: bool,
@@ -94,7 +99,7 @@ pub struct Faults {
 impl Faults {
     /// Any fault planted (the variant is a test input, not a product).
     pub fn any(&self) -> bool {
-        self.m5_width_scale.is_some() || self.cascode_uncrossed || self.layout.is_some()
+        self.m5_width_scale.is_some() || self.m5_mirror_scale.is_some() || self.cascode_uncrossed || self.layout.is_some()
     }
 }
 
@@ -388,6 +393,11 @@ impl Params {
                 return Err(err("faults.m5_width_scale", format!("{s} is outside (0, 4]")));
             }
         }
+        if let Some(s) = self.faults.m5_mirror_scale {
+            if !(s > 0.0 && s <= 4.0) {
+                return Err(err("faults.m5_mirror_scale", format!("{s} is outside (0, 4]")));
+            }
+        }
         self.check_geometry()
     }
 
@@ -402,6 +412,18 @@ impl Params {
             }
             let f = FieldAxis::for_device(self, g.name);
             return Err(f.error(self, g));
+        }
+        if let Some(s) = self.faults.m5_mirror_scale {
+            for name in ["M5", "M6"] {
+                let Some(g) = hand::geometry(self).into_iter().find(|g| g.name == name) else { continue };
+                let wf = scale_on_grid(g.wf_nm, s);
+                if !(W_FINGER_MIN_NM..=W_FINGER_MAX_NM).contains(&wf) {
+                    return Err(err(
+                        "faults.m5_mirror_scale",
+                        format!("{s} scales {name}'s {} nm finger to {wf} nm, outside the model's {W_FINGER_MIN_NM}..{W_FINGER_MAX_NM} nm", g.wf_nm),
+                    ));
+                }
+            }
         }
         if let Some(s) = self.faults.m5_width_scale {
             let m5 = hand::geometry(self).into_iter().find(|g| g.name == "M5").expect("M5 is always sized");

@@ -3,6 +3,7 @@
 # A copy of variants/ts_cl160.toml with only the name and the fault changed (tests/test_bench_faults.py).
 # expect-fail: pm
 # bench-plan: no-mc
+# bench-plan: worst-of ts_cl160
 name = "bench_ts_cc_small"
 topology = "two_stage"
 supply_mv = 1200

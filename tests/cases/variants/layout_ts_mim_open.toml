@@ -4,6 +4,7 @@
 # A copy of variants/ts_cl160.toml with only the name and the fault changed.
 # layout-expect-fail: drc,lvs,netgen
 # layout-checks: drc,lvs,netgen,ring
+# bench-plan: worst-of ts_cl160
 name = "layout_ts_mim_open"
 topology = "two_stage"
 supply_mv = 1200

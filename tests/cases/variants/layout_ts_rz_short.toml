@@ -3,6 +3,7 @@
 # A copy of variants/ts_cl160.toml with only the name and the fault changed.
 # layout-expect-fail: lvs,netgen
 # layout-checks: drc,lvs,netgen,ring
+# bench-plan: worst-of ts_cl160
 name = "layout_ts_rz_short"
 topology = "two_stage"
 supply_mv = 1200

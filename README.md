@@ -156,10 +156,9 @@ row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit'
 `make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true on 2026-12-16/17, everything below included: 7 min 33 s to 8 min 39 s on 8 cores (-j8); 19 min 37 s to 21 min 48 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2; three runs); 19 min 48 s on 2 cores' worth of CPU where nproc says 8 (a cgroup CPU quota of 200 %, -j8). The 30 min limit leaves about 8 min: a new CI part must pay for its time. At -j2 the last minutes are the default's short chain (`ci-default`, 3 min) and the parts that wait for it: it starts late, and scheduling it earlier is the next saving. Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
-the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, one supply
-and one common-mode end at each extreme, 20-run Monte Carlo at tt/ss/ff mismatch and tt_stat), the gate's
+the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, then every limited row at the condition where the committed full sign-off found its thinnest margin, `spec/worst_conditions.toml`, written by `tools/worst_conditions.py` from the committed datasheets and held current by a test; 20-run Monte Carlo at tt/ss/ff mismatch, the rows' worst set and tt_stat), the gate's
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
-(x = 1 → phase margin, M5 halved → offset (since milestone 3; GBW before), cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
+(x = 1 → phase margin, the mirror output M5 halved with M6 = M5/4 → GBW at its worst condition (the brief's fault), M5 alone halved → offset, cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
