@@ -214,7 +214,7 @@ class Evaluate(unittest.TestCase):
         self.assertEqual(self.status(self.ev(r), "iq", "ff_85"), ["FAIL"])
         self.assertIn("schematic: planned condition ff_85 missing", self.gate.completeness(r, "schematic"))
         ca = class_a()
-        del ca["conditions"]["ss_m40_vdd1p08"]
+        del ca["conditions"]["ff_85"]
         self.assertIn("class-A reference: planned condition ss_m40_vdd1p08 missing", self.gate.completeness_class_a(ca))
 
     def test_only_typical_left_fails(self):
