@@ -215,7 +215,7 @@ class Evaluate(unittest.TestCase):
         self.assertIn("schematic: planned condition ff_85 missing", self.gate.completeness(r, "schematic"))
         ca = class_a()
         del ca["conditions"]["ff_85"]
-        self.assertIn("class-A reference: planned condition ss_m40_vdd1p08 missing", self.gate.completeness_class_a(ca))
+        self.assertIn("class-A reference: planned condition ff_85 missing", self.gate.completeness_class_a(ca))
 
     def test_only_typical_left_fails(self):
         r = results()
