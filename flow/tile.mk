@@ -194,11 +194,14 @@ fill-ota-check: $(B)/$(CELL).spice $(TILE_SRC)
 	cp $(B)/$(CELL).gds $(B)/$(CELL).cdl $(B)/$(CELL).spice build/fill_$(VARIANT)/
 	python3.13 flow/tile_check.py --dir build/fill_$(VARIANT) --cell $(CELL) --ihp $(IHP) --checks fill,drc,unfilled,lvs
 
-# CI short form of the per-channel rows: the schematic over the single block's short grid (8 conditions),
+# CI short form of the per-channel rows: the schematic over the single block's short grid,
 # post-layout at tt 27 C (loop and step); faults: tile8_bias_open post-layout and tile8_load_wrong on the
-# schematic, loop deck at tt 27 C. The full grid and the rows' Monte Carlo run outside CI (tile-rows,
+# schematic, loop deck at tt 27 C and at GBW's worst condition. The full grid and the rows' Monte Carlo run outside CI (tile-rows,
 # tile-rows-post, tile-rows-mc).
-TILE_CI_ROWS := TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 TILE_ROWS_BENCH=loop
+# The row a tile fault is meant to break is judged at typical and at that row's worst condition of the single
+# block's full sign-off (spec/worst_conditions.toml: GBW's for the loop rows, issue 24).
+TILE_GBW_WORST := $(shell python3 -c "import sys; sys.path.insert(0, 'tools'); import benchplan; print(benchplan.worst_conditions('default').get('gbw', 'tt_27'))")
+TILE_CI_ROWS := TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27,$(TILE_GBW_WORST) TILE_ROWS_BENCH=loop
 # One command for the finished block. Each step is its own make so that the filled GDS exists before
 # its extraction and the extraction before the post-layout benches, whatever -j says.
 TILE_SIGNOFF_STEPS := tile tile-check tile-lef-check tile-sym-check tile-extract tile-op tile-op-post tile-mc \
