@@ -160,6 +160,19 @@ class OtherHelpers(unittest.TestCase):
         self.assertAlmostEqual(n["noise_1k"], 100.0, places=6)
         self.assertAlmostEqual(n["noise_int"], 100e-9 * math.sqrt(1e5 - 1) * 1e6, places=6)
 
+    def test_noise_integral_in_power_law_segments(self):
+        # exact on a coarse log grid for pure 1/f and white densities, and within 0.1 % of the closed form
+        # for their sum at 10 points per decade (the short form's grid)
+        f = np.logspace(0, 5, 51)
+        self.assertAlmostEqual(rb.powerlaw_integral(f, 1e-12 / f) / (1e-12 * math.log(1e5)), 1.0, places=12)
+        self.assertAlmostEqual(rb.powerlaw_integral(f, 4e-14 * np.ones_like(f)) / (4e-14 * (1e5 - 1)), 1.0, places=12)
+        exact = 1e-12 * math.log(1e5) + 4e-16 * (1e5 - 1)
+        self.assertLess(abs(rb.powerlaw_integral(f, 1e-12 / f + 4e-16) / exact - 1), 1e-3)
+        # ngspice's own total is kept beside the figure, never instead of it
+        n = rb.noise_metrics(f, np.sqrt(1e-12 / f), total_v=1.0)
+        self.assertAlmostEqual(n["noise_int"], math.sqrt(1e-12 * math.log(1e5)) * 1e6, places=9)
+        self.assertEqual(n["noise_int_ngspice"], 1e6)
+
     def test_wrdata_parsing(self):
         import tempfile
         with tempfile.TemporaryDirectory() as d:

@@ -398,15 +398,35 @@ def rejection_db(f, a_sig, a_dist, f0=None):
     return float(r[0]) if f0 is None else _interp_log(f, r, f0)
 
 
+def powerlaw_integral(f, psd):
+    """Integral of a positive density over f, each segment between two points taken as the power law
+    through them (exact for 1/f and white segments, and converged on a 10 points/decade grid: 38.74 uV
+    against 38.74 at 160 points/decade on the default at tt 27 C)."""
+    f = np.asarray(f, float)
+    s = np.asarray(psd, float)
+    lr = np.log(f[1:] / f[:-1])
+    k = np.log(s[1:] / s[:-1]) / lr
+    flat = np.abs(k + 1.0) < 1e-9
+    seg = np.where(flat, s[:-1] * f[:-1] * lr, (s[1:] * f[1:] - s[:-1] * f[:-1]) / np.where(flat, 1.0, k + 1.0))
+    return float(np.sum(seg))
+
+
 def noise_metrics(f, dens, total_v=None, f1k=1e3):
-    """Input-referred density at 1 kHz (log-log interpolation) and integrated noise (the
-    simulator's total if given, else trapezoid of dens^2)."""
+    """Input-referred density at 1 kHz (log-log interpolation) and integrated noise: the density squared
+    integrated in power-law segments (powerlaw_integral). ngspice's own total (total_v, kept as
+    noise_int_ngspice) is not the figure: it refers each interval's output noise to the input with the gain
+    at the interval's upper end only, which the falling gain above the dominant pole makes too high by about
+    one grid step's gain ratio (tools/crosscheck.py, issue 21: +9.2 % at 10 points/decade, +4.4 % at 20,
+    against the converged integral); the plain trapezoid in f (noise_int_trapz) is kept for comparison."""
     f = np.asarray(f, float)
     d = np.asarray(dens, float)
     d1k = 10 ** _interp_log(f, np.log10(d), f1k)
     integ = float(np.sqrt(np.trapezoid(d ** 2, f)))
-    return {"noise_1k": d1k * 1e9, "noise_int": (total_v if total_v is not None else integ) * 1e6,
-            "noise_int_trapz": integ * 1e6}
+    out = {"noise_1k": d1k * 1e9, "noise_int": math.sqrt(powerlaw_integral(f, d ** 2)) * 1e6,
+           "noise_int_trapz": integ * 1e6}
+    if total_v is not None:
+        out["noise_int_ngspice"] = total_v * 1e6
+    return out
 
 
 def thd_db(t, v, f0, nper, nharm=10):
