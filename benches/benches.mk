@@ -11,7 +11,9 @@
 BENCH_MODE  ?= full
 BENCH_SFX   := $(if $(filter short,$(BENCH_MODE)),_short,)
 BENCH_JOBS  ?= $(or $(MAKE_JOBS),$(NPROC))
-BENCH_SRC   := $(wildcard benches/*.cir) tools/run_benches.py tools/benchplan.py
+# the cross-check's decks (benches/xc_*.cir, tools/crosscheck.mk) are not the benches': editing one does not
+# make the bench results stale
+BENCH_SRC   := $(filter-out benches/xc_%.cir,$(wildcard benches/*.cir)) tools/run_benches.py tools/benchplan.py
 CA_NAME     := $(VARIANT)_class_a
 CA_DIR      := $(B)/class_a
 CA_TOML     := $(CA_DIR)/$(CA_NAME).toml

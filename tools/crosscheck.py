@@ -1,0 +1,1134 @@
+#!/usr/bin/env python3
+"""Cross-check (issue 21): every figure the datasheet reports, measured a second way.
+
+  crosscheck.py run --netlist build/default/nlcm_ota_default.spice --cell nlcm_ota_default \
+      --variant variants/default.toml --results build/default/results_short.json \
+      --conditions tt_27,ss_m40_vdd1p08 | all-pvt | all  [--report build/default/report_short.json] \
+      [--class-a-results build/default/class_a/results_short.json] [--spec spec/spec.toml] \
+      --jobs 2 --out build/default/crosscheck_short.json [--md docs/crosscheck/default.md]
+  crosscheck.py plant --fault gbw_x2|slew_swap|offset_sign|typ_as_worst \
+      --crosscheck build/default/crosscheck_short.json --scratch build/default/xc_plant
+      (damages copies of the results / report the cross-check judged, in the scratch folder, and judges them
+      again on the second measurements stored in the cross-check file, without simulating: exit 0 only if
+      the fault is caught on the figure it damaged)
+
+Method 1 is the figure of the results file (tools/run_benches.py, benches/*.cir). Method 2 is another
+deck (benches/xc_*.cir) analysed another way, run here at the same condition; PAIRS below describes each
+pair: the figure, the deck, how the second figure is extracted from the deck's run, the tolerance and
+why it is that wide. A pair is judged only where the plan (tools/benchplan.py) runs the first figure's
+bench; where it does, a missing, failed or non-finite figure on either side is a FAIL.
+
+The worst check: for each limited row of the specification (min/max, at the corners or over the Monte
+Carlo sets), the min, typical (tt 27 C) and max over the per-condition figures of the results file, and
+the worst margin, recomputed here, must equal what the gate's report (tools/spec_check.py) holds and what
+the datasheet's summarise() (tools/datasheet.py) prints from it: a typical value in a worst-case column,
+a condition left out or a figure altered between results and report fails.
+
+Every ngspice run goes through run_benches.run_ngspice (count-limited analyses) and its failure
+signatures (ngspice_failures) and Kirchhoff check (opcheck_eval) make a run an error, never a figure.
+Exit 1 on any FAIL, missing or non-finite value; 2 on unusable arguments.
+"""
+import argparse
+import concurrent.futures as cf
+import copy
+import dataclasses
+import hashlib
+import json
+import math
+import re
+import shutil
+import sys
+import time
+import tomllib
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import benchplan  # noqa: E402
+import run_benches as rb  # noqa: E402  (ngspice plumbing, failure signatures, Kirchhoff, bench settings)
+import spec_check  # noqa: E402  (the gate's rows, limits, worse edge, Monte Carlo recomputation)
+
+BENCH_DIR = ROOT / "benches"
+
+
+def finite(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+# ------------------------------------------------------------------ measurement helpers (pure, unit-tested)
+def dc_crossing(x, y, x_ref, half_window=4):
+    """Open-loop DC sweep (x = v(inn) rising, y = v(out)): the point where y = x (the follower's operating
+    point), found by linear interpolation of y - x, and the slope dy/dx there from a quadratic fitted to
+    the 2 half_window + 1 points around it. Returns (offset_v = x* - x_ref, gain = -dy/dx)."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    d = y - x
+    idx = [i for i in range(1, len(d)) if d[i - 1] > 0 >= d[i]]
+    if len(idx) != 1:
+        raise ValueError(f"v(out) = v(inn) crossed {len(idx)} times in the sweep (one expected)")
+    i = idx[0]
+    xs = x[i - 1] + d[i - 1] * (x[i] - x[i - 1]) / (d[i - 1] - d[i])
+    lo, hi = max(0, i - half_window), min(len(x), i + half_window + 1)
+    if hi - lo < 5:
+        raise ValueError("the crossing lies at the end of the sweep")
+    c = np.polyfit(x[lo:hi] - xs, y[lo:hi], 2)
+    return float(xs - x_ref), float(-c[1])
+
+
+def tau_fit(t, v, te, tend, lo=0.05, hi=0.5):
+    """Time constant of a single-pole approach after an edge at te: v0 = mean of v over the 2 % of the
+    window before te, vf = mean over its last 2 %, remaining error e = (vf - v) / (vf - v0); tau from a
+    least-squares line through ln e where lo < e < hi (past the fast start of the second pole, above the
+    integration noise). Returns (tau, r2 of the line, number of points)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    span = tend - te
+    before = (t < te) & (t >= te - 0.02 * span)
+    tail = (t <= tend) & (t >= tend - 0.02 * span)
+    if not before.any() or not tail.any():
+        raise ValueError("no samples before the edge or at the end of its window")
+    v0, vf = float(np.mean(v[before])), float(np.mean(v[tail]))
+    win = (t > te) & (t <= tend)
+    e = (vf - v[win]) / (vf - v0)
+    tw = t[win]
+    # the first contiguous stretch of the window with lo < e < hi (a ringing response would re-enter)
+    ok = (e > lo) & (e < hi)
+    k = np.nonzero(ok)[0]
+    if len(k) < 10:
+        raise ValueError(f"{len(k)} samples with {lo} < error < {hi}: too few for a fit")
+    run = k[: (np.nonzero(np.diff(k) > 1)[0][0] + 1) if np.any(np.diff(k) > 1) else len(k)]
+    le = np.log(e[run])
+    c = np.polyfit(tw[run], le, 1)
+    resid = le - np.polyval(c, tw[run])
+    r2 = 1.0 - float(np.sum(resid ** 2) / np.sum((le - le.mean()) ** 2))
+    if c[0] >= 0:
+        raise ValueError("the error does not decay")
+    return float(-1.0 / c[0]), r2, int(len(run))
+
+
+def sine_amplitude(t, v, f0, nper):
+    """Amplitude of the f0 component of a uniformly sampled waveform over its last nper whole periods:
+    least squares on sin, cos, a constant and a linear drift (a slow drift must not leak into it)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    t_start = t[-1] - nper / f0
+    m = t >= t_start - 1e-12 / f0
+    if m.sum() < 20 * nper:
+        raise ValueError("too few samples in the analysed periods")
+    tt, vv = t[m], v[m]
+    w = 2 * math.pi * f0
+    a = np.column_stack([np.sin(w * tt), np.cos(w * tt), np.ones_like(tt), tt - tt.mean()])
+    c, *_ = np.linalg.lstsq(a, vv, rcond=None)
+    return float(math.hypot(c[0], c[1]))
+
+
+def integral_log_trapezoid(f, psd):
+    """Integral of a density S(f) (V^2/Hz) over f as the trapezoid of S(f) f over ln f. This rule is not
+    the one of run_benches.noise_metrics (exact power-law segments): the two agree only where the grid has
+    converged."""
+    f = np.asarray(f, float)
+    s = np.asarray(psd, float)
+    return float(np.trapezoid(s * f, np.log(f)))
+
+
+def converged_integral(grids, rel=1e-3):
+    """grids: [(points per decade, f, density V/rtHz)] in increasing density. The integral of the density
+    squared on each (integral_log_trapezoid), and the converged value: the finest grid's, provided it
+    changed by less than rel from the grid before. Returns (value_v_rms, [(ppd, value, change)], ok)."""
+    hist, prev = [], None
+    for ppd, f, d in grids:
+        val = math.sqrt(integral_log_trapezoid(f, np.asarray(d, float) ** 2))
+        ch = None if prev is None else abs(val - prev) / prev
+        hist.append((ppd, val, ch))
+        prev = val
+    ok = len(hist) >= 2 and hist[-1][2] is not None and hist[-1][2] < rel
+    return hist[-1][1], hist, ok
+
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(s):
+    """A SPICE number with an optional scale suffix ("100k", "1meg", 5e-3)."""
+    m = re.fullmatch(r"\s*([-+0-9.eE]+?)(meg|[tgkmunpf])?\s*", str(s).lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {s!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+FOURIER_RX = re.compile(r"Fourier analysis for (\S+):\s*\n\s*No\. Harmonics:\s*(\d+),\s*THD:\s*([-+0-9.eE]+)\s*%")
+
+
+def fourier_thd(log, node="v(out)"):
+    """(THD in %, number of harmonics) of ngspice's `fourier` output for node in a log."""
+    hits = [(int(m.group(2)), float(m.group(3))) for m in FOURIER_RX.finditer(log) if m.group(1) == node]
+    if len(hits) != 1:
+        raise ValueError(f"{len(hits)} fourier results for {node} in the log (one expected)")
+    return hits[0][1], hits[0][0]
+
+
+# ------------------------------------------------------------------ second decks
+# Each deck: its template benches/<name>.cir, its template values (beyond the common ones of
+# run_benches._bench_subs) from the mode, bias and condition, and the analysis of one run into raw figures
+# (units of spec/spec.toml). The pairs below pick their second figure from these.
+def _step_windows(mode, bias):
+    """The step bench's own edge times and half period (run_benches.bench_settings): the same definition of
+    the edges, of the 2 % windows before an edge and at the end of the half period."""
+    s = rb.bench_settings(mode, bias)["step"]
+    t0, half = float(s["T0"]), float(s["HALF"])
+    return s, t0, half
+
+
+def settings_slew(mode, bias, cond):
+    s, t0, half = _step_windows(mode, bias)
+    tstop = t0 + 2 * half
+    # A converged grid, not step.cir's (6000 / 10000 points of TSTOP, gear): 32000 trapezoidal points move
+    # every figure by < 0.2 % against 64000 and 128000 (trapezoidal and gear), measured on the default at
+    # tt 27 C, ss -40 C 1.08 V and ff 85 C; 6-8 s a run
+    npts = 32000
+    g = lambda x: f"{x:.9g}"  # noqa: E731
+    return {"STEP": s["STEP"], "T0": s["T0"], "HALF": s["HALF"], "PERIOD": s["PERIOD"], "TSTOP": s["TSTOP"],
+            "TSTEP": g(tstop / npts), "BAND": g(0.01 * float(s["STEP"])),
+            "R_PRE": g(t0 - 0.02 * half), "R_TAIL": g(t0 + half - 0.02 * half), "R_END": g(t0 + half),
+            "F_T0": g(t0 + half), "F_PRE": g(t0 + half - 0.02 * half), "F_TAIL": g(t0 + 2 * half - 0.02 * half),
+            "F_END": g(t0 + 2 * half)}
+
+
+def analyse_slew(wd, res, subs, bias):
+    out = {k: res[k][0] for k in ("sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos", "overshoot_neg")}
+    # no excursion beyond the final value is an overshoot of 0 (step_metrics clamps the same way)
+    for k in ("overshoot_pos", "overshoot_neg"):
+        out[k] = max(0.0, out[k])
+    out["excursion_pos_v"] = res["excursion_pos"][0][0] - res["excursion_pos"][0][1]
+    out["excursion_neg_v"] = res["excursion_neg"][0][0] - res["excursion_neg"][0][1]
+    return out
+
+
+SMALL_STEP = 2e-3
+
+
+def settings_step_small(mode, bias, cond):
+    # the step bench's half period (3 class-A slew times of 0.4 V + 50 us) is >> 10 tau of the loop
+    # (GBW and slew both scale with 2Ib / CL); 5000 points per half period
+    s, t0, half = _step_windows(mode, bias)
+    return {"SSTEP": f"{SMALL_STEP:g}", "T0": s["T0"], "HALF": s["HALF"], "PERIOD": s["PERIOD"],
+            "TSTOP": s["TSTOP"], "TSTEP": f"{half / 5000:.6g}"}
+
+
+def analyse_step_small(wd, res, subs, bias):
+    d = rb.read_wrdata(Path(wd) / "small.dat")
+    t0, half = float(subs["T0"]), float(subs["HALF"])
+    out = {}
+    for edge, te in (("pos", t0), ("neg", t0 + half)):
+        tau, r2, n = tau_fit(d[:, 0], d[:, 1], te, te + half)
+        out[f"tau_{edge}_us"] = tau * 1e6
+        out[f"fit_r2_{edge}"] = r2
+        out[f"gbw_{edge}_khz"] = 1.0 / (2 * math.pi * tau) / 1e3
+    # both edges are the same small-signal response: their mean is the figure, their spread is shown
+    out["gbw_khz"] = 0.5 * (out["gbw_pos_khz"] + out["gbw_neg_khz"])
+    return out
+
+
+OL_DC_SPAN = 5e-3
+
+
+def settings_ol_dc(mode, bias, cond):
+    # Vcm +- 5 mV in 2 uV steps (5001 points): 2.5x the largest corner offset of the default (-1.9 mV at ff
+    # 85 C), the output crossing v(inn) once, ~1 mV per step at 53 dB. A wider sweep (+-25 mV) drove the
+    # input pair far off balance and the railed points needed ngspice's homotopies (gmin and source stepping
+    # failed at ss -40 C, Vcm 0.8 V): an offset outside the span is a missing crossing, an error, never a figure
+    return {"VLO": f"{cond.vcm - OL_DC_SPAN:.6g}", "VHI": f"{cond.vcm + OL_DC_SPAN:.6g}", "DV": "2u"}
+
+
+def analyse_ol_dc(wd, res, subs, bias):
+    d = rb.read_wrdata(Path(wd) / "ol_dc.dat")
+    # wrdata of a dc sweep: sweep, v(out), sweep, v(inn)
+    off, gain = dc_crossing(d[:, 3], d[:, 1], float(subs["VCM"]))
+    if not gain > 0:
+        raise ValueError(f"open-loop slope {gain:.4g}: not an inverting input")
+    return {"offset_mv": off * 1e3, "dc_gain_db": 20 * math.log10(gain)}
+
+
+def settings_iq(mode, bias, cond):
+    return {"VLO": f"{cond.vdd - 1e-3:.6g}", "VHI": f"{cond.vdd + 1e-3:.6g}"}
+
+
+def analyse_iq(wd, res, subs, bias, opcheck=None):
+    vdd = res["vdd_dc_v"][0]
+    if abs(vdd - float(subs["VDD"])) > 1e-9:
+        raise ValueError(f"the sweep's middle point is VDD = {vdd!r}, not {subs['VDD']}")
+    return {"iq_dc": res["iq_dc_a"][0] * 1e6, "iq_branches": opcheck[0]["i_branches_ua"]}
+
+
+def settings_ol_ac(mode, bias, cond):
+    return {"PPD": 50}  # ac_loop.cir: 20 (short) / 40 (full)
+
+
+def analyse_ol_ac(wd, res, subs, bias):
+    return {"gbw_khz": res["ugf_hz"][0] / 1e3, "pm_deg": res["pm_deg"][0], "t_dc_db": res["t_dc_db"][0]}
+
+
+def settings_iout_ramp(mode, bias, cond):
+    vidmax = rb.bench_settings(mode, bias)["iout"]["VIDMAX"]
+    # 12 ms for 1.2 V: 0.1 V/ms; 2400 / 6000 accepted points at most (short / full)
+    tramp = 12e-3
+    return {"VIDMAX": vidmax, "TRAMP": f"{tramp:g}", "TSTEP": f"{tramp / (2400 if mode == 'short' else 6000):.6g}"}
+
+
+def analyse_iout_ramp(wd, res, subs, bias):
+    src, snk = res["isrc_a"][0], -res["isnk_a"][0]
+    return {"boost_src": src / bias["itail"], "boost_snk": snk / bias["itail"],
+            "ce_src": src / abs(res["ivdd_src_a"][0]), "ce_snk": snk / abs(res["ivss_snk_a"][0]),
+            "vid_src_v": res["vid_src_v"][0], "vid_snk_v": res["vid_snk_v"][0]}
+
+
+PSRR_F, PSRR_NPER, PSRR_ADIF, PSRR_ADIST = 10.0, 2, 20e-6, 10e-3
+
+
+def settings_psrr_tran(mode, bias, cond):
+    # three periods: the first lets the output pole's start-up (~2 ms) die; 500 points per period
+    return {"FSIG": f"{PSRR_F:g}", "NPER": PSRR_NPER, "ADIF": f"{PSRR_ADIF:g}", "ADIST": f"{PSRR_ADIST:g}",
+            "TSTOP": f"{(PSRR_NPER + 1) / PSRR_F:g}", "TSTEP": f"{1 / PSRR_F / 500:.6g}"}
+
+
+def analyse_psrr_tran(wd, res, subs, bias):
+    d = rb.read_wrdata(Path(wd) / "psrr_tran.dat")
+    t = d[:, 0]
+    amp = [sine_amplitude(t, d[:, 2 * k + 1], PSRR_F, PSRR_NPER) for k in range(4)]
+    gd = amp[0] / PSRR_ADIF
+    g = [a / PSRR_ADIST for a in amp[1:]]
+    return {"cmrr": 20 * math.log10(gd / g[0]), "psrr_p": 20 * math.log10(gd / g[1]),
+            "psrr_n": 20 * math.log10(gd / g[2]), "a_diff": gd, "a_cm": g[0], "a_vdd": g[1], "a_vss": g[2]}
+
+
+NOISE_PPDS = (10, 20, 40, 80, 160)
+
+
+def settings_noise(mode, bias, cond):
+    s = rb.bench_settings(mode, bias)["noise"]
+    return {"FLO": s["FLO"], "FHI": s["FHI"]}
+
+
+def analyse_noise(wd, res, subs, bias):
+    grids = []
+    for ppd in NOISE_PPDS:
+        d = rb.read_wrdata(Path(wd) / f"noise_ppd{ppd}.dat")
+        decades = math.log10(spice_number(subs["FHI"]) / spice_number(subs["FLO"]))
+        if len(d) != round(decades * ppd) + 1:
+            raise ValueError(f"noise_ppd{ppd}.dat has {len(d)} points, {round(decades * ppd) + 1} expected")
+        grids.append((ppd, d[:, 0], d[:, 1]))
+    val, hist, ok = converged_integral(grids)
+    if not ok:
+        raise ValueError("integrated noise not converged to 0.1 %: " + ", ".join(
+            f"{p}/dec {v * 1e6:.5g} uV" for p, v, _ in hist))
+    if abs(res["onoise_1k_f"][0] - 1e3) > 1e-6:
+        raise ValueError(f"the one-point noise run is at {res['onoise_1k_f'][0]} Hz")
+    out = {"noise_1k": res["onoise_1k"][0] / res["h_1k"][0] * 1e9, "h_1k": res["h_1k"][0],
+           "noise_int": val * 1e6,
+           "noise_int_grids": [{"ppd": p, "uv": v * 1e6, "change": c} for p, v, c in hist],
+           "ngspice_total_uv": {str(p): res[f"total_ppd{p}"][0] * 1e6 for p in NOISE_PPDS}}
+    return out
+
+
+def settings_thd(mode, bias, cond):
+    s = rb.bench_settings(mode, bias)["thd"]
+    fsig = float(s["FSIG"])
+    # thd.cir: T/1000 (short), T/2000 (full); here T/1500 and T/3000
+    return {"AMP": s["AMP"], "FSIG": s["FSIG"], "TSTOP": s["TSTOP"],
+            "TSTEP": f"{1 / fsig / (1500 if mode == 'short' else 3000):.6g}"}
+
+
+def analyse_thd(wd, res, subs, bias, log=None):
+    pct, nh = fourier_thd(log)
+    if nh != 11:
+        raise ValueError(f"fourier used {nh} harmonics, 11 set (DC, fundamental, 2-10)")
+    if not pct > 0:
+        raise ValueError(f"fourier THD {pct} %")
+    return {"thd": 20 * math.log10(pct / 100.0), "thd_pct": pct}
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    name: str                 # benches/<name>.cir
+    settings: Callable        # (mode, bias, cond) -> template values
+    analyse: Callable         # (workdir, RESULT values, template values, bias[, opcheck=, log=]) -> figures
+    wants: tuple = ()         # extra inputs of analyse: "opcheck" (Kirchhoff records), "log" (ngspice log)
+
+
+DECKS = {d.name: d for d in (
+    Deck("xc_iq", settings_iq, analyse_iq, ("opcheck",)),
+    Deck("xc_ol_dc", settings_ol_dc, analyse_ol_dc),
+    Deck("xc_ol_ac", settings_ol_ac, analyse_ol_ac),
+    Deck("xc_step_small", settings_step_small, analyse_step_small),
+    Deck("xc_slew", settings_slew, analyse_slew),
+    Deck("xc_iout_ramp", settings_iout_ramp, analyse_iout_ramp),
+    Deck("xc_psrr_tran", settings_psrr_tran, analyse_psrr_tran),
+    Deck("xc_noise", settings_noise, analyse_noise),
+    Deck("xc_thd", settings_thd, analyse_thd, ("log",)),
+)}
+
+
+# ------------------------------------------------------------------ the pairs
+def _fig(name, role="ota"):
+    """Second figure `name` of the pair's deck run (role: the OTA, or its class-A reference)."""
+    return lambda figs, deck: figs[(deck, role)][name]
+
+
+def _sr_ratio_second(figs, deck):
+    ab, a = figs[(deck, "ota")], figs[(deck, "class_a")]
+    return min(ab["sr_pos"], ab["sr_neg"]) / min(a["sr_pos"], a["sr_neg"])
+
+
+def _m1_sr_ratio(results, class_a, cond):
+    """The gate's own computation (spec_check): AB worse edge / class-A worse edge."""
+    c = (results.get("conditions") or {}).get(cond)
+    ca = ((class_a or {}).get("conditions") or {}).get(cond)
+    if not isinstance(c, dict) or not isinstance(ca, dict):
+        return None
+    ab, a = spec_check.worse_edge(c), spec_check.worse_edge(ca)
+    return ab / a if (finite(ab) and finite(a) and a) else None
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair:
+    """One figure measured a second way. compare "ratio": |m2 / m1 - 1| <= tol (same sign required);
+    "diff": |m2 - m1| <= tol in the figure's unit (dB, deg, mV, us, % points)."""
+    id: str                   # unique name of the pair
+    key: str                  # figure key of results["conditions"][cond] (method 1)
+    deck: str                 # the second deck (DECKS)
+    extract: Callable         # (figures by (deck, role), deck) -> method-2 value
+    compare: str              # "ratio" | "diff"
+    tol: float
+    unit: str
+    method1: str
+    method2: str
+    reason: str               # why the tolerance is this wide (and tight enough)
+    roles: tuple = ("ota",)   # netlists the deck runs on
+    m1: Callable = None       # (results, class_a, cond) -> method-1 value, for a derived figure
+    bench: str = None         # the first figure's bench (default run_benches.FIGURES[key])
+
+    @property
+    def first_bench(self):
+        return self.bench or rb.FIGURES[self.key]
+
+
+PAIRS = [
+    Pair("iq_dc", "iq", "xc_iq", _fig("iq_dc"), "ratio", 1e-4, "uA",
+         "op.cir: -I(Vdd) at the follower's operating point",
+         "xc_iq.cir: -I(Vdd) of a DC sweep of the supply, at its point at the nominal value",
+         "the same equations solved by another analysis: they agree to the 6 digits ngspice prints "
+         "(measured); 1e-4 names any change of circuit or bias (a device's current is ~1e-2 of Iq)"),
+    Pair("iq_branches", "iq", "xc_iq", _fig("iq_branches"), "ratio", 5e-3, "uA",
+         "op.cir: -I(Vdd) at the follower's operating point",
+         "xc_iq.cir: the bias source plus the drain currents of every device with drain or source on vdd",
+         "the drain currents leave out the devices' junction and gate leakage into vdd: 1.7e-4 of Iq at "
+         "tt 27 C, 9.4e-4 at ff 85 C, 1.3e-3 at ff 85 C 1.32 V (measured); 0.5 %, half the benches' "
+         "Kirchhoff limit and far below one missing branch (the smallest on vdd is ~8 % of Iq)"),
+    Pair("offset", "offset_mv", "xc_ol_dc", _fig("offset_mv"), "diff", 0.01, "mV",
+         "op.cir: v(out) - v(inp) of the follower",
+         "xc_ol_dc.cir: open-loop DC sweep of inn, v(inn) - Vcm where v(out) = v(inn)",
+         "the crossing is the follower's own operating point, located on 2 uV steps by linear "
+         "interpolation (error < 1 uV); 10 uV is far below every offset measured here (0.5-2 mV), so a "
+         "flipped sign (a difference of twice the offset) fails"),
+    Pair("dc_gain", "dc_gain", "xc_ol_dc", _fig("dc_gain_db"), "diff", 0.1, "dB",
+         "ac_loop.cir: Tian loop gain at 0.01 Hz",
+         "xc_ol_dc.cir: -dv(out)/dv(inn) of the open-loop DC sweep where v(out) = v(inn)",
+         "0.01 Hz is four decades below the dominant pole (~90 Hz), and the slope is taken at the "
+         "follower's operating point (quadratic over +-8 uV); 0.1 dB (1.2 %) against 6 dB for a factor 2"),
+    Pair("gbw_step", "gbw", "xc_step_small", _fig("gbw_khz"), "ratio", 0.05, "kHz",
+         "ac_loop.cir: unity-gain frequency of the Tian loop gain",
+         "xc_step_small.cir: 1 / (2 pi tau) of the follower's 2 mV step (both edges, mean)",
+         "a single-pole loop T = wu/s with a far second pole p2 closes at wu (1 + wu/p2): the time "
+         "constant reads GBW about 2 % high (wu/p2 = 44/2400 at tt) plus 1/A0 (0.2 %); 5 % holds that "
+         "and catches a factor of 2"),
+    Pair("gbw_ac", "gbw", "xc_ol_ac", _fig("gbw_khz"), "ratio", 0.01, "kHz",
+         "ac_loop.cir: unity-gain frequency of the Tian loop gain (Python, log interpolation)",
+         "xc_ol_ac.cir: loop broken at inn (L/C), ngspice .meas of |T| = 1 on a 50/decade grid",
+         "the same loop gain (inn is a gate: breaking there adds only its ~0.3 pF to the 160 pF load); "
+         "linear interpolation of dB over a 20/decade grid errs < 0.1 %; 1 %"),
+    Pair("pm", "pm", "xc_ol_ac", _fig("pm_deg"), "diff", 0.5, "deg",
+         "ac_loop.cir: Tian loop phase at the unity crossing, unwrapped in Python",
+         "xc_ol_ac.cir: 180 + ngspice cph(T) at the .meas unity crossing, loop broken at inn",
+         "the same loop gain; the phase at the crossing moves < 0.1 deg with the grid; 0.5 deg"),
+    Pair("sr_pos", "sr_pos", "xc_slew", _fig("sr_pos"), "ratio", 0.03, "V/us",
+         "step.cir: 10-90 % of the rising edge in Python (gear, 6000/10000-point grid, linearised)",
+         "xc_slew.cir: ngspice .meas trig/targ rise=1 at the same 10/90 % levels (trapezoidal, converged "
+         "32000-point grid)",
+         "the bench's coarser grid reads both slews 1.0-1.3 % low (tt 27 C; ss -40 C 1.08 V; against "
+         "the converged grid); 3 % holds that and is below half the rising/falling difference (x1.5 at "
+         "tt, x1.9 at ss), so swapped edges fail"),
+    Pair("sr_neg", "sr_neg", "xc_slew", _fig("sr_neg"), "ratio", 0.03, "V/us",
+         "step.cir: 10-90 % of the falling edge in Python (gear, 6000/10000-point grid, linearised)",
+         "xc_slew.cir: ngspice .meas trig/targ fall=1 at the same 10/90 % levels (trapezoidal, converged "
+         "32000-point grid)",
+         "as sr_pos"),
+    Pair("settle_pos", "settle_pos", "xc_slew", _fig("settle_pos"), "ratio", 0.06, "us",
+         "step.cir: the sample after the last one outside +-1 % of the 0.4 V input step around the final "
+         "value (Python, 6000/10000-point gear grid)",
+         "xc_slew.cir: ngspice .meas when |v(out) - vf| = 4 mV cross=last (interpolated, converged grid)",
+         "same band (1 % of the 0.4 V input step, around the final value: the mean of the last 2 % of the "
+         "half period) and the same edge time. The bench's grid does not resolve the undershoot's "
+         "recovery: it reads the falling settling 5.3 % early at tt 27 C (5.83 against 6.16 us) and 2.9 % "
+         "at ss -40 C 1.08 V, the rising 0.3-0.5 %; 6 % holds that (a bench grid finding of issue 21, "
+         "reported) and catches a factor of 2"),
+    Pair("settle_neg", "settle_neg", "xc_slew", _fig("settle_neg"), "ratio", 0.06, "us",
+         "step.cir: as settle_pos, falling edge", "xc_slew.cir: as settle_pos, falling edge", "as settle_pos"),
+    Pair("overshoot_pos", "overshoot_pos", "xc_slew", _fig("overshoot_pos"), "diff", 1.0, "%",
+         "step.cir: largest excursion beyond the final value, % of the output step (Python)",
+         "xc_slew.cir: ngspice .meas max v(out) over the half period",
+         "the bench's grid clips the undershoot peak by 0.7 % points at tt 27 C (27.80 against 28.51 % "
+         "converged); 1 % point of the 0.4 V step is 4 mV"),
+    Pair("overshoot_neg", "overshoot_neg", "xc_slew", _fig("overshoot_neg"), "diff", 1.0, "%",
+         "step.cir: largest excursion below the final value, % of the output step (Python)",
+         "xc_slew.cir: ngspice .meas min v(out) over the half period", "as overshoot_pos"),
+    Pair("sr_ratio", "sr_ratio", "xc_slew", _sr_ratio_second, "ratio", 0.03, "x",
+         "spec_check: worse edge of step.cir (AB) / worse edge of step.cir (class-A reference)",
+         "the same ratio from xc_slew.cir run on the OTA and on its class-A reference",
+         "a ratio of two worse edges each within 3 % (the AB's grid error is 1.0-1.3 %, the "
+         "class-A's one slow ramp far smaller); 3 %", roles=("ota", "class_a"), m1=_m1_sr_ratio, bench="step"),
+    Pair("boost_src", "boost_src", "xc_iout_ramp", _fig("boost_src"), "ratio", 0.01, "x",
+         "iout.cir: max Iout of a DC sweep of Vid (+-0.6 V), over 2Ib",
+         "xc_iout_ramp.cir: ngspice .meas max i(Vout) of a quasi-static transient ramp of Vid",
+         "the same peak at two samplings (5 mV DC steps, 0.5 mV ramp steps) near the end of the range, "
+         "where Iout flattens; 1 % is far tighter than sourcing against sinking (~12 %)"),
+    Pair("boost_snk", "boost_snk", "xc_iout_ramp", _fig("boost_snk"), "ratio", 0.01, "x",
+         "iout.cir: -min Iout of the DC sweep, over 2Ib",
+         "xc_iout_ramp.cir: ngspice .meas min i(Vout) of the ramp", "as boost_src"),
+    Pair("ce_src", "ce_src", "xc_iout_ramp", _fig("ce_src"), "ratio", 0.01, "",
+         "iout.cir: sourcing peak over I(Vdd) at that sweep point",
+         "xc_iout_ramp.cir: .meas max i(Vout) over I(Vdd) found at the .meas max_at instant",
+         "as boost_src (the efficiency is flat around the peak)"),
+    Pair("ce_snk", "ce_snk", "xc_iout_ramp", _fig("ce_snk"), "ratio", 0.01, "",
+         "iout.cir: sinking peak over I(Vss) at that sweep point",
+         "xc_iout_ramp.cir: .meas min i(Vout) over I(Vss) at the .meas min_at instant", "as ce_src"),
+    Pair("psrr_p", "psrr_p", "xc_psrr_tran", _fig("psrr_p"), "diff", 0.2, "dB",
+         "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_vdd|",
+         "xc_psrr_tran.cir: 10 Hz sines in a transient, amplitude ratio of fitted sines",
+         "the AC ratios are flat to 1 kHz (psrr_p_1k equals psrr_p to 1e-4 dB), the fit of two whole "
+         "periods rejects the start and a drift; 0.2 dB (2.3 %) against 6 dB for a factor of 2"),
+    Pair("psrr_n", "psrr_n", "xc_psrr_tran", _fig("psrr_n"), "diff", 0.2, "dB",
+         "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_vss|",
+         "xc_psrr_tran.cir: amplitude ratio, vss sine", "as psrr_p"),
+    Pair("cmrr", "cmrr", "xc_psrr_tran", _fig("cmrr"), "diff", 0.2, "dB",
+         "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_cm|",
+         "xc_psrr_tran.cir: amplitude ratio, common-mode sine on both inputs", "as psrr_p"),
+    Pair("noise_1k", "noise_1k", "xc_noise", _fig("noise_1k"), "ratio", 0.01, "nV/rtHz",
+         "noise.cir: open-loop input-referred .noise density at 1 kHz",
+         "xc_noise.cir: closed-loop follower's output noise at 1 kHz / its AC gain there",
+         "input-referred noise is the same open or closed (noise over the gain from the input); 1 kHz is "
+         "a grid point of the open-loop sweep; 1 %"),
+    Pair("noise_int", "noise_int", "xc_noise", _fig("noise_int"), "ratio", 0.01, "uVrms",
+         "noise.cir: input-referred density integrated 1 Hz-100 kHz (run_benches.noise_metrics)",
+         "xc_noise.cir: follower's input-referred density on 10..160 points/decade, log-trapezoid "
+         "integral converged to < 0.1 % between the last two grids",
+         "the converged integral is exact to 0.1 %; the first figure integrates 10 (short) or 20 (full) "
+         "points per decade with exact power-law segments (< 0.1 % off, measured); 1 %"),
+    Pair("thd", "thd", "xc_thd", _fig("thd"), "diff", 0.5, "dB",
+         "thd.cir: Python FFT of the last 2 (short) / 6 (full) periods, harmonics 2-10 (trapezoidal)",
+         "xc_thd.cir: ngspice fourier of the last period, harmonics 2-10 (gear, other step)",
+         "measured within 0.01 dB at tt 27, ss -40 and ff 85 C; the harmonics are ~10 uV of a 100 mV "
+         "output, and 0.5 dB (6 %) leaves room for another grid's integration error while a factor of 2 "
+         "in the harmonics is 6 dB"),
+]
+
+
+# ------------------------------------------------------------------ identity and conditions
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def identity_causes(results, netlist, variant_file, cell, label="results"):
+    """The results must have been measured on this netlist, variant file and cell, else the comparison
+    is of two circuits."""
+    meta = results.get("meta") if isinstance(results.get("meta"), dict) else {}
+    out = []
+    for k, want in (("netlist_sha256", sha256(netlist)), ("variant_sha256", sha256(variant_file)), ("cell", cell)):
+        if meta.get(k) != want:
+            out.append(f"{label}: meta {k} = {meta.get(k)!r}, but {want!r} from the given files")
+    return out
+
+
+def select_conditions(spec, plan):
+    names = [c.name for c in plan.conditions]
+    if spec == "all":
+        return list(plan.conditions)
+    if spec == "all-pvt":
+        return [c for c in plan.conditions if c.kind == "pvt"]
+    want = [s.strip() for s in spec.split(",") if s.strip()]
+    bad = [w for w in want if w not in names]
+    if bad:
+        raise ValueError(f"conditions {bad} are not in the {plan.mode} plan ({', '.join(names)})")
+    return [plan.cond(w) for w in want]
+
+
+def planned(pair, cond, plan_a):
+    """The plan runs the first figure's bench at this condition (and, for the slew ratio, the class-A
+    reference's step there)."""
+    if pair.first_bench not in cond.benches:
+        return False
+    if "class_a" in pair.roles:
+        return any(c.name == cond.name and pair.first_bench in c.benches for c in plan_a.conditions)
+    return True
+
+
+# ------------------------------------------------------------------ judging (no simulation)
+def method1(pair, results, class_a, cname):
+    """(value, note) of the first measurement; value None when missing, failed or not a number."""
+    conds = results.get("conditions") if isinstance(results.get("conditions"), dict) else {}
+    errors = results.get("errors") if isinstance(results.get("errors"), dict) else {}
+    if cname not in conds:
+        return None, "condition missing from the results"
+    err = errors.get(f"{pair.first_bench}_{cname}")
+    if err:
+        return None, f"first bench failed: {err}"[:200]
+    if pair.m1 is not None:
+        ca_err = ((class_a or {}).get("errors") or {}).get(f"{pair.first_bench}_{cname}")
+        if ca_err:
+            return None, f"class-A bench failed: {ca_err}"[:200]
+        v = pair.m1(results, class_a, cname)
+    else:
+        v = conds[cname].get(pair.key) if isinstance(conds[cname], dict) else None
+    if not finite(v):
+        return None, f"first figure {pair.key} = {v!r} is not a finite number"
+    return float(v), ""
+
+
+def judge_pair(pair, m1, m2):
+    """(value, verdict): value = m2 / m1 ("ratio") or m2 - m1 ("diff"); FAIL on a missing or non-finite
+    side, and for a ratio on a zero or sign-changed first figure."""
+    if not (finite(m1) and finite(m2)):
+        return None, "FAIL"
+    if pair.compare == "ratio":
+        if m1 == 0 or (m2 / m1) <= 0:
+            return (m2 / m1 if m1 else None), "FAIL"
+        r = m2 / m1
+        return r, ("PASS" if abs(r - 1.0) <= pair.tol else "FAIL")
+    if pair.compare == "diff":
+        d = m2 - m1
+        return d, ("PASS" if abs(d) <= pair.tol else "FAIL")
+    raise ValueError(f"pair {pair.id}: unknown compare {pair.compare!r}")
+
+
+def figs_of(second, cname):
+    """{(deck, role): figures} of one condition from the stored second runs (errors left out)."""
+    out = {}
+    for k, r in second.items():
+        if r.get("condition") == cname and "figures" in r:
+            out[(r["deck"], r["role"])] = r["figures"]
+    return out
+
+
+def run_key(deck, role, cname):
+    return f"{deck}{'' if role == 'ota' else '@' + role}_{cname}"
+
+
+def judge_all(pairs, cond_names, plan, plan_a, results, class_a, second):
+    """Entries of every pair at every selected condition (the plan decides which are judged)."""
+    entries, skipped = [], []
+    for cname in cond_names:
+        cond = plan.cond(cname)
+        figs = figs_of(second, cname)
+        for p in pairs:
+            if not planned(p, cond, plan_a):
+                skipped.append({"pair": p.id, "condition": cname,
+                                "why": f"the plan runs no {p.first_bench} bench at {cname}"})
+                continue
+            m1, note1 = method1(p, results, class_a, cname)
+            m2, note2 = None, ""
+            errs = [second.get(run_key(p.deck, role, cname), {}).get("error") for role in p.roles]
+            missing = [role for role in p.roles if run_key(p.deck, role, cname) not in second]
+            if missing:
+                note2 = f"second deck {p.deck} not run ({', '.join(missing)})"
+            elif any(errs):
+                note2 = "second deck failed: " + "; ".join(e for e in errs if e)[:200]
+            else:
+                try:
+                    m2 = p.extract(figs, p.deck)
+                except (KeyError, TypeError, ValueError, ZeroDivisionError) as e:
+                    note2 = f"second figure not extracted: {e!r}"
+                if not finite(m2):
+                    note2 = note2 or f"second figure {m2!r} is not a finite number"
+                    m2 = None
+            value, verdict = judge_pair(p, m1, m2)
+            entries.append({"pair": p.id, "figure": p.key, "condition": cname, "m1": m1, "m2": m2,
+                            "compare": p.compare, "value": value, "tol": p.tol, "unit": p.unit,
+                            "verdict": verdict, "method1": p.method1, "method2": p.method2,
+                            "deck": p.deck, "reason": p.reason, "note": "; ".join(x for x in (note1, note2) if x)})
+    return entries, skipped
+
+
+# ------------------------------------------------------------------ the worst check
+def _results_row_values(row, plan, plan_a, results, class_a):
+    """{condition: value or None} of one corners row over the plan, from the results (the gate's rule
+    for the slew ratio)."""
+    bench = spec_check.ROW_BENCH[row["id"]]
+    conds = results.get("conditions") if isinstance(results.get("conditions"), dict) else {}
+    errors = results.get("errors") if isinstance(results.get("errors"), dict) else {}
+    out = {}
+    for c in plan.conditions:
+        if bench not in c.benches:
+            continue
+        rec = conds.get(c.name)
+        if not isinstance(rec, dict) or f"{bench}_{c.name}" in errors:
+            out[c.name] = None
+        elif row["id"] == "sr_ratio":
+            out[c.name] = _m1_sr_ratio(results, class_a, c.name)
+        else:
+            v = rec.get(row["id"])
+            out[c.name] = float(v) if finite(v) else None
+    return out
+
+
+def _results_mc_values(row, plan, results):
+    mcs = results.get("mc") if isinstance(results.get("mc"), dict) else {}
+    out = {}
+    for ms in plan.mc:
+        s = mcs.get(ms.name)
+        stats = spec_check.mc_from_runs(s, ms)[0] if isinstance(s, dict) else None
+        out[f"mc {ms.name} n={ms.n}"] = stats[spec_check.MC_KEYS[row["id"]]] if stats else None
+    return out
+
+
+def _same(a, b, rel=1e-9):
+    return finite(a) and finite(b) and abs(a - b) <= rel * max(abs(a), abs(b), 1e-300)
+
+
+def worst_check(rows, plan, plan_a, results, class_a, report, cl_pf, summarise):
+    """Per limited row: min / typ / max and the worst margin recomputed from the results, against the
+    report's entries and the datasheet's summarise() of them. summarise: tools/datasheet.py's function."""
+    out = []
+    entries = report.get("entries") if isinstance(report, dict) and isinstance(report.get("entries"), list) else None
+    for row in rows:
+        if row["kind"] not in ("min", "max") or row["where"] not in ("corners", "mc"):
+            continue
+        rid = row["id"]
+        rec = {"row": rid, "kind": row["kind"], "where": row["where"], "verdict": "PASS", "problems": []}
+        bad = rec["problems"]
+        vals = (_results_row_values(row, plan, plan_a, results, class_a) if row["where"] == "corners"
+                else _results_mc_values(row, plan, results))
+        miss = [c for c, v in vals.items() if not finite(v)]
+        if miss:
+            bad.append(f"results: no finite figure at {', '.join(miss)}")
+        good = {c: v for c, v in vals.items() if finite(v)}
+        rec["results_min"] = min(good.values()) if good else None
+        rec["results_max"] = max(good.values()) if good else None
+        rec["results_typ"] = good.get("tt_27") if row["where"] == "corners" else None
+        # margins with the gate's limits (spec_check.scaled_limit: temperature law, load class)
+        marg = {}
+        for c, v in good.items():
+            if row["where"] == "corners":
+                lim = spec_check.scaled_limit(row, plan.cond(c).temp, cl_pf)
+            else:
+                ms = next(m for m in plan.mc if f"mc {m.name} n={m.n}" == c)
+                if not ms.judged:
+                    continue
+                lim = spec_check.scaled_limit(row, None)
+            marg[c] = v - lim if row["kind"] == "min" else lim - v
+        if marg:
+            wc = min(marg, key=marg.get)
+            rec["results_worst"], rec["results_worst_at"] = marg[wc], wc
+        if entries is None:
+            bad.append("report: no entries (missing or malformed report)")
+        else:
+            es = [e for e in entries if isinstance(e, dict) and e.get("row") == rid]
+            by = {}
+            for e in es:
+                if e.get("condition") in by:
+                    bad.append(f"report: condition {e.get('condition')} twice")
+                by[e.get("condition")] = e
+            if set(by) != set(vals):
+                bad.append(f"report: conditions {sorted(set(by) ^ set(vals))} differ from the plan's")
+            for c, v in good.items():
+                m = by.get(c, {}).get("measured")
+                if c in by and not _same(m, v):
+                    bad.append(f"report: {c} measured {m!r}, the results {v!r}")
+            rv = [e.get("measured") for e in es if finite(e.get("measured"))]
+            rec["report_min"] = min(rv) if rv else None
+            rec["report_max"] = max(rv) if rv else None
+            ds = summarise(es, rid) if es else None
+            rec["datasheet"] = ({k: ds.get(k) for k in ("min", "typ", "max", "margin", "worst")} if ds else None)
+            for what, got, want in (("report min", rec["report_min"], rec["results_min"]),
+                                    ("report max", rec["report_max"], rec["results_max"]),
+                                    ("datasheet min", ds and ds.get("min"), rec["results_min"]),
+                                    ("datasheet max", ds and ds.get("max"), rec["results_max"])):
+                if not _same(got, want):
+                    bad.append(f"{what} {got!r}, the results give {want!r}")
+            if row["where"] == "corners" and ds is not None and not _same(ds.get("typ"), rec["results_typ"]):
+                bad.append(f"datasheet typ {ds.get('typ')!r}, the results give {rec['results_typ']!r} (tt_27)")
+            if marg and ds is not None:
+                if not _same(ds.get("margin"), rec["results_worst"], 1e-6) or ds.get("worst") != rec["results_worst_at"]:
+                    bad.append(f"datasheet worst margin {ds.get('margin')!r} at {ds.get('worst')}, the results give "
+                               f"{rec['results_worst']!r} at {rec['results_worst_at']}")
+        if bad:
+            rec["verdict"] = "FAIL"
+        out.append(rec)
+    return out
+
+
+# ------------------------------------------------------------------ running the second decks
+def job(deck_name, role, cond, ctx):
+    """One second deck at one condition on one netlist (role). Returns the stored run record."""
+    deck = DECKS[deck_name]
+    nctx = ctx["roles"][role]
+    template = (BENCH_DIR / f"{deck_name}.cir").read_text()
+    groups = rb.opcheck_groups(template)
+    subs = rb._bench_subs(nctx["netlist"], nctx["cell"], cond, nctx["bias"],
+                          deck.settings(ctx["mode"], nctx["bias"], cond))
+    subs["OPCHECK"] = rb.opcheck_snippet(groups, nctx["devices"])
+    wd = Path(ctx["workroot"]) / run_key(deck_name, role, cond.name)
+    rec = {"deck": deck_name, "role": role, "condition": cond.name}
+    try:
+        deck_text = rb.render(template, subs)
+    except KeyError as e:
+        rec["error"] = f"template: {e}"
+        return rec
+    text, dt = rb.run_ngspice(deck_text, wd, ctx["spiceinit"])
+    rec["time_s"] = round(dt, 3)
+    fails = rb.ngspice_failures(text)
+    if fails:
+        rec["error"] = "ngspice run failed: " + " | ".join(f"{w}: {l}" for w, l in fails[:4])
+        return rec
+    res = rb.parse_results(text)
+    if "done" not in res:
+        rec["error"] = "ngspice did not finish (no RESULT done)"
+        return rec
+    opc, err = rb.opcheck_eval(res, groups, nctx["bias"]["ibias"])
+    rec["opcheck"] = opc
+    if err:
+        rec["error"] = err
+        return rec
+    kw = {}
+    if "opcheck" in deck.wants:
+        kw["opcheck"] = opc
+    if "log" in deck.wants:
+        kw["log"] = text
+    try:
+        rec["figures"] = deck.analyse(wd, res, subs, nctx["bias"], **kw)
+    except Exception as e:  # a figure that cannot be measured is an error of the run, never a number
+        rec["error"] = f"{type(e).__name__}: {e}"
+    return rec
+
+
+def _netlist_ctx(netlist, cell, variant_file, workroot, tag):
+    """Snapshot of the netlist with identical parallel fingers folded, as the corner benches run it."""
+    text = Path(netlist).read_text()
+    merged = rb.merge_parallel(text, cell)
+    snap = Path(workroot) / f"dut_{tag}.spice"
+    snap.write_text(merged)
+    devices = rb.dut_devices(merged, cell)
+    if not devices:
+        raise ValueError(f"{netlist}: no sg13_lv transistor in subckt {cell}")
+    return {"netlist": str(snap), "cell": cell, "devices": devices,
+            "bias": rb.bias_of(rb.read_toml(variant_file))}
+
+
+# ------------------------------------------------------------------ output
+def fmt(v, nd=4):
+    if v is None:
+        return "-"
+    if isinstance(v, float):
+        return f"{v:.{nd}g}"
+    return str(v)
+
+
+def value_text(e):
+    if e["value"] is None:
+        return "-"
+    return f"{e['value']:.4f}" if e["compare"] == "ratio" else f"{e['value']:+.3g} {e['unit']}".strip()
+
+
+def tol_text(p_or_e):
+    compare, tol, unit = p_or_e["compare"], p_or_e["tol"], p_or_e["unit"]
+    if compare == "ratio":
+        return f"±{tol * 100:g} %"
+    return f"±{tol:g} % points" if unit == "%" else f"±{tol:g} {unit}".strip()
+
+
+def print_report(doc, file=sys.stdout):
+    p = lambda s="": print(s, file=file)  # noqa: E731
+    p(f"{'pair':<14} {'condition':<16} {'method 1':>11} {'method 2':>11} {'ratio/diff':>14} {'tolerance':>11}  verdict")
+    for e in doc["pairs"]:
+        p(f"{e['pair']:<14} {e['condition']:<16} {fmt(e['m1']):>11} {fmt(e['m2']):>11} {value_text(e):>14} "
+          f"{tol_text(e):>11}  {e['verdict']}" + (f"  ({e['note']})" if e["note"] else ""))
+    for w in doc.get("worst") or []:
+        if w["verdict"] != "PASS":
+            p(f"worst {w['row']:<14} FAIL: " + "; ".join(w["problems"])[:400])
+    for c in doc.get("causes") or []:
+        p(f"cause: {c}")
+
+
+def write_md(doc, path):
+    L = [f"# Cross-check of {doc['meta']['cell']} ({doc['meta']['mode']} form)", "",
+         "Generated by `tools/crosscheck.py run` (issue 21): each figure of the datasheet measured a second way, "
+         "by another method on another deck (`benches/xc_*.cir`), at the same condition as the first measurement "
+         f"in `{doc['meta']['results']}`. Verdict: **{doc['status']}**"
+         + (f" ({'; '.join(doc['failed'][:6])})" if doc["failed"] else "") + f"; one run took {doc['meta']['wall_s']:.0f} s "
+         f"on {doc['meta']['jobs']} cores.", "",
+         "| figure | condition | method 1 | method 2 | ratio / difference | tolerance | verdict |",
+         "|---|---|---|---|---|---|---|"]
+    for e in doc["pairs"]:
+        L.append(f"| {e['pair']} ({e['figure']}, {e['unit'] or '-'}) | {e['condition']} | {fmt(e['m1'], 5)} | "
+                 f"{fmt(e['m2'], 5)} | {value_text(e)} | {tol_text(e)} | {e['verdict']} |")
+    if doc.get("skipped"):
+        L += ["", "Not judged where the plan runs no first measurement: " + ", ".join(
+            sorted({f"{s['pair']} at {s['condition']}" for s in doc["skipped"]})) + "."]
+    L += ["", "Worst-case check (min, typ, max and worst margin of each limited row, recomputed from the results, "
+          "against the gate's report and the datasheet's summary of it):", "",
+          "| row | kind | min | typ | max | worst margin (at) | report min / max | verdict |", "|---|---|---|---|---|---|---|---|"]
+    for w in doc.get("worst") or []:
+        L.append(f"| {w['row']} | {w['kind']} | {fmt(w.get('results_min'))} | {fmt(w.get('results_typ'))} | "
+                 f"{fmt(w.get('results_max'))} | {fmt(w.get('results_worst'))} ({w.get('results_worst_at', '-')}) | "
+                 f"{fmt(w.get('report_min'))} / {fmt(w.get('report_max'))} | {w['verdict']} |")
+    L += ["", "Methods and tolerances:", ""]
+    for p in PAIRS:
+        L.append(f"- **{p.id}** ({p.key}, {tol_text(dataclasses.asdict(p))}): method 1 {p.method1}; method 2 "
+                 f"{p.method2}. Why: {p.reason}.")
+    if doc.get("causes"):
+        L += ["", "Causes:", ""] + [f"- {c}" for c in doc["causes"]]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(L) + "\n")
+
+
+# ------------------------------------------------------------------ commands
+def _load_json(path, what, causes):
+    p = Path(path)
+    if not p.exists():
+        causes.append(f"{what}: {p} missing")
+        return None
+    try:
+        return json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        causes.append(f"{what}: {p} unreadable ({e})")
+        return None
+
+
+def _spec_rows(variant):
+    spec = ROOT / "spec" / ("two_stage.toml" if variant.get("topology") == "two_stage" else "spec.toml")
+    return spec_check.load_spec(spec)
+
+
+def judge_doc(doc, results, class_a, report, rows, summarise):
+    """Judge (again) a cross-check document on its stored second runs: pairs and the worst check."""
+    meta = doc["meta"]
+    plan = benchplan.plan(meta["mode"], "ota", meta["vdd_nom"])
+    plan_a = benchplan.plan(meta["mode"], "class_a", meta["vdd_nom"])
+    causes = list(doc.get("run_causes") or [])
+    pairs, skipped = judge_all(PAIRS, meta["conditions"], plan, plan_a, results or {}, class_a, doc["second"])
+    worst = worst_check(rows, plan, plan_a, results or {}, class_a, report, meta["cl_pf"], summarise)
+    failed = [f"{e['pair']} at {e['condition']}" for e in pairs if e["verdict"] != "PASS"]
+    failed += [f"worst {w['row']}" for w in worst if w["verdict"] != "PASS"]
+    failed += causes
+    if not pairs:
+        failed.append("no pair judged")
+    doc.update(pairs=pairs, skipped=skipped, worst=worst, causes=causes, failed=failed,
+               status="FAIL" if failed else "PASS")
+    return doc
+
+
+def _summarise():
+    import datasheet  # noqa: E402  (matplotlib: imported only where the worst check runs)
+    return datasheet.summarise
+
+
+def cmd_run(a):
+    t_start = time.time()
+    causes = []
+    results = _load_json(a.results, "results", causes)
+    if results is None:
+        print("\n".join(causes))
+        return 1
+    variant = rb.read_toml(a.variant)
+    bias = rb.bias_of(variant)
+    meta_r = results.get("meta") or {}
+    mode = meta_r.get("mode")
+    if mode not in ("short", "full"):
+        print(f"results: mode {mode!r}")
+        return 1
+    plan = benchplan.plan(mode, "ota", bias["vdd"])
+    plan_a = benchplan.plan(mode, "class_a", bias["vdd"])
+    try:
+        conds = select_conditions(a.conditions, plan)
+    except ValueError as e:
+        print(f"crosscheck: {e}", file=sys.stderr)
+        return 2
+    causes += identity_causes(results, a.netlist, a.variant, a.cell)
+    causes += spec_check.condition_causes({c.name: (results.get("conditions") or {}).get(c.name, {}) for c in conds
+                                           if c.name in (results.get("conditions") or {})}, plan, "results")
+    sfx = "_short" if mode == "short" else ""
+    p_ca = Path(a.class_a_results or Path(a.results).parent / "class_a" / f"results{sfx}.json")
+    p_rep = Path(a.report or Path(a.results).parent / f"report{sfx}.json")
+    class_a = _load_json(p_ca, "class-A results", causes) if any("class_a" in p.roles for p in PAIRS) else None
+    report = _load_json(p_rep, "report", causes)
+    workroot = Path(a.workdir or Path(a.out).parent / f"xc_runs_{mode}")
+    workroot.mkdir(parents=True, exist_ok=True)
+    roles = {"ota": _netlist_ctx(a.netlist, a.cell, a.variant, workroot, "ota")}
+    if class_a is not None:
+        ma = class_a.get("meta") or {}
+        ca_net, ca_var = ma.get("netlist"), ma.get("variant_file")
+        if not (ca_net and ca_var and Path(ca_net).exists() and Path(ca_var).exists()):
+            causes.append(f"class-A results {p_ca}: netlist {ca_net!r} or variant file {ca_var!r} missing")
+        else:
+            causes += identity_causes(class_a, ca_net, ca_var, ma.get("cell"), "class-A results")
+            roles["class_a"] = _netlist_ctx(ca_net, ma.get("cell"), ca_var, workroot, "class_a")
+    ctx = {"mode": mode, "workroot": workroot, "spiceinit": Path(a.spiceinit), "roles": roles}
+    jobs = []
+    for c in conds:
+        for p in PAIRS:
+            if planned(p, c, plan_a):
+                for role in p.roles:
+                    if role in roles and (p.deck, role, c) not in jobs:
+                        jobs.append((p.deck, role, c))
+    second = {}
+    with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        futs = {ex.submit(job, d, r, c, ctx): run_key(d, r, c.name) for d, r, c in jobs}
+        for n, f in enumerate(cf.as_completed(futs), 1):
+            second[futs[f]] = f.result()
+            print(f"  [crosscheck] {n}/{len(jobs)} {futs[f]}" + (f": ERROR {second[futs[f]]['error'][:160]}"
+                                                                 if "error" in second[futs[f]] else ""), flush=True)
+    doc = {"meta": {"results": str(a.results), "results_sha256": sha256(a.results),
+                    "class_a_results": str(p_ca) if class_a is not None else None,
+                    "report": str(p_rep), "netlist": str(a.netlist), "netlist_sha256": sha256(a.netlist),
+                    "variant_file": str(a.variant), "variant_sha256": sha256(a.variant), "cell": a.cell,
+                    "mode": mode, "vdd_nom": bias["vdd"], "cl_pf": bias["cl"] * 1e12,
+                    "conditions": [c.name for c in conds], "jobs": a.jobs},
+           "run_causes": causes, "second": dict(sorted(second.items()))}
+    rows = _spec_rows(variant)
+    judge_doc(doc, results, class_a, report, rows, _summarise())
+    doc["meta"]["wall_s"] = round(time.time() - t_start, 1)
+    rb.write_atomic(a.out, json.dumps(doc, indent=1, allow_nan=True))
+    print_report(doc)
+    if a.md:
+        write_md(doc, a.md)
+    print(f"\ncrosscheck {doc['status']}: {sum(e['verdict'] == 'PASS' for e in doc['pairs'])} of {len(doc['pairs'])} "
+          f"pairs pass, worst check {sum(w['verdict'] == 'PASS' for w in doc['worst'])} of {len(doc['worst'])} rows; "
+          f"{len(jobs)} second runs in {doc['meta']['wall_s']} s ({a.jobs} jobs); {a.out}"
+          + (f"; FAILED: {', '.join(doc['failed'][:8])}" if doc["failed"] else ""))
+    return 0 if doc["status"] == "PASS" else 1
+
+
+# ------------------------------------------------------------------ planted faults
+def _checked_conditions(doc):
+    return doc["meta"]["conditions"]
+
+
+def plant_gbw_x2(results, report, doc):
+    """GBW doubled at every checked condition (a bench reading the loop gain's crossing one octave off)."""
+    for c in _checked_conditions(doc):
+        rec = results["conditions"].get(c)
+        if isinstance(rec, dict) and finite(rec.get("gbw")):
+            rec["gbw"] *= 2.0
+    return {"gbw"}
+
+
+def plant_slew_swap(results, report, doc):
+    """Rising and falling slew exchanged at every checked condition."""
+    for c in _checked_conditions(doc):
+        rec = results["conditions"].get(c)
+        if isinstance(rec, dict):
+            rec["sr_pos"], rec["sr_neg"] = rec.get("sr_neg"), rec.get("sr_pos")
+    return {"sr_pos", "sr_neg"}
+
+
+def plant_offset_sign(results, report, doc):
+    """Offset sign flipped at every checked condition (v(inp) - v(out) instead of v(out) - v(inp))."""
+    for c in _checked_conditions(doc):
+        rec = results["conditions"].get(c)
+        if isinstance(rec, dict) and finite(rec.get("offset_mv")):
+            rec["offset_mv"] = -rec["offset_mv"]
+    return {"offset_mv"}
+
+
+def plant_typ_as_worst(results, report, doc):
+    """The typical (tt 27 C) value put in the worst-case column: in the gate's report, every entry of the
+    first limited corners row that is worse than its tt_27 value gets the tt_27 value (and the margin that
+    goes with it), so that the report's and the datasheet's worst is the typical figure."""
+    for w in doc["worst"]:
+        if w["where"] != "corners" or w.get("results_typ") is None:
+            continue
+        typ, rid = w["results_typ"], w["row"]
+        worst = w["results_min"] if w["kind"] == "min" else w["results_max"]
+        if worst is None or _same(worst, typ):
+            continue
+        for e in report["entries"]:
+            if e.get("row") == rid and finite(e.get("measured")):
+                worse = e["measured"] < typ if w["kind"] == "min" else e["measured"] > typ
+                if worse:
+                    e["measured"] = typ
+                    if finite(e.get("limit")):
+                        e["margin"] = typ - e["limit"] if w["kind"] == "min" else e["limit"] - typ
+        return {rid}
+    raise ValueError("no limited corners row whose worst differs from its typical value: nothing to plant")
+
+
+FAULTS = {"gbw_x2": plant_gbw_x2, "slew_swap": plant_slew_swap, "offset_sign": plant_offset_sign,
+          "typ_as_worst": plant_typ_as_worst}
+
+
+def cmd_plant(a):
+    doc = json.loads(Path(a.crosscheck).read_text())
+    meta = doc["meta"]
+    causes = []
+    results = _load_json(meta["results"], "results", causes)
+    report = _load_json(meta["report"], "report", causes)
+    class_a = _load_json(meta["class_a_results"], "class-A results", causes) if meta.get("class_a_results") else None
+    if causes or doc.get("status") != "PASS":
+        print("plant: the untouched cross-check must pass first (" + ("; ".join(causes or doc.get("failed") or []) or f"status {doc.get('status')}")[:300] + ")")
+        return 1
+    if sha256(meta["results"]) != meta["results_sha256"]:
+        print(f"plant: {meta['results']} changed since the cross-check ran: run it again")
+        return 1
+    scratch = Path(a.scratch)
+    if scratch.exists():
+        shutil.rmtree(scratch)
+    scratch.mkdir(parents=True)
+    results, report = copy.deepcopy(results), copy.deepcopy(report)
+    hit_keys = FAULTS[a.fault](results, report, doc)
+    # the damaged copies are what is judged (written for inspection; nothing else reads them)
+    (scratch / "results.json").write_text(json.dumps(results, indent=1))
+    (scratch / "report.json").write_text(json.dumps(report, indent=1))
+    rows = _spec_rows(rb.read_toml(meta["variant_file"]))
+    doc2 = judge_doc(copy.deepcopy(doc), results, class_a, report, rows, _summarise())
+    (scratch / "crosscheck.json").write_text(json.dumps(doc2, indent=1, allow_nan=True))
+    caught = [f"{e['pair']} ({e['figure']}) at {e['condition']}: method 1 {fmt(e['m1'])}, method 2 {fmt(e['m2'])}"
+              for e in doc2["pairs"] if e["verdict"] == "FAIL" and e["figure"] in hit_keys]
+    caught += [f"worst {w['row']}: " + "; ".join(w["problems"])[:200] for w in doc2["worst"]
+               if w["verdict"] == "FAIL" and w["row"] in hit_keys]
+    if doc2["status"] == "FAIL" and caught:
+        print(f"FAULT CAUGHT ({a.fault}): " + " | ".join(caught[:4]))
+        return 0
+    print(f"FAULT NOT CAUGHT ({a.fault}): damaged {sorted(hit_keys)}; verdict {doc2['status']}, failed: "
+          f"{doc2['failed'][:6]}")
+    return 1
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run")
+    r.add_argument("--netlist", required=True)
+    r.add_argument("--cell", required=True)
+    r.add_argument("--variant", required=True)
+    r.add_argument("--results", required=True, help="results(_short).json of tools/run_benches.py (method 1)")
+    r.add_argument("--conditions", default="tt_27", help="comma list of plan conditions, all-pvt or all")
+    r.add_argument("--report", help="the gate's report (default: report<sfx>.json beside the results)")
+    r.add_argument("--class-a-results", help="the class-A reference's results (default: class_a/ beside the results)")
+    r.add_argument("--out", required=True)
+    r.add_argument("--md")
+    r.add_argument("--workdir")
+    r.add_argument("--jobs", type=int, default=2)
+    r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
+    p = sub.add_parser("plant")
+    p.add_argument("--fault", required=True, choices=sorted(FAULTS))
+    p.add_argument("--crosscheck", required=True, help="a passing cross-check file (its second runs are reused)")
+    p.add_argument("--scratch", required=True, help="folder for the damaged copies")
+    a = ap.parse_args(argv)
+    if a.cmd == "run":
+        return cmd_run(a)
+    return cmd_plant(a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
