@@ -1,0 +1,332 @@
+"""Unit tests of tools/crosscheck.py (issue 21): the measurement helpers on synthetic data with known
+answers, the judging of pairs and of the worst-case columns on synthetic results (an untouched set passes;
+each planted fault, a NaN and a missing figure fail), and the deck templates (they exist and fill)."""
+import copy
+import json
+import math
+import re
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import benchplan  # noqa: E402
+import crosscheck as xc  # noqa: E402
+import run_benches as rb  # noqa: E402
+import spec_check  # noqa: E402
+
+CONDS = ["tt_27", "ss_m40_vdd1p08"]
+VARIANT = ROOT / "variants" / "default.toml"
+
+
+class Helpers(unittest.TestCase):
+    def test_dc_crossing_offset_and_slope(self):
+        # y = x0 - A (x - x0) + q (x - x0)^2 meets y = x at x0 with slope -A there
+        vcm, x0, a = 0.6, 0.6 - 1.234e-3, 480.0
+        x = np.arange(vcm - 5e-3, vcm + 5e-3 + 1e-9, 2e-6)
+        y = np.clip(x0 - a * (x - x0) + 3e3 * (x - x0) ** 2, 0.0, 1.2)
+        off, gain = xc.dc_crossing(x, y, vcm)
+        self.assertAlmostEqual(off * 1e3, -1.234, places=5)
+        self.assertAlmostEqual(gain / a, 1.0, places=4)
+
+    def test_dc_crossing_refuses_no_or_several_crossings(self):
+        x = np.linspace(0.5, 0.7, 101)
+        with self.assertRaises(ValueError):
+            xc.dc_crossing(x, x + 0.5, 0.6)  # never crosses
+
+    def test_tau_fit_both_edges(self):
+        tau, t0, half = 3.6e-6, 5e-6, 250e-6
+        t = np.arange(0, t0 + 2 * half, half / 5000)
+        up = np.where(t < t0, 0.0, 1.0 - np.exp(-(t - t0) / tau))
+        v = 0.599 + 2e-3 * np.where(t < t0 + half, up, up * np.exp(-(t - t0 - half) / tau))
+        for te in (t0, t0 + half):
+            got, r2, n = xc.tau_fit(t, v, te, te + half)
+            self.assertAlmostEqual(got / tau, 1.0, places=3)
+            self.assertGreater(r2, 0.9999)
+
+    def test_sine_amplitude_ignores_offset_and_drift(self):
+        f0 = 10.0
+        t = np.arange(0, 0.3, 1 / f0 / 500)
+        v = 0.6 + 1e-3 * t + 2.5e-3 * np.sin(2 * math.pi * f0 * t + 0.3)
+        self.assertAlmostEqual(xc.sine_amplitude(t, v, f0, 2) / 2.5e-3, 1.0, places=9)
+        # a harmonic of 0.4 % moves it by less than a tenth of the harmonic (the drift column is not
+        # orthogonal to it over two periods)
+        v3 = v + 1e-5 * np.sin(2 * math.pi * 3 * f0 * t)
+        self.assertLess(abs(xc.sine_amplitude(t, v3, f0, 2) - 2.5e-3), 1e-6)
+
+    def test_converged_integral_of_flicker_plus_white(self):
+        exact = math.sqrt(1e-12 * math.log(1e5) + 4e-16 * (1e5 - 1))
+        grids = []
+        for ppd in xc.NOISE_PPDS:
+            f = np.logspace(0, 5, 5 * ppd + 1)
+            grids.append((ppd, f, np.sqrt(1e-12 / f + 4e-16)))
+        val, hist, ok = xc.converged_integral(grids)
+        self.assertTrue(ok)
+        self.assertLess(abs(val / exact - 1), 1e-3)
+        # the coarse grid alone is not declared converged
+        self.assertFalse(xc.converged_integral(grids[:1])[2])
+
+    def test_fourier_thd_parse(self):
+        log = ("Fourier analysis for v(out):\n  No. Harmonics: 11, THD: 0.00846335 %, Gridsize: 200, "
+               "Interpolation Degree: 1\n\nHarmonic Frequency ...\n")
+        pct, nh = xc.fourier_thd(log)
+        self.assertEqual(nh, 11)
+        self.assertAlmostEqual(20 * math.log10(pct / 100), -81.45, places=2)
+        with self.assertRaises(ValueError):
+            xc.fourier_thd(log + log)
+
+    def test_spice_number(self):
+        self.assertEqual(xc.spice_number("100k"), 1e5)
+        self.assertEqual(xc.spice_number("1meg"), 1e6)
+        self.assertAlmostEqual(xc.spice_number("2u"), 2e-6)
+        self.assertEqual(xc.spice_number(1), 1.0)
+
+
+class Descriptions(unittest.TestCase):
+    def test_pairs_are_complete_and_tight(self):
+        ids = [p.id for p in xc.PAIRS]
+        self.assertEqual(len(ids), len(set(ids)))
+        for p in xc.PAIRS:
+            self.assertIn(p.deck, xc.DECKS, p.id)
+            self.assertTrue(p.m1 is not None or p.key in rb.FIGURES, p.id)
+            self.assertIn(p.first_bench, benchplan.ALL_BENCHES, p.id)
+            self.assertTrue(p.reason and p.method1 and p.method2, p.id)
+            self.assertGreater(p.tol, 0, p.id)
+            # a factor of 2 either way fails every ratio pair; 6 dB (a factor 2) fails every dB pair
+            if p.compare == "ratio":
+                self.assertLess(p.tol, 0.5, p.id)
+                for m1 in (1.0, -1.0):
+                    self.assertEqual(xc.judge_pair(p, 2 * m1, m1)[1], "FAIL", p.id)
+                    self.assertEqual(xc.judge_pair(p, 0.5 * m1, m1)[1], "FAIL", p.id)
+                    self.assertEqual(xc.judge_pair(p, -m1, m1)[1], "FAIL", p.id)  # flipped sign
+            elif p.unit == "dB":
+                self.assertLess(p.tol, 20 * math.log10(2), p.id)
+
+    def test_every_datasheet_corner_row_has_a_second_measurement(self):
+        rows = spec_check.load_spec(ROOT / "spec" / "spec.toml")
+        keys = {p.key for p in xc.PAIRS}
+        for r in rows:
+            if r["where"] == "corners":
+                self.assertIn(r["id"], keys, f"datasheet row {r['id']} has no second measurement")
+
+
+class Templates(unittest.TestCase):
+    def test_decks_exist_and_fill(self):
+        bias = rb.bias_of(rb.read_toml(VARIANT))
+        for mode in ("short", "full"):
+            plan = benchplan.plan(mode)
+            for deck in xc.DECKS.values():
+                path = ROOT / "benches" / f"{deck.name}.cir"
+                self.assertTrue(path.exists(), path)
+                text = path.read_text()
+                groups = rb.opcheck_groups(text)  # every deck proves its operating point
+                for cond in (plan.cond("tt_27"), plan.conditions[-1]):
+                    subs = rb._bench_subs("/x/dut.spice", "cellx", cond, bias, deck.settings(mode, bias, cond))
+                    subs["OPCHECK"] = rb.opcheck_snippet(groups, [])
+                    filled = rb.render(text, subs)
+                    self.assertNotRegex(filled, r"@[A-Z0-9_]+@", deck.name)
+                    self.assertIn('.include "/x/dut.spice"', filled)
+                    self.assertIn("RESULT done", filled)
+                    self.assertIn("stop after", rb.with_point_limit(filled))  # every analysis count-bounded
+
+
+# ------------------------------------------------------------------ synthetic data set
+def synthetic():
+    """(doc, results, class_a, report): results over the whole short plan, class-A results, the gate's own
+    report entries of them, and a cross-check document whose second runs agree with the results."""
+    plan = benchplan.plan("short")
+    plan_a = benchplan.plan("short", "class_a")
+    conds, ca_conds = {}, {}
+    for i, c in enumerate(plan.conditions):
+        k = 1.0 + 0.01 * i
+        rec = {"corner": c.corner, "section": f"mos_{c.corner}", "temp": c.temp, "vdd": c.vdd, "vcm": c.vcm,
+               "kind": c.kind}
+        rec.update(iq=1.9 * k, offset_mv=-0.9 * k, dc_gain=53.0 * k, gbw=44.0 / k, pm=89.0 - 0.1 * i)
+        if "step" in c.benches:
+            rec.update(sr_pos=0.47 * k, sr_neg=0.70 * k, settle_pos=5.6 * k, settle_neg=6.1 * k,
+                       overshoot_pos=0.0, overshoot_neg=28.0)
+        if "iout" in c.benches:
+            rec.update(boost_src=230.0 * k, boost_snk=208.0 * k, ce_src=0.99, ce_snk=0.79,
+                       psrr_p=68.0, psrr_n=55.0, cmrr=82.0, noise_1k=300.0 * k, noise_int=38.7 * k)
+        if "thd" in c.benches:
+            rec["thd"] = -81.0
+        conds[c.name] = rec
+    for c in plan_a.conditions:
+        ca_conds[c.name] = {"corner": c.corner, "section": f"mos_{c.corner}", "temp": c.temp, "vdd": c.vdd,
+                            "vcm": c.vcm, "sr_pos": 0.0062, "sr_neg": 0.0063}
+    mc = {}
+    rng = np.random.default_rng(1)  # fixed seed
+    for ms in plan.mc:
+        runs = [{"seed": s, "run": r, "offset_mv": float(rng.normal(-0.7, 1.1)), "iq": float(1.95 + 0.02 * rng.normal()),
+                 "pm": float(89.1 + 0.05 * rng.normal()), "gbw": 44.0, "dc_gain": 53.0}
+                for s in ms.seeds for r in range(ms.runs_per_seed)]
+        mc[ms.name] = rb.mc_summary(ms, runs)
+    results = {"meta": {"mode": "short"}, "conditions": conds, "errors": {}, "mc": mc}
+    class_a = {"meta": {"mode": "short"}, "conditions": ca_conds, "errors": {}}
+    rows = spec_check.load_spec(ROOT / "spec" / "spec.toml")
+    gate = spec_check.Gate(rows, "short", 1.2, cl_pf=160.0, pred=None)
+    report = {"entries": gate.evaluate(results, class_a, {"area_um2": 1000.0})}
+    # second runs: every figure 0.2 % above the first (within every tolerance)
+    second = {}
+    for cname in CONDS:
+        c, ca = conds[cname], ca_conds[cname]
+        figs = {
+            "xc_iq": {"iq_dc": c["iq"], "iq_branches": c["iq"] * 0.9999},
+            "xc_ol_dc": {"offset_mv": c["offset_mv"] + 1e-4, "dc_gain_db": c["dc_gain"] + 0.01},
+            "xc_step_small": {"gbw_khz": c["gbw"] * 1.02},
+            "xc_ol_ac": {"gbw_khz": c["gbw"] * 1.001, "pm_deg": c["pm"] + 0.01},
+            "xc_slew": {k: c[k] * 1.002 for k in ("sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos",
+                                                  "overshoot_neg")},
+        }
+        if "iout" in plan.cond(cname).benches:
+            figs["xc_iout_ramp"] = {k: c[k] for k in ("boost_src", "boost_snk", "ce_src", "ce_snk")}
+            figs["xc_psrr_tran"] = {k: c[k] + 0.01 for k in ("psrr_p", "psrr_n", "cmrr")}
+            figs["xc_noise"] = {"noise_1k": c["noise_1k"], "noise_int": c["noise_int"] * 0.999}
+        if "thd" in plan.cond(cname).benches:
+            figs["xc_thd"] = {"thd": c["thd"] + 0.01}
+        for deck, f in figs.items():
+            second[xc.run_key(deck, "ota", cname)] = {"deck": deck, "role": "ota", "condition": cname, "figures": f}
+        second[xc.run_key("xc_slew", "class_a", cname)] = {
+            "deck": "xc_slew", "role": "class_a", "condition": cname,
+            "figures": {"sr_pos": ca["sr_pos"] * 1.001, "sr_neg": ca["sr_neg"] * 1.001}}
+    doc = {"meta": {"mode": "short", "vdd_nom": 1.2, "cl_pf": 160.0, "conditions": list(CONDS)},
+           "run_causes": [], "second": second}
+    return doc, results, class_a, report
+
+
+def judged(doc, results, class_a, report):
+    rows = spec_check.load_spec(ROOT / "spec" / "spec.toml")
+    return xc.judge_doc(copy.deepcopy(doc), results, class_a, report, rows, xc._summarise())
+
+
+def failed_figures(d):
+    return ({e["figure"] for e in d["pairs"] if e["verdict"] != "PASS"}
+            | {w["row"] for w in d["worst"] if w["verdict"] != "PASS"})
+
+
+class Judging(unittest.TestCase):
+    def setUp(self):
+        self.doc, self.res, self.ca, self.rep = synthetic()
+
+    def test_untouched_set_passes(self):
+        d = judged(self.doc, self.res, self.ca, self.rep)
+        self.assertEqual(d["status"], "PASS", d["failed"])
+        # the thd, noise, iout and psrr pairs are not planned at the supply corner: skipped, not judged
+        self.assertIn(("thd", "ss_m40_vdd1p08"), {(s["pair"], s["condition"]) for s in d["skipped"]})
+        self.assertEqual(len(d["pairs"]), len(xc.PAIRS) + (len(xc.PAIRS) - 10))
+
+    def test_each_planted_fault_is_caught_on_its_figure(self):
+        for fault, plant in xc.FAULTS.items():
+            with self.subTest(fault=fault):
+                doc0 = judged(self.doc, self.res, self.ca, self.rep)  # the worst rows the plant reads
+                res, rep = copy.deepcopy(self.res), copy.deepcopy(self.rep)
+                hit = plant(res, rep, doc0)
+                d = judged(self.doc, res, self.ca, rep)
+                self.assertEqual(d["status"], "FAIL", fault)
+                self.assertTrue(hit & failed_figures(d), f"{fault}: damaged {hit}, failed {failed_figures(d)}")
+
+    def test_typ_as_worst_fails_the_worst_check_not_a_pair(self):
+        doc0 = judged(self.doc, self.res, self.ca, self.rep)
+        rep = copy.deepcopy(self.rep)
+        hit = xc.plant_typ_as_worst(self.res, rep, doc0)
+        d = judged(self.doc, self.res, self.ca, rep)
+        self.assertTrue(all(e["verdict"] == "PASS" for e in d["pairs"]))
+        bad = [w for w in d["worst"] if w["verdict"] == "FAIL"]
+        self.assertEqual({w["row"] for w in bad}, hit)
+        self.assertTrue(any("datasheet" in p for p in bad[0]["problems"]), bad[0]["problems"])
+
+    def test_min_reported_for_max_fails(self):
+        # the report's max Iq (a max row) replaced by its min: the worst column shows the best case
+        rep = copy.deepcopy(self.rep)
+        es = [e for e in rep["entries"] if e["row"] == "iq"]
+        lo = min(e["measured"] for e in es)
+        max(es, key=lambda e: e["measured"])["measured"] = lo
+        d = judged(self.doc, self.res, self.ca, rep)
+        self.assertIn("iq", failed_figures(d))
+
+    def test_nan_or_missing_first_figure_fails(self):
+        for how in ("nan", "missing", "string", "bench_error", "condition"):
+            with self.subTest(how=how):
+                res = copy.deepcopy(self.res)
+                if how == "nan":
+                    res["conditions"]["tt_27"]["thd"] = float("nan")
+                elif how == "missing":
+                    del res["conditions"]["tt_27"]["thd"]
+                elif how == "string":
+                    res["conditions"]["tt_27"]["thd"] = "-81"
+                elif how == "bench_error":
+                    res["errors"]["thd_tt_27"] = "ngspice run failed"
+                else:
+                    del res["conditions"]["ss_m40_vdd1p08"]
+                d = judged(self.doc, res, self.ca, self.rep)
+                self.assertEqual(d["status"], "FAIL", how)
+
+    def test_nan_missing_or_failed_second_run_fails(self):
+        for how in ("nan", "missing_run", "error", "missing_role"):
+            with self.subTest(how=how):
+                doc = copy.deepcopy(self.doc)
+                k = xc.run_key("xc_thd", "ota", "tt_27")
+                if how == "nan":
+                    doc["second"][k]["figures"]["thd"] = float("nan")
+                elif how == "missing_run":
+                    del doc["second"][k]
+                elif how == "error":
+                    doc["second"][k] = {"deck": "xc_thd", "role": "ota", "condition": "tt_27", "error": "x"}
+                else:
+                    del doc["second"][xc.run_key("xc_slew", "class_a", "tt_27")]
+                d = judged(doc, self.res, self.ca, self.rep)
+                self.assertEqual(d["status"], "FAIL", how)
+
+    def test_missing_report_or_run_cause_fails(self):
+        self.assertEqual(judged(self.doc, self.res, self.ca, None)["status"], "FAIL")
+        doc = copy.deepcopy(self.doc)
+        doc["run_causes"] = ["results: meta netlist_sha256 differs"]
+        self.assertEqual(judged(doc, self.res, self.ca, self.rep)["status"], "FAIL")
+        # a report entry left out (a condition not judged) fails the worst check
+        rep = copy.deepcopy(self.rep)
+        rep["entries"] = [e for e in rep["entries"] if not (e["row"] == "gbw" and e["condition"] == "ff_85")]
+        self.assertIn("gbw", failed_figures(judged(self.doc, self.res, self.ca, rep)))
+
+    def test_judge_pair(self):
+        p = next(p for p in xc.PAIRS if p.id == "pm")
+        self.assertEqual(xc.judge_pair(p, 89.0, 89.3), (89.3 - 89.0, "PASS"))
+        self.assertEqual(xc.judge_pair(p, 89.0, 88.0)[1], "FAIL")
+        self.assertEqual(xc.judge_pair(p, float("nan"), 89.0)[1], "FAIL")
+        self.assertEqual(xc.judge_pair(p, None, 89.0)[1], "FAIL")
+        q = next(p for p in xc.PAIRS if p.id == "gbw_ac")
+        self.assertEqual(xc.judge_pair(q, 0.0, 44.0)[1], "FAIL")
+        self.assertEqual(xc.judge_pair(q, 44.0, 44.2)[1], "PASS")
+
+
+class PlantCommand(unittest.TestCase):
+    def test_plant_reuses_the_stored_second_runs_and_names_the_figure(self):
+        doc, res, ca, rep = synthetic()
+        with tempfile.TemporaryDirectory() as d:
+            d = Path(d)
+            for name, obj in (("results.json", res), ("class_a.json", ca), ("report.json", rep)):
+                (d / name).write_text(json.dumps(obj))
+            doc["meta"].update(results=str(d / "results.json"), results_sha256=xc.sha256(d / "results.json"),
+                               report=str(d / "report.json"), class_a_results=str(d / "class_a.json"),
+                               variant_file=str(VARIANT))
+            doc = judged(doc, res, ca, rep)
+            self.assertEqual(doc["status"], "PASS", doc["failed"])
+            (d / "xc.json").write_text(json.dumps(doc))
+            for fault in xc.FAULTS:
+                with self.subTest(fault=fault):
+                    rc = xc.main(["plant", "--fault", fault, "--crosscheck", str(d / "xc.json"),
+                                  "--scratch", str(d / f"plant_{fault}")])
+                    self.assertEqual(rc, 0, fault)
+                    self.assertTrue((d / f"plant_{fault}" / "results.json").exists())
+            # a cross-check that did not pass untouched cannot vouch for a caught fault
+            doc["status"] = "FAIL"
+            (d / "xc.json").write_text(json.dumps(doc))
+            self.assertEqual(xc.main(["plant", "--fault", "gbw_x2", "--crosscheck", str(d / "xc.json"),
+                                      "--scratch", str(d / "p")]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
