@@ -3,7 +3,7 @@
 #
 #   make crosscheck VARIANT=v   full form, after the sign-off (build/v/results.json, class_a/results.json and
 #                               the gate's build/v/report.json): the second decks at every process x temperature
-#                               condition of the plan -> build/v/crosscheck.json and docs/crosscheck/v.md
+#                               condition of the plan -> build/v/crosscheck.json and docs/crosscheck/v_full.md
 #   make crosscheck-ci          CI short form of the default: the second decks at tt 27 C and at the cold, slow,
 #                               low-supply end (ss -40 C 1.08 V) against build/default/results_short.json and
 #                               report_short.json, then the four planted faults (each re-judged on the stored
@@ -28,7 +28,7 @@ crosscheck: $(B)/results.json $(CA_DIR)/results.json $(B)/$(CELL).spice $(XC_SRC
 	  { echo "crosscheck: $(B)/report.json missing or older than results.json: run make signoff VARIANT=$(VARIANT)"; exit 1; }
 	$(PY) tools/crosscheck.py run --netlist $(B)/$(CELL).spice --cell $(CELL) --variant $(VARIANT_FILE) \
 	  --results $(B)/results.json --report $(B)/report.json --class-a-results $(CA_DIR)/results.json \
-	  --conditions all-pvt --jobs $(XC_JOBS) --out $(B)/crosscheck.json --md docs/crosscheck/$(VARIANT).md
+	  --conditions all-pvt --jobs $(XC_JOBS) --out $(B)/crosscheck.json --md docs/crosscheck/$(VARIANT)_full.md
 
 # after ci-default: the one make that writes build/default (results_short.json, the class-A results and the
 # gate's report_short.json); the markdown of CI stays in build/ (the committed docs/crosscheck/ page is

@@ -4,7 +4,7 @@
   crosscheck.py run --netlist build/default/nlcm_ota_default.spice --cell nlcm_ota_default \
       --variant variants/default.toml --results build/default/results_short.json \
       --conditions tt_27,ss_m40_vdd1p08 | all-pvt | all  [--report build/default/report_short.json] \
-      [--class-a-results build/default/class_a/results_short.json] [--spec spec/spec.toml] \
+      [--class-a-results build/default/class_a/results_short.json] \
       --jobs 2 --out build/default/crosscheck_short.json [--md docs/crosscheck/default.md]
   crosscheck.py plant --fault gbw_x2|slew_swap|offset_sign|typ_as_worst \
       --crosscheck build/default/crosscheck_short.json --scratch build/default/xc_plant
@@ -39,7 +39,6 @@ import re
 import shutil
 import sys
 import time
-import tomllib
 from pathlib import Path
 from typing import Callable
 
@@ -962,6 +961,14 @@ def cmd_run(a):
     p_rep = Path(a.report or Path(a.results).parent / f"report{sfx}.json")
     class_a = _load_json(p_ca, "class-A results", causes) if any("class_a" in p.roles for p in PAIRS) else None
     report = _load_json(p_rep, "report", causes)
+    if isinstance(report, dict):
+        # the gate's report must be of these results: same form and the same netlist and variant file
+        ident = report.get("identity") if isinstance(report.get("identity"), dict) else {}
+        for k, want in (("netlist_sha256", sha256(a.netlist)), ("variant_sha256", sha256(a.variant))):
+            if ident.get(k) != want:
+                causes.append(f"report {p_rep}: identity {k} = {ident.get(k)!r}, not the given files' {want!r}")
+        if report.get("mode") != mode:
+            causes.append(f"report {p_rep}: of the {report.get('mode')!r} form, the results of the {mode!r} form")
     workroot = Path(a.workdir or Path(a.out).parent / f"xc_runs_{mode}")
     workroot.mkdir(parents=True, exist_ok=True)
     roles = {"ota": _netlist_ctx(a.netlist, a.cell, a.variant, workroot, "ota")}
