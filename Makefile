@@ -96,6 +96,7 @@ $(B)/.spiceinit: build/spiceinit
 -include tools/family.mk
 -include tools/compare.mk
 -include flow/tile.mk
+-include tools/crosscheck.mk
 
 # Sign-off: the preview first (seconds: the hand analysis's rows and the drawn area; a refusal ends it there,
 # with a verified suggestion), then every part, then the datasheet, which is written even when a row fails

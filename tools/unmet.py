@@ -243,6 +243,13 @@ def check(root, spec, record, test_deps):
         return ok, f"{case} fails {', '.join(sorted(named)) or 'nothing named'}" + ("" if ok else f", not {row}")
     if kind == "plan":
         return plan_check(arg)
+    if kind == "crosscheck":
+        # a committed cross-check page (tools/crosscheck.py --md): every pair and worst row PASS
+        f = Path(root) / arg
+        if not f.exists():
+            return False, f"{arg} missing (make crosscheck VARIANT=<v>)"
+        bad = [l for l in f.read_text().splitlines() if l.startswith("|") and l.rstrip().endswith("| FAIL |")]
+        return (not bad), (f"{arg}: every pair PASS" if not bad else f"{arg}: {len(bad)} FAIL, first: " + bad[0][:160])
     if kind == "family":
         return family_check(root)
     if kind == "equal_power":
