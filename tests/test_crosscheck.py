@@ -106,6 +106,19 @@ class Descriptions(unittest.TestCase):
             elif p.unit == "dB":
                 self.assertLess(p.tol, 20 * math.log10(2), p.id)
 
+    def test_every_tolerance_at_its_boundary(self):
+        """Each pair's tolerance is a gate (issue 23): just inside passes, just past fails, on both sides."""
+        eps = 1e-6
+        for p in xc.PAIRS:
+            for m1 in (2.0, -2.0):
+                for side in (1, -1):
+                    if p.compare == "ratio":
+                        inside, past = m1 * (1 + side * p.tol * (1 - eps)), m1 * (1 + side * p.tol * (1 + eps))
+                    else:
+                        inside, past = m1 + side * p.tol * (1 - eps), m1 + side * p.tol * (1 + eps)
+                    self.assertEqual(xc.judge_pair(p, m1, inside)[1], "PASS", (p.id, m1, side))
+                    self.assertEqual(xc.judge_pair(p, m1, past)[1], "FAIL", (p.id, m1, side))
+
     def test_every_datasheet_corner_row_has_a_second_measurement(self):
         rows = spec_check.load_spec(ROOT / "spec" / "spec.toml")
         keys = {p.key for p in xc.PAIRS}

@@ -214,6 +214,10 @@ NOT_LIMITS = {
               "MC_SEEDS_FULL", "MC_SEEDS_SHORT", "MC_TEMP")
 }
 NOT_LIMITS.update({
+    ("tools/crosscheck.py", "PAIRS"): "the cross-check's pairs: every tolerance held at its boundary, both sides, "
+                                      "in tests/test_crosscheck.py (test_every_tolerance_at_its_boundary)",
+    **{("tools/crosscheck.py", n): "a cross-check deck's stimulus or grid" for n in
+       ("NOISE_PPDS", "OL_DC_SPAN", "PSRR_ADIF", "PSRR_ADIST", "PSRR_F", "PSRR_NPER", "SMALL_STEP")},
     ("tools/datasheet.py", "ROW_H"): "page layout of the datasheet PDF",
     ("tools/model_benches.py", "VCM"): "bench bias",
     ("tools/model_extract.py", "ROWS_V"): "model fit grid",

@@ -20,10 +20,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import unmet  # noqa: E402
 
-COPY = ["spec", "docs/datasheets", "variants", "tiles", "tests/cases/variants", "benches", "tests/test_family.py",
+COPY = ["spec", "docs/datasheets", "docs/crosscheck", "variants", "tiles", "tests/cases/variants", "benches", "tests/test_family.py",
         "tests/test_sizing.py"]
 DEPS = ("bench-ci layout-ci pex-ci family-ci test-views-xschem test-views-xschem-ts test-model test-model-ts "
-        "tile-ci")
+        "tile-ci crosscheck-ci")
 IQ_NAME = "Quiescent supply current (all branches, bias included)"
 
 
