@@ -538,6 +538,12 @@ def main(argv=None):
              + (f"; elsewhere the curve still rises at ±{vmax * 1e3:.0f} mV and the figure is its value there (cut)."
                 if cut_src or cut_snk else "."))
     L.append("")
+    L.append("Step: the unity-gain follower's 0.4 V input step centred on VDD/2; slew rate over 10-90 % of the output's "
+             "own excursion; 1 % settling: from the input edge until v(out) stays within ±4 mV (1 % of the step) of its "
+             "final value, the mean over the last 2 % of the half period (the cross-check's second deck, "
+             "tools/crosscheck.py, holds the same band around the same reference); over- and undershoot in % of the "
+             "excursion.")
+    L.append("")
     L.append(f"Monte Carlo: mismatch in each corner's own mos_<c>_mismatch section at 27 C, fixed seeds; the CI is "
              f"the chi-square 95 % interval of σ from the run count. Class-AB drive at tt 27 C: sourcing "
              f"{fmt(tt.get('iout_src_max_ua'))} µA (boost {fmt(tt.get('boost_src'))}), sinking "
@@ -569,7 +575,7 @@ def main(argv=None):
     os.replace(tmp, dst)
     print(f"datasheet: {dst}")
     page = out / f"{v}.pdf"
-    notes = [l for l in L if l.startswith(("Boost:", "Monte Carlo:", "Layout:", "Tools:"))]
+    notes = [l for l in L if l.startswith(("Step:", "Boost:", "Monte Carlo:", "Layout:", "Tools:"))]
     pdf_table = [[short[i]] + [c.replace("\\|", "|") for c in row[1:]] for i, row in enumerate(table)]
     a4_page(page, L[0].lstrip("# "), L[2].replace("**", "").replace("`", ""), pdf_table,
             [out / plots[k] for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)], notes, tgt_rows)

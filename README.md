@@ -30,6 +30,21 @@ No verdict depends on a wall-clock limit: every ngspice run is bounded by its ow
 `stop after N` on each analysis: a run that exceeds its count is an error of that run, named, never a figure), and
 every loop by a count.
 
+## Every figure measured a second way
+
+`tools/crosscheck.py` (issue 21) measures each figure a datasheet reports by another method in another deck
+(`benches/xc_*.cir`): Iq by a supply sweep and by the sum of the branch currents, offset and DC gain by an
+open-loop DC sweep, GBW by the follower's small-step time constant and by ngspice's `.meas` on an open loop, PM
+likewise, both slews, settling and over/undershoot by ngspice's own `.meas` on a converged trapezoidal step, the
+slew ratios on both netlists, boosts and current efficiencies by a quasi-static ramp, PSRR/CMRR by a 10 Hz sine,
+noise by a closed-loop follower and a converged integral, THD by ngspice's `fourier`. Each pair has its
+tolerance and the reason (tight enough to catch a factor of 2, swapped edges, a flipped sign); a worst check
+recomputes min/max over the grid and holds the gate's report and the datasheet's columns to it. `make test` runs
+the short form of the default at tt 27 °C and ss −40 °C and four planted faults (GBW ×2, the edges swapped, the
+offset's sign flipped, a typical value in the worst column), each of which must fail (`crosscheck-ci`);
+`make crosscheck VARIANT=<v>` runs every process × temperature corner after a sign-off
+(`docs/crosscheck/<v>_full.md`).
+
 ## The unmet list
 
 `make test` ends by printing one list: every figure not yet met and every row, bench, block, view and planted
