@@ -281,12 +281,14 @@ def condition_causes(conds, plan, label):
     return causes
 
 
-def expected_identity(variant_file, name, netlist):
-    """What a file measured on this variant must say about itself, from the variant file and the netlist."""
+def expected_identity(variant_file, name, netlist, prefix=None):
+    """What a file measured on this variant must say about itself, from the variant file and the netlist.
+    prefix: the cell prefix (default: the variant file's topology's; a class-A reference takes its OTA's, as
+    the Makefile's CELL_PREFIX does: the two-stage's reference is ts_ota_<v>_class_a)."""
     vf, nl = Path(variant_file), Path(netlist)
     v = tomllib.loads(vf.read_text()) if vf.exists() else None
     return {"variant": name, "variant_sha256": hashlib.sha256(vf.read_bytes()).hexdigest() if vf.exists() else None,
-            "cell": CELL_PREFIX.get((v or {}).get("topology"), "nlcm_ota_") + name,
+            "cell": (prefix or CELL_PREFIX.get((v or {}).get("topology"), "nlcm_ota_")) + name,
             "netlist_sha256": hashlib.sha256(nl.read_bytes()).hexdigest() if nl.exists() else None,
             "bias": bias_of(v) if v else None, "_files": (str(vf), str(nl))}
 
@@ -692,7 +694,9 @@ def _check(ctx):
     # What every file must say about itself, derived from the variant file and the generated netlists.
     exp = expected_identity(ctx["vfile"], a.variant, b / f"{CELL_PREFIX.get(ctx['variant'].get('topology'), 'nlcm_ota_')}{a.variant}.spice")
     ca_name = f"{a.variant}_class_a"
-    exp_ca = expected_identity(b / "class_a" / f"{ca_name}.toml", ca_name, b / "class_a" / f"{exp['cell'].removesuffix(a.variant)}{ca_name}.spice")
+    prefix = exp["cell"].removesuffix(a.variant)
+    exp_ca = expected_identity(b / "class_a" / f"{ca_name}.toml", ca_name, b / "class_a" / f"{prefix}{ca_name}.spice",
+                               prefix=prefix)
     exp_post = dict(exp, netlist_sha256=_sha(b / f"{exp['cell']}_pex.spice"),
                     _files=(exp["_files"][0], str(b / f"{exp['cell']}_pex.spice")))
     if results is not None:
