@@ -261,6 +261,14 @@ class RunProvesItself(unittest.TestCase):
                   "Warning: True gmin stepping failed\nNote: Starting source stepping\n")
         self.assertEqual(rb.ngspice_failures(handed + "Note: Source stepping completed\n"), [])
         self.assertEqual(rb.ngspice_failures(handed + "Warning: source stepping failed\n")[0][0], "gmin stepping failed")
+        # the longer chain seen at the two-stage's Iout-Vid sweep (tt -40 C, 1.08 V, CM 0.4 V): dynamic gmin
+        # failed, true gmin failed, source stepping with a singular-matrix warning, then completed: recovered
+        chain = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nWarning: singular matrix:  check node n.x1.xrz.nr1#i2\n\n")
+        self.assertEqual(rb.ngspice_failures(chain + "Note: Source stepping completed\n"), [])
+        self.assertTrue(rb.ngspice_failures(chain + "Warning: source stepping failed\n"))
+        self.assertTrue(rb.ngspice_failures(chain + "tran simulation(s) aborted\nNote: Source stepping completed\n"))
 
     @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
     def test_real_aborted_transient_is_caught(self):

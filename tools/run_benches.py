@@ -554,6 +554,21 @@ RECOVERED = re.compile(r"gmin stepping completed|source stepping completed", re.
 SOURCE_DONE = re.compile(r"source stepping completed", re.I)
 
 
+HOMOTOPY_LINE = re.compile(r"gmin stepping|source stepping|singular matrix|^\s*$", re.I)
+SOURCE_FAILED = re.compile(r"source stepping failed", re.I)
+
+
+def _recovered(lines, i, done):
+    """The homotopy chain after line i (gmin steps, source steps, their singular-matrix warnings) ends in
+    `done` ('... completed') before any 'source stepping failed' and before a line outside the chain."""
+    for l in lines[i + 1:i + 13]:
+        if done.search(l):
+            return True
+        if SOURCE_FAILED.search(l) or not HOMOTOPY_LINE.search(l):
+            return False
+    return False
+
+
 def ngspice_failures(text):
     """Failure signatures found in an ngspice log: [(what, the line), ...] (empty: the run worked).
     A singular-matrix warning that the op solver then got past by gmin or source stepping (the
@@ -569,12 +584,14 @@ def ngspice_failures(text):
             continue
         for rx, what in NGSPICE_FAILURES:
             if rx.search(line):
-                if what == "singular matrix" and any(RECOVERED.search(l) for l in lines[i + 1:i + 6]):
+                if what == "singular matrix" and _recovered(lines, i, RECOVERED):
                     break
                 # gmin stepping that failed and handed over to source stepping, which completed: the op
                 # was found by ngspice's next homotopy (seen on the two-stage's extracted netlist in the
-                # Monte Carlo, every finger its own instance); proven by the Kirchhoff check like any other
-                if what == "gmin stepping failed" and any(SOURCE_DONE.search(l) for l in lines[i + 1:i + 5]):
+                # Monte Carlo, every finger its own instance, and at the first point of its Iout-Vid sweep at
+                # the low supply and CM ends: dynamic gmin, true gmin, then source stepping with a singular-
+                # matrix warning on the way); proven by the Kirchhoff check like any other
+                if what == "gmin stepping failed" and _recovered(lines, i, SOURCE_DONE):
                     break
                 hits.append((count_limit if what == COUNT_LIMIT else what, line.strip()[:160]))
                 break
