@@ -12,6 +12,7 @@ import argparse
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -127,6 +128,15 @@ def grid_text(rep):
             f"common-mode range ({', '.join(f'{v:g}' for v in cm)} V) at tt/ss/ff × −40/27/85 C and all three supplies "
             f"({benches('cm')}); each row's column 'held at' counts the conditions it was measured at. "
             f"Monte Carlo sets (runs, seeds): {mc}; schematic and Magic-extracted netlist.")
+
+
+def step_points(b):
+    """', over N time points' of the sign-off's step bench (its deck's tran line at tt 27 C), or ''."""
+    deck = b / "runs_schematic_full" / "step_tt_27" / "bench.cir"
+    m = re.search(r"^tran\s+(\S+)\s+(\S+)", deck.read_text(), re.M) if deck.exists() else None
+    if not m:
+        return ""
+    return f", over {round(float(m.group(2)) / float(m.group(1))):d} time points"
 
 
 def held_at(rep, row):
@@ -538,7 +548,8 @@ def main(argv=None):
              + (f"; elsewhere the curve still rises at ±{vmax * 1e3:.0f} mV and the figure is its value there (cut)."
                 if cut_src or cut_snk else "."))
     L.append("")
-    L.append("Step: the unity-gain follower's 0.4 V input step centred on VDD/2; slew rate over 10-90 % of the output's "
+    L.append("Step: the unity-gain follower's 0.4 V input step centred on VDD/2" + step_points(b)
+             + "; slew rate over 10-90 % of the output's "
              "own excursion; 1 % settling: from the input edge until v(out) stays within ±4 mV (1 % of the step) of its "
              "final value, the mean over the last 2 % of the half period (the cross-check's second deck, "
              "tools/crosscheck.py, holds the same band around the same reference); over- and undershoot in % of the "

@@ -463,9 +463,13 @@ def bench_settings(mode, bias):
     half = math.ceil(half * 1e6 / 10.0) * 10e-6
     t0 = 5e-6
     short = mode == "short"
-    # 10000 points (gear): slew within 1 % of 20000 points at the fastest (cold) edges, settling within
-    # 0.1 us; a coarser grid reads the rising slew low, i.e. on the safe side of the ratio row.
-    npts_step = 6000 if short else 10000
+    # Full form, 40000 points (gear): the 1 % settling of the falling edge converges only there (issue 21's
+    # cross-check; the default's settle_neg at 10000 / 20000 / 40000 / 80000 points: ff 85 C 4.01 / 4.85 /
+    # 4.94 / 4.92 us, tt 85 C 3.51 / 2.47 / 2.39 / 2.39, ss 27 C 1.79 / 2.50 / 2.85 / 2.86): the undershoot's
+    # recovery decides within a fraction of a mV whether the output re-leaves the +-4 mV band. Slews are
+    # within 1 % from 10000 points. Short form (CI), 6000 points: the slews within 1.3 %, the settling within
+    # 6 % at tt 27 C and ss -40 C, the cross-check's tolerance there (tools/crosscheck.py).
+    npts_step = 6000 if short else 40000
     fsig, nper_sim, nper_fft = 1e3, (6 if short else 12), (2 if short else 6)
     return {
         "ac_loop": {"PPD": 20 if short else 40},
