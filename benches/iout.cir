@@ -20,9 +20,14 @@ Vout out 0 {pvcm}
 .control
 op
 @OPCHECK@
-dc Vid -@VIDMAX@ @VIDMAX@ @VIDSTEP@
+* Two sweeps outward from Vid = 0, each point starting from its neighbour's solution: a sweep that began at
+* -VIDMAX (an input at the rail) left the two-stage's first point to gmin/source stepping, which failed at
+* ss -40 C, CM 0.4 V (issue 22); the points are the same grid, merged by tools/run_benches.py.
+dc Vid 0 @VIDMAX@ @VIDSTEP@
 * i(vout) > 0: current flows from the OTA output into the source (OTA sources current)
-wrdata iout.dat i(vout) i(vdd) i(vss)
+wrdata iout_p.dat i(vout) i(vdd) i(vss)
+dc Vid 0 -@VIDMAX@ -@VIDSTEP@
+wrdata iout_n.dat i(vout) i(vdd) i(vss)
 echo RESULT done 1
 .endc
 .end

@@ -137,6 +137,17 @@ class OtherHelpers(unittest.TestCase):
         self.assertAlmostEqual(thd, 20 * math.log10(math.sqrt(2) * 1e-4 / 0.1), places=6)
         self.assertAlmostEqual(a1, 0.1, places=9)
 
+    def test_iout_sweep_merges_the_two_outward_sweeps(self):
+        with tempfile.TemporaryDirectory() as d:
+            def write(name, vids):
+                rows = [f"{v:.6e} {v * 1e-3:.6e} {v:.6e} {-1e-6:.6e} {v:.6e} {1e-6:.6e}" for v in vids]
+                Path(d, name).write_text("\n".join(rows) + "\n")
+            write("iout_p.dat", [0.0, 0.1, 0.2])
+            write("iout_n.dat", [0.0, -0.1, -0.2])
+            t = rb.iout_sweep(d)
+        self.assertEqual(list(t[:, 0]), [-0.2, -0.1, 0.0, 0.1, 0.2])  # ascending, Vid = 0 once
+        self.assertAlmostEqual(t[0, 1], -0.2e-3)
+
     def test_iout(self):
         vid = np.linspace(-1, 1, 5)
         iout = np.array([-50e-6, -1e-6, 0, 2e-6, 100e-6])

@@ -252,10 +252,15 @@ def plot_ab_vs_a(b, out, bench, datafile, cols, scale, xlabel, ylabel):
     fig, ax = plt.subplots(figsize=(4.2, 2.4))
     for d, lab in ((b / "runs_schematic_full" / f"{bench}_tt_27", "class AB"),
                    (b / "class_a" / "runs_schematic_full" / f"{bench}_tt_27", "class A")):
-        p = d / datafile
-        if p.exists():
-            s = rb.read_wrdata(p)
-            ax.plot(s[:, cols[0]] * scale[0], s[:, cols[1]] * scale[1], label=lab)
+        if datafile is None:  # the Iout-Vid table: its two outward sweeps merged
+            if not (d / "iout_p.dat").exists():
+                continue
+            s = rb.iout_sweep(d)
+        elif (d / datafile).exists():
+            s = rb.read_wrdata(d / datafile)
+        else:
+            continue
+        ax.plot(s[:, cols[0]] * scale[0], s[:, cols[1]] * scale[1], label=lab)
     ax.set_xlabel(xlabel)
     ax.set_ylabel(ylabel)
     ax.legend(fontsize=7)
@@ -303,7 +308,7 @@ def plot_step(b, out, res):
 
 
 def plot_iout(b, out):
-    plot_ab_vs_a(b, out, "iout", "iout.dat", (0, 1), (1e3, 1e6), "Vid [mV]", "Iout [uA]")
+    plot_ab_vs_a(b, out, "iout", None, (0, 1), (1e3, 1e6), "Vid [mV]", "Iout [uA]")
 
 
 def plot_offset(mc, out):

@@ -368,6 +368,14 @@ def step_metrics(t, v, t0, half, step):
     }
 
 
+def iout_sweep(wd):
+    """The Iout-Vid table of iout.cir from -VIDMAX to +VIDMAX: its two outward sweeps from 0 merged (the
+    negative one reversed, its Vid = 0 point dropped); columns as wrdata writes them (vid, iout, vid, ivdd,
+    vid, ivss)."""
+    p, n = read_wrdata(Path(wd) / "iout_p.dat"), read_wrdata(Path(wd) / "iout_n.dat")
+    return np.concatenate([n[:0:-1], p])
+
+
 def iout_metrics(vid, iout, ivdd, itail, ivss):
     """Peak output currents (sourcing: iout > 0, sinking: iout < 0), boost CB = max|Iout| / 2Ib,
     current efficiency at each peak: |Iout| over the current through the supply rail the output
@@ -530,7 +538,7 @@ def analyse(bench, wd, res, settings, bias):
         s = settings
         return step_metrics(d[:, 0], d[:, 1], float(s["T0"]), float(s["HALF"]), float(s["STEP"]))
     if bench == "iout":
-        d = read_wrdata(wd / "iout.dat")
+        d = iout_sweep(wd)
         return iout_metrics(d[:, 0], d[:, 1], d[:, 3], bias["itail"], d[:, 5])
     if bench == "psrr":
         d = read_wrdata(wd / "psrr.dat")
