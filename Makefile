@@ -5,6 +5,9 @@ SHELL       := /bin/bash
 VARIANT     ?= default
 VARIANT_FILE ?= $(firstword $(wildcard variants/$(VARIANT).toml variants/family/$(VARIANT).toml variants/compare/$(VARIANT).toml tests/cases/variants/$(VARIANT).toml))
 B           := build/$(VARIANT)
+# Planted faults ([faults] tables) are test inputs: nlcm and the hand sizing refuse them unless told
+# --test-faults, which is passed for the variant files under tests/cases/ only.
+TEST_FAULTS  = $(if $(filter tests/cases/%,$(VARIANT_FILE)),--test-faults)
 PY          := .venv/bin/python
 NLCM        := target/release/nlcm
 # The two-stage OTA (issue 11, topology two_stage) has its own hand sizing, cell prefix, class-A reference
@@ -67,23 +70,23 @@ sizing: $(B)/sizing.toml
 ifeq ($(TWO_STAGE),)
 $(B)/sizing.toml: $(VARIANT_FILE) sizing/nlcm_hand.py build/char.json .venv/stamp $(NLCM)
 	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
-	$(NLCM) check $(VARIANT_FILE) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE)
-	$(PY) sizing/nlcm_hand.py --variant $(VARIANT_FILE) --char build/char.json --out $@
+	$(NLCM) check $(VARIANT_FILE) $(TEST_FAULTS) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE) $(TEST_FAULTS)
+	$(PY) sizing/nlcm_hand.py --variant $(VARIANT_FILE) --char build/char.json --out $@ $(TEST_FAULTS)
 else
 # two_stage_hand.py sizes the OTA and its class-A reference at once (hand netlists kept in $(B)/hand for
 # reference; the benches run the generator's netlists)
 $(B)/sizing.toml: $(VARIANT_FILE) sizing/two_stage_hand.py build/char.json .venv/stamp $(NLCM)
-	$(NLCM) check $(VARIANT_FILE) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE)
+	$(NLCM) check $(VARIANT_FILE) $(TEST_FAULTS) >/dev/null 2>&1 || $(NLCM) check $(VARIANT_FILE) $(TEST_FAULTS)
 	@mkdir -p $(B)/hand $(B)/class_a
 	$(PY) sizing/two_stage_hand.py --variant $(VARIANT_FILE) --char build/char.json --out-dir $(B)/hand \
-	  --class-a-variant $(B)/class_a/$(VARIANT)_class_a.toml
+	  --class-a-variant $(B)/class_a/$(VARIANT)_class_a.toml $(TEST_FAULTS)
 	cp $(B)/hand/$(VARIANT)_class_a_sizing.toml $(B)/class_a/sizing.toml
 	cp $(B)/hand/$(VARIANT)_sizing.toml $@
 endif
 
 generate: $(B)/$(CELL).spice
 $(B)/$(CELL).spice: $(VARIANT_FILE) $(B)/sizing.toml $(NLCM)
-	$(NLCM) generate $(VARIANT_FILE) --sizing $(B)/sizing.toml --out $(B) --area-max $(LAYOUT_AREA_MAX)
+	$(NLCM) generate $(VARIANT_FILE) --sizing $(B)/sizing.toml --out $(B) --area-max $(LAYOUT_AREA_MAX) $(TEST_FAULTS)
 
 $(B)/.spiceinit: build/spiceinit
 	@mkdir -p $(B); cp $< $@
@@ -118,7 +121,7 @@ signoff:
 # Fail fast (seconds, no bench): the hand analysis's predicted rows and the drawn area (tools/preview.py).
 preview: build/char.json build/family_char.json $(NLCM) .venv/stamp
 	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
-	@$(PY) tools/preview.py --variant $(VARIANT_FILE)
+	@$(PY) tools/preview.py --variant $(VARIANT_FILE) $(TEST_FAULTS)
 
 signoff-parts: generate $(SIGNOFF_DEPS)
 

@@ -44,6 +44,8 @@ TILE_DIR    := build/$(TILE)
 TILE_CELL   := nlcm_tile_$(TILE)
 TILE_CHAN   = $(shell sed -n 's/^channel *= *"\(.*\)".*/\1/p' $(TILE_FILE))
 TILE_VFILE  = $(firstword $(wildcard variants/$(TILE_CHAN).toml tests/cases/variants/$(TILE_CHAN).toml))
+# planted faults (a [faults] table in the tile or its channel's variant) only for tests/cases/ inputs
+TILE_TEST_FAULTS = $(if $(filter tests/cases/%,$(TILE_FILE) $(TILE_VFILE)),--test-faults)
 # the channel's quiescent-current limit (spec row iq) sets the stated quiescent IR drop
 TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in tomllib.load(open("spec/spec.toml","rb"))["row"] if r["id"]=="iq"))')
 TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.py flow/magic_lvs.tcl flow/magic_open.tcl flow/check_steps.py flow/lvs_check.py flow/netgen_check.py
@@ -56,9 +58,11 @@ tile: $(TILE_DIR)/$(TILE_CELL).gds
 $(TILE_DIR)/$(TILE_CELL).gds: $(TILE_FILE) $(NLCM) build/char.json
 	@test -n "$(TILE_FILE)" || { echo "no tile file for TILE=$(TILE)"; exit 1; }
 	@test -n "$(TILE_VFILE)" || { echo "$(TILE_FILE): no variant file for channel '$(TILE_CHAN)'"; exit 1; }
+	@# the tile's own checks first: a refused tile leaves nothing behind (not even its channel's sizing)
+	$(NLCM) check $(TILE_FILE) $(TILE_TEST_FAULTS) >/dev/null 2>&1 || $(NLCM) check $(TILE_FILE) $(TILE_TEST_FAULTS)
 	$(MAKE) --no-print-directory VARIANT=$(TILE_CHAN) sizing
 	$(NLCM) tile $(TILE_FILE) --variant $(TILE_VFILE) --sizing build/$(TILE_CHAN)/sizing.toml \
-	  --iq-ua $(TILE_IQ_UA) --out $(TILE_DIR)
+	  --iq-ua $(TILE_IQ_UA) --out $(TILE_DIR) $(TILE_TEST_FAULTS)
 
 tile-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_SRC)
 	python3.13 flow/tile_check.py --dir $(TILE_DIR) --cell $(TILE_CELL) --ihp $(IHP)

@@ -13,6 +13,7 @@ import argparse
 import json
 import math
 import os
+import struct
 import subprocess
 import sys
 import tempfile
@@ -411,12 +412,14 @@ def nlcm_binary():
                                                "target", "release", "nlcm"))
 
 
-def nlcm_check(variant):
+def nlcm_check(variant, test_faults=False):
     """The generator's own rules first (`nlcm check --hash`): returns the parameter hash to record, or
-    raises Refused with its message."""
+    raises Refused with its message. `test_faults`: the variant may plant faults (a test input of
+    tests/cases/; `nlcm check --test-faults`)."""
     exe = nlcm_binary()
     try:
-        r = subprocess.run([exe, "check", variant, "--hash"], capture_output=True, text=True)
+        r = subprocess.run([exe, "check", variant, "--hash"] + (["--test-faults"] if test_faults else []),
+                           capture_output=True, text=True)
     except OSError as e:
         raise Refused(f"cannot run {exe} ({e.strerror}); build it with `cargo build --release`") from None
     if r.returncode != 0:
@@ -441,6 +444,66 @@ def toml_str(s):
     return '"' + "".join(out) + '"'
 
 
+def fnv1a64(data):
+    """FNV-1a, 64 bit (crates/nlcm/src/params.rs fnv1a64): a fingerprint, not a security measure."""
+    h = 0xcbf29ce484222325
+    for b in data:
+        h = ((h ^ b) * 0x100000001b3) & 0xFFFFFFFFFFFFFFFF
+    return h
+
+
+CONTENT_HASH_TAG = "nlcm-sizing-content-v1"
+
+
+def content_hash(doc):
+    """Hash of a sizing file's content (crates/nlcm/src/sizing.rs content_hash, which `nlcm generate` checks):
+    one line `<dotted path>=<type>:<value>` per value in sorted key order, the top-level content_hash left
+    out; integers in decimal, floats as the hex of their IEEE-754 bits, strings with their UTF-8 byte length,
+    booleans, arrays with their length and then their items. `doc` is the file as tomllib reads it."""
+    lines = [CONTENT_HASH_TAG]
+
+    def walk(path, v):
+        if isinstance(v, dict):
+            for k in sorted(v):
+                if not path and k == "content_hash":
+                    continue
+                walk(f"{path}.{k}" if path else k, v[k])
+        elif isinstance(v, bool):
+            lines.append(f"{path}=b:{'true' if v else 'false'}")
+        elif isinstance(v, int):
+            lines.append(f"{path}=i:{v}")
+        elif isinstance(v, float):
+            lines.append(f"{path}=f:{struct.unpack('>Q', struct.pack('>d', v))[0]:016x}")
+        elif isinstance(v, str):
+            lines.append(f"{path}=s:{len(v.encode())}:{v}")
+        elif isinstance(v, list):
+            lines.append(f"{path}=a:{len(v)}")
+            for i, x in enumerate(v):
+                walk(f"{path}[{i}]", x)
+        else:
+            raise TypeError(f"{path}: {type(v).__name__} in a sizing file")
+    walk("", doc)
+    canon = "\n".join(lines) + "\n"
+    return f"fnv1a64:{fnv1a64(canon.encode()):016x}"
+
+
+def seal(text):
+    """The sizing text with its content hash recorded (`content_hash = "..."` after params_hash, or after
+    variant): what the generator verifies, so that an edit of the file is refused."""
+    h = content_hash(tomllib.loads(text))
+    out, done = [], False
+    lines = text.splitlines()
+    key = "params_hash" if any(l.startswith("params_hash") for l in lines) else "variant"
+    for line in lines:
+        if line.startswith("content_hash"):
+            continue
+        out.append(line)
+        if not done and line.split("=")[0].strip() == key:
+            out.append(f'content_hash = "{h}"')
+            done = True
+    return "\n".join(out) + "\n"
+
+
 def to_toml(v, x, dev, pred, params_hash=None):
     name = toml_str(v["name"])
     out = [f"# Sizing of variant {name} by sizing/nlcm_hand.py -- computed, do not edit",
@@ -452,13 +515,14 @@ def to_toml(v, x, dev, pred, params_hash=None):
     for name in sorted(dev):
         d_ = dev[name]
         out += ["", f"[devices.{name}]", f"wf_nm = {d_['wf_nm']}", f"l_nm = {d_['l_nm']}", f"ng = {d_['ng']}", f"m = {d_['m']}"]
-    return "\n".join(out) + "\n"
+    return seal("\n".join(out) + "\n")
 
 
-def size_to_file(variant, char_path, out, print_json=False):
+def size_to_file(variant, char_path, out, print_json=False, test_faults=False):
     """Check, size and predict one variant, then write its sizing TOML atomically. Nothing is written (not
-    even the output folder) unless every step succeeded."""
-    params_hash = nlcm_check(variant)  # refuses anything the generator's rules refuse
+    even the output folder) unless every step succeeded. `test_faults`: a planted-fault variant of
+    tests/cases/ (its [faults] table does not change the sizing; the generator applies it)."""
+    params_hash = nlcm_check(variant, test_faults)  # refuses anything the generator's rules refuse
     try:
         with open(variant, "rb") as f:
             v = tomllib.load(f)
@@ -509,12 +573,14 @@ def main(argv=None):
     ap.add_argument("--variant", help="variant TOML to size")
     ap.add_argument("--char", help="characterisation JSON (sizing/characterise.py)")
     ap.add_argument("--out", help="sizing TOML to write")
+    ap.add_argument("--test-faults", action="store_true",
+                    help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
     a = ap.parse_args(argv)
     if a.variant:
         if not (a.char and a.out):
             ap.error("--variant needs --char and --out")
         try:
-            size_to_file(a.variant, a.char, a.out, a.json)
+            size_to_file(a.variant, a.char, a.out, a.json, a.test_faults)
         except Refused as e:
             print(f"nlcm_hand: error: {a.variant}: {e}; nothing written", file=sys.stderr)
             return 2

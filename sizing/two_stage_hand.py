@@ -35,6 +35,10 @@ import sys
 import tempfile
 import tomllib
 
+if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
+    sys.path.append(os.path.dirname(os.path.abspath(__file__)))
+from nlcm_hand import seal  # noqa: E402  (the content hash the generator verifies)
+
 MP_DENSITY_A_PER_SQ = 62.5e-9  # output PMOS current density, A per square (weak inversion)
 VT = 0.025852          # kT/q at 300.15 K
 RSH_RHIGH = 1360.0     # ohm/sq, kit cornerRES.lib res_typ (rsh_rhigh); weff = w - 0.04 um (resistors_mod.lib)
@@ -267,15 +271,17 @@ def netlist(cell, devs, passives, title):
     return "\n".join(out) + "\n"
 
 
-def nlcm_hash(variant_text):
+def nlcm_hash(variant_text, test_faults=False):
     """`nlcm check --hash` of a variant text: the generator's own checks first, then the parameter hash the
-    sizing file records (crates/nlcm/src/two_stage.rs, TsParams::canonical)."""
+    sizing file records (crates/nlcm/src/two_stage.rs, TsParams::canonical). `test_faults`: the variant may
+    plant faults (a test input of tests/cases/; `nlcm check --test-faults`)."""
     exe = os.environ.get("NLCM", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                                               "target", "release", "nlcm"))
     with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as f:
         f.write(variant_text)
     try:
-        r = subprocess.run([exe, "check", f.name, "--hash"], capture_output=True, text=True)
+        r = subprocess.run([exe, "check", f.name, "--hash"] + (["--test-faults"] if test_faults else []),
+                           capture_output=True, text=True)
     except OSError as e:
         sys.exit(f"cannot run {exe} ({e.strerror}); build it with `cargo build --release`")
     finally:
@@ -305,7 +311,8 @@ def class_a_variant(text, name):
 
 
 def sizing_toml(name, params_hash, devs, passives, pred=None):
-    """The generator's input (crates/nlcm/src/two_stage.rs, TsSizing): sizes by device name (X dropped)."""
+    """The generator's input (crates/nlcm/src/two_stage.rs, TsSizing): sizes by device name (X dropped), sealed
+    with the hash of its own content (nlcm_hand.seal), which the generator verifies."""
     out = [f"# sizing of variant {name} (sizing/two_stage_hand.py) -- computed, do not edit",
            f'variant = "{name}"', f'params_hash = "{params_hash}"']
     if pred:
@@ -315,7 +322,7 @@ def sizing_toml(name, params_hash, devs, passives, pred=None):
         out += ["", f"[devices.{k[1:]}]", f"wf_nm = {nm(w / ng)}", f"l_nm = {nm(l)}", f"ng = {ng}", f"m = {m}"]
     for k, (a, b, bulk, model, w, l) in passives.items():
         out += ["", f"[passives.{k[1:]}]", f"w_nm = {nm(w)}", f"l_nm = {nm(l)}"]
-    return "\n".join(out) + "\n"
+    return seal("\n".join(out) + "\n")
 
 
 def main(argv=None):
@@ -325,6 +332,8 @@ def main(argv=None):
     ap.add_argument("--out-dir", default="designs/two_stage")
     ap.add_argument("--json", action="store_true")
     ap.add_argument("--class-a-variant", help="also write the class-A reference's variant file here")
+    ap.add_argument("--test-faults", action="store_true",
+                    help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
     a = ap.parse_args(argv)
     v = read(a.variant, tomllib.load)
     with open(a.variant) as f:
@@ -342,7 +351,7 @@ def main(argv=None):
         f.write(netlist(f"{cell}_class_a", A, passives,
                         f"class-A reference of {v['name']}: conventional two-stage Miller OTA, same current"))
     with open(os.path.join(a.out_dir, f"{v['name']}_sizing.toml"), "w") as f:
-        f.write(sizing_toml(v["name"], nlcm_hash(vtext), D, passives, pred))
+        f.write(sizing_toml(v["name"], nlcm_hash(vtext, a.test_faults), D, passives, pred))
     ca_text = class_a_variant(vtext, v["name"])
     with open(os.path.join(a.out_dir, f"{v['name']}_class_a_sizing.toml"), "w") as f:
         f.write(sizing_toml(f"{v['name']}_class_a", nlcm_hash(ca_text), A, passives))

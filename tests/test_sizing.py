@@ -213,5 +213,69 @@ class SizingFile(unittest.TestCase):
         self.assertEqual(g.returncode, 0, g.stderr)
 
 
+COMMITTED_SIZINGS = ("tests/cases/golden/golden_ab.sizing.toml", "tests/cases/golden/golden_a.sizing.toml",
+                     "tests/cases/layout_golden_sizing.toml", "tests/cases/gate_boundaries/aspect_in.sizing.toml",
+                     "tests/cases/gate_boundaries/aspect_past.sizing.toml", "designs/two_stage/cl160_sizing.toml",
+                     "designs/two_stage/cl160_class_a_sizing.toml")
+
+
+class ContentHash(unittest.TestCase):
+    """The sizing file's hash over its own content (nlcm_hand.content_hash = crates/nlcm/src/sizing.rs
+    content_hash, which `nlcm generate` verifies): written by both hand sizings, changed by any value."""
+
+    def test_committed_files_carry_their_hash(self):
+        for rel in COMMITTED_SIZINGS:
+            with open(os.path.join(ROOT, rel), "rb") as f:
+                doc = tomllib.load(f)
+            self.assertEqual(doc.get("content_hash"), h.content_hash(doc), rel)
+
+    def test_form_does_not_count_values_do(self):
+        with open(os.path.join(GOLD, "golden_ab.sizing.toml")) as f:
+            text = f.read()
+        doc = tomllib.loads(text)
+        base = h.content_hash(doc)
+        # comments, spacing and number spelling are not content
+        same = text.replace("x = 9.184873", "x   =   9.1848730   # edited spacing").replace("[devices.M1]", "# c\n[devices.M1]")
+        self.assertEqual(h.content_hash(tomllib.loads(same)), base)
+        # every value is
+        for old, new in (("wf_nm = 5000", "wf_nm = 5005"), ("gbw_khz = 22.8032", "gbw_khz = 22.8033"),
+                         ("x = 9.184873", "x = 9.184874"), ('variant = "golden_ab"', 'variant = "golden_ac"')):
+            self.assertIn(old, text)
+            self.assertNotEqual(h.content_hash(tomllib.loads(text.replace(old, new, 1))), base, new)
+        # an integer is not the float of the same value; the recorded hash itself is left out
+        self.assertNotEqual(h.content_hash({"a": 1}), h.content_hash({"a": 1.0}))
+        self.assertEqual(h.content_hash(dict(doc, content_hash="anything")), base)
+
+    def test_seal_records_it_once(self):
+        text = h.to_toml({"name": "v"}, 3.0, {"M1": {"wf_nm": 1000, "l_nm": 1000, "ng": 2, "m": 1}}, {"x": 3.0},
+                         "fnv1a64:0123456789abcdef")
+        doc = tomllib.loads(text)
+        self.assertEqual(doc["content_hash"], h.content_hash(doc))
+        self.assertEqual(h.seal(text), text)
+        self.assertEqual(text.count("content_hash"), 1)
+
+
+class PlantedFaults(unittest.TestCase):
+    """A variant with a [faults] table is a test input: the hand sizing refuses it (through `nlcm check`)
+    unless --test-faults is given, as nlcm does."""
+
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_sizing_a_fault_variant_needs_the_flag(self):
+        variant = os.path.join(ROOT, "tests", "cases", "variants", "layout_no_guard_ring.toml")
+        with tempfile.TemporaryDirectory() as d:
+            out = os.path.join(d, "s", "sizing.toml")
+            r = hand("--variant", variant, "--char", CHAR, "--out", out)
+            self.assertEqual(r.returncode, 2, r.stderr)
+            self.assertIn("parameter `faults`", r.stderr)
+            self.assertNotIn("Traceback", r.stderr)
+            self.assertFalse(os.path.exists(os.path.dirname(out)))
+            r = hand("--variant", variant, "--char", CHAR, "--out", out, "--test-faults")
+            self.assertEqual(r.returncode, 0, r.stderr)
+            g = nlcm("generate", variant, "--sizing", out, "--out", os.path.join(d, "g"), "--test-faults")
+            self.assertEqual(g.returncode, 0, g.stderr)
+            with open(os.path.join(d, "g", "nlcm_ota_layout_no_guard_ring.spice")) as f:
+                self.assertTrue(f.readline().startswith("* PLANTED FAULT"))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -41,9 +41,10 @@ def write(path, text):
         f.write(text)
 
 
-def generate(variant_toml, sizing_toml, out):
-    r = subprocess.run([NLCM, "generate", variant_toml, "--sizing", sizing_toml, "--out", out],
-                       capture_output=True, text=True)
+def generate(variant_toml, sizing_toml, out, test_faults=False):
+    """`nlcm generate`; `test_faults`: the variant plants a fault (a test input: --test-faults)."""
+    r = subprocess.run([NLCM, "generate", variant_toml, "--sizing", sizing_toml, "--out", out]
+                       + (["--test-faults"] if test_faults else []), capture_output=True, text=True)
     if r.returncode:
         raise RuntimeError(r.stderr)
 
@@ -68,7 +69,7 @@ class XschemViews(unittest.TestCase):
         if sizing_text is not None:
             st = os.path.join(out, "sizing.toml")
             write(st, sizing_text)
-        generate(vt, st, out)
+        generate(vt, st, out, test_faults=variant_text is not None and "[faults]" in variant_text)
         return out, "nlcm_ota_" + name
 
     def check_equal(self, folder, cell):
@@ -101,11 +102,10 @@ class XschemViews(unittest.TestCase):
         self.check_equal(*self.golden("golden_ab"))
 
     def test_planted_size_fails(self):
-        """A schematic generated with M5 15 % wider must not match the unplanted netlist."""
-        text = read(os.path.join(GOLD, "golden_ab.sizing.toml"))
-        planted, n = re.subn(r"(\[devices\.M5\]\nwf_nm = )(\d+)", lambda m: m.group(1) + str(int(m.group(2)) * 23 // 20 // 5 * 5), text)
-        self.assertEqual(n, 1)
-        folder, cell = self.golden("golden_ab", sizing_text=planted)
+        """A schematic generated with M5 15 % wider must not match the unplanted netlist. (Planted through the
+        variant's [faults] table: `generate` refuses a sizing file edited by hand.)"""
+        vt = read(os.path.join(GOLD, "golden_ab.toml")) + "\n[faults]\nm5_width_scale = 1.15\n"
+        folder, cell = self.golden("golden_ab", variant_text=vt)
         net = xc.netlist_schematic(os.path.join(folder, cell + ".sch"), IHP, os.path.join(folder, "xs"))
         diffs = xc.compare(net, read(os.path.join(GOLD, cell + ".spice")))
         self.assertEqual(len(diffs), 1, diffs)

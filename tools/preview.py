@@ -39,6 +39,11 @@ AREA_LIMIT_UM2 = fam.AREA_LIMIT_UM2
 ASPECT_MAX = 2.0
 
 
+# ["--test-faults"] when the variant is a planted-fault test input (the Makefile passes the flag for files
+# under tests/cases/ only; nlcm and the hand sizing refuse a [faults] table without it)
+FAULT_ARGS = []
+
+
 def drawn(variant_text, name, char_path):
     """(area um2, aspect, None) of the cell `nlcm generate` draws for this variant text, or (None, None, the
     generator's refusal). The sizing is the hand analysis's (nlcm_hand / two_stage_hand), as in the flow."""
@@ -49,15 +54,16 @@ def drawn(variant_text, name, char_path):
         try:
             if v.get("topology") == "two_stage":
                 r = subprocess.run([sys.executable, str(ROOT / "sizing" / "two_stage_hand.py"), "--variant", vf,
-                                    "--char", char_path, "--out-dir", os.path.join(d, "hand")], capture_output=True, text=True)
+                                    "--char", char_path, "--out-dir", os.path.join(d, "hand"), *FAULT_ARGS],
+                                   capture_output=True, text=True)
                 if r.returncode != 0:
                     return None, None, (r.stderr or r.stdout).strip().splitlines()[-1]
                 sf = os.path.join(d, "hand", f"{name}_sizing.toml")
             else:
-                nh.size_to_file(vf, char_path, sf)
+                nh.size_to_file(vf, char_path, sf, test_faults=bool(FAULT_ARGS))
         except (nh.Refused, SystemExit) as e:
             return None, None, str(e)
-        r = subprocess.run([nh.nlcm_binary(), "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g")],
+        r = subprocess.run([nh.nlcm_binary(), "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g"), *FAULT_ARGS],
                            capture_output=True, text=True)
         if r.returncode != 0:
             return None, None, (r.stderr or r.stdout).strip()
@@ -178,7 +184,10 @@ def main(argv=None):
     ap.add_argument("--char", default=str(ROOT / "build" / "char.json"))
     ap.add_argument("--lchar", default=str(ROOT / "build" / "family_char.json"))
     ap.add_argument("--out", default=str(ROOT / "build" / "preview"), help="folder for the suggested variant file")
+    ap.add_argument("--test-faults", action="store_true",
+                    help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
     a = ap.parse_args(argv)
+    FAULT_ARGS[:] = ["--test-faults"] if a.test_faults else []
     try:
         vtext = Path(a.variant).read_text()
         v = tomllib.loads(vtext)
@@ -187,7 +196,7 @@ def main(argv=None):
     except (OSError, ValueError) as e:
         print(f"preview: cannot read the inputs: {e}")
         return 2
-    chk = subprocess.run([nh.nlcm_binary(), "check", a.variant], capture_output=True, text=True)
+    chk = subprocess.run([nh.nlcm_binary(), "check", a.variant, *FAULT_ARGS], capture_output=True, text=True)
     if chk.returncode != 0:
         print(f"preview of {a.variant}: REFUSED by nlcm check: {(chk.stderr or chk.stdout).strip()}")
         return 2

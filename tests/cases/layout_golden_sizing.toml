@@ -1,6 +1,7 @@
 # Snapshot of a hand sizing of the default variant for the layout golden test -- fixed, do not re-run
 variant = "default"
 params_hash = "fnv1a64:103c4052d8628132"
+content_hash = "fnv1a64:3d1200173638ed4b"
 x = 9.184873
 
 [predicted]

@@ -40,7 +40,7 @@ pub fn vds3_of_x(x: f64) -> f64 {
     VT_27C * (1.0 + x).ln()
 }
 
-fn snap(nm: f64) -> i64 {
+pub(crate) fn snap(nm: f64) -> i64 {
     (nm / crate::params::GRID_NM as f64).round_ties_even() as i64 * crate::params::GRID_NM
 }
 

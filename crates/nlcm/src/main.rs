@@ -1,24 +1,48 @@
 //! `nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir>`
-//! `nlcm check <variant.toml> [--hash]`
+//! `nlcm check <variant.toml | tile.toml> [--hash]`
 //! `nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <channel Iq> --out <dir>`
 //!
 //! `check` refuses every parameter set that the hand sizing or the design rules cannot build (see
 //! params.rs); with `--hash` it prints only the parameter hash that the sizing records and `generate`
 //! compares.
 //! Writes every view of one variant into <dir>. All inputs are validated before anything is
-//! written; every file is written atomically.
+//! written; the views are written all or none (output.rs `write_views`). A `[faults]` table (a
+//! planted fault) is refused unless `--test-faults` is given, and then every view is marked.
 
 use nlcm::design::Design;
-use nlcm::params::Params;
+use nlcm::output::finish;
+use nlcm::params::{check_test_faults, Params, TEST_FAULTS_FLAG};
 use nlcm::sizing::Sizing;
-use nlcm::{netlist, output::write_atomic, xschem};
-use std::path::PathBuf;
+use nlcm::{netlist, xschem};
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir> [--area-max <um2>]\n       nlcm check <variant.toml> [--hash]\n       nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir>";
+const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir> [--area-max <um2>] [--test-faults]\n       nlcm check <variant.toml | tile.toml> [--hash] [--test-faults]\n       nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir> [--test-faults]\n  --test-faults: accept a [faults] table (planted faults: test inputs of tests/cases/ only)";
 
 fn read(path: &PathBuf) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
+}
+
+/// `<file>: <error>` for a refusal of one input file.
+fn at<E: std::fmt::Display>(file: &Path) -> impl Fn(E) -> String + '_ {
+    move |e| format!("{}: {e}", file.display())
+}
+
+/// A tile file (`nlcm check` takes variants and tiles): it has the tile's own keys, no topology.
+fn is_tile(text: &str) -> bool {
+    toml::from_str::<toml::Table>(text)
+        .map(|t| !t.contains_key("topology") && ["channel", "channels", "pitch_nm", "bank_wf_nm"].iter().any(|k| t.contains_key(*k)))
+        .unwrap_or(false)
+}
+
+/// The NL-CM variant of `file` and the sizing made for it, held to each other (`Sizing::check_for`).
+fn variant_and_sizing(file: &PathBuf, sizing_file: &PathBuf, test_faults: bool) -> Result<(Params, Sizing), String> {
+    let text = read(file)?;
+    let p = Params::from_toml(&text).map_err(at(file))?;
+    check_test_faults(&text, test_faults).map_err(at(file))?;
+    let s = Sizing::from_toml(&read(sizing_file)?).map_err(at(sizing_file))?;
+    s.check_for(&p).map_err(at(sizing_file))?;
+    Ok((p, s))
 }
 
 fn run(args: &[String]) -> Result<(), String> {
@@ -26,6 +50,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let mut sizing = None;
     let mut out = None;
     let mut hash = false;
+    let mut test_faults = false;
     let mut area_max: Option<f64> = None;
     let mut variant = None;
     let mut iq_ua = None;
@@ -41,9 +66,10 @@ fn run(args: &[String]) -> Result<(), String> {
                 i += 1;
             }
             "--hash" => hash = true,
+            a if a == TEST_FAULTS_FLAG => test_faults = true,
             "--area-max" => {
                 let v = args.get(i + 1).ok_or("--area-max needs a number (um2)")?;
-                area_max = Some(v.parse().map_err(|_| format!("--area-max: {v:?} is not a number"))?);
+                area_max = Some(v.parse::<f64>().ok().filter(|x| x.is_finite() && *x > 0.0).ok_or(format!("--area-max: {v:?} is not a positive number"))?);
                 i += 1;
             }
             "--variant" => {
@@ -60,17 +86,28 @@ fn run(args: &[String]) -> Result<(), String> {
         }
         i += 1;
     }
-    // the two-stage topologies (issue 11) have their own parameters, sizing and device list
     if let Some(file) = pos.get(1).map(PathBuf::from) {
-        let text = read(&file)?;
-        if nlcm::two_stage::is_two_stage(&text) {
-            return nlcm::two_stage_cli::run(pos[0].as_str(), &file, &text, sizing, out, hash, area_max);
+        if pos[0] == "check" || pos[0] == "generate" {
+            let text = read(&file)?;
+            // the two-stage topologies (issue 11) have their own parameters, sizing and device list
+            if nlcm::two_stage::is_two_stage(&text) {
+                return nlcm::two_stage_cli::run(pos[0].as_str(), &file, &text, sizing, out, hash, area_max, test_faults);
+            }
+            // `check` also takes a tile file
+            if pos[0] == "check" && is_tile(&text) {
+                let tp = nlcm::tile::TileParams::from_toml(&text).map_err(at(&file))?;
+                check_test_faults(&text, test_faults).map_err(|e| format!("{}: tile {e}", file.display()))?;
+                println!("{}: ok (tile {}, {} x {})", file.display(), tp.name, tp.channels, tp.channel);
+                return Ok(());
+            }
         }
     }
     match pos.first().map(String::as_str) {
         Some("check") => {
             let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
-            let p = Params::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
+            let text = read(&file)?;
+            let p = Params::from_toml(&text).map_err(at(&file))?;
+            check_test_faults(&text, test_faults).map_err(at(&file))?;
             if hash {
                 println!("{}", p.params_hash());
             } else {
@@ -82,19 +119,18 @@ fn run(args: &[String]) -> Result<(), String> {
             let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
             let sizing_file = sizing.ok_or(format!("--sizing is required\n{USAGE}"))?;
             let out = out.ok_or(format!("--out is required\n{USAGE}"))?;
-            let p = Params::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
-            let s = Sizing::from_toml(&read(&sizing_file)?).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
+            let (p, s) = variant_and_sizing(&file, &sizing_file, test_faults)?;
             let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
-            s.check_made_from(&p).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
             let cell = d.cell_name();
             // Build everything in memory first: nothing is written if any view fails.
             let lay = nlcm::layout::build(&d);
             // the macro must integrate: aspect ratio, and the area row's limit when given (the
             // Makefile passes spec/spec.toml's), refused here with the parameter that draws most
-            // (a planted-fault variant is a test input whose layout may differ, e.g. M5 halved
-            // breaks the NL-CM array: the area row is not held on it, the aspect ratio is)
+            // (a planted-fault variant, made only with --test-faults and marked as such in every view,
+            // is a test input whose layout may differ, e.g. M5 halved breaks the NL-CM array: the area
+            // row is not held on it, the aspect ratio is)
             let area_max = if p.faults.any() { None } else { area_max };
-            nlcm::layout::cell::check_macro(&d, &lay, area_max).map_err(|e| format!("{}: {e}", file.display()))?;
+            nlcm::layout::cell::check_macro(&d, &lay, area_max).map_err(at(&file))?;
             let lef = nlcm::lef::lef_text(&lay)?;
             let files: Vec<(String, Vec<u8>)> = vec![
                 (format!("{cell}.spice"), netlist::spice(&d).into_bytes()),
@@ -105,9 +141,7 @@ fn run(args: &[String]) -> Result<(), String> {
                 (format!("{cell}.sch"), xschem::schematic(&xschem::Sheet::nlcm(&d)).into_bytes()),
                 (format!("{cell}.match.json"), nlcm::design::matched_sets_json(&d.devices).into_bytes()),
             ];
-            for (name, bytes) in files {
-                write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;
-            }
+            finish(&out, files, &p.faults.describe())?;
             println!("{cell}: written to {}", out.display());
             Ok(())
         }
@@ -117,12 +151,12 @@ fn run(args: &[String]) -> Result<(), String> {
             let sizing_file = sizing.ok_or(format!("--sizing is required\n{USAGE}"))?;
             let out = out.ok_or(format!("--out is required\n{USAGE}"))?;
             let iq = iq_ua.ok_or(format!("--iq-ua is required\n{USAGE}"))?;
-            let tp = nlcm::tile::TileParams::from_toml(&read(&file)?).map_err(|e| format!("{}: {e}", file.display()))?;
-            let p = Params::from_toml(&read(&vfile)?).map_err(|e| format!("{}: {e}", vfile.display()))?;
-            let s = Sizing::from_toml(&read(&sizing_file)?).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
-            s.check_made_from(&p).map_err(|e| format!("{}: {e}", sizing_file.display()))?;
+            let ttext = read(&file)?;
+            let tp = nlcm::tile::TileParams::from_toml(&ttext).map_err(at(&file))?;
+            check_test_faults(&ttext, test_faults).map_err(|e| format!("{}: tile {e}", file.display()))?;
+            let (p, s) = variant_and_sizing(&vfile, &sizing_file, test_faults)?;
             let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
-            let t = nlcm::tile::build(&tp, &d, iq).map_err(|e| format!("{}: {e}", file.display()))?;
+            let t = nlcm::tile::build(&tp, &d, iq).map_err(at(&file))?;
             let cell = tp.cell();
             // everything in memory first: nothing is written if any view fails
             let files: Vec<(String, Vec<u8>)> = vec![
@@ -134,9 +168,9 @@ fn run(args: &[String]) -> Result<(), String> {
                 (format!("{cell}.sym"), t.symbol().into_bytes()),
                 (format!("{cell}_rails.spice"), t.spice_rails(&d).into_bytes()),
             ];
-            for (name, bytes) in files {
-                write_atomic(&out.join(&name), &bytes).map_err(|e| format!("writing {name}: {e}"))?;
-            }
+            let mut faults = tp.faults.describe();
+            faults.extend(p.faults.describe().into_iter().map(|f| format!("channel {f}")));
+            finish(&out, files, &faults)?;
             let r = &t.report;
             println!(
                 "{cell}: {} x {} um = {:.0} um2 ({:.0} um2 per channel, OTA {:.0} um2); IR drop {:.2} uV quiescent, {:.3} mV at the peak; written to {}",

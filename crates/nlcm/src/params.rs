@@ -172,13 +172,49 @@ pub(crate) fn err(field: &str, message: String) -> ParamError {
 // The checks below are shared by the NL-CM (`Params`) and the two-stage (`TsParams`, two_stage.rs):
 // the parameters that mean the same thing are refused with the same message.
 
+/// Longest name (bytes) of a variant, a two-stage variant or a tile. The tightest view is the file name:
+/// a path component holds 255 bytes (ext4, tmpfs, NFS), and the longest one the flow builds around a
+/// name adds [`NAME_WRAP_MAX`] bytes; every other view holds far more (a GDS string record 65 530 bytes,
+/// gds21 refuses a longer record; SPICE, CDL, LEF, xschem and Verilog-A identifiers have no fixed limit
+/// in ngspice, KLayout, Netgen, Magic, OpenROAD, xschem or OpenVAF). 255 - 43 = 212, rounded down to 200
+/// so that a new suffix of up to 12 bytes still fits.
+pub const NAME_MAX: usize = 200;
+/// What the flow adds around a name in its longest file name: the class-A reference's cell
+/// `nlcm_ota_<name>_class_a` with Magic's `_magic.spice` / the probe's `_probe.spice` (29 bytes), inside
+/// an atomic writer's temporary `.<file>.XXXXXXXX.tmp` (sizing/nlcm_hand.py, sizing/family.py: 14 more).
+/// The others are shorter: `_pex.spice`, `_raw.spice`, `.match.json`, `_filled.gds.tmp.gds`
+/// (flow/fill.py), `<name>.suggested.toml` (tools/preview.py), `<name>_class_a_sizing.toml`
+/// (sizing/two_stage_hand.py), `nlcm_tile_<name>_rails.spice`, `nlcm_tile_<name>_bank`.
+pub const NAME_WRAP_MAX: usize = 43;
+/// Longest file name (one path component) of the file systems the flow runs on.
+pub const FILE_NAME_MAX: usize = 255;
+const _: () = assert!(NAME_MAX + NAME_WRAP_MAX <= FILE_NAME_MAX);
+
 /// The name becomes the SPICE subcircuit, GDS/LEF cell and Verilog-A module `<cell_prefix><name>`, and
 /// is written into TOML and file names: it must be an identifier in all of them. A hyphen is not a
 /// Verilog-A identifier character, and quotes, backslashes or spaces would need escaping in every
-/// format, so only [A-Za-z0-9_] is accepted.
+/// format, so only [A-Za-z0-9_] is accepted; at most [`NAME_MAX`] bytes (the file names, see there).
 pub(crate) fn check_name(name: &str, cell_prefix: &str) -> Result<(), ParamError> {
+    check_identifier("name", name, &format!("it becomes the cell name {cell_prefix}<name>"))
+}
+
+/// A name field (a variant's or tile's `name`, a tile's `channel`): [A-Za-z0-9_], 1..=NAME_MAX bytes.
+pub fn check_identifier(field: &str, name: &str, what: &str) -> Result<(), ParamError> {
     if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-        return Err(err("name", format!("{name:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name {cell_prefix}<name>)")));
+        let shown = if name.len() > 60 { format!("{:?}... ({} bytes)", name.chars().take(40).collect::<String>(), name.len()) } else { format!("{name:?}") };
+        return Err(err(field, format!("{shown} must be a non-empty identifier of [A-Za-z0-9_] ({what})")));
+    }
+    if name.len() > NAME_MAX {
+        return Err(err(
+            field,
+            format!(
+                "\"{}...\" is {} bytes, above the limit of {NAME_MAX}: it names files, and the longest file name the flow \
+                 makes around it (`.nlcm_ota_<name>_class_a_probe.spice.XXXXXXXX.tmp`) adds {NAME_WRAP_MAX} bytes to a \
+                 file-name limit of {FILE_NAME_MAX}",
+                &name[..24],
+                name.len()
+            ),
+        ));
     }
     Ok(())
 }
@@ -281,14 +317,123 @@ fn key_at(text: &str, pos: usize, message: &str) -> String {
     join(table, &key)
 }
 
+/// The command-line flag that lets a `[faults]` table through (`nlcm check|generate|tile`).
+pub const TEST_FAULTS_FLAG: &str = "--test-faults";
+
+/// A `[faults]` table plants a fault on purpose (a guard ring left out, M5 halved, ...): the cell is a
+/// test input of the suite (tests/cases/), never a product. Without `--test-faults` (which the Makefile
+/// passes only for files under tests/cases/) a file that has one is refused, whatever the table holds.
+/// Call after the file parsed (a file that does not parse is refused on its own error first).
+pub fn check_test_faults(text: &str, allowed: bool) -> Result<(), ParamError> {
+    if allowed {
+        return Ok(());
+    }
+    let has = toml::from_str::<toml::Table>(text).map(|t| t.contains_key("faults")).unwrap_or(false);
+    if has {
+        return Err(err(
+            "faults",
+            format!(
+                "a [faults] table plants a fault (a test input of tests/cases/, not a product); it is refused unless \
+                 {TEST_FAULTS_FLAG} is given (the Makefile passes it for files under tests/cases/ only): remove the table"
+            ),
+        ));
+    }
+    Ok(())
+}
+
+/// The planted faults of a [`Faults`] table, one `key=value` each (for the mark every view carries).
+impl Faults {
+    pub fn describe(&self) -> Vec<String> {
+        let mut v = Vec::new();
+        if let Some(s) = self.m5_width_scale {
+            v.push(format!("m5_width_scale={s}"));
+        }
+        if let Some(s) = self.m5_mirror_scale {
+            v.push(format!("m5_mirror_scale={s}"));
+        }
+        if self.cascode_uncrossed {
+            v.push("cascode_uncrossed=true".into());
+        }
+        if let Some(l) = self.layout {
+            v.push(format!("layout={}", l.as_str()));
+        }
+        v
+    }
+}
+
+impl LayoutFault {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            LayoutFault::ShortAOut => "short_a_out",
+            LayoutFault::OpenNet => "open_net",
+            LayoutFault::SpacingCut => "spacing_cut",
+            LayoutFault::NoGuardRing => "no_guard_ring",
+            LayoutFault::MissizedM1 => "missized_m1",
+            LayoutFault::CapNodeA => "cap_node_a",
+            LayoutFault::CentroidOffset => "centroid_offset",
+            LayoutFault::DummyMoved => "dummy_moved",
+        }
+    }
+}
+
+/// 1-based line of byte offset `pos` in `text`.
+pub(crate) fn line_of(text: &str, pos: usize) -> usize {
+    let pos = pos.min(text.len());
+    text.as_bytes()[..pos].iter().filter(|&&b| b == b'\n').count() + 1
+}
+
+/// Deserialize one input file (variant, sizing, tile) with the error named as every other refusal: the
+/// dotted TOML path of the key where it starts, under `prefix` (`sizing.` for a sizing file:
+/// `sizing.devices.M3C.wf_nm`), and the reason with its line. A syntax error on a line that has no key
+/// of its own (a truncated file, a stray character) names the key or table it follows.
+pub fn parse_toml<T: serde::de::DeserializeOwned>(text: &str, prefix: &str) -> Result<T, ParamError> {
+    toml::from_str(text).map_err(|e| {
+        let msg = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect::<Vec<_>>().join("; ");
+        let msg = if msg.is_empty() { "the file is not complete TOML (it ends in the middle of an item?)".to_string() } else { msg };
+        let Some(span) = e.span() else {
+            return err(&format!("{prefix}<file>").replace(".<file>", ""), msg);
+        };
+        let mut pos = span.start.min(text.len());
+        while !text.is_char_boundary(pos) {
+            pos -= 1;
+        }
+        let mut key = key_at(text, pos, &msg);
+        if key.is_empty() || key.chars().any(|c| c.is_whitespace() || c == '=' || c == '"' || c == '\'') {
+            key = last_key_before(text, pos);
+        }
+        let field = match (prefix.trim_end_matches('.'), key.as_str()) {
+            (p, "") if p.is_empty() => "<file>".to_string(),
+            (p, "") => p.to_string(),
+            ("", k) => k.to_string(),
+            (p, k) => format!("{p}.{k}"),
+        };
+        err(&field, format!("{msg} (line {})", line_of(text, pos)))
+    })
+}
+
+/// The dotted key of the last `key = value` line (or table header) before byte `pos`, for an error on
+/// a line of no key; "" if there is none.
+fn last_key_before(text: &str, pos: usize) -> String {
+    let start = text[..pos.min(text.len())].rfind('\n').map(|i| i + 1).unwrap_or(0);
+    let mut table = String::new();
+    let mut last = String::new();
+    for l in text[..start].lines().map(str::trim) {
+        if l.starts_with('[') && !l.starts_with("[[") {
+            table = l.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string();
+            last = table.clone();
+        } else if let Some((k, _)) = l.split_once('=') {
+            let k = k.trim().trim_matches('"');
+            if !k.is_empty() && !k.starts_with('#') {
+                last = if table.is_empty() { k.to_string() } else { format!("{table}.{k}") };
+            }
+        }
+    }
+    last
+}
+
 impl Params {
     pub fn from_toml(text: &str) -> Result<Params, ParamError> {
-        let p: Params = toml::from_str(text).map_err(|e| {
-            // serde names the offending key in its message; keep it, prefixed with our format.
-            let msg = e.message().to_string();
-            let field = e.span().map(|s| key_at(text, s.start, &msg)).unwrap_or_else(|| "<toml>".into());
-            err(&field, msg)
-        })?;
+        let p: Params = parse_toml(text, "")?;
         p.validate()?;
         Ok(p)
     }

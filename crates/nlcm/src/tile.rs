@@ -88,9 +88,28 @@ fn one() -> usize {
     1
 }
 
+impl TileFaults {
+    /// The planted faults, one `key=value` each (empty: none).
+    pub fn describe(&self) -> Vec<String> {
+        let mut v = Vec::new();
+        if let Some(k) = self.bias_open {
+            v.push(format!("bias_open={k}"));
+        }
+        if let Some([a, b]) = self.swap_outputs {
+            v.push(format!("swap_outputs=[{a}, {b}]"));
+        }
+        if self.bank_missized {
+            v.push("bank_missized=true".into());
+        }
+        v
+    }
+}
+
 pub const CHANNELS_MIN: usize = 2;
 pub const CHANNELS_MAX: usize = 16;
 pub const RAIL_MIN_NM: i64 = 1_500;
+/// Largest channel pitch (nm): 1 mm (the OTA cells are tens of um wide).
+pub const PITCH_MAX_NM: i64 = 1_000_000;
 /// Below the 10 um of Mn.f and far below the 35 um plate that would need slits (Slt.i).
 pub const RAIL_MAX_NM: i64 = 9_000;
 
@@ -100,25 +119,25 @@ fn bad(field: &str, msg: String) -> String {
 
 impl TileParams {
     pub fn from_toml(s: &str) -> Result<TileParams, String> {
-        let p: TileParams = toml::from_str(s).map_err(|e| e.to_string())?;
+        let p: TileParams = crate::params::parse_toml(s, "").map_err(|e| format!("tile {e}"))?;
         p.validate()?;
         Ok(p)
     }
 
     /// Checks that need no OTA layout; the pitch is checked against the OTA in [`build`].
     pub fn validate(&self) -> Result<(), String> {
-        let ok_name = |n: &str| !n.is_empty() && n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-        if !ok_name(&self.name) {
-            return Err(bad("name", format!("'{}' must be [A-Za-z0-9_]+ (it becomes SPICE and GDS names)", self.name)));
-        }
-        if !ok_name(&self.channel) {
-            return Err(bad("channel", format!("'{}' must be [A-Za-z0-9_]+ (a variant name)", self.channel)));
-        }
+        use crate::params::check_identifier;
+        check_identifier("name", &self.name, "must be [A-Za-z0-9_]+: it becomes the SPICE and GDS names nlcm_tile_<name>, nlcm_tile_<name>_bank")
+            .map_err(|e| format!("tile {e}"))?;
+        check_identifier("channel", &self.channel, "must be [A-Za-z0-9_]+: a variant name").map_err(|e| format!("tile {e}"))?;
         if !(CHANNELS_MIN..=CHANNELS_MAX).contains(&self.channels) {
             return Err(bad("channels", format!("{} is outside {CHANNELS_MIN}..{CHANNELS_MAX} (the bank's one-row common centroid and the bias channel are drawn for at most {CHANNELS_MAX})", self.channels)));
         }
         if self.pitch_nm % GRID != 0 || self.pitch_nm <= 0 {
             return Err(bad("pitch_nm", format!("{} must be a positive multiple of the {GRID} nm grid", self.pitch_nm)));
+        }
+        if self.pitch_nm > PITCH_MAX_NM {
+            return Err(bad("pitch_nm", format!("{} nm is above {PITCH_MAX_NM} nm (1 mm): a tile of {CHANNELS_MAX} channels stays within 16 mm, the rails' IR drop figure and the 32-bit GDS coordinates stay meaningful", self.pitch_nm)));
         }
         if self.rail_width_nm % (2 * GRID) != 0 || !(RAIL_MIN_NM..=RAIL_MAX_NM).contains(&self.rail_width_nm) {
             return Err(bad("rail_width_nm", format!("{} must be a multiple of 10 nm within {RAIL_MIN_NM}..{RAIL_MAX_NM} (three Via4s across; Metal5 wide-line rules Mn.f/Slt.i)", self.rail_width_nm)));

@@ -9,8 +9,8 @@
 
 use crate::design::{Device, Polarity};
 use crate::netlist::{self, um};
-use crate::params::{check_flavour, check_grid, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, scale_on_grid, Flavour, ParamError};
-use crate::sizing::{check_mos_size, check_sized_for, size_entry};
+use crate::params::{check_flavour, check_grid, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, parse_toml, scale_on_grid, Flavour, ParamError};
+use crate::sizing::{check_content_hash, check_mos_size, check_sized_for, content_hash_of_text, size_entry};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 
@@ -61,6 +61,28 @@ impl TsFaults {
     pub fn any(&self) -> bool {
         self.cc_side_scale.is_some() || self.adaptive_bias_off || self.layout.is_some()
     }
+
+    /// The planted faults, one `key=value` each (for the mark every view carries).
+    pub fn describe(&self) -> Vec<String> {
+        let mut v = Vec::new();
+        if let Some(s) = self.cc_side_scale {
+            v.push(format!("cc_side_scale={s}"));
+        }
+        if self.adaptive_bias_off {
+            v.push("adaptive_bias_off=true".into());
+        }
+        if let Some(l) = self.layout {
+            v.push(format!(
+                "layout={}",
+                match l {
+                    TsLayoutFault::MimOpen => "mim_open",
+                    TsLayoutFault::RzShort => "rz_short",
+                    TsLayoutFault::NoGuardRing => "no_guard_ring",
+                }
+            ));
+        }
+        v
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -102,15 +124,7 @@ pub fn is_two_stage(text: &str) -> bool {
 
 impl TsParams {
     pub fn from_toml(text: &str) -> Result<TsParams, ParamError> {
-        let p: TsParams = toml::from_str(text).map_err(|e| {
-            let msg = e.message().to_string();
-            let field = msg
-                .split('`')
-                .nth(1)
-                .map(String::from)
-                .unwrap_or_else(|| "<toml>".into());
-            err(&field, msg)
-        })?;
+        let p: TsParams = parse_toml(text, "")?;
         p.validate()?;
         Ok(p)
     }
@@ -181,12 +195,21 @@ pub struct PassiveSize {
 
 /// The sizing TOML that sizing/two_stage_hand.py writes for a two-stage variant.
 #[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct TsSizing {
     pub variant: String,
     #[serde(default)]
     pub params_hash: Option<String>,
+    /// `sizing::content_hash` of the file as two_stage_hand.py wrote it.
+    #[serde(default)]
+    pub content_hash: Option<String>,
+    /// The hand analysis's predicted rows (the OTA's file; its class-A reference's has none).
+    #[serde(default)]
+    pub predicted: BTreeMap<String, f64>,
     pub devices: BTreeMap<String, MosSize>,
     pub passives: BTreeMap<String, PassiveSize>,
+    #[serde(skip)]
+    pub computed_content_hash: String,
 }
 
 /// MIM: kit rule MIM.a (minimum width 1.14 um) and MIM.g (at most 5625 um^2 per device).
@@ -194,18 +217,51 @@ pub const MIM_W_MIN_NM: i64 = 1_140;
 pub const MIM_AREA_MAX_UM2: f64 = 5625.0;
 /// rhigh: minimum width 0.5 um (Rhi.a); at least one square long.
 pub const RHIGH_W_MIN_NM: i64 = 500;
+/// rhigh sheet resistance and width loss of sizing/two_stage_hand.py (RSH_RHIGH, weff = w - 0.04 um;
+/// the kit's cornerRES.lib res_typ): change together.
+pub const RHIGH_OHM_SQ: f64 = 1360.0;
+pub const RHIGH_DW_NM: i64 = 40;
+const TS_HAND: &str = "sizing/two_stage_hand.py";
+
+/// Matched devices of the two-stage: equal in every key (pairs and the halves of each self-cascode
+/// stack, as two_stage_hand.py draws them), or (`same_finger`) equal in finger width and length.
+const TS_PAIRS: [(&str, &str); 11] = [
+    ("M1", "M2"),
+    ("M1S", "M2S"),
+    ("M1", "M1S"),
+    ("M3", "M4"),
+    ("MR1", "MR2"),
+    ("MB", "MBS"),
+    ("MNP", "MNPS"),
+    ("MND", "MNDS"),
+    ("MN", "MNS"),
+    ("MCD", "MCM"),
+    ("MT", "MTS"),
+];
+const TS_SAME_FINGER: [(&str, &str); 2] = [("M3", "MQ"), ("MND", "MN")];
 
 impl TsSizing {
     pub fn from_toml(text: &str) -> Result<TsSizing, ParamError> {
-        let s: TsSizing = toml::from_str(text).map_err(|e| err("sizing", e.message().to_string()))?;
+        let mut s: TsSizing = parse_toml(text, "sizing.")?;
         for (name, d) in &s.devices {
             check_mos_size(name, d.wf_nm, d.l_nm, d.ng, d.m, 128)?;
         }
         for (name, z) in &s.passives {
             let f = |k: &str| format!("sizing.passives.{name}.{k}");
+            for (k, v) in [("w_nm", z.w_nm), ("l_nm", z.l_nm)] {
+                if v <= 0 {
+                    return Err(err(&f(k), format!("{v} nm must be > 0")));
+                }
+            }
             check_grid(&f("w_nm"), z.w_nm)?;
             check_grid(&f("l_nm"), z.l_nm)?;
         }
+        for (k, v) in &s.predicted {
+            if !v.is_finite() {
+                return Err(err(&format!("sizing.predicted.{k}"), format!("{v} is not a finite prediction")));
+            }
+        }
+        s.computed_content_hash = content_hash_of_text(text);
         Ok(s)
     }
 
@@ -219,6 +275,61 @@ impl TsSizing {
             )),
             None => Err(err("sizing.params_hash", format!("missing (variant has {want}); re-run sizing/two_stage_hand.py on the variant"))),
         }
+    }
+
+    /// Everything `generate` holds a two-stage sizing file to, in order: made for this variant (name,
+    /// parameter hash); every device of the topology and no other (TsDesign::build); matched devices
+    /// equal; the passives the predictions state (RZ's resistance, CC's area); the content as written.
+    pub fn check_for(&self, p: &TsParams) -> Result<(), ParamError> {
+        check_sized_for(&self.variant, &p.name)?;
+        self.check_made_from(p)?;
+        TsDesign::build(p, self)?;
+        self.check_consistent()?;
+        check_content_hash(&self.content_hash, &self.computed_content_hash, TS_HAND)
+    }
+
+    fn check_consistent(&self) -> Result<(), ParamError> {
+        let redo = format!("a sizing file is computed, not edited; re-run {TS_HAND} on the variant");
+        for (same_finger, pairs) in [(false, &TS_PAIRS[..]), (true, &TS_SAME_FINGER[..])] {
+            for (a, b) in pairs {
+                let (Some(x), Some(y)) = (self.devices.get(*a), self.devices.get(*b)) else { continue };
+                let keys: &[(&str, i64, i64)] = &[("wf_nm", x.wf_nm, y.wf_nm), ("l_nm", x.l_nm, y.l_nm), ("ng", x.ng, y.ng), ("m", x.m, y.m)];
+                for (k, va, vb) in keys.iter().take(if same_finger { 2 } else { 4 }) {
+                    if va != vb {
+                        let how = if same_finger { "they share the unit finger" } else { "a matched pair" };
+                        return Err(err(&format!("sizing.devices.{b}.{k}"), format!("{vb} but {a} has {va} ({a}/{b}: {how}); {redo}")));
+                    }
+                }
+            }
+        }
+        if let (Some(rz), Some(&want_kohm)) = (self.passives.get("RZ"), self.predicted.get("rz_kohm")) {
+            // two_stage_hand.py: l = snap(R (w - 0.04 um) / 1360 ohm/sq), so one grid step of slack
+            let want_l = want_kohm * 1e3 * (rz.w_nm - RHIGH_DW_NM) as f64 / RHIGH_OHM_SQ;
+            if (rz.l_nm as f64 - want_l).abs() > crate::params::GRID_NM as f64 {
+                let got = RHIGH_OHM_SQ * rz.l_nm as f64 / (rz.w_nm - RHIGH_DW_NM) as f64 * 1e-3;
+                return Err(err(
+                    "sizing.passives.RZ.l_nm",
+                    format!(
+                        "{} nm draws {got:.1} kOhm of rhigh ({RHIGH_OHM_SQ} Ohm/sq, width {} nm - {RHIGH_DW_NM} nm) but the hand analysis \
+                         predicts sizing.predicted.rz_kohm = {want_kohm}: about {:.0} nm; {redo}",
+                        rz.l_nm, rz.w_nm, want_l
+                    ),
+                ));
+            }
+        }
+        if let (Some(cc), Some(&area)) = (self.passives.get("CC"), self.predicted.get("mim_area_um2")) {
+            // two_stage_hand.py draws a square MIM of that area
+            let side = area.sqrt() * 1e3;
+            for (k, v) in [("w_nm", cc.w_nm), ("l_nm", cc.l_nm)] {
+                if (v as f64 - side).abs() > crate::params::GRID_NM as f64 {
+                    return Err(err(
+                        &format!("sizing.passives.CC.{k}"),
+                        format!("{v} nm but the hand analysis draws a square MIM of sizing.predicted.mim_area_um2 = {area} um2: sides of {side:.0} nm; {redo}"),
+                    ));
+                }
+            }
+        }
+        Ok(())
     }
 }
 
@@ -355,6 +466,9 @@ impl TsDesign {
         }
         if let Some(extra) = z.devices.keys().find(|k| !used.contains(k)) {
             return Err(err(&format!("sizing.devices.{extra}"), format!("is not a device of topology {}", p.topology.as_str())));
+        }
+        if let Some(extra) = z.passives.keys().find(|k| *k != "RZ" && *k != "CC") {
+            return Err(err(&format!("sizing.passives.{extra}"), "is not a passive of the two-stage (RZ, CC)".into()));
         }
         let passive = |name: &str| size_entry(&z.passives, "passives", name);
         let rz = passive("RZ")?;

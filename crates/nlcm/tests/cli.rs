@@ -29,6 +29,22 @@ fn scratch(name: &str) -> PathBuf {
     d
 }
 
+/// Extra command-line arguments of a case (`# args: --test-faults`), none when the header is absent.
+fn case_args(path: &Path) -> Vec<String> {
+    header(path, "args").map(|a| a.split_whitespace().map(String::from).collect()).unwrap_or_default()
+}
+
+/// A refusal as every bad input must be refused: exit code 2 (not 1, not a signal), no panic, the
+/// field named as `parameter `<field>``, nothing on stdout.
+fn assert_refused(r: &std::process::Output, what: &str, field: &str) -> String {
+    let stderr = String::from_utf8_lossy(&r.stderr).to_string();
+    assert_eq!(r.status.code(), Some(2), "{what}: exit {:?}, stderr {stderr:?}", r.status);
+    assert!(!stderr.contains("panicked") && !stderr.contains("RUST_BACKTRACE"), "{what}: panic: {stderr}");
+    assert!(stderr.contains(&format!("parameter `{field}`:")), "{what}: error {stderr:?} does not name `{field}`");
+    assert!(r.stdout.is_empty(), "{what}: printed on stdout: {}", String::from_utf8_lossy(&r.stdout));
+    stderr
+}
+
 #[test]
 fn bad_parameters_are_refused_with_the_field_named_and_nothing_written() {
     let dir = root().join("tests/cases/bad");
@@ -39,38 +55,60 @@ fn bad_parameters_are_refused_with_the_field_named_and_nothing_written() {
     for path in entries {
         let want = expectation(&path);
         let field = header(&path, "expect-field").unwrap_or_else(|| panic!("{} lacks '# expect-field:'", path.display()));
-        let named = format!("parameter `{field}`:");
+        let args = case_args(&path);
         // `nlcm check` refuses it, naming the field
-        let r = nlcm().arg("check").arg(&path).output().unwrap();
-        let stderr = String::from_utf8_lossy(&r.stderr);
-        assert!(!r.status.success(), "check accepted {}", path.display());
-        assert!(stderr.contains(&named), "{}: check error {:?} does not name {named:?}", path.display(), stderr);
-        assert!(stderr.contains(&want), "{}: check error {:?} does not contain {:?}", path.display(), stderr, want);
-        assert!(r.stdout.is_empty(), "{}: check printed on stdout", path.display());
+        let r = nlcm().arg("check").arg(&path).args(&args).output().unwrap();
+        let what = format!("check {}", path.display());
+        let stderr = assert_refused(&r, &what, &field);
+        assert!(stderr.contains(&want), "{what}: error {stderr:?} does not contain {want:?}");
         // `nlcm generate` refuses it and writes nothing: no output folder is created ...
         let out = scratch(path.file_stem().unwrap().to_str().unwrap());
-        let r = nlcm().arg("generate").arg(&path).arg("--sizing").arg(&sizing).arg("--out").arg(&out).output().unwrap();
-        let stderr = String::from_utf8_lossy(&r.stderr);
-        assert!(!r.status.success(), "{} was accepted", path.display());
-        assert!(stderr.contains(&want), "{}: error {:?} does not contain {:?}", path.display(), stderr, want);
-        assert!(stderr.contains(&named), "{}: error does not name the parameter {named:?}: {stderr}", path.display());
+        let r = nlcm().arg("generate").arg(&path).arg("--sizing").arg(&sizing).arg("--out").arg(&out).args(&args).output().unwrap();
+        let what = format!("generate {}", path.display());
+        let stderr = assert_refused(&r, &what, &field);
+        assert!(stderr.contains(&want), "{what}: error {stderr:?} does not contain {want:?}");
         assert!(!out.exists(), "{}: output folder was written", path.display());
         // ... and an existing empty one stays empty
         std::fs::create_dir_all(&out).unwrap();
-        let r = nlcm().arg("generate").arg(&path).arg("--sizing").arg(&sizing).arg("--out").arg(&out).output().unwrap();
-        assert!(!r.status.success());
+        let r = nlcm().arg("generate").arg(&path).arg("--sizing").arg(&sizing).arg("--out").arg(&out).args(&args).output().unwrap();
+        assert_eq!(r.status.code(), Some(2));
         let left: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name()).collect();
         assert!(left.is_empty(), "{}: generate wrote {left:?}", path.display());
         std::fs::remove_dir_all(&out).unwrap();
         n += 1;
     }
-    assert!(n >= 40, "only {n} bad-input cases");
+    assert!(n >= 100, "only {n} bad-input cases");
+}
+
+/// Hand-edited sizing files (tests/cases/bad_sizing/): each is refused by `generate` naming the device
+/// and key, with nothing written. Header `# variant: <file>` (repository path) names the variant it is
+/// given with (default tests/cases/golden/golden_ab.toml); `# args:` extra arguments.
+#[test]
+fn bad_sizing_files_are_refused_naming_device_and_key() {
+    let dir = root().join("tests/cases/bad_sizing");
+    let mut cases: Vec<PathBuf> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().path()).collect();
+    cases.sort();
+    let mut n = 0;
+    for path in cases {
+        let want = expectation(&path);
+        let field = header(&path, "expect-field").unwrap_or_else(|| panic!("{} lacks '# expect-field:'", path.display()));
+        let variant = root().join(header(&path, "variant").unwrap_or_else(|| "tests/cases/golden/golden_ab.toml".into()));
+        let out = scratch(&format!("bad-sizing-{}", path.file_stem().unwrap().to_str().unwrap()));
+        let r = nlcm().arg("generate").arg(&variant).arg("--sizing").arg(&path).arg("--out").arg(&out).args(case_args(&path)).output().unwrap();
+        let what = format!("generate with {}", path.display());
+        let stderr = assert_refused(&r, &what, &field);
+        assert!(stderr.contains(&want), "{what}: error {stderr:?} does not contain {want:?}");
+        assert!(stderr.contains(path.file_name().unwrap().to_str().unwrap()), "{what}: the sizing file is not named: {stderr}");
+        assert!(!out.exists(), "{what}: output folder was written");
+        n += 1;
+    }
+    assert!(n >= 20, "only {n} bad sizing cases");
 }
 
 #[test]
 fn every_committed_variant_passes_check() {
     let mut files = Vec::new();
-    for d in ["variants", "tests/cases/variants", "tests/cases/golden"] {
+    for d in ["variants", "variants/family", "variants/compare", "tests/cases/variants", "tests/cases/golden"] {
         for e in std::fs::read_dir(root().join(d)).unwrap() {
             let p = e.unwrap().path();
             let name = p.file_name().unwrap().to_string_lossy().to_string();
@@ -82,13 +120,20 @@ fn every_committed_variant_passes_check() {
     files.push(root().join("tests/cases/layout_golden_variant.toml"));
     assert!(files.len() >= 18, "{files:?}");
     for p in files {
-        let r = nlcm().arg("check").arg(&p).output().unwrap();
+        let planted = std::fs::read_to_string(&p).unwrap().lines().any(|l| l.trim() == "[faults]");
+        // a planted fault is a test input: only under tests/cases/, and only with --test-faults
+        let r = nlcm().arg("check").arg(&p).args(planted.then_some("--test-faults")).output().unwrap();
         assert!(r.status.success(), "{} refused: {}", p.display(), String::from_utf8_lossy(&r.stderr));
+        if planted {
+            assert!(p.starts_with(root().join("tests/cases")), "{}: a [faults] table outside tests/cases/", p.display());
+            let r = nlcm().arg("check").arg(&p).output().unwrap();
+            assert_refused(&r, &format!("check {} without --test-faults", p.display()), "faults");
+        }
     }
 }
 
 fn hash_of(path: &Path) -> String {
-    let r = nlcm().arg("check").arg(path).arg("--hash").output().unwrap();
+    let r = nlcm().arg("check").arg(path).arg("--hash").arg("--test-faults").output().unwrap();
     assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
     let h = String::from_utf8(r.stdout).unwrap().trim().to_string();
     assert!(h.starts_with("fnv1a64:") && h.len() == 24, "{h}");
@@ -156,20 +201,6 @@ fn stale_sizing_is_refused_naming_both_hashes() {
     assert!(stderr.contains("sizing.params_hash") && stderr.contains("missing"), "{stderr}");
     assert!(!out.exists());
     std::fs::remove_dir_all(&d).unwrap();
-}
-
-#[test]
-fn bad_sizing_is_refused() {
-    let variant = root().join("tests/cases/golden/golden_ab.toml");
-    for case in ["bad_sizing_wf_small.toml", "bad_sizing_wf_large.toml"] {
-        let path = root().join("tests/cases").join(case);
-        let out = scratch(case);
-        let r = nlcm().arg("generate").arg(&variant).arg("--sizing").arg(&path).arg("--out").arg(&out).output().unwrap();
-        let stderr = String::from_utf8_lossy(&r.stderr);
-        assert!(!r.status.success());
-        assert!(stderr.contains(&expectation(&path)), "{case}: {stderr}");
-        assert!(!out.exists());
-    }
 }
 
 #[test]
@@ -242,4 +273,148 @@ fn generate_refuses_a_layout_above_the_area_limit() {
             assert!(!out.exists() || std::fs::read_dir(&out).unwrap().next().is_none(), "nothing written");
         }
     }
+}
+
+/// `text` as a sizing file of variant `name` made from parameters `params_hash`, its content hash
+/// recomputed (what the hand sizing would write for a variant of that name with the same sizes).
+fn reseal(text: &str, name: &str, params_hash: &str) -> String {
+    let body: String = text
+        .lines()
+        .map(|l| {
+            if l.starts_with("variant = ") {
+                format!("variant = \"{name}\"")
+            } else if l.starts_with("params_hash = ") {
+                format!("params_hash = \"{params_hash}\"")
+            } else {
+                l.to_string()
+            }
+        })
+        .filter(|l| !l.starts_with("content_hash = "))
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n";
+    let h = nlcm::sizing::content_hash(&toml::from_str(&body).unwrap());
+    body.replacen(&format!("params_hash = \"{params_hash}\"\n"), &format!("params_hash = \"{params_hash}\"\ncontent_hash = \"{h}\"\n"), 1)
+}
+
+/// A name of exactly the limit (200 bytes) goes through check and generate, every file name within 255
+/// bytes; the longest name the flow builds around it too.
+#[test]
+fn a_name_at_the_limit_is_generated() {
+    let g = root().join("tests/cases/golden");
+    let d = scratch("name-limit");
+    std::fs::create_dir_all(&d).unwrap();
+    let name = "n".repeat(nlcm::params::NAME_MAX);
+    let variant = d.join("v.toml");
+    std::fs::write(&variant, std::fs::read_to_string(g.join("golden_ab.toml")).unwrap().replace("name = \"golden_ab\"", &format!("name = \"{name}\""))).unwrap();
+    let h = hash_of(&variant);
+    let sizing = d.join("s.toml");
+    std::fs::write(&sizing, reseal(&std::fs::read_to_string(g.join("golden_ab.sizing.toml")).unwrap(), &name, &h)).unwrap();
+    let out = d.join("out");
+    let r = nlcm().arg("generate").arg(&variant).arg("--sizing").arg(&sizing).arg("--out").arg(&out).output().unwrap();
+    assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
+    let names: Vec<String> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+    assert_eq!(names.len(), 7, "{names:?}");
+    for n in &names {
+        assert!(n.len() <= 255 && !n.starts_with('.'), "{n}");
+    }
+    let longest = format!(".nlcm_ota_{name}_class_a_probe.spice.XXXXXXXX.tmp");
+    assert_eq!(longest.len(), name.len() + nlcm::params::NAME_WRAP_MAX);
+    assert!(longest.len() <= nlcm::params::FILE_NAME_MAX);
+    std::fs::remove_dir_all(&d).unwrap();
+}
+
+/// The views are written all or none: when one cannot be put in place (here a folder of the view's
+/// name is in the way), none is left in the output folder, nor the temporary folder.
+#[test]
+fn views_are_written_all_or_none() {
+    let g = root().join("tests/cases/golden");
+    let out = scratch("all-or-none");
+    std::fs::create_dir_all(out.join("nlcm_ota_golden_ab.lef/in_the_way")).unwrap();
+    let r = nlcm().arg("generate").arg(g.join("golden_ab.toml")).arg("--sizing").arg(g.join("golden_ab.sizing.toml")).arg("--out").arg(&out).output().unwrap();
+    let err = String::from_utf8_lossy(&r.stderr);
+    assert_eq!(r.status.code(), Some(2), "{err}");
+    assert!(err.contains("nothing written") && !err.contains("panicked"), "{err}");
+    let left: Vec<String> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+    assert_eq!(left, vec!["nlcm_ota_golden_ab.lef".to_string()], "{err}");
+    std::fs::remove_dir_all(&out).unwrap();
+    // into a folder that does not exist yet: it is made, and no temporary stays
+    let r = nlcm().arg("generate").arg(g.join("golden_ab.toml")).arg("--sizing").arg(g.join("golden_ab.sizing.toml")).arg("--out").arg(&out).output().unwrap();
+    assert!(r.status.success());
+    assert!(std::fs::read_dir(&out).unwrap().all(|e| !e.unwrap().file_name().to_string_lossy().starts_with('.')));
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+/// A [faults] table is a test input: refused without --test-faults (by check and generate, nothing
+/// written), and with it every view says that the cell carries a planted fault; a cell without one
+/// says nothing of the kind. NL-CM, two-stage and tile.
+#[test]
+fn planted_faults_need_the_flag_and_are_marked_in_every_view() {
+    let g = root().join("tests/cases/golden");
+    let ts = root().join("designs/two_stage");
+    let d = scratch("planted");
+    std::fs::create_dir_all(&d).unwrap();
+    let ab = d.join("ab.toml");
+    std::fs::write(&ab, std::fs::read_to_string(g.join("golden_ab.toml")).unwrap() + "\n[faults]\nlayout = \"no_guard_ring\"\n").unwrap();
+    let two = d.join("ts.toml");
+    std::fs::write(&two, std::fs::read_to_string(ts.join("variants/ts_cl160.toml")).unwrap() + "\n[faults]\nlayout = \"no_guard_ring\"\n").unwrap();
+    for (v, s, cell) in [(&ab, g.join("golden_ab.sizing.toml"), "nlcm_ota_golden_ab"), (&two, ts.join("cl160_sizing.toml"), "ts_ota_cl160")] {
+        let r = nlcm().arg("check").arg(v).output().unwrap();
+        assert_refused(&r, "check without --test-faults", "faults");
+        let out = d.join(format!("{cell}-refused"));
+        let r = nlcm().arg("generate").arg(v).arg("--sizing").arg(&s).arg("--out").arg(&out).output().unwrap();
+        assert_refused(&r, "generate without --test-faults", "faults");
+        assert!(!out.exists());
+        let out = d.join(cell);
+        let r = nlcm().arg("generate").arg(v).arg("--sizing").arg(&s).arg("--out").arg(&out).arg("--test-faults").output().unwrap();
+        assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
+        for ext in ["spice", "cdl", "lef", "gds", "sym", "sch", "match.json"] {
+            let bytes = std::fs::read(out.join(format!("{cell}.{ext}"))).unwrap();
+            let text = String::from_utf8_lossy(&bytes);
+            assert!(text.contains("PLANTED FAULT") || text.contains("planted_fault"), "{cell}.{ext} is not marked");
+            assert!(text.contains("layout=no_guard_ring"), "{cell}.{ext} does not name the fault");
+            match ext {
+                "spice" | "cdl" => assert!(text.starts_with("* PLANTED FAULT"), "{ext}"),
+                "lef" => assert!(text.starts_with("# PLANTED FAULT"), "{ext}"),
+                _ => {}
+            }
+        }
+        // the GDS still reads, with the mark as a property of its prBoundary
+        let lib = gds21::GdsLibrary::load(out.join(format!("{cell}.gds"))).unwrap();
+        let marked = lib.structs.iter().flat_map(|s| &s.elems).any(|e| matches!(e, gds21::GdsElement::GdsBoundary(b) if b.properties.iter().any(|p| p.value.contains("PLANTED FAULT"))));
+        assert!(marked, "{cell}.gds");
+    }
+    // unmarked without a fault
+    let out = d.join("clean");
+    let r = nlcm().arg("generate").arg(g.join("golden_ab.toml")).arg("--sizing").arg(g.join("golden_ab.sizing.toml")).arg("--out").arg(&out).output().unwrap();
+    assert!(r.status.success());
+    for e in std::fs::read_dir(&out).unwrap() {
+        let text = String::from_utf8_lossy(&std::fs::read(e.unwrap().path()).unwrap()).to_string();
+        assert!(!text.contains("PLANTED FAULT") && !text.contains("planted_fault"));
+    }
+    // the tile: its own [faults] table needs the flag, and marks the tile's views
+    let tile = d.join("tile.toml");
+    std::fs::write(&tile, std::fs::read_to_string(root().join("tests/cases/tiles/tile_golden.toml")).unwrap() + "\n[faults]\nbias_open = 3\n").unwrap();
+    let run = |flag: bool, out: &Path| {
+        nlcm()
+            .arg("tile")
+            .arg(&tile)
+            .args(["--variant", g.join("golden_ab.toml").to_str().unwrap(), "--sizing", g.join("golden_ab.sizing.toml").to_str().unwrap()])
+            .args(["--iq-ua", "2.5", "--out", out.to_str().unwrap()])
+            .args(flag.then_some("--test-faults"))
+            .output()
+            .unwrap()
+    };
+    let out = d.join("tile-refused");
+    assert_refused(&run(false, &out), "tile without --test-faults", "faults");
+    assert!(!out.exists());
+    let out = d.join("tile");
+    let r = run(true, &out);
+    assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
+    for e in std::fs::read_dir(&out).unwrap() {
+        let p = e.unwrap().path();
+        let text = String::from_utf8_lossy(&std::fs::read(&p).unwrap()).to_string();
+        assert!(text.contains("bias_open=3"), "{} is not marked", p.display());
+    }
+    std::fs::remove_dir_all(&d).unwrap();
 }

@@ -114,7 +114,7 @@ fn sweep_design(k: f64, wf: i64, l: i64, ng: i64) -> Design {
         let ng_d = if name == "M5" || name == "M6" { ng * k as i64 } else { ng };
         devices.insert(name, DeviceSize { wf_nm: wf, l_nm: l, ng: ng_d, m: 1 });
     }
-    let s = Sizing { variant: p.name.clone(), x: 1.0, params_hash: None, devices };
+    let s = Sizing { variant: p.name.clone(), x: 1.0, params_hash: None, content_hash: None, predicted: Default::default(), devices, computed_content_hash: String::new() };
     Design::build(&p, &s).unwrap()
 }
 

@@ -26,21 +26,29 @@ fn tile_params(extra: &str) -> TileParams {
     TileParams::from_toml(&format!("{base}{extra}")).unwrap()
 }
 
-fn header(path: &Path, key: &str) -> String {
+fn header_opt(path: &Path, key: &str) -> Option<String> {
     let text = std::fs::read_to_string(path).unwrap();
     let prefix = format!("# {key}: ");
-    text.lines().find_map(|l| l.strip_prefix(&prefix).map(str::to_string)).unwrap_or_else(|| panic!("{} lacks '# {key}:'", path.display()))
+    text.lines().take_while(|l| l.starts_with('#')).find_map(|l| l.strip_prefix(&prefix).map(str::to_string))
 }
 
+fn header(path: &Path, key: &str) -> String {
+    header_opt(path, key).unwrap_or_else(|| panic!("{} lacks '# {key}:'", path.display()))
+}
+
+/// Every file of tests/cases/bad_tile/ is refused by `nlcm tile` (exit code 2, no panic, the field
+/// named, nothing written) and by `nlcm check` on the tile file alone, unless the case needs the OTA
+/// cell to be judged (`# check: ok`: the pitch against the OTA's width, the channel's variant).
 #[test]
 fn bad_tile_parameters_are_refused_with_the_field_named_and_nothing_written() {
     let dir = root().join("tests/cases/bad_tile");
     let g = root().join("tests/cases/golden");
     let mut cases: Vec<PathBuf> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().path()).collect();
     cases.sort();
-    assert!(cases.len() >= 10);
+    assert!(cases.len() >= 30, "only {} bad tile cases", cases.len());
     for path in cases {
         let (want, field) = (header(&path, "expect"), header(&path, "expect-field"));
+        let args: Vec<String> = header_opt(&path, "args").map(|a| a.split_whitespace().map(String::from).collect()).unwrap_or_default();
         let out = std::env::temp_dir().join(format!("nlcm-tile-{}-{}", std::process::id(), path.file_stem().unwrap().to_str().unwrap()));
         let _ = std::fs::remove_dir_all(&out);
         let r = Command::new(env!("CARGO_BIN_EXE_nlcm"))
@@ -49,13 +57,23 @@ fn bad_tile_parameters_are_refused_with_the_field_named_and_nothing_written() {
             .args(["--variant", g.join("golden_ab.toml").to_str().unwrap()])
             .args(["--sizing", g.join("golden_ab.sizing.toml").to_str().unwrap()])
             .args(["--iq-ua", "2.5", "--out", out.to_str().unwrap()])
+            .args(&args)
             .output()
             .unwrap();
         let stderr = String::from_utf8_lossy(&r.stderr);
-        assert!(!r.status.success(), "{} was accepted", path.display());
-        assert!(stderr.contains(&format!("`{field}`")), "{}: error {stderr:?} does not name `{field}`", path.display());
+        assert_eq!(r.status.code(), Some(2), "{}: exit {:?}: {stderr}", path.display(), r.status);
+        assert!(!stderr.contains("panicked"), "{}: {stderr}", path.display());
+        assert!(stderr.contains(&format!("parameter `{field}`:")), "{}: error {stderr:?} does not name `{field}`", path.display());
         assert!(stderr.contains(&want), "{}: error {stderr:?} does not contain {want:?}", path.display());
         assert!(!out.exists(), "{}: output folder was written", path.display());
+        let r = Command::new(env!("CARGO_BIN_EXE_nlcm")).arg("check").arg(&path).args(&args).output().unwrap();
+        let stderr = String::from_utf8_lossy(&r.stderr);
+        if header_opt(&path, "check").is_some_and(|c| c.starts_with("ok")) {
+            assert!(r.status.success(), "{}: check refused: {stderr}", path.display());
+        } else {
+            assert_eq!(r.status.code(), Some(2), "{}: check exit {:?}: {stderr}", path.display(), r.status);
+            assert!(stderr.contains(&format!("parameter `{field}`:")) && stderr.contains(&want), "{}: check: {stderr}", path.display());
+        }
     }
 }
 

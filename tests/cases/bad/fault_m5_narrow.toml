@@ -1,5 +1,6 @@
 # expect: M5
 # expect-field: faults.m5_width_scale
+# args: --test-faults
 # The default variant with one fault: M5 scaled to 100 nm fingers
 name = "default"
 topology = "class_ab"

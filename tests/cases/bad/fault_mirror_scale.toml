@@ -1,5 +1,6 @@
 # expect: faults.m5_mirror_scale
 # expect-field: faults.m5_mirror_scale
+# args: --test-faults
 # Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
 name = "default"
 topology = "class_ab"

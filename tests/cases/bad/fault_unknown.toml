@@ -1,5 +1,6 @@
 # expect: unknown variant
 # expect-field: faults.layout
+# args: --test-faults
 # The default variant with one fault: an unknown planted layout fault
 name = "default"
 topology = "class_ab"

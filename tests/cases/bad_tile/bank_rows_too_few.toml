@@ -1,5 +1,6 @@
 # expect: does not fit in a slot of the row
 # expect-field: bank_rows
+# check: ok (judged against the OTA cell and the channel variant: nlcm tile only)
 # The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
 name = "golden"
 channel = "golden_ab"

@@ -1,5 +1,6 @@
 # expect: but the design given is variant 'golden_ab'
 # expect-field: channel
+# check: ok (judged against the OTA cell and the channel variant: nlcm tile only)
 # The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
 name = "golden"
 channel = "default"

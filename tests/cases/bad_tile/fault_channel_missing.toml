@@ -1,5 +1,6 @@
 # expect: channel 8 does not exist
 # expect-field: faults.bias_open
+# args: --test-faults
 # The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
 name = "golden"
 channel = "golden_ab"

@@ -1,5 +1,6 @@
 # expect: must be two different channels
 # expect-field: faults.swap_outputs
+# args: --test-faults
 # The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
 name = "golden"
 channel = "golden_ab"

@@ -1,5 +1,6 @@
 # expect: is below the OTA width
 # expect-field: pitch_nm
+# check: ok (judged against the OTA cell and the channel variant: nlcm tile only)
 # The golden tile (tests/cases/tiles/tile_golden.toml) with one fault
 name = "golden"
 channel = "golden_ab"

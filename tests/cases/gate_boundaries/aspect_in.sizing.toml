@@ -1,6 +1,7 @@
 # Sizing of variant "aspect_in" by sizing/nlcm_hand.py -- computed, do not edit
 variant = "aspect_in"
 params_hash = "fnv1a64:cb27750caa57032f"
+content_hash = "fnv1a64:18d9935aa64203b2"
 x = 3.698621
 
 [predicted]

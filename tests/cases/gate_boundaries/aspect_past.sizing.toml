@@ -1,6 +1,7 @@
 # Sizing of variant "aspect_past" by sizing/nlcm_hand.py -- computed, do not edit
 variant = "aspect_past"
 params_hash = "fnv1a64:ccbbfd5e7c7a5e73"
+content_hash = "fnv1a64:458be1986cdde68b"
 x = 3.698621
 
 [predicted]

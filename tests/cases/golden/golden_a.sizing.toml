@@ -1,6 +1,7 @@
 # Sizing of variant "golden_a" by sizing/nlcm_hand.py -- computed, do not edit
 variant = "golden_a"
 params_hash = "fnv1a64:dda623fa42fb15e2"
+content_hash = "fnv1a64:799f9821dceda8ec"
 x = 9.184873
 
 [predicted]

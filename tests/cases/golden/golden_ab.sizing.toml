@@ -1,6 +1,7 @@
 # Sizing of variant "golden_ab" by sizing/nlcm_hand.py -- computed, do not edit
 variant = "golden_ab"
 params_hash = "fnv1a64:3cd803d3ac73e1a2"
+content_hash = "fnv1a64:9a71501d4c020582"
 x = 9.184873
 
 [predicted]

@@ -1,4 +1,5 @@
 # expect: width per finger 12000 nm is outside
+# expect-field: sizing.devices.M1.wf_nm
 variant = "default"
 x = 9.0
 [devices.M1]

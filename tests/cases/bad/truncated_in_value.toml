@@ -1,0 +1,15 @@
+# expect: (line
+# expect-field: lengths_nm.load
+# the file cut after `load = `
+name = "golden_ab"
+topology = "class_ab"
+supply_mv = 1200
+tail_current_pa = 1_000_000   # 2Ib
+bias_ratio = 8                # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio
+mirror_ratio_k = 1.0
+vds3_mv = 60                  # chosen M3/M4 drain-source voltage; sets the cascode ratio x (docs/milestone1.md)
+load_class_pf = 160
+
+[lengths_nm]
+input = 2000        # M1/M2 (long for offset)
+load = 

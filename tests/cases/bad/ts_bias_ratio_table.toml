@@ -1,0 +1,9 @@
+# expect: invalid type: map
+# expect-field: bias_ratio
+# the two-stage, bias_ratio: bias_ratio = { value = 16 }
+name = "cl160"
+topology = "two_stage"
+supply_mv = 1200
+tail_current_pa = 1_000_000   # the bench's 2Ib: with bias_ratio 16 the same 62.5 nA into ibias as the NL-CM default
+bias_ratio = { value = 16 }
+load_class_pf = 160

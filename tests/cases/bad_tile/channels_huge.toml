@@ -1,0 +1,12 @@
+# expect: number too large to fit in target type
+# expect-field: channels
+# channels at the largest usize
+name = "golden"
+channel = "golden_ab"
+channels = 18446744073709551615
+pitch_nm = 54_000
+rail_width_nm = 4_000
+bank_wf_nm = 2_000
+bank_l_nm = 8_000
+bank_fingers = 2
+channel_peak_ua = 230

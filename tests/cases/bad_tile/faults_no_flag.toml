@@ -1,0 +1,15 @@
+# expect: unless --test-faults is given
+# expect-field: faults
+# a planted fault without --test-faults
+name = "golden"
+channel = "golden_ab"
+channels = 8
+pitch_nm = 54_000
+rail_width_nm = 4_000
+bank_wf_nm = 2_000
+bank_l_nm = 8_000
+bank_fingers = 2
+channel_peak_ua = 230
+
+[faults]
+bias_open = 3
