@@ -69,6 +69,7 @@ def gm3_ro3_triode_edge(vds3, n, vt=VT_27C):
 
 # ---------------------------------------------------------------- sizing
 GRID = 5  # nm
+SUPPLY_DEFAULT_MV = 1200  # a variant without supply_mv (crates/nlcm/src/params.rs default_supply)
 VDS3_CLASS_A_NOMINAL = 0.060  # V, see size_variant
 # Sink path of the class-AB OTA (docs/milestone3.md): M6 = M5 / SINK_RATIO, M8 = SINK_RATIO x M7; the upper
 # device of each self-cascode M7C/M8C is SELF_CASCODE_W times as wide as the lower one, at half its length.
@@ -530,6 +531,7 @@ def size_to_file(variant, char_path, out, print_json=False, test_faults=False):
             char = json.load(f)
     except (OSError, ValueError) as e:
         raise Refused(f"cannot read input: {e}") from None
+    v.setdefault("supply_mv", SUPPLY_DEFAULT_MV)  # optional, as in the generator (params.rs default_supply)
     try:
         x, vds3, dev = size_variant(v, char)
         check_sizing(v, char, x, vds3, dev)

@@ -287,7 +287,9 @@ def nlcm_hash(variant_text, test_faults=False):
     finally:
         os.unlink(f.name)
     if r.returncode != 0 or not r.stdout.startswith("fnv1a64:"):
-        sys.exit(f"nlcm check refused the variant: {r.stderr.strip()}")
+        msg = r.stderr.strip().removeprefix("nlcm: error: ").removeprefix(f"{f.name}: ")
+        print(f"two_stage_hand: error: nlcm check refused the variant: {msg}; nothing written", file=sys.stderr)
+        sys.exit(2)
     return r.stdout.strip()
 
 
@@ -335,9 +337,16 @@ def main(argv=None):
     ap.add_argument("--test-faults", action="store_true",
                     help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
     a = ap.parse_args(argv)
-    v = read(a.variant, tomllib.load)
-    with open(a.variant) as f:
-        vtext = f.read()
+    try:
+        with open(a.variant) as f:
+            vtext = f.read()
+    except (OSError, UnicodeDecodeError) as e:
+        print(f"two_stage_hand: error: cannot read {a.variant}: {e}", file=sys.stderr)
+        return 2
+    # the generator's own checks first (a refusal names the field; nothing is written)
+    params_hash = nlcm_hash(vtext, a.test_faults)
+    v = tomllib.loads(vtext)
+    v.setdefault("supply_mv", 1200)  # optional, as in the generator (params.rs default_supply)
     char = read(a.char, json.load)
     if v.get("topology") != "two_stage":
         sys.exit(f"{a.variant}: topology {v.get('topology')!r}, this script sizes 'two_stage'")
@@ -351,7 +360,7 @@ def main(argv=None):
         f.write(netlist(f"{cell}_class_a", A, passives,
                         f"class-A reference of {v['name']}: conventional two-stage Miller OTA, same current"))
     with open(os.path.join(a.out_dir, f"{v['name']}_sizing.toml"), "w") as f:
-        f.write(sizing_toml(v["name"], nlcm_hash(vtext, a.test_faults), D, passives, pred))
+        f.write(sizing_toml(v["name"], params_hash, D, passives, pred))
     ca_text = class_a_variant(vtext, v["name"])
     with open(os.path.join(a.out_dir, f"{v['name']}_class_a_sizing.toml"), "w") as f:
         f.write(sizing_toml(f"{v['name']}_class_a", nlcm_hash(ca_text), A, passives))

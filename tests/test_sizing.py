@@ -277,5 +277,58 @@ class PlantedFaults(unittest.TestCase):
                 self.assertTrue(f.readline().startswith("* PLANTED FAULT"))
 
 
+def damage(rnd, text):
+    """One random damage of a TOML text (the Python side of crates/nlcm/tests/fuzz.rs): a truncation, a value
+    of another type or an extreme, a dropped key or header, stray characters."""
+    lines = text.splitlines()
+    keyed = [i for i, l in enumerate(lines) if "=" in l and not l.lstrip().startswith(("#", "["))]
+    k = rnd.randrange(6)
+    if k == 0 or not keyed:
+        return text[:rnd.randrange(len(text))]
+    i = rnd.choice(keyed)
+    if k in (1, 2, 3):
+        key = lines[i].split("=", 1)[0]
+        lines[i] = key + "= " + rnd.choice(["16.0", '"16"', "{ v = 1 }", "[1, 2]", "true", "nan", "inf", "-1", "0",
+                                            "9223372036854775807", "99999999999999999999", "1e308", '""',
+                                            '"' + "w" * 300 + '"'])
+    elif k == 4:
+        del lines[i]
+    else:
+        lines.insert(i, rnd.choice(["[", "]]", "= =", "x.y.z = 1", "[faults]", '"']))
+    return "\n".join(lines) + "\n"
+
+
+class Fuzz(unittest.TestCase):
+    """Damaged variant files through the hand sizing (in-process, fixed seed, a counted number): each is
+    sized or refused with a field named (sizing.nlcm_hand.Refused), never another exception (no traceback),
+    and nothing is written on a refusal."""
+
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_damaged_variants_are_sized_or_refused_by_field(self):
+        files = sorted(os.path.join(ROOT, d, f) for d in ("variants", "variants/family", "tests/cases/golden")
+                       for f in os.listdir(os.path.join(ROOT, d))
+                       if f.endswith(".toml") and not f.endswith(".sizing.toml"))
+        files = [f for f in files if 'topology = "two_stage' not in open(f).read()]
+        rnd = random.Random(27)
+        n_ok = n_refused = 0
+        with tempfile.TemporaryDirectory() as d:
+            for i in range(150):
+                src = rnd.choice(files)
+                vf = os.path.join(d, f"v{i}.toml")
+                with open(vf, "w") as f:
+                    f.write(damage(rnd, open(src).read()))
+                out = os.path.join(d, f"out{i}", "sizing.toml")
+                try:
+                    h.size_to_file(vf, CHAR, out)
+                    n_ok += 1
+                    self.assertTrue(os.path.exists(out))
+                except h.Refused as e:
+                    n_refused += 1
+                    self.assertRegex(str(e), r"parameter `[^`\s]+`: .", f"case {i} ({src}): {e}")
+                    self.assertFalse(os.path.exists(os.path.dirname(out)), f"case {i}: written on a refusal")
+        self.assertEqual(n_ok + n_refused, 150)
+        self.assertGreater(n_refused, 75)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -388,18 +388,31 @@ pub(crate) fn line_of(text: &str, pos: usize) -> usize {
 /// of its own (a truncated file, a stray character) names the key or table it follows.
 pub fn parse_toml<T: serde::de::DeserializeOwned>(text: &str, prefix: &str) -> Result<T, ParamError> {
     toml::from_str(text).map_err(|e| {
-        let msg = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect::<Vec<_>>().join("; ");
-        let msg = if msg.is_empty() { "the file is not complete TOML (it ends in the middle of an item?)".to_string() } else { msg };
         let Some(span) = e.span() else {
+            let msg = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect::<Vec<_>>().join("; ");
             return err(&format!("{prefix}<file>").replace(".<file>", ""), msg);
         };
         let mut pos = span.start.min(text.len());
         while !text.is_char_boundary(pos) {
             pos -= 1;
         }
+        let line = line_of(text, pos);
+        let msg = tidy(&e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect::<Vec<_>>().join("; "));
+        let msg = if !msg.is_empty() {
+            msg
+        } else if pos >= text.len() {
+            "the file ends in the middle of an item (is it complete?)".to_string()
+        } else {
+            let col = text[..pos].rsplit('\n').next().map_or(0, |l| l.chars().count()) + 1;
+            format!("not valid TOML at column {col} (character {:?})", text[pos..].chars().next().unwrap_or(' '))
+        };
         let mut key = key_at(text, pos, &msg);
-        if key.is_empty() || key.chars().any(|c| c.is_whitespace() || c == '=' || c == '"' || c == '\'') {
+        if key.is_empty() || key.chars().any(|c| c.is_whitespace() || c == '=' || c == '"' || c == '\'' || c == '#') {
             key = last_key_before(text, pos);
+        }
+        if key.is_empty() {
+            // (an error before the first key, e.g. in the leading comment: the key it precedes)
+            key = first_key_after(text, pos);
         }
         let field = match (prefix.trim_end_matches('.'), key.as_str()) {
             (p, "") if p.is_empty() => "<file>".to_string(),
@@ -407,8 +420,55 @@ pub fn parse_toml<T: serde::de::DeserializeOwned>(text: &str, prefix: &str) -> R
             ("", k) => k.to_string(),
             (p, k) => format!("{p}.{k}"),
         };
-        err(&field, format!("{msg} (line {})", line_of(text, pos)))
+        err(&field, format!("{msg} (line {line})"))
     })
+}
+
+/// A parser's message made readable: a run of more than 20 digits (serde prints 1e308 in full) shortened
+/// to its first digits and its length, and the whole at most 300 characters (a value of 20 000 characters
+/// is quoted in it).
+fn tidy(msg: &str) -> String {
+    let mut out = String::new();
+    let mut run = String::new();
+    let flush = |run: &mut String, out: &mut String| {
+        if run.len() > 20 {
+            out.push_str(&format!("{}...({} digits)", &run[..8], run.len()));
+        } else {
+            out.push_str(run);
+        }
+        run.clear();
+    };
+    for c in msg.chars() {
+        if c.is_ascii_digit() {
+            run.push(c);
+        } else {
+            flush(&mut run, &mut out);
+            out.push(c);
+        }
+    }
+    flush(&mut run, &mut out);
+    if out.chars().count() > 300 {
+        out = out.chars().take(300).collect::<String>() + "...";
+    }
+    out
+}
+
+/// The dotted key of the first `key = value` line (or table header) after the line of byte `pos`; ""
+/// if there is none.
+fn first_key_after(text: &str, pos: usize) -> String {
+    let rest = text[pos.min(text.len())..].split_once('\n').map_or("", |(_, r)| r);
+    for l in rest.lines().map(str::trim) {
+        if l.starts_with('[') && !l.starts_with("[[") {
+            return l.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string();
+        }
+        if let Some((k, _)) = l.split_once('=') {
+            let k = k.trim().trim_matches('"');
+            if !k.is_empty() && !k.starts_with('#') {
+                return k.to_string();
+            }
+        }
+    }
+    String::new()
 }
 
 /// The dotted key of the last `key = value` line (or table header) before byte `pos`, for an error on
