@@ -168,7 +168,7 @@ Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, s
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
 row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit's MIM.h), guard ring deleted (GR.1).
 
-`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true on 2026-12-16/17, everything below included: 7 min 33 s to 8 min 39 s on 8 cores (-j8); 19 min 37 s to 21 min 48 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2; three runs); 19 min 48 s on 2 cores' worth of CPU where nproc says 8 (a cgroup CPU quota of 200 %, -j8). The 30 min limit leaves about 8 min: a new CI part must pay for its time. At -j2 the last minutes are the default's short chain (`ci-default`, 3 min) and the parts that wait for it: it starts late, and scheduling it earlier is the next saving. Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/` refused naming its field, golden netlists,
+`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true on 2026-12-16/17, everything below included: 7 min 33 s to 8 min 39 s on 8 cores (-j8); 19 min 37 s to 21 min 48 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2; three runs); 19 min 48 s on 2 cores' worth of CPU where nproc says 8 (a cgroup CPU quota of 200 %, -j8). The 30 min limit leaves about 8 min: a new CI part must pay for its time. At -j2 the last minutes are the default's short chain (`ci-default`, 3 min) and the parts that wait for it: it starts late, and scheduling it earlier is the next saving. Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/`, `bad_sizing/` and `bad_tile/` refused naming its field, a fuzz pass of 400 damaged inputs (`tests/fuzz.rs`), golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, then every limited row at the condition where the committed full sign-off found its thinnest margin, `spec/worst_conditions.toml`, written by `tools/worst_conditions.py` from the committed datasheets and held current by a test; 20-run Monte Carlo at tt/ss/ff mismatch, the rows' worst set and tt_stat), the gate's
@@ -223,9 +223,17 @@ Widths are never typed: `sizing/nlcm_hand.py` computes them from the device cons
 the user's field, the value and the limit that follows from the hand analysis or the rules (for example
 `vds3_mv` 25–90 mV: below, eq. 7 predicts a negative Gm; above, x > 32; every finger 150 nm–10 µm and at
 most 64 fingers, reported on the field that sets it). Exactly one of `vds3_mv` / `cascode_ratio_x`; names
-are `[A-Za-z0-9_]` (they become SPICE, GDS and Verilog-A names). The sizing file records a hash of the
-parameters it was made from and `generate` refuses a sizing made from others. Nothing is written for
-refused input (outputs are written to a temporary name and renamed).
+are `[A-Za-z0-9_]` (they become SPICE, GDS and Verilog-A names). A name (of a variant, a two-stage variant or
+a tile) has at most 200 bytes: it names files, a file name holds 255 bytes, and the longest one the flow
+builds around a name (`.nlcm_ota_<name>_class_a_probe.spice.XXXXXXXX.tmp`) adds 43, while GDS records (65 530
+bytes) and SPICE, LEF, xschem and Verilog-A identifiers hold more. The sizing file records a hash of the
+parameters it was made from and one of its own content, and `generate` refuses a sizing made from others,
+edited by hand, or whose devices differ from what the hand analysis gives the variant (named by device and
+key, e.g. `sizing.devices.M3C.wf_nm`: matched pairs equal, lengths the variant's, x the one `vds3_mv` gives).
+A `[faults]` table (a planted fault) is refused unless `--test-faults` is given, which the Makefile passes for
+files under `tests/cases/` only; every view of such a cell says so. Refusals exit with code 2 and name the
+field (its TOML path and line); nothing is written for refused input (the views are written to a temporary
+folder and moved into place together).
 
 The subcircuit is `nlcm_ota_<name> inp inn out ibias vdd vss` (inp non-inverting; ibias sinks 2Ib/bias_ratio).
 
