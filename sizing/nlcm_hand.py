@@ -298,6 +298,8 @@ AXES = {
     "M7": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
     "M7C": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
     "M6": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.load"),
+    "M8": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
+    "M8C": ("mirror_ratio_k", 1e-6, 16.0, False, True, "tail_current_pa or lengths_nm.out_mirror"),
     "MB": ("bias_ratio", 1, 64, True, False, "tail_current_pa or lengths_nm.tail"),
 }
 DESCRIBE = {
@@ -308,6 +310,8 @@ DESCRIBE = {
     "M7": "the output mirror M7/M8 (class AB: W = K . Ib . K1eff / 4 / 0.14 uA/sq x lengths_nm.out_mirror; class A: W = K . Ib / 2 uA/sq x lengths_nm.out_mirror; an even number of fingers of at most 5 um)",
     "M6": "the sink-side output device M6 (M5 / 4 in class AB)",
     "M7C": "the upper devices M7C/M8C of the sink self-cascodes (4 x W7, an even number of fingers of at most 5 um)",
+    "M8": "the sink mirror's output M8 (class AB: 4 x M7's fingers)",
+    "M8C": "the upper device M8C of the sink self-cascode (class AB: 4 x M7C's fingers)",
     "MB": "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
 }
 
@@ -368,7 +372,7 @@ def check_sizing(v, char, x, vds3, dev):
     """Refuse what the generator cannot draw (finger width outside the model range, more than 64 fingers)
     and what the hand analysis cannot predict (Gm <= 0 on the vds3_mv path); the message names the user's
     field, its value and its limit, worded as `nlcm check` words it."""
-    for name in ("M1", "M3", "M3C", "M5", "M6", "M7", "M7C", "MB"):
+    for name in ("M1", "M3", "M3C", "M5", "M6", "M7", "M7C", "M8", "M8C", "MB"):
         d_ = dev.get(name)
         if d_ is None or not (_narrow(d_) or _large(d_)):
             continue

@@ -329,6 +329,52 @@ class Fuzz(unittest.TestCase):
         self.assertEqual(n_ok + n_refused, 150)
         self.assertGreater(n_refused, 75)
 
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_what_check_accepts_is_sized_and_generated(self):
+        """Random legal-looking parameter sets (fixed seed): what `nlcm check` accepts, the hand sizing sizes and
+        `nlcm generate` draws, or refuses on a field of the variant (the aspect ratio, naming a length) -- never
+        on the sizing file it was just given (a K that gave M8C = 4 x M7C more than 64 fingers passed check and
+        was refused on sizing.devices.M8C.ng)."""
+        with open(os.path.join(GOLD, "golden_ab.toml"), "rb") as f:
+            base = tomllib.load(f)
+        rnd = random.Random(5)
+        lens = [130, 350, 500, 1000, 2000, 4000, 8000, 10000]
+        counts = {"check": 0, "generated": 0}
+        with tempfile.TemporaryDirectory() as d:
+            for i in range(120):
+                v = dict(base, name=f"r{i}", topology=rnd.choice(["class_ab", "class_ab", "class_a"]),
+                         tail_current_pa=int(10 ** rnd.uniform(4.0, 8.0)), bias_ratio=rnd.randint(1, 64),
+                         mirror_ratio_k=rnd.choice([float(rnd.randint(1, 16)), round(10 ** rnd.uniform(-1.3, 1.2), 3)]),
+                         load_class_pf=rnd.choice([10, 47, 160]), supply_mv=rnd.choice([900, 1200, 1500]))
+                v.pop("vds3_mv", None)
+                if rnd.random() < 0.5:
+                    v["vds3_mv"] = rnd.randint(25, 90)
+                else:
+                    v["cascode_ratio_x"] = round(rnd.uniform(1, 32), 3)
+                ll = rnd.choice(lens)
+                v["lengths_nm"] = dict(input=rnd.choice(lens), load=ll, cascode=ll, output=ll,
+                                       out_mirror=rnd.choice(lens[1:]), tail=rnd.choice(lens))
+                vf, sf = os.path.join(d, f"v{i}.toml"), os.path.join(d, f"s{i}.toml")
+                with open(vf, "w") as f:
+                    f.write(to_variant_toml(v))
+                if nlcm("check", vf).returncode != 0:
+                    continue
+                counts["check"] += 1
+                try:
+                    h.size_to_file(vf, CHAR, sf)
+                except h.Refused as e:
+                    # only the Gm limit with the measured slope factor is the sizing's own (eq. 7)
+                    self.assertIn("negative Gm", str(e), v)
+                    continue
+                r = nlcm("generate", vf, "--sizing", sf, "--out", os.path.join(d, f"o{i}"))
+                self.assertIn(r.returncode, (0, 2), r.stderr)
+                if r.returncode == 2:
+                    self.assertRegex(r.stderr, r"parameter `(lengths_nm\.[a-z_]+|tail_current_pa|mirror_ratio_k)`:", v)
+                else:
+                    counts["generated"] += 1
+        self.assertGreater(counts["check"], 5, counts)
+        self.assertGreater(counts["generated"], 3, counts)
+
 
 if __name__ == "__main__":
     unittest.main()

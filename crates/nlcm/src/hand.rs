@@ -78,8 +78,8 @@ pub fn x_of(p: &Params) -> Option<f64> {
     }
 }
 
-/// Geometry of M1 (= M2, MD), M3 (= M4), M3C (= M4C, class-AB), M5 (M6 = M5 or M5/4), M7 (M8 = M7 or 4 x M7), M7C (class AB), MB (MT has
-/// bias_ratio fingers of MB's finger). Mirrors nlcm_hand.py `size_variant`.
+/// Geometry of M1 (= M2, MD), M3 (= M4), M3C (= M4C, class-AB), M5 (M6 = M5 or M5/4), M7 (M8 = M7 or 4 x M7), M7C, M8 and M8C
+/// (class AB: 4 x M7, 4 x M7C), MB (MT has bias_ratio fingers of MB's finger). Mirrors nlcm_hand.py `size_variant`.
 pub fn geometry(p: &Params) -> Vec<Geom> {
     let l = &p.lengths_nm;
     let ib = p.tail_current_pa as f64 * 1e-12 / 2.0;
@@ -160,8 +160,12 @@ pub fn geometry(p: &Params) -> Vec<Geom> {
         let w7 = iq_out / SINK_RATIO / J_SINK_MIRROR * l.out_mirror as f64;
         let (wf, ng) = fingers(w7, 5000.0, w7 >= 300.0);
         out.push(Geom { name: "M7", wf_nm: wf, ng });
-        let (wf, ng) = fingers(SELF_CASCODE_W * (wf * ng) as f64, 5000.0, true);
-        out.push(Geom { name: "M7C", wf_nm: wf, ng });
+        let (wf_c, ng_c) = fingers(SELF_CASCODE_W * (wf * ng) as f64, 5000.0, true);
+        out.push(Geom { name: "M7C", wf_nm: wf_c, ng: ng_c });
+        // the sink mirror's outputs: M8 = 4 x M7, M8C = 4 x M7C (same finger, 4 times the fingers)
+        let n = SINK_RATIO as i64;
+        out.push(Geom { name: "M8", wf_nm: wf, ng: n * ng });
+        out.push(Geom { name: "M8C", wf_nm: wf_c, ng: n * ng_c });
     } else {
         let w7 = iq_out / J_OUT_MIRROR * l.out_mirror as f64;
         let (wf, ng) = fingers(w7, 5000.0, w7 >= 300.0);
@@ -183,6 +187,8 @@ pub fn describe(name: &str) -> &'static str {
         "M7" => "the output mirror M7/M8 (class AB: W = K . Ib . K1eff / 4 / 0.14 uA/sq x lengths_nm.out_mirror; class A: W = K . Ib / 2 uA/sq x lengths_nm.out_mirror; an even number of fingers of at most 5 um)",
         "M6" => "the sink-side output device M6 (M5 / 4 in class AB)",
         "M7C" => "the upper devices M7C/M8C of the sink self-cascodes (4 x W7, an even number of fingers of at most 5 um)",
+        "M8" => "the sink mirror's output M8 (class AB: 4 x M7's fingers)",
+        "M8C" => "the upper device M8C of the sink self-cascode (class AB: 4 x M7C's fingers)",
         "MB" => "the bias diode MB (one finger, W = 2Ib/bias_ratio / 2 uA/sq x 2 lengths_nm.tail, stacked with MBS; MT is bias_ratio such fingers)",
         _ => "a device",
     }

@@ -1,26 +1,13 @@
-//! Writing outputs without leaving half-written files.
-//!
-//! One file: written to a temporary name in the same folder and renamed into place when complete
-//! ([`write_atomic`]). The views of one cell ([`write_views`]): every file is written into a temporary
-//! folder inside the output folder first and the files are renamed into place only when all of them
-//! were written, so a refusal or a failed write (disk full, a name the file system refuses) leaves the
-//! output folder as it was: no view, no temporary, and no output folder if there was none.
+//! Writing outputs without leaving half-written files: the views of one cell ([`write_views`]) are
+//! written into a temporary folder inside the output folder first (each file complete and synced) and
+//! renamed into place only when all of them were written, so a refusal or a failed write (disk full, a
+//! name the file system refuses) leaves the output folder as it was: no view, no temporary, and no
+//! output folder if there was none. (Before issue 27 each file was renamed into place on its own, and a
+//! failure after the sixth file left six.)
 
 use std::fs;
 use std::io::Write;
 use std::path::Path;
-
-pub fn write_atomic(path: &Path, bytes: &[u8]) -> std::io::Result<()> {
-    let dir = path.parent().unwrap_or(Path::new("."));
-    fs::create_dir_all(dir)?;
-    let tmp = dir.join(format!(".{}.tmp", path.file_name().unwrap().to_string_lossy()));
-    {
-        let mut f = fs::File::create(&tmp)?;
-        f.write_all(bytes)?;
-        f.sync_all()?;
-    }
-    fs::rename(&tmp, path)
-}
 
 /// Check the file names of a set of views before anything is written: each one path component of at
 /// most `params::FILE_NAME_MAX` bytes (the name limit of `nlcm check` keeps them there; this names the

@@ -608,7 +608,7 @@ impl Params {
 
     /// The devices the hand sizing will draw (crate::hand) must fit the model's finger range and the
     /// generator's finger count. A violation is reported on the user's field that sets that device
-    /// (M1, M3: tail_current_pa; M3C: vds3_mv / cascode_ratio_x; M5, M7: mirror_ratio_k; MB: bias_ratio),
+    /// (M1, M3: tail_current_pa; M3C: vds3_mv / cascode_ratio_x; M5, M6, M7, M7C, M8, M8C: mirror_ratio_k; MB: bias_ratio),
     /// with the limit of that field found for the other parameters as they are.
     fn check_geometry(&self) -> Result<(), ParamError> {
         for g in hand::geometry(self) {
@@ -718,7 +718,7 @@ impl FieldAxis {
             "M3C" if p.cascode_ratio_x.is_some() => fa("cascode_ratio_x", X_MIN, X_MAX, false, true, "tail_current_pa or lengths_nm.load"),
             "M3C" => fa("vds3_mv", VDS3_MIN_MV as f64, VDS3_MAX_MV as f64, true, true, "tail_current_pa or lengths_nm.load"),
             "M5" | "M6" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.load"),
-            "M7" | "M7C" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
+            "M7" | "M7C" | "M8" | "M8C" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
             _ => fa("bias_ratio", 1.0, 64.0, true, false, "tail_current_pa or lengths_nm.tail"),
         }
     }
