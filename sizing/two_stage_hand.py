@@ -187,6 +187,17 @@ def design(v, char):
     return D, A, passives, cur, cur_a, {"mn_ratio": mn_ratio, "cc": cc, "rz": rz, "rz_l": rz_l, "gm_p": gm_p, "w1": w1, "wr": wr}
 
 
+def buildable(D, A):
+    """None if every device of both netlists is in the generator's ranges (crates/nlcm/src/sizing.rs
+    check_mos_size: finger 150 nm..10 um, 1..64 fingers, m 1..128), else what is not."""
+    for devs in (D, A):
+        for k, (d, g, s, b, model, w, l, ng, m) in devs.items():
+            wf = int(round(w / ng * 1000))
+            if not (150 <= wf <= 10000 and 1 <= ng <= 64 and 1 <= m <= 128):
+                return f"it gives {k[1:]} fingers of {wf} nm, {ng} fingers, m = {m} (the generator draws 150..10000 nm, 1..64, 1..128)"
+    return None
+
+
 def predict_iq(c):
     """Every branch from vdd: bias pin, PMOS bias diode, I_Y, pair (2 I1), fold (2 I_C), MQ, MPN, MP."""
     return c["i_b"] + c["i_pb"] + c["i_y"] + 2 * c["i1"] + 2 * c["i_c"] + MQ_RATIO * c["i1"] + c["ibn"] + c["i_out"]
@@ -350,8 +361,18 @@ def main(argv=None):
     char = read(a.char, json.load)
     if v.get("topology") != "two_stage":
         sys.exit(f"{a.variant}: topology {v.get('topology')!r}, this script sizes 'two_stage'")
-    D, A, passives, cur, cur_a, x = design(v, char)
-    pred = predict(v, char, D, passives, cur, cur_a, x)
+    try:
+        D, A, passives, cur, cur_a, x = design(v, char)
+        pred = predict(v, char, D, passives, cur, cur_a, x)
+        bad = buildable(D, A)
+    except (ArithmeticError, ValueError) as e:
+        bad = f"the hand analysis fails ({type(e).__name__}: {e})"
+    if bad:
+        # (nlcm check refuses the variants outside the window this sizing builds; this is the second guard)
+        ib = v["tail_current_pa"] / v["bias_ratio"] * 1e-3
+        print(f"two_stage_hand: error: {a.variant}: parameter `tail_current_pa`: {ib:.1f} nA into ibias "
+              f"(tail_current_pa / bias_ratio): {bad}; nothing written", file=sys.stderr)
+        return 2
     cell = f"ts_ota_{v['name']}"
     os.makedirs(a.out_dir, exist_ok=True)
     with open(os.path.join(a.out_dir, f"{cell}.spice"), "w") as f:

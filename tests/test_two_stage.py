@@ -85,5 +85,71 @@ class TwoStageNetlists(unittest.TestCase):
         self.assertTrue(25e3 < 1360 * l / (w - 0.04) < 50e3)
 
 
+NLCM = os.path.join(ROOT, "target", "release", "nlcm")
+# the window of the current into ibias that `nlcm check` accepts for the two-stage (crates/nlcm/src/two_stage.rs)
+RUST = open(os.path.join(ROOT, "crates", "nlcm", "src", "two_stage.rs")).read()
+IB_MIN_NA = float(re.search(r"TS_IBIAS_MIN_PA: f64 = ([0-9_.]+);", RUST).group(1).replace("_", "")) * 1e-3
+IB_MAX_NA = float(re.search(r"TS_IBIAS_MAX_PA: f64 = ([0-9_.]+);", RUST).group(1).replace("_", "")) * 1e-3
+
+
+def ts_variant(name, ib_na, cl, supply, bias=16):
+    return (f'name = "{name}"\ntopology = "two_stage"\nsupply_mv = {supply}\n'
+            f"tail_current_pa = {round(ib_na * 1e3 * bias)}\nbias_ratio = {bias}\nload_class_pf = {cl}\n")
+
+
+@unittest.skipUnless(os.path.exists(CHAR) and os.path.exists(NLCM), "needs build/char.json and target/release/nlcm")
+class IbiasWindow(unittest.TestCase):
+    """What `nlcm check` accepts of a two-stage variant, sizing/two_stage_hand.py builds: over the window of the
+    current into ibias (tail_current_pa / bias_ratio), every load class, supplies 0.9..1.5 V and bias ratios, the
+    hand sizing gives devices the generator draws (both netlists), and at its corners `nlcm generate` draws both
+    cells; just outside it `nlcm check` refuses naming tail_current_pa (issue 27: the two-stage's check used to
+    accept 10 nA..100 uA, and two_stage_hand.py crashed or wrote sizes the generator refused)."""
+
+    def test_the_window_is_built(self):
+        sys.path.insert(0, os.path.join(ROOT, "sizing"))
+        import json
+        import two_stage_hand as th
+        with open(CHAR) as f:
+            char = json.load(f)
+        n = 0
+        for cl in (10, 47, 160):
+            for supply in (900, 1200, 1500):
+                for k in range(21):
+                    ib = IB_MIN_NA + (IB_MAX_NA - IB_MIN_NA) * k / 20
+                    for bias in (1, 16, 64):
+                        v = {"name": "w", "topology": "two_stage", "supply_mv": supply, "bias_ratio": bias,
+                             "tail_current_pa": round(ib * 1e3 * bias), "load_class_pf": cl}
+                        D, A, passives, cur, cur_a, x = th.design(v, char)
+                        th.predict(v, char, D, passives, cur, cur_a, x)
+                        self.assertIsNone(th.buildable(D, A), v)
+                        n += 1
+        self.assertEqual(n, 3 * 3 * 21 * 3)
+
+    def test_corners_generate_and_outside_is_refused(self):
+        with tempfile.TemporaryDirectory() as d:
+            for i, (ib, cl, supply) in enumerate(((IB_MIN_NA, 10, 900), (IB_MIN_NA, 160, 1500), (IB_MAX_NA, 10, 1500),
+                                                 (IB_MAX_NA, 47, 900), (IB_MAX_NA, 160, 1500))):
+                name = f"c{i}"
+                vf = os.path.join(d, name + ".toml")
+                with open(vf, "w") as f:
+                    f.write(ts_variant(name, ib, cl, supply))
+                hand_dir = os.path.join(d, name)
+                r = subprocess.run([sys.executable, os.path.join(ROOT, "sizing", "two_stage_hand.py"), "--variant", vf,
+                                    "--char", CHAR, "--out-dir", hand_dir, "--class-a-variant", os.path.join(hand_dir, "ca.toml")],
+                                   capture_output=True, text=True)
+                self.assertEqual(r.returncode, 0, r.stderr)
+                for v, sz in ((vf, f"{name}_sizing.toml"), (os.path.join(hand_dir, "ca.toml"), f"{name}_class_a_sizing.toml")):
+                    g = subprocess.run([NLCM, "generate", v, "--sizing", os.path.join(hand_dir, sz), "--out", os.path.join(hand_dir, "g")],
+                                       capture_output=True, text=True)
+                    self.assertEqual(g.returncode, 0, f"{ib} nA, {cl} pF, {supply} mV: {g.stderr}")
+            for ib in (IB_MIN_NA * 0.99, IB_MAX_NA * 1.01):
+                vf = os.path.join(d, "out.toml")
+                with open(vf, "w") as f:
+                    f.write(ts_variant("out", ib, 160, 1200))
+                r = subprocess.run([NLCM, "check", vf], capture_output=True, text=True)
+                self.assertEqual(r.returncode, 2, r.stdout)
+                self.assertIn("parameter `tail_current_pa`", r.stderr)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -102,6 +102,11 @@ pub struct TsParams {
     pub faults: TsFaults,
 }
 
+/// The window of the current into ibias (tail_current_pa / bias_ratio, pA) that the two-stage's hand
+/// sizing builds (see `TsParams::validate`; tests/test_two_stage.py sweeps it).
+pub const TS_IBIAS_MIN_PA: f64 = 61_000.0;
+pub const TS_IBIAS_MAX_PA: f64 = 160_000.0;
+
 /// The `topology` key of a variant file, if it names one of the two-stage topologies (main.rs dispatches
 /// on it; everything else goes to `Params`).
 pub fn is_two_stage(text: &str) -> bool {
@@ -138,6 +143,29 @@ impl TsParams {
             return Err(err("bias_ratio", format!("{} is outside 1..64", self.bias_ratio)));
         }
         check_load_class(self.load_class_pf)?;
+        // The current into ibias: sizing/two_stage_hand.py builds the two-stage (and its class-A reference)
+        // only in this window (a sweep over the load classes, supplies 0.9-1.5 V and bias ratios:
+        // tests/test_two_stage.py holds every point of it buildable and generated).
+        let ib_pa = self.tail_current_pa as f64 / self.bias_ratio as f64;
+        if !(TS_IBIAS_MIN_PA..=TS_IBIAS_MAX_PA).contains(&ib_pa) {
+            return Err(err(
+                "tail_current_pa",
+                format!(
+                    "{} pA / bias_ratio {} = {:.1} nA into ibias is outside {:.0}..{:.0} nA, the window the two-stage's hand sizing \
+                     builds: it spends a fixed quiescent budget of 1.75 uA (sizing/two_stage_hand.py IQ_TARGET) on its branches, so \
+                     above {:.0} nA the bias branches leave its output stage (and the class-A reference's layout) too little or \
+                     nothing, and below {:.0} nA the minimum-selector stack MR1/MR2 rounds to no width; change tail_current_pa \
+                     or bias_ratio",
+                    self.tail_current_pa,
+                    self.bias_ratio,
+                    ib_pa * 1e-3,
+                    TS_IBIAS_MIN_PA * 1e-3,
+                    TS_IBIAS_MAX_PA * 1e-3,
+                    TS_IBIAS_MAX_PA * 1e-3,
+                    TS_IBIAS_MIN_PA * 1e-3
+                ),
+            ));
+        }
         check_flavour(&self.flavour)?;
         if let Some(s) = self.faults.cc_side_scale {
             if !(s > 0.0 && s <= 1.5) {

@@ -60,7 +60,9 @@ pub fn run(cmd: &str, file: &Path, text: &str, sizing: Option<PathBuf>, out: Opt
             let d = TsDesign::build(&p, &z).map_err(|e| e.to_string())?;
             let cell = d.cell_name();
             let mut files: Vec<(String, Vec<u8>)> = vec![(format!("{cell}.spice"), d.spice().into_bytes())];
-            let lay = crate::layout::two_stage::build(&d)?;
+            // (a sizing the hand analysis made always draws; one that cannot is the sizing's, not the variant's)
+            let lay = crate::layout::two_stage::build(&d)
+                .map_err(|e| format!("{}: parameter `sizing.devices`: the layout of {cell} cannot be drawn with these sizes: {e}", sizing_file.display()))?;
             // the macro must integrate: 2:1 at most, and within the area row's limit when given (a
             // planted-fault variant is a test input: only the aspect ratio is held on it)
             let mim_um2 = d.elements.iter().find_map(|e| if let crate::two_stage::Element::Mim(c) = e { Some(c.w_nm as f64 * c.l_nm as f64 * 1e-6) } else { None }).unwrap_or(0.0);

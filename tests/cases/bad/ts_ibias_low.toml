@@ -1,0 +1,9 @@
+# expect: = 3.1 nA into ibias is outside 61..160 nA
+# expect-field: tail_current_pa
+# the two-stage at 3.1 nA into ibias: two_stage_hand.py divided by zero (a traceback)
+name = "cl160"
+topology = "two_stage"
+supply_mv = 1200
+tail_current_pa = 100_000   # the bench's 2Ib: with bias_ratio 16 the same 62.5 nA into ibias as the NL-CM default
+bias_ratio = 32
+load_class_pf = 160
