@@ -35,6 +35,10 @@ import sys
 import tempfile
 import tomllib
 
+if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
+    sys.path.append(os.path.dirname(os.path.abspath(__file__)))
+from nlcm_hand import seal  # noqa: E402  (the content hash the generator verifies)
+
 MP_DENSITY_A_PER_SQ = 62.5e-9  # output PMOS current density, A per square (weak inversion)
 VT = 0.025852          # kT/q at 300.15 K
 RSH_RHIGH = 1360.0     # ohm/sq, kit cornerRES.lib res_typ (rsh_rhigh); weff = w - 0.04 um (resistors_mod.lib)
@@ -183,6 +187,17 @@ def design(v, char):
     return D, A, passives, cur, cur_a, {"mn_ratio": mn_ratio, "cc": cc, "rz": rz, "rz_l": rz_l, "gm_p": gm_p, "w1": w1, "wr": wr}
 
 
+def buildable(D, A):
+    """None if every device of both netlists is in the generator's ranges (crates/nlcm/src/sizing.rs
+    check_mos_size: finger 150 nm..10 um, 1..64 fingers, m 1..128), else what is not."""
+    for devs in (D, A):
+        for k, (d, g, s, b, model, w, l, ng, m) in devs.items():
+            wf = int(round(w / ng * 1000))
+            if not (150 <= wf <= 10000 and 1 <= ng <= 64 and 1 <= m <= 128):
+                return f"it gives {k[1:]} fingers of {wf} nm, {ng} fingers, m = {m} (the generator draws 150..10000 nm, 1..64, 1..128)"
+    return None
+
+
 def predict_iq(c):
     """Every branch from vdd: bias pin, PMOS bias diode, I_Y, pair (2 I1), fold (2 I_C), MQ, MPN, MP."""
     return c["i_b"] + c["i_pb"] + c["i_y"] + 2 * c["i1"] + 2 * c["i_c"] + MQ_RATIO * c["i1"] + c["ibn"] + c["i_out"]
@@ -267,21 +282,25 @@ def netlist(cell, devs, passives, title):
     return "\n".join(out) + "\n"
 
 
-def nlcm_hash(variant_text):
+def nlcm_hash(variant_text, test_faults=False):
     """`nlcm check --hash` of a variant text: the generator's own checks first, then the parameter hash the
-    sizing file records (crates/nlcm/src/two_stage.rs, TsParams::canonical)."""
+    sizing file records (crates/nlcm/src/two_stage.rs, TsParams::canonical). `test_faults`: the variant may
+    plant faults (a test input of tests/cases/; `nlcm check --test-faults`)."""
     exe = os.environ.get("NLCM", os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                                               "target", "release", "nlcm"))
     with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as f:
         f.write(variant_text)
     try:
-        r = subprocess.run([exe, "check", f.name, "--hash"], capture_output=True, text=True)
+        r = subprocess.run([exe, "check", f.name, "--hash"] + (["--test-faults"] if test_faults else []),
+                           capture_output=True, text=True)
     except OSError as e:
         sys.exit(f"cannot run {exe} ({e.strerror}); build it with `cargo build --release`")
     finally:
         os.unlink(f.name)
     if r.returncode != 0 or not r.stdout.startswith("fnv1a64:"):
-        sys.exit(f"nlcm check refused the variant: {r.stderr.strip()}")
+        msg = r.stderr.strip().removeprefix("nlcm: error: ").removeprefix(f"{f.name}: ")
+        print(f"two_stage_hand: error: nlcm check refused the variant: {msg}; nothing written", file=sys.stderr)
+        sys.exit(2)
     return r.stdout.strip()
 
 
@@ -305,7 +324,8 @@ def class_a_variant(text, name):
 
 
 def sizing_toml(name, params_hash, devs, passives, pred=None):
-    """The generator's input (crates/nlcm/src/two_stage.rs, TsSizing): sizes by device name (X dropped)."""
+    """The generator's input (crates/nlcm/src/two_stage.rs, TsSizing): sizes by device name (X dropped), sealed
+    with the hash of its own content (nlcm_hand.seal), which the generator verifies."""
     out = [f"# sizing of variant {name} (sizing/two_stage_hand.py) -- computed, do not edit",
            f'variant = "{name}"', f'params_hash = "{params_hash}"']
     if pred:
@@ -315,7 +335,7 @@ def sizing_toml(name, params_hash, devs, passives, pred=None):
         out += ["", f"[devices.{k[1:]}]", f"wf_nm = {nm(w / ng)}", f"l_nm = {nm(l)}", f"ng = {ng}", f"m = {m}"]
     for k, (a, b, bulk, model, w, l) in passives.items():
         out += ["", f"[passives.{k[1:]}]", f"w_nm = {nm(w)}", f"l_nm = {nm(l)}"]
-    return "\n".join(out) + "\n"
+    return seal("\n".join(out) + "\n")
 
 
 def main(argv=None):
@@ -325,15 +345,34 @@ def main(argv=None):
     ap.add_argument("--out-dir", default="designs/two_stage")
     ap.add_argument("--json", action="store_true")
     ap.add_argument("--class-a-variant", help="also write the class-A reference's variant file here")
+    ap.add_argument("--test-faults", action="store_true",
+                    help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
     a = ap.parse_args(argv)
-    v = read(a.variant, tomllib.load)
-    with open(a.variant) as f:
-        vtext = f.read()
+    try:
+        with open(a.variant) as f:
+            vtext = f.read()
+    except (OSError, UnicodeDecodeError) as e:
+        print(f"two_stage_hand: error: cannot read {a.variant}: {e}", file=sys.stderr)
+        return 2
+    # the generator's own checks first (a refusal names the field; nothing is written)
+    params_hash = nlcm_hash(vtext, a.test_faults)
+    v = tomllib.loads(vtext)
+    v.setdefault("supply_mv", 1200)  # optional, as in the generator (params.rs default_supply)
     char = read(a.char, json.load)
     if v.get("topology") != "two_stage":
         sys.exit(f"{a.variant}: topology {v.get('topology')!r}, this script sizes 'two_stage'")
-    D, A, passives, cur, cur_a, x = design(v, char)
-    pred = predict(v, char, D, passives, cur, cur_a, x)
+    try:
+        D, A, passives, cur, cur_a, x = design(v, char)
+        pred = predict(v, char, D, passives, cur, cur_a, x)
+        bad = buildable(D, A)
+    except (ArithmeticError, ValueError) as e:
+        bad = f"the hand analysis fails ({type(e).__name__}: {e})"
+    if bad:
+        # (nlcm check refuses the variants outside the window this sizing builds; this is the second guard)
+        ib = v["tail_current_pa"] / v["bias_ratio"] * 1e-3
+        print(f"two_stage_hand: error: {a.variant}: parameter `tail_current_pa`: {ib:.1f} nA into ibias "
+              f"(tail_current_pa / bias_ratio): {bad}; nothing written", file=sys.stderr)
+        return 2
     cell = f"ts_ota_{v['name']}"
     os.makedirs(a.out_dir, exist_ok=True)
     with open(os.path.join(a.out_dir, f"{cell}.spice"), "w") as f:
@@ -342,7 +381,7 @@ def main(argv=None):
         f.write(netlist(f"{cell}_class_a", A, passives,
                         f"class-A reference of {v['name']}: conventional two-stage Miller OTA, same current"))
     with open(os.path.join(a.out_dir, f"{v['name']}_sizing.toml"), "w") as f:
-        f.write(sizing_toml(v["name"], nlcm_hash(vtext), D, passives, pred))
+        f.write(sizing_toml(v["name"], params_hash, D, passives, pred))
     ca_text = class_a_variant(vtext, v["name"])
     with open(os.path.join(a.out_dir, f"{v['name']}_class_a_sizing.toml"), "w") as f:
         f.write(sizing_toml(f"{v['name']}_class_a", nlcm_hash(ca_text), A, passives))

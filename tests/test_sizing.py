@@ -213,5 +213,168 @@ class SizingFile(unittest.TestCase):
         self.assertEqual(g.returncode, 0, g.stderr)
 
 
+COMMITTED_SIZINGS = ("tests/cases/golden/golden_ab.sizing.toml", "tests/cases/golden/golden_a.sizing.toml",
+                     "tests/cases/layout_golden_sizing.toml", "tests/cases/gate_boundaries/aspect_in.sizing.toml",
+                     "tests/cases/gate_boundaries/aspect_past.sizing.toml", "designs/two_stage/cl160_sizing.toml",
+                     "designs/two_stage/cl160_class_a_sizing.toml")
+
+
+class ContentHash(unittest.TestCase):
+    """The sizing file's hash over its own content (nlcm_hand.content_hash = crates/nlcm/src/sizing.rs
+    content_hash, which `nlcm generate` verifies): written by both hand sizings, changed by any value."""
+
+    def test_committed_files_carry_their_hash(self):
+        for rel in COMMITTED_SIZINGS:
+            with open(os.path.join(ROOT, rel), "rb") as f:
+                doc = tomllib.load(f)
+            self.assertEqual(doc.get("content_hash"), h.content_hash(doc), rel)
+
+    def test_form_does_not_count_values_do(self):
+        with open(os.path.join(GOLD, "golden_ab.sizing.toml")) as f:
+            text = f.read()
+        doc = tomllib.loads(text)
+        base = h.content_hash(doc)
+        # comments, spacing and number spelling are not content
+        same = text.replace("x = 9.184873", "x   =   9.1848730   # edited spacing").replace("[devices.M1]", "# c\n[devices.M1]")
+        self.assertEqual(h.content_hash(tomllib.loads(same)), base)
+        # every value is
+        for old, new in (("wf_nm = 5000", "wf_nm = 5005"), ("gbw_khz = 22.8032", "gbw_khz = 22.8033"),
+                         ("x = 9.184873", "x = 9.184874"), ('variant = "golden_ab"', 'variant = "golden_ac"')):
+            self.assertIn(old, text)
+            self.assertNotEqual(h.content_hash(tomllib.loads(text.replace(old, new, 1))), base, new)
+        # an integer is not the float of the same value; the recorded hash itself is left out
+        self.assertNotEqual(h.content_hash({"a": 1}), h.content_hash({"a": 1.0}))
+        self.assertEqual(h.content_hash(dict(doc, content_hash="anything")), base)
+
+    def test_seal_records_it_once(self):
+        text = h.to_toml({"name": "v"}, 3.0, {"M1": {"wf_nm": 1000, "l_nm": 1000, "ng": 2, "m": 1}}, {"x": 3.0},
+                         "fnv1a64:0123456789abcdef")
+        doc = tomllib.loads(text)
+        self.assertEqual(doc["content_hash"], h.content_hash(doc))
+        self.assertEqual(h.seal(text), text)
+        self.assertEqual(text.count("content_hash"), 1)
+
+
+class PlantedFaults(unittest.TestCase):
+    """A variant with a [faults] table is a test input: the hand sizing refuses it (through `nlcm check`)
+    unless --test-faults is given, as nlcm does."""
+
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_sizing_a_fault_variant_needs_the_flag(self):
+        variant = os.path.join(ROOT, "tests", "cases", "variants", "layout_no_guard_ring.toml")
+        with tempfile.TemporaryDirectory() as d:
+            out = os.path.join(d, "s", "sizing.toml")
+            r = hand("--variant", variant, "--char", CHAR, "--out", out)
+            self.assertEqual(r.returncode, 2, r.stderr)
+            self.assertIn("parameter `faults`", r.stderr)
+            self.assertNotIn("Traceback", r.stderr)
+            self.assertFalse(os.path.exists(os.path.dirname(out)))
+            r = hand("--variant", variant, "--char", CHAR, "--out", out, "--test-faults")
+            self.assertEqual(r.returncode, 0, r.stderr)
+            g = nlcm("generate", variant, "--sizing", out, "--out", os.path.join(d, "g"), "--test-faults")
+            self.assertEqual(g.returncode, 0, g.stderr)
+            with open(os.path.join(d, "g", "nlcm_ota_layout_no_guard_ring.spice")) as f:
+                self.assertTrue(f.readline().startswith("* PLANTED FAULT"))
+
+
+def damage(rnd, text):
+    """One random damage of a TOML text (the Python side of crates/nlcm/tests/fuzz.rs): a truncation, a value
+    of another type or an extreme, a dropped key or header, stray characters."""
+    lines = text.splitlines()
+    keyed = [i for i, l in enumerate(lines) if "=" in l and not l.lstrip().startswith(("#", "["))]
+    k = rnd.randrange(6)
+    if k == 0 or not keyed:
+        return text[:rnd.randrange(len(text))]
+    i = rnd.choice(keyed)
+    if k in (1, 2, 3):
+        key = lines[i].split("=", 1)[0]
+        lines[i] = key + "= " + rnd.choice(["16.0", '"16"', "{ v = 1 }", "[1, 2]", "true", "nan", "inf", "-1", "0",
+                                            "9223372036854775807", "99999999999999999999", "1e308", '""',
+                                            '"' + "w" * 300 + '"'])
+    elif k == 4:
+        del lines[i]
+    else:
+        lines.insert(i, rnd.choice(["[", "]]", "= =", "x.y.z = 1", "[faults]", '"']))
+    return "\n".join(lines) + "\n"
+
+
+class Fuzz(unittest.TestCase):
+    """Damaged variant files through the hand sizing (in-process, fixed seed, a counted number): each is
+    sized or refused with a field named (sizing.nlcm_hand.Refused), never another exception (no traceback),
+    and nothing is written on a refusal."""
+
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_damaged_variants_are_sized_or_refused_by_field(self):
+        files = sorted(os.path.join(ROOT, d, f) for d in ("variants", "variants/family", "tests/cases/golden")
+                       for f in os.listdir(os.path.join(ROOT, d))
+                       if f.endswith(".toml") and not f.endswith(".sizing.toml"))
+        files = [f for f in files if 'topology = "two_stage' not in open(f).read()]
+        rnd = random.Random(27)
+        n_ok = n_refused = 0
+        with tempfile.TemporaryDirectory() as d:
+            for i in range(150):
+                src = rnd.choice(files)
+                vf = os.path.join(d, f"v{i}.toml")
+                with open(vf, "w") as f:
+                    f.write(damage(rnd, open(src).read()))
+                out = os.path.join(d, f"out{i}", "sizing.toml")
+                try:
+                    h.size_to_file(vf, CHAR, out)
+                    n_ok += 1
+                    self.assertTrue(os.path.exists(out))
+                except h.Refused as e:
+                    n_refused += 1
+                    self.assertRegex(str(e), r"parameter `[^`\s]+`: .", f"case {i} ({src}): {e}")
+                    self.assertFalse(os.path.exists(os.path.dirname(out)), f"case {i}: written on a refusal")
+        self.assertEqual(n_ok + n_refused, 150)
+        self.assertGreater(n_refused, 75)
+
+    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
+    def test_what_check_accepts_is_sized_and_generated(self):
+        """Random legal-looking parameter sets (fixed seed): what `nlcm check` accepts, the hand sizing sizes and
+        `nlcm generate` draws, or refuses on a field of the variant (the aspect ratio, naming a length) -- never
+        on the sizing file it was just given (a K that gave M8C = 4 x M7C more than 64 fingers passed check and
+        was refused on sizing.devices.M8C.ng)."""
+        with open(os.path.join(GOLD, "golden_ab.toml"), "rb") as f:
+            base = tomllib.load(f)
+        rnd = random.Random(5)
+        lens = [130, 350, 500, 1000, 2000, 4000, 8000, 10000]
+        counts = {"check": 0, "generated": 0}
+        with tempfile.TemporaryDirectory() as d:
+            for i in range(120):
+                v = dict(base, name=f"r{i}", topology=rnd.choice(["class_ab", "class_ab", "class_a"]),
+                         tail_current_pa=int(10 ** rnd.uniform(4.0, 8.0)), bias_ratio=rnd.randint(1, 64),
+                         mirror_ratio_k=rnd.choice([float(rnd.randint(1, 16)), round(10 ** rnd.uniform(-1.3, 1.2), 3)]),
+                         load_class_pf=rnd.choice([10, 47, 160]), supply_mv=rnd.choice([900, 1200, 1500]))
+                v.pop("vds3_mv", None)
+                if rnd.random() < 0.5:
+                    v["vds3_mv"] = rnd.randint(25, 90)
+                else:
+                    v["cascode_ratio_x"] = round(rnd.uniform(1, 32), 3)
+                ll = rnd.choice(lens)
+                v["lengths_nm"] = dict(input=rnd.choice(lens), load=ll, cascode=ll, output=ll,
+                                       out_mirror=rnd.choice(lens[1:]), tail=rnd.choice(lens))
+                vf, sf = os.path.join(d, f"v{i}.toml"), os.path.join(d, f"s{i}.toml")
+                with open(vf, "w") as f:
+                    f.write(to_variant_toml(v))
+                if nlcm("check", vf).returncode != 0:
+                    continue
+                counts["check"] += 1
+                try:
+                    h.size_to_file(vf, CHAR, sf)
+                except h.Refused as e:
+                    # only the Gm limit with the measured slope factor is the sizing's own (eq. 7)
+                    self.assertIn("negative Gm", str(e), v)
+                    continue
+                r = nlcm("generate", vf, "--sizing", sf, "--out", os.path.join(d, f"o{i}"))
+                self.assertIn(r.returncode, (0, 2), r.stderr)
+                if r.returncode == 2:
+                    self.assertRegex(r.stderr, r"parameter `(lengths_nm\.[a-z_]+|tail_current_pa|mirror_ratio_k)`:", v)
+                else:
+                    counts["generated"] += 1
+        self.assertGreater(counts["check"], 5, counts)
+        self.assertGreater(counts["generated"], 3, counts)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -172,13 +172,49 @@ pub(crate) fn err(field: &str, message: String) -> ParamError {
 // The checks below are shared by the NL-CM (`Params`) and the two-stage (`TsParams`, two_stage.rs):
 // the parameters that mean the same thing are refused with the same message.
 
+/// Longest name (bytes) of a variant, a two-stage variant or a tile. The tightest view is the file name:
+/// a path component holds 255 bytes (ext4, tmpfs, NFS), and the longest one the flow builds around a
+/// name adds [`NAME_WRAP_MAX`] bytes; every other view holds far more (a GDS string record 65 530 bytes,
+/// gds21 refuses a longer record; SPICE, CDL, LEF, xschem and Verilog-A identifiers have no fixed limit
+/// in ngspice, KLayout, Netgen, Magic, OpenROAD, xschem or OpenVAF). 255 - 43 = 212, rounded down to 200
+/// so that a new suffix of up to 12 bytes still fits.
+pub const NAME_MAX: usize = 200;
+/// What the flow adds around a name in its longest file name: the class-A reference's cell
+/// `nlcm_ota_<name>_class_a` with Magic's `_magic.spice` / the probe's `_probe.spice` (29 bytes), inside
+/// an atomic writer's temporary `.<file>.XXXXXXXX.tmp` (sizing/nlcm_hand.py, sizing/family.py: 14 more).
+/// The others are shorter: `_pex.spice`, `_raw.spice`, `.match.json`, `_filled.gds.tmp.gds`
+/// (flow/fill.py), `<name>.suggested.toml` (tools/preview.py), `<name>_class_a_sizing.toml`
+/// (sizing/two_stage_hand.py), `nlcm_tile_<name>_rails.spice`, `nlcm_tile_<name>_bank`.
+pub const NAME_WRAP_MAX: usize = 43;
+/// Longest file name (one path component) of the file systems the flow runs on.
+pub const FILE_NAME_MAX: usize = 255;
+const _: () = assert!(NAME_MAX + NAME_WRAP_MAX <= FILE_NAME_MAX);
+
 /// The name becomes the SPICE subcircuit, GDS/LEF cell and Verilog-A module `<cell_prefix><name>`, and
 /// is written into TOML and file names: it must be an identifier in all of them. A hyphen is not a
 /// Verilog-A identifier character, and quotes, backslashes or spaces would need escaping in every
-/// format, so only [A-Za-z0-9_] is accepted.
+/// format, so only [A-Za-z0-9_] is accepted; at most [`NAME_MAX`] bytes (the file names, see there).
 pub(crate) fn check_name(name: &str, cell_prefix: &str) -> Result<(), ParamError> {
+    check_identifier("name", name, &format!("it becomes the cell name {cell_prefix}<name>"))
+}
+
+/// A name field (a variant's or tile's `name`, a tile's `channel`): [A-Za-z0-9_], 1..=NAME_MAX bytes.
+pub fn check_identifier(field: &str, name: &str, what: &str) -> Result<(), ParamError> {
     if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-        return Err(err("name", format!("{name:?} must be a non-empty identifier of [A-Za-z0-9_] (it becomes the cell name {cell_prefix}<name>)")));
+        let shown = if name.len() > 60 { format!("{:?}... ({} bytes)", name.chars().take(40).collect::<String>(), name.len()) } else { format!("{name:?}") };
+        return Err(err(field, format!("{shown} must be a non-empty identifier of [A-Za-z0-9_] ({what})")));
+    }
+    if name.len() > NAME_MAX {
+        return Err(err(
+            field,
+            format!(
+                "\"{}...\" is {} bytes, above the limit of {NAME_MAX}: it names files, and the longest file name the flow \
+                 makes around it (`.nlcm_ota_<name>_class_a_probe.spice.XXXXXXXX.tmp`) adds {NAME_WRAP_MAX} bytes to a \
+                 file-name limit of {FILE_NAME_MAX}",
+                &name[..24],
+                name.len()
+            ),
+        ));
     }
     Ok(())
 }
@@ -281,14 +317,183 @@ fn key_at(text: &str, pos: usize, message: &str) -> String {
     join(table, &key)
 }
 
+/// The command-line flag that lets a `[faults]` table through (`nlcm check|generate|tile`).
+pub const TEST_FAULTS_FLAG: &str = "--test-faults";
+
+/// A `[faults]` table plants a fault on purpose (a guard ring left out, M5 halved, ...): the cell is a
+/// test input of the suite (tests/cases/), never a product. Without `--test-faults` (which the Makefile
+/// passes only for files under tests/cases/) a file that has one is refused, whatever the table holds.
+/// Call after the file parsed (a file that does not parse is refused on its own error first).
+pub fn check_test_faults(text: &str, allowed: bool) -> Result<(), ParamError> {
+    if allowed {
+        return Ok(());
+    }
+    let has = toml::from_str::<toml::Table>(text).map(|t| t.contains_key("faults")).unwrap_or(false);
+    if has {
+        return Err(err(
+            "faults",
+            format!(
+                "a [faults] table plants a fault (a test input of tests/cases/, not a product); it is refused unless \
+                 {TEST_FAULTS_FLAG} is given (the Makefile passes it for files under tests/cases/ only): remove the table"
+            ),
+        ));
+    }
+    Ok(())
+}
+
+/// The planted faults of a [`Faults`] table, one `key=value` each (for the mark every view carries).
+impl Faults {
+    pub fn describe(&self) -> Vec<String> {
+        let mut v = Vec::new();
+        if let Some(s) = self.m5_width_scale {
+            v.push(format!("m5_width_scale={s}"));
+        }
+        if let Some(s) = self.m5_mirror_scale {
+            v.push(format!("m5_mirror_scale={s}"));
+        }
+        if self.cascode_uncrossed {
+            v.push("cascode_uncrossed=true".into());
+        }
+        if let Some(l) = self.layout {
+            v.push(format!("layout={}", l.as_str()));
+        }
+        v
+    }
+}
+
+impl LayoutFault {
+    pub fn as_str(self) -> &'static str {
+        match self {
+            LayoutFault::ShortAOut => "short_a_out",
+            LayoutFault::OpenNet => "open_net",
+            LayoutFault::SpacingCut => "spacing_cut",
+            LayoutFault::NoGuardRing => "no_guard_ring",
+            LayoutFault::MissizedM1 => "missized_m1",
+            LayoutFault::CapNodeA => "cap_node_a",
+            LayoutFault::CentroidOffset => "centroid_offset",
+            LayoutFault::DummyMoved => "dummy_moved",
+        }
+    }
+}
+
+/// 1-based line of byte offset `pos` in `text`.
+pub(crate) fn line_of(text: &str, pos: usize) -> usize {
+    let pos = pos.min(text.len());
+    text.as_bytes()[..pos].iter().filter(|&&b| b == b'\n').count() + 1
+}
+
+/// Deserialize one input file (variant, sizing, tile) with the error named as every other refusal: the
+/// dotted TOML path of the key where it starts, under `prefix` (`sizing.` for a sizing file:
+/// `sizing.devices.M3C.wf_nm`), and the reason with its line. A syntax error on a line that has no key
+/// of its own (a truncated file, a stray character) names the key or table it follows.
+pub fn parse_toml<T: serde::de::DeserializeOwned>(text: &str, prefix: &str) -> Result<T, ParamError> {
+    toml::from_str(text).map_err(|e| {
+        let Some(span) = e.span() else {
+            let msg = e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect::<Vec<_>>().join("; ");
+            return err(&format!("{prefix}<file>").replace(".<file>", ""), msg);
+        };
+        let mut pos = span.start.min(text.len());
+        while !text.is_char_boundary(pos) {
+            pos -= 1;
+        }
+        let line = line_of(text, pos);
+        let msg = tidy(&e.message().lines().map(str::trim).filter(|l| !l.is_empty()).collect::<Vec<_>>().join("; "));
+        let msg = if !msg.is_empty() {
+            msg
+        } else if pos >= text.len() {
+            "the file ends in the middle of an item (is it complete?)".to_string()
+        } else {
+            let col = text[..pos].rsplit('\n').next().map_or(0, |l| l.chars().count()) + 1;
+            format!("not valid TOML at column {col} (character {:?})", text[pos..].chars().next().unwrap_or(' '))
+        };
+        let mut key = key_at(text, pos, &msg);
+        if key.is_empty() || key.chars().any(|c| c.is_whitespace() || c == '=' || c == '"' || c == '\'' || c == '#') {
+            key = last_key_before(text, pos);
+        }
+        if key.is_empty() {
+            // (an error before the first key, e.g. in the leading comment: the key it precedes)
+            key = first_key_after(text, pos);
+        }
+        let field = match (prefix.trim_end_matches('.'), key.as_str()) {
+            (p, "") if p.is_empty() => "<file>".to_string(),
+            (p, "") => p.to_string(),
+            ("", k) => k.to_string(),
+            (p, k) => format!("{p}.{k}"),
+        };
+        err(&field, format!("{msg} (line {line})"))
+    })
+}
+
+/// A parser's message made readable: a run of more than 20 digits (serde prints 1e308 in full) shortened
+/// to its first digits and its length, and the whole at most 300 characters (a value of 20 000 characters
+/// is quoted in it).
+fn tidy(msg: &str) -> String {
+    let mut out = String::new();
+    let mut run = String::new();
+    let flush = |run: &mut String, out: &mut String| {
+        if run.len() > 20 {
+            out.push_str(&format!("{}...({} digits)", &run[..8], run.len()));
+        } else {
+            out.push_str(run);
+        }
+        run.clear();
+    };
+    for c in msg.chars() {
+        if c.is_ascii_digit() {
+            run.push(c);
+        } else {
+            flush(&mut run, &mut out);
+            out.push(c);
+        }
+    }
+    flush(&mut run, &mut out);
+    if out.chars().count() > 300 {
+        out = out.chars().take(300).collect::<String>() + "...";
+    }
+    out
+}
+
+/// The dotted key of the first `key = value` line (or table header) after the line of byte `pos`; ""
+/// if there is none.
+fn first_key_after(text: &str, pos: usize) -> String {
+    let rest = text[pos.min(text.len())..].split_once('\n').map_or("", |(_, r)| r);
+    for l in rest.lines().map(str::trim) {
+        if l.starts_with('[') && !l.starts_with("[[") {
+            return l.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string();
+        }
+        if let Some((k, _)) = l.split_once('=') {
+            let k = k.trim().trim_matches('"');
+            if !k.is_empty() && !k.starts_with('#') {
+                return k.to_string();
+            }
+        }
+    }
+    String::new()
+}
+
+/// The dotted key of the last `key = value` line (or table header) before byte `pos`, for an error on
+/// a line of no key; "" if there is none.
+fn last_key_before(text: &str, pos: usize) -> String {
+    let start = text[..pos.min(text.len())].rfind('\n').map(|i| i + 1).unwrap_or(0);
+    let mut table = String::new();
+    let mut last = String::new();
+    for l in text[..start].lines().map(str::trim) {
+        if l.starts_with('[') && !l.starts_with("[[") {
+            table = l.trim_start_matches('[').split(']').next().unwrap_or("").trim().to_string();
+            last = table.clone();
+        } else if let Some((k, _)) = l.split_once('=') {
+            let k = k.trim().trim_matches('"');
+            if !k.is_empty() && !k.starts_with('#') {
+                last = if table.is_empty() { k.to_string() } else { format!("{table}.{k}") };
+            }
+        }
+    }
+    last
+}
+
 impl Params {
     pub fn from_toml(text: &str) -> Result<Params, ParamError> {
-        let p: Params = toml::from_str(text).map_err(|e| {
-            // serde names the offending key in its message; keep it, prefixed with our format.
-            let msg = e.message().to_string();
-            let field = e.span().map(|s| key_at(text, s.start, &msg)).unwrap_or_else(|| "<toml>".into());
-            err(&field, msg)
-        })?;
+        let p: Params = parse_toml(text, "")?;
         p.validate()?;
         Ok(p)
     }
@@ -403,7 +608,7 @@ impl Params {
 
     /// The devices the hand sizing will draw (crate::hand) must fit the model's finger range and the
     /// generator's finger count. A violation is reported on the user's field that sets that device
-    /// (M1, M3: tail_current_pa; M3C: vds3_mv / cascode_ratio_x; M5, M7: mirror_ratio_k; MB: bias_ratio),
+    /// (M1, M3: tail_current_pa; M3C: vds3_mv / cascode_ratio_x; M5, M6, M7, M7C, M8, M8C: mirror_ratio_k; MB: bias_ratio),
     /// with the limit of that field found for the other parameters as they are.
     fn check_geometry(&self) -> Result<(), ParamError> {
         for g in hand::geometry(self) {
@@ -513,7 +718,7 @@ impl FieldAxis {
             "M3C" if p.cascode_ratio_x.is_some() => fa("cascode_ratio_x", X_MIN, X_MAX, false, true, "tail_current_pa or lengths_nm.load"),
             "M3C" => fa("vds3_mv", VDS3_MIN_MV as f64, VDS3_MAX_MV as f64, true, true, "tail_current_pa or lengths_nm.load"),
             "M5" | "M6" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.load"),
-            "M7" | "M7C" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
+            "M7" | "M7C" | "M8" | "M8C" => fa("mirror_ratio_k", 1e-6, K_MAX, false, true, "tail_current_pa or lengths_nm.out_mirror"),
             _ => fa("bias_ratio", 1.0, 64.0, true, false, "tail_current_pa or lengths_nm.tail"),
         }
     }
