@@ -137,10 +137,16 @@ docs/milestone3.md gives the two-way class-AB drive (issue 14): the sink path M6
 self-cascodes (M7/M7C, M8/M8C), the load at 40 nA/sq and VDS3 = 40 mV, the alternatives measured and
 rejected; docs/milestone3-compare.md the grid before → after. docs/layout-matching.md gives the
 common-centroid layout of every matched set, the own rule MC.1 and the gradient figures (issue 13).
-Status on this machine (full grid, schematic and post-layout, milestone-3 circuit): default, default_min,
-cl47, cl10 and k2 pass every row; the datasheets in docs/datasheets/ are from these sign-offs. All nine
-family members pass every row, schematic and post-layout (docs/family.md; the chooser's changes for the new
-circuit are in docs/family_notes.md).
+Status on this machine (full grid of issue 22: every bench at every process × temperature point and supply
+end, the slew ratio edge by edge, independent Monte Carlo draws; schematic and post-layout; 2026-12-17):
+default, default_min, cl47, cl10 and k2 pass every row, and so do all nine family members (docs/family.md;
+the chooser's reasons in docs/family_notes.md) and ts_cl160; ts_cl47 and ts_cl10 fail rows that the unmet list
+carries. The datasheets in docs/datasheets/ are from these sign-offs; the default and the three two-stage
+designs were signed off with the converged step bench (40000 time points), the others' settling rows are from
+10000 points and their re-sign-off is on the unmet list. `make test` also holds every gate just inside and just
+past its limit (tests/test_gate_boundaries.py, with real DRC/LVS/Netgen outputs in tests/cases/tool_outputs/),
+the limits in force against ../shared/brief.md (tests/test_brief_limits.py; it fails when the brief is absent),
+and bad input (tests/cases/bad*/, and a counted, fixed-seed fuzz pass of every committed input file).
 
 The two-stage class-AB OTA (issue 11): docs/two-stage-milestone.md gives its topology at 1.2 V, hand analysis
 and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a variant with `topology = "two_stage"`
