@@ -1,9 +1,10 @@
 # Cross-check (issue 21): every datasheet figure measured a second way (tools/crosscheck.py, benches/xc_*.cir).
 # Included by the top Makefile (uses its PY, B, CELL, VARIANT, VARIANT_FILE, CA_DIR of benches/benches.mk).
 #
-#   make crosscheck VARIANT=v   full form, after the sign-off (build/v/results.json, class_a/results.json and
-#                               the gate's build/v/report.json): the second decks at every process x temperature
-#                               condition of the plan -> build/v/crosscheck.json and docs/crosscheck/v_full.md
+#   make crosscheck VARIANT=v   full form, part of the sign-off of a class-AB variant (build/v/results.json,
+#                               class_a/results.json and the gate's build/v/report.json): the second decks at
+#                               every process x temperature condition -> build/v/crosscheck.json and
+#                               build/v/crosscheck_full.md (make crosscheck-doc: docs/crosscheck/v_full.md)
 #   make crosscheck-ci          CI short form of the default: the second decks at tt 27 C and at the cold, slow
 #                               corner (ss -40 C, every bench) against build/default/results_short.json and
 #                               report_short.json, then the four planted faults (each re-judged on the stored
@@ -28,7 +29,17 @@ crosscheck: $(B)/results.json $(CA_DIR)/results.json $(B)/$(CELL).spice $(XC_SRC
 	  { echo "crosscheck: $(B)/report.json missing or older than results.json: run make signoff VARIANT=$(VARIANT)"; exit 1; }
 	$(PY) tools/crosscheck.py run --netlist $(B)/$(CELL).spice --cell $(CELL) --variant $(VARIANT_FILE) \
 	  --results $(B)/results.json --report $(B)/report.json --class-a-results $(CA_DIR)/results.json \
-	  --conditions all-pvt --jobs $(XC_JOBS) --out $(B)/crosscheck.json --md docs/crosscheck/$(VARIANT)_full.md
+	  --conditions all-pvt --jobs $(XC_JOBS) --out $(B)/crosscheck.json --md $(B)/crosscheck_full.md
+
+# The full sign-off of a class-AB variant holds every figure a second way at every process x temperature
+# corner, after its gate (the two-stage's pairs are a later issue's); `make crosscheck-doc` copies the page to
+# docs/crosscheck/<v>_full.md, as `make datasheet` does the datasheet.
+crosscheck-signoff: bench-check
+	$(MAKE) --no-print-directory crosscheck
+crosscheck-doc:
+	cp $(B)/crosscheck_full.md docs/crosscheck/$(VARIANT)_full.md
+SIGNOFF_DEPS += $(if $(TWO_STAGE),,crosscheck-signoff)
+.PHONY: crosscheck-signoff crosscheck-doc
 
 # after ci-default: the one make that writes build/default (results_short.json, the class-A results and the
 # gate's report_short.json); the markdown of CI stays in build/ (the committed docs/crosscheck/ page is

@@ -42,8 +42,8 @@ tolerance and the reason (tight enough to catch a factor of 2, swapped edges, a 
 recomputes min/max over the grid and holds the gate's report and the datasheet's columns to it. `make test` runs
 the short form of the default at tt 27 °C and ss −40 °C and four planted faults (GBW ×2, the edges swapped, the
 offset's sign flipped, a typical value in the worst column), each of which must fail (`crosscheck-ci`);
-`make crosscheck VARIANT=<v>` runs every process × temperature corner after a sign-off
-(`docs/crosscheck/<v>_full.md`).
+the sign-off of a class-AB variant runs it at every process × temperature corner after its gate
+(`build/<v>/crosscheck_full.md`; `make crosscheck-doc VARIANT=<v>` copies it to `docs/crosscheck/`).
 
 ## The unmet list
 
