@@ -21,11 +21,11 @@ X1 inp out out ibias vdd vss @CELL@
 CL out 0 {pcl}
 
 .control
-option method=gear
+* raw time points under truncation-error control (trtol 1), at most @TSTEP@ apart
+option method=gear trtol=1
 op
 @OPCHECK@
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
-linearize v(out)
 wrdata small.dat v(out)
 echo RESULT done 1
 .endc

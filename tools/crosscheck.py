@@ -181,23 +181,34 @@ def _step_windows(mode, bias):
     return s, t0, half
 
 
+# The settling's band is held to +-2 % of itself (80 uV of the 4 mV band) on the second waveform: the two
+# methods' waveforms differ by at most 7 uV near the settling instant (xc_k3_cl47 at tt 27 C: step.cir's gear
+# reltol 1e-6 against trapezoidal reltol 1e-7 over 100000 points; 27-74 uV only on the fast edges, where the
+# band is not crossed), so a first figure outside the bracket of the settling at 0.98 and 1.02 times the band
+# is not the same waveform's settling.
+SETTLE_BAND_TOL = 0.02
+
+
 def settings_slew(mode, bias, cond):
     s, t0, half = _step_windows(mode, bias)
     tstop = t0 + 2 * half
-    # A converged grid, not step.cir's (6000 / 10000 points of TSTOP, gear): 32000 trapezoidal points move
-    # every figure by < 0.2 % against 64000 and 128000 (trapezoidal and gear), measured on the default at
-    # tt 27 C, ss -40 C 1.08 V and ff 85 C; 6-8 s a run
-    npts = 32000
+    # Trapezoidal under a truncation-error control ten times tighter than step.cir's (reltol 1e-7, trtol 1),
+    # at most TSTOP / 8000 apart: within 0.05 % (slews) and 0.3 % (settling) of the same integration over
+    # 100000 points (xc_k3_cl47 at tt 27 C, the default at tt 27 and ff 85 C; issue 30); 3-5 s a run
+    npts = 8000
     g = lambda x: f"{x:.9g}"  # noqa: E731
+    band = 0.01 * float(s["STEP"])
     return {"STEP": s["STEP"], "T0": s["T0"], "HALF": s["HALF"], "PERIOD": s["PERIOD"], "TSTOP": s["TSTOP"],
-            "TSTEP": g(tstop / npts), "BAND": g(0.01 * float(s["STEP"])),
+            "TSTEP": g(tstop / npts), "BAND": g(band), "BANDTOL": f"{SETTLE_BAND_TOL * 100:g} %",
+            "BAND_LO": g(band * (1 - SETTLE_BAND_TOL)), "BAND_HI": g(band * (1 + SETTLE_BAND_TOL)),
             "R_PRE": g(t0 - 0.02 * half), "R_TAIL": g(t0 + half - 0.02 * half), "R_END": g(t0 + half),
             "F_T0": g(t0 + half), "F_PRE": g(t0 + half - 0.02 * half), "F_TAIL": g(t0 + 2 * half - 0.02 * half),
             "F_END": g(t0 + 2 * half)}
 
 
 def analyse_slew(wd, res, subs, bias):
-    out = {k: res[k][0] for k in ("sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos", "overshoot_neg")}
+    out = {k: res[k][0] for k in ("sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos", "overshoot_neg",
+                                  "settle_pos_lo", "settle_pos_hi", "settle_neg_lo", "settle_neg_hi")}
     # no excursion beyond the final value is an overshoot of 0 (step_metrics clamps the same way)
     for k in ("overshoot_pos", "overshoot_neg"):
         out[k] = max(0.0, out[k])
@@ -211,23 +222,151 @@ SMALL_STEP = 2e-3
 
 def settings_step_small(mode, bias, cond):
     # the step bench's half period (3 class-A slew times of 0.4 V + 50 us) is >> 10 tau of the loop
-    # (GBW and slew both scale with 2Ib / CL); 5000 points per half period
+    # (GBW and slew both scale with 2Ib / CL); time points under truncation-error control, at most half / 5000
     s, t0, half = _step_windows(mode, bias)
     return {"SSTEP": f"{SMALL_STEP:g}", "T0": s["T0"], "HALF": s["HALF"], "PERIOD": s["PERIOD"],
             "TSTOP": s["TSTOP"], "TSTEP": f"{half / 5000:.6g}"}
 
 
+# the remaining error's levels at which the small step's times are read (first crossing after the edge)
+STEP_LEVELS = (0.9, 0.7, 0.5, 0.3, 0.2, 0.1, 0.05)
+
+
+def error_crossings(t, v, te, tend, levels=STEP_LEVELS):
+    """Times after the edge at te (s) at which the remaining error e = (vf - v) / (vf - v0) first falls
+    through each level (linear interpolation): v0 = mean of v over the 2 % of the window before te, vf =
+    mean over its last 2 %, as tau_fit."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    span = tend - te
+    before = (t < te) & (t >= te - 0.02 * span)
+    tail = (t <= tend) & (t >= tend - 0.02 * span)
+    if not before.any() or not tail.any():
+        raise ValueError("no samples before the edge or at the end of its window")
+    v0, vf = float(np.mean(v[before])), float(np.mean(v[tail]))
+    win = (t >= te) & (t <= tend)
+    tw, e = t[win], (vf - v[win]) / (vf - v0)
+    out = []
+    for lv in levels:
+        k = np.nonzero(e <= lv)[0]
+        if len(k) == 0 or k[0] == 0:
+            raise ValueError(f"the remaining error does not fall through {lv} after the edge")
+        i = int(k[0])
+        out.append(float(tw[i - 1] + (e[i - 1] - lv) * (tw[i] - tw[i - 1]) / (e[i - 1] - e[i]) - te))
+    return out
+
+
 def analyse_step_small(wd, res, subs, bias):
     d = rb.read_wrdata(Path(wd) / "small.dat")
     t0, half = float(subs["T0"]), float(subs["HALF"])
-    out = {}
+    out = {"levels": list(STEP_LEVELS), "half_us": half * 1e6}
     for edge, te in (("pos", t0), ("neg", t0 + half)):
+        out[f"t_{edge}_us"] = [x * 1e6 for x in error_crossings(d[:, 0], d[:, 1], te, te + half)]
+        # the single-pole reading of issue 21, kept for the record (it reads GBW (1 + wu/p2) high)
         tau, r2, n = tau_fit(d[:, 0], d[:, 1], te, te + half)
-        out[f"tau_{edge}_us"] = tau * 1e6
-        out[f"fit_r2_{edge}"] = r2
-        out[f"gbw_{edge}_khz"] = 1.0 / (2 * math.pi * tau) / 1e3
-    # both edges are the same small-signal response: their mean is the figure, their spread is shown
-    out["gbw_khz"] = 0.5 * (out["gbw_pos_khz"] + out["gbw_neg_khz"])
+        out[f"gbw_tau_{edge}_khz"] = 1.0 / (2 * math.pi * tau) / 1e3
+    return out
+
+
+# ------------------------------------------------------------------ the closed loop from the measured loop gain
+def aaa(z, f, tol=1e-7, mmax=30):
+    """AAA rational approximation (Nakatsukasa, Sete, Trefethen 2018) of samples f at points z, in barycentric
+    form: returns (support points, their values, weights, max relative error on the samples)."""
+    z = np.asarray(z, complex)
+    f = np.asarray(f, complex)
+    free = np.ones(len(z), bool)
+    r = np.full(len(z), np.mean(f))
+    zs, fs, w = [], [], None
+    scale = float(np.max(np.abs(f)))
+    err = math.inf
+    for _ in range(mmax):
+        j = int(np.argmax(np.where(free, np.abs(f - r), -1.0)))
+        zs.append(z[j])
+        fs.append(f[j])
+        free[j] = False
+        za, fa = np.array(zs), np.array(fs)
+        c = 1.0 / (z[free, None] - za[None, :])
+        _, _, vh = np.linalg.svd((f[free, None] - fa[None, :]) * c, full_matrices=False)
+        w = vh[-1].conj()
+        r = f.copy()
+        r[free] = (c @ (w * fa)) / (c @ w)
+        err = float(np.max(np.abs(f - r))) / scale
+        if err <= tol:
+            break
+    return np.array(zs), np.array(fs), w, err
+
+
+def aaa_poles_residues(zs, fs, w):
+    """Poles, residues and value at infinity of the barycentric rational (zs, fs, w): the poles are the
+    finite eigenvalues of the pencil (E, B) of the barycentric form, found as 1 / the eigenvalues of E^-1 B."""
+    m = len(zs)
+    bmat = np.eye(m + 1, dtype=complex)
+    bmat[0, 0] = 0
+    emat = np.zeros((m + 1, m + 1), complex)
+    emat[0, 1:], emat[1:, 0], emat[1:, 1:] = w, 1, np.diag(zs)
+    mu = np.linalg.eigvals(np.linalg.solve(emat, bmat))
+    poles = np.array([1.0 / x for x in mu if abs(x) > 1e-12 * max(np.max(np.abs(mu)), 1e-300)])
+    res = np.array([np.sum(w * fs / (p - zs)) / -np.sum(w / (p - zs) ** 2) for p in poles])
+    return poles, res, complex(np.sum(w * fs) / np.sum(w))
+
+
+def closed_loop_model(f_hz, t_loop, a_fwd, fmax_over_ugf=1000.0):
+    """The follower's closed loop H = A_p / (1 + T) from the loop gain T and the forward gain A_p from the
+    non-inverting input, both measured at f_hz, as poles and residues: a rational fitted by AAA to H at
+    +-j 2 pi f (frequencies normalised to the loop's unity-gain frequency, up to fmax_over_ugf times it).
+    Returns (poles, residues, H(inf), ugf_hz, fit error), poles and residues in rad/s."""
+    f = np.asarray(f_hz, float)
+    t = np.asarray(t_loop, complex)
+    mag = np.abs(t)
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(k) == 0:
+        raise ValueError("the loop gain does not cross unity")
+    i = int(k[0])
+    lf = np.log(f)
+    ugf = float(np.exp(lf[i] + (np.log(mag[i])) * (lf[i + 1] - lf[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))))
+    keep = f <= fmax_over_ugf * ugf
+    wn = 2 * math.pi * ugf
+    s = 1j * 2 * math.pi * f[keep] / wn
+    h = np.asarray(a_fwd, complex)[keep] / (1 + t[keep])
+    zs, fs, w, err = aaa(np.concatenate([s, s.conj()]), np.concatenate([h, h.conj()]))
+    if err > 1e-4:
+        raise ValueError(f"the closed loop is not fitted by a rational of degree {len(zs) - 1} (error {err:.2g})")
+    poles, res, dinf = aaa_poles_residues(zs, fs, w)
+    return poles * wn, res * wn, dinf, ugf, err
+
+
+def predicted_crossings(poles, res, dinf, wu, half, levels=STEP_LEVELS):
+    """First times (s) at which the remaining error of the model's step response falls through each level,
+    with the small step's own normalisation: y(t) = H(inf) + sum r / p (exp(p t) - 1) (the step response of
+    H(inf) + sum r / (s - p)), its final value the mean of y over the last 2 % of the half period (a doublet
+    slower than the window stays in it, as in the transient); read on 50001 points over 50 / wu (wu: the
+    loop's unity-gain frequency in rad/s; a loop with a phase margin of 60-95 deg falls through 5 % within
+    4 / wu). A right-half-plane pole whose term reaches 1e-4 of the final value within the half period is
+    an error (the follower would not be stable, or the fit is not the loop's); smaller ones are the fit's
+    numerical doublets near the origin."""
+    poles = np.asarray(poles, complex)
+    res = np.asarray(res, complex)
+    a = res / poles
+    tail = np.linspace(0.98 * half, half, 1001)
+
+    def y(t):
+        with np.errstate(over="ignore", invalid="ignore"):
+            return (dinf + (np.expm1(np.outer(t, poles)) @ a)).real
+    yf = float(np.mean(y(tail)))
+    if not (math.isfinite(yf) and yf > 0):
+        raise ValueError(f"the predicted step's final value is {yf}")
+    for p, ak in zip(poles, a):
+        if p.real >= 0 and abs(ak * np.expm1(p * half)) > 1e-4 * yf:
+            raise ValueError(f"closed-loop pole in the right half plane: {p:.4g} rad/s")
+    t = np.linspace(0.0, 50.0 / wu, 50001)
+    e = 1.0 - y(t) / yf
+    out = []
+    for lv in levels:
+        k = np.nonzero(e <= lv)[0]
+        if len(k) == 0 or k[0] == 0:
+            raise ValueError(f"the predicted error does not fall through {lv}")
+        i = int(k[0])
+        out.append(float(t[i - 1] + (e[i - 1] - lv) * (t[i] - t[i - 1]) / (e[i - 1] - e[i])))
     return out
 
 
@@ -270,7 +409,15 @@ def settings_ol_ac(mode, bias, cond):
 
 
 def analyse_ol_ac(wd, res, subs, bias):
-    return {"gbw_khz": res["ugf_hz"][0] / 1e3, "pm_deg": res["pm_deg"][0], "t_dc_db": res["t_dc_db"][0]}
+    a = rb.read_wrdata(Path(wd) / "ol_ac.dat")
+    ap = rb.read_wrdata(Path(wd) / "ol_ac_p.dat")
+    if len(ap) != len(a) or np.max(np.abs(ap[:, 0] / a[:, 0] - 1)) > 1e-9:
+        raise ValueError("the forward gain's frequencies are not the loop gain's")
+    poles, resid, dinf, ugf, err = closed_loop_model(a[:, 0], a[:, 1] + 1j * a[:, 2], ap[:, 1] + 1j * ap[:, 2])
+    return {"gbw_khz": res["ugf_hz"][0] / 1e3, "pm_deg": res["pm_deg"][0], "t_dc_db": res["t_dc_db"][0],
+            # the follower's closed loop from this loop gain (rad/s), for the small step's pair
+            "cl_poles": [[p.real, p.imag] for p in poles], "cl_residues": [[r.real, r.imag] for r in resid],
+            "cl_dinf": [dinf.real, dinf.imag], "cl_fit_error": err, "cl_ugf_hz": ugf}
 
 
 def settings_iout_ramp(mode, bias, cond):
@@ -403,6 +550,39 @@ def _m1_gate(row):
     return m1
 
 
+# the small step's times against the loop's prediction: the ratios of the seven levels on both edges may spread
+# by this much before the step is called another response than the loop's (the pair then fails, named)
+STEP_SHAPE_SPREAD = 0.03
+
+
+def _gbw_step_second(figs, deck):
+    """GBW from the small step: the unity-gain frequency of xc_ol_ac's loop gain scaled by how much faster
+    (or slower) the transient's remaining error falls through its levels than the closed loop of that loop
+    gain predicts (geometric mean of the 14 time ratios; a loop twice as fast halves every time)."""
+    st, ac = figs[(deck, "ota")], figs[("xc_ol_ac", "ota")]
+    cx = lambda xs: np.array([complex(a, b) for a, b in xs])  # noqa: E731
+    tp = [x * 1e6 for x in predicted_crossings(cx(ac["cl_poles"]), cx(ac["cl_residues"]), complex(*ac["cl_dinf"]),
+                                               2 * math.pi * ac["cl_ugf_hz"], st["half_us"] * 1e-6, st["levels"])]
+    ratios = [a / b for edge in ("pos", "neg") for a, b in zip(tp, st[f"t_{edge}_us"], strict=True)]
+    if min(ratios) <= 0:
+        raise ValueError(f"non-positive time ratio {min(ratios)}")
+    spread = max(ratios) / min(ratios) - 1
+    if spread > STEP_SHAPE_SPREAD:
+        raise ValueError(f"the small step's shape is not the loop's: time ratios {min(ratios):.4f}..{max(ratios):.4f} "
+                         f"(spread {spread * 100:.1f} % > {STEP_SHAPE_SPREAD * 100:g} %)")
+    lam = math.exp(sum(math.log(r) for r in ratios) / len(ratios))
+    return ac["gbw_khz"] * lam
+
+
+def _settle_bracket(edge):
+    """(earliest, latest) settling of the second waveform with its band widened and narrowed by
+    SETTLE_BAND_TOL (xc_slew.cir)."""
+    def rng(figs, deck):
+        f = figs[(deck, "ota")]
+        return f[f"settle_{edge}_lo"], f[f"settle_{edge}_hi"]
+    return rng
+
+
 def _boost_q_second(side):
     def second(figs, deck):
         return figs[(deck, "ota")][f"{side}_ua"] / figs[("xc_iq", "ota")]["iq_out_stage_ua"]
@@ -426,6 +606,9 @@ class Pair:
     roles: tuple = ("ota",)   # netlists the deck runs on
     m1: Callable = None       # (results, class_a, cond) -> method-1 value, for a derived figure
     bench: str = None         # the first figure's bench (default run_benches.FIGURES[key])
+    also: tuple = ()          # further second decks the extraction reads (run on the OTA)
+    bracket: Callable = None  # (figures, deck) -> (lo, hi): the second method's own spread; the first figure
+                              # passes inside [lo (1 - tol), hi (1 + tol)] (ratio pairs only)
 
     @property
     def first_bench(self):
@@ -455,12 +638,18 @@ PAIRS = [
          "xc_ol_dc.cir: -dv(out)/dv(inn) of the open-loop DC sweep where v(out) = v(inn)",
          "0.01 Hz is four decades below the dominant pole (~90 Hz), and the slope is taken at the "
          "follower's operating point (quadratic over +-8 uV); 0.1 dB (1.2 %) against 6 dB for a factor 2"),
-    Pair("gbw_step", "gbw", "xc_step_small", _fig("gbw_khz"), "ratio", 0.05, "kHz",
+    Pair("gbw_step", "gbw", "xc_step_small", _gbw_step_second, "ratio", 0.02, "kHz",
          "ac_loop.cir: unity-gain frequency of the Tian loop gain",
-         "xc_step_small.cir: 1 / (2 pi tau) of the follower's 2 mV step (both edges, mean)",
-         "a single-pole loop T = wu/s with a far second pole p2 closes at wu (1 + wu/p2): the time "
-         "constant reads GBW about 2 % high (wu/p2 = 44/2400 at tt) plus 1/A0 (0.2 %); 5 % holds that "
-         "and catches a factor of 2"),
+         "xc_step_small.cir: the follower's 2 mV step, the times its remaining error falls through 90 ... 5 % on "
+         "both edges, against the times predicted by the closed loop of xc_ol_ac.cir's loop gain (its poles and "
+         "residues, a rational fitted to T / (1 + T)); GBW = xc_ol_ac's unity-gain frequency x the geometric "
+         "mean of the 14 time ratios",
+         "the prediction carries the loop's own poles and zeros, so no single- or two-pole assumption enters "
+         "(the single-pole time constant of issue 21 read GBW (1 + wu/p2) high: 7-15 % at the 84-87 deg margins "
+         "of 47 pF variants); left are the fit (relative error < 1e-4 on the samples), the 2 mV step's "
+         "nonlinearity and both integrations, 0.1-0.6 % measured on the five corner designs of the space "
+         "(docs/crosscheck.md); 2 % holds that and catches a factor of 2; a spread of the 14 ratios over 3 % "
+         "is another response than the loop's and fails", also=("xc_ol_ac",)),
     Pair("gbw_ac", "gbw", "xc_ol_ac", _fig("gbw_khz"), "ratio", 0.01, "kHz",
          "ac_loop.cir: unity-gain frequency of the Tian loop gain (Python, log interpolation)",
          "xc_ol_ac.cir: loop broken at inn (L/C), ngspice .meas of |T| = 1 on a 50/decade grid",
@@ -482,17 +671,21 @@ PAIRS = [
          "xc_slew.cir: ngspice .meas trig/targ fall=1 at the same 10/90 % levels (trapezoidal, converged "
          "32000-point grid)",
          "as sr_pos"),
-    Pair("settle_pos", "settle_pos", "xc_slew", _fig("settle_pos"), "ratio", 0.06, "us",
-         "step.cir: the sample after the last one outside +-1 % of the 0.4 V input step around the final "
-         "value (Python, 6000/10000-point gear grid)",
-         "xc_slew.cir: ngspice .meas when |v(out) - vf| = 4 mV cross=last (interpolated, converged grid)",
-         "same band (1 % of the 0.4 V input step, around the final value: the mean of the last 2 % of the "
-         "half period) and the same edge time. The bench's grid does not resolve the undershoot's "
-         "recovery: it reads the falling settling 5.3 % early at tt 27 C (5.83 against 6.16 us) and 2.9 % "
-         "at ss -40 C 1.08 V, the rising 0.3-0.5 %; 6 % holds that (a bench grid finding of issue 21, "
-         "reported) and catches a factor of 2"),
-    Pair("settle_neg", "settle_neg", "xc_slew", _fig("settle_neg"), "ratio", 0.06, "us",
-         "step.cir: as settle_pos, falling edge", "xc_slew.cir: as settle_pos, falling edge", "as settle_pos"),
+    Pair("settle_pos", "settle_pos", "xc_slew", _fig("settle_pos"), "ratio", 0.02, "us",
+         "step.cir: the last crossing of the +-1 % band (1 % of the 0.4 V input step around the final value, "
+         "the mean of the last 2 % of the half period), interpolated on gear's error-controlled time points "
+         "(reltol 1e-6, trtol 1)",
+         "xc_slew.cir: ngspice .meas when |v(out) - vf| = 4 mV cross=last (interpolated) on trapezoidal "
+         "time points under a ten times tighter control (reltol 1e-7); also at 0.98 and 1.02 times the band",
+         "one definition on two converged integrations: within 0.5 % of a 100000-point run (issue 30's "
+         "measurements on xc_k3_cl47 and the default); the two waveforms agree to 7 uV near the settling, so "
+         "the first figure is held to the second's settling with the band 2 % (80 uV) narrower and wider, "
+         "then 2 %: a ringing peak that grazes the band moves the last crossing by half a period in either "
+         "method (xc_k3_cl47 at tt -40 C, issue 30: 0.875 against 0.571 us), and that is one waveform's "
+         "settling, not a disagreement; a factor of 2 outside the bracket fails", bracket=_settle_bracket("pos")),
+    Pair("settle_neg", "settle_neg", "xc_slew", _fig("settle_neg"), "ratio", 0.02, "us",
+         "step.cir: as settle_pos, falling edge", "xc_slew.cir: as settle_pos, falling edge", "as settle_pos",
+         bracket=_settle_bracket("neg")),
     Pair("overshoot_pos", "overshoot_pos", "xc_slew", _fig("overshoot_pos"), "diff", 1.0, "%",
          "step.cir: largest excursion beyond the final value, % of the output step (Python)",
          "xc_slew.cir: ngspice .meas max v(out) over the half period",
@@ -625,15 +818,21 @@ def method1(pair, results, class_a, cname):
     return float(v), ""
 
 
-def judge_pair(pair, m1, m2):
+def judge_pair(pair, m1, m2, rng=None):
     """(value, verdict): value = m2 / m1 ("ratio") or m2 - m1 ("diff"); FAIL on a missing or non-finite
-    side, and for a ratio on a zero or sign-changed first figure."""
+    side, and for a ratio on a zero or sign-changed first figure. rng: the second method's bracket (lo, hi)
+    of a pair that has one: the first figure passes inside [lo (1 - tol), hi (1 + tol)]."""
     if not (finite(m1) and finite(m2)):
         return None, "FAIL"
     if pair.compare == "ratio":
         if m1 == 0 or (m2 / m1) <= 0:
             return (m2 / m1 if m1 else None), "FAIL"
         r = m2 / m1
+        if rng is not None:
+            lo, hi = rng
+            if not (finite(lo) and finite(hi) and 0 < lo <= m2 <= hi and m1 > 0):
+                return r, "FAIL"
+            return r, ("PASS" if lo * (1 - pair.tol) <= m1 <= hi * (1 + pair.tol) else "FAIL")
         return r, ("PASS" if abs(r - 1.0) <= pair.tol else "FAIL")
     if pair.compare == "diff":
         d = m2 - m1
@@ -666,26 +865,33 @@ def judge_all(pairs, cond_names, plan, plan_a, results, class_a, second):
                                 "why": f"the plan runs no {p.first_bench} bench at {cname}"})
                 continue
             m1, note1 = method1(p, results, class_a, cname)
-            m2, note2 = None, ""
-            errs = [second.get(run_key(p.deck, role, cname), {}).get("error") for role in p.roles]
-            missing = [role for role in p.roles if run_key(p.deck, role, cname) not in second]
+            m2, note2, rng = None, "", None
+            runs = [(p.deck, role) for role in p.roles] + [(d, "ota") for d in p.also]
+            errs = [second.get(run_key(d, role, cname), {}).get("error") for d, role in runs]
+            missing = [f"{d} ({role})" for d, role in runs if run_key(d, role, cname) not in second]
             if missing:
-                note2 = f"second deck {p.deck} not run ({', '.join(missing)})"
+                note2 = f"second deck not run: {', '.join(missing)}"
             elif any(errs):
                 note2 = "second deck failed: " + "; ".join(e for e in errs if e)[:200]
             else:
                 try:
                     m2 = p.extract(figs, p.deck)
+                    if p.bracket is not None:
+                        rng = p.bracket(figs, p.deck)
                 except (KeyError, TypeError, ValueError, ZeroDivisionError) as e:
-                    note2 = f"second figure not extracted: {e!r}"
+                    note2 = f"second figure not extracted: {e}"
+                    m2 = None
                 if not finite(m2):
                     note2 = note2 or f"second figure {m2!r} is not a finite number"
                     m2 = None
-            value, verdict = judge_pair(p, m1, m2)
+            if p.bracket is not None and m2 is not None and rng is None:
+                note2, m2 = "the second method's settling bracket is missing", None
+            value, verdict = judge_pair(p, m1, m2, rng)
             entries.append({"pair": p.id, "figure": p.key, "condition": cname, "m1": m1, "m2": m2,
                             "compare": p.compare, "value": value, "tol": p.tol, "unit": p.unit,
                             "verdict": verdict, "method1": p.method1, "method2": p.method2,
-                            "deck": p.deck, "reason": p.reason, "note": "; ".join(x for x in (note1, note2) if x)})
+                            "deck": p.deck, "reason": p.reason, "note": "; ".join(x for x in (note1, note2) if x),
+                            **({"bracket": list(rng)} if rng is not None else {})})
     return entries, skipped
 
 
@@ -874,7 +1080,7 @@ def value_text(e):
 def tol_text(p_or_e):
     compare, tol, unit = p_or_e["compare"], p_or_e["tol"], p_or_e["unit"]
     if compare == "ratio":
-        return f"±{tol * 100:g} %"
+        return f"±{tol * 100:g} %" + (" of the band bracket" if p_or_e.get("bracket") else "")
     return f"±{tol:g} % points" if unit == "%" else f"±{tol:g} {unit}".strip()
 
 
@@ -1017,9 +1223,9 @@ def cmd_run(a):
     for c in conds:
         for p in PAIRS:
             if planned(p, c, plan_a):
-                for role in p.roles:
-                    if role in roles and (p.deck, role, c) not in jobs:
-                        jobs.append((p.deck, role, c))
+                for d, role in [(p.deck, r) for r in p.roles] + [(d, "ota") for d in p.also]:
+                    if role in roles and (d, role, c) not in jobs:
+                        jobs.append((d, role, c))
     second = {}
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {ex.submit(job, d, r, c, ctx): run_key(d, r, c.name) for d, r, c in jobs}

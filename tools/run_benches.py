@@ -323,6 +323,22 @@ def loop_metrics(f, t, rise_tol_deg=45.0):
     return res
 
 
+def settle_time(tw, vw, vf, band, te):
+    """1 % settling in us: the last time |v - vf| crosses the band, interpolated linearly between the last
+    sample outside it and the next (the definition ngspice's `meas ... when |v - vf| = band cross=last` uses,
+    benches/xc_slew.cir); 0 when no sample lies outside; None when the output is still outside the band over
+    the last 2 % of the window (it never settles)."""
+    err = np.abs(np.asarray(vw, float) - vf) - band
+    outside = np.nonzero(err > 0)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = int(outside[-1])
+    if k >= len(tw) - 1 or tw[k] >= tw[-1] - 0.02 * (tw[-1] - tw[0]):
+        return None
+    tc = tw[k] + (tw[k + 1] - tw[k]) * err[k] / (err[k] - err[k + 1])
+    return float(tc - te) * 1e6
+
+
 def step_metrics(t, v, t0, half, step):
     """Slew (10-90 % of the actual output excursion), 1 % settling (band = 1 % of the input
     step around the final value, time from the input edge), overshoot in % of the excursion,
@@ -350,13 +366,7 @@ def step_metrics(t, v, t0, half, step):
             t90 = _crossing(tw, y, 0.9, rising=True)
             r["sr"] = 0.8 * abs(dv) / (t90 - t10) / 1e6 if (t10 is not None and t90 is not None and t90 > t10) else 0.0
             band = 0.01 * step
-            outside = np.nonzero(np.abs(vw - vf) > band)[0]
-            if len(outside) == 0:
-                r["settle"] = 0.0
-            elif outside[-1] >= len(tw) - 1 - max(1, int(0.02 * len(tw))):
-                r["settle"] = None  # never settles inside the window
-            else:
-                r["settle"] = (tw[outside[-1] + 1] - te) * 1e6
+            r["settle"] = settle_time(tw, vw, vf, band, te)
             r["overshoot"] = max(0.0, float(np.max(sgn * (vw - vf))) / abs(dv) * 100.0)
         out[edge] = r
     return {
@@ -463,6 +473,9 @@ def mc_stats(vals):
 
 
 # ------------------------------------------------------------------ benches
+STEP_POINTS_SHORT, STEP_POINTS_FULL = 6000, 12000
+
+
 def bench_settings(mode, bias):
     """Per-bench template values that depend on the run mode and the bias."""
     step = 0.4
@@ -471,13 +484,13 @@ def bench_settings(mode, bias):
     half = math.ceil(half * 1e6 / 10.0) * 10e-6
     t0 = 5e-6
     short = mode == "short"
-    # Full form, 40000 points (gear): the 1 % settling of the falling edge converges only there (issue 21's
-    # cross-check; the default's settle_neg at 10000 / 20000 / 40000 / 80000 points: ff 85 C 4.01 / 4.85 /
-    # 4.94 / 4.92 us, tt 85 C 3.51 / 2.47 / 2.39 / 2.39, ss 27 C 1.79 / 2.50 / 2.85 / 2.86): the undershoot's
-    # recovery decides within a fraction of a mV whether the output re-leaves the +-4 mV band. Slews are
-    # within 1 % from 10000 points. Short form (CI), 6000 points: the slews within 1.3 %, the settling within
-    # 6 % at tt 27 C and ss -40 C, the cross-check's tolerance there (tools/crosscheck.py).
-    npts_step = 6000 if short else 40000
+    # The step's time points are chosen by ngspice's truncation-error control (benches/step.cir: gear, reltol
+    # 1e-6, trtol 1; issue 30), at most TSTOP / npts_step apart. Measured against a trapezoidal reltol 1e-7 run
+    # over 100000 points: at 6000 every slew within 0.05 % and every 1 % settling within 0.5 % (xc_k3_cl47 at
+    # tt 27 C, the default at tt 27 C and ff 85 C). The fixed 40000-point grid of issue 21 (reltol 1e-4) had
+    # converged on the default but read a 47 pF variant's settling 9 % late. The full form keeps twice the
+    # short form's points.
+    npts_step = STEP_POINTS_SHORT if short else STEP_POINTS_FULL
     fsig, nper_sim, nper_fft = 1e3, (6 if short else 12), (2 if short else 6)
     return {
         "ac_loop": {"PPD": 20 if short else 40},
