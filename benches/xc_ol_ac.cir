@@ -36,16 +36,6 @@ echo RESULT ugf_hz $&ugf
 echo RESULT pm_deg $&pm
 let t_dc = tdb[0]
 echo RESULT t_dc_db $&t_dc
-* the complex loop gain, and the forward gain from the non-inverting input with inn held (the AC source moved
-* to inp): the follower's closed loop is A_p / (1 + T), whose poles and residues tools/crosscheck.py fits
-* (analyse_ol_ac). A_p differs from T at high frequency: the input signal reaches the output through the
-* mirror on M1's side, the feedback through M2's.
-wrdata ol_ac.dat t
-alter @vdrv[acmag]=0
-alter @vinp[acmag]=1
-ac dec @PPD@ 0.01 100meg
-let ap = v(out)/v(inp)
-wrdata ol_ac_p.dat ap
 echo RESULT done 1
 .endc
 .end

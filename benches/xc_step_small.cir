@@ -4,7 +4,7 @@
 * half a period later; for a single dominant pole (PM ~ 89 deg) the output approaches its final value as
 * exp(-t/tau), and tools/crosscheck.py fits tau to the log of the remaining error: GBW = 1 / (2 pi tau).
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @SSTEP@
-*   @T0@ @HALF@ @PERIOD@ @TSTOP@ @TSTEP@
+*   @T0@ @TEDGE@ @HALF@ @PERIOD@ @TSTOP@ @TSTEP@
 * opcheck: Vdd Ib X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
@@ -16,7 +16,7 @@
 Vdd vdd 0 {pvdd}
 Vss vss 0 0
 Ib vdd ibias {pib}
-Vinp inp 0 pulse({pvcm-pss/2} {pvcm+pss/2} @T0@ 1n 1n @HALF@ @PERIOD@)
+Vinp inp 0 dc {pvcm-pss/2} ac 1 pulse({pvcm-pss/2} {pvcm+pss/2} @T0@ @TEDGE@ @TEDGE@ @HALF@ @PERIOD@)
 X1 inp out out ibias vdd vss @CELL@
 CL out 0 {pcl}
 
@@ -25,6 +25,8 @@ CL out 0 {pcl}
 option method=gear trtol=1
 op
 @OPCHECK@
+ac dec 50 0.01 100meg
+wrdata cl_ac.dat v(out)
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 wrdata small.dat v(out)
 echo RESULT done 1

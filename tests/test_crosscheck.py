@@ -86,6 +86,115 @@ class Helpers(unittest.TestCase):
         self.assertEqual(xc.spice_number(1), 1.0)
 
 
+class SecondMethodsOfIssue30(unittest.TestCase):
+    """The converged step's settling, the small step's times against the loop's closed loop, the settling
+    bracket."""
+
+    def test_settle_time_interpolates_the_last_crossing(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 100.0]) * 1e-6
+        v = np.array([0.0, 0.5, 0.99, 1.006, 0.998, 1.0])  # band 4 mV around 1.0: leaves it last at 1.006
+        got = rb.settle_time(t, v, 1.0, 0.004, 0.0)
+        self.assertAlmostEqual(got, 3.0 + (0.006 - 0.004) / (0.006 - 0.002), places=9)
+        self.assertEqual(rb.settle_time(t, np.ones(6), 1.0, 0.004, 0.0), 0.0)
+        # still outside at the end of the window: never settles
+        self.assertIsNone(rb.settle_time(t, v * np.array([1, 1, 1, 1, 1, 1.01]), 1.0, 0.004, 0.0))
+
+    def test_error_crossings_of_an_exponential(self):
+        tau, te, half = 2e-6, 5e-6, 200e-6
+        t = np.concatenate([np.linspace(0, te, 50, endpoint=False), te + np.geomspace(1e-10, half, 20000)])
+        v = 0.6 + 2e-3 * np.where(t < te, 0.0, 1.0 - np.exp(-(t - te) / tau))
+        got = xc.error_crossings(t, v, te, te + half)
+        for lv, g in zip(xc.STEP_LEVELS, got):
+            self.assertAlmostEqual(g / (-tau * math.log(lv)), 1.0, places=4)
+        with self.assertRaises(ValueError):
+            xc.error_crossings(t, np.full_like(t, 0.6) + 1e-3 * (t > te) * 0.5, te, te + half, levels=(1.5,))
+
+    def test_closed_loop_prediction_of_a_two_pole_loop(self):
+        """The follower's closed loop of a loop a0 / ((1 + s/p1)(1 + s/p2)) at phase margins from 60 to 89 deg,
+        given as its AC response: the predicted crossing times are the exact step response's (poles of
+        s^2 + (p1 + p2) s + p1 p2 (1 + a0))."""
+        a0 = 400.0
+        f = np.logspace(-2, 8, 501)
+        for p2_over in (1.8, 3.0, 11.0, 50.0):
+            with self.subTest(p2_over=p2_over):
+                wu_guess = 2 * math.pi * 100e3
+                p1, p2 = wu_guess / a0, p2_over * wu_guess
+                s = 2j * math.pi * f
+                t = a0 / ((1 + s / p1) * (1 + s / p2))
+                poles, res, dinf, f3, err = xc.closed_loop_model(f, t / (1 + t))
+                self.assertLess(err, 1e-6)
+                got = xc.predicted_crossings(poles, res, dinf, 2 * math.pi * f3, 1e-3)
+                b, c = p1 + p2, p1 * p2 * (1 + a0)
+                d = complex(b * b - 4 * c) ** 0.5
+                s1, s2 = (-b + d) / 2, (-b - d) / 2
+                tt = np.linspace(0, 60 / (2 * math.pi * f3), 400001)
+                e = ((s1 * np.exp(s2 * tt) - s2 * np.exp(s1 * tt)) / (s1 - s2)).real
+                for lv, g in zip(xc.STEP_LEVELS, got):
+                    want = tt[np.nonzero(e <= lv)[0][0]]
+                    self.assertLess(abs(g / want - 1), 2e-3, (lv, g, want))
+
+    def test_gbw_step_second_scales_with_the_step_and_refuses_another_shape(self):
+        ugf = 224e3
+        figs = {("xc_ol_ac", "ota"): {"gbw_khz": ugf / 1e3}, ("xc_step_small", "ota"): small_step_figs(ugf)}
+        self.assertAlmostEqual(xc._gbw_step_second(figs, "xc_step_small") / (ugf / 1e3), 1.0, places=6)
+        # the transient twice as fast as its AC closed loop reads twice the GBW (and fails the pair)
+        figs[("xc_step_small", "ota")] = small_step_figs(2 * ugf, ugf)
+        m2 = xc._gbw_step_second(figs, "xc_step_small")
+        self.assertAlmostEqual(m2 / (2 * ugf / 1e3), 1.0, places=6)
+        p = next(p for p in xc.PAIRS if p.id == "gbw_step")
+        self.assertEqual(xc.judge_pair(p, ugf / 1e3, m2)[1], "FAIL")
+        # the even-order part of the step (one edge early, the other as late) cancels
+        st = small_step_figs(ugf)
+        st["t_pos_us"] = [x * 0.985 for x in st["t_pos_us"]]
+        st["t_neg_us"] = [x / 0.985 for x in st["t_neg_us"]]
+        figs[("xc_step_small", "ota")] = st
+        self.assertAlmostEqual(xc._gbw_step_second(figs, "xc_step_small") / (ugf / 1e3), 1.0, places=6)
+        # both edges' late crossings 4 % slower than the early ones: not the loop's shape
+        st = small_step_figs(ugf)
+        for e in ("pos", "neg"):
+            st[f"t_{e}_us"] = [x * (1.04 if i > 3 else 1.0) for i, x in enumerate(st[f"t_{e}_us"])]
+        figs[("xc_step_small", "ota")] = st
+        with self.assertRaises(ValueError):
+            xc._gbw_step_second(figs, "xc_step_small")
+
+    def test_step_shape_spread_at_its_boundary(self):
+        """The levels' time ratios may spread by STEP_SHAPE_SPREAD: just inside passes, just past fails, with
+        the late levels slower and with them faster."""
+        ugf, eps = 224e3, 1e-6
+        for sign in (1, -1):
+            for k, ok in ((1 - eps, True), (1 + eps, False)):
+                st = small_step_figs(ugf)
+                f = (1 + xc.STEP_SHAPE_SPREAD * k) ** sign
+                for e in ("pos", "neg"):
+                    st[f"t_{e}_us"] = [x * (f if i == 6 else 1.0) for i, x in enumerate(st[f"t_{e}_us"])]
+                figs = {("xc_ol_ac", "ota"): {"gbw_khz": ugf / 1e3}, ("xc_step_small", "ota"): st}
+                if ok:
+                    xc._gbw_step_second(figs, "xc_step_small")
+                else:
+                    with self.assertRaises(ValueError):
+                        xc._gbw_step_second(figs, "xc_step_small")
+
+    def test_right_half_plane_pole_is_an_error(self):
+        wu = 2 * math.pi * 100e3
+        with self.assertRaises(ValueError):
+            xc.predicted_crossings(np.array([-wu, 0.5 * wu]), np.array([wu, 1e-2 * wu]), 0.0, wu, 1e-3)
+        # a numerical doublet at the origin whose term stays below 1e-4 of the final value over the window
+        got = xc.predicted_crossings(np.array([-wu, 1e-9 * wu]), np.array([wu, 1e-12 * wu]), 0.0, wu, 1e-3)
+        self.assertAlmostEqual(got[2] * wu / math.log(2), 1.0, places=3)
+
+    def test_settling_bracket_at_its_boundaries(self):
+        p = next(p for p in xc.PAIRS if p.id == "settle_neg")
+        lo, hi, m2 = 0.571, 0.875, 0.60
+        eps = 1e-6
+        for m1, want in ((lo * (1 - p.tol) * (1 + eps), "PASS"), (lo * (1 - p.tol) * (1 - eps), "FAIL"),
+                         (hi * (1 + p.tol) * (1 - eps), "PASS"), (hi * (1 + p.tol) * (1 + eps), "FAIL"),
+                         (2 * m2, "FAIL"), (0.5 * lo, "FAIL"), (-m2, "FAIL")):
+            self.assertEqual(xc.judge_pair(p, m1, m2, (lo, hi))[1], want, m1)
+        # a bracket that does not hold its own figure, or is not finite, fails
+        self.assertEqual(xc.judge_pair(p, m2, m2, (0.7, 0.9))[1], "FAIL")
+        self.assertEqual(xc.judge_pair(p, m2, m2, (float("nan"), 0.9))[1], "FAIL")
+
+
 class Descriptions(unittest.TestCase):
     def test_pairs_are_complete_and_tight(self):
         ids = [p.id for p in xc.PAIRS]
@@ -148,6 +257,19 @@ class Templates(unittest.TestCase):
 
 
 # ------------------------------------------------------------------ synthetic data set
+HALF_US = 250.0
+
+
+def small_step_figs(ugf_hz, pred_hz=None):
+    """xc_step_small's figures of a single-pole follower with unity-gain frequency ugf_hz (its transient)
+    and pred_hz (its AC closed loop, the prediction; default the same): the remaining error exp(-wu t) falls
+    through each level at -ln(level) / wu."""
+    times = lambda f: [-math.log(lv) / (2 * math.pi * f) * 1e6 for lv in xc.STEP_LEVELS]  # noqa: E731
+    t = times(ugf_hz)
+    return {"levels": list(xc.STEP_LEVELS), "half_us": HALF_US, "t_pos_us": t, "t_neg_us": list(t),
+            "t_pred_us": times(pred_hz or ugf_hz)}
+
+
 def synthetic():
     """(doc, results, class_a, report): results over the whole short plan, class-A results, the gate's own
     report entries of them, and a cross-check document whose second runs agree with the results."""
@@ -191,15 +313,17 @@ def synthetic():
         figs = {
             "xc_iq": {"iq_dc": c["iq"], "iq_branches": c["iq"] * 0.9999, "iq_out_stage_ua": 0.7},
             "xc_ol_dc": {"offset_mv": c["offset_mv"] + 1e-4, "dc_gain_db": c["dc_gain"] + 0.01},
-            "xc_step_small": {"gbw_khz": c["gbw"] * 1.02},
+            "xc_step_small": small_step_figs(c["gbw"] * 1e3 * 1.002, c["gbw"] * 1e3),
             "xc_ol_ac": {"gbw_khz": c["gbw"] * 1.001, "pm_deg": c["pm"] + 0.01},
-            "xc_slew": {k: c[k] * 1.002 for k in ("sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos",
-                                                  "overshoot_neg")},
+            "xc_slew": dict({k: c[k] * 1.002 for k in ("sr_pos", "sr_neg", "settle_pos", "settle_neg", "overshoot_pos",
+                                                       "overshoot_neg")},
+                            **{f"settle_{e}_{b}": c[f"settle_{e}"] * f for e in ("pos", "neg")
+                               for b, f in (("lo", 0.995), ("hi", 1.01))}),
         }
         if "iout" in plan.cond(cname).benches:
             figs["xc_iout_ramp"] = dict({k: c[k] for k in ("boost_src", "boost_snk", "ce_src", "ce_snk")},
                                         src_ua=c["boost_src"] * 1.0, snk_ua=c["boost_snk"] * 1.0)  # 2Ib = 1 uA
-            figs["xc_psrr_tran"] = {k: c[k] + 0.01 for k in ("psrr_p", "psrr_n", "cmrr")}
+            figs["xc_psrr_dc"] = {k: c[k] + 0.01 for k in ("psrr_p", "psrr_n", "cmrr")}
             figs["xc_noise"] = {"noise_1k": c["noise_1k"], "noise_int": c["noise_int"] * 0.999}
         if "thd" in plan.cond(cname).benches:
             figs["xc_thd"] = {"thd": c["thd"] + 0.01}

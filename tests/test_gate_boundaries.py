@@ -217,7 +217,15 @@ NOT_LIMITS.update({
     ("tools/crosscheck.py", "PAIRS"): "the cross-check's pairs: every tolerance held at its boundary, both sides, "
                                       "in tests/test_crosscheck.py (test_every_tolerance_at_its_boundary)",
     **{("tools/crosscheck.py", n): "a cross-check deck's stimulus or grid" for n in
-       ("NOISE_PPDS", "OL_DC_SPAN", "PSRR_ADIF", "PSRR_ADIST", "PSRR_F", "PSRR_NPER", "SMALL_STEP")},
+       ("NOISE_PPDS", "OL_DC_SPAN", "OL_DC_FIT_HALF", "PSRR_DELTA", "SMALL_STEP", "SMALL_EDGE", "STEP_LEVELS")},
+    ("tools/crosscheck.py", "SETTLE_BAND_TOL"): "the settling pairs' band bracket on the second waveform (the two "
+                                                "methods' measured waveform agreement, docs/crosscheck.md); the "
+                                                "pairs' tolerance around it is held at its boundary in "
+                                                "tests/test_crosscheck.py (test_settling_bracket_at_its_boundaries)",
+    ("tools/crosscheck.py", "STEP_SHAPE_SPREAD"): "held at its boundary in tests/test_crosscheck.py "
+                                                  "(test_step_shape_spread_at_its_boundary)",
+    ("tools/run_benches.py", "STEP_POINTS_SHORT"): "the step bench's grid (its convergence: benches/step.cir)",
+    ("tools/run_benches.py", "STEP_POINTS_FULL"): "the step bench's grid (its convergence: benches/step.cir)",
     ("tools/datasheet.py", "ROW_H"): "page layout of the datasheet PDF",
     ("tools/model_benches.py", "VCM"): "bench bias",
     ("tools/model_extract.py", "ROWS_V"): "model fit grid",

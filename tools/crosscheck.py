@@ -73,8 +73,9 @@ def dc_crossing(x, y, x_ref, half_window=4):
     lo, hi = max(0, i - half_window), min(len(x), i + half_window + 1)
     if hi - lo < 5:
         raise ValueError("the crossing lies at the end of the sweep")
-    c = np.polyfit(x[lo:hi] - xs, y[lo:hi], 2)
-    return float(xs - x_ref), float(-c[1])
+    # the input spans micro- to nanovolts around the crossing: fitted in microvolts
+    c = np.polyfit((x[lo:hi] - xs) * 1e6, y[lo:hi], 2)
+    return float(xs - x_ref), float(-c[1] * 1e6)
 
 
 def tau_fit(t, v, te, tend, lo=0.05, hi=0.5):
@@ -218,6 +219,10 @@ def analyse_slew(wd, res, subs, bias):
 
 
 SMALL_STEP = 2e-3
+# the small step's ramps (rise and fall time): each edge is timed from its ramp's midpoint, where a linear
+# loop's response to the ramp is its step response delayed by half the ramp (the fall starts TEDGE + HALF
+# after T0; timed from T0 + HALF it read 1 ns late, 2.5 % of the 90 % level at 10 pF)
+SMALL_EDGE = 1e-9
 
 
 def settings_step_small(mode, bias, cond):
@@ -225,7 +230,7 @@ def settings_step_small(mode, bias, cond):
     # (GBW and slew both scale with 2Ib / CL); time points under truncation-error control, at most half / 5000
     s, t0, half = _step_windows(mode, bias)
     return {"SSTEP": f"{SMALL_STEP:g}", "T0": s["T0"], "HALF": s["HALF"], "PERIOD": s["PERIOD"],
-            "TSTOP": s["TSTOP"], "TSTEP": f"{half / 5000:.6g}"}
+            "TSTOP": s["TSTOP"], "TSTEP": f"{half / 5000:.6g}", "TEDGE": f"{SMALL_EDGE:g}"}
 
 
 # the remaining error's levels at which the small step's times are read (first crossing after the edge)
@@ -260,8 +265,14 @@ def analyse_step_small(wd, res, subs, bias):
     d = rb.read_wrdata(Path(wd) / "small.dat")
     t0, half = float(subs["T0"]), float(subs["HALF"])
     out = {"levels": list(STEP_LEVELS), "half_us": half * 1e6}
-    for edge, te in (("pos", t0), ("neg", t0 + half)):
-        out[f"t_{edge}_us"] = [x * 1e6 for x in error_crossings(d[:, 0], d[:, 1], te, te + half)]
+    ac = rb.read_wrdata(Path(wd) / "cl_ac.dat")
+    poles, resid, dinf, f3db, err = closed_loop_model(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
+    tp = predicted_crossings(poles, resid, dinf, 2 * math.pi * f3db, half)
+    out.update(t_pred_us=[x * 1e6 for x in tp], cl_fit_error=err, cl_f3db_hz=f3db,
+               cl_poles=[[p.real, p.imag] for p in poles])
+    tr = float(subs["TEDGE"])
+    for edge, te in (("pos", t0 + 0.5 * tr), ("neg", t0 + half + 1.5 * tr)):
+        out[f"t_{edge}_us"] = [x * 1e6 for x in error_crossings(d[:, 0], d[:, 1], te, te + half - tr)]
         # the single-pole reading of issue 21, kept for the record (it reads GBW (1 + wu/p2) high)
         tau, r2, n = tau_fit(d[:, 0], d[:, 1], te, te + half)
         out[f"gbw_tau_{edge}_khz"] = 1.0 / (2 * math.pi * tau) / 1e3
@@ -310,29 +321,28 @@ def aaa_poles_residues(zs, fs, w):
     return poles, res, complex(np.sum(w * fs) / np.sum(w))
 
 
-def closed_loop_model(f_hz, t_loop, a_fwd, fmax_over_ugf=1000.0):
-    """The follower's closed loop H = A_p / (1 + T) from the loop gain T and the forward gain A_p from the
-    non-inverting input, both measured at f_hz, as poles and residues: a rational fitted by AAA to H at
-    +-j 2 pi f (frequencies normalised to the loop's unity-gain frequency, up to fmax_over_ugf times it).
-    Returns (poles, residues, H(inf), ugf_hz, fit error), poles and residues in rad/s."""
+def closed_loop_model(f_hz, h, fmax_over_f3db=1000.0):
+    """The follower's closed loop H(f) (AC of v(out) for a unit input), as poles and residues: a rational
+    fitted by AAA to H at +-j 2 pi f (frequencies normalised to the -3 dB frequency, up to fmax_over_f3db
+    times it). Returns (poles, residues, H(inf), f3db_hz, fit error), poles and residues in rad/s."""
     f = np.asarray(f_hz, float)
-    t = np.asarray(t_loop, complex)
-    mag = np.abs(t)
-    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    h = np.asarray(h, complex)
+    mag = np.abs(h) / abs(h[0])
+    lvl = 1 / math.sqrt(2)
+    k = np.nonzero((mag[:-1] >= lvl) & (mag[1:] < lvl))[0]
     if len(k) == 0:
-        raise ValueError("the loop gain does not cross unity")
+        raise ValueError("the closed loop does not fall 3 dB in the analysed band")
     i = int(k[0])
     lf = np.log(f)
-    ugf = float(np.exp(lf[i] + (np.log(mag[i])) * (lf[i + 1] - lf[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))))
-    keep = f <= fmax_over_ugf * ugf
-    wn = 2 * math.pi * ugf
+    f3 = float(np.exp(lf[i] + (mag[i] - lvl) * (lf[i + 1] - lf[i]) / (mag[i] - mag[i + 1])))
+    keep = f <= fmax_over_f3db * f3
+    wn = 2 * math.pi * f3
     s = 1j * 2 * math.pi * f[keep] / wn
-    h = np.asarray(a_fwd, complex)[keep] / (1 + t[keep])
-    zs, fs, w, err = aaa(np.concatenate([s, s.conj()]), np.concatenate([h, h.conj()]))
+    zs, fs, w, err = aaa(np.concatenate([s, s.conj()]), np.concatenate([h[keep], h[keep].conj()]))
     if err > 1e-4:
         raise ValueError(f"the closed loop is not fitted by a rational of degree {len(zs) - 1} (error {err:.2g})")
     poles, res, dinf = aaa_poles_residues(zs, fs, w)
-    return poles * wn, res * wn, dinf, ugf, err
+    return poles * wn, res * wn, dinf, f3, err
 
 
 def predicted_crossings(poles, res, dinf, wu, half, levels=STEP_LEVELS):
@@ -370,21 +380,40 @@ def predicted_crossings(poles, res, dinf, wu, half, levels=STEP_LEVELS):
     return out
 
 
-OL_DC_SPAN = 5e-3
+OL_DC_SPAN = 50e-3
+OL_DC_FIT_HALF = 200
 
 
 def settings_ol_dc(mode, bias, cond):
-    # Vcm +- 5 mV in 2 uV steps (5001 points): 2.5x the largest corner offset of the default (-1.9 mV at ff
-    # 85 C), the output crossing v(inn) once, ~1 mV per step at 53 dB. A wider sweep (+-25 mV) drove the
-    # input pair far off balance and the railed points needed ngspice's homotopies (gmin and source stepping
-    # failed at ss -40 C, Vcm 0.8 V): an offset outside the span is a missing crossing, an error, never a figure
-    return {"VLO": f"{cond.vcm - OL_DC_SPAN:.6g}", "VHI": f"{cond.vcm + OL_DC_SPAN:.6g}", "DV": "2u"}
+    # the output forced over Vcm +- 50 mV in 0.1 mV steps (1001 points): the crossing v(out) = v(inn) lies at
+    # Vcm + offset (largest corner offset of the designs here ~2 mV); the input then spans +-50 mV / gain
+    # (0.1 mV at 53 dB, 9 uV at 75 dB). An offset outside the span is a missing crossing, an error, never a figure
+    return {"VLO": f"{cond.vcm - OL_DC_SPAN:.6g}", "VHI": f"{cond.vcm + OL_DC_SPAN:.6g}", "DV": "0.1m"}
+
+
+def zero_current_input(d1, d2):
+    """The open loop's input at zero output current, for each forced output: the two servo sweeps' inputs
+    (x1, x2) and load currents (i1, i2) at the same forced v(out), extrapolated linearly to i = 0:
+    x0 = (i2 x1 - i1 x2) / (i2 - i1). wrdata columns: sweep, v(out), sweep, v(inn), sweep, i(Vam)."""
+    d1, d2 = np.asarray(d1, float), np.asarray(d2, float)
+    if d1.shape != d2.shape or np.max(np.abs(d1[:, 1] - d2[:, 1])) > 1e-9:
+        raise ValueError("the two servo sweeps do not force the same outputs")
+    x1, x2, i1, i2 = d1[:, 3], d2[:, 3], d1[:, 5], d2[:, 5]
+    if np.max(np.abs(np.concatenate([x1, x2]) - np.median(x1))) > 0.05:
+        raise ValueError("the servo left the linear part of its range (inn more than 50 mV from its median)")
+    di = i2 - i1
+    if np.any(np.abs(di) < 1e-3 * np.maximum(np.abs(i1), 1e-18)):
+        raise ValueError("the two servo gains left the same load current: no extrapolation")
+    return (i2 * x1 - i1 * x2) / di, d1[:, 1]
 
 
 def analyse_ol_dc(wd, res, subs, bias):
-    d = rb.read_wrdata(Path(wd) / "ol_dc.dat")
-    # wrdata of a dc sweep: sweep, v(out), sweep, v(inn)
-    off, gain = dc_crossing(d[:, 3], d[:, 1], float(subs["VCM"]))
+    x, y = zero_current_input(rb.read_wrdata(Path(wd) / "ol_dc1.dat"), rb.read_wrdata(Path(wd) / "ol_dc2.dat"))
+    order = np.argsort(x)  # the inverting input falls as the forced output rises: sort by the input
+    # the slope from a quadratic over +-20 mV of output (401 points): over +-0.4 mV (9 points) the inputs of a
+    # 75 dB two-stage span 70 nV, where the solver's own resolution read the gain 1.1 dB high; over +-10 / 20 /
+    # 40 mV the two-stage's gain is 75.35 / 75.34 / 75.34 dB and k4_cl160's 53.020 / 53.019 / 53.015 dB
+    off, gain = dc_crossing(x[order], y[order], float(subs["VCM"]), half_window=OL_DC_FIT_HALF)
     if not gain > 0:
         raise ValueError(f"open-loop slope {gain:.4g}: not an inverting input")
     return {"offset_mv": off * 1e3, "dc_gain_db": 20 * math.log10(gain)}
@@ -409,15 +438,7 @@ def settings_ol_ac(mode, bias, cond):
 
 
 def analyse_ol_ac(wd, res, subs, bias):
-    a = rb.read_wrdata(Path(wd) / "ol_ac.dat")
-    ap = rb.read_wrdata(Path(wd) / "ol_ac_p.dat")
-    if len(ap) != len(a) or np.max(np.abs(ap[:, 0] / a[:, 0] - 1)) > 1e-9:
-        raise ValueError("the forward gain's frequencies are not the loop gain's")
-    poles, resid, dinf, ugf, err = closed_loop_model(a[:, 0], a[:, 1] + 1j * a[:, 2], ap[:, 1] + 1j * ap[:, 2])
-    return {"gbw_khz": res["ugf_hz"][0] / 1e3, "pm_deg": res["pm_deg"][0], "t_dc_db": res["t_dc_db"][0],
-            # the follower's closed loop from this loop gain (rad/s), for the small step's pair
-            "cl_poles": [[p.real, p.imag] for p in poles], "cl_residues": [[r.real, r.imag] for r in resid],
-            "cl_dinf": [dinf.real, dinf.imag], "cl_fit_error": err, "cl_ugf_hz": ugf}
+    return {"gbw_khz": res["ugf_hz"][0] / 1e3, "pm_deg": res["pm_deg"][0], "t_dc_db": res["t_dc_db"][0]}
 
 
 def settings_iout_ramp(mode, bias, cond):
@@ -434,23 +455,40 @@ def analyse_iout_ramp(wd, res, subs, bias):
             "vid_src_v": res["vid_src_v"][0], "vid_snk_v": res["vid_snk_v"][0]}
 
 
-PSRR_F, PSRR_NPER, PSRR_ADIF, PSRR_ADIST = 10.0, 2, 20e-6, 10e-3
+PSRR_DELTA = 10e-3
 
 
-def settings_psrr_tran(mode, bias, cond):
-    # three periods: the first lets the output pole's start-up (~2 ms) die; 500 points per period
-    return {"FSIG": f"{PSRR_F:g}", "NPER": PSRR_NPER, "ADIF": f"{PSRR_ADIF:g}", "ADIST": f"{PSRR_ADIST:g}",
-            "TSTOP": f"{(PSRR_NPER + 1) / PSRR_F:g}", "TSTEP": f"{1 / PSRR_F / 500:.6g}"}
+def settings_psrr_dc(mode, bias, cond):
+    d = PSRR_DELTA
+    g = lambda x: f"{x:.9g}"  # noqa: E731
+    return {"DELTA": g(d), "VDD_LO": g(cond.vdd - d), "VDD_HI": g(cond.vdd + d), "VSS_LO": g(-d),
+            "CM_LO": g(cond.vcm - d), "CM_HI": g(cond.vcm + d)}
 
 
-def analyse_psrr_tran(wd, res, subs, bias):
-    d = rb.read_wrdata(Path(wd) / "psrr_tran.dat")
-    t = d[:, 0]
-    amp = [sine_amplitude(t, d[:, 2 * k + 1], PSRR_F, PSRR_NPER) for k in range(4)]
-    gd = amp[0] / PSRR_ADIF
-    g = [a / PSRR_ADIST for a in amp[1:]]
-    return {"cmrr": 20 * math.log10(gd / g[0]), "psrr_p": 20 * math.log10(gd / g[1]),
-            "psrr_n": 20 * math.log10(gd / g[2]), "a_diff": gd, "a_cm": g[0], "a_vdd": g[1], "a_vss": g[2]}
+def _servo_input(wd, name):
+    """The input at zero load current at each point of one disturbance sweep (two servo gains,
+    extrapolated as zero_current_input; wrdata columns: sweep, v(inn), sweep, i(Vam))."""
+    a, b = rb.read_wrdata(Path(wd) / f"{name}1.dat"), rb.read_wrdata(Path(wd) / f"{name}2.dat")
+    if a.shape != (3, 4) or b.shape != (3, 4) or np.max(np.abs(a[:, 0] - b[:, 0])) > 1e-12:
+        raise ValueError(f"{name}: the two servo sweeps are not the same three points")
+    x1, x2, i1, i2 = a[:, 1], b[:, 1], a[:, 3], b[:, 3]
+    if np.any(np.abs(i2 - i1) < 1e-3 * np.maximum(np.abs(i1), 1e-18)):
+        raise ValueError(f"{name}: the two servo gains left the same load current: no extrapolation")
+    return a[:, 0], (i2 * x1 - i1 * x2) / (i2 - i1)
+
+
+def analyse_psrr_dc(wd, res, subs, bias):
+    out = {}
+    for name, key in (("vdd", "psrr_p"), ("vss", "psrr_n"), ("cm", "cmrr")):
+        s, x0 = _servo_input(wd, name)
+        slope = (x0[2] - x0[0]) / (s[2] - s[0])
+        if key == "cmrr":
+            slope -= 1.0  # the input follows the common mode; what it moves beyond it is A_cm / A
+        if slope == 0:
+            raise ValueError(f"{key}: no measurable change of the input")
+        out[key] = -20 * math.log10(abs(slope))
+        out[f"{key}_slope"] = slope
+    return out
 
 
 NOISE_PPDS = (10, 20, 40, 80, 160)
@@ -514,7 +552,7 @@ DECKS = {d.name: d for d in (
     Deck("xc_step_small", settings_step_small, analyse_step_small),
     Deck("xc_slew", settings_slew, analyse_slew),
     Deck("xc_iout_ramp", settings_iout_ramp, analyse_iout_ramp),
-    Deck("xc_psrr_tran", settings_psrr_tran, analyse_psrr_tran),
+    Deck("xc_psrr_dc", settings_psrr_dc, analyse_psrr_dc),
     Deck("xc_noise", settings_noise, analyse_noise),
     Deck("xc_thd", settings_thd, analyse_thd, ("log",)),
 )}
@@ -550,26 +588,29 @@ def _m1_gate(row):
     return m1
 
 
-# the small step's times against the loop's prediction: the ratios of the seven levels on both edges may spread
-# by this much before the step is called another response than the loop's (the pair then fails, named)
+# the small step's times against the closed loop's prediction: the ratios of the seven levels (each the mean of
+# both edges) may spread by this much before the step is called another response than the loop's (the pair
+# then fails, named); measured 0.3-0.9 % on the five corner designs of the space
 STEP_SHAPE_SPREAD = 0.03
 
 
 def _gbw_step_second(figs, deck):
     """GBW from the small step: the unity-gain frequency of xc_ol_ac's loop gain scaled by how much faster
-    (or slower) the transient's remaining error falls through its levels than the closed loop of that loop
-    gain predicts (geometric mean of the 14 time ratios; a loop twice as fast halves every time)."""
+    (or slower) the transient's remaining error falls through its levels than the follower's closed loop
+    (AC, its poles and residues) predicts (geometric mean of the 14 time ratios; a loop twice as fast halves
+    every time)."""
     st, ac = figs[(deck, "ota")], figs[("xc_ol_ac", "ota")]
-    cx = lambda xs: np.array([complex(a, b) for a, b in xs])  # noqa: E731
-    tp = [x * 1e6 for x in predicted_crossings(cx(ac["cl_poles"]), cx(ac["cl_residues"]), complex(*ac["cl_dinf"]),
-                                               2 * math.pi * ac["cl_ugf_hz"], st["half_us"] * 1e-6, st["levels"])]
-    ratios = [a / b for edge in ("pos", "neg") for a, b in zip(tp, st[f"t_{edge}_us"], strict=True)]
-    if min(ratios) <= 0:
-        raise ValueError(f"non-positive time ratio {min(ratios)}")
+    tp = st["t_pred_us"]
+    both = [(a / b, a / c) for a, b, c in zip(tp, st["t_pos_us"], st["t_neg_us"], strict=True)]
+    if min(min(x) for x in both) <= 0:
+        raise ValueError(f"non-positive time ratio in {both}")
+    # per level, the geometric mean of the two edges: a 2 mV step is not quite linear, and its even-order
+    # part (the rising edge's first 10 % up to 1.6 % early, the falling edge's as late, at 10 pF) cancels
+    ratios = [math.sqrt(a * b) for a, b in both]
     spread = max(ratios) / min(ratios) - 1
     if spread > STEP_SHAPE_SPREAD:
         raise ValueError(f"the small step's shape is not the loop's: time ratios {min(ratios):.4f}..{max(ratios):.4f} "
-                         f"(spread {spread * 100:.1f} % > {STEP_SHAPE_SPREAD * 100:g} %)")
+                         f"over the levels (spread {spread * 100:.1f} % > {STEP_SHAPE_SPREAD * 100:g} %)")
     lam = math.exp(sum(math.log(r) for r in ratios) / len(ratios))
     return ac["gbw_khz"] * lam
 
@@ -629,15 +670,20 @@ PAIRS = [
          "Kirchhoff limit and far below one missing branch (the smallest on vdd is ~8 % of Iq)"),
     Pair("offset", "offset_mv", "xc_ol_dc", _fig("offset_mv"), "diff", 0.01, "mV",
          "op.cir: v(out) - v(inp) of the follower",
-         "xc_ol_dc.cir: open-loop DC sweep of inn, v(inn) - Vcm where v(out) = v(inn)",
-         "the crossing is the follower's own operating point, located on 2 uV steps by linear "
-         "interpolation (error < 1 uV); 10 uV is far below every offset measured here (0.5-2 mV), so a "
-         "flipped sign (a difference of twice the offset) fails"),
+         "xc_ol_dc.cir: the open loop's DC transfer solved from the output (out forced over Vcm +- 50 mV in "
+         "0.1 mV steps, inn set by a servo at two gains and extrapolated to zero load current), v(inn) - Vcm "
+         "where v(out) = v(inn)",
+         "the crossing is the follower's own operating point, located by linear interpolation between "
+         "points 0.1 mV of output apart (1-5 nV measured against op.cir on k4_cl160, ts_cl160); 10 uV is far "
+         "below every offset measured here (0.5-2 mV), so a flipped sign (a difference of twice the offset) "
+         "fails"),
     Pair("dc_gain", "dc_gain", "xc_ol_dc", _fig("dc_gain_db"), "diff", 0.1, "dB",
          "ac_loop.cir: Tian loop gain at 0.01 Hz",
-         "xc_ol_dc.cir: -dv(out)/dv(inn) of the open-loop DC sweep where v(out) = v(inn)",
-         "0.01 Hz is four decades below the dominant pole (~90 Hz), and the slope is taken at the "
-         "follower's operating point (quadratic over +-8 uV); 0.1 dB (1.2 %) against 6 dB for a factor 2"),
+         "xc_ol_dc.cir: -dv(out)/dv(inn) of the open loop's DC transfer (solved from the output) where "
+         "v(out) = v(inn)",
+         "0.01 Hz is 2.5 decades or more below the dominant pole (~3 Hz for the 75 dB two-stage, ~90 Hz for "
+         "the default), and the slope is taken at the follower's operating point (quadratic over +-20 mV of "
+         "output; 0.01 dB between +-10 and +-40 mV); 0.1 dB (1.2 %) against 6 dB for a factor 2"),
     Pair("gbw_step", "gbw", "xc_step_small", _gbw_step_second, "ratio", 0.02, "kHz",
          "ac_loop.cir: unity-gain frequency of the Tian loop gain",
          "xc_step_small.cir: the follower's 2 mV step, the times its remaining error falls through 90 ... 5 % on "
@@ -726,17 +772,22 @@ PAIRS = [
     Pair("ce_snk", "ce_snk", "xc_iout_ramp", _fig("ce_snk"), "ratio", 0.01, "",
          "iout.cir: sinking peak over I(Vss) at that sweep point",
          "xc_iout_ramp.cir: .meas min i(Vout) over I(Vss) at the .meas min_at instant", "as ce_src"),
-    Pair("psrr_p", "psrr_p", "xc_psrr_tran", _fig("psrr_p"), "diff", 0.2, "dB",
+    Pair("psrr_p", "psrr_p", "xc_psrr_dc", _fig("psrr_p"), "diff", 0.2, "dB",
          "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_vdd|",
-         "xc_psrr_tran.cir: 10 Hz sines in a transient, amplitude ratio of fitted sines",
-         "the AC ratios are flat to 1 kHz (psrr_p_1k equals psrr_p to 1e-4 dB), the fit of two whole "
-         "periods rejects the start and a drift; 0.2 dB (2.3 %) against 6 dB for a factor of 2"),
-    Pair("psrr_n", "psrr_n", "xc_psrr_tran", _fig("psrr_n"), "diff", 0.2, "dB",
+         "xc_psrr_dc.cir: DC, the output held at Vcm by a forcing source and a servo on inn; 1 / |d v(inn) / "
+         "d vdd| over vdd +- 10 mV",
+         "at a fixed output the input moves by A_vdd / A_diff per volt of supply, the same ratio at DC that "
+         "the AC reads at 0.01 Hz (2.5 decades or more below every design's dominant pole); the input is "
+         "solved to 1e-10 relative and the central difference cancels the square law; 0.2 dB (2.3 %) "
+         "against 6 dB for a factor of 2 (the 10 Hz transient of issue 21 read the 75 dB two-stage's PSRR+ "
+         "0.8 dB low: its dominant pole at 2 Hz)"),
+    Pair("psrr_n", "psrr_n", "xc_psrr_dc", _fig("psrr_n"), "diff", 0.2, "dB",
          "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_vss|",
-         "xc_psrr_tran.cir: amplitude ratio, vss sine", "as psrr_p"),
-    Pair("cmrr", "cmrr", "xc_psrr_tran", _fig("cmrr"), "diff", 0.2, "dB",
+         "xc_psrr_dc.cir: 1 / |d v(inn) / d vss| over vss +- 10 mV", "as psrr_p"),
+    Pair("cmrr", "cmrr", "xc_psrr_dc", _fig("cmrr"), "diff", 0.2, "dB",
          "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_cm|",
-         "xc_psrr_tran.cir: amplitude ratio, common-mode sine on both inputs", "as psrr_p"),
+         "xc_psrr_dc.cir: 1 / |d v(inn) / d v(inp) - 1| over inp +- 10 mV (the input follows the common "
+         "mode by (A + A_cm / 2) / (A - A_cm / 2))", "as psrr_p"),
     Pair("noise_1k", "noise_1k", "xc_noise", _fig("noise_1k"), "ratio", 0.01, "nV/rtHz",
          "noise.cir: open-loop input-referred .noise density at 1 kHz",
          "xc_noise.cir: closed-loop follower's output noise at 1 kHz / its AC gain there",
@@ -1150,8 +1201,9 @@ def _spec_rows(variant):
 def judge_doc(doc, results, class_a, report, rows, summarise):
     """Judge (again) a cross-check document on its stored second runs: pairs and the worst check."""
     meta = doc["meta"]
-    plan = benchplan.plan(meta["mode"], "ota", meta["vdd_nom"])
-    plan_a = benchplan.plan(meta["mode"], "class_a", meta["vdd_nom"])
+    # the variant's own plan (its short form's worst conditions, spec/worst_conditions.toml)
+    plan = benchplan.plan(meta["mode"], "ota", meta["vdd_nom"], meta.get("variant"))
+    plan_a = benchplan.plan(meta["mode"], "class_a", meta["vdd_nom"], meta.get("variant"))
     causes = list(doc.get("run_causes") or [])
     pairs, skipped = judge_all(PAIRS, meta["conditions"], plan, plan_a, results or {}, class_a, doc["second"])
     worst = worst_check(rows, plan, plan_a, results or {}, class_a, report, meta["cl_pf"], summarise)
@@ -1184,8 +1236,8 @@ def cmd_run(a):
     if mode not in ("short", "full"):
         print(f"results: mode {mode!r}")
         return 1
-    plan = benchplan.plan(mode, "ota", bias["vdd"])
-    plan_a = benchplan.plan(mode, "class_a", bias["vdd"])
+    plan = benchplan.plan(mode, "ota", bias["vdd"], variant["name"])
+    plan_a = benchplan.plan(mode, "class_a", bias["vdd"], variant["name"])
     try:
         conds = select_conditions(a.conditions, plan)
     except ValueError as e:
@@ -1237,7 +1289,7 @@ def cmd_run(a):
                     "class_a_results": str(p_ca) if class_a is not None else None,
                     "report": str(p_rep), "netlist": str(a.netlist), "netlist_sha256": sha256(a.netlist),
                     "variant_file": str(a.variant), "variant_sha256": sha256(a.variant), "cell": a.cell,
-                    "mode": mode, "vdd_nom": bias["vdd"], "cl_pf": bias["cl"] * 1e12,
+                    "mode": mode, "vdd_nom": bias["vdd"], "cl_pf": bias["cl"] * 1e12, "variant": variant["name"],
                     "conditions": [c.name for c in conds], "jobs": a.jobs},
            "run_causes": causes, "second": dict(sorted(second.items()))}
     rows = _spec_rows(variant)
