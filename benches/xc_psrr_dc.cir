@@ -17,8 +17,10 @@
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
 .param pvdd=@VDD@ pvcm=@VCM@ pib=@IBIAS@ pcl=@CL@ pd=@DELTA@
-* the input moves by the disturbance over the rejection ratio: 10 mV / 80 dB = 1 uV, resolved to 0.1 %
-.options reltol=1e-10 vntol=1e-14 abstol=1e-18
+* the input moves by the disturbance over the rejection ratio: 30 mV / 80 dB = 3 uV, to the solver's tens of nV
+* (the operating point of the two-stage did not converge at reltol 1e-8 or tighter; +-10 mV read its PSRR- at
+* 82 dB 0.35 dB low)
+.options reltol=1e-7 vntol=1e-13
 
 Vdd vdd 0 {pvdd}
 Vss vss 0 0
@@ -26,11 +28,12 @@ Ib vdd ibias {pib}
 Vinp inp 0 {pvcm}
 X1 inp inn out ibias vdd vss @CELL@
 CL out 0 {pcl}
-* the output forced at Vcm through a 0 V ammeter; the servo as in xc_ol_dc.cir
+* the output forced at Vcm through a 0 V ammeter; the servo as in xc_ol_dc.cir, around v(inp) (around Vcm, the
+* common-mode sweep loaded the output with 100 nA, and the extrapolation to zero current read CMRR 0.8 dB low)
 Vo fo 0 {pvcm}
 Vam fo out 0
 Vkk kk 0 1e6
-Bsrv inn 0 V = {pvcm} + 0.1*tanh(-v(kk)*i(Vam))
+Bsrv inn 0 V = v(inp) + 0.1*tanh(-v(kk)*i(Vam))
 
 .control
 op

@@ -407,15 +407,50 @@ def zero_current_input(d1, d2):
     return (i2 * x1 - i1 * x2) / di, d1[:, 1]
 
 
+def forced_crossing(y, x, x_ref, half_window):
+    """Offset and DC gain from the open loop's transfer solved from the output: y the forced outputs (exact),
+    x the zero-current inputs (solved to the solver's resolution, nanovolts). A quadratic x = P(y) fitted to
+    the 2 half_window + 1 points around the crossing y = x (found first on a cubic over the whole sweep)
+    gives the crossing y* (P(y*) = y*) and the gain -dy/dx = -1 / P'(y*); a fit, not the raw samples,
+    because a 75 dB OTA's input moves 18 nV per 0.1 mV of output, about its resolution. Returns
+    (offset_v = y* - x_ref, gain)."""
+    y = np.asarray(y, float)
+    x = np.asarray(x, float)
+    yc = float(np.mean(y))
+
+    def cross(c, lo, hi):
+        """the one real root of P(u) = u in [lo, hi]"""
+        roots = [r.real for r in np.roots(np.polysub(c, [1.0, 0.0])) if abs(r.imag) < 1e-12 and lo <= r.real <= hi]
+        if len(roots) != 1:
+            raise ValueError(f"the open loop's transfer meets v(out) = v(inn) {len(roots)} times in the sweep "
+                             "(one expected)")
+        return roots[0]
+    # in units of the sweep's centre: u = y - yc
+    u = y - yc
+    c3 = np.polyfit(u, x - yc, 3)
+    u0 = cross(c3, u[0], u[-1])
+    k = int(np.argmin(np.abs(u - u0)))
+    lo, hi = k - half_window, k + half_window + 1
+    if lo < 0 or hi > len(u):
+        raise ValueError("the crossing lies too near the end of the sweep for its fit window")
+    c2 = np.polyfit(u[lo:hi] - u0, x[lo:hi] - yc, 2)
+    # refine: P(u0 + d) = yc + u0 + d (a quadratic in d)
+    roots = [r.real for r in np.roots([c2[0], c2[1] - 1.0, c2[2] - u0]) if abs(r.imag) < 1e-15]
+    d = min(roots, key=abs) if roots else None
+    if d is None or abs(d) > (u[1] - u[0]) * half_window:
+        raise ValueError("the quadratic fit does not meet v(out) = v(inn) inside its window")
+    slope = 2 * c2[0] * d + c2[1]  # dx/dy at the crossing
+    if not slope < 0:
+        raise ValueError(f"open-loop slope dv(inn)/dv(out) = {slope:.4g}: not an inverting input")
+    return float(yc + u0 + d - x_ref), float(-1.0 / slope)
+
+
 def analyse_ol_dc(wd, res, subs, bias):
     x, y = zero_current_input(rb.read_wrdata(Path(wd) / "ol_dc1.dat"), rb.read_wrdata(Path(wd) / "ol_dc2.dat"))
-    order = np.argsort(x)  # the inverting input falls as the forced output rises: sort by the input
     # the slope from a quadratic over +-20 mV of output (401 points): over +-0.4 mV (9 points) the inputs of a
     # 75 dB two-stage span 70 nV, where the solver's own resolution read the gain 1.1 dB high; over +-10 / 20 /
     # 40 mV the two-stage's gain is 75.35 / 75.34 / 75.34 dB and k4_cl160's 53.020 / 53.019 / 53.015 dB
-    off, gain = dc_crossing(x[order], y[order], float(subs["VCM"]), half_window=OL_DC_FIT_HALF)
-    if not gain > 0:
-        raise ValueError(f"open-loop slope {gain:.4g}: not an inverting input")
+    off, gain = forced_crossing(y, x, float(subs["VCM"]), OL_DC_FIT_HALF)
     return {"offset_mv": off * 1e3, "dc_gain_db": 20 * math.log10(gain)}
 
 
@@ -455,7 +490,7 @@ def analyse_iout_ramp(wd, res, subs, bias):
             "vid_src_v": res["vid_src_v"][0], "vid_snk_v": res["vid_snk_v"][0]}
 
 
-PSRR_DELTA = 10e-3
+PSRR_DELTA = 30e-3
 
 
 def settings_psrr_dc(mode, bias, cond):
@@ -775,18 +810,19 @@ PAIRS = [
     Pair("psrr_p", "psrr_p", "xc_psrr_dc", _fig("psrr_p"), "diff", 0.2, "dB",
          "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_vdd|",
          "xc_psrr_dc.cir: DC, the output held at Vcm by a forcing source and a servo on inn; 1 / |d v(inn) / "
-         "d vdd| over vdd +- 10 mV",
+         "d vdd| over vdd +- 30 mV",
          "at a fixed output the input moves by A_vdd / A_diff per volt of supply, the same ratio at DC that "
-         "the AC reads at 0.01 Hz (2.5 decades or more below every design's dominant pole); the input is "
-         "solved to 1e-10 relative and the central difference cancels the square law; 0.2 dB (2.3 %) "
+         "the AC reads at 0.01 Hz (2.5 decades or more below every design's dominant pole); the input "
+         "moves by 3 uV at 80 dB, solved to tens of nV, and the central difference cancels the square law "
+         "(0.003-0.05 dB measured on k4_cl160 and ts_cl160); 0.2 dB (2.3 %) "
          "against 6 dB for a factor of 2 (the 10 Hz transient of issue 21 read the 75 dB two-stage's PSRR+ "
          "0.8 dB low: its dominant pole at 2 Hz)"),
     Pair("psrr_n", "psrr_n", "xc_psrr_dc", _fig("psrr_n"), "diff", 0.2, "dB",
          "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_vss|",
-         "xc_psrr_dc.cir: 1 / |d v(inn) / d vss| over vss +- 10 mV", "as psrr_p"),
+         "xc_psrr_dc.cir: 1 / |d v(inn) / d vss| over vss +- 30 mV", "as psrr_p"),
     Pair("cmrr", "cmrr", "xc_psrr_dc", _fig("cmrr"), "diff", 0.2, "dB",
          "psrr.cir: AC at 0.01 Hz, 20 log |A_diff / A_cm|",
-         "xc_psrr_dc.cir: 1 / |d v(inn) / d v(inp) - 1| over inp +- 10 mV (the input follows the common "
+         "xc_psrr_dc.cir: 1 / |d v(inn) / d v(inp) - 1| over inp +- 30 mV (the input follows the common "
          "mode by (A + A_cm / 2) / (A - A_cm / 2))", "as psrr_p"),
     Pair("noise_1k", "noise_1k", "xc_noise", _fig("noise_1k"), "ratio", 0.01, "nV/rtHz",
          "noise.cir: open-loop input-referred .noise density at 1 kHz",
