@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import benchplan  # noqa: E402
 import crosscheck as xc  # noqa: E402
 import run_benches as rb  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "faults"))
+import crosscheck_damage as damage  # noqa: E402  (the deliberate test bugs)
 import spec_check  # noqa: E402
 
 CONDS = ["tt_27", "ss_m40"]
@@ -24,19 +26,35 @@ VARIANT = ROOT / "variants" / "default.toml"
 
 
 class Helpers(unittest.TestCase):
-    def test_dc_crossing_offset_and_slope(self):
-        # y = x0 - A (x - x0) + q (x - x0)^2 meets y = x at x0 with slope -A there
-        vcm, x0, a = 0.6, 0.6 - 1.234e-3, 480.0
-        x = np.arange(vcm - 5e-3, vcm + 5e-3 + 1e-9, 2e-6)
-        y = np.clip(x0 - a * (x - x0) + 3e3 * (x - x0) ** 2, 0.0, 1.2)
-        off, gain = xc.dc_crossing(x, y, vcm)
-        self.assertAlmostEqual(off * 1e3, -1.234, places=5)
-        self.assertAlmostEqual(gain / a, 1.0, places=4)
-
-    def test_dc_crossing_refuses_no_or_several_crossings(self):
-        x = np.linspace(0.5, 0.7, 101)
+    def test_forced_crossing_offset_and_slope(self):
+        """The open loop solved from the output: x = x0 - (y - x0) / A + q (y - x0)^2 meets y = x at x0 with
+        gain A there, found on the fit for a 53 dB and a 75 dB OTA (inputs nanovolts apart)."""
+        vcm = 0.6
+        y = np.arange(vcm - 50e-3, vcm + 50e-3 + 1e-9, 0.1e-3)
+        for a, x0 in ((450.0, vcm - 1.234e-3), (5800.0, vcm - 0.885e-3)):
+            x = x0 - (y - x0) / a + 2e-3 * (y - x0) ** 2
+            off, gain = xc.forced_crossing(y, x, vcm, 200)
+            self.assertAlmostEqual(off * 1e3, (x0 - vcm) * 1e3, places=6)
+            self.assertAlmostEqual(gain / a, 1.0, places=5)
+        # no crossing inside the sweep (the offset beyond it), or a non-inverting slope: errors
         with self.assertRaises(ValueError):
-            xc.dc_crossing(x, x + 0.5, 0.6)  # never crosses
+            xc.forced_crossing(y, vcm + 0.2 - (y - vcm) / 450, vcm, 200)
+        with self.assertRaises(ValueError):
+            xc.forced_crossing(y, y * 0 + vcm + (y - vcm) * 0.5, vcm, 200)
+
+    def test_zero_current_input_extrapolates_both_servo_gains(self):
+        y = np.linspace(0.55, 0.65, 11)
+        x0 = 0.6 - (y - 0.6) / 450
+        g = 80e-6  # the OTA's output current per volt of input
+        i1, i2 = np.full(11, 1e-8), np.full(11, 1e-9)
+        d1 = np.column_stack([y, y, y, x0 + i1 / g, y, i1])
+        d2 = np.column_stack([y, y, y, x0 + i2 / g, y, i2])
+        got, yy = xc.zero_current_input(d1, d2)
+        self.assertLess(np.max(np.abs(got - x0)), 1e-15)
+        with self.assertRaises(ValueError):  # the same current twice: nothing to extrapolate
+            xc.zero_current_input(d1, d1)
+        with self.assertRaises(ValueError):  # the sweeps do not force the same outputs
+            xc.zero_current_input(d1, np.column_stack([y + 1e-3, y + 1e-3, y, x0, y, i2]))
 
     def test_tau_fit_both_edges(self):
         tau, t0, half = 3.6e-6, 5e-6, 250e-6
@@ -358,7 +376,7 @@ class Judging(unittest.TestCase):
         self.assertEqual(len(d["pairs"]), 2 * len(xc.PAIRS))
 
     def test_each_planted_fault_is_caught_on_its_figure(self):
-        for fault, plant in xc.FAULTS.items():
+        for fault, plant in damage.FAULTS.items():
             with self.subTest(fault=fault):
                 doc0 = judged(self.doc, self.res, self.ca, self.rep)  # the worst rows the plant reads
                 res, rep = copy.deepcopy(self.res), copy.deepcopy(self.rep)
@@ -370,7 +388,7 @@ class Judging(unittest.TestCase):
     def test_typ_as_worst_fails_the_worst_check_not_a_pair(self):
         doc0 = judged(self.doc, self.res, self.ca, self.rep)
         rep = copy.deepcopy(self.rep)
-        hit = xc.plant_typ_as_worst(self.res, rep, doc0)
+        hit = damage.typ_as_worst(self.res, rep, doc0)
         d = judged(self.doc, self.res, self.ca, rep)
         self.assertTrue(all(e["verdict"] == "PASS" for e in d["pairs"]))
         bad = [w for w in d["worst"] if w["verdict"] == "FAIL"]
@@ -440,8 +458,8 @@ class Judging(unittest.TestCase):
         self.assertEqual(xc.judge_pair(q, 44.0, 44.2)[1], "PASS")
 
 
-class PlantCommand(unittest.TestCase):
-    def test_plant_reuses_the_stored_second_runs_and_names_the_figure(self):
+class DamageScript(unittest.TestCase):
+    def test_damage_script_judges_copies_and_names_the_figure(self):
         doc, res, ca, rep = synthetic()
         with tempfile.TemporaryDirectory() as d:
             d = Path(d)
@@ -449,21 +467,25 @@ class PlantCommand(unittest.TestCase):
                 (d / name).write_text(json.dumps(obj))
             doc["meta"].update(results=str(d / "results.json"), results_sha256=xc.sha256(d / "results.json"),
                                report=str(d / "report.json"), class_a_results=str(d / "class_a.json"),
-                               variant_file=str(VARIANT))
+                               variant_file=str(VARIANT), cell="nlcm_ota_default")
             doc = judged(doc, res, ca, rep)
             self.assertEqual(doc["status"], "PASS", doc["failed"])
             (d / "xc.json").write_text(json.dumps(doc))
-            for fault in xc.FAULTS:
-                with self.subTest(fault=fault):
-                    rc = xc.main(["plant", "--fault", fault, "--crosscheck", str(d / "xc.json"),
-                                  "--scratch", str(d / f"plant_{fault}")])
-                    self.assertEqual(rc, 0, fault)
-                    self.assertTrue((d / f"plant_{fault}" / "results.json").exists())
-            # a cross-check that did not pass untouched cannot vouch for a caught fault
-            doc["status"] = "FAIL"
-            (d / "xc.json").write_text(json.dumps(doc))
-            self.assertEqual(xc.main(["plant", "--fault", "gbw_x2", "--crosscheck", str(d / "xc.json"),
-                                      "--scratch", str(d / "p")]), 1)
+            before = (d / "results.json").read_text()
+            self.assertEqual(damage.main(["--crosscheck", str(d / "xc.json"), "--scratch", str(d / "s")]), 0)
+            # the stored results are untouched; every fault's damaged copy is in the scratch folder
+            self.assertEqual((d / "results.json").read_text(), before)
+            for fault in damage.FAULTS:
+                self.assertTrue((d / "s" / fault / "results.json").exists(), fault)
+            # judge on the untouched files passes, on a damaged copy fails
+            self.assertEqual(xc.main(["judge", "--crosscheck", str(d / "xc.json")]), 0)
+            self.assertEqual(xc.main(["judge", "--crosscheck", str(d / "xc.json"), "--results",
+                                      str(d / "s" / "gbw_x2" / "results.json")]), 1)
+            # a cross-check whose untouched copies do not pass cannot vouch for a caught fault
+            bad = copy.deepcopy(res)
+            del bad["conditions"]["tt_27"]["thd"]
+            (d / "results.json").write_text(json.dumps(bad))
+            self.assertEqual(damage.main(["--crosscheck", str(d / "xc.json"), "--scratch", str(d / "t")]), 1)
 
 
 if __name__ == "__main__":

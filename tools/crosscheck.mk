@@ -5,22 +5,25 @@
 #                               class_a/results.json and the gate's build/v/report.json): the second decks at
 #                               every process x temperature condition -> build/v/crosscheck.json and
 #                               build/v/crosscheck_full.md (make crosscheck-doc: docs/crosscheck/v_full.md)
-#   make crosscheck-ci          CI short form of the default: the second decks at tt 27 C and at the cold, slow
-#                               corner (ss -40 C, every bench) against build/default/results_short.json and
-#                               report_short.json, then the four planted faults (each re-judged on the stored
-#                               second runs, without simulating) must each be caught on its figure
+#   make crosscheck-ci          CI short form on the corners of the design space (issue 30): the default at tt 27 C
+#                               and ss -40 C, and k1_cl10, k4_cl10, k4_cl160, ts_cl160 and the user's K = 3, 47 pF
+#                               variant (tests/cases/variants/xc_k3_cl47.toml) at tt 27 C, each against its own
+#                               short-form results and gate report; then the fixed list of planted faults
+#                               (tests/faults/crosscheck_damage.py: deliberate test bugs on copies of the results
+#                               and report, judged again on the stored second runs) must each be caught
 TEST_DEPS += crosscheck-ci
 
-# 2 ngspice processes: the second decks of one condition are ~12 s each (the converged slew deck is the
-# longest); the short form takes ~30 s on 2 cores, beside the other test parts
+# 2 ngspice processes: the second decks of one condition take 1-20 s each (the two-stage's small step is
+# the longest)
 XC_JOBS     ?= 2
 XC_SRC      := tools/crosscheck.py $(wildcard benches/xc_*.cir) tools/run_benches.py tools/benchplan.py \
                tools/spec_check.py tools/datasheet.py
-XC_CI_CONDS := tt_27,ss_m40
-XC_FAULTS   := gbw_x2 slew_swap offset_sign typ_as_worst
-XC_CI_OUT   := build/default/crosscheck_short.json
+XC_CI_DESIGNS := default k1_cl10 k4_cl10 k4_cl160 ts_cl160 xc_k3_cl47
+# conditions of the CI form: the issue-21 pair for the default, tt 27 C for the others
+xc_conds = $(if $(filter default,$1),tt_27$(comma)ss_m40,tt_27)
+comma := ,
 
-.PHONY: crosscheck crosscheck-ci crosscheck-ci-run
+.PHONY: crosscheck crosscheck-ci crosscheck-short
 
 # The report is the gate's (bench-check / pex-check of the sign-off); a report older than the results it
 # judges is refused here, as the datasheet refuses it.
@@ -32,8 +35,8 @@ crosscheck: $(B)/results.json $(CA_DIR)/results.json $(B)/$(CELL).spice $(XC_SRC
 	  --conditions all-pvt --jobs $(XC_JOBS) --out $(B)/crosscheck.json --md $(B)/crosscheck_full.md
 
 # The full sign-off of a class-AB variant holds every figure a second way at every process x temperature
-# corner, after its gate (the two-stage's pairs are a later issue's); `make crosscheck-doc` copies the page to
-# docs/crosscheck/<v>_full.md, as `make datasheet` does the datasheet.
+# corner, after its gate; `make crosscheck-doc` copies the page to docs/crosscheck/<v>_full.md, as
+# `make datasheet` does the datasheet.
 crosscheck-signoff: bench-check
 	$(MAKE) --no-print-directory crosscheck
 crosscheck-doc:
@@ -41,17 +44,27 @@ crosscheck-doc:
 SIGNOFF_DEPS += $(if $(TWO_STAGE),,crosscheck-signoff)
 .PHONY: crosscheck-signoff crosscheck-doc
 
-# after ci-default: the one make that writes build/default (results_short.json, the class-A results and the
-# gate's report_short.json); the markdown of CI stays in build/ (the committed docs/crosscheck/ page is
-# written by hand runs)
-crosscheck-ci-run: ci-default
-	$(PY) tools/crosscheck.py run --netlist build/default/nlcm_ota_default.spice --cell nlcm_ota_default \
-	  --variant variants/default.toml --results build/default/results_short.json \
-	  --report build/default/report_short.json --class-a-results build/default/class_a/results_short.json \
-	  --conditions $(XC_CI_CONDS) --jobs $(XC_JOBS) --out $(XC_CI_OUT) --md build/default/crosscheck_short.md
+# The short form of one design whose short-form results, class-A results and gate report exist (written by
+# the make that ran its benches), then its planted faults. XC_CONDS: the conditions.
+XC_CONDS ?= tt_27
+crosscheck-short:
+	$(PY) tools/crosscheck.py run --netlist $(B)/$(CELL).spice --cell $(CELL) --variant $(VARIANT_FILE) \
+	  --results $(B)/results_short.json --report $(B)/report_short.json \
+	  --class-a-results $(CA_DIR)/results_short.json --conditions $(XC_CONDS) --jobs $(XC_JOBS) \
+	  --out $(B)/crosscheck_short.json --md $(B)/crosscheck_short.md
+	$(PY) tests/faults/crosscheck_damage.py --crosscheck $(B)/crosscheck_short.json --scratch $(B)/xc_faults
 
-crosscheck-fault-%: crosscheck-ci-run
-	$(PY) tools/crosscheck.py plant --fault $* --crosscheck $(XC_CI_OUT) --scratch build/default/xc_plant/$*
+# Which make writes a design's short-form results (one writer per build folder: the cross-check waits for it):
+# the default's CI chain, the two-stage's bench CI, the family's CI members; the others' own chain below.
+xc_results_by = $(if $(filter default,$1),ci-default,$(if $(filter ts_cl160,$1),bench-ci-ts,$(if \
+                $(filter $1,$(FAMILY_CI_MEMBERS)),family-ci-$1,crosscheck-bench-$1)))
 
-crosscheck-ci: crosscheck-ci-run $(addprefix crosscheck-fault-,$(XC_FAULTS))
-	@echo "crosscheck CI passed: the default's short form agrees a second way at $(XC_CI_CONDS); planted faults caught: $(XC_FAULTS)"
+crosscheck-bench-%: build/char.json
+	$(MAKE) --no-print-directory VARIANT=$* BENCH_MODE=short generate layout-signoff bench-check
+
+.SECONDEXPANSION:
+crosscheck-ci-%: $$(call xc_results_by,$$*)
+	$(MAKE) --no-print-directory VARIANT=$* XC_CONDS=$(call xc_conds,$*) crosscheck-short
+
+crosscheck-ci: $(addprefix crosscheck-ci-,$(XC_CI_DESIGNS))
+	@echo "crosscheck CI passed: $(XC_CI_DESIGNS) agree a second way (short form), each design's planted faults caught"

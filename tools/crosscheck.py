@@ -6,11 +6,9 @@
       --conditions tt_27,ss_m40 | all-pvt | all  [--report build/default/report_short.json] \
       [--class-a-results build/default/class_a/results_short.json] \
       --jobs 2 --out build/default/crosscheck_short.json [--md docs/crosscheck/default.md]
-  crosscheck.py plant --fault gbw_x2|slew_swap|offset_sign|typ_as_worst \
-      --crosscheck build/default/crosscheck_short.json --scratch build/default/xc_plant
-      (damages copies of the results / report the cross-check judged, in the scratch folder, and judges them
-      again on the second measurements stored in the cross-check file, without simulating: exit 0 only if
-      the fault is caught on the figure it damaged)
+  crosscheck.py judge --crosscheck build/default/crosscheck_short.json [--results R] [--report P] [--out F]
+      (judges the stored second runs again against the given results and report, without simulating;
+      tests/faults/crosscheck_damage.py uses it on damaged copies)
 
 Method 1 is the figure of the results file (tools/run_benches.py, benches/*.cir). Method 2 is another
 deck (benches/xc_*.cir) analysed another way, run here at the same condition; PAIRS below describes each
@@ -58,26 +56,6 @@ def finite(v):
 
 
 # ------------------------------------------------------------------ measurement helpers (pure, unit-tested)
-def dc_crossing(x, y, x_ref, half_window=4):
-    """Open-loop DC sweep (x = v(inn) rising, y = v(out)): the point where y = x (the follower's operating
-    point), found by linear interpolation of y - x, and the slope dy/dx there from a quadratic fitted to
-    the 2 half_window + 1 points around it. Returns (offset_v = x* - x_ref, gain = -dy/dx)."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    d = y - x
-    idx = [i for i in range(1, len(d)) if d[i - 1] > 0 >= d[i]]
-    if len(idx) != 1:
-        raise ValueError(f"v(out) = v(inn) crossed {len(idx)} times in the sweep (one expected)")
-    i = idx[0]
-    xs = x[i - 1] + d[i - 1] * (x[i] - x[i - 1]) / (d[i - 1] - d[i])
-    lo, hi = max(0, i - half_window), min(len(x), i + half_window + 1)
-    if hi - lo < 5:
-        raise ValueError("the crossing lies at the end of the sweep")
-    # the input spans micro- to nanovolts around the crossing: fitted in microvolts
-    c = np.polyfit((x[lo:hi] - xs) * 1e6, y[lo:hi], 2)
-    return float(xs - x_ref), float(-c[1] * 1e6)
-
-
 def tau_fit(t, v, te, tend, lo=0.05, hi=0.5):
     """Time constant of a single-pole approach after an edge at te: v0 = mean of v over the 2 % of the
     window before te, vf = mean over its last 2 %, remaining error e = (vf - v) / (vf - v0); tau from a
@@ -1342,99 +1320,36 @@ def cmd_run(a):
     return 0 if doc["status"] == "PASS" else 1
 
 
-# ------------------------------------------------------------------ planted faults
-def _checked_conditions(doc):
-    return doc["meta"]["conditions"]
-
-
-def plant_gbw_x2(results, report, doc):
-    """GBW doubled at every checked condition (a bench reading the loop gain's crossing one octave off)."""
-    for c in _checked_conditions(doc):
-        rec = results["conditions"].get(c)
-        if isinstance(rec, dict) and finite(rec.get("gbw")):
-            rec["gbw"] *= 2.0
-    return {"gbw"}
-
-
-def plant_slew_swap(results, report, doc):
-    """Rising and falling slew exchanged at every checked condition."""
-    for c in _checked_conditions(doc):
-        rec = results["conditions"].get(c)
-        if isinstance(rec, dict):
-            rec["sr_pos"], rec["sr_neg"] = rec.get("sr_neg"), rec.get("sr_pos")
-    return {"sr_pos", "sr_neg"}
-
-
-def plant_offset_sign(results, report, doc):
-    """Offset sign flipped at every checked condition (v(inp) - v(out) instead of v(out) - v(inp))."""
-    for c in _checked_conditions(doc):
-        rec = results["conditions"].get(c)
-        if isinstance(rec, dict) and finite(rec.get("offset_mv")):
-            rec["offset_mv"] = -rec["offset_mv"]
-    return {"offset_mv"}
-
-
-def plant_typ_as_worst(results, report, doc):
-    """The typical (tt 27 C) value put in the worst-case column: in the gate's report, every entry of the
-    first limited corners row that is worse than its tt_27 value gets the tt_27 value (and the margin that
-    goes with it), so that the report's and the datasheet's worst is the typical figure."""
-    for w in doc["worst"]:
-        if w["where"] != "corners" or w.get("results_typ") is None:
-            continue
-        typ, rid = w["results_typ"], w["row"]
-        worst = w["results_min"] if w["kind"] == "min" else w["results_max"]
-        if worst is None or _same(worst, typ):
-            continue
-        for e in report["entries"]:
-            if e.get("row") == rid and finite(e.get("measured")):
-                worse = e["measured"] < typ if w["kind"] == "min" else e["measured"] > typ
-                if worse:
-                    e["measured"] = typ
-                    if finite(e.get("limit")):
-                        e["margin"] = typ - e["limit"] if w["kind"] == "min" else e["limit"] - typ
-        return {rid}
-    raise ValueError("no limited corners row whose worst differs from its typical value: nothing to plant")
-
-
-FAULTS = {"gbw_x2": plant_gbw_x2, "slew_swap": plant_slew_swap, "offset_sign": plant_offset_sign,
-          "typ_as_worst": plant_typ_as_worst}
-
-
-def cmd_plant(a):
+# ------------------------------------------------------------------ judging stored second runs again
+def cmd_judge(a):
+    """Judge a stored cross-check's second runs again against the given results and report files (no
+    simulation): the same pairs and worst check as `run`. Exit 0 PASS, 1 FAIL. Writes the new document to
+    --out; prints the failed pairs and worst rows."""
     doc = json.loads(Path(a.crosscheck).read_text())
-    meta = doc["meta"]
     causes = []
-    results = _load_json(meta["results"], "results", causes)
-    report = _load_json(meta["report"], "report", causes)
-    class_a = _load_json(meta["class_a_results"], "class-A results", causes) if meta.get("class_a_results") else None
-    if causes or doc.get("status") != "PASS":
-        print("plant: the untouched cross-check must pass first (" + ("; ".join(causes or doc.get("failed") or []) or f"status {doc.get('status')}")[:300] + ")")
-        return 1
-    if sha256(meta["results"]) != meta["results_sha256"]:
-        print(f"plant: {meta['results']} changed since the cross-check ran: run it again")
-        return 1
-    scratch = Path(a.scratch)
-    if scratch.exists():
-        shutil.rmtree(scratch)
-    scratch.mkdir(parents=True)
-    results, report = copy.deepcopy(results), copy.deepcopy(report)
-    hit_keys = FAULTS[a.fault](results, report, doc)
-    # the damaged copies are what is judged (written for inspection; nothing else reads them)
-    (scratch / "results.json").write_text(json.dumps(results, indent=1))
-    (scratch / "report.json").write_text(json.dumps(report, indent=1))
-    rows = _spec_rows(rb.read_toml(meta["variant_file"]))
-    doc2 = judge_doc(copy.deepcopy(doc), results, class_a, report, rows, _summarise())
-    (scratch / "crosscheck.json").write_text(json.dumps(doc2, indent=1, allow_nan=True))
-    caught = [f"{e['pair']} ({e['figure']}) at {e['condition']}: method 1 {fmt(e['m1'])}, method 2 {fmt(e['m2'])}"
-              for e in doc2["pairs"] if e["verdict"] == "FAIL" and e["figure"] in hit_keys]
-    caught += [f"worst {w['row']}: " + "; ".join(w["problems"])[:200] for w in doc2["worst"]
-               if w["verdict"] == "FAIL" and w["row"] in hit_keys]
-    if doc2["status"] == "FAIL" and caught:
-        print(f"FAULT CAUGHT ({a.fault}): " + " | ".join(caught[:4]))
-        return 0
-    print(f"FAULT NOT CAUGHT ({a.fault}): damaged {sorted(hit_keys)}; verdict {doc2['status']}, failed: "
-          f"{doc2['failed'][:6]}")
-    return 1
+    results = _load_json(a.results or doc["meta"]["results"], "results", causes)
+    report = _load_json(a.report or doc["meta"]["report"], "report", causes)
+    p_ca = a.class_a_results or doc["meta"].get("class_a_results")
+    class_a = _load_json(p_ca, "class-A results", causes) if p_ca else None
+    rows = _spec_rows(rb.read_toml(doc["meta"]["variant_file"]))
+    doc = copy.deepcopy(doc)
+    doc["run_causes"] = list(doc.get("run_causes") or []) + causes
+    judge_doc(doc, results, class_a, report, rows, _summarise())
+    if a.out:
+        rb.write_atomic(a.out, json.dumps(doc, indent=1, allow_nan=True))
+    for e in doc["pairs"]:
+        if e["verdict"] != "PASS":
+            print(f"FAIL pair {e['pair']} ({e['figure']}) at {e['condition']}: method 1 {fmt(e['m1'])}, "
+                  f"method 2 {fmt(e['m2'])}" + (f" ({e['note']})" if e["note"] else ""))
+    for w in doc["worst"]:
+        if w["verdict"] != "PASS":
+            print(f"FAIL worst {w['row']}: " + "; ".join(w["problems"])[:300])
+    for c in doc["causes"]:
+        print(f"cause: {c}")
+    print(f"crosscheck judge {doc['status']}: {sum(e['verdict'] == 'PASS' for e in doc['pairs'])} of "
+          f"{len(doc['pairs'])} pairs pass, worst check {sum(w['verdict'] == 'PASS' for w in doc['worst'])} of "
+          f"{len(doc['worst'])} rows")
+    return 0 if doc["status"] == "PASS" else 1
 
 
 def main(argv=None):
@@ -1453,14 +1368,16 @@ def main(argv=None):
     r.add_argument("--workdir")
     r.add_argument("--jobs", type=int, default=2)
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
-    p = sub.add_parser("plant")
-    p.add_argument("--fault", required=True, choices=sorted(FAULTS))
-    p.add_argument("--crosscheck", required=True, help="a passing cross-check file (its second runs are reused)")
-    p.add_argument("--scratch", required=True, help="folder for the damaged copies")
+    j = sub.add_parser("judge", help="judge a stored cross-check's second runs again (no simulation)")
+    j.add_argument("--crosscheck", required=True, help="a cross-check document written by run")
+    j.add_argument("--results", help="results to judge (default: the document's)")
+    j.add_argument("--report", help="the gate's report to judge (default: the document's)")
+    j.add_argument("--class-a-results", help="the class-A reference's results (default: the document's)")
+    j.add_argument("--out", help="write the judged document here")
     a = ap.parse_args(argv)
     if a.cmd == "run":
         return cmd_run(a)
-    return cmd_plant(a)
+    return cmd_judge(a)
 
 
 if __name__ == "__main__":

@@ -131,12 +131,20 @@ def grid_text(rep):
 
 
 def step_points(b):
-    """', over N time points' of the sign-off's step bench (its deck's tran line at tt 27 C), or ''."""
+    """', ...' naming the sign-off's step bench integration (its deck's option and tran lines at tt 27 C), or ''.
+    The error-controlled bench of issue 30 (gear, reltol 1e-6, trtol 1) says so; an older fixed-grid bench
+    gives only its time points."""
     deck = b / "runs_schematic_full" / "step_tt_27" / "bench.cir"
-    m = re.search(r"^tran\s+(\S+)\s+(\S+)", deck.read_text(), re.M) if deck.exists() else None
+    text = deck.read_text() if deck.exists() else ""
+    m = re.search(r"^tran\s+(\S+)\s+(\S+)", text, re.M)
     if not m:
         return ""
-    return f", over {round(float(m.group(2)) / float(m.group(1))):d} time points"
+    n = round(float(m.group(2)) / float(m.group(1)))
+    o = re.search(r"^option\s+method=(\S+)\s+reltol=(\S+)\s+trtol=(\S+)", text, re.M)
+    if o:
+        return (f", integrated under truncation-error control ({o.group(1)}, reltol {o.group(2)}, trtol "
+                f"{o.group(3)}; at most {n:d} time points apart: the converged step of issue 30)")
+    return f", over {n:d} time points"
 
 
 def held_at(rep, row):

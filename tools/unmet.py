@@ -243,19 +243,19 @@ def check(root, spec, record, test_deps):
         return ok, f"{case} fails {', '.join(sorted(named)) or 'nothing named'}" + ("" if ok else f", not {row}")
     if kind == "plan":
         return plan_check(arg)
-    if kind == "step_points":
-        # every committed datasheet of a variant states its step bench's time points (tools/datasheet.py): the
-        # settling converges from 40000 (tools/run_benches.py bench_settings)
-        need, bad = int(arg), []
+    if kind == "step_converged":
+        # every committed datasheet of a variant names its step bench's integration (tools/datasheet.py
+        # step_points): the error-controlled step of issue 30, on which the settling converges
+        bad = []
         for name, vfile, k in committed_designs(root):
             ds = Path(root) / "docs" / "datasheets" / f"{name}.md"
             if k != "variant" or not ds.exists():
                 continue
-            m = re.search(r"over (\d+) time points", ds.read_text())
-            if not m or int(m.group(1)) < need:
-                bad.append(f"{name} ({m.group(1) if m else 'not stated'})")
-        return (not bad), ("every datasheet's step over >= " + arg + " time points" if not bad
-                           else f"step under {arg} time points: " + ", ".join(bad))
+            if "the converged step of issue 30" not in ds.read_text():
+                m = re.search(r"over (\d+) time points", ds.read_text())
+                bad.append(f"{name} ({m.group(1) + ' fixed time points' if m else 'not stated'})")
+        return (not bad), ("every datasheet's step from the error-controlled bench" if not bad
+                           else "step not from the error-controlled bench: " + ", ".join(bad))
     if kind == "crosscheck":
         # a committed cross-check page (tools/crosscheck.py --md): every pair and worst row PASS
         f = Path(root) / arg
