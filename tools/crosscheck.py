@@ -711,9 +711,11 @@ PAIRS = [
          "is another response than the loop's and fails", also=("xc_ol_ac",)),
     Pair("gbw_ac", "gbw", "xc_ol_ac", _fig("gbw_khz"), "ratio", 0.01, "kHz",
          "ac_loop.cir: unity-gain frequency of the Tian loop gain (Python, log interpolation)",
-         "xc_ol_ac.cir: loop broken at inn (L/C), ngspice .meas of |T| = 1 on a 50/decade grid",
-         "the same loop gain (inn is a gate: breaking there adds only its ~0.3 pF to the 160 pF load); "
-         "linear interpolation of dB over a 20/decade grid errs < 0.1 %; 1 %"),
+         "xc_ol_ac.cir: loop broken at inn (L/C), inn's closed-loop load on out replicated by a second copy "
+         "of the OTA in the follower's state, ngspice .meas of |T| = 1 on a 50/decade grid",
+         "the same loop gain: with the replica the break loads nothing (without it GBW read C_in / CL high, "
+         "0.8 % at 10 pF, and more for a longer input pair); measured within 0.02 % on k1_cl10; linear "
+         "interpolation of dB over a 20/decade grid errs < 0.1 %; 1 %"),
     Pair("pm", "pm", "xc_ol_ac", _fig("pm_deg"), "diff", 0.5, "deg",
          "ac_loop.cir: Tian loop phase at the unity crossing, unwrapped in Python",
          "xc_ol_ac.cir: 180 + ngspice cph(T) at the .meas unity crossing, loop broken at inn",
