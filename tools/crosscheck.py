@@ -720,17 +720,18 @@ PAIRS = [
          "ac_loop.cir: Tian loop phase at the unity crossing, unwrapped in Python",
          "xc_ol_ac.cir: 180 + ngspice cph(T) at the .meas unity crossing, loop broken at inn",
          "the same loop gain; the phase at the crossing moves < 0.1 deg with the grid; 0.5 deg"),
-    Pair("sr_pos", "sr_pos", "xc_slew", _fig("sr_pos"), "ratio", 0.03, "V/us",
-         "step.cir: 10-90 % of the rising edge in Python (gear, 6000/10000-point grid, linearised)",
-         "xc_slew.cir: ngspice .meas trig/targ rise=1 at the same 10/90 % levels (trapezoidal, converged "
-         "32000-point grid)",
-         "the bench's coarser grid reads both slews 1.0-1.3 % low (tt 27 C; ss -40 C 1.08 V; against "
-         "the converged grid); 3 % holds that and is below half the rising/falling difference (x1.5 at "
-         "tt, x1.9 at ss), so swapped edges fail"),
-    Pair("sr_neg", "sr_neg", "xc_slew", _fig("sr_neg"), "ratio", 0.03, "V/us",
-         "step.cir: 10-90 % of the falling edge in Python (gear, 6000/10000-point grid, linearised)",
-         "xc_slew.cir: ngspice .meas trig/targ fall=1 at the same 10/90 % levels (trapezoidal, converged "
-         "32000-point grid)",
+    Pair("sr_pos", "sr_pos", "xc_slew", _fig("sr_pos"), "ratio", 0.01, "V/us",
+         "step.cir: 10-90 % of the rising edge in Python, on gear's error-controlled time points (reltol 1e-6, "
+         "trtol 1)",
+         "xc_slew.cir: ngspice .meas trig/targ rise=1 at the same 10/90 % levels (trapezoidal, reltol 1e-7, "
+         "trtol 1)",
+         "both integrations converged: within 0.05 % of a 100000-point run, and within 0.07 % of each other on "
+         "the six designs of the CI form (issue 30; the fixed grids of issue 21 read the slews 1.0-1.3 % low "
+         "and needed 3 %); 1 % is below the rising/falling difference of every design measured (4.8 % on "
+         "ts_cl160, 17-50 % on the NL-CM designs), so swapped edges fail"),
+    Pair("sr_neg", "sr_neg", "xc_slew", _fig("sr_neg"), "ratio", 0.01, "V/us",
+         "step.cir: 10-90 % of the falling edge in Python, on gear's error-controlled time points",
+         "xc_slew.cir: ngspice .meas trig/targ fall=1 at the same 10/90 % levels (trapezoidal, reltol 1e-7)",
          "as sr_pos"),
     Pair("settle_pos", "settle_pos", "xc_slew", _fig("settle_pos"), "ratio", 0.02, "us",
          "step.cir: the last crossing of the +-1 % band (1 % of the 0.4 V input step around the final value, "
@@ -747,20 +748,20 @@ PAIRS = [
     Pair("settle_neg", "settle_neg", "xc_slew", _fig("settle_neg"), "ratio", 0.02, "us",
          "step.cir: as settle_pos, falling edge", "xc_slew.cir: as settle_pos, falling edge", "as settle_pos",
          bracket=_settle_bracket("neg")),
-    Pair("overshoot_pos", "overshoot_pos", "xc_slew", _fig("overshoot_pos"), "diff", 1.0, "%",
+    Pair("overshoot_pos", "overshoot_pos", "xc_slew", _fig("overshoot_pos"), "diff", 0.5, "%",
          "step.cir: largest excursion beyond the final value, % of the output step (Python)",
          "xc_slew.cir: ngspice .meas max v(out) over the half period",
-         "the bench's grid clips the undershoot peak by 0.7 % points at tt 27 C (27.80 against 28.51 % "
-         "converged); 1 % point of the 0.4 V step is 4 mV"),
-    Pair("overshoot_neg", "overshoot_neg", "xc_slew", _fig("overshoot_neg"), "diff", 1.0, "%",
+         "both integrations converged (0.03 % points apart on the six designs of the CI form; the fixed grid "
+         "of issue 21 clipped the undershoot peak by 0.7 % points); 0.5 % point of the 0.4 V step is 2 mV"),
+    Pair("overshoot_neg", "overshoot_neg", "xc_slew", _fig("overshoot_neg"), "diff", 0.5, "%",
          "step.cir: largest excursion below the final value, % of the output step (Python)",
          "xc_slew.cir: ngspice .meas min v(out) over the half period", "as overshoot_pos"),
-    Pair("sr_ratio", "sr_ratio", "xc_slew", _sr_ratio_second, "ratio", 0.03, "x",
+    Pair("sr_ratio", "sr_ratio", "xc_slew", _sr_ratio_second, "ratio", 0.01, "x",
          "spec_check: edge by edge, step.cir's rising / the class-A reference's rising, falling / falling, the smaller",
          "the same ratio from xc_slew.cir run on the OTA and on its class-A reference",
-         "a ratio of two edges each within 3 % (the AB's grid error is 1.0-1.3 %, the "
-         "class-A's one slow ramp far smaller); 3 %", roles=("ota", "class_a"), m1=_m1_gate("sr_ratio"), bench="step"),
-    Pair("sr_ratio_mixed", "sr_ratio_mixed", "xc_slew", _sr_mixed_second, "ratio", 0.03, "x",
+         "a ratio of two edges each within 1 % (0.07 % measured); 1 %", roles=("ota", "class_a"),
+         m1=_m1_gate("sr_ratio"), bench="step"),
+    Pair("sr_ratio_mixed", "sr_ratio_mixed", "xc_slew", _sr_mixed_second, "ratio", 0.01, "x",
          "spec_check: worse edge of step.cir (AB) / worse edge of step.cir (class-A reference), reported",
          "the same ratio from xc_slew.cir on both netlists", "as sr_ratio", roles=("ota", "class_a"),
          m1=_m1_gate("sr_ratio_mixed"), bench="step"),
