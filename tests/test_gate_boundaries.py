@@ -219,7 +219,7 @@ NOT_LIMITS.update({
     **{("tools/crosscheck.py", n): "a cross-check deck's stimulus or grid" for n in
        ("NOISE_PPDS", "OL_DC_SPAN", "OL_DC_FIT_HALF", "PSRR_DELTA", "SMALL_STEP", "SMALL_EDGE", "STEP_LEVELS")},
     ("tools/crosscheck.py", "SETTLE_BAND_TOL"): "the settling pairs' band bracket on the second waveform (the two "
-                                                "methods' measured waveform agreement, docs/crosscheck.md); the "
+                                                "methods' measured waveform agreement, docs/crosscheck/methods.md); the "
                                                 "pairs' tolerance around it is held at its boundary in "
                                                 "tests/test_crosscheck.py (test_settling_bracket_at_its_boundaries)",
     ("tools/crosscheck.py", "STEP_SHAPE_SPREAD"): "held at its boundary in tests/test_crosscheck.py "

@@ -700,15 +700,16 @@ PAIRS = [
     Pair("gbw_step", "gbw", "xc_step_small", _gbw_step_second, "ratio", 0.02, "kHz",
          "ac_loop.cir: unity-gain frequency of the Tian loop gain",
          "xc_step_small.cir: the follower's 2 mV step, the times its remaining error falls through 90 ... 5 % on "
-         "both edges, against the times predicted by the closed loop of xc_ol_ac.cir's loop gain (its poles and "
-         "residues, a rational fitted to T / (1 + T)); GBW = xc_ol_ac's unity-gain frequency x the geometric "
-         "mean of the 14 time ratios",
+         "both edges, against the times that the same follower's AC closed loop predicts (its poles and "
+         "residues, a rational fitted to v(out)/v(inp)); GBW = xc_ol_ac's unity-gain frequency x the geometric "
+         "mean of the time ratios",
          "the prediction carries the loop's own poles and zeros, so no single- or two-pole assumption enters "
          "(the single-pole time constant of issue 21 read GBW (1 + wu/p2) high: 7-15 % at the 84-87 deg margins "
          "of 47 pF variants); left are the fit (relative error < 1e-4 on the samples), the 2 mV step's "
-         "nonlinearity and both integrations, 0.1-0.6 % measured on the five corner designs of the space "
-         "(docs/crosscheck.md); 2 % holds that and catches a factor of 2; a spread of the 14 ratios over 3 % "
-         "is another response than the loop's and fails", also=("xc_ol_ac",)),
+         "nonlinearity (its even part cancelled by the mean of both edges) and both integrations: 0.02-0.23 % "
+         "measured on the six designs of the CI form (docs/crosscheck/methods.md); 2 % holds that and catches "
+         "a factor of 2; a spread of the levels' ratios over 3 % is another response than the loop's and fails",
+         also=("xc_ol_ac",)),
     Pair("gbw_ac", "gbw", "xc_ol_ac", _fig("gbw_khz"), "ratio", 0.01, "kHz",
          "ac_loop.cir: unity-gain frequency of the Tian loop gain (Python, log interpolation)",
          "xc_ol_ac.cir: loop broken at inn (L/C), inn's closed-loop load on out replicated by a second copy "
@@ -728,7 +729,7 @@ PAIRS = [
          "both integrations converged: within 0.05 % of a 100000-point run, and within 0.07 % of each other on "
          "the six designs of the CI form (issue 30; the fixed grids of issue 21 read the slews 1.0-1.3 % low "
          "and needed 3 %); 1 % is below the rising/falling difference of every design measured (4.8 % on "
-         "ts_cl160, 17-50 % on the NL-CM designs), so swapped edges fail"),
+         "ts_cl160, 10-50 % on the NL-CM designs at tt 27 C), so swapped edges fail"),
     Pair("sr_neg", "sr_neg", "xc_slew", _fig("sr_neg"), "ratio", 0.01, "V/us",
          "step.cir: 10-90 % of the falling edge in Python, on gear's error-controlled time points",
          "xc_slew.cir: ngspice .meas trig/targ fall=1 at the same 10/90 % levels (trapezoidal, reltol 1e-7)",
