@@ -474,3 +474,25 @@ class PlantedOnTheRealNetlist(unittest.TestCase):
         r = self.run_op(narrow, "narrow")
         self.assertIn("region check", r.get("_error", ""))
         self.assertIn("XM3", r["_error"])
+
+
+class StepBenchStatement(unittest.TestCase):
+    """The datasheet names the step bench's integration from the deck the sign-off ran (issue 30): the
+    error-controlled bench says so, a fixed grid gives only its points, no deck gives nothing."""
+
+    def test_datasheet_names_the_step_integration(self):
+        import datasheet  # noqa: E402  (matplotlib: only here)
+        template = (ROOT / "benches" / "step.cir").read_text()
+        with tempfile.TemporaryDirectory() as d:
+            b = Path(d)
+            self.assertEqual(datasheet.step_points(b), "")
+            deck = b / "runs_schematic_full" / "step_tt_27" / "bench.cir"
+            deck.parent.mkdir(parents=True)
+            s = rb.bench_settings("full", {"cl": 160e-12, "itail": 1e-6})["step"]
+            deck.write_text(template.replace("@TSTEP@", s["TSTEP"]).replace("@TSTOP@", s["TSTOP"]))
+            got = datasheet.step_points(b)
+            self.assertIn("the converged step of issue 30", got)
+            self.assertIn(f"at most {rb.STEP_POINTS_FULL} time points apart", got)
+            deck.write_text(deck.read_text().replace("option method=gear reltol=1e-6 trtol=1",
+                                                     "option method=gear reltol=1e-4"))
+            self.assertEqual(datasheet.step_points(b), f", over {rb.STEP_POINTS_FULL} time points")

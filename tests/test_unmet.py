@@ -158,6 +158,23 @@ covers = ["ds:cl47:{IQ_NAME}"]
         self.assertIn("STALE ENTRIES", out)
         self.assertIn("planted_stale", out)
 
+    def test_step_bench_of_every_datasheet(self):
+        """Every committed datasheet from the error-controlled step bench (issue 30): with all of them so, the
+        re-sign-off entry is stale; one datasheet from the fixed grid lists the item again."""
+        new = ", integrated under truncation-error control (gear, reltol 1e-6, trtol 1; at most 12000 time points " \
+              "apart: the converged step of issue 30)"
+        for ds in sorted((self.t.root / "docs/datasheets").glob("*.md")):
+            ds.write_text(re.sub(r", over \d+ time points", new, ds.read_text()))
+        self.t.commit("every datasheet from the converged bench")
+        rc, out = run(self.t.root, "check")
+        self.assertEqual(rc, 1)
+        self.assertIn("STALE ENTRIES", out)
+        self.assertIn("step_converged_resignoff", out)
+        self.t.edit("docs/datasheets/cl47.md", lambda s: s.replace(new, ", over 40000 time points"))
+        rc, out = run(self.t.root, "check")
+        self.assertEqual(rc, 0, out)
+        self.assertIn("cl47 (40000 fixed time points)", out)
+
     def test_variant_without_datasheet_is_listed(self):
         shutil.copy(self.t.root / "variants/cl47.toml", self.t.root / "variants/cl33.toml")
         self.t.edit("variants/cl33.toml", lambda s: s.replace('name = "cl47"', 'name = "cl33"'))
