@@ -32,18 +32,31 @@ every loop by a count.
 
 ## Every figure measured a second way
 
-`tools/crosscheck.py` (issue 21) measures each figure a datasheet reports by another method in another deck
-(`benches/xc_*.cir`): Iq by a supply sweep and by the sum of the branch currents, offset and DC gain by an
-open-loop DC sweep, GBW by the follower's small-step time constant and by ngspice's `.meas` on an open loop, PM
-likewise, both slews, settling and over/undershoot by ngspice's own `.meas` on a converged trapezoidal step, the
-slew ratios on both netlists, boosts and current efficiencies by a quasi-static ramp, PSRR/CMRR by a 10 Hz sine,
-noise by a closed-loop follower and a converged integral, THD by ngspice's `fourier`. Each pair has its
-tolerance and the reason (tight enough to catch a factor of 2, swapped edges, a flipped sign); a worst check
-recomputes min/max over the grid and holds the gate's report and the datasheet's columns to it. `make test` runs
-the short form of the default at tt 27 °C and ss −40 °C and four planted faults (GBW ×2, the edges swapped, the
-offset's sign flipped, a typical value in the worst column), each of which must fail (`crosscheck-ci`);
-the sign-off of a class-AB variant runs it at every process × temperature corner after its gate
-(`build/<v>/crosscheck_full.md`; `make crosscheck-doc VARIANT=<v>` copies it to `docs/crosscheck/`).
+`tools/crosscheck.py` (issues 21 and 30) measures each figure a datasheet reports by another method in another
+deck (`benches/xc_*.cir`): Iq by a supply sweep and by the sum of the branch currents; offset and DC gain from the
+open loop's DC transfer solved from the output (the output forced, a servo on inn, two servo gains extrapolated
+to zero load current); GBW by the follower's 2 mV step against the times its AC closed loop predicts (poles and
+residues of a fitted rational) and by ngspice's `.meas` on a loop broken at inn with inn's load replicated; PM
+likewise; both slews, settling and over/undershoot by ngspice's `.meas` on a trapezoidal step under a tighter
+error control, the settling with its band ±2 % as a bracket; the slew ratios on both netlists; boosts and
+current efficiencies by a quasi-static ramp; PSRR and CMRR at DC (the output held, vdd, vss and the common mode
+swept); noise by a closed-loop follower and a converged integral; THD by ngspice's `fourier`. Each pair has its
+tolerance and the reason (tight enough to catch a factor of 2, swapped edges, a flipped sign), justified over the
+design space in docs/crosscheck/methods.md; a worst check recomputes min/max over the grid and holds the gate's
+report and the datasheet's columns to it. `make test` runs the short form (`crosscheck-ci`) on six designs at the
+corners of the space (the default at tt 27 °C and ss −40 °C; k1_cl10, k4_cl10, k4_cl160, ts_cl160 and the K = 3,
+47 pF variant `tests/cases/variants/xc_k3_cl47.toml` at tt 27 °C), and on each the fixed list of planted faults
+of `tests/faults/crosscheck_damage.py` (deliberate test bugs on copies of the results and report, judged again
+by `crosscheck.py judge` on the stored second runs: GBW ×2, slew edges swapped, offset sign, a typical value in
+the worst column, settling edges swapped, DC gain ×2, PSRR+ and PSRR− swapped, CMRR ×2), each of which must be
+caught on its figure. The sign-off of a class-AB variant runs the cross-check at every process × temperature
+corner after its gate (`build/<v>/crosscheck_full.md`; `make crosscheck-doc VARIANT=<v>` copies it to
+`docs/crosscheck/`).
+
+The step bench (`benches/step.cir`) integrates under truncation-error control (gear, reltol 1e-6, trtol 1, at
+most TSTOP/6000 or /12000 apart) and interpolates the 1 % settling's last band crossing: every slew within
+0.05 % and every settling within 0.5 % of a 100000-point run (issue 30; the fixed 40000-point grid of issue 21
+read a 47 pF variant's settling 9 % late).
 
 ## The unmet list
 
@@ -297,9 +310,10 @@ flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk
                        tile.mk (tile: fill.py, block_drc.py with density, tile_check.py, tile_coupling.py)
 tiles/                 tile parameter sets users run
 variants/              parameter sets users run
-tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), datasheet.py, unmet.py (the unmet list), shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
-docs/                  milestone notes and committed datasheets
+tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), crosscheck.py (the second measurement), datasheet.py, unmet.py (the unmet list), shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
+docs/                  milestone notes, committed datasheets, docs/crosscheck/ (the second measurement's analysis and pages)
 tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
+tests/faults/          damage scripts (deliberate test bugs applied to copies: the cross-check's planted faults)
 tests/fixtures/        files taken from elsewhere
 ```
 
