@@ -20,6 +20,24 @@ SPEC        := $(if $(TWO_STAGE),spec/two_stage.toml,spec/spec.toml)
 NPROC       := $(shell nproc)
 # ngspice processes per bench runner: make's own -jN when given (make -j3 runs three), else one per core
 MAKE_JOBS   := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+# The Rust toolchain, found as .ci/run finds it (issue 31): rustup keeps its toolchains in root's home, so with
+# HOME elsewhere (an empty HOME) `cargo` finds no default toolchain. When cargo does not run, RUSTUP_HOME (unless
+# set) and PATH point at root's, and a cargo that still does not run stops make here, naming the fix.
+ROOT_HOME   := $(shell getent passwd root | cut -d: -f6)
+ifneq ($(shell cargo --version >/dev/null 2>&1 && echo ok),ok)
+  ifeq ($(origin RUSTUP_HOME),undefined)
+    ifneq ($(wildcard $(ROOT_HOME)/.rustup),)
+      export RUSTUP_HOME := $(ROOT_HOME)/.rustup
+    endif
+  endif
+  ifneq ($(wildcard $(ROOT_HOME)/.cargo/bin/cargo),)
+    export PATH := $(ROOT_HOME)/.cargo/bin:$(PATH)
+  endif
+  ifneq ($(shell cargo --version >/dev/null 2>&1 && echo ok),ok)
+    $(error cargo does not run (RUSTUP_HOME=$(RUSTUP_HOME), HOME=$(HOME)): set RUSTUP_HOME to the folder that holds the Rust toolchains (root's is $(ROOT_HOME)/.rustup) and put cargo on PATH, as .ci/run does)
+  endif
+endif
+
 # no terminal colour codes in logs (OpenVAF colours even into a pipe)
 export NO_COLOR := 1
 PDK_ROOT    ?= /opt/pdk
@@ -35,15 +53,7 @@ all: signoff
 
 # ---------------------------------------------------------------- set-up
 tools-check:
-	@miss=""; for t in ngspice klayout magic netgen xschem openvaf openroad cargo python3 python3.13; do \
-	  command -v $$t >/dev/null || miss="$$miss $$t"; done; \
-	python3.13 -c 'import klayout.db' 2>/dev/null || miss="$$miss klayout-python-module(python3.13)"; \
-	test -f $(IHP)/libs.tech/ngspice/models/cornerMOSlv.lib || miss="$$miss $(IHP)(no cornerMOSlv.lib)"; \
-	test -f $(IHP)/libs.tech/klayout/tech/drc/run_drc.py || miss="$$miss $(IHP)(no run_drc.py)"; \
-	test -f $(IHP)/libs.tech/klayout/tech/lvs/run_lvs.py || miss="$$miss $(IHP)(no run_lvs.py)"; \
-	test -d $(IHP)/libs.tech/magic || miss="$$miss $(IHP)(no Magic tech)"; \
-	if [ -n "$$miss" ]; then echo "missing (this flow needs each; PDK_ROOT=$(PDK_ROOT)):$$miss"; exit 1; fi; \
-	echo "tools present: ngspice klayout magic netgen xschem openvaf openroad cargo python3 python3.13, kit $(IHP)"
+	@tools/tools_check.sh $(IHP)
 
 venv: .venv/stamp
 .venv/stamp: requirements.txt
