@@ -26,6 +26,7 @@ import itertools
 import json
 import math
 import os
+import re
 import sys
 import tempfile
 
@@ -131,7 +132,10 @@ SR_CAL = None             # SR_WORST_REF / hand sr_ratio of the default, calibra
 
 
 def member_name(k, cl):
-    return f"k{k}_cl{cl}"
+    """k<K>_cl<CL>, an identifier for any K (issue 31: K = 3.0 gave "k3.0_cl47", which nlcm refuses as a
+    name): an integral K as an integer, a fractional one with p for the point (k2p5_cl47)."""
+    ks = f"{float(k):g}".replace(".", "p")
+    return f"k{ks}_cl{cl:g}" if isinstance(cl, float) else f"k{ks}_cl{cl}"
 
 
 # ---------------------------------------------------------------- Early voltage vs length (measured)
@@ -362,9 +366,12 @@ def drawn_area(v, char):
         r = subprocess.run([nh.nlcm_binary(), "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g")],
                            capture_output=True, text=True)
         if r.returncode != 0:
+            if r.returncode == 2 and re.search(r"above 2:1|above the area row's limit", r.stderr):
+                # the generator refuses to draw it (over 2:1, or over its area limit): no drawable candidate
+                _AREA_CACHE[key] = math.inf
+                return math.inf
             raise SystemExit(f"family: nlcm generate failed on candidate {v['name']} {v['lengths_nm']}: {r.stderr.strip()}")
         lef = open(os.path.join(d, "g", f"nlcm_ota_{v['name']}.lef")).read()
-    import re
     m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
     if not m:
         raise SystemExit("family: no SIZE in the generated LEF")

@@ -66,7 +66,14 @@ def drawn(variant_text, name, char_path):
         r = subprocess.run([nh.nlcm_binary(), "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g"), *FAULT_ARGS],
                            capture_output=True, text=True)
         if r.returncode != 0:
-            return None, None, (r.stderr or r.stdout).strip()
+            err = (r.stderr or r.stdout).strip().removeprefix("nlcm: error: ")
+            err = re.sub(r"^\S+\.toml: ", "", err)
+            # a layout refusal states the drawn size: the area and aspect rows are printed with it
+            m = re.search(r"is ([0-9.]+) x ([0-9.]+) um", err)
+            if m:
+                w, h = float(m.group(1)), float(m.group(2))
+                return w * h, max(w, h) / min(w, h), err
+            return None, None, err
         lef = next(Path(d, "g").glob("*.lef")).read_text()
     m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
     w, h = float(m.group(1)), float(m.group(2))
@@ -145,6 +152,8 @@ def evaluate(v, vtext, char, lchar, char_path):
             if verdict in ("THIN", "RISK")]
     if area is not None and area > AREA_LIMIT_UM2:
         causes.append(f"core area drawn {area:.1f} um2, limit {AREA_LIMIT_UM2:g} um2")
+    if aspect is not None and aspect > ASPECT_MAX:
+        causes.append(f"aspect ratio drawn {aspect:.2f}, limit {ASPECT_MAX:g}:1")
     if gen_err:
         causes.append(f"the generator refuses it: {gen_err}")
     return rows, area, aspect, causes, thin, gen_err
@@ -154,7 +163,7 @@ def suggestion(v, char, lchar, char_path):
     """A parameter set for the same K and load class that the hand analysis and the drawn area accept, with the
     fields it changes: the committed family member's (signed off) when there is one, else the chooser's."""
     k, cl = float(v["mirror_ratio_k"]), v["load_class_pf"]
-    member = ROOT / "variants" / "family" / f"{fam.member_name(int(k) if k == int(k) else k, cl)}.toml"
+    member = ROOT / "variants" / "family" / f"{fam.member_name(k, cl)}.toml"
     if member.exists():
         cand = tomllib.loads(member.read_text())
         source = f"the family member {member.stem} (variants/family/, signed off over the full grid)"

@@ -56,18 +56,22 @@ pub const MAX_ASPECT: f64 = 2.0;
 
 /// The `lengths_nm` field whose devices draw the largest gate area (dummies with their set), and
 /// that area in um^2.
-pub fn largest_length_field(lay: &Layout) -> (&'static str, f64) {
-    let field = |dev: &str| match dev {
+/// The variant's length field that sets a device's length.
+fn length_field(dev: &str) -> &'static str {
+    match dev {
         "M1" | "M2" | "MD" => "lengths_nm.input",
         "M3" | "M4" | "MDL" => "lengths_nm.load",
         "M3C" | "M4C" | "MDC" => "lengths_nm.cascode",
         "M5" | "M6" | "MDO" => "lengths_nm.output",
         "M7" | "M8" | "MDM" | "M7C" | "M8C" | "MDK" => "lengths_nm.out_mirror",
         _ => "lengths_nm.tail",
-    };
+    }
+}
+
+pub fn largest_length_field(lay: &Layout) -> (&'static str, f64) {
     let mut by: BTreeMap<&str, i64> = BTreeMap::new();
     for (d, a) in &lay.gate_area {
-        *by.entry(field(d)).or_default() += a;
+        *by.entry(length_field(d)).or_default() += a;
     }
     by.into_iter().max_by_key(|x| x.1).map(|(f, a)| (f, a as f64 * 1e-6)).unwrap_or(("lengths_nm", 0.0))
 }
@@ -78,11 +82,23 @@ pub fn check_macro(d: &Design, lay: &Layout, area_max_um2: Option<f64>) -> Resul
     let (f, a) = largest_length_field(lay);
     let size = format!("{:.2} x {:.2} um", lay.boundary.w() as f64 * 1e-3, lay.boundary.h() as f64 * 1e-3);
     if lay.aspect_ratio() > MAX_ASPECT {
-        return Err(format!(
-            "parameter `{f}`: the layout of {} is {size}, aspect ratio {:.2} above {MAX_ASPECT}:1 ({f} draws the largest gate area, {a:.0} um2); shorten it",
-            d.cell_name(),
-            lay.aspect_ratio()
-        ));
+        let now = lay.aspect_ratio();
+        return Err(match aspect_advice(d, now) {
+            Some((field, factor, after)) => format!(
+                "parameter `{field}`: the layout of {} is {size}, aspect ratio {now:.2} above {MAX_ASPECT}:1; {} {field} \
+                 reduces it (to {after:.2} as drawn with that length x{factor} at the same W/L; the longest side is \
+                 the {})",
+                d.cell_name(),
+                if factor > 1.0 { "lengthening" } else { "shortening" },
+                if lay.boundary.w() >= lay.boundary.h() { "width" } else { "height" }
+            ),
+            None => format!(
+                "parameter `{f}`: the layout of {} is {size}, aspect ratio {now:.2} above {MAX_ASPECT}:1; no single \
+                 length drawn x0.8 or x1.25 at the same W/L reduces it ({f} draws the largest gate area, {a:.0} um2): \
+                 change the current (tail_current_pa) or K",
+                d.cell_name()
+            ),
+        });
     }
     if let Some(max) = area_max_um2 {
         if lay.area_um2() > max {
@@ -94,6 +110,51 @@ pub fn check_macro(d: &Design, lay: &Layout, area_max_um2: Option<f64>) -> Resul
         }
     }
     Ok(())
+}
+
+/// Which length field, drawn 0.8 or 1.25 times as long at the same W/L (every finger's width scaled with it,
+/// so the devices keep their current density, as the hand sizing keeps it), reduces the aspect ratio most:
+/// (field, factor, aspect as drawn), or None when no such change reduces it. Measured on the generator's
+/// own drawing (issue 31: the advice "shorten out_mirror" made one cell 2.10 -> 2.43).
+pub fn aspect_advice(d: &Design, now: f64) -> Option<(&'static str, f64, f64)> {
+    const FIELDS: [&str; 6] = [
+        "lengths_nm.input",
+        "lengths_nm.load",
+        "lengths_nm.cascode",
+        "lengths_nm.output",
+        "lengths_nm.out_mirror",
+        "lengths_nm.tail",
+    ];
+    let trials: Vec<(&'static str, i64, i64)> =
+        FIELDS.iter().flat_map(|&f| [(f, 4_i64, 5_i64), (f, 5, 4)]).collect();
+    // the twelve trial layouts are independent: drawn side by side (about 0.5 s each)
+    let results: Vec<Option<f64>> = std::thread::scope(|sc| {
+        let hs: Vec<_> = trials
+            .iter()
+            .map(|&(field, num, den)| {
+                sc.spawn(move || {
+                    let mut t = d.clone();
+                    let mut touched = false;
+                    for dev in t.devices.iter_mut().filter(|x| length_field(&x.name) == field) {
+                        dev.l_nm = snap_down(dev.l_nm * num / den).max(130);
+                        dev.wf_nm = snap_down(dev.wf_nm * num / den).clamp(150, 10_000);
+                        touched = true;
+                    }
+                    touched.then(|| build(&t).aspect_ratio())
+                })
+            })
+            .collect();
+        hs.into_iter().map(|h| h.join().expect("trial layout")).collect()
+    });
+    let mut best: Option<(&'static str, f64, f64)> = None;
+    for (&(field, num, den), a) in trials.iter().zip(results) {
+        if let Some(a) = a {
+            if a < now - 1e-3 && best.map_or(true, |b| a < b.2) {
+                best = Some((field, num as f64 / den as f64, a));
+            }
+        }
+    }
+    best
 }
 
 impl Layout {
@@ -698,5 +759,24 @@ mod tests {
         l.boundary = Rect::new(0, 0, 100_000, 20_000);
         let e = check_macro(&d, &l, None).unwrap_err();
         assert!(e.contains("aspect ratio 5.00 above 2:1") && e.contains("parameter `lengths_nm."), "{e}");
+    }
+
+    #[test]
+    fn aspect_advice_is_measured_in_the_direction_it_names() {
+        // the advised field and direction, redrawn as the advice says, gives the aspect it states, below the
+        // cell's own; asked to beat an aspect no trial reaches, it advises nothing
+        let d = crate::layout::golden_ab_design();
+        let now = build(&d).aspect_ratio();
+        let (field, factor, after) = aspect_advice(&d, now + 1.0).expect("some trial is below now + 1");
+        assert!(factor == 0.8 || factor == 1.25, "{factor}");
+        let mut t = d.clone();
+        let (num, den) = if factor > 1.0 { (5, 4) } else { (4, 5) };
+        for dev in t.devices.iter_mut().filter(|x| length_field(&x.name) == field) {
+            dev.l_nm = snap_down(dev.l_nm * num / den).max(130);
+            dev.wf_nm = snap_down(dev.wf_nm * num / den).clamp(150, 10_000);
+        }
+        assert!((build(&t).aspect_ratio() - after).abs() < 1e-9);
+        assert!(after < now + 1.0);
+        assert!(aspect_advice(&d, 1.0).is_none(), "no layout is below 1:1");
     }
 }
