@@ -496,3 +496,53 @@ class StepBenchStatement(unittest.TestCase):
             deck.write_text(deck.read_text().replace("option method=gear reltol=1e-6 trtol=1",
                                                      "option method=gear reltol=1e-4"))
             self.assertEqual(datasheet.step_points(b), f", over {rb.STEP_POINTS_FULL} time points")
+
+
+class DatasheetStatusIsTheVerdict(unittest.TestCase):
+    """Issue 31: the datasheet's status is the sign-off's verdict, every part of it. A failing cross-check
+    planted on a copy (its document's status FAIL), one made of other results, a missing one, and a layout
+    part not run each turn the page's status to FAIL naming the part; all parts passing give PASS."""
+
+    def setUp(self):
+        import datasheet  # noqa: E402
+        import hashlib
+        import json
+        self.ds, self.json = datasheet, json
+        self.tmp = tempfile.TemporaryDirectory()
+        self.b = Path(self.tmp.name)
+        (self.b / "results.json").write_text('{"conditions": {}}')
+        self.sha = hashlib.sha256((self.b / "results.json").read_bytes()).hexdigest()
+        self.rep = {"status": "PASS", "failed_rows": [], "post_layout_failed_rows": [], "causes": []}
+        self.lay = {"drc_errors": 0, "lvs_klayout_match": True, "lvs_netgen_match": True, "guard_ring_pass": True,
+                    "matching_pass": True}
+
+    def tearDown(self):
+        self.tmp.cleanup()
+
+    def status(self, xc=None, lay=None, rep=None, two_stage=False):
+        p = self.b / "crosscheck.json"
+        if xc is None:
+            p.unlink(missing_ok=True)
+        else:
+            p.write_text(self.json.dumps(xc))
+        parts = self.ds.signoff_parts(self.b, rep or self.rep, self.lay if lay is None else lay, two_stage)
+        return self.ds.status_text(parts, [], [])
+
+    def test_every_part(self):
+        good = {"status": "PASS", "failed": [], "meta": {"results_sha256": self.sha}}
+        self.assertTrue(self.status(good).startswith("**PASS**"), self.status(good))
+        bad = {"status": "FAIL", "failed": ["gbw_step at tt_27"], "meta": {"results_sha256": self.sha}}
+        st = self.status(bad)
+        self.assertTrue(st.startswith("**FAIL**") and "cross-check FAIL (gbw_step at tt_27)" in st, st)
+        other = dict(good, meta={"results_sha256": "0" * 64})
+        self.assertIn("cross-check not run (its results are not these", self.status(other))
+        self.assertIn("cross-check not run (build/<v>/crosscheck.json missing)", self.status(None))
+        # the two-stage's sign-off has no cross-check part (yet): not required
+        self.assertTrue(self.status(None, two_stage=True).startswith("**PASS**"))
+        lay = dict(self.lay)
+        del lay["matching_pass"]
+        self.assertIn("layout FAIL (MC.1 not run)", self.status(good, lay=lay))
+        self.assertIn("layout FAIL (DRC 3)", self.status(good, lay=dict(self.lay, drc_errors=3)))
+        rep = dict(self.rep, status="FAIL", failed_rows=["gbw"])
+        self.assertIn("table FAIL (gbw)", self.status(good, rep=rep))
+        self.assertNotIn(". ", self.status(dict(bad, failed=["a. b"])))

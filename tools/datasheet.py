@@ -416,6 +416,46 @@ def a4_page(path, title, conditions, table, images, notes, targets=()):
     plt.close(fig)
 
 
+def signoff_parts(b, rep, layout, two_stage):
+    """The sign-off's verdict, part by part (issue 31: a sign-off that failed its cross-check wrote a page that
+    said PASS): [(part, "PASS" | "FAIL" | "not run", why)]. The table is the gate's report; the layout its
+    DRC, both LVS and the own rules GR.1 and MC.1; the cross-check (class-AB variants: part of their sign-off)
+    the second measurement of these very results (build/<v>/crosscheck.json, its results_sha256 the results
+    file's). Start-up is not a part of the sign-off yet (issue 34)."""
+    import hashlib
+    out = [("table", rep.get("status", "?"),
+            ", ".join(sorted(set(rep.get("failed_rows", [])) | set(rep.get("post_layout_failed_rows", []))))
+            or "; ".join((rep.get("causes") or [])[:2]))]
+    bad = []
+    if layout.get("drc_errors") != 0:
+        bad.append(f"DRC {layout.get('drc_errors', 'not run')}")
+    for k, what in (("lvs_klayout_match", "KLayout LVS"), ("lvs_netgen_match", "Netgen LVS"),
+                    ("guard_ring_pass", "GR.1"), ("matching_pass", "MC.1")):
+        if layout.get(k) is not True:
+            bad.append(f"{what} {'not run' if k not in layout else 'fails'}")
+    out.append(("layout", "FAIL" if bad else "PASS", "; ".join(bad)))
+    if not two_stage:
+        xc = load_json(b / "crosscheck.json")
+        res_sha = hashlib.sha256((b / "results.json").read_bytes()).hexdigest() if (b / "results.json").exists() else None
+        if xc is None:
+            out.append(("cross-check", "not run", "build/<v>/crosscheck.json missing"))
+        elif (xc.get("meta") or {}).get("results_sha256") != res_sha:
+            out.append(("cross-check", "not run", "its results are not these (results.json changed since)"))
+        else:
+            out.append(("cross-check", xc.get("status", "?"), ", ".join((xc.get("failed") or [])[:4])))
+    return out
+
+
+def status_text(parts, missed, tgt_rows):
+    """The page's status: PASS only when every part of the sign-off passed, else FAIL naming the parts that
+    did not (no '. ' inside: the page's first sentence ends after it)."""
+    failed = [f"{p} {st}" + (f" ({why})" if why else "") for p, st, why in parts if st != "PASS"]
+    return (f"**{'FAIL' if failed else 'PASS'}** (the sign-off's verdict: {', '.join(p for p, *_ in parts)}"
+            + (f"; failing: {'; '.join(failed)}" if failed else "") + ")"
+            + (f"; drive targets missed: {', '.join(missed)}" if missed else ("; drive targets met" if tgt_rows else ""))
+            ).replace(". ", ", ")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant", required=True)
@@ -485,8 +525,7 @@ def main(argv=None):
     post = rep.get("post_layout_entries") or []
     tgt_lines, missed, tgt_rows = drive_targets(spec_targets, res, post_res, rep["entries"], post, cl_pf, vdd,
                                                 var.get("topology"))
-    status = f"**{rep.get('status', '?')}**" + (
-        f" (table); drive targets missed: {', '.join(missed)}" if missed else (" (table and drive targets)" if tgt_rows else ""))
+    status = status_text(signoff_parts(b, rep, layout, two_stage), missed, tgt_rows)
 
     L = []
     L.append(f"# ts_ota_{v}: two-stage class-AB OTA, IHP SG13G2"
