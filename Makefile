@@ -116,8 +116,16 @@ $(B)/.spiceinit: build/spiceinit
 # (FAIL rows shown), then one verdict line (tools/verdict.py). The parts' output passes tools/watch_fail.sh:
 # the first step that breaks leaves $(B)/.stop, the bench runners stop between runs, and the verdict names it.
 .PHONY: signoff-parts datasheet datasheet-build report-post-layout preview
+# Nothing changed since the last sign-off (every file it measured up to date, its verdict newer than all of
+# them): say so with that verdict and its exit code, and run nothing (issue 31).
+SIGNOFF_FILES = $(B)/$(CELL).spice $(B)/results.json $(CA_DIR)/results.json $(LAYOUT_JSON) $(PEX_RES) \
+                $(B)/$(CELL).osdi $(if $(TWO_STAGE),,$(XC_OUT))
 signoff:
-	@t0=$$(date +%s); mkdir -p $(B); rm -f $(B)/.stop; \
+	@if [ -f $(B)/signoff.verdict ] && $(MAKE) -q --no-print-directory $(SIGNOFF_FILES) 2>/dev/null \
+	    && [ -z "$$(find $(SIGNOFF_FILES) -newer $(B)/signoff.verdict 2>/dev/null)" ]; then \
+	  read -r rc line < $(B)/signoff.verdict; \
+	  echo "nothing changed since the sign-off of $$(date -r $(B)/signoff.verdict '+%Y-%m-%d %H:%M'): $$line"; exit $$rc; fi; \
+	t0=$$(date +%s); mkdir -p $(B); rm -f $(B)/.stop $(B)/signoff.verdict; \
 	if ! $(MAKE) --no-print-directory preview > $(B)/preview.log 2>&1; then cat $(B)/preview.log; \
 	  $(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --preview $(B)/preview.log; exit 1; fi; \
 	tail -n 3 $(B)/preview.log; rc=0; \
@@ -125,8 +133,8 @@ signoff:
 	  | tools/watch_fail.sh $(B)/.stop | tee $(B)/signoff-parts.log; rc=$${PIPESTATUS[0]}; \
 	if [ $$rc -ne 0 ] && [ $(PEX_RES) -nt $(B)/$(CELL).gds ]; then $(MAKE) --no-print-directory report-post-layout || true; fi; \
 	$(MAKE) --no-print-directory datasheet-build || rc=1; \
-	$(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --rc $$rc --log $(B)/signoff-parts.log --stop $(B)/.stop \
-	  || rc=1; exit $$rc
+	line=$$($(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --rc $$rc --log $(B)/signoff-parts.log --stop $(B)/.stop) \
+	  || rc=1; echo "$$line"; echo "$$rc $$line" > $(B)/signoff.verdict; exit $$rc
 
 # Fail fast (seconds, no bench): the hand analysis's predicted rows and the drawn area (tools/preview.py).
 preview: build/char.json build/family_char.json $(NLCM) .venv/stamp

@@ -26,13 +26,19 @@ comma := ,
 .PHONY: crosscheck crosscheck-ci crosscheck-short
 
 # The report is the gate's (bench-check / pex-check of the sign-off); a report older than the results it
-# judges is refused here, as the datasheet refuses it.
-crosscheck: $(B)/results.json $(CA_DIR)/results.json $(B)/$(CELL).spice $(XC_SRC) build/spiceinit
+# judges is refused here, as the datasheet refuses it. A file target: a sign-off with nothing changed does not
+# run it again (issue 31); the gate's report is rewritten by every sign-off from the same results, so it is not
+# a prerequisite (the specification table is).
+XC_OUT := $(B)/crosscheck.json
+# kept when the cross-check FAILs (exit 1): the datasheet and the verdict read its failures
+.PRECIOUS: $(XC_OUT)
+crosscheck: $(XC_OUT)
+$(XC_OUT): $(B)/results.json $(CA_DIR)/results.json $(B)/$(CELL).spice $(VARIANT_FILE) $(SPEC) $(XC_SRC) build/spiceinit
 	@test -f $(B)/report.json && test ! $(B)/results.json -nt $(B)/report.json || \
 	  { echo "crosscheck: $(B)/report.json missing or older than results.json: run make signoff VARIANT=$(VARIANT)"; exit 1; }
 	$(PY) tools/crosscheck.py run --netlist $(B)/$(CELL).spice --cell $(CELL) --variant $(VARIANT_FILE) \
 	  --results $(B)/results.json --report $(B)/report.json --class-a-results $(CA_DIR)/results.json \
-	  --conditions all-pvt --jobs $(XC_JOBS) --out $(B)/crosscheck.json --md $(B)/crosscheck_full.md
+	  --conditions all-pvt --jobs $(XC_JOBS) --out $@ --md $(B)/crosscheck_full.md
 
 # The full sign-off of a class-AB variant holds every figure a second way at every process x temperature
 # corner, after its gate; `make crosscheck-doc` copies the page to docs/crosscheck/<v>_full.md, as

@@ -9,7 +9,8 @@ PASS only when the sign-off's steps all ended well (rc 0) and the report of this
   match; GR.1 pass; MC.1 pass; 231 s
 Otherwise FAIL with the real cause: the preview's refusal, else the step that failed first (the stop file that
 tools/watch_fail.sh left, with the log's last lines before make's error), else the failed rows and the gate's
-causes. A report or layout file older than the start of this run is not read. The wall time is reported,
+causes. A report older than the start of this run is not read, nor a layout file unless it checked the GDS
+now in the folder (its sha256). The wall time is reported,
 never judged.
 """
 import argparse
@@ -29,6 +30,20 @@ def fresh_json(p, t0):
     try:
         return json.loads(p.read_text())
     except ValueError:
+        return None
+
+
+def current_layout(b):
+    """layout.json from an earlier run that checked the very GDS now in the folder (its gds_sha256): a sign-off
+    that had nothing of the layout to redo reports that check (issue 31: it said 'layout not verified in this
+    run'), never one of another GDS."""
+    import hashlib
+    p = Path(b) / "layout.json"
+    try:
+        lay = json.loads(p.read_text())
+        gds = Path(lay["gds"])
+        return lay if hashlib.sha256(gds.read_bytes()).hexdigest() == lay.get("gds_sha256") else None
+    except (OSError, ValueError, KeyError, TypeError):
         return None
 
 
@@ -86,7 +101,7 @@ def main(argv=None):
         print(f"{head} FAIL; refused before any bench ({wall:.0f} s): {why.split(': ', 1)[-1] if 'REFUSED' in why else why}")
         return 1
     rep = fresh_json(b / "report.json", a.t0)
-    lay = fresh_json(b / "layout.json", a.t0)
+    lay = fresh_json(b / "layout.json", a.t0) or current_layout(b)
     parts = []
     if rep:
         sp, st = counts(rep.get("entries"))
