@@ -52,5 +52,11 @@ if texts:
     view.set_config("text-font", "2")
     view.set_config("text-color", "#000000")
 view.zoom_fit()
+# the view holds the cell and every label's text in full (issue 31: a label at the right edge was cut): the
+# cell's box grown by each text's extent (0.9 um high, at most 1 um per character as drawn) and a 1 um margin
+box = view.cellview(0).cell.dbbox()
+for txt, x, y in texts:
+    box += pya.DBox(x, y, x + 0.2 + 1.0 * len(txt), y + 0.15 + 1.2)
+view.zoom_box(box.enlarged(1.0, 1.0))
 view.save_image(png, size, size)
 print("wrote", png)

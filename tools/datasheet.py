@@ -57,6 +57,16 @@ def load_json(p):
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def openvaf_version(path, said):
+    """OpenVAF-reloaded prints 'unknown' for its version: the release it embeds (the string 'OpenVAF x.y.z' in
+    the binary) and the start of the binary's sha256 name it instead."""
+    import hashlib
+    data = Path(os.path.realpath(path)).read_bytes()
+    m = re.search(rb"OpenVAF (\d+\.\d+\.\d+)", data)
+    return (f"{said.replace(' unknown', '')} (no release printed; embeds OpenVAF {m.group(1).decode()}" if m
+            else f"{said} (no release printed") + f"; binary sha256 {hashlib.sha256(data).hexdigest()[:12]})"
+
+
 def tool_versions():
     cmds = {"ngspice": ["ngspice", "-v"], "klayout": ["klayout", "-v"], "magic": ["magic", "--version"],
             "netgen": ["netgen", "-batch", "quit"], "openvaf": ["openvaf", "--version"],
@@ -70,7 +80,12 @@ def tool_versions():
             r = subprocess.run(c, capture_output=True, text=True, stdin=subprocess.DEVNULL)
             text = (r.stdout + r.stderr).strip().splitlines()
             line = next((l for l in text if any(ch.isdigit() for ch in l)), text[0] if text else "?")
-            out[k] = line.strip("* ").strip()[:60]
+            line = line.strip("* ").strip()
+            # the build stamp of a reproducible build ("compiled on ... 1970") is no version: dropped
+            line = re.sub(r"\s*compiled on .*$", "", line)
+            if k == "openvaf" and "unknown" in line:
+                line = openvaf_version(shutil.which(c[0]), line)
+            out[k] = line[:110]
         except Exception as e:  # a tool that fails is reported, not hidden
             out[k] = f"error: {type(e).__name__}"
     return out
@@ -106,9 +121,59 @@ def summarise(entries, row):
     lim = es[0].get("limit")
     if len(es) == 1:
         typ = es[0].get("measured")
-    return {"min": min(vals) if vals else None, "typ": typ, "max": max(vals) if vals else None,
+    num = [e for e in es if isinstance(e.get("measured"), (int, float))]
+    lo = min(num, key=lambda e: e["measured"]) if num else None
+    hi = max(num, key=lambda e: e["measured"]) if num else None
+    return {"min": lo["measured"] if lo else None, "typ": typ, "max": hi["measured"] if hi else None,
+            "min_at": lo["condition"] if lo else None, "max_at": hi["condition"] if hi else None,
             "status": status, "margin": worst, "worst": worst_cond, "limit": lim, "n": len(es),
             "note": es[0].get("note", "")}
+
+
+# the NL-CM OTA paper measured its chips with 160 pF (its Section IV); its figures stand beside ours only at that
+# load, and are marked so elsewhere
+PAPER_CL_PF = 160
+
+
+def at_cell(v, cond, n):
+    """A min or max with the condition it was measured at ('1.83 (at ss_m40)'); a row held at one point
+    (the layout) gives the number alone."""
+    if v is None or not cond or n <= 1:
+        return fmt(v)
+    return f"{fmt(v)} (at {cond})"
+
+
+def paper_cell(paper, cl_pf, two_stage):
+    """The paper's figure, marked with its load where this variant's differs."""
+    if two_stage or not paper or paper == "-" or cl_pf == PAPER_CL_PF:
+        return paper
+    return f"{paper} (at {PAPER_CL_PF} pF)"
+
+
+def legend_text(spec, rows_gate, cl_pf, two_stage):
+    """The abbreviations of the table, each explained once, and the limit at each temperature for a row whose
+    limit depends on it (the GBW row: its limit scales as 300.15 K / T)."""
+    import spec_check
+    parts = ["Columns: brief = the users' request's figure; limit = the specification's limit in force (the gate's, "
+             "for this load class); min, typ (tt 27 C) and max over the grid, each with the condition it was "
+             "measured at (<corner>_<temperature, m for minus>[_vdd<supply>][_cm<common mode>], or the Monte Carlo "
+             "set); worst margin = the least distance to the limit and where; held at = how many conditions or "
+             "Monte Carlo sets the row was measured at. n/m = not measured (a Monte Carlo row has no typical "
+             "value; a post-layout column not run); REPORT = reported, no limit; MC = Monte Carlo; CM = input "
+             "common mode; PEX = the Magic-extracted netlist."]
+    for r in spec:
+        if r.get("kind") not in ("min", "max") or r.get("limit") is None or r.get("where") != "corners":
+            continue
+        lims = {t: spec_check.scaled_limit(r, t, cl_pf) for t in (-40.0, 27.0, 85.0)}
+        if len({round(x, 9) for x in lims.values()}) > 1:
+            parts.append(f"{rows_gate.get(r['id'], {}).get('label', r['id'])}: the limit at each temperature, "
+                         + ", ".join(f"{x:.4g} at {t:g} C" for t, x in lims.items()) + ".")
+    if not two_stage and cl_pf != PAPER_CL_PF:
+        parts.append(f"paper = the NL-CM OTA paper's measured figure, for its 160 pF load (marked; this variant's "
+                     f"load class is {cl_pf} pF).")
+    elif not two_stage:
+        parts.append("paper = the NL-CM OTA paper's measured figure, at the same 160 pF load.")
+    return " ".join(parts)
 
 
 def grid_text(rep):
@@ -555,13 +620,16 @@ def main(argv=None):
         ps = summarise(post, r["id"]) if post else None
         g = rows_gate[r["id"]]  # the label and the limit the gate computed for this variant
         table.append([g["label"].replace("|", "\\|"), r["unit"], fmt(r["brief"]) if r.get("brief") is not None else "-",
-                      g["limit_text"], fmt(s_["min"]), fmt(s_["typ"]), fmt(s_["max"]),
+                      g["limit_text"], at_cell(s_["min"], s_["min_at"], s_["n"]), fmt(s_["typ"]),
+                      at_cell(s_["max"], s_["max_at"], s_["n"]),
                       f"{fmt(s_['margin'])} ({s_['worst'] or '-'})" if s_["margin"] is not None else "-",
                       s_["status"], fmt(ps["typ"]) if ps else "n/m", ps["status"] if ps else "not run",
-                      r.get("paper", ""), held_at(rep, r)])
+                      paper_cell(r.get("paper", ""), cl_pf, two_stage), held_at(rep, r)])
         short.append(g["short"])
     for row in table:
         L.append("| " + " | ".join(row) + " |")
+    L.append("")
+    L.append(legend_text(spec, rows_gate, cl_pf, two_stage))
     L.append("")
     L.append("Worst margin of each limited row per part of the grid (schematic / post-layout; `-`: not held there):")
     L.append("")
@@ -610,9 +678,11 @@ def main(argv=None):
     L.append(f"Monte Carlo: mismatch in each corner's own mos_<c>_mismatch section at 27 C, fixed seeds; the CI is "
              f"the chi-square 95 % interval of σ from the run count. Class-AB drive at tt 27 C: sourcing "
              f"{fmt(tt.get('iout_src_max_ua'))} µA (boost {fmt(tt.get('boost_src'))}), sinking "
-             f"{fmt(tt.get('iout_snk_max_ua'))} µA (boost {fmt(tt.get('boost_snk'))}); paper 390. "
+             f"{fmt(tt.get('iout_snk_max_ua'))} µA (boost {fmt(tt.get('boost_snk'))}); paper 390"
+             + ("" if cl_pf == PAPER_CL_PF else f" (at {PAPER_CL_PF} pF)") + ". "
              f"FOM_L = SR·CL/P = {fom_l:.1f} (V/µs)·pF/µW, FOM_S = GBW·CL/P = {fom_s:.2f} MHz·pF/µW "
-             f"(SR = mean of both edges, P = VDD·Iq = {p_uw:.2f} µW, tt 27 C; paper: 60.16 and 1.41).")
+             f"(SR = mean of both edges, P = VDD·Iq = {p_uw:.2f} µW, tt 27 C; paper"
+             + ("" if cl_pf == PAPER_CL_PF else f", at {PAPER_CL_PF} pF") + ": 60.16 and 1.41).")
     L.append("")
     L += tgt_lines
     area = layout.get("area_um2")
@@ -639,7 +709,9 @@ def main(argv=None):
     print(f"datasheet: {dst}")
     page = out / f"{v}.pdf"
     notes = [l for l in L if l.startswith(("Step:", "Boost:", "Monte Carlo:", "Layout:", "Tools:"))]
-    pdf_table = [[short[i]] + [c.replace("\\|", "|") for c in row[1:]] for i, row in enumerate(table)]
+    # the A4 page keeps the numbers of min and max (their conditions are in the markdown page)
+    pdf_table = [[short[i]] + [re.sub(r" \(at [^)]*\)$", "", c) if j in (4, 6) else c.replace("\\|", "|")
+                               for j, c in enumerate(row[1:], 1)] for i, row in enumerate(table)]
     a4_page(page, L[0].lstrip("# "), L[2].replace("**", "").replace("`", ""), pdf_table,
             [out / plots[k] for k in ("bode", "step", "iout", "offset", "layout") if plots.get(k)], notes, tgt_rows)
     print(f"datasheet: {page} (one A4 page)")
