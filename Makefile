@@ -126,13 +126,16 @@ signoff:
 	  read -r rc line < $(B)/signoff.verdict; \
 	  echo "nothing changed since the sign-off of $$(date -r $(B)/signoff.verdict '+%Y-%m-%d %H:%M'): $$line"; exit $$rc; fi; \
 	t0=$$(date +%s); mkdir -p $(B); rm -f $(B)/.stop $(B)/signoff.verdict; \
+	echo "signoff of $(VARIANT): [1/3] set-up and preview (the first time also the generator's build and the kit's device characterisation, about 3 min)"; \
 	if ! $(MAKE) --no-print-directory preview > $(B)/preview.log 2>&1; then cat $(B)/preview.log; \
 	  $(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --preview $(B)/preview.log; exit 1; fi; \
 	tail -n 3 $(B)/preview.log; rc=0; \
+	echo "signoff of $(VARIANT): [2/3] benches, layout checks, extraction, cross-check, model (every line: $(B)/signoff-parts.log)"; \
 	SIGNOFF_STOP=$(CURDIR)/$(B)/.stop $(MAKE) --no-print-directory signoff-parts 2>&1 \
-	  | tools/watch_fail.sh $(B)/.stop | tee $(B)/signoff-parts.log; rc=$${PIPESTATUS[0]}; \
+	  | tools/watch_fail.sh $(B)/.stop | tee $(B)/signoff-parts.log | tools/terse.sh; rc=$${PIPESTATUS[0]}; \
 	if [ $$rc -ne 0 ] && [ $(PEX_RES) -nt $(B)/$(CELL).gds ]; then $(MAKE) --no-print-directory report-post-layout || true; fi; \
-	$(MAKE) --no-print-directory datasheet-build || rc=1; \
+	echo "signoff of $(VARIANT): [3/3] datasheet ($(B)/datasheet/)"; \
+	$(MAKE) --no-print-directory datasheet-build > $(B)/datasheet.log 2>&1 || { rc=1; tail -n 5 $(B)/datasheet.log; }; \
 	line=$$($(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --rc $$rc --log $(B)/signoff-parts.log --stop $(B)/.stop) \
 	  || rc=1; echo "$$line"; echo "$$rc $$line" > $(B)/signoff.verdict; exit $$rc
 

@@ -546,3 +546,13 @@ class DatasheetStatusIsTheVerdict(unittest.TestCase):
         rep = dict(self.rep, status="FAIL", failed_rows=["gbw"])
         self.assertIn("table FAIL (gbw)", self.status(good, rep=rep))
         self.assertNotIn(". ", self.status(dict(bad, failed=["a. b"])))
+
+
+class ProgressEta(unittest.TestCase):
+    def test_eta_prices_each_pending_run_by_its_kind(self):
+        done = {("mc", "a", 1): {"_time_s": 30.0}, ("step", "tt_27"): {"_time_s": 2.0}, ("step", "ss_m40"): {"_time_s": 4.0}}
+        pending = {1: ("step", "ff_85"), 2: ("ac_loop", "tt_27"), 3: ("mc", "b", 2)}
+        # step 3 s (its mean), ac_loop 12 s (no ac_loop yet: the mean of all), mc 30 s; over 2 jobs
+        self.assertAlmostEqual(rb.eta_s(done, pending, 2), (3.0 + 12.0 + 30.0) / 2)
+        self.assertEqual(rb.eta_s({}, pending, 2), 0.0)
+        self.assertEqual(rb.eta_s(done, {}, 2), 0.0)

@@ -1153,10 +1153,14 @@ def tol_text(p_or_e):
     return f"±{tol:g} % points" if unit == "%" else f"±{tol:g} {unit}".strip()
 
 
-def print_report(doc, file=sys.stdout):
+def print_report(doc, file=sys.stdout, every=False):
+    """The failing pairs (every pair with every=True; the whole table is in the --md page and the JSON), the
+    failing worst rows and the causes."""
     p = lambda s="": print(s, file=file)  # noqa: E731
-    p(f"{'pair':<14} {'condition':<16} {'method 1':>11} {'method 2':>11} {'ratio/diff':>14} {'tolerance':>11}  verdict")
-    for e in doc["pairs"]:
+    shown = [e for e in doc["pairs"] if every or e["verdict"] != "PASS"]
+    if shown:
+        p(f"{'pair':<14} {'condition':<16} {'method 1':>11} {'method 2':>11} {'ratio/diff':>14} {'tolerance':>11}  verdict")
+    for e in shown:
         p(f"{e['pair']:<14} {e['condition']:<16} {fmt(e['m1']):>11} {fmt(e['m2']):>11} {value_text(e):>14} "
           f"{tol_text(e):>11}  {e['verdict']}" + (f"  ({e['note']})" if e["note"] else ""))
     for w in doc.get("worst") or []:
@@ -1301,8 +1305,10 @@ def cmd_run(a):
         futs = {ex.submit(job, d, r, c, ctx): run_key(d, r, c.name) for d, r, c in jobs}
         for n, f in enumerate(cf.as_completed(futs), 1):
             second[futs[f]] = f.result()
-            print(f"  [crosscheck] {n}/{len(jobs)} {futs[f]}" + (f": ERROR {second[futs[f]]['error'][:160]}"
-                                                                 if "error" in second[futs[f]] else ""), flush=True)
+            err = second[futs[f]].get("error")
+            if err or n % max(1, len(jobs) // 8) == 0 or n == len(jobs):
+                print(f"  [crosscheck] {n}/{len(jobs)} second runs, {time.time() - t_start:.0f} s"
+                      + (f"; {futs[f]}: ERROR {err[:160]}" if err else ""), flush=True)
     doc = {"meta": {"results": str(a.results), "results_sha256": sha256(a.results),
                     "class_a_results": str(p_ca) if class_a is not None else None,
                     "report": str(p_rep), "netlist": str(a.netlist), "netlist_sha256": sha256(a.netlist),
@@ -1314,7 +1320,7 @@ def cmd_run(a):
     judge_doc(doc, results, class_a, report, rows, _summarise())
     doc["meta"]["wall_s"] = round(time.time() - t_start, 1)
     rb.write_atomic(a.out, json.dumps(doc, indent=1, allow_nan=True))
-    print_report(doc)
+    print_report(doc, every=a.table)
     if a.md:
         write_md(doc, a.md)
     print(f"\ncrosscheck {doc['status']}: {sum(e['verdict'] == 'PASS' for e in doc['pairs'])} of {len(doc['pairs'])} "
@@ -1372,6 +1378,7 @@ def main(argv=None):
     r.add_argument("--workdir")
     r.add_argument("--jobs", type=int, default=2)
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
+    r.add_argument("--table", action="store_true", help="print every pair (default: the failing ones; all are in --md)")
     j = sub.add_parser("judge", help="judge a stored cross-check's second runs again (no simulation)")
     j.add_argument("--crosscheck", required=True, help="a cross-check document written by run")
     j.add_argument("--results", help="results to judge (default: the document's)")

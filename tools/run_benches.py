@@ -339,6 +339,23 @@ def settle_time(tw, vw, vf, band, te):
     return float(tc - te) * 1e6
 
 
+def eta_s(done, pending, jobs):
+    """Seconds left: each pending run (key (bench, condition) or ("mc", set, seed)) priced at the mean measured
+    time of the finished runs of its kind (the mean of all finished runs for a kind not yet measured), spread
+    over the jobs."""
+    by = {}
+    for k, r in done.items():
+        t = r.get("_time_s") if isinstance(r, dict) else None
+        if isinstance(t, (int, float)) and t > 0:
+            by.setdefault(k[0], []).append(t)
+    every = [t for ts in by.values() for t in ts]
+    if not every:
+        return 0.0
+    mean_all = sum(every) / len(every)
+    cost = sum((sum(by[k[0]]) / len(by[k[0]])) if k[0] in by else mean_all for k in pending.values())
+    return cost / max(1, jobs)
+
+
 def step_metrics(t, v, t0, half, step):
     """Slew (10-90 % of the actual output excursion), 1 % settling (band = 1 % of the input
     step around the final value, time from the input edge), overshoot in % of the excursion,
@@ -1103,10 +1120,12 @@ def _run_all(args):
             key = futs.pop(f)
             done[key] = f.result()
             n_done = len(done)
-            # progress: a counter and the time left at the pace so far (shown, never judged)
+            # progress: a counter and the time left, from the measured run times of each kind (shown, never
+            # judged; issue 31: the pace of the first runs, the long Monte Carlo sets, had said 10966 s for a
+            # step of 20 minutes)
             if n_done % max(1, total // 12) == 0 or not futs:
                 el = time.time() - t_start
-                left = el / n_done * max(0, total - n_done)
+                left = eta_s(done, futs, args.jobs)
                 print(f"  [{tag}] {n_done}/{total} runs, {el:.0f} s, about {left:.0f} s left", flush=True)
             if stop and Path(stop).exists():
                 stopped = Path(stop).read_text().strip()[:200]
