@@ -20,7 +20,8 @@
 #                                     (tools/tile_op.py): Iq of the tile, spread of the channels'
 #                                     currents, each channel's offset; on the schematic netlist / on
 #                                     the extraction of the filled tile (after tile-check)
-#   make tile-datasheet [TILE=...]    docs/datasheets/<tile>.md from build/<tile>/ (after the above)
+#   make tile-datasheet [TILE=...]    build/<tile>/datasheet/<tile>.md from build/<tile>/ (after the above);
+#                                     make tile-datasheet-doc copies it to docs/datasheets/<tile>.md
 #   make tile-mc / tile-mc-post       Monte Carlo of the tile's operating point (tools/tile_mc.py):
 #                                     every channel's offset (|mean| + 3 sigma) and Iq against the
 #                                     spec rows, the tile's Iq; channel spread reported
@@ -34,7 +35,7 @@
 #   make tile-lef-check               the LEF in KLayout: outline, pins, every pin on the boundary
 #   make tile-sym-check               the xschem symbol against the subcircuit (xschem netlists it)
 #   make tile-signoff [TILE=...]      all of the above in order (the gates fail it; xtalk and fault are
-#                                     reports), then the datasheet page docs/datasheets/<tile>.md
+#                                     reports), then the datasheet page build/<tile>/datasheet/<tile>.md
 #   make tile-ci                      CI: filled OTA and tile clean, fill removed caught by density,
 #                                     every tile fault caught
 
@@ -75,9 +76,13 @@ tile-sym-check: $(TILE_DIR)/$(TILE_CELL).gds tools/tile_sym_check.py
 	$(PY) tools/tile_sym_check.py $(TILE_DIR)/$(TILE_CELL).sym $(TILE_DIR)/$(TILE_CELL).spice $(TILE_CELL) \
 	  --ihp $(IHP) --workdir $(TILE_DIR)/sym_check_planted --plant-swap
 
-# the datasheet page from what was measured (docs/datasheets/<tile>.md is the committed copy)
+# the datasheet page from what was measured, under build/ (a sign-off writes no committed file, issue 31);
+# `make tile-datasheet-doc` copies it to docs/datasheets/<tile>.md, as `make datasheet` does for the OTA
 tile-datasheet: tools/tile_datasheet.py
-	$(PY) tools/tile_datasheet.py --dir $(TILE_DIR) --cell $(TILE_CELL) --out docs/datasheets/$(TILE).md
+	$(PY) tools/tile_datasheet.py --dir $(TILE_DIR) --cell $(TILE_CELL) --out $(TILE_DIR)/datasheet/$(TILE).md
+tile-datasheet-doc:
+	cp $(TILE_DIR)/datasheet/$(TILE).md docs/datasheets/$(TILE).md
+.PHONY: tile-datasheet-doc
 
 # the LEF loads in KLayout: outline = prBoundary, exactly the tile's pins, every pin on the boundary;
 # a copy with one pin moved inside must fail (planted)
@@ -158,7 +163,9 @@ TILE_ROWS_CONDS ?=
 TILE_ROWS_BENCH ?= loop,step
 TILE_ROWS_SFX   = $(if $(filter short,$(TILE_ROWS_MODE)),_short,)$(if $(TILE_ROWS_CONDS)$(filter-out loop$(comma)step,$(TILE_ROWS_BENCH)),_some,)
 TILE_CA         = build/$(TILE_CHAN)/class_a/results$(if $(filter short,$(TILE_ROWS_MODE)),_short,).json
-TILE_JOBS       ?= 2
+# ngspice processes of the tile's bench runners: make's own -jN (issue 31: fixed at 2, a tile sign-off under
+# make -j6 used 187 % CPU), else one per core
+TILE_JOBS       ?= $(or $(MAKE_JOBS),$(NPROC))
 TILE_ROWS = $(PY) tools/tile_rows.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
 	  --channels $(TILE_NCH) --mode $(TILE_ROWS_MODE) --conditions "$(TILE_ROWS_CONDS)" --benches $(TILE_ROWS_BENCH) --jobs $(TILE_JOBS) \
 	  --class-a $(TILE_CA) $$(sed -n 's/^\# tile-rows-load: *\(.*\)/--load \1/p' $(TILE_FILE)) \
@@ -211,9 +218,10 @@ TILE_CI_ROWS := TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27,$(TILE_GBW_WORST) TIL
 TILE_SIGNOFF_STEPS := tile tile-check tile-lef-check tile-sym-check tile-extract tile-op tile-op-post tile-mc \
 	tile-mc-post tile-rows tile-rows-post tile-rows-mc tile-xtalk tile-fault tile-datasheet
 tile-signoff: build/char.json
-	@t0=$$(date +%s); for s in $(TILE_SIGNOFF_STEPS); do \
-	  $(MAKE) --no-print-directory TILE=$(TILE) $$s || { echo "tile-signoff: $(TILE) FAILED at $$s"; exit 1; }; done; \
-	echo "tile-signoff: $(TILE) PASS in $$(( $$(date +%s) - t0 )) s (docs/datasheets/$(TILE).md)"
+	@t0=$$(date +%s); n=0; total=$(words $(TILE_SIGNOFF_STEPS)); for s in $(TILE_SIGNOFF_STEPS); do n=$$((n+1)); \
+	  echo "tile-signoff: [$$n/$$total] $$s ($$(( $$(date +%s) - t0 )) s so far; $(TILE_JOBS) ngspice jobs)"; \
+	  $(MAKE) --no-print-directory TILE=$(TILE) TILE_JOBS=$(TILE_JOBS) $$s || { echo "tile-signoff: $(TILE) FAILED at $$s"; exit 1; }; done; \
+	echo "tile-signoff: $(TILE) PASS in $$(( $$(date +%s) - t0 )) s ($(TILE_DIR)/datasheet/$(TILE).md; make tile-datasheet-doc copies it to docs/)"
 
 # The clean tile's chain and each planted fault are independent targets, so that `make -j test` runs them
 # beside the other CI parts (one serial tile-ci was the last 9 minutes of a 2-core CI run, one core idle).

@@ -173,7 +173,7 @@ fn run(args: &[String]) -> Result<(), String> {
             finish(&out, files, &faults)?;
             let r = &t.report;
             println!(
-                "{cell}: {} x {} um = {:.0} um2 ({:.0} um2 per channel, OTA {:.0} um2); IR drop {:.2} uV quiescent, {:.3} mV at the peak; written to {}",
+                "{cell}: {:.3} x {:.3} um = {:.0} um2 ({:.0} um2 per channel, OTA {:.0} um2); IR drop {:.2} uV quiescent, {:.3} mV at the peak; written to {}",
                 r.width_um, r.height_um, r.area_um2, r.area_per_channel_um2, r.ota_area_um2, r.ir_quiescent_uv, r.ir_peak_mv, out.display()
             );
             Ok(())

@@ -17,7 +17,7 @@ make tile-xtalk tile-fault            # reports: crosstalk step, one output shor
 make tile-sym-check                   # the xschem symbol netlists to the subcircuit's ports
 make tile-pex                         # flat extraction with all coupling capacitances, couplings between channels
 make fill-ota-check VARIANT=default   # the same fill and density checks on one OTA cell
-make tile-datasheet                   # docs/datasheets/<tile>.md from the measured results
+make tile-datasheet                   # build/<tile>/datasheet/<tile>.md from the measured results (make tile-datasheet-doc: docs/datasheets/)
 make tile-ci                          # part of `make test`
 ```
 
