@@ -255,6 +255,38 @@ field (its TOML path and line); nothing is written for refused input (the views 
 folder and moved into place together).
 
 The subcircuit is `nlcm_ota_<name> inp inn out ibias vdd vss` (inp non-inverting; ibias sinks 2Ib/bias_ratio).
+The load, cascode and output lengths are one length: `lengths_nm.cascode` and `lengths_nm.output` must equal
+`lengths_nm.load` (eq. 6 of the NL-CM OTA paper assumes equal thresholds of M3 and M3C, and K is a width ratio of
+M5 to M3); `nlcm check` refuses anything else, naming the field.
+
+### The generator on its own
+
+`make generate VARIANT=mine` runs these three steps; by hand (after `make build/char.json .venv/stamp`):
+
+```sh
+cargo build --release --locked                     # target/release/nlcm
+target/release/nlcm check variants/mine.toml       # the parameters alone: exit 0, or 2 naming the field
+.venv/bin/python sizing/nlcm_hand.py --variant variants/mine.toml --char build/char.json \
+    --out build/mine/sizing.toml                   # widths from the hand analysis
+target/release/nlcm generate variants/mine.toml --sizing build/mine/sizing.toml --out build/mine \
+    --area-max 1500                                # .spice .cdl .gds .lef .sym .sch .match.json
+```
+A cell over 2:1, or over `--area-max` µm², is refused with the field to change and its direction, measured on the
+generator's own drawing (e.g. `shortening lengths_nm.load reduces it (to 1.49 ...)`).
+
+### Opening the views
+
+The kit's xschem set-up reads `PDK_ROOT` and `PDK` (the machine's default PDK is another kit), so export both:
+```sh
+export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+xschem --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc build/mine/nlcm_ota_mine.sch   # schematic (GUI)
+xschem --rcfile $PDK_ROOT/$PDK/libs.tech/xschem/xschemrc -n -s -q -x -o /tmp build/mine/nlcm_ota_mine.sch  # netlist only
+KLAYOUT_PATH=$PDK_ROOT/$PDK/libs.tech/klayout klayout -e -nn $PDK_ROOT/$PDK/libs.tech/klayout/tech/sg13g2.lyt \
+    -l $PDK_ROOT/$PDK/libs.tech/klayout/tech/sg13g2.lyp build/mine/nlcm_ota_mine.gds                   # layout
+```
+(The GUI forms were not run here, a machine without a display; the netlist-only form was.) `make test` netlists
+every generated schematic with that rcfile and holds it equal to the SPICE
+netlist (`test-views-xschem`); `build/<v>/layout.png` is the floorplan with the matched sets labelled.
 
 ## Using the Verilog-A model
 
