@@ -556,3 +556,32 @@ class ProgressEta(unittest.TestCase):
         self.assertAlmostEqual(rb.eta_s(done, pending, 2), (3.0 + 12.0 + 30.0) / 2)
         self.assertEqual(rb.eta_s({}, pending, 2), 0.0)
         self.assertEqual(rb.eta_s(done, {}, 2), 0.0)
+
+
+class VerdictNamesTheFailedStep(unittest.TestCase):
+    """Issue 31: a set-up step that breaks before the preview's verdict (cargo without a toolchain) is named,
+    not the log's last line; a refusal is quoted."""
+
+    def run_verdict(self, text):
+        import io
+        import time as _t
+        from contextlib import redirect_stdout
+        import verdict  # noqa: E402
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "preview.log"
+            p.write_text(text)
+            out = io.StringIO()
+            with redirect_stdout(out):
+                rc = verdict.main(["--variant", "x", "--build", d, "--t0", str(_t.time()), "--preview", str(p)])
+        return rc, out.getvalue()
+
+    def test_setup_step_and_refusal(self):
+        rc, out = self.run_verdict("cargo build --release --locked -q\nerror: rustup could not choose a version of cargo\n"
+                                   "make: *** [Makefile:60: target/release/nlcm] Error 1\ntouch .venv/stamp\n")
+        self.assertEqual(rc, 1)
+        self.assertIn("set-up step target/release/nlcm failed (exit 1)", out)
+        self.assertIn("rustup could not choose", out)
+        self.assertNotIn("touch", out)
+        rc, out = self.run_verdict("row ...\npreview of v: REFUSED: core area drawn 1600 um2, limit 1500 um2\n")
+        self.assertIn("refused before any bench", out)
+        self.assertIn("core area drawn 1600 um2", out)

@@ -96,9 +96,22 @@ def main(argv=None):
     head = f"signoff of {a.variant}:"
     if a.preview:
         text = Path(a.preview).read_text(errors="replace") if Path(a.preview).exists() else ""
-        why = next((l for l in reversed(text.splitlines()) if "REFUSED" in l), text.strip().splitlines()[-1:] or ["?"])
-        why = why if isinstance(why, str) else why[0]
-        print(f"{head} FAIL; refused before any bench ({wall:.0f} s): {why.split(': ', 1)[-1] if 'REFUSED' in why else why}")
+        refused = next((l for l in reversed(text.splitlines()) if "REFUSED" in l), None)
+        if refused:
+            print(f"{head} FAIL; refused before any bench ({wall:.0f} s): {refused.split(': ', 1)[-1]}")
+            return 1
+        # not a refusal: a step of the set-up broke (the generator's build, the characterisation, the venv);
+        # name the first make target that failed and what it printed before (issue 31: the verdict blamed
+        # the last line, `touch .venv/stamp`, when cargo had failed)
+        lines = [l for l in text.splitlines() if l.strip()]
+        i = next((k for k, l in enumerate(lines) if re.search(r"\*\*\* \[[^\]]*\] Error \d+", l)), None)
+        if i is not None:
+            m = re.search(r"\*\*\* \[(?:[^:\]]*:\d+: )?([^\]]*)\] Error (\d+)", lines[i])
+            said = " | ".join(x.strip() for x in lines[max(0, i - 3):i] if not re.search(r"make(\[\d+\])?: ", x))[:300]
+            print(f"{head} FAIL; set-up step {m.group(1)} failed (exit {m.group(2)}) before any bench ({wall:.0f} s)"
+                  + (f": {said}" if said else ""))
+        else:
+            print(f"{head} FAIL; the preview did not finish ({wall:.0f} s): {(lines or ['no output'])[-1][:300]}")
         return 1
     rep = fresh_json(b / "report.json", a.t0)
     lay = fresh_json(b / "layout.json", a.t0) or current_layout(b)
