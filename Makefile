@@ -144,6 +144,13 @@ preview: build/char.json build/family_char.json $(NLCM) .venv/stamp
 	@test -n "$(VARIANT_FILE)" || { echo "no variant file for VARIANT=$(VARIANT)"; exit 1; }
 	@$(PY) tools/preview.py --variant $(VARIANT_FILE) $(TEST_FAULTS)
 
+# Issue 31: the preview over K = 1 ... 4 in steps of 0.5 at each load class, never a traceback, every row
+# printed, a refusal with a suggestion that passes its own preview (tests/preview_sweep.py)
+preview-sweep: build/char.json build/family_char.json $(NLCM) .venv/stamp
+	$(PY) tests/preview_sweep.py --out build/preview_sweep
+TEST_DEPS += preview-sweep
+.PHONY: preview-sweep
+
 signoff-parts: generate $(SIGNOFF_DEPS)
 
 # A schematic row that fails stops pex-check (it waits for bench-check), and its report would lack the
