@@ -444,12 +444,23 @@ def choose(k, cl, char, lchar):
         # No set that holds every row by hand fits the area, at any 2Ib tried: take, among the sets that do
         # fit at their equal-power tail, the one that misses the guarded rows by the least, say so in the
         # variant file, and let the sign-off measure it (as for a member with no set holding every row).
-        prefetch_areas([c[3][0] for c in cands], char)
-        fitting = [c for c in cands if drawn_area(c[3][0], char) <= AREA_LIMIT_UM2]
-        if fitting:
-            least = min(excess(c[3][2]) for c in fitting)
-            c = min((c for c in fitting if excess(c[3][2]) <= least * 1.0001),
-                    key=lambda c: (-c[1], drawn_area(c[3][0], char)))
+        # Drawn in order of their excess, a batch at a time, until one fits: the least excess among the sets
+        # that fit is then known, and only the sets within 1e-4 of it are drawn beside it (the same choice as
+        # drawing every set, at a fraction of the generator runs: issue 31's preview sweep drew 218 per K)
+        by_excess = sorted(cands, key=lambda c: excess(c[3][2]))
+        least, batch = None, max(1, int(os.environ.get("FAMILY_JOBS") or os.cpu_count() or 1))
+        for i in range(0, len(by_excess), batch):
+            part = by_excess[i:i + batch]
+            prefetch_areas([c[3][0] for c in part], char)
+            fits = [c for c in part if drawn_area(c[3][0], char) <= AREA_LIMIT_UM2]
+            if fits:
+                least = min(excess(c[3][2]) for c in fits)
+                break
+        if least is not None:
+            near = [c for c in by_excess if excess(c[3][2]) <= least * 1.0001]
+            prefetch_areas([c[3][0] for c in near], char)
+            fitting = [c for c in near if drawn_area(c[3][0], char) <= AREA_LIMIT_UM2]
+            c = min(fitting, key=lambda c: (-c[1], drawn_area(c[3][0], char)))
             c[3][2]["area_drawn_um2"] = drawn_area(c[3][0], char)
             chosen, short_of = c, least
     if chosen is None:
