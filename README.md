@@ -83,12 +83,21 @@ Other targets: `make signoff VARIANT=<name>` (a file in `variants/`, `variants/f
 `make sizing`, `make generate`, `make layout`, `make pex-check`, `make datasheet` (rewrites the committed
 `docs/datasheets/<variant>.md` after a sign-off). Everything built goes to the git-ignored `build/<variant>/`.
 
+`make` with nothing changed since the last sign-off runs nothing and prints that sign-off's verdict (every file it
+measured up to date, `build/<v>/signoff.verdict` newer than all). A sign-off prints three step lines, each bench
+runner's progress at its start, quarters and end (the time left priced from each kind of run's measured time),
+the gate's and the layout's results and one verdict line, about 40 lines; every line is in
+`build/<v>/signoff-parts.log`. Its datasheet's status is the sign-off's verdict, every part of it (the table, the
+layout's DRC, both LVS, GR.1 and MC.1, and the cross-check of a class-AB variant), the failing parts named.
+
 What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `build/default/`:
 0. `make preview` first (seconds, no bench; `tools/preview.py`): the hand analysis's predicted rows and the
-   cell as the generator draws it. A prediction that misses a row's limit at tt 27 °C, or a cell over the area
-   row or 2:1, is refused there, with a suggestion verified the same way (the family member of that K and load,
-   or the family chooser's answer) written to `build/preview/<name>.suggested.toml`. Estimates of the worst
-   corner and of Monte Carlo that miss are printed as at risk: the sign-off decides.
+   cell as the generator draws it (area and aspect printed also when the generator refuses the cell). A prediction that misses a row's limit at tt 27 °C, or a cell over the area
+   row or 2:1, is refused there, every cause together, with a suggestion checked the same way, by hand analysis
+   and drawn area only (the family member of that K and load, or the family chooser's answer for any K),
+   written to `build/preview/<name>.suggested.toml`, or the reason none was found. Estimates of the worst
+   corner and of Monte Carlo that miss are printed as at risk: the sign-off decides. `make test` runs the
+   preview over K = 1 ... 4 in steps of 0.5 at each load class (`preview-sweep`, tests/preview_sweep.py).
 1. `sizing/characterise.py` measures the kit's devices (`build/char.json`); `sizing/nlcm_hand.py` sizes the
    variant and predicts every row (`sizing.toml`).
 2. `nlcm generate` writes `<cell>.spice`, `.cdl`, `.gds`, `.lef`, `.sym`, `.sch`.
@@ -200,7 +209,9 @@ and the Verilog-A model against the transistors; the family's diagonal (k1_cl10,
 
 ## The eight-channel tile
 
-`make tile-signoff TILE=tile8_default` runs every step below in order and writes the datasheet page.
+`make tile-signoff TILE=tile8_default` runs every step below in order, counting them, with make's own -jN ngspice
+processes (`TILE_JOBS` overrides), and writes the datasheet page to `build/tile8_default/datasheet/`;
+`make tile-datasheet-doc TILE=tile8_default` copies it to `docs/datasheets/` (a sign-off changes no committed file).
 `make tile TILE=tile8_default` draws `tiles/tile8_default.toml`: eight instances of the default OTA
 cell (a hierarchical GDS), a shared PMOS bias bank (common centroid, dummies, guard ring), Metal5
 rails and boundary pins `in<k>p`, `in<k>n`, `out<k>`, `ibias`, `vdd`, `vss`, with SPICE, CDL and LEF.
