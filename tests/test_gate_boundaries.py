@@ -227,6 +227,8 @@ NOT_LIMITS.update({
     ("tools/run_benches.py", "STEP_POINTS_SHORT"): "the step bench's grid (its convergence: benches/step.cir)",
     ("tools/run_benches.py", "STEP_POINTS_FULL"): "the step bench's grid (its convergence: benches/step.cir)",
     ("tools/datasheet.py", "ROW_H"): "page layout of the datasheet PDF",
+    ("tools/datasheet.py", "PAPER_CL_PF"): "the NL-CM OTA paper's load (its chips' 160 pF), which the datasheet names "
+                                           "beside the paper's figures",
     ("tools/model_benches.py", "VCM"): "bench bias",
     ("tools/model_extract.py", "ROWS_V"): "model fit grid",
     ("tools/model_extract.py", "POLE_STEP"): "model fit grid",
