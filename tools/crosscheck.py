@@ -56,11 +56,9 @@ def finite(v):
 
 
 # ------------------------------------------------------------------ measurement helpers (pure, unit-tested)
-def tau_fit(t, v, te, tend, lo=0.05, hi=0.5):
-    """Time constant of a single-pole approach after an edge at te: v0 = mean of v over the 2 % of the
-    window before te, vf = mean over its last 2 %, remaining error e = (vf - v) / (vf - v0); tau from a
-    least-squares line through ln e where lo < e < hi (past the fast start of the second pole, above the
-    integration noise). Returns (tau, r2 of the line, number of points)."""
+def edge_levels(t, v, te, tend):
+    """(t, v as arrays, v0, vf) of an edge at te: v0 = mean of v over the 2 % of the window before te, vf =
+    mean over its last 2 % (the window te .. tend)."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     span = tend - te
@@ -68,7 +66,15 @@ def tau_fit(t, v, te, tend, lo=0.05, hi=0.5):
     tail = (t <= tend) & (t >= tend - 0.02 * span)
     if not before.any() or not tail.any():
         raise ValueError("no samples before the edge or at the end of its window")
-    v0, vf = float(np.mean(v[before])), float(np.mean(v[tail]))
+    return t, v, float(np.mean(v[before])), float(np.mean(v[tail]))
+
+
+def tau_fit(t, v, te, tend, lo=0.05, hi=0.5):
+    """Time constant of a single-pole approach after an edge at te: v0 = mean of v over the 2 % of the
+    window before te, vf = mean over its last 2 %, remaining error e = (vf - v) / (vf - v0); tau from a
+    least-squares line through ln e where lo < e < hi (past the fast start of the second pole, above the
+    integration noise). Returns (tau, r2 of the line, number of points)."""
+    t, v, v0, vf = edge_levels(t, v, te, tend)
     win = (t > te) & (t <= tend)
     e = (vf - v[win]) / (vf - v0)
     tw = t[win]
@@ -219,14 +225,7 @@ def error_crossings(t, v, te, tend, levels=STEP_LEVELS):
     """Times after the edge at te (s) at which the remaining error e = (vf - v) / (vf - v0) first falls
     through each level (linear interpolation): v0 = mean of v over the 2 % of the window before te, vf =
     mean over its last 2 %, as tau_fit."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    span = tend - te
-    before = (t < te) & (t >= te - 0.02 * span)
-    tail = (t <= tend) & (t >= tend - 0.02 * span)
-    if not before.any() or not tail.any():
-        raise ValueError("no samples before the edge or at the end of its window")
-    v0, vf = float(np.mean(v[before])), float(np.mean(v[tail]))
+    t, v, v0, vf = edge_levels(t, v, te, tend)
     win = (t >= te) & (t <= tend)
     tw, e = t[win], (vf - v[win]) / (vf - v0)
     out = []
