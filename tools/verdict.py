@@ -47,6 +47,30 @@ def current_layout(b):
         return None
 
 
+def crosscheck_words(b):
+    """(ok, words) of the cross-check of a class-AB variant's sign-off: of these very results
+    (build/<v>/crosscheck.json, its results_sha256), its pairs and worst rows; a two-stage variant has none in
+    its sign-off (ok, no words)."""
+    import hashlib
+    b = Path(b)
+    v = next(iter(b.glob("*.spice")), None)
+    if v is None or v.name.startswith("ts_ota_"):
+        return True, ""
+    try:
+        xc = json.loads((b / "crosscheck.json").read_text())
+        sha = hashlib.sha256((b / "results.json").read_bytes()).hexdigest()
+    except (OSError, ValueError):
+        return False, "cross-check not run"
+    if (xc.get("meta") or {}).get("results_sha256") != sha:
+        return False, "cross-check not of these results"
+    pairs = xc.get("pairs") or []
+    worst = xc.get("worst") or []
+    n_ok = sum(e.get("verdict") == "PASS" for e in pairs)
+    w_ok = sum(w.get("verdict") == "PASS" for w in worst)
+    return xc.get("status") == "PASS", (f"cross-check {n_ok}/{len(pairs)} pairs, worst check {w_ok}/{len(worst)} "
+                                        f"rows{'' if xc.get('status') == 'PASS' else ' FAIL'}")
+
+
 def counts(entries):
     lim = [e for e in entries or [] if e.get("status") in ("PASS", "FAIL")]
     return sum(e["status"] == "PASS" for e in lim), len(lim)
@@ -127,7 +151,10 @@ def main(argv=None):
     else:
         parts.append("no report from this run")
     parts.append(layout_words(lay))
-    ok = a.rc == 0 and rep is not None and rep.get("status") == "PASS"
+    xc_ok, xc_words = crosscheck_words(b)
+    if xc_words:
+        parts.append(xc_words)
+    ok = a.rc == 0 and rep is not None and rep.get("status") == "PASS" and xc_ok
     if ok:
         print(f"{head} PASS; " + "; ".join(parts) + f"; {wall:.0f} s")
         return 0
