@@ -121,7 +121,7 @@ $(B)/.spiceinit: build/spiceinit
 SIGNOFF_FILES = $(B)/$(CELL).spice $(B)/results.json $(CA_DIR)/results.json $(LAYOUT_JSON) $(PEX_RES) \
                 $(B)/$(CELL).osdi $(if $(TWO_STAGE),,$(XC_OUT))
 signoff:
-	@if [ -f $(B)/signoff.verdict ] && $(MAKE) -q --no-print-directory $(SIGNOFF_FILES) 2>/dev/null \
+	@if [ -f $(B)/signoff.verdict ] && $(MAKE) -q -o tools-check --no-print-directory $(SIGNOFF_FILES) 2>/dev/null \
 	    && [ -z "$$(find $(SIGNOFF_FILES) -newer $(B)/signoff.verdict 2>/dev/null)" ]; then \
 	  read -r rc line < $(B)/signoff.verdict; \
 	  echo "nothing changed since the sign-off of $$(date -r $(B)/signoff.verdict '+%Y-%m-%d %H:%M'): $$line"; exit $$rc; fi; \
