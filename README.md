@@ -163,9 +163,12 @@ Status on this machine (full grid of issue 22: every bench at every process × t
 end, the slew ratio edge by edge, independent Monte Carlo draws; schematic and post-layout; 2026-12-17):
 default, default_min, cl47, cl10 and k2 pass every row, and so do all nine family members (docs/family.md;
 the chooser's reasons in docs/family_notes.md) and ts_cl160; ts_cl47 and ts_cl10 fail rows that the unmet list
-carries. The datasheets in docs/datasheets/ are from these sign-offs; the default and the three two-stage
-designs were signed off with the converged step bench (40000 time points), the others' settling rows are from
-10000 points and their re-sign-off is on the unmet list. `make test` also holds every gate just inside and just
+carries. The datasheets in docs/datasheets/ are from these sign-offs. The default and k4_cl47 were signed off
+again with the error-controlled step bench and the cross-check of issue 30 (`make signoff VARIANT=<v>
+BENCH_JOBS=2`, three sign-offs side by side on the 8-core machine, 2026-12-17: each PASS, 377/377 rows schematic
+and post-layout, DRC 0, both LVS, GR.1, MC.1, cross-check 297/297 pairs; 29 min 47 s and 27 min 20 s wall, 48.8
+and 44.5 CPU-min); the other datasheets' step rows are from fixed grids (40000 points for the three two-stage
+designs, 10000 for the rest) and their re-sign-off is on the unmet list. `make test` also holds every gate just inside and just
 past its limit (tests/test_gate_boundaries.py, with real DRC/LVS/Netgen outputs in tests/cases/tool_outputs/),
 the limits in force against ../shared/brief.md (tests/test_brief_limits.py; it fails when the brief is absent),
 and bad input (tests/cases/bad*/, and a counted, fixed-seed fuzz pass of every committed input file).
