@@ -362,6 +362,19 @@ class RunProvesItself(unittest.TestCase):
         self.assertGreater(res["npts"][0], 10000)
         self.assertLess(res["npts"][0], rb.MAX_ANALYSIS_POINTS)
 
+    def test_step_has_its_own_count_limit(self):
+        """The step's transient is bounded to STEP_POINT_FACTOR (3) x its grid, in both modes; a 0 or garbled
+        grid raises instead of giving no limit."""
+        bias = {"cl": 160e-12, "itail": 1e-6}
+        for mode, n in (("short", rb.STEP_POINTS_SHORT), ("full", rb.STEP_POINTS_FULL)):
+            s = rb.bench_settings(mode, bias)["step"]
+            self.assertEqual(rb.step_point_limit(s), 3 * n, mode)
+        self.assertEqual(rb.STEP_POINT_FACTOR, 3)
+        s = dict(rb.bench_settings("short", bias)["step"], TSTEP="0")
+        self.assertRaises(ZeroDivisionError, rb.step_point_limit, s)
+        s = dict(rb.bench_settings("short", bias)["step"], TSTOP="x")
+        self.assertRaises(ValueError, rb.step_point_limit, s)
+
     def test_devices_and_opcheck_snippet(self):
         devs = rb.dut_devices(NETLIST, "ota")
         self.assertEqual([d["name"] for d in devs], ["XM3", "XM5", "XM1", "XMT"])

@@ -491,6 +491,18 @@ def mc_stats(vals):
 
 # ------------------------------------------------------------------ benches
 STEP_POINTS_SHORT, STEP_POINTS_FULL = 6000, 12000
+# The step's own count limit: STEP_POINT_FACTOR x its grid (TSTOP / TSTEP). Measured (issue 30 sign-offs of
+# default, k4_cl47 and xc_k3_cl47, full mode, every condition, schematic and post-layout): at most 13678
+# accepted points on the 12000-point grid (1.14 x). A loop that rings or oscillates (the planted bench fault
+# that halves the compensation) takes 69000-113000 points on the short grid before it ends; stopped at 3 x it
+# is reported as a failed step (no figure) after a tenth of the time.
+STEP_POINT_FACTOR = 3
+
+
+def step_point_limit(step_settings):
+    """Count limit of the step's transient: STEP_POINT_FACTOR x its grid of TSTOP / TSTEP points."""
+    npts = round(float(step_settings["TSTOP"]) / float(step_settings["TSTEP"]))
+    return STEP_POINT_FACTOR * npts
 
 
 def bench_settings(mode, bias):
@@ -893,12 +905,19 @@ def job_bench(bench, cond, ctx):
         subs["OPCHECK"] += out_stage_lines(groups[0]["insts"][0], ctx["devices"])
     deck = render(template, subs)
     wd = Path(ctx["workroot"]) / f"{bench}_{cond.name}"
-    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], ctx.get("max_points", MAX_ANALYSIS_POINTS))
+    max_points = ctx.get("max_points", MAX_ANALYSIS_POINTS)
+    if bench == "step":
+        max_points = min(max_points, step_point_limit(ctx["settings"][bench]))
+    text, dt = run_ngspice(deck, wd, ctx["spiceinit"], max_points)
     res = parse_results(text)
     out = {"_time_s": dt}
     fails = ngspice_failures(text)
     if fails:
         out["_error"] = "ngspice run failed: " + " | ".join(f"{w}: {l}" for w, l in fails[:4])
+        if bench == "step" and any("stop after" in l or "interrupted" in l for _, l in fails):
+            out["_error"] += (f" (the step stopped at {max_points} accepted points, {STEP_POINT_FACTOR} x its "
+                              f"grid: a loop that settles needs at most 1.2 x; one that rings or oscillates "
+                              f"has no slew or settling to measure)")
         return out
     if "done" not in res:
         out["_error"] = "ngspice did not finish (no RESULT done)"
