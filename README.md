@@ -3,7 +3,7 @@
 A generator of the single-stage class-AB OTA whose active load is a non-linear current mirror (NL-CM),
 for IHP SG13G2 (sg13_lv devices, 1.2 V). A typed parameter set goes in; out come a SPICE netlist, an LVS
 netlist, GDS, LEF, xschem symbol and schematic, a Verilog-A model compiled with OpenVAF, and a datasheet
-whose every figure is measured by our ngspice benches over corners and Monte Carlo.
+whose every figure is measured by the project's ngspice benches over corners and Monte Carlo.
 
 ## Two commands
 
@@ -56,19 +56,20 @@ corner after its gate (`build/<v>/crosscheck_full.md`; `make crosscheck-doc VARI
 The step bench (`benches/step.cir`) integrates under truncation-error control (gear, reltol 1e-6, trtol 1, at
 most TSTOP/6000 or /12000 apart) and interpolates the 1 % settling's last band crossing: every slew within
 0.05 % and every settling within 0.5 % of a 100000-point run (issue 30; the fixed 40000-point grid of issue 21
-read a 47 pF variant's settling 9 % late).
+read a 47 pF variant's settling 9 % late). Run: single bench runs on xc_k3_cl47 at tt 27 °C and the default at tt
+27 and ff 85 °C, figures committed in 67388d5 (2026-12-17), cores not recorded; docs/crosscheck/methods.md.
 
 ## The unmet list
 
 `make test` ends by printing one list: every figure not yet met and every row, bench, block, view and planted
 fault of the brief not yet built (`tools/unmet.py`; `make unmet` prints it on demand). Its entries are
-`spec/unmet.toml`: id, kind (row, block, bench, fault, view), what the brief or our table asks, the limit, the best
+`spec/unmet.toml`: id, kind (row, block, bench, fault, view), what the brief (the users' request) or the specification's table asks, the limit, the best
 figure measured and where, the recorded attempts (date, what was tried, the figure it gave) and, for a row claimed
 out of reach, the analysis. What is unmet is derived, so it cannot be forgotten:
 - every committed variant and tile (`variants/`, `variants/family/`, `variants/compare/`, `tiles/`) has a committed
   datasheet in `docs/datasheets/` from a full sign-off, not older in git than its variant file;
 - every FAIL, MISSED, "not run" or "not yet measured" row of a committed datasheet;
-- every item of the brief's registry (`spec/brief_items.toml`: each row of the table, the seven benches, corners and
+- every item of the registry of the brief's items (`spec/brief_items.toml`: each row of the table, the seven benches, corners and
   Monte Carlo, DRC/LVS, extraction, the peer check, the views, the datasheet, the family, the two-stage at equal
   power, the tile, the four named planted faults on the rows the brief names, each CI fault kind) whose checks do
   not all pass; checks on a `make test` part are judged on the record that `make test` writes when every part
@@ -143,12 +144,15 @@ and writes the overview `docs/family.md` (`tools/family.py`: worst margin of eve
 FOM_S, FOM_L of both edges, boost both ways, plots). It exits non-zero unless every member passes.
 `make family-variants` writes only the variant files; `make family-ci` (in `make test`) takes the diagonal
 k1_cl10, k2_cl47, k4_cl160 through generate, DRC, both LVS, GR.1 and the short benches.
-On a fresh clone `make -j8 family` took 2213 s (36.9 min) wall on 8 cores (on 2 cores about 115 min, estimated from the
-choice, 654 s, and one member's sign-off, 823 s, each measured on 2 cores) and signed off 9 of 9 members
-(docs/family.md gives the worst margin of every row per member).
+On a fresh clone `make -j8 family` took 2213 s (36.9 min) wall on 8 cores and signed off 9 of 9 members (figures
+committed in df5a9a7, 2026-12-16); on 2 cores it takes about 115 min, an estimate from the choice (`make -j2
+family-variants`, 654 s) and one member's sign-off (`make -j2 signoff VARIANT=k2_cl47 BENCH_JOBS=2`, 823 s), each
+run on 2 cores (`taskset -c 0,1`, committed in bf7ddc3, 2026-12-16); the whole family was not run on 2 cores.
+docs/family.md gives the worst margin of every row per member, from the later sign-offs committed in 6380727.
 
 Variants in `variants/`: `default` (K = 1, 2Ib = 1 µA, 160 pF, VDS3 = 40 mV, bias ratio 16, tail mirror
-stacked 7 + 7 µm and drawn as a column beside the guard ring; 1410.7 µm², docs/layout-matching.md §4), `default_min` (the same with the shorter load/cascode/output/mirror lengths
+stacked 7 + 7 µm and drawn as a column beside the guard ring; 1410.7 µm², docs/layout-matching.md §4; every area
+in this paragraph is the drawn cell of the sign-offs committed in 6380727, 2026-12-17, docs/datasheets/), `default_min` (the same with the shorter load/cascode/output/mirror lengths
 that `tools/shrink_lengths.py` chose in milestone 1; its tail went back to 8 µm when the Monte Carlo on Iq
 came in), `cl47` and `cl10` (same circuit, 47 and 10 pF classes; the GBW limit scales as 160 pF/CL), `k2`
 (K = 2, the layout check's second variant, at 2Ib = 0.7 µA, VDS3 40 mV and bias ratio 8: K = 2 at about the
@@ -159,33 +163,37 @@ docs/milestone3.md gives the two-way class-AB drive (issue 14): the sink path M6
 self-cascodes (M7/M7C, M8/M8C), the load at 40 nA/sq and VDS3 = 40 mV, the alternatives measured and
 rejected; docs/milestone3-compare.md the grid before → after. docs/layout-matching.md gives the
 common-centroid layout of every matched set, the own rule MC.1 and the gradient figures (issue 13).
-Status on this machine (full grid of issue 22: every bench at every process × temperature point and supply
-end, the slew ratio edge by edge, independent Monte Carlo draws; schematic and post-layout; 2026-12-17):
+Status (full grid of issue 22: every bench at every process × temperature point and supply
+end, the slew ratio edge by edge, independent Monte Carlo draws; schematic and post-layout; a full sign-off of
+each variant, committed in 6380727 on 2026-12-17; the command line and the cores of each run were not recorded):
 default, default_min, cl47, cl10 and k2 pass every row, and so do all nine family members (docs/family.md;
 the chooser's reasons in docs/family_notes.md) and ts_cl160; ts_cl47 and ts_cl10 fail rows that the unmet list
 carries. The datasheets in docs/datasheets/ are from these sign-offs. The default and k4_cl47 were signed off
 again with the error-controlled step bench and the cross-check of issue 30 (`make signoff VARIANT=<v>
-BENCH_JOBS=2`, three sign-offs side by side on the 8-core machine, 2026-12-17: each PASS, 377/377 rows schematic
+BENCH_JOBS=2`, three sign-offs side by side on the 8-core machine, committed in 9191eef, 2026-12-17: each PASS, 377/377 rows schematic
 and post-layout, DRC 0, both LVS, GR.1, MC.1, cross-check 297/297 pairs; 29 min 47 s and 27 min 20 s wall, 48.8
 and 44.5 CPU-min); the other datasheets' step rows are from fixed grids (40000 points for the three two-stage
 designs, 10000 for the rest) and their re-sign-off is on the unmet list. `make test` also holds every gate just inside and just
 past its limit (tests/test_gate_boundaries.py, with real DRC/LVS/Netgen outputs in tests/cases/tool_outputs/),
-the limits in force against ../shared/brief.md (tests/test_brief_limits.py; it fails when the brief is absent),
+the limits in force against the users' request, the brief (tests/test_brief_limits.py reads it from the shared
+folder beside the checkout and fails when it is absent),
 and bad input (tests/cases/bad*/, and a counted, fixed-seed fuzz pass of every committed input file).
 
 The two-stage class-AB OTA (issue 11): docs/two-stage-milestone.md gives its topology at 1.2 V, hand analysis
 and table (spec/two_stage.toml). Phase 2: `nlcm generate` draws it from a variant with `topology = "two_stage"`
 (`variants/ts_cl160.toml`; cell `ts_ota_<name>`): one device list with MOS, MIM capacitor and rhigh kinds
 (crates/nlcm/src/two_stage.rs; sizes from sizing/two_stage_hand.py's sizing TOML), SPICE and kit-CDL netlists
-(a cargo test holds them equal to the hand-written ones of designs/two_stage/), the layout (layout/two_stage.rs,
+(a cargo test holds them equal to the ones `sizing/two_stage_hand.py` wrote into designs/two_stage/), the layout (layout/two_stage.rs,
 layout/passives.rs: cap_cmim and rhigh drawn from the kit layers, the MIM over the rows), GDS, LEF and
 match.json. `make signoff VARIANT=ts_cl160` runs the same flow against spec/two_stage.toml (the Makefile picks
 the cell prefix, sizing, class-A reference and table from the topology); `make -j<N> two-stage-compare` (tools/compare.mk) signs off
 the NL-CM default, cl47, cl10 and the two-stage ts_cl160 and `variants/compare/` ts_cl47, ts_cl10 (each two-stage sized for its
 own load) and `tools/two_stage_compare.py` writes docs/two-stage-vs-nlcm.md from the six reports (headline figures, FOM_S,
-FOM_L, every row per load) with the hand-written verdict of docs/two-stage-verdict.md: the NL-CM for every load that must
+FOM_L, every row per load) with the verdict of docs/two-stage-verdict.md (engineering judgement kept in that file
+and included verbatim): the NL-CM for every load that must
 move (2–4.4 × the GBW at each load), the two-stage only at 160 pF where DC gain (75 against 54 dB) matters more; ts_cl47
-and ts_cl10 fail the Iq row at ss −40 °C and the slew ratio, as measured. `generate` also writes its xschem symbol and
+and ts_cl10 fail the Iq row at ss −40 °C and the slew ratio, as measured (`make two-stage-compare`, committed in
+6380727, 2026-12-17, cores not recorded). `generate` also writes its xschem symbol and
 schematic (one writer for both topologies, src/xschem.rs, with the kit's MOS, cap_cmim and rhigh symbols; `make test` netlists
 the schematic with xschem and holds it equal to the SPICE netlist, MIM and resistor sizes and terminals included:
 `test-views-xschem-ts`). Its Verilog-A model (`make VARIANT=ts_cl160 model`; tools/model_extract_ts.py,
@@ -193,22 +201,23 @@ tools/veriloga_write_ts.py) is a two-stage macro-model, every number measured on
 first stage's output d1 and the sink path's mirror node nd probed by name: the adaptive first stage's law into d1 as a 2-D table over (Vid, V(d1)),
 d1's capacitance, RZ and CC to the output, the output PMOS's law and the sink path's, their shapes over the output
 range, the two states' poles and their large-signal rate limits (fitted to held-output current steps), supply and
-bias pin, and the laws' measured change with the input common mode at large Vid (rows 0.3 ... 1.0 V, blended C1 in Vc; parameter `cm_scale`, on; Newton's step on d1 limited so that the follower's DC operating point converges at every level). The sink path's mirror node nd (the output NMOS's gates) is a node of the model with its measured capacitance and laws. `make VARIANT=ts_cl160 test-model` (in `make test` as `test-model-ts`) holds it to the NL-CM model's rows with planted faults (CC halved, first stage x0.8, each output limit halved): every row is met, the falling slew at −10 % and the rising at +19.8 % (limit 20 %, not a robust margin: it follows a fitted rate limit; docs/two-stage-milestone.md §10).
+bias pin, and the laws' measured change with the input common mode at large Vid (rows 0.3 ... 1.0 V, blended C1 in Vc; parameter `cm_scale`, on; Newton's step on d1 limited so that the follower's DC operating point converges at every level). The sink path's mirror node nd (the output NMOS's gates) is a node of the model with its measured capacitance and laws. `make VARIANT=ts_cl160 test-model` (in `make test` as `test-model-ts`) holds it to the NL-CM model's rows with planted faults (CC halved, first stage x0.8, each output limit halved): every row is met, the falling slew at −10 % and the rising at +19.8 % (limit 20 %, not a robust margin: it follows a fitted rate limit; docs/two-stage-milestone.md §10; run: `make VARIANT=ts_cl160 test-model`, committed in 6829a44, 2026-12-16, one core).
 Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, schematic and post-layout
-(1383 µm², kit DRC 0, both LVS with the MIM and rhigh sizes compared, GR.1, MC.1; docs/datasheets/ts_cl160.md).
+(1383 µm², kit DRC 0, both LVS with the MIM and rhigh sizes compared, GR.1, MC.1; docs/datasheets/ts_cl160.md, from
+`make signoff VARIANT=ts_cl160` committed in 6380727, 2026-12-17, cores not recorded).
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
 row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit's MIM.h), guard ring deleted (GR.1).
 
-`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true, an empty HOME and shared/ beside the clone on 2026-12-17, everything below included: 7 min 31 s on 8 cores (-j8, 31.4 CPU-min), 15 min 52 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2, 29.7 CPU-min). Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/`, `bad_sizing/` and `bad_tile/` refused naming its field, a fuzz pass of 400 damaged inputs (`tests/fuzz.rs`), golden netlists,
+`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true, an empty HOME and shared/ beside the clone on 2026-12-17 (times committed in b027934), everything below included: 7 min 31 s on 8 cores (-j8, 31.4 CPU-min), 15 min 52 s on 2 cores where nproc says 2 (`taskset -c 0,1`, -j2, 29.7 CPU-min). Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/`, `bad_sizing/` and `bad_tile/` refused naming its field, a fuzz pass of 400 damaged inputs (`tests/fuzz.rs`), golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, then every limited row at the condition where the committed full sign-off found its thinnest margin, `spec/worst_conditions.toml`, written by `tools/worst_conditions.py` from the committed datasheets and held current by a test; 20-run Monte Carlo at tt/ss/ff mismatch, the rows' worst set and tt_stat), the gate's
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
-(x = 1 → phase margin, the mirror output M5 halved with M6 = M5/4 → GBW at its worst condition (the brief's fault), M5 alone halved → offset, cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
+(x = 1 → phase margin, the mirror output M5 halved with M6 = M5/4 → GBW at its worst condition (the fault the brief names), M5 alone halved → offset, cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
-and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed member files are the hand analysis's choice; the overview never shows PASS on missing, short, stale or non-finite data).
+and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the overview never shows PASS on missing, short, stale or non-finite data). The family chooser's two tests in that file (the committed member files are the hand analysis's choice; the equal-power tail holds Iq with its guard band) are skipped by `make test`: they run only with FAMILY_CHOICE_TESTS=1, in `make family-variants-check`, so `make test` does not show the choice.
 
 ## The eight-channel tile
 
@@ -224,7 +233,9 @@ DRC deck with density (0 violations), KLayout LVS (hierarchical) and Magic + Net
 of the fixed table for every channel over the corner grid (`tools/tile_rows.py`, on `tools/tile_bench.py`),
 `make tile-rows-mc` the channel-to-channel GBW and PM spread; `make tile-pex` the coupling between channels.
 `make tile-ci` (in `make test`) also plants fill removed, one channel's bias opened, two outputs
-swapped, a mis-sized bank and a wrong load on one channel (its GBW row). Figures and reasons: docs/tile.md.
+swapped, a mis-sized bank and a wrong load on one channel (its GBW row). Figures and reasons: docs/tile.md
+(the tile datasheet's figures: `make tile-signoff TILE=tile8_default`, committed in e3fdd23, 2026-12-16, 4453 s on
+6 shared cores).
 
 ## A variant
 
@@ -275,7 +286,7 @@ M5 to M3); `nlcm check` refuses anything else, naming the field.
 
 ### The generator on its own
 
-`make generate VARIANT=mine` runs these three steps; by hand (after `make build/char.json .venv/stamp`):
+`make generate VARIANT=mine` runs these three steps; one at a time (after `make build/char.json .venv/stamp`):
 
 ```sh
 cargo build --release --locked                     # target/release/nlcm
@@ -286,7 +297,7 @@ target/release/nlcm generate variants/mine.toml --sizing build/mine/sizing.toml 
     --area-max 1500                                # .spice .cdl .gds .lef .sym .sch .match.json
 ```
 A cell over 2:1, or over `--area-max` µm², is refused with the field to change and its direction, measured on the
-generator's own drawing (e.g. `shortening lengths_nm.load reduces it (to 1.49 ...)`).
+generator's own drawing (the form of the message: `shortening lengths_nm.load reduces it (to <aspect> ...)`).
 
 ### Opening the views
 
@@ -350,7 +361,7 @@ crates/nlcm/           the generator: params (serde TOML, validated) -> netlists
   tests/                 CLI, bad input, golden netlists
 sizing/                characterise.py (gm/Id bench) and nlcm_hand.py (eq. 6, K1eff, Gm, GBW, ...)
 spec/spec.toml         the specification table (brief figure, limit in force); reasons in docs/milestone1.md, grid in docs/milestone2.md
-spec/unmet.toml        the unmet list's entries; spec/brief_items.toml the brief's items mapped to their checks
+spec/unmet.toml        the unmet list's entries; spec/brief_items.toml the items of the brief mapped to their checks
 benches/               ngspice benches, corners and Monte Carlo
 flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk (Magic extraction, wrapper),
                        tile.mk (tile: fill.py, block_drc.py with density, tile_check.py, tile_coupling.py)

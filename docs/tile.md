@@ -4,7 +4,17 @@ Users of multi-channel readout chips place a tile of eight buffers, not one. `nl
 from one parameter set. The tile is the finished block that has to pass the kit's density rules. This
 note covers the floor plan, the bias bank, the supply rails, the fill and the checks. It also lists
 what phase 1 leaves open. Every figure comes from the commands given here, run on the default tile
-`tiles/tile8_default.toml` at commit time.
+`tiles/tile8_default.toml`. The runs, named in each section as R1–R4:
+
+| run | command | committed in (date) | cores |
+|---|---|---|---|
+| R1 | `make tile-signoff TILE=tile8_default` (every step of §1, the rows over the full 83-condition grid schematic and post-layout included) | e3fdd23 (2026-12-16) | 6 shared cores, 4453 s wall |
+| R2 | the per-step commands of §1 on the tile of issue 13's OTA and milestone 3's circuit | c2ac92b (2026-12-16) | not recorded |
+| R3 | `make tile-rows`, `make tile-rows-post` (tt 27 °C), `make tile-rows-mc`, `make tile-ci` | bc801b8 and ddb060f (2026-12-16) | 2 cores where §10 says so, otherwise not recorded |
+| R4 | the same commands on earlier floor plans and OTAs (figures marked "before" or "earlier") | 0f121c8, 5e99332, 8b21a54 (2026-12-16) | not recorded |
+
+R1 wrote the committed datasheet page (docs/datasheets/tile8_default.md). Where a figure below is also on that
+page, R1 measured it again and gave the same value as R2 or R3.
 
 ## 1. Commands
 
@@ -83,7 +93,7 @@ whole cell to the bottom edge; now no channel's signal line crosses a rail or a 
 The rails run the full width and are pins at both side edges. Every pin is on the boundary (cargo
 test, LEF parse-back with lef21).
 
-**The bias bank.** In the brief, one shared bias input is distributed by our own mirror. The OTA's
+**The bias bank.** The brief asks for one shared bias input, distributed by the tile's own mirror. The OTA's
 `ibias` pin *sinks* its bias current into the OTA's own NMOS diode (MB/MBS). An NMOS mirror output
 also sinks, so it cannot feed that pin. Each channel must be fed a current, so the bank is a PMOS
 mirror:
@@ -96,7 +106,7 @@ The devices are laid out as follows:
 - It is padded with dummies at both ends to a multiple of `bank_rows` and cut into rows. Row R−1−r is
   then row r reversed, so every device's centroid is the array's centre in x and in y (cargo test).
 - The default is 8 rows of 3 fingers: 2 × 9 device fingers and 6 dummies (gate, source and drain on
-  vdd), 29.5 × 27.0 µm.
+  vdd), 29.5 × 27.0 µm as drawn in R2.
 - There are N+ well-tie columns at each row's ends.
 - A closed N+ guard ring on vdd sits in the bank's NWell.
 - The bank routes on Metal1–3 inside its cell, as the OTA now does: Metal2 tracks per row, and one
@@ -112,7 +122,7 @@ the extracted netlist, and that purges a device whose terminals are all on one n
 therefore never on the layout side, and the CDL leaves them out. Netgen keeps them and compares them
 against the simulation netlist, which has them (`XMDUM … ng=2`).
 
-## 3. Rails and IR drop
+## 3. Rails and IR drop (R2; the same figures in R1)
 
 The vdd and vss rails are Metal5, 4 µm wide and 415.4 µm long, over the row. Each is fed from both
 side edges.
@@ -131,7 +141,7 @@ middle channel. Each figure below applies to each rail:
 The tile writes both figures into `nlcm_tile_<t>.json`. A narrower rail is a parameter: the drop
 scales as 1/width.
 
-## 4. Area
+## 4. Area (R2; the earlier floor plans R4)
 
 | | µm² |
 |---|---|
@@ -152,9 +162,9 @@ The pitch keeps 46 µm: 2.64 µm between cells, 0.64 µm more than `MIN_CHANNEL_
 save 1.2 %. A shorter bank unit (L = 4 µm, about 2 % current matching) would not shrink the tile: the
 bank already fits its slot, which is set by the pitch.
 
-## 5. Fill and the full deck with density
+## 5. Fill and the full deck with density (R2; the tile's densities the same in R1)
 
-`flow/fill.py` is our own KLayout Python. It works only from the kit's rule tables:
+`flow/fill.py` is the project's own KLayout Python. It works only from the kit's rule tables:
 - the main deck's JSON: `sg13g2_tech_default.json` overridden by `sg13g2_tech_mod.json`, the deck's
   own precedence;
 - the extra deck's documented filler table (`drc/docs/extra_rules.md`).
@@ -194,10 +204,10 @@ must be in its log.
 The packed OTA's Activ is above AFil.g's 35 % on its own now, so the unfilled tile no longer
 fails AFil.g. The OTA cell's Metal1 (36.3 %) has the least margin: 1.3 points above M1.j.
 
-The planted fault passes only if density rules fail and nothing else does. Run times on the tile:
-fill about 10 s, full deck about 30 s.
+The planted fault passes only if density rules fail and nothing else does. Run times on the tile (R2, cores not
+recorded): fill about 10 s, full deck about 30 s.
 
-## 6. LVS of the filled tile
+## 6. LVS of the filled tile (R2 and R1)
 
 - **KLayout**, the kit's `run_lvs.py --run_mode=deep`. The comparison is hierarchical: the OTA and the
   bank are circuits of their own and are compared as such, with no black box. The default flat mode
@@ -217,7 +227,7 @@ passed it. Now:
 
 The OTA's own layout checks still pass with the stricter judges.
 
-## 7. Planted faults (`make tile-ci`, in `make test`)
+## 7. Planted faults (`make tile-ci`, in `make test`; figures of R2)
 
 | fault (`tests/cases/tiles/`) | caught by |
 |---|---|
@@ -230,7 +240,7 @@ The OTA's own layout checks still pass with the stricter judges.
 DRC stays clean on every fault variant. Each fault must be caught by exactly the checks its file
 names.
 
-## 8. The tile's operating point (first tile bench)
+## 8. The tile's operating point (first tile bench; R2, the same figures in R1)
 
 `tools/tile_op.py` sets every channel up as a unity-gain follower at 0.6 V, with Ibias drawn from
 `ibias`, at tt and 27 °C. It takes the schematic netlist or Magic's flat extraction.
@@ -244,13 +254,13 @@ names.
 | `iq_spread`, max \|Iq_k/mean − 1\| | ≤ 10 % (derived, below) | 0.000 % | 0.000 % |
 | `vos_k`, each channel | ≤ 10 mV (row `offset_3sigma`) | 0.992 mV × 8 | 0.992 mV × 8 |
 
-Iq per channel is 1.970 µA, bias share included. The systematic offset fell from 1.87 mV to
+Iq per channel is 1.970 µA, bias share included. The systematic offset fell from 1.87 mV (R4) to
 0.99 mV with milestone 3's circuit (M7C/M8C self-cascodes). The 10 % spread limit is a nominal check. Without
 mismatch the channels are identical, and the only systematic term is the rail drop, which is
 microvolts. A channel that lost its bias draws nothing. The Monte Carlo (§10) reports the spread over
 mismatch, without a limit of its own yet.
 
-## 9. Coupling between channels (Magic, flat, cthresh 0)
+## 9. Coupling between channels (Magic, flat, cthresh 0; `make tile-pex`, R2)
 
 `make tile-pex` gives 1043 capacitors. `flow/tile_coupling.py` names every OTA-internal net by its
 channel. Couplings between channels:
@@ -258,7 +268,7 @@ channel. Couplings between channels:
   pitch; the tracks run from each channel to the bank in the middle, so the outer channels' tracks
   share the longest run (ch6–ch7 35.7 fF, ch0–ch1 30.6 fF).
 - **Outputs**: an output's total coupling to all nets of other channels is at most **0.023 fF**
-  (out4; 0.095 fF before issue 13). The output's Metal4 line now runs up from the OTA's top edge
+  (out4; 0.095 fF before issue 13, R4). The output's Metal4 line now runs up from the OTA's top edge
   through the 2 µm band to the pin, and crosses no bias track. Each channel's internal nodes still
   couple to the bias tracks passing over them, up to 0.075 fF.
 
@@ -271,7 +281,7 @@ band. That band lies over the OTAs and costs no area.
 Magic leaves the floating fill out of the netlist, so coupling *through* the fill is not in these
 numbers.
 
-## 10. Monte Carlo, crosstalk and a fault on one channel (first tile benches, item 4)
+## 10. Monte Carlo, crosstalk and a fault on one channel (first tile benches, item 4; R2 unless named)
 
 **Monte Carlo** (`tools/tile_mc.py`, `make tile-mc tile-mc-post`). Every device gets its own
 mismatch, the bank's included: post-layout, each finger separately. The set is 20 fixed-seed runs,
@@ -289,7 +299,7 @@ The channel current spread (σ 2.4 %) comes mostly from each channel's own bias 
 mirror. The bank's share is about 1 % (§2).
 
 The worst post-layout offset is 6.17 mV (8.73 mV with the milestone-3 OTA before issue 13's matched
-arrays and lower systematic offset). The schematic and post-layout runs draw the same seed over a
+arrays and lower systematic offset, R4). The schematic and post-layout runs draw the same seed over a
 different device list (post-layout: each finger its own mismatch), so their difference is sampling,
 not layout. 20 runs leave 3.8 mV of margin. The full 60-run sets are for phase 2.
 
@@ -311,14 +321,14 @@ This is the netlist the crosstalk and fault benches use for the shared-rail path
 **Crosstalk** (`tools/tile_xtalk.py`, `make tile-xtalk`, a report). Channel 3 steps 400 mV around
 0.6 V into 160 pF. The other seven hold their input at 0.6 V, each with its 160 pF load. The run is
 tt at 27 °C, gear, 10 000 points over 205 µs.
-- With the rails' resistance (schematic): the worst neighbour peak is **0.27 µV** (channels 2 and 4,
+- With the rails' resistance (schematic; R2, the same figure in R4 and R1): the worst neighbour peak is **0.27 µV** (channels 2 and 4,
   on the falling edge, when the aggressor sinks through vss). It stays inside a 10 µV band at all
   times.
 - The aggressor settles to 1 % in 5.56 µs (rise) and 6.11 µs (fall).
-- On the ideal-rail schematic the disturbance was below 0.01 µV (milestone-3 OTA; not re-run).
+- On the ideal-rail schematic the disturbance was below 0.01 µV (R4, an earlier OTA; not re-run).
 - On the extraction (C only, ideal rails): the worst peak is **0.20 µV** on the neighbour, channel 2,
-  on the rising edge, through the bias-track coupling of §9 (0.31 µV before issue 13). The aggressor
-  settles in 4.84 µs (rise) and 7.26 µs (fall).
+  on the rising edge, through the bias-track coupling of §9 (0.31 µV before issue 13, R4). The aggressor
+  settles in 4.84 µs (rise) and 7.26 µs (fall) (R2; the same in R1).
 
 The brief gives no limit. This figure is for the datasheet and for phase 2's limit.
 
@@ -353,13 +363,19 @@ the single block's CI form. At each condition:
 Limits and their scaling (GBW: temperature and load class) come from `tools/spec_check.py`. A missing
 or non-finite figure fails its row. The input edge is 10 ns (1 ns stopped gear on `ibias` at one
 point count). A step deck that still stops with "timestep too small" runs once more on a grid 0.1 %
-finer, and the row's note says so. In the full grid this happened once (tt -40 C, 1.32 V).
+finer, and the row's note says so. In the first full grid (R3) this happened once (tt -40 C, 1.32 V).
 
-Schematic, full grid (83 conditions, 842 s on 2 cores). That run predates the retry: tt -40 C 1.32 V
-stopped on ibias, and its file (and the datasheet's full row) says FAIL for the slew ratio there. Re-run
-alone with the retry (`TILE_ROWS_CONDS=tt_m40_vdd1p32`, 37 s), its slew ratio is 123.2. The full grid
-was not re-run since. CI adds 3.0 min on 2 cores: short grid 106 s, post-layout 35 s, faults 27 s + 12 s;
-the whole `make tile-ci` took 13 min 12 s.
+Schematic, full grid, first run (R3: `make tile-rows`, 83 conditions, 842 s on 2 cores, committed in bc801b8).
+That run predates the retry: at tt -40 C 1.32 V the step stopped on ibias, its slew ratio there was missing,
+and the datasheet page of that run (ddb060f) said FAIL for the schematic full row. Re-run alone with the
+retry (`TILE_ROWS_CONDS=tt_m40_vdd1p32`, 37 s, ddb060f), its slew ratio is 123.2. The full grid was then run
+again, schematic and post-layout, by the sign-off R1: the committed datasheet's rows "schematic, full" and
+"post-layout, full" (83 conditions each) both say **PASS**, the worst slew ratio 36.7 schematic and 37.3
+post-layout (channel 0, ss 85 C 1.08 V). CI adds 3.0 min on 2 cores: short grid 106 s, post-layout 35 s,
+faults 27 s + 12 s; the whole `make tile-ci` took 13 min 12 s (R3, ddb060f).
+
+Worst channel per row, schematic, full grid (R3; R1 gave the same worst values, to its page's three digits, at the
+same channels and conditions):
 
 | row | limit | worst channel value | margin | channel, condition |
 |---|---|---|---|---|
@@ -370,13 +386,16 @@ the whole `make tile-ci` took 13 min 12 s.
 | offset (systematic) | 10 mV | 2.37 mV | +7.63 mV | 0, ff 85 C cm 0.8 V |
 | slew ratio | 10 | 36.7 | +26.7 | 0, ss 85 C 1.08 V |
 
-Post-layout (the extraction of the filled tile), tt 27 C, full step grid: the worst channel is at GBW
-44.43 kHz, PM 88.9 deg, DC gain 53.7 dB, Iq 1.970 uA, offset 0.99 mV, slew ratio 75.2 (58 s). The
+Post-layout (the extraction of the filled tile), tt 27 C, full step grid (R3: `make tile-rows-post`, 58 s,
+cores not recorded): the worst channel is at GBW
+44.43 kHz, PM 88.9 deg, DC gain 53.7 dB, Iq 1.970 uA, offset 0.99 mV, slew ratio 75.2. The
 schematic gives 44.47 kHz / 89.18 deg at tt 27 C, and the single block 44.09 kHz / 89.19 deg. The
-channels agree to the fourth digit without mismatch.
+channels agree to the fourth digit without mismatch. The post-layout rows over all 83 conditions are R1's (the
+datasheet's row "post-layout, full": GBW worst 33 kHz, PM 88.4 deg, DC gain 49.7 dB, Iq 2.09 uA, offset 2.37 mV,
+slew ratio 37.3; PASS).
 
 **GBW spread over Monte Carlo** (`make tile-rows-mc`: mos_tt_mismatch, 20 runs, seed 101, schematic,
-201 s). Over all channels and runs: GBW mean 44.70 kHz, sigma 1.57 kHz, lowest 41.37 kHz.
+201 s, R3, cores not recorded; the same figures in R1). Over all channels and runs: GBW mean 44.70 kHz, sigma 1.57 kHz, lowest 41.37 kHz.
 - Channel-to-channel (each channel against the mean of its run): sigma **3.25 %**, max 10.3 %.
 - PM: worst 89.08 deg (row pm_mc, 60 deg, held per channel); channel-to-channel sigma 0.027 deg.
 - Post-layout Monte Carlo of the rows was not run (time).
@@ -386,7 +405,7 @@ channels agree to the fourth digit without mismatch.
 - tt 27 C post-layout (loop and step);
 - two planted faults, each a loop deck at tt 27 C:
   - `tests/cases/tiles/tile8_load_wrong.toml`: channel 3's bench load is 470 pF, wrong for its 160 pF
-    class. A single-stage OTA is compensated by its load, so GBW falls to 15.15 kHz. Exactly `gbw_3`
+    class. A single-stage OTA is compensated by its load, so GBW falls to 15.15 kHz (R3). Exactly `gbw_3`
     fails.
   - `tile8_bias_open`, post-layout: channel 3's bias is open, so `gbw_3` (0.09 kHz) and `offset_3`
     (38 mV) fail.
@@ -395,12 +414,12 @@ Both must fail on exactly those rows.
 
 ## 11. Left for phase 2
 
-- **`make test` on this branch** (i12 merged onto main after issue 13 and milestone 3) was not run
-  whole here: `tile-ci` and `cargo test --release` pass; the OTA's own parts are main's and were
-  not changed (the OTA cell is now 1410.7 µm², within the 1500 µm² area row).
+- **`make test` on the branch of this note** (i12 merged onto main after issue 13 and milestone 3, R2) was
+  not run whole: `tile-ci` and `cargo test --release` were run and passed; the OTA's own parts are main's and
+  were not changed (the OTA cell is now 1410.7 µm², within the 1500 µm² area row).
 - **Tile benches (item 4), the rest**:
-  - the rows' full 83-condition grid post-layout (measured at tt 27 C only; about 30 min on 2 cores)
-    and the rows' Monte Carlo post-layout (`make tile-rows-mc-post`, not run);
+  - the rows' Monte Carlo post-layout (`make tile-rows-mc-post`, not run; the rows' full 83-condition grid
+    post-layout was run in R1 and passes);
   - post-layout crosstalk and fault with the rails' resistance inside the extraction (Magic's
     extraction is C-only);
   - a planted fault that makes the fault bench fail, so that it can become a gate;
