@@ -11,7 +11,7 @@
 #                                   planted fault (tests/cases/variants/layout_*.toml): runs the checks
 #                                   named on its "# layout-checks:" line; those on "# layout-expect-fail:"
 #                                   must FAIL, the others pass (build/<fault>/layout.json)
-#   make layout-peer                our MOS vs the kit's SG13_dev PCells (gate/Activ area, layers, DRC)
+#   make layout-peer                the generator's MOS vs the kit's SG13_dev PCells (gate/Activ area, layers, DRC)
 #   make layout-ci                  CI: default and k2 signed off, every planted fault caught, peer check
 # GDS and LEF come from `nlcm generate` (rule of $(B)/$(CELL).spice).
 

@@ -281,7 +281,7 @@ folder and moved into place together).
 
 The subcircuit is `nlcm_ota_<name> inp inn out ibias vdd vss` (inp non-inverting; ibias sinks 2Ib/bias_ratio).
 The load, cascode and output lengths are one length: `lengths_nm.cascode` and `lengths_nm.output` must equal
-`lengths_nm.load` (eq. 6 of the NL-CM OTA paper assumes equal thresholds of M3 and M3C, and K is a width ratio of
+`lengths_nm.load` (eq. 6 of the NL-CM OTA paper, section II.D, assumes equal thresholds of M3 and M3C, and K is a width ratio of
 M5 to M3); `nlcm check` refuses anything else, naming the field.
 
 ### The generator on its own

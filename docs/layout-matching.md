@@ -1,5 +1,16 @@
 # Layout matching (issue 13): common centroids, the MC.1 rule, gradient sensitivity, the macro
 
+The runs of the figures below (each section names its own):
+
+| run | what ran | committed in (date) | cores |
+|---|---|---|---|
+| G1 | MC.1 (`flow/matching_check.py`, as `make layout` runs it) and `tools/gradient_offset.py` on the default's layout at the branch start (4c1dc70) and after; `tests/test_macro_sweep.py`'s parameter sets | d4cae74 and e8d845d (2026-12-16) | not recorded |
+| G2 | the same on k2 | 2b502d5 (2026-12-16) | not recorded |
+| G3 | `nlcm generate` with the kit's full DRC, both LVS and MC.1 on every committed variant after issue 15's packing, and the default's full sign-off (§4) | 32ef48c (2026-12-16) | not recorded |
+
+Later sign-offs redrew k2 at 2Ib = 0.7 µA (1343 µm², docs/datasheets/k2.md, committed in 6380727); §4's k2 row is
+the one G3 measured.
+
 ## 1. What is drawn
 
 Every matched set is a list of members (a device, or a series stack) that share one unit finger.
@@ -59,7 +70,7 @@ Planted faults (`make layout-ci`). In both, DRC, both LVS and GR.1 pass:
   but the last unit loses its neighbour, so MC.1b fails.
 
 Centroid offset per set (largest offset of a member from the first member, x / y), measured by MC.1 on
-the layout of the branch start (commit 4c1dc70) and after:
+the layout of the branch start (commit 4c1dc70) and after (G1; k2 G2):
 
 | set | default before | default after | k2 before | k2 after |
 |---|---|---|---|---|
@@ -72,7 +83,7 @@ the layout of the branch start (commit 4c1dc70) and after:
 Seen individually in the old layout, MB sat 4.19 µm off MT's centroid in x. The stacks are counted as
 composite members, because a stack's current is set by both of its devices (§3).
 
-## 3. Gradient sensitivity (`tools/gradient_offset.py`)
+## 3. Gradient sensitivity (`tools/gradient_offset.py`; G1, k2 G2)
 
 **Method.** A linear threshold gradient is applied across the cell. Every finger shifts by
 dVT = g · (position − cell centre): |VT| rises for both NMOS and PMOS, and the shift is applied as a
@@ -147,7 +158,7 @@ MC.1 also passes on K = 1.5, K = 3, VDS3 = 90 mV, doubled lengths and a random s
 spec/spec.toml. Over the limit, generate refuses before writing anything, naming the length
 parameter whose devices draw the largest gate area.
 
-**Area per committed variant** (limit 1500 µm²). The merge of issue 13 with the circuit of
+**Area per committed variant** (limit 1500 µm²; G3). The merge of issue 13 with the circuit of
 milestone 3 (M3–M6 1.56 × wider, the self-cascode sink mirror with MDM/MDK) left the default at
 47.48 × 40.34 µm = 1915 µm²; generate refused it. Issue 15's packing:
 
@@ -180,7 +191,7 @@ about 1547 µm²: the cascode islands M3C/M4C (12 + 12 fingers of 9.55 µm at VD
 the NL-CM array (two rows) 220, the sink cascodes M7C/M8C (two rows) 266, the input-pair ring 202,
 the tail column 212, M7/M8 82. Drawing VDS3 = 40 mV as the default does brings the cascodes to
 8 + 8 fingers of 5.77 µm, but the cell is still 34.3 × 52.8 µm = 1810 µm². A sizing change is the
-lead's (proposed in the issue-15 report).
+remedy (proposed in the issue-15 report); k2 was later drawn at 2Ib = 0.7 µA, 1343 µm².
 
 `generate` does not hold the area row on planted-fault variants, because M5 halved breaks the NL-CM
 array; it still holds the aspect ratio.

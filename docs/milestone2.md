@@ -2,8 +2,17 @@
 
 The rows and limits of `spec/spec.toml` stay as fixed in `docs/milestone1.md`. What changed is what a
 PASS means (§1, §2), where the rows are held (§3), and two findings of the wider grid with what the
-design does about them (§4, §5). Every number below is measured by the project's own benches; the
-commands are given where a figure comes from a one-off experiment.
+design does about them (§4, §5). Every number below is measured by the project's own benches, in the runs
+named here (this note is milestone 2's record; the design has moved on since, docs/milestone3.md):
+
+| run | what ran | committed in (date) | cores |
+|---|---|---|---|
+| N1 | single bench runs (`tools/run_benches.py`) of the note's experiments: the step bench's point counts, the folded fingers, the mismatch attribution (`mm_ok=0`), the trial sizings, node voltages and the trial common-mode grid (§2, §4, §5); their command lines were not recorded | a129e15 (2026-12-16) | not recorded |
+| N2 | the region check on the default at tt 27 °C (§2) | 6c22168 (2026-12-16) | not recorded |
+| N3 | `make signoff` of default, default_min, cl47 and cl10 over the full grid, and the levers' 60-run ff sets (§4 "as signed off", §6) | 7d341c2 (2026-12-16) | not recorded |
+| N4 | the default's sign-off timed on 2 cores, `taskset -c 0,1 make -j2` (§6, last paragraph) | 7d341c2 (2026-12-16) | 2 |
+| N5 | the default_min trial with load/cascode/output at 800 nm (§4) | 3d14c7c (2026-12-16) | not recorded |
+| N0 | milestone 1's figures in §6 (the default's datasheet of that sign-off) | f1be18e (2026-12-16) | not recorded |
 
 ## 1. The gate holds completeness, not only values
 
@@ -38,19 +47,19 @@ Each bench run proves itself (`tools/run_benches.py`):
   warning that the op solver then gets past by dynamic gmin stepping (the "completed" note follows) is
   a recovered start, not a failure (seen on the stacked tail's internal node at ss −40 °C); the op is then
   proven by the next check like every other. A real aborting deck is `tests/cases/ngspice/aborted_tran.cir`.
-  The check found a real one during this milestone: a trial sizing (VDS3 = 50 mV, bias ratio 16) gave
+  The check found a real one during this milestone (N1): a trial sizing (VDS3 = 50 mV, bias ratio 16) gave
   "Timestep too small … trouble with node ibias" in the ss −40 °C step; it was reported, not measured.
 * **Kirchhoff at every operating point.** Every deck declares its supply source, bias sources and DUT
   instances (`* opcheck:` lines); after each op the runner checks I(supply) = Σ bias sources + Σ drain
-  currents of every DUT transistor with drain or source on vdd, within 1 % (measured residual 2e-6). It is
+  currents of every DUT transistor with drain or source on vdd, within 1 % (measured residual 2e-6, N1). It is
   checked in every bench at every condition and in every Monte Carlo run. A 200 kΩ leak from vdd to vss
   fails it (unit test).
 * **Regions at tt 27 °C.** Every transistor must sit where the hand analysis put it: M3/M4 at the edge
-  of triode (vds below PSP's vdss and within ±35 % of the chosen VDS3; measured 58/64 mV for 55 mV), the lower halves of the tail
+  of triode (vds below PSP's vdss and within ±35 % of the chosen VDS3; measured 58/64 mV for 55 mV, N2), the lower halves of the tail
   stacks (MTS/MBS) in triode, the dummy off, everything else saturated (vds ≥ vdss). Extracted fingers are
   bound to their schematic device by gate net and drain/source net pair.
 
-The full-form step runs 10000 fixed points with gear integration (slew within 1 % of 20000 points;
+The full-form step runs 10000 fixed points with gear integration (N1: slew within 1 % of 20000 points;
 trapezoidal steps once failed "timestep too small" on the stacked bias node at one step count, caught
 by the failure signatures above). Post-layout corner benches fold identical parallel fingers into one instance with m = count (exact: the
 same figures to 5 digits on the extracted default at ss 85 °C 1.08 V; 1.4–1.9× faster per bench); the
@@ -76,7 +85,7 @@ end at each extreme, three common-mode ends, 20-run Monte Carlo at tt, ss, ff mi
 Both directions of class-AB drive are rows now (report, paper 390 beside): boost_src/boost_snk =
 peak sourcing/sinking current / 2Ib and the current efficiency at each peak (`iout` bench).
 
-## 4. Finding: the quiescent current over mismatch, and the series-stacked tail
+## 4. Finding: the quiescent current over mismatch, and the series-stacked tail (N1, N3, N5)
 
 The milestone-1 default passed Iq at every corner (worst 2.425 µA at ff 85 °C), but in the new Monte
 Carlo per corner the highest run of the short form's 20 already reached 2.511 µA (ff mismatch).
@@ -90,10 +99,10 @@ M7/M8, 0.0003 from M1/M2 (all together 0.081). The bias diode MB (one 0.5 × 8 �
   0.30 V gate-drain voltage).
 * A longer channel is the lever, and the PSP card is qualified to L = 10 µm, so the tail mirror became
   two devices in series (MT over MTS, MB over MBS, each L = lengths_nm.tail, W doubled at the same current
-  density; design.rs, drawn as one diffusion-sharing row per stack). Hand-edited first at 10 + 10 µm:
-  σ(Iq) 0.031 µA (20 runs); as built at 8 + 8 µm: σ 0.045 µA (60 runs).
+  density; design.rs, drawn as one diffusion-sharing row per stack). A trial netlist at 10 + 10 µm, before the
+  generator drew the stacks: σ(Iq) 0.031 µA (20 runs); as built at 8 + 8 µm: σ 0.045 µA (60 runs).
 
-As signed off (bias ratio 16 and VDS3 55 mV, §5; 8 + 8 µm stacks): σ(Iq) = 0.059 µA per mismatch set
+As signed off (N3; bias ratio 16 and VDS3 55 mV, §5; 8 + 8 µm stacks): σ(Iq) = 0.059 µA per mismatch set
 (the narrower MB of bias ratio 16 costs some of the stack's gain, the lower bias current pays for it in
 the mean), highest of 60 runs 2.4964 µA at ff (margin 3.6 nA); post-layout 2.4219 µA (the kit's
 mismatch subcircuit draws differently once AS/AD are given, so the runs do not pair up one by one).
@@ -109,14 +118,14 @@ corner would draw more than 2.5 µA. Levers measured (ff mismatch set, 60 runs, 
 | bias 8, 10 + 10 µm | 0.040 µA | 2.517 µA | 1448 µm² |
 | bias 16, 8 + 8 µm, fingers 0.75 / 1.0 µm wide | 0.056 / 0.054 µA | 2.512 / 2.523 µA | 1425 / 1493 µm² |
 
-What is left is area beyond the table's 1500 µm² or a smaller 2Ib than the brief's 1 µA; neither was
-taken here. `default_min` (the shorter load, cascode, output and mirror lengths of milestone 1, tail
+What is left is area beyond the table's 1500 µm² or a smaller 2Ib than the 1 µA of the brief's starting point;
+neither was taken in this milestone. `default_min` (the shorter load, cascode, output and mirror lengths of milestone 1, tail
 back at 8 µm) fails this row post-layout, 2.5033 µA at ff: its lengths no longer hold the table on the
-new grid and need a new search with `tools/shrink_lengths.py` (not done in this milestone). A trial with
+new grid and need a new search with `tools/shrink_lengths.py` (not done in this milestone). A trial (N5) with
 load/cascode/output at 800 nm gave 2.511 µA post-layout with the default's mean and σ (2.343 / 0.059 µA):
 the row sits at 2.5–2.7σ for every member of this circuit, and which member passes depends on the draw.
 
-## 5. Finding: the rising slew at the low supply, hot
+## 5. Finding: the rising slew at the low supply, hot (N1)
 
 At 1.08 V, 85 °C, ss, a 0.4 → 0.8 V step rises at only 0.0535 V/µs, 9.1 times the class-A reference
 (0.00587 V/µs); the milestone-1 design does the same (0.0539 V/µs), so this is the topology, not the
@@ -153,7 +162,7 @@ What the design and the grid do about it:
   rises at 0.0807 V/µs, 13.8 × class A (0.00583 V/µs). A 0.4 → 0.8 V step at 1.08 V and 85 °C remains
   the topology's weak point (§5 table): the datasheet says so.
 
-## 6. Sign-off figures
+## 6. Sign-off figures (N3; milestone 1's column N0)
 
 Worst margin per limited row over the whole grid, schematic / post-layout (condition of the schematic
 worst). `make signoff` on each variant; kit DRC 0, KLayout and Netgen LVS clean, GR.1 pass for all four.
@@ -189,6 +198,6 @@ Typical (tt 27 °C, schematic) of the default: Iq 2.30 µA, GBW 26.9 kHz, A0 42.
 (boost 140 / 35 against the paper's 390; current efficiency 0.99 / 0.89), offset −2.39 mV, THD −71.6 dB,
 noise 363 nV/√Hz at 1 kHz, PSRR+/− 63.2/43.1 dB, CMRR 95.8 dB. The sinking boost of 35 is issue 14's subject.
 
-Run time of the full sign-off of the default on 2 cores (`taskset -c 0,1 make -j2` from an empty
+Run time of the full sign-off of the default on 2 cores (N4: `taskset -c 0,1 make -j2` from an empty
 build/default, with build/char.json and the generator binary present): 8 min 41 s, of which the bench
 runners took 203 s (schematic), 80 s (class-A reference) and 309 s (post-layout), two at a time.

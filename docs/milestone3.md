@@ -5,7 +5,13 @@ only 35 µA. The worse edge was therefore the falling one, with a slew ratio of 
 was 13.3 (V/µs)·pF/µW and 1 % settling took 13 µs. This note gives the hand analysis that places the loss, the
 alternatives that were measured and rejected, and the design the generator now draws for every class-AB
 variant. All figures below are ngspice on the schematic at tt 27 °C, unless a corner is named. The sign-off
-figures are in §6.
+figures are in §5, the per-condition comparison in §6. The runs (this note is milestone 3's record):
+
+| run | what ran | committed in (date) | cores |
+|---|---|---|---|
+| K1 | single bench runs (`tools/run_benches.py`) on the schematic netlists of the alternatives and of the chosen design: node e, the peak currents, the Early voltages, the VDS3 sweep, the planted M5 fault (§1–§4); their command lines were not recorded | a9774a2 (2026-12-16) | not recorded |
+| K2 | the hand analysis of both peaks against their measured figures (§1) | 1b05888 (2026-12-16) | not recorded |
+| K3 | `make signoff` of the default (two bench jobs on a shared machine), cl47, cl10, default_min and k2 (§5) | a5bf1ca (2026-12-16) | not recorded |
 
 ## 1. Where the sink drive is lost: node e
 
@@ -17,7 +23,7 @@ size carries a large current only with a large gate voltage. In strong inversion
 
     I7 = kp_n (W/L)_7 / 2 · (V_e − V_Tn)²,   kp_n = 232 µA/V², V_Tn = 0.24 V (build/char.json)
 
-With node e at 1.12 V (measured at the sinking peak), this gives 26 µA; 35 µA was measured. Node e cannot go
+With node e at 1.12 V (measured at the sinking peak, K1), this gives 26 µA; 35 µA was measured. Node e cannot go
 higher: M6 is then left with VSD = 80 mV and drops out of saturation, and the sink current saturates. **Node e
 costs the sink boost.** Its diode is too weak for the boosted current, and making it stronger costs the
 output resistance (§3).
@@ -27,11 +33,11 @@ and node a falls with the tail node to where the tail stack still carries 2Ib. T
 at the peak; sizing/characterise.py measures the stack's compliance as 0.14 V (`tail_stack_vmin_v`). So
 VSG5 ≤ 1.03 V, and the peak is β5/2 · (VDD − V_a,min − |V_Tp|)² with β5 = kp_p (W/L)_5. This is why the
 sourcing boost (140) was also below 150. The hand analysis now predicts both peaks this way: 210 µA
-sourcing and 210 µA sinking, against the measured 225 and 209 µA (sizing.toml `iout_src_ua`,
+sourcing and 210 µA sinking, against the measured 225 and 209 µA (K2; sizing.toml `iout_src_ua`,
 `iout_snk_ua`). The sinking peak is the same drive on M6 = M5/4, times the mirror's 4, as long as node e
 stays below VDD − VSD6,sat; at the sinking peak e is at 0.79 V, well below.
 
-## 2. Alternatives (measured, tt 27 °C, schematic)
+## 2. Alternatives (measured, tt 27 °C, schematic; K1)
 
 The table gives the peak currents (Iout at full differential input, output held at 0.6 V), the follower's
 offset, the open-loop DC gain A0 and the unity-gain frequency into 160 pF.
@@ -127,11 +133,11 @@ The netlist (crates/nlcm/src/design.rs, class AB):
 - **Class-A reference**: unchanged. It is the paper's Fig. 1, with M6 = M5 and a plain M7/M8 mirror at the
   same 2Ib and K.
 
-## 5. Sign-off (full grid, schematic and post-layout)
+## 5. Sign-off (full grid, schematic and post-layout; K3)
 
 The default variant at this commit, after the common-centroid layout of issue 13 and the re-packing, is
 1410.7 µm² and passes every row (377 schematic entries, post-layout likewise). `make signoff` took about
-10 min with two bench jobs on a shared machine. Worst margins, before (milestone 2) → after, with
+10 min with two bench jobs on a shared machine (its cores not recorded). Worst margins, before (milestone 2) → after, with
 post-layout after the slash:
 
 | row | limit | before | after |

@@ -1,12 +1,13 @@
 # Two-stage milestone (issue 11, phases 1 and 2): the two-stage class-AB OTA at 1.2 V, its hand analysis, its table, its generator, layout and sign-off
 
-The brief's second later release: a two-stage OTA with an adaptive-biased input, a push-pull output and Miller
-compensation, compared with the NL-CM at equal power. Its seed is `../shared/seeds/two-stage-classab-ota-paper.md`
-(0.18 µm, 1.8 V, 1 pF: adaptive-biased input with flipped-voltage-follower (FVF) level shifters, triple
-cascodes, push-pull output, RC Miller compensation). This phase delivers the topology adapted to sg13_lv at
+The second later release the brief asks for: a two-stage OTA with an adaptive-biased input, a push-pull output and
+Miller compensation, compared with the NL-CM at equal power. Its seed, called "the seed" below, is the two-stage class-AB OTA
+paper ("High gain two-stage class-AB operational transconductance amplifier", section "Two-stage class-AB OTA"):
+0.18 µm, 1.8 V, 1 pF, an adaptive-biased input with flipped-voltage-follower (FVF) level shifters, triple
+cascodes, a push-pull output and RC Miller compensation. This phase delivers the topology adapted to sg13_lv at
 1.2 V, the hand analysis at the NL-CM's power, the specification table (`spec/two_stage.toml`, fixed here), the
-hand sizing (`sizing/two_stage_hand.py`), the hand-written transistor netlists of the OTA and of its class-A
-reference (`designs/two_stage/`), and their schematic results over the project's benches. The generator, the
+hand sizing (`sizing/two_stage_hand.py`), the transistor netlists of the OTA and of its class-A reference that
+the hand sizing writes (`designs/two_stage/`), and their schematic results over the project's benches. The generator, the
 layout and the post-layout sign-off are later phases (section 8).
 
 Reproduce (from the worktree, `build/char.json` made by `make build/char.json`):
@@ -24,12 +25,24 @@ Reproduce (from the worktree, `build/char.json` made by `make build/char.json`):
 ```
 (`--mode full` and no `--suffix` for the full grid.)
 
+The runs of the figures below (each section names its own):
+
+| run | what ran | committed in (date) | cores |
+|---|---|---|---|
+| P1 | the commands above, short form and full grid at 160, 47 and 10 pF, and the phase-1 trials named in §2 and §4 (§2, §3, §5, §7) | 5aa527c, 6eac751 (2026-12-16) | 2 jobs for the runs of §7; not recorded for the trials |
+| P2 | the short form at 160 pF on the netlists regenerated after the merge with milestone 3 (the note below) | 57d049d (2026-12-16) | not recorded |
+| P3 | `make signoff VARIANT=ts_cl160` and its layout checks (§9) | 7efb282 (2026-12-16) | not recorded |
+| P4 | the planted faults' short forms and layout checks, and the comparison's sign-offs (§9) | 842ff15 (2026-12-16) | not recorded |
+| P5 | `make VARIANT=ts_cl160 test-model` and the fits of §10; the node-y runs of §10 | 6829a44, 944ce42, 480bfa6 (2026-12-16) | one core |
+
+The committed datasheet docs/datasheets/ts_cl160.md is from a later sign-off (6380727, 2026-12-17).
+
 Note (after merging with milestone 3): the NL-CM's characterisation points moved (load density 40 nA/sq, the
 sink self-cascode), so build/char.json's load-point gm/Id and Early voltages changed and the hand sizing now
 gives slightly different devices (input-stack 3 µm instead of 3.5 µm, MN m = 28 instead of 29, RZ 11.5 µm
 instead of 12.4 µm long). The output PMOS keeps its own density constant. The regenerated netlists pass
-the short form at 160 pF in every row but the area (no layout yet); the figures below are from the netlists
-before that merge. The variant files carry `topology = "two_stage"` /
+the short form at 160 pF in every row but the area (no layout yet; P2); the figures of §1–§7 are from the
+netlists before that merge (P1). The variant files carry `topology = "two_stage"` /
 `"two_stage_class_a"`: the benches read only supply, bias and load from them; `crates/nlcm` does not know these
 topologies yet, and the variants live in `designs/two_stage/variants/`, not in `variants/`, so that nothing of the
 generator's flow picks them up. `tools/run_benches.py` got the hand-analysis regions of both netlists
@@ -47,7 +60,7 @@ ratio chain is σ ≈ 6 % (3σ = 18 %), and the hand model read 6 % low against 
 ## 2. Topology at 1.2 V, and why
 
 ### 2.1 No triple cascode
-The seed stacks three cascoded devices per side in the output branch and in the load of the first stage. At
+The seed (section "Two-stage class-AB OTA") stacks three cascoded devices per side in the output branch and in the load of the first stage. At
 1.2 V each sg13_lv device in weak or moderate inversion needs ≈ 0.1–0.15 V to stay saturated (4 V_t plus the
 margin over corners): a triple cascode on each side of the output takes 2 × 3 × 0.15 = 0.9 V of the 1.2 V, and
 of 1.08 V at the low supply end, leaving 0.3 V (0.18 V) of output swing, while the follower benches step the
@@ -67,7 +80,7 @@ V_GS,b − 0.2 V. In weak inversion at tens of nA V_GS,b ≈ 0.25–0.3 V: the w
 0.4 V the grid holds (0.4–0.8 V). Moving Mb into strong inversion to widen it needs V_GS,b ≥ 0.6 V at ≈ 20 nA,
 a W/L near 10⁻³ (beyond the model's L ≤ 10 µm), and such an Mb can sink only ≈ (V_DD − V_th)²/(V_GS,b − V_th)²
 ≈ 6 times its quiescent current, which defeats the purpose. Shifting Y down with source followers (tried in
-this phase: two NMOS followers between Y and Mb) fails over temperature: three V_GS move together against one,
+this phase, P1: two NMOS followers between Y and Mb) fails over temperature: three V_GS move together against one,
 and at ff 85 °C the node Y fell to 5 mV above X; the FVF collapsed and the pair current rose from 6 to 74 nA.
 
 The equivalent used here keeps the FVF's two properties, a low-impedance source node that can sink a large
@@ -121,7 +134,7 @@ G_ff ≈ 6.8 µS against gm_MP ≈ 41 µS) whose left-half-plane zero (≈ 100 k
   SalBlock, a three-terminal device (`$SUB`), its substrate terminal here on vss.
 
 ## 3. The class-A reference (slew row)
-The conventional two-stage Miller OTA at the same current, hand-written by the same script
+The conventional two-stage Miller OTA at the same current, written by the same script
 (`ts_ota_cl160_class_a`): the same self-cascode pair M1/M2, mirror M3/M4, MP, CC and RZ; the tail MT/MTS is one
 NMOS bias unit (I_T = 18.3 nA, I1 = 9 nA, so its GBW is a little higher than the OTA's), and the output current
 source MN/MNS takes the rest of the same budget (103 units, 1.59 µA; Iq 1.77 µA hand, measured 1.90 µA against
@@ -173,13 +186,13 @@ bias density), A_VT 3.9 / 2.2 mV·µm, C_ox 7.7 fF/µm².
 
 ## 6. The specification table (`spec/two_stage.toml`, fixed)
 
-Each limit is the brief's figure, or revised once from the hand analysis above, with the reason. No row scales
+Each limit is the figure the brief gives, or revised once from the hand analysis above, with the reason. No row scales
 with the load (a Miller OTA's GBW does not), none with temperature (the allowances include it).
 
 | row | brief | hand (160 pF) | limit in force | reason |
 |---|---|---|---|---|
 | Iq, corners and highest MC run | ≤ 2.5 µA | 1.77 µA | ≤ 2.5 µA | kept: the equal-power condition of the comparison |
-| GBW | ≥ 10 kHz | 15.5 kHz | ≥ 10 kHz | kept: hand × 0.64 (1/T at 85 °C −17 %, pair/stack ratio over corners −10 %, stack near the triode edge at the 0.8 V common-mode end −10 %, corners −5 %) = 9.9 kHz is below the brief, so the brief's figure holds; the same limit at every load class |
+| GBW | ≥ 10 kHz | 15.5 kHz | ≥ 10 kHz | kept: hand × 0.64 (1/T at 85 °C −17 %, pair/stack ratio over corners −10 %, stack near the triode edge at the 0.8 V common-mode end −10 %, corners −5 %) = 9.9 kHz is below the brief, so the 10 kHz of the brief holds; the same limit at every load class |
 | DC gain | ≥ 30 dB | 81.8 dB | **≥ 60 dB** | revised: hand − 2 × (6 dB for the NMOS Early voltage in weak inversion, known to a factor 2 between density points, + 1.6 dB for gm ∝ 1/T at 85 °C) − 6 dB for the self-cascode factor; a two-stage that falls to single-stage gain (a stage shorted or a self-cascode missing) fails it |
 | PM, corners and worst MC run | ≥ 60° | 72.7° | ≥ 60° | kept; CC removed or shrunk 4× puts gm1/CC above p2 and must fail it (planted fault, later phase) |
 | slew ratio vs class A | ≥ 10 | ≥ 15 (order) | ≥ 10 | kept; the adaptive bias disabled (MT a fixed mirror) leaves the Miller slew at I_T/CC, ratio ≈ 1, and must fail it |
@@ -191,7 +204,7 @@ The report rows are those of `spec/spec.toml`, with the two-stage seed's figures
 
 ## 7. Measured at schematic level
 
-Schematic netlists of `designs/two_stage/` over the project's benches (`tools/run_benches.py`, 2 jobs), held by
+Run P1: schematic netlists of `designs/two_stage/` over the project's benches (`tools/run_benches.py`, 2 jobs), held by
 `tools/spec_check.py --spec spec/two_stage.toml`. Worst = the condition of the grid where the row is closest to
 (or beyond) its limit; units as in the spec (µA, kHz, dB, °, ×, mV, V/µs, µs, nV/√Hz, µVrms). Every bench run
 proved itself (no ngspice failure signature, Kirchhoff at vdd within 1 % in every bench and Monte Carlo run,
@@ -344,7 +357,7 @@ and every row post-layout; the datasheet (tools/datasheet.py with `--spec spec/t
 model (a two-pole model with slew limits per edge); the comparison document `docs/two-stage-vs-nlcm.md` from the
 two reports.
 
-## 9. Phase 2: the generator, the layout and the sign-off (built)
+## 9. Phase 2: the generator, the layout and the sign-off (built; runs P3, P4)
 
 Reproduce: `make signoff VARIANT=ts_cl160` (variants/ts_cl160.toml, cell `ts_ota_ts_cl160`); the comparison:
 `.venv/bin/python tools/two_stage_compare.py` after the NL-CM default's sign-off.
@@ -441,8 +454,8 @@ deck: the resistor's region is the PolyRes/SalBlock marker, and the ports stay t
 The class-A reference of a fault variant is the healthy one (two_stage_hand.py drops the `[faults]` table).
 
 **Comparison with the NL-CM.** `docs/two-stage-vs-nlcm.md` is written by `tools/two_stage_compare.py` from the
-two full reports. On this branch (made from main after the issue-13 merge) the NL-CM default does not sign off:
-its layout is 1915 µm² (the re-pack to 1500 µm² is another engineer's work in progress; its sign-off here was run
+two full reports (P4). On the branch of that run (made from main after the issue-13 merge) the NL-CM default did not sign off:
+its layout was 1915 µm² (the re-pack to 1500 µm² was then in progress on another branch; its sign-off there was run
 with `LAYOUT_AREA_MAX=100000` so that `generate` draws it, and the gate then fails the area row against the
 table's 1500; its post-layout column was run on its own, since the sign-off stops at the schematic gate) and its tt 27 °C operating-point bench stops on the region check of the issue-13 dummies XMDL/XMDK
 (no hand-analysis region yet; tests/test_bench_helpers.py's `test_clean_leak_and_narrow_load` fails on main for
@@ -458,7 +471,7 @@ The NL-CM keeps the larger slew-rate ratio over its own class-A reference (76 vs
 res_typ); the load mirror M3/M4 and the output stage as matched sets (only the pair is in match.json); the 47 and
 10 pF members as variants of the generator; the class-A reference's layout is not held to the area row.
 
-## 10. The Verilog-A model (every comparison row met; the rising slew only just)
+## 10. The Verilog-A model (every comparison row met; the rising slew only just; run P5)
 
 `make VARIANT=ts_cl160 model` measures a two-stage macro-model on the transistor netlist (tools/model_extract_ts.py)
 and writes it (tools/veriloga_write_ts.py). Two internal nodes are probed by name through a copy of the subcircuit

@@ -1,6 +1,6 @@
 # Two-stage class-AB OTA vs. the NL-CM at equal power, 10, 47 and 160 pF (issue 11)
 
-Written by `tools/two_stage_compare.py` (`make two-stage-compare`) from six full sign-offs over the same grid (`tools/benchplan.py`: 83 conditions, six 60-run Monte Carlo sets) and benches, schematic and Magic-extracted, at 1.2 V with 62.5 nA into pin `ibias` (the same Iq budget of 2.5 µA): 10 pF: `cl10` and `ts_cl10`, 47 pF: `cl47` and `ts_cl47`, 160 pF: `default` and `ts_cl160`. Each two-stage is sized by `sizing/two_stage_hand.py` for its own load class (its second pole gm_out/CL sets the GBW it may take); each NL-CM is the same circuit with its own GBW limit (160 pF/CL). Each design is held to its own table (spec/spec.toml, spec/two_stage.toml). Do not edit: re-run the script.
+Written by `tools/two_stage_compare.py` (`make two-stage-compare`) from six full sign-offs over the same grid (`tools/benchplan.py`: 83 conditions, six 60-run Monte Carlo sets) and benches, schematic and Magic-extracted, at 1.2 V with 62.5 nA into pin `ibias` (the same Iq budget of 2.5 µA): 10 pF: `cl10` and `ts_cl10`, 47 pF: `cl47` and `ts_cl47`, 160 pF: `default` and `ts_cl160`. Each two-stage is sized by `sizing/two_stage_hand.py` for its own load class (its second pole gm_out/CL sets the GBW it may take); each NL-CM is the same circuit with its own GBW limit (160 pF/CL). Each design is held to its own table (spec/spec.toml, spec/two_stage.toml). Do not edit: re-run the script. Run: the six sign-offs and this page were committed in 6380727 (2026-12-17); the command line and the cores of each sign-off were not recorded.
 
 ## Headline figures (typical = tt 27 °C, schematic, unless the row says worst)
 
@@ -156,7 +156,14 @@ Paper (for comparison only): NL-CM FOM_S 1.41 MHz·pF/µW, FOM_L 60.16 (V/µs)·
 - two-stage `ts_cl160`: **PASS**.
 - NL-CM `default`: **PASS**.
 
-## Verdict (engineering judgement on the figures above; written by hand, included by the script)
+## Verdict (engineering judgement on the figures above, kept in docs/two-stage-verdict.md; included verbatim by the script)
+
+Runs: the figures quoted in this verdict are those of the comparison committed in f8c8a51 (six full sign-offs,
+2026-12-16), and the per-device currents of the last paragraph come from those sign-offs' op benches (committed in
+5e99f0a, 2026-12-16); their command lines and cores were not recorded. The tables above come from later
+sign-offs (committed in 6380727, 2026-12-17) and differ in places: the NL-CM's falling 1 % settling at 160 pF is
+6.16 µs there (5.8 µs below), and the boosts over 2Ib are 333 / 251 for the NL-CM and 592 / 106 for ts_cl160
+there (233 / 208 and 439 / 106 below).
 
 At the same supply current (Iq 1.9–2.1 µA typical for all six, 62.5 nA into `ibias`) the two designs trade
 speed against DC accuracy, and the load decides which trade a user wants.
@@ -176,8 +183,8 @@ speed against DC accuracy, and the load decides which trade a user wants.
 - **Do not use the two-stage below 160 pF.** Re-sized for 47 and 10 pF it fails the table: its Iq rises above
   2.5 µA at ss −40 °C (2.63 µA at 47 pF, 3.12 µA at 10 pF, and the Monte Carlo Iq row at both), while the
   typical Iq stays at the budget (the larger first-stage and folding currents the hand sizing spends on GBW
-  come out of the output stage's share: 1.43 and 1.07 µA instead of 1.60 µA). Which branch grows at the cold
-  corner was not measured branch by branch; the hand analysis does not predict it; and its slew ratio against its own class-A reference
+  come out of the output stage's share: 1.43 and 1.07 µA instead of 1.60 µA). The hand analysis does not predict which
+  branch grows at the cold corner (measured below: the adaptive bias's fold mirror); and its slew ratio against its own class-A reference
   falls to 8.6 (10 pF, schematic) and below 10 post-layout at 47 pF. The slew limit is the one the milestone
   derives (docs/two-stage-milestone.md §7.2): where the Miller node, not the load, sets the class-A slew, the
   linear tail of each edge is bounded near ΔV/(2·n·V_T), whatever the boost, and only a load-limited class-A

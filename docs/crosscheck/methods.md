@@ -2,7 +2,7 @@
 
 `tools/crosscheck.py` measures every figure a datasheet reports by a second method on another deck
 (`benches/xc_*.cir`). Issue 21 tuned the methods on the default (160 pF, phase margin 89°, GBW 44 kHz). A
-user's K = 3, 47 pF variant then failed 13 of its 297 pairs although every row passed: the small step's time
+K = 3, 47 pF variant (issue 30) then failed 13 of its 297 pairs although every row passed: the small step's time
 constant read GBW 6–15 % high, and the 1 % settling of the two methods disagreed by up to 53 %. This page
 gives, for each pair that changed, why the old method failed, what replaced it, and the analysis of the new
 method's error over the space that `nlcm check` and the family accept: loads 10–160 pF, K 1–4, the family's
@@ -10,6 +10,12 @@ lengths and tail currents up to 1 µA, phase margins down to the specification's
 class-AB OTA (75–80 dB, its dominant pole at 2–3 Hz, a nulling zero). The tolerance of every pair sits in
 `PAIRS` (tools/crosscheck.py) with its reason; `tests/test_crosscheck.py` holds each at its boundary on both
 sides.
+
+Runs: the table of worst agreement below is from `make crosscheck-ci` on this tree, committed with this page in
+67388d5 (2026-12-17), cores not recorded. The other measured figures on this page (the old methods' errors, the
+integrations against 100000-point runs, the servo and sweep trials) are single bench runs of the issue-30 work,
+committed in f3aa3d8, 47042c9, b821480, 9fce790 and 1626030 (2026-12-17); their command lines and cores were not
+recorded.
 
 ## The designs the CI form runs on
 
@@ -22,8 +28,8 @@ bench run. On each, the fixed list of planted faults (tests/faults/crosscheck_da
 must be caught: GBW ×2, the slew edges swapped, the offset's sign flipped, a typical value in a worst column,
 the settling edges swapped, DC gain ×2, PSRR+ and PSRR− swapped, CMRR ×2.
 
-Worst agreement measured on those six designs (seven design-conditions; `make crosscheck-ci`, 2026-12-17,
-this tree):
+Worst agreement measured on those six designs (seven design-conditions; `make crosscheck-ci`, committed in
+67388d5, 2026-12-17, cores not recorded):
 
 | pair | tolerance | worst |method 2 / method 1| − 1 or difference | where |
 |---|---|---|---|
