@@ -143,7 +143,7 @@ in OpenROAD after the kit's `sg13g2_tech.lef` and fails on any warning or error.
 `layout-signoff`. Their planted faults are in `tests/test_macro_lef.py`: a pin moved off the edge, vss
 cut short, and an undefined layer, which OpenROAD reports as ODB-0176.
 
-**Aspect ratio.** The packer keeps it within 2:1: it takes the smallest area among the candidates
+**Aspect ratio** (G1). The packer keeps it within 2:1: it takes the smallest area among the candidates
 within the limit. `nlcm generate` refuses a cell over 2:1. `tests/test_macro_sweep.py` generates the
 review's sets and seeded random legal sets; all are within 2:1:
 * K = 1.5 and 3;

@@ -1,6 +1,7 @@
 # Milestone 3: class-AB drive in both directions (issue 14)
 
-Milestone 2 left the default variant with a one-sided class-AB action. At tt 27 °C it sourced 140 µA but sank
+Milestone 2 left the default variant with a one-sided class-AB action (its datasheet of the sign-off committed in
+7d341c2, 2026-12-16, cores not recorded). At tt 27 °C it sourced 140 µA but sank
 only 35 µA. The worse edge was therefore the falling one, with a slew ratio of 13.9 at ss 85 °C, 1.08 V. FOM_L
 was 13.3 (V/µs)·pF/µW and 1 % settling took 13 µs. This note gives the hand analysis that places the loss, the
 alternatives that were measured and rejected, and the design the generator now draws for every class-AB

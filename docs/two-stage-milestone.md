@@ -145,7 +145,8 @@ falling at 160 pF.
 The OTA is designed for the **160 pF class**: the second pole gm_MP/CL (40.6 kHz, hand) is what limits the GBW
 there, and CC = 1.5 pF is the largest MIM that fits over the devices inside 1500 µm². In a Miller OTA the GBW is
 gm1/CC, independent of CL; at 47 and 10 pF the same circuit keeps its 15–18 kHz and gains phase margin (p2 moves
-up), while the single-stage NL-CM's GBW grows as 1/CL (91 and 425 kHz typical, docs/datasheets/cl47.md, cl10.md). The same circuit is measured at 47 and
+up), while the single-stage NL-CM's GBW grows as 1/CL (91 and 425 kHz typical in the datasheets of cl47 and cl10 of the milestone-2 sign-offs, committed in 7d341c2;
+150 and 678 kHz in today's, committed in 6380727). The same circuit is measured at 47 and
 10 pF (bench variants `ts_cl47`, `ts_cl10`) for the comparison. A 10 pF member could be re-sized for a GBW
 near 0.4 gm_MP/CL (≈ 250 kHz, I1 ≈ 80 nA; a trial with I1 ≈ 18 nA gave 100 kHz at 10 pF but 3.7 µA of Iq before
 re-budgeting the output), which would need a re-check of the FVF loop and the d2 mirror pole at that speed; it
@@ -252,7 +253,8 @@ The GBW's worst case, 10.56 kHz (ss, 85 °C, 1.08 V, common mode 0.68 V, the top
 margin: the hand allowance (× 0.64 → 9.9 kHz) foresaw this corner. The slew ratio's worst, 15.4 (ss, 85 °C,
 1.08 V), is set by the adaptive loop: y has to rise against C_Y with I_Y = 9 nA (section 2.2).
 
-Compared with the NL-CM default at the same power (its datasheet, `docs/datasheets/default.md`, typical):
+Compared with the NL-CM default at the same power (typical, from its datasheet of the milestone-2 sign-off, committed
+in 7d341c2; today's `docs/datasheets/default.md` is of the milestone-3 circuit):
 GBW 14.5 against 26.9 kHz, DC gain 74.7 against 42.3 dB, PM 77.5° against 90°, slew 0.254/0.248 against
 0.255/0.203 V/µs, 1 % settling 36/28 against 13/12 µs, noise at 1 kHz 751 against 363 nV/√Hz, THD −58 against
 −71.6 dB, offset (|mean| + 3σ) 7.4–8.4 against 3.1–7.6 mV over the Monte Carlo sets. At 160 pF the two-stage buys 32 dB of gain and
@@ -310,7 +312,7 @@ is also limited by its output current (I_out/CL); there the ratio is 15–28. So
 row only where the load, not the Miller node, sets the class-A slew: this circuit is meant for the 160 pF
 class, and for 47 pF within the stated common-mode range. For 10 pF, and at the low-supply cold corner of 47 pF,
 the row fails by construction of the comparison, which is itself the answer the comparison asks for (the NL-CM
-is the topology for small loads: its GBW grows as 1/CL, 425 kHz at 10 pF, and its slew ratio holds). The limits
+is the topology for small loads: its GBW grows as 1/CL, 425 kHz at 10 pF in the milestone-2 datasheet of cl10, and its slew ratio holds). The limits
 stay as fixed in section 6.
 
 ## 8. What the generator, the layout and the sign-off still need (the plan of phase 1)
