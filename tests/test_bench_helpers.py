@@ -294,7 +294,6 @@ class RunProvesItself(unittest.TestCase):
         self.assertTrue(rb.ngspice_failures(chain + "Warning: source stepping failed\n"))
         self.assertTrue(rb.ngspice_failures(chain + "tran simulation(s) aborted\nNote: Source stepping completed\n"))
 
-    @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
     def test_real_aborted_transient_is_caught(self):
         """A real deck that aborts but still prints RESULT done (tests/cases/ngspice/aborted_tran.cir)."""
         with tempfile.TemporaryDirectory() as d:
@@ -341,7 +340,6 @@ class RunProvesItself(unittest.TestCase):
             i = next(i for i, l in enumerate(text) if l.strip() == ".control")
             self.assertEqual(text[i + 1], f"stop after {rb.MAX_ANALYSIS_POINTS}", b)
 
-    @unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice")
     def test_real_count_limit(self):
         """tests/cases/ngspice/too_many_points.cir: a transient of about 10000 points. Under a limit of
         1000 it is interrupted (the deck still prints RESULT done) and the run fails, named as the count
@@ -453,8 +451,6 @@ class MergeParallel(unittest.TestCase):
 DEFAULT_NET = ROOT / "build" / "default" / "nlcm_ota_default.spice"
 
 
-@unittest.skipUnless(SPICEINIT.exists() and DEFAULT_NET.exists() and shutil.which("ngspice"),
-                     "needs ngspice and the generated default netlist (make generate)")
 class PlantedOnTheRealNetlist(unittest.TestCase):
     """The run-proving checks on the generated default netlist: clean as generated; a 200 kOhm leak
     from vdd to vss inside the cell fails Kirchhoff; M3 and M4 drawn 4x narrower leave the triode

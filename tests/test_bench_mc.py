@@ -36,7 +36,6 @@ def run(d):
     return [l.split()[2] for l in p.stdout.splitlines() if l.startswith("RESULT id")]
 
 
-@unittest.skipUnless(SPICEINIT.exists() and shutil.which("ngspice"), "needs ngspice and build/spiceinit (make build/spiceinit)")
 class McRecipe(unittest.TestCase):
     def test_mismatch_varies_and_repeats(self):
         with tempfile.TemporaryDirectory() as a, tempfile.TemporaryDirectory() as b:

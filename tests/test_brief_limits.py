@@ -333,7 +333,7 @@ class Planted(unittest.TestCase):
         return edit
 
     def test_limit_eased_by_one_percent(self):
-        b = load_brief(BRIEF) if BRIEF.exists() else self.skipTest("needs ../shared/brief.md (BriefLimits fails)")
+        b = load_brief(BRIEF)
         self.assertEqual(spec_problems(b, SPECS), [])
         for table, rid, f in (("spec.toml", "iq", 1.01), ("spec.toml", "pm", 0.99), ("spec.toml", "area", 1.01),
                               ("two_stage.toml", "gbw", 0.99), ("two_stage.toml", "offset_3sigma", 1.01)):
@@ -345,13 +345,13 @@ class Planted(unittest.TestCase):
 
     def test_scaled_limit_eased_past_the_brief_when_hot(self):
         """GBW 21.4 kHz x 300.15 K / T holds 10 kHz at 85 C; the same law from 11 kHz does not (9.2 kHz at 85 C)."""
-        b = load_brief(BRIEF) if BRIEF.exists() else self.skipTest("needs ../shared/brief.md")
+        b = load_brief(BRIEF)
         probs = spec_problems(b, self.planted(self.row_edit("spec.toml", "gbw", lambda p: re.sub(r"^limit = .*$", "limit = 11.0", p, flags=re.M))))
         self.assertTrue(any("row gbw" in p and "at 85 C" in p for p in probs), probs)
         self.assertFalse(any("row gbw" in p and "at 27 C" in p for p in probs), probs)
 
     def test_brief_figure_changed_or_row_dropped(self):
-        b = load_brief(BRIEF) if BRIEF.exists() else self.skipTest("needs ../shared/brief.md")
+        b = load_brief(BRIEF)
         probs = spec_problems(b, self.planted(self.row_edit("spec.toml", "dc_gain", lambda p: p.replace("brief = 30.0", "brief = 20.0"))))
         self.assertTrue(any("row dc_gain: brief = 20.0" in p for p in probs), probs)
         def drop(name, text):
@@ -369,7 +369,7 @@ class Planted(unittest.TestCase):
         self.assertTrue(any("THD_LIMIT_DB" in p for p in probs), probs)
 
     def test_plan_short_of_the_brief(self):
-        b = load_brief(BRIEF) if BRIEF.exists() else self.skipTest("needs ../shared/brief.md")
+        b = load_brief(BRIEF)
         lib = cornerlib()
         self.assertEqual(plan_problems(b, lib), [])
         # a kit with one more extreme section the plan does not run

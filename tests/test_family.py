@@ -25,8 +25,7 @@ def _load(name, path):
 fam = _load("family_sizing", ROOT / "sizing" / "family.py")
 
 # The members this test re-derives: the diagonal that family-ci also takes through the flow (one per K and
-# per load class). Re-deriving all nine draws hundreds of candidate layouts (about 20 min on 2 cores);
-# `make family-variants-check` compares all nine and `make family` runs it.
+# per load class); `make family-variants-check` compares all nine and `make family` runs it.
 DIAGONAL = [(1, 10), (2, 47), (4, 160)]
 _CHOICE = {}
 
@@ -41,7 +40,7 @@ CHAR = ROOT / "build" / "char.json"
 LCHAR = ROOT / "build" / "family_char.json"
 
 
-@unittest.skipUnless(CHAR.exists() and LCHAR.exists(), "needs build/char.json and build/family_char.json (make test builds them)")
+# make test builds build/char.json and build/family_char.json first: without them the class fails, naming the file
 class Choice(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
@@ -49,10 +48,8 @@ class Choice(unittest.TestCase):
         cls.lchar = json.loads(LCHAR.read_text())
         fam.calibrate(cls.char, cls.lchar)
 
-    # Re-deriving members draws hundreds of candidate layouts (several minutes per member on 2 cores), more
-    # than CI's time budget allows: these two run with FAMILY_CHOICE_TESTS=1 (`make family-variants-check`
-    # compares all nine files; `make family` rewrites them).
-    @unittest.skipUnless(os.environ.get("FAMILY_CHOICE_TESTS") == "1", "slow: FAMILY_CHOICE_TESTS=1 (make family-variants-check)")
+    # These two re-derive members by hand analysis (the diagonal, and K = 1, 2, 4 at 160 pF): both together
+    # 67 CPU-s, 36 s wall on 2 cores (/usr/bin/time, taskset -c 2,3, 2026-12-17); make test runs them.
     def test_committed_variants_are_the_generators_choice(self):
         # variants/family/*.toml must be exactly what `make family-variants` writes from today's hand analysis
         for k, cl in DIAGONAL:
@@ -60,7 +57,6 @@ class Choice(unittest.TestCase):
                 f = ROOT / "variants" / "family" / f"{fam.member_name(k, cl)}.toml"
                 self.assertEqual(f.read_text(), fam.render(ch), f"{f.name} is stale: run `make family-variants`")
 
-    @unittest.skipUnless(os.environ.get("FAMILY_CHOICE_TESTS") == "1", "slow: FAMILY_CHOICE_TESTS=1 (make family-variants-check)")
     def test_equal_power_holds_iq_with_guard_and_uses_the_budget(self):
         for k in fam.FAMILY_K:
             ch = choose(k, 160, self.char, self.lchar)

@@ -772,7 +772,6 @@ class Gates(unittest.TestCase):
     def nlcm(self, *args):
         return subprocess.run([str(NLCM), *map(str, args)], capture_output=True, text=True)
 
-    @unittest.skipUnless(NLCM.exists(), "needs target/release/nlcm (make test builds it)")
     def test_area_generate(self):
         cases = (("golden_ab", ROOT / "tests/cases/golden/golden_ab.toml", ROOT / "tests/cases/golden/golden_ab.sizing.toml"),
                  ("ts_cl160", ROOT / "designs/two_stage/variants/ts_cl160.toml", ROOT / "designs/two_stage/cl160_sizing.toml"))
@@ -789,7 +788,6 @@ class Gates(unittest.TestCase):
                 self.assertIn("above the area row's limit", r.stderr)
                 self.assertFalse((Path(d) / "past").exists() and any((Path(d) / "past").iterdir()), "nothing written")
 
-    @unittest.skipUnless(NLCM.exists(), "needs target/release/nlcm (make test builds it)")
     def test_aspect_generate(self):
         rust = (ROOT / "crates/nlcm/src/layout/cell.rs").read_text()
         self.assertEqual(float(re.search(r"pub const MAX_ASPECT: f64 = ([0-9.]+);", rust).group(1)), L("tools/preview.py", "ASPECT_MAX"))
@@ -977,7 +975,6 @@ def k13_cases():
     return c
 
 
-@unittest.skipUnless(K13, "needs python3.13 with the klayout module (make tools-check)")
 class LayoutGates(unittest.TestCase):
     """GR.1, MC.1, KLayout LVS, the LEF checks and layout_check's area verdict, in one python3.13 run."""
 
@@ -1164,7 +1161,6 @@ class CasesCanFail(unittest.TestCase):
                     else:
                         self.assertTrue(fails(test))
 
-    @unittest.skipUnless(K13, "needs python3.13 with the klayout module")
     def test_a_moved_layout_limit_fails_its_boundary_cases(self):
         """GR.1, MC.1 and the LEF aspect limit moved in their modules (in the python3.13 run): the case on the
         other side of each now gets the other verdict."""

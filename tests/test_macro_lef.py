@@ -19,7 +19,6 @@ def run(cmd):
     return p.returncode, p.stdout + p.stderr
 
 
-@unittest.skipUnless((B / f"{CELL}.lef").exists() and shutil.which("python3.13"), "needs build/default and python3.13")
 class LefChecks(unittest.TestCase):
     def setUp(self):
         self.t = tempfile.mkdtemp(prefix="left_")
@@ -52,7 +51,6 @@ class LefChecks(unittest.TestCase):
         self.assertEqual(rc, 1, out)
         self.assertIn("pin vss: LEF", out)
 
-    @unittest.skipUnless(shutil.which("openroad"), "needs openroad")
     def test_openroad_loads_clean_and_catches_an_unknown_layer(self):
         rc, out = run(["python3", "flow/openroad_lef.py", str(B / f"{CELL}.lef")])
         self.assertEqual(rc, 0, out)

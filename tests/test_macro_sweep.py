@@ -63,7 +63,6 @@ def sets():
     return out
 
 
-@unittest.skipUnless(NLCM.exists() and CHAR.exists(), "needs the generator and build/char.json")
 class MacroSweep(unittest.TestCase):
     def test_every_set_integrates(self):
         with tempfile.TemporaryDirectory(prefix="sweep_") as t:

@@ -80,7 +80,6 @@ class TwoStageWriter(unittest.TestCase):
         # the sink path's mirror node is a node of its own, with its measured capacitance
         self.assertIn("I(nd, vss) <+ cnd * ddt(V(nd, vss));", a)
 
-    @unittest.skipUnless(shutil.which("openvaf"), "openvaf not installed")
     def test_compiles(self):
         tmp = tempfile.mkdtemp(prefix="test_model_writer_ts_")
         try:

@@ -195,7 +195,6 @@ class SizingFile(unittest.TestCase):
             self.assertEqual(d["params_hash"], "fnv1a64:0123456789abcdef")
             self.assertTrue(text.splitlines()[0].startswith("# Sizing of variant"))
 
-    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
     def test_sizing_records_the_parameter_hash(self):
         variant = os.path.join(GOLD, "golden_ab.toml")
         out = tempfile.mkdtemp(prefix="test_sizing_")
@@ -259,7 +258,6 @@ class PlantedFaults(unittest.TestCase):
     """A variant with a [faults] table is a test input: the hand sizing refuses it (through `nlcm check`)
     unless --test-faults is given, as nlcm does."""
 
-    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
     def test_sizing_a_fault_variant_needs_the_flag(self):
         variant = os.path.join(ROOT, "tests", "cases", "variants", "layout_no_guard_ring.toml")
         with tempfile.TemporaryDirectory() as d:
@@ -303,7 +301,6 @@ class Fuzz(unittest.TestCase):
     sized or refused with a field named (sizing.nlcm_hand.Refused), never another exception (no traceback),
     and nothing is written on a refusal."""
 
-    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
     def test_damaged_variants_are_sized_or_refused_by_field(self):
         files = sorted(os.path.join(ROOT, d, f) for d in ("variants", "variants/family", "tests/cases/golden")
                        for f in os.listdir(os.path.join(ROOT, d))
@@ -329,7 +326,6 @@ class Fuzz(unittest.TestCase):
         self.assertEqual(n_ok + n_refused, 150)
         self.assertGreater(n_refused, 75)
 
-    @unittest.skipUnless(os.path.exists(CHAR), "needs build/char.json (make build/char.json)")
     def test_what_check_accepts_is_sized_and_generated(self):
         """Random legal-looking parameter sets (fixed seed): what `nlcm check` accepts, the hand sizing sizes and
         `nlcm generate` draws, or refuses on a field of the variant (the aspect ratio, naming a length) -- never

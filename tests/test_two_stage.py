@@ -65,7 +65,6 @@ class TwoStageNetlists(unittest.TestCase):
         bad = kit_only(cards)
         self.assertEqual(len(bad), 5, bad)
 
-    @unittest.skipUnless(os.path.exists(CHAR), "build/char.json not made (make build/char.json)")
     def test_netlists_are_the_hand_sizing(self):
         with tempfile.TemporaryDirectory() as d:
             subprocess.run([sys.executable, os.path.join(ROOT, "sizing", "two_stage_hand.py"), "--variant",
@@ -97,7 +96,6 @@ def ts_variant(name, ib_na, cl, supply, bias=16):
             f"tail_current_pa = {round(ib_na * 1e3 * bias)}\nbias_ratio = {bias}\nload_class_pf = {cl}\n")
 
 
-@unittest.skipUnless(os.path.exists(CHAR) and os.path.exists(NLCM), "needs build/char.json and target/release/nlcm")
 class IbiasWindow(unittest.TestCase):
     """What `nlcm check` accepts of a two-stage variant, sizing/two_stage_hand.py builds: over the window of the
     current into ibias (tail_current_pa / bias_ratio), every load class, supplies 0.9..1.5 V and bias ratios, the

@@ -45,7 +45,6 @@ def readme_variant():
     return re.search(r"```toml\n(.*?)```", text, re.S).group(1)
 
 
-@unittest.skipUnless(HAVE, NEEDS)
 class Preview(unittest.TestCase):
     def test_k2_cl47_like_the_default_is_refused_with_a_working_suggestion(self):
         with tempfile.TemporaryDirectory() as d:
@@ -79,7 +78,6 @@ class Preview(unittest.TestCase):
         self.assertIn("vds3_mv", r.stdout)
 
 
-@unittest.skipUnless(HAVE, NEEDS)
 class ReadmeMatchesCode(unittest.TestCase):
     def test_example_variant_is_accepted(self):
         with tempfile.TemporaryDirectory() as d:
