@@ -217,7 +217,7 @@ planted inputs on the real short-form results (`tests/gate_faults.py`), the plan
 variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
 mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
-and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the overview never shows PASS on missing, short, stale or non-finite data). The family chooser's two tests in that file (the committed member files are the hand analysis's choice; the equal-power tail holds Iq with its guard band) are skipped by `make test`: they run only with FAMILY_CHOICE_TESTS=1, in `make family-variants-check`, so `make test` does not show the choice.
+and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed files of the diagonal k1_cl10, k2_cl47, k4_cl160 are the hand analysis's choice, re-derived; the equal-power tail holds Iq with its guard band at K = 1, 2, 4; the overview never shows PASS on missing, short, stale or non-finite data). The other six member files are compared with the chooser's answer by `make family-variants-check` only, not by `make test`.
 
 ## The eight-channel tile
 
