@@ -112,7 +112,7 @@ $(B)/.spiceinit: build/spiceinit
 -include tools/crosscheck.mk
 
 # Sign-off: the preview first (seconds: the hand analysis's rows and the drawn area; a refusal ends it there,
-# with a verified suggestion), then every part, then the datasheet, which is written even when a row fails
+# with a suggestion checked by the hand analysis and the drawn area), then every part, then the datasheet, which is written even when a row fails
 # (FAIL rows shown), then one verdict line (tools/verdict.py). The parts' output passes tools/watch_fail.sh:
 # the first step that breaks leaves $(B)/.stop, the bench runners stop between runs, and the verdict names it.
 .PHONY: signoff-parts datasheet datasheet-build report-post-layout preview

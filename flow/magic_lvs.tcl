@@ -1,5 +1,5 @@
 # Magic extraction for Netgen LVS of one OTA layout (flow/layout_check.py) or of a hierarchical block,
-# the tile (flow/tile_check.py, flow/tile.mk), and optionally for parasitics (recipe: flow-notes sec. 5).
+# the tile (flow/tile_check.py, flow/tile.mk), and optionally for parasitics (recipe: the flow notes, section 5, Magic extraction).
 # Environment: LVS_GDS (input GDS), LVS_CELL (top cell), LVS_DIR (work folder),
 #   LVS_HIER (1: one subcircuit per cell, the tile's OTA and bank stay subcircuits as in its schematic;
 #             default 0: flat devices),

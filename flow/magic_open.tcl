@@ -1,6 +1,6 @@
 # Shared opening of the Magic scripts (flow/magic_lvs.tcl, flow/pex.tcl): read the GDS read-only into
 # the folder dir, stop with "<tag>-ERROR" if the top cell is missing, load it with every label a port
-# (flow-notes section 5: port makeall, no gds flatglob).
+# (the flow notes, section 5, Magic extraction: port makeall, no gds flatglob).
 proc open_top {gds cell dir tag} {
     file mkdir $dir
     cd $dir

@@ -8,7 +8,7 @@
 # capacitance to vss (a-b coupling 17-23 fF gone, C to vss 378 fF vs 98 fF) and drops C(tail) from
 # 28 to 10 fF, so it is kept for inspection only; the benches use the C-only netlist (R*C < 1 ns, i.e.
 # poles beyond 100 MHz, far above p2 ~ 3 MHz, so leaving R out does not matter here).
-# Recipe and gotchas: shared flow-notes section 5 (port makeall, ext2spice subcircuit top on,
+# Recipe and gotchas: the flow notes, section 5 (Magic extraction) (port makeall, ext2spice subcircuit top on,
 # no gds flatglob).
 source [file join [file dirname [info script]] magic_open.tcl]
 set cell $env(PEX_CELL)

@@ -293,7 +293,7 @@ def violations(p):
 
 # ---------------------------------------------------------------- the two choices
 def equal_power_tail(k, cl, lengths, char, lchar):
-    """Largest 2Ib (10 nA grid, at most the brief's 1 uA) and its bias ratio for which Iq holds at the
+    """Largest 2Ib (10 nA grid, at most the specification's 1 uA) and its bias ratio for which Iq holds at the
     worst corner and over mismatch with the guard band:
         Iq = 2Ib (1 + K r(VDS3) + 1/bias_ratio),   r = measured K1eff/K at VDS3 (eq. 2 with DIBL)
         c Iq_tt x 1.056 <= 2.5 uA    and    c Iq_tt x 1.024 x (1 + 3 sigma_rel(2Ib, ratio, L_tail)) <= 2.5 uA

@@ -8,7 +8,7 @@ writes <out-dir>/ts_ota_<name>.spice (the OTA), <out-dir>/ts_ota_<name>_class_a.
 two-stage Miller OTA at the same current, the slew row's reference), <out-dir>/<name>_sizing.toml (the hand
 predictions of every row, the device and passive sizes and the parameter hash: the generator's input,
 crates/nlcm/src/two_stage.rs) and <out-dir>/<name>_class_a_sizing.toml (the reference's sizes). The
-generator's netlists must equal these hand-written ones (a cargo test); both have the NL-CM's pins:
+generator's netlists must equal these reference netlists (designs/two_stage/) (a cargo test); both have the NL-CM's pins:
 inp inn out ibias vdd vss.
 
 The circuit (docs/two-stage-milestone.md section 2):
@@ -64,7 +64,7 @@ MTD = (0.5, 4.0)
 MT = (0.5, 2.0)            # K = (W/L)_MT / (W/L)_MTD = 2
 CY = (2.0, 2.0)            # MOS capacitor from y to s: the FVF loop's dominant pole, bootstrapped to s
 RZ_W = 0.5
-IQ_BUDGET = 2.5e-6         # the brief's row
+IQ_BUDGET = 2.5e-6         # the specification's row
 IQ_TARGET = 1.75e-6        # nominal design point, 30 % below the row: corners +8 %, Monte Carlo 3 sigma +18 % (sigma 6 % of the class-AB ratio chain), hand model 6 % low (first short-form run)
 OFFSET_BUDGET_PAIR_MV = 6.0  # 3 sigma of the pair alone (of the 10 mV row)
 MIM_SIDE_MAX_UM = 31.6     # 1000 um^2 of MIM, drawn over the devices (Metal5/TopMetal1), inside 1500 um^2

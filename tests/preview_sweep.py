@@ -67,8 +67,8 @@ def main(argv=None):
                 if "REFUSED" not in said:
                     why.append("exit 1 without the refusal's causes")
                 sug = out / f"{name}.suggested.toml"
-                if "No verified suggestion" in said:
-                    if not re.search(r"No verified suggestion: .+ is refused too \(.+\)", said):
+                if "No suggestion that holds" in said:
+                    if not re.search(r"No suggestion that holds: .+ is refused too \(.+\)", said):
                         why.append("no suggestion, and no reason given")
                 elif not sug.exists():
                     why.append("refused without a suggestion or a reason")

@@ -7,8 +7,8 @@ calibrations: the worst corner's and the Monte Carlo's Iq, the offset's systemat
 the worst grid point, the output-mirror doublet in the phase margin) predicts every row of spec/spec.toml, and
 `nlcm generate` draws the cell for its area and aspect. The variant is REFUSED when a prediction misses a row's
 limit or the drawn cell misses the area row; a prediction inside its limit but inside the family's guard band is
-printed as a thin margin. A refusal comes with a suggestion that is verified here the same way (by hand and by
-the drawn area): the committed family member of the same K and load class when there is one (each signed off
+printed as a thin margin. A refusal comes with a suggestion that is checked here the same way (by the hand analysis
+and the drawn area; not simulated): the committed family member of the same K and load class when there is one (each signed off
 over the full grid), else the family chooser's answer for this K and load (sizing/family.py choose). The
 suggested parameter set is written to build/preview/<name>.suggested.toml.
 
@@ -84,7 +84,7 @@ def class_ab_rows(p, cl):
     """(row, predicted, limit, kind, verdict). A firm row is the hand analysis's own figure at tt 27 C (Iq,
     GBW, DC gain, phase margin): missing its limit there is missing the row, and the variant is refused
     (MISS). The estimates of the worst corner and of Monte Carlo (Iq, offset, the slew ratio's worst grid
-    point) carry the family's calibrations, which err high (k4_cl10: offset 11.3 mV by hand, 9.5 mV measured
+    point) carry the family's calibrations, which err high (k4_cl10: offset 11.3 mV in the hand analysis, 9.5 mV measured
     post-layout): missing their limit is RISK, printed, not refused. THIN: inside the limit, inside the
     family's guard band."""
     lim_gbw = fam.GBW_LIMIT_KHZ_160 * 160 / cl
@@ -214,7 +214,7 @@ def main(argv=None):
     print(f"preview of variant {v['name']} ({v.get('topology')}, {a.variant}): hand analysis and drawn cell")
     print_rows(rows, area, aspect)
     if thin:
-        print(f"at risk by hand (inside the guard band, or an estimate over its limit; the sign-off decides): "
+        print(f"at risk in the hand analysis (inside the guard band, or an estimate over its limit; the sign-off decides): "
               f"{', '.join(thin)}")
     if not causes:
         print(f"preview of {v['name']}: every row and the area predicted to hold")
@@ -224,7 +224,7 @@ def main(argv=None):
         keep, text, changes, source = suggestion(v, char, lchar, a.char)
         s_rows, s_area, s_aspect, s_causes, _, _ = evaluate(keep, text, char, lchar, a.char)
         if s_causes:
-            print(msg + f". No verified suggestion: {source} is refused too ({'; '.join(s_causes)})")
+            print(msg + f". No suggestion that holds: {source} is refused too ({'; '.join(s_causes)})")
             return 1
         out = Path(a.out)
         out.mkdir(parents=True, exist_ok=True)

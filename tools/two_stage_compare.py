@@ -9,7 +9,7 @@ the defaults are the NL-CM variants default / cl47 / cl10 and the two-stage vari
 the reports: the headline table (typical, tt 27 C, schematic; offset from Monte Carlo; area from the layout; FOMs
 computed from the tt 27 C Iq, GBW and slew), then per load class every row with each design's own limit
 (spec/spec.toml, spec/two_stage.toml), typical, worst over the grid and post-layout worst. A full-form report is
-required (the short form is refused); nothing is typed in. The verdict is engineering judgement written by hand
+required (the short form is refused); nothing is typed in. The verdict is engineering judgement, kept in the milestone note, not generated
 in the --verdict file and included verbatim, after the figures it judges.
 """
 import argparse

@@ -3,7 +3,7 @@
 //! SIZE comes from the prBoundary; pins are the Metal3 pin shapes of the six pins (trunks that
 //! reach the cell edge; vdd/vss from edge to edge) with direction and use; OBS: Metal1 and Metal2
 //! over the whole cell (the cell routes on them everywhere), Metal3 as the drawn non-pin trunks.
-//! Writer bugs of pre.2 worked around (see peer-notes 3.2): only RECT shapes (no PATH/ITERATE),
+//! Writer bugs of pre.2 worked around (the notes on peer projects and on gds21 / lef21, section 3.2): only RECT shapes (no PATH/ITERATE),
 //! VERSION 5.8 with DATABASE MICRONS 1000, and the stray `;` the writer puts after
 //! `MACRO <name>` is removed from the text.
 

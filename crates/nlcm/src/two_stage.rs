@@ -538,7 +538,7 @@ impl TsDesign {
     }
 
     /// Simulation subcircuit: X-cards of the kit's subcircuits (MOS, cap_cmim, rhigh); the passive
-    /// models' typical sections are loaded here, as in the hand-written netlists.
+    /// models' typical sections are loaded here, as in the reference netlists of designs/two_stage/.
     pub fn spice(&self) -> String {
         let mut s = self.header("simulation netlist");
         s += ".lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ\n";
@@ -598,7 +598,7 @@ mod tests {
         TsDesign::build(&p, &z).unwrap()
     }
 
-    /// The generator's netlists equal the hand-written ones of designs/two_stage/ card for card (same
+    /// The generator's netlists equal the reference netlists of designs/two_stage/ card for card (same
     /// devices, nets, sizes and order; only the comment lines differ).
     #[test]
     fn netlists_equal_the_hand_written_ones() {
