@@ -132,16 +132,17 @@ tile-mc-post: tile-extract build/spiceinit tools/tile_mc.py
 # Report benches (not gates: the brief gives no limit for crosstalk, and no planted fault yet makes
 # the fault bench fail): crosstalk (tools/tile_xtalk.py) on the schematic with the rails' resistance
 # (<cell>_rails.spice) and on the extraction; one channel's output shorted to each rail against the
-# limits tools/tile_op.py derives (other channels: offset +-1 mV, Iq +-5 %)
+# limits tools/tile_op.py derives (other channels: offset +-1 mV, Iq +-5 %). A missing or empty extraction
+# fails tile-xtalk, named (tile-signoff extracts first): post-layout crosstalk is never left out unseen.
 TILE_NCH = $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
 tile-xtalk: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_xtalk.py
 	$(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails \
 	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label "schematic + rail R" \
 	  --out $(TILE_DIR)/xtalk_rails.json
-	@if [ -s $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice ]; then \
-	  $(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --cell $(TILE_CELL) \
+	@test -s $(TILE_PEX) || { echo "tile-xtalk: FAIL: no post-layout crosstalk: the extraction $(TILE_PEX) is missing or empty (make TILE=$(TILE) tile-check tile-extract)"; rm -f $(TILE_DIR)/xtalk_post.json; exit 1; }
+	$(PY) tools/tile_xtalk.py --netlist $(TILE_PEX) --cell $(TILE_CELL) \
 	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label post-layout \
-	  --out $(TILE_DIR)/xtalk_post.json; fi
+	  --out $(TILE_DIR)/xtalk_post.json
 
 tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
 	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails --label "schematic + rail R" \

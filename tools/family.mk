@@ -29,15 +29,17 @@ family-variants: build/char.json build/family_char.json .venv/stamp $(NLCM)
 	$(PY) sizing/family.py write --char build/char.json --lchar build/family_char.json \
 	  --dir variants/family --json $(FAMILY_DIR)/choices.json
 
-# All nine committed member files against the hand analysis of today (tests/test_family.py re-derives
-# only the diagonal, for CI time).
+# All nine committed member files against the hand analysis of today (tests/test_family.py, in make test,
+# re-derives only the diagonal).
 family-variants-check: build/char.json build/family_char.json .venv/stamp $(NLCM)
 	@rm -rf $(FAMILY_DIR)/check && mkdir -p $(FAMILY_DIR)/check
 	$(PY) sizing/family.py write --char build/char.json --lchar build/family_char.json --dir $(FAMILY_DIR)/check
 	diff -r variants/family $(FAMILY_DIR)/check && echo "family-variants-check: the nine member files are the hand analysis's choice"
-	FAMILY_CHOICE_TESTS=1 $(PY) -m unittest tests.test_family
+	$(PY) -m unittest tests.test_family
 
-# Each member's verdict is recorded (build/family/<m>.rc) and the others go on; family-report judges.
+# Each member's verdict is recorded (build/family/<m>.rc) and the others go on; family-report judges:
+# a member without a report (its sign-off did not reach the gate) or whose datasheet was not written fails
+# it, named, after the overview is written.
 family-signoff-%:
 	@mkdir -p $(FAMILY_DIR) build/$*; rm -f $(FAMILY_DIR)/$*.rc; t0=$$(date +%s); \
 	$(MAKE) --no-print-directory -k signoff VARIANT=$* BENCH_JOBS=$(FAMILY_BENCH_JOBS) > build/$*/signoff.log 2>&1; \
@@ -47,9 +49,11 @@ family-signoff-%:
 family-signoffs: $(addprefix family-signoff-,$(FAMILY_MEMBERS))
 
 family-report:
-	@for m in $(FAMILY_MEMBERS); do test -f build/$$m/report.json && \
-	  $(PY) tools/datasheet.py --variant $$m --out docs/datasheets >/dev/null || echo "family: no datasheet for $$m"; done
-	$(PY) tools/family.py --members "$(FAMILY_MEMBERS)" --out docs/family.md
+	@rc=0; for m in $(FAMILY_MEMBERS); do \
+	  if [ ! -f build/$$m/report.json ]; then echo "family: FAIL: no datasheet for $$m (no build/$$m/report.json)"; rc=1; \
+	  elif ! $(PY) tools/datasheet.py --variant $$m --out docs/datasheets >/dev/null; then \
+	    echo "family: FAIL: no datasheet for $$m (tools/datasheet.py exited non-zero)"; rc=1; fi; done; \
+	$(PY) tools/family.py --members "$(FAMILY_MEMBERS)" --out docs/family.md || rc=1; exit $$rc
 
 family: 
 	@t0=$$(date +%s); \

@@ -9,26 +9,38 @@ What is unmet is derived, so that it cannot be forgotten:
   * every item of the brief's registry (spec/brief_items.toml: each row of the table, each bench, the corners and
     Monte Carlo, DRC/LVS, extraction, the peer check, the views, the datasheet, the family, the two-stage at
     equal power, the tile, each named planted fault on the row the brief names, each CI fault kind) whose checks
-    do not all pass. Checks that need a test run (target:, test:) are judged on the record that `make test`
-    writes when every part of it passed (build/test_record.json, valid for the tree it ran on).
+    do not all pass. Checks that need a test run (target:, test:, ci_time:) are judged on the record that
+    `make test` writes when every part of it passed (build/test_record.json, valid for the tree it ran on, with
+    the wall and CPU time of the make that ran it);
+  * every test that tools/run_unittests.py recorded as skipped on this tree (build/unittest_skips.json), with
+    its reason; an item whose check is `test:<file>` stays unmet while a test of that file was skipped;
+  * every sentence of README.md, docs/**/*.md and <folder>/README.md that calls something not measured, not
+    run or not done (also "not yet ..."; the items under a heading that says so), with its file.
 Each such key must be covered by an entry of spec/unmet.toml (id, kind, asks, limit, best, where, attempts,
-analysis); an entry none of whose keys still fails, or one of whose keys no longer fails, is stale. Missing and
-stale entries fail `check`. `release` also refuses while any entry is not shown out of reach by an analysis and
-three recorded attempts, or when this tree has no passing test record.
+analysis); an entry none of whose keys still fails, or one of whose keys no longer fails, is stale. A sentence
+that reports nothing unmet is named in spec/unmet.toml's [[not_unmet]] with the reason; one that no page says any
+more is stale too. Missing and stale entries fail `check`, and so does any file in docs/datasheets/ that belongs
+to no committed variant or tile (<name>.md, <name>.pdf, <name>_<plot>.png of a design of variants/,
+variants/family/, variants/compare/ or tiles/). `release` also refuses while any entry is not shown out of
+reach by an analysis and three recorded attempts, while an item is unverified, or when this tree has no passing
+test record.
 
   python3 tools/unmet.py check [--ci]      print the list; exit 1 on a missing or stale entry
   python3 tools/unmet.py release           exit 1 unless a release may be cut
-  python3 tools/unmet.py record --passed "cargo unittest bench-ci ..."   (make test, after every part passed)
+  python3 tools/unmet.py record --passed "cargo unittest bench-ci ..."   (make test, after every part passed;
+                                           records the wall and CPU time of the make that runs it)
 """
 import argparse
 import fnmatch
 import hashlib
 import json
 import math
+import os
 import re
 import subprocess
 import sys
 import textwrap
+import time
 import tomllib
 from pathlib import Path
 
@@ -40,6 +52,16 @@ ENTRY_KINDS = ("row", "block", "bench", "fault", "view")
 FAIL_CELL = re.compile(r"(^|\s|\*)(FAIL|MISSED)(\*|\s|$)|^not run$|not yet measured")
 VARIANT_DIRS = ("variants", "variants/family", "variants/compare")
 RECORD = "build/test_record.json"
+SKIPS = "build/unittest_skips.json"  # tools/run_unittests.py
+# the files a full sign-off leaves in docs/datasheets/ (tools/datasheet.py): <name>.md, <name>.pdf and its plots
+DATASHEET_PLOTS = ("bode", "iout", "layout", "offset", "step")
+# built by every fresh `make test` (its prerequisites): a record in which all were made by the run itself is a run
+# from a fresh tree, as CI's; one that found them made measures less than CI does
+FRESH = ("build/char.json", "build/family_char.json", "target/release/nlcm")
+# a sentence that calls something not measured, not run or not done; a phrase in quotes is a mention, not a claim
+NOT_DONE = re.compile(r"(?<![\"'`])\bnot\s+(?:yet\s+)?(?:been\s+)?(?:measured|run|done)\b(?![\"'`])", re.I)
+# a legend defines a symbol ("n/m = not measured"): the page's key, not a claim
+LEGEND = re.compile(r"\S\s*=\s*not\s+(?:yet\s+)?measured\b", re.I)
 ATTEMPTS_FOR_OUT_OF_REACH = 3
 
 
@@ -62,22 +84,88 @@ def tree_id(root):
     return {"head": head, "diff_sha": hashlib.sha256(diff.encode()).hexdigest()}
 
 
+class Record:
+    """A passing `make test` of this tree: the parts that passed and the wall and CPU time of its make."""
+
+    def __init__(self, passed, timing=None, timing_missing=""):
+        self.passed = set(passed)
+        self.timing = timing
+        self.timing_missing = timing_missing
+
+    def __contains__(self, part):
+        return part in self.passed
+
+
 def read_record(root, path=None):
-    """The parts that passed in the last `make test` on this very tree, or None."""
+    """The last passing `make test` on this very tree (a Record), or None."""
     p = Path(path) if path else Path(root) / RECORD
     if not p.exists():
         return None
     rec = json.loads(p.read_text())
     if path is None and rec.get("tree") != tree_id(root):
         return None  # a record of another tree proves nothing here
-    return set(rec.get("passed", []))
+    return Record(rec.get("passed", []), rec.get("timing"), rec.get("timing_missing", ""))
 
 
-def write_record(root, passed):
+def read_skips(root, path=None):
+    """[{test, file, reason}] of the tests tools/run_unittests.py found skipped on this tree, or None (no run of
+    it on this tree)."""
+    p = Path(path) if path else Path(root) / SKIPS
+    if not p.exists():
+        return None
+    rec = json.loads(p.read_text())
+    if path is None and rec.get("tree") != tree_id(root):
+        return None
+    skipped = rec.get("skipped")
+    if not isinstance(skipped, list) or not all(isinstance(s, dict) and s.get("test") for s in skipped):
+        raise Malformed(f"{p}: 'skipped' is not a list of tests")
+    return skipped
+
+
+def proc_stat(pid):
+    """(command, parent pid, [utime, stime, cutime, cstime] in ticks, start in ticks since boot) of a process."""
+    s = Path(f"/proc/{pid}/stat").read_text()
+    f = s[s.rindex(")") + 2:].split()
+    return s[s.index("(") + 1:s.rindex(")")], int(f[1]), [int(x) for x in f[11:15]], int(f[19])
+
+
+def make_run_times(root, pid=None, stat=proc_stat):
+    """({wall_s, cpu_s, cores, jobs, built, measured} | None, why) of the outermost `make` among the ancestors of
+    process pid (default: this one's parent). The wall time runs from that make's start (the prerequisites it
+    built, the test parts); the CPU time is that make's and the processes between it and pid, their finished
+    children included. What ran before that make (.ci/run's set-up: packages, tools-check, the venv, the
+    crates) is not counted."""
+    tck = os.sysconf("SC_CLK_TCK")
+    btime = next(float(l.split()[1]) for l in Path("/proc/stat").read_text().splitlines() if l.startswith("btime"))
+    chain, p = [], pid or os.getppid()
+    while p > 1:
+        comm, ppid, cpu, start = stat(p)
+        chain.append((comm, cpu, start))
+        p = ppid
+    makes = [i for i, c in enumerate(chain) if c[0] in ("make", "gmake")]
+    if not makes:
+        return None, "not run under make"
+    top = makes[-1]
+    start = btime + chain[top][2] / tck
+    cpu = sum(sum(c[1]) for c in chain[:top + 1]) / tck
+    m = re.search(r"(?:^|\s)-j\s*(\d+)|--jobs=(\d+)", os.environ.get("MAKEFLAGS", ""))
+    built = {}
+    for f in FRESH:
+        q = Path(root) / f
+        built[f] = q.exists() and q.stat().st_mtime >= start - 1.0  # btime has a resolution of 1 s
+    return {"wall_s": round(time.time() - start, 1), "cpu_s": round(cpu, 1), "cores": len(os.sched_getaffinity(0)),
+            "jobs": int(next(g for g in m.groups() if g)) if m else None, "built": built,
+            "measured": "the outermost make from its start to the record (the set-up before it not counted)"}, ""
+
+
+def write_record(root, passed, timing=None, why=""):
     p = Path(root) / RECORD
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"tree": tree_id(root), "passed": sorted(set(passed))}, indent=1))
+    rec = {"tree": tree_id(root), "passed": sorted(set(passed)), "timing": timing}
+    if timing is None:
+        rec["timing_missing"] = why
+    tmp.write_text(json.dumps(rec, indent=1))
     tmp.replace(p)
 
 
@@ -134,6 +222,106 @@ def committed_designs(root):
             out.append((f.stem, f, "variant"))
     for f in sorted((Path(root) / "tiles").glob("*.toml")):
         out.append((f.stem, f, "tile"))
+    return out
+
+
+def orphan_datasheet_files(root):
+    """The files of docs/datasheets/ that belong to no committed variant or tile: anything but <name>.md,
+    <name>.pdf and <name>_<plot>.png of a design of committed_designs (a test case of tests/cases/variants/ is
+    no committed design: its datasheet would be read by nothing here)."""
+    names = {n for n, _, _ in committed_designs(root)}
+    d = Path(root) / "docs/datasheets"
+    out = []
+    for f in sorted(d.iterdir()) if d.is_dir() else []:
+        stem, ext = (f.name.rsplit(".", 1) + [""])[:2]
+        if f.is_file() and ext in ("md", "pdf") and stem in names:
+            continue
+        if f.is_file() and ext == "png" and "_" in stem:
+            name, plot = stem.rsplit("_", 1)
+            if name in names and plot in DATASHEET_PLOTS:
+                continue
+        out.append(str(f.relative_to(root)) + ("/" if f.is_dir() else ""))
+    return out
+
+
+# ------------------------------------------------------------------ pages that say something was not done
+def doc_files(root):
+    """README.md, docs/**/*.md and the README.md of each top-level folder (tests/ and built trees left out: their
+    pages are planted inputs or output)."""
+    root = Path(root)
+    out = [root / "README.md"] if (root / "README.md").is_file() else []
+    out += sorted((root / "docs").rglob("*.md")) if (root / "docs").is_dir() else []
+    out += sorted(p for p in root.glob("*/README.md")
+                  if p.parent.name not in ("docs", "tests", "build", "target", ".venv") and not p.parent.name.startswith("."))
+    return out
+
+
+def md_blocks(text):
+    """[(heading, text)] of a page's paragraphs and list items (whitespace collapsed; tables and code left out);
+    a heading line is a block of its own with heading None."""
+    out, cur, head, fence = [], [], "", False
+    item = re.compile(r"^\s*(?:[-*+]|\d+[.)])\s+")
+
+    def flush():
+        if cur:
+            out.append((head, re.sub(r"\s+", " ", " ".join(cur)).strip()))
+            cur.clear()
+    for line in text.splitlines():
+        st = line.strip()
+        if st.startswith("```"):
+            flush()
+            fence = not fence
+            continue
+        if fence:
+            continue
+        if not st or st.startswith("|"):
+            flush()
+            continue
+        m = re.match(r"#+\s+(.*)", st)
+        if m:
+            flush()
+            head = m.group(1).strip()
+            out.append((None, head))
+            continue
+        if item.match(line):
+            flush()
+            line = item.sub("", line, count=1)
+        cur.append(line.strip())
+    flush()
+    return out
+
+
+def not_done_sentences(text):
+    """The sentences of a page that call something not measured, not run or not done: each item or paragraph
+    under a heading that says so ("<heading>: <item>"), and elsewhere each such sentence (a short one with the
+    sentence before it). A legend that defines a symbol as "not measured" and a phrase in quotes are left out."""
+    hits = []
+    blocks = md_blocks(text)
+    for i, (head, b) in enumerate(blocks):
+        if head is None:
+            if NOT_DONE.search(b) and (i + 1 == len(blocks) or blocks[i + 1][0] is None):
+                hits.append(b)  # a heading with nothing under it
+            continue
+        if head and NOT_DONE.search(head):
+            hits.append(f"{head}: {b}")
+            continue
+        sents = re.split(r"(?:(?<=[.!?])|(?<=[.!?]\)))\s+(?=[A-Z(*`\"]|[a-z_]+/)", b)
+        for k, sent in enumerate(sents):
+            if not NOT_DONE.search(sent) or LEGEND.search(sent):
+                continue
+            if k and len(NOT_DONE.sub("", sent).split()) < 4:
+                sent = sents[k - 1] + " " + sent
+            hits.append(sent)
+    return hits
+
+
+def doc_failures(root):
+    """{key: info} of every such sentence: key doc:<file>:<sentence>."""
+    out = {}
+    for f in doc_files(root):
+        rel = str(f.relative_to(root))
+        for sent in not_done_sentences(f.read_text()):
+            out[f"doc:{rel}:{sent}"] = {"what": "", "measured": "", "limit": ""}
     return out
 
 
@@ -206,8 +394,9 @@ def num(cell):
 
 
 # ------------------------------------------------------------------ registry checks
-def check(root, spec, record, test_deps):
-    """(True | False | None, why) of one registry check; None: needs a test run that this tree has not had."""
+def check(root, spec, record, test_deps, skips=None):
+    """(True | False | None, why) of one registry check; None: needs a test run that this tree has not had (or,
+    ci_time, a run of CI's shape). skips: the tests tools/run_unittests.py found skipped on this tree."""
     kind, _, arg = spec.partition(":")
     if kind == "file":
         ok = (Path(root) / arg).is_file()
@@ -277,6 +466,39 @@ def check(root, spec, record, test_deps):
         d = abs(ia - ib) / ib * 100 if ib else math.inf
         ok = d <= float(tol)
         return ok, f"typ Iq {ts} {ia:g} uA vs {nl} {ib:g} uA: {d:.2f} % ({'within' if ok else 'over'} {tol} %)"
+    if kind == "ci_time":
+        return ci_time_check(arg, record)
+    if kind == "crate":
+        # a crate the generator builds with: in Cargo.lock and a dependency of one of crates/*/Cargo.toml
+        lock = Path(root) / "Cargo.lock"
+        locked = lock.is_file() and re.search(rf'^name = "{re.escape(arg)}"$', lock.read_text(), re.M) is not None
+        users = [str(f.relative_to(root)) for f in sorted((Path(root) / "crates").glob("*/Cargo.toml"))
+                 if re.search(rf"^{re.escape(arg)}\s*=", f.read_text(), re.M)]
+        ok = locked and bool(users)
+        return ok, (f"crate {arg} in Cargo.lock, used by {', '.join(users)}" if ok else
+                    f"crate {arg}: {'in' if locked else 'not in'} Cargo.lock, used by {', '.join(users) or 'no crate'}")
+    if kind == "datasheet_column":
+        variant, _, col = arg.partition(":")
+        ds = Path(root) / "docs/datasheets" / f"{variant}.md"
+        if not ds.exists():
+            return False, f"docs/datasheets/{variant}.md missing"
+        figs = [c for header, body in md_tables(ds.read_text()) if col in header
+                for cells in body for h, c in zip(header, cells) if h == col and math.isfinite(num(c))]
+        return bool(figs), (f"docs/datasheets/{variant}.md: column {col!r} with {len(figs)} figure(s)" if figs
+                            else f"docs/datasheets/{variant}.md: no figure in a column {col!r}")
+    if kind == "not_committed":
+        rc, out = git(root, "ls-files")
+        if rc != 0:
+            return False, "git ls-files failed"
+        pats = [g for g in arg.split(",") if g]
+        hits = [f for f in out.splitlines() if any(fnmatch.fnmatch(Path(f).name, g) for g in pats)]
+        return (not hits), (f"no committed file matches {arg}" if not hits else
+                            f"{len(hits)} committed: " + ", ".join(hits[:5]) + (" ..." if len(hits) > 5 else ""))
+    if kind == "test" and arg != "cargo" and skips:
+        mine = [sk for sk in skips if sk.get("file") == arg]
+        if mine:
+            return False, (f"{arg}: {len(mine)} test(s) skipped on this tree, first {mine[0]['test']}: "
+                           f"{mine[0].get('reason', '')}")
     if kind in ("target", "test"):
         part = arg if kind == "target" else ("cargo" if arg == "cargo" else "unittest")
         if kind == "target" and test_deps is not None and arg not in test_deps:
@@ -288,6 +510,36 @@ def check(root, spec, record, test_deps):
         ok = part in record
         return ok, f"{arg} {'passed' if ok else 'did not pass'} in make test"
     raise Malformed(f"unknown check kind {spec!r}")
+
+
+def ci_time_check(arg, record):
+    """ci_time:<minutes>:<cores>: the passing `make test` of this tree, run as CI runs it (on at most <cores>
+    cores, from a fresh tree: every FRESH file built by the run itself), took at most <minutes> wall. A run of
+    another shape measures nothing about CI (None); no record: None (and `check --ci` fails)."""
+    minutes, _, cores = arg.partition(":")
+    minutes, cores = float(minutes), int(cores or 2)
+    if record is None:
+        return None, "no passing make test on this tree (build/test_record.json)"
+    t = record.timing
+    if not isinstance(t, dict):
+        return False, "the test record has no wall time (" + (getattr(record, "timing_missing", "") or "none recorded") + ")"
+    try:
+        wall, cpu, ncores, built = float(t["wall_s"]), float(t["cpu_s"]), int(t["cores"]), dict(t["built"])
+    except (KeyError, TypeError, ValueError) as e:
+        return False, f"the test record's timing is malformed ({e!r})"
+    if not (math.isfinite(wall) and math.isfinite(cpu)) or wall <= 0:
+        return False, f"the test record's timing is not a figure (wall {t.get('wall_s')!r}, CPU {t.get('cpu_s')!r})"
+    fig = f"make test {wall / 60:.1f} min wall, {cpu / 60:.1f} CPU-min on {ncores} core(s)"
+    other = []
+    if ncores > cores:
+        other.append(f"{ncores} cores, CI has {cores}")
+    made = [f for f in FRESH if not built.get(f)]
+    if made:
+        other.append("made before the run: " + ", ".join(made))
+    if other:
+        return None, f"{fig}: not a run of CI's shape ({'; '.join(other)})"
+    ok = wall <= minutes * 60
+    return ok, f"{fig}, fresh tree ({'within' if ok else 'over'} {minutes:g} min; the set-up before make not counted)"
 
 
 def plan_check(what):
@@ -350,13 +602,27 @@ def load(root):
     return items, entries
 
 
+def load_not_unmet(root):
+    """{key: why} of spec/unmet.toml's [[not_unmet]]: sentences of a page that say "not measured/run/done" and
+    report nothing unmet (a rule, an estimate labelled so, superseded history), each with its reason."""
+    out = {}
+    for n in tomllib.loads((Path(root) / "spec/unmet.toml").read_text()).get("not_unmet", []):
+        key, why = n.get("key", ""), n.get("why", "")
+        if not key.startswith("doc:") or not why:
+            raise Malformed(f"spec/unmet.toml not_unmet {key[:60]!r}: needs a doc: key and its why")
+        if key in out:
+            raise Malformed(f"spec/unmet.toml: duplicate not_unmet {key[:60]!r}")
+        out[key] = why
+    return out
+
+
 def make_test_deps(root):
     r = subprocess.run(["make", "-s", "--no-print-directory", "print-test-deps"], cwd=root, capture_output=True,
                        text=True)
     return set(r.stdout.split()) if r.returncode == 0 else None
 
 
-def evaluate(root, record, test_deps):
+def evaluate(root, record, test_deps, skips=None):
     """(failing {key: info}, unverified [(item id, why)], item results {id: [(check, ok, why)]})."""
     failing, unverified, results = {}, [], {}
     for name, vfile, kind in committed_designs(root):
@@ -364,9 +630,13 @@ def evaluate(root, record, test_deps):
         ds = Path(root) / "docs/datasheets" / f"{name}.md"
         if ds.exists():
             failing.update(datasheet_failures(name, ds.read_text()))
+    failing.update(doc_failures(root))
+    for sk in skips or []:
+        failing[f"skip:{sk['test']}"] = {"what": f"{sk.get('file') or '?'}: {sk['test']} skipped",
+                                         "measured": f"reason: {sk.get('reason', '')}", "limit": "runs in make test"}
     items, _ = load(root)
     for it in items:
-        res = [(c, *check(root, c, record, test_deps)) for c in it["checks"]]
+        res = [(c, *check(root, c, record, test_deps, skips)) for c in it["checks"]]
         results[it["id"]] = res
         bad = [(c, why) for c, ok, why in res if ok is False]
         if bad:
@@ -377,9 +647,13 @@ def evaluate(root, record, test_deps):
     return failing, unverified, results
 
 
-def judge(root, record=None, test_deps=None):
+def judge(root, record=None, test_deps=None, skips=None):
     items, entries = load(root)
-    failing, unverified, results = evaluate(root, record, test_deps)
+    failing, unverified, results = evaluate(root, record, test_deps, skips)
+    named = load_not_unmet(root)
+    stale_named = sorted(k for k in named if k not in failing)
+    not_unmet = {k: named[k] for k in named if k in failing}
+    failing = {k: v for k, v in failing.items() if k not in not_unmet}
     unverified_keys = {f"item:{i}" for i, _ in unverified}
     covered, stale = set(), []
     for e in entries:
@@ -391,7 +665,8 @@ def judge(root, record=None, test_deps=None):
             stale.append((e["id"], gone))
     missing = sorted(k for k in failing if k not in covered)
     return {"entries": entries, "failing": failing, "missing": missing, "stale": stale,
-            "unverified": unverified, "results": results}
+            "unverified": unverified, "results": results, "orphans": orphan_datasheet_files(root),
+            "not_unmet": not_unmet, "stale_named": stale_named}
 
 
 def wrap(s, w):
@@ -428,15 +703,35 @@ def print_list(j, out=None):
         p(f"NOT ON THE LIST (add an entry to spec/unmet.toml): {len(j['missing'])}")
         for k in j["missing"]:
             f = j["failing"][k]
-            p(f"- {k}: {f['what']}" + (f" -> {f['measured']}" if f["measured"] else ""))
+            p(f"- {k}" + (f": {f['what']}" if f["what"] else "") + (f" -> {f['measured']}" if f["measured"] else ""))
     if j["stale"]:
         p("")
         p(f"STALE ENTRIES (their checks pass now; remove them from spec/unmet.toml): {len(j['stale'])}")
         for eid, keys in j["stale"]:
             p(f"- {eid}: " + ", ".join(keys))
+    if j.get("stale_named"):
+        p("")
+        p(f"STALE not_unmet SENTENCES (no page says them any more; remove them from spec/unmet.toml): {len(j['stale_named'])}")
+        for k in j["stale_named"]:
+            p(f"- {k}")
+    if j.get("orphans"):
+        p("")
+        p(f"ORPHAN FILES IN docs/datasheets/ (no committed variant or tile; delete them or commit the design): "
+          f"{len(j['orphans'])}")
+        for f in j["orphans"]:
+            p(f"- {f}")
+    if j.get("not_unmet"):
+        p("")
+        p(f"read as reporting nothing unmet (spec/unmet.toml [[not_unmet]]): {len(j['not_unmet'])} sentence(s)")
+        for k, why in j["not_unmet"].items():
+            p(f"- {k[:110]}{' ...' if len(k) > 110 else ''}")
+            p(f"    why: {why}")
     if j["unverified"]:
         p("")
         p(f"not verified on this tree (run make test): {', '.join(i for i, _ in j['unverified'])}")
+        for i, why in j["unverified"]:
+            if "no passing make test" not in why:
+                p(f"- {i}: {why}")
     p("=" * 100)
 
 
@@ -444,8 +739,12 @@ def release_blockers(j, record):
     why = []
     if record is None:
         why.append("no passing `make test` on this tree (build/test_record.json)")
-    if j["missing"] or j["stale"]:
+    if j["missing"] or j["stale"] or j.get("stale_named"):
         why.append("the list is out of date (missing or stale entries)")
+    if j.get("orphans"):
+        why.append("docs/datasheets/ holds files of no committed design: " + ", ".join(j["orphans"]))
+    for i, w in j.get("unverified", []):
+        why.append(f"item {i} not verified: {w}")
     for e in j["entries"]:
         n = len(e.get("attempt", []))
         if not e.get("out_of_reach") or not e.get("analysis") or n < ATTEMPTS_FOR_OUT_OF_REACH:
@@ -459,23 +758,35 @@ def main(argv=None):
     ap.add_argument("cmd", choices=("check", "release", "record"))
     ap.add_argument("--root", default=str(ROOT))
     ap.add_argument("--record", help="a test record to use instead of the tree's own (tests)")
+    ap.add_argument("--skips", help="a record of skipped tests to use instead of the tree's own (tests)")
     ap.add_argument("--test-deps", help="the make test parts, space separated (default: ask make)")
     ap.add_argument("--passed", default="", help="record: the parts of make test that passed")
     ap.add_argument("--ci", action="store_true", help="check: the test record must exist for this tree")
     a = ap.parse_args(argv)
     root = Path(a.root).resolve()
     if a.cmd == "record":
-        write_record(root, a.passed.split())
+        try:
+            timing, why = make_run_times(root)
+        except (OSError, ValueError, StopIteration) as e:
+            timing, why = None, f"/proc not readable: {e}"
+        write_record(root, a.passed.split(), timing, why)
+        if timing:
+            print(f"make test: {timing['wall_s'] / 60:.1f} min wall, {timing['cpu_s'] / 60:.1f} CPU-min on "
+                  f"{timing['cores']} core(s) (-j{timing['jobs']}); built by this run: "
+                  + ", ".join(f for f, b in timing["built"].items() if b) + f" ({RECORD})")
+        else:
+            print(f"unmet record: no wall time recorded: {why}", file=sys.stderr)
         return 0
     try:
         record = read_record(root, a.record)
+        skips = read_skips(root, a.skips)
         deps = set(a.test_deps.split()) if a.test_deps is not None else make_test_deps(root)
-        j = judge(root, record, deps)
+        j = judge(root, record, deps, skips)
     except (Malformed, tomllib.TOMLDecodeError, KeyError, ValueError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
     print_list(j)
-    rc = 1 if (j["missing"] or j["stale"]) else 0
+    rc = 1 if (j["missing"] or j["stale"] or j["stale_named"] or j["orphans"]) else 0
     if a.cmd == "check" and a.ci and record is None:
         print("unmet: no test record for this tree: make test did not pass every part", file=sys.stderr)
         rc = 1
