@@ -534,11 +534,11 @@ class OtherChecks(unittest.TestCase):
     def test_committed_gds_fails(self):
         spec = "not_committed:*.gds,*.raw"
         self.assertTrue(unmet.check(self.t.root, spec, None, None)[0])
-        (self.t.root / "tests/cases/variants/x.gds").write_bytes(b"\0")
+        (self.t.root / "variants/x.gds").write_bytes(b"\0")
         self.t.commit("a layout")
         ok, why = unmet.check(self.t.root, spec, None, None)
         self.assertIs(ok, False)
-        self.assertIn("tests/cases/variants/x.gds", why)
+        self.assertIn("variants/x.gds", why)
 
 
 if __name__ == "__main__":
