@@ -173,8 +173,7 @@ datasheet:
 test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json generate
 	@rm -f build/test_record.json; rc=0; \
 	echo "cargo test --release --locked -q"; cargo test --release --locked -q || rc=1; \
-	echo "$(PY) -m unittest discover -s tests -p 'test_*.py' -v"; \
-	$(PY) -m unittest discover -s tests -p 'test_*.py' -v || rc=1; \
+	$(PY) tools/run_unittests.py || rc=1; \
 	$(MAKE) --no-print-directory test-parts || rc=1; \
 	if [ $$rc -eq 0 ]; then $(PY) tools/unmet.py record --passed "cargo unittest $(TEST_DEPS)"; \
 	  echo "make test: every part passed (cargo, unittest, $(TEST_DEPS))"; else echo "make test: FAILED"; fi; \
