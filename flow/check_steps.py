@@ -38,33 +38,44 @@ def fresh(rd):
     return rd
 
 
+def exit_problem(tool, rc, log):
+    """The problem of a tool run that exited rc (None when it exited 0)."""
+    return None if rc == 0 else f"{tool} exited {rc} (a run that did not finish; see {log})"
+
+
 def klayout_lvs(ihp, gds, cdl, cell, rd, extra=(), any_db=False):
     """The kit's LVS of gds against cdl in the folder rd: (problems, seconds). any_db: judge the first
-    *.lvsdb written (the deep mode names it after the layout), else <cell>.lvsdb."""
+    *.lvsdb written (the deep mode names it after the layout), else <cell>.lvsdb. The kit's run_lvs.py
+    exits 0 on a match and on a mismatch alike (the database tells them apart): a non-zero exit is a
+    run that did not finish and fails, whatever database it left."""
     fresh(rd)
-    _, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
-                f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={rd}", *extra], rd / "run.log")
+    rc, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
+                 f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={rd}", *extra], rd / "run.log")
     dbs = sorted(rd.glob("*.lvsdb")) if any_db else [db for db in [rd / f"{cell}.lvsdb"] if db.exists()]
-    return (lvs_check.judge(str(dbs[0])) if dbs else ["no lvsdb written"]), t
+    probs = [p for p in [exit_problem("the kit's LVS (run_lvs.py)", rc, rd / "run.log")] if p]
+    return probs + (lvs_check.judge(str(dbs[0])) if dbs else [f"the kit's LVS wrote no lvsdb in {rd}"]), t
 
 
 def netgen_lvs(ihp, gds, spice, cell, rd, env_extra=None):
     """Magic extraction of gds (flow/magic_lvs.tcl) and Netgen against spice in the folder rd:
-    (problems, magic seconds, netgen seconds)."""
+    (problems, magic seconds, netgen seconds). Magic and Netgen exit 0 whether the netlists match or
+    not (the report tells): a non-zero exit of either fails."""
     fresh(rd)
     env = dict(os.environ, LVS_GDS=str(gds), LVS_CELL=cell, LVS_DIR=str(rd), **(env_extra or {}))
-    _, t1 = run(["magic", "-dnull", "-noconsole", "-rcfile", str(ihp / "libs.tech/magic/ihp-sg13g2.magicrc"),
-                 str(HERE / "magic_lvs.tcl")], rd / "magic.log", env=env)
+    rc, t1 = run(["magic", "-dnull", "-noconsole", "-rcfile", str(ihp / "libs.tech/magic/ihp-sg13g2.magicrc"),
+                  str(HERE / "magic_lvs.tcl")], rd / "magic.log", env=env)
     ext = rd / f"{cell}_magic.spice"
     shutil.copy(ihp / "libs.tech/netgen/ihp-sg13g2_setup.tcl", rd / "setup.tcl")
     t2 = 0.0
-    if not ext.exists() or f"MAGIC-LVS-DONE {cell}" not in (rd / "magic.log").read_text():
-        return ["magic extraction failed (see magic.log)"], t1, t2
-    _, t2 = run(["netgen", "-batch", "lvs", f"{ext} {cell}", f"{spice} {cell}", "setup.tcl",
-                 "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
-    if not (rd / "netgen.out").exists() or not (rd / "netgen.json").exists():
-        return ["netgen wrote no report"], t1, t2
-    return netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json")), t1, t2
+    probs = [p for p in [exit_problem("Magic", rc, rd / "magic.log")] if p]
+    log = (rd / "magic.log").read_text(errors="replace") if (rd / "magic.log").exists() else ""
+    if not ext.exists() or f"MAGIC-LVS-DONE {cell}" not in log:
+        return probs + [f"magic extraction failed: no {ext.name} or no 'MAGIC-LVS-DONE {cell}' in magic.log"], t1, t2
+    rc, t2 = run(["netgen", "-batch", "lvs", f"{ext} {cell}", f"{spice} {cell}", "setup.tcl",
+                  "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
+    probs += [p for p in [exit_problem("Netgen", rc, rd / "netgen.log")] if p]
+    # netgen_check names a missing, empty or unreadable report or JSON itself
+    return probs + netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json")), t1, t2
 
 
 def verdict(passed, expect, need_some=False):

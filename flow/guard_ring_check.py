@@ -6,6 +6,7 @@ substrate-tie Activ (Activ and pSD, outside NWell, not under GatPoly), and that 
   * carries Metal1 over at least 80 % of its area, and
   * is tied to net vss (through Cont, Metal1, vias and the Metal3 vss label).
 Deleting the ring (or opening it, which removes the hole) fails the rule.
+A GDS that cannot be read (missing, empty, truncated, not a GDS) or without the top cell fails, named.
 Usage: python3.13 flow/guard_ring_check.py [--json out.json] layout.gds topcell ; exit 0 if OK."""
 import json
 import sys
@@ -19,8 +20,9 @@ M1_COVERAGE_MIN = 0.8    # Metal1 over at least this share of the ring's area
 
 
 def check(gds, cell):
-    ly = kdb.Layout()
-    ly.read(gds)
+    ly, probs = check_cli.read_gds(gds)
+    if ly is None:
+        return probs, {}
     top = ly.cell(cell)
     if top is None:
         return [f"top cell {cell} not in {gds}"], {}

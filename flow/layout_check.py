@@ -7,9 +7,12 @@ rule GR.1, our matching rule MC.1 (flow/matching_check.py) and a PNG; results in
         [--json out.json] [--record-only]
 
 Inputs in --dir: <cell>.gds, <cell>.cdl (KLayout LVS reference), <cell>.spice (Netgen reference).
-Verdicts: DRC = number of violations counted from the .lyrdb (full deck, only density off), never
-the exit code; KLayout LVS = flow/lvs_check.py on the .lvsdb (match and every device pair Match);
-Netgen = flow/netgen_check.py (unique match and no property errors); GR.1 = flow/guard_ring_check.py.
+Verdicts: DRC = number of violations counted from the .lyrdb (full deck, only density off), and the
+run itself must have finished: no report, a report that cannot be read in full (flow/drc_count.py)
+or a non-zero exit that its violations do not explain fails it (drc_step); KLayout LVS =
+flow/lvs_check.py on the .lvsdb (match and every device pair Match) and the kit's run exited 0;
+Netgen = flow/netgen_check.py (unique match and no property errors) and Magic and Netgen exited 0
+(flow/check_steps.py); GR.1 = flow/guard_ring_check.py.
 Exit status: without --expect-fail, 0 iff every requested check passes (and the area is within
 --area-max if given); with --expect-fail, 0 iff every listed check FAILS and every other requested
 check passes (a planted fault must be caught by its check and by nothing else).
@@ -36,6 +39,25 @@ def boundary(gds, cell):
     r = kdb.Region(c.begin_shapes_rec(ly.layer(189, 0)))
     b = r.bbox()
     return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+def drc_step(rc, dbs, rd):
+    """(violations per rule, problems) of the kit's DRC run in rd that exited rc and wrote the reports dbs.
+    A problem fails the step: no report, a report drc_count.read cannot read in full, or a non-zero exit
+    that its violations do not explain (the kit's run_drc.py exits 1 when it finds violations, 0 when it
+    finds none; any other code, or 1 with no violation counted, is a run that did not finish)."""
+    per, probs = {}, []
+    if not dbs:
+        probs.append(f"the kit's DRC wrote no report (.lyrdb) in {rd}")
+    for db in dbs:
+        rules, pr = drc_count.read(db)
+        for k, v in rules.items():
+            per[k] = per.get(k, 0) + v
+        probs += pr
+    if rc != 0 and (rc != 1 or not per):
+        probs.append(f"the kit's DRC exited {rc} with {sum(per.values())} violations in its report "
+                     f"(a run that did not finish; see {Path(rd) / 'run.log'})")
+    return per, probs
 
 
 def main():
@@ -73,14 +95,16 @@ def main():
         rd = d / "drc"
         shutil.rmtree(rd, ignore_errors=True)
         rd.mkdir(parents=True)
-        _, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
-                    f"--topcell={cell}", f"--run_dir={rd}", "--no_density"], rd / "run.log")
-        dbs = sorted(str(p) for p in rd.glob("*.lyrdb"))
-        per = drc_count.count(dbs) if dbs else {"no_report": 1}
-        res["drc_errors"] = sum(per.values())
+        rc, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
+                     f"--topcell={cell}", f"--run_dir={rd}", "--no_density"], rd / "run.log")
+        per, probs = drc_step(rc, sorted(str(p) for p in rd.glob("*.lyrdb")), rd)
+        # drc_errors (what the gate and the datasheet read) counts every problem as one more error
+        res["drc_errors"] = sum(per.values()) + len(probs)
         res["drc_rules"] = per
+        res["drc_problems"] = probs
+        res["drc_exit"] = rc
         res["times_s"]["drc"] = t
-        passed["drc"] = res["drc_errors"] == 0 and bool(dbs)
+        passed["drc"] = res["drc_errors"] == 0
 
     if "lvs" in checks:
         probs, t = klayout_lvs(ihp, gds, cdl, cell, d / "lvs_klayout")
@@ -110,8 +134,10 @@ def main():
         # MC.1 needs the kit LVS database of this GDS (the "lvs" check writes it)
         t = time.time()
         db, mj = d / "lvs_klayout" / f"{cell}.lvsdb", d / f"{cell}.match.json"
-        if "lvs" not in checks or not db.exists() or not mj.exists():
-            probs, info = [f"MC.1 needs the kit LVS database and {mj.name} (run with the lvs check)"], {}
+        need = ([] if "lvs" in checks else ["the lvs check (it writes the kit LVS database)"]) + \
+            [f"{f} (missing)" for f in (db, mj) if not f.exists()]
+        if need:
+            probs, info = ["MC.1 cannot run: it needs " + "; ".join(need)], {}
         else:
             probs, info = matching_check.check(str(gds), str(db), str(mj))
         res["matching_pass"] = not probs
@@ -151,7 +177,7 @@ def main():
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())
     print(f"{cell}: {summary}; area {res['area_um2']:.2f} um2; drc_errors={res.get('drc_errors')}; "
           f"expect-fail={expect or '-'} -> {res['verdict']} ({out})")
-    for k in ("lvs_klayout_problems", "lvs_netgen_problems", "guard_ring_problems", "matching_problems"):
+    for k in ("drc_problems", "lvs_klayout_problems", "lvs_netgen_problems", "guard_ring_problems", "matching_problems"):
         for p in res.get(k, [])[:8]:
             print(f"  {k}: {p}")
     if res.get("drc_errors"):

@@ -18,13 +18,17 @@ Per matched set:
         Activ extends beyond the gate towards it, up to that poly: the first neighbour, poly and
         diffusion; left/right taken as a pair, so a mirrored finger is the same), as a
         distribution over the member's fingers, is the same for every member.
+Inputs that cannot be read fail, named: the GDS as flow/check_cli.py's read_gds and the .lvsdb as
+flow/lvs_check.py read them, the sets as read_sets() does.
 Usage: python3.13 flow/matching_check.py [--json out.json] <cell>.gds <cell>.lvsdb <cell>.match.json
 exit 0 if every set passes."""
 import json
 import sys
 from collections import Counter
+from pathlib import Path
 
 import check_cli  # noqa: E402  (same folder)
+import lvs_check  # noqa: E402  (same folder: its read)
 
 import klayout.db as kdb
 
@@ -96,8 +100,48 @@ class Env:
         return tuple(sorted([self.side(g, True), self.side(g, False)]))
 
 
+def read_sets(match_json):
+    """(matched sets, problems) of <cell>.match.json: missing, empty, not JSON, no "sets" list, no set
+    at all, and a set without a name or with fewer than two members (each a device name or a list of
+    them) are problems naming the file."""
+    p = Path(match_json)
+    if not p.exists():
+        return None, [f"{match_json}: missing (no matched sets)"]
+    txt = p.read_text(errors="replace")
+    if not txt.strip():
+        return None, [f"{match_json}: empty file"]
+    try:
+        data = json.loads(txt)
+    except json.JSONDecodeError as e:
+        return None, [f"{match_json}: not JSON ({e})"]
+    sets = data.get("sets") if isinstance(data, dict) else None
+    if not isinstance(sets, list):
+        return None, [f"{match_json}: no \"sets\" list"]
+    if not sets:
+        return None, [f"{match_json}: no matched set in it"]
+    probs = []
+    for i, st in enumerate(sets):
+        name = st.get("name") if isinstance(st, dict) else None
+        mem = st.get("members") if isinstance(st, dict) else None
+        if not isinstance(name, str) or not name:
+            probs.append(f"{match_json}: set {i} has no name")
+        ok = isinstance(mem, list) and len(mem) >= 2 and all(
+            isinstance(m, str) and m or isinstance(m, list) and m and all(isinstance(d, str) and d for d in m) for m in mem)
+        if not ok:
+            probs.append(f"{match_json}: set {name or i}: members {json.dumps(mem)[:120]} are not two or more "
+                         "device names (or lists of them)")
+    return (None if probs else sets), probs
+
+
 def check(gds, lvsdb, match_json):
-    sets = json.load(open(match_json))["sets"]
+    sets, probs = read_sets(match_json)
+    lvs, pr = lvs_check.read(lvsdb)
+    probs += pr
+    ly, pr = check_cli.read_gds(gds)
+    probs += pr
+    if probs:
+        return probs, {"sets": {}}
+    del lvs, ly  # read again below: fingers_by_device and Env keep their own
     fingers = fingers_by_device(lvsdb)
     env = Env(gds)
     probs, info = [], {}

@@ -7,6 +7,8 @@ the outline's edge.
 
 --plant-inside checks a copy of the LEF whose first pin rectangle is moved 2 um into the block
 (planted fault: exit 0 only if the check then FAILS).
+Inputs that cannot be read fail, named, as flow/lef_check.py reads them (read_lef, read_gds_cell,
+lef_pins).
 """
 import re
 import sys
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from lef_check import read_macro
+from lef_check import lef_pins, read_gds_cell, read_lef
 
 
 def pins(n):
@@ -24,10 +26,12 @@ def pins(n):
 
 
 def check(lef, gds, cell, n):
-    probs = []
-    ly, c, outline = read_macro(lef, cell)
-    if c is None:
-        return [f"LEF has no macro {cell}"]
+    ly, c, outline, text, probs = read_lef(lef, cell)
+    g, gc, pr = read_gds_cell(gds, cell)
+    probs += pr
+    probs += lef_pins(text)[1]
+    if c is None or gc is None or probs:
+        return probs
     shapes, labels = [], set()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
@@ -35,9 +39,7 @@ def check(lef, gds, cell, n):
             shapes += [s.bbox() for s in c.each_shape(li) if not s.is_text()]
         elif info.name.endswith(".LABEL"):
             labels |= {s.text_string for s in c.each_shape(li) if s.is_text()}
-    g = kdb.Layout()
-    g.read(gds)
-    pr = kdb.Region(g.cell(cell).begin_shapes_rec(g.layer(189, 0))).bbox()
+    pr = kdb.Region(gc.begin_shapes_rec(g.layer(189, 0))).bbox()
     if outline is None:
         return ["no OUTLINE (SIZE) in the LEF"]
     if (outline.width() * ly.dbu, outline.height() * ly.dbu) != (pr.width() * g.dbu, pr.height() * g.dbu):
@@ -68,7 +70,10 @@ def main(argv):
         tmp = Path(tempfile.mkdtemp()) / Path(lef).name
         tmp.write_text(txt)
         lef = str(tmp)
-    p = check(lef, gds, cell, n)
+    try:
+        p = check(lef, gds, cell, n)
+    except Exception as e:  # noqa: BLE001 - a check that cannot run fails, naming why
+        p = [f"the check could not run: {type(e).__name__}: {e}"]
     for x in p[:10]:
         print("LEF:", x)
     if plant:

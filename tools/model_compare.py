@@ -9,7 +9,9 @@ Benches (tools/model_benches.py, mos_tt 27 C for the transistors): open-loop AC 
 GBW, phase margin), unity-gain follower step of 400 mV into CL (10-90 % slew rate, both edges),
 Iout-Vid with the output held at Vcm (peak sourcing and sinking current), quiescent supply current.
 Limits: DC gain within 1 dB, GBW within 10 %, phase margin within 5 deg, each slew rate within 20 %,
-each peak current within 20 %. Exit 1 if any row fails.
+each peak current within 20 %. Exit 1 if any row fails; a row whose figure is missing, not a number
+or not finite on either side fails, naming it (figure()), and so does a model_params.json that
+cannot be read (read_params()).
 
 --planted also runs the model with planted faults (instance parameters of the same .osdi; NL-CM:
 gm x0.8, class AB: boost growth rate /10, the node-A pole moved to twice the GBW; two-stage
@@ -83,10 +85,28 @@ def planted_two_stage(osdi, cell, p):
     }
 
 
+def figure(d, key, side):
+    """(value, problem) of one measured figure: a figure that is missing, not a number (text, None)
+    or not finite (NaN, inf) is a problem naming the side and the key, never a value."""
+    if not isinstance(d, dict) or key not in d:
+        return None, f"{side} figure {key} missing"
+    v = d[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return None, f"{side} figure {key} is {v!r}, not a number"
+    if not math.isfinite(v):
+        return None, f"{side} figure {key} is {v}, not a finite number"
+    return float(v), None
+
+
 def compare(tr, mo):
     rows, ok = [], True
     for key, label, unit, kind, lim in ROWS:
-        a, b = float(tr[key]), float(mo[key])
+        (a, pa), (b, pb) = figure(tr, key, "transistor"), figure(mo, key, "model")
+        if pa or pb:
+            ok = False
+            rows.append({"key": key, "label": label, "unit": unit, "transistor": a, "model": b, "error": None,
+                         "limit": lim, "kind": kind, "pass": False, "text": "; ".join(p for p in (pa, pb) if p)})
+            continue
         if kind == "rel":
             err = (b - a) / abs(a) if a else math.inf
             good = bool(math.isfinite(err) and abs(err) <= lim)
@@ -101,15 +121,42 @@ def compare(tr, mo):
     return ok, rows
 
 
+def _g(v):
+    """A figure for the table: a number as %12.4g, anything else (missing, text) as it is."""
+    return f"{v:12.4g}" if isinstance(v, (int, float)) and not isinstance(v, bool) else f"{str(v):>12s}"
+
+
 def table(rows, tr, mo):
     out = [f"{'row':28s} {'transistor':>12s} {'model':>12s}  error", "-" * 78]
     for r in rows:
-        out.append(f"{r['label'] + ' [' + r['unit'] + ']':28s} {r['transistor']:12.4g} {r['model']:12.4g}  "
+        out.append(f"{r['label'] + ' [' + r['unit'] + ']':28s} {_g(r['transistor'])} {_g(r['model'])}  "
                    f"{r['text']}  {'ok' if r['pass'] else 'FAIL'}")
     for key, label, unit in INFO:
-        out.append(f"{label + ' [' + unit + ']':28s} {tr[key]:12.4g} {mo[key]:12.4g}  (not a row)")
-    out.append(f"{'bench wall time [s]':28s} {tr['wall_s']:12.4g} {mo['wall_s']:12.4g}")
+        out.append(f"{label + ' [' + unit + ']':28s} {_g(tr.get(key))} {_g(mo.get(key))}  (not a row)")
+    out.append(f"{'bench wall time [s]':28s} {_g(tr.get('wall_s'))} {_g(mo.get('wall_s'))}")
     return "\n".join(out)
+
+
+def read_params(osdi, planted):
+    """(model_params.json beside the .osdi, problem): missing, not JSON, no topology, or (planted) a
+    parameter the planted faults scale that is missing or not a finite number, is a problem naming it."""
+    path = os.path.join(os.path.dirname(os.path.abspath(osdi)), "model_params.json")
+    try:
+        with open(path) as f:
+            p = json.load(f)
+    except FileNotFoundError:
+        return None, f"{path}: missing"
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        return None, f"{path}: not JSON ({e})"
+    if not isinstance(p, dict) or p.get("topology") not in ("class_ab", "class_a", "two_stage"):
+        return None, f"{path}: no topology (class_ab, class_a or two_stage) in it"
+    if planted:
+        need = ("cc", "isrc_max", "isnk_max") if p["topology"] == "two_stage" else ("gm", "gbw_hz")
+        for k in need:
+            _, bad = figure(p, k, "model_params.json")
+            if bad:
+                return None, f"{path}: {bad}"
+    return p, None
 
 
 def main():
@@ -125,8 +172,10 @@ def main():
     work = a.work or tempfile.mkdtemp(prefix="model_compare_")
     c = mb.Conditions.from_variant(a.variant)
     tr_dut = mb.Dut.transistor(a.spice, a.cell)
-    with open(os.path.join(os.path.dirname(os.path.abspath(a.osdi)), "model_params.json")) as f:
-        p = json.load(f)
+    p, bad = read_params(a.osdi, a.planted)
+    if bad:
+        print(f"model_compare: FAIL: {bad}")
+        return 1
     duts = {"model": mb.Dut.model(a.osdi, a.cell)}
     if a.planted and p["topology"] == "two_stage":
         duts.update(planted_two_stage(a.osdi, a.cell, p))

@@ -14,14 +14,14 @@ Rows (limits of spec/spec.toml, held for every channel inside the tile):
   offset_3sigma_k  |mean| + 3 sigma of v(out_k) - v(in_kp) over the runs   <= row offset_3sigma
   iq_mc_k          largest Iq of channel k over the runs (its bias share in) <= row iq_mc
   iq_tile_mc       largest total Iq of the tile over the runs              <= channels x row iq_mc
-Reported beside (no brief limit): the channels' current spread within a run (sigma of Iq_k / mean,
+Reported beside (no limit of the specification): the channels' current spread within a run (sigma of Iq_k / mean,
 pooled over the runs) and the channel-to-channel offset (sigma of vos_k - vos_j, pooled).
 Exit 0 iff every row passes and every run is proven; with --expect-fail (planted faults), iff the
-rows matching its patterns fail and no other.
+rows matching its patterns fail and no other. Every run's results are read by tools/tile_op.py's
+read_runs: a value missing, written twice or not a finite number is an error naming its run and key.
 """
 import fnmatch
 import json
-import re
 import statistics as st
 import sys
 from collections import defaultdict
@@ -29,6 +29,7 @@ from pathlib import Path
 
 from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile,
                         run_deck, spec_rows, split_currents, tile_instance, variant_bias)
+from tile_op import read_runs
 
 
 def kirchhoff_error(i, ivdd, total):
@@ -76,21 +77,21 @@ def main():
     log, _ = run_deck(deck, a.spiceinit, "mc.cir")
     errors = []
     bad = failures(log)
-    runs, cur = [], None
-    for key, val in re.findall(r"^RESULT (\S+) (\S+)", log, re.M):
-        if key == "run":
-            cur = {}
-            runs.append(cur)
-        elif key != "done" and cur is not None:
-            cur[key] = float(val)
+    keys = ["ivdd"] + [f"vo{k}" for k in range(n)] + [f"ids{i}" for i in range(len(owner))]
+    runs, probs = read_runs(log, keys)
     if "RESULT done" not in log or bad or len(runs) != a.runs:
         errors.append(f"ngspice did not finish {a.runs} runs ({len(runs)} seen): " + "; ".join(bad[:3]))
+    # a run's value missing, written twice, or not a finite number is an error, never a figure
+    errors += probs[:10] + ([f"... and {len(probs) - 10} more problems of the results"] if len(probs) > 10 else [])
     iq_k, vos_k, iq_tot = defaultdict(list), defaultdict(list), []
     for i, run in enumerate(runs if not errors else []):
         ivdd = -run["ivdd"]
         per, bank = split_currents([run[f"ids{j}"] for j in range(len(owner))], owner)
         if (err := kirchhoff_error(i, ivdd, sum(per.values()) + bank)):
             errors.append(err)
+        if sorted(per) != list(range(n)):
+            errors.append(f"run {i}: channels found {sorted(per)}, expected 0..{n - 1}")
+            break
         iq_tot.append(ivdd)
         for k in range(n):
             iq_k[k].append(per[k])

@@ -13,7 +13,7 @@ each channel's supply current is the sum of the drain currents of its transistor
 ids, read from ngspice). Kirchhoff: I(vdd) must equal the channels' and the bank's sum within 1 %,
 else the run is an error (an operating point that is not proven is no figure).
 
-Rows (limits from spec/spec.toml where the brief gives one; the others derived and written here):
+Rows (limits from spec/spec.toml where the specification gives one; the others derived and written here):
   iq_tile   total quiescent supply current, bias distribution included  <= channels x row `iq`
   iq_spread max |Iq_k / mean(Iq) - 1| over the channels                   <= 10 %
             (nominal run, no mismatch: the channels are identical by construction, the measured
@@ -24,8 +24,12 @@ Rows (limits from spec/spec.toml where the brief gives one; the others derived a
             (a nominal follower offset is systematic only, -1.9 mV for the default; a dead channel
             sits at a rail)
 Exit 0 iff every row passes; with --expect-fail, iff exactly the named rows fail (planted faults).
+A result the run did not write in full is an error, never a row (read_results: a key missing or
+written twice, a value that is not a finite number, no 'RESULT done'), and so is a fault bench's
+reference that cannot be read (read_reference).
 """
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -37,6 +41,84 @@ from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, fo
 IQ_SPREAD_MAX_PCT = 10.0   # iq_spread: max |Iq_k / mean(Iq) - 1|
 FAULT_DVOS_SHARE = 0.1     # fault bench: another channel's offset may move by this share of row offset_3sigma
 FAULT_DIQ_MAX_PCT = 5.0    # fault bench: ... and its supply current by this many %
+
+
+def read_results(log, keys, need_done=True):
+    """(values, problems) of the deck's 'RESULT key value' lines: every key in keys, and 'done', exactly
+    once, each value a finite number. A key missing or written twice, a value that is not a number
+    (text, ngspice's unexpanded $&...) or not finite (nan, inf), a RESULT line that does not parse, and
+    (need_done) no 'RESULT done' (the run did not finish) are problems naming the key."""
+    vals, probs, seen = {}, [], {}
+    for line in log.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        t = line.split()
+        if t[0] != "RESULT" or len(t) != 3:
+            probs.append(f"unparsed line {line.strip()[:80]!r}")
+            continue
+        seen[t[1]] = seen.get(t[1], 0) + 1
+        try:
+            v = float(t[2])
+        except ValueError:
+            probs.append(f"{t[1]} = {t[2][:40]!r}, not a number")
+            continue
+        if not math.isfinite(v):
+            probs.append(f"{t[1]} = {t[2]}, not a finite number")
+            continue
+        vals[t[1]] = v
+    if need_done and "done" not in seen:
+        probs.append("no 'RESULT done' (the run did not finish)")
+    missing = [k for k in keys if k not in seen]
+    if missing:
+        probs.append("missing: " + ", ".join(missing[:8]) + (f" (+{len(missing) - 8})" if len(missing) > 8 else ""))
+    twice = sorted(k for k, c in seen.items() if c > 1)
+    if twice:
+        probs.append("written more than once: " + ", ".join(twice[:8]))
+    return vals, probs
+
+
+def read_runs(log, keys):
+    """([values of each run], problems) of a deck that repeats its operating point, each run opened by
+    'RESULT run 1' (tools/tile_mc.py, tools/tile_rows.py): read_results on every run (a problem names
+    its run), results before the first run are a problem, and 'RESULT done 1' must end the log."""
+    parts = re.split(r"^RESULT run 1[ \t]*$", log, flags=re.M)
+    runs, probs = [], []
+    stray = [ln for ln in parts[0].splitlines() if ln.startswith("RESULT")]
+    if stray:
+        probs.append(f"results before the first run: {stray[0][:80]!r}")
+    for i, part in enumerate(parts[1:]):
+        vals, pr = read_results(part, keys, need_done=False)
+        runs.append(vals)
+        probs += [f"run {i}: {x}" for x in pr]
+    if not re.search(r"^RESULT done 1[ \t]*$", log, re.M):
+        probs.append("no 'RESULT done 1' (the run did not finish)")
+    return runs, probs
+
+
+def op_keys(n, m, short):
+    """The RESULT keys of the op deck: I(vdd), every channel's output, every drain current on vdd (m of
+    them), and with a short the current through it."""
+    return ["ivdd"] + (["ishort"] if short else []) + [f"vo{k}" for k in range(n)] + [f"ids{i}" for i in range(m)]
+
+
+def read_reference(path, n, short_k):
+    """(reference op JSON of the fault bench, problem): missing, not JSON, or without a finite
+    vos_signed_mv and a finite non-zero iq_channel_ua for every channel but the shorted one."""
+    try:
+        ref = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return None, f"reference {path}: missing"
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        return None, f"reference {path}: not JSON ({e})"
+    bad = []
+    for k in range(n):
+        if k == short_k:
+            continue
+        for key in ("vos_signed_mv", "iq_channel_ua"):
+            v = ref.get(key, {}).get(str(k)) if isinstance(ref, dict) and isinstance(ref.get(key), dict) else None
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or (key == "iq_channel_ua" and v == 0):
+                bad.append(f"{key}[{k}] = {v!r}")
+    return (None, f"reference {path}: " + ", ".join(bad[:6])) if bad else (ref, None)
 
 
 def kirchhoff_error(ivdd, total):
@@ -110,19 +192,25 @@ def main():
     deck += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
     deck += ["echo RESULT done 1", ".endc", ".end"]
     log, _ = run_deck(deck, a.spiceinit, "op.cir")
-    res = dict(re.findall(r"^RESULT (\S+) (\S+)", log, re.M))
+    res, probs = read_results(log, op_keys(n, len(on_vdd), short))
     errors = []
     bad = failures(log)
-    if "done" not in res or bad:
+    if bad:
         errors.append("ngspice did not finish the operating point: " + "; ".join(bad[:3]))
+    errors += [f"the operating point's results: {p}" for p in probs]
+    ref = None
+    if short:
+        ref, bad_ref = read_reference(a.reference, n, short[0])
+        if bad_ref:
+            errors.append(bad_ref)
     rows, per = {}, {}
     if not errors:
-        ivdd = -float(res["ivdd"])
-        per, bank = split_currents([float(res[f"ids{i}"]) for i in range(len(on_vdd))],
+        ivdd = -res["ivdd"]
+        per, bank = split_currents([res[f"ids{i}"] for i in range(len(on_vdd))],
                                    [channel_of(nets, inst) for _, _, nets in on_vdd])
         total = sum(per.values()) + bank
         if short and short[1] == "vdd":
-            total += abs(float(res["ishort"]))  # vdd feeds the shorted output directly
+            total += abs(res["ishort"])  # vdd feeds the shorted output directly
         if (err := kirchhoff_error(ivdd, total)):
             errors.append(err)
         if sorted(per) != list(range(n)):
@@ -133,10 +221,10 @@ def main():
         # Fault bench: every other channel against the same netlist without the fault. Limits
         # (derived): its offset may move by at most 10 % of the offset row (1 mV), its supply current
         # by at most 5 %, a fifth of the margin the Iq row leaves the nominal channel (2.5 vs 1.98 uA).
-        vo = {k: float(res[f"vo{k}"]) for k in range(n)}
-        rows = fault_rows(spec, n, short[0], per, vo, a.vcm, json.loads(Path(a.reference).read_text()))
+        vo = {k: res[f"vo{k}"] for k in range(n)}
+        rows = fault_rows(spec, n, short[0], per, vo, a.vcm, ref)
     else:
-        rows = nominal_rows(spec, n, ivdd, per, {k: float(res[f"vo{k}"]) for k in range(n)}, a.vcm)
+        rows = nominal_rows(spec, n, ivdd, per, {k: res[f"vo{k}"] for k in range(n)}, a.vcm)
     expect = [x for x in a.expect_fail.split(",") if x]
     failed = [k for k, r_ in rows.items() if not r_["pass"]]
     if expect:
@@ -147,8 +235,8 @@ def main():
         verdict = "PASS" if ok else "FAIL"
     out = {"cell": a.cell, "label": a.label, "corner": a.corner, "temp": a.temp, "errors": errors, "rows": rows,
            "iq_channel_ua": {str(k): per[k] * 1e6 for k in sorted(per)},
-           "vos_signed_mv": {str(k): (float(res[f"vo{k}"]) - a.vcm) * 1e3 for k in range(n)} if not errors else {},
-           "short_out": a.short_out, "ivdd_ua": -float(res["ivdd"]) * 1e6 if not errors else None,
+           "vos_signed_mv": {str(k): (res[f"vo{k}"] - a.vcm) * 1e3 for k in range(n)} if not errors else {},
+           "short_out": a.short_out, "ivdd_ua": -res["ivdd"] * 1e6 if not errors else None,
            "expect_fail": expect, "verdict": verdict}
     Path(a.out).write_text(json.dumps(out, indent=1) + "\n")
     print(f"{a.cell} ({a.label}, {a.corner} {a.temp:g} C): {verdict}")

@@ -24,7 +24,8 @@ scales them (GBW: temperature and the variant's load class):
   gbw_k, pm_k, dc_gain_k (min), iq_k (max, row iq), offset_k (max, row offset_3sigma: the systematic
   offset, the statistical part is tools/tile_mc.py's), sr_ratio_k (min, where the step runs).
 A row that could not be measured (bench failed, figure missing or not finite, class-A figure
-missing) FAILS. Exit 0 iff every row passes; with --expect-fail (fnmatch patterns on ROW_K), iff the
+missing, the class-A file missing or not JSON, a RESULT value or a data file that cannot be read)
+FAILS, its note naming what is missing. Exit 0 iff every row passes; with --expect-fail (fnmatch patterns on ROW_K), iff the
 matching rows fail at some condition and no other row fails anywhere.
 
 --load K:PF puts PF on channel K instead of the variant's load in both decks: a planted bench fault
@@ -53,6 +54,7 @@ from run_benches import (bench_settings, bias_of, complex_cols, loop_metrics, me
 from spec_check import judge, scaled_limit, worse_edge
 from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
                         spec_rows, split_currents, tile_instance)
+from tile_op import read_runs
 
 LOOP_ROWS = ("gbw", "pm", "dc_gain")
 OP_ROWS = ("iq", "offset")
@@ -114,7 +116,11 @@ class Tile:
         return d
 
     def kirchhoff(self, run):
-        """(per-channel currents, error or None) of one operating point's RESULT values."""
+        """(per-channel currents, error or None) of one operating point's RESULT values (a value it reads
+        that is missing is the error)."""
+        missing = [k for k in ["ivdd"] + [f"ids{i}" for i in range(len(self.on_vdd))] if k not in run]
+        if missing:
+            return {}, "Kirchhoff: results missing: " + ", ".join(missing[:8])
         ivdd = -run["ivdd"]
         per, bank = split_currents([run[f"ids{i}"] for i in range(len(self.on_vdd))], self.owner)
         err = None
@@ -125,15 +131,41 @@ class Tile:
         return per, err
 
 
-def results(log):
-    """RESULT lines grouped by run (each run starts at 'RESULT run')."""
-    runs = []
-    for key, val in re.findall(r"^RESULT (\S+) (\S+)", log, re.M):
-        if key == "run":
-            runs.append({})
-        elif key != "done" and runs:
-            runs[-1][key] = float(val)
-    return runs
+def results(log, keys=()):
+    """(RESULT values grouped by run, problems): tools/tile_op.py's read_runs (each run starts at 'RESULT
+    run 1'; keys: the values every run must hold; a value that is not a finite number, written twice, or
+    no 'RESULT done 1' is a problem naming its run)."""
+    return read_runs(log, keys)
+
+
+def read_table(path):
+    """An ngspice wrdata table (tools/run_benches.py read_wrdata), held whole against the file it read:
+    every non-blank line but a first header line is a row of finite numbers, all rows as wide (read_wrdata
+    passes over any line that holds text, so a number replaced by text would drop its row unseen), else
+    ValueError naming the file and the line."""
+    p = Path(path)
+    try:
+        d = read_wrdata(path)
+    except ValueError as e:  # rows of unequal width
+        raise ValueError(f"{p.name}: {e}") from e
+    if p.exists():
+        lines = [ln for ln in p.read_text(errors="replace").splitlines() if ln.strip()]
+        body = lines[1:] if lines and not _numbers(lines[0]) else lines
+        bad = next((i for i, ln in enumerate(body) if not _numbers(ln)), None)
+        if not body or bad is not None or len(d) != len(body):
+            raise ValueError(f"{p.name}: {len(d)} rows of numbers in {len(lines)} lines"
+                             + (f" (line {bad + 1 + len(lines) - len(body)} is not numbers)" if bad is not None else ""))
+        if d.ndim != 2 or not np.isfinite(d).all():
+            raise ValueError(f"{p.name}: not a table of finite numbers")
+    return d
+
+
+def _numbers(line):
+    try:
+        [float(x) for x in line.split()]
+        return True
+    except ValueError:
+        return False
 
 
 def loop_of(lv, li):
@@ -158,9 +190,10 @@ def job_loop(tile, cond, ppd, workdir):
     deck = tile.loop_deck(f"tile loop: {tile.a.cell} ({tile.a.label}) {cond.name}", f"mos_{cond.corner}",
                           cond.temp, cond.vdd, cond.vcm, ppd)
     wd, log, out = _run(tile, cond, "loop", deck, workdir)
-    runs = results(log)
-    if "error" in out or len(runs) != 1:
-        return dict(out, error=out.get("error", f"{len(runs)} operating points in the loop deck, 1 expected"))
+    runs, probs = results(log, [f"vo{k}" for k in range(tile.n)])
+    if "error" in out or len(runs) != 1 or probs:
+        return dict(out, error=out.get("error", f"{len(runs)} operating points in the loop deck, 1 expected"
+                                        if len(runs) != 1 else "results of the loop deck: " + "; ".join(probs[:4])))
     per, err = tile.kirchhoff(runs[0])
     if err:
         return dict(out, error=err)
@@ -169,7 +202,7 @@ def job_loop(tile, cond, ppd, workdir):
         c = {"iq": per[k] * 1e6, "offset": abs(runs[0][f"vo{k}"] - cond.vcm) * 1e3,
              "offset_signed_mv": (runs[0][f"vo{k}"] - cond.vcm) * 1e3}
         try:
-            c.update(loop_of(read_wrdata(wd / f"lv{k}.dat"), read_wrdata(wd / f"li{k}.dat")))
+            c.update(loop_of(read_table(wd / f"lv{k}.dat"), read_table(wd / f"li{k}.dat")))
         except Exception as e:  # a figure that cannot be measured is missing (its rows fail)
             c["error"] = f"loop of channel {k}: {type(e).__name__}: {e}"
         ch[k] = c
@@ -191,7 +224,12 @@ def job_step(tile, cond, s, workdir):
         out["retry"] = f"first run on the grid 0.1 % coarser: {first[:160]}"
     if "error" in out or not (wd / "step.dat").exists():
         return dict(out, error=out.get("error", "the step deck wrote no step.dat"))
-    d = read_wrdata(wd / "step.dat")
+    try:
+        d = read_table(wd / "step.dat")
+        if d.shape[1] < 2 * tile.n:
+            raise ValueError(f"step.dat: {d.shape[1]} columns, {2 * tile.n} expected")
+    except Exception as e:  # a file that cannot be read is no figure: every channel's row fails on it
+        return dict(out, error=f"step.dat: {type(e).__name__}: {e}")
     ch = {}
     for k in range(tile.n):
         m = step_metrics(d[:, 2 * k], d[:, 2 * k + 1], float(s["T0"]), float(s["HALF"]), float(s["STEP"]))
@@ -209,7 +247,7 @@ def corners(a, tile, spec):
             sys.exit(f"tile_rows: conditions {sorted(unknown)} are not in the {a.mode} plan")
         conds = [c for c in conds if c.name in want]
     settings = bench_settings(a.mode, tile.bias)
-    ca = read_toml_json(a.class_a)
+    ca, ca_problem = read_toml_json(a.class_a)
     work = Path(a.workdir or Path(a.out).with_suffix(""))
     t0 = time.time()
     with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
@@ -238,9 +276,11 @@ def corners(a, tile, spec):
                     elif "error" in r["channels"][k] and row in LOOP_ROWS:
                         note = r["channels"][k]["error"][:200]
                     elif row == "sr_ratio":
-                        ca_c = (ca or {}).get("conditions", {}).get(c.name)
-                        a_sr = worse_edge(ca_c) if ca_c else None
-                        if a_sr is None or a_sr <= 0:
+                        ca_c = ((ca or {}).get("conditions") or {}).get(c.name)
+                        a_sr = worse_edge(ca_c) if isinstance(ca_c, dict) else None
+                        if ca_problem:
+                            note = ca_problem
+                        elif a_sr is None or not math.isfinite(a_sr) or a_sr <= 0:
                             note = f"class-A slew at {c.name} missing ({a.class_a})"
                         else:
                             if "retry" in r:
@@ -261,9 +301,19 @@ def corners(a, tile, spec):
 
 
 def read_toml_json(path):
-    if not path or not Path(path).exists():
-        return None
-    return json.loads(Path(path).read_text())
+    """(the class-A reference's results, problem): not given, missing, not JSON or without a table of
+    conditions is a problem naming the file (the slew-ratio rows then fail on it)."""
+    if not path:
+        return None, "class-A results not given (--class-a)"
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return None, f"class-A results {path}: missing"
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        return None, f"class-A results {path}: not JSON ({e})"
+    if not isinstance(data, dict) or not isinstance(data.get("conditions"), dict):
+        return None, f"class-A results {path}: no table of conditions"
+    return data, None
 
 
 def monte_carlo(a, tile, spec):
@@ -273,22 +323,31 @@ def monte_carlo(a, tile, spec):
     t0 = time.time()
     log = run_deck(deck, a.spiceinit, "mc.cir", workdir=work, threads=1)[0]
     wall = time.time() - t0
-    runs, bad, n = results(log), failures(log), tile.n
+    (runs, probs), bad, n = results(log), failures(log), tile.n
     errors = []
     if "RESULT done" not in log or bad or len(runs) != a.mc:
         errors.append(f"ngspice did not finish {a.mc} runs ({len(runs)} seen): " + "; ".join(bad[:3]))
+    errors += probs[:10]
     fig = {k: [] for k in range(n)}
     if not errors:
-        lv = {k: split_runs(read_wrdata(work / f"lv{k}.dat")) for k in range(n)}
-        li = {k: split_runs(read_wrdata(work / f"li{k}.dat")) for k in range(n)}
-        if any(len(lv[k]) != a.mc or len(li[k]) != a.mc for k in range(n)):
+        lv, li = {}, {}
+        for k in range(n):
+            for name, into in ((f"lv{k}.dat", lv), (f"li{k}.dat", li)):
+                try:
+                    into[k] = split_runs(read_table(work / name))
+                except Exception as e:  # a file that cannot be read is an error, never a figure
+                    errors.append(f"AC data {name}: {type(e).__name__}: {e}")
+        if not errors and any(len(lv[k]) != a.mc or len(li[k]) != a.mc for k in range(n)):
             errors.append("AC data: not one sweep per run and channel")
         for i, run in enumerate(runs if not errors else []):
             _, err = tile.kirchhoff(run)
             if err:
                 errors.append(f"run {i}: {err}")
             for k in range(n):
-                fig[k].append(loop_of(lv[k][i], li[k][i]))
+                try:
+                    fig[k].append(loop_of(lv[k][i], li[k][i]))
+                except Exception as e:  # a sweep that cannot be read is an error, never a figure
+                    errors.append(f"run {i}, channel {k}: loop gain: {type(e).__name__}: {e}")
     entries, report = [], {}
     if not errors:
         lim = spec["pm_mc"]["limit"]
