@@ -21,4 +21,6 @@ the netlists above, which flow/check_steps.py and flow/layout_check.py now rely 
 exits 0 on a match and on a mismatch alike; Magic with flow/magic_lvs.tcl exits 0 even when it cannot open
 its GDS (its `MAGIC-LVS-DONE` line tells); Netgen exits 0 on a match, on a property error and on "Netlists do
 not match". The kit's `run_drc.py` exits 1 when it finds violations and 0 when it finds none (read in its
-source, `check_drc_results`; no DRC run was made for this).
+source, `check_drc_results`); one run, `python3.13 flow/layout_check.py --dir G --cell nlcm_ota_default --checks
+drc` on the GDS above, exited 0 with 0 violations and a report read whole (19.5 s wall, cores 2-7), and
+`--checks lvs,netgen,ring,match` on the same folder passed every check (7.7 s wall). The tests make no such run.
