@@ -25,6 +25,7 @@ import gzip
 import io
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -525,6 +526,9 @@ class LayoutInputs(unittest.TestCase):
         if r.returncode:
             cls.err = r.stdout + r.stderr
             return
+        cls.err = cls.draw_default(cls.d)
+        if cls.err:
+            return
         cls.cases = {c["name"]: c for c in cls.prepare(cls.d)}
         cf, rf = cls.d / "cases.json", cls.d / "results.json"
         cf.write_text(json.dumps(list(cls.cases.values())))
@@ -536,6 +540,35 @@ class LayoutInputs(unittest.TestCase):
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.d, ignore_errors=True)
+
+    @staticmethod
+    def draw_default(d):
+        """The default OTA as the generator draws it now (variants/default.toml with build/default/sizing.toml,
+        which `make test` writes before the unit tests): DIR/default_gen.{gds,lef,match.json,cdl}, and the kit's
+        LVS of it, DIR/default_gen.lvsdb (about 5 s). No GDS is committed. Returns "" or why it could not run."""
+        nlcm, sizing = ROOT / "target" / "release" / "nlcm", ROOT / "build" / "default" / "sizing.toml"
+        for p in (nlcm, sizing):
+            if not p.is_file():
+                return f"{p.relative_to(ROOT)} missing (make test builds it first): the default's layout cases cannot run"
+        g = Path(d) / "default_gen_out"
+        r = subprocess.run([str(nlcm), "generate", str(ROOT / "variants" / "default.toml"), "--sizing", str(sizing),
+                            "--out", str(g)], capture_output=True, text=True)
+        if r.returncode:
+            return f"nlcm generate of the default exited {r.returncode}: {(r.stdout + r.stderr)[-1500:]}"
+        for ext in ("gds", "lef", "match.json", "cdl"):
+            shutil.copy(g / f"nlcm_ota_default.{ext}", Path(d) / f"default_gen.{ext}")
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lvs = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+        run_dir = Path(d) / "default_gen_lvs"
+        r = subprocess.run([K13, str(lvs), f"--layout={g}/nlcm_ota_default.gds", f"--netlist={g}/nlcm_ota_default.cdl",
+                            "--topcell=nlcm_ota_default", f"--run_dir={run_dir}"], capture_output=True, text=True,
+                           cwd=d)
+        db = run_dir / "nlcm_ota_default.lvsdb"
+        if r.returncode or not db.is_file():
+            return f"the kit's LVS of the default exited {r.returncode}, lvsdb {'written' if db.is_file() else 'missing'}: " \
+                   f"{(r.stdout + r.stderr)[-1500:]}"
+        shutil.copy(db, Path(d) / "default_gen.lvsdb")
+        return ""
 
     @staticmethod
     def prepare(d):
@@ -552,7 +585,8 @@ class LayoutInputs(unittest.TestCase):
             return write(d, name, data)
 
         # --- the KLayout LVS database
-        db = {n: gunzip(OUT / f"{n}.lvsdb.gz", d) for n in ("default", "default_gen", "gate_block")}
+        db = {n: gunzip(OUT / f"{n}.lvsdb.gz", d) for n in ("default", "gate_block")}
+        db["default_gen"] = Path(d, "default_gen.lvsdb")
         text = db["default"].read_text()
         lines = text.splitlines(True)
         z = next(i for i, ln in enumerate(lines) if ln.startswith("Z("))
@@ -610,7 +644,7 @@ class LayoutInputs(unittest.TestCase):
              cell_dir=cell_dir)
 
         # --- GR.1
-        gds = gunzip(OUT / "default_gen.gds.gz", d)
+        gds = Path(d, "default_gen.gds")
         block = Path(d, "gate_block.gds")
         braw = block.read_bytes()
         case("gr1_clean_block", "gr1", [block, "gate_block"], None)
@@ -625,7 +659,7 @@ class LayoutInputs(unittest.TestCase):
              out="GR.1: GDS")
 
         # --- MC.1
-        mj = OUT / "default_gen.match.json"
+        mj = Path(d, "default_gen.match.json")
         sets = json.loads(mj.read_text())
         case("mc1_clean_default", "mc1", [gds, db["default_gen"], mj], None,
              sets=["cascode", "input_pair", "nlcm_load", "out_mirror", "sink_cascode", "tail_mirror"])
@@ -662,7 +696,7 @@ class LayoutInputs(unittest.TestCase):
         ltext = lef.read_text()
         cell = "nlcm_ota_lefcase"
         case("lef_clean_macro", "lef", [lef, mgds, cell], None)
-        case("lef_clean_default", "lef", [OUT / "default_gen.lef", gds, "nlcm_ota_default"], None)
+        case("lef_clean_default", "lef", [Path(d, "default_gen.lef"), gds, "nlcm_ota_default"], None)
         case("lef_removed", "lef", [Path(d, "gone.lef"), mgds, cell], ["gone.lef", "missing"])
         case("lef_empty", "lef", [put("empty.lef", ""), mgds, cell], ["empty.lef", "empty"])
         case("lef_truncated", "lef", [put("trunc.lef", half(ltext)), mgds, cell], ["trunc.lef", "not END LIBRARY"])

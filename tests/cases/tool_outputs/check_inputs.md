@@ -1,17 +1,17 @@
 # Tool outputs for the input tests of the checks (issue 32)
 
 tests/test_check_inputs.py removes and garbles the inputs of the layout checks; beside the files of README.md
-in this folder it reads the ones below. Each output is what the tool's own run wrote, unedited (the XML and
-GDS stored as `gzip -9n` of the file); the garbled copies are made by the test in a temporary folder, never
-committed. Nothing here depends on build/.
+in this folder it reads the ones below. Each output is what the tool's own run wrote, unedited (the XML stored as `gzip -9n` of the file); the garbled copies are made by the test in a temporary folder, never
+committed. Nothing here depends on build/. The default OTA's own layout cases (GR.1, MC.1 over its six matched
+sets, the LEF check) draw the default as the generator draws it at test time (`nlcm generate` with
+build/default/sizing.toml, which `make test` writes first) and run the kit's LVS on it (about 5 s): no GDS is
+committed, and the cases follow the generator.
 
 Made on 2026-12-17 at commit 3ffa5d7 with this machine's tools (KLayout 0.30.8, Netgen 1.5.321, the IHP
 SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` = `$IHP`), pinned with `taskset -c 2-7`.
 
 | file | how it was made | what it holds |
 |---|---|---|
-| `default_gen.gds.gz`, `default_gen.lef`, `default_gen.match.json` | `.venv/bin/python sizing/nlcm_hand.py --variant variants/default.toml --char build/char.json --out S/sizing.toml` (build/char.json of this machine, sha256 fb53b3e3…ed74), then `target/release/nlcm generate variants/default.toml --sizing S/sizing.toml --out G`: `G/nlcm_ota_default.gds` (sha256 0a100661…7128), `.lef`, `.match.json` | the default OTA as the generator draws it at this commit: GR.1 passes, MC.1 passes on its six matched sets, flow/lef_check.py passes |
-| `default_gen.lvsdb.gz` | `python3.13 $IHP/libs.tech/klayout/tech/lvs/run_lvs.py --layout=G/nlcm_ota_default.gds --netlist=G/nlcm_ota_default.cdl --topcell=nlcm_ota_default --run_dir=L` (exit 0), `L/nlcm_ota_default.lvsdb` | match, every pair Match; the fingers MC.1 reads |
 | `netgen_hier_layout.spice`, `netgen_hier_ref.spice`, `netgen_hier_ref_wide.spice` | written for the test: a two-level netlist (cell `pair`, one NMOS, used twice under `top`, beside one PMOS), its schematic with the same sizes, and the schematic with pair's NMOS 3 um wide instead of 2 um | the inputs of the two Netgen runs below |
 | `netgen_hier_clean.netgen.out`, `.netgen.json` | in a folder holding setup.tcl = `$IHP/libs.tech/netgen/ihp-sg13g2_setup.tcl`: `netgen -batch lvs "netgen_hier_layout.spice top" "netgen_hier_ref.spice top" setup.tcl netgen_hier_clean.netgen.out -json` (exit 0) | a hierarchical comparison: cells pair and top match uniquely, no property error |
 | `netgen_hier_prop.netgen.out`, `.netgen.json` | the same against `netgen_hier_ref_wide.spice` (exit 0) | the hierarchical property error: pair "match uniquely with property errors" (w 2e-6 against 3e-6), then "Final result: Circuits match uniquely." and "The following cells had property errors: pair", with no "Property errors were found." line; its JSON lists the property under pair only |
