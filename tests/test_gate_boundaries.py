@@ -260,6 +260,9 @@ NOT_LIMITS.update({
     ("flow/peer_check.py", "L"): "GDS layer numbers",
     ("flow/peer_check.py", "PITCH_UM"): "placement pitch of the peer devices",
     ("tools/unmet.py", "ROOT"): "the repository's path",
+    ("tools/run_unittests.py", "ROOT"): "the repository's path",
+    ("tools/run_benches.py", "STEP_POINT_FACTOR"): "the step's count limit over its grid (a run that hits it is an "
+                                                   "error, tests/test_bench_helpers.py)",
     **{("tools/model_extract_ts.py", n): "model fit sweep" for n in ("CM_LO", "CM_HI", "CM_STEP", "NLO", "NHI", "NSTEP",
                                                                        "VO_LO", "VO_HI", "VO_STEP", "SETTLE_STEPS",
                                                                        "SETTLE_DT")},
