@@ -3,8 +3,10 @@
 * gain with DC feedback through a huge inductor, for comparison.
 * Template filled by tools/run_benches.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @PPD@
 * opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
-* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* checks that I(supply) = the bias sources + every DUT device on vdd, and that I(ground-rail source)
+* = every DUT device on vss (opcheck-vss: the source and every DUT instance on that node), within 1 %.
 * opcheck: Vdd Ib1,Ib2 X1,X2
+* opcheck-vss: Vss X1,X2
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

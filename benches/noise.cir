@@ -1,8 +1,10 @@
 * noise bench: open loop (DC feedback through a huge, noiseless L), input-referred noise
 * density from the noise analysis, integrated from FLO to FHI.
 * opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
-* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* checks that I(supply) = the bias sources + every DUT device on vdd, and that I(ground-rail source)
+* = every DUT device on vss (opcheck-vss: the source and every DUT instance on that node), within 1 %.
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

@@ -1,8 +1,10 @@
 * op bench: unity-gain follower at Vcm: quiescent supply current (every branch, the bias
 * current source included: it is fed from vdd) and input offset v(out) - v(inp).
 * opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
-* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* checks that I(supply) = the bias sources + every DUT device on vdd, and that I(ground-rail source)
+* = every DUT device on vss (opcheck-vss: the source and every DUT instance on that node), within 1 %.
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

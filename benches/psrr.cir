@@ -3,11 +3,16 @@
 * the differential gain over the gain from the disturbance, at the lowest frequency ("DC")
 * and at 1 kHz.
 * opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
-* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* checks that I(supply) = the bias sources + every DUT device on vdd, and that I(ground-rail source)
+* = every DUT device on vss (opcheck-vss: the source and every DUT instance on that node), within 1 %.
 * opcheck: Vdd1 Ib1 X1
 * opcheck: Vdd2 Ib2 X2
 * opcheck: Vdd3 Ib3 X3
 * opcheck: Vdd4 Ib4 X4
+* opcheck-vss: Vss1 X1
+* opcheck-vss: Vss2 X2
+* opcheck-vss: Vss3 X3
+* opcheck-vss: Vss4 X4
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

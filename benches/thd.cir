@@ -2,8 +2,10 @@
 * the load; noise-free ideal sources, fine fixed step; the harmonics are taken over the last
 * whole periods of the linearised output by tools/run_benches.py.
 * opcheck (supply source, bias sources, DUT instances): at the operating point tools/run_benches.py
-* checks that I(supply) = the bias sources + every DUT device on vdd, within 1 %.
+* checks that I(supply) = the bias sources + every DUT device on vdd, and that I(ground-rail source)
+* = every DUT device on vss (opcheck-vss: the source and every DUT instance on that node), within 1 %.
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

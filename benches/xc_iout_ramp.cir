@@ -8,6 +8,7 @@
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @VIDMAX@
 *   @TRAMP@ @TSTEP@
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

@@ -10,6 +10,7 @@
 * first, noise3/noise4 for the second, ...; the 1 kHz run comes last (one point: no integrated plot).
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @FLO@ @FHI@
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

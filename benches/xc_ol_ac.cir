@@ -7,6 +7,7 @@
 * .meas finds |T| = 1 (falling) and the continuous phase there: PM = 180 deg + phase(T).
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @PPD@
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1,X2
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
@@ -26,7 +27,8 @@ Vdrv drv 0 dc 0 ac 1
 * second copy of the OTA: a follower of its own at DC (L2), and at AC its inn driven from out (C2) and its output
 * held at v(out) by E2 through C3: out carries exactly the admittance that inn presents in the closed loop,
 * and X2's output current goes into E2, not into out. (With X2's output held by E2 at DC too, the two-stage's
-* replica found no operating point.) X2 has its own supply and bias (the Kirchhoff check holds X1's).
+* replica found no operating point.) X2 has its own supply and bias (the Kirchhoff check at vdd holds X1's; at vss,
+* where both sit, opcheck-vss names X1 and X2).
 Vdd2 vdd2 0 {pvdd}
 Ib2 vdd2 ib2 {pib}
 X2 inp inn2 out2 ib2 vdd2 vss @CELL@

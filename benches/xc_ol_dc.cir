@@ -14,6 +14,7 @@
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @VLO@ @VHI@ @DV@
 * opcheck (supply source, bias sources, DUT instances): Kirchhoff at the op, as every bench.
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

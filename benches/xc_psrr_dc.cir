@@ -13,6 +13,7 @@
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @DELTA@
 *   @VDD_LO@ @VDD_HI@ @VSS_LO@ @CM_LO@ @CM_HI@
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

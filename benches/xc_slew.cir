@@ -17,6 +17,7 @@
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @STEP@
 *   @T0@ @HALF@ @PERIOD@ @TSTOP@ @TSTEP@ @BAND@ @BAND_LO@ @BAND_HI@ @BANDTOL@ @R_PRE@ @R_TAIL@ @R_END@ @F_T0@ @F_PRE@ @F_TAIL@ @F_END@
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

@@ -7,6 +7,7 @@
 * Template filled by tools/crosscheck.py: @NETLIST@ @CELL@ @SECTION@ @TEMP@ @VDD@ @VCM@ @IBIAS@ @CL@ @AMP@
 *   @FSIG@ @TSTOP@ @TSTEP@
 * opcheck: Vdd Ib X1
+* opcheck-vss: Vss X1
 .include "@NETLIST@"
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@

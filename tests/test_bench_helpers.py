@@ -428,6 +428,40 @@ class RunProvesItself(unittest.TestCase):
         self.assertAlmostEqual(lo, 0.848, places=2)
         self.assertAlmostEqual(hi, 1.220, places=2)
 
+    def test_kirchhoff_on_each_rail_real_op(self):
+        """tests/cases/ngspice/kcl_rails.cir through ngspice: clean, both rails balance; a 1 MOhm leak from out
+        to vss inside the cell fails the vss identity alone (vdd holds: the PMOS feeds the leak); one from vdd to
+        out fails the vdd identity alone (vss holds). ngspice and the kit's models must be there: this test
+        does not skip."""
+        self.assertTrue(SPICEINIT.exists(), f"{SPICEINIT} missing (make build/spiceinit)")
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice not on PATH")
+        tpl = (ROOT / "tests/cases/ngspice/kcl_rails.cir").read_text()
+        groups = rb.opcheck_groups(tpl)
+        self.assertEqual([(g["rail"], g["supply"]) for g in groups], [("vdd", "Vdd"), ("vss", "Vss")])
+        got = {}
+        with tempfile.TemporaryDirectory() as d:
+            for tag, leak in (("clean", ""), ("out_vss", "Rleak out vss 1meg"), ("vdd_out", "Rleak vdd out 1meg")):
+                cell = tpl.replace("@LEAK@", leak)
+                devs = rb.dut_devices(cell, "kclcell")
+                deck = rb.render(cell, {"LEAK": leak, "OPCHECK": rb.opcheck_snippet(groups, devs)})
+                log, _ = rb.run_ngspice(deck, Path(d) / tag, SPICEINIT)
+                self.assertEqual(rb.ngspice_failures(log), [], tag)
+                res = rb.parse_results(log)
+                self.assertIn("done", res, tag)
+                self.assertEqual(len(res["opk_dev_0"]), 1, tag)  # XMP on vdd
+                self.assertEqual(len(res["opk_dev_1"]), 2, tag)  # XMB and XMN on vss
+                got[tag] = rb.opcheck_eval(res, groups, 1e-6)
+        recs, err = got["clean"]
+        self.assertIsNone(err, err)
+        self.assertTrue(all(r["rel"] < 1e-3 for r in recs), recs)
+        for tag, rail in (("out_vss", "vss"), ("vdd_out", "vdd")):
+            recs, err = got[tag]
+            self.assertIsNotNone(err, tag)
+            self.assertEqual(err.count("Kirchhoff at "), 1, err)
+            self.assertIn(f"Kirchhoff at V{rail[1:]} ({rail})", err)
+            for r in recs:
+                self.assertEqual(r["rel"] > 0.05, r["rail"] == rail, (tag, r))
+
 
 class MergeParallel(unittest.TestCase):
     def test_identical_fingers_fold_into_m(self):

@@ -16,9 +16,10 @@ of the plan (tools/benchplan.py); load = load_class_pf. The measurement helpers 
 functions (unit-tested in tests/).
 
 A bench result is a figure only if its run proved itself: no ngspice failure signature in the log
-(ngspice_failures), the deck's RESULT done, Kirchhoff at the operating point (opcheck_eval: the
-supply current equals the bias sources plus every device current on vdd within 1 %, in every bench
-and every Monte Carlo run), and at tt 27 C every device in the region of the hand analysis
+(ngspice_failures), the deck's RESULT done, Kirchhoff at the operating point on both rails
+(opcheck_eval: the supply current equals the bias sources plus every device current on vdd, and the
+ground-rail source's current every device current on vss, each within 1 %, in every bench and every
+Monte Carlo run), and at tt 27 C every device in the region of the hand analysis
 (region_check). Anything else is recorded in results["errors"] and fails its rows at the gate.
 Every run is bounded by counts, never by a wall clock: each analysis stops at MAX_ANALYSIS_POINTS
 accepted points (with_point_limit), and a run that reaches the limit is an error of that run.
@@ -735,16 +736,37 @@ def merge_parallel(netlist_text, cell):
     return "\n".join(out) + "\n"
 
 
+OPCHECK_VDD = "* opcheck:"
+OPCHECK_VSS = "* opcheck-vss:"
+
+
 def opcheck_groups(template):
-    """'* opcheck: <supply> <bias sources,> <instances,>' lines of a bench deck."""
-    out = []
-    for line in template.splitlines():
-        if line.startswith("* opcheck:"):
-            sup, ibs, insts = line.split(":", 1)[1].split()
-            out.append({"supply": sup, "bias": ibs.split(","), "insts": insts.split(",")})
-    if not out:
-        raise ValueError("bench deck has no '* opcheck:' line")
-    return out
+    """The Kirchhoff groups of a bench deck, the vdd groups first:
+    '* opcheck: <supply source> <bias sources,> <DUT instances,>' (rail vdd: what the supply source delivers
+    goes into the bias sources and the DUT devices on vdd) and
+    '* opcheck-vss: <ground-rail source> <DUT instances,>' (rail vss: what the ground-rail source takes
+    comes from the DUT devices on vss; every DUT instance on that node is named). A deck without either
+    kind of line, or with such a line of another form, raises ValueError naming it."""
+    vdd, vss = [], []
+    for n, line in enumerate(template.splitlines(), 1):
+        if line.startswith(OPCHECK_VDD):
+            f = line[len(OPCHECK_VDD):].split()
+            if len(f) != 3:
+                raise ValueError(f"line {n}: '{line.strip()}' is not '{OPCHECK_VDD} <supply> <bias,> <instances,>'")
+            vdd.append({"rail": "vdd", "supply": f[0], "bias": f[1].split(","), "insts": f[2].split(",")})
+        elif line.startswith(OPCHECK_VSS):
+            f = line[len(OPCHECK_VSS):].split()
+            if len(f) != 2:
+                raise ValueError(f"line {n}: '{line.strip()}' is not '{OPCHECK_VSS} <ground-rail source> <instances,>'")
+            vss.append({"rail": "vss", "supply": f[0], "bias": [], "insts": f[1].split(",")})
+        elif line.lower().startswith("* opcheck") and not line.lower().startswith("* opcheck ("):
+            raise ValueError(f"line {n}: '{line.strip()}' names no rail this runner reads "
+                             f"('{OPCHECK_VDD}' or '{OPCHECK_VSS}')")
+    if not vdd:
+        raise ValueError(f"bench deck has no '{OPCHECK_VDD}' line (Kirchhoff at vdd)")
+    if not vss:
+        raise ValueError(f"bench deck has no '{OPCHECK_VSS}' line (Kirchhoff at vss)")
+    return vdd + vss
 
 
 def _dev_vec(inst, dev, q):
@@ -755,15 +777,17 @@ OP_QUANTITIES = ("ids", "vds", "vdss", "vgs", "vth")
 
 
 def opcheck_snippet(groups, devices, with_devices=False):
-    """ngspice lines printing, after an op, each supply current and the drain current of every DUT
-    device with drain or source on the DUT's vdd pin (PSP reports ids >= 0 in either polarity);
-    with_devices also prints each device's operating point for the region check."""
+    """ngspice lines printing, after an op, each group's rail source current and the drain current of every
+    DUT device with drain or source (not both) on the DUT's pin of that rail, vdd or vss (PSP reports
+    ids >= 0 in either polarity and with drain and source named either way); with_devices also prints
+    each device's operating point for the region check."""
     lines = []
     for k, g in enumerate(groups):
+        rail = g.get("rail", "vdd")
         lines.append(f"echo RESULT opk_sup_{k} $&i({g['supply'].lower()})")
         for inst in g["insts"]:
             for d in devices:
-                if (d["d"] == "vdd") != (d["s"] == "vdd"):
+                if (d["d"] == rail) != (d["s"] == rail):
                     lines.append(f"echo RESULT opk_dev_{k} $&{_dev_vec(inst, d, 'ids')}")
     if with_devices:
         inst = groups[0]["insts"][0]
@@ -774,25 +798,43 @@ def opcheck_snippet(groups, devices, with_devices=False):
 
 
 def opcheck_eval(res, groups, ibias, run=None):
-    """Kirchhoff at vdd: I(supply) = sum of the bias sources + sum of the device currents on vdd.
-    run selects one Monte Carlo run (the keys then hold one value per run). Returns (record, error)."""
+    """Kirchhoff on each rail of each group (opcheck_groups). vdd: the current the supply source delivers
+    (-I(source) in ngspice's sign) = the bias sources + the DUT devices on vdd; vss: the current the
+    ground-rail source takes (+I(source)) = the DUT devices on vss. Each within KCL_TOL of the source's
+    current. run selects one Monte Carlo run (the keys then hold one value per run, the device values
+    run after run). Returns (records, error); records: rail, supply, i_supply_ua, i_branches_ua, rel."""
     recs, errs = [], []
     for k, g in enumerate(groups):
+        rail = g.get("rail", "vdd")
         sup = res.get(f"opk_sup_{k}")
         dev = res.get(f"opk_dev_{k}")
         if not sup or not dev:
-            errs.append(f"opcheck {g['supply']}: supply or device currents missing from the log")
+            errs.append(f"opcheck {g['supply']} ({rail}): supply or device currents missing from the log")
             continue
         if run is None:
-            i_sup, i_dev = -sup[0], sum(dev)
+            if len(sup) != 1:
+                errs.append(f"opcheck {g['supply']} ({rail}): {len(sup)} supply currents in the log of one run")
+                continue
+            i_sup, i_dev = sup[0], sum(dev)
         else:
+            if len(dev) % len(sup) or not 0 <= run < len(sup):
+                errs.append(f"opcheck {g['supply']} ({rail}): run {run}: {len(sup)} supply currents and "
+                            f"{len(dev)} device currents in the log do not split into runs")
+                continue
             per = len(dev) // len(sup)
-            i_sup, i_dev = -sup[run], sum(dev[run * per:(run + 1) * per])
-        i_sum = i_dev + ibias * len(g["bias"])
+            i_sup, i_dev = sup[run], sum(dev[run * per:(run + 1) * per])
+        if rail == "vss":
+            i_sum = i_dev
+            what = "devices on vss"
+        else:
+            i_sup = -i_sup
+            i_sum = i_dev + ibias * len(g["bias"])
+            what = "bias + devices on vdd"
         rel = abs(i_sup - i_sum) / max(abs(i_sup), 1e-15)
-        recs.append({"supply": g["supply"], "i_supply_ua": i_sup * 1e6, "i_branches_ua": i_sum * 1e6, "rel": rel})
+        recs.append({"rail": rail, "supply": g["supply"], "i_supply_ua": i_sup * 1e6, "i_branches_ua": i_sum * 1e6,
+                     "rel": rel})
         if not (math.isfinite(rel) and rel <= KCL_TOL):
-            errs.append(f"Kirchhoff at {g['supply']}: I(supply) {i_sup * 1e6:.4g} uA but bias + devices on vdd "
+            errs.append(f"Kirchhoff at {g['supply']} ({rail}): I({g['supply']}) {i_sup * 1e6:.4g} uA but {what} "
                         f"{i_sum * 1e6:.4g} uA ({rel * 100:.2f} % > {KCL_TOL * 100:.0f} %): a current path the "
                         "devices do not explain")
     return recs, ("; ".join(errs) if errs else None)
@@ -813,7 +855,7 @@ EXPECTED_REGION = {
     "class_a": {"XM1": "sat", "XM2": "sat", "XM3": "sat", "XM4": "sat", "XM5": "sat", "XM6": "sat",
                 "XM7": "sat", "XM8": "sat", "XMT": "sat", "XMTS": "triode", "XMB": "sat", "XMBS": "triode",
                 "XMD": "off", **DUMMIES_OFF},
-    # The two-stage class-AB OTA and its class-A reference (docs/two-stage-milestone.md, hand-written netlists of
+    # The two-stage class-AB OTA and its class-A reference (docs/two-stage-milestone.md, the committed netlists of
     # designs/two_stage/ until the generator draws them): the lower halves of the self-cascode stacks (bias
     # mirrors, pair halves, minimum-selector stack, sink mirror) in triode, the MOS capacitor XCY (gate y,
     # source and drain s) carries no current.
@@ -941,7 +983,8 @@ def job_bench(bench, cond, ctx):
 
 
 def job_mc(mcset, seed, ctx, cond=None, nruns=None, tag="mc"):
-    """One seed of a Monte Carlo set: per run offset, Iq, PM, GBW, DC gain; every run's Kirchhoff identity."""
+    """One seed of a Monte Carlo set: per run offset, Iq, PM, GBW, DC gain; every run's Kirchhoff identity on
+    each rail (vdd and vss), a run that fails it named with its rail."""
     cond = cond or benchplan.Condition("tt", mcset.temp)
     nruns = nruns or mcset.runs_per_seed
     template = (BENCH_DIR / "mc.cir").read_text()
