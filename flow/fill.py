@@ -20,11 +20,15 @@ becomes a filler rectangle; or, where that fills more (a dense block, whose free
 corners between the rows), every part of the allowed area at least the smallest width wide, cut by
 the same grid, kept as drawn (rectilinear pieces). The gap is chosen, from wide to narrow, as the first for which the
 block's density reaches the target (lower limit + 40 % of the window between the limits; lower
-limit + 5 points where there is no upper limit). Activ and GatPoly fill never overlap (the kit's
+limit + 5 points where there is no upper limit). A layer already drawn at or above its target gets no fill.
+Activ and GatPoly fill never overlap (the kit's
 LVS deck joins both filler layers to the device layers: poly fill over active fill would extract
 as a transistor). The fill goes into one child cell <top>_FILL, instantiated once
 in the top cell; nothing of the design is changed. The block's densities before and after are
-written to --json; the exit code is 1 if a target was not reached (the DRC run judges, not this).
+written to --json. Every layer's density after the fill (drawn + filler, or drawn alone where no fill was
+needed) is held to the kit's global density limits, both ends inclusive as the kit's deck holds them
+(judge_layers); the exit code is 1 when any layer is outside them, each such layer named (the kit's DRC
+run with density judges the block as well).
 """
 import argparse
 import json
@@ -32,7 +36,10 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
+try:
+    import klayout.db as kdb
+except ModuleNotFoundError:  # the density verdict (judge_layers) needs no KLayout; main() does and says so
+    kdb = None
 
 GRID = 5  # nm
 
@@ -196,6 +203,34 @@ def flat(ly, top, layer):
     return r
 
 
+def density_verdict(density, lo, hi):
+    """Why a layer's global density (a fraction of the block) is outside the kit's limits [lo, hi], both
+    inclusive (hi None: no upper limit); None when it is within them. A density that is not a finite number
+    is outside (a layer that could not be measured is not within its limits)."""
+    if isinstance(density, bool) or not isinstance(density, (int, float)) or density != density \
+            or density in (float("inf"), float("-inf")):
+        return f"density {density!r} is not a number"
+    if density < lo:
+        return f"{100 * density:.4f} % below the kit's minimum {100 * lo:g} %"
+    if hi is not None and density > hi:
+        return f"{100 * density:.4f} % above the kit's maximum {100 * hi:g} %"
+    return None
+
+
+def judge_layers(densities, spec):
+    """{layer: reason} of every fill layer (LAYERS) whose density in `densities` ({layer: fraction}) is
+    outside its limits in `spec` (specs()), or missing; empty when every layer is within its limits."""
+    bad = {}
+    for name in LAYERS:
+        if name not in densities:
+            bad[name] = "density not measured"
+            continue
+        why = density_verdict(densities[name], spec[name]["min"], spec[name]["max"])
+        if why:
+            bad[name] = why
+    return bad
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
@@ -204,6 +239,8 @@ def main():
     ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
     ap.add_argument("--json")
     a = ap.parse_args()
+    if kdb is None:
+        sys.exit("fill: the klayout module is missing (run it with python3.13, which has it)")
     ly = kdb.Layout()
     ly.read(a.gds)
     if ly.dbu != 0.001:
@@ -226,7 +263,7 @@ def main():
     fill_index = ly.create_cell(f"{a.top}_FILL").cell_index()
     report = {"top": a.top, "chip_area_um2": chip_area * 1e-6, "layers": {}}
     placed = {}
-    ok = True
+    final = {}
     for name, (lnum, ldt) in LAYERS.items():
         sp = spec[name]
         d0 = drawn[name].area() / chip_area
@@ -238,6 +275,7 @@ def main():
             rec.update(filled_density=round(d0, 4), fill_shapes=0)
             report["layers"][name] = rec
             placed[name] = kdb.Region()
+            final[name] = d0
             continue
         wl, ws = snap(sp["w_max"], up=False), snap(sp["w_min"])
         gmin = snap(sp["space"])
@@ -265,18 +303,22 @@ def main():
         placed[name] = shapes
         rec.update(filled_density=round(dens, 4), fill_shapes=shapes.count(), pitch_gap_um=g / 1000,
                    widths_um=[wl / 1000, ws / 1000], fill_area_um2=round(avail_for(g).area() * 1e-6, 1))
-        if dens < sp["min"] or (sp["max"] is not None and dens > sp["max"]):
-            ok = False
-            rec["verdict"] = "outside limits"
+        final[name] = dens
         report["layers"][name] = rec
+    outside = judge_layers(final, spec)
+    for name, why in outside.items():
+        report["layers"].setdefault(name, {})["verdict"] = f"outside limits: {why}"
+    ok = not outside
     ly.cell(top_index).insert(kdb.CellInstArray(fill_index, kdb.Trans()))
     tmp = a.out + ".tmp.gds"
     ly.write(tmp)
     os.replace(tmp, a.out)
     for n, rec in report["layers"].items():
+        hi = "-" if rec["max"] is None else f"{100 * rec['max']:.0f}"
         print(f"fill {a.top} {n:9s}: {100*rec['drawn_density']:5.1f} % drawn -> {100*rec['filled_density']:5.1f} % "
-              f"(limits {100*rec['min']:.0f}..{'-' if rec['max'] is None else f'{100*rec['max']:.0f}'} %, "
-              f"{rec['fill_shapes']} shapes)")
+              f"(limits {100*rec['min']:.0f}..{hi} %, {rec['fill_shapes']} shapes)")
+    for n, why in outside.items():
+        print(f"fill {a.top} {n}: outside the kit's density limits: {why}")
     report["ok"] = ok
     if a.json:
         Path(a.json).write_text(json.dumps(report, indent=1) + "\n")
