@@ -146,7 +146,7 @@ GATES = {
     "mc1": ("flow/matching_check.py check() (MC.1) on the kit's .lvsdb", "centroid offset <= 5 nm in x and y; equal "
             "neighbour environments", "a member moved 5.0 nm passes, 5.5 nm fails, +x -x +y -y; an Activ 5 nm "
             "longer on one finger fails"),
-    "kcl": ("tools/run_benches.py opcheck_eval()", "|I(supply) - bias - devices| <= 1 % of I(supply) (KCL_TOL)",
+    "kcl": ("tools/run_benches.py opcheck_eval()", "on vdd |I(supply) - bias - devices| and on vss |I(supply) - devices| <= 1 % of I(supply) (KCL_TOL)",
             "either sign, one op and one Monte Carlo run"),
     "region": ("tools/run_benches.py region_check()", "sat: vds >= vdss; triode: vds < vdss; triode edge: vds3 "
                "+-35 % (VDS3_TOL) below vdss; off: |ids| < 1e-12 A (OFF_CURRENT_A)", "each band end inside / just outside"),
@@ -522,6 +522,22 @@ class Gates(unittest.TestCase):
                     res = {"opk_sup_0": [-i_sup, -i_sup], "opk_dev_0": [(i_sup - ibias) * 0.25] * 4 + devs}
                     self.assertEqual(rb.opcheck_eval(res, groups, ibias, run=1)[1] is not None, bad)
                     self.assertIsNone(rb.opcheck_eval(res, groups, ibias, run=0)[1])
+        # the ground rail: the current vss's source takes = the devices' currents into vss, each side of KCL_TOL,
+        # with vdd balanced (only vss may fail, and it is named)
+        both = [{"rail": "vdd", "supply": "Vdd", "bias": ["ib"], "insts": ["x1"]},
+                {"rail": "vss", "supply": "Vss", "bias": [], "insts": ["x1"]}]
+        for sign in (1, -1):
+            for rel, bad in ((tol * (1 - EPS), False), (tol * (1 + EPS), True)):
+                i_vss = i_sup * (1 + sign * rel)
+                res = {"opk_sup_0": [-i_sup], "opk_dev_0": [(i_sup - ibias) * 0.5] * 2,
+                       "opk_sup_1": [i_sup], "opk_dev_1": [i_vss * 0.5] * 2}
+                with self.subTest(rail="vss", sign=sign, rel=rel):
+                    recs, err = rb.opcheck_eval(res, both, ibias)
+                    self.assertEqual(err is not None, bad, err)
+                    if bad:
+                        self.assertIn("(vss)", err)
+                        self.assertNotIn("(vdd)", err)
+                    self.assertAlmostEqual(recs[1]["rel"], abs(i_sup - i_vss) / i_sup, delta=1e-12)
 
     def test_region(self):
         vds3 = 40.0  # mV

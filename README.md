@@ -110,8 +110,8 @@ What `make` (= `make signoff VARIANT=default`) does, and what it leaves in `buil
    and six 60-run Monte Carlo sets with their own seeds (each corner's own `mos_<c>_mismatch`, plus `mos_tt_stat`
    reported beside),
    on the variant and on its derived class-A reference (`results.json`, `class_a/`). Every run proves itself:
-   ngspice failure signatures in the log, Kirchhoff at every operating point (supply current = bias + device
-   currents on vdd within 1 %, also per Monte Carlo run), every device in its hand-analysis region at tt 27 °C.
+   ngspice failure signatures in the log, Kirchhoff at every operating point on both rails (vdd's
+   current = bias + device currents, vss's current = device currents, each within 1 %, also per Monte Carlo run), every device in its hand-analysis region at tt 27 °C.
 4. Layout: kit DRC (full deck, density/fill off), kit KLayout LVS, Magic + Netgen LVS, the own guard-ring
    rule GR.1 and matching rule MC.1 (every matched set a common centroid with equal neighbours, measured
    on the extracted fingers; docs/layout-matching.md), area (`layout.json`, `layout.png` with the matched
