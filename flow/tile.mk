@@ -52,6 +52,14 @@ TILE_IQ_UA  := $(shell python3 -c 'import tomllib;print(next(r["limit"] for r in
 TILE_SRC    := tools/tile_op.py flow/fill.py flow/block_drc.py flow/tile_check.py flow/magic_lvs.tcl flow/magic_open.tcl flow/check_steps.py flow/lvs_check.py flow/netgen_check.py
 TILE_FAULTS := $(basename $(notdir $(wildcard tests/cases/tiles/tile8_*.toml)))
 TILE_FAULTS := $(filter-out tile8_default,$(TILE_FAULTS))
+# the files each tile tool imports (tools/ and flow/ are their folders), listed by every rule that runs it
+TILE_BENCH_PY := tools/tile_bench.py tools/run_benches.py tools/benchplan.py
+TILE_OP_PY    := tools/tile_op.py $(TILE_BENCH_PY)
+TILE_MC_PY    := tools/tile_mc.py $(TILE_OP_PY)
+TILE_ROWS_PY  := tools/tile_rows.py tools/spec_check.py tools/variant_files.py $(TILE_OP_PY)
+TILE_XTALK_PY := tools/tile_xtalk.py $(TILE_BENCH_PY)
+TILE_LEF_PY   := flow/tile_lef_check.py flow/lef_check.py flow/check_cli.py
+TILE_DS_PY    := tools/tile_datasheet.py tools/run_stamp.py
 
 .PHONY: tile-ci-default tile-signoff tile tile-check tile-expect-fail fill-ota-check tile-ci tile-pex tile-extract tile-op tile-op-post tile-sym-check tile-datasheet tile-mc tile-mc-post tile-xtalk tile-fault tile-lef-check
 
@@ -78,7 +86,7 @@ tile-sym-check: $(TILE_DIR)/$(TILE_CELL).gds tools/tile_sym_check.py
 
 # the datasheet page from what was measured, under build/ (a sign-off writes no committed file, issue 31);
 # `make tile-datasheet-doc` copies it to docs/datasheets/<tile>.md, as `make datasheet` does for the OTA
-tile-datasheet: tools/tile_datasheet.py
+tile-datasheet: $(TILE_DS_PY)
 	$(PY) tools/tile_datasheet.py --dir $(TILE_DIR) --cell $(TILE_CELL) --out $(TILE_DIR)/datasheet/$(TILE).md
 tile-datasheet-doc:
 	cp $(TILE_DIR)/datasheet/$(TILE).md docs/datasheets/$(TILE).md
@@ -86,7 +94,7 @@ tile-datasheet-doc:
 
 # the LEF loads in KLayout: outline = prBoundary, exactly the tile's pins, every pin on the boundary;
 # a copy with one pin moved inside must fail (planted)
-tile-lef-check: $(TILE_DIR)/$(TILE_CELL).gds flow/tile_lef_check.py
+tile-lef-check: $(TILE_DIR)/$(TILE_CELL).gds $(TILE_LEF_PY)
 	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH)
 	python3.13 flow/tile_lef_check.py $(TILE_DIR)/$(TILE_CELL).lef $(TILE_DIR)/$(TILE_CELL).gds $(TILE_CELL) $(TILE_NCH) --plant-inside
 
@@ -109,10 +117,10 @@ TILE_OP = $(PY) tools/tile_op.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --s
 	  --expect-fail "$$(sed -n 's/^\# tile-op-expect-fail: *//p' $(TILE_FILE))"
 
 # the tile's operating point (tools/tile_op.py): schematic, and on the extraction (post-layout)
-tile-op: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
+tile-op: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit $(TILE_OP_PY)
 	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/op_schematic.json
 
-tile-op-post: tile-extract build/spiceinit tools/tile_op.py
+tile-op-post: tile-extract build/spiceinit $(TILE_OP_PY)
 	$(TILE_OP) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --label post-layout --out $(TILE_DIR)/op_post.json
 
 # Monte Carlo of the tile's operating point (tools/tile_mc.py): schematic at the tt, ss and ff mismatch
@@ -120,12 +128,12 @@ tile-op-post: tile-extract build/spiceinit tools/tile_op.py
 TILE_MC_RUNS ?= 20
 TILE_MC = $(PY) tools/tile_mc.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
 	  --channels $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
-tile-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_mc.py
+tile-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit $(TILE_MC_PY)
 	for c in tt ss ff; do $(TILE_MC) --netlist $(TILE_DIR)/$(TILE_CELL).spice --corner $$c --runs $(TILE_MC_RUNS) \
 	  --label schematic --out $(TILE_DIR)/mc_$${c}_schematic.json || exit 1; done
 
 # post-layout (after tile-extract); a fault file's "# tile-mc-expect-fail:" rows must fail instead
-tile-mc-post: tile-extract build/spiceinit tools/tile_mc.py
+tile-mc-post: tile-extract build/spiceinit $(TILE_MC_PY)
 	$(TILE_MC) --netlist $(TILE_DIR)/pex/$(TILE_CELL)_pex.spice --corner tt --runs $(TILE_MC_RUNS) --label post-layout \
 	  --out $(TILE_DIR)/mc_tt_post.json --expect-fail "$$(sed -n 's/^\# tile-mc-expect-fail: *//p' $(TILE_FILE))"
 
@@ -135,7 +143,7 @@ tile-mc-post: tile-extract build/spiceinit tools/tile_mc.py
 # limits tools/tile_op.py derives (other channels: offset +-1 mV, Iq +-5 %). A missing or empty extraction
 # fails tile-xtalk, named (tile-signoff extracts first): post-layout crosstalk is never left out unseen.
 TILE_NCH = $$(sed -n 's/^channels *= *\([0-9]*\).*/\1/p' $(TILE_FILE))
-tile-xtalk: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_xtalk.py
+tile-xtalk: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit $(TILE_XTALK_PY)
 	$(PY) tools/tile_xtalk.py --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails \
 	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label "schematic + rail R" \
 	  --out $(TILE_DIR)/xtalk_rails.json
@@ -144,7 +152,7 @@ tile-xtalk: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_xtalk.py
 	  --variant $(TILE_VFILE) --channels $(TILE_NCH) --spiceinit build/spiceinit --label post-layout \
 	  --out $(TILE_DIR)/xtalk_post.json
 
-tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_op.py
+tile-fault: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit $(TILE_OP_PY)
 	$(TILE_OP) --netlist $(TILE_DIR)/$(TILE_CELL)_rails.spice --cell $(TILE_CELL)_rails --label "schematic + rail R" \
 	  --out $(TILE_DIR)/op_rails.json
 	for r in vdd vss; do $(PY) tools/tile_op.py --cell $(TILE_CELL)_rails --variant $(TILE_VFILE) --spiceinit build/spiceinit \
@@ -175,20 +183,20 @@ TILE_ROWS = $(PY) tools/tile_rows.py --cell $(TILE_CELL) --variant $(TILE_VFILE)
 tile-rows-ca:
 	$(MAKE) --no-print-directory VARIANT=$(TILE_CHAN) BENCH_MODE=$(TILE_ROWS_MODE) $(TILE_CA)
 
-tile-rows: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_rows.py tools/tile_bench.py tile-rows-ca
+tile-rows: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit $(TILE_ROWS_PY) tile-rows-ca
 	$(TILE_ROWS) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/rows_schematic$(TILE_ROWS_SFX).json
 
-tile-rows-post: tile-extract build/spiceinit tools/tile_rows.py tools/tile_bench.py tile-rows-ca
+tile-rows-post: tile-extract build/spiceinit $(TILE_ROWS_PY) tile-rows-ca
 	$(TILE_ROWS) --netlist $(TILE_PEX) --label post-layout --out $(TILE_DIR)/rows_post$(TILE_ROWS_SFX).json
 
 # GBW and PM of every channel over TILE_MC_RUNS fixed-seed mismatch runs (tt): pm_mc per channel, the
 # channel-to-channel GBW / PM spread reported
 TILE_ROWS_MC = $(PY) tools/tile_rows.py --cell $(TILE_CELL) --variant $(TILE_VFILE) --spiceinit build/spiceinit \
 	  --channels $(TILE_NCH) --mc $(TILE_MC_RUNS) --corner tt
-tile-rows-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit tools/tile_rows.py tools/tile_bench.py
+tile-rows-mc: $(TILE_DIR)/$(TILE_CELL).gds build/spiceinit $(TILE_ROWS_PY)
 	$(TILE_ROWS_MC) --netlist $(TILE_DIR)/$(TILE_CELL).spice --label schematic --out $(TILE_DIR)/rows_mc_tt_schematic.json
 
-tile-rows-mc-post: tile-extract build/spiceinit tools/tile_rows.py tools/tile_bench.py
+tile-rows-mc-post: tile-extract build/spiceinit $(TILE_ROWS_PY)
 	$(TILE_ROWS_MC) --netlist $(TILE_PEX) --label post-layout --out $(TILE_DIR)/rows_mc_tt_post.json
 
 tile-pex: flow/tile_coupling.py

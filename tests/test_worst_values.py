@@ -21,6 +21,7 @@ or the entries, whichever the function goes over), and must come out as that ext
   tools/tile_op.py               nominal_rows: the channels' largest Iq spread
   tools/tile_rows.py             summary (worst margin over channels and conditions, a missing margin worst of
                                  all); monte_carlo (each channel's worst PM run, the least PM and GBW reported)
+  tools/tile_xtalk.py            worst_peak: the crosstalk's largest peak over the other channels and both edges
   tools/tile_datasheet.py        the Monte Carlo table's worst channel offset and Iq, the rail-short table's
                                  largest offset and Iq shift, the largest couplings
   schematic vs post-layout,      build_table: the largest shift of each figure over the conditions (by magnitude,
@@ -37,8 +38,7 @@ at least), while the same file copied and imported unpatched passes at every ord
 changed. Everything here is made-up data and runs in seconds (no ngspice).
 
 Not held here (computed inside a tool's main() around an ngspice run, which these tests do not start): the
-crosstalk's worst neighbour peak (tools/tile_xtalk.py) and the datasheet's largest Vid of the boost sweep
-(tools/datasheet.py main).
+datasheet's largest Vid of the boost sweep (tools/datasheet.py main).
 """
 import contextlib
 import copy
@@ -71,6 +71,7 @@ import tile_datasheet  # noqa: E402
 import tile_mc  # noqa: E402
 import tile_op  # noqa: E402
 import tile_rows  # noqa: E402
+import tile_xtalk  # noqa: E402
 
 
 def load_path(name, path):
@@ -92,7 +93,7 @@ def load_path(name, path):
 REAL = types.SimpleNamespace(spec_check=spec_check, run_benches=run_benches, datasheet=datasheet,
                              family=load_path("family_overview_minmax", TOOLS / "family.py"), tile_mc=tile_mc,
                              tile_op=tile_op, tile_rows=tile_rows, tile_datasheet=tile_datasheet, crosscheck=crosscheck,
-                             pex_compare=pex_compare)
+                             pex_compare=pex_compare, tile_xtalk=tile_xtalk)
 
 ORDERS = ("first", "middle", "last")
 SHORT = benchplan.plan("short")
@@ -425,6 +426,21 @@ def check_tile_rows_mc(m, order):
     same(info["per_channel"]["1"]["pm_min_deg"], 55.0, f"tile_rows monte_carlo channel 1 pm_min_deg ({order})")
 
 
+def check_tile_xtalk_worst(m, order):
+    """worst_peak: the largest peak over every other channel and both edges (the largest placed by order among the
+    channels, on the rising or the falling edge; every channel's other edge smaller, the peaks all unequal)."""
+    for edge in ("rise", "fall"):
+        peaks = put([12.0, 30.0, 7.5, 21.0], 95.0, order)
+        chans = ["0", "1", "2", "4", "5"]  # channel 3 the aggressor
+        victims = {}
+        for k, p in zip(chans, peaks):
+            big, small = (p, p * 0.4 + 0.01 * int(k)) if p != 95.0 else (p, 40.0)
+            victims[k] = {"rise": {"peak_uv": big if edge == "rise" else small},
+                          "fall": {"peak_uv": small if edge == "rise" else big}}
+        same(m.tile_xtalk.worst_peak(victims), (95.0, chans[peaks.index(95.0)], edge),
+             f"tile_xtalk worst_peak ({edge} edge, {order})")
+
+
 TILE_G = {"channels": 5, "ota_cell": "nlcm_ota_x", "width_um": 100.0, "height_um": 50.0, "area_um2": 5000.0,
           "area_per_channel_um2": 1000.0, "ota_area_um2": 900.0, "bank_area_um2": 100.0, "pitch_um": 20.0,
           "rail_metal": "Metal5", "rail_width_um": 2.0, "rail_end_to_end_ohm": 1.5, "rail_sheet_mohm_sq": 20,
@@ -590,6 +606,7 @@ PATCHES = [
     ("tile_rows_summary.patch", "tile_rows.py", "tile_rows", check_tile_rows_summary),
     ("tile_rows_mc_pm.patch", "tile_rows.py", "tile_rows", check_tile_rows_mc),
     ("tile_rows_mc_report.patch", "tile_rows.py", "tile_rows", check_tile_rows_mc),
+    ("tile_xtalk_worst_peak.patch", "tile_xtalk.py", "tile_xtalk", check_tile_xtalk_worst),
     ("tile_datasheet_mc_offset.patch", "tile_datasheet.py", "tile_datasheet", check_tile_datasheet),
     ("tile_datasheet_mc_iq.patch", "tile_datasheet.py", "tile_datasheet", check_tile_datasheet),
     ("tile_datasheet_fault_dvos.patch", "tile_datasheet.py", "tile_datasheet", check_tile_datasheet),
@@ -677,6 +694,9 @@ class WorstValues(unittest.TestCase):
 
     def test_tile_rows_monte_carlo(self):
         self.each_order(check_tile_rows_mc)
+
+    def test_tile_xtalk_worst_peak(self):
+        self.each_order(check_tile_xtalk_worst)
 
     def test_tile_datasheet(self):
         self.each_order(check_tile_datasheet)

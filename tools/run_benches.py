@@ -141,17 +141,37 @@ def parse_results(stdout):
 
 
 def read_wrdata(path):
-    """Numeric table written by ngspice wrdata: a 2-D float array (rows x columns)."""
-    rows = []
+    """Numeric table written by ngspice wrdata: a 2-D float array (rows x columns). Blank lines are passed
+    over, and so are lines of names only before the first row of numbers (a header: wr_vecnames). A line that
+    holds text after the first row of numbers (a number replaced by text, a message written into the table),
+    one before it that mixes numbers and text (a first row garbled), and a row of another width than the first
+    are a ValueError naming the file and the line: a table is never read with rows left out."""
+    def number(token):
+        try:
+            float(token)
+            return True
+        except ValueError:
+            return False
+
+    rows, width = [], None
     with open(path) as f:
-        for line in f:
+        for n, line in enumerate(f, 1):
             s = line.split()
             if not s:
                 continue
             try:
-                rows.append([float(x) for x in s])
+                vals = [float(x) for x in s]
             except ValueError:
-                continue  # header line
+                if not rows and not any(number(x) for x in s):
+                    continue  # a header before the data
+                raise ValueError(f"{path}: line {n} is not numbers"
+                                 + (" (after the first row of numbers)" if rows else " (numbers and text)")
+                                 + f": {line.strip()[:80]!r}") from None
+            if width is None:
+                width = len(vals)
+            elif len(vals) != width:
+                raise ValueError(f"{path}: line {n} has {len(vals)} columns, the first row of numbers {width}")
+            rows.append(vals)
     return np.array(rows, dtype=float)
 
 

@@ -1,6 +1,7 @@
 """What the tile benches share (tools/tile_op.py, tile_mc.py, tile_xtalk.py, tile_rows.py): the tile
 netlist read and flattened (schematic or Magic's flat extraction), every transistor given to its
-channel or to the bias bank, the bench's common arguments, the deck's sources and the ngspice run.
+channel or to the bias bank, the bench's common arguments, the deck's sources, Kirchhoff on both rails
+and the ngspice run (a non-zero exit of ngspice is a failure of the run, named).
 
 Imported by the tools of this folder (python3 tools/<tool>.py puts tools/ first on the path).
 """
@@ -19,9 +20,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_benches as rb  # noqa: E402  (the count limit of every ngspice run)
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-# Kirchhoff at vdd in every tile bench: I(vdd) against the channels' and the bank's drain currents on vdd, the
-# single block's tolerance (tools/run_benches.py KCL_TOL, 1 %)
-KCL_TOL = rb.KCL_TOL
+# Kirchhoff on both rails at every operating point of a tile bench (and in each Monte Carlo run): the current
+# the supply source Vdd delivers = the drain currents of the devices on vdd, and the current the ground-rail
+# source Vss takes = the drain currents of the devices on vss, each within the single block's tolerance. The
+# judgement is tools/run_benches.py's opcheck_eval (KCL_TOL, 1 %), on the groups below: the tile's deck draws
+# its bias out of ibias into node 0 (deck_head), so no bias source is on either rail.
+RAIL_GROUPS = ({"rail": "vdd", "supply": "Vdd", "bias": [], "insts": ["Xtile"]},
+               {"rail": "vss", "supply": "Vss", "bias": [], "insts": ["Xtile"]})
+# a net of a rail: its pin, or in a rail-resistance netlist (<tile>_rails) one of its taps <rail>_<i>
+RAIL_NET = {r: re.compile(rf"^{r}(_\d+)?$") for r in ("vdd", "vss")}
+# the line run_deck adds to the log when ngspice exits non-zero (failures names it)
+EXIT_LINE = "ngspice exit code"
 CHAN = re.compile(r"^(?:in(\d+)[pn]|out(\d+)|ib(\d+))$")
 # a log line with one of these is a run that did not finish: never a figure (and so is a line of the
 # count limit of run_benches.with_point_limit having fired: failures names it)
@@ -31,8 +40,8 @@ FAILURE = re.compile(r"(?i)singular matrix|timestep too small|no convergence|err
 def parse(path):
     """subckt name -> (pins, [card tokens]); lines joined at '+'."""
     subs, cur, lines = {}, None, []
-    for raw in open(path):
-        s = raw.rstrip("\n")
+    for raw in Path(path).read_text().split("\n"):
+        s = raw
         if s.startswith("+") and lines:
             lines[-1] += " " + s[1:]
         else:
@@ -148,12 +157,12 @@ def arg_parser(doc, spec=True, corner=True):
 
 def variant_bias(path):
     """(vdd V, ibias A drawn out of the tile's ibias pin, load F) of a channel variant."""
-    v = tomllib.load(open(path, "rb"))
+    v = tomllib.loads(Path(path).read_text())
     return v["supply_mv"] / 1000, v["tail_current_pa"] * 1e-12 / v["bias_ratio"], v["load_class_pf"] * 1e-12
 
 
 def spec_rows(path):
-    return {r["id"]: r for r in tomllib.load(open(path, "rb"))["row"]}
+    return {r["id"]: r for r in tomllib.loads(Path(path).read_text())["row"]}
 
 
 def deck_head(title, netlist, section, temp, vdd, ibias, vcm):
@@ -193,16 +202,23 @@ def _run_in(deck, spiceinit, name, keep, threads, wd):
         env.update(OMP_NUM_THREADS=str(threads), OMP_WAIT_POLICY="passive")
     r = subprocess.run(["ngspice", "-b", name], cwd=wd, capture_output=True, text=True, env=env)
     log = r.stdout + r.stderr
+    if r.returncode != 0:
+        # a run that ngspice ends in failure is no figure, whatever its log holds (failures names this line)
+        log += f"\n{EXIT_LINE} {r.returncode}: ngspice -b {name} did not exit 0\n"
     (wd / "ngspice.log").write_text(log)
     files = {f: (wd / f).read_text() for f in keep if (wd / f).exists()}
     return log, files
 
 
 def failures(log):
+    """The lines of a log that show a run that did not finish: a failure signature (FAILURE), the count limit
+    having fired, and ngspice's non-zero exit (the line run_deck adds)."""
     limit = dict((line, what) for what, line in rb.count_limit_failures(log))
     out = []
     for l in log.splitlines():
-        if FAILURE.search(l):
+        if l.startswith(EXIT_LINE):
+            out.append(l.strip())
+        elif FAILURE.search(l):
             out.append(l)
         elif rb.COUNT_LIMIT_RX.search(l):
             out.append(f"{limit.get(l.strip()[:160], 'count limit')}: {l.strip()}")
@@ -212,6 +228,40 @@ def failures(log):
 def ids_vector(path, model):
     """ngspice vector of the drain current of a flattened transistor inside instance Xtile."""
     return f"@n.xtile.{path}.n{model}[ids]"
+
+
+def rail_devices(devs, rail):
+    """The transistors (path, model, nets) with drain or source, not both, on the rail (RAIL_NET): those that
+    carry the rail's current (run_benches.opcheck_snippet's rule; one with both on the rail carries none)."""
+    on = RAIL_NET[rail].match
+    return [(p, m, nets) for p, m, nets in devs if bool(on(nets["d"])) != bool(on(nets["s"]))]
+
+
+def rail_keys(n_vdd, n_vss):
+    """The RESULT keys of one operating point's rail currents (rail_echo): I(Vdd), I(Vss), the drain current of
+    each device on vdd (ids<i>) and on vss (ids_vss<i>)."""
+    return ["ivdd", "ivss"] + [f"ids{i}" for i in range(n_vdd)] + [f"ids_vss{i}" for i in range(n_vss)]
+
+
+def rail_echo(on_vdd, on_vss):
+    """The deck's lines printing, after an op, the rail currents of rail_keys."""
+    return (["echo RESULT ivdd $&i(vdd)", "echo RESULT ivss $&i(vss)"]
+            + [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
+            + [f"echo RESULT ids_vss{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vss)])
+
+
+def kirchhoff(run, n_vdd, n_vss, extra=None):
+    """(records, error or None) of Kirchhoff on both rails of one operating point: run holds its RESULT values
+    (rail_keys); extra {rail: A} is a branch into that rail outside the tile (the fault bench's short from an
+    output to the rail), counted with the rail's devices. Judged by run_benches.opcheck_eval (KCL_TOL), whose
+    error names the rail; a value it needs that is missing, or a rail without devices, is the error."""
+    missing = [k for k in rail_keys(n_vdd, n_vss) if k not in run]
+    if missing:
+        return [], "Kirchhoff: results missing: " + ", ".join(missing[:8]) + (f" (+{len(missing) - 8})" if len(missing) > 8 else "")
+    extra = extra or {}
+    res = {"opk_sup_0": [run["ivdd"]], "opk_dev_0": [run[f"ids{i}"] for i in range(n_vdd)] + ([extra["vdd"]] if "vdd" in extra else []),
+           "opk_sup_1": [run["ivss"]], "opk_dev_1": [run[f"ids_vss{i}"] for i in range(n_vss)] + ([extra["vss"]] if "vss" in extra else [])}
+    return rb.opcheck_eval(res, list(RAIL_GROUPS), 0.0)
 
 
 def split_currents(ids, owner):

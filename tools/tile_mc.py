@@ -7,8 +7,9 @@ the shared bias bank's included, in a fixed-seed run set; every channel a unity-
         --channels 8 --spiceinit build/spiceinit --out mc.json [--corner tt] [--runs 20] [--seed 101]
         [--label ...]
 
-Each run is proven like every other operating point of the project: I(vdd) must equal the sum of
-the channels' and the bank's drain currents on vdd within 1 %, else the set is an error.
+Each run is proven like every other operating point of the project, on both rails (tools/tile_bench.py
+kirchhoff): I(Vdd) must equal the drain currents of the channels' and the bank's devices on vdd, and I(Vss)
+those of the devices on vss, each within 1 %, else the set is an error naming the run and the rail.
 
 Rows (limits of spec/spec.toml, held for every channel inside the tile):
   offset_3sigma_k  |mean| + 3 sigma of v(out_k) - v(in_kp) over the runs   <= row offset_3sigma
@@ -27,16 +28,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile,
-                        run_deck, spec_rows, split_currents, tile_instance, variant_bias)
+from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, kirchhoff, load_tile, rail_devices,
+                        rail_echo, rail_keys, run_deck, spec_rows, split_currents, tile_instance, variant_bias)
 from tile_op import read_runs
-
-
-def kirchhoff_error(i, ivdd, total):
-    """The error of run i when the devices on vdd do not explain I(vdd) within KCL_TOL, or None."""
-    if abs(total - ivdd) > KCL_TOL * ivdd:
-        return f"run {i}: Kirchhoff fails: I(vdd) {ivdd:.4e} A, devices {total:.4e} A"
-    return None
 
 
 def mc_rows(spec, n, vos_k, iq_k, iq_tot):
@@ -66,18 +60,17 @@ def main():
     n = a.channels
     pins, devs, inst = load_tile(a.netlist, a.cell, n, "tile_mc", check_pins=False)
     node = follower_nodes(n, lambda k: "vcm", lambda k: f"o{k}")
-    on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
+    on_vdd, on_vss = rail_devices(devs, "vdd"), rail_devices(devs, "vss")
     owner = [channel_of(nets, inst) for _, _, nets in on_vdd]
     deck = deck_head(f"tile Monte Carlo: {a.cell} ({a.label})", a.netlist, f"mos_{a.corner}_mismatch", 27, vdd, ibias, a.vcm)
     deck += [tile_instance(pins, a.cell, node), ".control", f"setseed {a.seed}",
-            f"repeat {a.runs}", "reset", "op", "echo RESULT run 1", "echo RESULT ivdd $&i(vdd)"]
+            f"repeat {a.runs}", "reset", "op", "echo RESULT run 1"] + rail_echo(on_vdd, on_vss)
     deck += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
-    deck += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
     deck += ["destroy all", "end", "echo RESULT done 1", ".endc", ".end"]
     log, _ = run_deck(deck, a.spiceinit, "mc.cir")
     errors = []
     bad = failures(log)
-    keys = ["ivdd"] + [f"vo{k}" for k in range(n)] + [f"ids{i}" for i in range(len(owner))]
+    keys = rail_keys(len(on_vdd), len(on_vss)) + [f"vo{k}" for k in range(n)]
     runs, probs = read_runs(log, keys)
     if "RESULT done" not in log or bad or len(runs) != a.runs:
         errors.append(f"ngspice did not finish {a.runs} runs ({len(runs)} seen): " + "; ".join(bad[:3]))
@@ -86,9 +79,10 @@ def main():
     iq_k, vos_k, iq_tot = defaultdict(list), defaultdict(list), []
     for i, run in enumerate(runs if not errors else []):
         ivdd = -run["ivdd"]
-        per, bank = split_currents([run[f"ids{j}"] for j in range(len(owner))], owner)
-        if (err := kirchhoff_error(i, ivdd, sum(per.values()) + bank)):
-            errors.append(err)
+        per, _ = split_currents([run[f"ids{j}"] for j in range(len(owner))], owner)
+        _, err = kirchhoff(run, len(on_vdd), len(on_vss))
+        if err:
+            errors.append(f"run {i}: {err}")
         if sorted(per) != list(range(n)):
             errors.append(f"run {i}: channels found {sorted(per)}, expected 0..{n - 1}")
             break

@@ -10,8 +10,10 @@ Works on the hierarchical schematic netlist and on Magic's flat extraction alike
 flattened here, every transistor is given to a channel (its own OTA's nets, the tile pins in<k>p,
 in<k>n, out<k>, and its bias line: the bank output MO<k> belongs to channel k) or to the bank, and
 each channel's supply current is the sum of the drain currents of its transistors on vdd (PSP's
-ids, read from ngspice). Kirchhoff: I(vdd) must equal the channels' and the bank's sum within 1 %,
-else the run is an error (an operating point that is not proven is no figure).
+ids, read from ngspice). Kirchhoff on both rails (tools/tile_bench.py kirchhoff): I(Vdd) must equal the
+drain currents of the channels' and the bank's devices on vdd, and I(Vss) those of the devices on vss, each
+within 1 % (a shorted output's current counted on the rail it is shorted to), else the run is an error
+naming the rail (an operating point that is not proven is no figure).
 
 Rows (limits from spec/spec.toml where the specification gives one; the others derived and written here):
   iq_tile   total quiescent supply current, bias distribution included  <= channels x row `iq`
@@ -34,8 +36,8 @@ import re
 import sys
 from pathlib import Path
 
-from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile,
-                        run_deck, spec_rows, split_currents, tile_instance, variant_bias)
+from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, kirchhoff, load_tile, rail_devices,
+                        rail_echo, rail_keys, run_deck, spec_rows, split_currents, tile_instance, variant_bias)
 
 # The rows this tool derives (the docstring gives the reasons); the others are spec/spec.toml's.
 IQ_SPREAD_MAX_PCT = 10.0   # iq_spread: max |Iq_k / mean(Iq) - 1|
@@ -95,10 +97,10 @@ def read_runs(log, keys):
     return runs, probs
 
 
-def op_keys(n, m, short):
-    """The RESULT keys of the op deck: I(vdd), every channel's output, every drain current on vdd (m of
-    them), and with a short the current through it."""
-    return ["ivdd"] + (["ishort"] if short else []) + [f"vo{k}" for k in range(n)] + [f"ids{i}" for i in range(m)]
+def op_keys(n, m, short, m_vss):
+    """The RESULT keys of the op deck: I(Vdd) and I(Vss), every channel's output, every drain current on vdd (m
+    of them) and on vss (m_vss), and with a short the current through it."""
+    return rail_keys(m, m_vss) + (["ishort"] if short else []) + [f"vo{k}" for k in range(n)]
 
 
 def read_reference(path, n, short_k):
@@ -119,13 +121,6 @@ def read_reference(path, n, short_k):
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or (key == "iq_channel_ua" and v == 0):
                 bad.append(f"{key}[{k}] = {v!r}")
     return (None, f"reference {path}: " + ", ".join(bad[:6])) if bad else (ref, None)
-
-
-def kirchhoff_error(ivdd, total):
-    """The error of an operating point whose I(vdd) the devices on vdd do not explain within KCL_TOL, or None."""
-    if abs(total - ivdd) > KCL_TOL * ivdd:
-        return f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {total:.4e} A"
-    return None
 
 
 def nominal_rows(spec, n, ivdd, per, vo, vcm):
@@ -177,22 +172,19 @@ def main():
     n = a.channels
     pins, devs, inst = load_tile(a.netlist, a.cell, n, "tile_op")
     node = follower_nodes(n, lambda k: "vcm", lambda k: f"o{k}")
-    # a rail-resistance netlist (<tile>_rails) taps vdd as vdd_<i>
-    is_vdd = lambda x: re.match(r"^vdd(_\d+)?$", x) is not None
-    on_vdd = [(p, m, nets) for p, m, nets in devs if is_vdd(nets["d"]) or is_vdd(nets["s"])]
+    # a rail-resistance netlist (<tile>_rails) taps the rails as vdd_<i>, vss_<i> (tile_bench.RAIL_NET)
+    on_vdd, on_vss = rail_devices(devs, "vdd"), rail_devices(devs, "vss")
     deck = deck_head(f"tile op: {a.cell} ({a.label})", a.netlist, f"mos_{a.corner}", a.temp, vdd, ibias, a.vcm)
     deck += [tile_instance(pins, a.cell, node)]
     if short:
         deck += [f"Vshort o{short[0]} {short[1]} 0"]
-    deck += [".control", "op",
-            "echo RESULT ivdd $&i(vdd)"]
+    deck += [".control", "op"] + rail_echo(on_vdd, on_vss)
     if short:
         deck += ["echo RESULT ishort $&i(vshort)"]
     deck += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
-    deck += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(on_vdd)]
     deck += ["echo RESULT done 1", ".endc", ".end"]
     log, _ = run_deck(deck, a.spiceinit, "op.cir")
-    res, probs = read_results(log, op_keys(n, len(on_vdd), short))
+    res, probs = read_results(log, op_keys(n, len(on_vdd), short, len(on_vss)))
     errors = []
     bad = failures(log)
     if bad:
@@ -203,15 +195,15 @@ def main():
         ref, bad_ref = read_reference(a.reference, n, short[0])
         if bad_ref:
             errors.append(bad_ref)
-    rows, per = {}, {}
+    rows, per, kcl = {}, {}, []
     if not errors:
         ivdd = -res["ivdd"]
-        per, bank = split_currents([res[f"ids{i}"] for i in range(len(on_vdd))],
-                                   [channel_of(nets, inst) for _, _, nets in on_vdd])
-        total = sum(per.values()) + bank
-        if short and short[1] == "vdd":
-            total += abs(res["ishort"])  # vdd feeds the shorted output directly
-        if (err := kirchhoff_error(ivdd, total)):
+        per, _ = split_currents([res[f"ids{i}"] for i in range(len(on_vdd))],
+                                [channel_of(nets, inst) for _, _, nets in on_vdd])
+        # the short's current flows between the output and its rail outside the tile: Vdd feeds it (vdd), or
+        # Vss takes it (vss)
+        kcl, err = kirchhoff(res, len(on_vdd), len(on_vss), {short[1]: abs(res["ishort"])} if short else None)
+        if err:
             errors.append(err)
         if sorted(per) != list(range(n)):
             errors.append(f"channels found {sorted(per)}, expected 0..{n - 1}")
@@ -237,7 +229,7 @@ def main():
            "iq_channel_ua": {str(k): per[k] * 1e6 for k in sorted(per)},
            "vos_signed_mv": {str(k): (res[f"vo{k}"] - a.vcm) * 1e3 for k in range(n)} if not errors else {},
            "short_out": a.short_out, "ivdd_ua": -res["ivdd"] * 1e6 if not errors else None,
-           "expect_fail": expect, "verdict": verdict}
+           "kirchhoff": kcl, "expect_fail": expect, "verdict": verdict}
     Path(a.out).write_text(json.dumps(out, indent=1) + "\n")
     print(f"{a.cell} ({a.label}, {a.corner} {a.temp:g} C): {verdict}")
     for e in errors:

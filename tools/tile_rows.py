@@ -12,8 +12,9 @@ Corner mode, at each condition of the plan (corner, temperature, supply, input c
   * loop deck: every channel a unity-gain follower into the variant's load, with Tian's probe (the
     bench of benches/ac_loop.cir: a voltage source between its output and its inverting input and a
     current source into that input) in every channel. One operating point (Iq of each channel, its
-    bias share included, and its systematic offset; Kirchhoff: I(vdd) = the devices on vdd within
-    1 %), then per channel two AC runs, the AC source in that channel's probe only, the other channels
+    bias share included, and its systematic offset; Kirchhoff on both rails, tools/tile_bench.py
+    kirchhoff: I(Vdd) = the devices on vdd and I(Vss) = the devices on vss, each within 1 %), then per
+    channel two AC runs, the AC source in that channel's probe only, the other channels
     at DC in their own loops: loop gain by tools/run_benches.py's tian_loop_gain and loop_metrics.
   * step deck (where the plan runs the step bench): every channel's input steps 400 mV around the
     common mode at once (the shared bias and rails see all eight channels slew), the slew of each
@@ -32,7 +33,8 @@ matching rows fail at some condition and no other row fails anywhere.
 (the wrong compensation of a single-stage OTA is its load), never for sign-off.
 
 Monte Carlo mode (--mc RUNS): the loop deck at mos_<corner>_mismatch, 27 C, nominal supply, a fixed
-seed, every device its own mismatch; per run and channel GBW, PM, DC gain. Rows: pm_mc_k (worst run,
+seed, every device its own mismatch; per run and channel GBW, PM, DC gain; each run's operating point
+proven on both rails like the corner mode's (a run that fails names itself and the rail). Rows: pm_mc_k (worst run,
 row pm_mc) for every channel; reported: per channel GBW mean / sigma, and the channel-to-channel
 spread within a run (GBW_k / mean over the channels - 1, pooled sigma and max; PM_k - mean likewise).
 """
@@ -52,8 +54,8 @@ import benchplan
 from run_benches import (bench_settings, bias_of, complex_cols, loop_metrics, merge_parallel, read_toml, read_wrdata,
                          split_runs, step_metrics, tian_loop_gain)
 from spec_check import judge, scaled_limit, worse_edge
-from tile_bench import (KCL_TOL, arg_parser, channel_of, deck_head, failures, follower_nodes, ids_vector, load_tile, run_deck,
-                        spec_rows, split_currents, tile_instance)
+from tile_bench import (arg_parser, channel_of, deck_head, failures, follower_nodes, kirchhoff, load_tile, rail_devices,
+                        rail_echo, run_deck, spec_rows, split_currents, tile_instance)
 from tile_op import read_runs
 
 LOOP_ROWS = ("gbw", "pm", "dc_gain")
@@ -71,7 +73,7 @@ class Tile:
     def __init__(self, a, netlist):
         self.a, self.n, self.netlist = a, a.channels, netlist
         self.pins, devs, inst = load_tile(netlist, a.cell, self.n, "tile_rows")
-        self.on_vdd = [(p, m, nets) for p, m, nets in devs if "vdd" in (nets["d"], nets["s"])]
+        self.on_vdd, self.on_vss = rail_devices(devs, "vdd"), rail_devices(devs, "vss")
         self.owner = [channel_of(nets, inst) for _, _, nets in self.on_vdd]
         self.bias = bias_of(read_toml(a.variant))
         self.cl = {k: self.bias["cl"] for k in range(self.n)}
@@ -91,9 +93,8 @@ class Tile:
         d += [".control"]
         if mc:
             d += ["set appendwrite", f"setseed {mc[1]}", f"repeat {mc[0]}", "reset"]
-        d += ["op", "echo RESULT run 1", "echo RESULT ivdd $&i(vdd)"]
+        d += ["op", "echo RESULT run 1"] + rail_echo(self.on_vdd, self.on_vss)
         d += [f"echo RESULT vo{k} $&v(o{k})" for k in range(n)]
-        d += [f"echo RESULT ids{i} $&{ids_vector(p, m)}" for i, (p, m, _) in enumerate(self.on_vdd)]
         for k in range(n):
             d += [f"alter vpr{k} acmag=1", f"ac dec {ppd} 0.01 100meg", f"wrdata lv{k}.dat v(o{k}) v(f{k})",
                   f"alter vpr{k} acmag=0", f"alter ipr{k} acmag=1", f"ac dec {ppd} 0.01 100meg",
@@ -116,19 +117,16 @@ class Tile:
         return d
 
     def kirchhoff(self, run):
-        """(per-channel currents, error or None) of one operating point's RESULT values (a value it reads
-        that is missing is the error)."""
-        missing = [k for k in ["ivdd"] + [f"ids{i}" for i in range(len(self.on_vdd))] if k not in run]
-        if missing:
-            return {}, "Kirchhoff: results missing: " + ", ".join(missing[:8])
-        ivdd = -run["ivdd"]
-        per, bank = split_currents([run[f"ids{i}"] for i in range(len(self.on_vdd))], self.owner)
-        err = None
-        if not (math.isfinite(ivdd) and abs(sum(per.values()) + bank - ivdd) <= KCL_TOL * abs(ivdd)):
-            err = f"Kirchhoff: I(vdd) {ivdd:.4e} A but the devices on vdd sum to {sum(per.values()) + bank:.4e} A"
-        elif sorted(per) != list(range(self.n)):
-            err = f"channels found {sorted(per)}, expected 0..{self.n - 1}"
-        return per, err
+        """(per-channel currents, error or None) of one operating point's RESULT values: Kirchhoff on both
+        rails (tile_bench.kirchhoff: a rail off by more than 1 % is the error, named; so is a value it reads
+        that is missing), and every channel found among the devices on vdd."""
+        _, err = kirchhoff(run, len(self.on_vdd), len(self.on_vss))
+        if err:
+            return {}, err
+        per, _ = split_currents([run[f"ids{i}"] for i in range(len(self.on_vdd))], self.owner)
+        if sorted(per) != list(range(self.n)):
+            return per, f"channels found {sorted(per)}, expected 0..{self.n - 1}"
+        return per, None
 
 
 def results(log, keys=()):
@@ -139,33 +137,15 @@ def results(log, keys=()):
 
 
 def read_table(path):
-    """An ngspice wrdata table (tools/run_benches.py read_wrdata), held whole against the file it read:
-    every non-blank line but a first header line is a row of finite numbers, all rows as wide (read_wrdata
-    passes over any line that holds text, so a number replaced by text would drop its row unseen), else
-    ValueError naming the file and the line."""
+    """An ngspice wrdata table, read by tools/run_benches.py read_wrdata (a line of text after the first row of
+    numbers, or a row of another width, is its ValueError naming the file and the line), held to be a table of
+    finite numbers with at least one row, else ValueError naming the file. A missing file is read_wrdata's
+    FileNotFoundError."""
     p = Path(path)
-    try:
-        d = read_wrdata(path)
-    except ValueError as e:  # rows of unequal width
-        raise ValueError(f"{p.name}: {e}") from e
-    if p.exists():
-        lines = [ln for ln in p.read_text(errors="replace").splitlines() if ln.strip()]
-        body = lines[1:] if lines and not _numbers(lines[0]) else lines
-        bad = next((i for i, ln in enumerate(body) if not _numbers(ln)), None)
-        if not body or bad is not None or len(d) != len(body):
-            raise ValueError(f"{p.name}: {len(d)} rows of numbers in {len(lines)} lines"
-                             + (f" (line {bad + 1 + len(lines) - len(body)} is not numbers)" if bad is not None else ""))
-        if d.ndim != 2 or not np.isfinite(d).all():
-            raise ValueError(f"{p.name}: not a table of finite numbers")
+    d = read_wrdata(path)
+    if p.exists() and (d.ndim != 2 or not len(d) or not np.isfinite(d).all()):
+        raise ValueError(f"{p.name}: " + ("not a table of finite numbers" if d.ndim == 2 and len(d) else "no rows of numbers"))
     return d
-
-
-def _numbers(line):
-    try:
-        [float(x) for x in line.split()]
-        return True
-    except ValueError:
-        return False
 
 
 def loop_of(lv, li):

@@ -10,7 +10,8 @@ after the edge when it has last left a band of max(10 % of its peak, 10 uV) arou
         --channels 8 --spiceinit build/spiceinit --out xtalk.json [--aggressor 3] [--corner tt --temp 27]
 
 Report rows (the brief gives no limit; the figures are for the datasheet and the next phase's
-limit). A run that ngspice did not finish is an error, never a figure.
+limit), and the worst of them (worst_peak: the largest peak over every other channel and both edges). A run
+that ngspice did not finish, or ended with a non-zero exit, is an error, never a figure.
 """
 import json
 import sys
@@ -19,6 +20,12 @@ from pathlib import Path
 import numpy as np
 
 from tile_bench import arg_parser, deck_head, failures, follower_nodes, load_tile, run_deck, tile_instance, variant_bias
+
+
+def worst_peak(victims):
+    """(peak uV, channel, edge) of the largest peak disturbance over the victims {channel: {edge: {"peak_uv":
+    ...}}} over every channel and both edges (of equal peaks, the one whose channel and edge names sort last)."""
+    return max((r_[e]["peak_uv"], k, e) for k, r_ in victims.items() for e in r_)
 
 
 def main():
@@ -80,8 +87,7 @@ def main():
                 res["aggressor"] = rec
             else:
                 res["victims"][str(k)] = rec
-        worst = max((r_[e]["peak_uv"], k, e) for k, r_ in res["victims"].items() for e in r_)
-        res["worst_peak_uv"], res["worst_victim"], res["worst_edge"] = worst
+        res["worst_peak_uv"], res["worst_victim"], res["worst_edge"] = worst_peak(res["victims"])
     Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
     print(f"{a.cell} ({a.label}, {a.corner} {a.temp:g} C): aggressor channel {a.aggressor}, 400 mV step into {cl * 1e12:g} pF")
     for e in errors:
