@@ -13,10 +13,14 @@ or the entries, whichever the function goes over), and must come out as that ext
   tools/run_benches.py
   datasheet, tools/datasheet.py  summarise (min, typ, max, where, worst margin and where, for a lower and an upper
                                  limit); worst_by_kind (the worst margin per part of the grid, the other parts'
-                                 smaller margins left out); drive_targets (the worst over the grid, from the
-                                 gate's entries and from the results)
+                                 smaller margins left out); grid_part_lines (the table of those margins: one
+                                 condition of one part just past a lower or an upper limit, in the schematic or
+                                 the post-layout column, marks that part alone; at the limit, none);
+                                 drive_targets (the worst over the grid, from the gate's entries and from the
+                                 results); boost_sweep / boost_text (the boost sweep's largest |Vid|, printed)
   family overview,               worst (the least margin of a row over its entries) and the cell that names the
-  tools/family.py                failing condition
+  tools/family.py                failing condition; member (the status follows the entries: a report labelled
+                                 PASS with one failing Iq entry, schematic or post-layout, is FAIL)
   tile, tools/tile_mc.py         mc_rows: each channel's highest Iq run and the tile's highest total
   tools/tile_op.py               nominal_rows: the channels' largest Iq spread
   tools/tile_rows.py             summary (worst margin over channels and conditions, a missing margin worst of
@@ -28,17 +32,17 @@ or the entries, whichever the function goes over), and must come out as that ext
   tools/pex_compare.py           of either sign) and where
   cross-check, tools/crosscheck.py  worst_check on rows with a lower limit (GBW, PM over Monte Carlo) and an upper
                                  limit (Iq, Iq over Monte Carlo): consistent inputs pass with the right min, max and
-                                 worst margin; a report whose worst entry was replaced fails on that row
+                                 worst margin; a report whose worst entry was replaced fails on that row; the
+                                 second method's lesser slew edges (_sr_ratio_second, _sr_mixed_second) at each
+                                 step condition, judged by judge_all against the gate's first figures
 
 Planted bugs (deliberate test bugs, tests/faults/minmax/*.patch, the fixed list PATCHES below): each swaps min
-and max (or a comparison, a sign, or takes the first entry for the worst) in one function of one tool.
+and max (or a comparison, a sign, or takes the first entry for the worst, or takes the family member's status
+from its report's label as tools/family.py did before) in one function of one tool.
 test_planted_swaps_are_caught copies that tool file to a temporary folder, applies the patch there with
 `git apply`, imports the copy and runs the same check on it: the check must fail (an AssertionError at one order
 at least), while the same file copied and imported unpatched passes at every order. Nothing in tools/ is
 changed. Everything here is made-up data and runs in seconds (no ngspice).
-
-Not held here (computed inside a tool's main() around an ngspice run, which these tests do not start): the
-datasheet's largest Vid of the boost sweep (tools/datasheet.py main).
 """
 import contextlib
 import copy
@@ -324,6 +328,130 @@ def check_drive_targets(m, order):
             same(r[5], "MISSED", f"drive_targets {t['id']} from the {src} ({order}): status")
 
 
+def check_boost_vmax(m, order):
+    """boost_sweep: the largest |Vid| the Iout-Vid sweep reached over the conditions that ran it (the largest
+    placed by order among them; a condition without the sweep left out) and the cut peaks; boost_text prints
+    that range."""
+    vids = put([0.40, 0.45, 0.50, 0.35], 0.60, order)
+    conds = [{"iout_src_peak_in_sweep": True, "iout_snk_peak_in_sweep": j != 1, "vid_max_v": v} for j, v in enumerate(vids)]
+    conds.insert(2, {"iq": 2.0})  # ran no sweep
+    s = m.datasheet.boost_sweep(conds)
+    same((s["vmax"], s["n"], s["n_range"], s["cut_src"], s["cut_snk"]), (0.60, 5, 5, 0, 1),
+         f"boost_sweep (the largest |Vid| placed {order})")
+    txt = m.datasheet.boost_text(conds, {"iq_out_stage_ua": 0.1}, False)
+    need("sweep Vid = ±600 mV," in txt and "at the sweep's end (±600 mV)" in txt,
+         f"boost_text ({order}): not the sweep's largest |Vid| 600 mV: {txt!r}")
+
+
+def grid_case(row, kind, lim, part, column, order, past=True):
+    """Entries of one row over the parts of the grid (WBK_PLAN's conditions, four Monte Carlo sets), every
+    margin inside the limit except one condition of `part` (placed by order among that part's conditions) just
+    past it (or at it: past False) in `column`. Returns (schematic entries, post-layout entries, condition)."""
+    names = {k: [c for c, v in WBK_PLAN["conditions"].items() if v["kind"] == k] for k in ("pvt", "supply", "cm")}
+    names["mc"] = ["mc tt_mismatch n=20", "mc ss_mismatch n=20", "mc ff_mismatch n=20", "mc sf_mismatch n=20"]
+    parts = ("mc",) if part == "mc" else ("pvt", "supply", "cm")
+    conds = [c for k in parts for c in names[k]]
+    target = names[part][at(order, len(names[part]))]
+    eps = 1e-6 * abs(lim)
+
+    def es(col):
+        out = []
+        for j, c in enumerate(conds):
+            g = (-eps if past else 0.0) if (c == target and col == column) else 0.05 * abs(lim) + 0.01 * j
+            v = lim + g if kind == "min" else lim - g
+            out.append({"row": row, "condition": c, "measured": v, "limit": lim, "margin": g,
+                        "status": "PASS" if g >= 0 else "FAIL"})
+        return out
+    return es("schematic"), es("post-layout"), target
+
+
+GRID_ROWS = [{"id": "gbw", "kind": "min", "where": "corners", "limit": 20.0},
+             {"id": "iq", "kind": "max", "where": "corners", "limit": 2.5},
+             {"id": "pm_mc", "kind": "min", "where": "mc", "limit": 60.0},
+             {"id": "iq_mc", "kind": "max", "where": "mc", "limit": 2.5}]
+GRID_PARTS = ("pvt", "supply", "cm", "mc")
+
+
+def grid_table(lines):
+    """{row: {part: cell}} of grid_part_lines' table."""
+    out = {}
+    for ln in lines:
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if ln.startswith("| ") and len(cells) == 5 and cells[0] in {r["id"] for r in GRID_ROWS}:
+            out[cells[0]] = dict(zip(GRID_PARTS, cells[1:]))
+    return out
+
+
+def check_grid_parts(m, order):
+    """The datasheet's worst margin per part of the grid (grid_part_lines): one condition of one part (placed
+    by order among that part's conditions) just past a lower limit (GBW, PM over Monte Carlo) or an upper one
+    (Iq, Iq over Monte Carlo), the rest inside, in the schematic or the post-layout column: that row's cell
+    of that part alone is marked FAIL, naming the column; the same condition at the limit marks nothing."""
+    rep = {"plan": WBK_PLAN}
+    for r in GRID_ROWS:
+        for part in (("mc",) if r["where"] == "mc" else ("pvt", "supply", "cm")):
+            for column in ("schematic", "post-layout"):
+                for past in (True, False):
+                    sch, post, cond = grid_case(r["id"], r["kind"], r["limit"], part, column, order, past)
+                    others = [x for x in GRID_ROWS if x is not r]
+                    fill = [e for x in others for e in grid_case(x["id"], x["kind"], x["limit"], "mc" if x["where"] == "mc" else "pvt",
+                                                                 column, order, False)[0]]
+                    t = grid_table(m.datasheet.grid_part_lines(GRID_ROWS, sch + fill, post + fill, rep))
+                    what = f"grid_part_lines {r['id']} ({r['kind']} limit) {part} {column} {'past' if past else 'at the limit'} ({order})"
+                    same(sorted(t), sorted(x["id"] for x in GRID_ROWS), f"{what}: rows")
+                    marked = sorted((rid, p) for rid, cs in t.items() for p, c in cs.items() if "FAIL" in c)
+                    same(marked, [(r["id"], part)] if past else [], f"{what}: the parts marked FAIL")
+                    if past:
+                        c = t[r["id"]][part]
+                        need(f"({column})" in c and cond.replace("mc ", "") in c, f"{what}: the cell {c!r} names not "
+                                                                                  f"the column and {cond}")
+
+
+def check_family_status(m, order):
+    """member: a report labelled PASS whose Iq row has one failing entry (placed by order among its five
+    conditions), schematic or post-layout: the member is FAIL (not PASS), the cause names the entry, the row's
+    cell says FAIL and the overview exits 1; the same report with that entry inside the limit passes."""
+    fam = m.family
+    conds = ["tt_27", "ss_m40", "ff_85", "ss_85_vdd1p08", "ff_m40_vdd1p32_cm0p8"]
+    i = at(order, len(conds))
+    with tempfile.TemporaryDirectory() as d:
+        root = Path(d)
+        (root / "variants" / "family").mkdir(parents=True)
+        (root / "build" / "family").mkdir(parents=True)
+        (root / "build" / "k1_cl10").mkdir(parents=True)
+        shutil.copy(ROOT / "variants" / "family" / "k1_cl10.toml", root / "variants" / "family" / "k1_cl10.toml")
+        (root / "build" / "family" / "k1_cl10.rc").write_text("0 100\n")
+        b = root / "build" / "k1_cl10"
+        (b / "results.json").write_text(json.dumps({"conditions": {"tt_27": {
+            "iq": 2.3, "gbw": 80.0, "sr_pos": 1.0, "sr_neg": 0.8, "boost_src": 140.0, "boost_snk": 35.0}}}))
+        (b / "layout.json").write_text(json.dumps({"area_um2": 1200.0}))
+        for column in ("schematic", "post-layout", None):
+            def es(col):
+                return [{"row": "iq", "condition": c, "limit": 2.5,
+                         "measured": 2.6 if (j == i and col == column) else 2.0 + 0.01 * j} for j, c in enumerate(conds)]
+            sch, post = es("schematic"), es("post-layout")
+            for e in sch + post:
+                e["margin"] = 2.5 - e["measured"]
+                e["status"] = "PASS" if e["margin"] >= 0 else "FAIL"
+            rep = {"mode": "full", "status": "PASS", "entries": sch, "post_layout_entries": post, "failed_rows": [],
+                   "post_layout_failed_rows": [], "causes": []}
+            (b / "report.json").write_text(json.dumps(rep))
+            t = (b / "results.json").stat().st_mtime
+            os.utime(b / "report.json", (t + 1, t + 1))
+            with mock.patch.object(fam, "ROOT", root), mock.patch.object(fam, "plots", lambda *a: {}), \
+                    contextlib.redirect_stdout(io.StringIO()):
+                mem = fam.member("k1_cl10")
+                rc = fam.main(["--members", "k1_cl10", "--out", str(root / "docs" / "family.md"),
+                               "--choices", str(root / "none.json")])
+            what = f"family member, one Iq entry past in the {column} column placed {order}, report labelled PASS"
+            if column is None:
+                same((mem["status"], rc), ("PASS", 0), f"family member, every entry inside ({order}): status, exit")
+                continue
+            same((mem["status"], rc), ("FAIL", 1), f"{what}: status, exit")
+            need(any(f"iq at {conds[i]}" in c for c in mem["causes"]), f"{what}: the entry not named: {mem['causes']}")
+            need("FAIL" in fam.cell(rep, "iq"), f"{what}: the Iq cell {fam.cell(rep, 'iq')!r}")
+
+
 # ------------------------------------------------------------------ the family overview (tools/family.py)
 def check_family_worst(m, order):
     """worst: the least margin of a row over its entries and where (a row of another name with a smaller margin
@@ -582,6 +710,45 @@ def check_crosscheck_worst(m, order):
         need(any("report" in p for p in failed[row]), f"worst_check {row} ({order}): the report not named: {failed[row]}")
 
 
+def check_xc_slew_second(m, order):
+    """The cross-check's second method of the slew ratios at each step condition of the short plan: sr_ratio
+    is the lesser of rising over rising and falling over falling (_sr_ratio_second), sr_ratio_mixed the lesser
+    class-AB edge over the lesser class-A edge (_sr_mixed_second). At the condition placed by order the lesser
+    ratio is the falling edges' while both netlists' lesser edge is the rising one; elsewhere the rising
+    edges' ratio is the lesser. judge_all, with the first method's results equal to the second's, passes both
+    pairs at every condition with the second figure the expected one."""
+    xc = m.crosscheck
+    conds = [c.name for c in SHORT.conditions if "step" in c.benches]
+    i = at(order, len(conds))
+    figs, res, ca = {}, {}, {}
+    for j, c in enumerate(conds):
+        ab, a = (({"sr_pos": 0.40, "sr_neg": 0.45}, {"sr_pos": 0.010, "sr_neg": 0.020}) if j == i else
+                 ({"sr_pos": 0.30 + 0.01 * j, "sr_neg": 0.50 + 0.01 * j}, {"sr_pos": 0.010, "sr_neg": 0.011}))
+        figs[c] = (ab, a)
+        res[c], ca[c] = dict(ab), dict(a)
+    want = {c: {"sr_ratio": min(ab["sr_pos"] / a["sr_pos"], ab["sr_neg"] / a["sr_neg"]),
+                "sr_ratio_mixed": min(ab.values()) / min(a.values())} for c, (ab, a) in figs.items()}
+    same((want[conds[i]]["sr_ratio"], want[conds[i]]["sr_ratio_mixed"]), (22.5, 40.0), "the placed condition's ratios")
+    for c, (ab, a) in figs.items():
+        f = {("xc_slew", "ota"): ab, ("xc_slew", "class_a"): a}
+        same(xc._sr_ratio_second(f, "xc_slew"), want[c]["sr_ratio"], f"_sr_ratio_second at {c} ({order})")
+        same(xc._sr_mixed_second(f, "xc_slew"), want[c]["sr_ratio_mixed"], f"_sr_mixed_second at {c} ({order})")
+    second = {}
+    for c, (ab, a) in figs.items():
+        for role, fg in (("ota", ab), ("class_a", a)):
+            second[xc.run_key("xc_slew", role, c)] = {"condition": c, "deck": "xc_slew", "role": role, "figures": dict(fg)}
+    results = cond_results({c: res[c] for c in conds})
+    class_a = {"conditions": {c: dict(ca[c]) for c in conds}, "errors": {}}
+    pairs = [p for p in xc.PAIRS if p.id in ("sr_ratio", "sr_ratio_mixed")]
+    entries, _ = xc.judge_all(pairs, conds, SHORT, SHORT_A, results, class_a, second)
+    same(sorted((e["pair"], e["condition"]) for e in entries), sorted((p.id, c) for p in pairs for c in conds),
+         f"judge_all ({order}): pairs judged")
+    for e in entries:
+        what = f"judge_all {e['pair']} at {e['condition']} ({order})"
+        need(close(e["m2"], want[e["condition"]][e["pair"]], 1e-9), f"{what}: second figure {e['m2']!r}")
+        same(e["verdict"], "PASS", f"{what}: verdict (first {e['m1']!r}, second {e['m2']!r})")
+
+
 # ------------------------------------------------------------------ the fixed list of planted swaps
 # (patch file, the tool file it patches, the module's name in REAL, the check it must fail)
 PATCHES = [
@@ -599,6 +766,9 @@ PATCHES = [
     ("datasheet_worst_by_kind.patch", "datasheet.py", "datasheet", check_worst_by_kind),
     ("datasheet_drive_targets_entries.patch", "datasheet.py", "datasheet", check_drive_targets),
     ("datasheet_drive_targets_grid.patch", "datasheet.py", "datasheet", check_drive_targets),
+    ("datasheet_boost_vmax.patch", "datasheet.py", "datasheet", check_boost_vmax),
+    ("datasheet_grid_part_mark.patch", "datasheet.py", "datasheet", check_grid_parts),
+    ("family_status_label.patch", "family.py", "family", check_family_status),
     ("family_worst.patch", "family.py", "family", check_family_worst),
     ("tile_mc_iq_channel.patch", "tile_mc.py", "tile_mc", check_tile_mc_rows),
     ("tile_mc_iq_tile.patch", "tile_mc.py", "tile_mc", check_tile_mc_rows),
@@ -617,6 +787,8 @@ PATCHES = [
     ("crosscheck_report_minmax.patch", "crosscheck.py", "crosscheck", check_crosscheck_worst),
     ("crosscheck_worst_margin.patch", "crosscheck.py", "crosscheck", check_crosscheck_worst),
     ("crosscheck_margin_sign.patch", "crosscheck.py", "crosscheck", check_crosscheck_worst),
+    ("crosscheck_sr_ratio_second.patch", "crosscheck.py", "crosscheck", check_xc_slew_second),
+    ("crosscheck_sr_mixed_second.patch", "crosscheck.py", "crosscheck", check_xc_slew_second),
 ]
 
 
@@ -679,6 +851,18 @@ class WorstValues(unittest.TestCase):
 
     def test_datasheet_drive_targets(self):
         self.each_order(check_drive_targets)
+
+    def test_datasheet_boost_sweep_largest_vid(self):
+        self.each_order(check_boost_vmax)
+
+    def test_datasheet_grid_part_one_condition_past(self):
+        self.each_order(check_grid_parts)
+
+    def test_family_status_follows_the_entries(self):
+        self.each_order(check_family_status)
+
+    def test_crosscheck_second_method_slew_edges(self):
+        self.each_order(check_xc_slew_second)
 
     def test_family_overview_worst(self):
         self.each_order(check_family_worst)

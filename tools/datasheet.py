@@ -4,7 +4,11 @@
 Everything printed is read from files the flow measured: build/<v>/report.json (spec check, schematic and
 post-layout), build/<v>/results.json (corner and Monte Carlo figures, bench data folders for the plots),
 build/<v>/class_a/ (the class-A reference), build/<v>/layout.json (area, DRC/LVS/PEX status). A row that
-fails is printed FAIL; a figure that was not measured is printed as such, never filled in.
+fails is printed FAIL; a figure that was not measured is printed as such, never filled in. The header's Run
+line stamps the sign-off that wrote the report (command, commit, date, wall time, cores) from that run's
+record (build/<v>/signoff_run.json, tools/run_stamp.py), each field it lacks said "not recorded"; the
+sign-off's own copy of the page is written before its last step records the run, so it says not recorded,
+and `make datasheet` after the sign-off stamps it.
 
   datasheet.py --variant default [--out docs/datasheets]
 """
@@ -24,6 +28,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import pdf_overlap  # noqa: E402  (the rendered page read back: no overlapping text)
+import run_stamp  # noqa: E402  (the stamp of the run that made the figures)
 import run_benches as rb  # noqa: E402  (bench data readers: one implementation for checker and datasheet)
 import spec_check  # noqa: E402  (row labels and limits: the gate's own computation, via its report)
 import variant_files  # noqa: E402
@@ -240,6 +245,66 @@ def worst_by_kind(entries, row, kind, rep):
         return (float("nan"), "not measured")
     w = min(ms, key=lambda e: e["margin"])
     return (w["margin"], w["condition"].replace("mc ", ""))
+
+
+def grid_part_lines(spec, entries, post, rep):
+    """The table of the worst margin of each limited row per part of the grid (process x temperature, supply
+    ends, input common-mode ends, Monte Carlo), schematic / post-layout. A part whose worst margin is below 0
+    in either column is marked FAIL (bold), naming the column; a part with an entry that has no margin says
+    not measured. The other parts of that row stay unmarked."""
+    L = ["Worst margin of each limited row per part of the grid (schematic / post-layout; `-`: not held there; "
+         "FAIL: a condition of that part past the limit):", "",
+         "| row | process × temperature | supply ±10 % | input CM 0.4 / 0.8 V | Monte Carlo |", "|---|---|---|---|---|"]
+    for r in spec:
+        if r["kind"] == "report" or r["where"] == "layout":
+            continue
+        cells = []
+        for kind in ("pvt", "supply", "cm", "mc"):
+            s1 = worst_by_kind(entries, r["id"], kind, rep)
+            s2 = worst_by_kind(post, r["id"], kind, rep) if post else None
+            if s1 is None:
+                cells.append("-")
+                continue
+            txt = f"{fmt(s1[0])} ({s1[1]}) / " + ("n/m" if s2 is None else fmt(s2[0]) + (f" ({s2[1]})" if s2[0] < 0 else ""))
+            bad = [col for col, s in (("schematic", s1), ("post-layout", s2)) if s is not None and s[0] < 0]
+            unknown = [col for col, s in (("schematic", s1), ("post-layout", s2))
+                       if s is not None and not math.isfinite(s[0])]
+            if bad:
+                txt = f"**{txt} FAIL** ({', '.join(bad)})"
+            elif unknown:
+                txt += f" (not measured: {', '.join(unknown)})"
+            cells.append(txt)
+        L.append(f"| {r['id']} | " + " | ".join(cells) + " |")
+    L.append("")
+    return L
+
+
+def boost_sweep(conds):
+    """The Iout-Vid sweep over the conditions that ran it (those with the peak-in-sweep flags): the largest
+    |Vid| the sweep reached over them (None when no condition recorded it), how many conditions ran it, how
+    many recorded their range, and at how many the sourcing / sinking peak lies at the end of the sweep."""
+    n_iout = [c for c in conds if "iout_src_peak_in_sweep" in c]
+    vids = [c["vid_max_v"] for c in n_iout
+            if isinstance(c.get("vid_max_v"), (int, float)) and math.isfinite(c["vid_max_v"])]
+    return {"vmax": max(vids) if vids else None, "n": len(n_iout), "n_range": len(vids),
+            "cut_src": sum(not c["iout_src_peak_in_sweep"] for c in n_iout),
+            "cut_snk": sum(not c["iout_snk_peak_in_sweep"] for c in n_iout)}
+
+
+def boost_text(conds, tt, two_stage):
+    """The datasheet's sentence on the boost: the sweep's largest |Vid| (boost_sweep) and where the peak lies."""
+    s = boost_sweep(conds)
+    n = s["n"]
+    rng = "not recorded" if s["vmax"] is None else f"±{s['vmax'] * 1e3:.0f} mV"
+    if s["vmax"] is not None and s["n_range"] < n:
+        rng += f" (recorded at {s['n_range']} of {n} conditions)"
+    return (f"Boost: the peak output current over the sweep Vid = {rng}, divided by 2Ib "
+            + ("(the bench's nominal tail current, 1 µA: no branch of the two-stage carries it)" if two_stage else "(the tail current)")
+            + f" and by the output stage's own quiescent current (the output PMOS at the operating point, "
+            f"{fmt(tt.get('iq_out_stage_ua'))} µA at tt 27 C). The peak lies inside the sweep at "
+            f"{n - s['cut_src']} / {n} conditions sourcing and {n - s['cut_snk']} / {n} sinking"
+            + (f"; elsewhere the curve still rises at the sweep's end ({rng}) and the figure is its value there (cut)."
+               if s["cut_src"] or s["cut_snk"] else "."))
 
 
 def fom_l_of(c, cl_pf, vdd):
@@ -605,6 +670,9 @@ def main(argv=None):
                 f"VDS3 = {var.get('vds3_mv', '-')} mV, ")
              + f"CL = {cl_pf} pF, VDD = {vdd:g} V, 27 C typical. " + grid_text(rep))
     L.append("")
+    # the run that wrote the report shown here, from its record (never the time of this page)
+    L.append(run_stamp.stamp_line(run_stamp.signoff_stamp(b, "report.json")))
+    L.append("")
     L.append("| pin | dir | function | conditions |")
     L.append("|---|---|---|---|")
     for p in PIN_TABLE:
@@ -631,20 +699,7 @@ def main(argv=None):
     L.append("")
     L.append(legend_text(spec, rows_gate, cl_pf, two_stage))
     L.append("")
-    L.append("Worst margin of each limited row per part of the grid (schematic / post-layout; `-`: not held there):")
-    L.append("")
-    L.append("| row | process × temperature | supply ±10 % | input CM 0.4 / 0.8 V | Monte Carlo |")
-    L.append("|---|---|---|---|---|")
-    for r in spec:
-        if r["kind"] == "report" or r["where"] == "layout":
-            continue
-        cells = []
-        for kind in ("pvt", "supply", "cm", "mc"):
-            s1 = worst_by_kind(rep["entries"], r["id"], kind, rep)
-            s2 = worst_by_kind(post, r["id"], kind, rep) if post else None
-            cells.append("-" if s1 is None else f"{fmt(s1[0])} ({s1[1]}) / " + ("n/m" if s2 is None else fmt(s2[0])))
-        L.append(f"| {r['id']} | " + " | ".join(cells) + " |")
-    L.append("")
+    L += grid_part_lines(spec, rep["entries"], post, rep)
     L.append("| Monte Carlo set | runs | offset mean | σ | \\|mean\\| + 3σ (95 % CI) | PM worst | Iq mean / σ / max |")
     L.append("|---|---|---|---|---|---|---|")
     for lab, rr in (("", res), ("post-layout ", post_res)):
@@ -655,18 +710,7 @@ def main(argv=None):
                      f"({lo:.2f}–{hi:.2f}) mV | {fmt(s['pm_worst'])}° | {s['iq_mc']['mean']:.3f} / "
                      f"{s['iq_mc']['sigma']:.3f} / {s['iq_max']:.3f} µA |")
     L.append("")
-    conds_all = list(res["conditions"].values())
-    n_iout = [c for c in conds_all if "iout_src_peak_in_sweep" in c]
-    cut_src = sum(not c["iout_src_peak_in_sweep"] for c in n_iout)
-    cut_snk = sum(not c["iout_snk_peak_in_sweep"] for c in n_iout)
-    vmax = max((c.get("vid_max_v", 0) for c in n_iout), default=0)
-    L.append(f"Boost: the peak output current over the sweep Vid = ±{vmax * 1e3:.0f} mV, divided by 2Ib "
-             + ("(the bench's nominal tail current, 1 µA: no branch of the two-stage carries it)" if two_stage else "(the tail current)")
-             + f" and by the output stage's own quiescent current (the output PMOS at the operating point, "
-             f"{fmt(tt.get('iq_out_stage_ua'))} µA at tt 27 C). The peak lies inside the sweep at "
-             f"{len(n_iout) - cut_src} / {len(n_iout)} conditions sourcing and {len(n_iout) - cut_snk} / {len(n_iout)} sinking"
-             + (f"; elsewhere the curve still rises at ±{vmax * 1e3:.0f} mV and the figure is its value there (cut)."
-                if cut_src or cut_snk else "."))
+    L.append(boost_text(list(res["conditions"].values()), tt, two_stage))
     L.append("")
     L.append("Step: the unity-gain follower's 0.4 V input step centred on VDD/2" + step_points(b)
              + "; slew rate over 10-90 % of the output's "
@@ -708,7 +752,7 @@ def main(argv=None):
     os.replace(tmp, dst)
     print(f"datasheet: {dst}")
     page = out / f"{v}.pdf"
-    notes = [l for l in L if l.startswith(("Step:", "Boost:", "Monte Carlo:", "Layout:", "Tools:"))]
+    notes = [l for l in L if l.startswith(("Run:", "Step:", "Boost:", "Monte Carlo:", "Layout:", "Tools:"))]
     # the A4 page keeps the numbers of min and max (their conditions are in the markdown page)
     pdf_table = [[short[i]] + [re.sub(r" \(at [^)]*\)$", "", c) if j in (4, 6) else c.replace("\\|", "|")
                                for j, c in enumerate(row[1:], 1)] for i, row in enumerate(table)]

@@ -10,8 +10,11 @@ every limited row, schematic / post-layout; area; FOM_S; FOM_L of each edge; boo
 the hand-analysis choices, and small plots of GBW, slew, area and the FOMs over K and CL.
 
 A member whose files are missing, of the short form, older than their inputs or with a non-finite
-figure is shown INCOMPLETE with the cause, never PASS; the exit status is 0 only if every member passed
-its full sign-off. The page is written to a temporary name and renamed (nothing half-written).
+figure is shown INCOMPLETE with the cause, never PASS. A member's status follows its report's entries, not
+the report's label: one failing entry (schematic or post-layout), an entry with an unknown status, a gate
+cause or a label other than PASS makes it FAIL (a label PASS over a failing entry is named as a cause). The
+exit status is 0 only if every member passed its full sign-off. Each member's sign-off run is stamped from
+its record (tools/run_stamp.py). The page is written to a temporary name and renamed (nothing half-written).
 """
 import argparse
 import json
@@ -23,6 +26,26 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def _load_run_stamp():
+    """tools/run_stamp.py (each member's sign-off run, from its record), loaded by path: sys.path is left as
+    it is (this file shares its name with sizing/family.py, which tests import beside it)."""
+    import importlib.util
+    if "run_stamp" in sys.modules:
+        return sys.modules["run_stamp"]
+    here = Path(__file__).resolve().parent / "run_stamp.py"
+    if not here.exists():  # a copy of this file alone (tests/test_worst_values.py): through sys.path as it is
+        import run_stamp
+        return run_stamp
+    spec = importlib.util.spec_from_file_location("run_stamp", here)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    sys.modules["run_stamp"] = mod
+    return mod
+
+
+run_stamp = _load_run_stamp()
 LIMITED = ("iq", "iq_mc", "gbw", "dc_gain", "pm", "pm_mc", "sr_ratio", "offset_3sigma", "area")
 SHORT = {"iq": "Iq", "iq_mc": "Iq MC", "gbw": "GBW", "dc_gain": "A0", "pm": "PM", "pm_mc": "PM MC",
          "sr_ratio": "SR ratio", "offset_3sigma": "offset 3σ", "area": "area"}
@@ -49,6 +72,28 @@ def worst(entries, row):
     w = min(es, key=lambda e: e["margin"])
     st = "FAIL" if any(e["status"] == "FAIL" for e in es) else "PASS"
     return (w["margin"], w["condition"].replace("mc ", ""), st)
+
+
+def entries_status(rep):
+    """(status, causes) of a report from its entries: FAIL when any schematic or post-layout entry fails or
+    has a status other than PASS, FAIL, REPORT, when the gate named a cause, or when the label is not PASS;
+    a label PASS over failing entries is itself a cause."""
+    es = list(rep.get("entries") or []) + list(rep.get("post_layout_entries") or [])
+    causes = []
+    if not rep.get("entries"):
+        causes.append("report has no entries")
+    failed = [e for e in es if e.get("status") == "FAIL"]
+    odd = [e for e in es if e.get("status") not in ("PASS", "FAIL", "REPORT")]
+    if failed and rep.get("status") == "PASS":
+        causes.append("report labelled PASS over failing entries: " + ", ".join(
+            sorted({f"{e.get('row')} at {e.get('condition')}" for e in failed})[:6]))
+    if odd:
+        causes.append("entries of unknown status: " + ", ".join(
+            sorted({f"{e.get('row')} at {e.get('condition')} ({e.get('status')!r})" for e in odd})[:6]))
+    if rep.get("status") not in ("PASS", "FAIL"):
+        causes.append(f"report status {rep.get('status')!r}")
+    bad = failed or odd or causes or rep.get("causes") or rep.get("status") != "PASS"
+    return ("FAIL" if bad else "PASS"), causes
 
 
 def member(m):
@@ -110,7 +155,8 @@ def member(m):
         out["p_uw"] = out["fom_s"] = out["fom_l_pos"] = out["fom_l_neg"] = None
     out["area"] = (out["lay"] or {}).get("area_um2")
     if rep is not None and not out["causes"]:
-        out["status"] = rep.get("status", "?")
+        out["status"], why = entries_status(rep)
+        out["causes"] += why
         if out["rc"] != 0 and out["status"] == "PASS":
             out["status"] = "FAIL"
             out["causes"].append(f"make signoff exited {out['rc']} although the report passes (see build/{m}/signoff.log)")
@@ -230,6 +276,9 @@ def page(ms, choices, images, out_rel):
          "`sizing/family.py` (hand analysis below) and signed off by `make signoff` over the full grid "
          "(83 conditions, six 60-run Monte Carlo sets, schematic and Magic-extracted), with kit DRC, KLayout "
          "and Netgen LVS and GR.1. Datasheets: `docs/datasheets/<member>.md`.", ""]
+    L += run_stamp.runs_table([(f"sign-off of {m['name']}", run_stamp.signoff_stamp(ROOT / "build" / m["name"]))
+                               for m in ms], what="each member's sign-off, from its run's record")
+    L.append("")
     n_pass = sum(m["status"] == "PASS" for m in ms)
     L.append(f"**{n_pass} of {len(ms)} members pass every row, schematic and post-layout.**")
     L.append("")

@@ -22,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from datasheet import summarise, fmt  # noqa: E402  (the datasheet's own summary of a row)
+import run_stamp  # noqa: E402  (each design's sign-off run, from its record)
 
 DEFAULT_LOADS = ["10:build/cl10:build/ts_cl10", "47:build/cl47:build/ts_cl47", "160:build/default:build/ts_cl160"]
 
@@ -55,7 +56,7 @@ def load(d):
         sys.exit(f"{d}/report.json is of the {rep.get('mode')!r} form: the comparison needs full sign-offs")
     lay_p = d / "layout.json"
     lay = json.loads(lay_p.read_text()) if lay_p.exists() else {}
-    return {"name": d.name, "rep": rep, "lay": lay}
+    return {"name": d.name, "rep": rep, "lay": lay, "dir": d}
 
 
 def finite(x):
@@ -85,11 +86,16 @@ def foms(design, cl_pf):
 
 
 def status(design):
+    """The design's status from its report's entries as well as its label: a failing entry (schematic or
+    post-layout) makes it FAIL whatever the label says, and the rows are those of the failing entries."""
     rep = design["rep"]
-    sch = rep.get("failed_rows") or []
-    post = rep.get("post_layout_failed_rows") or []
+    fail_rows = lambda es: {e.get("row") for e in es or [] if e.get("status") == "FAIL"}  # noqa: E731
+    sch = sorted(set(rep.get("failed_rows") or []) | fail_rows(rep.get("entries")))
+    post = sorted(set(rep.get("post_layout_failed_rows") or []) | fail_rows(rep.get("post_layout_entries")))
     has_post = bool(rep.get("post_layout_entries"))
     s = rep.get("status", "?")
+    if (sch or post) and s == "PASS":
+        s = "FAIL (its report is labelled PASS over failing entries)"
     txt = f"**{s}**"
     if sch:
         txt += f"; fails {', '.join(sch)}"
@@ -150,8 +156,11 @@ def main(argv=None):
          + ", ".join(f"{fmt(cl)} pF: `{nl['name']}` and `{ts['name']}`" for cl, nl, ts in loads)
          + ". Each two-stage is sized by `sizing/two_stage_hand.py` for its own load class (its second pole "
          "gm_out/CL sets the GBW it may take); each NL-CM is the same circuit with its own GBW limit (160 pF/CL). "
-         "Each design is held to its own table (spec/spec.toml, spec/two_stage.toml). Do not edit: re-run the script.", "",
-         "## Headline figures (typical = tt 27 °C, schematic, unless the row says worst)", ""]
+         "Each design is held to its own table (spec/spec.toml, spec/two_stage.toml). Do not edit: re-run the script.", ""]
+    L += run_stamp.runs_table([(f"sign-off of {d['name']}", run_stamp.signoff_stamp(d["dir"]))
+                               for _, nl, ts in loads for d in (nl, ts)],
+                              what="each design's sign-off that wrote the report shown, from its run's record")
+    L += ["", "## Headline figures (typical = tt 27 °C, schematic, unless the row says worst)", ""]
     hdr = "| figure | unit | " + " | ".join(f"NL-CM {fmt(cl)} pF | two-stage {fmt(cl)} pF" for cl, _, _ in loads) + " |"
     L += [hdr, "|---|---|" + "---|---|" * len(loads)]
     for rid, label, unit, what in HEADLINE:

@@ -11,7 +11,8 @@ Otherwise FAIL with the real cause: the preview's refusal, else the step that fa
 tools/watch_fail.sh left, with the log's last lines before make's error), else the failed rows and the gate's
 causes. A report older than the start of this run is not read, nor a layout file unless it checked the GDS
 now in the folder (its sha256). The wall time is reported,
-never judged.
+never judged. With the line, the run's record is written (build/<v>/signoff_run.json, tools/run_stamp.py):
+command, commit, start and end, wall time, cores and the measured files' sha256, for the pages' stamps.
 """
 import argparse
 import json
@@ -21,6 +22,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import run_stamp  # noqa: E402  (the run's record: what each page of its figures stamps)
 
 
 def fresh_json(p, t0):
@@ -116,14 +119,26 @@ def main(argv=None):
     ap.add_argument("--preview")
     a = ap.parse_args(argv)
     b = Path(a.build) / a.variant
-    wall = time.time() - a.t0
+    t1 = time.time()
+    wall = t1 - a.t0
     head = f"signoff of {a.variant}:"
+
+    def done(rc, line):
+        """The verdict line, printed, and the run's record written beside it (build/<v>/signoff_run.json,
+        tools/run_stamp.py: command, commit, start and end, wall time, cores, the measured files' sha256),
+        from which each page of these figures stamps its run. A record that cannot be written is said on
+        stderr; the verdict stands (the pages then say 'not recorded')."""
+        try:
+            run_stamp.write_record(b, run_stamp.collect(b, a.t0, t1, rc=rc, line=line))
+        except OSError as e:
+            print(f"verdict: the run's record {b / run_stamp.RECORD} not written: {e}", file=sys.stderr)
+        print(line)
+        return rc
     if a.preview:
         text = Path(a.preview).read_text(errors="replace") if Path(a.preview).exists() else ""
         refused = next((l for l in reversed(text.splitlines()) if "REFUSED" in l), None)
         if refused:
-            print(f"{head} FAIL; refused before any bench ({wall:.0f} s): {refused.split(': ', 1)[-1]}")
-            return 1
+            return done(1, f"{head} FAIL; refused before any bench ({wall:.0f} s): {refused.split(': ', 1)[-1]}")
         # not a refusal: a step of the set-up broke (the generator's build, the characterisation, the venv);
         # name the first make target that failed and what it printed before (issue 31: the verdict blamed
         # the last line, `touch .venv/stamp`, when cargo had failed)
@@ -132,11 +147,9 @@ def main(argv=None):
         if i is not None:
             m = re.search(r"\*\*\* \[(?:[^:\]]*:\d+: )?([^\]]*)\] Error (\d+)", lines[i])
             said = " | ".join(x.strip() for x in lines[max(0, i - 3):i] if not re.search(r"make(\[\d+\])?: ", x))[:300]
-            print(f"{head} FAIL; set-up step {m.group(1)} failed (exit {m.group(2)}) before any bench ({wall:.0f} s)"
-                  + (f": {said}" if said else ""))
-        else:
-            print(f"{head} FAIL; the preview did not finish ({wall:.0f} s): {(lines or ['no output'])[-1][:300]}")
-        return 1
+            return done(1, f"{head} FAIL; set-up step {m.group(1)} failed (exit {m.group(2)}) before any bench "
+                        f"({wall:.0f} s)" + (f": {said}" if said else ""))
+        return done(1, f"{head} FAIL; the preview did not finish ({wall:.0f} s): {(lines or ['no output'])[-1][:300]}")
     rep = fresh_json(b / "report.json", a.t0)
     lay = fresh_json(b / "layout.json", a.t0) or current_layout(b)
     parts = []
@@ -156,16 +169,14 @@ def main(argv=None):
         parts.append(xc_words)
     ok = a.rc == 0 and rep is not None and rep.get("status") == "PASS" and xc_ok
     if ok:
-        print(f"{head} PASS; " + "; ".join(parts) + f"; {wall:.0f} s")
-        return 0
+        return done(0, f"{head} PASS; " + "; ".join(parts) + f"; {wall:.0f} s")
     cause = failed_step(a.stop, a.log)
     if cause is None and rep is not None:
         rows = sorted(set(rep.get("failed_rows", [])) | set(rep.get("post_layout_failed_rows", [])))
         cs = rep.get("causes") or []
         cause = ((f"rows {', '.join(rows)} fail" if rows else "")
                  + (("; " if rows else "") + f"{len(cs)} causes, first: {cs[0]}" if cs else ""))[:400] or "report FAIL"
-    print(f"{head} FAIL; " + "; ".join(parts) + f"; {wall:.0f} s; cause: {cause or f'exit {a.rc}'}")
-    return 1
+    return done(1, f"{head} FAIL; " + "; ".join(parts) + f"; {wall:.0f} s; cause: {cause or f'exit {a.rc}'}")
 
 
 if __name__ == "__main__":
