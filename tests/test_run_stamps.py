@@ -265,6 +265,26 @@ class StampCheck(unittest.TestCase):
                                capture_output=True, text=True)
             self.assertEqual((p.returncode, p.stdout), (0, ""))
 
+    def test_all_fields_names_each_field_not_recorded(self):
+        """check --all-fields: a complete stamp whose fields are all recorded passes; one that says a field is
+        not recorded (in its Run line, or in any row of its Runs table) fails, naming the fields."""
+        with tempfile.TemporaryDirectory() as d:
+            d = Path(d)
+            (d / "good.md").write_text(f"# x\n\n{self.GOOD}\n")
+            (d / "no_cores.md").write_text("# x\n\n" + self.GOOD.replace("cores: 2 (CPUs 0,1 of the machine's 8)",
+                                                                     f"cores: {NOT}") + "\n")
+            full = run_stamp.fields_of_record(run_stamp.collect(d, time.time() - 5), "r")
+            (d / "runs.md").write_text("# x\n\n" + "\n".join(run_stamp.runs_table(
+                [("a", full), ("b", dict(full, commit=NOT, date=NOT))])) + "\n")
+            self.assertEqual(run_stamp.unrecorded((d / "no_cores.md").read_text()), ["cores"])
+            self.assertEqual(run_stamp.unrecorded((d / "good.md").read_text()), [])
+            want = {"no_cores.md": "cores", "runs.md": "command, commit, date" if full["command"] == NOT else "commit, date"}
+            p = subprocess.run([PY, str(TOOLS / "run_stamp.py"), "check", "--all-fields",
+                                *(str(d / n) for n in ("good.md", "no_cores.md", "runs.md"))], capture_output=True, text=True)
+            self.assertEqual(p.returncode, 1)
+            self.assertEqual(sorted(p.stdout.splitlines()),
+                             sorted(f"run_stamp: {d / n}: its stamp says not recorded: {w}" for n, w in want.items()))
+
 
 # ====================================================================== the datasheet
 SPEC_ROWS = spec_check.load_spec(ROOT / "spec" / "spec.toml")

@@ -19,7 +19,8 @@ both match), never from the time the page is rendered. Where no record holds a f
 in seconds) gives the wall time and its file's modification time the end of a run that left no record.
 
   run_stamp.py record --dir build/<v> --t0 EPOCH [--rc N] [--line TEXT]   write a record (what verdict.py does)
-  run_stamp.py check PAGE...                                            exit 1 naming each page with no stamp
+  run_stamp.py check [--all-fields] PAGE...                             exit 1 naming each page with no stamp
+                                                                        (--all-fields: or with a field not recorded)
 
 A page's stamp is one line, `Run: command: ...; commit: ...; date: ...; wall time: ...; cores: ... (record:
 ...)`, or for a page made from several runs a line starting `Runs:` followed by a table whose header names
@@ -275,12 +276,37 @@ def stamped(text):
     return False
 
 
-def unstamped(paths):
-    """The pages of paths without a complete stamp (a missing or unreadable page is listed too)."""
+def unrecorded(text):
+    """The fields a page's stamp says are not recorded (every field of a Run line or of any row of a Runs
+    table); all five when the page has no stamp."""
+    if not stamped(text):
+        return list(FIELDS)
+    lines = text.splitlines()
+    out = set()
+    for i, ln in enumerate(lines):
+        if ln.startswith("Run: "):
+            out |= {k for k in FIELDS if f"{k}: {NOT}" in ln}
+        if ln.startswith("Runs: "):
+            rows = []
+            for x in lines[i + 1:]:
+                if x.startswith("|"):
+                    rows.append([c.strip() for c in x.strip("|").split("|")])
+                elif rows:
+                    break
+            head = rows[0] if rows else []
+            for r in rows[2:]:
+                out |= {k for k, c in zip(head, r) if k in FIELDS and c == NOT}
+    return [k for k in FIELDS if k in out]
+
+
+def unstamped(paths, all_fields=False):
+    """The pages of paths without a complete stamp (a missing or unreadable page is listed too); with
+    all_fields, also each page whose stamp says a field is not recorded."""
     out = []
     for p in paths:
         try:
-            ok = stamped(Path(p).read_text())
+            text = Path(p).read_text()
+            ok = stamped(text) and not (all_fields and unrecorded(text))
         except (OSError, UnicodeDecodeError):
             ok = False
         if not ok:
@@ -297,14 +323,23 @@ def main(argv=None):
     r.add_argument("--rc", type=int)
     r.add_argument("--line")
     c = sub.add_parser("check")
+    c.add_argument("--all-fields", action="store_true", help="a field not recorded fails the page too")
     c.add_argument("pages", nargs="+")
     a = ap.parse_args(argv)
     if a.cmd == "record":
         write_record(a.dir, collect(a.dir, a.t0, rc=a.rc, line=a.line))
         return 0
-    bad = unstamped(a.pages)
+    bad = unstamped(a.pages, a.all_fields)
     for p in bad:
-        print(f"run_stamp: {p}: no stamp of the run that made it (a 'Run:' line with {', '.join(FIELDS)})")
+        try:
+            miss = unrecorded(Path(p).read_text())
+        except (OSError, UnicodeDecodeError) as e:
+            print(f"run_stamp: {p}: unreadable ({e})")
+            continue
+        if len(miss) == len(FIELDS) and not stamped(Path(p).read_text()):
+            print(f"run_stamp: {p}: no stamp of the run that made it (a 'Run:' line with {', '.join(FIELDS)})")
+        else:
+            print(f"run_stamp: {p}: its stamp says not recorded: {', '.join(miss)}")
     return 1 if bad else 0
 
 
