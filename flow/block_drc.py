@@ -5,9 +5,11 @@
         [--expect-density-fail] [--threads 2] [--ihp $IHP]
 
 Runs libs.tech/klayout/tech/drc/run_drc.py on the whole deck (main + extra rules + density; no
-rule switched off) and counts the violations from every .lyrdb it writes (never from the exit
-code). The density part must have run: its log must carry the deck's density report, else the run
-counts as failed. Verdicts:
+rule switched off) and counts the violations from every .lyrdb it writes (flow/drc_count.py's reader).
+The run must have finished (kit_drc_step): a report that cannot be read in full, no report, an exit
+its violations do not explain (flow/layout_check.py's drc_step), or an exit without the kit's own
+verdict line for it in the run's log fails it. The density part must have run: its log must carry
+the deck's density report, else the run counts as failed. Verdicts:
   default                 clean iff 0 violations;
   --expect-density-fail   (planted fault: fill removed) caught iff at least one density rule is
                           violated and nothing else is (the fault must be caught by the density rules
@@ -19,25 +21,54 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-import drc_count  # noqa: E402
 
 # rule names of the kit's density deck (rule_decks/density.drc)
 DENSITY = re.compile(r"^(AFil\.g\d?|GFil\.g|M\d\.[jk]|M\dFil\.[hk]|TM\d\.[cd]|LBE\.i)$")
 
+# the kit's run_drc.py logs one of these as its last verdict, before it exits 0 (no violation) or 1 (violations);
+# an error in one of its deck runs also exits 1 (Python's exit for an uncaught error), without either line
+KIT_VERDICT = {0: "KLayout DRC Check Passed", 1: "KLayout DRC Check Failed"}
+TRACEBACK = "Traceback (most recent call last)"
 
-def judge(per, reports_written, density_ran, expect_density_fail):
+
+def kit_drc_step(rc, rd, log=None):
+    """(violations per rule, problems) of one run of the kit's run_drc.py in the folder rd that exited rc, its
+    output in log (default rd/run.log). The reports (rd/*.lyrdb) are read by flow/drc_count.py and the exit
+    judged by flow/layout_check.py's drc_step (no report, a report that cannot be read in full, an exit other
+    than 0, or 1 with no violation counted, is a problem). Beyond that, an exit of 0 or 1 counts only with the
+    kit's own verdict line for it in the log, and no Python traceback there: run_drc.py exits 1 as well when
+    one of its deck runs dies after another wrote its report, and a planted fault that expects violations (a
+    density fault here, the kit PCell's known rules in flow/peer_check.py) would read such a run as complete."""
+    import layout_check  # here, not at the top: judge() and DENSITY are imported without KLayout
+    rd = Path(rd)
+    log = Path(log) if log else rd / "run.log"
+    per, probs = layout_check.drc_step(rc, sorted(str(p) for p in rd.glob("*.lyrdb")), rd)
+    text = log.read_text(errors="replace") if log.exists() else None
+    if text is None:
+        probs.append(f"the kit's DRC left no log ({log} missing)")
+    else:
+        want = KIT_VERDICT.get(rc)
+        if want and want not in text:
+            probs.append(f"the kit's DRC exited {rc} without its verdict line '{want}' in {log} "
+                         "(a deck run that did not finish)")
+        if TRACEBACK in text:
+            probs.append(f"the kit's DRC log {log} holds a Python traceback (a deck run that failed)")
+    return per, probs
+
+
+def judge(per, reports_written, density_ran, expect_density_fail, run_problems=()):
     """(ok, verdict, problems, density rules violated, other rules violated) of one run: per {rule: count} from
-    the .lyrdb files, reports_written (any .lyrdb at all), density_ran (the density deck's report in its log)."""
+    the .lyrdb files, reports_written (any .lyrdb at all), density_ran (the density deck's report in its log),
+    run_problems (kit_drc_step's: the run did not finish or a report could not be read; each fails)."""
     density_rules = sorted(k for k in per if DENSITY.match(k))
     other_rules = sorted(k for k in per if not DENSITY.match(k))
-    problems = []
+    problems = list(run_problems)
     if not reports_written:
         problems.append("no DRC report written")
     if not density_ran:
@@ -73,21 +104,22 @@ def main():
     shutil.rmtree(rd, ignore_errors=True)
     rd.mkdir(parents=True)
     t = time.time()
-    with open(rd / "run.log", "w") as f:
-        subprocess.run(["python3.13", str(Path(a.ihp) / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
-                        f"--topcell={a.top}", f"--run_dir={rd}", f"--density_thr={a.threads}"],
-                       stdout=f, stderr=subprocess.STDOUT)
+    from check_steps import run  # the logged tool run of the layout checks (imports KLayout)
+    rc, _ = run(["python3.13", str(Path(a.ihp) / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
+                 f"--topcell={a.top}", f"--run_dir={rd}", f"--density_thr={a.threads}"], rd / "run.log")
     dbs = sorted(str(p) for p in rd.glob("*.lyrdb"))
-    per = drc_count.count(dbs) if dbs else {}
+    per, run_probs = kit_drc_step(rc, rd)
     dlogs = list(rd.glob("*_density.log"))
     density_ran = any(density_report_ran(p.read_text(errors="replace")) for p in dlogs)
     dens = {}
     for p in dlogs:
         for m in re.finditer(r"(\w+)\s+Density % =\s*([\d.]+)%", p.read_text(errors="replace")):
             dens[m.group(1)] = float(m.group(2))
-    total = sum(per.values())
-    ok, verdict, problems, density_rules, other_rules = judge(per, bool(dbs), density_ran, a.expect_density_fail)
-    res = {"gds": str(gds), "top": a.top, "drc_errors": total, "drc_rules": per, "density_percent": dens,
+    ok, verdict, problems, density_rules, other_rules = judge(per, bool(dbs), density_ran, a.expect_density_fail,
+                                                              run_probs)
+    # drc_errors counts every problem as one more error (as flow/layout_check.py's): never 0 for a run that failed
+    total = sum(per.values()) + len(problems)
+    res = {"gds": str(gds), "top": a.top, "drc_errors": total, "drc_rules": per, "drc_exit": rc, "density_percent": dens,
            "density_rules_violated": density_rules, "other_rules_violated": other_rules, "problems": problems,
            "expect_density_fail": a.expect_density_fail, "verdict": verdict, "time_s": round(time.time() - t, 1)}
     out = Path(a.json) if a.json else rd / "block_drc.json"

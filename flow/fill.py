@@ -23,7 +23,9 @@ block's density reaches the target (lower limit + 40 % of the window between the
 limit + 5 points where there is no upper limit). A layer already drawn at or above its target gets no fill.
 Activ and GatPoly fill never overlap (the kit's
 LVS deck joins both filler layers to the device layers: poly fill over active fill would extract
-as a transistor). The fill goes into one child cell <top>_FILL, instantiated once
+as a transistor): the GatPoly fill keeps 1.1 um (GFil.d) from the Activ fill. Where both are below their
+targets and Activ filled first leaves GatPoly short of its target, the two are filled together in rows
+(fill_rows: Activ rows with GatPoly rows between them), when that brings both closer to their targets. The fill goes into one child cell <top>_FILL, instantiated once
 in the top cell; nothing of the design is changed. The block's densities before and after are
 written to --json. Every layer's density after the fill (drawn + filler, or drawn alone where no fill was
 needed) is held to the kit's global density limits, both ends inclusive as the kit's deck holds them
@@ -111,27 +113,36 @@ def specs(r):
     return s
 
 
-def fill_grid(box, wl, g):
-    """Squares wl wide spaced g apart over box, on a grid anchored at multiples of wl + g."""
+def xy(v):
+    """(x, y) of a value given for both directions (an int) or for each (a pair)."""
+    return (v, v) if isinstance(v, int) else tuple(v)
+
+
+def fill_grid(box, wl, g, shift=0):
+    """Cells wl wide spaced g apart over box, on a grid anchored at multiples of the pitch wl + g, moved by
+    shift; each of wl, g and shift one value for x and y, or an (x, y) pair (fill_rows' rows of cells)."""
     grid = kdb.Region()
-    p = wl + g
-    x0, y0 = box.left - box.left % p, box.bottom - box.bottom % p
+    (wx, wy), (gx, gy), (sx, sy) = xy(wl), xy(g), xy(shift)
+    px, py = wx + gx, wy + gy
+    x0, y0 = box.left - box.left % px, box.bottom - box.bottom % py
+    x0 += sx - px if sx else 0
+    y0 += sy - py if sy else 0
     y = y0
     while y < box.top:
         x = x0
         while x < box.right:
-            grid.insert(kdb.Box(x, y, x + wl, y + wl))
-            x += p
-        y += p
+            grid.insert(kdb.Box(x, y, x + wx, y + wy))
+            x += px
+        y += py
     return grid
 
 
-def slab_fill(avail, box, wl, ws, g):
-    """Filler shapes: the allowed area cut by a grid of wl x wl cells spaced g apart; each piece
+def slab_fill(avail, box, wl, ws, g, shift=0):
+    """Filler shapes: the allowed area cut by a grid of wl x wl cells spaced g apart (fill_grid's); each piece
     that is a rectangle of at least ws x ws is kept whole, of any other piece the largest such
     rectangle of its decomposition. Shapes in different cells are >= g apart, pieces of one cell
     are separated by a keep-out (>= 2 x its distance)."""
-    grid = fill_grid(box, wl, g)
+    grid = fill_grid(box, wl, g, shift)
     pieces = avail & grid
     out = kdb.Region()
     for poly in pieces.each():
@@ -159,19 +170,19 @@ def opened(r, ws):
     return o & r
 
 
-def multi_fill(avail, box, wl, ws, g):
-    """The allowed area's parts at least ws wide, cut by the grid of wl squares spaced g apart
-    (a filler is at most wl wide), each piece again only where it is at least ws wide. Kept as
+def multi_fill(avail, box, wl, ws, g, shift=0):
+    """The allowed area's parts at least ws wide, cut by the grid of wl squares spaced g apart (fill_grid's;
+    a filler is at most wl wide), each piece again only where it is at least ws wide. Kept as
     drawn (rectilinear, not only rectangles): in a dense block the free room is strips and corners
     between the rows, which slab_fill's one rectangle per grid cell wastes. The better of the two."""
-    grid = fill_grid(box, wl, g)
+    grid = fill_grid(box, wl, g, shift)
     pieces = opened(opened(avail, ws) & grid, ws)
     # the opening keeps every part ws wide along x and y; a step between two corners can still be
     # narrower than ws measured corner to corner (the deck measures Euclidean): cut such a step away
     # (the box around the two edges, grown by a grid step, on the grid) and open again, until none is left
     for _ in range(8):
         bad = pieces.width_check(ws, False, kdb.Metrics.Euclidian).polygons()
-        bad += pieces.space_check(g, False, kdb.Metrics.Euclidian).polygons()
+        bad += pieces.space_check(min(xy(g)), False, kdb.Metrics.Euclidian).polygons()
         if bad.is_empty():
             break
         cut = kdb.Region()
@@ -183,7 +194,7 @@ def multi_fill(avail, box, wl, ws, g):
         pieces = opened(pieces - cut, ws)
     else:
         pieces = kdb.Region()
-    rects = slab_fill(avail, box, wl, ws, g)
+    rects = slab_fill(avail, box, wl, ws, g, shift)
     return pieces if pieces.area() > rects.area() else rects
 
 
@@ -231,6 +242,78 @@ def judge_layers(densities, spec):
     return bad
 
 
+# extra gap over the filler space, from sparse to dense (um): first_reaching's gaps, the first reaching the target kept
+GAP_EXTRAS = [4.0, 3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3, 0.15, 0.0]
+# fill_rows' GatPoly row heights (um), from tall to short: 4.0 down to 0.7 in 0.1 um steps
+ROW_HEIGHTS = [round(4.0 - 0.1 * k, 1) for k in range(34)]
+
+
+def even_gap(gmin, extra_um):
+    """The gap gmin + extra (nm), rounded up to an even number of grid steps (g/2 on the grid)."""
+    return -(-(gmin + snap(extra_um)) // (2 * GRID)) * 2 * GRID
+
+
+def target_of(sp):
+    """A layer's fill target: lower limit + 40 % of the window between the limits; lower limit + 5 points where
+    there is no upper limit."""
+    return sp["min"] + (0.4 * (sp["max"] - sp["min"]) if sp["max"] is not None else 0.05)
+
+
+def square_grid(wl, g):
+    """The grid of every fill layer: wl squares spaced g in x and y, g/2 kept inside the boundary."""
+    return {"w": wl, "g": g, "shift": 0, "inset": g // 2}
+
+
+def fill_rank(cand, spec, targets):
+    """How good an Activ + GatPoly fill is: (2, 0) both at or above their targets (Activ within its maximum);
+    (1, m) both within the kit's limits, m the smaller of the two margins above the minimum, each as a fraction
+    of its target's; (0, -d) else, d how far the worse layer lies below its minimum (a fraction of it) or 1."""
+    dens = {n: cand[n]["dens"] for n in ("Activ", "GatPoly")}
+    within = {n: density_verdict(dens[n], spec[n]["min"], spec[n]["max"]) is None for n in dens}
+    if all(within.values()) and all(dens[n] >= targets[n] for n in dens):
+        return (2, 0.0)
+    if all(within.values()):
+        return (1, min((dens[n] - spec[n]["min"]) / (targets[n] - spec[n]["min"]) for n in dens))
+    return (0, -max(max(spec[n]["min"] - dens[n], 0.0) / spec[n]["min"] if dens[n] <= spec[n]["min"] else 1.0
+                    for n in dens if not within[n]))
+
+
+def fill_rows(greedy, fill_at, spec, targets):
+    """The Activ and GatPoly fill of a block where both are below their targets. greedy: Activ filled first at
+    its own first gap reaching its target, then GatPoly around it (the order of every other layer); kept when
+    it brings both to their targets. It cannot on an empty block: Activ's first gap reaching its 43 % target
+    is 2.0 um (49 %), and the 1.1 um keep-out of GatPoly from the Activ fill on each side closes those
+    channels: GatPoly stays at 0 %, below its 15 % minimum. Else rows: the Activ squares in rows (their filler
+    space apart in a row), the rows a GatPoly row height plus that keep-out twice apart, and GatPoly in cells of
+    the same row pitch shifted to the middle of the room between two Activ rows (its filler space apart in x).
+    The row heights of ROW_HEIGHTS are tried from tall (little Activ) to short; the first that brings both to
+    their targets is taken, else the candidate fill_rank ranks highest (greedy on a tie). On the 100 x 100 um
+    empty block of tests/test_flow_exits.py: rows 4.7 um apart, Activ 43.2 %, GatPoly 21.4 %.
+    fill_at(name, grid, activ_fill) fills one layer on a grid (fill_grid's w, g, shift and the inset kept
+    inside the boundary); returns {"Activ": .., "GatPoly": .., "how": ..}."""
+    best, best_rank = greedy, fill_rank(greedy, spec, targets)
+    if best_rank[0] == 2:
+        return best
+    sa, sp = spec["Activ"], spec["GatPoly"]
+    wa, ga = snap(sa["w_max"], up=False), even_gap(snap(sa["space"]), 0.0)
+    wg, gg = snap(sp["w_max"], up=False), even_gap(snap(sp["space"]), 0.0)
+    keep = snap(sp["keep"]["Activ_filler"])
+    for h in ROW_HEIGHTS:
+        gy = even_gap(2 * keep + snap(h), 0.0)           # room between two Activ rows
+        pitch = wa + gy
+        hc = min(wg, pitch - gg)                          # GatPoly cell height, centred in that room
+        ca = fill_at("Activ", {"w": wa, "g": (ga, gy), "shift": 0, "inset": ga // 2}, None)
+        cp = fill_at("GatPoly", {"w": (wg, hc), "g": (gg, pitch - hc), "shift": (0, wa + gy // 2 - hc // 2),
+                                 "inset": gg // 2}, ca["shapes"])
+        cand = {"Activ": ca, "GatPoly": cp, "how": f"rows: Activ rows {gy / 1000:g} um apart, GatPoly between them"}
+        r = fill_rank(cand, spec, targets)
+        if r > best_rank:
+            best, best_rank = cand, r
+        if r[0] == 2:
+            break
+    return best
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--gds", required=True)
@@ -262,14 +345,53 @@ def main():
     # (cell objects may move when cells are created: refer to cells by index from here on)
     fill_index = ly.create_cell(f"{a.top}_FILL").cell_index()
     report = {"top": a.top, "chip_area_um2": chip_area * 1e-6, "layers": {}}
+    targets = {n: target_of(spec[n]) for n in LAYERS}
+
+    def avail_for(name, inset, activ_fill):
+        # where a filler shape of layer name may lie: every keep-out at its full distance (activ_fill: the Activ
+        # fill placed), the nofill layer at the filler space, and `inset` inside the boundary (two filled blocks
+        # may abut)
+        sp = spec[name]
+        keep = kdb.Region()
+        for k, dist in sp["keep"].items():
+            src = activ_fill if k == "Activ_filler" else drawn[k]
+            keep += src.sized(snap(dist))
+        keep += nofill[name].sized(snap(sp["space"]))
+        av = chip.sized(-inset) - keep
+        av.merge()
+        return av
+
+    def fill_at(name, grid, activ_fill):
+        """One fill of layer name on grid (square_grid's or fill_rows'), around the Activ fill activ_fill:
+        {"shapes", "dens", "grid", "ws", "avail_um2"}."""
+        ws = snap(spec[name]["w_min"])
+        av = avail_for(name, grid["inset"], activ_fill if activ_fill is not None else kdb.Region())
+        shapes = multi_fill(av, chip.bbox(), grid["w"], ws, grid["g"], grid["shift"])
+        return {"shapes": shapes, "dens": (drawn[name] + shapes).area() / chip_area, "grid": grid, "ws": ws,
+                "avail_um2": av.area() * 1e-6}
+
+    def first_reaching(name, activ_fill):
+        # gaps from sparse to dense: the first that reaches the target (else the densest)
+        wl = snap(spec[name]["w_max"], up=False)
+        for extra in GAP_EXTRAS:
+            c = fill_at(name, square_grid(wl, even_gap(snap(spec[name]["space"]), extra)), activ_fill)
+            if c["dens"] >= targets[name]:
+                break
+        return c
+
+    # Activ and GatPoly both below their targets: the order (Activ first, each at its own first gap) is kept when
+    # it brings both to their targets, else the better of it and fill_rows' rows (fill_rank)
+    joint = None
+    if all(drawn[n].area() / chip_area < targets[n] for n in ("Activ", "GatPoly")):
+        ga = first_reaching("Activ", kdb.Region())
+        greedy = {"Activ": ga, "GatPoly": first_reaching("GatPoly", ga["shapes"]), "how": "Activ first"}
+        joint = fill_rows(greedy, fill_at, spec, targets)
     placed = {}
     final = {}
     for name, (lnum, ldt) in LAYERS.items():
         sp = spec[name]
         d0 = drawn[name].area() / chip_area
-        hi = sp["max"] if sp["max"] is not None else 1.0
-        target = sp["min"] + (0.4 * (hi - sp["min"]) if sp["max"] is not None else 0.05)
-        lim_hi = sp["max"] if sp["max"] is not None else 0.95
+        target = targets[name]
         rec = {"drawn_density": round(d0, 4), "min": sp["min"], "max": sp["max"], "target": round(target, 4)}
         if d0 >= target:
             rec.update(filled_density=round(d0, 4), fill_shapes=0)
@@ -277,32 +399,19 @@ def main():
             placed[name] = kdb.Region()
             final[name] = d0
             continue
-        wl, ws = snap(sp["w_max"], up=False), snap(sp["w_min"])
-        gmin = snap(sp["space"])
-
-        def avail_for(g):
-            # where a filler shape may lie: every keep-out at its full distance, the nofill layer at
-            # the filler space, and g/2 inside the boundary (two filled blocks may abut)
-            keep = kdb.Region()
-            for k, dist in sp["keep"].items():
-                src = placed.get("Activ", kdb.Region()) if k == "Activ_filler" else drawn[k]
-                keep += src.sized(snap(dist))
-            keep += nofill[name].sized(gmin)
-            av = chip.sized(-(g // 2)) - keep
-            av.merge()
-            return av
-
-        # gaps from sparse to dense: the first that reaches the target
-        for extra in [4.0, 3.0, 2.0, 1.5, 1.0, 0.7, 0.5, 0.3, 0.15, 0.0]:
-            g = -(-(gmin + snap(extra)) // (2 * GRID)) * 2 * GRID  # even: g/2 on the grid
-            shapes = multi_fill(avail_for(g), chip.bbox(), wl, ws, g)
-            dens = (drawn[name] + shapes).area() / chip_area
-            if dens >= target:
-                break
+        if joint and name in joint:
+            c = joint[name]
+            rec["order"] = joint["how"]
+        else:
+            c = first_reaching(name, placed.get("Activ", kdb.Region()))
+        shapes, dens = c["shapes"], c["dens"]
         ly.cell(fill_index).shapes(ly.layer(lnum, FILLER_DT)).insert(shapes)
         placed[name] = shapes
-        rec.update(filled_density=round(dens, 4), fill_shapes=shapes.count(), pitch_gap_um=g / 1000,
-                   widths_um=[wl / 1000, ws / 1000], fill_area_um2=round(avail_for(g).area() * 1e-6, 1))
+        gr = c["grid"]
+        um = lambda v: v / 1000 if isinstance(v, int) else [x / 1000 for x in v]  # one value, or (x, y)
+        rec.update(filled_density=round(dens, 4), fill_shapes=shapes.count(), pitch_gap_um=um(gr["g"]),
+                   grid_shift_um=um(gr["shift"]), widths_um=[um(gr["w"]), c["ws"] / 1000],
+                   fill_area_um2=round(c["avail_um2"], 1))
         final[name] = dens
         report["layers"][name] = rec
     outside = judge_layers(final, spec)

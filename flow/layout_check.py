@@ -158,13 +158,23 @@ def main():
                 labs.append({"text": f"{name}: {' '.join(st['members'])}", "box": box})
         lab_file = d / "layout_labels.json"
         lab_file.write_text(json.dumps(labs))
-        _, t = run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}", "-rd",
-                    f"lyp={ihp / 'libs.tech/klayout/tech/sg13g2.lyp'}", "-rd", f"labels={lab_file}",
-                    "-r", str(HERE / "layout_png.py")],
-                   d / "layout_png.log")
+        # the PNG of this run only: an old one is removed first, and the run must exit 0 and leave a non-empty file
+        png.unlink(missing_ok=True)
+        rc, t = run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}", "-rd",
+                     f"lyp={ihp / 'libs.tech/klayout/tech/sg13g2.lyp'}", "-rd", f"labels={lab_file}",
+                     "-r", str(HERE / "layout_png.py")],
+                    d / "layout_png.log")
+        from check_steps import exit_problem
+        probs = [p for p in [exit_problem("klayout (flow/layout_png.py)", rc, d / "layout_png.log")] if p]
+        if not png.exists() or png.stat().st_size == 0:
+            probs.append(f"{png}: {'empty' if png.exists() else 'not written'} (see {d / 'layout_png.log'})")
+        for p in probs:
+            print(f"  png_problems: {p}")
         res["png"] = str(png) if png.exists() else None
+        res["png_exit"] = rc
+        res["png_problems"] = probs
         res["times_s"]["png"] = t
-        passed["png"] = png.exists()
+        passed["png"] = not probs
 
     if a.area_max is not None:
         res["area_max_um2"] = a.area_max

@@ -2,17 +2,26 @@
 # klayout -zz -rd gds=<file> -rd png=<out> [-rd lyp=<sg13g2.lyp>] [-rd labels=<json>] [-rd size=<px>] -r flow/layout_png.py
 # labels: [{"text": "...", "box": [x0, y0, x1, y1]} ...] in um (written by flow/layout_check.py
 # from the matched sets' drawn fingers).
+# Any error stops the script with an error, and klayout then exits 1 (flow/layout_check.py fails the PNG step on
+# it): a parameter not given, a GDS that cannot be read or holds no cell, labels that are not such a list, an
+# image that was not written or is empty.
 import json
+import os
 
 import pya
 
 gds = globals().get("gds")
 png = globals().get("png")
+missing = [k for k, v in (("gds", gds), ("png", png)) if not v]
+if missing:
+    raise RuntimeError(f"layout_png.py: no {' and no '.join(missing)} given (-rd gds=<file> -rd png=<out>)")
 lyp = globals().get("lyp", "")
 labels = globals().get("labels", "")
 size = int(globals().get("size", "2000"))
 view = pya.LayoutView()
 view.load_layout(gds, True)
+if view.cellview(0).cell is None:
+    raise RuntimeError(f"layout_png.py: {gds} holds no cell to draw")
 if lyp:
     view.load_layer_props(lyp)
 view.max_hier()
@@ -21,9 +30,13 @@ view.set_config("grid-visible", "false")
 view.set_config("ruler-color", "#000000")
 texts = []
 if labels:
-    for lab in json.load(open(labels)):
+    with open(labels) as f:
+        labs = json.load(f)
+    if not isinstance(labs, list):
+        raise RuntimeError(f"layout_png.py: {labels} is not a list of labels")
+    for lab in labs:
         a = pya.Annotation()
-        x0, y0, x1, y1 = lab["box"]
+        x0, y0, x1, y1 = (float(v) for v in lab["box"])
         a.p1 = pya.DPoint(x0, y0)
         a.p2 = pya.DPoint(x1, y1)
         a.outline = pya.Annotation.OutlineBox
@@ -58,5 +71,9 @@ box = view.cellview(0).cell.dbbox()
 for txt, x, y in texts:
     box += pya.DBox(x, y, x + 0.2 + 1.0 * len(txt), y + 0.15 + 1.2)
 view.zoom_box(box.enlarged(1.0, 1.0))
+if os.path.exists(png):
+    os.remove(png)  # the file checked below is this run's
 view.save_image(png, size, size)
+if not os.path.exists(png) or os.path.getsize(png) == 0:
+    raise RuntimeError(f"layout_png.py: {png} {'is empty' if os.path.exists(png) else 'was not written'}")
 print("wrote", png)

@@ -7,13 +7,19 @@ layers Activ, GatPoly, Cont, pSD, NWell (nSD is never drawn: the kit generates i
 DRC (full deck, density off) on both sets, write peer.md / peer.json.
 Asserted: gate area (GatPoly AND Activ) equal; device Activ area equal whenever the finger is at
 least one contact wide (0.30 um); both DRC clean. Expected, explained differences are listed.
+A step that cannot run fails the check, named: no case in cases.txt, the kit-device run exiting
+non-zero, a DRC run that did not finish or a report that cannot be read in full (flow/block_drc.py's
+kit_drc_step: the exit code, the kit's verdict line, flow/drc_count.py's reader), and a marker that
+cannot be given to one case (in a cell that is neither a case nor the top, or in the top with no
+position).
 """
 import argparse
 import json
 import os
+import re
 import shutil
-import subprocess
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as kdb
@@ -21,6 +27,8 @@ import klayout.db as kdb
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import drc_count  # noqa: E402
+from block_drc import kit_drc_step  # noqa: E402
+from check_steps import run  # noqa: E402
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0)}
 
@@ -70,34 +78,50 @@ def top_of(ly, names, top, out):
     ly.write(out)
 
 
-def per_case(rd, names):
-    """Violations per case, by the cell the kit deck reports each marker in (hierarchical run;
-    markers in the top cell are attributed by their x position, cases being 40 um apart)."""
-    import re
-    import xml.etree.ElementTree as ET
+def per_case(dbs, names, top):
+    """(violations per case, problems) from the reports dbs of one hierarchical run of the kit deck, by the
+    cell each marker is in; markers in the top cell are given to a case by their x position (cases are
+    PITCH_UM apart). Each report must first read in full by flow/drc_count.py's reader (its problems are
+    returned and nothing of that report is counted); a marker in any other cell, or in the top cell
+    without a position, is a problem; so is a per-case sum that differs from the reader's count."""
     out = {n: {} for n in names}
-    for p in rd.glob("*.lyrdb"):
-        items = ET.parse(p).getroot().find("items")
-        for it in (items.findall("item") if items is not None else []):
-            cat = (it.findtext("category") or "?").strip("'")
-            cell = (it.findtext("cell") or "").strip()
-            if cell not in out:
+    probs = []
+    for p in dbs:
+        rules, pr = drc_count.read(p)
+        if pr:
+            probs += pr
+            continue
+        got, lost = {}, len(probs)
+        for i, it in enumerate(ET.parse(p).getroot().find("items").findall("item"), 1):
+            cat = it.findtext("category").strip().strip("'")
+            raw = (it.findtext("cell") or "").strip()
+            cell = raw.split(":")[0]  # a cell variant is written name:variant
+            if cell == top:
                 vals = " ".join(v.text or "" for v in it.iter("value"))
                 m = re.search(r"\(\s*(-?[0-9.]+)\s*,", vals)
-                k = min(max(int(round(float(m.group(1)) / PITCH_UM)) if m else 0, 0), len(names) - 1)
-                cell = names[k]
-            out[cell][cat] = out[cell].get(cat, 0) + int(it.findtext("multiplicity") or 1)
-    return [out[n] for n in names]
+                if not m:
+                    probs.append(f"{p}: item {i} ({cat}) in the top cell {top} has no position: no case to give it to")
+                    continue
+                cell = names[min(max(int(round(float(m.group(1)) / PITCH_UM)), 0), len(names) - 1)]
+            elif cell not in out:
+                probs.append(f"{p}: item {i} ({cat}) is in cell {raw!r}, neither a case nor the top {top}")
+                continue
+            n = int(it.findtext("multiplicity").strip())
+            out[cell][cat] = out[cell].get(cat, 0) + n
+            got[cat] = got.get(cat, 0) + n
+        if len(probs) == lost and got != rules:
+            probs.append(f"{p}: the markers given to cases {got} differ from the report's count {rules}")
+    return [out[n] for n in names], probs
 
 
 def drc(ihp, gds, top, rd):
+    """The kit's DRC (full deck, density off) of gds in the folder rd: (violations per rule, problems, reports)."""
     shutil.rmtree(rd, ignore_errors=True)
     rd.mkdir(parents=True)
-    with open(rd / "run.log", "w") as f:
-        subprocess.run(["python3.13", str(ihp / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
-                        f"--topcell={top}", f"--run_dir={rd}", "--no_density"], stdout=f, stderr=subprocess.STDOUT)
-    dbs = [str(p) for p in rd.glob("*.lyrdb")]
-    return drc_count.count(dbs) if dbs else {"no_report": 1}
+    rc, _ = run(["python3.13", str(ihp / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
+                 f"--topcell={top}", f"--run_dir={rd}", "--no_density"], rd / "run.log")
+    per, probs = kit_drc_step(rc, rd)
+    return per, probs, sorted(str(p) for p in rd.glob("*.lyrdb"))
 
 
 def main():
@@ -108,11 +132,16 @@ def main():
     d = Path(a.dir).resolve()
     ihp = Path(a.ihp)
     cases = [ln.split() for ln in (d / "cases.txt").read_text().splitlines() if ln.strip()]
+    bad = [" ".join(c) for c in cases if len(c) != 5 or not all(x.isdigit() for x in c[2:])]
+    if not cases or bad:
+        sys.exit(f"peer check: {d / 'cases.txt'}: " + (f"unparsed line(s) {bad}" if bad else "no case"))
     env = dict(os.environ, KLAYOUT_PATH=str(ihp / "libs.tech/klayout"))
-    r = subprocess.run(["klayout", "-zz", "-rd", f"cases={d / 'cases.txt'}", "-rd", f"out={d / 'kit.gds'}",
-                        "-r", str(HERE / "peer_kit.py")], env=env, capture_output=True, text=True)
-    if not (d / "kit.gds").exists():
-        sys.exit("peer_kit.py failed:\n" + r.stdout + r.stderr)
+    (d / "kit.gds").unlink(missing_ok=True)
+    rc, _ = run(["klayout", "-zz", "-rd", f"cases={d / 'cases.txt'}", "-rd", f"out={d / 'kit.gds'}",
+                 "-r", str(HERE / "peer_kit.py")], d / "peer_kit.log", env=env)
+    if rc != 0 or not (d / "kit.gds").exists():
+        sys.exit(f"peer check: the kit devices (flow/peer_kit.py) exited {rc}, kit.gds "
+                 f"{'written' if (d / 'kit.gds').exists() else 'missing'} (see {d / 'peer_kit.log'})")
     ours, kit = kdb.Layout(), kdb.Layout()
     ours.read(str(d / "ours.gds"))
     kit.read(str(d / "kit.gds"))
@@ -147,10 +176,13 @@ def main():
                      "differences": diffs})
     top_of(ours, [c[0] for c in cases], "PEER_OURS", str(d / "ours_top.gds"))
     top_of(kit, [c[0].replace("OURS_", "KIT_") for c in cases], "PEER_KIT", str(d / "kit_top.gds"))
-    drc_ours = drc(ihp, d / "ours_top.gds", "PEER_OURS", d / "drc_ours")
-    drc_kit = drc(ihp, d / "kit_top.gds", "PEER_KIT", d / "drc_kit")
-    po = per_case(d / "drc_ours", [c[0] for c in cases])
-    pk = per_case(d / "drc_kit", [c[0].replace("OURS_", "KIT_") for c in cases])
+    drc_ours, probs_ours, dbs_ours = drc(ihp, d / "ours_top.gds", "PEER_OURS", d / "drc_ours")
+    drc_kit, probs_kit, dbs_kit = drc(ihp, d / "kit_top.gds", "PEER_KIT", d / "drc_kit")
+    po, pp = per_case(dbs_ours, [c[0] for c in cases], "PEER_OURS")
+    pk, pq = per_case(dbs_kit, [c[0].replace("OURS_", "KIT_") for c in cases], "PEER_KIT")
+    # a DRC run that did not finish, or whose markers cannot be given to the cases, fails the check
+    fails += [f"DRC of ours: {p}" for p in dict.fromkeys(probs_ours + pp)]
+    fails += [f"DRC of the kit PCells: {p}" for p in dict.fromkeys(probs_kit + pq)]
     for r, vo, vk in zip(rows, po, pk):
         r["drc_ours"], r["drc_kit"] = vo, vk
         if vo:
