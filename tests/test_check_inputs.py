@@ -311,24 +311,27 @@ class ModelCompare(unittest.TestCase):
 
 # ---------------------------------------------------------------- the tile's tools: their input reading
 
-def op_log(n=2, m=3, ivdd=4e-6, drop=(), change=None, extra=""):
-    """A made-up log of tools/tile_op.py's deck: n channels, m devices on vdd (one per channel and the bank's)."""
-    vals = {"ivdd": -ivdd, **{f"vo{k}": 0.601 for k in range(n)}, **{f"ids{i}": ivdd / m for i in range(m)}}
+def op_log(n=2, m=3, ivdd=4e-6, drop=(), change=None, extra="", m_vss=2, ivss=3e-6):
+    """A made-up log of tools/tile_op.py's deck: n channels, m devices on vdd (one per channel and the bank's) and
+    m_vss on vss (one per channel), both rails balanced."""
+    vals = {"ivdd": -ivdd, "ivss": ivss, **{f"vo{k}": 0.601 for k in range(n)}, **{f"ids{i}": ivdd / m for i in range(m)},
+            **{f"ids_vss{i}": ivss / m_vss for i in range(m_vss)}}
     vals.update(change or {})
     lines = [f"RESULT {k} {v}" for k, v in vals.items() if k not in drop]
     return "\n".join(["ngspice output"] + lines + ["RESULT done 1" if "done" not in drop else ""]) + "\n" + extra
 
 
 def tile_devs(n):
-    """Devices on vdd: one per channel (its gate on in<k>p) and one of the bank."""
+    """Devices on vdd: one per channel (its gate on in<k>p) and one of the bank; on vss: one per channel."""
     devs = [(f"xch{k}.m1", "sg13_lv_pmos", {"d": f"a{k}", "g": f"in{k}p", "s": "vdd", "b": "vdd"}) for k in range(n)]
     devs.append(("xbank.m1", "sg13_lv_pmos", {"d": "nb", "g": "nb", "s": "vdd", "b": "vdd"}))
+    devs += [(f"xch{k}.m2", "sg13_lv_nmos", {"d": f"b{k}", "g": f"in{k}n", "s": "vss", "b": "vss"}) for k in range(n)]
     return devs
 
 
 class TileReading(unittest.TestCase):
     def test_read_results(self):
-        keys = tile_op.op_keys(2, 3, None)
+        keys = tile_op.op_keys(2, 3, None, 2)
         vals, probs = tile_op.read_results(op_log(), keys)
         self.assertEqual(probs, [])
         self.assertEqual(set(vals), set(keys) | {"done"})
@@ -371,7 +374,7 @@ class TileReading(unittest.TestCase):
 
     def test_tile_op_fault_reference(self):
         with tempfile.TemporaryDirectory() as d:
-            log = op_log(extra="RESULT ishort 1e-6\n")
+            log = op_log(change={"ivss": 4e-6}, extra="RESULT ishort 1e-6\n")  # Vss takes the short's 1 uA too
             good = write(d, "ref.json", json.dumps({"vos_signed_mv": {"0": 1.0, "1": 1.0}, "iq_channel_ua": {"0": 2.0, "1": 2.0}}))
             rc, rec = self.run_op(log, "0:vss", good)
             self.assertEqual(rec["errors"], [])
@@ -390,7 +393,8 @@ class TileReading(unittest.TestCase):
         out = []
         for i in range(runs):
             out.append("RESULT run 1")
-            vals = {"ivdd": -4.5e-6, **{f"vo{k}": 0.6 + 0.001 * (i + k) for k in range(n)}, **{f"ids{j}": 1.5e-6 for j in range(m)}}
+            vals = {"ivdd": -4.5e-6, "ivss": 3e-6, **{f"vo{k}": 0.6 + 0.001 * (i + k) for k in range(n)},
+                    **{f"ids{j}": 1.5e-6 for j in range(m)}, **{f"ids_vss{j}": 1.5e-6 for j in range(n)}}
             if bad and bad[0] == i:
                 if bad[2] is None:
                     del vals[bad[1]]
@@ -478,9 +482,11 @@ class TileReading(unittest.TestCase):
 
     def test_tile_rows_kirchhoff_reads(self):
         t = object.__new__(tile_rows.Tile)
-        t.n, t.on_vdd, t.owner = 2, [None, None, None], [0, 1, None]
-        per, err = t.kirchhoff({"ivdd": -6e-6, "ids0": 2e-6, "ids1": 2e-6})
-        self.assertIn("results missing: ids2", err)
+        t.n, t.on_vdd, t.on_vss, t.owner = 2, [None, None, None], [None, None], [0, 1, None]
+        per, err = t.kirchhoff({"ivdd": -6e-6, "ivss": 4e-6, "ids0": 2e-6, "ids1": 2e-6, "ids_vss0": 2e-6, "ids_vss1": 2e-6})
+        self.assertEqual(err, "Kirchhoff: results missing: ids2")
+        per, err = t.kirchhoff({"ivdd": -6e-6, "ids0": 2e-6, "ids1": 2e-6, "ids2": 2e-6, "ids_vss0": 2e-6})
+        self.assertEqual(err, "Kirchhoff: results missing: ivss, ids_vss1")
 
     def test_tile_rows_class_a(self):
         """The class-A results missing or garbled: every slew-ratio row fails naming the file, every other row

@@ -155,8 +155,10 @@ GATES = {
     "tile_rows": ("tools/tile_rows.py corners() / monte_carlo() (spec_check judge and scaled_limit per channel)",
                   "spec rows gbw (inv_T, inv_CL), pm, dc_gain, iq, offset_3sigma, sr_ratio, pm_mc per channel",
                   "each row on one channel at a hot and a cold condition; pm_mc on one channel"),
-    "tile_kcl": ("tools/tile_rows.py Tile.kirchhoff, tile_op.kirchhoff_error, tile_mc.kirchhoff_error",
-                 "1 % (tile_bench.KCL_TOL = run_benches.KCL_TOL)", "either sign"),
+    "tile_kcl": ("tools/tile_bench.py kirchhoff (run_benches.opcheck_eval on the tile's Vdd and Vss), through "
+                 "tools/tile_rows.py Tile.kirchhoff; tile_op and tile_mc call it",
+                 "on vdd |I(Vdd) - devices on vdd| and on vss |I(Vss) - devices on vss| <= 1 % of I(source) "
+                 "(run_benches.KCL_TOL)", "either sign, each rail"),
     "tile_op": ("tools/tile_op.py nominal_rows()", "iq_tile <= channels x row iq; iq_spread <= 10 %; vos_k <= row "
                 "offset_3sigma", "each row inside / just past"),
     "tile_fault": ("tools/tile_op.py fault_rows()", "another channel's offset moves <= 10 % of row offset_3sigma, "
@@ -192,7 +194,6 @@ LIMITS = {
                                           ("sr_pos_v_per_ms", "rel", 0.20), ("sr_neg_v_per_ms", "rel", 0.20),
                                           ("iout_src_max_ua", "rel", 0.20), ("iout_snk_max_ua", "rel", 0.20)],
                                          "model_compare"),
-    ("tools/tile_bench.py", "KCL_TOL"): (0.01, "tile_kcl"),
     ("tools/tile_op.py", "IQ_SPREAD_MAX_PCT"): (10.0, "tile_op"),
     ("tools/tile_op.py", "FAULT_DVOS_SHARE"): (0.1, "tile_fault"),
     ("tools/tile_op.py", "FAULT_DIQ_MAX_PCT"): (5.0, "tile_fault"),
@@ -261,6 +262,10 @@ NOT_LIMITS.update({
     ("flow/peer_check.py", "PITCH_UM"): "placement pitch of the peer devices",
     ("tools/unmet.py", "ROOT"): "the repository's path",
     ("tools/run_unittests.py", "ROOT"): "the repository's path",
+    ("flow/block_drc.py", "KIT_VERDICT"): "the kit DRC's own verdict lines (text matched, not a limit; "
+                                          "tests/test_flow_exits.py)",
+    ("flow/fill.py", "GAP_EXTRAS"): "search ladder of the fill's Activ/GatPoly row pattern (the density limits judge)",
+    ("flow/fill.py", "ROW_HEIGHTS"): "search ladder of the fill's GatPoly row heights (the density limits judge)",
     ("tools/run_benches.py", "STEP_POINT_FACTOR"): "the step's count limit over its grid (a run that hits it is an "
                                                    "error, tests/test_bench_helpers.py)",
     **{("tools/model_extract_ts.py", n): "model fit sweep" for n in ("CM_LO", "CM_HI", "CM_STEP", "NLO", "NHI", "NSTEP",
@@ -639,18 +644,23 @@ class Gates(unittest.TestCase):
                                  {"pm_mc_0": "PASS", "pm_mc_1": want, "pm_mc_2": "PASS"})
 
     def test_tile_kcl(self):
-        tol = L("tools/tile_bench.py", "KCL_TOL")
+        tol = L("tools/run_benches.py", "KCL_TOL")
         t = object.__new__(tile_rows.Tile)
-        t.n, t.on_vdd, t.owner = 2, [None, None, None], [0, 1, None]
-        ivdd = 5e-6
-        for sign in (1, -1):
-            for rel, bad in ((tol * (1 - EPS), False), (tol * (1 + EPS), True)):
-                total = ivdd * (1 + sign * rel)
-                with self.subTest(sign=sign, rel=rel):
-                    run = {"ivdd": -ivdd, "ids0": total * 0.45, "ids1": total * 0.45, "ids2": total * 0.1}
-                    self.assertEqual(t.kirchhoff(run)[1] is not None, bad)
-                    self.assertEqual(tile_op.kirchhoff_error(ivdd, total) is not None, bad)
-                    self.assertEqual(tile_mc.kirchhoff_error(0, ivdd, total) is not None, bad)
+        t.n, t.on_vdd, t.on_vss, t.owner = 2, [None, None, None], [None, None], [0, 1, None]
+        i_vdd, i_vss = 5e-6, 4e-6
+        for rail in ("vdd", "vss"):
+            for sign in (1, -1):
+                for rel, bad in ((tol * (1 - EPS), False), (tol * (1 + EPS), True)):
+                    f = {r: 1 + sign * rel if r == rail else 1.0 for r in ("vdd", "vss")}
+                    with self.subTest(rail=rail, sign=sign, rel=rel):
+                        run = {"ivdd": -i_vdd, "ivss": i_vss, "ids0": i_vdd * f["vdd"] * 0.45, "ids1": i_vdd * f["vdd"] * 0.45,
+                               "ids2": i_vdd * f["vdd"] * 0.1, "ids_vss0": i_vss * f["vss"] * 0.5,
+                               "ids_vss1": i_vss * f["vss"] * 0.5}
+                        err = t.kirchhoff(run)[1]
+                        self.assertEqual(err is not None, bad, err)
+                        self.assertEqual(tile_bench.kirchhoff(run, 3, 2)[1], err)
+                        if bad:
+                            self.assertIn(f"Kirchhoff at V{rail[1:]} ({rail})", err)
 
     def test_tile_op(self):
         spec = tile_bench.spec_rows(str(ROOT / "spec" / "spec.toml"))
@@ -1118,7 +1128,7 @@ class Meta(unittest.TestCase):
         consts = named_constants()
         self.assertEqual(unclassified(consts), [], "named limits without an entry in LIMITS (gate, cases) or NOT_LIMITS")
         for key in list(LIMITS) + list(NOT_LIMITS):
-            if key not in consts and key != ("tools/tile_bench.py", "KCL_TOL"):  # that one names run_benches
+            if key not in consts:
                 self.fail(f"{key} is in the table but no longer in its file")
 
     def test_limits_in_the_table_are_the_tools(self):
@@ -1167,18 +1177,13 @@ class CasesCanFail(unittest.TestCase):
                 (sc, "GBW_FACTOR", 2.01, Gates("test_spec_plausibility")),
                 (tile_op, "IQ_SPREAD_MAX_PCT", 10.01, Gates("test_tile_op")),
                 (tile_op, "FAULT_DIQ_MAX_PCT", 5.01, Gates("test_tile_fault")),
-                (tile_bench, "KCL_TOL", 0.0101, Gates("test_tile_kcl")),
+                (rb, "KCL_TOL", 0.0101, Gates("test_tile_kcl")),
                 (unmet, "ATTEMPTS_FOR_OUT_OF_REACH", 2, Gates("test_unmet")),
                 (pdf_overlap, "OVERLAP_X", 1.01, Gates("test_pdf_overlap"))):
             with self.subTest(limit=attr):
                 self.assertFalse(fails(test), f"{test} fails unplanted")
                 with mock.patch.object(target, attr, value):
-                    if target is tile_bench:  # the tile tools import the name
-                        with mock.patch.object(tile_op, "KCL_TOL", value), mock.patch.object(tile_mc, "KCL_TOL", value), \
-                                mock.patch.object(tile_rows, "KCL_TOL", value):
-                            self.assertTrue(fails(test))
-                    else:
-                        self.assertTrue(fails(test))
+                    self.assertTrue(fails(test))
 
     def test_a_moved_layout_limit_fails_its_boundary_cases(self):
         """GR.1, MC.1 and the LEF aspect limit moved in their modules (in the python3.13 run): the case on the

@@ -246,7 +246,8 @@ names.
 `ibias`, at tt and 27 °C. It takes the schematic netlist or Magic's flat extraction.
 - It flattens the netlist and gives each transistor to a channel or to the bank.
 - It sums each channel's drain currents on vdd from PSP's `ids`.
-- It proves Kirchhoff: I(vdd) must equal the sum within 1 %.
+- It proves Kirchhoff on both rails: I(vdd) must equal the bias and the devices' currents on vdd, and I(vss) the
+  devices' currents on vss (a shorted output's current on the rail it is shorted to), each within 1 %.
 
 | row | limit | schematic | post-layout |
 |---|---|---|---|
