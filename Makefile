@@ -170,11 +170,11 @@ datasheet:
 # Every step runs even when an earlier one failed, so that a failing run still ends with the unmet list;
 # the test record (build/test_record.json: the parts that passed, for this tree) is written only when every
 # part passed, and the unmet list's checks that need a test run are judged on it.
+# The cargo tests and the unit tests are parts like the others: under -j they run beside the flow's parts (-k:
+# one failing part does not stop the rest).
 test: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json generate
 	@rm -f build/test_record.json; rc=0; \
-	echo "cargo test --release --locked -q"; cargo test --release --locked -q || rc=1; \
-	$(PY) tools/run_unittests.py || rc=1; \
-	$(MAKE) --no-print-directory test-parts || rc=1; \
+	$(MAKE) --no-print-directory -k test-parts || rc=1; \
 	if [ $$rc -eq 0 ]; then $(PY) tools/unmet.py record --passed "cargo unittest $(TEST_DEPS)"; \
 	  echo "make test: every part passed (cargo, unittest, $(TEST_DEPS))"; else echo "make test: FAILED"; fi; \
 	$(PY) tools/unmet.py check --ci --test-deps "$(TEST_DEPS)" || rc=1; exit $$rc
@@ -197,7 +197,13 @@ ci-ts-generate: build/char.json
 	$(MAKE) --no-print-directory VARIANT=ts_cl160 generate
 
 # the longest serial chains first (the tile's), so that under -j the short parts fill the other cores
-test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter test-model-ts,$(TEST_DEPS)) $(filter-out tile-ci test-model-ts,$(TEST_DEPS))
+.PHONY: cargo-tests unit-tests
+cargo-tests: $(NLCM)
+	cargo test --release --locked -q
+unit-tests: .venv/stamp $(NLCM) build/spiceinit build/char.json build/family_char.json generate
+	$(PY) tools/run_unittests.py
+test-parts: $(filter tile-ci,$(TEST_DEPS)) $(filter test-model-ts,$(TEST_DEPS)) unit-tests cargo-tests \
+  $(filter-out tile-ci test-model-ts,$(TEST_DEPS))
 	@echo "all test parts passed: $(TEST_DEPS)"
 
 clean:

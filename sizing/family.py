@@ -333,10 +333,10 @@ _AREA_CACHE = {}
 
 
 def prefetch_areas(variants, char):
-    """Fill the area cache for many candidates at once: each drawn_area is one `nlcm generate` (about 2 s,
-    all of it in the child process), so they run side by side, one per core (FAMILY_JOBS overrides)."""
+    """Fill the area cache for many candidates at once: each drawn_area is one `nlcm area` (about 0.3 s,
+    most of it in the child process), so they run side by side, one per core (FAMILY_JOBS overrides)."""
     from concurrent.futures import ThreadPoolExecutor
-    jobs = int(os.environ.get("FAMILY_JOBS") or os.cpu_count() or 1)
+    jobs = int(os.environ.get("FAMILY_JOBS") or len(os.sched_getaffinity(0)) or 1)
     todo = {}
     for v in variants:
         key = json.dumps({kk: vv for kk, vv in v.items() if kk not in ("name", "load_class_pf")}, sort_keys=True)
@@ -349,8 +349,9 @@ def prefetch_areas(variants, char):
 
 def drawn_area(v, char):
     """Core area (um2) of the layout the generator draws for this candidate: the LEF SIZE, which is the
-    prBoundary the area row measures. Sizes it with nlcm_hand and runs `nlcm generate` into a temporary
-    folder (about 2 s); the area does not depend on the load class, so it is cached without it."""
+    prBoundary the area row measures. Sizes it with nlcm_hand and runs `nlcm area` (the layout `nlcm generate`
+    draws, no file written; about 0.3 s); the area does not depend on the load class, so it is cached without
+    it."""
     key = json.dumps({kk: vv for kk, vv in v.items() if kk not in ("name", "load_class_pf")}, sort_keys=True)
     if key in _AREA_CACHE:
         return _AREA_CACHE[key]
@@ -363,18 +364,18 @@ def drawn_area(v, char):
         with open(cf, "w") as f:
             json.dump(char, f)
         nh.size_to_file(vf, cf, sf)
-        r = subprocess.run([nh.nlcm_binary(), "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g")],
-                           capture_output=True, text=True)
+        # `nlcm area`: the layout `generate` draws, its size printed as the LEF's SIZE, no view written and no
+        # advice drawn for a refusal (a refused candidate cost 12 trial layouts under `generate`)
+        r = subprocess.run([nh.nlcm_binary(), "area", vf, "--sizing", sf], capture_output=True, text=True)
         if r.returncode != 0:
             if r.returncode == 2 and re.search(r"above 2:1|above the area row's limit", r.stderr):
-                # the generator refuses to draw it (over 2:1, or over its area limit): no drawable candidate
+                # the generator refuses to draw it (over 2:1): no drawable candidate
                 _AREA_CACHE[key] = math.inf
                 return math.inf
-            raise SystemExit(f"family: nlcm generate failed on candidate {v['name']} {v['lengths_nm']}: {r.stderr.strip()}")
-        lef = open(os.path.join(d, "g", f"nlcm_ota_{v['name']}.lef")).read()
-    m = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef)
+            raise SystemExit(f"family: nlcm area failed on candidate {v['name']} {v['lengths_nm']}: {r.stderr.strip()}")
+    m = re.fullmatch(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*", r.stdout)
     if not m:
-        raise SystemExit("family: no SIZE in the generated LEF")
+        raise SystemExit(f"family: nlcm area printed no SIZE for candidate {v['name']}: {r.stdout.strip()!r}")
     _AREA_CACHE[key] = float(m.group(1)) * float(m.group(2))
     return _AREA_CACHE[key]
 
@@ -448,7 +449,7 @@ def choose(k, cl, char, lchar):
         # that fit is then known, and only the sets within 1e-4 of it are drawn beside it (the same choice as
         # drawing every set, at a fraction of the generator runs: issue 31's preview sweep drew 218 per K)
         by_excess = sorted(cands, key=lambda c: excess(c[3][2]))
-        least, batch = None, max(1, int(os.environ.get("FAMILY_JOBS") or os.cpu_count() or 1))
+        least, batch = None, max(1, int(os.environ.get("FAMILY_JOBS") or len(os.sched_getaffinity(0)) or 1))
         for i in range(0, len(by_excess), batch):
             part = by_excess[i:i + batch]
             prefetch_areas([c[3][0] for c in part], char)

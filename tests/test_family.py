@@ -97,6 +97,50 @@ class Choice(unittest.TestCase):
         self.assertIn("tail_current_pa", err)
 
 
+class DrawnArea(unittest.TestCase):
+    """The chooser's drawn area comes from `nlcm area`: the size `nlcm generate` writes into the LEF, and the same
+    refusal over 2:1 (exit 2), which drawn_area reads as no drawable candidate (inf)."""
+
+    def test_area_is_the_lef_size_and_refuses_like_generate(self):
+        import re
+        import subprocess
+        import tomllib
+        nlcm = str(ROOT / "target" / "release" / "nlcm")
+        char = json.loads(CHAR.read_text())
+        fam._AREA_CACHE.clear()
+        with tempfile.TemporaryDirectory() as d:
+            for vfile in ("variants/family/k4_cl47.toml", "variants/family/k1_cl10.toml"):
+                sf = os.path.join(d, "s.toml")
+                fam.nh.size_to_file(str(ROOT / vfile), str(CHAR), sf)
+                out = os.path.join(d, Path(vfile).stem)
+                g = subprocess.run([nlcm, "generate", str(ROOT / vfile), "--sizing", sf, "--out", out],
+                                   capture_output=True, text=True)
+                self.assertEqual(g.returncode, 0, g.stderr)
+                lef = Path(out, f"nlcm_ota_{Path(vfile).stem}.lef").read_text()
+                w, h = map(float, re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef).groups())
+                a = subprocess.run([nlcm, "area", str(ROOT / vfile), "--sizing", sf], capture_output=True, text=True)
+                self.assertEqual((a.returncode, a.stdout), (0, f"SIZE {w:.3f} BY {h:.3f}\n"), vfile)
+                v = tomllib.loads(Path(ROOT, vfile).read_text())
+                self.assertAlmostEqual(fam.drawn_area(v, char), w * h, places=6)
+            # a candidate over 2:1: k4_cl160 with the input pair 10 um long (drawn 231 x 45 um, measured)
+            v = tomllib.loads(Path(ROOT, "variants/family/k4_cl160.toml").read_text())
+            v["lengths_nm"] = dict(v["lengths_nm"], input=10000)
+            vf = os.path.join(d, "long.toml")
+            Path(vf).write_text(fam.render({"variant": v, "pred": None, "log": {}, "k": v["mirror_ratio_k"],
+                                             "cl": v["load_class_pf"]}, header=False))
+            sf = os.path.join(d, "long_s.toml")
+            fam.nh.size_to_file(vf, str(CHAR), sf)
+            g = subprocess.run([nlcm, "generate", vf, "--sizing", sf, "--out", os.path.join(d, "g2")],
+                               capture_output=True, text=True)
+            a = subprocess.run([nlcm, "area", vf, "--sizing", sf], capture_output=True, text=True)
+            for r in (g, a):
+                self.assertEqual(r.returncode, 2, r.stderr)
+                self.assertIn("above 2:1", r.stderr)
+            self.assertEqual(a.stdout, "")
+            self.assertIn("the layout of nlcm_ota_k4_cl160 is 231.400 x", a.stderr)
+            self.assertEqual(fam.drawn_area(v, char), float("inf"))
+
+
 class ClassAReference(unittest.TestCase):
     def test_each_member_reference_has_its_current_and_k(self):
         rb = _load("run_benches_fam", ROOT / "tools" / "run_benches.py")

@@ -187,7 +187,7 @@ def extract(variant, spice, cell, work):
     p = {"cell": cell, "variant": os.path.basename(variant), "topology": c.topology, "vdd": c.vdd,
          "ibias": c.ibias, "itail": c.itail, "cl": c.cl, "vcm": mb.VCM, "rows_v": ROWS_V}
 
-    with cf.ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as ex:
+    with cf.ThreadPoolExecutor(max_workers=min(8, len(os.sched_getaffinity(0)))) as ex:
         f_ac = ex.submit(mb.ac, dut, c, os.path.join(work, "ac"), True)
         f_io = {v: ex.submit(mb.iout, dut, c, os.path.join(work, f"iout_{v}"), 0.6, 0.001, v) for v in ROWS_V}
         f_gp = {v: ex.submit(mb.gm_poles, dut, c, os.path.join(work, f"poles_{v}"), v, 0.6, POLE_STEP) for v in ROWS_V}

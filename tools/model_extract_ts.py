@@ -274,7 +274,7 @@ def extract(variant, spice, cell, work):
          "ibias": c.ibias, "itail": c.itail, "cl": c.cl, "vcm": mb.VCM, "probe_node": NODE, "sink_node": SINK}
 
     # ---- first round: the offset (free d1, output held) and the open-loop AC
-    with cf.ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as ex:
+    with cf.ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as ex:
         f_ac = ex.submit(mb.ac, dut, c, os.path.join(work, "ac"), NODE)
         f_io = ex.submit(mb.iout, dut, c, os.path.join(work, "iout"), 0.6, 0.001, mb.VCM, NODE)
         ac, io = f_ac.result(), f_io.result()
@@ -323,7 +323,7 @@ def extract(variant, spice, cell, work):
 
     # ---- third round: d1 held at the rows / at Vq
     rows = sorted({round(v, 4) for v in VROWS if abs(v - vq) > 0.03} | {round(vq - DQ, 6), round(vq + DQ, 6)})
-    with cf.ThreadPoolExecutor(max_workers=min(4, os.cpu_count() or 1)) as ex:
+    with cf.ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as ex:
         # nd held at Vnq throughout: the current into it is Fn(u, V(d1)), the output current P(V(d1))
         f_fs = ex.submit(mb.forced_sweeps, pdut, c, os.path.join(work, "rows"), NODE, rows, 0.6, 0.001, vos,
                          hold=held)

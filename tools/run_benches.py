@@ -1331,7 +1331,7 @@ def main(argv=None):
                    help="skip the plan's Monte Carlo sets (planted faults judged on a row without Monte Carlo; "
                         "the gate names the sets missing, so such results never pass)")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
-    r.add_argument("--jobs", type=int, default=os.cpu_count())
+    r.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     d = sub.add_parser("derive-class-a")
     d.add_argument("--variant", required=True)
     d.add_argument("--out", required=True, help="folder")

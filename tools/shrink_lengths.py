@@ -83,7 +83,7 @@ def main(argv=None):
     ap.add_argument("--variant", required=True)
     ap.add_argument("--name", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     a = ap.parse_args(argv)
     base_text = Path(a.variant).read_text()
     base = tomllib.loads(base_text)

@@ -17,7 +17,7 @@ use nlcm::{netlist, xschem};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir> [--area-max <um2>] [--test-faults]\n       nlcm check <variant.toml | tile.toml> [--hash] [--test-faults]\n       nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir> [--test-faults]\n  --test-faults: accept a [faults] table (planted faults: test inputs of tests/cases/ only)";
+const USAGE: &str = "usage: nlcm generate <variant.toml> --sizing <sizing.toml> --out <dir> [--area-max <um2>] [--test-faults]\n       nlcm area <variant.toml> --sizing <sizing.toml>   (the drawn size, no file written)\n       nlcm check <variant.toml | tile.toml> [--hash] [--test-faults]\n       nlcm tile <tile.toml> --variant <variant.toml> --sizing <sizing.toml> --iq-ua <uA> --out <dir> [--test-faults]\n  --test-faults: accept a [faults] table (planted faults: test inputs of tests/cases/ only)";
 
 fn read(path: &PathBuf) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
@@ -143,6 +143,26 @@ fn run(args: &[String]) -> Result<(), String> {
             ];
             finish(&out, files, &p.faults.describe())?;
             println!("{cell}: written to {}", out.display());
+            Ok(())
+        }
+        Some("area") => {
+            // the drawn size alone, no file written: the family chooser's area of a candidate (sizing/family.py
+            // drawn_area). Refused like `generate` when over 2:1, without the twelve trial layouts of the
+            // advice (the chooser only needs to know that the candidate is not drawable).
+            let file = PathBuf::from(pos.get(1).ok_or(USAGE)?);
+            let sizing_file = sizing.ok_or(format!("--sizing is required\n{USAGE}"))?;
+            let (p, s) = variant_and_sizing(&file, &sizing_file, test_faults)?;
+            let d = Design::build(&p, &s).map_err(|e| e.to_string())?;
+            let lay = nlcm::layout::build(&d);
+            let (w, h) = (lay.boundary.w(), lay.boundary.h());
+            if lay.aspect_ratio() > nlcm::layout::cell::MAX_ASPECT {
+                return Err(format!(
+                    "{}: the layout of {} is {:.3} x {:.3} um, aspect ratio {:.2} above {}:1",
+                    file.display(), d.cell_name(), w as f64 * 1e-3, h as f64 * 1e-3, lay.aspect_ratio(),
+                    nlcm::layout::cell::MAX_ASPECT
+                ));
+            }
+            println!("SIZE {:.3} BY {:.3}", w as f64 * 1e-3, h as f64 * 1e-3);
             Ok(())
         }
         Some("tile") => {
