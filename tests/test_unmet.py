@@ -540,6 +540,33 @@ class OtherChecks(unittest.TestCase):
         self.assertIs(ok, False)
         self.assertIn("variants/x.gds", why)
 
+    def test_page_without_the_stamp_of_its_run_fails(self):
+        """run_stamp:<pages>: every committed datasheet and each page named carries a complete Run line; one page
+        without it, or with a field not recorded, fails naming that page alone."""
+        stamp = ("Run: command: make signoff VARIANT=x; commit: 0123456; date: 2026-12-17 10:00 UTC; "
+                 "wall time: 1800 s; cores: 2 of 8 (record: build/x/signoff_run.json)\n")
+        pages = sorted((self.t.root / "docs/datasheets").glob("*.md")) + [self.t.root / "docs/family.md"]
+        for p in pages:
+            p.write_text(stamp + p.read_text())
+        self.t.commit("stamped")
+        spec = "run_stamp:docs/family.md"
+        ok, why = unmet.check(self.t.root, spec, None, None)
+        self.assertTrue(ok, why)
+        for garble, words in ((lambda s: s.replace(stamp, ""), "default.md"),
+                              (lambda s: s.replace("wall time: 1800 s", "wall time: not recorded"), "default.md")):
+            self.t.edit("docs/datasheets/default.md", garble)
+            ok, why = unmet.check(self.t.root, spec, None, None)
+            self.assertIs(ok, False)
+            self.assertIn(words, why)
+            self.assertIn("1 of", why)
+            self.t.edit("docs/datasheets/default.md", lambda s: stamp + s.replace(stamp, "").replace(
+                stamp.replace("wall time: 1800 s", "wall time: not recorded"), ""))
+        (self.t.root / "docs/family.md").unlink()
+        self.t.commit("family page removed")
+        ok, why = unmet.check(self.t.root, spec, None, None)
+        self.assertIs(ok, False)
+        self.assertIn("docs/family.md", why)
+
 
 if __name__ == "__main__":
     unittest.main()

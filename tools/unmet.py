@@ -466,6 +466,20 @@ def check(root, spec, record, test_deps, skips=None):
         d = abs(ia - ib) / ib * 100 if ib else math.inf
         ok = d <= float(tol)
         return ok, f"typ Iq {ts} {ia:g} uA vs {nl} {ib:g} uA: {d:.2f} % ({'within' if ok else 'over'} {tol} %)"
+    if kind == "run_stamp":
+        # every committed datasheet (docs/datasheets/<design>.md) and the generated pages named after the colon
+        # print the stamp of the run that made them (tools/run_stamp.py: command, commit, date, wall time, cores),
+        # no field of it "not recorded"
+        sys.path.insert(0, str(Path(__file__).resolve().parent))
+        import run_stamp
+        pages = [Path(root) / "docs" / "datasheets" / f"{n}.md" for n, _, _ in committed_designs(root)]
+        pages += [Path(root) / p for p in (arg or "").split(",") if p]
+        missing = [str(p.relative_to(root)) for p in pages if not p.is_file()]
+        bad = [str(Path(p).relative_to(root)) for p in run_stamp.unstamped([str(p) for p in pages if p.is_file()], True)]
+        ok = not missing and not bad
+        return ok, (f"{len(pages)} pages stamped with their run" if ok else
+                    f"{len(bad) + len(missing)} of {len(pages)} pages without the stamp of their run: "
+                    + ", ".join(missing + bad))
     if kind == "ci_time":
         return ci_time_check(arg, record)
     if kind == "crate":
