@@ -75,6 +75,16 @@ out of reach, the analysis. What is unmet is derived, so it cannot be forgotten:
   not all pass; checks on a `make test` part are judged on the record that `make test` writes when every part
   passed (`build/test_record.json`, valid for the tree it ran on).
 
+- every test that `tools/run_unittests.py` (the unit tests of `make test`) records as skipped, with its reason (a
+  skipped test fails `make test`, and the item it would prove stays unmet);
+- every file in `docs/datasheets/` that belongs to no committed variant or tile (an orphan fails);
+- every sentence of README.md and `docs/` that calls something not measured, not run or not yet done, unless an
+  entry covers it or `[[not_unmet]]` in `spec/unmet.toml` says why it reports nothing unmet;
+- every datasheet and generated page that does not name the run that made it (`tools/run_stamp.py check`:
+  command, commit, date, wall time, cores, from the record the sign-off wrote, `build/<v>/signoff_run.json`);
+- CI's 60 minutes: `make test` records its own wall and CPU time, the cores it ran on and whether it built
+  everything itself (`build/test_record.json`); a run of another shape leaves the item unverified.
+
 `make test` fails when such a key has no entry, or when an entry is stale (its check passes now). An entry leaves
 the list by the work that makes its check pass: re-sign-off, `make datasheet VARIANT=<v>`, and then the entry is
 deleted (CI insists). `make release` refuses while the list holds any entry other than a row shown out of reach by
@@ -367,10 +377,11 @@ flow/                  layout.mk (DRC, LVS, guard-ring rule, peer check), pex.mk
                        tile.mk (tile: fill.py, block_drc.py with density, tile_check.py, tile_coupling.py)
 tiles/                 tile parameter sets users run
 variants/              parameter sets users run
-tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), crosscheck.py (the second measurement), datasheet.py, unmet.py (the unmet list), shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
+tools/                 benchplan.py (the condition grid), run_benches.py, spec_check.py (the gate), crosscheck.py (the second measurement), datasheet.py, run_stamp.py (a page's run), unmet.py (the unmet list), run_unittests.py (unit tests; a skip fails), shrink_lengths.py, model_*/veriloga_write.py, xschem_compare.py, pex_compare.py
 docs/                  milestone notes, committed datasheets, docs/crosscheck/ (the second measurement's analysis and pages)
 tests/cases/           inputs the project writes itself (bad inputs, golden files, fault variants)
-tests/faults/          damage scripts (deliberate test bugs applied to copies: the cross-check's planted faults)
+tests/faults/          damage scripts and patches (deliberate test bugs applied to copies: the cross-check's planted
+                       faults; minmax/, each worst/least/greatest value swapped, caught by tests/test_worst_values.py)
 tests/fixtures/        files taken from elsewhere
 ```
 
