@@ -619,5 +619,35 @@ class TileMakeRules(unittest.TestCase):
                 self.assertIn(f"No rule to make target '{gone}', needed by '{rule}'", r.stderr)
 
 
+class TileDatasheetShowsFailedRuns(unittest.TestCase):
+    """tools/tile_datasheet.py: a Monte Carlo rows file or a crosstalk file whose run failed is shown as an error
+    row (FAIL), never dropped, and a missing or failed one is listed under "Not yet measured"."""
+
+    def test_failed_and_missing_runs_are_shown(self):
+        import tile_datasheet
+        with tempfile.TemporaryDirectory() as td:
+            d = Path(td)
+            g = {"channels": 2, "ota_cell": "o", "width_um": 10.0, "height_um": 5.0, "area_um2": 50.0,
+                 "area_per_channel_um2": 25.0, "ota_area_um2": 20.0, "bank_area_um2": 5.0, "pitch_um": 5.0,
+                 "rail_metal": "Metal5", "rail_width_um": 2.0, "rail_end_to_end_ohm": 1.0, "rail_sheet_mohm_sq": 20,
+                 "iq_tile_ua": 5.0, "ir_drop_quiescent_uv": 1.0, "peak_tile_ua": 10.0, "ir_drop_peak_mv": 0.1}
+            (d / "cellx.json").write_text(json.dumps(g))
+            (d / "rows_mc_tt_post.json").write_text(json.dumps({"label": "post-layout", "errors": ["run 3: no operating point"],
+                                                               "entries": [], "verdict": "FAIL"}))
+            (d / "xtalk_post.json").write_text(json.dumps({"label": "post-layout", "errors": ["ngspice exit code 1"]}))
+            out = d / "tile.md"
+            with mock.patch.object(sys, "argv", ["tile_datasheet.py", "--dir", str(d), "--cell", "cellx", "--out", str(out)]), \
+                    contextlib.redirect_stdout(io.StringIO()):
+                tile_datasheet.main()
+            text = out.read_text()
+            self.assertIn("| post-layout | error: run 3: no operating point | | | | | FAIL |", text)
+            self.assertIn("| post-layout | error: ngspice exit code 1 | not measured | |", text)
+            todo = text.split("## Not yet measured", 1)[1]
+            self.assertIn("GBW and PM over Monte Carlo post-layout (`make tile-rows-mc-post`): its run failed", todo)
+            self.assertIn("the crosstalk post-layout (`make tile-xtalk`): its run failed", todo)
+            self.assertIn("GBW and PM over Monte Carlo on the schematic (`make tile-rows-mc`)", todo)
+            self.assertIn("the crosstalk with the rails' resistance (`make tile-xtalk`)", todo)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -129,23 +129,31 @@ def main():
                   " | ".join(cell(r) for r in ("gbw", "pm", "dc_gain", "iq", "offset", "sr_ratio")) + f" | {x['verdict']} |"]
         L += [""]
     rmc = [(f, load(d / f"{f}.json")) for f in ("rows_mc_tt_schematic", "rows_mc_tt_post")]
-    rmc = [(f, x) for f, x in rmc if x is not None and not x["errors"] and x["entries"]]
+    rmc = [(f, x) for f, x in rmc if x is not None]
     if rmc:
         L += ["## GBW and PM of every channel over Monte Carlo (tt mismatch, 27 C, fixed seed)", "",
               "| netlist | runs | GBW mean / sigma | channel-to-channel GBW spread sigma / max | PM worst (limit) | channel-to-channel PM spread sigma | verdict |",
               "|---|---|---|---|---|---|---|"]
         for f, x in rmc:
+            if x["errors"] or not x["entries"]:
+                # a run that could not measure is shown as such, never dropped
+                why = "; ".join(map(str, x["errors"]))[:200] if x["errors"] else "no entry measured"
+                L += [f"| {x.get('label', f)} | error: {why} | | | | | FAIL |"]
+                continue
             i = x["info"]
             L += [f"| {x['label']} | {i['runs']} | {i['gbw_mean_khz']:.2f} / {i['gbw_sigma_khz']:.2f} kHz | "
                   f"{i['gbw_channel_spread_sigma_pct']:.2f} % / {i['gbw_channel_spread_max_pct']:.2f} % | "
                   f"{i['pm_min_deg']:.2f} deg ({x['worst']['pm_mc']['limit']:g}) | {i['pm_channel_spread_sigma_deg']:.3f} deg | {x['verdict']} |"]
         L += [""]
     xts = [(f, load(d / f"{f}.json")) for f in ("xtalk_rails", "xtalk_post")]
-    xts = [(f, x) for f, x in xts if x is not None and not x["errors"]]
+    xts = [(f, x) for f, x in xts if x is not None]
     if xts:
         L += ["## Crosstalk: 400 mV step on one channel, the others at DC (report, tt 27 C)", "",
               "| netlist | aggressor 1 % settling rise / fall | worst neighbour peak | its settling |", "|---|---|---|---|"]
         for f, x in xts:
+            if x["errors"]:
+                L += [f"| {x.get('label', f)} | error: {'; '.join(map(str, x['errors']))[:200]} | not measured | |"]
+                continue
             v = x["victims"][str(x["worst_victim"])][x["worst_edge"]]
             L += [f"| {x['label']} | {x['aggressor']['rise']['settle_1pct_us']:.2f} / {x['aggressor']['fall']['settle_1pct_us']:.2f} us | "
                   f"{x['worst_peak_uv']:.2f} uV (channel {x['worst_victim']}, {x['worst_edge']}) | {v['settle_us']:.2f} us to {v['band_uv']:.0f} uV |"]
@@ -172,6 +180,15 @@ def main():
         todo.append("the per-channel rows over the full condition grid post-layout (`make tile-rows-post`)")
     if load(d / "rows_schematic.json") is None:
         todo.append("the per-channel rows over the full condition grid on the schematic (`make tile-rows`)")
+    for f, what in (("rows_mc_tt_schematic", "GBW and PM over Monte Carlo on the schematic (`make tile-rows-mc`)"),
+                    ("rows_mc_tt_post", "GBW and PM over Monte Carlo post-layout (`make tile-rows-mc-post`)"),
+                    ("xtalk_rails", "the crosstalk with the rails' resistance (`make tile-xtalk`)"),
+                    ("xtalk_post", "the crosstalk post-layout (`make tile-xtalk`)")):
+        x = load(d / f"{f}.json")
+        if x is None:
+            todo.append(what)
+        elif x.get("errors"):
+            todo.append(what + ": its run failed")
     L += ["## Not yet measured", ""] + [f"- {t}" for t in todo] + [""]
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     Path(a.out).write_text("\n".join(L))
