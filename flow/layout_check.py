@@ -8,14 +8,17 @@ rule GR.1, our matching rule MC.1 (flow/matching_check.py) and a PNG; results in
 
 Inputs in --dir: <cell>.gds, <cell>.cdl (KLayout LVS reference), <cell>.spice (Netgen reference).
 Verdicts: DRC = number of violations counted from the .lyrdb (full deck, only density off), and the
-run itself must have finished: no report, a report that cannot be read in full (flow/drc_count.py)
-or a non-zero exit that its violations do not explain fails it (drc_step); KLayout LVS =
+run itself must have finished, judged by flow/block_drc.py's kit_drc_step (the one judge of a run of the
+kit's run_drc.py): no report, a report that cannot be read in full (flow/drc_count.py), a non-zero exit that
+its violations do not explain (drc_step), or an exit of 0 or 1 without the kit's own verdict line for it in
+the run's log (or with a Python traceback there) fails it; KLayout LVS =
 flow/lvs_check.py on the .lvsdb (match and every device pair Match) and the kit's run exited 0;
 Netgen = flow/netgen_check.py (unique match and no property errors) and Magic and Netgen exited 0
 (flow/check_steps.py); GR.1 = flow/guard_ring_check.py.
 Exit status: without --expect-fail, 0 iff every requested check passes (and the area is within
 --area-max if given); with --expect-fail, 0 iff every listed check FAILS and every other requested
-check passes (a planted fault must be caught by its check and by nothing else).
+check passes (a planted fault must be caught by its check and by nothing else); a listed drc whose run
+did not finish (a problem of kit_drc_step) is not a catch.
 """
 import hashlib
 import json
@@ -26,6 +29,7 @@ import tomllib
 from pathlib import Path
 
 from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
+import block_drc
 import drc_count
 import guard_ring_check
 import matching_check
@@ -42,10 +46,13 @@ def boundary(gds, cell):
 
 
 def drc_step(rc, dbs, rd):
-    """(violations per rule, problems) of the kit's DRC run in rd that exited rc and wrote the reports dbs.
-    A problem fails the step: no report, a report drc_count.read cannot read in full, or a non-zero exit
-    that its violations do not explain (the kit's run_drc.py exits 1 when it finds violations, 0 when it
-    finds none; any other code, or 1 with no violation counted, is a run that did not finish)."""
+    """(violations per rule, problems) of the kit's DRC run in rd that exited rc and wrote the reports dbs:
+    the reports and the exit code only. A problem fails the step: no report, a report drc_count.read cannot
+    read in full, or a non-zero exit that its violations do not explain (the kit's run_drc.py exits 1 when it
+    finds violations, 0 when it finds none; any other code, or 1 with no violation counted, is a run that did
+    not finish). A run is judged in full by flow/block_drc.py's kit_drc_step, which adds the kit's verdict line
+    to this (an exit of 1 with violations counted is also what run_drc.py gives when one of its deck runs dies
+    after another wrote its report): main() calls that, never this alone."""
     per, probs = {}, []
     if not dbs:
         probs.append(f"the kit's DRC wrote no report (.lyrdb) in {rd}")
@@ -97,7 +104,9 @@ def main():
         rd.mkdir(parents=True)
         rc, t = run(["python3.13", str(ihp / "libs.tech/klayout/tech/drc/run_drc.py"), f"--path={gds}",
                      f"--topcell={cell}", f"--run_dir={rd}", "--no_density"], rd / "run.log")
-        per, probs = drc_step(rc, sorted(str(p) for p in rd.glob("*.lyrdb")), rd)
+        # kit_drc_step: the reports and the exit (drc_step) and the kit's verdict line in run.log; under
+        # --expect-fail drc an exit of 1 whose log lacks "KLayout DRC Check Failed" is no catch
+        per, probs = block_drc.kit_drc_step(rc, rd, rd / "run.log")
         # drc_errors (what the gate and the datasheet read) counts every problem as one more error
         res["drc_errors"] = sum(per.values()) + len(probs)
         res["drc_rules"] = per
@@ -105,6 +114,8 @@ def main():
         res["drc_exit"] = rc
         res["times_s"]["drc"] = t
         passed["drc"] = res["drc_errors"] == 0
+        # a run that did not finish fails the check, and it cannot catch a planted fault either (below)
+        res["drc_judged"] = not probs
 
     if "lvs" in checks:
         probs, t = klayout_lvs(ihp, gds, cdl, cell, d / "lvs_klayout")
@@ -182,6 +193,10 @@ def main():
 
     res["passed"] = passed
     ok, res["verdict"] = verdict(passed, expect)
+    if "drc" in expect and res.get("drc_judged") is False:
+        # the planted fault is caught only by a DRC run that finished (as flow/block_drc.py's judge for the
+        # density fault): a dead deck's exit 1 beside the planted violation is no catch
+        ok, res["verdict"] = False, "FAULT NOT CAUGHT AS EXPECTED"
     out = Path(a.json) if a.json else d / "layout.json"
     out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())
