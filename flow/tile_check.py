@@ -7,7 +7,10 @@
 Inputs in --dir: CELL.gds (unfilled, as the generator writes it), CELL.cdl (KLayout LVS reference),
 CELL.spice (Netgen reference). Checks:
   fill      flow/fill.py writes CELL_filled.gds (fill in a child cell CELL_FILL; git-ignored build/);
-            passes when every density target is reached;
+            passes when it exits 0, writes the filled GDS and its report (fill.json) says ok. The fill runs
+            whenever a check reads the filled GDS, and a fill that fails is recorded as the check "fill"
+            failed whether or not "fill" was asked for: with --expect-fail (a planted fault caught by other
+            checks) a fill that failed is never part of the catch, so the run fails;
   drc       the kit's full DRC deck WITH its density rules on the filled GDS: 0 violations
             (flow/block_drc.py, counted from the .lyrdb files);
   unfilled  the planted fault "fill removed": the same deck on the unfilled GDS must fail on density
@@ -24,6 +27,31 @@ import sys
 from pathlib import Path
 
 from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
+
+
+def fill_problems(rc, filled, report, log):
+    """(fill.json's record or None, problems) of one run of flow/fill.py that exited rc: it must exit 0,
+    write the filled GDS and its report, and the report must say ok (every layer within the kit's density
+    limits). Each problem names what failed."""
+    probs, rec = [], None
+    if rc != 0:
+        probs.append(f"flow/fill.py exited {rc} (see {log})")
+    if not Path(filled).exists():
+        probs.append(f"flow/fill.py wrote no filled GDS {filled}")
+    try:
+        rec = json.loads(Path(report).read_text())
+    except FileNotFoundError:
+        probs.append(f"flow/fill.py wrote no report {report}")
+    except (OSError, ValueError) as e:
+        probs.append(f"flow/fill.py's report {report} cannot be read ({e.__class__.__name__}: {e})")
+    if rec is not None:
+        if not isinstance(rec, dict) or rec.get("ok") is not True:
+            lay = rec.get("layers") if isinstance(rec, dict) else None
+            bad = {n: r.get("verdict") for n, r in (lay if isinstance(lay, dict) else {}).items()
+                   if isinstance(r, dict) and r.get("verdict")}
+            probs.append(f"flow/fill.py's report {report} does not say ok"
+                         + (f": {'; '.join(f'{n} {v}' for n, v in bad.items())}" if bad else ""))
+    return rec, probs
 
 
 def main():
@@ -49,14 +77,23 @@ def main():
     # the fill is made whenever a check reads the filled GDS
     if any(c in checks for c in ("fill", "drc", "lvs", "netgen")):
         filled.unlink(missing_ok=True)
+        (d / "fill.json").unlink(missing_ok=True)
         rc, t = run(["python3.13", str(HERE / "fill.py"), "--gds", str(gds), "--top", cell, "--out", str(filled),
                      "--ihp", str(ihp), "--json", str(d / "fill.json")], d / "fill.log")
         res["times_s"]["fill"] = t
-        res["fill"] = json.loads((d / "fill.json").read_text()) if (d / "fill.json").exists() else None
-        if "fill" in checks:
-            passed["fill"] = rc == 0 and filled.exists()
+        res["fill"], probs = fill_problems(rc, filled, d / "fill.json", d / "fill.log")
+        res["fill_exit"] = rc
+        res["fill_problems"] = probs
+        # recorded even when "fill" was not asked for: the other checks read this fill, and verdict() fails
+        # a run with any failed check that --expect-fail does not list
+        passed["fill"] = not probs
+        for p_ in probs:
+            print(f"  fill_problems: {p_}")
         if not filled.exists():
-            sys.exit(f"tile_check: the fill failed (see {d / 'fill.log'})")
+            res["passed"] = passed
+            res["verdict"] = "FAIL"
+            (Path(a.json) if a.json else d / "tile_check.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+            sys.exit(f"tile_check: the fill failed, no filled GDS for the other checks: {'; '.join(probs)}")
 
     def block_drc(src, rd, expect_density):
         cmd = ["python3.13", str(HERE / "block_drc.py"), "--gds", str(src), "--top", cell, "--dir", str(rd),
