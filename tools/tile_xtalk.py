@@ -9,17 +9,55 @@ after the edge when it has last left a band of max(10 % of its peak, 10 uV) arou
   python3 tools/tile_xtalk.py --netlist <tile .spice | Magic extraction> --cell CELL --variant V.toml
         --channels 8 --spiceinit build/spiceinit --out xtalk.json [--aggressor 3] [--corner tt --temp 27]
 
-Report rows (the brief gives no limit; the figures are for the datasheet and the next phase's
-limit), and the worst of them (worst_peak: the largest peak over every other channel and both edges). A run
-that ngspice did not finish, or ended with a non-zero exit, is an error, never a figure.
+Report rows (the specification gives crosstalk no limit; the figures are for the datasheet and the next
+phase's limit), and the worst of them (worst_peak: the largest peak over every other channel and both edges). A run
+that ngspice did not finish, or ended with a non-zero exit, is an error, never a figure; so is a table of the
+run (xt.dat) that is missing, garbled or short (read_table: the error names the file and the line).
 """
 import json
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
+import run_benches as rb
 from tile_bench import arg_parser, deck_head, failures, follower_nodes, load_tile, run_deck, tile_instance, variant_bias
+
+
+def read_table(files, name, n, t_end):
+    """(table, errors) of the wrdata file `name` that the run kept ({name: text}, tile_bench.run_deck): read by
+    tools/run_benches.py's read_wrdata (a line that is not numbers, or a row of another width, is an error
+    naming the file and its line, never a traceback). The table must then hold the 2 n columns of n vectors
+    (time and value of each, every time column the first one's), at least two rows, only finite numbers, the
+    time rising and reaching t_end (the transient's stop time): a table that is short of any of these is an
+    error naming it, never a figure."""
+    if name not in files:
+        return None, [f"ngspice wrote no {name}"]
+    with tempfile.TemporaryDirectory() as td:
+        p = Path(td) / name
+        p.write_text(files[name])
+        try:
+            data = rb.read_wrdata(p)
+        except (ValueError, OSError) as e:
+            return None, [str(e).replace(str(p), f"{name} (the run's wrdata table)")]
+    if data.ndim != 2 or data.shape[0] < 2:
+        return None, [f"{name}: {data.shape[0] if data.ndim == 2 else 0} rows of numbers, at least 2 needed"]
+    if data.shape[1] != 2 * n:
+        return None, [f"{name}: {data.shape[1]} columns, {2 * n} expected (time and value of {n} outputs)"]
+    if not np.all(np.isfinite(data)):
+        i = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
+        return None, [f"{name}: row {i + 1} of numbers holds a value that is not finite"]
+    t = data[:, 0]
+    bad_t = [k for k in range(1, n) if not np.allclose(data[:, 2 * k], t, rtol=1e-9, atol=1e-15)]
+    if bad_t:
+        return None, [f"{name}: the time column of output(s) {bad_t} is not the first output's"]
+    if not np.all(np.diff(t) > 0):
+        i = int(np.nonzero(np.diff(t) <= 0)[0][0])
+        return None, [f"{name}: the time does not rise at row {i + 2} of numbers ({t[i]:.6g} s, then {t[i + 1]:.6g} s)"]
+    if t[-1] < t_end * (1 - 1e-6):
+        return None, [f"{name}: the table ends at {t[-1]:.6g} s, before the transient's end {t_end:.6g} s"]
+    return data, []
 
 
 def worst_peak(victims):
@@ -52,11 +90,12 @@ def main():
     deck += [".control", "option method=gear", f"tran {tstep:g} {tstop:g} 0 {tstep:g}",
              f"linearize {outs}", f"wrdata xt.dat {outs}", "echo RESULT done 1", ".endc", ".end"]
     log, files = run_deck(deck, a.spiceinit, "xt.cir", keep=("xt.dat",))
-    data = np.loadtxt(files["xt.dat"].splitlines()) if "xt.dat" in files else None
     bad = failures(log)
     errors = []
-    if "RESULT done" not in log or bad or data is None:
+    if "RESULT done" not in log or bad:
         errors.append("ngspice did not finish the transient: " + "; ".join(bad[:3]))
+    data, table_errors = read_table(files, "xt.dat", n, tstop)
+    errors += table_errors
     res = {"cell": a.cell, "label": a.label, "corner": a.corner, "temp": a.temp, "aggressor": a.aggressor,
            "step_v": step, "load_f": cl, "errors": errors, "victims": {}}
     if not errors:
