@@ -112,8 +112,10 @@ $(B)/.spiceinit: build/spiceinit
 -include tools/crosscheck.mk
 
 # Sign-off: the preview first (seconds: the hand analysis's rows and the drawn area; a refusal ends it there,
-# with a suggestion checked by the hand analysis and the drawn area), then every part, then the datasheet, which is written even when a row fails
-# (FAIL rows shown), then one verdict line (tools/verdict.py). The parts' output passes tools/watch_fail.sh:
+# with a suggestion checked by the hand analysis and the drawn area), then every part, then the run's record
+# ($(B)/signoff_run.json, tools/run_stamp.py, so that the datasheet stamps this run), then the datasheet, which is
+# written even when a row fails (FAIL rows shown), then one verdict line (tools/verdict.py, last; it writes the
+# record again with the verdict and the whole run's wall time). The parts' output passes tools/watch_fail.sh:
 # the first step that breaks leaves $(B)/.stop, the bench runners stop between runs, and the verdict names it.
 .PHONY: signoff-parts datasheet datasheet-build report-post-layout preview
 # Nothing changed since the last sign-off (every file it measured up to date, its verdict newer than all of
@@ -128,15 +130,19 @@ signoff:
 	t0=$$(date +%s); mkdir -p $(B); rm -f $(B)/.stop $(B)/signoff.verdict; \
 	echo "signoff of $(VARIANT): [1/3] set-up and preview (the first time also the generator's build and the kit's device characterisation, about 3 min)"; \
 	if ! $(MAKE) --no-print-directory preview > $(B)/preview.log 2>&1; then cat $(B)/preview.log; \
-	  $(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --preview $(B)/preview.log; exit 1; fi; \
+	  $(PY) tools/verdict.py --variant $(VARIANT) --build $(patsubst %/,%,$(dir $(B))) --t0 $$t0 --preview $(B)/preview.log; \
+	  exit 1; fi; \
 	tail -n 3 $(B)/preview.log; rc=0; \
 	echo "signoff of $(VARIANT): [2/3] benches, layout checks, extraction, cross-check, model (every line: $(B)/signoff-parts.log)"; \
 	SIGNOFF_STOP=$(CURDIR)/$(B)/.stop $(MAKE) --no-print-directory signoff-parts 2>&1 \
 	  | tools/watch_fail.sh $(B)/.stop | tee $(B)/signoff-parts.log | tools/terse.sh; rc=$${PIPESTATUS[0]}; \
 	if [ $$rc -ne 0 ] && [ $(PEX_RES) -nt $(B)/$(CELL).gds ]; then $(MAKE) --no-print-directory report-post-layout || true; fi; \
 	echo "signoff of $(VARIANT): [3/3] datasheet ($(B)/datasheet/)"; \
+	$(PY) tools/run_stamp.py record --dir $(B) --t0 $$t0 --rc $$rc \
+	  || echo "signoff of $(VARIANT): the run's record $(B)/signoff_run.json not written (the datasheet's stamp says not recorded)"; \
 	$(MAKE) --no-print-directory datasheet-build > $(B)/datasheet.log 2>&1 || { rc=1; tail -n 5 $(B)/datasheet.log; }; \
-	line=$$($(PY) tools/verdict.py --variant $(VARIANT) --t0 $$t0 --rc $$rc --log $(B)/signoff-parts.log --stop $(B)/.stop) \
+	line=$$($(PY) tools/verdict.py --variant $(VARIANT) --build $(patsubst %/,%,$(dir $(B))) --t0 $$t0 --rc $$rc \
+	  --log $(B)/signoff-parts.log --stop $(B)/.stop) \
 	  || rc=1; echo "$$line"; echo "$$rc $$line" > $(B)/signoff.verdict; exit $$rc
 
 # Fail fast (seconds, no bench): the hand analysis's predicted rows and the drawn area (tools/preview.py).

@@ -226,9 +226,15 @@ TILE_CI_ROWS := TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27,$(TILE_GBW_WORST) TIL
 # its extraction and the extraction before the post-layout benches, whatever -j says.
 TILE_SIGNOFF_STEPS := tile tile-check tile-lef-check tile-sym-check tile-extract tile-op tile-op-post tile-mc \
 	tile-mc-post tile-rows tile-rows-post tile-rows-mc tile-xtalk tile-fault tile-datasheet
+# Before its datasheet step it writes the run's record ($(TILE_DIR)/signoff_run.json, tools/run_stamp.py:
+# command, commit, start and end, wall time, cores, the measured files' sha256), from which the tile's
+# datasheet stamps the run that wrote its files.
 tile-signoff: build/char.json
 	@t0=$$(date +%s); n=0; total=$(words $(TILE_SIGNOFF_STEPS)); for s in $(TILE_SIGNOFF_STEPS); do n=$$((n+1)); \
 	  echo "tile-signoff: [$$n/$$total] $$s ($$(( $$(date +%s) - t0 )) s so far; $(TILE_JOBS) ngspice jobs)"; \
+	  if [ "$$s" = tile-datasheet ]; then $(PY) tools/run_stamp.py record --dir $(TILE_DIR) --t0 $$t0 --rc 0 \
+	    --line "tile-signoff: $(TILE): every step before the datasheet passed" \
+	    || echo "tile-signoff: the run's record $(TILE_DIR)/signoff_run.json not written (the datasheet's stamp says not recorded)"; fi; \
 	  $(MAKE) --no-print-directory TILE=$(TILE) TILE_JOBS=$(TILE_JOBS) $$s || { echo "tile-signoff: $(TILE) FAILED at $$s"; exit 1; }; done; \
 	echo "tile-signoff: $(TILE) PASS in $$(( $$(date +%s) - t0 )) s ($(TILE_DIR)/datasheet/$(TILE).md; make tile-datasheet-doc copies it to docs/)"
 

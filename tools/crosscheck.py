@@ -1337,6 +1337,15 @@ def cmd_run(a):
     rows = _spec_rows(variant)
     judge_doc(doc, results, class_a, report, rows, _summarise())
     doc["meta"]["wall_s"] = round(time.time() - t_start, 1)
+    # the run's record (tools/run_stamp.py: command, commit, start and end, wall time, cores), from which the
+    # cross-check's page stamps its run (run_stamp_fields reads meta.run); the files listed are those of the
+    # output's folder as this run found them (this JSON is written after)
+    import run_stamp
+    rc = 0 if doc["status"] == "PASS" else 1
+    rec = run_stamp.collect(Path(a.out).resolve().parent, t_start, rc=rc,
+                            line=f"crosscheck {doc['status']} ({len(jobs)} second runs, {a.jobs} jobs)")
+    rec["what"] = "tools/crosscheck.py run"
+    doc["meta"]["run"] = rec
     rb.write_atomic(a.out, json.dumps(doc, indent=1, allow_nan=True))
     print_report(doc, every=a.table)
     if a.md:
