@@ -49,13 +49,13 @@ def draw(d):
 
 def stand_in(writes):
     """A stand-in for check_steps.run: by the tool's name (cmd[0], or the script for python3.13), copy the
-    files given for it into the run folder and return its exit code. writes: {tool: {"rc": int, "files":
-    {name in the folder: source path}, "text": {name: text}}}."""
+    files given for it into the run folder, write its log and return its exit code. writes: {tool: {"rc": int,
+    "files": {name in the folder: source path}, "text": {name: text}, "log": the log's text}}."""
     def run(cmd, log, env=None, cwd=None):
         tool = Path(cmd[1]).name if cmd[0] == "python3.13" else cmd[0]
         w = writes[tool]
         folder = Path(cwd) if cwd else Path(log).parent
-        Path(log).write_text(f"stand-in for {tool}\n")
+        Path(log).write_text(w.get("log", f"stand-in for {tool}\n"))
         for name, src in w.get("files", {}).items():
             shutil.copy(src, folder / name)
         for name, text in w.get("text", {}).items():
@@ -124,7 +124,10 @@ def run_case(c, d):
         files = {f"r{i}_{Path(r).name}": r for i, r in enumerate(reports)}
         argv = ["layout_check.py", "--dir", str(cell_dir), "--cell", CELL, "--checks", "drc", "--ihp", str(Path(d, "kit")),
                 "--json", str(cell_dir / "layout.json")]
-        with mock.patch.object(layout_check, "run", stand_in({"run_drc.py": {"rc": rc, "files": files}})), \
+        # the kit's run_drc.py logs its verdict line before exit 0 / exit 1 (flow/block_drc.py KIT_VERDICT, which
+        # layout_check's DRC step requires); other exits log none
+        log = {0: "KLayout DRC Check Passed\n", 1: "KLayout DRC Check Failed\n"}.get(rc, "")
+        with mock.patch.object(layout_check, "run", stand_in({"run_drc.py": {"rc": rc, "files": files, "log": log}})), \
                 mock.patch.object(sys, "argv", argv), contextlib.redirect_stdout(io.StringIO()):
             code = layout_check.main()
         rec = json.loads((cell_dir / "layout.json").read_text())

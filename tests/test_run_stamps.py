@@ -137,7 +137,9 @@ class RunRecord(unittest.TestCase):
             rc = verdict.main(["--variant", "v", "--build", str(self.tmp / "build"), "--t0", str(t0)])
         line = out.getvalue().strip()
         rec = json.loads((self.b / run_stamp.RECORD).read_text())
-        self.assertEqual((rc, rec["rc"], rec["verdict"]), (0, 0, line))
+        # the made-up report is no complete table (0/0 rows, no layout): the verdict FAILs, and writes its record
+        self.assertEqual((rc, rec["rc"], rec["verdict"]), (1, 1, line))
+        self.assertIn("signoff of v: FAIL", line)
         self.assertEqual(rec["commit"]["head"], git("rev-parse", "HEAD").strip())
         self.assertEqual(rec["commit"]["dirty"], sorted(git("diff", "--name-only", "HEAD").split()))
         self.assertEqual(rec["cores"]["available"], len(os.sched_getaffinity(0)))

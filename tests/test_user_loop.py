@@ -188,13 +188,21 @@ class Verdict(unittest.TestCase):
         return rc, buf.getvalue().strip()
 
     def write(self, d, status="PASS", entries=None):
+        """A complete sign-off's report and layout record (verdict.py judges both for itself): the two-stage's
+        cell, whose sign-off has no cross-check (the class-AB's: tests/test_judge_inputs.py)."""
+        import hashlib
         b = Path(d) / "build" / "v"
         b.mkdir(parents=True)
-        e = entries or [{"status": "PASS"}] * 3 + [{"status": "REPORT"}]
-        (b / "report.json").write_text(json.dumps({"status": status, "entries": e, "post_layout_entries": e,
+        rows = ("gbw", "iq", "pm", "noise_1k")
+        e = entries or [{"row": r, "condition": "tt_27", "status": "REPORT" if r == "noise_1k" else "PASS"} for r in rows]
+        gds = b / "ts_ota_v.gds"
+        gds.write_bytes(b"made-up GDS: read for its sha256 only\n")
+        (b / "report.json").write_text(json.dumps({"status": status, "mode": "full", "identity": {"cell": "ts_ota_v"},
+                                                   "rows": {r: {} for r in rows}, "entries": e, "post_layout_entries": e,
                                                    "failed_rows": [] if status == "PASS" else ["iq"], "causes": []}))
         (b / "layout.json").write_text(json.dumps({"drc_errors": 0, "lvs_klayout_match": True, "lvs_netgen_match": True,
-                                                   "guard_ring_pass": True, "matching_pass": True}))
+                                                   "guard_ring_pass": True, "matching_pass": True, "cell": "ts_ota_v",
+                                                   "gds": str(gds), "gds_sha256": hashlib.sha256(gds.read_bytes()).hexdigest()}))
         return b
 
     def test_pass_line(self):
