@@ -8,10 +8,13 @@
 The row comes from the variant file's "# expect-fail-post-layout: <row>" line. Runs
 tools/spec_check.py (its --post-layout option), then reads the report it wrote: exit 0 only if
 the schematic column passes (the fault is in the layout only) and the post-layout column fails on
-that row; prints the measured figures of the row either way.
+that row on a measured figure past its limit (an entry failing for want of a figure is no catch); prints the
+measured figures of the row either way. Each results file and the variant file is read here first: one missing
+or garbled stops the verdict naming it.
 """
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -20,27 +23,100 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def _finite(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
 def expected_row(variant_file):
-    m = re.search(r"^#\s*expect-fail-post-layout:\s*(\S+)", Path(variant_file).read_text(), re.M)
+    p = Path(variant_file)
+    try:
+        text = p.read_text()
+    except FileNotFoundError:
+        raise SystemExit(f"pex_expect: FAIL: the fault's variant file {p} missing") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise SystemExit(f"pex_expect: FAIL: the fault's variant file {p} unreadable ({e})") from None
+    m = re.search(r"^#\s*expect-fail-post-layout:\s*(\S+)", text, re.M)
     if not m:
-        raise SystemExit(f"{variant_file}: no '# expect-fail-post-layout: <row>' line")
+        raise SystemExit(f"pex_expect: FAIL: the fault's variant file {variant_file}: no "
+                         f"'# expect-fail-post-layout: <row>' line")
     return m.group(1)
 
 
+def read_results(path, what):
+    """A results file the gate will read, read here first: a missing or garbled one (not JSON, not an object, no
+    conditions table) stops the verdict naming it, whatever the gate's report then says."""
+    p = Path(path)
+    if not p.exists():
+        raise SystemExit(f"pex_expect: FAIL: {what} results {p} missing: no fault can be caught without them")
+    try:
+        data = json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"pex_expect: FAIL: {what} results {p} unreadable ({e})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("conditions"), dict) or not data["conditions"]:
+        raise SystemExit(f"pex_expect: FAIL: {what} results {p}: no conditions table")
+    return data
+
+
+def past_limit(e):
+    """The entry holds a measured figure and its limit, both finite, and, where it states its kind, the figure is
+    past the limit (a min row below, a max row above): a figure's failure, not an entry failing for want of a
+    figure."""
+    m, lim, kind = e.get("measured"), e.get("limit"), e.get("kind")
+    if not (_finite(m) and _finite(lim)):
+        return False
+    return (kind == "min" and m < lim) or (kind == "max" and m > lim) or kind not in ("min", "max")
+
+
 def verdict(report, row):
-    """(ok, message) from a spec_check report with a post-layout column."""
-    pe = [e for e in report.get("post_layout_entries") or [] if e["row"] == row]
+    """(ok, message) from a spec_check report with a post-layout column. The fault is caught only when the
+    schematic column passes, no cause of the gate concerns the post-layout results (missing, unreadable, of
+    another netlist, a condition missing), and the row fails post-layout on at least one measured figure past its
+    limit; entries failing with no figure are no catch."""
+    pe = [e for e in report.get("post_layout_entries") or [] if isinstance(e, dict) and e.get("row") == row]
     if not pe:
         return False, f"row {row} not in the post-layout column (was --post-layout given?)"
-    figs = ", ".join(f"{e['condition']}: {e['measured'] if e['measured'] is None else round(e['measured'], 3)}"
-                     f" vs {e['limit'] if e['limit'] is None else round(e['limit'], 3)} {e['status']}" for e in pe)
+
+    def rnd(v):
+        return round(v, 3) if _finite(v) else v
+    figs = ", ".join(f"{e.get('condition')}: {rnd(e.get('measured'))} vs {rnd(e.get('limit'))} {e.get('status')}"
+                     for e in pe)
     sch_fail = report.get("failed_rows", [])
     if sch_fail:
         return False, f"schematic column fails too ({sch_fail}): not a layout-only fault; post-layout {row}: {figs}"
-    if row in report.get("post_layout_failed_rows", []):
+    post_causes = [c for c in report.get("causes") or [] if isinstance(c, str) and c.startswith("post-layout")]
+    if post_causes:
+        return False, (f"LAYOUT FAULT NOT CAUGHT: the gate could not judge the post-layout results: "
+                       f"{'; '.join(post_causes)[:600]}; post-layout {row}: {figs}")
+    caught = [e for e in pe if e.get("status") == "FAIL" and past_limit(e)]
+    if row in report.get("post_layout_failed_rows", []) and caught:
         return True, f"EXPECTED LAYOUT FAULT CAUGHT post-layout on row {row}: {figs}"
+    if row in report.get("post_layout_failed_rows", []):
+        return False, (f"LAYOUT FAULT NOT CAUGHT: post-layout row {row} fails with no measured figure past its "
+                       f"limit ({figs}): the post-layout figures are not there to judge")
     return False, (f"LAYOUT FAULT NOT CAUGHT: post-layout row {row} passes ({figs}); post-layout failed rows: "
                    f"{report.get('post_layout_failed_rows') or 'none'}")
+
+
+def read_caps(path, what, node):
+    """Extracted capacitance (fF) on node from a caps file of flow/pex_wrap.py; missing, garbled, the node absent
+    or its figure not a number stops the check naming the file."""
+    p = Path(path)
+    if not p.exists():
+        raise SystemExit(f"pex_expect visible: FAIL: {what} caps file {p} missing")
+    try:
+        caps = json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"pex_expect visible: FAIL: {what} caps file {p} unreadable ({e})") from None
+    nodes = caps.get("nodes") if isinstance(caps, dict) else None
+    if not isinstance(nodes, dict):
+        raise SystemExit(f"pex_expect visible: FAIL: {what} caps file {p}: no nodes table")
+    e = nodes.get(node)
+    if not isinstance(e, dict):
+        raise SystemExit(f"pex_expect visible: FAIL: {what} caps file {p}: node {node!r} not extracted")
+    if not _finite(e.get("total_ff")):
+        raise SystemExit(f"pex_expect visible: FAIL: {what} caps file {p}: nodes.{node}.total_ff = "
+                         f"{e.get('total_ff')!r} is not a finite number")
+    return e["total_ff"]
 
 
 def cap_delta(caps_ref, caps_fault, node):
@@ -59,7 +135,9 @@ def main_visible(argv):
     ap.add_argument("--node", default="a")
     ap.add_argument("--min-ff", type=float, required=True)
     a = ap.parse_args(argv)
-    r, f, d = cap_delta(json.loads(Path(a.ref).read_text()), json.loads(Path(a.fault).read_text()), a.node)
+    r = read_caps(a.ref, "the reference's", a.node)
+    f = read_caps(a.fault, "the faulty layout's", a.node)
+    d = f - r
     msg = f"extracted C({a.node}): reference {r:.2f} fF, faulty layout {f:.2f} fF, increase {d:.2f} fF (needs >= {a.min_ff:g})"
     if d >= a.min_ff:
         print("PLANTED CAPACITANCE SEEN BY THE EXTRACTION: " + msg)
@@ -82,6 +160,9 @@ def main(argv=None):
     ap.add_argument("--python", default=sys.executable)
     a = ap.parse_args(argv)
     row = expected_row(a.variant_file)
+    read_results(a.results, "schematic")
+    read_results(a.class_a, "class-A")
+    read_results(a.post_layout, "post-layout")
     p = subprocess.run([a.python, str(ROOT / "tools" / "spec_check.py"), "--variant", a.variant,
                         "--results", a.results, "--class-a", a.class_a, "--post-layout", a.post_layout,
                         "--report", a.report], cwd=ROOT, capture_output=True, text=True)
@@ -90,7 +171,15 @@ def main(argv=None):
         print(p.stderr, file=sys.stderr)
         print("spec_check could not run", file=sys.stderr)
         return 1
-    ok, msg = verdict(json.loads(Path(a.report).read_text()), row)
+    try:
+        report = json.loads(Path(a.report).read_text())
+    except (OSError, ValueError) as e:
+        print(f"pex_expect: FAIL: the gate's report {a.report} unreadable ({e})", file=sys.stderr)
+        return 1
+    if not isinstance(report, dict):
+        print(f"pex_expect: FAIL: the gate's report {a.report} is not a JSON object", file=sys.stderr)
+        return 1
+    ok, msg = verdict(report, row)
     print(msg)
     return 0 if ok else 1
 

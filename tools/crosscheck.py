@@ -1227,10 +1227,14 @@ def _load_json(path, what, causes):
         causes.append(f"{what}: {p} missing")
         return None
     try:
-        return json.loads(p.read_text())
+        data = json.loads(p.read_text())
     except (OSError, ValueError) as e:
         causes.append(f"{what}: {p} unreadable ({e})")
         return None
+    if not isinstance(data, dict):
+        causes.append(f"{what}: {p} is not a JSON object (a {type(data).__name__})")
+        return None
+    return data
 
 
 def _spec_rows(variant):
@@ -1358,17 +1362,71 @@ def cmd_run(a):
 
 
 # ------------------------------------------------------------------ judging stored second runs again
+def _judge_document(path):
+    """The stored cross-check document that `judge` reads, or (None, why) naming the file: missing, unreadable,
+    not a cross-check document (no meta or second runs), or a meta key that `run` writes missing or malformed."""
+    p = Path(path)
+    if not p.exists():
+        return None, f"cross-check document {p} missing"
+    try:
+        doc = json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        return None, f"cross-check document {p} unreadable ({e})"
+    if not isinstance(doc, dict) or not isinstance(doc.get("meta"), dict) or not isinstance(doc.get("second"), dict):
+        return None, f"cross-check document {p}: not a cross-check document (no meta or no second runs)"
+    meta = doc["meta"]
+    want = {"mode": lambda v: v in ("short", "full"), "vdd_nom": finite, "cl_pf": finite,
+            "conditions": lambda v: isinstance(v, list) and v and all(isinstance(c, str) for c in v),
+            "variant_file": lambda v: isinstance(v, str) and v, "variant": lambda v: v is None or isinstance(v, str)}
+    bad = [f"meta.{k} = {meta.get(k)!r}" for k, ok in want.items() if not ok(meta.get(k))]
+    bad += [f"second run {k!r}" for k, r in doc["second"].items()
+            if not (isinstance(r, dict) and all(isinstance(r.get(f), str) for f in ("deck", "role", "condition"))
+                    and isinstance(r.get("figures", {}), dict) and isinstance(r.get("error", ""), str))]
+    rc = doc.get("run_causes")
+    if rc is not None and not (isinstance(rc, list) and all(isinstance(c, str) for c in rc)):
+        bad.append(f"run_causes = {rc!r}")
+    ca = meta.get("class_a_results")
+    if ca is not None and not isinstance(ca, str):
+        bad.append(f"meta.class_a_results = {ca!r}")
+    if bad:
+        return None, f"cross-check document {p}: malformed or missing {', '.join(bad)}"
+    plan = benchplan.plan(meta["mode"], "ota", meta["vdd_nom"], meta.get("variant"))
+    unplanned = [c for c in meta["conditions"] if c not in {k.name for k in plan.conditions}]
+    if unplanned:
+        return None, f"cross-check document {p}: meta.conditions {unplanned} not in the {meta['mode']} plan"
+    return doc, None
+
+
 def cmd_judge(a):
     """Judge a stored cross-check's second runs again against the given results and report files (no
     simulation): the same pairs and worst check as `run`. Exit 0 PASS, 1 FAIL. Writes the new document to
-    --out; prints the failed pairs and worst rows."""
-    doc = json.loads(Path(a.crosscheck).read_text())
+    --out; prints the failed pairs and worst rows. A document that cannot be read (missing, garbled, a meta key
+    missing) is a FAIL naming it, with nothing judged; the variant file, results, class-A results or report
+    missing or garbled is a cause naming the file (the pairs are judged without it)."""
+    doc, why = _judge_document(a.crosscheck)
+    if doc is None:
+        print(f"crosscheck judge FAIL: {why}; nothing judged")
+        return 1
     causes = []
-    results = _load_json(a.results or doc["meta"]["results"], "results", causes)
-    report = _load_json(a.report or doc["meta"]["report"], "report", causes)
+    loaded = {}
+    for k, given in (("results", a.results), ("report", a.report)):
+        path = given or doc["meta"].get(k)
+        if isinstance(path, str) and path:
+            loaded[k] = _load_json(path, k, causes)
+        else:
+            loaded[k] = None
+            causes.append(f"{k}: not named (cross-check document {a.crosscheck} has no meta.{k}, and no --{k} given)")
+    results, report = loaded["results"], loaded["report"]
     p_ca = a.class_a_results or doc["meta"].get("class_a_results")
     class_a = _load_json(p_ca, "class-A results", causes) if p_ca else None
-    rows = _spec_rows(rb.read_toml(doc["meta"]["variant_file"]))
+    p_var = Path(doc["meta"]["variant_file"])
+    rows = []
+    try:
+        rows = _spec_rows(rb.read_toml(p_var))
+    except FileNotFoundError:
+        causes.append(f"variant file {p_var} (the cross-check document's meta.variant_file) missing: no worst check")
+    except (OSError, ValueError) as e:
+        causes.append(f"variant file {p_var} unreadable ({e}): no worst check")
     doc = copy.deepcopy(doc)
     doc["run_causes"] = list(doc.get("run_causes") or []) + causes
     judge_doc(doc, results, class_a, report, rows, _summarise())

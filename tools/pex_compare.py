@@ -13,6 +13,7 @@ the sizing file), out adds to CL, e/tail are the output-mirror and tail poles.
 """
 import argparse
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -121,6 +122,94 @@ def build_table(sch, post, caps, sizing=None):
     return "\n".join(lines) + "\n", out_rows
 
 
+class InputError(Exception):
+    """An input that cannot be read as what the table needs; the message names the file and the key."""
+
+
+def _finite(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def read_json(path, what):
+    p = Path(path)
+    if not p.exists():
+        raise InputError(f"{what} {p} missing")
+    try:
+        data = json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        raise InputError(f"{what} {p} unreadable ({e})") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{what} {p}: not a JSON object (a {type(data).__name__})")
+    return data
+
+
+def check_results(res, path, what):
+    """A results file of tools/run_benches.py as the table reads it: conditions (a non-empty table of tables) whose
+    row figures are numbers (null: no value found, e.g. no second pole in the sweep, printed "-"), and Monte Carlo
+    sets whose row figures are numbers. A figure as text, non-finite or of another type is named, never printed."""
+    conds = res.get("conditions")
+    if not isinstance(conds, dict) or not conds or not all(isinstance(c, dict) for c in conds.values()):
+        raise InputError(f"{what} {path}: no conditions (a table of conditions, each a table of figures, expected)")
+    mc = res.get("mc") if res.get("mc") is not None else {}
+    if not isinstance(mc, dict) or not all(isinstance(m, dict) for m in mc.values()):
+        raise InputError(f"{what} {path}: mc is not a table of Monte Carlo sets")
+    meta = res.get("meta") if res.get("meta") is not None else {}
+    if not isinstance(meta, dict) or not isinstance(meta.get("bias", {}), dict):
+        raise InputError(f"{what} {path}: meta (or meta.bias) is not a table")
+    bad = [f"conditions.{c}.{k} = {cd[k]!r}" for c, cd in conds.items() for k, _, _, _ in ROWS
+           if k in cd and cd[k] is not None and not _finite(cd[k])]
+    bad += [f"mc.{n}.{k} = {v!r}" for n, m in mc.items() for k, _, _, _ in MC_ROWS
+            for v in [m.get(k)] if k in m and v is not None and not _finite(v)]
+    cl = meta.get("bias", {}).get("cl")
+    if cl is not None and not (_finite(cl) and cl > 0):
+        bad.append(f"meta.bias.cl = {cl!r}")
+    if bad:
+        raise InputError(f"{what} {path}: not a finite number: {', '.join(bad[:6])}"
+                         + (f" (and {len(bad) - 6} more)" if len(bad) > 6 else ""))
+
+
+def check_caps(caps, path):
+    """flow/pex_wrap.py's caps file: nodes (a table, each node's total_ff a number, its parts numbers), and the
+    counts and total as numbers."""
+    nodes = caps.get("nodes")
+    if not isinstance(nodes, dict):
+        raise InputError(f"extracted capacitances {path}: no nodes table")
+    bad = []
+    for n, e in nodes.items():
+        if not isinstance(e, dict) or not _finite(e.get("total_ff")):
+            bad.append(f"nodes.{n}.total_ff = {e.get('total_ff') if isinstance(e, dict) else e!r}")
+            continue
+        to = e.get("to", {})
+        if not isinstance(to, dict):
+            bad.append(f"nodes.{n}.to = {to!r}")
+        else:
+            bad += [f"nodes.{n}.to.{k} = {v!r}" for k, v in to.items() if not _finite(v)]
+        bad += [f"nodes.{n}.{k} = {e[k]!r}" for k in ("junction_area_um2", "junction_perim_um")
+                if e.get(k) is not None and not _finite(e[k])]
+    bad += [f"{k} = {caps.get(k)!r}" for k in ("fingers", "capacitors", "c_total_ff") if not _finite(caps.get(k))]
+    if bad:
+        raise InputError(f"extracted capacitances {path}: not a finite number: {', '.join(bad[:6])}"
+                         + (f" (and {len(bad) - 6} more)" if len(bad) > 6 else ""))
+
+
+def read_sizing(path):
+    """The hand sizing, when given: it must exist and parse; its predicted C_A, where written, a positive number."""
+    p = Path(path)
+    if not p.exists():
+        raise InputError(f"hand sizing {p} (given by --sizing) missing")
+    try:
+        with open(p, "rb") as fh:
+            sizing = tomllib.load(fh)
+    except (OSError, ValueError) as e:
+        raise InputError(f"hand sizing {p} unreadable ({e})") from None
+    pred = sizing.get("predicted", {})
+    if not isinstance(pred, dict):
+        raise InputError(f"hand sizing {p}: [predicted] is not a table")
+    if "c_a_ff" in pred and not (_finite(pred["c_a_ff"]) and pred["c_a_ff"] > 0):
+        raise InputError(f"hand sizing {p}: predicted.c_a_ff = {pred['c_a_ff']!r} is not a positive number")
+    return sizing
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--schematic", required=True)
@@ -129,17 +218,29 @@ def main(argv=None):
     ap.add_argument("--sizing")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
-    sch = json.loads(Path(a.schematic).read_text())
-    post = json.loads(Path(a.post).read_text())
-    caps = json.loads(Path(a.caps).read_text())
-    sizing = None
-    if a.sizing and Path(a.sizing).exists():
-        with open(a.sizing, "rb") as fh:
-            sizing = tomllib.load(fh)
+    out = Path(a.out)
+    for old in (out, out.with_suffix(".json")):  # no table of an earlier run is left beside a failure
+        old.unlink(missing_ok=True)
+    try:
+        sch = read_json(a.schematic, "schematic results")
+        check_results(sch, a.schematic, "schematic results")
+        post = read_json(a.post, "post-layout results")
+        check_results(post, a.post, "post-layout results")
+        caps = read_json(a.caps, "extracted capacitances")
+        check_caps(caps, a.caps)
+        sizing = read_sizing(a.sizing) if a.sizing else None
+    except InputError as e:
+        print(f"pex_compare: FAIL: {e}; no table written", file=sys.stderr)
+        return 1
+    common = [c for c in sch["conditions"] if c in post["conditions"]]
+    if not common:
+        print(f"pex_compare: FAIL: schematic results {a.schematic} and post-layout results {a.post} share no "
+              f"condition; no table written", file=sys.stderr)
+        return 1
     md, rows = build_table(sch, post, caps, sizing)
     title = (f"# Schematic vs post-layout: {caps.get('cell')} ({sch.get('meta', {}).get('mode')} form)\n\n")
-    Path(a.out).write_text(title + md)
-    Path(a.out).with_suffix(".json").write_text(json.dumps(rows, indent=1))
+    out.write_text(title + md)
+    out.with_suffix(".json").write_text(json.dumps(rows, indent=1))
     print(title + md)
     return 0
 

@@ -9,8 +9,10 @@ the defaults are the NL-CM variants default / cl47 / cl10 and the two-stage vari
 the reports: the headline table (typical, tt 27 C, schematic; offset from Monte Carlo; area from the layout; FOMs
 computed from the tt 27 C Iq, GBW and slew), then per load class every row with each design's own limit
 (spec/spec.toml, spec/two_stage.toml), typical, worst over the grid and post-layout worst. A full-form report is
-required (the short form is refused); nothing is typed in. The verdict is engineering judgement, kept in the milestone note, not generated
-in the --verdict file and included verbatim, after the figures it judges.
+required (the short form is refused); nothing is typed in. A report missing, garbled (not JSON, a figure as text)
+or of the short form stops the page, naming it; a layout.json or the verdict file missing or garbled is named on
+the page and on stderr, and the exit is 1. The verdict is engineering judgement, kept in the milestone note, not
+generated in the --verdict file and included verbatim, after the figures it judges.
 """
 import argparse
 import json
@@ -47,15 +49,86 @@ HEADLINE = [
 ]
 
 
-def load(d):
+class InputError(Exception):
+    """A design's report that cannot be read as one; the message names the file (and the key)."""
+
+
+def _read_json(p):
+    try:
+        data = json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        raise InputError(f"{p} unreadable ({e})") from None
+    if not isinstance(data, dict):
+        raise InputError(f"{p} is not a JSON object")
+    return data
+
+
+def _number(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def entry_problems(es, key):
+    """The entries of one column as the page reads them: each a table with its row, condition and status named,
+    and its measured figure, limit and margin each a finite number or null (not measured, no limit)."""
+    if es is None and key == "post_layout_entries":
+        return []
+    if not isinstance(es, list):
+        return [f"{key} is not a list"]
+    bad = []
+    for i, e in enumerate(es):
+        if not isinstance(e, dict) or not all(isinstance(e.get(k), str) for k in ("row", "condition", "status")):
+            bad.append(f"{key}[{i}] has no row, condition or status")
+            continue
+        bad += [f"{key}[{i}] ({e['row']} at {e['condition']}): {k} = {e[k]!r}" for k in ("measured", "limit", "margin")
+                if e.get(k) is not None and not _number(e[k])]
+    return bad
+
+
+def layout_problems(lay):
+    """layout.json as the page reads it: the area a finite number; width, height and the DRC count numbers where
+    written; the LVS results and the passed table of the types layout_check writes."""
+    bad = [] if _number(lay.get("area_um2")) else [f"area_um2 = {lay.get('area_um2')!r}"]
+    bad += [f"{k} = {lay[k]!r}" for k in ("width_um", "height_um", "drc_errors")
+            if lay.get(k) is not None and not _number(lay[k])]
+    bad += [f"{k} = {lay[k]!r}" for k in ("lvs_klayout_match", "lvs_netgen_match")
+            if lay.get(k) is not None and not isinstance(lay[k], bool)]
+    if lay.get("passed") is not None and not isinstance(lay["passed"], dict):
+        bad.append(f"passed = {lay['passed']!r}")
+    return bad
+
+
+def load(d, problems):
+    """One design's sign-off folder: its report (missing, garbled or of the short form stops the page, naming the
+    file) and its layout.json (missing or garbled: a problem named on the page and on stderr, exit 1; its cells
+    read -)."""
     d = Path(d)
     if not (d / "report.json").exists():
-        sys.exit(f"{d}/report.json is missing: sign the variant off first (make signoff VARIANT={d.name})")
-    rep = json.loads((d / "report.json").read_text())
+        raise InputError(f"{d}/report.json is missing: sign the variant off first (make signoff VARIANT={d.name})")
+    rep = _read_json(d / "report.json")
     if rep.get("mode") != "full":
-        sys.exit(f"{d}/report.json is of the {rep.get('mode')!r} form: the comparison needs full sign-offs")
+        raise InputError(f"{d}/report.json is of the {rep.get('mode')!r} form: the comparison needs full sign-offs")
+    bad = entry_problems(rep.get("entries"), "entries") + entry_problems(rep.get("post_layout_entries"),
+                                                                         "post_layout_entries")
+    for k in ("failed_rows", "post_layout_failed_rows", "causes"):
+        if rep.get(k) is not None and not (isinstance(rep[k], list) and all(isinstance(x, str) for x in rep[k])):
+            bad.append(f"{k} = {rep[k]!r} is not a list of names")
+    if bad:
+        raise InputError(f"{d}/report.json malformed: {'; '.join(bad[:6])}"
+                         + (f" (and {len(bad) - 6} more)" if len(bad) > 6 else ""))
     lay_p = d / "layout.json"
-    lay = json.loads(lay_p.read_text()) if lay_p.exists() else {}
+    lay = {}
+    if not lay_p.exists():
+        problems.append(f"{lay_p} missing: no area, DRC or LVS of {d.name}")
+    else:
+        try:
+            lay = _read_json(lay_p)
+        except InputError as e:
+            problems.append(str(e))
+        else:
+            bad = layout_problems(lay)
+            if bad:
+                problems.append(f"{lay_p} malformed: {', '.join(bad)}")
+                lay = {}
     return {"name": d.name, "rep": rep, "lay": lay, "dir": d}
 
 
@@ -142,10 +215,20 @@ def main(argv=None):
     ap.add_argument("--verdict", default=str(ROOT / "docs" / "two-stage-verdict.md"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "two-stage-vs-nlcm.md"))
     a = ap.parse_args(argv)
-    loads = []
-    for spec in a.load or DEFAULT_LOADS:
-        cl, nl_dir, ts_dir = spec.split(":")
-        loads.append((float(cl), load(ROOT / nl_dir), load(ROOT / ts_dir)))
+    loads, problems = [], []
+    try:
+        for spec in a.load or DEFAULT_LOADS:
+            parts = spec.split(":")
+            if len(parts) != 3:
+                raise InputError(f"--load {spec!r} is not CL_PF:NLCM_BUILD_DIR:TWO_STAGE_BUILD_DIR")
+            try:
+                cl = float(parts[0])
+            except ValueError:
+                raise InputError(f"--load {spec!r}: the load {parts[0]!r} is not a number") from None
+            loads.append((cl, load(ROOT / parts[1], problems), load(ROOT / parts[2], problems)))
+    except InputError as e:
+        print(f"two_stage_compare: FAIL: {e}; no page written", file=sys.stderr)
+        return 1
     spec_ts = {r["id"]: r for r in tomllib.loads((ROOT / "spec" / "two_stage.toml").read_text())["row"]}
     spec_nl = {r["id"]: r for r in tomllib.loads((ROOT / "spec" / "spec.toml").read_text())["row"]}
 
@@ -194,8 +277,9 @@ def main(argv=None):
         for label, d in (("two-stage " + ts["name"], ts), ("NL-CM " + nl["name"], nl)):
             lay = d["lay"]
             L.append(f"| {label} | {fmt(lay.get('area_um2'))} | {fmt(lay.get('width_um'))} × {fmt(lay.get('height_um'))} | "
-                     f"{lay.get('drc_errors')} | {lay.get('lvs_klayout_match')} | {lay.get('lvs_netgen_match')} | "
-                     f"{(lay.get('passed') or {}).get('ring')} | {(lay.get('passed') or {}).get('match')} |")
+                     f"{lay.get('drc_errors', '-')} | {lay.get('lvs_klayout_match', '-')} | "
+                     f"{lay.get('lvs_netgen_match', '-')} | {(lay.get('passed') or {}).get('ring', '-')} | "
+                     f"{(lay.get('passed') or {}).get('match', '-')} |")
         L.append("")
         for label, d in (("two-stage", ts), ("NL-CM", nl)):
             L.append(f"- {label} `{d['name']}`: {status(d)}.")
@@ -204,13 +288,20 @@ def main(argv=None):
         L.append("")
 
     vp = Path(a.verdict)
-    if vp.exists():
+    try:
         L += [vp.read_text().rstrip(), ""]
-    else:
-        L += ["(no verdict file: " + str(vp) + ")", ""]
+    except FileNotFoundError:
+        problems.append(f"verdict file {vp} missing: the page has no verdict")
+    except (OSError, UnicodeDecodeError) as e:
+        problems.append(f"verdict file {vp} unreadable ({e}): the page has no verdict")
+    if problems:
+        L += ["**FAIL: inputs missing or garbled** (the cells that depend on them read -):", ""]
+        L += [f"- {p}" for p in problems] + [""]
     Path(a.out).write_text("\n".join(L) + "\n")
-    print(f"{a.out}: written")
-    return 0
+    for p in problems:
+        print(f"two_stage_compare: FAIL: {p}", file=sys.stderr)
+    print(f"{a.out}: written" + (f" (FAIL: {len(problems)} inputs missing or garbled)" if problems else ""))
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
