@@ -1,5 +1,6 @@
 """Inputs of five verdict and comparison tools read as what they claim to be (issue 32, part 2), beyond the
-remove/garble cases of tests/test_gate_inputs.py: a cross-check document whose meta or second runs are malformed;
+remove/garble cases of tests/test_gate_inputs.py: a cross-check document whose meta or second runs are malformed,
+and the variant file of `crosscheck.py run` missing or garbled;
 the planted layout fault's verdict, which counts a catch only on a measured figure past its limit; a NaN figure in
 the schematic-vs-post-layout table and in the before/after page; a one-sided post-layout comparison; a layout
 figure as text in the two-stage comparison. Each case runs the tool on small made-up files in a scratch folder
@@ -8,6 +9,7 @@ figure as text in the two-stage comparison. Each case runs the tool on small mad
 import contextlib
 import io
 import json
+import re
 import sys
 import tempfile
 import unittest
@@ -87,6 +89,30 @@ class CrosscheckDocument(Case):
         rc, out = self.judge(damage)
         self.assertNotEqual(rc, 0, out[-1500:])
         self.assertIn("results.json is not a JSON object", out)
+
+
+class CrosscheckRunVariant(Case):
+    """`crosscheck.py run`: its variant file missing or garbled stops it naming the file, before any deck runs."""
+
+    def run_with(self, text):
+        with tempfile.TemporaryDirectory() as d:
+            d = Path(d)
+            (d / "results.json").write_text(json.dumps({"meta": {"mode": "short"}, "conditions": {}}))
+            if text is not None:
+                (d / "v.toml").write_text(text)
+            return run(xc.main, ["run", "--netlist", str(d / "x.spice"), "--cell", "x", "--variant", str(d / "v.toml"),
+                                 "--results", str(d / "results.json"), "--out", str(d / "xc.json")])
+
+    def test_variant_file_removed(self):
+        self.fails_naming(*self.run_with(None), "v.toml", "missing")
+
+    def test_variant_file_truncated(self):
+        self.fails_naming(*self.run_with('name = "v"\ntail_current_pa =\n'), "v.toml", "unreadable")
+
+    def test_variant_number_replaced_by_text(self):
+        text = (ROOT / "variants" / "default.toml").read_text()
+        text = re.sub(r"^(tail_current_pa\s*=\s*)(\S+)", r'\1"\2 pA"', text, count=1, flags=re.M)
+        self.fails_naming(*self.run_with(text), "v.toml")
 
 
 class PexExpectVerdict(Case):

@@ -1273,8 +1273,23 @@ def cmd_run(a):
     if results is None:
         print("\n".join(causes))
         return 1
-    variant = rb.read_toml(a.variant)
-    bias = rb.bias_of(variant)
+    try:
+        variant = rb.read_toml(a.variant)
+        bias = rb.bias_of(variant)
+        if not isinstance(variant.get("name"), str):
+            raise KeyError("name")
+    except FileNotFoundError:
+        print(f"crosscheck: FAIL: variant file {a.variant} missing")
+        return 1
+    except (OSError, ValueError) as e:
+        print(f"crosscheck: FAIL: variant file {a.variant} unreadable ({e})")
+        return 1
+    except KeyError as e:
+        print(f"crosscheck: FAIL: variant file {a.variant}: key {e} missing or not a name")
+        return 1
+    except (TypeError, ZeroDivisionError) as e:
+        print(f"crosscheck: FAIL: variant file {a.variant}: a bias value of the wrong type or zero ({e})")
+        return 1
     meta_r = results.get("meta") or {}
     mode = meta_r.get("mode")
     if mode not in ("short", "full"):
