@@ -481,6 +481,7 @@ class OtherPages(unittest.TestCase):
                "status": "FAIL" if (fail and c == "ss_m40") else "PASS"} for c in ("tt_27", "ss_m40", "ff_85")]
         (b / "report.json").write_text(json.dumps({"mode": "full", "status": status, "entries": es,
                                                    "post_layout_entries": es, "failed_rows": [], "causes": []}))
+        (b / "layout.json").write_text(json.dumps({"area_um2": 1200.0}))
         return b
 
     def test_two_stage_comparison(self):
@@ -490,7 +491,9 @@ class OtherPages(unittest.TestCase):
         rec = record(nl, time.time() - 60)
         out = self.tmp / "cmp.md"
         with contextlib.redirect_stdout(io.StringIO()):
-            rc = two_stage_compare.main(["--load", f"160:{nl}:{ts}", "--verdict", str(self.tmp / "none.md"),
+            verdict = self.tmp / "verdict.md"
+            verdict.write_text("The verdict: engineering judgement, kept in the milestone note.\n")
+            rc = two_stage_compare.main(["--load", f"160:{nl}:{ts}", "--verdict", str(verdict),
                                          "--out", str(out)])
         text = out.read_text()
         self.assertEqual(rc, 0)
@@ -505,11 +508,14 @@ class OtherPages(unittest.TestCase):
             b = self.tmp / w
             b.mkdir()
             (b / "results.json").write_text(json.dumps({"conditions": {"tt_27": {"iq": 2.0 if w == "before" else 2.1}}}))
+            (b / "class_a").mkdir()
+            (b / "class_a" / "results.json").write_text(json.dumps({"conditions": {"tt_27": {"iq": 2.0}}}))
             dirs[w] = b
         rec = record(dirs["after"], time.time() - 60)
         out = self.tmp / "ba.md"
         with contextlib.redirect_stdout(io.StringIO()):
-            compare_results.main(["--before", str(dirs["before"]), "--after", str(dirs["after"]), "--out", str(out)])
+            rc = compare_results.main(["--before", str(dirs["before"]), "--after", str(dirs["after"]), "--out", str(out)])
+        self.assertEqual(rc, 0)
         text = out.read_text()
         self.assertTrue(run_stamp.stamped(text))
         self.check_rows(self.runs_rows(text), f"after ({dirs['after']})", f"before ({dirs['before']})", rec)
