@@ -36,13 +36,48 @@ import matching_check
 
 
 def boundary(gds, cell):
+    """(width, height) in um of `cell`'s boundary (prBoundary, 189/0) in `gds`. A GDS that KLayout cannot read
+    (cut short, of another format), without the cell, or whose cell draws no boundary raises InputError naming
+    the file: the area cannot be measured (an empty box's extent is no area)."""
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(gds)
-    c = ly.cell(cell)
+    try:
+        ly.read(gds)
+    except Exception as e:  # noqa: BLE001 - KLayout's reader raises RuntimeError (and others) on a bad stream
+        raise InputError(f"the GDS {gds} cannot be read by KLayout (cut short or not GDS): "
+                         f"{str(e).strip().splitlines()[0] if str(e).strip() else e.__class__.__name__}") from None
+    c = ly.cell(cell) if ly.has_cell(cell) else None
+    if c is None:
+        tops = ", ".join(t.name for t in ly.top_cells()) or "none"
+        raise InputError(f"the GDS {gds} has no cell {cell} (its top cells: {tops})")
     r = kdb.Region(c.begin_shapes_rec(ly.layer(189, 0)))
     b = r.bbox()
+    if b.empty() or b.width() <= 0 or b.height() <= 0:
+        raise InputError(f"cell {cell} of the GDS {gds} draws no boundary (189/0): no area to measure")
     return b.width() * ly.dbu, b.height() * ly.dbu
+
+
+class InputError(Exception):
+    """An input of the check that cannot be read: the check stops, naming it (exit 1, no layout.json written)."""
+
+
+def read_variant(path):
+    """(name, sha256) of the variant file; InputError naming it when it is missing, unreadable, not TOML, or
+    without its name."""
+    vf = Path(path)
+    try:
+        data = vf.read_bytes()
+    except FileNotFoundError:
+        raise InputError(f"the variant file {vf} is missing") from None
+    except OSError as e:
+        raise InputError(f"the variant file {vf} cannot be read ({e})") from None
+    try:
+        name = tomllib.loads(data.decode()).get("name")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise InputError(f"the variant file {vf} is not valid TOML (cut short or garbled): {e}") from None
+    if not isinstance(name, str) or not name:
+        raise InputError(f"the variant file {vf} has no name = \"...\" (found {name!r})")
+    return name, hashlib.sha256(data).hexdigest()
 
 
 def drc_step(rc, dbs, rd):
@@ -77,9 +112,12 @@ def main():
     d = Path(a.dir).resolve()
     cell = a.cell
     gds, cdl, spice = d / f"{cell}.gds", d / f"{cell}.cdl", d / f"{cell}.spice"
+    out = Path(a.json) if a.json else d / "layout.json"
+    # the record is deleted first and written last: a check stopped on an input leaves no record behind it
+    out.unlink(missing_ok=True)
     for f in (gds, cdl, spice):
         if not f.exists():
-            sys.exit(f"layout_check: missing {f}")
+            sys.exit(f"layout_check: FAIL, missing {f}")
     checks = [c for c in a.checks.split(",") if c]
     expect = [c for c in a.expect_fail.split(",") if c]
     ihp = Path(a.ihp)
@@ -88,11 +126,12 @@ def main():
            "netlist_sha256": hashlib.sha256(spice.read_bytes()).hexdigest(),
            "cdl_sha256": hashlib.sha256(cdl.read_bytes()).hexdigest(),
            "gds_sha256": hashlib.sha256(gds.read_bytes()).hexdigest()}
-    if a.variant_file:
-        vf = Path(a.variant_file)
-        res["variant_sha256"] = hashlib.sha256(vf.read_bytes()).hexdigest()
-        res["variant"] = tomllib.loads(vf.read_text()).get("name")
-    w, h = boundary(str(gds), cell)
+    try:
+        if a.variant_file:
+            res["variant"], res["variant_sha256"] = read_variant(a.variant_file)
+        w, h = boundary(str(gds), cell)
+    except InputError as e:
+        sys.exit(f"layout_check: FAIL, {e}")
     # the area exactly (w and h are on the 1 nm grid): it is judged, here and by the gate's area row, on this
     # figure; a rounded one let 1500.000775 um2 pass as 1500.0 (issue 23); printing rounds
     res.update(width_um=round(w, 3), height_um=round(h, 3), area_um2=w * h)
@@ -197,7 +236,6 @@ def main():
         # the planted fault is caught only by a DRC run that finished (as flow/block_drc.py's judge for the
         # density fault): a dead deck's exit 1 beside the planted violation is no catch
         ok, res["verdict"] = False, "FAULT NOT CAUGHT AS EXPECTED"
-    out = Path(a.json) if a.json else d / "layout.json"
     out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())
     print(f"{cell}: {summary}; area {res['area_um2']:.2f} um2; drc_errors={res.get('drc_errors')}; "

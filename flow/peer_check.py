@@ -11,7 +11,9 @@ A step that cannot run fails the check, named: no case in cases.txt, the kit-dev
 non-zero, a DRC run that did not finish or a report that cannot be read in full (flow/block_drc.py's
 kit_drc_step: the exit code, the kit's verdict line, flow/drc_count.py's reader), and a marker that
 cannot be given to one case (in a cell that is neither a case nor the top, or in the top with no
-position).
+position). So does an input that cannot be read, named before any kit run: cases.txt missing or
+unreadable, ours.gds missing, not readable by KLayout (cut short, another format) or without a case's
+cell; and kit.gds without a case's KIT_ cell. peer.md and peer.json are deleted first and written last.
 """
 import argparse
 import json
@@ -124,6 +126,25 @@ def drc(ihp, gds, top, rd):
     return per, probs, sorted(str(p) for p in rd.glob("*.lyrdb"))
 
 
+def read_gds(path, names, what):
+    """The layout of the GDS `path` holding every cell of `names`; the check stops, naming the file (`what`), when
+    the GDS is missing, cannot be read by KLayout, or lacks one of the cells."""
+    if not path.is_file():
+        sys.exit(f"peer check: FAIL, {what} {path} is missing")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(path))
+    except Exception as e:  # noqa: BLE001 - KLayout's reader raises RuntimeError (and others) on a bad stream
+        first = (str(e).strip().splitlines() or [e.__class__.__name__])[0]
+        sys.exit(f"peer check: FAIL, {what} {path} cannot be read by KLayout (cut short or not GDS): {first}")
+    missing = [n for n in names if not ly.has_cell(n)]
+    if missing:
+        tops = ", ".join(t.name for t in ly.top_cells()) or "none"
+        sys.exit(f"peer check: FAIL, {what} {path} has no cell {', '.join(missing)} of the cases in cases.txt "
+                 f"(its top cells: {tops})")
+    return ly
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--dir", required=True)
@@ -131,10 +152,20 @@ def main():
     a = ap.parse_args()
     d = Path(a.dir).resolve()
     ihp = Path(a.ihp)
-    cases = [ln.split() for ln in (d / "cases.txt").read_text().splitlines() if ln.strip()]
-    bad = [" ".join(c) for c in cases if len(c) != 5 or not all(x.isdigit() for x in c[2:])]
+    for f in ("peer.md", "peer.json"):
+        (d / f).unlink(missing_ok=True)
+    try:
+        text = (d / "cases.txt").read_text()
+    except FileNotFoundError:
+        sys.exit(f"peer check: FAIL, {d / 'cases.txt'} is missing: no case to draw")
+    except (OSError, UnicodeDecodeError) as e:
+        sys.exit(f"peer check: FAIL, {d / 'cases.txt'} cannot be read ({e.__class__.__name__}: {e})")
+    cases = [ln.split() for ln in text.splitlines() if ln.strip()]
+    bad = [" ".join(c) for c in cases if len(c) != 5 or not all(x.isdigit() for x in c[2:])
+           or not c[0].startswith("OURS_") or c[1] not in ("nmos", "pmos")]
     if not cases or bad:
-        sys.exit(f"peer check: {d / 'cases.txt'}: " + (f"unparsed line(s) {bad}" if bad else "no case"))
+        sys.exit(f"peer check: FAIL, {d / 'cases.txt'}: " + (f"unparsed line(s) {bad}" if bad else "no case"))
+    ours = read_gds(d / "ours.gds", [c[0] for c in cases], "ours.gds")
     env = dict(os.environ, KLAYOUT_PATH=str(ihp / "libs.tech/klayout"))
     (d / "kit.gds").unlink(missing_ok=True)
     rc, _ = run(["klayout", "-zz", "-rd", f"cases={d / 'cases.txt'}", "-rd", f"out={d / 'kit.gds'}",
@@ -142,9 +173,7 @@ def main():
     if rc != 0 or not (d / "kit.gds").exists():
         sys.exit(f"peer check: the kit devices (flow/peer_kit.py) exited {rc}, kit.gds "
                  f"{'written' if (d / 'kit.gds').exists() else 'missing'} (see {d / 'peer_kit.log'})")
-    ours, kit = kdb.Layout(), kdb.Layout()
-    ours.read(str(d / "ours.gds"))
-    kit.read(str(d / "kit.gds"))
+    kit = read_gds(d / "kit.gds", [c[0].replace("OURS_", "KIT_") for c in cases], "kit.gds (flow/peer_kit.py's)")
     for name, pol, *_ in cases:
         add_tie(ours, kit, name, name.replace("OURS_", "KIT_"), pol)
     rows, fails = [], []

@@ -11,7 +11,11 @@ Iout-Vid with the output held at Vcm (peak sourcing and sinking current), quiesc
 Limits: DC gain within 1 dB, GBW within 10 %, phase margin within 5 deg, each slew rate within 20 %,
 each peak current within 20 %. Exit 1 if any row fails; a row whose figure is missing, not a number
 or not finite on either side fails, naming it (figure()), and so does a model_params.json that
-cannot be read (read_params()).
+cannot be read (read_params()). An input that cannot be read fails before any bench, naming the file
+(read_inputs()): the variant file missing, not TOML, or without a number or the topology the benches
+need; the transistor netlist missing or without the cell's .subckt; the .osdi missing or empty. A bench
+that stops (ngspice's error, a run of no result) fails naming the side and its file; a planted fault
+whose bench stops is not counted as caught.
 
 --planted also runs the model with planted faults (instance parameters of the same .osdi; NL-CM:
 gm x0.8, class AB: boost growth rate /10, the node-A pole moved to twice the GBW; two-stage
@@ -159,6 +163,68 @@ def read_params(osdi, planted):
     return p, None
 
 
+VARIANT_NUMBERS = ("supply_mv", "tail_current_pa", "bias_ratio", "load_class_pf")  # what Conditions reads
+TOPOLOGIES = ("class_ab", "class_a", "two_stage")
+
+
+def read_inputs(variant, spice, osdi, cell):
+    """(Conditions, problems) of the command's inputs: each input that cannot be read is a problem naming its
+    file, and Conditions is None when the variant file is one of them."""
+    import re
+    import tomllib
+    probs, c = [], None
+    try:
+        with open(variant, "rb") as f:
+            v = tomllib.load(f)
+    except FileNotFoundError:
+        probs.append(f"variant file {variant} is missing")
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        probs.append(f"variant file {variant} is unreadable ({e.__class__.__name__}: {e})")
+    else:
+        for k in VARIANT_NUMBERS:
+            x = v.get(k)
+            if k not in v:
+                probs.append(f"variant file {variant}: {k} missing")
+            elif isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
+                probs.append(f"variant file {variant}: {k} = {x!r} is not a positive number")
+        if v.get("topology") not in TOPOLOGIES:
+            probs.append(f"variant file {variant}: topology = {v.get('topology')!r} is not one of "
+                         f"{', '.join(TOPOLOGIES)}")
+        if not probs:
+            c = mb.Conditions.from_variant(variant)
+    try:
+        with open(spice) as f:
+            text = f.read()
+    except FileNotFoundError:
+        probs.append(f"transistor netlist {spice} is missing")
+    except (OSError, UnicodeDecodeError) as e:
+        probs.append(f"transistor netlist {spice} is unreadable ({e.__class__.__name__}: {e})")
+    else:
+        if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
+            probs.append(f"transistor netlist {spice}: no .subckt {cell} in it")
+        if not re.search(rf"^\.ends\b", text, re.M | re.I):
+            probs.append(f"transistor netlist {spice}: no .ends (the file is cut short)")
+    if not os.path.isfile(osdi):
+        probs.append(f"compiled model {osdi} is missing")
+    elif os.path.getsize(osdi) == 0:
+        probs.append(f"compiled model {osdi} is empty")
+    return c, probs
+
+
+def measured(futures, what):
+    """{name: figures} of the benches' futures, and the problems of those that stopped, each naming what ran
+    (`what`: name -> the side and its file)."""
+    out, probs = {}, []
+    for k, f in futures.items():
+        try:
+            out[k] = f.result()
+        except Exception as e:  # noqa: BLE001 - a bench that stops is a failure named here, never a pass
+            msg = str(e).strip().splitlines()
+            probs.append(f"the benches of {what[k]} failed: {e.__class__.__name__}: "
+                         + " / ".join(msg[:1] + msg[-6:] if len(msg) > 7 else msg))
+    return out, probs
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--variant", required=True)
@@ -170,7 +236,11 @@ def main():
     ap.add_argument("--planted", action="store_true")
     a = ap.parse_args()
     work = a.work or tempfile.mkdtemp(prefix="model_compare_")
-    c = mb.Conditions.from_variant(a.variant)
+    c, bad_inputs = read_inputs(a.variant, a.spice, a.osdi, a.cell)
+    if bad_inputs:
+        for b in bad_inputs:
+            print(f"model_compare: FAIL: {b}")
+        return 1
     tr_dut = mb.Dut.transistor(a.spice, a.cell)
     p, bad = read_params(a.osdi, a.planted)
     if bad:
@@ -188,11 +258,17 @@ def main():
             duts["plant_slow_boost"] = mb.Dut.model(a.osdi, a.cell, slew_scale=1 / 10)
         # the non-dominant pole moved down to twice the measured GBW
         duts["plant_pole"] = mb.Dut.model(a.osdi, a.cell, fpa=2 * p["gbw_hz"])
+    what = {"transistor": f"the transistor netlist {a.spice}", "model": f"the model {a.osdi}"}
+    what.update({k: f"the planted fault {k} (of {a.osdi})" for k in duts if k != "model"})
     with cf.ThreadPoolExecutor(max_workers=len(duts) + 1) as ex:
-        f_tr = ex.submit(measure, tr_dut, c, os.path.join(work, "transistor"))
-        f_m = {k: ex.submit(measure, d, c, os.path.join(work, k)) for k, d in duts.items()}
-        tr = f_tr.result()
-        res = {k: f.result() for k, f in f_m.items()}
+        futures = {"transistor": ex.submit(measure, tr_dut, c, os.path.join(work, "transistor"))}
+        futures.update({k: ex.submit(measure, d, c, os.path.join(work, k)) for k, d in duts.items()})
+        res, stopped = measured(futures, what)
+    if stopped:
+        for b in stopped:
+            print(f"model_compare: FAIL: {b}")
+        return 1
+    tr = res["transistor"]
     ok, rows = compare(tr, res["model"])
     print(f"model_compare: {a.cell} (mos_tt, 27 C; CL {c.cl * 1e12:g} pF, Ibias {c.ibias * 1e9:g} nA)")
     print(table(rows, tr, res["model"]))

@@ -915,10 +915,15 @@ def region_check(res, devices, binding, topology, vds3_mv):
         v = res.get(f"opdev_{d['name']}")
         sch = binding.get(d["name"])
         want = expect.get(sch)
-        if v is None or not isinstance(v[0], list):
+        if v is None or not v or not isinstance(v[0], list):
             bad.append(f"{d['name']}: operating point missing")
             continue
-        ids, vds, vdss, vgs, vth = v[0]
+        op = v[0]
+        if len(op) != 5 or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                                   for x in op):
+            bad.append(f"{d['name']}: operating point unreadable: {op!r}, not 5 finite numbers (ids vds vdss vgs vth)")
+            continue
+        ids, vds, vdss, vgs, vth = op
         if want == "off":
             got = "off" if abs(ids) < OFF_CURRENT_A else "on"
         elif vds >= vdss:

@@ -18,7 +18,9 @@ both match), never from the time the page is rendered. Where no record holds a f
 "not recorded"; the verdict line (build/<v>/signoff.verdict, "<rc> <line>", which ends with the wall time
 in seconds) gives the wall time and its file's modification time the end of a run that left no record.
 
-  run_stamp.py record --dir build/<v> --t0 EPOCH [--rc N] [--line TEXT]   write a record (what verdict.py does)
+  run_stamp.py record --dir build/<v> --t0 EPOCH [--rc N] [--line TEXT] [--what NAME]
+                                                        write a record (what verdict.py does); NAME, the run's
+                                                        name, defaults to `make <the outermost make's goals>`
   run_stamp.py check [--all-fields] PAGE...                             exit 1 naming each page with no stamp
                                                                         (--all-fields: or with a field not recorded)
 
@@ -121,8 +123,43 @@ def utc(t):
     return dt.datetime.fromtimestamp(t, dt.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
 
 
-def collect(b, t0, t1=None, rc=None, line=None, root=ROOT):
-    """The record of the run that started at t0 (epoch seconds) and ends now (or t1), for build folder b."""
+# make's options that take the next word as their value (`make -C dir`, `-j 8`): that word is no goal
+_MAKE_VALUE_OPTS = {"-C", "-f", "-I", "-o", "-W", "--directory", "--file", "--makefile", "--include-dir",
+                    "--old-file", "--assume-old", "--what-if", "--new-file", "--assume-new"}
+_MAKE_OPTIONAL_NUMBER = {"-j", "-l", "--jobs", "--load-average", "--max-load"}
+
+
+def make_goals(argv):
+    """The goals named on a make command line (its words that are neither options, their values, nor
+    VAR=value assignments), in order."""
+    goals, skip = [], False
+    for i, w in enumerate(argv[1:], 1):
+        if skip:
+            skip = False
+            continue
+        if w in _MAKE_VALUE_OPTS:
+            skip = True
+        elif w in _MAKE_OPTIONAL_NUMBER:
+            skip = i + 1 < len(argv) and argv[i + 1].isdigit()
+        elif not w.startswith("-") and "=" not in w:
+            goals.append(w)
+    return goals
+
+
+def what_of(argv):
+    """The run's name derived from the outermost make's command line: `make <its goals>`, or `make signoff`
+    for a make with no goal (the Makefile's default goal, `all: signoff`); None with no make above."""
+    if not argv:
+        return None
+    goals = make_goals(argv)
+    return "make " + (" ".join(goals) if goals else "signoff")
+
+
+def collect(b, t0, t1=None, rc=None, line=None, root=ROOT, what=None):
+    """The record of the run that started at t0 (epoch seconds) and ends now (or t1), for build folder b.
+    what: the run's name as its caller gives it (`make signoff`, `make tile-signoff`, `tools/crosscheck.py
+    run`); when the caller names none, it is derived from the outermost make's goals (what_of), and it is None
+    when no make is above this process."""
     t1 = time.time() if t1 is None else t1
     b = Path(b)
     files = {}
@@ -131,7 +168,8 @@ def collect(b, t0, t1=None, rc=None, line=None, root=ROOT):
             m = p.stat().st_mtime
             files[str(p.relative_to(b))] = {"sha256": sha256(p), "mtime": m, "this_run": m >= t0 - 1}
     argv = outermost_make()
-    return {"what": "make signoff", "build": str(b), "command": shlex.join(argv) if argv else None,
+    return {"what": what if what is not None else what_of(argv), "build": str(b),
+            "command": shlex.join(argv) if argv else None,
             "command_source": "the outermost make's command line (/proc)" if argv else None,
             "commit": git_commit(root), "started": t0, "ended": t1, "started_utc": utc(t0), "ended_utc": utc(t1),
             "wall_s": round(t1 - t0, 1), "cores": cores(), "rc": rc, "verdict": line, "files": files}
@@ -322,12 +360,13 @@ def main(argv=None):
     r.add_argument("--t0", type=float, required=True)
     r.add_argument("--rc", type=int)
     r.add_argument("--line")
+    r.add_argument("--what", help="the run's name (e.g. 'make tile-signoff'); default: the outermost make's goals")
     c = sub.add_parser("check")
     c.add_argument("--all-fields", action="store_true", help="a field not recorded fails the page too")
     c.add_argument("pages", nargs="+")
     a = ap.parse_args(argv)
     if a.cmd == "record":
-        write_record(a.dir, collect(a.dir, a.t0, rc=a.rc, line=a.line))
+        write_record(a.dir, collect(a.dir, a.t0, rc=a.rc, line=a.line, what=a.what))
         return 0
     bad = unstamped(a.pages, a.all_fields)
     for p in bad:

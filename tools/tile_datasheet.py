@@ -22,16 +22,20 @@ MEASURED = ("tile_check.json", "op_schematic.json", "op_post.json", "coupling.js
 
 
 def tile_stamp(d, cell):
-    """The stamp of the run that wrote the tile's measured files: from a run record of the folder that holds
-    them all (tools/run_stamp.py), else their modification times as the date and every other field not
-    recorded (the tile's sign-off writes no run record)."""
+    """The stamp of the run that wrote the tile's measured files: from the run record of the folder that holds
+    them all (tools/run_stamp.py; make tile-signoff writes it before its datasheet step) when that record is of
+    the run that wrote every one of them, else their modification times as the date and every other field not
+    recorded (no record, or the files written by another run than the recorded one, e.g. a single tile step
+    run after the sign-off)."""
     names = [f for f in (f"{cell}.json",) + MEASURED if (Path(d) / f).is_file()]
     rec = run_stamp.record_of(d, names) if names else None
     if rec is not None:
         return run_stamp.fields_of_record(rec, run_stamp.rel(Path(d) / run_stamp.RECORD))
     return run_stamp.files_stamp([Path(d) / f for f in names],
-                                 f"no run record in {run_stamp.rel(d)} (make tile-signoff writes none); the date is "
-                                 f"the span of the modification times of the {len(names)} measured files this page reads")
+                                 f"no run record in {run_stamp.rel(d)} of the run that wrote these files (make "
+                                 f"tile-signoff writes one before its datasheet step: none was written, or another "
+                                 f"run wrote the files); the date is the span of the modification times of the "
+                                 f"{len(names)} measured files this page reads")
 
 
 def load(p):

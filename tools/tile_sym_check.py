@@ -7,6 +7,10 @@ must list exactly the subcircuit's ports, in order, each on the net of the same 
 
 --plant-swap checks a copy of the symbol with its first two pin boxes exchanged (planted fault: the
 check must then FAIL; exit 0 only if it does).
+
+An input that cannot be read (the symbol or the SPICE netlist missing or unreadable, a symbol without a pin box,
+a netlist without the cell's .subckt line) fails in both modes, naming the file, and so does xschem missing or
+writing no netlist: a check that cannot run is neither a match nor a caught fault.
 """
 import argparse
 import re
@@ -24,8 +28,47 @@ def pins_of_symbol(text):
     return out
 
 
+class CannotRun(Exception):
+    """The check could not run (xschem missing, or writing no netlist): a failure in both modes."""
+
+
+def read_text(path, what):
+    """(text, None) of an input, or (None, the failure naming the file) when it is missing or unreadable."""
+    try:
+        return Path(path).read_text(), None
+    except FileNotFoundError:
+        return None, f"{what} {path} is missing"
+    except (OSError, UnicodeDecodeError) as e:
+        return None, f"{what} {path} cannot be read ({e.__class__.__name__}: {e})"
+
+
+def input_problems(sym, spice, cell):
+    """The failures of the inputs themselves, each naming its file: [] when both can be read, the symbol has a pin
+    box and the netlist has the cell's .subckt line."""
+    probs = []
+    text, err = read_text(sym, "symbol")
+    if err:
+        probs.append(err)
+    elif not pins_of_symbol(text):
+        probs.append(f"symbol {sym} has no pin box (no line 'B 5 x0 y0 x1 y1 {{name=... dir=...}}'): not a symbol "
+                     f"of a subcircuit")
+    net, err = read_text(spice, "SPICE netlist")
+    if err:
+        probs.append(err)
+    elif subckt_ports(net, cell) is None:
+        probs.append(f"no .subckt {cell} in {spice}")
+    return probs
+
+
+def subckt_ports(text, cell):
+    return next((l.split()[2:] for l in text.splitlines() if l.lower().startswith(f".subckt {cell.lower()} ")), None)
+
+
 def check(sym, spice, cell, ihp, work):
     work.mkdir(parents=True, exist_ok=True)
+    probs = input_problems(sym, spice, cell)
+    if probs:
+        return probs
     text = Path(sym).read_text()
     shutil.copy(sym, work / f"{cell}.sym")
     lines = ["v {xschem version=3.4.4 file_version=1.2\n}", "G {}", "K {}", "V {}", "S {}", "E {}",
@@ -33,18 +76,25 @@ def check(sym, spice, cell, ihp, work):
     for i, (name, x, y) in enumerate(pins_of_symbol(text)):
         lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=l{i} sig_type=std_logic lab={name}}}")
     (work / "t.sch").write_text("\n".join(lines) + "\n")
-    (Path.home() / ".xschem").mkdir(exist_ok=True)  # a fresh HOME (CI): xschem may exit 1 without it
-    r = subprocess.run(["xschem", "--rcfile", str(Path(ihp) / "libs.tech/xschem/xschemrc"), "-n", "-s", "-q",
-                        "-x", "--tcl", "set undo_type memory", "-o", str(work), "-N", "t.spice", str(work / "t.sch")],
-                       capture_output=True, text=True, cwd=work)
-    net = (work / "t.spice").read_text() if (work / "t.spice").exists() else ""
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)  # a fresh HOME (CI): xschem may exit 1 without it
+    try:
+        r = subprocess.run(["xschem", "--rcfile", str(Path(ihp) / "libs.tech/xschem/xschemrc"), "-n", "-s", "-q",
+                            "-x", "--tcl", "set undo_type memory", "-o", str(work), "-N", "t.spice",
+                            str(work / "t.sch")], capture_output=True, text=True, cwd=work)
+    except OSError as e:
+        raise CannotRun(f"xschem could not be started ({e})") from None
+    # xschem's exit code is not its verdict here: it exits 10 on this test schematic's undriven and open nets
+    # (every label is a lone pin), netlist written; what is judged is the netlist's instance card
+    if not (work / "t.spice").exists():
+        raise CannotRun(f"xschem (exit {r.returncode}) wrote no netlist {work / 't.spice'}: "
+                        f"{(r.stdout + r.stderr).strip()[-400:]}")
+    net = (work / "t.spice").read_text()
     net = re.sub(r"\n\+", " ", net)  # continuation lines
     probs = []
     if "IS MISSING" in r.stdout + r.stderr + net:
         probs.append("xschem could not find a symbol")
     inst = next((l.split() for l in net.splitlines() if l.lower().startswith("x1 ")), None)
-    ports = next((l.split()[2:] for l in Path(spice).read_text().splitlines()
-                  if l.lower().startswith(f".subckt {cell.lower()} ")), None)
+    ports = subckt_ports(Path(spice).read_text(), cell)
     if ports is None:
         probs.append(f"no .subckt {cell} in {spice}")
     if inst is None:
@@ -71,6 +121,14 @@ def main():
     work = Path(a.workdir).resolve()
     shutil.rmtree(work, ignore_errors=True)
     sym = a.sym
+    bad = input_problems(a.sym, a.spice, a.cell)
+    if a.plant_swap and not bad and len(pins_of_symbol(Path(a.sym).read_text())) < 2:
+        bad.append(f"symbol {a.sym} has fewer than two pin boxes: the planted swap cannot be made")
+    if bad:
+        for p in bad:
+            print("  ", p)
+        print(f"{a.cell} symbol: FAIL, the check cannot run (an input missing or unreadable: {a.sym}, {a.spice})")
+        return 1
     if a.plant_swap:
         text = Path(a.sym).read_text().splitlines()
         idx = [i for i, l in enumerate(text) if l.startswith("B 5 ")][:2]
@@ -78,7 +136,12 @@ def main():
         work.mkdir(parents=True)
         sym = str(work / "swapped.sym")
         Path(sym).write_text("\n".join(text) + "\n")
-    probs = check(sym, a.spice, a.cell, a.ihp, work / "net")
+    try:
+        probs = check(sym, a.spice, a.cell, a.ihp, work / "net")
+    except CannotRun as e:
+        print("  ", e)
+        print(f"{a.cell} symbol: FAIL, the check cannot run")
+        return 1
     for p in probs:
         print("  ", p)
     if a.plant_swap:

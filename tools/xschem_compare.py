@@ -13,6 +13,9 @@ and, for every kind, any other parameter by name. An element of another model is
 Exit 0 when equal, 1 with a list of differences.
 xschem's exit code is 0 even when symbols are missing, so its netlist is checked for
 "IS MISSING" and for an empty device list.
+A check that cannot run fails (exit 1), naming the input: the schematic or the SPICE netlist missing or
+unreadable, xschem writing no netlist, a netlist without its .subckt or cut short before its .ends, an element
+card that does not parse, a size that is not a number.
 """
 import argparse
 import os
@@ -99,6 +102,7 @@ def parse_subckt(text):
             continue
         if low.startswith(".ends"):
             if inside:
+                inside = False
                 break
             continue
         if not inside or low.startswith("."):
@@ -119,9 +123,14 @@ def parse_subckt(text):
         dev = dev[1:] if dev[0] == "X" else dev  # XM1 -> M1, XCC -> CC (spiceprefix), M1 stays
         if dev in devices:
             raise ValueError(f"duplicate device {dev}")
-        devices[dev] = canonical(kind, model, nets, params)
+        try:
+            devices[dev] = canonical(kind, model, nets, params)
+        except ValueError as e:
+            raise ValueError(f"{e} in: {line}") from None
     if name is None:
         raise ValueError("no .subckt found")
+    if inside:
+        raise ValueError(f"no .ends of .subckt {name}: the netlist is cut short")
     return name, [p.lower() for p in ports], devices
 
 
@@ -175,6 +184,11 @@ def netlist_schematic(sch, ihp, outdir):
     return text
 
 
+def fail(msg):
+    print(f"xschem_compare: FAIL, {msg}")
+    return 1
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("sch")
@@ -183,9 +197,22 @@ def main():
     ap.add_argument("--workdir")
     a = ap.parse_args()
     work = a.workdir or tempfile.mkdtemp(prefix="xschem_cmp_")
-    text = netlist_schematic(os.path.abspath(a.sch), a.ihp, os.path.abspath(work))
-    with open(a.spice) as f:
-        diffs = compare(text, f.read())
+    if not os.path.isfile(a.sch):
+        return fail(f"the schematic {a.sch} is missing: nothing to netlist")
+    try:
+        with open(a.spice) as f:
+            spice = f.read()
+    except (OSError, UnicodeDecodeError) as e:
+        return fail(f"the SPICE netlist {a.spice} cannot be read ({e.__class__.__name__}: {e})")
+    try:
+        parse_subckt(spice)
+    except ValueError as e:
+        return fail(f"the SPICE netlist {a.spice} is unreadable: {e}")
+    try:
+        text = netlist_schematic(os.path.abspath(a.sch), a.ihp, os.path.abspath(work))
+    except (RuntimeError, OSError) as e:
+        return fail(f"the schematic {a.sch} could not be netlisted by xschem: {e}")
+    diffs = compare(text, spice)
     devices = parse_subckt(text)[2]
     if diffs:
         print(f"xschem_compare: {a.sch} differs from {a.spice}:")
