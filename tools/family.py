@@ -9,8 +9,9 @@ build/family/<m>.rc (exit code and seconds of its `make signoff`), and writes on
 every limited row, schematic / post-layout; area; FOM_S; FOM_L of each edge; boost in both directions),
 the hand-analysis choices, and small plots of GBW, slew, area and the FOMs over K and CL.
 
-A member whose files are missing, of the short form, older than their inputs or with a non-finite
-figure is shown INCOMPLETE with the cause, never PASS. A member's status follows its report's entries, not
+A member whose files are missing, unreadable, of the short form, older than their inputs or with a
+non-finite figure (a number of its variant file, of a report entry or of layout.json's area written as text
+included) is shown INCOMPLETE with the cause naming the file, never PASS. A member's status follows its report's entries, not
 the report's label: one failing entry (schematic or post-layout), an entry with an unknown status, a gate
 cause or a label other than PASS makes it FAIL (a label PASS over a failing entry is named as a cause). The
 exit status is 0 only if every member passed its full sign-off. Each member's sign-off run is stamped from
@@ -96,6 +97,58 @@ def entries_status(rep):
     return ("FAIL" if bad else "PASS"), causes
 
 
+# The variant file's numbers the page computes and prints from (FOMs, power, 2Ib, lengths, plots): each a
+# number > 0 (supply_mv may be absent: 1200 mV, as the generator's default).
+VARIANT_NUMBERS = ("load_class_pf", "mirror_ratio_k", "tail_current_pa", "supply_mv")
+LENGTH_KEYS = ("input", "load", "out_mirror", "tail")
+# A report entry's numbers: each None (not measured, no limit) or a finite number.
+ENTRY_NUMBERS = ("measured", "limit", "margin")
+
+
+def variant_causes(var, vf):
+    """What in the member's variant file is not a number the page can use (named with the file)."""
+    bad = []
+    for k in VARIANT_NUMBERS:
+        if k == "supply_mv" and k not in var:
+            continue
+        if not (finite(var.get(k)) and var[k] > 0):
+            bad.append(f"{k} = {var.get(k)!r}")
+    ln = var.get("lengths_nm")
+    if not isinstance(ln, dict):
+        bad.append(f"lengths_nm = {ln!r}")
+    else:
+        bad += [f"lengths_nm.{k} = {ln.get(k)!r}" for k in LENGTH_KEYS if not (finite(ln.get(k)) and ln[k] > 0)]
+    return [f"variant file {vf}: " + ", ".join(bad) + " not a number > 0"] if bad else []
+
+
+def report_causes(rep, where):
+    """What in a report (where: its path as printed) is not what the gate writes: not a table, an entry that is
+    not a record, a measured value, limit or margin that is neither absent nor a finite number, or an entry
+    PASS without a finite margin. Such a report is not read as a verdict."""
+    if not isinstance(rep, dict):
+        return [f"{where}: not a table (a report is a JSON object)"]
+    bad = []
+    for col in ("entries", "post_layout_entries"):
+        es = rep.get(col)
+        if es is None:
+            continue
+        if not isinstance(es, list):
+            bad.append(f"{col} = {str(es)[:40]!r} is not a list")
+            continue
+        for i, e in enumerate(es):
+            if not isinstance(e, dict):
+                bad.append(f"{col}[{i}] is not a record")
+                continue
+            tag = f"{col} {e.get('row')} at {e.get('condition')}"
+            for k in ENTRY_NUMBERS:
+                v = e.get(k)
+                if v is not None and not finite(v):
+                    bad.append(f"{tag}: {k} = {v!r} is not a finite number")
+            if e.get("status") == "PASS" and not finite(e.get("margin")):
+                bad.append(f"{tag}: PASS without a margin")
+    return [f"{where}: " + "; ".join(bad[:6]) + (f" (and {len(bad) - 6} more)" if len(bad) > 6 else "")] if bad else []
+
+
 def member(m):
     """Everything the page shows of one member, with the causes that make it incomplete."""
     b = ROOT / "build" / m
@@ -103,6 +156,10 @@ def member(m):
     vf = ROOT / "variants" / "family" / f"{m}.toml"
     try:
         out["var"] = tomllib.loads(vf.read_text())
+        why = variant_causes(out["var"], vf.relative_to(ROOT))
+        if why:  # not used for a figure, a plot or the page's columns, as an unreadable file is not
+            out["causes"] += why
+            out["var"] = {}
     except (OSError, ValueError) as e:
         out["causes"].append(f"variant file {vf.relative_to(ROOT)}: {e}")
         out["var"] = {}
@@ -119,6 +176,17 @@ def member(m):
         except (OSError, ValueError) as e:
             out[key] = None
             out["causes"].append(f"build/{m}/{fn}: {e.strerror if isinstance(e, OSError) else e}")
+            continue
+        if not isinstance(out[key], dict):
+            out["causes"].append(f"build/{m}/{fn}: not a table (a JSON object)")
+            out[key] = None
+    if out["rep"] is not None:
+        why = report_causes(out["rep"], f"build/{m}/report.json")
+        if why:
+            out["causes"] += why
+            out["rep"] = None  # not read as a verdict, nor shown as one
+    if out["lay"] is not None and not (finite(out["lay"].get("area_um2")) and out["lay"]["area_um2"] > 0):
+        out["causes"].append(f"build/{m}/layout.json: area_um2 = {out['lay'].get('area_um2')!r} is not a number > 0")
     rep = out["rep"]
     if rep is not None:
         if rep.get("mode") != "full":
@@ -131,8 +199,9 @@ def member(m):
         if stale:
             out["causes"].append("report older than " + ", ".join(stale))
     if out["res"] is not None:
-        tt = out["res"].get("conditions", {}).get("tt_27")
-        if not tt:
+        conds = out["res"].get("conditions")
+        tt = conds.get("tt_27") if isinstance(conds, dict) else None
+        if not isinstance(tt, dict) or not tt:
             out["causes"].append("no tt_27 condition in results.json")
             tt = {}
         out["tt"] = tt
@@ -144,8 +213,8 @@ def member(m):
         out["tt"] = {}
     tt, var = out["tt"], out["var"]
     cl = var.get("load_class_pf")
-    vdd = var.get("supply_mv", 1200) / 1000
     try:
+        vdd = var.get("supply_mv", 1200) / 1000
         p_uw = tt["iq"] * vdd
         out["p_uw"] = p_uw
         out["fom_s"] = tt["gbw"] / 1e3 * cl / p_uw

@@ -18,7 +18,9 @@ design has no chooser yet). A class-A reference variant is only sized and drawn.
 
   preview.py --variant FILE [--char build/char.json] [--lchar build/family_char.json]
 exit 0: every row and the area predicted to hold; 1: refused (the cause and the suggestion printed last);
-2: the variant or the inputs cannot be read, or the generator refuses the parameters (its message names them).
+2: the variant or the inputs cannot be read (the file named), a characterisation holds a value that is not a number
+(file and key named), the hand analysis cannot use the inputs (the three files named), or the generator refuses the
+parameters (its message names them).
 """
 import argparse
 import json
@@ -187,28 +189,31 @@ def suggestion(v, char, lchar, char_path):
     return keep, text, changes, source
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--variant", required=True)
-    ap.add_argument("--char", default=str(ROOT / "build" / "char.json"))
-    ap.add_argument("--lchar", default=str(ROOT / "build" / "family_char.json"))
-    ap.add_argument("--out", default=str(ROOT / "build" / "preview"), help="folder for the suggested variant file")
-    ap.add_argument("--test-faults", action="store_true",
-                    help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
-    a = ap.parse_args(argv)
-    FAULT_ARGS[:] = ["--test-faults"] if a.test_faults else []
-    try:
-        vtext = Path(a.variant).read_text()
-        v = tomllib.loads(vtext)
-        char = json.loads(Path(a.char).read_text())
-        lchar = json.loads(Path(a.lchar).read_text())
-    except (OSError, ValueError) as e:
-        print(f"preview: cannot read the inputs: {e}")
-        return 2
-    chk = subprocess.run([nh.nlcm_binary(), "check", a.variant, *FAULT_ARGS], capture_output=True, text=True)
-    if chk.returncode != 0:
-        print(f"preview of {a.variant}: REFUSED by nlcm check: {(chk.stderr or chk.stdout).strip()}")
-        return 2
+# Text a characterisation may hold (the model section it was measured in); every other value is a number.
+CHAR_TEXT_KEYS = ("corner",)
+
+
+def char_problems(data, path=""):
+    """Where a characterisation (build/char.json, build/family_char.json) holds something other than a finite
+    number: a value written as text, true/false, null or NaN (the hand analysis would crash or read it wrong)."""
+    if isinstance(data, dict):
+        if not data and not path:
+            return ["it is empty"]
+        out = []
+        for k, v in data.items():
+            if k in CHAR_TEXT_KEYS and isinstance(v, str):
+                continue
+            out += char_problems(v, f"{path}.{k}" if path else str(k))
+        return out
+    if isinstance(data, list):
+        return [p for i, v in enumerate(data) for p in char_problems(v, f"{path}[{i}]")]
+    if isinstance(data, bool) or not isinstance(data, (int, float)) or data != data or data in (float("inf"), float("-inf")):
+        return [f"{path or 'the file'} = {data!r} is not a finite number"]
+    return []
+
+
+def judge(a, v, vtext, char, lchar):
+    """The preview's verdict (exit code) on inputs that were read: calibration, rows, drawn cell, suggestion."""
     fam.calibrate(char, lchar)
     rows, area, aspect, causes, thin, gen_err = evaluate(v, vtext, char, lchar, a.char)
     print(f"preview of variant {v['name']} ({v.get('topology')}, {a.variant}): hand analysis and drawn cell")
@@ -238,6 +243,51 @@ def main(argv=None):
     else:
         print(msg)
     return 1
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--variant", required=True)
+    ap.add_argument("--char", default=str(ROOT / "build" / "char.json"))
+    ap.add_argument("--lchar", default=str(ROOT / "build" / "family_char.json"))
+    ap.add_argument("--out", default=str(ROOT / "build" / "preview"), help="folder for the suggested variant file")
+    ap.add_argument("--test-faults", action="store_true",
+                    help="the variant may plant faults ([faults]; test inputs of tests/cases/ only, as nlcm's flag)")
+    a = ap.parse_args(argv)
+    FAULT_ARGS[:] = ["--test-faults"] if a.test_faults else []
+    try:
+        vtext = Path(a.variant).read_text()
+        v = tomllib.loads(vtext)
+    except (OSError, ValueError) as e:
+        print(f"preview: cannot read the variant file {a.variant}: {e}")
+        return 2
+    chars = {}
+    for what, path in (("characterisation", a.char), ("family characterisation", a.lchar)):
+        try:
+            chars[path] = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as e:
+            print(f"preview: cannot read the {what} {path}: {e}")
+            return 2
+        bad = char_problems(chars[path])
+        if bad:
+            print(f"preview: the {what} {path} is not usable: " + "; ".join(bad[:5])
+                  + (f" (and {len(bad) - 5} more)" if len(bad) > 5 else ""))
+            return 2
+    char, lchar = chars[a.char], chars[a.lchar]
+    chk = subprocess.run([nh.nlcm_binary(), "check", a.variant, *FAULT_ARGS], capture_output=True, text=True)
+    if chk.returncode != 0:
+        print(f"preview of {a.variant}: REFUSED by nlcm check: {(chk.stderr or chk.stdout).strip()}")
+        return 2
+    try:
+        return judge(a, v, vtext, char, lchar)
+    except (KeyError, TypeError, ValueError, ZeroDivisionError, IndexError, AttributeError, SystemExit) as e:
+        # an input the hand analysis cannot use: named with the three files, never a bare traceback
+        import traceback
+        where = traceback.extract_tb(e.__traceback__)[-1] if e.__traceback__ else None
+        at = f" at {Path(where.filename).name}:{where.lineno}" if where else ""
+        print(f"preview: the hand analysis cannot use the inputs (variant file {a.variant}, characterisation "
+              f"{a.char}, family characterisation {a.lchar}): {e!r}{at}")
+        return 2
 
 
 if __name__ == "__main__":

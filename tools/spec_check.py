@@ -34,9 +34,14 @@ It trusts no label (issue 19):
     efficiency within (0, 1]; GBW within a factor of 2 of the hand analysis's prediction for the condition
     (sizing.toml's tt 27 C figure scaled as weak-inversion gm, I/(n kT/q): by 300.15 K / T and by the
     condition's measured Iq over the predicted Iq), DC gain (dB) within a factor of 2 of its prediction, Iq
-    within a factor of 4 (corners span 2.1x at most, measured); an implausible figure is not a figure;
+    within a factor of 4 (corners span 2.1x at most, measured); an implausible figure is not a figure; each of
+    the three predictions (sizing.toml [predicted] gbw_khz, dc_gain_db, iq_ua) must be a number > 0, else the
+    gate FAILs naming sizing.toml (one missing or written as text would turn its window off unseen);
   * malformed values (a string, a table where a number belongs) are a FAIL naming the file and key, never
-    a crash; any unexpected error still writes a FAIL report naming it.
+    a crash; any unexpected error still writes a FAIL report naming it. A class-A slew rate that is not a
+    number is a cause naming the class-A results file.
+The specification's table missing, not TOML, or with a row that cannot be judged (a limit or reference load
+that is not a number, an unknown kind, law or place) stops the gate with exit 2, naming the file.
 The report is deleted before anything is read and written last.
 With --expect-fail ROW (planted faults) the exit is 0 only if ROW fails on a measured, finite number.
 
@@ -82,25 +87,46 @@ BIAS_KEYS = ("vdd", "vcm", "itail", "ibias", "cl")
 POSITIVE = ("iq", "gbw", "sr_pos", "sr_neg", "settle_pos", "settle_neg", "boost_src", "boost_snk", "boost_src_q", "boost_snk_q",
             "noise_1k", "noise_int", "iout_src_max_ua", "iout_snk_max_ua")
 GBW_FACTOR, DC_GAIN_FACTOR, IQ_FACTOR = 2.0, 2.0, 4.0
+PREDICTED = {"gbw_khz": "GBW", "dc_gain_db": "DC gain", "iq_ua": "Iq"}  # sizing.toml [predicted] keys of the windows
 MC_RUN_KEYS = ("offset_mv", "iq", "pm")  # each run's figures the rows are computed from
 
 
 def load_spec(path):
-    with open(path, "rb") as f:
-        spec = tomllib.load(f)
+    """The rows of the specification's table at path. A file that is missing, is not TOML, or holds a row
+    that cannot be judged (a field missing, a limit or reference load that is not a number, an unknown law) is
+    a ValueError (OSError when it cannot be opened) whose message names the file."""
+    try:
+        with open(path, "rb") as f:
+            spec = tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise ValueError(f"specification table {path}: not valid TOML ({e})") from None
     rows = spec.get("row", [])
+    if not isinstance(rows, list) or not rows:
+        raise ValueError(f"specification table {path}: no [[row]] table")
     for r in rows:
+        if not isinstance(r, dict):
+            raise ValueError(f"specification table {path}: row {r!r} is not a table")
         for k in ("id", "kind", "where"):
             if k not in r:
-                raise ValueError(f"spec row {r.get('id', '?')} has no {k!r}")
+                raise ValueError(f"specification table {path}: row {r.get('id', '?')} has no {k!r}")
         if r["kind"] not in ("min", "max", "report"):
-            raise ValueError(f"spec row {r['id']}: unknown kind {r['kind']!r}")
+            raise ValueError(f"specification table {path}: row {r['id']}: unknown kind {r['kind']!r}")
         if r["kind"] != "report" and "limit" not in r:
-            raise ValueError(f"spec row {r['id']}: kind {r['kind']} needs a limit")
+            raise ValueError(f"specification table {path}: row {r['id']}: kind {r['kind']} needs a limit")
+        for k in ("limit", "load_ref_pf"):
+            if k in r and not finite(r[k]):
+                raise ValueError(f"specification table {path}: row {r['id']}: {k} = {r[k]!r} is not a finite number")
+        if r.get("load_scale") is not None and (r["load_scale"] != "inv_CL" or not finite(r.get("load_ref_pf"))):
+            raise ValueError(f"specification table {path}: row {r['id']}: load_scale {r['load_scale']!r} needs "
+                             f"load_scale = \"inv_CL\" and a number load_ref_pf")
+        if r.get("temp_scale") not in (None, "inv_T"):
+            raise ValueError(f"specification table {path}: row {r['id']}: unknown temp_scale {r['temp_scale']!r}")
+        if r["where"] not in ("corners", "mc", "layout"):
+            raise ValueError(f"specification table {path}: row {r['id']}: unknown where {r['where']!r}")
         if r["where"] == "corners" and r["id"] not in ROW_BENCH:
-            raise ValueError(f"spec row {r['id']}: no bench measures it (ROW_BENCH)")
+            raise ValueError(f"specification table {path}: row {r['id']}: no bench measures it (ROW_BENCH)")
         if r["where"] == "mc" and r["id"] not in MC_KEYS:
-            raise ValueError(f"spec row {r['id']}: no Monte Carlo statistic (MC_KEYS)")
+            raise ValueError(f"specification table {path}: row {r['id']}: no Monte Carlo statistic (MC_KEYS)")
     return rows
 
 
@@ -196,6 +222,15 @@ def implausible(row_id, v, rec, pred):
         if not want / IQ_FACTOR <= v <= want * IQ_FACTOR:
             return f"iq = {v:.4g} uA is not within {IQ_FACTOR:g}x of the hand prediction {want:.4g} uA"
     return None
+
+
+def prediction_causes(pred, p_siz):
+    """The hand analysis's figures the plausibility windows need (GBW, DC gain, Iq), each a number > 0: one
+    missing or written as text would turn its window off unseen, so it is a cause naming sizing.toml."""
+    if pred is None:
+        return []
+    return [f"hand analysis: {p_siz} [predicted] {k} = {pred.get(k)!r} is not a number > 0: the {row} plausibility "
+            f"window cannot be applied" for k, row in PREDICTED.items() if not (finite(pred.get(k)) and pred[k] > 0)]
 
 
 def mc_from_runs(s, ms):
@@ -379,7 +414,7 @@ class Gate:
                     out.append(f"condition {name}: implausible figure: {why}")
         return out
 
-    def completeness_class_a(self, class_a):
+    def completeness_class_a(self, class_a, fname=None):
         if class_a is None:
             return ["class-A reference: no results file"]
         if not isinstance(class_a, dict):
@@ -393,11 +428,14 @@ class Gate:
             if c.name not in ca_conds:
                 causes.append(f"class-A reference: planned condition {c.name} missing")
         causes += condition_causes(ca_conds, self.plan_a, "class-A reference")
+        tag = f"class-A reference ({fname})" if fname else "class-A reference"
         for name, rec in ca_conds.items():
             for k in ("sr_pos", "sr_neg"):
                 v = rec.get(k) if isinstance(rec, dict) else None
                 if finite(v) and v <= 0:
                     causes.append(f"class-A reference: condition {name}: implausible figure: {k} = {v:.4g} is not > 0")
+                elif isinstance(rec, dict) and k in rec and not finite(v):
+                    causes.append(f"{tag}: condition {name}: {k} = {v!r} is not a finite number")
         for k, v in (class_a.get("errors") if isinstance(class_a.get("errors"), dict) else {}).items():
             causes.append(f"class-A reference: bench {k} failed: {v}")
         return causes
@@ -490,8 +528,11 @@ class Gate:
                 return None, f"class-A step failed: {ca_errors[f'step_{cname}']}"[:200]
             ca = ca_conds[cname] if isinstance(ca_conds[cname], dict) else {}
             ab, a = worse_edge(c), worse_edge(ca)
-            if ab is None or not a:
+            if ab is None:
                 return None, "slew rate not measured"
+            if not a:
+                return None, "class-A slew rate not measured: " + ", ".join(
+                    f"{k} = {ca.get(k)!r}" for k in ("sr_pos", "sr_neg") if not (finite(ca.get(k)) and ca[k] > 0))
             if row_id == "sr_ratio_mixed":  # the worse class-AB edge over the worse class-A edge (reported)
                 return ab / a, f"AB {ab:.4g} / A {a:.4g} V/us"
             # edge by edge (issue 22): rising over rising, falling over falling, the smaller of the two
@@ -633,7 +674,10 @@ def main(argv=None):
         Path(a.table).unlink(missing_ok=True)
     try:
         rows = load_spec(a.spec)
-    except (OSError, ValueError) as e:
+    except OSError as e:
+        print(f"spec_check: specification table {a.spec} unreadable: {e}", file=sys.stderr)
+        return 2
+    except ValueError as e:
         print(f"spec_check: {e}", file=sys.stderr)
         return 2
     found = variant_files.find(a.variant)
@@ -716,14 +760,18 @@ def _check(ctx):
     try:
         sz = tomllib.loads(p_siz.read_text())
         pred = sz.get("predicted") if sz.get("variant") == a.variant else None
-        if pred is None:
+        if sz.get("variant") != a.variant:
             causes.append(f"hand analysis: {p_siz} is of variant {sz.get('variant')!r}, not {a.variant!r}")
+        elif not isinstance(pred, dict):
+            causes.append(f"hand analysis: {p_siz} has no [predicted] table: no prediction to hold the figures to")
+            pred = None
     except (OSError, ValueError) as e:
         causes.append(f"hand analysis: {p_siz} unreadable ({e.__class__.__name__}): no prediction to hold the figures to")
+    causes += prediction_causes(pred, p_siz)
     gate = Gate(rows, mode, ctx["bias"]["vdd"], cl_pf=ctx["bias"]["cl"] * 1e12, pred=pred, variant=a.variant)
 
     causes += gate.completeness(results, "schematic", p_res)
-    causes += gate.completeness_class_a(class_a)
+    causes += gate.completeness_class_a(class_a, p_ca)
     causes += layout_causes(layout)
     if a.post_layout:
         causes += gate.completeness(post, "post-layout", a.post_layout)

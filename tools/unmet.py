@@ -13,9 +13,14 @@ What is unmet is derived, so that it cannot be forgotten:
     `make test` writes when every part of it passed (build/test_record.json, valid for the tree it ran on, with
     the wall and CPU time of the make that ran it);
   * every test that tools/run_unittests.py recorded as skipped on this tree (build/unittest_skips.json), with
-    its reason; an item whose check is `test:<file>` stays unmet while a test of that file was skipped;
+    its reason; an item whose check is `test:<file>` stays unmet while a test of that file was skipped, and
+    unverified while there is no record of skipped tests for this tree (`check --ci` then fails, naming it);
   * every sentence of README.md, docs/**/*.md and <folder>/README.md that calls something not measured, not
     run or not done (also "not yet ..."; the items under a heading that says so), with its file.
+The registry or spec/unmet.toml missing, not TOML or of another shape (a list of checks written as one text),
+and a test record or record of skipped tests that is not JSON, stop `check` with exit 2, naming the file (a
+test record missing is no run: its items stay unverified); a datasheet row read by a check whose figure is
+written as text fails that item, naming the datasheet.
 Each such key must be covered by an entry of spec/unmet.toml (id, kind, asks, limit, best, where, attempts,
 analysis); an entry none of whose keys still fails, or one of whose keys no longer fails, is stale. A sentence
 that reports nothing unmet is named in spec/unmet.toml's [[not_unmet]] with the reason; one that no page says any
@@ -69,6 +74,29 @@ class Malformed(Exception):
     pass
 
 
+def read_toml(path, what):
+    """A TOML file's table; a file that is missing, unreadable or not TOML is Malformed, named."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as e:
+        raise Malformed(f"{what} {path}: cannot be read ({e.strerror or e})") from None
+    except tomllib.TOMLDecodeError as e:
+        raise Malformed(f"{what} {path}: not valid TOML ({e})") from None
+
+
+def read_json_record(p, what):
+    """A JSON record (an object) of file p; one that cannot be read or is not an object is Malformed, named."""
+    try:
+        rec = json.loads(Path(p).read_text())
+    except OSError as e:
+        raise Malformed(f"{what} {p}: cannot be read ({e.strerror or e})") from None
+    except ValueError as e:
+        raise Malformed(f"{what} {p}: not valid JSON ({e})") from None
+    if not isinstance(rec, dict):
+        raise Malformed(f"{what} {p}: not a JSON object")
+    return rec
+
+
 # ------------------------------------------------------------------ the tree's state
 def git(root, *args):
     r = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
@@ -101,24 +129,28 @@ def read_record(root, path=None):
     p = Path(path) if path else Path(root) / RECORD
     if not p.exists():
         return None
-    rec = json.loads(p.read_text())
+    rec = read_json_record(p, "test record")
     if path is None and rec.get("tree") != tree_id(root):
         return None  # a record of another tree proves nothing here
-    return Record(rec.get("passed", []), rec.get("timing"), rec.get("timing_missing", ""))
+    passed = rec.get("passed")
+    if not isinstance(passed, list) or not all(isinstance(x, str) for x in passed):
+        raise Malformed(f"test record {p}: 'passed' = {str(passed)[:60]!r} is not a list of make test parts")
+    return Record(passed, rec.get("timing"), rec.get("timing_missing", ""))
 
 
 def read_skips(root, path=None):
     """[{test, file, reason}] of the tests tools/run_unittests.py found skipped on this tree, or None (no run of
-    it on this tree)."""
+    it on this tree: the record missing or of another tree; then no `test:` check is verified, and `check --ci`
+    fails naming the record)."""
     p = Path(path) if path else Path(root) / SKIPS
     if not p.exists():
         return None
-    rec = json.loads(p.read_text())
+    rec = read_json_record(p, "record of skipped tests")
     if path is None and rec.get("tree") != tree_id(root):
         return None
     skipped = rec.get("skipped")
     if not isinstance(skipped, list) or not all(isinstance(s, dict) and s.get("test") for s in skipped):
-        raise Malformed(f"{p}: 'skipped' is not a list of tests")
+        raise Malformed(f"record of skipped tests {p}: 'skipped' is not a list of tests")
     return skipped
 
 
@@ -326,8 +358,10 @@ def doc_failures(root):
 
 
 def full_condition_count(variant_file):
-    v = tomllib.loads(variant_file.read_text())
-    return len(benchplan.plan("full", vdd=v.get("supply_mv", 1200) / 1000.0).conditions)
+    mv = read_toml(variant_file, "variant file").get("supply_mv", 1200)
+    if not (spec_check.finite(mv) and mv > 0):
+        raise Malformed(f"variant file {variant_file}: supply_mv = {mv!r} is not a number > 0")
+    return len(benchplan.plan("full", vdd=mv / 1000.0).conditions)
 
 
 def datasheet_presence(root, name, vfile, kind):
@@ -367,7 +401,7 @@ def datasheet_row(root, variant, row_id):
     ds = Path(root) / "docs/datasheets" / f"{variant}.md"
     if not ds.exists():
         return None, None
-    label = spec_check.row_label(rows[row_id], tomllib.loads(vfile.read_text()).get("load_class_pf"))
+    label = spec_check.row_label(rows[row_id], read_toml(vfile, "variant file").get("load_class_pf"))
     for header, body in md_tables(ds.read_text()):
         for cells in body:
             if cells and cells[0] in (label, rows[row_id]["name"]):
@@ -384,13 +418,39 @@ def find_variant(root, name):
 
 
 def spec_of(root, vfile):
-    topo = tomllib.loads(vfile.read_text()).get("topology", "class_ab")
-    return tomllib.loads((Path(root) / ("spec/two_stage.toml" if topo == "two_stage" else "spec/spec.toml")).read_text())
+    topo = read_toml(vfile, "variant file").get("topology", "class_ab")
+    return read_toml(Path(root) / ("spec/two_stage.toml" if topo == "two_stage" else "spec/spec.toml"),
+                     "specification table")
 
 
 def num(cell):
     m = re.match(r"\s*(-?[0-9.]+(?:e-?[0-9]+)?)", cell or "")
-    return float(m.group(1)) if m else math.nan
+    try:
+        return float(m.group(1)) if m else math.nan
+    except ValueError:  # "." or "1.2.3": not a figure
+        return math.nan
+
+
+# The figure columns of a datasheet's row (tools/datasheet.py): each a number (a cell may go on with the condition
+# it was found at) or a placeholder: "-" (no limit, no brief figure) or "n/m" (not measured in that column, e.g. a
+# Monte Carlo row's typical); a row judged PASS shows its min, max and worst margin as numbers.
+FIGURE_COLS = ("brief", "min", "typ", "max", "worst margin (at)", "post-layout typ")
+PLACEHOLDERS = ("-", "n/m")
+PASS_FIGURES = ("min", "max", "worst margin (at)")
+
+
+def row_figure_problems(col):
+    """Why a datasheet row ({column: cell}) is not a row of figures: a figure cell written as text, a limit that
+    is not "≤/≥ number" or "-", a PASS row without its min, max and worst margin."""
+    bad = [f"{h} {col[h]!r} is not a number" for h in FIGURE_COLS
+           if h in col and col[h] not in PLACEHOLDERS and not math.isfinite(num(col[h]))]
+    lim = col.get("limit")
+    if lim is not None and lim != "-" and not re.match(r"[≤≥]\s*-?[0-9.]+", lim):
+        bad.append(f"limit {lim!r} is not a limit")
+    if "PASS" in (col.get("schematic"), col.get("post-layout")):
+        bad += [f"{h} {col.get(h)!r} is not a number (the row is PASS)" for h in PASS_FIGURES
+                if h in col and not math.isfinite(num(col[h])) and f"{h} {col[h]!r} is not a number" not in bad]
+    return bad
 
 
 # ------------------------------------------------------------------ registry checks
@@ -403,15 +463,20 @@ def check(root, spec, record, test_deps, skips=None):
         return ok, f"{arg} {'exists' if ok else 'missing'}"
     if kind == "spec":
         f, _, rid = arg.rpartition(":")
-        rows = {r["id"]: r for r in tomllib.loads((Path(root) / f).read_text()).get("row", [])}
-        ok = rid in rows and rows[rid].get("kind") in ("min", "max") and math.isfinite(float(rows[rid].get("limit", math.nan)))
-        return ok, f"{f} row {rid} {'has a limit' if ok else 'missing or without a limit'}"
+        rows = {r.get("id"): r for r in read_toml(Path(root) / f, "specification table").get("row", [])
+                if isinstance(r, dict)}
+        lim = rows[rid].get("limit") if rid in rows else None
+        ok = rows.get(rid, {}).get("kind") in ("min", "max") and spec_check.finite(lim)
+        return ok, f"{f} row {rid} {'has a limit' if ok else 'missing or without a limit that is a number'}"
     if kind == "datasheet":
         variant, _, rid = arg.partition(":")
         cells, header = datasheet_row(root, variant, rid)
         if cells is None:
             return False, f"docs/datasheets/{variant}.md has no row {rid}"
         col = dict(zip(header, cells))
+        bad = row_figure_problems(col)
+        if bad:
+            return False, f"docs/datasheets/{variant}.md row {rid}: " + "; ".join(bad)
         verdicts = [col.get("schematic", ""), col.get("post-layout", "")]
         if all(v == "PASS" for v in verdicts):
             return True, f"{variant} {rid} PASS schematic and post-layout"
@@ -521,6 +586,9 @@ def check(root, spec, record, test_deps, skips=None):
             return False, f"{arg} missing"
         if record is None:
             return None, f"{arg}: no passing make test on this tree"
+        if kind == "test" and arg != "cargo" and skips is None:
+            return None, (f"{arg}: no record of the skipped tests on this tree ({SKIPS}): a test of it skipped "
+                          f"would not be seen")
         ok = part in record
         return ok, f"{arg} {'passed' if ok else 'did not pass'} in make test"
     raise Malformed(f"unknown check kind {spec!r}")
@@ -587,15 +655,29 @@ def family_check(root):
 
 
 # ------------------------------------------------------------------ the list
+def texts(v):
+    """v is a non-empty list of non-empty texts (a list written as one text would be read letter by letter)."""
+    return isinstance(v, list) and bool(v) and all(isinstance(x, str) and x for x in v)
+
+
 def load(root):
-    items = tomllib.loads((Path(root) / "spec/brief_items.toml").read_text()).get("item", [])
-    entries = tomllib.loads((Path(root) / "spec/unmet.toml").read_text()).get("entry", [])
-    ids = [i["id"] for i in items]
+    items = read_toml(Path(root) / "spec/brief_items.toml", "registry of the brief's items").get("item", [])
+    entries = read_toml(Path(root) / "spec/unmet.toml", "unmet list").get("entry", [])
+    if not isinstance(items, list) or not items or not all(isinstance(i, dict) for i in items):
+        raise Malformed("spec/brief_items.toml: no [[item]] tables")
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise Malformed("spec/unmet.toml: 'entry' is not a list of [[entry]] tables")
+    ids = [i.get("id") for i in items]
+    if not all(isinstance(x, str) and x for x in ids):
+        raise Malformed("spec/brief_items.toml: an item without an id")
     if len(ids) != len(set(ids)):
         raise Malformed("spec/brief_items.toml: duplicate item id")
     for i in items:
         if not i.get("checks") or i.get("kind") not in ENTRY_KINDS or not i.get("asks"):
             raise Malformed(f"spec/brief_items.toml item {i.get('id')}: needs kind, asks and checks")
+        if not texts(i["checks"]):
+            raise Malformed(f"spec/brief_items.toml item {i['id']}: checks = {i['checks']!r} is not a list of checks "
+                            f"(each a text such as \"test:tests/test_x.py\")")
     seen = set()
     for e in entries:
         eid = e.get("id", "?")
@@ -607,6 +689,10 @@ def load(root):
                 raise Malformed(f"spec/unmet.toml entry {eid}: field {k!r} missing or empty")
         if e["kind"] not in ENTRY_KINDS:
             raise Malformed(f"spec/unmet.toml entry {eid}: kind {e['kind']!r} not one of {ENTRY_KINDS}")
+        if not texts(e["covers"]):
+            raise Malformed(f"spec/unmet.toml entry {eid}: covers = {str(e['covers'])[:60]!r} is not a list of keys")
+        if not isinstance(e.get("attempt", []), list) or not all(isinstance(a, dict) for a in e.get("attempt", [])):
+            raise Malformed(f"spec/unmet.toml entry {eid}: attempt is not a list of [[entry.attempt]] tables")
         for a in e.get("attempt", []):
             for k in ("date", "tried", "figure"):
                 if not a.get(k):
@@ -620,9 +706,12 @@ def load_not_unmet(root):
     """{key: why} of spec/unmet.toml's [[not_unmet]]: sentences of a page that say "not measured/run/done" and
     report nothing unmet (a rule, an estimate labelled so, superseded history), each with its reason."""
     out = {}
-    for n in tomllib.loads((Path(root) / "spec/unmet.toml").read_text()).get("not_unmet", []):
+    named = read_toml(Path(root) / "spec/unmet.toml", "unmet list").get("not_unmet", [])
+    if not isinstance(named, list) or not all(isinstance(n, dict) for n in named):
+        raise Malformed("spec/unmet.toml: 'not_unmet' is not a list of [[not_unmet]] tables")
+    for n in named:
         key, why = n.get("key", ""), n.get("why", "")
-        if not key.startswith("doc:") or not why:
+        if not isinstance(key, str) or not isinstance(why, str) or not key.startswith("doc:") or not why:
             raise Malformed(f"spec/unmet.toml not_unmet {key[:60]!r}: needs a doc: key and its why")
         if key in out:
             raise Malformed(f"spec/unmet.toml: duplicate not_unmet {key[:60]!r}")
@@ -796,13 +885,18 @@ def main(argv=None):
         skips = read_skips(root, a.skips)
         deps = set(a.test_deps.split()) if a.test_deps is not None else make_test_deps(root)
         j = judge(root, record, deps, skips)
-    except (Malformed, tomllib.TOMLDecodeError, KeyError, ValueError) as e:
+    except (Malformed, tomllib.TOMLDecodeError, KeyError, ValueError, OSError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
     print_list(j)
     rc = 1 if (j["missing"] or j["stale"] or j["stale_named"] or j["orphans"]) else 0
     if a.cmd == "check" and a.ci and record is None:
-        print("unmet: no test record for this tree: make test did not pass every part", file=sys.stderr)
+        print(f"unmet: no test record for this tree ({a.record or RECORD} missing or of another tree): make test "
+              f"did not pass every part", file=sys.stderr)
+        rc = 1
+    if a.cmd == "check" and a.ci and skips is None:
+        print(f"unmet: no record of the skipped tests for this tree ({a.skips or SKIPS} missing or of another tree): "
+              f"the items checked by a unit test file are not verified", file=sys.stderr)
         rc = 1
     if a.cmd == "release":
         why = release_blockers(j, record)
