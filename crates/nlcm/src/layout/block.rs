@@ -5,7 +5,8 @@
 //! in x and y). Rows alternate orientation so that
 //! * two rows facing with their S/D sides share the Metal2 tracks between them (strips of the same
 //!   net at the same x are one Metal1 column; different nets reach their own tracks, the upper
-//!   row's nets on the upper tracks), and
+//!   row's nets on the upper tracks, a track slot left empty and the gap opened where a strip would
+//!   reach its track over the contacts of the other row's strip at its x, [`gap_slots`]), and
 //! * two rows facing with their gate sides share one contacted poly bar (all gates are `ibias`)
 //!   and one gate track over it.
 //!
@@ -103,6 +104,47 @@ fn gap_order(up: &[mos::Strip], lo: &[mos::Strip]) -> Option<Vec<String>> {
         }
     }
     Some(order)
+}
+
+/// Track slots of the S/D gap between an upper row (strips `up`) and the lower row facing it
+/// (`lo`), for the nets of `order` ([`gap_order`]): slot k lies k track pitches below the top track
+/// (`sd_track_top(wf)` over the upper row's Activ bottom). Also the smallest gap the slots ask.
+///
+/// `up_direct` and `lo_direct` are strips of the rows that reach no track (their contacts' Metal1
+/// only). A strip that reaches its track past a strip of the other row at its x (another net) would
+/// meet that strip's Metal1 when the track lies over the other row's contacts (the tracks lie under
+/// the rows' Activ when the fingers are wide): the lower strip's track moves down to slots whose
+/// via pad keeps M1.b below the upper strip's contacts, and the gap opens until the upper strip's
+/// via pad keeps M1.b above the lower strip's contacts. With no such strip the slots are 0, 1, 2, ...
+fn gap_slots(order: &[String], up: &[mos::Strip], lo: &[mos::Strip], up_direct: &[mos::Strip], lo_direct: &[mos::Strip], wf: i64) -> (Vec<i64>, i64) {
+    let top = sd_track_top(wf);
+    let via_half = VIA_W / 2 + V1_M1_ENDCAP;
+    let near = |a: &mos::Strip, b: &mos::Strip| (a.cx - b.cx).abs() < STRIP_W + M1_S && a.net != b.net;
+    let ups: Vec<&mos::Strip> = up.iter().chain(up_direct).collect();
+    let los: Vec<&mos::Strip> = lo.iter().chain(lo_direct).collect();
+    let mut slots: Vec<i64> = Vec::with_capacity(order.len());
+    for net in order {
+        // a lower strip of this net: its via pad (slot k) at most M1.b below the facing upper
+        // strip's contacts (Metal1 from the upper row's Activ bottom + y_bot up)
+        let min_slot = lo
+            .iter()
+            .filter(|b| &b.net == net)
+            .flat_map(|b| ups.iter().filter(move |a| near(a, b)))
+            .map(|a| (top + via_half + M1_S - a.y_bot + TRACK_PITCH - 1).div_euclid(TRACK_PITCH))
+            .max()
+            .unwrap_or(0);
+        let next = slots.last().map_or(0, |s| s + 1);
+        slots.push(next.max(min_slot));
+    }
+    let slot = |n: &str| slots[order.iter().position(|o| o == n).unwrap()];
+    // an upper strip's via pad at least M1.b above the facing lower strip's contacts (Metal1 down
+    // to the lower row's Activ top - y_bot)
+    let gap = up
+        .iter()
+        .flat_map(|a| los.iter().filter(move |b| near(a, b)).map(move |b| slot(&a.net) * TRACK_PITCH - top + via_half + M1_S - b.y_bot))
+        .max()
+        .unwrap_or(0);
+    (slots, gap)
 }
 
 /// Stack pairs per MT row: as many as fit in `max_w` with the two tap columns; for the common
@@ -223,17 +265,20 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     // vertical placement, top down: row i has its gate side up if i is even
     let nr = rows.len();
     let mut bottoms = vec![0i64; nr]; // Activ bottom of each row
-    let mut sd_orders: Vec<Option<Vec<String>>> = vec![None; nr];
+    // (nets of each shared S/D gap and their track slots)
+    let mut sd_orders: Vec<Option<(Vec<String>, Vec<i64>)>> = vec![None; nr];
     // Gaps (S/D tracks between rows 2k, 2k+1; a shared gate bar between 2k+1, 2k+2), made mirror
     // symmetric about the MB row (gap k and gap 2m-1-k take the larger of the two): the MT rows
     // then lie symmetrically above and below it, and MB+MBS sit at the MT+MTS centroid in y.
     let mut gaps = vec![GATE_GAP; nr.saturating_sub(1)];
     for i in (0..nr.saturating_sub(1)).step_by(2) {
         let order = gap_order(&rows[i].strips, &rows[i + 1].strips)?;
-        let m = order.len() as i64;
-        let need = (m - 1) * TRACK_PITCH - 2 * sd_track_top(wf);
-        gaps[i] = snap_up(SD_GAP_MIN.max(need).max(ACT_S));
-        sd_orders[i] = Some(order);
+        let direct_of = |r: usize| if r == mbi { &direct[..] } else { &[][..] };
+        let (slots, open) = gap_slots(&order, &rows[i].strips, &rows[i + 1].strips, direct_of(i), direct_of(i + 1), wf);
+        // the last track as deep under the lower row's Activ as the first is over the upper's
+        let need = slots.last().copied().unwrap_or(0) * TRACK_PITCH - 2 * sd_track_top(wf);
+        gaps[i] = snap_up(SD_GAP_MIN.max(need).max(ACT_S).max(open));
+        sd_orders[i] = Some((order, slots));
     }
     let mid = nrows / 2;
     if nr == 2 * mid + 1 {
@@ -285,7 +330,7 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
     while i < nr {
         if i % 2 == 0 {
             // S/D side down: shared gap with row i+1, or own tracks below the last row
-            let order = match &sd_orders[i] {
+            let (order, slots) = match &sd_orders[i] {
                 Some(o) => o.clone(),
                 None => {
                     let mut o: Vec<String> = Vec::new();
@@ -294,11 +339,12 @@ pub fn tail_block(d: &Design, max_w: i64) -> Option<Block> {
                             o.push(s.net.clone());
                         }
                     }
-                    o
+                    let k = (0..o.len() as i64).collect();
+                    (o, k)
                 }
             };
             let y0 = bottoms[i] + sd_track_top(wf);
-            let ty = |net: &str| y0 - order.iter().position(|o| o == net).unwrap() as i64 * TRACK_PITCH;
+            let ty = |net: &str| y0 - slots[order.iter().position(|o| o == net).unwrap()] * TRACK_PITCH;
             for s in &rows[i].strips {
                 strip_to(&mut g, &mut tracks, i, s, ty(&s.net));
             }

@@ -1,7 +1,8 @@
 //! The OTA cell: groups of fingers packed into rows (PMOS rows on top in one NWell, the input pair
 //! inside its guard ring, the other NMOS below; a tail block drawn as a column stands beside the
-//! guard-ring row and the rows under it), each row routed on its own Metal2 tracks, the tracks
-//! joined by vertical Metal3 trunks over the rows that also carry the six pins.
+//! guard-ring row and the rows under it; the rows of a matched set of three rows or more open
+//! consecutive rows at one pitch), each row routed on its own Metal2 tracks, the tracks joined by
+//! vertical Metal3 trunks over the rows that also carry the six pins.
 
 use super::block;
 use super::array::{common_centroid, find, fingers_of, interdigitate_stacks, matched_rows};
@@ -36,7 +37,16 @@ pub struct Group {
     pub fingers: Vec<Finger>,
     /// A row of a matched array: never split.
     pub atomic: bool,
+    /// A row of a matched array of three rows or more (a stacked set, [`STACK_ROWS`]): the number of
+    /// its set among the stacked sets. Such rows open cell rows of their own, one under the other.
+    pub stack: Option<usize>,
 }
+
+/// A matched set whose common-centroid order takes this many rows or more is drawn as a stack: its
+/// rows one under the other at one pitch, centred on one x. One row is point symmetric on its own,
+/// and two rows (the second the first reversed) keep every member's centroid wherever the two land;
+/// with more rows, the members' centroids hold only where the rows keep the order's geometry.
+pub const STACK_ROWS: usize = 3;
 
 #[derive(Debug, Clone)]
 pub struct Layout {
@@ -190,18 +200,20 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
         } else {
             None
         };
-        Group { pol: Polarity::N, fingers: common_centroid(d, "M1", "M2", dummy), atomic: true }
+        Group { pol: Polarity::N, fingers: common_centroid(d, "M1", "M2", dummy), atomic: true, stack: None }
     } else {
         panic!("design without input pair M1/M2");
     };
     let mut gs = Vec::new();
     // Tail mirror as series stacks (MB over MBS at the centroid of MT over MTS), one array.
     if has("MT") && has("MTS") && has("MB") && has("MBS") {
-        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")), atomic: false });
+        gs.push(Group { pol: pol("MT"), fingers: interdigitate_stacks(d, ("MB", "MBS"), ("MT", "MTS")), atomic: false, stack: None });
         used.extend(["MT", "MTS", "MB", "MBS"].map(String::from));
     }
     // Matched arrays: each row of a set's common-centroid arrangement is one group that is never
-    // split (splitting would move the centroids); its rows may land anywhere (point symmetry).
+    // split (splitting would move the centroids); the rows of a set of one or two rows may land
+    // anywhere (point symmetry), those of a larger set are stacked (STACK_ROWS).
+    let mut stacks = 0;
     for set in matched_sets(&d.devices) {
         if !matches!(set.kind, SetKind::SharedSource | SetKind::Islands) {
             continue;
@@ -211,14 +223,17 @@ pub fn groups(d: &Design) -> (Vec<Group>, Group) {
             continue;
         }
         let p = find(d, &set.members[0][0]).unwrap().1.pol;
-        for row in matched_rows(d, &set, MATCHED_ROW_W) {
-            gs.push(Group { pol: p, fingers: row, atomic: true });
+        let rows = matched_rows(d, &set, MATCHED_ROW_W);
+        let stack = (rows.len() >= STACK_ROWS).then_some(stacks);
+        stacks += stack.is_some() as usize;
+        for row in rows {
+            gs.push(Group { pol: p, fingers: row, atomic: true, stack });
         }
         used.extend(names);
     }
     for dev in &d.devices {
         if !used.contains(&dev.name) {
-            gs.push(Group { pol: dev.pol, fingers: fingers_of(d, &dev.name, None), atomic: false });
+            gs.push(Group { pol: dev.pol, fingers: fingers_of(d, &dev.name, None), atomic: false, stack: None });
         }
     }
     (gs, input)
@@ -234,7 +249,7 @@ fn split(gs: Vec<Group>, limit: i64) -> Vec<Group> {
             out.push(g);
             continue;
         }
-        out.extend(cuts.into_iter().map(|r| Group { pol: g.pol, fingers: g.fingers[r].to_vec(), atomic: false }));
+        out.extend(cuts.into_iter().map(|r| Group { pol: g.pol, fingers: g.fingers[r].to_vec(), atomic: false, stack: None }));
     }
     out
 }
@@ -329,28 +344,39 @@ fn width_of(pol: Polarity, f: &[Finger]) -> i64 {
     mos::draw(pol, f).width + 2 * TAP_GAP + TAP_W
 }
 
-/// Pack groups into rows of about `target` width (balanced), in order.
 /// Pack groups into rows of at most `target` width (a single group may exceed it). The first row
-/// already holds `used` (the guard-ring block). Strategy 0: first-fit by decreasing width;
-/// strategy 1: next-fit after sorting by height, so rows hold fingers of similar width.
+/// already holds `used` (the guard-ring block); the rows of the stacked sets (in their order) open
+/// the rows after it, each the first group of its row, and the other groups may follow them there.
+/// Strategy 0: first-fit by decreasing width; strategy 1: next-fit after sorting by height, so rows
+/// hold fingers of similar width.
 fn pack(groups: Vec<Group>, target: i64, used: i64, strategy: u8) -> Vec<Vec<Vec<Finger>>> {
+    let (stacked, groups): (Vec<Group>, Vec<Group>) = groups.into_iter().partition(|g| g.stack.is_some());
     let mut items: Vec<(i64, i64, Vec<Finger>)> = groups
         .into_iter()
         .map(|g| (width_of(g.pol, &g.fingers), g.fingers.iter().map(|f| f.wf).max().unwrap(), g.fingers))
         .collect();
     let mut rows: Vec<(i64, Vec<Vec<Finger>>)> = vec![(used, vec![])];
+    rows.extend(stacked.into_iter().map(|g| (width_of(g.pol, &g.fingers), vec![g.fingers])));
     if strategy == 0 {
         items.sort_by_key(|it| std::cmp::Reverse(it.0));
         super::first_fit(&mut rows, items.into_iter().map(|(w, _, f)| (w, f)), target);
     } else {
         items.sort_by_key(|it| std::cmp::Reverse(it.1));
+        // the current row, then the next one (a stack's row, or a new row)
+        let mut cur = 0;
         for (w, _, f) in items {
-            let r = rows.last_mut().unwrap();
-            if r.0 + w <= target || (r.1.is_empty() && r.0 == 0) {
-                r.0 += w;
-                r.1.push(f);
-            } else {
-                rows.push((w, vec![f]));
+            loop {
+                let r = &mut rows[cur];
+                if r.0 + w <= target || (r.1.is_empty() && r.0 == 0) {
+                    r.0 += w;
+                    r.1.push(f);
+                    break;
+                }
+                cur += 1;
+                if cur == rows.len() {
+                    rows.push((w, vec![f]));
+                    break;
+                }
             }
         }
     }
@@ -365,6 +391,15 @@ pub fn build(d: &Design) -> Layout {
     // The tail stacks as one compact block (if their geometry allows), else as a split group.
     let block = block::tail_block(d, MAX_GROUP_W);
     let gs: Vec<Group> = if block.is_some() { gs.into_iter().filter(|g| !is_tail(d, g)).collect() } else { gs };
+    let mut stacks: Vec<(Polarity, usize)> = Vec::new();
+    for g in &gs {
+        if let Some(k) = g.stack {
+            if stacks.len() <= k {
+                stacks.push((g.pol, 0));
+            }
+            stacks[k].1 += 1;
+        }
+    }
     let input_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
@@ -385,7 +420,7 @@ pub fn build(d: &Design) -> Layout {
                 if !drawn.insert((packing.clone(), side)) {
                     continue;
                 }
-                let l = build_target(d, packing, input.clone(), block.as_ref(), side);
+                let l = build_target(d, packing, input.clone(), block.as_ref(), side, &stacks);
                 // the smallest area among the candidates within the aspect-ratio limit (else the
                 // least elongated one)
                 let key = |x: &Layout| (x.aspect_ratio() > MAX_ASPECT, if x.aspect_ratio() > MAX_ASPECT { (x.aspect_ratio() * 1e6) as i64 } else { x.boundary.area() });
@@ -411,10 +446,11 @@ const SIDE_BULK: &str = "vss";
 pub const BULK_ALIAS: &str = "@blk";
 
 /// The N rows that stand left of a column block: the guard-ring row, then (in order) every row
-/// that keeps the band within the block's height and the widest P row's width less the block's.
+/// but a stacked set's that keeps the band within the block's height and the widest P row's width
+/// less the block's.
 /// Empty when the block would not fit beside the ring row, when the block shares more than one net
 /// with the band besides the bulk, or when no row outside the band carries the bulk (the bridge).
-fn side_band(rows: &[Row], ring_row: usize, bi: usize) -> Vec<usize> {
+fn side_band(rows: &[Row], ring_row: usize, bi: usize, tags: &[Option<(usize, usize, i64)>]) -> Vec<usize> {
     let w = |r: &Row| r.geom.bbox(&[]).unwrap().w();
     let b = &rows[bi];
     let (bw, bh) = (w(b) + MC_WINDOW, b.bbox.h());
@@ -426,7 +462,8 @@ fn side_band(rows: &[Row], ring_row: usize, bi: usize) -> Vec<usize> {
     let mut band = vec![ring_row];
     let mut h = rows[ring_row].bbox.h();
     for i in ring_row + 1..bi {
-        if w(&rows[i]) <= cap && h + ROW_GAP + rows[i].bbox.h() <= bh {
+        // (a stacked set's rows stay together, under the band)
+        if tags[i].is_none() && w(&rows[i]) <= cap && h + ROW_GAP + rows[i].bbox.h() <= bh {
             band.push(i);
             h += ROW_GAP + rows[i].bbox.h();
         }
@@ -459,12 +496,33 @@ fn pack_rows(gs: &[Group], (tp, tn): (i64, i64), strategy: u8, ring_w: i64) -> P
     (pack(pg, tp, 0, strategy), pack(ng, tn, ring_w, strategy))
 }
 
-fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Option<&block::Block>, side: bool) -> Layout {
+/// The stacked set and the row in it of the packer's row `idx` of polarity `pol` ([`pack`]: the rows
+/// of the stacked sets of that polarity follow the first row, set by set), if any. `stacks` holds
+/// each stacked set's polarity and number of rows.
+fn stack_tag(stacks: &[(Polarity, usize)], pol: Polarity, idx: usize) -> Option<(usize, usize)> {
+    let mut j = idx.checked_sub(1)?;
+    for (k, &(p, n)) in stacks.iter().enumerate() {
+        if p != pol {
+            continue;
+        }
+        if j < n {
+            return Some((k, j));
+        }
+        j -= n;
+    }
+    None
+}
+
+fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Option<&block::Block>, side: bool, stacks: &[(Polarity, usize)]) -> Layout {
     let fault = d.params.faults.layout;
     let mut gate_area = BTreeMap::new();
     let mut rows: Vec<Row> = Vec::new();
-    for r in prows {
+    // per cell row: its stacked set, the row in the set and the width of the set's row
+    let mut tags: Vec<Option<(usize, usize, i64)>> = Vec::new();
+    let tag = |pol: Polarity, idx: usize, r: &[Vec<Finger>]| stack_tag(stacks, pol, idx).map(|(k, j)| (k, j, mos::draw(pol, &r[0]).width));
+    for (idx, r) in prows.into_iter().enumerate() {
         if !r.is_empty() {
+            tags.push(tag(Polarity::P, idx, &r));
             rows.push(build_row(Polarity::P, &r, false, &mut gate_area, d));
         }
     }
@@ -473,8 +531,9 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
     first.append(&mut nrows[0]);
     nrows[0] = first;
     let ring_row = rows.len();
-    for r in nrows {
+    for (idx, r) in nrows.into_iter().enumerate() {
         if !r.is_empty() {
+            tags.push(tag(Polarity::N, idx, &r));
             rows.push(build_row(Polarity::N, &r, ring && rows.len() == ring_row, &mut gate_area, d));
         }
     }
@@ -487,6 +546,7 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
             *gate_area.entry(k.clone()).or_default() += v;
         }
         rows.push(Row { pol: Polarity::N, geom: b.geom.clone(), tracks: b.tracks.clone(), bbox, ring: None });
+        tags.push(None);
     }
     // Stack rows top to bottom, all starting at x = 0: the Metal3 trunks run over the rows (the
     // rows use Metal1 and Metal2 only), so the cell has no channel of its own.
@@ -495,7 +555,7 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
     let mut block_i = block.map(|_| rows.len() - 1);
     let mut band: Vec<usize> = Vec::new();
     if let (Some(bi), true) = (block_i, side && block.map_or(false, |b| b.column)) {
-        let bnd = side_band(&rows, ring_row, bi);
+        let bnd = side_band(&rows, ring_row, bi, &tags);
         if !bnd.is_empty() {
             // order: rows above, the band, the block, the rest
             let mut order: Vec<usize> = (0..ring_row).collect();
@@ -504,11 +564,33 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
             order.extend((ring_row..rows.len()).filter(|i| !bnd.contains(i) && *i != bi));
             let mut taken: Vec<Option<Row>> = rows.into_iter().map(Some).collect();
             rows = order.iter().map(|&i| taken[i].take().unwrap()).collect();
+            tags = order.iter().map(|&i| tags[i]).collect();
             band = (ring_row..ring_row + bnd.len()).collect();
             block_i = Some(ring_row + bnd.len());
         }
     }
     let band_nets: Vec<String> = band.iter().flat_map(|&i| rows[i].tracks.iter().map(|t| t.net.clone())).collect();
+    // A stacked set's rows (consecutive cell rows, its row j the first group of the j-th) at one
+    // pitch, the fingers' Activ bottom (y = 0 in a row) j pitches under the first row's, the widest
+    // row at the left edge and the others centred on it: each row and its reverse (the order's rows
+    // j and n-1-j) then lie point symmetric about the stack's centre, and so does every member
+    // (exactly when the widths differ by multiples of 10 nm, else within the 2.5 nm the grid rounds
+    // the centring to).
+    let mut pitch: BTreeMap<usize, i64> = BTreeMap::new();
+    let mut widest: BTreeMap<usize, i64> = BTreeMap::new();
+    for i in 0..rows.len() {
+        if let Some((k, j, w)) = tags[i] {
+            let e = widest.entry(k).or_insert(w);
+            *e = (*e).max(w);
+            if j > 0 {
+                // the row above is the set's row j-1 (its extent below y = 0, this one's above it)
+                let p = -rows[i - 1].bbox.y0 + rows[i].bbox.y1 + ROW_GAP;
+                let e = pitch.entry(k).or_insert(p);
+                *e = (*e).max(p);
+            }
+        }
+    }
+    let mut stack_y0: BTreeMap<usize, i64> = BTreeMap::new();
     let mut y = 0;
     let mut geom = Geom::default();
     let mut tracks = Vec::new();
@@ -528,6 +610,15 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
             let first_gate = r.geom.bbox(&[GATPOLY]).unwrap().x0 - r.geom.bbox(&[ACTIV, METAL1]).unwrap().x0;
             block_x0 = (snap_up(band_right + SIDE_M2_CLEAR) + SIDE_GAP_R).max(snap_up(band_poly_right + MC_WINDOW - first_gate));
             (block_x0, band_top.unwrap())
+        } else if let Some((k, j, w)) = tags[i] {
+            let x0 = snap_down((widest[&k] - w) / 2);
+            match stack_y0.get(&k) {
+                Some(y0) if j > 0 => (x0, y0 - j as i64 * pitch[&k] + r.bbox.y1),
+                _ => {
+                    stack_y0.insert(k, y - r.bbox.y1);
+                    (x0, y)
+                }
+            }
         } else {
             (0, y)
         };
