@@ -24,8 +24,12 @@ where it fits (39 µm: LU.a/LU.b to the end taps). With one row, two members wit
 allowed: one unit of the first is split into two single fingers at the two ends (M7 in M7/M8).
 Impossible orders are refused, not drawn off-centre. The unit tests check the exact centroid for
 K = 1, 1.5, 2 and 3, for ratioed mirrors (1:3, 1:4), for 2-D arrays, and for the refusals. Every row of
-a set is one group that the packer never splits. The rows of a 2-D set may land anywhere, because the
-point symmetry holds row pair by row pair.
+a set is one group that the packer never splits. A 2-D set of one or two rows may land anywhere, because the
+point symmetry holds row pair by row pair; a set of three or more rows (a unit of two fingers at M7:M8 = 1:4
+takes five) is stacked in consecutive cell rows at one pitch, centred on one x (`STACK_ROWS` in
+`crates/nlcm/src/layout/cell.rs`, since commit 59d0a3b, 2026-12-17: placed row by row, five rows lost the
+centroid by 4.7-14 µm at out_mirror 3-6 µm; `crates/nlcm/tests/layout_reach.rs` checks it). No committed
+variant has such a set.
 
 | set | members | arrangement (default) |
 |---|---|---|
