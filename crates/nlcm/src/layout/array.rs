@@ -283,7 +283,7 @@ pub fn set_plan(set: &MatchedSet, devices: &[Device], max_w: i64) -> Option<Vec<
             }
             v.push(g);
         }
-        super::mos::draw(pol, &v).width
+        super::mos::width(pol, &v)
     };
     let mut last = None;
     for rows in 1..=8 {

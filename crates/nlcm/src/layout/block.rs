@@ -156,7 +156,7 @@ pub fn stack_slots(wf: i64, l: i64, n: usize, max_w: i64) -> usize {
     let piece = |slots: usize| -> Vec<Finger> {
         (0..slots).flat_map(|j| if j % 2 == 0 { [f("v", "m"), f("m", "t")] } else { [f("m", "t"), f("v", "m")] }).collect()
     };
-    let row_w = |s: usize| mos::draw(Polarity::N, &piece(s)).width + 2 * (TAP_W + TAP_GAP);
+    let row_w = |s: usize| mos::width(Polarity::N, &piece(s)) + 2 * (TAP_W + TAP_GAP);
     let mut smax = 1;
     while smax < n && row_w(smax + 1) <= max_w {
         smax += 1;
@@ -172,7 +172,7 @@ pub const COLUMN_MAX_W: i64 = 16_500;
 fn block_row_w(wf: i64, l: i64, slots: usize) -> i64 {
     let f = |s: &str, d: &str| Finger { dev: 0, gate: "g".into(), s: s.into(), d: d.into(), wf, l };
     let piece: Vec<Finger> = (0..slots).flat_map(|j| if j % 2 == 0 { [f("v", "m"), f("m", "t")] } else { [f("m", "t"), f("v", "m")] }).collect();
-    mos::draw(Polarity::N, &piece).width + 2 * (TAP_W + TAP_GAP)
+    mos::width(Polarity::N, &piece) + 2 * (TAP_W + TAP_GAP)
 }
 
 /// Whether the tail block is a column of one stack pair per row: when such a row is at most

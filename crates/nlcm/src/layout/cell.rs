@@ -341,7 +341,7 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
 }
 
 fn width_of(pol: Polarity, f: &[Finger]) -> i64 {
-    mos::draw(pol, f).width + 2 * TAP_GAP + TAP_W
+    mos::width(pol, f) + 2 * TAP_GAP + TAP_W
 }
 
 /// Pack groups into rows of at most `target` width (a single group may exceed it). The first row
@@ -400,7 +400,7 @@ pub fn build(d: &Design) -> Layout {
             stacks[k].1 += 1;
         }
     }
-    let input_w = mos::draw(Polarity::N, &input.fingers).width + 2 * (TAP_W + RING_CLEAR);
+    let input_w = mos::width(Polarity::N, &input.fingers) + 2 * (TAP_W + RING_CLEAR);
     let wmin = input_w.max(split(gs.clone(), MAX_GROUP_W).iter().map(|g| width_of(g.pol, &g.fingers)).max().unwrap_or(0));
     let mut best: Option<Layout> = None;
     // Most (tp, tn, strategy) give a packing an earlier candidate already had: each packing is drawn
@@ -519,7 +519,7 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
     let mut rows: Vec<Row> = Vec::new();
     // per cell row: its stacked set, the row in the set and the width of the set's row
     let mut tags: Vec<Option<(usize, usize, i64)>> = Vec::new();
-    let tag = |pol: Polarity, idx: usize, r: &[Vec<Finger>]| stack_tag(stacks, pol, idx).map(|(k, j)| (k, j, mos::draw(pol, &r[0]).width));
+    let tag = |pol: Polarity, idx: usize, r: &[Vec<Finger>]| stack_tag(stacks, pol, idx).map(|(k, j)| (k, j, mos::width(pol, &r[0])));
     for (idx, r) in prows.into_iter().enumerate() {
         if !r.is_empty() {
             tags.push(tag(Polarity::P, idx, &r));

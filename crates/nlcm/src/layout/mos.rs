@@ -42,7 +42,7 @@ pub fn add_gate_area(gate_area: &mut BTreeMap<String, i64>, fingers: &[Finger], 
 /// finger on, so that each piece keeps shared diffusions paired (the NL-CM asks this only of groups
 /// of an even finger count; the two-stage of every group). Returns the finger ranges of the pieces.
 pub fn split_ranges(pol: Polarity, fingers: &[Finger], limit: i64, even_cuts: bool) -> Vec<std::ops::Range<usize>> {
-    let w = draw(pol, fingers).width;
+    let w = width(pol, fingers);
     let n = fingers.len();
     let k = (((w + limit - 1) / limit).max(1) as usize).min(n);
     let mut out = Vec::new();
@@ -172,6 +172,25 @@ fn draw_strip(g: &mut Geom, cx: i64, wf: i64, net: &str, activ_area: &mut i64) -
 }
 
 /// Draw the fingers left to right.
+/// The width `draw` gives these fingers, remembered per thread: the packer asks it of the same rows
+/// thousands of times per cell (measured: most of `nlcm generate`'s time went to drawing rows only to read
+/// their width). `draw` reads nothing but its arguments, so the cached width is the drawn one.
+pub fn width(pol: Polarity, fingers: &[Finger]) -> i64 {
+    use std::cell::RefCell;
+    use std::collections::HashMap;
+    thread_local! {
+        // one map per polarity, looked up by the slice (no copy of the fingers on a hit)
+        static WIDTHS: RefCell<[HashMap<Vec<Finger>, i64>; 2]> = RefCell::new([HashMap::new(), HashMap::new()]);
+    }
+    let p = (pol == Polarity::P) as usize;
+    if let Some(w) = WIDTHS.with(|m| m.borrow()[p].get(fingers).copied()) {
+        return w;
+    }
+    let w = draw(pol, fingers).width;
+    WIDTHS.with(|m| m.borrow_mut()[p].insert(fingers.to_vec(), w));
+    w
+}
+
 pub fn draw(pol: Polarity, fingers: &[Finger]) -> ArrayOut {
     assert!(!fingers.is_empty());
     let or = orient(fingers);

@@ -225,7 +225,7 @@ fn build_row(pol: Polarity, groups: &[&Group], devs: &[Device], gate_area: &mut 
 }
 
 fn width_of(gr: &Group) -> i64 {
-    mos::draw(gr.pol, &gr.fingers).width + 2 * TAP_GAP + TAP_W
+    mos::width(gr.pol, &gr.fingers) + 2 * TAP_GAP + TAP_W
 }
 
 /// First-fit into rows of at most `target`: by decreasing width (strategy 0) or by decreasing
