@@ -103,7 +103,8 @@ Other verdict-giving tools
   BlockDrc reads it in each case).
 
 Run (python -m unittest tests.test_gate_inputs, taskset -c 2,3, on commit 348650d, 2026-12-17): 151 tests in
-about 25 s on 2 cores; 66 of them FAIL there because the tool does not meet them yet (no tool is changed here):
+about 25 s on 2 cores; 66 of them failed on that commit, the tools not meeting them yet; the tools were then changed
+(commits 9bf3c23, ad76c9f, bd1f219, b0485f7, 2026-12-17) and all 151 pass. The 66, by what the tool did then:
   the tool passes with the input removed or garbled (14): SpecCheck.test_sizing_number_replaced_by_text;
     PexExpect.test_post_layout_removed, test_post_layout_truncated (the planted layout fault counted as caught);
     PexCompare.test_sizing_given_and_removed; CompareResults.test_class_a_removed, test_results_number_replaced_
@@ -991,7 +992,7 @@ class XschemCompare(InputTest):
                           "nlcm_ota_golden_a.spice")
 
     def test_schematic_removed(self):
-        """(xschem runs here, on a schematic that is not there)"""
+        """(xschem_compare refuses the missing schematic before it starts xschem)"""
         self.fails_naming(self.compare(lambda f: f["sch"].unlink(), stand_in=False), "nlcm_ota_golden_a.sch")
 
 
@@ -1047,8 +1048,8 @@ class TileSymCheck(InputTest):
 class ModelCompareMain(InputTest):
     """tools/model_compare.py's own main: the variant file, the transistor netlist and the .osdi removed or garbled
     (its figures and model_params.json are tests/test_check_inputs.py's). Where the transistor side is not the
-    input under test its benches are replaced by fixed figures (no ngspice run for it); the run of the input
-    under test is real (ngspice stops at once on a file that is not there)."""
+    input under test its benches are replaced by fixed figures (no ngspice run for it); model_compare refuses a
+    missing or garbled input before any bench runs."""
 
     TR = {"dc_gain_db": 50.0, "gbw_khz": 25.0, "pm_deg": 75.0, "sr_pos_v_per_ms": 3000.0, "sr_neg_v_per_ms": 3200.0,
           "iout_src_max_ua": 230.0, "iout_snk_max_ua": 210.0, "iq_ua": 2.0, "vos_mv": 0.1, "wall_s": 0.0}
