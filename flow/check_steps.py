@@ -38,9 +38,19 @@ def fresh(rd):
     return rd
 
 
+# the words every problem of a run that did not finish carries: such a check judged nothing, so under a planted
+# fault (expect) it is not a catch (verdict's unjudged)
+UNFINISHED = "a run that did not finish"
+
+
 def exit_problem(tool, rc, log):
     """The problem of a tool run that exited rc (None when it exited 0)."""
-    return None if rc == 0 else f"{tool} exited {rc} (a run that did not finish; see {log})"
+    return None if rc == 0 else f"{tool} exited {rc} ({UNFINISHED}; see {log})"
+
+
+def unfinished(problems):
+    """True when one of the problems is a run that did not finish (it judged nothing)."""
+    return any(UNFINISHED in p for p in problems)
 
 
 def klayout_lvs(ihp, gds, cdl, cell, rd, extra=(), any_db=False):
@@ -53,7 +63,7 @@ def klayout_lvs(ihp, gds, cdl, cell, rd, extra=(), any_db=False):
                  f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={rd}", *extra], rd / "run.log")
     dbs = sorted(rd.glob("*.lvsdb")) if any_db else [db for db in [rd / f"{cell}.lvsdb"] if db.exists()]
     probs = [p for p in [exit_problem("the kit's LVS (run_lvs.py)", rc, rd / "run.log")] if p]
-    return probs + (lvs_check.judge(str(dbs[0])) if dbs else [f"the kit's LVS wrote no lvsdb in {rd}"]), t
+    return probs + (lvs_check.judge(str(dbs[0])) if dbs else [f"the kit's LVS wrote no lvsdb in {rd} ({UNFINISHED})"]), t
 
 
 def netgen_lvs(ihp, gds, spice, cell, rd, env_extra=None):
@@ -70,7 +80,7 @@ def netgen_lvs(ihp, gds, spice, cell, rd, env_extra=None):
     probs = [p for p in [exit_problem("Magic", rc, rd / "magic.log")] if p]
     log = (rd / "magic.log").read_text(errors="replace") if (rd / "magic.log").exists() else ""
     if not ext.exists() or f"MAGIC-LVS-DONE {cell}" not in log:
-        return probs + [f"magic extraction failed: no {ext.name} or no 'MAGIC-LVS-DONE {cell}' in magic.log"], t1, t2
+        return probs + [f"magic extraction failed: no {ext.name} or no 'MAGIC-LVS-DONE {cell}' in magic.log ({UNFINISHED})"], t1, t2
     rc, t2 = run(["netgen", "-batch", "lvs", f"{ext} {cell}", f"{spice} {cell}", "setup.tcl",
                   "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
     probs += [p for p in [exit_problem("Netgen", rc, rd / "netgen.log")] if p]
@@ -78,12 +88,13 @@ def netgen_lvs(ihp, gds, spice, cell, rd, env_extra=None):
     return probs + netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json")), t1, t2
 
 
-def verdict(passed, expect, need_some=False):
-    """(ok, verdict): with expect (a planted fault), every expected check ran and FAILED and every other
-    passed; else every check passed (need_some: and at least one ran)."""
+def verdict(passed, expect, need_some=False, unjudged=()):
+    """(ok, verdict): with expect (a planted fault), every expected check ran to its end and FAILED (a check in
+    unjudged, whose run did not finish, caught nothing) and every other passed; else every check passed
+    (need_some: and at least one ran)."""
     if expect:
         missing = [c for c in expect if c not in passed]
-        caught = [c for c in expect if passed.get(c) is False]
+        caught = [c for c in expect if passed.get(c) is False and c not in unjudged]
         others_bad = [c for c, ok in passed.items() if c not in expect and not ok]
         ok = not missing and len(caught) == len(expect) and not others_bad
         return ok, "fault caught" if ok else "FAULT NOT CAUGHT AS EXPECTED"

@@ -28,7 +28,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
+from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, unfinished, verdict
 import block_drc
 import drc_count
 import guard_ring_check
@@ -136,6 +136,7 @@ def main():
     # figure; a rounded one let 1500.000775 um2 pass as 1500.0 (issue 23); printing rounds
     res.update(width_um=round(w, 3), height_um=round(h, 3), area_um2=w * h)
     passed = {}
+    unjudged = set()  # checks whose run did not finish: under a planted fault they catch nothing
 
     if "drc" in checks:
         rd = d / "drc"
@@ -158,6 +159,8 @@ def main():
 
     if "lvs" in checks:
         probs, t = klayout_lvs(ihp, gds, cdl, cell, d / "lvs_klayout")
+        if unfinished(probs):
+            unjudged.add("lvs")
         res["lvs_klayout_match"] = not probs
         res["lvs_klayout_problems"] = probs[:50]
         res["times_s"]["lvs_klayout"] = t
@@ -165,6 +168,8 @@ def main():
 
     if "netgen" in checks:
         probs, t1, t2 = netgen_lvs(ihp, gds, spice, cell, d / "lvs_netgen")
+        if unfinished(probs):
+            unjudged.add("netgen")
         res["lvs_netgen_match"] = not probs
         res["lvs_netgen_problems"] = probs[:50]
         res["times_s"]["magic_extract"] = t1
@@ -231,7 +236,8 @@ def main():
         passed["area"] = res["area_um2"] <= a.area_max
 
     res["passed"] = passed
-    ok, res["verdict"] = verdict(passed, expect)
+    res["unjudged"] = sorted(unjudged)
+    ok, res["verdict"] = verdict(passed, expect, unjudged=unjudged)
     if "drc" in expect and res.get("drc_judged") is False:
         # the planted fault is caught only by a DRC run that finished (as flow/block_drc.py's judge for the
         # density fault): a dead deck's exit 1 beside the planted violation is no catch

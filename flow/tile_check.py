@@ -26,7 +26,7 @@ import json
 import sys
 from pathlib import Path
 
-from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, verdict
+from check_steps import HERE, check_args, klayout_lvs, netgen_lvs, run, unfinished, verdict
 
 
 def fill_problems(rc, filled, report, log):
@@ -73,6 +73,7 @@ def main():
         sys.exit(f"tile_check: unknown check(s) {unknown}")
     res = {"cell": cell, "checks": checks, "expect_fail": expect, "times_s": {}}
     passed = {}
+    unjudged = set()  # checks whose run did not finish: under a planted fault they catch nothing
 
     # the fill is made whenever a check reads the filled GDS
     if any(c in checks for c in ("fill", "drc", "lvs", "netgen")):
@@ -108,28 +109,37 @@ def main():
         res["times_s"]["drc"] = t
         res["drc"] = {k: r[k] for k in ("drc_errors", "drc_rules", "density_percent", "verdict")}
         passed["drc"] = rc == 0
+        if r.get("problems"):
+            unjudged.add("drc")  # block_drc's run problems: the kit's DRC did not finish or its report is unreadable
 
     if "unfilled" in checks:
         rc, t, r = block_drc(gds, d / "drc_unfilled", True)
         res["times_s"]["unfilled"] = t
         res["unfilled"] = {k: r[k] for k in ("drc_errors", "drc_rules", "density_percent", "verdict")}
         passed["unfilled"] = rc == 0
+        if r.get("problems"):
+            unjudged.add("unfilled")
 
     if "lvs" in checks:
         probs, t = klayout_lvs(ihp, filled, cdl, cell, d / "lvs_klayout", extra=("--run_mode=deep",), any_db=True)
+        if unfinished(probs):
+            unjudged.add("lvs")
         res["lvs_klayout_problems"] = probs[:50]
         res["times_s"]["lvs_klayout"] = t
         passed["lvs"] = not probs
 
     if "netgen" in checks:
         probs, t1, t2 = netgen_lvs(ihp, filled, spice, cell, d / "lvs_netgen", {"LVS_HIER": "1", "PEX": "0"})
+        if unfinished(probs):
+            unjudged.add("netgen")
         res["lvs_netgen_problems"] = probs[:50]
         res["times_s"]["magic_extract"] = t1
         res["times_s"]["netgen"] = t2
         passed["netgen"] = not probs
 
     res["passed"] = passed
-    ok, res["verdict"] = verdict(passed, expect, need_some=True)
+    res["unjudged"] = sorted(unjudged)
+    ok, res["verdict"] = verdict(passed, expect, need_some=True, unjudged=unjudged)
     out = Path(a.json) if a.json else d / "tile_check.json"
     out.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     summary = ", ".join(f"{k}={'pass' if v else 'FAIL'}" for k, v in passed.items())

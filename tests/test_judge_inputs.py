@@ -627,3 +627,35 @@ class RunRecords(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class UnfinishedRunCatchesNothing(unittest.TestCase):
+    """flow/check_steps.py verdict: under a planted fault (expect), a check whose run did not finish (its problems
+    carry UNFINISHED: a non-zero exit, no lvsdb, no Magic extraction) failed but judged nothing, so it is no catch;
+    the same check failing on a finished run is one. Without expect, an unfinished run fails like any problem."""
+
+    def test_verdict_with_unjudged(self):
+        code = r'''
+import json, sys
+sys.path.insert(0, "flow")
+import check_steps as cs
+p_exit = cs.exit_problem("Netgen", 1, "netgen.log")
+out = {
+  "unfinished_exit": cs.unfinished([p_exit]),
+  "unfinished_mismatch": cs.unfinished(["circuit x: 1 layout device(s) in no pair"]),
+  "caught_finished": cs.verdict({"lvs": False, "netgen": False, "drc": True}, ["lvs", "netgen"]),
+  "caught_one_unjudged": cs.verdict({"lvs": False, "netgen": False, "drc": True}, ["lvs", "netgen"], unjudged={"netgen"}),
+  "clean_unjudged": cs.verdict({"lvs": False}, [], unjudged={"lvs"}),
+}
+print(json.dumps(out))
+'''
+        k13 = shutil.which("python3.13")
+        self.assertIsNotNone(k13, "python3.13 (the klayout module) not found: this test cannot run")
+        r = subprocess.run([k13, "-c", code], cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        out = json.loads(r.stdout)
+        self.assertIs(out["unfinished_exit"], True)
+        self.assertIs(out["unfinished_mismatch"], False)
+        self.assertEqual(out["caught_finished"], [True, "fault caught"])
+        self.assertEqual(out["caught_one_unjudged"], [False, "FAULT NOT CAUGHT AS EXPECTED"])
+        self.assertEqual(out["clean_unjudged"], [False, "FAIL"])
