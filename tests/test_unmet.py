@@ -503,6 +503,15 @@ class CiTime(unittest.TestCase):
         self.assertEqual(why, "")
         self.assertAlmostEqual(t["wall_s"], 100, delta=2)
         self.assertAlmostEqual(t["cpu_s"], (2 + 3 * tck + 2 * tck + tck + 14 * tck) / tck, delta=0.05)
+        # a make that a test (a Python process) runs inside `make test`: measured from its own start, not from
+        # the start of the make above the test (which had run 1000 s)
+        nested = {50: ("sh", 40, [0, 0, 0, 0], start + 99 * tck), 40: ("make", 35, [0, 0, tck, 0], start + 98 * tck),
+                  35: ("python3", 30, [5 * tck, 0, 0, 0], start), 30: ("make", 20, [0, 0, 0, 0], start - 900 * tck),
+                  20: ("bash", 1, [0, 0, 0, 0], start - 901 * tck)}
+        t, why = unmet.make_run_times(ROOT, pid=50, stat=nested.__getitem__)
+        self.assertEqual(why, "")
+        self.assertAlmostEqual(t["wall_s"], 2, delta=2)
+        self.assertAlmostEqual(t["cpu_s"], 1, delta=0.05)
         procs[40] = ("ninja", 30, [0, 0, 0, 0], 0)
         procs[30] = ("bash", 20, [0, 0, 0, 0], 0)
         self.assertEqual(unmet.make_run_times(ROOT, pid=50, stat=procs.__getitem__), (None, "not run under make"))

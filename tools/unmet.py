@@ -163,7 +163,8 @@ def proc_stat(pid):
 
 def make_run_times(root, pid=None, stat=proc_stat):
     """({wall_s, cpu_s, cores, jobs, built, measured} | None, why) of the outermost `make` among the ancestors of
-    process pid (default: this one's parent). The wall time runs from that make's start (the prerequisites it
+    process pid (default: this one's parent), up to the first Python process among them (the unit tests run a
+    make of their own inside `make test`). The wall time runs from that make's start (the prerequisites it
     built, the test parts); the CPU time is that make's and the processes between it and pid, their finished
     children included. What ran before that make (.ci/run's set-up: packages, tools-check, the venv, the
     crates) is not counted."""
@@ -172,6 +173,8 @@ def make_run_times(root, pid=None, stat=proc_stat):
     chain, p = [], pid or os.getppid()
     while p > 1:
         comm, ppid, cpu, start = stat(p)
+        if comm.startswith("python"):
+            break  # a make that a program (a test) started is measured on its own, not with the make above it
         chain.append((comm, cpu, start))
         p = ppid
     makes = [i for i, c in enumerate(chain) if c[0] in ("make", "gmake")]
