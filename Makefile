@@ -110,6 +110,7 @@ $(B)/.spiceinit: build/spiceinit
 -include tools/compare.mk
 -include flow/tile.mk
 -include tools/crosscheck.mk
+-include flow/lvs_use.mk
 
 # Sign-off: the preview first (seconds: the hand analysis's rows and the drawn area; a refusal ends it there,
 # with a suggestion checked by the hand analysis and the drawn area), then every part, then the run's record

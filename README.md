@@ -229,6 +229,17 @@ mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), th
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
 and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed files of the diagonal k1_cl10, k2_cl47, k4_cl160 are the hand analysis's choice, re-derived; the equal-power tail holds Iq with its guard band at K = 1, 2, 4; the overview never shows PASS on missing, short, stale or non-finite data). The other six member files are compared with the chooser's answer by `make family-variants-check` only, not by `make test`.
 
+LVS as the block is used (issue 33): `flow/lvs_use.py` wraps a block in a cell `<cell>_use` that places it once
+(its pins labelled again in the wrapper) and, on the schematic side, instantiates it once by position in the order
+of the datasheet's pin table (the tile: its symbol's order), then runs the kit's KLayout LVS flat and deep and
+Magic + Netgen on the wrapper. `make lvs-use-ci` (in `make test`) runs it on the default, ts_cl160 and
+tile8_default, clean and under the fixed list of `tests/faults/lvs/` on copies: the block's first two ports
+exchanged in its `.subckt` line, M1's W and L ×1.011 (both flows fail) and W ×1.005 (the KLayout flow fails flat
+and deep; Netgen matches it, its tolerance in the kit's setup being 1 % on W and L). The tile's flat run reads
+the wrapper with the labels of the cells below the tile (its OTA and bias bank) removed: with them KLayout's flat
+extraction names each port net twice (`in0p,inp`), the kit's port check reports a port mismatch on each and the
+eight channels' nets are matched only ambiguously.
+
 ## The eight-channel tile
 
 `make tile-signoff TILE=tile8_default` runs every step below in order, counting them, with make's own -jN ngspice
