@@ -32,14 +32,11 @@ impl TsTopology {
     }
 }
 
-/// Layout-only faults of the two-stage (the netlists stay correct: LVS must catch them).
+/// Layout-only faults of the two-stage (the netlists stay correct). The MIM left open and RZ shorted are
+/// damages on copies of the GDS now (tests/faults/list.toml).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum TsLayoutFault {
-    /// The MIM's TopVia1 array left out: the top plate (net nz) is open.
-    MimOpen,
-    /// A Metal1 strap from one rhigh head to the other: the resistor shorted.
-    RzShort,
     /// The input pair's guard ring left out (GR.1 must fail).
     NoGuardRing,
 }
@@ -75,8 +72,6 @@ impl TsFaults {
             v.push(format!(
                 "layout={}",
                 match l {
-                    TsLayoutFault::MimOpen => "mim_open",
-                    TsLayoutFault::RzShort => "rz_short",
                     TsLayoutFault::NoGuardRing => "no_guard_ring",
                 }
             ));

@@ -1,5 +1,8 @@
-# Planted layout fault "open_net" (flow/layout.mk, make layout-ci): the generator draws it, the netlists
-# stay correct, so the named check must FAIL and the others pass.
+# Planted layout fault "open_net" of the generator's old route: nlcm --test-faults draws it, the netlists stay
+# correct, so the named check must FAIL and the others pass (make layout-expect-fail VARIANT=layout_open_net).
+# make layout-ci no longer runs this file: CI plants the fault as a damage on a copy of the default's GDS
+# (tests/faults/list.toml, id open_net). The file stays while tools/unmet.py reads the fault's failing checks
+# from its layout-expect-fail line.
 # A copy of variants/default.toml with only the name and the fault changed.
 # layout-expect-fail: lvs,netgen
 # layout-checks: lvs,netgen,ring

@@ -45,9 +45,9 @@ pub const RHI_IMP_ENC: i64 = 180;
 /// SalBlock (and EXTBlock over the body) beyond the body's long sides.
 pub const RHI_SAL_EXT: i64 = 200;
 
-/// The MIM capacitor of w x l (nm). `open_top` leaves the Vmim array out (planted fault: top plate open).
+/// The MIM capacitor of w x l (nm).
 /// Returns the geometry and the Metal5 bottom plate and TopMetal1 top plate rectangles.
-pub fn mim(w: i64, l: i64, open_top: bool) -> (Geom, Rect, Rect) {
+pub fn mim(w: i64, l: i64) -> (Geom, Rect, Rect) {
     let mut g = Geom::default();
     let m = Rect::new(0, 0, w, l);
     g.add(MIM, m);
@@ -55,11 +55,9 @@ pub fn mim(w: i64, l: i64, open_top: bool) -> (Geom, Rect, Rect) {
     g.add(METAL5, m5);
     let tm1 = m.grow(-MIM_TM1_INSET);
     g.add(TOPMETAL1, tm1);
-    if !open_top {
-        for x in cut_positions(0, w, VMIM_W, VMIM_PITCH, VMIM_MIM_ENC) {
-            for y in cut_positions(0, l, VMIM_W, VMIM_PITCH, VMIM_MIM_ENC) {
-                g.add(VMIM, Rect::new(x, y, x + VMIM_W, y + VMIM_W));
-            }
+    for x in cut_positions(0, w, VMIM_W, VMIM_PITCH, VMIM_MIM_ENC) {
+        for y in cut_positions(0, l, VMIM_W, VMIM_PITCH, VMIM_MIM_ENC) {
+            g.add(VMIM, Rect::new(x, y, x + VMIM_W, y + VMIM_W));
         }
     }
     (g, m5, tm1)
@@ -67,9 +65,8 @@ pub fn mim(w: i64, l: i64, open_top: bool) -> (Geom, Rect, Rect) {
 
 /// The rhigh resistor of width w and length l (nm), drawn along x: body from x = 0 to l, y = 0 to w.
 /// Returns the geometry and the Metal1 pads of its two terminals (left = a, right = b) as strips the
-/// router can take to a Metal2 track. `short` adds a Metal1 strap from head to head over the body
-/// (planted fault: the resistor shorted).
-pub fn rhigh(w: i64, l: i64, a: &str, b: &str, short: bool) -> (Geom, [Strip; 2]) {
+/// router can take to a Metal2 track.
+pub fn rhigh(w: i64, l: i64, a: &str, b: &str) -> (Geom, [Strip; 2]) {
     let mut g = Geom::default();
     let body = Rect::new(0, 0, l, w);
     g.add(POLYRES, body);
@@ -99,11 +96,6 @@ pub fn rhigh(w: i64, l: i64, a: &str, b: &str, short: bool) -> (Geom, [Strip; 2]
     for lay in [PSD, NSD] {
         g.add(lay, body.grow_xy(0, RHI_IMP_ENC));
     }
-    if short {
-        // Metal1 from one head's pad to the other's, over the body
-        let (a, b) = (&strips[0], &strips[1]);
-        g.add(METAL1, Rect::new(a.cx - STRIP_W / 2, a.y_bot, b.cx + STRIP_W / 2, a.y_top));
-    }
     (g, [strips[0].clone(), strips[1].clone()])
 }
 
@@ -113,19 +105,17 @@ mod tests {
 
     #[test]
     fn mim_plates_and_cuts() {
-        let (g, m5, tm1) = mim(31_600, 31_600, false);
+        let (g, m5, tm1) = mim(31_600, 31_600);
         assert_eq!(m5, Rect::new(-600, -600, 32_200, 32_200));
         assert!(tm1.w() >= TM1_W);
         let cuts: Vec<&Rect> = g.rects.iter().filter(|(l, _)| *l == VMIM).map(|(_, r)| r).collect();
         assert!(cuts.len() > 400, "{}", cuts.len());
         assert!(cuts.iter().all(|c| c.x0 >= VMIM_MIM_ENC && c.x1 <= 31_600 - VMIM_MIM_ENC + VMIM_PITCH));
-        let (g, _, _) = mim(31_600, 31_600, true);
-        assert!(g.rects.iter().all(|(l, _)| *l != VMIM));
     }
 
     #[test]
     fn rhigh_body_is_w_by_l() {
-        let (g, s) = rhigh(500, 11_500, "d1", "nz", false);
+        let (g, s) = rhigh(500, 11_500, "d1", "nz");
         let body = g.rects.iter().find(|(l, _)| *l == POLYRES).unwrap().1;
         assert_eq!((body.w(), body.h()), (11_500, 500));
         assert_eq!((s[0].net.as_str(), s[1].net.as_str()), ("d1", "nz"));

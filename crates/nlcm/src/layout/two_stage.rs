@@ -246,8 +246,7 @@ fn pack(gs: &[Group], target: i64, strategy: u8) -> Vec<Vec<&Group>> {
 /// The resistor's row: the rhigh with its heads routed to two tracks below it.
 fn res_row(d: &TsDesign) -> Option<(Row, String)> {
     let r = d.elements.iter().find_map(|e| if let Element::Res(r) = e { Some(r) } else { None })?;
-    let short = d.params.faults.layout == Some(TsLayoutFault::RzShort);
-    let (mut g, strips) = passives::rhigh(r.w_nm, r.l_nm, &r.a, &r.b, short);
+    let (mut g, strips) = passives::rhigh(r.w_nm, r.l_nm, &r.a, &r.b);
     let sd_y1 = -passives::RHI_IMP_ENC - M1_S - TRACK_W / 2;
     let tracks = route_row(&mut g, &strips, &[], 0, snap_down(sd_y1));
     let bbox = row_outline(&g, &tracks, Polarity::N);
@@ -277,8 +276,7 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
     let no_ring = d.params.faults.layout == Some(TsLayoutFault::NoGuardRing);
     rows.push((ring_row(&devs, &mut gate_area, no_ring).ok_or("the input pair cannot be drawn in its ring")?, ROW_GAP));
     let res = d.elements.iter().find_map(|e| if let Element::Res(r) = e { Some(r) } else { None }).ok_or("two-stage design without its resistor RZ")?;
-    let short = d.params.faults.layout == Some(TsLayoutFault::RzShort);
-    let rz = passives::rhigh(res.w_nm, res.l_nm, &res.a, &res.b, short);
+    let rz = passives::rhigh(res.w_nm, res.l_nm, &res.a, &res.b);
     let rz_w = rz.0.bbox(&[]).unwrap().w() + RES_GAP;
     let nz = res.b.clone();
     let npacked = pack(&ng, target, strategy);
@@ -342,8 +340,7 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
     }
     // ---- the MIM over the rows: its Metal5 plate from the channel's left edge, at the top
     let cc = d.elements.iter().find_map(|e| if let Element::Mim(c) = e { Some(c) } else { None }).ok_or("no CC")?;
-    let open = d.params.faults.layout == Some(TsLayoutFault::MimOpen);
-    let (mut mg, m5, tm1) = passives::mim(cc.w_nm, cc.l_nm, open);
+    let (mut mg, m5, tm1) = passives::mim(cc.w_nm, cc.l_nm);
     let top = geom.bbox(&[]).unwrap().y1;
     let (mx, my) = (0 - m5.x0, top - m5.y1);
     mg.shift(mx, my);
@@ -462,14 +459,6 @@ mod tests {
     #[test]
     fn layout_faults_change_what_they_name() {
         let ok = build(&design(None)).unwrap();
-        let open = build(&design(Some(TsLayoutFault::MimOpen))).unwrap();
-        assert_eq!(count(&open, passives::VMIM), 0);
-        let short = build(&design(Some(TsLayoutFault::RzShort))).unwrap();
-        let strap = |l: &Layout| {
-            let body = l.geom.rects.iter().find(|(x, _)| *x == passives::POLYRES).unwrap().1;
-            l.geom.rects.iter().any(|(x, r)| *x == METAL1 && r.overlaps(&body) && r.x0 < body.x0 && r.x1 > body.x1)
-        };
-        assert!(strap(&short) && !strap(&ok));
         let noring = build(&design(Some(TsLayoutFault::NoGuardRing))).unwrap();
         assert!(count(&noring, CONT) < count(&ok, CONT));
     }

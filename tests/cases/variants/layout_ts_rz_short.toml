@@ -1,15 +1,0 @@
-# Planted layout fault "rz_short" of the two-stage (issue 11): a Metal1 strap from one rhigh head to the other: the resistor shorted (d1 = nz). The generator draws it, the netlists stay
-# correct, so the named checks must FAIL and the others pass.
-# A copy of variants/ts_cl160.toml with only the name and the fault changed.
-# layout-expect-fail: lvs,netgen
-# layout-checks: drc,lvs,netgen,ring
-# bench-plan: worst-of ts_cl160
-name = "layout_ts_rz_short"
-topology = "two_stage"
-supply_mv = 1200
-tail_current_pa = 1_000_000
-bias_ratio = 16
-load_class_pf = 160
-
-[faults]
-layout = "rz_short"
