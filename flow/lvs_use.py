@@ -3,7 +3,7 @@
 by position, on both sides, and both LVS flows compare the wrapper.
 
   python3.13 flow/lvs_use.py --dir build/<v or tile> --cell CELL --out build/lvs_use/<name>
-        [--ihp $PDK_ROOT/ihp-sg13g2] [--flows flat,deep,netgen] [--json out.json]
+        [--ihp $PDK_ROOT/ihp-sg13g2] [--flows flat,deep,netgen] [--magic-from DIR] [--json out.json]
 
 Inputs in --dir: CELL.gds, CELL.cdl (KLayout LVS reference), CELL.spice (Netgen reference), CELL.sym.
 Written in --out:
@@ -21,19 +21,25 @@ Flows (each judged; exit 0 only when every flow asked for matches):
   flat    the kit's KLayout LVS in its default mode (run_lvs.py, flat), judged by flow/lvs_check.py;
   deep    the same with --run_mode=deep (the block stays a circuit of its own);
   netgen  Magic extraction of CELL_use.gds with the hierarchy kept (flow/magic_lvs.tcl, LVS_HIER=1) and
-          Netgen against CELL_use.spice, judged by flow/netgen_check.py.
+          Netgen against CELL_use.spice, judged by flow/netgen_check.py. With --magic-from DIR (an earlier
+          run's --out on the same layout: the netlists may differ), Magic's extraction of that run is read
+          instead of extracting again, only when the sha256 of the wrapper GDS written now equals the one
+          that run recorded (the GDS is written without time stamps); otherwise the flow fails, named.
 A flow whose run did not finish fails, named. Results in <out>/lvs_use.json: per flow the problems (empty
 when it matched) and whether the run finished.
 """
 import argparse
 import ast
+import hashlib
+import shutil
 import json
 import os
 import re
 import sys
 from pathlib import Path
 
-from check_steps import HERE, klayout_lvs, netgen_lvs, unfinished
+import netgen_check
+from check_steps import HERE, UNFINISHED, exit_problem, fresh, klayout_lvs, netgen_lvs, run, unfinished
 
 import klayout.db as kdb
 
@@ -112,7 +118,9 @@ def wrap_gds(gds, cell, out_gds, strip_sub_labels=False):
             top.shapes(pin).insert(box)
             top.shapes(li).insert(kdb.Text(t.string, kdb.Trans(p)))
             names.append(t.string)
-    ly.write(str(out_gds), kdb.SaveLayoutOptions())
+    opt = kdb.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False  # the same layout gives the same bytes (--magic-from compares them)
+    ly.write(str(out_gds), opt)
     return names, stripped
 
 
@@ -128,6 +136,33 @@ def wrap_netlist(src, cell, pins, out, upper):
     Path(out).write_text("\n".join(body + w + ([".end"] if end else [])) + "\n")
 
 
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def netgen_reuse(ihp, gds, spice, cell, rd, earlier):
+    """Netgen against spice on the Magic extraction an earlier run of flow/lvs_use.py made of the same
+    wrapper GDS (folder earlier): (problems, seconds). A different GDS, or an earlier run without its
+    record or extraction, is a problem naming it (a run that did not finish)."""
+    fresh(rd)
+    rec, ext = Path(earlier) / "lvs_use.json", Path(earlier) / "netgen" / f"{cell}_magic.spice"
+    try:
+        old = json.loads(rec.read_text()).get("gds_sha256")
+    except (OSError, ValueError) as e:
+        return [f"--magic-from: no readable record {rec} ({e.__class__.__name__}; {UNFINISHED})"], 0.0
+    if old != sha256(gds):
+        return [f"--magic-from: {rec} records another wrapper GDS (sha256 {str(old)[:12]}, this one "
+                f"{sha256(gds)[:12]}): its extraction is not of this layout ({UNFINISHED})"], 0.0
+    if not ext.exists() or not ext.stat().st_size:
+        return [f"--magic-from: no extraction {ext} ({UNFINISHED})"], 0.0
+    shutil.copy(ext, rd / ext.name)
+    shutil.copy(ihp / "libs.tech/netgen/ihp-sg13g2_setup.tcl", rd / "setup.tcl")
+    rc, t = run(["netgen", "-batch", "lvs", f"{rd / ext.name} {cell}", f"{spice} {cell}", "setup.tcl",
+                 "netgen.out", "-json"], rd / "netgen.log", cwd=rd)
+    probs = [p for p in [exit_problem("Netgen", rc, rd / "netgen.log")] if p]
+    return probs + netgen_check.judge(str(rd / "netgen.out"), str(rd / "netgen.json")), t
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--dir", required=True)
@@ -135,6 +170,7 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
     ap.add_argument("--flows", default=",".join(FLOWS))
+    ap.add_argument("--magic-from")
     ap.add_argument("--json")
     a = ap.parse_args(argv)
     d, out, cell, ihp = Path(a.dir).resolve(), Path(a.out).resolve(), a.cell, Path(a.ihp)
@@ -158,7 +194,7 @@ def main(argv=None):
         raise SystemExit(f"lvs_use: pins {missing} have no label in {cell}'s layout")
     wrap_netlist(d / f"{cell}.cdl", cell, pins, cdl, True)
     wrap_netlist(d / f"{cell}.spice", cell, pins, spice, False)
-    res = {"cell": cell, "top": top, "pins": pins, "pin_order_from": src, "flows": {},
+    res = {"cell": cell, "top": top, "pins": pins, "pin_order_from": src, "flows": {}, "gds_sha256": sha256(gds),
            "flat_labels_removed": stripped}
     if "flat" in flows:
         probs, t = klayout_lvs(ihp, gds_flat, cdl, top, out / "klayout_flat")
@@ -167,8 +203,13 @@ def main(argv=None):
         probs, t = klayout_lvs(ihp, gds, cdl, top, out / "klayout_deep", extra=("--run_mode=deep",), any_db=True)
         res["flows"]["deep"] = {"problems": probs[:50], "finished": not unfinished(probs), "seconds": t}
     if "netgen" in flows:
-        probs, t1, t2 = netgen_lvs(ihp, gds, spice, top, out / "netgen", {"LVS_HIER": "1", "PEX": "0"})
-        res["flows"]["netgen"] = {"problems": probs[:50], "finished": not unfinished(probs), "seconds": t1 + t2}
+        if a.magic_from:
+            probs, t = netgen_reuse(ihp, gds, spice, top, out / "netgen", a.magic_from)
+            res["magic_from"] = str(Path(a.magic_from).resolve())
+        else:
+            probs, t1, t2 = netgen_lvs(ihp, gds, spice, top, out / "netgen", {"LVS_HIER": "1", "PEX": "0"})
+            t = t1 + t2
+        res["flows"]["netgen"] = {"problems": probs[:50], "finished": not unfinished(probs), "seconds": t}
     for r in res["flows"].values():
         r["match"] = not r["problems"]
     res["match"] = all(r["match"] for r in res["flows"].values())

@@ -12,7 +12,9 @@ of planted LVS faults of tests/faults/lvs/ (issue 33, parts 3 and 4), each appli
   python3.13 tests/lvs_use_faults.py --dir build/<design> --cell CELL --out build/lvs_use/<design> [--ihp ...]
 
 The clean run reads the design folder; each fault copies CELL.gds, .cdl, .spice and .sym to
-<out>/<fault>/design, applies its script there and runs flow/lvs_use.py on the copy. A fault is caught when
+<out>/<fault>/design, applies its script there and runs flow/lvs_use.py on the copy (its Netgen flow on the
+clean run's Magic extraction, --magic-from: the scripts change the netlists only, and flow/lvs_use.py
+refuses the extraction unless the wrapper GDS is byte-identical). A fault is caught when
 every flow it names ran to its end and failed, and every flow it expects to match matched. The damage
 scripts in tests/faults/lvs/ must be exactly this list (a missing, unknown or unreadable script fails).
 Exit 0 only when the clean run matches in every flow and every fault is caught; <out>/lvs_use_faults.json
@@ -83,13 +85,13 @@ def judge_case(res, must_fail, must_match):
     return probs
 
 
-def run_lvs_use(d, cell, out, ihp, log):
+def run_lvs_use(d, cell, out, ihp, log, extra=()):
     """flow/lvs_use.py on folder d: (exit code, its results or None)."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     with open(log, "w") as f:
         rc = subprocess.run(["python3.13", str(ROOT / "flow" / "lvs_use.py"), "--dir", str(d), "--cell", cell,
-                             "--out", str(out), "--ihp", str(ihp)], stdout=f, stderr=subprocess.STDOUT).returncode
+                             "--out", str(out), "--ihp", str(ihp), *extra], stdout=f, stderr=subprocess.STDOUT).returncode
     try:
         return rc, json.loads((out / "lvs_use.json").read_text())
     except (OSError, ValueError):
@@ -129,7 +131,8 @@ def main(argv=None):
         if r.returncode != 0:
             probs = [f"the damage script exited {r.returncode}: {(r.stderr or r.stdout).strip()[-300:]}"]
         else:
-            rc, res = run_lvs_use(copy, cell, out / fault / "lvs", ihp, out / fault / "lvs.log")
+            rc, res = run_lvs_use(copy, cell, out / fault / "lvs", ihp, out / fault / "lvs.log",
+                                  ("--magic-from", str(out / "clean")))
             probs = judge_case(res, must_fail, must_match)
             if res is not None and rc != (0 if not must_fail else 1):
                 probs.append(f"flow/lvs_use.py exited {rc}")

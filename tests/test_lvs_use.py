@@ -18,7 +18,8 @@ block `blk`, and GDS files written here). No LVS tool runs here: `make lvs-use-c
                 the wrapper netlists instantiate the block once by position and keep `.end` last; the wrapper GDS
                 places the block once and labels each of its pins again on the pin shape under it; the copy
                 for the flat run has the labels of the cells below the block removed and the block's own kept;
-                a label on no pin shape stops the run.
+                a label on no pin shape stops the run; the wrapper GDS is the same bytes when written again, and
+                --magic-from refuses an earlier run without its record, of another GDS, or without its extraction.
 """
 import json
 import re
@@ -208,6 +209,12 @@ try:
     out["bad"] = "accepted"
 except SystemExit as e:
     out["bad"] = str(e)
+ihp = Path("/nonexistent-kit")  # never reached: each case stops before Netgen
+(t / "e1").mkdir(); (t / "e2" / "netgen").mkdir(parents=True); (t / "e3" / "netgen").mkdir(parents=True)
+(t / "e2" / "lvs_use.json").write_text(json.dumps({"gds_sha256": "0" * 64}))
+(t / "e3" / "lvs_use.json").write_text(json.dumps({"gds_sha256": U.sha256(t / "use.gds")}))
+out["reuse"] = [U.netgen_reuse(ihp, t / "use.gds", t / "w.spice", "blk_use", t / f"r{i}", t / f"e{i}")[0] for i in (1, 2, 3)]
+out["same_bytes"] = U.sha256(t / "use.gds") == U.sha256(t / "use2.gds") if U.wrap_gds(t / "blk.gds", "blk", t / "use2.gds") else None
 print(json.dumps(out))
 '''
 
@@ -247,6 +254,15 @@ class Wrapper(unittest.TestCase):
         self.assertEqual(o["flat.gds"]["sub_texts"], [])
         self.assertEqual(o["flat.gds"]["stripped"], {"sub": 1})
         self.assertIn("label nowhere of blk at 5000,5000 is on no pin shape of layer 30/2", o["bad"])
+        # --magic-from: an earlier run without its record, with another GDS's hash, or without its extraction
+        # is refused (a run that did not finish), before Netgen
+        r1, r2, r3 = o["reuse"]
+        self.assertEqual(len(r1), 1)
+        self.assertIn("--magic-from: no readable record", r1[0])
+        self.assertIn("records another wrapper GDS", r2[0])
+        self.assertIn("--magic-from: no extraction", r3[0])
+        self.assertTrue(all("a run that did not finish" in p[0] for p in (r1, r2, r3)))
+        self.assertTrue(o["same_bytes"])  # the wrapper GDS is written without time stamps
 
 
 if __name__ == "__main__":
