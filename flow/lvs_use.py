@@ -18,8 +18,15 @@ generator's xschem symbol CELL.sym; for the tile, whose datasheet table gives na
 and no order, the order of the pins of its xschem symbol (the generator's tile_pins). The block's `.subckt`
 line is not read for the order: two ports exchanged there connect the wrapper's nets to the wrong pins.
 Flows (each judged; exit 0 only when every flow asked for matches):
-  flat    the kit's KLayout LVS in its default mode (run_lvs.py, flat), judged by flow/lvs_check.py;
-  deep    the same with --run_mode=deep (the block stays a circuit of its own);
+  flat    the kit's KLayout LVS in its default mode (run_lvs.py, flat), judged by flow/lvs_check.py, on
+          flat/CELL_use.gds: the same wrapper with the labels of the cells below the block removed (texts only;
+          every shape kept; a hierarchical block, the tile: its OTA and bias bank cells). KLayout's flat
+          extraction names a net by every label on it, so a port net of the tile reads 'in0p,inp': the kit's
+          port check (strict port mode) reports a port mismatch on each, and with no layout name equal to a
+          schematic name the eight channels' nets are matched only from an ambiguous group. The removed
+          labels are recorded (flat_labels_removed); a single-level block loses none;
+  deep    the kit's KLayout LVS with --run_mode=deep on CELL_use.gds (every label kept; the block and its
+          cells stay circuits of their own), judged by flow/lvs_check.py;
   netgen  Magic extraction of CELL_use.gds with the hierarchy kept (flow/magic_lvs.tcl, LVS_HIER=1) and
           Netgen against CELL_use.spice, judged by flow/netgen_check.py. With --magic-from DIR (an earlier
           run's --out on the same layout: the netlists may differ), Magic's extraction of that run is read
