@@ -1,7 +1,7 @@
 #!/usr/bin/env python3.13
 # DELIBERATE TEST BUG: damages a COPY of a generated GDS: every Vmim cut over the MIM capacitor is deleted,
-# so its top plate (TopMetal1) no longer reaches the MIM: the capacitor's top net is open. Both LVS flows and
-# the kit's DRC (a MIM without Vmim over it) must fail.
+# so TopMetal1 no longer reaches the MIM (the capacitor's top plate): the capacitor's top net is open. Both
+# LVS flows and the kit's DRC (a MIM without Vmim over it) must fail.
 """Usage: python3.13 mim_open.py <copy.gds> <cell>
 The cuts deleted are the Vmim shapes inside the MIM layer; refused (exit 2) when there are none."""
 import argparse

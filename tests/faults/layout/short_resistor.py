@@ -4,8 +4,8 @@
 # generated: both LVS flows must fail.
 """Usage: python3.13 short_resistor.py <copy.gds> <cell>
 The resistor is the one body on the kit's PolyRes marker (128/0); its heads' Metal1 pads are the Metal1
-shapes over the GatPoly that touches the body at either end. The strap spans both pads over the height
-they share."""
+shapes over the GatPoly that touches the body at either end. The strap runs from the left pad's left edge
+to the right pad's right edge, as tall as the narrower pad is wide, from the bottom of the height they share."""
 import argparse
 
 import klayout.db as kdb
