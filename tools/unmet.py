@@ -163,17 +163,19 @@ def proc_stat(pid):
 
 def make_run_times(root, pid=None, stat=proc_stat):
     """({wall_s, cpu_s, cores, jobs, built, measured} | None, why) of the outermost `make` among the ancestors of
-    process pid (default: this one's parent), up to the first Python process among them (the unit tests run a
+    process pid (default: this one), up to the first Python process among them (the unit tests run a
     make of their own inside `make test`). The wall time runs from that make's start (the prerequisites it
     built, the test parts); the CPU time is that make's and the processes between it and pid, their finished
     children included. What ran before that make (.ci/run's set-up: packages, tools-check, the venv, the
     crates) is not counted."""
     tck = os.sysconf("SC_CLK_TCK")
     btime = next(float(l.split()[1]) for l in Path("/proc/stat").read_text().splitlines() if l.startswith("btime"))
-    chain, p = [], pid or os.getppid()
+    # from this process itself: a recipe shell may exec its last command (bash does), and then the CPU of the
+    # children it reaped before (the recipe's earlier commands) is this process's own children time
+    chain, p = [], pid or os.getpid()
     while p > 1:
         comm, ppid, cpu, start = stat(p)
-        if comm.startswith("python"):
+        if comm.startswith("python") and chain:
             break  # a make that a program (a test) started is measured on its own, not with the make above it
         chain.append((comm, cpu, start))
         p = ppid
