@@ -2,12 +2,14 @@
 """The LVS of a block as its users place it (flow/lvs_use.py) on one design, clean and under the fixed list
 of planted LVS faults of tests/faults/lvs/ (issue 33, parts 3 and 4), each applied to a copy:
 
-  port_swap  the block's first two ports exchanged in its .subckt line (CDL and SPICE): flat, deep and
-             Netgen must fail
-  w_1p1      M1's W x1.011 on the schematic side: flat, deep and Netgen must fail
-  l_1p1      M1's L x1.011 on the schematic side: flat, deep and Netgen must fail
-  w_0p5      M1's W x1.005 on the schematic side: flat and deep must fail; Netgen matches (its tolerance,
+  port_swap  the block's first two ports exchanged in its .subckt line (CDL and SPICE): the kit's KLayout
+             LVS (flat, its default mode, as a user runs it) and Netgen must fail
+  w_1p1      M1's W x1.011 on the schematic side: KLayout (flat) and Netgen must fail
+  l_1p1      M1's L x1.011 on the schematic side: KLayout (flat) and Netgen must fail
+  w_0p5      M1's W x1.005 on the schematic side: KLayout (flat) must fail; Netgen matches (its tolerance,
              the kit's setup, is 1 % on W and L), and a Netgen failure there is reported as a change
+The clean run holds every flow, deep mode included; the damages run the two flows (KLayout flat, Netgen),
+not deep mode again (about 1 CPU-min less on the three designs).
 
   python3.13 tests/lvs_use_faults.py --dir build/<design> --cell CELL --out build/lvs_use/<design> [--ihp ...]
 
@@ -32,11 +34,12 @@ FAULT_DIR = ROOT / "tests" / "faults" / "lvs"
 HELPERS = {"netlist_edit.py"}  # imported by the damage scripts, damages nothing itself
 FLOWS = ("flat", "deep", "netgen")
 # fault -> (flows that must fail, flows that must match)
+FAULT_FLOWS = ("flat", "netgen")
 FAULTS = {
-    "port_swap": (FLOWS, ()),
-    "w_1p1": (FLOWS, ()),
-    "l_1p1": (FLOWS, ()),
-    "w_0p5": (("flat", "deep"), ("netgen",)),
+    "port_swap": (FAULT_FLOWS, ()),
+    "w_1p1": (FAULT_FLOWS, ()),
+    "l_1p1": (FAULT_FLOWS, ()),
+    "w_0p5": (("flat",), ("netgen",)),
 }
 HEADER = "# DELIBERATE TEST BUG"
 
@@ -132,7 +135,7 @@ def main(argv=None):
             probs = [f"the damage script exited {r.returncode}: {(r.stderr or r.stdout).strip()[-300:]}"]
         else:
             rc, res = run_lvs_use(copy, cell, out / fault / "lvs", ihp, out / fault / "lvs.log",
-                                  ("--magic-from", str(out / "clean")))
+                                  ("--magic-from", str(out / "clean"), "--flows", ",".join(FAULT_FLOWS)))
             probs = judge_case(res, must_fail, must_match)
             if res is not None and rc != (0 if not must_fail else 1):
                 probs.append(f"flow/lvs_use.py exited {rc}")

@@ -154,8 +154,9 @@ class Judge(unittest.TestCase):
     def test_verdicts(self):
         fail_all, w05 = H.FAULTS["port_swap"], H.FAULTS["w_0p5"]
         self.assertEqual(H.judge_case(self.res(flat="fail", deep="fail", netgen="fail"), *fail_all), [])
-        self.assertEqual(H.judge_case(self.res(flat="fail", deep="match", netgen="fail"), *fail_all),
-                         ["deep: matched (the fault was not caught)"])
+        self.assertEqual(H.judge_case(self.res(flat="match", netgen="fail"), *fail_all),
+                         ["flat: matched (the fault was not caught)"])
+        self.assertEqual(H.FAULTS["port_swap"][0], ("flat", "netgen"))  # the damages run KLayout flat and Netgen
         p = H.judge_case(self.res(flat="fail", deep="fail", netgen="unfinished"), *fail_all)
         self.assertEqual(len(p), 1)
         self.assertIn("netgen: its run did not finish", p[0])
@@ -163,7 +164,7 @@ class Judge(unittest.TestCase):
         p = H.judge_case(self.res(flat="fail", deep="fail", netgen="fail"), *w05)
         self.assertEqual(len(p), 1)
         self.assertIn("netgen: failed where it is expected to match", p[0])
-        self.assertEqual(H.judge_case(self.res(flat="fail", deep="fail"), *fail_all), ["netgen: not run"])
+        self.assertEqual(H.judge_case(self.res(flat="fail"), *fail_all), ["netgen: not run"])
         self.assertEqual(H.judge_case(None, *fail_all), ["flow/lvs_use.py wrote no results"])
         self.assertEqual(H.judge_case(self.res(flat="match", deep="match", netgen="match"), (), H.FLOWS), [])
 
