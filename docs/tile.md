@@ -213,6 +213,12 @@ recorded): fill about 10 s, full deck about 30 s.
   bank are circuits of their own and are compared as such, with no black box. The default flat mode
   would flatten them. Result: **match**. Every circuit, net, device and pin pair is Match (W/L
   included), judged by `flow/lvs_check.py`.
+- **The kit's default (flat) mode.** On the tile as the generator writes it, the flat run fails ("Netlists don't
+  match"): the OTA and bank cells keep their own text labels, so the flat extraction names each port net by two
+  labels (`in0p,inp`, `out,out0`, `ib0,ibias`). `flow/lvs_use.py` (issue 33) matches in flat mode only on a copy
+  whose inner cells' labels are removed. A fix in the generator is not yet done: a user's chip-level flat run of
+  the delivered GDS fails as ours did (two tries on copies, both set aside: inner labels removed broke the deep
+  mode's and Netgen's pin matching; inner labels moved to the pin datatype left deep mode with warnings on IB0..IB7).
 - **Magic + Netgen.** `flow/magic_lvs.tcl` (LVS_HIER=1) extracts with the hierarchy kept. Netgen compares against
   the simulation netlist. Result: **circuits match uniquely**, with no property errors, judged by
   `flow/netgen_check.py`.
