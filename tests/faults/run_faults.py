@@ -51,7 +51,7 @@ def load(path, root):
         raise ListError(f"the fault list {p} cannot be read ({e})") from None
     except tomllib.TOMLDecodeError as e:
         raise ListError(f"the fault list {p} is not valid TOML (cut short or garbled): {e}") from None
-    extra = set(doc) - {"design", "fault"}
+    extra = set(doc) - {"design", "fault", "bench_fault"}  # [[bench_fault]]: tests/faults/bench/harness.py
     if extra:
         raise ListError(f"{p}: unknown tables or keys {sorted(extra)}")
     designs = {}
@@ -220,6 +220,11 @@ def main(argv=None):
     ap.add_argument("--out", default=None)
     ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
     ap.add_argument("--validate-only", action="store_true", help="check the list and its scripts, run nothing")
+    ap.add_argument("--bench", action="store_true",
+                    help="the [[bench_fault]] tables instead (tests/faults/bench/harness.py: damages on a copy of the "
+                         "design's netlist, judged on a row of the specification's table; --design variants: those "
+                         "built from a test-case variant)")
+    ap.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"), help="with --bench: ngspice's init")
     a = ap.parse_args(argv)
     root = Path(a.root).resolve()
     a.out = a.out or str(root / "build/faults")
@@ -229,6 +234,11 @@ def main(argv=None):
     except ListError as e:
         print(f"run_faults: FAIL, {e}")
         return 1
+    if a.bench:  # the bench faults' own path (tests/faults/bench/harness.py)
+        sys.path.insert(0, str(Path(__file__).resolve().parent / "bench"))
+        import harness
+        a.list = lst
+        return harness.run(tomllib.loads(Path(lst).read_text()), designs, a, root)
     if a.design not in designs:
         print(f"run_faults: FAIL, no [[design]] {a.design} in {lst}")
         return 1
