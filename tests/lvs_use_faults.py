@@ -1,6 +1,7 @@
 #!/usr/bin/env python3.13
-"""The LVS of a block as its users place it (flow/lvs_use.py) on one design, clean and under the fixed list
-of planted LVS faults of tests/faults/lvs/ (issue 33, parts 3 and 4), each applied to a copy:
+"""The LVS of a block as its users place it (flow/lvs_use.py) on one design, clean and under the planted LVS
+faults of the design in the one fixed list tests/faults/list.toml (its [[lvs_fault]] tables; issue 33, parts 3
+and 4), each applied to a copy. On each of the default, ts_cl160 and the tile the list holds:
 
   port_swap  the block's first two ports exchanged in its .subckt line (CDL and SPICE): the kit's KLayout
              LVS (flat, its default mode, as a user runs it) and Netgen must fail
@@ -8,8 +9,10 @@ of planted LVS faults of tests/faults/lvs/ (issue 33, parts 3 and 4), each appli
   l_1p1      M1's L x1.011 on the schematic side: KLayout (flat) and Netgen must fail
   w_0p5      M1's W x1.005 on the schematic side: KLayout (flat) must fail; Netgen matches (its tolerance,
              the kit's setup, is 1 % on W and L), and a Netgen failure there is reported as a change
-The clean run holds every flow, deep mode included; the damages run the two flows (KLayout flat, Netgen),
-not deep mode again (about 1 CPU-min less on the three designs).
+(ids of ts_cl160's and the tile's with ts_ and tile_ before them). The design is the list's [[design]] whose
+cell is --cell. The clean run holds every flow, deep mode included; a damage runs the flows its entry names
+(must_fail and must_match: KLayout flat and Netgen for each of these, not deep mode again, about 1 CPU-min less
+on the three designs).
 
   python3.13 tests/lvs_use_faults.py --dir build/<design> --cell CELL --out build/lvs_use/<design> [--ihp ...]
 
@@ -18,7 +21,8 @@ The clean run reads the design folder; each fault copies CELL.gds, .cdl, .spice 
 clean run's Magic extraction, --magic-from: the scripts change the netlists only, and flow/lvs_use.py
 refuses the extraction unless the wrapper GDS is byte-identical). A fault is caught when
 every flow it names ran to its end and failed, and every flow it expects to match matched. The damage
-scripts in tests/faults/lvs/ must be exactly this list (a missing, unknown or unreadable script fails).
+scripts in tests/faults/lvs/ must be exactly those the list names (a missing, unknown or unreadable script
+fails), and a list that is missing, garbled or cut short, or names no LVS fault of the design, fails.
 Exit 0 only when the clean run matches in every flow and every fault is caught; <out>/lvs_use_faults.json
 records each case."""
 import argparse
@@ -30,27 +34,45 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+LIST = ROOT / "tests" / "faults" / "list.toml"
 FAULT_DIR = ROOT / "tests" / "faults" / "lvs"
 HELPERS = {"netlist_edit.py"}  # imported by the damage scripts, damages nothing itself
-FLOWS = ("flat", "deep", "netgen")
-# fault -> (flows that must fail, flows that must match)
-FAULT_FLOWS = ("flat", "netgen")
-FAULTS = {
-    "port_swap": (FAULT_FLOWS, ()),
-    "w_1p1": (FAULT_FLOWS, ()),
-    "l_1p1": (FAULT_FLOWS, ()),
-    "w_0p5": (("flat",), ("netgen",)),
-}
+sys.path.insert(0, str(ROOT / "tests" / "faults"))
+import run_faults  # noqa: E402  (the one list's reader)
+
+FLOWS = run_faults.LVS_FLOWS
 HEADER = "# DELIBERATE TEST BUG"
 
 
-def fault_list_problems(folder=FAULT_DIR):
-    """Problems of the folder of damage scripts against the fixed list: each listed script present, opening
-    (after its #! line) with the deliberate-test-bug header; no script that the list does not name."""
+def lvs_faults(cell, list_path=LIST):
+    """(design name, {fault id: (script name, flows that must fail, flows that must match)}, problems) of the
+    list's [[lvs_fault]] tables of the design whose cell is `cell`, in the list's order; the problems name a list
+    that cannot be read, a cell of no design and a design without LVS faults (then the faults are empty)."""
+    try:
+        designs, faults = run_faults.load_lvs(list_path, ROOT)
+    except run_faults.ListError as e:
+        return None, {}, [str(e)]
+    name = next((n for n, d in designs.items() if d["cell"] == cell), None)
+    if name is None:
+        return None, {}, [f"{list_path}: no [[design]] whose cell is {cell}"]
+    mine = {f["id"]: (Path(f["script"]).name, tuple(f["must_fail"]), tuple(f["must_match"]))
+            for f in faults if f["design"] == name}
+    return name, mine, ([] if mine else [f"{list_path}: no [[lvs_fault]] of {name}"])
+
+
+def fault_list_problems(folder=FAULT_DIR, list_path=LIST):
+    """Problems of the folder of damage scripts against the list's [[lvs_fault]] tables (all designs): each named
+    script present, opening (after its #! line) with the deliberate-test-bug header; no script in the folder
+    that the list does not name; a list that cannot be read."""
+    try:
+        _, faults = run_faults.load_lvs(list_path, ROOT)
+    except run_faults.ListError as e:
+        return [str(e)]
+    named = sorted({Path(f["script"]).name for f in faults})
     probs = []
     have = {p.name for p in Path(folder).glob("*.py")} - HELPERS
-    for f in FAULTS:
-        p = Path(folder) / f"{f}.py"
+    for s in named:
+        p = Path(folder) / s
         if not p.exists():
             probs.append(f"damage script {p} missing")
             continue
@@ -58,8 +80,8 @@ def fault_list_problems(folder=FAULT_DIR):
         first = lines[1] if lines and lines[0].startswith("#!") and len(lines) > 1 else (lines[0] if lines else "")
         if not first.startswith(HEADER):
             probs.append(f"damage script {p}: does not open with '{HEADER}'")
-    for extra in sorted(have - {f"{f}.py" for f in FAULTS}):
-        probs.append(f"damage script {Path(folder) / extra} is in no list of tests/lvs_use_faults.py")
+    for extra in sorted(have - set(named)):
+        probs.append(f"damage script {Path(folder) / extra} is named by no [[lvs_fault]] of {list_path}")
     for h in HELPERS:
         if not (Path(folder) / h).exists():
             probs.append(f"helper {Path(folder) / h} missing")
@@ -107,11 +129,13 @@ def main(argv=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--ihp", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
+    ap.add_argument("--list", default=str(LIST), help="the fault list (default tests/faults/list.toml)")
     a = ap.parse_args(argv)
     d, out, cell, ihp = Path(a.dir).resolve(), Path(a.out).resolve(), a.cell, Path(a.ihp)
     out.mkdir(parents=True, exist_ok=True)
-    report = {"cell": cell, "dir": str(d), "cases": {}}
-    bad = fault_list_problems()
+    design, faults, bad = lvs_faults(cell, a.list)
+    report = {"cell": cell, "design": design, "dir": str(d), "cases": {}}
+    bad += [p for p in fault_list_problems(FAULT_DIR, a.list) if p not in bad]
     for p in bad:
         print(f"lvs_use_faults: {p}")
     rc, res = run_lvs_use(d, cell, out / "clean", ihp, out / "clean.log")
@@ -120,8 +144,8 @@ def main(argv=None):
         probs.append(f"flow/lvs_use.py exited {rc} and wrote no results (see {out / 'clean.log'})")
     report["cases"]["clean"] = {"problems": probs, "flows": (res or {}).get("flows")}
     bad += [f"clean: {p}" for p in probs]
-    for fault, (must_fail, must_match) in FAULTS.items():
-        script = FAULT_DIR / f"{fault}.py"
+    for fault, (script, must_fail, must_match) in faults.items():
+        script = FAULT_DIR / script
         copy = out / fault / "design"
         shutil.rmtree(out / fault, ignore_errors=True)
         copy.mkdir(parents=True)
@@ -134,8 +158,9 @@ def main(argv=None):
         if r.returncode != 0:
             probs = [f"the damage script exited {r.returncode}: {(r.stderr or r.stdout).strip()[-300:]}"]
         else:
+            flows = [f for f in FLOWS if f in must_fail + must_match]
             rc, res = run_lvs_use(copy, cell, out / fault / "lvs", ihp, out / fault / "lvs.log",
-                                  ("--magic-from", str(out / "clean"), "--flows", ",".join(FAULT_FLOWS)))
+                                  ("--magic-from", str(out / "clean"), "--flows", ",".join(flows)))
             probs = judge_case(res, must_fail, must_match)
             if res is not None and rc != (0 if not must_fail else 1):
                 probs.append(f"flow/lvs_use.py exited {rc}")

@@ -3,7 +3,8 @@ tests/faults/lvs/ and their harness tests/lvs_use_faults.py, on made-up inputs (
 block `blk`, and GDS files written here). No LVS tool runs here: `make lvs-use-ci` runs the kit's KLayout LVS
 (flat and deep) and Magic + Netgen on the default, ts_cl160 and the tile, clean and under each fault.
 
-  FaultList     the damage scripts are exactly the harness's fixed list, each opening with the deliberate-test-bug
+  FaultList     the damage scripts are exactly those the [[lvs_fault]] tables of tests/faults/list.toml name (the
+                one fault list; its entries are tests/test_fault_list.py's), each opening with the deliberate-test-bug
                 header: a script removed, one whose header is garbled, one the list does not name each fail, named;
                 the Makefile includes flow/lvs_use.mk and `make test` runs lvs-use-ci, whose three parts run the
                 harness on the default, ts_cl160 and the tile.
@@ -36,6 +37,14 @@ FAULTS = ROOT / "tests" / "faults" / "lvs"
 sys.path.insert(0, str(ROOT / "tests"))
 import lvs_use_faults as H  # noqa: E402
 
+# the default's LVS damages of the list: id -> (script, must fail, must match)
+LVS_FAULTS = H.lvs_faults("nlcm_ota_default")[1]
+
+
+def FAULTS_DIR_SCRIPTS():
+    """The damage scripts in tests/faults/lvs/ (its helper netlist_edit.py left out)."""
+    return [p for p in FAULTS.glob("*.py") if p.name not in H.HELPERS]
+
 
 def diff_lines(a, b):
     la, lb = a.splitlines(), b.splitlines()
@@ -53,7 +62,8 @@ class FaultList(unittest.TestCase):
 
     def test_list_is_the_folder(self):
         self.assertEqual(H.fault_list_problems(), [])
-        self.assertEqual(set(H.FAULTS), {"port_swap", "w_1p1", "l_1p1", "w_0p5"})
+        self.assertEqual({s for s, _, _ in LVS_FAULTS.values()}, {"port_swap.py", "w_1p1.py", "l_1p1.py", "w_0p5.py"})
+        self.assertEqual({p.name for p in FAULTS_DIR_SCRIPTS()}, {"port_swap.py", "w_1p1.py", "l_1p1.py", "w_0p5.py"})
 
     def test_removed_script_fails(self):
         d = self.copy()
@@ -71,7 +81,7 @@ class FaultList(unittest.TestCase):
     def test_unlisted_script_fails(self):
         d = self.copy()
         shutil.copy(d / "w_1p1.py", d / "w_2p0.py")
-        self.assertEqual(H.fault_list_problems(d), [f"damage script {d / 'w_2p0.py'} is in no list of tests/lvs_use_faults.py"])
+        self.assertEqual(H.fault_list_problems(d), [f"damage script {d / 'w_2p0.py'} is named by no [[lvs_fault]] of {H.LIST}"])
 
     def test_make_runs_it(self):
         self.assertIn("-include flow/lvs_use.mk", (ROOT / "Makefile").read_text().splitlines())
@@ -119,7 +129,7 @@ class Damages(unittest.TestCase):
                       [("XM1 out inp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
                         "XM1 out inp vss vss sg13_lv_nmos w=2.01u l=0.5u ng=1 m=1")]),
         }
-        self.assertEqual(set(want), set(H.FAULTS))
+        self.assertEqual({f"{k}.py" for k in want}, {s for s, _, _ in LVS_FAULTS.values()})
         for name, (cdl, spice) in want.items():
             with self.subTest(name):
                 r, before, after = self.run_script(name)
@@ -152,11 +162,11 @@ class Judge(unittest.TestCase):
                               "problems": [] if v == "match" else ["x"]} for k, v in flows.items()}}
 
     def test_verdicts(self):
-        fail_all, w05 = H.FAULTS["port_swap"], H.FAULTS["w_0p5"]
+        fail_all, w05 = LVS_FAULTS["port_swap"][1:], LVS_FAULTS["w_0p5"][1:]
         self.assertEqual(H.judge_case(self.res(flat="fail", deep="fail", netgen="fail"), *fail_all), [])
         self.assertEqual(H.judge_case(self.res(flat="match", netgen="fail"), *fail_all),
                          ["flat: matched (the fault was not caught)"])
-        self.assertEqual(H.FAULTS["port_swap"][0], ("flat", "netgen"))  # the damages run KLayout flat and Netgen
+        self.assertEqual(fail_all[0], ("flat", "netgen"))  # the damages run KLayout flat and Netgen
         p = H.judge_case(self.res(flat="fail", deep="fail", netgen="unfinished"), *fail_all)
         self.assertEqual(len(p), 1)
         self.assertIn("netgen: its run did not finish", p[0])

@@ -31,7 +31,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import unmet  # noqa: E402
 
-COPY = ["spec", "docs", "README.md", "variants", "tiles", "tests/cases/variants", "benches", "tests/test_family.py",
+COPY = ["spec", "docs", "README.md", "variants", "tiles", "tests/cases/variants", "tests/faults/list.toml", "benches",
+        "tests/test_family.py",
         "tests/test_sizing.py", "tests/test_brief_limits.py", "tests/test_committed_inputs.py", "Cargo.lock",
         "crates/nlcm/Cargo.toml"]
 DEPS = ("bench-ci layout-ci pex-ci family-ci test-views-xschem test-views-xschem-ts test-model test-model-ts "

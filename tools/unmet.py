@@ -459,6 +459,38 @@ def row_figure_problems(col):
 
 
 # ------------------------------------------------------------------ registry checks
+FAULT_LIST = "tests/faults/list.toml"
+# the tables of the fault list and what each names as failing: its must_fail checks or flows, or the one row
+FAULT_TABLES = {"fault": "must_fail", "lvs_fault": "must_fail", "bench_fault": "row"}
+
+
+def fault_check(root, arg):
+    """fault:<id>:<check>: the fault <id> of the one fault list (tests/faults/list.toml; its harnesses run every
+    entry and fail unless exactly what it names fails) names <check> among what must fail. A list that is
+    missing or garbled, an id it lacks or holds twice, or an entry without what it names fails."""
+    fid, _, what = arg.partition(":")
+    if not fid or not what:
+        return False, f"fault:{arg}: not fault:<id>:<check>"
+    p = Path(root) / FAULT_LIST
+    try:
+        doc = tomllib.loads(p.read_text())
+    except FileNotFoundError:
+        return False, f"the fault list {FAULT_LIST} is missing"
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
+        return False, f"the fault list {FAULT_LIST} cannot be read ({e})"
+    hits = [(table, f) for table, key in FAULT_TABLES.items() for f in (doc.get(table) or [])
+            if isinstance(f, dict) and f.get("id") == fid]
+    if len(hits) != 1:
+        return False, f"{len(hits)} planted faults {fid} in {FAULT_LIST} (need exactly one)"
+    table, f = hits[0]
+    named = f.get(FAULT_TABLES[table])
+    named = [named] if isinstance(named, str) else named
+    if not isinstance(named, list) or not named or not all(isinstance(x, str) and x for x in named):
+        return False, f"{FAULT_LIST} [[{table}]] {fid}: no {FAULT_TABLES[table]}"
+    ok = what in named
+    return ok, f"{fid} ([[{table}]] of {FAULT_LIST}) must fail {', '.join(named)}" + ("" if ok else f", not {what}")
+
+
 def check(root, spec, record, test_deps, skips=None):
     """(True | False | None, why) of one registry check; None: needs a test run that this tree has not had (or,
     ci_time, a run of CI's shape). skips: the tests tools/run_unittests.py found skipped on this tree."""
@@ -489,6 +521,9 @@ def check(root, spec, record, test_deps, skips=None):
             return True, f"{variant} {rid} measured ({col.get('typ')} typ)"
         return False, f"{variant} {rid}: {' / '.join(verdicts)} (typ {col.get('typ')})"
     if kind == "fault":
+        return fault_check(root, arg)
+    if kind == "variant_fault":
+        # the generator's route that remains (a test-case variant drawn by nlcm, its header names what fails)
         case, _, row = arg.partition(":")
         f = Path(root) / "tests/cases/variants" / f"{case}.toml"
         if not f.exists():

@@ -51,7 +51,8 @@ def load(path, root):
         raise ListError(f"the fault list {p} cannot be read ({e})") from None
     except tomllib.TOMLDecodeError as e:
         raise ListError(f"the fault list {p} is not valid TOML (cut short or garbled): {e}") from None
-    extra = set(doc) - {"design", "fault", "bench_fault"}  # [[bench_fault]]: tests/faults/bench/harness.py
+    # [[bench_fault]]: tests/faults/bench/harness.py; [[lvs_fault]]: load_lvs (tests/lvs_use_faults.py)
+    extra = set(doc) - {"design", "fault", "bench_fault", "lvs_fault"}
     if extra:
         raise ListError(f"{p}: unknown tables or keys {sorted(extra)}")
     designs = {}
@@ -102,6 +103,49 @@ def load(path, root):
     if not designs or not faults:
         raise ListError(f"{p}: {len(designs)} designs and {len(faults)} faults: the list is empty or cut short")
     return designs, faults
+
+
+LVS_SCRIPT_DIR = "tests/faults/lvs"
+LVS_FLOWS = ("flat", "deep", "netgen")  # flow/lvs_use.py's flows
+
+
+def load_lvs(path, root):
+    """(designs by name, LVS faults) of the list: its [[lvs_fault]] tables, validated (the designs and the rest
+    of the list by load); ListError naming the first problem."""
+    designs, _ = load(path, root)
+    p = Path(path)
+    doc = tomllib.loads(p.read_text())
+    keys = {"id", "design", "what", "script", "must_fail", "must_match"}
+    ids = {f.get("id") for table in ("fault", "bench_fault") for f in doc.get(table, []) if isinstance(f, dict)}
+    out = []
+    for f in doc.get("lvs_fault", []):
+        if not isinstance(f, dict):
+            raise ListError(f"{p}: an [[lvs_fault]] is not a table")
+        fid = f.get("id")
+        if not isinstance(fid, str) or not fid:
+            raise ListError(f"{p}: an [[lvs_fault]] without id")
+        if set(f) != keys:
+            raise ListError(f"{p}: lvs fault {fid}: keys missing {sorted(keys - set(f))}, unknown {sorted(set(f) - keys)}")
+        if fid in ids:
+            raise ListError(f"{p}: fault {fid} listed twice")
+        ids.add(fid)
+        if f["design"] not in designs:
+            raise ListError(f"{p}: lvs fault {fid}: no [[design]] {f['design']!r}")
+        if not (isinstance(f["what"], str) and f["what"] and isinstance(f["must_fail"], list)
+                and isinstance(f["must_match"], list)
+                and all(isinstance(x, str) for x in f["must_fail"] + f["must_match"])):
+            raise ListError(f"{p}: lvs fault {fid}: what must be a string, must_fail and must_match lists of strings")
+        flows = f["must_fail"] + f["must_match"]
+        if not f["must_fail"] or len(set(flows)) != len(flows) or not set(flows) <= set(LVS_FLOWS):
+            raise ListError(f"{p}: lvs fault {fid}: must_fail {f['must_fail']} (not empty) and must_match "
+                            f"{f['must_match']}: flows of {', '.join(LVS_FLOWS)}, each once in the two")
+        s = Path(f["script"]) if isinstance(f["script"], str) else None
+        if s is None or s.is_absolute() or s.parent != Path(LVS_SCRIPT_DIR) or s.suffix != ".py":
+            raise ListError(f"{p}: lvs fault {fid}: script {f['script']} is not a .py file of {LVS_SCRIPT_DIR}/")
+        out.append(f)
+    if not out:
+        raise ListError(f"{p}: no [[lvs_fault]]: the list is cut short")
+    return designs, out
 
 
 def script_problem(path):
