@@ -259,8 +259,14 @@ class PlantedFaults(unittest.TestCase):
     unless --test-faults is given, as nlcm does."""
 
     def test_sizing_a_fault_variant_needs_the_flag(self):
-        variant = os.path.join(ROOT, "tests", "cases", "variants", "layout_no_guard_ring.toml")
+        # (m5_width_scale: a fault kind the generator still takes this round; when the bench faults become
+        # damages on copies of the netlists, this case changes with them)
         with tempfile.TemporaryDirectory() as d:
+            variant = os.path.join(d, "golden_ab.toml")
+            with open(os.path.join(ROOT, "tests", "cases", "golden", "golden_ab.toml")) as f:
+                text = f.read()
+            with open(variant, "w") as f:
+                f.write(text + "\n[faults]\nm5_width_scale = 0.5\n")
             out = os.path.join(d, "s", "sizing.toml")
             r = hand("--variant", variant, "--char", CHAR, "--out", out)
             self.assertEqual(r.returncode, 2, r.stderr)
@@ -271,8 +277,10 @@ class PlantedFaults(unittest.TestCase):
             self.assertEqual(r.returncode, 0, r.stderr)
             g = nlcm("generate", variant, "--sizing", out, "--out", os.path.join(d, "g"), "--test-faults")
             self.assertEqual(g.returncode, 0, g.stderr)
-            with open(os.path.join(d, "g", "nlcm_ota_layout_no_guard_ring.spice")) as f:
-                self.assertTrue(f.readline().startswith("* PLANTED FAULT"))
+            with open(os.path.join(d, "g", "nlcm_ota_golden_ab.spice")) as f:
+                head = f.readline()
+            self.assertTrue(head.startswith("* PLANTED FAULT"), head)
+            self.assertIn("m5_width_scale=0.5", head)
 
 
 def damage(rnd, text):

@@ -103,14 +103,12 @@ impl Faults {
     }
 }
 
+/// The layout faults the generator still draws (a short, an open, a spacing cut, M1 missized and the
+/// guard ring removed are damages on copies of the generated GDS: tests/faults/list.toml).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum LayoutFault {
-    ShortAOut,
-    OpenNet,
-    SpacingCut,
-    NoGuardRing,
-    MissizedM1,
+    /// A large capacitance on node A in the layout only (Metal3 plate over a Metal2 plate on vss).
     CapNodeA,
     /// Two units of the NL-CM array swapped: M3 and M4 off their common centroid (MC.1a must fail).
     CentroidOffset,
@@ -364,11 +362,6 @@ impl Faults {
 impl LayoutFault {
     pub fn as_str(self) -> &'static str {
         match self {
-            LayoutFault::ShortAOut => "short_a_out",
-            LayoutFault::OpenNet => "open_net",
-            LayoutFault::SpacingCut => "spacing_cut",
-            LayoutFault::NoGuardRing => "no_guard_ring",
-            LayoutFault::MissizedM1 => "missized_m1",
             LayoutFault::CapNodeA => "cap_node_a",
             LayoutFault::CentroidOffset => "centroid_offset",
             LayoutFault::DummyMoved => "dummy_moved",

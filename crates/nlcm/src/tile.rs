@@ -315,7 +315,7 @@ pub fn bank(tp: &TileParams) -> Bank {
     for t in &mut tracks {
         t.shift(-x_left, 0);
     }
-    let trunks = draw_tracks(&mut g, &tracks, &pins, &pins, None, &BTreeMap::new());
+    let trunks = draw_tracks(&mut g, &tracks, &pins, &pins, &BTreeMap::new());
     let bb = g.bbox(&[]).unwrap().grow(crate::layout::cell::BOUNDARY_MARGIN);
     let b = Rect::new(snap_down(bb.x0), snap_down(bb.y0), snap_up(bb.x1), snap_up(bb.y1));
     g.shift(-b.x0, -b.y0);

@@ -32,15 +32,6 @@ impl TsTopology {
     }
 }
 
-/// Layout-only faults of the two-stage (the netlists stay correct). The MIM left open and RZ shorted are
-/// damages on copies of the GDS now (tests/faults/list.toml).
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
-#[serde(rename_all = "snake_case")]
-pub enum TsLayoutFault {
-    /// The input pair's guard ring left out (GR.1 must fail).
-    NoGuardRing,
-}
-
 #[derive(Debug, Clone, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct TsFaults {
@@ -50,13 +41,11 @@ pub struct TsFaults {
     /// The adaptive bias removed: MC left out, the tail MT gated from the bias line (ibias) as a fixed tail.
     #[serde(default)]
     pub adaptive_bias_off: bool,
-    #[serde(default)]
-    pub layout: Option<TsLayoutFault>,
 }
 
 impl TsFaults {
     pub fn any(&self) -> bool {
-        self.cc_side_scale.is_some() || self.adaptive_bias_off || self.layout.is_some()
+        self.cc_side_scale.is_some() || self.adaptive_bias_off
     }
 
     /// The planted faults, one `key=value` each (for the mark every view carries).
@@ -67,14 +56,6 @@ impl TsFaults {
         }
         if self.adaptive_bias_off {
             v.push("adaptive_bias_off=true".into());
-        }
-        if let Some(l) = self.layout {
-            v.push(format!(
-                "layout={}",
-                match l {
-                    TsLayoutFault::NoGuardRing => "no_guard_ring",
-                }
-            ));
         }
         v
     }

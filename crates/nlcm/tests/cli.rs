@@ -355,10 +355,15 @@ fn planted_faults_need_the_flag_and_are_marked_in_every_view() {
     let d = scratch("planted");
     std::fs::create_dir_all(&d).unwrap();
     let ab = d.join("ab.toml");
-    std::fs::write(&ab, std::fs::read_to_string(g.join("golden_ab.toml")).unwrap() + "\n[faults]\nlayout = \"no_guard_ring\"\n").unwrap();
+    // (m5_width_scale and cc_side_scale: fault kinds the generator still takes this round; the bench faults
+    // become damages on copies of the netlists, and this case changes with them)
+    std::fs::write(&ab, std::fs::read_to_string(g.join("golden_ab.toml")).unwrap() + "\n[faults]\nm5_width_scale = 0.5\n").unwrap();
     let two = d.join("ts.toml");
-    std::fs::write(&two, std::fs::read_to_string(ts.join("variants/ts_cl160.toml")).unwrap() + "\n[faults]\nlayout = \"no_guard_ring\"\n").unwrap();
-    for (v, s, cell) in [(&ab, g.join("golden_ab.sizing.toml"), "nlcm_ota_golden_ab"), (&two, ts.join("cl160_sizing.toml"), "ts_ota_cl160")] {
+    std::fs::write(&two, std::fs::read_to_string(ts.join("variants/ts_cl160.toml")).unwrap() + "\n[faults]\ncc_side_scale = 0.5\n").unwrap();
+    for (v, s, cell, named) in [
+        (&ab, g.join("golden_ab.sizing.toml"), "nlcm_ota_golden_ab", "m5_width_scale=0.5"),
+        (&two, ts.join("cl160_sizing.toml"), "ts_ota_cl160", "cc_side_scale=0.5"),
+    ] {
         let r = nlcm().arg("check").arg(v).output().unwrap();
         assert_refused(&r, "check without --test-faults", "faults");
         let out = d.join(format!("{cell}-refused"));
@@ -372,7 +377,7 @@ fn planted_faults_need_the_flag_and_are_marked_in_every_view() {
             let bytes = std::fs::read(out.join(format!("{cell}.{ext}"))).unwrap();
             let text = String::from_utf8_lossy(&bytes);
             assert!(text.contains("PLANTED FAULT") || text.contains("planted_fault"), "{cell}.{ext} is not marked");
-            assert!(text.contains("layout=no_guard_ring"), "{cell}.{ext} does not name the fault");
+            assert!(text.contains(named), "{cell}.{ext} does not name the fault");
             match ext {
                 "spice" | "cdl" => assert!(text.starts_with("* PLANTED FAULT"), "{ext}"),
                 "lef" => assert!(text.starts_with("# PLANTED FAULT"), "{ext}"),

@@ -1,7 +1,8 @@
-# expect: unknown variant
+# expect: unknown field `layout`
 # expect-field: faults.layout
 # args: --test-faults
-# with --test-faults: an unknown two-stage layout fault
+# with --test-faults: a layout fault in the two-stage's [faults] table (the generator draws none for the
+# two-stage: its layout faults are damages on copies of the GDS, tests/faults/list.toml)
 name = "cl160"
 topology = "two_stage"
 supply_mv = 1200

@@ -28,7 +28,8 @@ pub const ROW_GAP: i64 = 300;
 pub const RING_CLEAR: i64 = 300;
 /// Margin from the drawn shapes to the prBoundary.
 pub const BOUNDARY_MARGIN: i64 = 0;
-/// Trunk order: fixed so that the planted short joins neighbours, vss first (for the cap plate).
+/// Trunk order: fixed, a beside out (the planted short, tests/faults/layout/short_nets.py on a copy of the GDS,
+/// joins the two trunks with a bar that touches no other), vss first (for the cap plate).
 pub const TRUNK_ORDER: [&str; 14] = ["vss", "ibias", "mbs", "mts", "tail", "inp", "inn", "b", "a", "out", "e", "c", "d", "vdd"];
 
 #[derive(Debug, Clone)]
@@ -180,15 +181,6 @@ impl Layout {
 
 /// Groups of the design: matched pairs first, then every device not yet placed on its own.
 pub fn groups(d: &Design) -> (Vec<Group>, Group) {
-    let fault = d.params.faults.layout;
-    let mut dd = d.clone();
-    if fault == Some(LayoutFault::MissizedM1) {
-        // layout-only fault: M1 drawn 20 % wider per finger than the netlist says
-        if let Some(m1) = dd.devices.iter_mut().find(|x| x.name == "M1") {
-            m1.wf_nm = snap_down(m1.wf_nm * 6 / 5);
-        }
-    }
-    let d = &dd;
     let has = |n: &str| find(d, n).is_some();
     let mut used: Vec<String> = Vec::new();
     let pol = |n: &str| find(d, n).unwrap().1.pol;
@@ -260,8 +252,6 @@ struct Row {
     tracks: Vec<Track>,
     /// Outline of everything in the row (y only matters for stacking).
     bbox: Rect,
-    /// Outer Activ edge of the guard ring, if the row has one.
-    ring: Option<Rect>,
 }
 
 /// Place groups left to right with tap columns between and route. With `ring`, the first group
@@ -307,7 +297,6 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
     let min_wf = groups.iter().flat_map(|g| g.iter().map(|f| f.wf)).min().unwrap();
     let mut tracks = row.route(min_wf);
     let mut g = row.geom;
-    let mut ring_outer = None;
     if let Some((ix0, ix1)) = ring_x {
         let inside = g
             .rects
@@ -318,7 +307,6 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
             .unwrap();
         let inner = Rect::new(ix0, snap_down(inside.y0 - RING_CLEAR), ix1, snap_up(inside.y1 + RING_CLEAR));
         let outer = guard_ring(&mut g, inner);
-        ring_outer = Some(outer);
         // Ring to the bulk net: Via1 where a bulk track crosses the ring's left side, else a
         // Via1 on the bottom side with its own track below every other track.
         let xl = outer.x0 + TAP_W / 2;
@@ -337,7 +325,7 @@ fn build_row(pol: Polarity, groups: &[Vec<Finger>], ring: bool, gate_area: &mut 
         }
     }
     let bbox = row_outline(&g, &tracks, pol);
-    Row { pol, geom: g, tracks, bbox, ring: ring_outer }
+    Row { pol, geom: g, tracks, bbox }
 }
 
 fn width_of(pol: Polarity, f: &[Finger]) -> i64 {
@@ -526,7 +514,6 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
             rows.push(build_row(Polarity::P, &r, false, &mut gate_area, d));
         }
     }
-    let ring = fault != Some(LayoutFault::NoGuardRing);
     let mut first = vec![input.fingers.clone()];
     first.append(&mut nrows[0]);
     nrows[0] = first;
@@ -534,7 +521,7 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
     for (idx, r) in nrows.into_iter().enumerate() {
         if !r.is_empty() {
             tags.push(tag(Polarity::N, idx, &r));
-            rows.push(build_row(Polarity::N, &r, ring && rows.len() == ring_row, &mut gate_area, d));
+            rows.push(build_row(Polarity::N, &r, rows.len() == ring_row, &mut gate_area, d));
         }
     }
     if let Some(b) = block {
@@ -545,7 +532,7 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
         for (k, v) in &b.gate_area {
             *gate_area.entry(k.clone()).or_default() += v;
         }
-        rows.push(Row { pol: Polarity::N, geom: b.geom.clone(), tracks: b.tracks.clone(), bbox, ring: None });
+        rows.push(Row { pol: Polarity::N, geom: b.geom.clone(), tracks: b.tracks.clone(), bbox });
         tags.push(None);
     }
     // Stack rows top to bottom, all starting at x = 0: the Metal3 trunks run over the rows (the
@@ -595,7 +582,6 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
     let mut geom = Geom::default();
     let mut tracks = Vec::new();
     let mut pact: Option<Rect> = None;
-    let mut ring_outer = None;
     let (mut band_top, mut band_right, mut band_bottom) = (None::<i64>, i64::MIN, i64::MAX);
     let mut block_x0 = 0;
     let mut band_poly_right = i64::MIN;
@@ -631,9 +617,6 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
         if r.pol == Polarity::P {
             let a = r.geom.bbox(&[ACTIV]).unwrap();
             pact = Some(pact.map_or(a, |p| p.union(&a)));
-        }
-        if i == ring_row {
-            ring_outer = r.ring.map(|o| o.shift(dx, dy));
         }
         let bottom = r.bbox.y0 + dy;
         if in_band {
@@ -687,13 +670,7 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
         geom.add(NWELL, p.grow(NW_PACT_ENC));
     }
     // Trunks, pins.
-    let skip = if fault == Some(LayoutFault::OpenNet) {
-        let n = if tracks.iter().filter(|t| t.net == "c").count() > 1 { "c" } else { "e" };
-        Some((n, 0usize))
-    } else {
-        None
-    };
-    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, skip, &fixed);
+    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, &fixed);
     let mut pins = BTreeMap::new();
     for p in PINS {
         if let Some(r) = trunks.get(p) {
@@ -701,20 +678,6 @@ fn build_target(d: &Design, (prows, mut nrows): Packing, input: Group, block: Op
         }
     }
     match fault {
-        Some(LayoutFault::ShortAOut) => {
-            let (a, o) = (trunks["a"], trunks["out"]);
-            let yc = snap_down((a.y0 + a.y1) / 2);
-            let bar = Rect::new(a.x0.min(o.x0), yc - TRACK_W / 2, a.x1.max(o.x1), yc + TRACK_W / 2);
-            geom.add(METAL3, bar);
-            geom.add(METAL3, o.union(&Rect::new(o.x0, yc - TRACK_W / 2, o.x1, yc + TRACK_W / 2)));
-        }
-        Some(LayoutFault::SpacingCut) => {
-            // floating Metal1 square 0.10 um from the guard ring (M1.b asks 0.18)
-            let ro = ring_outer.expect("ring");
-            let m1_edge = ro.x0 + (TAP_W - STRIP_W) / 2;
-            let yc = snap_down((ro.y0 + ro.y1) / 2);
-            geom.add(METAL1, Rect::new(m1_edge - 100 - 500, yc - 250, m1_edge - 100, yc + 250));
-        }
         Some(LayoutFault::CapNodeA) => {
             let bb = geom.bbox(&[]).unwrap();
             let (a, v) = (trunks["a"], trunks["vss"]);

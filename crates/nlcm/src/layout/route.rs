@@ -148,14 +148,12 @@ pub fn trunk_count<'a>(tracks: impl Iterator<Item = &'a Track>, pins: &[&str]) -
 }
 
 /// Draw all tracks and the trunks. `order` fixes the trunk columns (nets not in it follow,
-/// sorted); `pins` get Metal3 pin shapes and labels. `skip_via2` drops the Via2 of one
-/// (net, track index) pair (planted open). Returns the trunk rectangles by net.
+/// sorted); `pins` get Metal3 pin shapes and labels. Returns the trunk rectangles by net.
 pub fn draw_tracks(
     g: &mut Geom,
     tracks: &[Track],
     order: &[&str],
     pins: &[&str],
-    skip_via2: Option<(&str, usize)>,
     fixed: &BTreeMap<String, i64>,
 ) -> BTreeMap<String, Rect> {
     let mut by_net: BTreeMap<&str, Vec<&Track>> = BTreeMap::new();
@@ -199,10 +197,7 @@ pub fn draw_tracks(
             g.add(METAL3_PIN, r);
             g.labels.push(Label { layer: METAL3_TEXT, text: n.to_string(), x, y: snap_down((r.y0 + r.y1) / 2) });
         }
-        for (i, t) in ts.iter().enumerate() {
-            if skip_via2 == Some((n, i)) {
-                continue;
-            }
+        for t in ts.iter() {
             via(g, VIA2, x, t.y);
         }
         trunks.insert(n.to_string(), r);

@@ -19,7 +19,7 @@ use super::route::{draw_tracks, route_row, row_outline, trunk_count, RowParts, T
 use super::{Geom, Rect};
 use crate::design::{Device, Polarity, PINS};
 use crate::tech::*;
-use crate::two_stage::{Element, TsDesign, TsLayoutFault};
+use crate::two_stage::{Element, TsDesign};
 use std::collections::BTreeMap;
 
 /// Widest group before it is split (every finger within LU.a/LU.b of a tap column).
@@ -75,7 +75,7 @@ fn ring_islands(devs: &[Device]) -> Option<Vec<Vec<Finger>>> {
 
 /// The guard-ring row: the islands of [`ring_islands`] inside a closed substrate-tie ring (tied to vss
 /// where a vss track crosses its left side, else by its own track), no tap columns.
-fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>, no_ring: bool) -> Option<Row> {
+fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>) -> Option<Row> {
     let islands = ring_islands(devs)?;
     let mut row = RowParts::default();
     // Every outer gate sees the same poly gap to the next island (MC.1b): an island of fingers narrower
@@ -94,20 +94,18 @@ fn ring_row(devs: &[Device], gate_area: &mut BTreeMap<String, i64>, no_ring: boo
     let min_wf = islands.iter().flat_map(|i| i.iter().map(|f| f.wf)).min()?;
     let mut tracks = row.route(min_wf);
     let mut g = row.geom;
-    if !no_ring {
-        let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1]).unwrap();
-        let inner = Rect::new(snap_down(inside.x0 - RING_CLEAR), snap_down(inside.y0 - RING_CLEAR), snap_up(inside.x1 + RING_CLEAR), snap_up(inside.y1 + RING_CLEAR));
-        let outer = guard_ring(&mut g, inner);
-        let xl = outer.x0 + TAP_W / 2;
-        if let Some(t) = tracks.iter_mut().find(|t| t.net == "vss" && t.y - TRACK_W / 2 > outer.y0 && t.y + TRACK_W / 2 < outer.y1) {
-            g.add(VIA1, Rect::centred(xl, t.y, VIA_W, VIA_W));
-            t.vias.push(xl);
-        } else {
-            let y = tracks.iter().map(|t| t.y).min().unwrap_or(0).min(outer.y0 + TAP_W / 2) - TRACK_PITCH;
-            g.add(METAL1, Rect::new(xl - STRIP_W / 2, y - VIA_W / 2 - V1_M1_ENDCAP, xl + STRIP_W / 2, outer.y0 + TAP_W));
-            g.add(VIA1, Rect::centred(xl, y, VIA_W, VIA_W));
-            tracks.push(Track { net: "vss".into(), y, vias: vec![xl] });
-        }
+    let inside = g.bbox(&[ACTIV, GATPOLY, METAL1, VIA1]).unwrap();
+    let inner = Rect::new(snap_down(inside.x0 - RING_CLEAR), snap_down(inside.y0 - RING_CLEAR), snap_up(inside.x1 + RING_CLEAR), snap_up(inside.y1 + RING_CLEAR));
+    let outer = guard_ring(&mut g, inner);
+    let xl = outer.x0 + TAP_W / 2;
+    if let Some(t) = tracks.iter_mut().find(|t| t.net == "vss" && t.y - TRACK_W / 2 > outer.y0 && t.y + TRACK_W / 2 < outer.y1) {
+        g.add(VIA1, Rect::centred(xl, t.y, VIA_W, VIA_W));
+        t.vias.push(xl);
+    } else {
+        let y = tracks.iter().map(|t| t.y).min().unwrap_or(0).min(outer.y0 + TAP_W / 2) - TRACK_PITCH;
+        g.add(METAL1, Rect::new(xl - STRIP_W / 2, y - VIA_W / 2 - V1_M1_ENDCAP, xl + STRIP_W / 2, outer.y0 + TAP_W));
+        g.add(VIA1, Rect::centred(xl, y, VIA_W, VIA_W));
+        tracks.push(Track { net: "vss".into(), y, vias: vec![xl] });
     }
     let bbox = row_outline(&g, &tracks, Polarity::N);
     Some(Row { pol: Polarity::N, geom: g, tracks, bbox })
@@ -273,8 +271,7 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
     for r in pack(&pg, target, strategy) {
         rows.push((build_row(Polarity::P, &r, &devs, &mut gate_area, None), ROW_GAP));
     }
-    let no_ring = d.params.faults.layout == Some(TsLayoutFault::NoGuardRing);
-    rows.push((ring_row(&devs, &mut gate_area, no_ring).ok_or("the input pair cannot be drawn in its ring")?, ROW_GAP));
+    rows.push((ring_row(&devs, &mut gate_area).ok_or("the input pair cannot be drawn in its ring")?, ROW_GAP));
     let res = d.elements.iter().find_map(|e| if let Element::Res(r) = e { Some(r) } else { None }).ok_or("two-stage design without its resistor RZ")?;
     let rz = passives::rhigh(res.w_nm, res.l_nm, &res.a, &res.b);
     let rz_w = rz.0.bbox(&[]).unwrap().w() + RES_GAP;
@@ -325,7 +322,7 @@ fn build_at(d: &TsDesign, target: i64, merge: i64, strategy: u8, overlay: bool) 
         geom.add(NWELL, p.grow(NW_PACT_ENC));
     }
     let nz_track = tracks.iter().find(|t| t.net == nz).cloned().ok_or("no track for the resistor's nz head")?;
-    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, None, &std::collections::BTreeMap::new());
+    let trunks = draw_tracks(&mut geom, &tracks, &TRUNK_ORDER, &PINS, &std::collections::BTreeMap::new());
     // (draw_tracks runs a track from the trunk rightwards; over the rows a trunk may lie right of some
     // of its net's vias: the track then reaches it here)
     for t in &tracks {
@@ -428,10 +425,9 @@ mod tests {
     use super::*;
     use crate::two_stage::{TsParams, TsSizing};
 
-    fn design(fault: Option<TsLayoutFault>) -> TsDesign {
+    fn design() -> TsDesign {
         let dir = concat!(env!("CARGO_MANIFEST_DIR"), "/../../designs/two_stage/");
-        let mut p = TsParams::from_toml(&std::fs::read_to_string(format!("{dir}variants/ts_cl160.toml")).unwrap()).unwrap();
-        p.faults.layout = fault;
+        let p = TsParams::from_toml(&std::fs::read_to_string(format!("{dir}variants/ts_cl160.toml")).unwrap()).unwrap();
         let z = TsSizing::from_toml(&std::fs::read_to_string(format!("{dir}cl160_sizing.toml")).unwrap()).unwrap();
         TsDesign::build(&p, &z).unwrap()
     }
@@ -442,7 +438,7 @@ mod tests {
 
     #[test]
     fn deterministic_within_the_area_row_and_every_gate_drawn() {
-        let d = design(None);
+        let d = design();
         let (a, b) = (build(&d).unwrap(), build(&d).unwrap());
         assert_eq!(a.to_gds(), b.to_gds());
         assert!(a.area_um2() <= 1500.0 && a.aspect_ratio() <= 2.0, "{} um2, {}", a.area_um2(), a.aspect_ratio());
@@ -454,12 +450,5 @@ mod tests {
         assert_eq!(count(&a, passives::POLYRES), 1);
         assert!(count(&a, passives::VMIM) > 400);
         assert_eq!(a.pins.len(), 6);
-    }
-
-    #[test]
-    fn layout_faults_change_what_they_name() {
-        let ok = build(&design(None)).unwrap();
-        let noring = build(&design(Some(TsLayoutFault::NoGuardRing))).unwrap();
-        assert!(count(&noring, CONT) < count(&ok, CONT));
     }
 }

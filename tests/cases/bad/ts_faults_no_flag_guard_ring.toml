@@ -1,12 +1,0 @@
-# expect: unless --test-faults is given
-# expect-field: faults
-# the two-stage's guard ring left out, without --test-faults
-name = "cl160"
-topology = "two_stage"
-supply_mv = 1200
-tail_current_pa = 1_000_000   # the bench's 2Ib: with bias_ratio 16 the same 62.5 nA into ibias as the NL-CM default
-bias_ratio = 16
-load_class_pf = 160
-
-[faults]
-layout = "no_guard_ring"

@@ -224,8 +224,12 @@ synthetic damaged results, ngspice failure signatures on a real aborting deck, K
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, then every limited row at the condition where the committed full sign-off found its thinnest margin, `spec/worst_conditions.toml`, written by `tools/worst_conditions.py` from the committed datasheets and held current by a test; 20-run Monte Carlo at tt/ss/ff mismatch, the rows' worst set and tt_stat), the gate's
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
 (x = 1 → phase margin, the mirror output M5 halved with M6 = M5/4 → GBW at its worst condition (the fault the brief names), M5 alone halved → offset, cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
-variants with the planted layout faults (short a–out, open net, spacing cut, guard ring deleted, M1
-mis-sized, NL-CM units swapped off their centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
+variants, the planted layout faults of the one fault list `tests/faults/list.toml` (each a damage script of
+`tests/faults/layout/` applied by `tests/faults/run_faults.py` to a copy of the CI-built GDS and judged on exactly
+the checks its entry names: on the default node A shorted to the output, net C's trunk opened, a spacing cut, M1
+drawn 20 % narrow, the guard ring removed; on ts_cl160 the guard ring removed, the MIM's top plate opened, RZ
+shorted) and the two still drawn by the generator from test-case variants (NL-CM units swapped off their
+centroid, an NL-CM end dummy moved), the macro checks with planted LEFs and a sweep of
 parameter sets within 2:1 (`tests/test_macro_lef.py`, `tests/test_macro_sweep.py`), the peer check against the kit's PCells, post-layout short form, xschem netlist equality (NL-CM and two-stage),
 and the Verilog-A model against the transistors; the family's diagonal (k1_cl10, k2_cl47, k4_cl160) through generate, kit DRC, both LVS, GR.1 and the short benches with the gate, and `tests/test_family.py` (the committed files of the diagonal k1_cl10, k2_cl47, k4_cl160 are the hand analysis's choice, re-derived; the equal-power tail holds Iq with its guard band at K = 1, 2, 4; the overview never shows PASS on missing, short, stale or non-finite data). The other six member files are compared with the chooser's answer by `make family-variants-check` only, not by `make test`.
 
@@ -233,9 +237,10 @@ LVS as the block is used (issue 33): `flow/lvs_use.py` wraps a block in a cell `
 (its pins labelled again in the wrapper) and, on the schematic side, instantiates it once by position in the order
 of the datasheet's pin table (the tile: its symbol's order), then runs the kit's KLayout LVS flat and deep and
 Magic + Netgen on the wrapper. `make lvs-use-ci` (in `make test`) runs it on the default, ts_cl160 and
-tile8_default, clean and under the fixed list of `tests/faults/lvs/` on copies: the block's first two ports
-exchanged in its `.subckt` line, M1's W and L ×1.011 (both flows fail) and W ×1.005 (the KLayout flow fails flat
-and deep; Netgen matches it, its tolerance in the kit's setup being 1 % on W and L). The tile's flat run reads
+tile8_default, clean (flat, deep and Netgen) and under the LVS damages of the same fault list (its
+`[[lvs_fault]]` entries, scripts in `tests/faults/lvs/`, applied by `tests/lvs_use_faults.py` to copies): the
+block's first two ports exchanged in its `.subckt` line, M1's W and L ×1.011 (KLayout flat and Netgen both fail)
+and W ×1.005 (KLayout flat fails; Netgen matches it, its tolerance in the kit's setup being 1 % on W and L). The tile's flat run reads
 the wrapper with the labels of the cells below the tile (its OTA and bias bank) removed: with them KLayout's flat
 extraction names each port net twice (`in0p,inp`), the kit's port check reports a port mismatch on each and the
 eight channels' nets are matched only ambiguously.
