@@ -1,8 +1,9 @@
 # LVS of each block as its users place it (issue 33, parts 3 and 4; included by the top Makefile, uses its IHP).
 #
 #   make lvs-use-ci    on the default, ts_cl160 and the tile tile8_default: flow/lvs_use.py's wrapper LVS (the
-#                      kit's KLayout LVS flat and deep, Magic + Netgen) clean, and the fixed list of planted LVS
-#                      faults of tests/faults/lvs/ on copies (tests/lvs_use_faults.py); build/lvs_use/<design>/
+#                      kit's KLayout LVS flat and deep, Magic + Netgen) clean, and the planted LVS faults of the
+#                      fixed list tests/faults/list.toml ([[lvs_fault]], scripts in tests/faults/lvs/) on copies,
+#                      each run with KLayout flat and Netgen (tests/lvs_use_faults.py); build/lvs_use/<design>/
 #
 # Each design's part waits for the make that writes its folder and writes only under build/lvs_use/: the
 # default's for ci-default (the Makefile's), ts_cl160's for ci-ts-generate, the tile's for tile-ci-default
@@ -14,7 +15,7 @@ LVS_USE = python3.13 tests/lvs_use_faults.py --ihp $(IHP)
 
 .PHONY: lvs-use-ci lvs-use-ci-default lvs-use-ci-ts lvs-use-ci-tile
 lvs-use-ci: lvs-use-ci-default lvs-use-ci-ts lvs-use-ci-tile
-	@echo "lvs-use-ci: default, ts_cl160 and tile8_default match as placed (flat, deep, Netgen); port swap, W and L +1.1 % caught by every flow, W +0.5 % by both KLayout modes"
+	@echo "lvs-use-ci: default, ts_cl160 and tile8_default match as placed (flat, deep, Netgen); port swap, W and L +1.1 % caught by KLayout (flat) and Netgen, W +0.5 % by KLayout (Netgen's tolerance is 1 %)"
 
 lvs-use-ci-default: ci-default $(LVS_USE_PY)
 	$(LVS_USE) --dir build/default --cell nlcm_ota_default --out build/lvs_use/default

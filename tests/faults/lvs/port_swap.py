@@ -2,7 +2,7 @@
 # DELIBERATE TEST BUG (planted fault): exchanges the block's first two ports in the `.subckt <cell>` line of a
 # COPY of its CDL and its SPICE netlist (inp and inn of an OTA, in0p and in0n of the tile); the body is unchanged.
 # Every user connects the block by position, so the wrapper's nets reach the wrong pins: both LVS flows of
-# flow/lvs_use.py (the kit's KLayout LVS flat and deep, Magic + Netgen) must fail.
+# flow/lvs_use.py that the damages run (the kit's KLayout LVS in its default flat mode, Magic + Netgen) must fail.
 import sys
 from pathlib import Path
 

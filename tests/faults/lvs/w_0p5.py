@@ -3,7 +3,8 @@
 # in the tile, of the OTA cell every channel instantiates), by 1.005 (+0.5 %) in a COPY of the block's CDL and
 # SPICE netlist (the schematic side); the layout is unchanged.
 # Within Netgen's tolerance (the kit's setup: 1 % on W and L): the kit's KLayout LVS, which compares MOS W and L
-# exactly, must fail flat and deep; Netgen matches (a difference under its tolerance is no property error).
+# exactly, must fail (run in its default flat mode); Netgen matches (a difference under its tolerance is no
+# property error).
 import sys
 from pathlib import Path
 
