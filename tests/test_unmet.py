@@ -562,15 +562,15 @@ class OtherChecks(unittest.TestCase):
         spec = "run_stamp:docs/family.md"
         ok, why = unmet.check(self.t.root, spec, None, None)
         self.assertTrue(ok, why)
-        for garble, words in ((lambda s: s.replace(stamp, ""), "default.md"),
-                              (lambda s: s.replace("wall time: 1800 s", "wall time: not recorded"), "default.md")):
+        no_run = lambda s: "".join(l for l in s.splitlines(True) if not l.startswith("Run: "))  # noqa: E731
+        for garble, words in ((no_run, "default.md"),
+                              (lambda s: no_run(s).replace("Generated", stamp.replace("wall time: 1800 s", "wall time: not recorded") + "Generated", 1), "default.md")):
             self.t.edit("docs/datasheets/default.md", garble)
             ok, why = unmet.check(self.t.root, spec, None, None)
             self.assertIs(ok, False)
             self.assertIn(words, why)
             self.assertIn("1 of", why)
-            self.t.edit("docs/datasheets/default.md", lambda s: stamp + s.replace(stamp, "").replace(
-                stamp.replace("wall time: 1800 s", "wall time: not recorded"), ""))
+            self.t.edit("docs/datasheets/default.md", lambda s: stamp + no_run(s))
         (self.t.root / "docs/family.md").unlink()
         self.t.commit("family page removed")
         ok, why = unmet.check(self.t.root, spec, None, None)
