@@ -2,10 +2,11 @@
 (tests/faults/bench/) and the harness that judges them (tests/faults/bench/harness.py, run through
 tests/faults/run_faults.py --bench). No ngspice run here: the damages are applied to committed netlists
 (tests/cases/golden/nlcm_ota_golden_ab.spice, the NL-CM cell with the default's device names, and
-designs/two_stage/ts_ota_cl160.spice) and the judgement to made-up figures; tests/faults/run_faults.py --bench --design <d>
-runs the benches on the CI-built netlists."""
+designs/two_stage/ts_ota_cl160.spice) and the judgement to made-up figures; make bench-faults runs the benches on the CI-built
+netlists (tests/faults/run_faults.py --bench --design <d>)."""
 import argparse
 import io
+import re
 import shutil
 import subprocess
 import sys
@@ -103,6 +104,18 @@ class ListEntries(unittest.TestCase):
         self.assertEqual(v.pop("cascode_ratio_x"), 1.0)
         d.pop("name"), d.pop("vds3_mv")
         self.assertEqual(v, d)
+
+    def test_no_bench_fault_variant_files_remain(self):
+        """The bench faults left the generator: of the old planted-fault variants only x = 1 (a legal parameter
+        set) remains, and it is the one variant make bench-faults generates."""
+        left = sorted(p.name for p in (ROOT / "tests" / "cases" / "variants").glob("bench_*.toml"))
+        self.assertEqual(left, ["bench_x1.toml"])
+        mk = (ROOT / "benches" / "benches.mk").read_text()
+        m = re.search(r"^BENCH_FAULT_VARIANTS := *(.*)$", mk, re.M)
+        _, _, faults = bench_faults()
+        built = sorted(tomllib.loads((ROOT / f["variant"]).read_text())["name"] for f in faults.values() if "variant" in f)
+        self.assertEqual(sorted(m.group(1).split()), built)
+        self.assertNotIn("[faults]", (ROOT / "tests" / "cases" / "variants" / "bench_x1.toml").read_text())
 
     def test_a_garbled_entry_fails_the_list(self):
         doc, designs, _ = bench_faults()

@@ -221,7 +221,7 @@ class OtherHelpers(unittest.TestCase):
         b = rb.bias_of(v)
         self.assertAlmostEqual(b["ibias"], v["tail_current_pa"] * 1e-12 / v["bias_ratio"])
         self.assertAlmostEqual(b["vcm"], v["supply_mv"] / 2000)
-        vf = dict(v, faults={"m5_width_scale": 0.5})
+        vf = dict(v, faults={"layout": "cap_node_a"})
         a = rb.class_a_of(vf)
         self.assertEqual(a["topology"], "class_a")
         self.assertNotIn("faults", a)

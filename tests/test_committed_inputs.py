@@ -138,7 +138,7 @@ class CommittedInputs(unittest.TestCase):
         for src in source_files(ROOT):
             refs |= referenced_paths(src.read_text(errors="replace"))
         for r in ("tests/cases/ngspice/aborted_tran.cir", "tests/cases/golden/nlcm_ota_golden_ab.spice",
-                  "tests/cases/variants/bench_*.toml", "tests/cases/variants/pex_cap_node_a.toml"):
+                  "tests/cases/variants/bench_x1.toml", "tests/cases/variants/pex_cap_node_a.toml"):
             self.assertIn(r, refs)
 
     def test_no_untracked_file_under_tests(self):

@@ -259,14 +259,13 @@ class PlantedFaults(unittest.TestCase):
     unless --test-faults is given, as nlcm does."""
 
     def test_sizing_a_fault_variant_needs_the_flag(self):
-        # (m5_width_scale: a fault kind the generator still takes this round; when the bench faults become
-        # damages on copies of the netlists, this case changes with them)
+        # (a layout fault the generator still draws; the bench faults are damages on copies of the netlists)
         with tempfile.TemporaryDirectory() as d:
             variant = os.path.join(d, "golden_ab.toml")
             with open(os.path.join(ROOT, "tests", "cases", "golden", "golden_ab.toml")) as f:
                 text = f.read()
             with open(variant, "w") as f:
-                f.write(text + "\n[faults]\nm5_width_scale = 0.5\n")
+                f.write(text + "\n[faults]\nlayout = \"cap_node_a\"\n")
             out = os.path.join(d, "s", "sizing.toml")
             r = hand("--variant", variant, "--char", CHAR, "--out", out)
             self.assertEqual(r.returncode, 2, r.stderr)
@@ -280,7 +279,7 @@ class PlantedFaults(unittest.TestCase):
             with open(os.path.join(d, "g", "nlcm_ota_golden_ab.spice")) as f:
                 head = f.readline()
             self.assertTrue(head.startswith("* PLANTED FAULT"), head)
-            self.assertIn("m5_width_scale=0.5", head)
+            self.assertIn("layout=cap_node_a", head)
 
 
 def damage(rnd, text):

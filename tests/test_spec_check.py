@@ -332,18 +332,11 @@ class Cli(unittest.TestCase):
         self.assertTrue(rep is None or rep["status"] == "FAIL")
         self.assertNotEqual(rc, 0)
 
-    def test_expect_fail_needs_a_measured_number(self):
-        rc, _, out = self.run_cli(results(iq=3.0), ["--expect-fail", "iq"])
-        self.assertEqual(rc, 0)
-        self.assertIn("EXPECTED FAULT CAUGHT", out)
-        rc, _, out = self.run_cli(results(iq=3.0), ["--expect-fail", "gbw"])
-        self.assertEqual(rc, 1)
-        rc, _, _ = self.run_cli(results(), ["--expect-fail", "iq"])
-        self.assertEqual(rc, 1)
-        r = results()
-        del r["conditions"]["tt_27"]["iq"]                   # fails, but not on a number
-        rc, _, out = self.run_cli(r, ["--expect-fail", "iq"])
-        self.assertEqual(rc, 1, out)
+    def test_no_verdict_inverting_mode(self):
+        """The gate has no planted-fault mode (issue 33: "this must fail" lives in the test harness,
+        tests/faults/bench/harness.py): --expect-fail is not an option."""
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            sc.main(["--variant", "x", "--expect-fail", "iq"])
 
     def test_bench_errors_fail(self):
         r = results()

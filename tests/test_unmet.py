@@ -219,8 +219,9 @@ covers = ["ds:cl47:{IQ_NAME}"]
         self.assertIn("ds:cl47:(not a full sign-off)", out)
 
     def test_fault_on_another_row_is_listed(self):
-        """x = 1 planted on the offset row instead of the phase margin the brief names."""
-        self.t.edit("tests/cases/variants/bench_x1.toml", lambda s: s.replace("# expect-fail: pm", "# expect-fail: offset_3sigma"))
+        """x = 1 planted on the offset row instead of the phase margin the brief names (its [[bench_fault]] entry)."""
+        self.t.edit("tests/faults/list.toml",
+                    lambda s: re.sub(r'(id = "x1"\n(?:.*\n)*?row = )"pm"', r'\1"offset_3sigma"', s, count=1))
         rc, out = run(self.t.root, "check")
         self.assertEqual(rc, 1)
         self.assertIn("item:fault_x1_pm", out)

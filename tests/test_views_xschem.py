@@ -101,27 +101,36 @@ class XschemViews(unittest.TestCase):
     def test_class_ab_golden(self):
         self.check_equal(*self.golden("golden_ab"))
 
+    def _damaged_reference(self, folder, cell, script):
+        """The golden netlist with a deliberate test bug of tests/faults/bench/ applied to a copy."""
+        ref = os.path.join(folder, cell + "_damaged.spice")
+        with open(ref, "w") as f:
+            f.write(read(os.path.join(GOLD, cell + ".spice")))
+        subprocess.run([sys.executable, os.path.join(ROOT, "tests", "faults", "bench", script), ref, cell], check=True,
+                       cwd=os.path.join(ROOT, "tests", "faults", "bench"))
+        return ref
+
     def test_planted_size_fails(self):
-        """A schematic generated with M5 15 % wider must not match the unplanted netlist. (Planted through the
-        variant's [faults] table: `generate` refuses a sizing file edited by hand.)"""
-        vt = read(os.path.join(GOLD, "golden_ab.toml")) + "\n[faults]\nm5_width_scale = 1.15\n"
-        folder, cell = self.golden("golden_ab", variant_text=vt)
+        """The schematic must not match a copy of its netlist with M5 drawn at half its width (the damage
+        tests/faults/bench/m5_half.py), and the difference is M5's width alone."""
+        folder, cell = self.golden("golden_ab")
         net = xc.netlist_schematic(os.path.join(folder, cell + ".sch"), IHP, os.path.join(folder, "xs"))
-        diffs = xc.compare(net, read(os.path.join(GOLD, cell + ".spice")))
+        ref = self._damaged_reference(folder, cell, "m5_half.py")
+        diffs = xc.compare(net, read(ref))
         self.assertEqual(len(diffs), 1, diffs)
         self.assertTrue(diffs[0].startswith("M5: w_nm"), diffs)
         # and the command-line tool exits non-zero on it
         r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "xschem_compare.py"),
-                            os.path.join(folder, cell + ".sch"), os.path.join(GOLD, cell + ".spice"),
+                            os.path.join(folder, cell + ".sch"), ref,
                             "--ihp", IHP, "--workdir", os.path.join(folder, "xs2")], capture_output=True, text=True)
         self.assertEqual(r.returncode, 1, r.stdout + r.stderr)
 
     def test_planted_topology_fails(self):
-        """Uncrossed cascodes (same sizes, different gates) must not match the class-AB netlist."""
-        vt = read(os.path.join(GOLD, "golden_ab.toml")) + "\n[faults]\ncascode_uncrossed = true\n"
-        folder, cell = self.golden("golden_ab", variant_text=vt)
+        """Uncrossed cascodes (same sizes, different gates; tests/faults/bench/uncrossed.py on a copy of the
+        netlist) must not match the class-AB schematic."""
+        folder, cell = self.golden("golden_ab")
         net = xc.netlist_schematic(os.path.join(folder, cell + ".sch"), IHP, os.path.join(folder, "xs"))
-        diffs = xc.compare(net, read(os.path.join(GOLD, cell + ".spice")))
+        diffs = xc.compare(net, read(self._damaged_reference(folder, cell, "uncrossed.py")))
         self.assertEqual(sorted(d.split(":")[0] for d in diffs), ["M3C", "M4C"], diffs)
 
     def test_compare_is_source_drain_symmetric_only(self):

@@ -54,9 +54,9 @@ class WorstConditions(unittest.TestCase):
             for c in ("tt_27", "ss_m40", "ff_85"):
                 self.assertEqual(conds[c].benches, benchplan.ALL_BENCHES)
 
-    def test_fault_copies_take_their_designs_worst(self):
-        self.assertEqual(benchplan.worst_conditions("bench_ts_cc_small"), benchplan.worst_conditions("ts_cl160"))
-        self.assertEqual(benchplan.worst_conditions("bench_m5_mirror_half"), benchplan.worst_conditions("default"))
+    def test_class_a_and_test_cases_take_their_designs_worst(self):
+        # a class-A reference takes its variant's table; a test case without one (x = 1) the default's
+        self.assertEqual(benchplan.worst_conditions("bench_x1"), benchplan.worst_conditions("default"))
         self.assertEqual(benchplan.worst_conditions("default_class_a"), benchplan.worst_conditions("default"))
 
 

@@ -1146,10 +1146,6 @@ def _run_all(args):
     bias = bias_of(variant)
     settings = bench_settings(args.mode, bias)
     the_plan = benchplan.plan(args.mode, args.role, bias["vdd"], variant["name"])
-    if args.no_mc:
-        # a planted fault whose row is measured without Monte Carlo: the sets are not run (the gate, which
-        # recomputes the plan, then names them missing: such results can never pass)
-        the_plan.mc = []
     workroot = Path(args.workdir or (Path(args.out).parent / f"runs_{args.label}_{args.mode}"))
     spiceinit = Path(args.spiceinit)
     if not spiceinit.exists():
@@ -1332,9 +1328,6 @@ def main(argv=None):
                         "and the schematic's form); the two-stage's per-finger extraction does not converge in "
                         "its operating point once mismatch is drawn (docs/two-stage-milestone.md)")
     r.add_argument("--workdir")
-    r.add_argument("--no-mc", action="store_true",
-                   help="skip the plan's Monte Carlo sets (planted faults judged on a row without Monte Carlo; "
-                        "the gate names the sets missing, so such results never pass)")
     r.add_argument("--spiceinit", default=str(ROOT / "build" / "spiceinit"))
     r.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     d = sub.add_parser("derive-class-a")

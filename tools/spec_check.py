@@ -43,7 +43,6 @@ It trusts no label (issue 19):
 The specification's table missing, not TOML, or with a row that cannot be judged (a limit or reference load
 that is not a number, an unknown kind, law or place) stops the gate with exit 2, naming the file.
 The report is deleted before anything is read and written last.
-With --expect-fail ROW (planted faults) the exit is 0 only if ROW fails on a measured, finite number.
 
 Limits: kind "min" passes when measured >= limit, "max" when measured <= limit; "report" rows have
 no limit but must be measured. temp_scale "inv_T" scales the limit as 300.15 K / T, load_scale
@@ -653,12 +652,7 @@ def main(argv=None):
     ap.add_argument("--report")
     ap.add_argument("--table", help="file for the per-condition table (default: beside the report, report<suffix>.txt;"
                     " '-': printed here); the terminal gets the verdict, the failures and the causes")
-    ap.add_argument("--expect-fail", metavar="ROW",
-                    help="planted-fault mode: exit 0 only if the check FAILS on this row on a measured number")
     a = ap.parse_args(argv)
-    if a.expect_fail is not None and not a.expect_fail.strip():
-        print("spec_check: --expect-fail needs a row id", file=sys.stderr)
-        return 2
     if a.suffix not in ("", "_short"):
         print(f"spec_check: --suffix {a.suffix!r}: '' (full form) or '_short'", file=sys.stderr)
         return 2
@@ -713,16 +707,6 @@ def main(argv=None):
           + (f"; post-layout fails: {', '.join(report['post_layout_failed_rows'])}" if pfails else "")
           + (f"; {ncause} completeness/layout causes" if ncause else "")
           + f"; report {p_rep}")
-    if a.expect_fail is not None:
-        row = a.expect_fail.strip()
-        hit = [e for e in fails + pfails if e["row"] == row and finite(e.get("measured"))]
-        if hit:
-            print(f"EXPECTED FAULT CAUGHT: row {row} fails on a measured number at " + ", ".join(
-                f"{e['condition']} ({fmt(e.get('measured'))} vs limit {fmt(e.get('limit'))})" for e in hit[:6]))
-            return 0
-        print(f"FAULT NOT CAUGHT: row {row} does not fail on a measured number "
-              f"(failed rows: {report['failed_rows'] or 'none'})")
-        return 1
     return 1 if report["status"] == "FAIL" else 0
 
 

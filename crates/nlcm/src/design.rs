@@ -193,11 +193,10 @@ impl Design {
         match params.topology {
             Topology::ClassAb => {
                 // NL-CM: cascode gates cross-coupled to the opposite diode node (paper Fig. 2/3).
-                let (g3c, g4c) = if params.faults.cascode_uncrossed { ("a", "b") } else { ("b", "a") };
                 add("M3", P, "c", "a", "vdd", "vdd")?;
                 add("M4", P, "d", "b", "vdd", "vdd")?;
-                add("M3C", P, "a", g3c, "c", "vdd")?;
-                add("M4C", P, "b", g4c, "d", "vdd")?;
+                add("M3C", P, "a", "b", "c", "vdd")?;
+                add("M4C", P, "b", "a", "d", "vdd")?;
             }
             Topology::ClassA => {
                 add("M3", P, "a", "a", "vdd", "vdd")?;
@@ -250,19 +249,6 @@ impl Design {
             if let (Some(name), SetKind::SharedSource | SetKind::Islands) = (&set.dummy, &set.kind) {
                 devices.push(crate::layout::array::dummy_device(&set, &devices, name));
             }
-        }
-        if let Some(s) = params.faults.m5_mirror_scale {
-            for d in devices.iter_mut().filter(|d| d.name == "M5" || d.name == "M6") {
-                let wf = crate::params::scale_on_grid(d.wf_nm, s);
-                crate::params::check_finger_width("faults.m5_mirror_scale", wf)?;
-                d.wf_nm = wf;
-            }
-        }
-        if let Some(s) = params.faults.m5_width_scale {
-            let m5 = devices.iter_mut().find(|d| d.name == "M5").expect("M5 exists");
-            let wf = crate::params::scale_on_grid(m5.wf_nm, s);
-            crate::params::check_finger_width("faults.m5_width_scale", wf)?;
-            m5.wf_nm = wf;
         }
         Ok(Design { params: params.clone(), x: sizing.x, devices })
     }

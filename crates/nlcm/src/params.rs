@@ -80,17 +80,6 @@ impl Default for Flavour {
 #[derive(Debug, Clone, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Faults {
-    /// Scale M5's width alone (0.5: "halving M5" read as the device alone; it unbalances the source
-    /// branch against the sink branch).
-    #[serde(default)]
-    pub m5_width_scale: Option<f64>,
-    /// Scale the mirror output M5 and the sink-path device derived from it (M6 = M5/4): "halving M5" read as
-    /// the mirror ratio K the brief's M5 sets (the paper's output mirror M3 -> M5), both branches alike.
-    #[serde(default)]
-    pub m5_mirror_scale: Option<f64>,
-    /// Cross-coupled cascode gates swapped (M3C gate to A, M4C gate to B: no cross-coupling).
-    #[serde(default)]
-    pub cascode_uncrossed: bool,
     /// Layout-only faults (the netlists stay correct so that LVS/DRC/PEX must catch them).
     #[serde(default)]
     pub layout: Option<LayoutFault>,
@@ -99,7 +88,7 @@ pub struct Faults {
 impl Faults {
     /// Any fault planted (the variant is a test input, not a product).
     pub fn any(&self) -> bool {
-        self.m5_width_scale.is_some() || self.m5_mirror_scale.is_some() || self.cascode_uncrossed || self.layout.is_some()
+        self.layout.is_some()
     }
 }
 
@@ -250,12 +239,6 @@ pub(crate) fn check_flavour(f: &Flavour) -> Result<(), ParamError> {
     Ok(())
 }
 
-/// A planted width fault: `v_nm` scaled by `s`, rounded to the drawing grid (the NL-CM's M5 finger,
-/// the two-stage's MIM sides; params.rs checks the NL-CM's result with the same rounding).
-pub(crate) fn scale_on_grid(v_nm: i64, s: f64) -> i64 {
-    ((v_nm as f64 * s) / GRID_NM as f64).round() as i64 * GRID_NM
-}
-
 /// Check one channel length: model range and 5 nm grid.
 pub fn check_length(field: &str, l_nm: i64) -> Result<(), ParamError> {
     if l_nm < L_MIN_NM {
@@ -343,15 +326,6 @@ pub fn check_test_faults(text: &str, allowed: bool) -> Result<(), ParamError> {
 impl Faults {
     pub fn describe(&self) -> Vec<String> {
         let mut v = Vec::new();
-        if let Some(s) = self.m5_width_scale {
-            v.push(format!("m5_width_scale={s}"));
-        }
-        if let Some(s) = self.m5_mirror_scale {
-            v.push(format!("m5_mirror_scale={s}"));
-        }
-        if self.cascode_uncrossed {
-            v.push("cascode_uncrossed=true".into());
-        }
         if let Some(l) = self.layout {
             v.push(format!("layout={}", l.as_str()));
         }
@@ -511,8 +485,8 @@ impl Params {
                 return Err(err("cascode_ratio_x", format!("x = {x} must be > 0")));
             }
             // Below x = 1 (VDS3 < Vt ln 2 = 17.9 mV) the cascode is narrower than M3, M3 is deep in triode
-            // and eq. 6's triode-edge model no longer holds. x = 1 itself stays reachable: it is the brief's
-            // planted fault (tests/cases/variants/bench_x1.toml), where the hand analysis predicts the
+            // and eq. 6's triode-edge model no longer holds. x = 1 itself stays reachable: it is the
+            // specification's x = 1 fault (the test case tests/cases/variants/bench_x1.toml), where the hand analysis predicts the
             // right-half-plane pole at node A that the phase-margin row must catch.
             if x < X_MIN {
                 return Err(err("cascode_ratio_x", format!("x = {x} is below {X_MIN}: M3C narrower than M3 puts M3 deep in triode, outside eq. 6")));
@@ -586,16 +560,6 @@ impl Params {
             return Err(err("lengths_nm.output", format!("{} nm must equal lengths_nm.load = {} nm (K is a width ratio)", l.output, l.load)));
         }
         check_flavour(&self.flavour)?;
-        if let Some(s) = self.faults.m5_width_scale {
-            if !(s > 0.0 && s <= 4.0) {
-                return Err(err("faults.m5_width_scale", format!("{s} is outside (0, 4]")));
-            }
-        }
-        if let Some(s) = self.faults.m5_mirror_scale {
-            if !(s > 0.0 && s <= 4.0) {
-                return Err(err("faults.m5_mirror_scale", format!("{s} is outside (0, 4]")));
-            }
-        }
         self.check_geometry()
     }
 
@@ -610,32 +574,6 @@ impl Params {
             }
             let f = FieldAxis::for_device(self, g.name);
             return Err(f.error(self, g));
-        }
-        if let Some(s) = self.faults.m5_mirror_scale {
-            for name in ["M5", "M6"] {
-                let Some(g) = hand::geometry(self).into_iter().find(|g| g.name == name) else { continue };
-                let wf = scale_on_grid(g.wf_nm, s);
-                if !(W_FINGER_MIN_NM..=W_FINGER_MAX_NM).contains(&wf) {
-                    return Err(err(
-                        "faults.m5_mirror_scale",
-                        format!("{s} scales {name}'s {} nm finger to {wf} nm, outside the model's {W_FINGER_MIN_NM}..{W_FINGER_MAX_NM} nm", g.wf_nm),
-                    ));
-                }
-            }
-        }
-        if let Some(s) = self.faults.m5_width_scale {
-            let m5 = hand::geometry(self).into_iter().find(|g| g.name == "M5").expect("M5 is always sized");
-            // Same rounding as design.rs applies to the planted fault.
-            let wf = scale_on_grid(m5.wf_nm, s);
-            if !(W_FINGER_MIN_NM..=W_FINGER_MAX_NM).contains(&wf) {
-                return Err(err(
-                    "faults.m5_width_scale",
-                    format!(
-                        "{s} scales M5's {} nm finger to {wf} nm, outside the model's {W_FINGER_MIN_NM}..{W_FINGER_MAX_NM} nm",
-                        m5.wf_nm
-                    ),
-                ));
-            }
         }
         Ok(())
     }

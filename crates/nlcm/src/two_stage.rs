@@ -9,7 +9,7 @@
 
 use crate::design::{Device, Polarity};
 use crate::netlist::{self, um};
-use crate::params::{check_flavour, check_grid, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, parse_toml, scale_on_grid, Flavour, ParamError};
+use crate::params::{check_flavour, check_grid, check_load_class, check_name, check_supply, check_tail, err, fnv1a64, parse_toml, Flavour, ParamError};
 use crate::sizing::{check_content_hash, check_mos_size, check_sized_for, content_hash_of_text, size_entry};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -32,32 +32,20 @@ impl TsTopology {
     }
 }
 
+/// The two-stage's planted faults: none is drawn by the generator any more (issue 33: each is a damage on a copy
+/// of its generated views, tests/faults/), so a `[faults]` table may only be empty; any key is refused, named.
 #[derive(Debug, Clone, Default, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct TsFaults {
-    /// Scale both sides of the Miller capacitor (0.5 = the area, and CC, shrunk 4x).
-    #[serde(default)]
-    pub cc_side_scale: Option<f64>,
-    /// The adaptive bias removed: MC left out, the tail MT gated from the bias line (ibias) as a fixed tail.
-    #[serde(default)]
-    pub adaptive_bias_off: bool,
-}
+pub struct TsFaults {}
 
 impl TsFaults {
     pub fn any(&self) -> bool {
-        self.cc_side_scale.is_some() || self.adaptive_bias_off
+        false
     }
 
-    /// The planted faults, one `key=value` each (for the mark every view carries).
+    /// The planted faults, one `key=value` each (for the mark every view carries): none.
     pub fn describe(&self) -> Vec<String> {
-        let mut v = Vec::new();
-        if let Some(s) = self.cc_side_scale {
-            v.push(format!("cc_side_scale={s}"));
-        }
-        if self.adaptive_bias_off {
-            v.push("adaptive_bias_off=true".into());
-        }
-        v
+        Vec::new()
     }
 }
 
@@ -143,14 +131,6 @@ impl TsParams {
             ));
         }
         check_flavour(&self.flavour)?;
-        if let Some(s) = self.faults.cc_side_scale {
-            if !(s > 0.0 && s <= 1.5) {
-                return Err(err("faults.cc_side_scale", format!("{s} is outside (0, 1.5]")));
-            }
-        }
-        if self.faults.adaptive_bias_off && self.topology != TsTopology::TwoStage {
-            return Err(err("faults.adaptive_bias_off", "only the two_stage topology has an adaptive bias".into()));
-        }
         Ok(())
     }
 
@@ -422,14 +402,11 @@ impl TsDesign {
                     mos("MPB", P, "pb", "pb", "vdd")?;
                     mos("MPY", P, "y", "pb", "vdd")?;
                     // the fold: MC (gate y, source s) -> MCD/MCM -> MTD -> tail MT
-                    let mt_gate = if p.faults.adaptive_bias_off { "ibias" } else { "td" };
-                    if !p.faults.adaptive_bias_off {
-                        mos("MC", N, "dc", "y", "s")?;
-                    }
+                    mos("MC", N, "dc", "y", "s")?;
                     mos("MCD", P, "dc", "dc", "vdd")?;
                     mos("MCM", P, "td", "dc", "vdd")?;
                     mos("MTD", N, "td", "td", "vss")?;
-                    mos("MT", N, "s", mt_gate, "vss")?;
+                    mos("MT", N, "s", "td", "vss")?;
                     // minimum-selector stack MR2 (gate inn) over MR1 (gate inp), from s up to y
                     mos("MR2", N, "y", "inn", "z")?;
                     mos("MR1", N, "z", "inp", "s")?;
@@ -465,9 +442,6 @@ impl TsDesign {
                 }
             }
         }
-        if p.faults.adaptive_bias_off {
-            used.push("MC".into());
-        }
         if let Some(extra) = z.devices.keys().find(|k| !used.contains(k)) {
             return Err(err(&format!("sizing.devices.{extra}"), format!("is not a device of topology {}", p.topology.as_str())));
         }
@@ -484,12 +458,8 @@ impl TsDesign {
         }
         el.push(Element::Res(PolyRes { name: "RZ".into(), model: "rhigh".into(), a: "d1".into(), b: "nz".into(), sub: "vss".into(), w_nm: rz.w_nm, l_nm: rz.l_nm }));
         let cc = passive("CC")?;
-        let (mut w, mut l) = (cc.w_nm, cc.l_nm);
-        if let Some(s) = p.faults.cc_side_scale {
-            w = scale_on_grid(w, s);
-            l = scale_on_grid(l, s);
-        }
-        let field = if p.faults.cc_side_scale.is_some() { "faults.cc_side_scale" } else { "sizing.passives.CC.w_nm" };
+        let (w, l) = (cc.w_nm, cc.l_nm);
+        let field = "sizing.passives.CC.w_nm";
         if w.min(l) < MIM_W_MIN_NM {
             return Err(err(field, format!("MIM side {} nm is below the kit minimum {MIM_W_MIN_NM} nm (MIM.a)", w.min(l))));
         }
@@ -595,24 +565,6 @@ mod tests {
         assert!(c.contains("\nCCC nz out cap_cmim w=31.6u l=31.6u m=1\n"), "{c}");
         assert!(c.lines().any(|l| l.starts_with("RRZ d1 nz vss rhigh w=0.5u l=")), "{c}");
         assert!(c.contains("\nMMP out d1 vdd vdd sg13_lv_pmos W=27u L=1u ng=3 m=1\n"), "{c}");
-    }
-
-    #[test]
-    fn faults_change_what_they_name() {
-        let d0 = design("ts_cl160.toml", "cl160_sizing.toml");
-        let mut p = d0.params.clone();
-        p.faults.cc_side_scale = Some(0.5);
-        let z = TsSizing::from_toml(&std::fs::read_to_string(root().join("designs/two_stage/cl160_sizing.toml")).unwrap()).unwrap();
-        let d = TsDesign::build(&p, &z).unwrap();
-        assert!(matches!(d.element("CC"), Some(Element::Mim(c)) if c.w_nm == 15_800));
-        p.faults.cc_side_scale = Some(0.01);
-        let e = TsDesign::build(&p, &z).unwrap_err();
-        assert_eq!(e.field, "faults.cc_side_scale");
-        p.faults.cc_side_scale = None;
-        p.faults.adaptive_bias_off = true;
-        let d = TsDesign::build(&p, &z).unwrap();
-        assert!(d.element("MC").is_none());
-        assert!(matches!(d.element("MT"), Some(Element::Mos(m)) if m.g == "ibias"));
     }
 
     #[test]

@@ -148,7 +148,7 @@ fn params_hash_ignores_form_and_faults_but_not_values() {
     let d = scratch("hash");
     std::fs::create_dir_all(&d).unwrap();
     // comments, blank lines, spacing, key order and number spelling do not matter; faults do not either
-    // (the generator applies them on top of a sizing)
+    // (the generator applies them on top of a sizing; the layout fault stands for any)
     let mut lines: Vec<String> = text
         .lines()
         .filter(|l| !l.trim_start().starts_with('#') && !l.trim().is_empty())
@@ -158,7 +158,7 @@ fn params_hash_ignores_form_and_faults_but_not_values() {
     let rest: Vec<String> = lines.split_off(head.len());
     let mut head_rev = head.clone();
     head_rev.reverse();
-    let same = format!("{}\n{}\n[faults]\ncascode_uncrossed = true\n", head_rev.join("\n"), rest.join("\n"));
+    let same = format!("{}\n{}\n[faults]\nlayout = \"cap_node_a\"\n", head_rev.join("\n"), rest.join("\n"));
     let p = d.join("same.toml");
     std::fs::write(&p, &same).unwrap();
     assert_eq!(hash_of(&p), base, "{same}");
@@ -355,15 +355,15 @@ fn planted_faults_need_the_flag_and_are_marked_in_every_view() {
     let d = scratch("planted");
     std::fs::create_dir_all(&d).unwrap();
     let ab = d.join("ab.toml");
-    // (m5_width_scale and cc_side_scale: fault kinds the generator still takes this round; the bench faults
-    // become damages on copies of the netlists, and this case changes with them)
-    std::fs::write(&ab, std::fs::read_to_string(g.join("golden_ab.toml")).unwrap() + "\n[faults]\nm5_width_scale = 0.5\n").unwrap();
+    // (a layout fault the generator still draws; the bench faults are damages on copies of the netlists,
+    // tests/faults/bench/)
+    std::fs::write(&ab, std::fs::read_to_string(g.join("golden_ab.toml")).unwrap() + "\n[faults]\nlayout = \"cap_node_a\"\n").unwrap();
+    // the two-stage draws no planted fault any more: a key of its [faults] table is refused, flag or not
     let two = d.join("ts.toml");
     std::fs::write(&two, std::fs::read_to_string(ts.join("variants/ts_cl160.toml")).unwrap() + "\n[faults]\ncc_side_scale = 0.5\n").unwrap();
-    for (v, s, cell, named) in [
-        (&ab, g.join("golden_ab.sizing.toml"), "nlcm_ota_golden_ab", "m5_width_scale=0.5"),
-        (&two, ts.join("cl160_sizing.toml"), "ts_ota_cl160", "cc_side_scale=0.5"),
-    ] {
+    let r = nlcm().arg("check").arg(&two).arg("--test-faults").output().unwrap();
+    assert_refused(&r, "a two-stage [faults] key with --test-faults", "faults.cc_side_scale");
+    for (v, s, cell, named) in [(&ab, g.join("golden_ab.sizing.toml"), "nlcm_ota_golden_ab", "layout=cap_node_a")] {
         let r = nlcm().arg("check").arg(v).output().unwrap();
         assert_refused(&r, "check without --test-faults", "faults");
         let out = d.join(format!("{cell}-refused"));

@@ -9,7 +9,7 @@ bias_ratio = 8                # tail : bias-diode size ratio; Ibias = 2Ib / bias
 mirror_ratio_k = 1.0
 vds3_mv = 60                  # chosen M3/M4 drain-source voltage; sets the cascode ratio x (docs/milestone1.md)
 load_class_pf = 160
-faults = { cascode_uncrossed = true }
+faults = { layout = "cap_node_a" }
 
 [lengths_nm]
 input = 2000        # M1/M2 (long for offset)

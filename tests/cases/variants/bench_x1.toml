@@ -1,7 +1,8 @@
-# Planted fault for the bench/spec CI (benches/benches.mk): cascode ratio x shrunk to 1 (cascode_ratio_x = 1.0 instead of vds3_mv): the node-A pole moves toward the right half-plane, the phase-margin row must fail.
-# A copy of variants/default.toml with only the fault changed (tests/test_bench_faults.py checks it).
-# expect-fail: pm
-# bench-plan: no-mc
+# A test case of the planted bench faults (tests/faults/list.toml, [[bench_fault]] x1; run by make bench-faults):
+# the specification's "x = 1 on the phase-margin row". x is a parameter of the product (cascode_ratio_x), so this
+# is a legal parameter set, generated as any user's, not a damage: the default's file with cascode_ratio_x = 1.0
+# in place of vds3_mv. The node-A pole moves toward the right half-plane; the phase-margin row must fail.
+# (tests/test_bench_faults.py holds it to variants/default.toml; the row it must fail is its list entry's.)
 name = "bench_x1"
 topology = "class_ab"
 supply_mv = 1200

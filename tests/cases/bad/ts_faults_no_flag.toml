@@ -1,6 +1,7 @@
 # expect: unless --test-faults is given
 # expect-field: faults
-# the two-stage's Miller capacitor shrunk, without --test-faults
+# an empty [faults] table in a two-stage variant, without --test-faults (the generator draws no two-stage fault:
+# a key in it is refused as unknown, ts_faults_flag_unknown.toml)
 name = "cl160"
 topology = "two_stage"
 supply_mv = 1200
@@ -9,4 +10,3 @@ bias_ratio = 16
 load_class_pf = 160
 
 [faults]
-cc_side_scale = 0.5

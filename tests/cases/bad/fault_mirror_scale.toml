@@ -1,26 +1,0 @@
-# expect: faults.m5_mirror_scale
-# expect-field: faults.m5_mirror_scale
-# args: --test-faults
-# Default variant: the brief's starting point (K = 1, 2Ib = 1 uA, 160 pF load class).
-name = "default"
-topology = "class_ab"
-supply_mv = 1200
-tail_current_pa = 1_000_000   # 2Ib
-bias_ratio = 8                # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio
-mirror_ratio_k = 1.0
-vds3_mv = 60                  # chosen M3/M4 drain-source voltage; sets the cascode ratio x (docs/milestone1.md)
-load_class_pf = 160
-
-[lengths_nm]
-input = 2000        # M1/M2 (long for offset)
-load = 1000         # M3/M4
-cascode = 1000      # M3C/M4C
-output = 1000       # M5/M6
-out_mirror = 4000   # M7/M8 (NMOS: long for Early voltage)
-tail = 8000        # MT/MB (moderate inversion, long: tail mirror accuracy)
-
-[flavour]
-nmos = "sg13_lv_nmos"
-pmos = "sg13_lv_pmos"
-[faults]
-m5_mirror_scale = 0.0

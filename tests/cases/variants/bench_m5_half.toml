@@ -1,29 +1,0 @@
-# Planted fault for the bench/spec CI (benches/benches.mk): M5 halved (faults.m5_width_scale = 0.5). Since the
-# two-way drive (docs/milestone3.md) GBW has 2x margin and stays above its limit (35.7 kHz at tt); what halving
-# M5 breaks is the balance of the source branch (K = 0.5) against the sink branch: the loop must unbalance
-# the input pair to restore it, a systematic offset of -11.3 mV at tt, so the offset row must fail.
-# A copy of variants/default.toml with only the fault changed (tests/test_bench_faults.py checks it).
-# expect-fail: offset_3sigma
-name = "bench_m5_half"
-topology = "class_ab"
-supply_mv = 1200
-tail_current_pa = 1_000_000   # 2Ib
-bias_ratio = 16               # tail : bias-diode size ratio; Ibias = 2Ib / bias_ratio (16: docs/milestone2.md §4)
-mirror_ratio_k = 1.0
-vds3_mv = 40                  # chosen M3/M4 drain-source voltage; sets x (docs/milestone1.md; 40 mV: docs/milestone3.md)
-load_class_pf = 160
-
-[lengths_nm]
-input = 2000        # M1/M2 (long for offset)
-load = 1000         # M3/M4
-cascode = 1000      # M3C/M4C
-output = 1000       # M5/M6
-out_mirror = 2000   # M7/M8, lower devices of the sink self-cascodes (M7C/M8C at half; docs/milestone3.md)
-tail = 7000        # MT/MB (moderate inversion, long: tail mirror accuracy)
-
-[flavour]
-nmos = "sg13_lv_nmos"
-pmos = "sg13_lv_pmos"
-
-[faults]
-m5_width_scale = 0.5           # FAULT: M5 halved

@@ -223,7 +223,7 @@ layout determinism/golden statistics/LEF parse-back, stale sizing refused), Pyth
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, then every limited row at the condition where the committed full sign-off found its thinnest margin, `spec/worst_conditions.toml`, written by `tools/worst_conditions.py` from the committed datasheets and held current by a test; 20-run Monte Carlo at tt/ss/ff mismatch, the rows' worst set and tt_stat), the gate's
 planted inputs on the real short-form results (`tests/gate_faults.py`), the planted circuit faults
-(x = 1 → phase margin, the mirror output M5 halved with M6 = M5/4 → GBW at its worst condition (the fault the brief names), M5 alone halved → offset, cascodes un-crossed → slew ratio; those judged on a row without Monte Carlo skip its sets, `# bench-plan: no-mc`, which the gate then names missing), DRC/LVS of the default and K = 2
+(`make bench-faults`: the `[[bench_fault]]` tables of `tests/faults/list.toml`, each a damage script of `tests/faults/bench/` on a copy of the CI-built netlist, whose listed benches run on the copy and whose row must fail on a measured, finite number, judged by the harness `tests/faults/bench/harness.py`: the mirror output M5 halved with M6 = M5/4 → GBW at its worst condition (the fault the brief names), M5 alone halved → offset, cascodes un-crossed → slew ratio, the two-stage's CC shrunk 4x → phase margin and its adaptive bias removed → slew ratio; x = 1 → phase margin, a legal parameter set generated as any user's, `tests/cases/variants/bench_x1.toml`), DRC/LVS of the default and K = 2
 variants, the planted layout faults of the one fault list `tests/faults/list.toml` (each a damage script of
 `tests/faults/layout/` applied by `tests/faults/run_faults.py` to a copy of the CI-built GDS and judged on exactly
 the checks its entry names: on the default node A shorted to the output, net C's trunk opened, a spacing cut, M1

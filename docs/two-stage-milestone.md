@@ -366,9 +366,10 @@ Reproduce: `make signoff VARIANT=ts_cl160` (variants/ts_cl160.toml, cell `ts_ota
 
 **Parameters and device list.** `crates/nlcm/src/two_stage.rs`: `TsParams` with the NL-CM's fields where they
 mean the same (name, supply, 2Ib and bias ratio, load class, flavour), checked by the same functions of
-params.rs, and none of K, VDS3/x or lengths (the hand sizing chooses them); faults `cc_side_scale`,
-`adaptive_bias_off` (its layout faults, the MIM left open, RZ shorted and the guard ring removed, are no longer
-drawn by the generator: they are damages on copies of the generated GDS, entries of `tests/faults/list.toml`).
+params.rs, and none of K, VDS3/x or lengths (the hand sizing chooses them); no planted fault of its own (its
+[faults] table may only be empty): its layout faults, the MIM left open, RZ shorted and the guard ring removed, are
+damages on copies of the generated GDS, and its bench faults, the Miller capacitor shrunk and the adaptive bias
+removed, damages on copies of the generated netlist, entries of `tests/faults/list.toml` (issue 33).
 The parameter set lives in its own struct
 rather than in `Params` so that the NL-CM's params.rs/design.rs, re-packed in parallel, are not touched:
 main.rs dispatches on `topology` (one `if`), two_stage_cli.rs does `check`/`generate`. One device list
@@ -410,7 +411,7 @@ card for card, to designs/two_stage/ (a changed net in the golden fails it: chec
   bench reference).
 
 **Flow.** The Makefile reads `topology` from the variant: `CELL_PREFIX` (ts_ota_), `SPEC`
-(spec/two_stage.toml, passed to the gate with `--spec` in bench-check, bench-expect-fail and pex-check, and read
+(spec/two_stage.toml, passed to the gate with `--spec` in bench-check and pex-check, and read
 by the datasheet and the layout's area limit), the sizing rule (two_stage_hand.py writes the OTA's and the
 reference's sizing and the reference's variant), no Verilog-A model (left). pex_wrap.py takes the kit passives
 (bound by model, w/l and nets; a poly resistor's body node, which Magic leaves touched only by capacitors, is
@@ -442,17 +443,20 @@ docs/datasheets/ts_cl160.md). Limited rows (schematic typ / worst; post-layout t
 The post-layout GBW at ss 85 °C, 1.08 V, 0.68 V common mode keeps 2.8 % of margin (10.28 kHz): the extracted
 load on d1 and the MIM's bottom-plate parasitic on out; the thinnest margin of the table.
 
-**Planted faults** (in `make test`: `bench-fault-%` picks up every `tests/cases/variants/bench_*` file; `layout-ci`
-runs the two-stage's layout faults of the one fault list `tests/faults/list.toml`, each a damage script of
-`tests/faults/layout/` applied by `tests/faults/run_faults.py` to a copy of the CI-built GDS (build/ts_cl160) and
-judged on exactly the checks its entry names; `bench-ci-ts` runs the two-stage's short form against its table).
-The layout rows' figures are those of `tests/faults/run_faults.py --design ts_cl160` on the CI-built GDS
-(2026-12-17):
+**Planted faults** (in `make test`: `bench-faults` runs the two-stage's bench faults of the one fault list
+`tests/faults/list.toml`, each a damage script of `tests/faults/bench/` applied by `tests/faults/run_faults.py
+--bench` to a copy of the CI-built netlist (build/ts_cl160), the benches its entry lists run on the copy and its
+row judged; `layout-ci` runs the two-stage's layout faults of the same list, each a damage script of
+`tests/faults/layout/` applied by `tests/faults/run_faults.py` to a copy of the CI-built GDS and judged on exactly
+the checks its entry names; `bench-ci-ts` runs the two-stage's short form against its table).
+The bench rows' ranges are those of the short form over its conditions (the generator's route of the time), with
+the figure of the harness's run; the layout rows' figures are those of `tests/faults/run_faults.py --design
+ts_cl160` on the CI-built GDS (2026-12-17):
 
 | fault (file or list id) | what is planted | must fail | measured (short form / layout check) |
 |---|---|---|---|
-| bench_ts_cc_small | CC sides halved (15.8 µm, CC/4) | PM row | PM 37.7–42.1° at every condition (limit 60°) |
-| bench_ts_no_adaptive | MC left out, MT gated from ibias (fixed tail) | slew-ratio row | 0.84–2.05 (limit 10) |
+| ts_cc_small | CC sides halved (15.8 µm, CC/4) | PM row | PM 37.7–42.1° at every condition (limit 60°); the harness runs tt 27 °C: 39.26° |
+| ts_no_adaptive | MC left out, MT gated from ibias (fixed tail) | slew-ratio row | 0.84–2.05 (limit 10); the harness runs tt 27 °C: 1.483 |
 | ts_mim_open | the MIM's Vmim cuts deleted (its top plate, net nz, open) | DRC, KLayout LVS, Netgen | both LVS: netlists do not match; DRC: the kit's MIM.h, 1 violation; GR.1 passes |
 | ts_rz_short | a Metal1 strap from one head of RZ to the other | KLayout LVS, Netgen | both LVS: netlists do not match (net NZ without its layout counterpart); DRC and GR.1 pass |
 | ts_no_guard_ring | the pair's guard ring removed | GR.1 | "input-pair gates are not all inside one closed substrate-tie ring"; DRC and both LVS pass |
