@@ -52,8 +52,11 @@ IHP         := $(PDK_ROOT)/ihp-sg13g2
 all: signoff
 
 # ---------------------------------------------------------------- set-up
+# Once per make command: the top-level make checks the tools; its sub-makes (MAKELEVEL > 0) were started by a make
+# that already did (measured: 49 sub-makes of `make test` ran it again, 54 CPU-s; `make -C` from elsewhere is a
+# top-level make and checks).
 tools-check:
-	@tools/tools_check.sh $(IHP)
+	@if [ "$(MAKELEVEL)" = "0" ]; then tools/tools_check.sh $(IHP); fi
 
 venv: .venv/stamp
 .venv/stamp: requirements.txt

@@ -243,12 +243,17 @@ tile-signoff: build/char.json
 tile-ci: tile-ci-default $(addprefix tile-ci-fault-,$(TILE_FAULTS))
 	@echo "tile-ci: symbol and LEF checked; filled OTA and tile clean in the full deck with density, fill removed caught by the density rules; tile op, Monte Carlo and per-channel rows (schematic, post-layout) within their rows; tile faults caught: $(TILE_FAULTS)"
 
+# CI's short form of the clean tile: every check and bench of the sign-off, the Monte Carlo at TILE_CI_MC_RUNS
+# fixed-seed runs (the sign-off, make tile-signoff, runs TILE_MC_RUNS = 20) and the rows at tt 27 C and the GBW's
+# worst condition (the sign-off: the full grid): 2-core CI's 50 CPU-minutes (measured 2026-12-17: the 20-run
+# sets and five-condition rows took 6 of them).
+TILE_CI_MC_RUNS := 10
 tile-ci-default: build/char.json ci-default-class-a
 	$(MAKE) --no-print-directory VARIANT=default generate fill-ota-check
-	$(MAKE) --no-print-directory TILE=tile8_default tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
-	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short tile-rows
+	$(MAKE) --no-print-directory TILE=tile8_default TILE_MC_RUNS=$(TILE_CI_MC_RUNS) tile tile-sym-check tile-lef-check tile-check tile-op tile-mc
+	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27,$(TILE_GBW_WORST) tile-rows
 	$(MAKE) --no-print-directory TILE=tile8_default tile-extract
-	$(MAKE) --no-print-directory TILE=tile8_default tile-op-post tile-mc-post
+	$(MAKE) --no-print-directory TILE=tile8_default TILE_MC_RUNS=$(TILE_CI_MC_RUNS) tile-op-post tile-mc-post
 	$(MAKE) --no-print-directory TILE=tile8_default TILE_ROWS_MODE=short TILE_ROWS_CONDS=tt_27 tile-rows-post
 
 # one planted tile fault: the checks, benches and rows its file names must fail (every other check pass)
