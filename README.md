@@ -12,6 +12,10 @@ make -j$(nproc)          # generate the default variant and sign it off (sizing,
 make -j$(nproc) test     # every test (CI runs exactly this, through .ci/run)
 ```
 
+Measured: `make -j4 BENCH_JOBS=4` on a fresh clone (the generator, the characterisation and the default's whole
+sign-off) took 750 s wall and 48.3 CPU-min on 4 cores (`taskset -c 4-7`, commit 4e4c5c1, 2026-12-17; PASS, its
+datasheet stamps the run); `make test` on 2 cores is below, under the unmet list.
+
 Set-up is part of both: the Makefile creates `.venv` from the pinned `requirements.txt` and cargo fetches
 the crates of `Cargo.lock`. The EDA tools (ngspice 45, KLayout 0.30, Magic, Netgen, xschem, OpenVAF, OpenROAD) and
 `$PDK_ROOT/ihp-sg13g2` come with the machine; `make tools-check` names every one that is missing (and the klayout
