@@ -23,28 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "tools" / "run_unittests.py"
 
-PLANTED = '''\
-"""A planted test module (tests/test_no_silent_skip.py writes it in a scratch folder)."""
-import unittest
-
-
-class Runs(unittest.TestCase):
-    def test_passes(self):
-        self.assertTrue(True)
-
-    @unittest.skipUnless(False, "planted: its input is missing")
-    def test_skipped(self):
-        pass
-
-
-class SkipsInSetUpClass(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        raise unittest.SkipTest("planted: the class cannot start")
-
-    def test_never_runs(self):
-        pass
-'''
+PLANTED = (ROOT / "tests" / "cases" / "run_unittests" / "planted_skips.py.txt").read_text()
 CLEAN = '''\
 import unittest
 
