@@ -34,7 +34,7 @@ import unmet  # noqa: E402
 COPY = ["spec", "docs", "README.md", "variants", "tiles", "tests/cases/variants", "tests/faults/list.toml", "benches",
         "tests/test_family.py",
         "tests/test_sizing.py", "tests/test_brief_limits.py", "tests/test_committed_inputs.py", "Cargo.lock",
-        "crates/nlcm/Cargo.toml"]
+        "crates/nlcm/Cargo.toml", "crates/nlcm/src", "sizing", "tools", "flow", "Makefile"]
 DEPS = ("bench-ci layout-ci pex-ci family-ci test-views-xschem test-views-xschem-ts test-model test-model-ts "
         "tile-ci crosscheck-ci")
 IQ_NAME = "Quiescent supply current (all branches, bias included)"
@@ -550,6 +550,39 @@ class OtherChecks(unittest.TestCase):
         ok, why = unmet.check(self.t.root, spec, None, None)
         self.assertIs(ok, False)
         self.assertIn("variants/x.gds", why)
+
+    def test_fault_switch_in_product_code_fails(self):
+        """no_fault_switch: a tree whose product files hold no switch passes; one line with --expect-fail in a tool,
+        or a [faults] table read by the generator, fails naming that file alone; a test file may hold them."""
+        with tempfile.TemporaryDirectory() as d:
+            root = Path(d)
+
+            def commit(msg):
+                subprocess.run(["git", "add", "-A"], cwd=root, check=True, capture_output=True)
+                subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "--allow-empty", "-m", msg],
+                               cwd=root, check=True, capture_output=True)
+            subprocess.run(["git", "init", "-q"], cwd=root, check=True)
+            (root / "tools").mkdir()
+            (root / "tools/gate.py").write_text("x = 1\n")
+            (root / "crates/nlcm/tests").mkdir(parents=True)
+            (root / "crates/nlcm/tests/cli.rs").write_text("// a test may plant: [faults] --test-faults\n")
+            commit("clean")
+            self.assertEqual(unmet.check(root, "no_fault_switch", None, None), (True, "no fault switch in product code"))
+            for rel, line in (("tools/gate.py", 'ap.add_argument("--expect-fail")\n'),
+                              ("crates/nlcm/src/params.rs", "pub faults: Faults, // the [faults] table\n")):
+                (root / rel).parent.mkdir(parents=True, exist_ok=True)
+                (root / rel).write_text("x = 1\n" + line)
+                commit(rel)
+                ok, why = unmet.check(root, "no_fault_switch", None, None)
+                self.assertIs(ok, False)
+                self.assertIn(f"{rel} (1)", why)
+                self.assertIn("in 1 product files", why)
+                (root / rel).write_text("x = 1\n")
+                commit(f"{rel} clean")
+        # this tree: the switches issue 33 has not removed yet are found (the unmet list carries them)
+        ok, why = unmet.check(self.t.root, "no_fault_switch", None, None)
+        self.assertIs(ok, False)
+        self.assertIn("crates/nlcm/src/params.rs", why)
 
     def test_page_without_the_stamp_of_its_run_fails(self):
         """run_stamp:<pages>: every committed datasheet and each page named carries a complete Run line; one page

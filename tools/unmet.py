@@ -571,6 +571,30 @@ def check(root, spec, record, test_deps, skips=None):
         d = abs(ia - ib) / ib * 100 if ib else math.inf
         ok = d <= float(tol)
         return ok, f"typ Iq {ts} {ia:g} uA vs {nl} {ib:g} uA: {d:.2f} % ({'within' if ok else 'over'} {tol} %)"
+    if kind == "no_fault_switch":
+        # issue 33: no planted fault lives in product code (the generator, sizing, tools, flow, the make files):
+        # a planted bug is a patch or damage script a test applies to a copy. The patterns name each kind of switch
+        # (a [faults] table, --test-faults, --expect-fail, --planted, --plant-swap / --plant-inside, the fault
+        # enums); this file, which names them, is not scanned.
+        pat = re.compile(r"\[faults\]|test[-_]faults|TEST_FAULTS|expect[-_]fail|--planted|plant[-_](?:swap|inside)"
+                         r"|LayoutFault|TileFault")
+        r = subprocess.run(["git", "ls-files", "crates/nlcm/src", "sizing", "tools", "flow", "Makefile"], cwd=root,
+                           capture_output=True, text=True)
+        if r.returncode:
+            return False, f"git ls-files failed: {r.stderr.strip()[:200]}"
+        hits = []
+        for rel in r.stdout.split():
+            if rel == "tools/unmet.py":
+                continue
+            try:
+                text = (Path(root) / rel).read_text(errors="replace")
+            except OSError:
+                continue
+            n = sum(1 for line in text.splitlines() if pat.search(line))
+            if n:
+                hits.append(f"{rel} ({n})")
+        return (not hits), ("no fault switch in product code" if not hits else
+                            f"fault switches in {len(hits)} product files (lines): " + ", ".join(hits))
     if kind == "run_stamp":
         # every committed datasheet (docs/datasheets/<design>.md) and the generated pages named after the colon
         # print the stamp of the run that made them (tools/run_stamp.py: command, commit, date, wall time, cores),
