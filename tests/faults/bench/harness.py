@@ -34,7 +34,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 SCRIPT_DIR = "tests/faults/bench"
-MARK = "DELIBERATE TEST BUG"
 BENCH_KEYS_DAMAGE = {"id", "design", "what", "script", "spec", "row", "runs"}
 BENCH_KEYS_VARIANT = {"id", "variant", "what", "spec", "row", "runs"}
 
@@ -127,24 +126,9 @@ def validate(doc, designs, p, root):
     return faults
 
 
-def script_problem(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        return f"the damage script {path} is missing"
-    except (OSError, UnicodeDecodeError) as e:
-        return f"the damage script {path} cannot be read ({e})"
-    if not any(MARK in line for line in text.splitlines()[:3]):
-        return f"the damage script {path} does not open with the line '{MARK}' (its first three lines)"
-    try:
-        compile(text, str(path), "exec")
-    except SyntaxError as e:
-        return f"the damage script {path} does not compile (garbled): {e}"
-    return None
-
-
-def _sha(p):
-    return hashlib.sha256(Path(p).read_bytes()).hexdigest()
+# one home for the damage scripts' own checks: the layout faults' harness (tests/faults/run_faults.py)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from run_faults import script_problem, sha as _sha  # noqa: E402
 
 
 def sources(f, designs, root):
