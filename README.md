@@ -222,7 +222,7 @@ Status: `ts_cl160` passes every row of spec/two_stage.toml over the full grid, s
 `make test` adds its short form (`bench-ci-ts`) and its planted faults: CC/4 (PM row), adaptive bias off (slew
 row), MIM top plate open and rhigh shorted (both LVS; the open MIM also the kit's MIM.h), guard ring deleted (GR.1).
 
-`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true, an empty HOME and shared/ beside the clone, pinned to 2 cores where nproc says 2 (`taskset -c 0,1`, -j2), nothing else running on the machine: `.ci/run` whole 24 min 25 s wall, 47.1 CPU-min (`make test` alone 24.1 min, 46.7 CPU-min, its own record), passed, on commit bc4b9fa, 2026-12-17; the same tree's parts vary by up to 1.7x in CPU time between runs on this machine (the two-stage model's extraction, same inputs: 107 to 185 CPU-s), so the margin to 50 CPU-min is small; the cargo and unit tests run beside the flow's parts under make -k). Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/`, `bad_sizing/` and `bad_tile/` refused naming its field, a fuzz pass of 400 damaged inputs (`tests/fuzz.rs`), golden netlists,
+`make test` (`.ci/run` = `make -j$(nproc) test`; from a fresh clone with CI=true, an empty HOME and shared/ beside the clone, pinned to 2 cores where nproc says 2 (`taskset -c 0,1`, -j2), nothing else running on the machine: `.ci/run` whole 24 min 32 s wall, 47.2 CPU-min (`make test` alone 24.2 min, 46.9 CPU-min, its own record), passed, on commit 9951e7e, 2026-12-17; the same tree's parts vary by up to 1.7x in CPU time between runs on this machine (the two-stage model's extraction, same inputs: 107 to 185 CPU-s), so the margin to 50 CPU-min is small; the cargo and unit tests run beside the flow's parts under make -k). Under -j8 every part that reads the default variant's results waits for the one make that writes them (`ci-default`, Makefile); two makes writing build/default at once failed a CI run): cargo tests (bad input: every file of `tests/cases/bad/`, `bad_sizing/` and `bad_tile/` refused naming its field, a fuzz pass of 400 damaged inputs (`tests/fuzz.rs`), golden netlists,
 layout determinism/golden statistics/LEF parse-back, stale sizing refused), Python unit tests (the gate on
 synthetic damaged results, ngspice failure signatures on a real aborting deck, Kirchhoff and region checks),
 the smoke operating-point bench, the short form (tt 27 °C, ss −40 °C, ff 85 °C with every bench, then every limited row at the condition where the committed full sign-off found its thinnest margin, `spec/worst_conditions.toml`, written by `tools/worst_conditions.py` from the committed datasheets and held current by a test; 20-run Monte Carlo at tt/ss/ff mismatch, the rows' worst set and tt_stat), the gate's
